@@ -1,0 +1,1 @@
+"""kobring bench support: ngspice runs and waveform measurements."""

@@ -1,0 +1,98 @@
+"""Run ngspice decks for the command benches and read what they write."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ngspice reports these and still exits 0, so every log is searched
+FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                   r"no such vector|unable to open|undefined parameter|singular matrix|"
+                   r"too (few|many) parameters for subcircuit|could not find a valid modelname")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def environment():
+    """SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST, or a hand-run stand-in for each."""
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or os.environ.get("KOBRING_RUN", ROOT / "build" / "run"))
+    folder.mkdir(parents=True, exist_ok=True)
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header:
+        process = os.environ.get("SIGNOFF_PROCESS", "tt").upper()
+        temp = os.environ.get("SIGNOFF_TEMP", "25")
+        vdd = os.environ.get("SIGNOFF_VDD", "0.7")
+        header = folder / "header.spice"
+        header.write_text(f".include {pdk}/asap7/models/ngspice/7nm_{process}.pm\n.temp {temp}\n.param vdd={vdd}\n"
+                          f".param rscale={os.environ.get('SIGNOFF_RSCALE', 1)} cscale={os.environ.get('SIGNOFF_CSCALE', 1)}"
+                          f" cwire={os.environ.get('SIGNOFF_CWIRE', '0.15e-15')}\n")
+    if not netlist:
+        netlist = folder / "cells.spice"
+        netlist.write_text("".join(f".include {path}\n" for path in sorted((ROOT / "spice").glob("kobring_*.sp"))
+                                   if path.stem != "kobring_top"))
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+                                           f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+    return folder, Path(header), Path(netlist)
+
+
+def corner():
+    """The corner's supply and temperature as numbers."""
+    return float(os.environ.get("SIGNOFF_VDD", 0.7)), float(os.environ.get("SIGNOFF_TEMP", 25))
+
+
+def run(name, body, folder=None, minutes=30):
+    """Write NAME.sp with the corner's header and cells ahead of body, run it, and return the log.
+
+    body holds the circuit, the analysis and a .control block that writes results to files.
+    """
+    where, header, netlist = environment()
+    folder = Path(folder or where)
+    deck = folder / f"{name}.sp"
+    deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    log = folder / f"{name}.log"
+    env = dict(os.environ)
+    env.setdefault("SPICE_USERINIT_DIR", str(where))
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, stdin=subprocess.DEVNULL,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60, text=True)
+    except subprocess.TimeoutExpired:
+        raise SimulationError(f"{deck} had not finished after {minutes} minutes") from None
+    log.write_text(done.stdout)
+    if done.returncode or FATAL.search(done.stdout):
+        line = FATAL.search(done.stdout)
+        raise SimulationError(f"{deck}: {line[0].strip() if line else 'exit code ' + str(done.returncode)}; see {log}")
+    return done.stdout
+
+
+def read_table(path, columns):
+    """Read a wrdata file of `columns` vectors: returns time and a list of value arrays.
+
+    wrdata writes a time column before every vector, so the file has 2 * columns numbers a row.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * columns or data.shape[0] < 2:
+        raise SimulationError(f"{path} has {data.shape[1]} columns and {data.shape[0]} rows, not {2 * columns} columns")
+    return data[:, 0], [data[:, 2 * k + 1] for k in range(columns)]
+
+
+def measures(log, names):
+    """Values of .meas results in a log. A measure that failed or is missing raises."""
+    found = {}
+    for name in names:
+        match = re.search(rf"(?im)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+        if not match or re.search(rf"(?im)^\s*(\.meas\w*\s+\w+\s+)?{re.escape(name)}\b.*failed", log):
+            raise SimulationError(f"measure {name} found nothing")
+        found[name] = float(match[1])
+    return found

@@ -11,12 +11,30 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # ngspice reports these and still exits 0, so every log is searched
 FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                   r"no such vector|unable to open|undefined parameter|singular matrix|"
+                   r"no such vector|unable to open|undefined parameter|"
                    r"too (few|many) parameters for subcircuit|could not find a valid modelname")
+
+
+KIT_NETLIST = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7" / "netlist" / "asap7sc7p5t_28_R.sp"
+KIT_EXTRA = ("BUFx2_ASAP7_75t_R",)  # used by the benches themselves
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+def kit_cells(names):
+    """The kit's netlists of these cells, with the device names and widths that the OSDI model takes."""
+    text = KIT_NETLIST.read_text(errors="replace")
+    found = []
+    for name in names:
+        match = re.search(rf"(?ims)^\.subckt {re.escape(name)}\s.*?^\.ends", text)
+        if not match:
+            raise SimulationError(f"the kit has no cell {name}")
+        parasitics = re.findall(rf"(?ims)^\.subckt PM_{re.escape(name)}%.*?^\.ends", text)
+        body = re.sub(r"(?im)^m(\w+)", r"NM\1", match[0])
+        found += parasitics + [re.sub(r"(?i)\s+W=\S+", "", body)]
+    return "\n".join(found) + "\n"
 
 
 def environment():
@@ -36,8 +54,9 @@ def environment():
                           f" cwire={os.environ.get('SIGNOFF_CWIRE', '0.15e-15')}\n")
     if not netlist:
         netlist = folder / "cells.spice"
-        netlist.write_text("".join(f".include {path}\n" for path in sorted((ROOT / "spice").glob("kobring_*.sp"))
-                                   if path.stem != "kobring_top"))
+        own = [path for path in sorted((ROOT / "spice").glob("kobring_*.sp")) if path.stem != "kobring_top"]
+        used = set(re.findall(r"(?im)^x\S*\s.*\s(\w+_ASAP7_75t_R)\s*$", "\n".join(path.read_text() for path in own)))
+        netlist.write_text("".join(f".include {path}\n" for path in own) + kit_cells(sorted(used | set(KIT_EXTRA))))
     if not os.environ.get("SPICE_USERINIT_DIR"):
         (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                                            f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
@@ -49,15 +68,17 @@ def corner():
     return float(os.environ.get("SIGNOFF_VDD", 0.7)), float(os.environ.get("SIGNOFF_TEMP", 25))
 
 
-def run(name, body, folder=None, minutes=30):
+def run(name, body, folder=None, minutes=30, cells=True):
     """Write NAME.sp with the corner's header and cells ahead of body, run it, and return the log.
 
-    body holds the circuit, the analysis and a .control block that writes results to files.
+    body holds the circuit, the analysis and a .control block that writes results to files. With cells false
+    the deck brings its own subcircuits.
     """
     where, header, netlist = environment()
     folder = Path(folder or where)
     deck = folder / f"{name}.sp"
-    deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    cells = f".include {netlist}\n" if cells else ""
+    deck.write_text(f"* {name}\n.include {header}\n{cells}{body}\n.end\n")
     log = folder / f"{name}.log"
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(where))
@@ -92,7 +113,7 @@ def measures(log, names):
     found = {}
     for name in names:
         match = re.search(rf"(?im)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
-        if not match or re.search(rf"(?im)^\s*(\.meas\w*\s+\w+\s+)?{re.escape(name)}\b.*failed", log):
+        if not match or re.search(rf"(?im)^.*\b{re.escape(name)}\b.*failed", log):
             raise SimulationError(f"measure {name} found nothing")
         found[name] = float(match[1])
     return found

@@ -1,0 +1,36 @@
+CONFIG := signoff/kobring.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: setup test loop ring divider spacing pump signoff model-loop div2-sweep spacing-200 plots clean
+
+setup:
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# BENCHES AT ONE CORNER
+loop ring divider spacing pump:
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+signoff:
+	signoff run $(CONFIG)
+
+# RECORDED SWEEPS AND MODEL RUNS
+model-loop:
+	KOBRING_RUN=$(CURDIR)/build/model-loop $(PYTHON) benches/loop.py --model
+
+div2-sweep:
+	KOBRING_RUN=$(CURDIR)/build/div2-sweep $(PYTHON) benches/div2_sweep.py
+
+spacing-200:
+	SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=125 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2 \
+	KOBRING_RUN=$(CURDIR)/build/spacing-200 $(PYTHON) benches/spacing.py --samples 200
+
+plots:
+	$(PYTHON) benches/plot_tuning.py
+	$(PYTHON) benches/plot_loop.py
+
+clean:
+	rm -rf build

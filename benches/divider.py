@@ -1,0 +1,292 @@
+"""Divider chain bench: tap, DIV2, CML2CMOS and counter on transistors."""
+
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kobring import measure, ngspice  # noqa: E402
+
+START_GHZ = 3.9
+FLOOR_GHZ = 2.0  # lowest input the low-edge bisection looks at
+CEILING_GHZ = 10.0  # highest input the high-edge bisection looks at
+RESOLUTION_GHZ = 0.05
+SWING_GHZ = (3.5, 4.5, 5.5)
+LOW_RATE_GHZ = (0.0, 1.0, 2.0, 3.0, 3.5)  # 0 holds the clock still
+
+SETTLE_CYCLES = 4  # input cycles before the DIV2 check starts
+CHECK_CYCLES = 24  # input cycles over which every output period must be two input periods
+HYSTERESIS = 0.025  # V of differential output that an edge must pass on either side
+CHAIN_SETTLE = 4  # input cycles before the chain's toggles are counted
+CHAIN_WINDOW = 22  # input cycles over which the chain's toggles are counted
+STILL_NS = 8.0  # length of the run with the clock held still
+DIVSEL_4G = (0, 0)  # divide by 8, so fb_clk toggles every 8 input cycles
+SOURCE_OHM = 1000  # ring node source impedance
+
+# Every run uses this largest step and no other. A step that spans a regenerating edge of the taps,
+# latches or counter can make a Newton attempt fail, and ngspice then retries from the failed iterate,
+# which the kit's OSDI model cannot recover from. 2 ps resolves those edges at every corner.
+MAX_STEP = 2e-12
+
+
+# MEASUREMENTS
+
+def waveform(time, value):
+    """Time and value as arrays, refusing an empty, ragged or non-finite wave."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise measure.MeasureError("time and value must be equal one-dimensional arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise measure.MeasureError("the waveform holds a value that is not finite")
+    return time, value
+
+
+def schmitt_rises(time, value, threshold):
+    """Times at which value rises through +threshold after last being below -threshold."""
+    if threshold <= 0:
+        raise measure.MeasureError("the hysteresis threshold must be positive")
+    time, value = waveform(time, value)
+    upper = measure.crossings(time, value, threshold, "rise")
+    lower = measure.crossings(time, value, -threshold, "fall")
+    events = sorted([(t, 1) for t in upper] + [(t, -1) for t in lower])
+    armed = bool(value[0] < -threshold)
+    rises = []
+    for when, kind in events:
+        if kind < 0:
+            armed = True
+        elif armed:
+            rises.append(when)
+            armed = False
+    return np.array(rises)
+
+
+def divides_by_two(time, value, period, start, cycles, threshold=HYSTERESIS):
+    """True when the output has exactly cycles/2 rising edges in [start, start + cycles * period)
+    and every interval between them is two input periods within half an input period."""
+    if cycles < 4 or cycles % 2 or period <= 0:
+        raise measure.MeasureError("cycles must be an even number of at least 4 and the period positive")
+    time, value = waveform(time, value)
+    if time[-1] < start + cycles * period:
+        raise measure.MeasureError(f"the waveform ends at {time[-1]:g} s, before the check window closes")
+    edges = schmitt_rises(time, value, threshold)
+    edges = edges[(edges >= start) & (edges < start + cycles * period)]
+    if edges.size != cycles // 2:
+        return False
+    return bool(np.all(np.abs(np.diff(edges) - 2 * period) <= 0.5 * period))
+
+
+def least_swing(time, value, period, start, cycles):
+    """Least peak-to-peak value over consecutive spans of two input periods in the window."""
+    time, value = waveform(time, value)
+    if time[-1] < start + cycles * period:
+        raise measure.MeasureError(f"the waveform ends at {time[-1]:g} s, before the swing window closes")
+    swings = []
+    for k in range(cycles // 2):
+        span = (time >= start + 2 * k * period) & (time <= start + 2 * (k + 1) * period)
+        if np.count_nonzero(span) < 4:
+            raise measure.MeasureError(f"span {k} holds fewer than four points")
+        swings.append(value[span].max() - value[span].min())
+    if not swings:
+        raise measure.MeasureError("the swing window holds no span")
+    return float(min(swings))
+
+
+def toggle_rate(time, value, low, high, start, window):
+    """Cycles a second of a signal from its toggles through the band [low, high] in [start, start + window).
+
+    Each crossing that leaves the band on the far side counts as one toggle, and a cycle is two toggles, so
+    the answer is half the number of toggles between the first and the last over their span. One toggle
+    gives half a cycle over the window, and none gives 0.
+    """
+    time, value = waveform(time, value)
+    if window <= 0 or time[-1] < start + window:
+        raise measure.MeasureError(f"the waveform ends at {time[-1]:g} s, before the rate window closes")
+    if high <= low:
+        raise measure.MeasureError("the band's upper level must lie above its lower level")
+    middle, half = (low + high) / 2, (high - low) / 2
+    rises = schmitt_rises(time, value - middle, half)
+    falls = schmitt_rises(time, middle - value, half)
+    toggles = np.sort(np.concatenate([rises, falls]))
+    toggles = toggles[(toggles >= start) & (toggles < start + window)]
+    if toggles.size >= 2:
+        return (toggles.size - 1) / (2 * (toggles[-1] - toggles[0]))
+    return toggles.size / (2 * window)
+
+
+def bisect_edge(passes, inside, outside, resolution):
+    """Last passing frequency between inside (known to pass) and outside, by bisection.
+
+    Returns outside when it passes there too.
+    """
+    if passes(outside):
+        return outside
+    while abs(outside - inside) > resolution:
+        middle = (inside + outside) / 2
+        if passes(middle):
+            inside = middle
+        else:
+            outside = middle
+    return inside
+
+
+# DECKS
+
+def drive(ghz, vring):
+    """Ring nodes n0 and n4 through the ring's source impedance: trapezoids of ring swing, or held still."""
+    if ghz == 0:
+        sources = f"Vr0 r0 0 {vring}\nVr4 r4 0 0\n"
+    else:
+        period = 1e-9 / ghz
+        edge, width = 0.3 * period, 0.2 * period
+        sources = (f"Vr0 r0 0 PULSE(0 {vring} 0 {edge:.4e} {edge:.4e} {width:.4e} {period:.4e})\n"
+                   f"Vr4 r4 0 PULSE({vring} 0 0 {edge:.4e} {edge:.4e} {width:.4e} {period:.4e})\n")
+    return sources + f"Rs0 r0 n0 {SOURCE_OHM}\nRs4 r4 n4 {SOURCE_OHM}\n"
+
+
+def deck(ghz, vdd, stop, chain):
+    vring = round(vdd * 5 / 7, 4)
+    lines = [f"Vdd vdd 0 {vdd}", "Vdiv vdd vdiv 0", "Vpd pd 0 0",
+             "Xbias pd nbias pbias icp_ref vdd 0 kobring_bias",
+             drive(ghz, vring).strip(),
+             "Xtap0 n0 n4 ckp vdd 0 kobring_tap",
+             "Xtap4 n4 n0 ckn vdd 0 kobring_tap",
+             "Xdiv ckp ckn outp outn nbias vdiv 0 kobring_div2",
+             "Xc2c outp outn cmos vdd 0 kobring_cml2cmos"]
+    if chain:
+        high, low = (vdd if bit else 0 for bit in DIVSEL_4G)
+        lines += [f"Vsel1 sel1 0 {high}", f"Vsel0 sel0 0 {low}",
+                  "Xcount cmos sel1 sel0 fb vdd 0 kobring_count",
+                  "* PFD input: one INVx2 of the kit",
+                  "Nnpfd pfd fb 0 0 nmos_rvt l=20n nfin=6",
+                  "Nppfd pfd fb vdd vdd pmos_rvt l=20n nfin=6"]
+        nets, saved = ("n0", "n4", "ckp", "ckn", "pfd"), "v(fb)"
+    else:
+        lines += ["* counter clock input: its first clock inverter",
+                  "Nnck ckload cmos 0 0 nmos_lvt l=20n nfin=2",
+                  "Npck ckload cmos vdd vdd pmos_lvt l=20n nfin=2"]
+        nets, saved = ("n0", "n4", "ckp", "ckn", "ckload"), "v(outp) v(outn) v(cmos)"
+    lines += [f"Cw{net} {net} 0 {{cwire}}" for net in nets]
+
+    # The run starts from the operating point, as in the closed loop, with neither .ic nor uic.
+    lines.append(f".tran {MAX_STEP:.4e} {stop:.4e} 0 {MAX_STEP:.4e}")
+    lines += [".control", "run", "meas tran idiv avg i(vdiv) from={:.4e} to={:.4e}".format(stop / 2, stop),
+              f"wrdata wave.txt {saved}", ".endc"]
+    return "\n".join(lines)
+
+
+def simulate(name, stop, ghz, vdd, chain):
+    """Run one deck and return time, waves and the DIV2 supply current."""
+    folder, _, _ = ngspice.environment()
+    wave = folder / "wave.txt"
+    wave.unlink(missing_ok=True)
+    log = ngspice.run(name, deck(ghz, vdd, stop, chain))
+    time, waves = ngspice.read_table(wave, 1 if chain else 3)
+    current = ngspice.measures(log, ["idiv"])["idiv"]
+    return time, waves, current
+
+
+# DIVIDER ALONE
+
+def div2_passes(ghz, vdd, record):
+    period = 1e-9 / ghz
+    time, (outp, outn, _), _ = simulate("div2", (SETTLE_CYCLES + CHECK_CYCLES + 1) * period, ghz, vdd, chain=False)
+    result = divides_by_two(time, outp - outn, period, SETTLE_CYCLES * period, CHECK_CYCLES)
+    record.append((ghz, result))
+    return result
+
+
+def duty_cycle(time, value, level):
+    """Mean high time over the mean period of a logic wave, from whole cycles between rising crossings."""
+    rises = measure.crossings(time, value, level, "rise")
+    falls = measure.crossings(time, value, level, "fall")
+    if rises.size < 3:
+        raise measure.MeasureError(f"only {rises.size} rising crossings, too few for a duty cycle")
+    highs = [falls[(falls > first) & (falls < second)] - first for first, second in zip(rises[:-1], rises[1:])]
+    if any(high.size != 1 for high in highs):
+        raise measure.MeasureError("a cycle does not hold exactly one falling crossing")
+    return float(np.mean([high[0] for high in highs]) / np.mean(np.diff(rises)))
+
+
+def div2_swing(ghz, vdd, record):
+    period = 1e-9 / ghz
+    time, (outp, outn, cmos), current = simulate("swing", (SETTLE_CYCLES + CHECK_CYCLES + 1) * period, ghz, vdd,
+                                                 chain=False)
+    record.append((ghz, divides_by_two(time, outp - outn, period, SETTLE_CYCLES * period, CHECK_CYCLES)))
+    swing = least_swing(time, outp - outn, period, SETTLE_CYCLES * period, CHECK_CYCLES)
+    # duty over the second half, once the coupling capacitors have settled
+    kept = time >= (SETTLE_CYCLES + CHECK_CYCLES / 2) * period
+    try:
+        duty = duty_cycle(time[kept], cmos[kept], vdd / 2)
+    except measure.MeasureError as error:
+        print(f"  {ghz} GHz: no CML2CMOS duty cycle ({error})")
+        duty = None
+    return swing, duty, current
+
+
+# WHOLE CHAIN
+
+def chain_rate(ghz, vdd):
+    period = 1e-9 / (ghz or START_GHZ)
+    window = STILL_NS * 1e-9 if ghz == 0 else CHAIN_WINDOW * period
+    start = CHAIN_SETTLE * period
+    name = f"chain_{ghz:g}".replace(".", "p")
+    time, (fb,), _ = simulate(name, start + window + period, ghz, vdd, chain=True)
+    return toggle_rate(time, fb, 0.3 * vdd, 0.7 * vdd, start, window)
+
+
+def main():
+    vdd, temp = ngspice.corner()
+    record = []
+
+    # EDGES
+    if not div2_passes(START_GHZ, vdd, record):
+        print(f"DIV2 does not divide at {START_GHZ} GHz, so its range is empty")
+        f_low = f_high = START_GHZ
+    else:
+        f_low = bisect_edge(lambda ghz: div2_passes(ghz, vdd, record), START_GHZ, FLOOR_GHZ, RESOLUTION_GHZ)
+        f_high = bisect_edge(lambda ghz: div2_passes(ghz, vdd, record), START_GHZ, CEILING_GHZ, RESOLUTION_GHZ)
+    if f_low == FLOOR_GHZ:
+        print(f"DIV2 divides down to the floor of the search, {FLOOR_GHZ} GHz")
+    if f_high == CEILING_GHZ:
+        print(f"DIV2 divides up to the ceiling of the search, {CEILING_GHZ} GHz")
+
+    # SWING
+    swings = {}
+    for ghz in SWING_GHZ:
+        swing, duty, current = div2_swing(ghz, vdd, record)
+        swings[f"{ghz} GHz"] = swing
+        duty = "none" if duty is None else f"{100 * duty:.1f} %"
+        print(f"  {ghz} GHz: DIV2 swing {1e3 * swing:.0f} mV, CML2CMOS duty {duty}, "
+              f"DIV2 power {1e3 * vdd * abs(current):.3f} mW")
+    _, swing = measure.worst(swings, key=min)
+    for ghz, result in record:
+        print(f"  {ghz:7.4f} GHz: {'divides' if result else 'misses'}")
+
+    # LOW RATES
+    reference = chain_rate(START_GHZ, vdd)
+    if reference <= 0:
+        raise measure.MeasureError(f"the chain gives no fb_clk edge at {START_GHZ} GHz")
+    print(f"  chain at {START_GHZ} GHz: fb_clk at {reference / 1e6:.2f} MHz")
+    ratios = {}
+    for ghz in LOW_RATE_GHZ:
+        ratios[f"{ghz} GHz"] = chain_rate(ghz, vdd) / reference
+        print(f"  chain at {ghz} GHz: {ratios[f'{ghz} GHz']:.3f} of its rate at {START_GHZ} GHz")
+    _, ratio = measure.worst(ratios, key=max)
+
+    print(f"f_low_ghz = {f_low:.3f}")
+    print(f"f_high_ghz = {f_high:.3f}")
+    print(f"swing_mv = {1e3 * swing:.1f}")
+    print(f"low_rate_ratio = {ratio:.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"corner {vdd} V, {temp} C: ngspice CPU time {used.ru_utime + used.ru_stime:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        print(f"divider bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

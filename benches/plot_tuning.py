@@ -1,0 +1,42 @@
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+
+def read_bands(path):
+    """band, vctrl and frequency columns of a ring_bands.txt table, with its first comment as the label."""
+    lines = Path(path).read_text().splitlines()
+    label = lines[0].lstrip("# ") if lines and lines[0].startswith("#") else Path(path).parent.name
+    data = np.loadtxt(path, comments="#", ndmin=2)
+    if data.shape[1] != 3:
+        raise ValueError(f"{path} does not hold band, vctrl and frequency columns")
+    return label, data
+
+
+def main(paths, output):
+    figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
+    for path in paths:
+        label, data = read_bands(path)
+        for band in np.unique(data[:, 0]):
+            rows = data[data[:, 0] == band]
+            rows = rows[np.argsort(rows[:, 1])]
+            axes.plot(rows[:, 1], rows[:, 2] / 1e9, "o-", markersize=2, linewidth=0.8,
+                      label=label if band == 0 else None)
+    axes.axhline(3.9, color="gray", linestyle=":")
+    axes.axhline(5.0, color="gray", linestyle=":")
+    axes.set_xlabel("vctrl (V)")
+    axes.set_ylabel("frequency (GHz)")
+    axes.set_title("Ring tuning, bands 0 to 15, trim 512")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 3:
+        sys.exit("usage: plot_tuning.py OUTPUT.png ring_bands.txt ...")
+    main(sys.argv[2:], sys.argv[1])

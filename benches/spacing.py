@@ -1,0 +1,394 @@
+"""Adjacent phase spacing at 5.0 GHz over a mismatch run of the ring, its buffers and its taps."""
+
+import argparse
+import os
+import re
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kobring import measure, ngspice  # noqa: E402
+
+TARGET = 5.0e9
+SIGMA_VT = 0.015
+PHASES = 8
+BLOCKS = ("bias", "ring", "band", "trim", "obuf", "tap")
+
+# Lane load: 20 fF and one inverter with the drive of four INVx2_ASAP7_75t_R, on its own supply
+LANE_LOAD = """C{name} {node} 0 20f
+N{name}_n {name}_y {node} 0 0 nmos_rvt l=20n nfin=24
+N{name}_p {name}_y {node} {supply} {supply} pmos_rvt l=20n nfin=24
+C{name}_y {name}_y 0 {{cwire}}"""
+
+# Divide-by-two clock input seen by each tap
+TAP_LOAD = "C{name} {node} 0 3f"
+
+
+# MEASUREMENTS
+
+def lateness(reference, edges, period):
+    """For each reference time, the delay to the first edge at or after it. Every one must lie within a period."""
+    reference, edges = np.asarray(reference, float), np.sort(np.asarray(edges, float))
+    if reference.size == 0:
+        raise measure.MeasureError("no reference edges")
+    index = np.searchsorted(edges, reference)
+    if np.any(index >= edges.size):
+        raise measure.MeasureError("a reference edge has no later edge")
+    delay = edges[index] - reference
+    if np.any(delay >= period):
+        raise measure.MeasureError("an edge is missing: a delay reaches a whole period")
+    return delay
+
+
+def duty(time, value, level, start=0.0):
+    """Share of time above level, over the whole cycles between the first and last rising crossings after start."""
+    rising = measure.crossings(time, value, level)
+    falling = measure.crossings(time, value, level, "fall")
+    rising = rising[rising >= start]
+    if rising.size < 2:
+        raise measure.MeasureError("fewer than two rising edges: no whole cycle")
+    falling = falling[(falling > rising[0]) & (falling < rising[-1])]
+    if falling.size != rising.size - 1:
+        raise measure.MeasureError(f"{rising.size - 1} cycles hold {falling.size} falling edges")
+    return float((falling - rising[:-1]).sum() / (rising[-1] - rising[0]))
+
+
+def charge_capacitance(time, current, edges, period, swing):
+    """Mean charge drawn over a half period centred on each edge, divided by the swing."""
+    time, current = measure._checked(time, current)
+    edges = np.asarray(edges, float)
+    if edges.size == 0 or swing == 0:
+        raise measure.MeasureError("no edges or no swing")
+    charges = []
+    for edge in edges:
+        if edge - period / 4 < time[0] or edge + period / 4 > time[-1]:
+            raise measure.MeasureError("an edge lies too close to the end of the record")
+        grid = np.linspace(edge - period / 4, edge + period / 4, 201)
+        charges.append(np.trapezoid(np.interp(grid, time, current), grid))
+    return float(np.mean(charges) / swing)
+
+
+def spacings(edges, period):
+    """Mean spacing from phase k to phase k+1 (phase 7 to the next edge of phase 0).
+
+    edges holds the rising-edge times of every phase in order. Each edge of phase 0 that has a full set of
+    later phases within one period starts a cycle, and the spacings are averaged over those cycles.
+    """
+    if len(edges) != PHASES:
+        raise measure.MeasureError(f"{len(edges)} phases, not {PHASES}")
+    edges = [np.sort(np.asarray(phase, float)) for phase in edges]
+    cycles = []
+    for start in edges[0]:
+        times = [start]
+        for phase in edges[1:] + [edges[0]]:
+            later = phase[phase > times[-1]]
+            if later.size == 0:
+                break
+            times.append(later[0])
+        if len(times) == PHASES + 1:
+            steps = np.diff(times)
+            if np.all(steps < period / 2):
+                cycles.append(steps)
+            elif cycles:
+                raise measure.MeasureError("a phase is out of order or has lost an edge")
+    if not cycles:
+        raise measure.MeasureError("no cycle holds the eight phases in order")
+    return np.mean(cycles, axis=0)
+
+
+def worst_departure(values, target):
+    """Index and value of the spacing farthest from target (signed)."""
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("no spacings, or one without a value")
+    index = int(np.argmax(np.abs(values - target)))
+    return index, float(values[index] - target)
+
+
+# NETLIST WITH MISMATCH
+
+def read_cells(path, cells=None, seen=None):
+    """Subcircuits defined in a netlist and the files it includes, as name -> (port line, body lines)."""
+    cells = {} if cells is None else cells
+    seen = set() if seen is None else seen
+    path = Path(path)
+    if path in seen:
+        return cells
+    seen.add(path)
+    if not path.is_file():
+        raise ngspice.SimulationError(f"{path} is missing")
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = re.split(r"\s[$;]", raw)[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    current = None
+    for line in lines:
+        words = line.split()
+        if not words or line.startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".include" and current is None:
+            included = Path(words[1].strip("'\""))
+            if included.suffix in (".sp", ".spice", ".cir") and ".pm" not in included.suffixes:
+                read_cells(included if included.is_absolute() else path.parent / included, cells, seen)
+        elif keyword == ".subckt":
+            current = words[1]
+            cells[current] = (line, [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            cells[current][1].append(line)
+    return cells
+
+
+def instance_target(words, cells):
+    """The subcircuit that an X line instantiates."""
+    names = [word for word in words[1:] if "=" not in word]
+    return names[-1] if names and names[-1] in cells else None
+
+
+def uniquify(cell, tag, cells, offsets, definitions):
+    """Write a copy of cell named cell__tag whose every device carries the next offset, and return its name."""
+    header, body = cells[cell]
+    name = f"{cell}__{tag}"
+    lines = [header.replace(cell, name, 1)]
+    for line in body:
+        words = line.split()
+        if words[0][0] in "Nn":
+            line = f"{line} delvtrand={next(offsets):.6g}"
+        elif words[0][0] in "Xx":
+            target = instance_target(words, cells)
+            if target:
+                child = uniquify(target, f"{tag}_{words[0]}", cells, offsets, definitions)
+                line = " ".join(child if word == target else word for word in words)
+        lines.append(line)
+    definitions.append("\n".join(lines + [".ends"]))
+    return name
+
+
+def device_count(cell, cells):
+    total = 0
+    for line in cells[cell][1]:
+        words = line.split()
+        if words[0][0] in "Nn":
+            total += 1
+        elif words[0][0] in "Xx" and instance_target(words, cells):
+            total += device_count(instance_target(words, cells), cells)
+    return total
+
+
+# TESTBENCH
+
+class Ring:
+    """The ring, its band bank, trim, bias, buffers and taps, with one seed's offsets on every device."""
+
+    def __init__(self, cells, seed, sigma, band, trim, blocks=BLOCKS):
+        draws = np.random.default_rng(seed).normal(0.0, sigma, 100000)
+        offsets = iter(draws)
+        self.definitions = []
+        self.name = {}
+        placed = [(block, block, "0") for block in ("bias", "ring", "band", "trim")]
+        for k in range(PHASES):
+            placed += [("obuf", f"obuf{k}", str(k)), ("tap", f"tap{k}", str(k))]
+        for block, label, tag in placed:
+            first = len(self.definitions)
+            self.name[label] = uniquify(f"kobring_{block}", tag, cells, offsets, self.definitions)
+
+            # A block left out of the run keeps its draws but loses them here, so a seed means the same
+            # offsets whichever blocks carry them.
+            if block not in blocks:
+                for index in range(first, len(self.definitions)):
+                    self.definitions[index] = re.sub(r"delvtrand=\S+", "delvtrand=0", self.definitions[index])
+        self.band, self.trim = band, trim
+
+    def deck(self, name, vctrl, settle, cycles, vring=None, step=None):
+        vdd, _ = ngspice.corner()
+        period = 1 / TARGET
+        therm = self.trim >> 5
+        lines = self.definitions + [
+            "* SUPPLIES AND CONTROLS",
+            "Vdd vdd 0 {vdd}",
+            "Vlane vlane 0 {vdd}",
+            "Vbias_pd bias_pd 0 0",
+            f"Vring_pd ring_pd 0 PWL(0 {{vdd}} 20p {{vdd}} 40p 0)",
+            f"Vctrl ctrl_src 0 {vctrl:.6f}",
+            "Rctrl ctrl_src vctrl 5k",
+            "Cctrl vctrl 0 1p",
+        ]
+        lines += [f"Vband{bit} band{bit} 0 {{{'vdd' if self.band >> bit & 1 else 0}}}" for bit in range(4)]
+        lines += [f"Vtherm{k} therm{k} 0 {{{'vdd' if k < therm else 0}}}" for k in range(31)]
+        lines += [f"Vbin{bit} bin{bit} 0 {{{'vdd' if self.trim >> bit & 1 else 0}}}" for bit in range(5)]
+        nodes = " ".join(f"n{k}" for k in range(PHASES))
+        therms = " ".join(f"therm{k}" for k in range(30, -1, -1))
+        lines += [
+            "* OSCILLATOR",
+            f"Xbias bias_pd nbias pbias icp_ref vdd 0 {self.name['bias']}",
+            "Nicp icp_ref icp_ref vdd vdd pmos_lvt l=40n nfin=4",
+            f"Xring vctrl ring_pd pbias vring {nodes} vdd 0 {self.name['ring']}",
+            f"Xband {nodes} band3 band2 band1 band0 vdd 0 {self.name['band']}",
+            f"Xtrim {therms} bin4 bin3 bin2 bin1 bin0 vring nbias vdd 0 {self.name['trim']}",
+            "* PHASE OUTPUTS AND TAPS",
+        ]
+        for k in range(PHASES):
+            lines += [f"Xobuf{k} n{k} n{(k + 4) % PHASES} ph{k} vdd 0 {self.name[f'obuf{k}']}",
+                      LANE_LOAD.format(node=f"ph{k}", name=f"lane{k}", supply="vlane"),
+                      f"Xtap{k} n{k} n{(k + 4) % PHASES} tap{k} vdd 0 {self.name[f'tap{k}']}",
+                      TAP_LOAD.format(node=f"tap{k}", name=f"tap{k}")]
+        stop = (settle + cycles) * period
+        lines += [
+            f".ic v(vring)={vring if vring is not None else 0.75 * vdd:.5f} v(vctrl)={vctrl:.6f}",
+            f".tran {period / 50:.4g} {stop:.4g} 0 {step or period / 50:.4g} uic",
+            ".options method=trap",
+            ".control",
+            "run",
+            f"wrdata {name}.txt v(vring) " + " ".join(f"v(ph{k})" for k in range(PHASES)),
+            ".endc",
+        ]
+        return "\n".join(lines)
+
+
+def measure_run(folder, name, vdd, start):
+    """Frequency, the eight mean spacings and the mean ring supply of one run, from the phase outputs.
+
+    The spacings are scaled by the measured frequency over the target, which refers a run that lands
+    within the tuning tolerance to exactly 5.0 GHz."""
+    time, (vring, *phases) = ngspice.read_table(folder / f"{name}.txt", PHASES + 1)
+    edges = [measure.crossings(time, phase, vdd / 2) for phase in phases]
+    edges = [phase[phase >= start] for phase in edges]
+    frequency = measure.frequency(time, phases[0], vdd / 2, start=start)
+    return frequency, spacings(edges, 1 / frequency) * frequency / TARGET, float(vring[time >= start].mean())
+
+
+def simulate(deck, vctrl, lead, cycles, vring, folder):
+    """Run one deck. A run that stops on a collapsed time step is repeated with a shorter largest step,
+    because the BSIM-CMG model occasionally stalls at the default limit of 50 steps a cycle."""
+    for step in (None, 3e-12, 2e-12):
+        try:
+            return ngspice.run("spacing", deck("spacing", vctrl, lead, cycles, vring, step), folder)
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == 2e-12:
+                raise
+
+
+def tune(ring, folder, vdd, start_point, slope, settle, cycles, tolerance, tries=8):
+    """Secant search of vctrl for the target frequency.
+
+    start_point holds a first vctrl and, if known, the ring supply there. Every run starts from initial
+    conditions (uic) with the ring supply preset, because the supply's decoupling would otherwise take tens
+    of cycles to settle, and because the operating point of the ring with its preset asserted does not
+    always converge. Returns vctrl, frequency, spacings, the slope and the settled ring supply.
+    """
+    points = []
+    vctrl, vring = start_point
+    for _ in range(tries):
+        lead = settle if vring is not None else 4 * settle
+        simulate(ring.deck, vctrl, lead, cycles, vring, folder)
+        frequency, steps, vring = measure_run(folder, "spacing", vdd, lead / TARGET)
+        if abs(frequency / TARGET - 1) <= tolerance:
+            return vctrl, frequency, steps, slope, vring
+        points.append((vctrl, frequency))
+        if len(points) >= 2 and points[-1][0] != points[-2][0]:
+            measured = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+            if measured > 0:
+                slope = measured
+        vctrl = float(np.clip(vctrl + (TARGET - frequency) / slope, 0.05 * vdd, 0.95 * vdd))
+        if vctrl == points[-1][0]:
+            raise ngspice.SimulationError(f"{TARGET / 1e9:g} GHz lies outside the vctrl range (reached "
+                                          f"{frequency / 1e9:.3f} GHz at {vctrl:.3f} V)")
+    raise ngspice.SimulationError(f"vctrl not found for {TARGET / 1e9:g} GHz in {tries} runs (last {points[-1]})")
+
+
+def choose_band(cells, folder, vdd, settle, cycles, trim):
+    """The band whose nominal ring (no offsets) runs nearest the target at vmid, by bisection on the band code."""
+    vring = None
+    measured = {}
+
+    def at(band):
+        nonlocal vring
+        ring = Ring(cells, 0, 0.0, band, trim)
+        lead = settle if vring is not None else 4 * settle
+        simulate(ring.deck, vdd / 2, lead, cycles, vring, folder)
+        measured[band], _, vring = measure_run(folder, "spacing", vdd, lead / TARGET)
+        return measured[band]
+
+    if at(15) <= TARGET:
+        return 15, measured
+    low, high = 0, 15
+    if at(0) >= TARGET:
+        return 0, measured
+    while high - low > 1:
+        middle = (low + high) // 2
+        if at(middle) >= TARGET:
+            high = middle
+        else:
+            low = middle
+    best = min((low, high), key=lambda band: abs(measured[band] / TARGET - 1))
+    return best, measured
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--samples", type=int, default=20)
+    parser.add_argument("--first-seed", type=int, default=1)
+    parser.add_argument("--band", type=int, help="band code; by default the one nearest the target at vmid")
+    parser.add_argument("--trim", type=int, default=512)
+    parser.add_argument("--sigma", type=float, default=SIGMA_VT)
+    parser.add_argument("--blocks", default=",".join(BLOCKS), help="blocks that carry mismatch")
+    parser.add_argument("--settle", type=int, default=8, help="cycles before the measurement")
+    parser.add_argument("--cycles", type=int, default=6, help="cycles averaged")
+    parser.add_argument("--tolerance", type=float, default=5e-3, help="frequency tolerance, relative")
+    arguments = parser.parse_args()
+
+    folder, _, netlist = ngspice.environment()
+    vdd, _ = ngspice.corner()
+    cells = read_cells(netlist)
+    missing = [f"kobring_{block}" for block in ("bias", "ring", "band", "trim", "obuf", "tap")
+               if f"kobring_{block}" not in cells]
+    if missing:
+        raise ngspice.SimulationError(f"{netlist} lacks {', '.join(missing)}")
+
+    began = clock.process_time()
+    children = os.times()
+    band = arguments.band
+    if band is None:
+        band, measured = choose_band(cells, folder, vdd, arguments.settle, arguments.cycles, arguments.trim)
+        print("band search at vmid: " + ", ".join(f"{code} {value / 1e9:.3f} GHz"
+                                                  for code, value in sorted(measured.items())), flush=True)
+    vctrl, vring, slope = vdd / 2, None, 0.8 * TARGET
+    errors, controls = [], []
+    for seed in range(arguments.first_seed, arguments.first_seed + arguments.samples):
+        ring = Ring(cells, seed, arguments.sigma, band, arguments.trim, arguments.blocks.split(","))
+        vctrl, frequency, steps, slope, vring = tune(ring, folder, vdd, (vctrl, vring), slope, arguments.settle,
+                                                     arguments.cycles, arguments.tolerance)
+        errors.append(steps - 1 / TARGET / PHASES)
+        controls.append(vctrl)
+        index, worst = worst_departure(steps, 1 / TARGET / PHASES)
+        print(f"seed {seed}: vctrl {vctrl:.4f} V, {frequency / 1e9:.4f} GHz, worst spacing {index} to "
+              f"{(index + 1) % PHASES} at {1e12 * worst:+.3f} ps", flush=True)
+
+    errors = np.array(errors)
+    finished = os.times()
+    cpu = (finished.children_user + finished.children_system - children.children_user - children.children_system
+           + clock.process_time() - began)
+    print(f"error_ps = {1e12 * np.max(np.abs(errors)):.4g}")
+    print(f"sigma_ps = {1e12 * np.std(errors - errors.mean(axis=0)):.4g}")
+    print(f"systematic_ps = {1e12 * np.max(np.abs(errors.mean(axis=0))):.4g}")
+    print(f"samples = {len(errors)}")
+    print(f"band = {band}")
+    print(f"vctrl_min_v = {min(controls):.4g}")
+    print(f"vctrl_max_v = {max(controls):.4g}")
+    print(f"cpu_minutes = {cpu / 60:.3g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        sys.exit(f"spacing: {error}")

@@ -1,0 +1,60 @@
+.subckt kobring_div2 ckp ckn outp outn nbias vdd vss
+
+* BIAS FILTER
+* The tails kick the shared nbias line on every clock edge, so they take it through a local RC.
+Rbf nbias nbf {10k*rscale}
+Cbf nbf vss {100f*cscale}
+
+* MASTER LATCH (tracks while ckp is high)
+* tail of 15 reference units (300 uA), a long mirror for output resistance
+Nmt mt nbf vss vss nmos_lvt l=40n nfin=4 m=15
+* clock switches driven rail to rail, wide for a low drop
+Nmck mst ckp mt vss nmos_slvt l=20n nfin=12
+Nmhk msh ckn mt vss nmos_slvt l=20n nfin=12
+* input pair takes the slave's output crossed, which closes the divide-by-two loop
+Nmi1 mn outn mst vss nmos_slvt l=20n nfin=12
+Nmi2 mp outp mst vss nmos_slvt l=20n nfin=12
+* hold pair
+Nml1 myn mp msh vss nmos_slvt l=20n nfin=20
+Nml2 myp mn msh vss nmos_slvt l=20n nfin=20
+* split loads
+Rm1p vdd mp {1200*rscale}
+Rm1n vdd mn {1200*rscale}
+Rm2p mp myp {300*rscale}
+Rm2n mn myn {300*rscale}
+* pmos clock loads, on only while tracking
+Nmpp mp ckn vdd vdd pmos_lvt l=20n nfin=1
+Nmpn mn ckn vdd vdd pmos_lvt l=20n nfin=1
+
+* SLAVE LATCH (tracks while ckn is high)
+Nst st nbf vss vss nmos_lvt l=40n nfin=4 m=15
+Nsck sst ckn st vss nmos_slvt l=20n nfin=12
+Nshk ssh ckp st vss nmos_slvt l=20n nfin=12
+Nsi1 outn mp sst vss nmos_slvt l=20n nfin=12
+Nsi2 outp mn sst vss nmos_slvt l=20n nfin=12
+Nsl1 syn outp ssh vss nmos_slvt l=20n nfin=20
+Nsl2 syp outn ssh vss nmos_slvt l=20n nfin=20
+Rs1p vdd outp {1200*rscale}
+Rs1n vdd outn {1200*rscale}
+Rs2p outp syp {300*rscale}
+Rs2n outn syn {300*rscale}
+Nspp outp ckp vdd vdd pmos_lvt l=20n nfin=1
+Nspn outn ckp vdd vdd pmos_lvt l=20n nfin=1
+
+* WIRE LOADS
+Cw1 mt vss {cwire}
+Cw2 mst vss {cwire}
+Cw3 msh vss {cwire}
+Cw4 mp vss {cwire}
+Cw5 mn vss {cwire}
+Cw6 myp vss {cwire}
+Cw7 myn vss {cwire}
+Cw8 st vss {cwire}
+Cw9 sst vss {cwire}
+Cw10 ssh vss {cwire}
+Cw11 syp vss {cwire}
+Cw12 syn vss {cwire}
+Cw13 outp vss {cwire}
+Cw14 outn vss {cwire}
+Cw15 nbf vss {cwire}
+.ends

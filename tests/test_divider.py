@@ -1,0 +1,162 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kobring.measure import MeasureError
+
+SPEC = importlib.util.spec_from_file_location("divider", Path(__file__).resolve().parent.parent / "benches" / "divider.py")
+divider = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(divider)
+
+PERIOD = 1 / 4e9
+
+
+def square(frequency, stop, amplitude=0.15, points=200):
+    """Differential square of the given frequency with 10% edges, sampled finely."""
+    time = np.linspace(0, stop, int(stop * frequency * points) + 1)
+    phase = (time * frequency) % 1
+    value = np.clip(10 * np.where(phase < 0.5, phase - 0.025, 0.525 - phase), -1, 1) * amplitude
+    return time, value
+
+
+# EDGES WITH HYSTERESIS
+
+def test_schmitt_rises_ignore_chatter_inside_the_band():
+    time = np.arange(12.0)
+    value = np.array([-1, 1, 0.01, -0.01, 0.01, -1, -0.01, 0.01, 1, -1, 1, 1]) * 0.1
+    rises = divider.schmitt_rises(time, value, 0.05)
+    assert rises == pytest.approx([0.75, 7 + 0.049 / 0.099, 9.75])
+
+
+def test_schmitt_rises_refuse_a_zero_band():
+    with pytest.raises(MeasureError):
+        divider.schmitt_rises(np.arange(3.0), np.zeros(3), 0)
+
+
+# DIVIDE BY TWO
+
+def test_half_rate_output_divides():
+    time, value = square(1 / (2 * PERIOD), 50 * PERIOD)
+    assert divider.divides_by_two(time, value, PERIOD, 6 * PERIOD, 40)
+    assert divider.divides_by_two(time, -value, PERIOD, 6 * PERIOD, 40)
+
+
+def test_full_rate_third_rate_and_a_missed_cycle_fail():
+    time, value = square(1 / PERIOD, 50 * PERIOD)
+    assert not divider.divides_by_two(time, value, PERIOD, 6 * PERIOD, 40)
+    time, value = square(1 / (3 * PERIOD), 50 * PERIOD)
+    assert not divider.divides_by_two(time, value, PERIOD, 6 * PERIOD, 40)
+    time, value = square(1 / (2 * PERIOD), 50 * PERIOD)
+    missed = (time > 20 * PERIOD) & (time < 22 * PERIOD)
+    value[missed] = -0.15
+    assert not divider.divides_by_two(time, value, PERIOD, 6 * PERIOD, 40)
+
+
+def test_a_small_output_is_no_division():
+    time, value = square(1 / (2 * PERIOD), 50 * PERIOD, amplitude=0.02)
+    assert not divider.divides_by_two(time, value, PERIOD, 6 * PERIOD, 40)
+
+
+def test_divide_check_refuses_short_or_garbled_waves():
+    time, value = square(1 / (2 * PERIOD), 30 * PERIOD)
+    with pytest.raises(MeasureError):
+        divider.divides_by_two(time, value, PERIOD, 6 * PERIOD, 40)
+    value[100] = np.nan
+    with pytest.raises(MeasureError):
+        divider.divides_by_two(time, value, PERIOD, 2 * PERIOD, 20)
+    with pytest.raises(MeasureError):
+        divider.divides_by_two(np.array([]), np.array([]), PERIOD, 0, 20)
+
+
+# SWING
+
+def test_least_swing_known_answer_in_both_orders():
+    time, value = square(1 / (2 * PERIOD), 50 * PERIOD)
+    late = time > 25 * PERIOD
+    smaller = np.where(late, value * 2 / 3, value)
+    assert divider.least_swing(time, smaller, PERIOD, 6 * PERIOD, 40) == pytest.approx(0.2, rel=1e-3)
+    larger = np.where(late, value, value * 2 / 3)
+    assert divider.least_swing(time, larger, PERIOD, 6 * PERIOD, 40) == pytest.approx(0.2, rel=1e-3)
+    assert divider.least_swing(time, value, PERIOD, 6 * PERIOD, 40) == pytest.approx(0.3, rel=1e-3)
+
+
+def test_least_swing_refuses_a_short_wave():
+    time, value = square(1 / (2 * PERIOD), 20 * PERIOD)
+    with pytest.raises(MeasureError):
+        divider.least_swing(time, value, PERIOD, 6 * PERIOD, 40)
+
+
+# RATE
+
+def test_toggle_rate_known_answer():
+    time, value = square(195e6, 40e-9, amplitude=0.35)
+    assert divider.toggle_rate(time, value + 0.35, 0.2, 0.5, 5e-9, 30e-9) == pytest.approx(195e6, rel=1e-3)
+    time, value = square(97.5e6, 40e-9, amplitude=0.35)
+    assert divider.toggle_rate(time, value + 0.35, 0.2, 0.5, 5e-9, 30e-9) == pytest.approx(97.5e6, rel=1e-3)
+
+
+def test_toggle_rate_ignores_a_runt_inside_the_band():
+    time, value = square(100e6, 40e-9, amplitude=0.35)
+    value = value + 0.35
+    runt = (time > 12.6e-9) & (time < 12.9e-9)
+    value[runt] = 0.45
+    assert divider.toggle_rate(time, value, 0.2, 0.5, 5e-9, 30e-9) == pytest.approx(100e6, rel=1e-3)
+
+
+def test_toggle_rate_with_one_toggle_or_none():
+    time = np.linspace(0, 40e-9, 4001)
+    still = np.full(time.size, 0.7)
+    assert divider.toggle_rate(time, still, 0.2, 0.5, 5e-9, 30e-9) == 0
+    single = np.where(time > 10e-9, 0.7, 0.0)
+    assert divider.toggle_rate(time, single, 0.2, 0.5, 5e-9, 30e-9) == pytest.approx(1 / 60e-9)
+
+
+def test_toggle_rate_refuses_short_garbled_or_inverted_input():
+    time, value = square(195e6, 20e-9, amplitude=0.35)
+    with pytest.raises(MeasureError):
+        divider.toggle_rate(time, value + 0.35, 0.2, 0.5, 5e-9, 30e-9)
+    with pytest.raises(MeasureError):
+        divider.toggle_rate(time, value + 0.35, 0.5, 0.2, 1e-9, 10e-9)
+    value[10] = np.inf
+    with pytest.raises(MeasureError):
+        divider.toggle_rate(time, value + 0.35, 0.2, 0.5, 1e-9, 10e-9)
+
+
+# DUTY CYCLE
+
+def pulses(high, period=1e-9, cycles=10, points=1000):
+    """Logic wave of 0 and 0.7 V with the given high share, sampled finely."""
+    time = np.linspace(0, cycles * period, cycles * points + 1)
+    return time, np.where((time / period) % 1 < high, 0.7, 0.0)
+
+
+def test_duty_cycle_known_answers():
+    time, value = pulses(0.3)
+    assert divider.duty_cycle(time, value, 0.35) == pytest.approx(0.3, abs=2e-3)
+    assert divider.duty_cycle(time, 0.7 - value, 0.35) == pytest.approx(0.7, abs=2e-3)
+
+
+def test_duty_cycle_refuses_too_few_edges_or_garbled_input():
+    time, value = pulses(0.5, cycles=2)
+    with pytest.raises(MeasureError):
+        divider.duty_cycle(time, value, 0.35)
+    time, value = pulses(0.5)
+    value[500] = np.nan
+    with pytest.raises(MeasureError):
+        divider.duty_cycle(time, value, 0.35)
+
+
+# BISECTION
+
+def test_bisection_finds_the_high_and_low_edges():
+    high = divider.bisect_edge(lambda ghz: ghz <= 5.73, 3.9, 10.0, 0.05)
+    assert 5.68 <= high <= 5.73
+    low = divider.bisect_edge(lambda ghz: ghz >= 3.21, 3.9, 2.0, 0.05)
+    assert 3.21 <= low <= 3.26
+
+
+def test_bisection_returns_the_bound_when_it_passes():
+    assert divider.bisect_edge(lambda ghz: True, 3.9, 10.0, 0.05) == 10.0
+    assert divider.bisect_edge(lambda ghz: True, 3.9, 2.0, 0.05) == 2.0

@@ -1,0 +1,40 @@
+import numpy as np
+import pytest
+
+from kobring import ngspice
+
+
+def test_read_table_splits_wrdata_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, [[0, 1, 0, 5], [1e-9, 2, 1e-9, 6], [2e-9, 3, 2e-9, 7]])
+    time, (first, second) = ngspice.read_table(path, 2)
+    assert time == pytest.approx([0, 1e-9, 2e-9])
+    assert first == pytest.approx([1, 2, 3])
+    assert second == pytest.approx([5, 6, 7])
+
+
+def test_read_table_refuses_missing_and_wrong_files(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_table(tmp_path / "absent.txt", 1)
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, [[0, 1, 0], [1, 2, 1]])
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.read_table(path, 2)
+    path.write_text("0 1\nzero one\n")
+    with pytest.raises(ValueError):
+        ngspice.read_table(path, 1)
+
+
+def test_measures_reads_values_and_refuses_failures():
+    log = "period              =   2.000000e-10 targ= 3e-9 trig= 2.8e-9\ndelay = 1.5e-11\n"
+    assert ngspice.measures(log, ["period", "delay"]) == {"period": pytest.approx(2e-10), "delay": pytest.approx(1.5e-11)}
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.measures(log, ["width"])
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.measures("meas tran width when v(a)=0.35 rise=5 failed!\nwidth = 1e-9\n", ["width"])
+
+
+def test_fatal_lines_are_found():
+    assert ngspice.FATAL.search("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert ngspice.FATAL.search("Error: no such vector v(x)")
+    assert not ngspice.FATAL.search("Total analysis time (seconds) = 3")

@@ -1,0 +1,171 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import spacing  # noqa: E402
+from kobring.measure import MeasureError  # noqa: E402
+
+PERIOD = 200e-12
+
+
+def phase_edges(offsets, cycles=5):
+    """Rising edges of eight phases at k * T/8 plus an offset each."""
+    return [np.arange(cycles) * PERIOD + k * PERIOD / 8 + offsets[k] for k in range(8)]
+
+
+# SPACINGS
+
+def test_even_phases_give_25_ps():
+    assert spacing.spacings(phase_edges(np.zeros(8)), PERIOD) == pytest.approx(np.full(8, 25e-12), abs=1e-16)
+
+
+def test_a_late_phase_widens_the_spacing_before_it_and_narrows_the_one_after():
+    offsets = np.zeros(8)
+    offsets[3] = 2e-12
+    steps = spacing.spacings(phase_edges(offsets), PERIOD)
+    assert steps[2] == pytest.approx(27e-12)
+    assert steps[3] == pytest.approx(23e-12)
+    assert np.delete(steps, [2, 3]) == pytest.approx(np.full(6, 25e-12))
+
+
+def test_the_wrap_from_phase_seven_to_phase_zero_is_counted():
+    offsets = np.zeros(8)
+    offsets[7] = -1.5e-12
+    steps = spacing.spacings(phase_edges(offsets), PERIOD)
+    assert steps[7] == pytest.approx(26.5e-12)
+    assert steps.sum() == pytest.approx(PERIOD)
+
+
+def test_phases_out_of_order_fail():
+    edges = phase_edges(np.zeros(8))
+    edges[2], edges[5] = edges[5], edges[2]
+    with pytest.raises(MeasureError):
+        spacing.spacings(edges, PERIOD)
+
+
+def test_a_missing_phase_fails():
+    with pytest.raises(MeasureError):
+        spacing.spacings(phase_edges(np.zeros(8))[:7], PERIOD)
+    edges = phase_edges(np.zeros(8))
+    edges[4] = np.array([])
+    with pytest.raises(MeasureError):
+        spacing.spacings(edges, PERIOD)
+
+
+# WORST DEPARTURE
+
+def test_worst_departure_keeps_sign_and_picks_either_order():
+    assert spacing.worst_departure([25e-12, 27e-12, 22e-12], 25e-12) == (2, pytest.approx(-3e-12))
+    assert spacing.worst_departure([22e-12, 27e-12, 25e-12], 25e-12) == (0, pytest.approx(-3e-12))
+    assert spacing.worst_departure([26e-12, 21.5e-12, 28.9e-12], 25e-12) == (2, pytest.approx(3.9e-12))
+    assert spacing.worst_departure([28.9e-12, 21.5e-12, 26e-12], 25e-12) == (0, pytest.approx(3.9e-12))
+
+
+def test_worst_departure_refuses_nothing_or_nan():
+    with pytest.raises(MeasureError):
+        spacing.worst_departure([], 25e-12)
+    with pytest.raises(MeasureError):
+        spacing.worst_departure([25e-12, np.nan], 25e-12)
+
+
+# BUFFER MEASUREMENTS
+
+def square(high, cycles=6, points=4000):
+    time = np.linspace(0, cycles * PERIOD, points)
+    return time, np.where((time % PERIOD) < high * PERIOD, 0.7, 0.0)
+
+
+def test_duty_of_a_forty_percent_wave():
+    time, value = square(0.4)
+    assert spacing.duty(time, value, 0.35) == pytest.approx(0.4, abs=0.01)
+
+
+def test_duty_of_a_flat_line_fails():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(MeasureError):
+        spacing.duty(time, np.zeros(100), 0.35)
+
+
+def test_lateness_is_output_minus_reference():
+    reference = np.array([0.0, 200e-12, 400e-12])
+    assert spacing.lateness(reference, reference + 30e-12, PERIOD) == pytest.approx(np.full(3, 30e-12))
+    assert spacing.lateness(reference + 30e-12, reference + 200e-12, PERIOD) == pytest.approx(np.full(3, 170e-12))
+
+
+def test_lateness_fails_on_a_missing_edge():
+    reference = np.array([0.0, 200e-12, 400e-12])
+    with pytest.raises(MeasureError):
+        spacing.lateness(reference, np.array([30e-12, 430e-12]), PERIOD)
+    with pytest.raises(MeasureError):
+        spacing.lateness(reference, np.array([30e-12, 230e-12]), PERIOD)
+
+
+def test_charge_capacitance_of_a_known_capacitor():
+    time = np.linspace(0, 1e-9, 5001)
+    swing, capacitance = 0.5, 0.8e-15
+    voltage = swing * np.clip((time % PERIOD - 50e-12) / 40e-12, 0, 1)
+    current = capacitance * np.gradient(voltage, time)
+    edges = np.array([270e-12, 470e-12, 670e-12])
+    assert spacing.charge_capacitance(time, current, edges, PERIOD, swing) == pytest.approx(capacitance, rel=0.02)
+    assert spacing.charge_capacitance(time, -current, edges, PERIOD, swing) == pytest.approx(-capacitance, rel=0.02)
+
+
+def test_charge_capacitance_fails_at_the_record_end():
+    time = np.linspace(0, 1e-9, 501)
+    with pytest.raises(MeasureError):
+        spacing.charge_capacitance(time, np.zeros(501), np.array([990e-12]), PERIOD, 0.5)
+
+
+# NETLIST WITH MISMATCH
+
+CELLS = """.subckt inner a b vss
+Nn1 a b vss vss nmos_lvt l=20n nfin=1
+Cw a vss {cwire}
+.ends
+.subckt outer a b c vdd
++ vss
+Nn2 c a vss vss nmos_lvt l=20n nfin=2
+Xin a b vss inner
+Rr a c {1k*rscale}
+.ends
+"""
+
+
+def test_every_device_gets_its_own_offset_in_a_fixed_order(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(CELLS)
+    cells = spacing.read_cells(path)
+    assert cells["outer"][0].split()[-1] == "vss"
+    assert spacing.device_count("outer", cells) == 2
+
+    definitions = []
+    name = spacing.uniquify("outer", "3", cells, iter([0.01, -0.02]), definitions)
+    text = "\n".join(definitions)
+    assert name == "outer__3"
+    assert "Nn2 c a vss vss nmos_lvt l=20n nfin=2 delvtrand=0.01" in text
+    assert "Nn1 a b vss vss nmos_lvt l=20n nfin=1 delvtrand=-0.02" in text
+    assert "Xin a b vss inner__3_Xin" in text
+    assert "Rr a c {1k*rscale}" in text
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(spacing.ngspice.SimulationError):
+        spacing.read_cells(tmp_path / "absent.sp")
+
+
+def test_seeds_repeat_and_differ(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(CELLS)
+    cells = {**spacing.read_cells(path)}
+    for block in ("bias", "ring", "band", "trim", "obuf", "tap"):
+        cells[f"kobring_{block}"] = cells["outer"]
+    first = spacing.Ring(cells, 7, 0.015, 15, 512).definitions
+    assert spacing.Ring(cells, 7, 0.015, 15, 512).definitions == first
+    assert spacing.Ring(cells, 8, 0.015, 15, 512).definitions != first
+    offsets = [float(word.split("=")[1]) for text in first for word in text.split() if word.startswith("delvtrand")]
+    assert len(offsets) == 2 * 20
+    assert 0.005 < np.std(offsets) < 0.03

@@ -43,7 +43,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cells", type=Path, help="netlist of the other blocks (default: spice/kobring_*.sp)")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "div2_sweep")
+    parser.add_argument("--ceiling", type=float, default=divider.CEILING_GHZ, help="top of the high-edge search (GHz)")
     options = parser.parse_args()
+    options.out = options.out.resolve()
     options.out.mkdir(parents=True, exist_ok=True)
     if options.cells:
         others = [options.cells.resolve()]
@@ -70,7 +72,7 @@ def main():
                 f_low = divider.bisect_edge(lambda ghz: divider.div2_passes(ghz, vdd, record), divider.START_GHZ,
                                             divider.FLOOR_GHZ, RESOLUTION_GHZ)
                 f_high = divider.bisect_edge(lambda ghz: divider.div2_passes(ghz, vdd, record), divider.START_GHZ,
-                                             divider.CEILING_GHZ, RESOLUTION_GHZ)
+                                             options.ceiling, RESOLUTION_GHZ)
             else:
                 f_low = f_high = divider.START_GHZ
             swing = divider.div2_swing(SWING_GHZ, vdd, record)[0]

@@ -18,18 +18,18 @@ SWING_GHZ = (3.5, 4.5, 5.5)
 LOW_RATE_GHZ = (0.0, 1.0, 2.0, 3.0, 3.5)  # 0 holds the clock still
 
 SETTLE_CYCLES = 4  # input cycles before the DIV2 check starts
-CHECK_CYCLES = 24  # input cycles over which every output period must be two input periods
+CHECK_CYCLES = 20  # input cycles over which every output period must be two input periods
 HYSTERESIS = 0.025  # V of differential output that an edge must pass on either side
 CHAIN_SETTLE = 4  # input cycles before the chain's toggles are counted
-CHAIN_WINDOW = 22  # input cycles over which the chain's toggles are counted
-STILL_NS = 8.0  # length of the run with the clock held still
+CHAIN_WINDOW = 18  # input cycles over which the chain's toggles are counted
+STILL_NS = 6.0  # length of the run with the clock held still
 DIVSEL_4G = (0, 0)  # divide by 8, so fb_clk toggles every 8 input cycles
 SOURCE_OHM = 1000  # ring node source impedance
 
 # Every run uses this largest step and no other. A step that spans a regenerating edge of the taps,
 # latches or counter can make a Newton attempt fail, and ngspice then retries from the failed iterate,
-# which the kit's OSDI model cannot recover from. 2 ps resolves those edges at every corner.
-MAX_STEP = 2e-12
+# which the kit's OSDI model cannot recover from. At ff and -40 C some runs stalled at 2 ps, so the step is 1.5 ps.
+MAX_STEP = 1.5e-12
 
 
 # MEASUREMENTS
@@ -166,11 +166,16 @@ def deck(ghz, vdd, stop, chain):
     else:
         lines += ["* counter clock input: its first clock inverter",
                   "Nnck ckload cmos 0 0 nmos_lvt l=20n nfin=2",
-                  "Npck ckload cmos vdd vdd pmos_lvt l=20n nfin=2"]
+                  "Npck ckload cmos vdd vdd pmos_lvt l=20n nfin=2",
+                  "* clock gates of the counter's second inverter and flip-flops",
+                  "Cck ckload 0 1f"]
         nets, saved = ("n0", "n4", "ckp", "ckn", "ckload"), "v(outp) v(outn) v(cmos)"
     lines += [f"Cw{net} {net} 0 {{cwire}}" for net in nets]
 
-    # The run starts from the operating point, as in the closed loop, with neither .ic nor uic.
+    # The run starts from the operating point, as in the closed loop, with neither .ic nor uic. At -40 C
+    # the counter's stack nodes are held only by sub-picoampere leakage and the operating point does not
+    # converge, so every node gets 10 Gohm to ground (under 0.1 nA at the supply).
+    lines.append(".options rshunt=1e10")
     lines.append(f".tran {MAX_STEP:.4e} {stop:.4e} 0 {MAX_STEP:.4e}")
     lines += [".control", "run", "meas tran idiv avg i(vdiv) from={:.4e} to={:.4e}".format(stop / 2, stop),
               f"wrdata wave.txt {saved}", ".endc"]

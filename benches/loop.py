@@ -1,4 +1,11 @@
-"""Closed loop of the whole IP in the 5.0 GHz mode: preset, phase step, lock and power."""
+"""Closed loop in the 5.0 GHz mode: preset on transistors, lock check on transistors, settling run.
+
+The whole IP on transistors costs about 40 ms of CPU a time point at the 2 ps step that the kit's models
+need, so 250 ns of it would take about 90 minutes. The specification's two-run form is used instead: ten
+reference cycles of the whole IP on transistors, started in lock with the phase step, show the count and
+the sign of the correction, and a settling run with the oscillator and divider behavioural (fitted to the
+transistor preset runs of the same corner) and the rest on transistors shows the settled lock.
+"""
 
 import argparse
 import math
@@ -16,16 +23,25 @@ REF_PERIOD = 4e-9
 RATIO = 20
 STEP = 20e-12
 SETTLED_RUN = 250e-9
+CHECK_CYCLES = 10
 EDGE = 20e-12
-PRESET_RUN = 11e-9
-COUNT_START = 3e-9
+PRESET_RUN = 8e-9
+COUNT_START = 2.5e-9
 TOLERANCE = 2e-4  # relative frequency error of the preset, about 0.25 mV of vctrl
+GAIN_GUESS = 0.8  # Kvco as a share of f per volt, for the first secant step only
+BAND_START = 12
+PRESET_RUNS = 8
 MODE = {"divsel1": 1, "divsel0": 0, "icp4": 1, "icp3": 0, "icp2": 1, "icp1": 0, "icp0": 0}  # divide by 20, 20 units
 
 PORTS = ("ref pd preset cp_en icp4 icp3 icp2 icp1 icp0 band3 band2 band1 band0 "
          + " ".join(f"therm{k}" for k in range(30, -1, -1))
          + " bin4 bin3 bin2 bin1 bin0 divsel1 divsel0 "
          + " ".join(f"ph{k}" for k in range(8)) + " fb_clk win_hi win_lo vctrl vdd vss")
+
+# The kit's gate-current model has a kink that stalls Newton on steps above about 3 ps, so the step is held
+# to 2 ps. rshunt puts 1 GOhm from every node to ground, which gives the operating point a DC path at nodes that
+# only leakage holds, and moves vctrl on 81 pF by about 1 uV over a run.
+TRANSISTOR_OPTIONS = ".options method=trap rshunt=1e9"
 
 
 def codes(band, trim):
@@ -41,8 +57,7 @@ def reference_wave(first_edge, stop, step_at):
     """PWL points of the reference: rising edges every period from first_edge, STEP later from step_at on."""
     points, edge = [(0.0, 0.0)], first_edge
     while edge < stop:
-        late = STEP if edge >= step_at else 0.0
-        rise = edge + late
+        rise = edge + (STEP if edge >= step_at else 0.0)
         for time, level in ((rise - EDGE / 2, 0), (rise + EDGE / 2, 1), (rise + REF_PERIOD / 2 - EDGE / 2, 1),
                             (rise + REF_PERIOD / 2 + EDGE / 2, 0)):
             if time > points[-1][0]:
@@ -51,22 +66,10 @@ def reference_wave(first_edge, stop, step_at):
     return points
 
 
-def deck(vctrl, band, trim, stop, reference=None, enable_at=None, model=False):
-    """The IP with its lane loads and stimuli. Without a reference the pump stays off."""
-    lines = [f".include {ngspice.ROOT / 'spice' / 'kobring_top.sp'}"]
-    if model:
-        lines += [f".include {path}" for path in sorted((ngspice.ROOT / "model").glob("*.sp"))]
-        lines += [f".param band_code={band} trim_code={trim}", ngspice.kit_cells(["BUFx2_ASAP7_75t_R"])]
-    lines += ["vdd vdd 0 {vdd}", "vlane vlane 0 {vdd}", "vpd pd 0 0", "vpreset preset 0 0"]
+def stimulus(band, trim, reference, enable_at):
+    """Supplies, static pins, the reference through 100 ohm and a kit buffer, and the pump enable."""
+    lines = ["vdd vdd 0 {vdd}", "vpd pd 0 0", "vpreset preset 0 0"]
     lines += [f"v{name} {name} 0 {{vdd * {level}}}" for name, level in codes(band, trim).items()]
-    lines.append(f"xtop {PORTS.replace(' vss', ' 0')} kobring_top")
-
-    # lane loads: 20 fF and one inverter of four INVx2 on every phase
-    for k in range(8):
-        lines += [f"clane{k} ph{k} 0 20f", f"nlane{k}n lane{k} ph{k} 0 0 nmos_rvt l=20n nfin=24",
-                  f"nlane{k}p lane{k} ph{k} vlane vlane pmos_rvt l=20n nfin=24", f"clane{k}out lane{k} 0 1f"]
-
-    # reference through 100 ohm and a kit buffer, with the pump enabled after the preset phase
     lines.append("xrefbuf 0 vdd refin ref BUFx2_ASAP7_75t_R")
     if reference:
         wave = " ".join(f"{time:.6e} {{vdd * {level}}}" for time, level in reference)
@@ -74,100 +77,180 @@ def deck(vctrl, band, trim, stop, reference=None, enable_at=None, model=False):
                   f"vcpen cp_en 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {{vdd}})"]
     else:
         lines += ["vrefsrc refin 0 0", "vcpen cp_en 0 0"]
+    return lines
+
+
+def ip_deck(vctrl, band, trim, stop, reference=None, enable_at=None, model=False):
+    """The whole IP with its lane loads. Without a reference the pump stays off."""
+    lines = [f".include {ngspice.ROOT / 'spice' / 'kobring_top.sp'}"]
+    if model:
+        lines += [f".include {path}" for path in sorted((ngspice.ROOT / "model").glob("*.sp"))]
+        lines += [f".param band_code={band} trim_code={trim}", ngspice.kit_cells(["BUFx2_ASAP7_75t_R"])]
+    lines += stimulus(band, trim, reference, enable_at)
+    lines += ["vlane vlane 0 {vdd}", f"xtop {PORTS.replace(' vss', ' 0')} kobring_top"]
+
+    # lane loads: 20 fF and one inverter of four INVx2 on every phase
+    for k in range(8):
+        lines += [f"clane{k} ph{k} 0 20f", f"nlane{k}n lane{k} ph{k} 0 0 nmos_rvt l=20n nfin=24",
+                  f"nlane{k}p lane{k} ph{k} vlane vlane pmos_rvt l=20n nfin=24", f"clane{k}out lane{k} 0 {{cwire}}"]
 
     # start: ring kicked differentially, vctrl at its preset
     lines.append(f".ic v(xtop.n0)=0 v(xtop.n4)={{vdd / 2}} v(vctrl)={vctrl:.6f} v(xtop.xlf.vc1)={vctrl:.6f}")
-    # The kit's gate-current model has a kink that stalls Newton on larger steps, so the step is held to 2 ps.
-    lines += [".options method=trap", f".tran 1p {stop:.4e} 0 2p"]
+    lines += [TRANSISTOR_OPTIONS, f".tran 1p {stop:.4e} 0 2p"]
     probes = "v(xtop.n0) v(xtop.n4) v(ref) v(fb_clk) v(vctrl)"
-    lines += [".control", "run", f"wrdata wave.txt {probes}", "meas tran supply avg i(vdd) from=" f"{max(0, stop - 100e-9):.4e} to={stop:.4e}",
-              "print supply", ".endc"]
+    lines += [".control", "run", f"wrdata wave.txt {probes}",
+              f"meas tran supply avg i(vdd) from={max(0.0, stop - 5 * REF_PERIOD):.4e} to={stop:.4e}", ".endc"]
     return "\n".join(lines)
 
 
-def waves(folder):
-    time, (n0, n4, ref, fb, vctrl) = ngspice.read_table(folder / "wave.txt", 5)
-    return time, n0 - n4, ref, fb, vctrl
+def settle_deck(vctrl, fit, reference, enable_at, stop, model=False):
+    """Bias, PFD, pump, filter and comparators on transistors around the fitted oscillator and divider."""
+    lines = [f".include {ngspice.ROOT / 'model' / 'kobring_oscdiv.sp'}"]
+    if model:
+        lines += [f".include {ngspice.ROOT / 'model' / name}.sp" for name in
+                  ("parameters", "kobring_bias", "kobring_pfd", "kobring_cp", "kobring_lf", "kobring_wcomp")]
+        lines.append(ngspice.kit_cells(["BUFx2_ASAP7_75t_R"]))
+    lines += stimulus(fit["band"], fit["trim"], reference, enable_at)
+    lines += ["xbias pd nbias pbias icp_ref vdd 0 kobring_bias",
+              "xpfd ref fb_clk up upb dn dnb vdd 0 kobring_pfd",
+              "xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 cp_en vctrl icp_ref vdd 0 kobring_cp",
+              "xlf vctrl preset vmid vdd 0 kobring_lf",
+              "xwcomp vctrl nbias vmid win_hi win_lo vdd 0 kobring_wcomp",
+              f"xosc vctrl fb_clk vdd 0 kobring_oscdiv f0={fit['f0']:.8e} v0={fit['v0']:.6f} gain={fit['gain']:.6e}"
+              f" ratio={RATIO} phase0={fit['phase0']:.8f}"]
+    lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "icp_ref", "up", "upb", "dn", "dnb",
+                                                         "vctrl", "vmid", "win_hi", "win_lo", "fb_clk")]
+    lines.append(f".ic v(vctrl)={vctrl:.6f} v(xlf.vc1)={vctrl:.6f}")
+    lines += [TRANSISTOR_OPTIONS, f".tran 1p {stop:.4e} 0 2p"]
+    lines += [".control", "run", "wrdata settle.txt v(ref) v(fb_clk) v(vctrl)", ".endc"]
+    return "\n".join(lines)
 
 
 def free_run(vctrl, band, trim, model, index):
-    """Ring frequency and feedback edges with the pump off."""
-    ngspice.run(f"preset{index}", deck(vctrl, band, trim, PRESET_RUN, model=model), minutes=10, cells=not model)
-    time, differential, _, fb, _ = waves(ngspice.environment()[0])
+    """Ring frequency and feedback edges of the whole IP with the pump off."""
+    ngspice.run(f"preset{index}", ip_deck(vctrl, band, trim, PRESET_RUN, model=model), minutes=15, cells=not model)
+    time, (n0, n4, _, fb, _) = ngspice.read_table(ngspice.environment()[0] / "wave.txt", 5)
     vdd, _ = ngspice.corner()
-    return measure.frequency(time, differential, 0.0, start=COUNT_START), measure.crossings(time, fb, vdd / 2)
+    return measure.frequency(time, n0 - n4, 0.0, start=COUNT_START), measure.crossings(time, fb, vdd / 2)
 
 
-def preset(band, trim, model):
-    """Secant search of vctrl for TARGET_HZ with the pump off. Returns vctrl, frequency and feedback edges."""
+def next_vctrl(points, vdd):
+    """Secant step on the band's points, or a first step from the guessed gain."""
+    (v1, f1), (v2, f2) = ([(0.0, 0.0)] + points)[-2:] if len(points) == 1 else points[-2:]
+    if len(points) == 1 or f1 == f2:
+        slope = GAIN_GUESS * f2
+    else:
+        slope = (f2 - f1) / (v2 - v1)
+    return v2 + (TARGET_HZ - f2) / slope, slope
+
+
+def preset(trim, model):
+    """Band and vctrl for TARGET_HZ with the pump off: secant on vctrl, a band step when the point leaves the window."""
     vdd, _ = ngspice.corner()
     low, high = 0.35 * vdd, 0.65 * vdd
-    tried = []
-    for index, vctrl in enumerate((low + 0.3 * (high - low), low + 0.7 * (high - low))):
-        frequency, edges = free_run(vctrl, band, trim, model, index)
-        tried.append((vctrl, frequency, edges))
-    for index in range(2, 10):
-        (v1, f1, _), (v2, f2, edges) = tried[-2], tried[-1]
-        if abs(f2 / TARGET_HZ - 1) < TOLERANCE:
-            return v2, f2, edges, index
-        if f1 == f2:
-            break
-        vctrl = min(vdd, max(0.0, v2 + (TARGET_HZ - f2) * (v2 - v1) / (f2 - f1)))
-        frequency, edges = free_run(vctrl, band, trim, model, index)
-        tried.append((vctrl, frequency, edges))
-    vctrl, frequency, edges = tried[-1]
-    if abs(frequency / TARGET_HZ - 1) >= TOLERANCE:
-        raise ngspice.SimulationError(f"vctrl search ended at {frequency / 1e9:.4f} GHz with vctrl {vctrl:.4f} V")
-    return vctrl, frequency, edges, len(tried)
+    band, tried, runs = BAND_START, {}, 0
+    while runs < PRESET_RUNS:
+        points = tried.setdefault(band, [])
+        vctrl = 0.5 * vdd if not points else min(vdd, max(0.0, next_vctrl([(v, f) for v, f, _ in points], vdd)[0]))
+        frequency, edges = free_run(vctrl, band, trim, model, runs)
+        runs += 1
+        points.append((vctrl, frequency, edges))
+        estimate, slope = next_vctrl([(v, f) for v, f, _ in points], vdd)
+        if abs(frequency / TARGET_HZ - 1) < TOLERANCE and low <= vctrl <= high:
+            return {"band": band, "trim": trim, "v0": vctrl, "f0": frequency, "gain": slope, "edges": edges, "runs": runs}
+        if estimate > high and band < 15:
+            band += 1
+        elif estimate < low and band > 0:
+            band -= 1
+    raise ngspice.SimulationError(f"no band and vctrl gave {TARGET_HZ / 1e9:g} GHz within the window in {runs} runs")
 
 
-def closed_loop(vctrl, band, trim, edges, model):
-    """Pump enabled on the last free-run edge, reference stepped a few cycles later."""
-    if edges.size < 2:
-        raise measure.MeasureError("the divider gave fewer than two edges in the free run")
-    first = edges[-1] - REF_PERIOD * math.floor((edges[-1] - 2e-9) / REF_PERIOD)
-    enable_at = edges[-1] - REF_PERIOD / 4
-    step_at = edges[-1] + 2.5 * REF_PERIOD
-    stop = step_at + SETTLED_RUN
-    reference = reference_wave(first, stop, step_at)
-    log = ngspice.run("loop", deck(vctrl, band, trim, stop, reference, enable_at, model), minutes=40, cells=not model)
-    time, _, ref, fb, control = waves(ngspice.environment()[0])
-    return log, time, ref, fb, control, enable_at, step_at
+def timing(edges):
+    """First reference edge and pump enable, aligned with the free run's first settled feedback edge."""
+    edges = edges[edges > 1.5e-9]
+    if edges.size < 1:
+        raise measure.MeasureError("the divider gave no edge in the free run")
+    first = edges[0] - REF_PERIOD * math.floor((edges[0] - 1e-9) / REF_PERIOD)
+    return first, edges[0] - REF_PERIOD / 4, edges[0]
 
 
-def judge(time, ref, fb, enable_at, step_at):
+def phase_errors(time, ref, fb, enable_at):
     vdd, _ = ngspice.corner()
     reference = measure.crossings(time, ref, vdd / 2)
     reference = reference[(reference > enable_at) & (reference < time[-1] - REF_PERIOD / 2)]
-    feedback = measure.crossings(time, fb, vdd / 2)
-    errors, counts = measure.edge_errors(reference, feedback, REF_PERIOD)
-    after = reference > step_at
-    return measure.lock_verdict(errors[after], counts[after], STEP), errors, reference
+    errors, counts = measure.edge_errors(reference, measure.crossings(time, fb, vdd / 2), REF_PERIOD)
+    return reference, errors, counts
+
+
+def correction_sign(errors, vctrl_start, vctrl_end):
+    """1 when vctrl moved against the first phase error and the error shrank; a late feedback edge must raise vctrl."""
+    first, last = errors[0], errors[-1]
+    if not (np.isfinite(first) and np.isfinite(last)) or first == 0:
+        raise measure.MeasureError("the check run has no phase error to correct")
+    moved = vctrl_end - vctrl_start
+    return int(np.sign(moved) == np.sign(first) and abs(last) < abs(first))
+
+
+def agreement(model_errors, transistor_errors):
+    """Largest difference of the two phase-step responses over the common cycles, as a share of the step."""
+    cycles = min(model_errors.size, transistor_errors.size)
+    difference = np.abs(model_errors[:cycles] - transistor_errors[:cycles])
+    if cycles < 2 or not np.all(np.isfinite(difference)):
+        raise measure.MeasureError("the runs have no common settled cycles to compare")
+    return 100 * difference.max() / STEP
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--band", type=int, default=12, help="band code of the preset")
     parser.add_argument("--trim", type=int, default=512, help="trim code of the preset")
-    parser.add_argument("--model", action="store_true", help="behavioural blocks from model/ in place of the transistors")
+    parser.add_argument("--model", action="store_true", help="behavioural blocks from model/ in the transistor runs")
     args = parser.parse_args()
-
-    vctrl, frequency, edges, runs = preset(args.band, args.trim, args.model)
-    log, time, ref, fb, control, enable_at, step_at = closed_loop(vctrl, args.band, args.trim, edges, args.model)
-    locked, errors, reference = judge(time, ref, fb, enable_at, step_at)
+    folder = ngspice.environment()[0]
     vdd, _ = ngspice.corner()
+
+    # preset: band and vctrl on the whole IP
+    fit = preset(args.trim, args.model)
+    first, enable_at, aligned = timing(fit["edges"])
+
+    # transistor check: ten reference cycles from lock, reference stepped late
+    stop = enable_at + (CHECK_CYCLES + 0.5) * REF_PERIOD
+    reference = reference_wave(first, stop, enable_at)
+    log = ngspice.run("check", ip_deck(fit["v0"], fit["band"], fit["trim"], stop, reference, enable_at, args.model),
+                      minutes=30, cells=not args.model)
+    time, (_, _, ref, fb, vctrl) = ngspice.read_table(folder / "wave.txt", 5)
+    check_edges, check_errors, check_counts = phase_errors(time, ref, fb, enable_at)
+    count_ok = int(check_counts.size >= CHECK_CYCLES and np.all(check_counts == 1))
+    sign_ok = correction_sign(check_errors, np.interp(enable_at, time, vctrl), vctrl[-1])
     supply = ngspice.measures(log, ["supply"])["supply"]
 
-    folder = ngspice.environment()[0]
-    np.savetxt(folder / "phase_error.txt", np.column_stack([reference, errors]), header="reference_edge_s phase_error_s")
-    tail = errors[-20:]
+    # settling run: fitted oscillator and divider, the loop's other blocks on transistors
+    fit["phase0"] = (-aligned * fit["f0"] / RATIO) % 1.0
+    settle_stop = enable_at + SETTLED_RUN + REF_PERIOD
+    ngspice.run("settle", settle_deck(fit["v0"], fit, reference_wave(first, settle_stop, enable_at), enable_at, settle_stop,
+                                      args.model), minutes=20, cells=not args.model)
+    time, (ref, fb, _) = ngspice.read_table(folder / "settle.txt", 3)
+    settle_edges, settle_errors, settle_counts = phase_errors(time, ref, fb, enable_at)
+    settle_locked = measure.lock_verdict(settle_errors, settle_counts, STEP)
+
+    np.savetxt(folder / "phase_error.txt", np.column_stack([settle_edges, settle_errors]),
+               header="settling run: reference_edge_s phase_error_s")
+    np.savetxt(folder / "check_error.txt", np.column_stack([check_edges, check_errors]),
+               header="transistor check: reference_edge_s phase_error_s")
+    tail = settle_errors[-20:]
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
-    print(f"band {args.band}, trim {args.trim}, {runs} preset runs")
-    print(f"preset_vctrl_v = {vctrl:.5f}")
-    print(f"preset_ghz = {frequency / 1e9:.5f}")
-    print(f"final_error_ps = {np.nanmean(tail) * 1e12:.3f}")
-    print(f"final_spread_ps = {np.ptp(tail) * 1e12:.3f}")
-    print(f"locked = {locked}")
+    print(f"band {fit['band']}, trim {fit['trim']}, {fit['runs']} preset runs on transistors")
+    print(f"preset_vctrl_v = {fit['v0']:.5f}")
+    print(f"preset_ghz = {fit['f0'] / 1e9:.5f}")
+    print(f"kvco_ghz_per_v = {fit['gain'] / 1e9:.4f}")
+    print(f"transistor_count_ok = {count_ok}")
+    print(f"transistor_sign_ok = {sign_ok}")
+    print(f"transistor_first_error_ps = {check_errors[0] * 1e12:.3f}")
+    print(f"transistor_last_error_ps = {check_errors[-1] * 1e12:.3f}")
+    print(f"settle_locked = {settle_locked}")
+    print(f"settle_final_error_ps = {np.nanmean(tail) * 1e12:.3f}")
+    print(f"settle_final_spread_ps = {np.ptp(tail) * 1e12:.3f}")
+    print(f"agreement_pct = {agreement(settle_errors, check_errors):.2f}")
+    print(f"locked = {int(settle_locked and count_ok and sign_ok)}")
     print(f"power_mw = {-supply * vdd * 1e3:.4f}")
     print(f"cpu_minutes = {cpu:.2f}")
 

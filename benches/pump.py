@@ -13,9 +13,9 @@ FILTER_OHMS = 5e3
 OFFSET = 10e-12                                # PFD phase error for the dead-zone check
 PERIOD = 4e-9                                  # 250 MHz reference
 RESET_RANGE = (25e-12, 40e-12)
-# Decks with logic edges keep the step at 10 ps and reltol at 1e-4. With ASAP7 BSIM-CMG in ngspice 45
-# a logic transition crossed with the default reltol and a step of 50 ps (20 ps at ff and -40 C) ends in
-# "timestep too small", even in three inverters on a slow ramp.
+# Decks with logic edges keep the step at 10 ps and reltol at 1e-4. With ASAP7 BSIM-CMG in ngspice 45, three
+# inverters on a slow ramp stop with "timestep too small" at a 50 ps step, and the window deck still stopped at
+# 20 ps with the default reltol at ff and -40 C.
 WINDOW_STEP = 10e-12
 WINDOW_OPTIONS = ".options method=trap reltol=1e-4"
 WINDOW_STOP = 0.45e-6
@@ -87,7 +87,7 @@ def farthest_from_centre(values, low, high):
 
 
 def overlap_widths(time, first, second, level):
-    """Widths of the intervals in which both signals are above level."""
+    """Widths of the intervals in which both signals are above level, from interpolated crossings."""
     both = (np.asarray(first) >= level) & (np.asarray(second) >= level)
     both = np.where(both, 1.0, 0.0)
     rises = measure.crossings(time, both, 0.5, "rise")
@@ -96,7 +96,18 @@ def overlap_widths(time, first, second, level):
     count = min(rises.size, falls.size)
     if count == 0:
         raise measure.MeasureError("the signals are never high together")
-    return falls[:count] - rises[:count]
+    edges = np.sort(np.concatenate([measure.crossings(time, first, level, "both"),
+                                    measure.crossings(time, second, level, "both")]))
+    step = float(np.max(np.diff(time)))
+
+    # move each edge of the sampled overlap onto the nearest interpolated crossing
+    def refined(moments):
+        nearest = edges[np.argmin(np.abs(edges[None, :] - moments[:, None]), axis=1)]
+        if np.any(np.abs(nearest - moments) > step):
+            raise measure.MeasureError("an overlap edge has no crossing of either signal")
+        return nearest
+
+    return refined(falls[:count]) - refined(rises[:count])
 
 
 # DECKS

@@ -12,8 +12,8 @@ BANDS = 16
 TRIM_MID = 512
 WINDOW = 0.15                 # control window half-width, share of vdd
 SOURCE_OHMS = 5e3             # loop filter resistor in front of vctrl
-SETTLE = 0.6e-9               # after each band or vctrl step
-GATE = 0.6e-9                 # frequency gate of each segment
+SETTLE = 0.5e-9               # after each band or vctrl step
+GATE = 1.0e-9                 # frequency gate of each segment
 STEP_UA = 2.0                 # known current step into vring for df/dI
 
 
@@ -114,7 +114,8 @@ def segment_frequencies(time, n0, n4, start, length, count):
 
 def start_time(time, difference, release, settled):
     """Time from release until the n0 - n4 difference oscillates at full swing: the first rising
-    crossing after which every half-cycle peak reaches 80% of the peak seen from settled on."""
+    crossing after which every half-cycle peak reaches 80% of the peak seen from settled on.
+    The record must end with the first segment, whose swing is the reference."""
     time, difference = np.asarray(time, float), np.asarray(difference, float)
     full = np.abs(difference[time >= settled]).max() if np.any(time >= settled) else 0.0
     if full <= 0:
@@ -211,14 +212,16 @@ def run_bands(vdd):
     # pd then rises and falls again, and the run counts from that fall.
     pd_source = f"pwl(0 0 30p 0 50p {{vdd}} {release:.3g} {{vdd}} {release + 20e-12:.3g} 0)"
     body = circuit(band_sources, TRIM_MID, vctrl_source, pd_source=pd_source, inject=inject)
-    # a 2 ps ceiling on the step: at 4 ps the OSDI model loses convergence on the release edge
-    body += (f".options method=trap\n.control\ntran 2p {stop:.4g} 0 2p\n"
+    # Gear with a 2 ps ceiling on the step: trap, or a 4 ps step, stops with a timestep error
+    # soon after pd falls, at -40 C even with 2 ps
+    body += (f".options method=gear\n.control\ntran 2p {stop:.4g} 0 2p\n"
              "wrdata bands.txt v(n0) v(n4) v(vring) i(Vcore)\n.endc\n")
     ngspice.run("bands", body)
     folder, _, _ = ngspice.environment()
     time_axis, (n0, n4, vring, core) = ngspice.read_table(folder / "bands.txt", 4)
     frequencies = segment_frequencies(time_axis, n0, n4, start, length, len(segments))
-    startup = start_time(time_axis, n0 - n4, release + 10e-12, start - GATE)
+    first = time_axis <= start + length
+    startup = start_time(time_axis[first], (n0 - n4)[first], release + 10e-12, start)
     window = (time_axis > stop - length - GATE) & (time_axis <= stop - length)
     power = -np.mean(core[window]) * vdd
     vring_mid = float(np.mean(vring[window]))

@@ -59,7 +59,9 @@ def duty(time, value, level, start=0.0):
 
 def charge_capacitance(time, current, edges, period, swing):
     """Mean charge drawn over a half period centred on each edge, divided by the swing."""
-    time, current = measure._checked(time, current)
+    time, current = np.asarray(time, float), np.asarray(current, float)
+    if time.shape != current.shape or time.size < 2 or not np.all(np.isfinite(current)):
+        raise measure.MeasureError("time and current must be equal arrays of finite values")
     edges = np.asarray(edges, float)
     if edges.size == 0 or swing == 0:
         raise measure.MeasureError("no edges or no swing")

@@ -20,7 +20,7 @@ position                phase buffer                  reason
 ======================= ============================= ==========================================
 input pull-down         16 x nmos_lvt nfin=1 a side   starts the rising output edge (through xb)
 input pull-up           4 x pmos_lvt nfin=1 a side    weak, which also lowers the trip point
-cross-coupled pair      2 instances of each device    a quarter of the input pull-up
+cross-coupled pair      2 instances of each device    half the input pull-up
 lane driver on xb       16 x pmos_lvt, 8 x nmos_lvt   its pull-up sets the 50% crossing into the lane
 dummy driver on x       one pmos nfin=16, one nmos 8  equal load on x and xb, output left open
 ======================= ============================= ==========================================
@@ -37,12 +37,12 @@ The tap has the same input fins, so every ring node sees one load, but its devic
 fewer instances (four nfin=4 pull-downs and two nfin=2 pull-ups a side), because its timing never
 reaches a phase output. It drives its output from ``xb`` with an nfin=4 inverter.
 
-=========== ======================= ========================================
-block       ports                   load
-=========== ======================= ========================================
-kobring_obuf in inb out vdd vss     20 fF and one inverter of four INVx2
-kobring_tap  in inb out vdd vss     divide-by-two clock input (ckp or ckn)
-=========== ======================= ========================================
+============= ======================= ========================================
+block         ports                   load
+============= ======================= ========================================
+kobring_obuf  in inb out vdd vss      20 fF and one inverter of four INVx2
+kobring_tap   in inb out vdd vss      divide-by-two clock input (ckp or ckn)
+============= ======================= ========================================
 
 ``out`` is in phase with ``in`` in both blocks.
 
@@ -55,34 +55,33 @@ on its own supply, and the tap drives 3 fF. Delay runs from the input crossing t
 ``vdd``/2. Input capacitance is the charge drawn over each input edge divided by the swing, so it
 includes the Miller charge. Power is the block's own supply at 5.0 GHz.
 
-All figures are schematic runs.
+All figures are schematic runs at 5.0 GHz with a 0.45 V drive.
 
-======== ====== ========== ======== ======== ========= ======= ======== ========
-process  temp   obuf delay tap delay obuf duty tap duty  Cin     obuf P   tap P
-         (C)    (ps)       (ps)     (%)      (%)       (fF)    (uW)     (uW)
-======== ====== ========== ======== ======== ========= ======= ======== ========
-tt       25     34.4       28.1     54.4     44.0      0.52    81.6     23.4
-tt       -40    32.3       27.1     54.5     44.3      0.52    79.1     21.4
-tt       125    36.5       29.0     54.5     43.6      0.53    87.2     27.7
-ss       -40    43.3       31.7     52.9     45.2      0.45    65.5     15.6
-ss       125    48.1       33.7     52.5     44.3      0.46    69.4     19.2
-ff       -40    23.3       24.1     56.4     42.9      0.62    99.2     32.1
-ff       125    26.8       25.7     56.5     42.5      0.62    111.3    41.8
-======== ====== ========== ======== ======== ========= ======= ======== ========
+======== ====== ========== ========= ========== ========= ======= ======== ========
+process  temp   obuf delay tap delay obuf duty  tap duty  Cin     obuf P   tap P
+         (C)    (ps)       (ps)      (%)        (%)       (fF)    (uW)     (uW)
+======== ====== ========== ========= ========== ========= ======= ======== ========
+tt       25     37.1       26.3      54.2       48.3      1.16    84.4     28.9
+tt       -40    36.8       26.4      53.7       48.3      1.15    81.9     26.7
+tt       125    36.4       25.5      55.1       48.5      1.18    90.5     34.0
+ss       -40    41.7       30.3      56.0       48.7      1.01    66.0     18.9
+ss       125    41.2       29.9      57.7       48.6      1.04    69.9     23.2
+ff       -40    32.8       23.4      51.8       47.8      1.32    104.8    40.5
+ff       125    32.2       22.3      53.3       48.2      1.35    118.1    51.5
+======== ====== ========== ========= ========== ========= ======= ======== ========
 
-The capacitance on ``in`` and ``inb`` agrees within 0.001 fF at every corner, and the tap's input
-matches the buffer's. Each ring node therefore carries about 2.1 fF at tt from two buffers and two
-taps. At tt and 5.0 GHz eight buffers take 0.65 mW and eight taps 0.19 mW, against budgets of 1.2 mW
-and 0.4 mW.
+``in`` and ``inb`` of the buffer and ``in`` of the tap agree within 0.01 fF at every corner. Each ring
+node therefore carries about 4.6 fF at tt from two buffers and two taps, and the ring must be sized
+for it. At tt and 5.0 GHz eight buffers take 0.68 mW and eight taps 0.23 mW, against budgets of
+1.2 mW and 0.4 mW.
 
-The output duty is not 50% because each input inverter trips near ``vdd``/2, above the middle of the
-ring's swing. Only rising edges carry the phase, so the buffer's duty does not enter the spacing.
-The tap's 43 to 45% reaches the divide-by-two as ``ckp`` and ``ckn`` low together for about 5% of the
-period. A ``pmos_rvt`` input moved the duty to 46 to 50% but added 6 ps of buffer delay at every
-corner, so it was not kept.
+The buffer's duty is above 50% because only the rising output edge was optimised. The phase is carried
+by rising edges alone, so the duty does not enter the spacing. A ``pmos_rvt`` input pull-up was tried
+on the first version to centre the trip point. It moved the duty toward 50% but added 6 ps of delay,
+so it was not kept.
 
 We run the testbench at 2 ps steps (100 a cycle). At 4 ps steps ngspice stopped on a collapsed time
-step at -40 C (tt and ss) with the trouble reported at the input node.
+step at -40 C (tt and ss), with the trouble reported at the input node.
 
 Phase spacing
 -------------
@@ -101,19 +100,46 @@ the measured frequency over 5.0 GHz. Every run starts from initial conditions wi
 preset to its last settled value, because the supply takes tens of cycles to settle and the
 operating point with the ring's preset asserted does not always converge.
 
-======================= ===================================================================
-figure                  meaning
-======================= ===================================================================
-``error_ps``            worst departure from 25 ps over every seed and adjacent spacing
-``sigma_ps``            standard deviation of the spacing errors about their per-spacing mean
-``systematic_ps``       largest per-spacing mean error over the seeds
-``samples``, ``band``   seeds run and the band used
-``vctrl_min_v``, ``_max`` range of the tuned control voltage
-``cpu_minutes``         CPU time of the whole run, ngspice included
-======================= ===================================================================
+================================ ====================================================================
+figure                           meaning
+================================ ====================================================================
+``error_ps``                     worst departure from 25 ps over every seed and adjacent spacing
+``sigma_ps``                     standard deviation of the spacing errors about their per-spacing mean
+``systematic_ps``                largest per-spacing mean error over the seeds
+``samples``, ``band``            seeds run and the band used
+``vctrl_min_v``, ``vctrl_max_v`` range of the tuned control voltage
+``cpu_minutes``                  CPU time of the whole run, ngspice included
+================================ ====================================================================
 
 The option ``--blocks`` limits the mismatch to some blocks while every seed keeps its own draws,
 which splits the error between the ring and the buffers. The 200-seed run is the same script with
 ``--samples 200``. A run that stops on a collapsed time step is repeated at 3 ps and then 2 ps steps.
 Kit standard cells inside a listed block keep their devices without offsets, because their netlists
 use M devices.
+
+Results
+~~~~~~~
+
+The ring, band and trim were still being sized while these runs were made, and the ring at that time
+did not reach 5.0 GHz at ss with the present buffer load (band 15 gave 4.46 GHz at ``vmid`` and
+4.78 GHz at 0.632 V, so the bench stopped with an error). The buffer contribution was therefore measured on a stand-in: the ring and trim
+netlists as they stood earlier in the day, with the ring's fixed supply source raised from 24 to 96
+fins so that band 15 runs near 5.0 GHz. Offsets were applied to the buffers and taps only
+(``--blocks obuf,tap``), and the tolerance was widened to 3% because this ring's gain is low. Its
+runs landed at 4.85 to 4.89 GHz and were scaled to 5.0 GHz.
+
+=============================== ==========
+figure (schematic, ss, 125 C)   value
+=============================== ==========
+``error_ps``                    1.74
+``sigma_ps``                    0.56
+``systematic_ps``               0.21
+``samples``                     20
+``cpu_minutes``                 14.2
+=============================== ==========
+
+The buffers alone use 1.74 ps of the specification's 2.5 ps. With the first buffer version, two
+seeds with every block carrying offsets (on an earlier ring) gave 4.9 and 6.0 ps, while three seeds
+with offsets on the buffers and taps alone gave 3.2 to 3.9 ps. The rest comes from the ring, whose
+stage devices are single instances. The whole bench, with every block carrying offsets on the final
+ring, has not been run yet.

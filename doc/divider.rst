@@ -43,72 +43,120 @@ every clock edge, and without the filter that charge would reach the shared nbia
      - low current density for gm/Id, so the hold gain stays above 1 at ss and 125 C
    * - R1, R2
      - 1200 Ohm, 300 Ohm (4:1)
-     - chosen from the hold check at ss and 125 C (below)
+     - from the split-load sweep below
    * - PMOS clock loads
      - pmos_lvt nfin=1
      - lower the load while tracking and stay off while holding
 
-The first cut used nmos_lvt and R1:R2 = 830:415 Ohm (2:1). It met every row at tt but did not
-hold at ss and 125 C. The outputs sat balanced and the swing was 0 mV. The stack of tail,
-clock switch and pair left the tail about 90 mV, so its current fell to about 175 uA, and the
-split load took the rest of the hold gain. A DC hold check at ss and 125 C (clock held still,
-outputs started 200 mV apart) gave these held differences:
-
-.. list-table:: Hold check, ss, 0.665 V, 125 C, nmos_slvt pairs and switches
-   :header-rows: 1
-
-   * - R1 (Ohm)
-     - R2 (Ohm)
-     - held difference (mV)
-   * - 1000
-     - 500
-     - 91
-   * - 1000
-     - 250
-     - 145
-   * - 1000
-     - unsplit
-     - 184
-   * - 1200
-     - 600
-     - 139
-   * - 1200
-     - 300
-     - 204
-   * - 1400
-     - 350
-     - 240
-
-We chose 1200:300. It keeps a split, which the reference credits with a wider range, and holds
-about 200 mV single-ended at the worst corner. A smaller R2 holds more strongly still, and the
-sweep below is meant to show what the split buys at the top of the range.
-
 The clock pins present about 0.6 fF with the clock low, 1.2 fF at mid-rail and 1.5 fF with the
 clock high (tt, 25 C, small-signal at 1 GHz), plus the wire load. A dummy load for the other
 six taps should be the same devices: two nmos_slvt nfin=12 gates and two pmos_lvt nfin=1 gates.
+
+Split-load sweep
+~~~~~~~~~~~~~~~~
+
+benches/div2_sweep.py keeps R1 at 1200 Ohm and sets R2 for each ratio R1:R2, then runs the
+divider bench's edge search (0.25 GHz resolution, 2 to 10 GHz) and its swing check at 5.5 GHz.
+An unsplit load has R2 of 1 mOhm.
+
+.. list-table:: Split-load sweep, R1 = 1200 Ohm, transistors
+   :header-rows: 1
+
+   * - corner
+     - R1:R2
+     - f_low (GHz)
+     - f_high (GHz)
+     - swing at 5.5 GHz (mV)
+   * - tt, 25 C
+     - unsplit
+     - 2.00
+     - 10.00
+     - 606
+   * - tt, 25 C
+     - 8:1
+     - 2.00
+     - 10.00
+     - 582
+   * - tt, 25 C
+     - 4:1
+     - 2.00
+     - 10.00
+     - 543
+   * - tt, 25 C
+     - 2:1
+     - 2.00
+     - 10.00
+     - 420
+   * - tt, 25 C
+     - 1:1
+     - 2.00
+     - 10.00
+     - 123
+   * - ss, 125 C
+     - unsplit
+     - 2.00
+     - 10.00
+     - 460
+   * - ss, 125 C
+     - 8:1
+     - 2.00
+     - 10.00
+     - 425
+   * - ss, 125 C
+     - 4:1
+     - 2.00
+     - 10.00
+     - 379
+   * - ss, 125 C
+     - 2:1
+     - 2.00
+     - 10.00
+     - 260
+   * - ss, 125 C
+     - 1:1
+     - no division
+     - no division
+     - 1
+
+Every ratio down to 2:1 divides from the 2.0 GHz floor to the 10 GHz ceiling at both corners,
+so in this static divider the split does not move the edges that the specification bounds. A
+second sweep with the ceiling raised to 20 GHz found the same ratios, the unsplit load
+included, still dividing at 20 GHz at both corners, so the top-end gain that the reference
+credits to the split lies beyond any rate this chain sees. What the split does change is the hold. The swing falls
+as R2 grows, and at 1:1 the latch no longer holds at ss and 125 C. Its outputs sit balanced
+(1 mV) and it does not divide at any rate, while at tt the same latch still divides with 123 mV.
+This is the failure at a hot corner that a sweep at tt alone would miss.
+
+We keep a split, as the specification asks, and choose 4:1. It is the largest split that keeps
+more than twice the 150 mV limit at ss and 125 C (379 mV). 2:1 leaves 260 mV there.
 
 CML2CMOS
 --------
 
 Each input is AC-coupled by 10 fF into an inverter self-biased by 1 MOhm from its output. A
 second inverter on each side follows, and a weak cross-coupled pair between the two second-stage
-outputs pulls them apart and evens the duty. The output inverter (nfin=6) drives the counter,
-and a matching dummy loads the other side so both DIV2 outputs see the same load. With the
-inverter's gain the coupling time constant is about 1.5 ns, which keeps the edges at 0.5 GHz
+outputs pulls them apart and evens the duty. The output inverter drives the counter's clock
+inverter, and a matching dummy loads the other side so both DIV2 outputs see the same load. With
+the inverter's gain the coupling time constant is about 1.5 ns, which keeps the edges at 0.5 GHz
 (1 GHz at the ring).
 
-Duty at tt, measured over the second half of a 46-cycle run: 47.9% at 5.5 GHz and 44.8% at
-10 GHz, and 45.0 to 47.3% at ss and 125 C. The 5.5 GHz point at ss and 125 C sits on the 45%
-line, so the duty has no margin there yet.
+The output and dummy inverters are nfin=2, the size of the counter's clock inverter. At nfin=6
+the output edge was fast enough to drive that inverter's output past the rails, which was one of
+the places where the transient stalled (see Simulation notes).
+
+An AC-coupled stage has no defined output when its input is still. A 30 MOhm resistor from the
+b input to vss moves that side a few mV off its trip point, so at DC the gain of the three
+stages puts the output at a rail. Without it the output rests at mid-supply, the counter's clock
+inverters sit at their trip point, and the operating point of the whole IP does not converge.
 
 Counter
 -------
 
 The counter is four static master-slave flip-flops on one shared clock pair, written as
-transistors (the kit's cell netlists use M devices, which the OSDI models do not take). It
-counts up from 0 and reloads 0 at or above the terminal count (7, 8 or 9), so any power-up
-state outside the sequence is left on the next clock. fb_clk is bit 2, buffered, so it has
-exactly one rising edge per division cycle.
+transistors. Kit cells would also serve, since the benches rename their devices for the OSDI
+model. The counter counts up from 0 and reloads 0 at or above the terminal count (7, 8 or 9), so
+any power-up state outside the sequence is left on the next clock. fb_clk is bit 2, buffered, so
+it has exactly one rising edge per division cycle.
 
 .. list-table:: divsel
    :header-rows: 1
@@ -126,99 +174,190 @@ exactly one rising edge per division cycle.
      - 10
      - 0 to 9 (11 also divides by 10)
 
-With an ideal 2.75 GHz clock at tt it divided by exactly 8, 9 and 10 and drew 16 uA (11 uW).
+Both storage nodes of every flip-flop lean to vss through 10 MOhm. The operating point then has
+no balanced latch, and the count starts from 15 (clock low) or 0 (clock high). Driven alone by a
+2.75 GHz clock through 500 Ohm at tt, it gave exactly 8, 9 and 10 clocks between fb_clk edges for
+divsel 00, 01 and 10 and drew 11 to 12 uW.
+
+Start from the operating point
+------------------------------
+
+The closed loop solves one operating point of the whole IP with .ic on two ring nodes and vctrl,
+and then runs a transient without uic. The divider bench starts the same way, from its own
+operating point with no .ic, so the chain's start is tested at every corner.
+
+- DIV2 solves to its balanced state, outputs about 0.58 V on both sides at tt. It leaves that
+  state on the first clock edges, and every check below starts 4 input cycles after time zero.
+- CML2CMOS rests at a rail because of its DC tie.
+- The counter rests at 15 or 0 and reloads on the first clock.
+
+We checked the whole IP's transient operating point with the loop bench's own deck (vctrl
+0.35 V, band 8, trim 512, tt 25 C). With the blocks as they are now it converges, by source
+stepping, to DIV2 balanced, CML2CMOS low and the count at 15. Without the ties in CML2CMOS and
+the counter it does not converge at all.
+
+At -40 C the counter's operating point does not converge at any process, even alone with an
+ideal clock. Some stack nodes are set only by sub-picoampere leakage there. Every divider deck
+therefore sets rshunt=1e10 (10 GOhm from every node to ground, under 0.1 nA at the supply),
+which makes it converge at ss, tt and ff. The closed loop at ff (-40 C) will need the same.
 
 Testbench
 ---------
 
 benches/divider.py drives taps 0 and 4 with trapezoids of ring swing (5/7 of vdd, 30% edges)
-through 1 kOhm. DIV2 is loaded by CML2CMOS and CML2CMOS by the counter's clock inverter. The
-chain runs add the counter in the 5.0 GHz setting with one INVx2-sized inverter on fb_clk.
+through 1 kOhm. DIV2 is loaded by CML2CMOS, and CML2CMOS by an inverter of the counter's clock
+input with 1 fF for the flip-flops' clock gates. The chain runs add the counter in the 4.0 GHz
+setting (divide by 8) with one INVx2-sized inverter on fb_clk. Each net between blocks carries
+the wire load.
 
-- A frequency divides when the differential output has exactly 20 rising edges (25 mV
-  hysteresis) in the 40 input cycles after 6 cycles of settling, each two input periods apart
+- A frequency divides when the differential output has exactly 10 rising edges (25 mV
+  hysteresis) in the 20 input cycles after 4 cycles of settling, each two input periods apart
   within half a period. The edges come from bisection to 0.05 GHz between 3.9 GHz and the
   search limits 2.0 and 10.0 GHz. A limit that divides is printed as the figure.
 - Swing is the least peak-to-peak of the differential output over each span of two input
-  periods at 3.5, 4.5 and 5.5 GHz.
-- The chain's rate is counted on fb_clk over 44 input cycles after 26 cycles of settling, with
-  the clock still and at 1, 2, 3, 3.5 and 3.9 GHz.
-- The latches start 200 mV apart (.ic), because a noiseless deck can sit at the balanced point.
-  The chain runs start from rest (uic) because the counter leaves the operating point no unique
-  answer.
-- ngspice stalls ("timestep too small") on the kit models at some clock edges when the largest
-  step exceeds about 2 to 3 ps. The bench retries each run with largest steps of 5, 2.5, 1.5 and
-  1 ps and prints each retry.
+  periods at 3.5, 4.5 and 5.5 GHz. The CML2CMOS duty cycle is taken over the second half of
+  the same runs.
+- The chain's rate comes from the toggles of fb_clk (0.3 and 0.7 of vdd) over 18 input cycles
+  after 4 cycles of settling, with the clock still (over 6 ns) and at 1, 2, 3, 3.5 and 3.9 GHz.
+  In the divide-by-8 setting fb_clk toggles every 8 input cycles, so the window always holds two
+  toggles. The 3.9 GHz rate is within 0.2% of 3.9 GHz / 16.
+
+Every run uses a largest step of 1.5 ps and nothing else (see Simulation notes). A simulation
+that stops, or a measure that finds nothing, fails the bench.
 
 Results
 -------
 
-The bias and tap blocks had not landed, so every run below used stand-ins in the run folder
-(an ideal 20 uA into the nbias diode, and a PMOS-pair tap with three inverters). The figures
-must be taken again with kobring_bias and kobring_tap.
-
-Full bench, first cut (nmos_lvt, 830:415 Ohm), transistors:
+Every figure below is on transistors (schematic with wire loads) from the divider bench as
+signoff runs it (``signoff sim signoff/kobring.toml divider --corner C``), one run per corner and
+temperature, with kobring_bias and kobring_tap in place. Each run names its corner and
+temperature in the first two columns.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - temp (C)
      - f_low_ghz
      - f_high_ghz
      - swing_mv
      - low_rate_ratio
+     - CML2CMOS duty (%)
+     - DIV2 power (mW)
      - CPU (s)
-   * - tt, 0.70 V, 25 C
-     - 2.00 (search floor)
-     - 10.00 (search ceiling)
-     - 307.8
-     - 0.8975
-     - 526
-   * - ss, 0.665 V, 125 C
-     - 3.9 (does not divide)
-     - 3.9 (does not divide)
-     - 0
-     - not completed
-     - stopped
+   * - tt, 0.70 V
+     - -40
+     - 2.0 (floor)
+     - 10.0 (ceiling)
+     - 595.7
+     - 0.8973
+     - 49.8 to 49.9
+     - 0.346
+     - 328
+   * - tt, 0.70 V
+     - 125
+     - 2.0 (floor)
+     - 10.0 (ceiling)
+     - 413.7
+     - 0.8973
+     - 49.6 to 49.7
+     - 0.325
+     - 295
+   * - ss, 0.665 V
+     - -40
+     - 2.0 (floor)
+     - 10.0 (ceiling)
+     - 537.7
+     - 0.8972
+     - 49.8
+     - 0.242
+     - 312
+   * - ss, 0.665 V
+     - 125
+     - 2.0 (floor)
+     - 10.0 (ceiling)
+     - 379.0
+     - 0.8972
+     - 49.6 to 49.7
+     - 0.225
+     - 291
+   * - ff, 0.735 V
+     - -40
+     - 2.0 (floor)
+     - 10.0 (ceiling)
+     - 622.6
+     - 0.8973
+     - 49.8
+     - 0.483
+     - 283
+   * - ff, 0.735 V
+     - 125
+     - 2.0 (floor)
+     - 10.0 (ceiling)
+     - 416.9
+     - 0.8974
+     - 49.8
+     - 0.460
+     - 311
 
-The chain ratios at tt were 0 (clock still), 0.256, 0.513, 0.769 and 0.898 at 1, 2, 3 and
-3.5 GHz. That is the ideal 1/20 count, so the counter neither misses nor adds edges.
+Every row of the specification for the divider is met at every corner and both temperature
+ends. DIV2 divides at every frequency tried from the 2.0 GHz floor to the 10 GHz ceiling, so the
+edges are the search limits. The least swing, 379 mV at ss and 125 C, is 2.5 times the 150 mV
+limit. The chain ratios are 0 with the clock still and 0.256, 0.512, 0.769 and 0.897 at 1, 2, 3
+and 3.5 GHz, which is the ideal count, so the chain neither misses nor adds edges. The duty
+cycle is measured at 3.5, 4.5 and 5.5 GHz and stays within 49.6 to 49.9%. DIV2 power is given
+at 5.5 GHz. A run takes 283 to 328 s of CPU.
 
-Spot checks of the current design (nmos_slvt, 1200:300 Ohm), DIV2 with its load:
+The duty cycle is not a row of the specification. It is printed on each swing line of the bench
+and held here against 45 to 55%.
+
+Planted fault
+-------------
+
+tests/faults/div2_in_phase.patch clocks the slave in phase with the master, so both latches
+track and hold together. We applied it to a copy of the checkout and ran the whole bench at tt
+and 25 C. It finished normally (exit 0, 276 s of CPU) and printed:
 
 .. list-table::
    :header-rows: 1
 
-   * - corner
-     - input (GHz)
-     - divides
-     - swing (mV)
-     - DIV2 power (mW)
-   * - tt, 0.70 V, 25 C
-     - 5.5
-     - yes
-     - 543
-     - 0.334
-   * - tt, 0.70 V, 25 C
-     - 10.0
-     - yes
-     - 540
-     - 0.331
-   * - ss, 0.665 V, 125 C
-     - 3.9
-     - yes
-     - 405
-     - 0.237
-   * - ss, 0.665 V, 125 C
-     - 5.5
-     - yes
-     - 406
-     - 0.236
+   * - figure
+     - faulty DIV2
+     - limit
+   * - f_low_ghz
+     - 3.900 (no division at 3.9 GHz)
+     - at most 3.5
+   * - f_high_ghz
+     - 3.900 (no division at 3.9 GHz)
+     - at least 5.5
+   * - swing_mv
+     - 326.5
+     - at least 150
+   * - low_rate_ratio
+     - 0.8949
+     - at most 0.98
 
-The full bench has not been run on the current design at any corner, and nothing has been run
-at ff or at -40 C. The split-load sweep (benches/div2_sweep.py, ratios unsplit, 4:1, 2:1 and
-1:1 at R1 = 1200 Ohm, tt and ss at 125 C) is written but has not been run, so its table is not
-yet here. The hold check above is what the ratio rests on for now.
+divider_high_edge fails, as the fault entry expects, and divider_low_edge fails with it. The
+faulty chain counts twice as fast at 3.9 GHz (494 MHz on fb_clk), but in proportion at every
+rate, so the low-rate row does not see it.
 
-A whole bench run took 526 s of CPU at tt, against a budget of about 300 s. Most of the excess
-comes from the stalled steps, which force every run down to a largest step of 1.5 to 2.5 ps.
+Simulation notes
+----------------
+
+ngspice stopped with "timestep too small" at clock edges. We traced it to the way ngspice
+retries a failed Newton attempt. It cuts the step by 8 and starts again from the last iterate of
+the failed attempt. Built-in MOS models predict their own terminal voltages on a retry, but the
+OSDI model reads that iterate as it is. Once an attempt has diverged, every retry starts from it,
+the model evaluates to NaN, and the step falls to 1e-23 s. The node that ngspice names is only
+the first node of the deck (often xbias.pdb). The integration method, tolerances, gmin,
+chgtol and the linear solver made no difference.
+
+Two things made the first attempt fail:
+
+- The .ic that started the latches 200 mV apart. It is not a DC solution, so the latches
+  snapped at time zero, and a 4 ps step failed there at once. The bench now starts from the
+  operating point.
+- A step longer than about a third of the fastest edge. The taps, latches and CML2CMOS output
+  regenerate in a few ps, and the failures fall where a node is kicked past a rail within one
+  step. At ff and -40 C runs failed at 2.5 to 3 ps and one failed at 2 ps, so the bench uses
+  1.5 ps.

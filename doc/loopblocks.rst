@@ -27,17 +27,29 @@ the systematic offset under 1 mV at every corner.
 PFD
 ---
 
-Two flip-flops with D tied high and a NAND with a two-inverter delay form a tri-state PFD. Each input
+Two flip-flops with D tied high and a NAND with a delayed reset form a tri-state PFD. Each input
 enters through one inverter, so a flip-flop sets on the falling edge of ``refb`` (``fbb``). The state
 node of each flip-flop is low when idle and is held by a weak latch (l=40n keepers), and the precharge
 node has its own keeper, so no node floats in any state. Because every node is near its idle level
 when all nodes start near ground, the operating point settles on the idle state. Reset raises the
-precharge node, which keeps the flip-flop clear while its clock input is still high. The NAND and the
-two delay inverters are ``slvt`` to shorten the reset at the slow corner. ``up``/``upb`` and
+precharge node, which keeps the flip-flop clear while its clock input is still high. ``up``/``upb`` and
 ``dn``/``dnb`` are taken from the state node, the true output through two inverters and the complement
 through an inverter and a pass gate.
 
-We saw two faults in the previous PFD, which had a dynamic state node with a keeper on one side only:
+The reset pulse must lie between 25 and 40 ps at every corner and temperature, a ratio of 1.6. A loop
+of gates alone cannot meet this, because in this kit the delay of a gate chain spreads by 1.76
+(``slvt``) to 1.84 (``lvt``) between ff at -40 C and ss at 125 C. We therefore make the gate share
+short and add an RC delay:
+
+* The NAND, the flip-flops' reset devices (``Nuf3``/``Nuf4``, ``Ndf3``/``Ndf4``) and the two reset
+  inverters are ``slvt``.
+* The rising edge of ``rd`` passes through ``Rrd`` (26 kOhm x ``rscale``) into the gate of the last
+  inverter. The share of the pulse that this delay adds grows by only about 1.3 from ff at -40 C to
+  ss at 125 C. ``rd`` falls through the NMOS alone, so the reset is released quickly.
+
+``Rrd`` moves the pulse by about 0.4 ps per kOhm at ff and -40 C and 0.5 ps per kOhm at ss and 125 C.
+
+We saw two faults in an earlier PFD, which had a dynamic state node with a keeper on one side only:
 
 * With both clocks low, a set flip-flop kept its state only on the node's capacitance, so at 125 C the
   state leaked towards reset within nanoseconds.
@@ -62,6 +74,12 @@ R = 5 kOhm, C1 = 80 pF and C2 = 1 pF, each scaled. The preset closes two transmi
 nfin=40 on C1 and nfin=4 on ``vctrl``) to ``vmid``. C1 is preset directly because through R alone the
 time constant is 0.4 us.
 
+From 0 V the ladder's 1 kOhm alone brought ``vmid`` within 2 mV of its final value after 475 ns at tt,
+and the time scales with ``rscale`` x ``cscale`` (1.44 at ss). While ``preset`` is high a
+half-supply divider of two 500 Ohm resistors (x ``rscale``) is switched onto ``vmid``, which brings the
+source down to about 200 Ohm. Its switches (``pmos_lvt`` nfin=16 and ``nmos_lvt`` nfin=8) open with the
+preset, so the divider draws no current in operation. It draws about 0.7 mA during the preset.
+
 Window comparator
 -----------------
 
@@ -70,42 +88,76 @@ with 1 kOhm behind ``vmid`` for the preset. The high comparator has an NMOS pair
 pair, each with cross-coupled loads (5 fins against 4) for hysteresis, a mirror stage and two
 inverters. Tails are 5 uA mirrored from ``nbias``.
 
+The comparators give the right output for any ``vctrl`` from 0 to ``vdd``. Outside its own range a
+pair runs in an unusual state, but its output stays defined:
+
+* With both inputs low, as in a preset from 0 V when ``vmid`` is pulled down to about 40 mV, the tail of
+  the high comparator leaves saturation (``hs`` at about 7 mV) and ``win_hi`` stays low.
+* Near ground the low comparator's input pair works in triode and still switches ``win_lo``.
+
+``win_lo`` toggles once during a preset from 0 V, while ``vctrl`` passes ``vlo``, so the logic must ignore the
+window while ``preset`` is high.
+
 Results
 -------
 
-All figures are schematic (transistor) results. The PFD figures come from the pump testbench's PFD
-decks (``pump_pfd_even`` and ``pump_pfd_late``), with the reference and feedback driven through 100 Ohm
-with 20 ps edges into the PFD and a pump at icp = 20. The charge is the pump's net charge per cycle for
-a 10 ps phase error, against 10 ps x Icp.
+All figures are schematic (transistor) results from the pump testbench (``benches/pump.py``), run by
+hand at each corner with the stand-in header, so every block is as listed in ``spice/``. Each deck runs
+at -40 C and 125 C. The decks are:
 
-========== ====== ============ ============================
-corner     temp   reset pulse  charge for 10 ps
-========== ====== ============ ============================
-tt 0.70 V  -40 C  31 ps        0.396 fC
-tt 0.70 V  125 C  37 ps        0.399 fC
-ss 0.665 V -40 C  37 ps        0.308 fC
-ss 0.665 V 125 C  44 ps        0.305 fC
-ff 0.735 V -40 C  26 ps        0.511 fC
-ff 0.735 V 125 C  31 ps        0.528 fC
-========== ====== ============ ============================
+* ``pump_sweep``, a DC sweep of ``vctrl`` across ``vmid`` +- 0.15 ``vdd`` at the corner's supply with a
+  pump at icp = 20 sourcing and a second one sinking. Icp R error is taken against the same product at
+  tt, 25 C and 0.70 V (``pump_typical``).
+* ``pump_settle``, from zero in power-down, ``pd`` released at 20 ns, settling of ``nbias``, ``pbias``
+  and ``icp_ref`` to 2 mV.
+* ``pump_window``, ``vctrl`` ramped from 0 to ``vdd`` and back (about 2 mV/ns across the trip points)
+  into one comparator, and a second filter and comparator preset from 0 V with a 20 ps edge. The trip
+  points are the ``vctrl`` levels at which ``win_lo`` and ``win_hi`` are asserted, and the preset time
+  is that of ``vctrl`` to 2 mV of its final value.
+* ``pump_pfd_even`` and ``pump_pfd_late``, the PFD driving a pump at icp = 20, with the reference and
+  feedback driven through 100 Ohm with 20 ps edges, in phase and with feedback 10 ps late. The reset
+  pulse is the overlap of ``up`` and ``dn`` at ``vdd``/2. The charge is the pump's net charge per cycle
+  for the 10 ps error, as a share of 10 ps x Icp.
 
-The pump figures of the earlier design at tt (Icp 49.8 uA at 25 C, Icp R error -0.93 %, mismatch
-1.70 % at 0.70 V, bias settling 21 ns) still stand, because the bias, pump and filter were not changed.
+========== ====== ======== ======== ======== ======== ======== ========== ======== ======= =======
+corner     temp   Icp      Icp R    mismatch win_lo   win_hi   hysteresis bias     preset  reset
+                           error             asserted asserted hi / lo    settling         pulse
+========== ====== ======== ======== ======== ======== ======== ========== ======== ======= =======
+tt 0.70 V  -40 C  50.2 uA  +0.79 %  0.54 %   0.3394   0.6590   13 / 15 mV 8 ns     249 ns  29.4 ps
+tt 0.70 V  125 C  49.3 uA  -0.93 %  1.70 %   0.3398   0.6572   10 / 14 mV 19 ns    265 ns  33.4 ps
+ss 0.665 V -40 C  39.2 uA  -5.68 %  0.77 %   0.3385   0.6598   13 / 15 mV 14 ns    356 ns  34.3 ps
+ss 0.665 V 125 C  38.0 uA  -8.44 %  2.14 %   0.3388   0.6578   10 / 15 mV 34 ns    363 ns  39.4 ps
+ff 0.735 V -40 C  66.5 uA  +6.79 %  0.44 %   0.3402   0.6583   12 / 14 mV 5 ns     152 ns  26.1 ps
+ff 0.735 V 125 C  65.8 uA  +5.68 %  1.43 %   0.3407   0.6568   10 / 14 mV 10 ns    165 ns  29.0 ps
+========== ====== ======== ======== ======== ======== ======== ========== ======== ======= =======
+
+The trip points are given as a share of ``vdd``. The charge for a 10 ps error is 75 to 79 % of
+10 ps x Icp at every corner. Icp R follows ``vdd`` by design (the reference is 2/7 of ``vdd``), so
+5 % of the error at ss and ff is the supply. The bench takes about 4 to 5 CPU minutes a corner, most of
+it in the window and PFD decks.
+
+Simulation notes
+----------------
+
+Decks with logic edges (``pump_window`` and ``pump_settle``) run with a 10 ps maximum step and reltol
+1e-4, and the PFD decks with a 1 ps step. With ASAP7 BSIM-CMG in ngspice 45, a transient that crosses a
+logic transition with a long step stops with "timestep too small", and the step collapses to about
+1e-22 s. Three inverters on a 100 ns ramp do this at tt and -40 C with a 50 ps step and pass at 20 ps, and the window
+deck still stopped at 20 ps at ff and -40 C. The message names an unrelated node (``xbias.pdb`` or
+``nbias``). This was the failure of the window testbench in the previous design, and the comparators
+were not at fault.
+
+The power-down operating point does not converge at ss and -40 C (the Newton iteration ends in NaN),
+because several bias and pump nodes then have only leakage as a DC path. ``pump_settle`` therefore
+starts from zero with ``uic``.
 
 Open items
 ----------
 
-* The reset pulse is 44 ps at ss and 125 C, above the 25 to 40 ps range. The pulse is a loop of gate
-  delays, and in this kit the delay of a gate chain spreads by 1.76 (``slvt``) to 1.84 (``lvt``)
-  between ff at -40 C and ss at 125 C, against 1.6 for the range. Meeting it needs a reset delay that
-  is compensated for process and temperature.
-* The window testbench stops with a time step too small at -40 C and tt, 3.5 ns after a 0.1 ns preset
-  edge charges C1 from 0 V. The preset pulls ``vmid`` and the ladder down to about 40 mV, and the step
-  collapses while the low comparator regenerates with both inputs near ground. It happens with
-  ``kobring_lf`` and ``kobring_wcomp`` alone (ideal ``nbias``), with trap and with gear, and with a
-  2 ps step limit, and it does not happen with a 1 ns preset edge. The node named in the message
-  (``xbias.pdb`` or ``nbias``) takes no part. The cause is not found, so the window trip points, the
-  hysteresis and the preset time are not measured, and the pump testbench fails at every corner.
-* The charge for a 10 ps error is 80 % of 10 ps x Icp at tt and about 73 % at ss (about 104 % at ff).
-  There is no dead zone, but the PFD gain at small errors falls with the slow corner.
-* The pump sweep, bias settling and Icp R figures have not been run at ss and ff.
+* The reset pulse has less than 1 ps of margin at both ends (26.1 ps at ff and -40 C, 39.4 ps at ss
+  and 125 C). ``Rrd`` was chosen for equal margins, and the doubled wire load will shift both ends.
+* The charge for a small phase error is about 77 % of the ideal at every corner. There is no dead
+  zone, but the PFD gain at small errors is below one.
+* The power-down state has nodes with only leakage as a DC path (see above). Pull-downs on those nodes
+  in power-down would let the operating point converge.
+* The pump testbench is not yet listed in the sign-off configuration.

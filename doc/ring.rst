@@ -29,7 +29,7 @@ The trim DAC takes its reference from nbias: 5 uA through a 30 kOhm resistor set
 amplifier holds the sum node at that voltage by driving the pmos that sources the DAC current.
 The 31 thermometer branches are 300 kOhm each with an nmos switch to vss. The five binary bits are
 an R-2R ladder whose far end is at vss and whose 2R legs are steered between the sum node and a
-dump node held by a second amplifier at the same voltage. A copy of the sum-node pmos, 7.5 times
+dump node held by a second amplifier at the same voltage. A copy of the sum-node pmos, 6.5 times
 wider, drives iout into vring. Since the reference is a current
 through a resistor of the branches' kind, the DAC current follows the bias and not the resistor
 spread, and only the switch resistance reaches the DNL.
@@ -52,7 +52,7 @@ band cell                          0.5 fF, slvt 1 fin          Con/Coff above 3 
 thermometer branch                 300 kOhm, lvt 4-fin switch  0.5 uA a branch; switch Ron well under 1% of the branch
 R-2R ladder                        300 and 600 kOhm            leg currents half to 1/32 of a thermometer branch
 trim amplifiers                    lvt, l=80n pair and load    gain for the sum and dump nodes
-trim output                        lvt, l=40n, 4 to 30 fins    7.5 times the DAC current into vring
+trim output                        lvt, l=40n, 4 to 26 fins    6.5 times the DAC current into vring
 =================================  ==========================  =====================================================
 
 Testbench
@@ -66,8 +66,9 @@ loaded by the divider's clock gates. The bias block is on transistors. vctrl com
   because with pd high the operating point does not converge at -40 C. pd is then raised for
   0.25 ns, which presets the ring and gives pd_current_ua, and start_ns counts from its fall. Then
   every band is visited at vlo and vhi, band 15 at vmid, and band 15 at vmid again with a 2 uA
-  step into vring for the ring gain df/dI. Each segment settles for 0.6 ns and the
-  frequency of n0 - n4 is taken over the next 0.6 ns from both crossings.
+  step into vring for the ring gain df/dI. Each segment settles for 0.5 ns and the
+  frequency of n0 - n4 is taken over the next 1.0 ns from both crossings, so that the slowest
+  band at ss still gives four crossings.
 - The trim step is the largest DAC current step over all 1023 code boundaries, times the ring
   gain. The DAC currents come from a nested DC sweep of two sources (the five MSBs and the five
   LSBs) with iout held at the measured vring. The code lines are continuous functions of the two
@@ -82,16 +83,56 @@ error a few tens of picoseconds after pd falls.
 Results
 -------
 
-RESULTS_PLACEHOLDER
+Two stepped transients have been run on transistors, both with the ring and band bank as they
+stand: tt at 0.7 V and 25 C (0.8 ns segments, trim DAC at an earlier sizing whose mid-code output
+was within a few percent of the present one), and ss at 0.665 V and 125 C (0.6 ns segments). The
+second stopped at its first segment, where 0.6 ns held only two crossings, and its figures below
+were taken from its waveforms by hand. No figure below is a sign-off figure, and the ff runs and
+the other temperature ends have not been made.
+
+=========================================  ==========  ==========  ===========================
+Figure                                     tt, 25 C    ss, 125 C   Limit or aim
+=========================================  ==========  ==========  ===========================
+band 0 at vlo (f_low_ghz)                  2.33 GHz    1.80 GHz    at most 3.9 GHz
+band 15 at vhi (f_high_ghz)                6.72 GHz    3.72 GHz    at least 5.0 GHz
+least overlap of adjacent bands            52.4 %      55.2 %      at least 33.4 %
+band 15 at vmid                            6.26 GHz    3.54 GHz    5.0 GHz or more at ss
+Kvco at band 15                            78 %/V      58 %/V      about 80 %/V
+ring gain at band 15, vmid                 0.32 %/uA   0.37 %/uA
+ring and trim supply at band 15, vmid      0.16 mW     0.12 mW     1.5 mW at 5.0 GHz
+start-up after pd falls (start_ns)         0.39 ns     not taken
+ring and trim current while pd is high     377 uA      281 uA
+stepped transient CPU time                 11.4 min    13.5 min    about 2 min
+=========================================  ==========  ==========  ===========================
+
+The ss and 125 C run misses the high end by a wide margin: band 15 at vhi is 3.72 GHz against
+5.0 GHz. The supply current there is 26 % below tt, and the frequency per unit current is 25 %
+lower. We expect the leakage of the slvt stage and preset devices at 125 C to take a large part of
+the current. The low end has more than enough margin at both points, so the next step is to raise
+the ring current (or its share from the bias) and to move the preset devices to a higher threshold
+and twice the minimum length.
+
+At tt and 25 C the ring reaches 5.0 GHz at band 9 with vctrl at vhi (5.00 GHz simulated) and at
+band 11 near vctrl = 0.34 V (interpolated between the window edges).
+
+The DAC alone was swept over codes 768 to 1023 at tt and 25 C with iout at 0.465 V. The LSB is
+91 nA into vring, which is 0.029 % of f with the measured ring gain. The largest step is 1.88 LSB,
+at the carries into bin4 and into a new thermometer branch, so the trim step is about 0.055 %
+against the specification's 0.05 %. The output was then narrowed from 30 to 26 fins, which scales
+every step by 0.87 (about 0.047 %) and leaves a range of about +-15 %. That change has not been
+simulated in the ring testbench.
 
 Open issues
 -----------
 
 - The preset fights two stage inverters (the outputs n0 and n4 of the twist), so power-down draws
-  a static current through the pull-ups and pull-downs. At the first sizing this was about 0.27 mA
-  from vdd with the buffers included.
-- The trim DAC compresses at the top codes because the sum-node amplifier runs out of output
-  range, and at the first sizing the largest step was 1.7 LSB with one non-monotonic step near
-  code 1008. The pass device must be widened or the sum node lowered.
+  a static current through the pull-ups and pull-downs, 377 uA at tt and 25 C. Any static
+  differential state of this loop leaves two inverters in contention, so the fix is to limit the
+  current rather than to remove it.
+- The DAC's carries are 0.9 LSB heavier than the rest. Wider switches and longer amplifier devices
+  did not change this, so we suspect the difference between the sum and dump node voltages or the
+  switch leakage, which will grow at 125 C.
+- The stepped transient still stops with a timestep error at tt and -40 C (at 3.9 ns, at node
+  vring) with Gear and a 2 ps step.
 - The testbench takes far longer than its two-minute budget, because every device of the buffers
   and taps is evaluated at 2 ps steps over 34 segments.

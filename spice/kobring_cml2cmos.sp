@@ -7,6 +7,8 @@ Ccb inn b {10f*cscale}
 Rfa a ya {1meg*rscale}
 Rfb b yb {1meg*rscale}
 * DC TIE
+* b sits a few mV below its trip point, so with the input still the output rests at a rail and not at
+* mid-supply, where the counter's operating point does not converge.
 Rtie b vss {30meg*rscale}
 
 * FIRST STAGE
@@ -29,10 +31,12 @@ Nnkb za zb vss vss nmos_lvt l=20n nfin=1
 Npkb za zb vdd vdd pmos_lvt l=20n nfin=1
 
 * OUTPUT AND DUMMY
-Nno out zb vss vss nmos_lvt l=20n nfin=6
-Npo out zb vdd vdd pmos_lvt l=20n nfin=6
-Nnd dummy za vss vss nmos_lvt l=20n nfin=6
-Npd dummy za vdd vdd pmos_lvt l=20n nfin=6
+* Sized for the counter's 2-fin clock inverter. A larger output kicks that inverter's output past the
+* rails on every edge.
+Nno out zb vss vss nmos_lvt l=20n nfin=2
+Npo out zb vdd vdd pmos_lvt l=20n nfin=2
+Nnd dummy za vss vss nmos_lvt l=20n nfin=2
+Npd dummy za vdd vdd pmos_lvt l=20n nfin=2
 
 * WIRE LOADS
 Cw1 a vss {cwire}

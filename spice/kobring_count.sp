@@ -77,8 +77,8 @@ Nsf1 s ckb sf vss nmos_lvt l=20n nfin=1
 Nsf2 sf q vss vss nmos_lvt l=20n nfin=1
 Npsf1 s cki sg vdd pmos_lvt l=20n nfin=1
 Npsf2 sg q vdd vdd pmos_lvt l=20n nfin=1
-* Both storage nodes lean to 0 through 10 Mohm, so the operating point has no balanced latch and the
-* count starts from 15, which reloads on the first clock.
+* Both storage nodes lean to 0 through 10 Mohm, so the operating point has no balanced latch. The
+* count starts from 15, which reloads on the first clock, or from 0.
 Rtm m vss {10meg*rscale}
 Rts s vss {10meg*rscale}
 Cw1 m vss {cwire}

@@ -18,6 +18,8 @@ Nmi2 mp outp mst vss nmos_slvt l=20n nfin=12
 Nml1 myn mp msh vss nmos_slvt l=20n nfin=20
 Nml2 myp mn msh vss nmos_slvt l=20n nfin=20
 * split loads
+* 4:1 from the split-load sweep. 2:1 keeps 260 mV at ss and 125 C and 1:1 stops holding there, while
+* 4:1 keeps 379 mV and still splits the load.
 Rm1p vdd mp {1200*rscale}
 Rm1n vdd mn {1200*rscale}
 Rm2p mp myp {300*rscale}

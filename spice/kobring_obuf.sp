@@ -46,6 +46,7 @@ Npb3 x inb vdd vdd pmos_lvt l=20n nfin=1
 Npb4 x inb vdd vdd pmos_lvt l=20n nfin=1
 
 * CROSS-COUPLED PAIR
+* Half the input pull-up, enough to tie the halves to one crossing without slowing them
 Nlx1 x xb vss vss nmos_lvt l=20n nfin=1
 Nlx2 x xb vss vss nmos_lvt l=20n nfin=1
 Nplx1 x xb vdd vdd pmos_lvt l=20n nfin=1

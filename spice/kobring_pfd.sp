@@ -13,8 +13,9 @@ Ndi2 fbb fb vss vss nmos_lvt l=20n nfin=3
 * flip-flop clear while ref is still high.
 Nuf1 ux rstb vss vss nmos_lvt l=20n nfin=2
 Nuf2 up1 refb ux vss nmos_lvt l=20n nfin=2
-Nuf3 up1 rstb vdd vdd pmos_lvt l=20n nfin=2
-Nuf4 uq up1 vss vss nmos_lvt l=20n nfin=2
+* slvt reset devices keep the flip-flop share of the reset pulse short
+Nuf3 up1 rstb vdd vdd pmos_slvt l=20n nfin=3
+Nuf4 uq up1 vss vss nmos_slvt l=20n nfin=4
 Nuf5 uq refb uy vdd pmos_lvt l=20n nfin=3
 Nuf6 uy up1 vdd vdd pmos_lvt l=20n nfin=3
 
@@ -42,8 +43,8 @@ Nutg2 upb vss ut vdd pmos_lvt l=20n nfin=2
 * FEEDBACK FLIP-FLOP
 Ndf1 dx rstb vss vss nmos_lvt l=20n nfin=2
 Ndf2 dp1 fbb dx vss nmos_lvt l=20n nfin=2
-Ndf3 dp1 rstb vdd vdd pmos_lvt l=20n nfin=2
-Ndf4 dq dp1 vss vss nmos_lvt l=20n nfin=2
+Ndf3 dp1 rstb vdd vdd pmos_slvt l=20n nfin=3
+Ndf4 dq dp1 vss vss nmos_slvt l=20n nfin=4
 Ndf5 dq fbb dy vdd pmos_lvt l=20n nfin=3
 Ndf6 dy dp1 vdd vdd pmos_lvt l=20n nfin=3
 
@@ -68,15 +69,17 @@ Ndtg1 dnb vdd dt vss nmos_lvt l=20n nfin=2
 Ndtg2 dnb vss dt vdd pmos_lvt l=20n nfin=2
 
 * RESET
-* NAND and two inverters, so the reset outlasts the pump switch turn-on
 Nr1 rn uq vdd vdd pmos_slvt l=20n nfin=1
 Nr2 rn dq vdd vdd pmos_slvt l=20n nfin=1
 Nr3 rn uq rm vss nmos_slvt l=20n nfin=2
 Nr4 rm dq vss vss nmos_slvt l=20n nfin=2
-Nrd1 rd rn vdd vdd pmos_slvt l=20n nfin=1
+* Part of the pulse is the rise of rd through Rrd into the next gate. An RC delay spreads about 1.3x over the corners
+* against 1.7x for a gate chain, which keeps the pulse inside 25 to 40 ps. Rrd sets the pulse (0.4 to 0.5 ps per kOhm).
+Nrd1 rdp rn vdd vdd pmos_slvt l=20n nfin=2
+Rrd rdp rd {26k*rscale}
 Nrd2 rd rn vss vss nmos_slvt l=20n nfin=1
-Nrd3 rstb rd vdd vdd pmos_slvt l=20n nfin=2
-Nrd4 rstb rd vss vss nmos_slvt l=20n nfin=2
+Nrd3 rstb rd vdd vdd pmos_slvt l=20n nfin=3
+Nrd4 rstb rd vss vss nmos_slvt l=20n nfin=3
 
 * WIRE LOADS
 Cw1 refb vss {cwire}
@@ -101,5 +104,6 @@ Cw19 rn vss {cwire}
 Cw20 rm vss {cwire}
 Cw21 rd vss {cwire}
 Cw22 rstb vss {cwire}
+Cw23 rdp vss {cwire}
 
 .ends kobring_pfd

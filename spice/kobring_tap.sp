@@ -17,6 +17,7 @@ Npb1 x inb vdd vdd pmos_lvt l=20n nfin=2
 Npb2 x inb vdd vdd pmos_lvt l=20n nfin=2
 
 * CROSS-COUPLED PAIR
+* The buffer's pair with its two instances lumped
 Nlx x xb vss vss nmos_lvt l=20n nfin=2
 Nplx x xb vdd vdd pmos_lvt l=20n nfin=2
 Nlxb xb x vss vss nmos_lvt l=20n nfin=2

@@ -29,8 +29,8 @@ CcompB outB vss {100e-15*cscale}
 NpassB vdd outB dump vss nmos_slvt l=20n nfin=8
 
 * OUTPUT
-* 7.5 times the DAC current into the ring supply
-Nout iout outA vdd vdd pmos_lvt l=40n nfin=30
+* 6.5 times the DAC current into the ring supply
+Nout iout outA vdd vdd pmos_lvt l=40n nfin=26
 
 * THERMOMETER BRANCHES
 * 300 kOhm each, 0.5 uA at the 0.15 V sum node

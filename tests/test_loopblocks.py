@@ -83,6 +83,21 @@ def test_trip_points_refuse_a_stuck_output():
         pump.trip_points(time, time, np.zeros_like(time), 0.35)
 
 
+def test_trip_points_refuse_chatter():
+    time = np.linspace(0, 1e-6, 101)
+    out = np.where((time > 0.2e-6) & (time < 0.4e-6) | (time > 0.6e-6) & (time < 0.8e-6), 0.7, 0.0)
+    with pytest.raises(MeasureError):
+        pump.trip_points(time, time, out, 0.35)
+
+
+def test_window_ramp_covers_the_supply():
+    values = [float(word) for word in pump.window_ramp(0.7).split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels[0] == 0 and levels[-1] == 0 and max(levels) == pytest.approx(0.7)
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert times[-1] < pump.WINDOW_STOP
+
+
 # PFD OVERLAP
 
 def test_overlap_widths_known_answer():
@@ -91,6 +106,15 @@ def test_overlap_widths_known_answer():
     second = np.where((time >= 130e-12) & (time < 160e-12), 0.7, 0.0)
     assert pump.overlap_widths(time, first, second, 0.35) == pytest.approx([30e-12], abs=1.5e-12)
     assert pump.overlap_widths(time, second, first, 0.35) == pytest.approx([30e-12], abs=1.5e-12)
+
+
+def test_overlap_widths_interpolate_between_samples():
+    time = np.arange(0, 400e-12, 1e-12)
+    first = np.clip((time - 100.3e-12) / 10e-12, 0, 1) * 0.7 * (time < 160e-12)
+    second = np.clip((time - 130.6e-12) / 10e-12, 0, 1) * 0.7
+    # second crosses 0.35 V at 135.6 ps and first falls between 159 and 160 ps
+    assert pump.overlap_widths(time, first, second, 0.35) == pytest.approx([23.9e-12], abs=0.2e-12)
+    assert pump.overlap_widths(time, second, first, 0.35) == pytest.approx([23.9e-12], abs=0.2e-12)
 
 
 def test_overlap_widths_refuse_no_overlap():
@@ -112,6 +136,13 @@ def test_farthest_from_centre_refuses_bad_input():
         pump.farthest_from_centre([float("nan")], 25e-12, 40e-12)
     with pytest.raises(MeasureError):
         pump.farthest_from_centre([30e-12], 40e-12, 25e-12)
+
+
+def test_decks_with_logic_edges_limit_the_step():
+    for deck in (pump.window_deck(0.7), pump.settle_deck(0.7)):
+        assert pump.WINDOW_OPTIONS in deck and f"0 {pump.WINDOW_STEP:g}" in deck
+    assert "uic" in pump.settle_deck(0.7)
+    assert "20.02n" in pump.window_deck(0.7)
 
 
 def test_pfd_deck_runs_one_case():

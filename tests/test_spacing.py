@@ -169,3 +169,13 @@ def test_seeds_repeat_and_differ(tmp_path):
     offsets = [float(word.split("=")[1]) for text in first for word in text.split() if word.startswith("delvtrand")]
     assert len(offsets) == 2 * 20
     assert 0.005 < np.std(offsets) < 0.03
+
+
+def test_charge_capacitance_refuses_a_garbled_record():
+    time = np.linspace(0, 1e-9, 501)
+    current = np.zeros(501)
+    current[250] = np.nan
+    with pytest.raises(MeasureError):
+        spacing.charge_capacitance(time, current, np.array([500e-12]), PERIOD, 0.5)
+    with pytest.raises(MeasureError):
+        spacing.charge_capacitance(time, current[:400], np.array([500e-12]), PERIOD, 0.5)

@@ -28,9 +28,10 @@ spacing-200:
 	SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=125 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2 \
 	KOBRING_RUN=$(CURDIR)/build/spacing-200 $(PYTHON) benches/spacing.py --samples 200
 
+# RUN is the folder of a loop run, e.g. the one that signoff sim leaves under build/signoff
 plots:
 	$(PYTHON) benches/plot_tuning.py
-	$(PYTHON) benches/plot_loop.py
+	$(PYTHON) benches/plot_loop.py $(RUN)
 
 clean:
 	rm -rf build

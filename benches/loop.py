@@ -25,11 +25,12 @@ STEP = 20e-12
 SETTLED_RUN = 250e-9
 CHECK_CYCLES = 10
 EDGE = 20e-12
-PRESET_RUN = 8e-9
-COUNT_START = 2.5e-9
+PRESET_RUN = 7e-9
+COUNT_START = 2e-9
 TOLERANCE = 2e-4  # relative frequency error of the preset, about 0.25 mV of vctrl
 GAIN_GUESS = 0.8  # Kvco as a share of f per volt, for the first secant step only
-BAND_START = 12
+BAND_RATIO_GUESS = 1.08  # frequency ratio of adjacent bands, for band jumps only
+BAND_START = 13
 PRESET_RUNS = 8
 MODE = {"divsel1": 1, "divsel0": 0, "icp4": 1, "icp3": 0, "icp2": 1, "icp1": 0, "icp0": 0}  # divide by 20, 20 units
 
@@ -39,9 +40,10 @@ PORTS = ("ref pd preset cp_en icp4 icp3 icp2 icp1 icp0 band3 band2 band1 band0 "
          + " ".join(f"ph{k}" for k in range(8)) + " fb_clk win_hi win_lo vctrl vdd vss")
 
 # The kit's gate-current model has a kink that stalls Newton on steps above about 3 ps, so the step is held
-# to 2 ps. rshunt puts 1 GOhm from every node to ground, which gives the operating point a DC path at nodes that
-# only leakage holds, and moves vctrl on 81 pF by about 1 uV over a run.
-TRANSISTOR_OPTIONS = ".options method=trap rshunt=1e9"
+# to 2 ps. Gear takes a quarter of trap's Newton iterations on the ring's start. rshunt puts 1 GOhm from every
+# node to ground, which gives the operating point a DC path at nodes that only leakage holds, and moves vctrl on
+# 81 pF by about 1 uV over a run.
+TRANSISTOR_OPTIONS = ".options method=gear rshunt=1e9"
 
 
 def codes(band, trim):
@@ -158,20 +160,26 @@ def preset(trim, model):
         estimate, slope = next_vctrl([(v, f) for v, f, _ in points], vdd)
         if abs(frequency / TARGET_HZ - 1) < TOLERANCE and low <= vctrl <= high:
             return {"band": band, "trim": trim, "v0": vctrl, "f0": frequency, "gain": slope, "edges": edges, "runs": runs}
-        if estimate > high and band < 15:
-            band += 1
-        elif estimate < low and band > 0:
-            band -= 1
+        if len(points) >= 2 and (band == 15 and estimate > high or band == 0 and estimate < low):
+            break
+        if not low <= estimate <= high:
+            at_middle = frequency * (1 + (0.5 * vdd - vctrl) * slope / frequency)
+            jump = round(math.log(TARGET_HZ / at_middle) / math.log(BAND_RATIO_GUESS))
+            band = min(15, max(0, band + (jump or (1 if estimate > high else -1))))
     raise ngspice.SimulationError(f"no band and vctrl gave {TARGET_HZ / 1e9:g} GHz within the window in {runs} runs")
 
 
 def timing(edges):
-    """First reference edge and pump enable, aligned with the free run's first settled feedback edge."""
+    """First reference edge, pump enable and the aligned feedback edge of the free run.
+
+    The pump is enabled half a period after the first aligned pair of edges, which has cleared any state that the
+    feedback's first, irregular edges left in the PFD.
+    """
     edges = edges[edges > 1.5e-9]
     if edges.size < 1:
         raise measure.MeasureError("the divider gave no edge in the free run")
     first = edges[0] - REF_PERIOD * math.floor((edges[0] - 1e-9) / REF_PERIOD)
-    return first, edges[0] - REF_PERIOD / 4, edges[0]
+    return first, edges[0] + REF_PERIOD / 2, edges[0]
 
 
 def phase_errors(time, ref, fb, enable_at):

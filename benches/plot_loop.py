@@ -1,4 +1,4 @@
-"""Plot the lock transient of a loop run: vctrl and the phase error at the PFD's pins."""
+"""Plot the lock transient of a loop run: vctrl and the phase error of the settling run and the transistor check."""
 
 import argparse
 import sys
@@ -16,21 +16,25 @@ from kobring import ngspice  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", type=Path, help="folder of a loop run (wave.txt and phase_error.txt)")
+    parser.add_argument("run", type=Path, help="folder of a loop run (settle.txt, phase_error.txt, check_error.txt)")
     parser.add_argument("--out", type=Path, default=ngspice.ROOT / "doc" / "plots" / "lock_transient.png")
-    parser.add_argument("--title", default="Closed loop on transistors, tt, 5.0 GHz mode, 20 ps reference step")
+    parser.add_argument("--title", default="5.0 GHz mode, 20 ps reference step, tt")
     args = parser.parse_args()
 
-    time, (_, _, _, _, vctrl) = ngspice.read_table(args.run / "wave.txt", 5)
-    edges, errors = np.loadtxt(args.run / "phase_error.txt", unpack=True)
+    time, (_, _, vctrl) = ngspice.read_table(args.run / "settle.txt", 3)
+    settle_edges, settle_errors = np.loadtxt(args.run / "phase_error.txt", unpack=True)
+    check_edges, check_errors = np.loadtxt(args.run / "check_error.txt", unpack=True)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4.2), dpi=100)
     top.plot(time * 1e9, vctrl * 1e3, lw=0.8)
     top.set_ylabel("vctrl (mV)")
-    bottom.plot(edges * 1e9, errors * 1e12, ".-", ms=3, lw=0.8)
+    bottom.plot(settle_edges * 1e9, settle_errors * 1e12, ".-", ms=3, lw=0.8,
+                label="settling run (ring and divider behavioural)")
+    bottom.plot(check_edges * 1e9, check_errors * 1e12, "o", ms=4, mfc="none", label="whole IP on transistors")
     bottom.axhline(0, color="gray", lw=0.5)
     bottom.set_ylabel("phase error (ps)")
     bottom.set_xlabel("time (ns)")
+    bottom.legend(fontsize=7)
     top.set_title(args.title, fontsize=9)
     figure.tight_layout()
     figure.savefig(args.out)

@@ -294,6 +294,8 @@ def main():
         gains.append(charge / (cycles * currents[temp] * OFFSET) * 100)
 
     print(f"icp_r_error_pct = {largest_departure(products, reference):.3f}")
+    # Icp*R follows k*vdd by design, so the row holds its ratio to the supply
+    print(f"icp_r_per_vdd_error_pct = {largest_departure({k: v / vdd for k, v in products.items()}, reference / 0.7):.3f}")
     print(f"mismatch_pct = {max(mismatches):.3f}")
     print(f"icp_cold_ua = {currents[TEMPS[0]] * 1e6:.3f}")
     print(f"icp_hot_ua = {currents[TEMPS[1]] * 1e6:.3f}")

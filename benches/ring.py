@@ -1,4 +1,5 @@
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -12,9 +13,9 @@ BANDS = 16
 TRIM_MID = 512
 WINDOW = 0.15                 # control window half-width, share of vdd
 SOURCE_OHMS = 5e3             # loop filter resistor in front of vctrl
-SETTLE = 0.5e-9               # after each band or vctrl step
-GATE = 1.0e-9                 # frequency gate of each segment
-STEP_UA = 2.0                 # known current step into vring for df/dI
+SETTLE = 0.15e-9              # after each band or vctrl step
+GATE = 0.5e-9                 # frequency gate of each segment
+STEP_UA = 20.0                # known current step into vring for df/dI
 
 
 # CIRCUIT
@@ -65,12 +66,12 @@ def circuit(band_sources, trim_code, vctrl_source, pd_source="0", inject="0"):
                   f"Cwl{k} lane{k} 0 {{cwire}}",
                   f"Cwlo{k} lout{k} 0 {{cwire}}"]
 
-    # taps, each loaded by the divider's clock gates (two 12-fin nmos and two 1-fin pmos)
+    # taps 0 and 4 clock the divider, the others drive its clock-pin replica
     for k in range(8):
-        lines += [f"Xtap{k} n{k} n{(k + 4) % 8} tap{k} vdd 0 kobring_tap",
-                  f"Nckn{k} ckd{k} tap{k} 0 0 nmos_lvt l=20n nfin=24",
-                  f"Nckp{k} ckd{k} tap{k} vdd vdd pmos_lvt l=20n nfin=2",
-                  f"Cwt{k} tap{k} 0 {{cwire}}"]
+        lines += [f"Xtap{k} n{k} n{(k + 4) % 8} tap{k} vdd 0 kobring_tap", f"Cwt{k} tap{k} 0 {{cwire}}"]
+        if k not in (0, 4):
+            lines.append(f"Xtapload{k} tap{k} vdd 0 kobring_tapload")
+    lines += ["Xdiv2 tap0 tap4 divp divn nbias vdd 0 kobring_div2", "Cwdp divp 0 {cwire}", "Cwdn divn 0 {cwire}"]
     for net in ("vctrl", "nbias", "pbias", "icp_ref"):
         lines.append(f"Cw_{net} {net} 0 {{cwire}}")
     return "\n".join(lines) + "\n"
@@ -78,14 +79,15 @@ def circuit(band_sources, trim_code, vctrl_source, pd_source="0", inject="0"):
 
 # STEPPED TRANSIENT
 def plan(vdd, bands=range(BANDS)):
-    """Segments as (band, vctrl): vlo and vhi on every band, serpentine so each step changes one input,
-    then band 15 at vmid."""
+    """Segments as (band, vctrl, weight) with vctrl held while the band steps: band 15 at vmid twice
+    (start-up, then the gain point with a current step into vring), the bands down at vhi, then up at
+    vlo. Each vctrl change is held for two segments, because the V-to-I mirror settles slowly."""
     vmid, half = vdd / 2, WINDOW * vdd
-    segments = []
-    for index, band in enumerate(bands):
-        pair = [vmid - half, vmid + half]
-        segments += [(band, v) for v in (pair if index % 2 == 0 else pair[::-1])]
-    segments.append((BANDS - 1, vmid))
+    top = max(bands)
+    segments = [(top, vmid, "start"), (top, vmid, "mid"), (top, vmid, "gain"), (top, vmid + half, "settle")]
+    segments += [(band, vmid + half, "high") for band in sorted(bands, reverse=True)]
+    segments.append((min(bands), vmid - half, "settle"))
+    segments += [(band, vmid - half, "low") for band in sorted(bands)]
     return segments
 
 
@@ -195,26 +197,25 @@ def read_dac(path):
 
 # BENCH
 def run_bands(vdd):
-    """The stepped transient: every band at vlo and vhi, band 15 at vmid, then the same point with
-    a known current into vring. Returns the segments, their frequencies, the start-up time, the
-    ring and trim power at band 15 and vmid, their current while pd is high, and vring there."""
-    segments = plan(vdd) + [(BANDS - 1, vdd / 2)]
+    """The stepped transient of plan(). Returns the segments, their frequencies, the start-up time,
+    the ring and trim power at band 15 and vmid, and vring there."""
+    segments = plan(vdd)
     length = SETTLE + GATE
     release = 0.3e-9
-    start = 1.5e-9
+    start = 1.0e-9
     levels = [segments[0]] + segments
-    band_sources = [pwl([vdd * bits(band)[k] for band, _ in levels], start - length, length) for k in range(4)]
-    vctrl_source = pwl([v for _, v in levels], start - length, length)
-    last = start + (len(segments) - 1) * length
-    inject = f"pwl(0 0 {last:.4g} 0 {last + 20e-12:.4g} {STEP_UA * 1e-6:g})"
+    band_sources = [pwl([vdd * bits(band)[k] for band, _, _ in levels], start - length, length) for k in range(4)]
+    vctrl_source = pwl([v for _, v, _ in levels], start - length, length)
+    gain = [k for k, (_, _, kind) in enumerate(segments) if kind == "gain"][0]
+    inject = pwl([STEP_UA * 1e-6 if k == gain + 1 else 0.0 for k in range(len(levels))], start - length, length)
     stop = start + len(segments) * length
     # The operating point is taken with pd low, because with pd high it does not converge at -40 C.
     # pd then rises and falls again, and the run counts from that fall.
     pd_source = f"pwl(0 0 30p 0 50p {{vdd}} {release:.3g} {{vdd}} {release + 20e-12:.3g} 0)"
     body = circuit(band_sources, TRIM_MID, vctrl_source, pd_source=pd_source, inject=inject)
-    # Gear with a 2 ps ceiling on the step: trap, or a 4 ps step, stops with a timestep error
-    # soon after pd falls, at -40 C even with 2 ps
-    body += (f".options method=gear\n.control\ntran 2p {stop:.4g} 0 2p\n"
+    # Gear with a 2 ps ceiling on the step, because larger steps stall on the kit's gate-current
+    # model. rshunt gives the nodes that only leakage holds a path for the operating point.
+    body += (f".options method=gear rshunt=1e9\n.control\ntran 2p {stop:.4g} 0 2p\n"
              "wrdata bands.txt v(n0) v(n4) v(vring) i(Vcore)\n.endc\n")
     ngspice.run("bands", body)
     folder, _, _ = ngspice.environment()
@@ -222,27 +223,39 @@ def run_bands(vdd):
     frequencies = segment_frequencies(time_axis, n0, n4, start, length, len(segments))
     first = time_axis <= start + length
     startup = start_time(time_axis[first], (n0 - n4)[first], release + 10e-12, start)
-    window = (time_axis > stop - length - GATE) & (time_axis <= stop - length)
+    middle = [k for k, (_, _, kind) in enumerate(segments) if kind == "mid"][0]
+    window = (time_axis > start + (middle + 1) * length - GATE) & (time_axis <= start + (middle + 1) * length)
     power = -np.mean(core[window]) * vdd
     vring_mid = float(np.mean(vring[window]))
-    held = (time_axis > release - 0.1e-9) & (time_axis < release - 0.01e-9)
-    if not np.any(held):
-        raise measure.MeasureError("no samples while pd is high")
-    power_down = -np.mean(core[held])
-    return segments, frequencies, startup, power, power_down, vring_mid
+    return segments, frequencies, startup, power, vring_mid
+
+
+def power_down_current():
+    """Ring and trim supply current with pd held high, from an operating point."""
+    body = circuit(["0"] * 4, TRIM_MID, "{vdd/2}", pd_source="{vdd}")
+    body += ".options rshunt=1e9\n.control\nop\nprint i(Vcore)\n.endc\n"
+    log = ngspice.run("powerdown", body)
+    match = re.search(r"(?im)^i\(vcore\)\s*=\s*([-+0-9.eE]+)", log)
+    if not match:
+        raise measure.MeasureError("the power-down operating point gave no supply current")
+    return -float(match[1])
 
 
 def main():
     clock = time.process_time()
     vdd, temp = ngspice.corner()
     folder, _, _ = ngspice.environment()
-    segments, frequencies, startup, power, power_down, vring_mid = run_bands(vdd)
+    segments, frequencies, startup, power, vring_mid = run_bands(vdd)
+    power_down = power_down_current()
 
-    vlo, vhi = vdd / 2 - WINDOW * vdd, vdd / 2 + WINDOW * vdd
-    table = {(band, round(v, 6)): f for (band, v), f in zip(segments[:-1], frequencies[:-1])}
-    low = np.array([table[(band, round(vlo, 6))] for band in range(BANDS)])
-    high = np.array([table[(band, round(vhi, 6))] for band in range(BANDS)])
-    middle, stepped = frequencies[-2], frequencies[-1]
+    found = {kind: {} for kind in ("low", "high")}
+    for (band, _, kind), frequency in zip(segments, frequencies):
+        if kind in found:
+            found[kind][band] = frequency
+    low = np.array([found["low"][band] for band in range(BANDS)])
+    high = np.array([found["high"][band] for band in range(BANDS)])
+    kinds = [kind for _, _, kind in segments]
+    middle, stepped = frequencies[kinds.index("mid")], frequencies[kinds.index("gain")]
     gain = (stepped - middle) / (STEP_UA * 1e-6) / middle
     if not gain > 0:
         raise measure.MeasureError("the ring did not speed up with the current step")
@@ -250,10 +263,12 @@ def main():
     ngspice.run("dac", dac_deck(vring_mid))
     currents = read_dac(folder / "dac.txt")
 
+    vlo, vhi = vdd / 2 - WINDOW * vdd, vdd / 2 + WINDOW * vdd
     with open(folder / "ring_bands.txt", "w") as out:
-        out.write(f"# process {os.environ.get('SIGNOFF_PROCESS', 'tt')} vdd {vdd:g} temp {temp:g}\n# band vctrl f_hz\n")
-        for (band, v), f in zip(segments[:-1], frequencies[:-1]):
-            out.write(f"{band} {v:.4f} {f:.6e}\n")
+        out.write(f"# {os.environ.get('SIGNOFF_PROCESS', 'tt')} {vdd:g} V {temp:g} C\n# band vctrl f_hz\n")
+        for band in range(BANDS):
+            out.write(f"{band} {vlo:.4f} {low[band]:.6e}\n{band} {vhi:.4f} {high[band]:.6e}\n")
+        out.write(f"{BANDS - 1} {vdd / 2:.4f} {middle:.6e}\n")
 
     print(f"f_low_ghz = {low[0] / 1e9:.4f}")
     print(f"f_high_ghz = {high[-1] / 1e9:.4f}")

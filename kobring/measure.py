@@ -13,9 +13,12 @@ def _checked(time, value):
         raise MeasureError("time and value must be equal one-dimensional arrays of two or more points")
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
         raise MeasureError("the waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time must rise at every point")
-    return time, value
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise MeasureError("time must not fall")
+    # ngspice writes a breakpoint twice; the later value stands
+    kept = np.append(step > 0, True)
+    return time[kept], value[kept]
 
 
 def crossings(time, value, level, edge="rise"):

@@ -9,127 +9,117 @@ Nrefp vset pref vdd vdd pmos_lvt l=40n nfin=1
 Rset vset vss {30e3*rscale}
 
 * SUM NODE REGULATOR
-* The pmos source is driven directly, because a follower above the sum node ran out of
-* amplifier output range at the top codes and compressed the DAC there.
+* Two stages, so that outA can rise close to vdd at the lowest codes. A single stage stopped about
+* 0.2 V below vdd there, the sum node rose 10 mV above vset and the first steps grew to 1.7 LSB.
 NtailA tailA pref vdd vdd pmos_lvt l=40n nfin=1
-NinA dioA sum tailA vdd pmos_lvt l=80n nfin=2
-NrefA outA vset tailA vdd pmos_lvt l=80n nfin=2
+NinA dioA vset tailA vdd pmos_lvt l=80n nfin=2
+NrefA firstA sum tailA vdd pmos_lvt l=80n nfin=2
 NdioA dioA dioA vss vss nmos_lvt l=80n nfin=1
-NmirA outA dioA vss vss nmos_lvt l=80n nfin=1
-CcompA outA vss {100e-15*cscale}
-Nsource sum outA vdd vdd pmos_lvt l=40n nfin=4
+NmirA firstA dioA vss vss nmos_lvt l=80n nfin=1
+NsecA outA firstA vss vss nmos_lvt l=80n nfin=8
+NldA outA pref vdd vdd pmos_lvt l=40n nfin=1
+CcompA outA firstA {300e-15*cscale}
+Nsource sum outA vdd vdd pmos_lvt l=80n nfin=16
 
-* DUMP NODE REGULATOR
-NtailB tailB pref vdd vdd pmos_lvt l=40n nfin=1
-NinB outB dump tailB vdd pmos_lvt l=80n nfin=2
-NrefB dioB vset tailB vdd pmos_lvt l=80n nfin=2
-NdioB dioB dioB vss vss nmos_lvt l=80n nfin=1
-NmirB outB dioB vss vss nmos_lvt l=80n nfin=1
-CcompB outB vss {100e-15*cscale}
-NpassB vdd outB dump vss nmos_slvt l=20n nfin=8
+* POWER-DOWN
+* nbias is clamped to vss while the IP is powered down. The sensor then releases sleepb low, which
+* pulls outA to vdd, because the regulator alone would leave the output mirror fully on.
+Nsense awake nbias vss vss nmos_lvt l=20n nfin=4
+Nsenp awake vss vdd vdd pmos_rvt l=200n nfin=1
+Nslpn sleepb awake vss vss nmos_lvt l=20n nfin=1
+Nslpp sleepb awake vdd vdd pmos_lvt l=20n nfin=1
+Nhold outA sleepb vdd vdd pmos_lvt l=20n nfin=8
 
 * OUTPUT
-* 6.5 times the DAC current into the ring supply
-Nout iout outA vdd vdd pmos_lvt l=40n nfin=26
+* 20 times the DAC current into the ring supply. The mirror is long because its two drains sit at
+* different voltages, and near code 0 that made the first steps twice the LSB.
+Nout iout outA vdd vdd pmos_lvt l=80n nfin=40 m=8
 
 * THERMOMETER BRANCHES
-* 300 kOhm each, 0.5 uA at the 0.15 V sum node
-Rt0 sum t0 {300e3*rscale}
-Nt0 t0 therm0 vss vss nmos_lvt l=20n nfin=4
-Rt1 sum t1 {300e3*rscale}
-Nt1 t1 therm1 vss vss nmos_lvt l=20n nfin=4
-Rt2 sum t2 {300e3*rscale}
-Nt2 t2 therm2 vss vss nmos_lvt l=20n nfin=4
-Rt3 sum t3 {300e3*rscale}
-Nt3 t3 therm3 vss vss nmos_lvt l=20n nfin=4
-Rt4 sum t4 {300e3*rscale}
-Nt4 t4 therm4 vss vss nmos_lvt l=20n nfin=4
-Rt5 sum t5 {300e3*rscale}
-Nt5 t5 therm5 vss vss nmos_lvt l=20n nfin=4
-Rt6 sum t6 {300e3*rscale}
-Nt6 t6 therm6 vss vss nmos_lvt l=20n nfin=4
-Rt7 sum t7 {300e3*rscale}
-Nt7 t7 therm7 vss vss nmos_lvt l=20n nfin=4
-Rt8 sum t8 {300e3*rscale}
-Nt8 t8 therm8 vss vss nmos_lvt l=20n nfin=4
-Rt9 sum t9 {300e3*rscale}
-Nt9 t9 therm9 vss vss nmos_lvt l=20n nfin=4
-Rt10 sum t10 {300e3*rscale}
-Nt10 t10 therm10 vss vss nmos_lvt l=20n nfin=4
-Rt11 sum t11 {300e3*rscale}
-Nt11 t11 therm11 vss vss nmos_lvt l=20n nfin=4
-Rt12 sum t12 {300e3*rscale}
-Nt12 t12 therm12 vss vss nmos_lvt l=20n nfin=4
-Rt13 sum t13 {300e3*rscale}
-Nt13 t13 therm13 vss vss nmos_lvt l=20n nfin=4
-Rt14 sum t14 {300e3*rscale}
-Nt14 t14 therm14 vss vss nmos_lvt l=20n nfin=4
-Rt15 sum t15 {300e3*rscale}
-Nt15 t15 therm15 vss vss nmos_lvt l=20n nfin=4
-Rt16 sum t16 {300e3*rscale}
-Nt16 t16 therm16 vss vss nmos_lvt l=20n nfin=4
-Rt17 sum t17 {300e3*rscale}
-Nt17 t17 therm17 vss vss nmos_lvt l=20n nfin=4
-Rt18 sum t18 {300e3*rscale}
-Nt18 t18 therm18 vss vss nmos_lvt l=20n nfin=4
-Rt19 sum t19 {300e3*rscale}
-Nt19 t19 therm19 vss vss nmos_lvt l=20n nfin=4
-Rt20 sum t20 {300e3*rscale}
-Nt20 t20 therm20 vss vss nmos_lvt l=20n nfin=4
-Rt21 sum t21 {300e3*rscale}
-Nt21 t21 therm21 vss vss nmos_lvt l=20n nfin=4
-Rt22 sum t22 {300e3*rscale}
-Nt22 t22 therm22 vss vss nmos_lvt l=20n nfin=4
-Rt23 sum t23 {300e3*rscale}
-Nt23 t23 therm23 vss vss nmos_lvt l=20n nfin=4
-Rt24 sum t24 {300e3*rscale}
-Nt24 t24 therm24 vss vss nmos_lvt l=20n nfin=4
-Rt25 sum t25 {300e3*rscale}
-Nt25 t25 therm25 vss vss nmos_lvt l=20n nfin=4
-Rt26 sum t26 {300e3*rscale}
-Nt26 t26 therm26 vss vss nmos_lvt l=20n nfin=4
-Rt27 sum t27 {300e3*rscale}
-Nt27 t27 therm27 vss vss nmos_lvt l=20n nfin=4
-Rt28 sum t28 {300e3*rscale}
-Nt28 t28 therm28 vss vss nmos_lvt l=20n nfin=4
-Rt29 sum t29 {300e3*rscale}
-Nt29 t29 therm29 vss vss nmos_lvt l=20n nfin=4
-Rt30 sum t30 {300e3*rscale}
-Nt30 t30 therm30 vss vss nmos_lvt l=20n nfin=4
+* 150 kOhm each, 1 uA at the 0.15 V sum node. The switches are rvt at l=40n, because the
+* leakage of lvt or shorter switches at 125 C made the carry into bin4 1.7 LSB.
+* BASE CURRENT
+* Four branches always on, so the regulator and the output mirror never run near zero current
+Rbase sum tbase {37.5e3*rscale}
+Nbase tbase vdd vss vss nmos_rvt l=40n nfin=32
 
-* BINARY LADDER
-* R-2R with its far end at vss. Each 2R leg is steered between the sum node and the dump node,
-* both held at the same voltage, so the leg currents stay binary whatever the code.
-Rs4 vss a3 {300e3*rscale}
-Rs3 a3 a2 {300e3*rscale}
-Rs2 a2 a1 {300e3*rscale}
-Rs1 a1 a0 {300e3*rscale}
-Rl4 vss y4 {600e3*rscale}
-Rl3 a3 y3 {600e3*rscale}
-Rl2 a2 y2 {600e3*rscale}
-Rl1 a1 y1 {600e3*rscale}
-Rl0 a0 y0 {600e3*rscale}
-Rterm a0 dump {600e3*rscale}
-Nbs0 y0 bin0 sum vss nmos_lvt l=20n nfin=4
-Nbd0 y0 binb0 dump vss nmos_lvt l=20n nfin=4
-Nbin0 binb0 bin0 vss vss nmos_lvt l=20n nfin=1
-Nbip0 binb0 bin0 vdd vdd pmos_lvt l=20n nfin=1
-Nbs1 y1 bin1 sum vss nmos_lvt l=20n nfin=4
-Nbd1 y1 binb1 dump vss nmos_lvt l=20n nfin=4
-Nbin1 binb1 bin1 vss vss nmos_lvt l=20n nfin=1
-Nbip1 binb1 bin1 vdd vdd pmos_lvt l=20n nfin=1
-Nbs2 y2 bin2 sum vss nmos_lvt l=20n nfin=4
-Nbd2 y2 binb2 dump vss nmos_lvt l=20n nfin=4
-Nbin2 binb2 bin2 vss vss nmos_lvt l=20n nfin=1
-Nbip2 binb2 bin2 vdd vdd pmos_lvt l=20n nfin=1
-Nbs3 y3 bin3 sum vss nmos_lvt l=20n nfin=4
-Nbd3 y3 binb3 dump vss nmos_lvt l=20n nfin=4
-Nbin3 binb3 bin3 vss vss nmos_lvt l=20n nfin=1
-Nbip3 binb3 bin3 vdd vdd pmos_lvt l=20n nfin=1
-Nbs4 y4 bin4 sum vss nmos_lvt l=20n nfin=4
-Nbd4 y4 binb4 dump vss nmos_lvt l=20n nfin=4
-Nbin4 binb4 bin4 vss vss nmos_lvt l=20n nfin=1
-Nbip4 binb4 bin4 vdd vdd pmos_lvt l=20n nfin=1
+Rt0 sum t0 {150e3*rscale}
+Nt0 t0 therm0 vss vss nmos_rvt l=40n nfin=8
+Rt1 sum t1 {150e3*rscale}
+Nt1 t1 therm1 vss vss nmos_rvt l=40n nfin=8
+Rt2 sum t2 {150e3*rscale}
+Nt2 t2 therm2 vss vss nmos_rvt l=40n nfin=8
+Rt3 sum t3 {150e3*rscale}
+Nt3 t3 therm3 vss vss nmos_rvt l=40n nfin=8
+Rt4 sum t4 {150e3*rscale}
+Nt4 t4 therm4 vss vss nmos_rvt l=40n nfin=8
+Rt5 sum t5 {150e3*rscale}
+Nt5 t5 therm5 vss vss nmos_rvt l=40n nfin=8
+Rt6 sum t6 {150e3*rscale}
+Nt6 t6 therm6 vss vss nmos_rvt l=40n nfin=8
+Rt7 sum t7 {150e3*rscale}
+Nt7 t7 therm7 vss vss nmos_rvt l=40n nfin=8
+Rt8 sum t8 {150e3*rscale}
+Nt8 t8 therm8 vss vss nmos_rvt l=40n nfin=8
+Rt9 sum t9 {150e3*rscale}
+Nt9 t9 therm9 vss vss nmos_rvt l=40n nfin=8
+Rt10 sum t10 {150e3*rscale}
+Nt10 t10 therm10 vss vss nmos_rvt l=40n nfin=8
+Rt11 sum t11 {150e3*rscale}
+Nt11 t11 therm11 vss vss nmos_rvt l=40n nfin=8
+Rt12 sum t12 {150e3*rscale}
+Nt12 t12 therm12 vss vss nmos_rvt l=40n nfin=8
+Rt13 sum t13 {150e3*rscale}
+Nt13 t13 therm13 vss vss nmos_rvt l=40n nfin=8
+Rt14 sum t14 {150e3*rscale}
+Nt14 t14 therm14 vss vss nmos_rvt l=40n nfin=8
+Rt15 sum t15 {150e3*rscale}
+Nt15 t15 therm15 vss vss nmos_rvt l=40n nfin=8
+Rt16 sum t16 {150e3*rscale}
+Nt16 t16 therm16 vss vss nmos_rvt l=40n nfin=8
+Rt17 sum t17 {150e3*rscale}
+Nt17 t17 therm17 vss vss nmos_rvt l=40n nfin=8
+Rt18 sum t18 {150e3*rscale}
+Nt18 t18 therm18 vss vss nmos_rvt l=40n nfin=8
+Rt19 sum t19 {150e3*rscale}
+Nt19 t19 therm19 vss vss nmos_rvt l=40n nfin=8
+Rt20 sum t20 {150e3*rscale}
+Nt20 t20 therm20 vss vss nmos_rvt l=40n nfin=8
+Rt21 sum t21 {150e3*rscale}
+Nt21 t21 therm21 vss vss nmos_rvt l=40n nfin=8
+Rt22 sum t22 {150e3*rscale}
+Nt22 t22 therm22 vss vss nmos_rvt l=40n nfin=8
+Rt23 sum t23 {150e3*rscale}
+Nt23 t23 therm23 vss vss nmos_rvt l=40n nfin=8
+Rt24 sum t24 {150e3*rscale}
+Nt24 t24 therm24 vss vss nmos_rvt l=40n nfin=8
+Rt25 sum t25 {150e3*rscale}
+Nt25 t25 therm25 vss vss nmos_rvt l=40n nfin=8
+Rt26 sum t26 {150e3*rscale}
+Nt26 t26 therm26 vss vss nmos_rvt l=40n nfin=8
+Rt27 sum t27 {150e3*rscale}
+Nt27 t27 therm27 vss vss nmos_rvt l=40n nfin=8
+Rt28 sum t28 {150e3*rscale}
+Nt28 t28 therm28 vss vss nmos_rvt l=40n nfin=8
+Rt29 sum t29 {150e3*rscale}
+Nt29 t29 therm29 vss vss nmos_rvt l=40n nfin=8
+Rt30 sum t30 {150e3*rscale}
+Nt30 t30 therm30 vss vss nmos_rvt l=40n nfin=8
+
+* BINARY BRANCHES
+* Binary-weighted resistors from the sum node to vss. Each branch sees only the regulated sum node,
+* because an R-2R ladder steered between two regulated nodes turns their offset into a weight error
+* of up to 16 times at the LSB. Switch fins scale with the branch conductance down to one fin.
+Rb0 sum y0 {4.8e6*rscale}
+Nb0 y0 bin0 vss vss nmos_rvt l=40n nfin=1
+Rb1 sum y1 {2.4e6*rscale}
+Nb1 y1 bin1 vss vss nmos_rvt l=40n nfin=1
+Rb2 sum y2 {1.2e6*rscale}
+Nb2 y2 bin2 vss vss nmos_rvt l=40n nfin=2
+Rb3 sum y3 {600e3*rscale}
+Nb3 y3 bin3 vss vss nmos_rvt l=40n nfin=4
+Rb4 sum y4 {300e3*rscale}
+Nb4 y4 bin4 vss vss nmos_rvt l=40n nfin=4
 
 * WIRE LOADS
 Cwpref pref vss {cwire}
@@ -137,11 +127,11 @@ Cwvset vset vss {cwire}
 CwtailA tailA vss {cwire}
 CwoutA outA vss {cwire}
 CwdioA dioA vss {cwire}
-CwtailB tailB vss {cwire}
-CwoutB outB vss {cwire}
-CwdioB dioB vss {cwire}
+CwfirstA firstA vss {cwire}
 Cwsum sum vss {cwire}
-Cwdump dump vss {cwire}
+Cwtbase tbase vss {cwire}
+Cwawake awake vss {cwire}
+Cwsleepb sleepb vss {cwire}
 Cwt0 t0 vss {cwire}
 Cwt1 t1 vss {cwire}
 Cwt2 t2 vss {cwire}
@@ -173,18 +163,9 @@ Cwt27 t27 vss {cwire}
 Cwt28 t28 vss {cwire}
 Cwt29 t29 vss {cwire}
 Cwt30 t30 vss {cwire}
-Cwa0 a0 vss {cwire}
-Cwa1 a1 vss {cwire}
-Cwa2 a2 vss {cwire}
-Cwa3 a3 vss {cwire}
 Cwy0 y0 vss {cwire}
 Cwy1 y1 vss {cwire}
 Cwy2 y2 vss {cwire}
 Cwy3 y3 vss {cwire}
 Cwy4 y4 vss {cwire}
-Cwbinb0 binb0 vss {cwire}
-Cwbinb1 binb1 vss {cwire}
-Cwbinb2 binb2 vss {cwire}
-Cwbinb3 binb3 vss {cwire}
-Cwbinb4 binb4 vss {cwire}
 .ends

@@ -12,6 +12,10 @@ def test_crossings_find_rising_and_falling_edges():
     assert measure.crossings(time, value, 0.5, "both") == pytest.approx([0.5, 2.5])
 
 
+def test_repeated_time_keeps_the_later_value():
+    assert measure.crossings([0, 1, 1, 2], [0, 0.2, 1, 1], 0.5) == pytest.approx([0.5])
+
+
 def test_frequency_known_answer():
     time = np.linspace(0, 10e-9, 50001)
     value = 0.35 + 0.35 * np.sin(2 * np.pi * 5e9 * time)
@@ -32,7 +36,7 @@ def test_swing_known_answer():
 
 def test_garbled_waveforms_fail():
     with pytest.raises(measure.MeasureError):
-        measure.crossings([0, 1, 1, 2], [0, 1, 0, 1], 0.5)
+        measure.crossings([0, 2, 1, 3], [0, 1, 0, 1], 0.5)
     with pytest.raises(measure.MeasureError):
         measure.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
     with pytest.raises(measure.MeasureError):

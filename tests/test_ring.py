@@ -39,11 +39,20 @@ def test_segment_frequencies_refuses_a_dead_segment():
         ring.segment_frequencies(time, 0 * time + 0.1, 0 * time, 0, 1e-9, 2)
 
 
-def test_plan_steps_one_input_at_a_time():
+def test_plan_holds_vctrl_while_the_band_steps():
     segments = ring.plan(0.7, range(3))
-    assert segments[:4] == [(0, pytest.approx(0.245)), (0, pytest.approx(0.455)),
-                            (1, pytest.approx(0.455)), (1, pytest.approx(0.245))]
-    assert segments[-1] == (15, pytest.approx(0.35))
+    assert [kind for _, _, kind in segments] == ["start", "mid", "gain", "settle", "high", "high", "high",
+                                                 "settle", "low", "low", "low"]
+    assert [band for band, _, kind in segments if kind == "high"] == [2, 1, 0]
+    assert [band for band, _, kind in segments if kind == "low"] == [0, 1, 2]
+    assert {round(v, 4) for _, v, kind in segments if kind == "high"} == {0.455}
+    assert {round(v, 4) for _, v, kind in segments if kind == "low"} == {0.245}
+
+
+def test_plan_changes_one_input_at_a_time():
+    segments = ring.plan(0.7)
+    for (band, v, _), (next_band, next_v, _) in zip(segments, segments[1:]):
+        assert band == next_band or abs(v - next_v) < 1e-9
 
 
 # OVERLAP

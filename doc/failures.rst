@@ -1,0 +1,132 @@
+Design failures
+===============
+
+Each failure met while the blocks and benches were built, with its cause and the fix. Simulation figures are
+from transistor-level schematic runs unless a note says otherwise.
+
+Simulator and models
+--------------------
+
+Time step collapsing on logic edges
+   Runs stopped with "timestep too small", the step falling to about 1e-23 s, on buffers, latches and
+   comparators. A copy of the kit's model card with the gate-current model off (igcmod=0) did not stall, so the
+   kink is in the gate-current equations. After a failed Newton attempt ngspice retries a smaller step from the
+   failed iterate, which the OSDI model takes as it is, and every node goes to NaN. The kit's models stay as they
+   are. Every transistor bench holds its largest step under the limit that was measured for it: 1.5 ps in the
+   divider bench, 2 ps in the loop and buffer benches, 10 ps with reltol 1e-4 in the slow comparator decks.
+
+Operating points held only by leakage
+   The counter's stack nodes at -40 C and several bias and pump nodes in power-down have no DC path but
+   leakage, and the operating point failed there, as it did for the whole IP. ``.options rshunt`` (1 GOhm in the
+   loop bench, 10 GOhm in the divider bench) gives every node a DC path and moves no node by more than about
+   1 uV over a run.
+
+Kit cells in hand runs
+   The kit's cell netlists use M devices, which the OSDI model refuses. sign-off renames them to N and drops W,
+   and the hand-run netlist in ``kobring/ngspice.py`` now does the same, so a kit buffer is usable in both.
+
+Behavioural blocks
+   The XSPICE flip-flops' set inputs were first tied high, which held every flip-flop set. The phase integrator
+   of the behavioural ring had no DC path and made the operating point singular. The set inputs are now tied
+   low, and the integrator's current is zero at the operating point with 1e15 ohm across it.
+
+Ring
+----
+
+Common-mode latch
+   A ring started with a partial initial condition sat with stages 1 and 3 high and 2 and 4 low, which the weak
+   cross-coupled pairs cannot break. pd now forces n0 to n3 low and n4 to n7 high, so the ring leaves power-down
+   in the differential state.
+
+Band bank not binary
+   With one switch a bit, the fixed 0.15 fF wire load on each switch node made bit 3 worth about 11.6 LSB, and
+   the band 7 to 8 step was 15%. Each bit is now 2^b identical 0.5 fF cells.
+
+Too much band range
+   The first bank put 7.5 fF on each node and band 0 at 1.6 GHz. The ring and bank were resized.
+
+Trim DAC compression
+   At the top codes the first DAC's follower ran out of amplifier output range. The output pmos source is
+   driven directly now.
+
+Ring too weak at ss
+   The first ring used 0.16 mW, a tenth of its budget, and band 15 reached only 3.72 GHz at the top of the
+   window at ss and 125 C. Its supply current was 26% below tt there and its frequency per unit current 25%
+   lower, because the fixed loads of the buffers and taps (about 4.6 fF a node) dominate a ring that small.
+
+Power-down current
+   With the differential preset the first ring drew 377 uA in power-down, because two inverters fought the
+   preset devices.
+
+Divider chain
+-------------
+
+No hold at ss and 125 C
+   The first latch (660 ohm loads, nfin=8 hold pair) did not hold even at tt. The next one left the tail with
+   about 90 mV at ss and 125 C, carried about 175 uA, and its hold gain fell below 1 with the split load, so
+   it did not divide at all. slvt pairs and switches with R1:R2 = 1200:300 ohm fixed it.
+
+Unsplit against split load
+   At a 1:1 split the divider still divided at tt with 123 mV, but at ss and 125 C the latch stopped holding.
+   This is the hot-corner failure that the split load risks. The sweep chose 4:1.
+
+CML-to-CMOS with no DC level
+   The AC-coupled stage rested at mid-supply with its input still, and the counter's operating point then went
+   to NaN. A 30 MOhm tie on one input and 10 MOhm ties on the flip-flop storage nodes give the chain a defined
+   operating point.
+
+Output stage too fast for the step
+   A 6-fin output into a 2-fin inverter kicked its node past the rail within one step and triggered the step
+   collapse. The output and its dummy are now 2 fins.
+
+Loop blocks
+-----------
+
+PFD at -40 C
+   The first flip-flop's state node had no DC path when set with its clock low, so the operating point failed
+   at -40 C, and at 125 C leakage could reset it within nanoseconds. The flip-flops were rebuilt with static
+   keepers and a state node that is low when idle.
+
+PFD reset pulse over its range
+   Plain gates gave 26 to 44 ps from ff -40 C to ss 125 C, against 25 to 40 ps, because gate delay spreads by
+   1.76 to 1.84 times across the corners. Part of the delay is now an RC (26 kOhm into the last reset inverter),
+   which gives 26.1 to 39.4 ps.
+
+V/R pump reference
+   A mirror copy of the V/R current gave 5 to 17 mV of error and -11% in Icp*R at ss and 125 C, from the
+   amplifier's output range and the copy's drain voltage. The resistor's own current now leaves at icp_ref, and
+   a two-stage amplifier holds the error under 1 mV.
+
+Pump mismatch
+   Plain mirrors mismatched up and down by about 7% across the window. A replica amplifier on the down sinks
+   brings it to 0.4 to 2.1%.
+
+Slow preset from 0 V
+   Through the ladder alone vmid took 475 ns at tt to settle within 2 mV. A half-supply divider switched onto
+   vmid during the preset brings it to 152 to 363 ns.
+
+Buffers
+-------
+
+Buffer mismatch
+   The first buffer gave 3.2 to 3.9 ps of spacing error by itself. A sensitivity run showed that its
+   single-instance driver pull-up moved the edge by 1.1 ps. The output is now taken from the fast node through
+   one stage, and the sensitive devices are split into single-fin instances, which brought the edge sigma to
+   0.53 ps at the cost of 1.16 fF of input capacitance a pin.
+
+Tap duty
+   The tap's input inverters tripped above the middle of the ring's swing and gave 44% duty. Weak 4-instance
+   pull-ups brought it to 48%.
+
+Loop
+----
+
+Loop cost on transistors
+   The whole IP has about 1300 devices, and at the 2 ps step it costs about 40 ms of CPU a time point (four
+   Newton iterations of about 8 us a device), so 250 ns on transistors would take about 90 minutes a corner.
+   The loop bench uses the specification's two-run form instead.
+
+Pump enabled on a stale PFD state
+   In the first form of the check run, the pump was enabled before the first aligned pair of edges, while the
+   PFD still held a down pulse from the divider's first irregular edge, and the phase error jumped by 100 ps.
+   The pump is now enabled half a period after the first aligned pair.

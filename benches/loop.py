@@ -25,12 +25,12 @@ STEP = 20e-12
 SETTLED_RUN = 250e-9
 CHECK_CYCLES = 10
 EDGE = 20e-12
-PRESET_RUN = 7e-9
+PRESET_RUN = 6e-9
 COUNT_START = 2e-9
 TOLERANCE = 2e-4  # relative frequency error of the preset, about 0.25 mV of vctrl
 GAIN_GUESS = 0.8  # Kvco as a share of f per volt, for the first secant step only
 BAND_RATIO_GUESS = 1.08  # frequency ratio of adjacent bands, for band jumps only
-BAND_START = 13
+BAND_START = 11
 PRESET_RUNS = 8
 MODE = {"divsel1": 1, "divsel0": 0, "icp4": 1, "icp3": 0, "icp2": 1, "icp1": 0, "icp0": 0}  # divide by 20, 20 units
 
@@ -123,7 +123,8 @@ def settle_deck(vctrl, fit, reference, enable_at, stop, model=False):
     lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "icp_ref", "up", "upb", "dn", "dnb",
                                                          "vctrl", "vmid", "win_hi", "win_lo", "fb_clk")]
     lines.append(f".ic v(vctrl)={vctrl:.6f} v(xlf.vc1)={vctrl:.6f}")
-    lines += [TRANSISTOR_OPTIONS, f".tran 1p {stop:.4e} 0 2p"]
+    # nothing here runs at the ring's rate, so a 5 ps step keeps the reference's edges resolved
+    lines += [TRANSISTOR_OPTIONS, f".tran 1p {stop:.4e} 0 5p"]
     lines += [".control", "run", "wrdata settle.txt v(ref) v(fb_clk) v(vctrl)", ".endc"]
     return "\n".join(lines)
 

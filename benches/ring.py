@@ -14,7 +14,8 @@ TRIM_MID = 512
 WINDOW = 0.15                 # control window half-width, share of vdd
 SOURCE_OHMS = 5e3             # loop filter resistor in front of vctrl
 SETTLE = 0.15e-9              # after each band or vctrl step
-GATE = 0.5e-9                 # frequency gate of each segment
+GATE = 0.45e-9                # frequency gate of each segment
+SLOW_BANDS = 6                # bands with a doubled gate
 STEP_UA = 20.0                # known current step into vring for df/dI
 
 
@@ -31,9 +32,9 @@ def bits(band):
     return [(band >> k) & 1 for k in range(4)]
 
 
-def circuit(band_sources, trim_code, vctrl_source, pd_source="0", inject="0"):
+def circuit(band_sources, trim_code, vctrl_source, pd_source="0", inject="0", bias_pd="0"):
     """The ring with its band bank, trim DAC, bias, buffers, taps and loads, fed by the given sources.
-    inject is the source of a test current into vring."""
+    inject is the source of a test current into vring, and bias_pd drives the bias block's pd."""
     therm, binary = trim_lines(trim_code)
     nodes = " ".join(f"n{k}" for k in range(8))
     lines = [
@@ -42,7 +43,8 @@ def circuit(band_sources, trim_code, vctrl_source, pd_source="0", inject="0"):
         f"Iinject 0 vring {inject}",
         "Vlane vlane 0 {vdd}",
         f"Vpd pd 0 {pd_source}",
-        "Xbias pd nbias pbias icp_ref vdd 0 kobring_bias",
+        f"Vbiaspd biaspd 0 {bias_pd}",
+        "Xbias biaspd nbias pbias icp_ref vdd 0 kobring_bias",
         "Nicp icp_ref icp_ref vdd vdd pmos_lvt l=40n nfin=4",
         f"Vctl vsrc 0 {vctrl_source}",
         f"Rctl vsrc vctrl {SOURCE_OHMS:g}",
@@ -91,25 +93,39 @@ def plan(vdd, bands=range(BANDS)):
     return segments
 
 
-def pwl(levels, start, length, edge=20e-12):
-    """PWL text that holds each level for one segment length, starting at start."""
+def pwl(levels, bounds, edge=20e-12):
+    """PWL text that holds levels[k] from bounds[k - 1] to bounds[k] (levels[0] from time 0)."""
+    if len(bounds) != len(levels) - 1:
+        raise ValueError("one boundary is needed between every two levels")
     points = [(0.0, levels[0])]
     for k in range(1, len(levels)):
-        when = start + k * length
+        when = bounds[k - 1]
         points += [(when, levels[k - 1]), (when + edge, levels[k])]
     return "pwl(" + " ".join(f"{t:.4g} {v:.6g}" for t, v in points) + ")"
 
 
-def segment_frequencies(time, n0, n4, start, length, count):
-    """Mean frequency of the n0 - n4 difference over whole half-periods in the last GATE of every
-    segment. Both crossings are used, so a short gate still holds several half-periods."""
+def gate(band):
+    """Frequency gate of a band's segment: the slow bands get a longer one, so that every gate holds
+    at least one whole period at ss and 125 C."""
+    return 2 * GATE if band < SLOW_BANDS else GATE
+
+
+def boundaries(segments, start):
+    """End time of every segment, each SETTLE plus its band's gate long."""
+    return list(start + np.cumsum([SETTLE + gate(band) for band, *_ in segments]))
+
+
+def segment_frequencies(time, n0, n4, ends, gates):
+    """Mean frequency of the n0 - n4 difference over whole half-periods in the last gates[k] before
+    ends[k]. Both crossings are used, so a short gate still holds several half-periods."""
     frequencies = []
-    for k in range(count):
-        end = start + (k + 1) * length
-        window = (time >= end - GATE) & (time <= end)
+    for k, (end, length) in enumerate(zip(ends, gates)):
+        window = (time >= end - length) & (time <= end)
         edges = measure.crossings(time[window], (n0 - n4)[window], 0.0, "both")
-        if edges.size < 4:
+        if edges.size < 3:
             raise measure.MeasureError(f"segment {k} holds {edges.size} crossings: the ring does not oscillate")
+        # whole periods only, so that an unequal duty cycle does not bias the result
+        edges = edges[:edges.size - (edges.size - 1) % 2]
         frequencies.append((edges.size - 1) / (2 * (edges[-1] - edges[0])))
     return np.array(frequencies)
 
@@ -200,17 +216,19 @@ def run_bands(vdd):
     """The stepped transient of plan(). Returns the segments, their frequencies, the start-up time,
     the ring and trim power at band 15 and vmid, and vring there."""
     segments = plan(vdd)
-    length = SETTLE + GATE
     release = 0.3e-9
-    start = 1.0e-9
+    start = 1.2e-9
+    ends = boundaries(segments, start)
+    gates = [gate(band) for band, *_ in segments]
     levels = [segments[0]] + segments
-    band_sources = [pwl([vdd * bits(band)[k] for band, _, _ in levels], start - length, length) for k in range(4)]
-    vctrl_source = pwl([v for _, v, _ in levels], start - length, length)
+    band_sources = [pwl([vdd * bits(band)[k] for band, _, _ in levels], [start] + ends[:-1]) for k in range(4)]
+    vctrl_source = pwl([v for _, v, _ in levels], [start] + ends[:-1])
     gain = [k for k, (_, _, kind) in enumerate(segments) if kind == "gain"][0]
-    inject = pwl([STEP_UA * 1e-6 if k == gain + 1 else 0.0 for k in range(len(levels))], start - length, length)
-    stop = start + len(segments) * length
-    # The operating point is taken with pd low, because with pd high it does not converge at -40 C.
-    # pd then rises and falls again, and the run counts from that fall.
+    inject = pwl([STEP_UA * 1e-6 if k == gain + 1 else 0.0 for k in range(len(levels))], [start] + ends[:-1])
+    stop = ends[-1]
+    # The operating point is taken with pd low. The ring's pd then rises and falls again, and the
+    # run counts from that fall. The bias block stays on, because it takes far longer to settle
+    # than the ring and its drift would spoil the gain step.
     pd_source = f"pwl(0 0 30p 0 50p {{vdd}} {release:.3g} {{vdd}} {release + 20e-12:.3g} 0)"
     body = circuit(band_sources, TRIM_MID, vctrl_source, pd_source=pd_source, inject=inject)
     # Gear with a 2 ps ceiling on the step, because larger steps stall on the kit's gate-current
@@ -220,11 +238,11 @@ def run_bands(vdd):
     ngspice.run("bands", body)
     folder, _, _ = ngspice.environment()
     time_axis, (n0, n4, vring, core) = ngspice.read_table(folder / "bands.txt", 4)
-    frequencies = segment_frequencies(time_axis, n0, n4, start, length, len(segments))
-    first = time_axis <= start + length
+    frequencies = segment_frequencies(time_axis, n0, n4, ends, gates)
+    first = time_axis <= ends[0]
     startup = start_time(time_axis[first], (n0 - n4)[first], release + 10e-12, start)
     middle = [k for k, (_, _, kind) in enumerate(segments) if kind == "mid"][0]
-    window = (time_axis > start + (middle + 1) * length - GATE) & (time_axis <= start + (middle + 1) * length)
+    window = (time_axis > ends[middle] - gates[middle]) & (time_axis <= ends[middle])
     power = -np.mean(core[window]) * vdd
     vring_mid = float(np.mean(vring[window]))
     return segments, frequencies, startup, power, vring_mid
@@ -232,7 +250,7 @@ def run_bands(vdd):
 
 def power_down_current():
     """Ring and trim supply current with pd held high, from an operating point."""
-    body = circuit(["0"] * 4, TRIM_MID, "{vdd/2}", pd_source="{vdd}")
+    body = circuit(["0"] * 4, TRIM_MID, "{vdd/2}", pd_source="{vdd}", bias_pd="{vdd}")
     body += ".options rshunt=1e9\n.control\nop\nprint i(Vcore)\n.endc\n"
     log = ngspice.run("powerdown", body)
     match = re.search(r"(?im)^i\(vcore\)\s*=\s*([-+0-9.eE]+)", log)

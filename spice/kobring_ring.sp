@@ -13,13 +13,13 @@ Ngoff pgate pdb vdd vdd pmos_lvt l=20n nfin=2
 
 * FIXED SUPPLY CURRENT
 * 112 fins against the 4-fin pbias diode, about 0.54 mA at tt
-Nfix vring pgate vdd vdd pmos_lvt l=40n nfin=14 m=8
+Nfix vring pgate vdd vdd pmos_lvt l=40n nfin=10 m=8
 
 * V-TO-I
 * A source-degenerated slvt device from vctrl. The mirror runs at a low current density so that
 * its output stays saturated at the top of the window.
 Nvin vtoi vctrl sx vss nmos_slvt l=40n nfin=16
-Rvdeg sx vss {4e3*rscale}
+Rvdeg sx vss {2.5e3*rscale}
 Nvdio vtoi vtoi vdd vdd pmos_lvt l=40n nfin=24
 Nvout vring vtoi vdd vdd pmos_lvt l=40n nfin=30 m=8
 Nvoff vtoi pdb vdd vdd pmos_lvt l=20n nfin=2

@@ -29,14 +29,14 @@ def test_trim_lines_refuses_out_of_range():
 def test_segment_frequencies_known_answer():
     time = np.arange(0, 4e-9, 1e-12)
     wave = np.where(time < 2e-9, np.sin(2 * np.pi * 4e9 * time), np.sin(2 * np.pi * 5e9 * time))
-    found = ring.segment_frequencies(time, wave, -wave, 0, 2e-9, 2)
+    found = ring.segment_frequencies(time, wave, -wave, [2e-9, 4e-9], [1e-9, 1e-9])
     assert found == pytest.approx([4e9, 5e9], rel=2e-3)
 
 
 def test_segment_frequencies_refuses_a_dead_segment():
     time = np.arange(0, 2e-9, 1e-12)
     with pytest.raises(MeasureError):
-        ring.segment_frequencies(time, 0 * time + 0.1, 0 * time, 0, 1e-9, 2)
+        ring.segment_frequencies(time, 0 * time + 0.1, 0 * time, [1e-9, 2e-9], [0.5e-9, 0.5e-9])
 
 
 def test_plan_holds_vctrl_while_the_band_steps():
@@ -53,6 +53,30 @@ def test_plan_changes_one_input_at_a_time():
     segments = ring.plan(0.7)
     for (band, v, _), (next_band, next_v, _) in zip(segments, segments[1:]):
         assert band == next_band or abs(v - next_v) < 1e-9
+
+
+def test_segment_frequencies_uses_whole_periods_only():
+    # an offset sine has half-periods of 133 and 67 ps, so an odd count of them would be biased
+    time = np.arange(0, 1e-9, 0.5e-12)
+    wave = np.sin(2 * np.pi * 5e9 * time) + 0.5
+    found = ring.segment_frequencies(time, wave, 0 * wave, [1e-9], [0.45e-9])
+    assert found[0] == pytest.approx(5e9, rel=1e-3)
+
+
+def test_slow_bands_get_the_longer_gate():
+    ends = ring.boundaries([(0, 0.3, "low"), (15, 0.3, "low")], 1e-9)
+    assert ends[0] - 1e-9 == pytest.approx(ring.SETTLE + 2 * ring.GATE)
+    assert ends[1] - ends[0] == pytest.approx(ring.SETTLE + ring.GATE)
+
+
+def test_pwl_holds_each_level_to_its_boundary():
+    text = ring.pwl([0, 1, 2], [1e-9, 3e-9])
+    assert text == "pwl(0 0 1e-09 0 1.02e-09 1 3e-09 1 3.02e-09 2)"
+
+
+def test_pwl_refuses_a_missing_boundary():
+    with pytest.raises(ValueError):
+        ring.pwl([0, 1, 2], [1e-9])
 
 
 # OVERLAP

@@ -1,0 +1,62 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import loop  # noqa: E402
+from kobring import measure  # noqa: E402
+
+
+def test_codes_of_mid_trim_and_band():
+    levels = loop.codes(band=9, trim=512)
+    assert [levels[f"band{bit}"] for bit in range(4)] == [1, 0, 0, 1]
+    assert sum(levels[f"therm{k}"] for k in range(31)) == 16
+    assert levels["therm15"] == 1 and levels["therm16"] == 0
+    assert sum(levels[f"bin{bit}"] for bit in range(5)) == 0
+    assert loop.codes(0, 1023)["therm30"] == 1 and loop.codes(0, 31)["therm0"] == 0
+
+
+def test_reference_steps_late_once():
+    points = loop.reference_wave(1e-9, 20e-9, 9e-9)
+    rises = [time + loop.EDGE / 2 for (time, level), (_, after) in zip(points, points[1:]) if level == 0 and after == 1]
+    assert np.diff(rises) == pytest.approx([4e-9, 4e-9 + loop.STEP, 4e-9, 4e-9], abs=1e-15)
+
+
+def test_timing_enables_after_the_first_aligned_pair():
+    first, enable_at, aligned = loop.timing(np.array([0.4e-9, 2.3e-9, 6.3e-9]))
+    assert aligned == pytest.approx(2.3e-9)
+    assert first == pytest.approx(2.3e-9)
+    assert enable_at == pytest.approx(4.3e-9)
+    first, _, _ = loop.timing(np.array([5.5e-9]))
+    assert first == pytest.approx(1.5e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.timing(np.array([0.5e-9]))
+
+
+def test_secant_step_known_answer():
+    vctrl, slope = loop.next_vctrl([(0.30, 4.6e9), (0.40, 5.4e9)], 0.7)
+    assert slope == pytest.approx(8e9)
+    assert vctrl == pytest.approx(0.35)
+    vctrl, slope = loop.next_vctrl([(0.35, 4.0e9)], 0.7)
+    assert slope == pytest.approx(loop.GAIN_GUESS * 4.0e9)
+    assert vctrl > 0.35
+
+
+def test_correction_sign_both_ways():
+    assert loop.correction_sign(np.array([-20e-12, -5e-12]), 0.35, 0.34) == 1
+    assert loop.correction_sign(np.array([-20e-12, -5e-12]), 0.35, 0.36) == 0
+    assert loop.correction_sign(np.array([20e-12, 5e-12]), 0.35, 0.36) == 1
+    assert loop.correction_sign(np.array([20e-12, 25e-12]), 0.35, 0.36) == 0
+    with pytest.raises(measure.MeasureError):
+        loop.correction_sign(np.array([np.nan, 1e-12]), 0.35, 0.36)
+
+
+def test_agreement_known_answer_and_order():
+    model = np.array([-20e-12, -10e-12, -5e-12])
+    transistors = np.array([-20e-12, -12e-12, -4e-12, 0.0])
+    assert loop.agreement(model, transistors) == pytest.approx(10.0)
+    assert loop.agreement(transistors, model) == pytest.approx(10.0)
+    with pytest.raises(measure.MeasureError):
+        loop.agreement(np.array([np.nan, 1e-12]), transistors)

@@ -99,14 +99,52 @@ Start-up
 Until the control logic exists, a start-up is driven from the pins in this order:
 
 1. pd and preset high, cp_en low, band 0, trim 512, the mode's divsel and icp.
-2. pd low. The bias settles within 40 ns and the ring starts from its differential state within a nanosecond.
+2. pd low. The bias settles within 34 ns (pump bench, every corner), and the ring starts from its
+   differential state within 0.3 ns (ring bench by hand at tt 25 C and ss 125 C).
 3. The band is chosen so that the target lies inside the control window, with preset still high.
-4. preset low and cp_en high. The loop locks within about 100 ns of the release.
+4. preset low and cp_en high. The loop's lock time on transistors is not measured yet. With every block
+   behavioural (``make model-loop``) a 20 ps reference step settles to within 1 ps in about 60 ns.
 
 Results
 -------
 
-FIGURES
+The results table with its limits and runs is in the README. Every figure there is from transistor-level
+schematic runs with estimated wire loads. In short, from the sign-off run of this revision's circuits:
+
+- The divider chain divides by two from below 2.0 GHz to above 10.0 GHz at every corner and both temperature
+  ends, with at least 379 mV of swing, and below 3.5 GHz its output rate never exceeds 0.897 of its rate at 3.9 GHz.
+- Icp times R over vdd stays within 3.7% of its tt 25 C value, up/down mismatch within 2.2%, the PFD reset
+  pulse between 26.1 and 39.4 ps, the bias settles within 34 ns of pd falling and the filter preset within
+  363 ns.
+- The ring, phase-spacing and closed-loop rows were not measured in that run (see ``signoff/pending``).
+
+Bench run times
+---------------
+
+Wall time of each bench run in the sign-off run of commit 9b4b419, eight runs at a time on eight cores, one
+core a run. A run that stopped early is marked.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes a run
+   * - divider
+     - 6 (3 corners, -40 and 125 C)
+     - 4.3 to 6.3
+   * - pump
+     - 3 (both temperature ends inside each run)
+     - 4.1 to 4.5
+   * - ring
+     - 6
+     - 1.9 to 16.4, every run stopped early
+   * - spacing
+     - 1 (ss, 20 seeds planned)
+     - 7.1, stopped at the band search
+   * - loop
+     - 3
+     - over 11 for the preset search alone
 
 Limits of this revision
 -----------------------

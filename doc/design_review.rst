@@ -24,27 +24,27 @@ listed in ``signoff/pending``).
      - serious
      - Span of at least 1.5 times the largest step at every corner with Kvco at its low end (Kvco about 80%/V
        over a 210 mV window), pump unit cut to 2.5 uA so that the loop gain is unchanged.
-     - ``ring_band_overlap`` at every corner, -40 and 125 C. STATUS_DR1
+     - ``ring_band_overlap`` at every corner, -40 and 125 C. Pending: the ring bench does not finish at every point (hand runs give 59.2% at tt 25 C and 45.1% at ss 125 C).
    * - DR-2
      - A beta-multiplier pump reference holds gm*R, not I*R, so Icp*R follows temperature: 21.4 MHz at ss and
        4.8 MHz at ff in the 4.0 GHz mode.
      - serious
      - Pump current from a V/R leg in the bias: an amplifier forces a fraction of vdd across a resistor of the
        filter's kind, so Icp*R = k*vdd.
-     - Pump bench printing the Icp*R error at every corner and both temperature ends. STATUS_DR2
+     - Pump bench printing the Icp*R error at every corner and both temperature ends. Met (row ``pump_icp_r``, Icp*R over vdd within +-7%).
    * - DR-3
      - A resistor-set ring bias makes the ring current follow 1/R, and band 15 reaches only 3.1 to 4.7 GHz at ss.
      - serious
      - The ring's current comes from a beta multiplier whose resistor is a triode MOS, so only the bank's
        capacitors carry the passive spread.
-     - ``ring_high_end`` at ss and ``ring_low_end`` at ff, both temperature ends, bias on transistors. STATUS_DR3
+     - ``ring_high_end`` at ss and ``ring_low_end`` at ff, both temperature ends, bias on transistors. Pending: the ring bench does not finish at every point (hand runs give 6.11 GHz at ss 125 C).
    * - DR-4
      - A tailless latch with an AC-coupled, near-threshold clock free-runs near 2.2 GHz at its output when the
        clock is slow, so the band search keeps band 0 in the 4.0 GHz mode and never locks.
      - serious
      - Static divider with a DC-coupled full-swing clock and a hold gain above 1 at ss and 125 C. The search
        accepts a band only if its count rises over the last band's.
-     - ``divider_no_false_count`` (clock held still and at 1 to 3.5 GHz). STATUS_DR4
+     - ``divider_no_false_count`` (clock held still and at 1 to 3.5 GHz). Met at every corner and both temperature ends (0.897, the chain dividing exactly by 20).
    * - DR-5
      - Lock and loss of lock by 32-cycle counts accept a loop that slips a cycle every 200 ns.
      - serious
@@ -60,27 +60,29 @@ listed in ``signoff/pending``).
      - Transistor-weighted trim cells give MSB steps of 0.23%, a 43 to 60 ps phase kick.
      - serious
      - Resistor-set weights (31 equal branches and an R-2R ladder) with switch Ron under 1% of the branch.
-     - ``trim_step`` at every corner and both temperature ends. STATUS_DR7
+     - ``trim_step`` at every corner and both temperature ends. Pending: the ring bench does not finish at every point (hand runs give 0.017% at ss 125 C).
    * - DR-8
      - 300 ns of transistor loop neither settles nor shows lock, and costs about 28 minutes.
      - serious
      - vctrl preset to the lock point on the transistor ring, a 20 ps phase step, 250 ns on transistors judged
        on exact counts and settling, plus a model run for the tail. Lane loads are one sized inverter a phase.
      - Loop bench (``lock_typical``, ``lock_every_corner``, ``model_agreement``) with its CPU time recorded.
-       STATUS_DR8
+       Pending: the loop bench is built in the two-run form but does not finish within its limit.
    * - DR-9
      - CI as planned costs about 480 CPU-minutes.
      - serious
      - One stepped transient for the ring, a DC sweep for the trim, bisection for the divider edges, block rows
        at -40 and 125 C only, budget 240 CPU-minutes.
-     - CPU time of every bench from one whole sign-off run (see the datasheet). STATUS_DR9
+     - CPU time of every bench from one whole sign-off run (see the datasheet). The CPU time of each bench is in the datasheet.
    * - DR-10
      - Phase spacing with 0.7 ps sigma and 0.5 ps systematic fails 29% of seed sets, and a single-instance
        buffer input has an 11 mV trip offset.
      - serious
      - Sigma under 0.55 ps, buffers sensing each node against its complement, four parallel instances at
        sensitive positions.
-     - ``phase_spacing`` (20 seeds at ss) and the 200-seed make target ``spacing-200``. STATUS_DR10
+     - ``phase_spacing`` (20 seeds at ss) and the 200-seed make target ``spacing-200``.
+       Pending: at ss the spacing bench finds no 5.0 GHz point inside the window on the redesigned ring
+       (4.91 GHz at best).
    * - R-1
      - The ring has a stable state that never oscillates: stages 1 and 3 with both outputs high and 2 and 4 with
        both low hold each other through the crossed connection, and the weak pairs lose. A ring that powers up
@@ -89,7 +91,7 @@ listed in ``signoff/pending``).
      - pd high forces the ring's nodes to complementary levels and cuts its current, so the ring leaves power-down
        in the differential state.
      - Project row ``ring_start``: start-up from pd falling with no initial conditions, bias on transistors, at
-       every corner and both temperature ends. STATUS_R1
+       every corner and both temperature ends. Pending: the ring bench does not finish at every point (hand runs give 0.30 ns at tt 25 C and 0.18 ns at ss 125 C).
    * - R-2
      - The ramp test applies each tracker step as at least 0.05%, so the model's trim has far more range and
        speed than a real trim whose LSB is 0.015%, and the ramp can pass while the real trim runs out.
@@ -97,3 +99,6 @@ listed in ``signoff/pending``).
      - The ramp analysis uses the fitted LSB and the real code limits and fails if trim_limit is reached with
        vctrl outside the window. The 0.05% step is used only in a separate run for ``tracking_step``.
      - Later: the model is not built yet. Listed in ``signoff/pending``.
+
+A minor finding, that the band search takes 3.4 to 3.6 us rather than 3.0 us, changed the cold-start budget to
+6.1 us. It is covered by the ``cold_start`` row once the logic and the model exist.

@@ -56,7 +56,33 @@ Ring too weak at ss
 
 Power-down current
    With the differential preset the first ring drew 377 uA in power-down, because two inverters fought the
-   preset devices.
+   preset devices. Every source into vring is now cut first and the preset pull-ups are weak (1 fin at
+   l=200n), which leaves 71 to 103 uA, mostly leakage of the wide lvt source mirrors.
+
+Band 15 far too fast
+   The redesigned ring at 1.2 mA with l=40n stages put band 15 at 12.6 GHz. The stages moved to l=80n.
+
+V-to-I gain halved at the top of the window
+   The mirror output of the V-to-I left saturation at vhi. A lower current density (24:240 fins) fixed it.
+   The degenerated pair that came before it had its tails in triode at vlo (source node about 45 mV) and was
+   replaced by one source-degenerated device.
+
+Trim output on in power-down
+   With nbias clamped, the trim regulator's output fell to 0.31 V and the DAC drew 530 uA. A sensor on nbias
+   now pulls the regulator output to vdd in power-down.
+
+Trim steps at the carries
+   The R-2R ladder steered its legs between a sum node and a dump node held by two amplifiers. A leg's
+   current depends on the difference of the two node voltages, and that sensitivity doubles at each bit down
+   the ladder, so a few millivolts of offset made the carries 1.88 LSB. Binary-weighted branches that see only
+   the sum node replaced the ladder. A single-stage regulator that could not rise above about 0.5 V bent the
+   transfer curve (1.7 to 0.65 LSB steps), and lvt switches leaked enough at 125 C to make the bin4 carry
+   1.7 LSB. A two-stage regulator and rvt switches at l=40n bring the largest step to 1.03 to 1.10 LSB.
+
+Ring bench gates and operating point
+   Segments of 0.45 ns held too few crossings for the slow bands at ss and 125 C, and the bench stopped in
+   its frequency measurement. With the bias left on, the bench's operating point failed at tt and 25 C
+   although it converged at ss and 125 C. The second is not fixed yet, and the ring rows stay pending.
 
 Divider chain
 -------------
@@ -125,6 +151,13 @@ Loop cost on transistors
    The whole IP has about 1300 devices, and at the 2 ps step it costs about 40 ms of CPU a time point (four
    Newton iterations of about 8 us a device), so 250 ns on transistors would take about 90 minutes a corner.
    The loop bench uses the specification's two-run form instead.
+
+Newton iterations with band switches off
+   At band 13 the whole IP (with the first band bank) needed about 20 Newton iterations a time point, against
+   4.5 at band 10, and the loop bench cannot finish within its limit. The likely cause, not yet confirmed, is
+   the switch nodes of the band capacitors that are off: they float on their capacitor and can cross below
+   ground each cycle, so the switch's drain and source swap on every swing. Holding each off switch node at a
+   fixed level is the fix to try next.
 
 Pump enabled on a stale PFD state
    In the first form of the check run, the pump was enabled before the first aligned pair of edges, while the

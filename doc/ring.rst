@@ -97,3 +97,60 @@ and vctrl comes through 5 kOhm.
   the operating point converge where some nodes are held only by leakage.
 - The table f(band, vctrl) is written to ring_bands.txt in the run folder, and
   benches/plot_tuning.py draws doc/plots/tuning_curves.png from such tables.
+
+Results
+-------
+
+Two stepped transients have been run on transistors with the ring, band bank and trim as they
+stand. Both stopped in their frequency measurement, at a segment whose 0.45 ns gate held too few
+crossings, after the whole transient had been written. Their figures below were then taken from
+the written waveforms with the testbench's own functions, with each gate widened to the whole
+segment less 0.1 ns, and the DAC sweep and the power-down operating point were run on top. A
+testbench with longer gates (0.55 ns, and 1.1 ns for bands 0 to 7) stopped at its operating
+point with a timestep error at node vring (e_tt25, tt and 25 C, bias block left on), and the
+gates were kept as they were. The testbench has not yet run end to end, and in the sign-off run
+it stopped at every point.
+
+- d_tt25 is tt, 0.7 V, 25 C. In this run the bias block's pd was pulsed with the ring's, and the
+  bias was still settling during the gain segment, so its ring gain came out negative and it
+  gives no trim step.
+- d_ss125 is ss, 0.665 V, 125 C, R and C +20%, with the bias block left on.
+
+=========================================  ==========  ==========  ===========================
+Figure                                     tt, 25 C    ss, 125 C   Limit or aim
+=========================================  ==========  ==========  ===========================
+band 0 at vlo (f_low_ghz)                  2.93 GHz    2.09 GHz    at most 3.9 GHz
+band 15 at vhi (f_high_ghz)                7.40 GHz    6.11 GHz    at least 5.0 GHz
+least overlap of adjacent bands            59.2 %      45.1 %      at least 33.4 %
+largest trim step (trim_step_pct)          not taken   0.017 %     at most 0.05 %
+band 15 at vmid                            7.01 GHz    5.74 GHz    5.0 GHz or more at ss
+Kvco at band 15                            75 %/V      74 %/V      about 80 %/V
+Kvco at band 0                             108 %/V     92 %/V
+trim LSB                                   not taken   0.015 %
+trim half-range                            not taken   7.8 %       about 15 %
+ring and trim supply at band 15, vmid      0.86 mW     0.62 mW     1.5 mW at tt
+ring and trim current while pd is high     71 uA       103 uA
+start-up after pd falls (start_ns)         0.30 ns     0.18 ns
+=========================================  ==========  ==========  ===========================
+
+The least overlap is always between bands 14 and 15, where the binary bank's step is largest.
+At tt and 25 C the ring reaches 5.0 GHz on band 10 near vctrl = 0.34 V and on band 9 near
+0.40 V (interpolated between the window edges). The tuning curves are in
+doc/plots/tuning_curves.png.
+
+The DAC sweep alone, with iout held at 0.45 V, gives a largest step of 1.03 to 1.10 LSB at tt
+25 C, ss 125 C, ss -40 C, ff -40 C and ff 125 C.
+
+Open issues
+-----------
+
+- ff, tt at -40 and 125 C and ss at -40 C have not been run in the testbench. Exploratory runs
+  with lumped replicas of the buffer and tap inputs gave band 0 at vlo 3.78 GHz at ff and -40 C,
+  which leaves only 3% margin on the low end.
+- The trim half-range is 7.8% at ss and 125 C against a plan of about 15%. A wider range needs a
+  larger output mirror, which raises the LSB toward the 0.05% limit.
+- The power-down current (about 100 uA) is mostly the leakage of the wide lvt source mirrors.
+- The testbench's operating point failed at tt and 25 C with the bias block left on (e_tt25),
+  although the same operating point converged in d_tt25 and at ss and 125 C.
+- The testbench needs about 10 to 12 CPU-minutes, almost all of it the stepped transient
+  (1,100 devices at a 2 ps step over about 35 ns).

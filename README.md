@@ -24,7 +24,41 @@ before the transistors did, are in `model/`.
 Results
 -------
 
-RESULTS_TABLE
+The table gives the worst figure of the sign-off run (`signoff run signoff/kobring.toml`, as `.ci/run` runs it
+on a clean clone) of commit 9b4b419, whose circuits and benches are those of this revision. It covers the
+corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C +20%) and ff (0.735 V, −40 °C, R and C −20%), each
+block row at −40 and 125 °C. Every figure comes from transistor-level schematic runs with estimated wire loads
+(0.15 fF a net). This revision is not signed off: rows not met and parts not built are listed, with their
+reasons, in `signoff/pending`.
+
+| Row | Limit | Worst figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| Divider divides from (`divider_low_edge`) | at most 3.5 GHz | below 2.0 GHz (end of the search) | every corner, −40 and 125 °C | transistors, divider bench | met |
+| Divider divides up to (`divider_high_edge`) | at least 5.5 GHz | above 10.0 GHz (end of the search) | every corner, −40 and 125 °C | transistors, divider bench | met |
+| DIV2 swing into its load (`divider_swing`) | at least 150 mV | 379.0 mV | ss, 125 °C | transistors, divider bench | met |
+| Chain rate below 3.5 GHz over its rate at 3.9 GHz (`divider_no_false_count`) | at most 0.98 | 0.8974 | ff, 125 °C | transistors, divider bench | met |
+| Icp·R over vdd, departure from tt 25 °C (`pump_icp_r`, project) | ±7% | −3.62% | ss | transistors, pump bench | met |
+| Pump up/down mismatch across the window (`pump_mismatch`, project) | at most 3% | 2.14% | ss | transistors, pump bench | met |
+| PFD reset pulse (`pfd_reset_low`, `pfd_reset_high`, project) | 25 to 40 ps | 26.1 and 39.4 ps | ff and ss | transistors, pump bench | met |
+| Bias settling after pd (`bias_settle`, project) | at most 500 ns | 33.9 ns | ss | transistors, pump bench | met |
+| vctrl preset from 0 V (`preset_settle`, project) | at most 500 ns | 362.5 ns | ss | transistors, pump bench | met |
+| Ring rows (`ring_low_end`, `ring_high_end`, `ring_band_overlap`, `trim_step`, `ring_start`) | see the specification | not measured: the ring bench stopped at every point | | transistors, ring bench | pending |
+| Phase spacing (`phase_spacing`) | at most 2.5 ps | not measured: no 5.0 GHz point inside the window at ss | ss | schematic, spacing bench | pending |
+| Lock and power on transistors (`lock_typical`, `power`, `lock_every_corner`, `model_agreement`) | locked; at most 20 mW; within 20% | not measured: see below | | transistors and model, loop bench | pending |
+| Model and logic rows (bandwidth, peaking, jitter, cold start, thermal ramp, tracking step, logic, reset, flow) | see the specification | not built yet | | | pending |
+
+The closed loop has been run on the behavioural blocks of `model/` (`make model-loop`, every block behavioural):
+after a 20 ps reference step it settles to within 1 ps in about 60 ns. On transistors the loop bench did not finish
+within its limit in the sign-off run. The planted fault that clocks both DIV2 latches in phase
+(`tests/faults/div2_in_phase.patch`) drops `divider.f_high_ghz` to 3.9 GHz in a hand run at tt 25 °C.
+
+Figures that the sign-off run did not produce, taken from hand runs of the benches named, also on transistors:
+
+- Ring (`benches/ring.py` by hand at tt 25 °C and ss 125 °C only): band 0 at the low window edge 2.93 and
+  2.09 GHz, band 15 at the high edge 7.40 and 6.11 GHz, least overlap 59.2 and 45.1%, trim step 0.017% (ss),
+  start from pd 0.30 and 0.18 ns. See `doc/ring.rst`.
+- Phase buffers alone (`benches/spacing.py`, 20 seeds at ss with mismatch on the buffers and taps only, on an
+  earlier ring): worst spacing error 1.74 ps, sigma 0.56 ps. See `doc/buffers.rst`.
 
 Setting up and running
 ----------------------

@@ -44,6 +44,8 @@ PORTS = ("ref pd preset cp_en icp4 icp3 icp2 icp1 icp0 band3 band2 band1 band0 "
 # node to ground, which gives the operating point a DC path at nodes that only leakage holds, and moves vctrl on
 # 81 pF by about 1 uV over a run.
 TRANSISTOR_OPTIONS = ".options method=gear rshunt=1e9"
+# The behavioural ring's smooth edges need neither, and gear with a 2 ps step makes it very slow
+BEHAVIOURAL_OPTIONS = ".options method=trap"
 
 
 def codes(band, trim):
@@ -98,7 +100,8 @@ def ip_deck(vctrl, band, trim, stop, reference=None, enable_at=None, model=False
 
     # start: ring kicked differentially, vctrl at its preset
     lines.append(f".ic v(xtop.n0)=0 v(xtop.n4)={{vdd / 2}} v(vctrl)={vctrl:.6f} v(xtop.xlf.vc1)={vctrl:.6f}")
-    lines += [TRANSISTOR_OPTIONS, f".tran 1p {stop:.4e} 0 2p"]
+    options, step = (BEHAVIOURAL_OPTIONS, "4p") if model else (TRANSISTOR_OPTIONS, "2p")
+    lines += [options, f".tran 1p {stop:.4e} 0 {step}"]
     probes = "v(xtop.n0) v(xtop.n4) v(ref) v(fb_clk) v(vctrl)"
     lines += [".control", "run", f"wrdata wave.txt {probes}",
               f"meas tran supply avg i(vdd) from={max(0.0, stop - 5 * REF_PERIOD):.4e} to={stop:.4e}", ".endc"]

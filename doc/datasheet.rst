@@ -116,7 +116,10 @@ schematic runs with estimated wire loads. In short, from the sign-off run of thi
 - Icp times R over vdd stays within 3.7% of its tt 25 C value, up/down mismatch within 2.2%, the PFD reset
   pulse between 26.1 and 39.4 ps, the bias settles within 34 ns of pd falling and the filter preset within
   363 ns.
-- The ring, phase-spacing and closed-loop rows were not measured in that run (see ``signoff/pending``).
+- The whole IP draws 2.16 mW at tt in the 5.0 GHz mode in lock (ten-cycle transistor check of the loop bench).
+- At tt the loop's transistor check counts right and corrects a 20 ps step with the right sign, and the
+  settling run agrees with it within 6.7% of the step, but settles to a static 8.6 ps at the PFD's pins.
+- The ring and phase-spacing rows were not measured in that run (see ``signoff/pending``).
 
 Bench run times
 ---------------
@@ -144,7 +147,7 @@ core a run. A run that stopped early is marked.
      - 7.1, stopped at the band search
    * - loop
      - 3
-     - over 11 for the preset search alone
+     - 42.8 at tt; at ff the preset search took six runs (about 45 minutes); at ss one preset run took over 40
 
 Limits of this revision
 -----------------------

@@ -67,7 +67,8 @@ listed in ``signoff/pending``).
      - vctrl preset to the lock point on the transistor ring, a 20 ps phase step, 250 ns on transistors judged
        on exact counts and settling, plus a model run for the tail. Lane loads are one sized inverter a phase.
      - Loop bench (``lock_typical``, ``lock_every_corner``, ``model_agreement``) with its CPU time recorded.
-       Pending: the loop bench is built in the two-run form but does not finish within its limit.
+       Pending: in the two-run form at tt the check counts right and corrects with the right sign, but the
+       settling run ends 8.6 ps off (limit 5 ps); at ss and ff the bench does not finish within its limit.
    * - DR-9
      - CI as planned costs about 480 CPU-minutes.
      - serious

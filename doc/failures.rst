@@ -148,9 +148,10 @@ Loop
 ----
 
 Loop cost on transistors
-   The whole IP has about 1300 devices, and at the 2 ps step it costs about 40 ms of CPU a time point (four
-   Newton iterations of about 8 us a device), so 250 ns on transistors would take about 90 minutes a corner.
-   The loop bench uses the specification's two-run form instead.
+   The whole IP has about 1300 devices, and at the 2 ps step it costs 40 ms or more of CPU a time point (four
+   or more Newton iterations of about 8 us a device). The ten-cycle check (46 ns) took 26 minutes at tt in the
+   sign-off run, so 250 ns on transistors would take over two hours a corner. The loop bench uses the
+   specification's two-run form instead.
 
 Newton iterations with band switches off
    At band 13 the whole IP (with the first band bank) needed about 20 Newton iterations a time point, against

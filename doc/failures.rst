@@ -160,6 +160,10 @@ Newton iterations with band switches off
    ground each cycle, so the switch's drain and source swap on every swing. Holding each off switch node at a
    fixed level is the fix to try next.
 
+Settling run stalls at ff
+   The settling run uses a 5 ps step, since nothing in it runs at the ring's rate. At ff it stopped with the
+   time-step stall of the kit's gate-current model, so the step must come down to 2 ps there too.
+
 Pump enabled on a stale PFD state
    In the first form of the check run, the pump was enabled before the first aligned pair of edges, while the
    PFD still held a down pulse from the divider's first irregular edge, and the phase error jumped by 100 ps.

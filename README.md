@@ -45,7 +45,7 @@ reasons, in `signoff/pending`.
 | Ring rows (`ring_low_end`, `ring_high_end`, `ring_band_overlap`, `trim_step`, `ring_start`) | see the specification | not measured: the ring bench stopped at every point | | transistors, ring bench | pending |
 | Phase spacing (`phase_spacing`) | at most 2.5 ps | not measured: no 5.0 GHz point inside the window at ss | ss | schematic, spacing bench | pending |
 | Power of the IP in lock, 5.0 GHz mode (`power`) | at most 20 mW | 2.16 mW | tt | transistors, loop bench (ten-cycle check) | met |
-| Model against transistors on the 20 ps step (`model_agreement`) | at most 20% | 6.7% | tt | loop bench, check against settling run | met at tt, pending at ss and ff |
+| Model against transistors on the 20 ps step (`model_agreement`) | at most 20% | 6.7% | tt | loop bench, check against settling run | met at tt; pending at ss and ff |
 | Lock on transistors (`lock_typical`, `lock_every_corner`) | locked | 0: right count and sign, but 8.6 ps static offset | tt | loop bench, two-run form | pending |
 | Model and logic rows (bandwidth, peaking, jitter, cold start, thermal ramp, tracking step, logic, reset, flow) | see the specification | not built yet | | | pending |
 
@@ -54,8 +54,9 @@ The loop bench uses the specification's two-run form, because 250 ns of the whol
 (5.00004 GHz), and the ten-cycle check on the whole IP counted exactly one feedback edge a cycle and corrected
 the 20 ps step with the right sign (error from −38.0 to +4.1 ps). The settling run, with the ring and divider
 behavioural and fitted to the preset runs, settled within 60 ns but to a static 8.6 ps at the PFD's pins, over
-the 5 ps that `locked` allows, so `lock_typical` is not met. The run took 42.8 CPU-minutes. At ff the preset search took six runs, which left the check too little of the
-60-minute limit, and at ss one 6 ns preset run took over 40 minutes.
+the 5 ps that `locked` allows, so `lock_typical` is not met. The run took 42.8 CPU-minutes. At ff the ten-cycle check also counted right and corrected with the right sign
+(−33.8 to +4.0 ps), but the settling run stopped with a time-step stall at its 5 ps step, and at
+ss one 6 ns preset run took over 40 minutes.
 
 ![Lock transient at tt](doc/plots/lock_transient.png) The planted fault that clocks both DIV2 latches in phase
 (`tests/faults/div2_in_phase.patch`) drops `divider.f_high_ghz` to 3.9 GHz in a hand run at tt 25 °C.

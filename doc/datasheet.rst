@@ -147,7 +147,7 @@ core a run. A run that stopped early is marked.
      - 7.1, stopped at the band search
    * - loop
      - 3
-     - 42.8 at tt; at ff six preset runs and the check took about 50, then the settling run stalled; at ss one preset run took over 40
+     - 42.8 at tt; at ff six preset runs and the check took about 50, then the settling run stalled; at ss the first preset run's operating point failed
 
 Limits of this revision
 -----------------------

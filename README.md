@@ -56,7 +56,7 @@ the 20 ps step with the right sign (error from −38.0 to +4.1 ps). The settling
 behavioural and fitted to the preset runs, settled within 60 ns but to a static 8.6 ps at the PFD's pins, over
 the 5 ps that `locked` allows, so `lock_typical` is not met. The run took 42.8 CPU-minutes. At ff the ten-cycle check also counted right and corrected with the right sign
 (−33.8 to +4.0 ps), but the settling run stopped with a time-step stall at its 5 ps step, and at
-ss one 6 ns preset run took over 40 minutes.
+ss the first preset run's operating point failed.
 
 ![Lock transient at tt](doc/plots/lock_transient.png) The planted fault that clocks both DIV2 latches in phase
 (`tests/faults/div2_in_phase.patch`) drops `divider.f_high_ghz` to 3.9 GHz in a hand run at tt 25 °C.

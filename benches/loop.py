@@ -71,21 +71,22 @@ def reference_wave(first_edge, stop, step_at):
 
 
 def stimulus(band, trim, reference, enable_at):
-    """Supplies, static pins, the reference through 100 ohm and a kit buffer, and the pump enable."""
+    """Supplies, static pins, the reference through 100 ohm and a kit buffer, and the pump enable.
+    Without enable_at the pump stays off."""
     lines = ["vdd vdd 0 {vdd}", "vpd pd 0 0", "vpreset preset 0 0"]
     lines += [f"v{name} {name} 0 {{vdd * {level}}}" for name, level in codes(band, trim).items()]
     lines.append("xrefbuf 0 vdd refin ref BUFx2_ASAP7_75t_R")
-    if reference:
-        wave = " ".join(f"{time:.6e} {{vdd * {level}}}" for time, level in reference)
-        lines += [f"vrefsrc refsrc 0 pwl({wave})", "rref refsrc refin 100",
-                  f"vcpen cp_en 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {{vdd}})"]
+    wave = " ".join(f"{time:.6e} {{vdd * {level}}}" for time, level in reference)
+    lines += [f"vrefsrc refsrc 0 pwl({wave})", "rref refsrc refin 100"]
+    if enable_at is None:
+        lines.append("vcpen cp_en 0 0")
     else:
-        lines += ["vrefsrc refin 0 0", "vcpen cp_en 0 0"]
+        lines.append(f"vcpen cp_en 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + EDGE:.6e} {{vdd}})")
     return lines
 
 
-def ip_deck(vctrl, band, trim, stop, reference=None, enable_at=None, model=False):
-    """The whole IP with its lane loads. Without a reference the pump stays off."""
+def ip_deck(vctrl, band, trim, stop, reference, enable_at=None, model=False, step=2e-12):
+    """The whole IP with its lane loads. Without enable_at the pump stays off."""
     lines = [f".include {ngspice.ROOT / 'spice' / 'kobring_top.sp'}"]
     if model:
         lines += [f".include {path}" for path in sorted((ngspice.ROOT / "model").glob("*.sp"))]
@@ -100,15 +101,15 @@ def ip_deck(vctrl, band, trim, stop, reference=None, enable_at=None, model=False
 
     # start: ring kicked differentially, vctrl at its preset
     lines.append(f".ic v(xtop.n0)=0 v(xtop.n4)={{vdd / 2}} v(vctrl)={vctrl:.6f} v(xtop.xlf.vc1)={vctrl:.6f}")
-    options, step = (BEHAVIOURAL_OPTIONS, "4p") if model else (TRANSISTOR_OPTIONS, "2p")
-    lines += [options, f".tran 1p {stop:.4e} 0 {step}"]
-    probes = "v(xtop.n0) v(xtop.n4) v(ref) v(fb_clk) v(vctrl)"
+    options, step = (BEHAVIOURAL_OPTIONS, 2 * step) if model else (TRANSISTOR_OPTIONS, step)
+    lines += [options, f".tran 1p {stop:.4e} 0 {step:.3e}"]
+    probes = "v(xtop.n0) v(xtop.n4) v(ref) v(fb_clk) v(vctrl) v(refsrc)"
     lines += [".control", "run", f"wrdata wave.txt {probes}",
               f"meas tran supply avg i(vdd) from={max(0.0, stop - 5 * REF_PERIOD):.4e} to={stop:.4e}", ".endc"]
     return "\n".join(lines)
 
 
-def settle_deck(vctrl, fit, reference, enable_at, stop, model=False):
+def settle_deck(vctrl, fit, reference, enable_at, stop, model=False, step=5e-12):
     """Bias, PFD, pump, filter and comparators on transistors around the fitted oscillator and divider."""
     lines = [f".include {ngspice.ROOT / 'model' / 'kobring_oscdiv.sp'}"]
     if model:
@@ -122,22 +123,81 @@ def settle_deck(vctrl, fit, reference, enable_at, stop, model=False):
               "xlf vctrl preset vmid vdd 0 kobring_lf",
               "xwcomp vctrl nbias vmid win_hi win_lo vdd 0 kobring_wcomp",
               f"xosc vctrl fb_clk vdd 0 kobring_oscdiv f0={fit['f0']:.8e} v0={fit['v0']:.6f} gain={fit['gain']:.6e}"
-              f" ratio={RATIO} phase0={fit['phase0']:.8f}"]
+              f" ratio={RATIO} phase0={fit['phase0']:.8f} slope={fit['slope']:.4f}"]
     lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "icp_ref", "up", "upb", "dn", "dnb",
                                                          "vctrl", "vmid", "win_hi", "win_lo", "fb_clk")]
     lines.append(f".ic v(vctrl)={vctrl:.6f} v(xlf.vc1)={vctrl:.6f}")
     # nothing here runs at the ring's rate, so a 5 ps step keeps the reference's edges resolved
-    lines += [TRANSISTOR_OPTIONS, f".tran 1p {stop:.4e} 0 5p"]
+    lines += [TRANSISTOR_OPTIONS, f".tran 1p {stop:.4e} 0 {step:.3e}"]
     lines += [".control", "run", "wrdata settle.txt v(ref) v(fb_clk) v(vctrl)", ".endc"]
     return "\n".join(lines)
 
 
 def free_run(vctrl, band, trim, model, index):
-    """Ring frequency and feedback edges of the whole IP with the pump off."""
-    ngspice.run(f"preset{index}", ip_deck(vctrl, band, trim, PRESET_RUN, model=model), minutes=15, cells=not model)
-    time, (n0, n4, _, fb, _) = ngspice.read_table(ngspice.environment()[0] / "wave.txt", 5)
+    """Ring frequency, feedback edges, reference buffer delay and feedback rise time of the whole IP, pump off."""
+    reference = reference_wave(1e-9, PRESET_RUN, math.inf)
+    retried(f"preset{index}", lambda step: ip_deck(vctrl, band, trim, PRESET_RUN, reference, model=model, step=step),
+            (2e-12, 1.5e-12), minutes=15, cells=not model)
+    time, (n0, n4, ref, fb, _, source) = ngspice.read_table(ngspice.environment()[0] / "wave.txt", 6)
     vdd, _ = ngspice.corner()
-    return measure.frequency(time, n0 - n4, 0.0, start=COUNT_START), measure.crossings(time, fb, vdd / 2)
+    return {"f0": measure.frequency(time, n0 - n4, 0.0, start=COUNT_START),
+            "edges": measure.crossings(time, fb, vdd / 2),
+            "delay": buffer_delay(time, source, ref, vdd / 2),
+            "rise": rise_time(time, fb, 0.2 * vdd, 0.8 * vdd)}
+
+
+def retried(name, deck, steps, minutes, cells=True):
+    """Run deck(step) at the first step, and once more at the next after a time-step stall."""
+    for step in steps:
+        try:
+            return ngspice.run(name, deck(step), minutes=minutes, cells=cells)
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+                raise
+            print(f"{name}: time-step stall at a {step * 1e12:g} ps step, run again at {steps[-1] * 1e12:g} ps",
+                  flush=True)
+
+
+# EDGE MEASUREMENTS
+
+def buffer_delay(time, source, buffered, level):
+    """Mean delay from each rising crossing of source to the next rising crossing of buffered."""
+    inputs = measure.crossings(time, source, level)
+    outputs = measure.crossings(time, buffered, level)
+    delays = []
+    for edge in inputs:
+        later = outputs[outputs > edge]
+        if later.size:
+            delays.append(later[0] - edge)
+    if not delays:
+        raise measure.MeasureError("no buffered reference edge follows a source edge")
+    delays = np.array(delays)
+    if np.ptp(delays) > 1e-12 or delays.max() > REF_PERIOD / 4:
+        raise measure.MeasureError(f"reference buffer delays {delays * 1e12} ps are not one delay")
+    return float(delays.mean())
+
+
+def rise_time(time, value, low, high):
+    """Mean time from the low to the high level over the rising edges that pass both."""
+    if not low < high:
+        raise measure.MeasureError("the low level must lie under the high level")
+    lows = measure.crossings(time, value, low)
+    highs = measure.crossings(time, value, high)
+    rises = []
+    for edge in highs:
+        earlier = lows[lows < edge]
+        if earlier.size and edge - earlier[-1] < REF_PERIOD / 4:
+            rises.append(edge - earlier[-1])
+    if not rises:
+        raise measure.MeasureError("no rising edge passes both levels")
+    return float(np.mean(rises))
+
+
+def edge_slope(rise, divided_hz):
+    """tanh slope of kobring_oscdiv whose 20 to 80% rise time is rise at the divided frequency."""
+    if not rise > 0 or not divided_hz > 0:
+        raise measure.MeasureError("rise time and frequency must be positive")
+    return 2 * math.atanh(0.6) / (2 * math.pi * divided_hz * rise)
 
 
 def next_vctrl(points, vdd):
@@ -158,12 +218,13 @@ def preset(trim, model):
     while runs < PRESET_RUNS:
         points = tried.setdefault(band, [])
         vctrl = 0.5 * vdd if not points else min(vdd, max(0.0, next_vctrl([(v, f) for v, f, _ in points], vdd)[0]))
-        frequency, edges = free_run(vctrl, band, trim, model, runs)
+        found = free_run(vctrl, band, trim, model, runs)
+        frequency = found["f0"]
         runs += 1
-        points.append((vctrl, frequency, edges))
+        points.append((vctrl, frequency, found))
         estimate, slope = next_vctrl([(v, f) for v, f, _ in points], vdd)
         if abs(frequency / TARGET_HZ - 1) < TOLERANCE and low <= vctrl <= high:
-            return {"band": band, "trim": trim, "v0": vctrl, "f0": frequency, "gain": slope, "edges": edges, "runs": runs}
+            return found | {"band": band, "trim": trim, "v0": vctrl, "gain": slope, "runs": runs}
         if len(points) >= 2 and (band == 15 and estimate > high or band == 0 and estimate < low):
             break
         if not low <= estimate <= high:
@@ -173,16 +234,20 @@ def preset(trim, model):
     raise ngspice.SimulationError(f"no band and vctrl gave {TARGET_HZ / 1e9:g} GHz within the window in {runs} runs")
 
 
-def timing(edges):
-    """First reference edge, pump enable and the aligned feedback edge of the free run.
+def timing(edges, delay):
+    """First reference source edge, pump enable and the aligned feedback edge of the free run.
 
-    The pump is enabled half a period after the first aligned pair of edges, which has cleared any state that the
-    feedback's first, irregular edges left in the PFD.
+    The source edges lead the feedback edges by the reference buffer's delay, so the two edges meet at the PFD's
+    pins. The pump is enabled half a period after the first aligned pair of edges, which has cleared any state
+    that the feedback's first, irregular edges left in the PFD.
     """
     edges = edges[edges > 1.5e-9]
     if edges.size < 1:
         raise measure.MeasureError("the divider gave no edge in the free run")
-    first = edges[0] - REF_PERIOD * math.floor((edges[0] - 1e-9) / REF_PERIOD)
+    if not 0 <= delay < REF_PERIOD / 4:
+        raise measure.MeasureError(f"a reference buffer delay of {delay * 1e12:g} ps is not credible")
+    source = edges[0] - delay
+    first = source - REF_PERIOD * math.floor((source - 1e-9) / REF_PERIOD)
     return first, edges[0] + REF_PERIOD / 2, edges[0]
 
 
@@ -212,6 +277,10 @@ def agreement(model_errors, transistor_errors):
     return 100 * difference.max() / STEP
 
 
+def cpu_minutes():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--trim", type=int, default=512, help="trim code of the preset")
@@ -219,44 +288,52 @@ def main():
     args = parser.parse_args()
     folder = ngspice.environment()[0]
     vdd, _ = ngspice.corner()
+    cells = not args.model
 
     # preset: band and vctrl on the whole IP
     fit = preset(args.trim, args.model)
-    first, enable_at, aligned = timing(fit["edges"])
+    first, enable_at, aligned = timing(fit["edges"], fit["delay"])
+    preset_cpu = cpu_minutes()
 
     # transistor check: ten reference cycles from lock, reference stepped late
     stop = enable_at + (CHECK_CYCLES + 0.5) * REF_PERIOD
     reference = reference_wave(first, stop, enable_at)
-    log = ngspice.run("check", ip_deck(fit["v0"], fit["band"], fit["trim"], stop, reference, enable_at, args.model),
-                      minutes=30, cells=not args.model)
-    time, (_, _, ref, fb, vctrl) = ngspice.read_table(folder / "wave.txt", 5)
+    log = retried("check", lambda step: ip_deck(fit["v0"], fit["band"], fit["trim"], stop, reference, enable_at,
+                                                 args.model, step), (2e-12, 1.5e-12), minutes=30, cells=cells)
+    time, (_, _, ref, fb, vctrl, _) = ngspice.read_table(folder / "wave.txt", 6)
     check_edges, check_errors, check_counts = phase_errors(time, ref, fb, enable_at)
     count_ok = int(check_counts.size >= CHECK_CYCLES and np.all(check_counts == 1))
     sign_ok = correction_sign(check_errors, np.interp(enable_at, time, vctrl), vctrl[-1])
     supply = ngspice.measures(log, ["supply"])["supply"]
+    check_cpu = cpu_minutes() - preset_cpu
 
     # settling run: fitted oscillator and divider, the loop's other blocks on transistors
     fit["phase0"] = (-aligned * fit["f0"] / RATIO) % 1.0
+    fit["slope"] = edge_slope(fit["rise"], fit["f0"] / RATIO)
     settle_stop = enable_at + SETTLED_RUN + REF_PERIOD
-    ngspice.run("settle", settle_deck(fit["v0"], fit, reference_wave(first, settle_stop, enable_at), enable_at, settle_stop,
-                                      args.model), minutes=20, cells=not args.model)
+    settle_reference = reference_wave(first, settle_stop, enable_at)
+    retried("settle", lambda step: settle_deck(fit["v0"], fit, settle_reference, enable_at, settle_stop, args.model,
+                                               step), (5e-12, 2e-12), minutes=20, cells=cells)
     time, (ref, fb, _) = ngspice.read_table(folder / "settle.txt", 3)
     settle_edges, settle_errors, settle_counts = phase_errors(time, ref, fb, enable_at)
     settle_locked = measure.lock_verdict(settle_errors, settle_counts, STEP)
+    settle_cpu = cpu_minutes() - preset_cpu - check_cpu
 
     np.savetxt(folder / "phase_error.txt", np.column_stack([settle_edges, settle_errors]),
                header="settling run: reference_edge_s phase_error_s")
     np.savetxt(folder / "check_error.txt", np.column_stack([check_edges, check_errors]),
                header="transistor check: reference_edge_s phase_error_s")
     tail = settle_errors[-20:]
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
     print(f"band {fit['band']}, trim {fit['trim']}, {fit['runs']} preset runs on transistors")
     print(f"preset_vctrl_v = {fit['v0']:.5f}")
     print(f"preset_ghz = {fit['f0'] / 1e9:.5f}")
     print(f"kvco_ghz_per_v = {fit['gain'] / 1e9:.4f}")
+    print(f"reference_buffer_ps = {fit['delay'] * 1e12:.3f}")
+    print(f"fb_rise_ps = {fit['rise'] * 1e12:.3f}")
     print(f"transistor_count_ok = {count_ok}")
     print(f"transistor_sign_ok = {sign_ok}")
     print(f"transistor_first_error_ps = {check_errors[0] * 1e12:.3f}")
+    print(f"transistor_start_offset_ps = {(check_errors[0] + STEP) * 1e12:.3f}")
     print(f"transistor_last_error_ps = {check_errors[-1] * 1e12:.3f}")
     print(f"settle_locked = {settle_locked}")
     print(f"settle_final_error_ps = {np.nanmean(tail) * 1e12:.3f}")
@@ -264,7 +341,10 @@ def main():
     print(f"agreement_pct = {agreement(settle_errors, check_errors):.2f}")
     print(f"locked = {int(settle_locked and count_ok and sign_ok)}")
     print(f"power_mw = {-supply * vdd * 1e3:.4f}")
-    print(f"cpu_minutes = {cpu:.2f}")
+    print(f"preset_cpu_minutes = {preset_cpu:.2f}")
+    print(f"check_cpu_minutes = {check_cpu:.2f}")
+    print(f"settle_cpu_minutes = {settle_cpu:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":

@@ -25,14 +25,73 @@ def test_reference_steps_late_once():
 
 
 def test_timing_enables_after_the_first_aligned_pair():
-    first, enable_at, aligned = loop.timing(np.array([0.4e-9, 2.3e-9, 6.3e-9]))
+    first, enable_at, aligned = loop.timing(np.array([0.4e-9, 2.3e-9, 6.3e-9]), 0.0)
     assert aligned == pytest.approx(2.3e-9)
     assert first == pytest.approx(2.3e-9)
     assert enable_at == pytest.approx(4.3e-9)
-    first, _, _ = loop.timing(np.array([5.5e-9]))
+    first, _, _ = loop.timing(np.array([5.5e-9]), 0.0)
     assert first == pytest.approx(1.5e-9)
     with pytest.raises(measure.MeasureError):
-        loop.timing(np.array([0.5e-9]))
+        loop.timing(np.array([0.5e-9]), 0.0)
+
+
+def test_timing_leads_the_source_by_the_buffer_delay():
+    first, enable_at, aligned = loop.timing(np.array([2.3e-9, 6.3e-9]), 18e-12)
+    assert first == pytest.approx(2.3e-9 - 18e-12)
+    assert aligned == pytest.approx(2.3e-9)
+    first, _, _ = loop.timing(np.array([1.6e-9]), 0.8e-9)
+    assert first == pytest.approx(0.8e-9 + loop.REF_PERIOD)
+    with pytest.raises(measure.MeasureError):
+        loop.timing(np.array([2.3e-9]), -5e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.timing(np.array([2.3e-9]), 2e-9)
+
+
+# EDGE MEASUREMENTS
+
+def ramps(time, starts, width):
+    return sum(np.clip((time - start) / width, 0, 1) - np.clip((time - start - 2e-9) / width, 0, 1)
+               for start in starts)
+
+
+def test_buffer_delay_known_answer_and_sign():
+    time = np.linspace(0, 12e-9, 120001)
+    source = ramps(time, [1e-9, 5e-9], 20e-12)
+    buffered = ramps(time, [1.018e-9, 5.018e-9], 10e-12)
+    # mid crossings: source at start + 10 ps, buffered at start + 18 ps + 5 ps
+    assert loop.buffer_delay(time, source, buffered, 0.5) == pytest.approx(13e-12, abs=0.2e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.buffer_delay(time, buffered, source, 0.5)
+
+
+def test_buffer_delay_refuses_unequal_or_missing_edges():
+    time = np.linspace(0, 12e-9, 120001)
+    source = ramps(time, [1e-9, 5e-9], 20e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.buffer_delay(time, source, ramps(time, [1.018e-9, 5.030e-9], 10e-12), 0.5)
+    with pytest.raises(measure.MeasureError):
+        loop.buffer_delay(time, source, np.zeros_like(time), 0.5)
+
+
+def test_rise_time_known_answer():
+    time = np.linspace(0, 12e-9, 120001)
+    wave = ramps(time, [1e-9, 5e-9], 30e-12)
+    assert loop.rise_time(time, wave, 0.2, 0.8) == pytest.approx(18e-12, abs=0.2e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.rise_time(time, wave, 0.8, 0.2)
+    with pytest.raises(measure.MeasureError):
+        loop.rise_time(time, 0.5 * wave, 0.2, 0.8)
+
+
+def test_edge_slope_reproduces_the_fitted_edge():
+    divided = 250e6
+    time = np.linspace(0, 8e-9, 800001)
+    for slope in (30.0, 60.0):
+        wave = 0.5 * (1 + np.tanh(slope * np.sin(2 * np.pi * divided * time)))
+        rise = loop.rise_time(time, wave, 0.2, 0.8)
+        assert loop.edge_slope(rise, divided) == pytest.approx(slope, rel=0.01)
+    with pytest.raises(measure.MeasureError):
+        loop.edge_slope(0.0, divided)
 
 
 def test_secant_step_known_answer():

@@ -42,8 +42,8 @@ PORTS = ("ref pd preset cp_en icp4 icp3 icp2 icp1 icp0 band3 band2 band1 band0 "
 # The kit's gate-current model has a kink that stalls Newton on steps above about 3 ps, so the step is held
 # to 2 ps. Gear takes a quarter of trap's Newton iterations on the ring's start. rshunt puts 1 GOhm from every
 # node to ground, which gives the operating point a DC path at nodes that only leakage holds, and moves vctrl on
-# 81 pF by about 1 uV over a run.
-TRANSISTOR_OPTIONS = ".options method=gear rshunt=1e9"
+# 81 pF by about 1 uV over a run. KLU cut a 1.2 ns run of the whole IP from 75 to 59 CPU-seconds.
+TRANSISTOR_OPTIONS = ".options method=gear rshunt=1e9 klu"
 # The behavioural ring's smooth edges need neither, and gear with a 2 ps step makes it very slow
 BEHAVIOURAL_OPTIONS = ".options method=trap"
 

@@ -30,15 +30,22 @@ Nuk7 up1 upk vdd vdd pmos_lvt l=40n nfin=1
 Nuk8 up1 upk vss vss nmos_lvt l=40n nfin=1
 
 * REFERENCE OUTPUTS
-* the pass gate on upb matches the second inverter on up
+* up through two inverters, upb through an inverter and a pass gate, and a weak cross-coupled pair ties their
+* crossing to one instant. The ut inverter has a weak pull-up, so upb falls early and rises late. The up
+* steering switch then closes before the dummy switch opens, and the wider up window cancels the pump's
+* charge injection at matched inputs.
 Nuo1 uc uq vdd vdd pmos_lvt l=20n nfin=1
 Nuo2 uc uq vss vss nmos_lvt l=20n nfin=1
 Nuo3 up uc vdd vdd pmos_lvt l=20n nfin=2
 Nuo4 up uc vss vss nmos_lvt l=20n nfin=2
-Nuo5 ut uq vdd vdd pmos_lvt l=20n nfin=2
+Nuo5 ut uq vdd vdd pmos_lvt l=20n nfin=1
 Nuo6 ut uq vss vss nmos_lvt l=20n nfin=2
 Nutg1 upb vdd ut vss nmos_lvt l=20n nfin=2
 Nutg2 upb vss ut vdd pmos_lvt l=20n nfin=2
+Nux1 up upb vdd vdd pmos_lvt l=20n nfin=1
+Nux2 up upb vss vss nmos_lvt l=20n nfin=1
+Nux3 upb up vdd vdd pmos_lvt l=20n nfin=1
+Nux4 upb up vss vss nmos_lvt l=20n nfin=1
 
 * FEEDBACK FLIP-FLOP
 Ndf1 dx rstb vss vss nmos_lvt l=20n nfin=2
@@ -59,14 +66,19 @@ Ndk7 dp1 dpk vdd vdd pmos_lvt l=40n nfin=1
 Ndk8 dp1 dpk vss vss nmos_lvt l=40n nfin=1
 
 * FEEDBACK OUTPUTS
+* as the reference outputs, with a minimum dt inverter whose slow dnb balances the net charge against upb
 Ndo1 dc dq vdd vdd pmos_lvt l=20n nfin=1
 Ndo2 dc dq vss vss nmos_lvt l=20n nfin=1
 Ndo3 dn dc vdd vdd pmos_lvt l=20n nfin=2
 Ndo4 dn dc vss vss nmos_lvt l=20n nfin=2
-Ndo5 dt dq vdd vdd pmos_lvt l=20n nfin=2
-Ndo6 dt dq vss vss nmos_lvt l=20n nfin=2
+Ndo5 dt dq vdd vdd pmos_lvt l=20n nfin=1
+Ndo6 dt dq vss vss nmos_lvt l=20n nfin=1
 Ndtg1 dnb vdd dt vss nmos_lvt l=20n nfin=2
 Ndtg2 dnb vss dt vdd pmos_lvt l=20n nfin=2
+Ndx1 dn dnb vdd vdd pmos_lvt l=20n nfin=1
+Ndx2 dn dnb vss vss nmos_lvt l=20n nfin=1
+Ndx3 dnb dn vdd vdd pmos_lvt l=20n nfin=1
+Ndx4 dnb dn vss vss nmos_lvt l=20n nfin=1
 
 * RESET
 Nr1 rn uq vdd vdd pmos_slvt l=20n nfin=1

@@ -12,8 +12,8 @@ Ngatp pbias pd pgate vdd pmos_lvt l=20n nfin=2
 Ngoff pgate pdb vdd vdd pmos_lvt l=20n nfin=2
 
 * FIXED SUPPLY CURRENT
-* 112 fins against the 4-fin pbias diode, about 0.54 mA at tt
-Nfix vring pgate vdd vdd pmos_lvt l=40n nfin=10 m=8
+* 60 fins against the 4-fin pbias diode, about 0.29 mA at tt
+Nfix vring pgate vdd vdd pmos_lvt l=40n nfin=10 m=6
 
 * V-TO-I
 * A source-degenerated slvt device from vctrl. The mirror runs at a low current density so that
@@ -93,7 +93,7 @@ Nip7_2 n7 n2 vring vdd pmos_slvt l=80n nfin=36
 Nip7_3 n7 n2 vring vdd pmos_slvt l=80n nfin=36
 
 * CROSS-COUPLED PAIRS
-* A quarter of the stage, enough to hold each pair complementary
+* 6 fins a device (a quarter of one stage nmos instance), to hold each pair complementary
 Nxn0 n4 n0 vss vss nmos_slvt l=80n nfin=6
 Nxp0 n4 n0 vring vdd pmos_slvt l=80n nfin=6
 Nxn1 n5 n1 vss vss nmos_slvt l=80n nfin=6

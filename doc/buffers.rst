@@ -37,6 +37,27 @@ The tap has the same input fins, so every ring node sees one load, but its devic
 fewer instances (four nfin=4 pull-downs and two nfin=2 pull-ups a side), because its timing never
 reaches a phase output. It drives its output from ``xb`` with an nfin=4 inverter.
 
+Taps 0 and 4 clock kobring_div2. The other six drive kobring_tapload, which stands for one clock pin
+of the divider (two nmos_slvt nfin=12 switch gates and two pmos_lvt nfin=1 load gates). The replica
+is an inverter of nmos_slvt nfin=17 and pmos_lvt nfin=2, so every device has a DC path. An earlier
+replica tied drain, source and bulk to one rail, which left its internal nodes singular in every
+ring and loop run. The inverter's Miller charge is counted in its sizing. We compared the charge
+drawn by one divider clock pin and by the replica over each edge of a 5.0 GHz clock with 15 ps
+edges, with the divider running on its own bias (transistors, one short run a point):
+
+============ ================= ================ ==========
+point        divider ckp pin   kobring_tapload  difference
+============ ================= ================ ==========
+tt, 25 C     0.801 fC          0.809 fC         +1.0 %
+ss, -40 C    0.654 fC          0.667 fC         +2.0 %
+ss, 125 C    0.668 fC          0.671 fC         +0.4 %
+ff, -40 C    0.981 fC          1.013 fC         +3.3 %
+ff, 125 C    0.980 fC          1.002 fC         +2.2 %
+============ ================= ================ ==========
+
+The falling edges return the same charge within 0.002 fC. The first replica drew 0.906 fC at tt
+and 25 C, 13% more than the pin.
+
 ============= ======================= ========================================
 block         ports                   load
 ============= ======================= ========================================

@@ -49,8 +49,9 @@ every clock edge, and without the filter that charge would reach the shared nbia
      - lower the load while tracking and stay off while holding
 
 The clock pins present about 0.6 fF with the clock low, 1.2 fF at mid-rail and 1.5 fF with the
-clock high (tt, 25 C, small-signal at 1 GHz), plus the wire load. A dummy load for the other
-six taps should be the same devices: two nmos_slvt nfin=12 gates and two pmos_lvt nfin=1 gates.
+clock high (tt, 25 C, small-signal at 1 GHz), plus the wire load. The other six taps drive
+kobring_tapload, whose gate charge matches one clock pin within 4% (Phase buffers and taps,
+section Design).
 
 Split-load sweep
 ~~~~~~~~~~~~~~~~

@@ -11,14 +11,17 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kobring import measure, ngspice  # noqa: E402
 
 START_GHZ = 3.9
-FLOOR_GHZ = 2.0  # lowest input the low-edge bisection looks at
-CEILING_GHZ = 10.0  # highest input the high-edge bisection looks at
+FLOOR_GHZ = 2.0  # lowest input the low-edge search looks at
+CEILING_GHZ = 10.0  # highest input the high-edge search looks at
+SCAN_STEP_GHZ = 0.25  # largest gap between scan points
 RESOLUTION_GHZ = 0.05
 SWING_GHZ = (3.5, 4.5, 5.5)
 LOW_RATE_GHZ = (0.0, 1.0, 2.0, 3.0, 3.5)  # 0 holds the clock still
 
 SETTLE_CYCLES = 4  # input cycles before the DIV2 check starts
 CHECK_CYCLES = 20  # input cycles over which every output period must be two input periods
+SCAN_GUARD = 2  # input cycles after each frequency step before its check starts
+SCAN_CYCLES = 4  # input cycles checked at each scan point
 HYSTERESIS = 0.025  # V of differential output that an edge must pass on either side
 CHAIN_SETTLE = 4  # input cycles before the chain's toggles are counted
 CHAIN_WINDOW = 18  # input cycles over which the chain's toggles are counted
@@ -116,27 +119,102 @@ def toggle_rate(time, value, low, high, start, window):
     return toggles.size / (2 * window)
 
 
-def bisect_edge(passes, inside, outside, resolution):
-    """Last passing frequency between inside (known to pass) and outside, by bisection.
+def verdict(result, ghz):
+    """A check's answer as a bool, refusing anything that is not one."""
+    if not isinstance(result, (bool, np.bool_)):
+        raise measure.MeasureError(f"the check at {ghz:g} GHz answered {result!r}, not True or False")
+    return bool(result)
 
-    Returns outside when it passes there too.
+
+def scan_points(start, limit, step):
+    """Evenly spaced points from start (left out) to limit (kept), no two more than step apart."""
+    if step <= 0 or start == limit:
+        raise measure.MeasureError("a scan needs a positive step and a limit away from its start")
+    count = int(np.ceil(abs(limit - start) / step - 1e-9))
+    return [start + (limit - start) * k / count for k in range(1, count)] + [limit]
+
+
+def scan(passes, start, limit, step):
+    """Last point of the unbroken passing run from start toward limit, and the first point that fails.
+
+    The second is None when every point up to and including limit passes.
     """
-    if passes(outside):
-        return outside
+    inside = start
+    for ghz in scan_points(start, limit, step):
+        if not verdict(passes(ghz), ghz):
+            return inside, ghz
+        inside = ghz
+    return inside, None
+
+
+def bisect_edge(passes, inside, outside, resolution):
+    """Last passing frequency between inside, which passes, and outside, which fails."""
+    if resolution <= 0:
+        raise measure.MeasureError("the bisection needs a positive resolution")
     while abs(outside - inside) > resolution:
         middle = (inside + outside) / 2
-        if passes(middle):
+        if verdict(passes(middle), middle):
             inside = middle
         else:
             outside = middle
     return inside
 
 
+def find_edge(scan_passes, passes, start, limit, step, resolution):
+    """Where division first fails going from start toward limit, or limit when no scan point fails.
+
+    scan_passes answers at the scan points, and passes at the bisection points between the last passing
+    scan point and the first failing one.
+    """
+    inside, outside = scan(scan_passes, start, limit, step)
+    if outside is None:
+        return limit
+    return bisect_edge(passes, inside, outside, resolution)
+
+
 # DECKS
 
-def drive(ghz, vring):
-    """Ring nodes n0 and n4 through the ring's source impedance: trapezoids of ring swing, or held still."""
-    if ghz == 0:
+def stepped(points):
+    """Segments (GHz, cycles) of a run that settles at START_GHZ and then steps through points, the start
+    of each point's check window and the end of the last segment."""
+    segments, windows = [(START_GHZ, SETTLE_CYCLES)], {}
+    now = SETTLE_CYCLES * 1e-9 / START_GHZ
+    for ghz in points:
+        period = 1e-9 / ghz
+        windows[ghz] = now + SCAN_GUARD * period
+        segments.append((ghz, SCAN_GUARD + SCAN_CYCLES))
+        now += (SCAN_GUARD + SCAN_CYCLES) * period
+    return segments, windows, now
+
+
+def corners(segments, vring):
+    """Corner times and values of the n0 trapezoids for segments of (GHz, cycles), with the same edges as
+    the fixed-rate PULSE sources."""
+    times, values, now = [], [], 0.0
+    for ghz, cycles in segments:
+        if ghz <= 0 or cycles < 1:
+            raise measure.MeasureError(f"a segment of {cycles} cycles at {ghz} GHz cannot be drawn")
+        period = 1e-9 / ghz
+        for _ in range(cycles):
+            times += [now, now + 0.3 * period, now + 0.5 * period, now + 0.8 * period]
+            values += [0.0, vring, vring, 0.0]
+            now += period
+    times.append(now)
+    values.append(0.0)
+    return np.array(times), np.array(values)
+
+
+def drive(ghz, vring, segments=None):
+    """Ring nodes n0 and n4 through the ring's source impedance: trapezoids of ring swing, or held still.
+
+    With segments the rate steps through them, in one PWL source a node.
+    """
+    if segments:
+        times, values = corners(segments, vring)
+        high = " ".join(f"{t:.6e} {v:g}" for t, v in zip(times, values))
+        low = " ".join(f"{t:.6e} {vring - v:g}" for t, v in zip(times, values))
+        sources = f"Vr0 r0 0 PWL({high})\nVr4 r4 0 PWL({low})\n"
+    elif ghz == 0:
         sources = f"Vr0 r0 0 {vring}\nVr4 r4 0 0\n"
     else:
         period = 1e-9 / ghz
@@ -146,11 +224,11 @@ def drive(ghz, vring):
     return sources + f"Rs0 r0 n0 {SOURCE_OHM}\nRs4 r4 n4 {SOURCE_OHM}\n"
 
 
-def deck(ghz, vdd, stop, chain):
+def deck(ghz, vdd, stop, chain, segments=None):
     vring = round(vdd * 5 / 7, 4)
     lines = [f"Vdd vdd 0 {vdd}", "Vdiv vdd vdiv 0", "Vpd pd 0 0",
              "Xbias pd nbias pbias icp_ref vdd 0 kobring_bias",
-             drive(ghz, vring).strip(),
+             drive(ghz, vring, segments).strip(),
              "Xtap0 n0 n4 ckp vdd 0 kobring_tap",
              "Xtap4 n4 n0 ckn vdd 0 kobring_tap",
              "Xdiv ckp ckn outp outn nbias vdiv 0 kobring_div2",
@@ -182,12 +260,12 @@ def deck(ghz, vdd, stop, chain):
     return "\n".join(lines)
 
 
-def simulate(name, stop, ghz, vdd, chain):
+def simulate(name, stop, ghz, vdd, chain, segments=None):
     """Run one deck and return time, waves and the DIV2 supply current."""
     folder, _, _ = ngspice.environment()
     wave = folder / "wave.txt"
     wave.unlink(missing_ok=True)
-    log = ngspice.run(name, deck(ghz, vdd, stop, chain))
+    log = ngspice.run(name, deck(ghz, vdd, stop, chain, segments))
     time, waves = ngspice.read_table(wave, 1 if chain else 3)
     current = ngspice.measures(log, ["idiv"])["idiv"]
     return time, waves, current
@@ -199,8 +277,23 @@ def div2_passes(ghz, vdd, record):
     period = 1e-9 / ghz
     time, (outp, outn, _), _ = simulate("div2", (SETTLE_CYCLES + CHECK_CYCLES + 1) * period, ghz, vdd, chain=False)
     result = divides_by_two(time, outp - outn, period, SETTLE_CYCLES * period, CHECK_CYCLES)
-    record.append((ghz, result))
+    record.append((ghz, result, f"{CHECK_CYCLES} cycles from the operating point"))
     return result
+
+
+def div2_scan(name, points, vdd, record):
+    """One run through every scan point in turn; returns the check at each of them."""
+    segments, windows, end = stepped(points)
+    time, (outp, outn, _), _ = simulate(name, end + 0.25e-9 / points[-1], START_GHZ, vdd, chain=False,
+                                        segments=segments)
+
+    def passes(ghz):
+        if ghz not in windows:
+            raise measure.MeasureError(f"{ghz} GHz is not a point of the {name} run")
+        result = divides_by_two(time, outp - outn, 1e-9 / ghz, windows[ghz], SCAN_CYCLES)
+        record.append((ghz, result, f"{SCAN_CYCLES} cycles in the {name} run"))
+        return result
+    return passes
 
 
 def duty_cycle(time, value, level):
@@ -219,7 +312,8 @@ def div2_swing(ghz, vdd, record):
     period = 1e-9 / ghz
     time, (outp, outn, cmos), current = simulate("swing", (SETTLE_CYCLES + CHECK_CYCLES + 1) * period, ghz, vdd,
                                                  chain=False)
-    record.append((ghz, divides_by_two(time, outp - outn, period, SETTLE_CYCLES * period, CHECK_CYCLES)))
+    record.append((ghz, divides_by_two(time, outp - outn, period, SETTLE_CYCLES * period, CHECK_CYCLES),
+                   f"{CHECK_CYCLES} cycles of the swing run"))
     swing = least_swing(time, outp - outn, period, SETTLE_CYCLES * period, CHECK_CYCLES)
     # duty over the second half, once the coupling capacitors have settled
     kept = time >= (SETTLE_CYCLES + CHECK_CYCLES / 2) * period
@@ -251,12 +345,16 @@ def main():
         print(f"DIV2 does not divide at {START_GHZ} GHz, so its range is empty")
         f_low = f_high = START_GHZ
     else:
-        f_low = bisect_edge(lambda ghz: div2_passes(ghz, vdd, record), START_GHZ, FLOOR_GHZ, RESOLUTION_GHZ)
-        f_high = bisect_edge(lambda ghz: div2_passes(ghz, vdd, record), START_GHZ, CEILING_GHZ, RESOLUTION_GHZ)
-    if f_low == FLOOR_GHZ:
-        print(f"DIV2 divides down to the floor of the search, {FLOOR_GHZ} GHz")
-    if f_high == CEILING_GHZ:
-        print(f"DIV2 divides up to the ceiling of the search, {CEILING_GHZ} GHz")
+        def full(ghz):
+            return div2_passes(ghz, vdd, record)
+        low = div2_scan("scan_low", scan_points(START_GHZ, FLOOR_GHZ, SCAN_STEP_GHZ), vdd, record)
+        f_low = find_edge(low, full, START_GHZ, FLOOR_GHZ, SCAN_STEP_GHZ, RESOLUTION_GHZ)
+        high = div2_scan("scan_high", scan_points(START_GHZ, CEILING_GHZ, SCAN_STEP_GHZ), vdd, record)
+        f_high = find_edge(high, full, START_GHZ, CEILING_GHZ, SCAN_STEP_GHZ, RESOLUTION_GHZ)
+        if f_low == FLOOR_GHZ:
+            print(f"DIV2 divides at every scan point down to the floor of the search, {FLOOR_GHZ} GHz")
+        if f_high == CEILING_GHZ:
+            print(f"DIV2 divides at every scan point up to the ceiling of the search, {CEILING_GHZ} GHz")
 
     # SWING
     swings = {}
@@ -267,8 +365,8 @@ def main():
         print(f"  {ghz} GHz: DIV2 swing {1e3 * swing:.0f} mV, CML2CMOS duty {duty}, "
               f"DIV2 power {1e3 * vdd * abs(current):.3f} mW")
     _, swing = measure.worst(swings, key=min)
-    for ghz, result in record:
-        print(f"  {ghz:7.4f} GHz: {'divides' if result else 'misses'}")
+    for ghz, result, how in record:
+        print(f"  {ghz:7.4f} GHz: {'divides' if result else 'misses'} ({how})")
 
     # LOW RATES
     reference = chain_rate(START_GHZ, vdd)

@@ -148,15 +148,113 @@ def test_duty_cycle_refuses_too_few_edges_or_garbled_input():
         divider.duty_cycle(time, value, 0.35)
 
 
-# BISECTION
+# EDGE SEARCH
 
-def test_bisection_finds_the_high_and_low_edges():
-    high = divider.bisect_edge(lambda ghz: ghz <= 5.73, 3.9, 10.0, 0.05)
-    assert 5.68 <= high <= 5.73
-    low = divider.bisect_edge(lambda ghz: ghz >= 3.21, 3.9, 2.0, 0.05)
-    assert 3.21 <= low <= 3.26
+def test_known_edges():
+    assert 3.21 <= divider.find_edge(lambda ghz: ghz >= 3.21, lambda ghz: ghz >= 3.21,
+                                     3.9, 2.0, 0.25, 0.05) <= 3.26
+    assert 5.68 <= divider.find_edge(lambda ghz: ghz <= 5.73, lambda ghz: ghz <= 5.73,
+                                     3.9, 10.0, 0.25, 0.05) <= 5.73
 
 
-def test_bisection_returns_the_bound_when_it_passes():
-    assert divider.bisect_edge(lambda ghz: True, 3.9, 10.0, 0.05) == 10.0
-    assert divider.bisect_edge(lambda ghz: True, 3.9, 2.0, 0.05) == 2.0
+def test_a_hole_in_the_range_is_the_edge():
+    def low(ghz):
+        return not 2.6 < ghz < 2.8
+
+    def high(ghz):
+        return not 6.0 < ghz < 6.2
+    assert 2.8 <= divider.find_edge(low, low, 3.9, 2.0, 0.25, 0.05) <= 2.85
+    assert 5.95 <= divider.find_edge(high, high, 3.9, 10.0, 0.25, 0.05) <= 6.0
+
+
+def test_the_bisection_stays_between_the_scan_points():
+    asked = []
+
+    def full(ghz):
+        asked.append(ghz)
+        return ghz >= 3.0
+    assert 3.0 <= divider.find_edge(lambda ghz: ghz >= 3.3, full, 3.9, 2.0, 0.25, 0.05) <= 3.425
+    assert asked and all(3.1875 < ghz < 3.425 for ghz in asked)
+
+
+def test_every_passing_scan_gives_the_limit():
+    def never(ghz):
+        raise AssertionError("no bisection once every scan point passes")
+    assert divider.find_edge(lambda ghz: True, never, 3.9, 2.0, 0.25, 0.05) == 2.0
+    assert divider.find_edge(lambda ghz: True, never, 3.9, 10.0, 0.25, 0.05) == 10.0
+
+
+def test_the_scan_never_skips_more_than_its_step():
+    for start, limit in ((3.9, 2.0), (3.9, 10.0), (3.9, 3.8), (3.9, 3.65), (3.9, 4.15001)):
+        asked = []
+        divider.scan(lambda ghz: asked.append(ghz) is None, start, limit, 0.25)
+        gaps = np.abs(np.diff([start] + asked))
+        assert asked[-1] == limit
+        assert np.all(gaps <= 0.25 + 1e-12) and np.all(gaps > 0)
+        assert np.all(np.diff([start] + asked) * (limit - start) > 0)
+
+
+def test_the_scan_stops_at_the_first_miss():
+    asked = []
+
+    def passes(ghz):
+        asked.append(ghz)
+        return ghz > 3.0
+    assert divider.scan(passes, 3.9, 2.0, 0.25) == (3.1875, 2.95)
+    assert asked[-1] == 2.95
+
+
+def test_a_check_that_raises_or_is_garbled_fails():
+    def broken(ghz):
+        raise MeasureError("no wave")
+    with pytest.raises(MeasureError):
+        divider.find_edge(broken, broken, 3.9, 2.0, 0.25, 0.05)
+    with pytest.raises(MeasureError):
+        divider.find_edge(lambda ghz: ghz > 3.0, broken, 3.9, 2.0, 0.25, 0.05)
+    for garbled in (None, 1, 0.0, "True", np.nan, np.array([True, True])):
+        with pytest.raises(MeasureError):
+            divider.scan(lambda ghz: garbled, 3.9, 2.0, 0.25)
+        with pytest.raises(MeasureError):
+            divider.bisect_edge(lambda ghz: garbled, 3.9, 3.0, 0.05)
+
+
+def test_a_scan_needs_a_step_and_a_span():
+    with pytest.raises(MeasureError):
+        divider.scan_points(3.9, 2.0, 0)
+    with pytest.raises(MeasureError):
+        divider.scan_points(3.9, 3.9, 0.25)
+    with pytest.raises(MeasureError):
+        divider.bisect_edge(lambda ghz: True, 3.9, 3.0, 0)
+
+
+# STEPPED RUN
+
+def test_stepped_segments_and_windows_known_answer():
+    segments, windows, end = divider.stepped([2.0, 2.5])
+    assert segments == [(3.9, 4), (2.0, 6), (2.5, 6)]
+    assert windows[2.0] == pytest.approx(4 / 3.9e9 + 2 * 0.5e-9)
+    assert windows[2.5] == pytest.approx(4 / 3.9e9 + 6 * 0.5e-9 + 2 * 0.4e-9)
+    assert end == pytest.approx(4 / 3.9e9 + 6 * 0.5e-9 + 6 * 0.4e-9)
+
+
+def test_stepped_drive_keeps_the_pulse_edges():
+    times, values = divider.corners([(2.0, 1), (4.0, 1)], 0.5)
+    assert times == pytest.approx(np.array([0, 0.15, 0.25, 0.4, 0.5, 0.575, 0.625, 0.7, 0.75]) * 1e-9)
+    assert list(values) == [0, 0.5, 0.5, 0, 0, 0.5, 0.5, 0, 0]
+    with pytest.raises(MeasureError):
+        divider.corners([(0.0, 4)], 0.5)
+
+
+def test_each_step_of_a_stepped_run_is_checked_alone():
+    points = [3.0, 2.5]
+    segments, windows, end = divider.stepped(points)
+    time = np.linspace(0, end + 0.1e-9, 40001)
+    # half-rate square that drops one edge in the 2.5 GHz segment
+    cycles = np.interp(time, np.cumsum([0] + [n / (g * 1e9) for g, n in segments]),
+                       np.cumsum([0] + [n for _, n in segments]))
+    value = np.where(((cycles - 0.8) / 2) % 1 < 0.5, 0.15, -0.15)
+    assert divider.divides_by_two(time, value, 1 / 3.0e9, windows[3.0], 4)
+    assert divider.divides_by_two(time, value, 1 / 2.5e9, windows[2.5], 4)
+    value[(cycles > 12.5) & (cycles < 14.5)] = -0.15
+    assert divider.divides_by_two(time, value, 1 / 3.0e9, windows[3.0], 4)
+    assert not divider.divides_by_two(time, value, 1 / 2.5e9, windows[2.5], 4)

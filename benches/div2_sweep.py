@@ -68,13 +68,7 @@ def main():
             os.environ["SIGNOFF_NETLIST"] = str(netlist)
             vdd = corner["vdd"]
             record = []
-            if divider.div2_passes(divider.START_GHZ, vdd, record):
-                f_low = divider.bisect_edge(lambda ghz: divider.div2_passes(ghz, vdd, record), divider.START_GHZ,
-                                            divider.FLOOR_GHZ, RESOLUTION_GHZ)
-                f_high = divider.bisect_edge(lambda ghz: divider.div2_passes(ghz, vdd, record), divider.START_GHZ,
-                                             options.ceiling, RESOLUTION_GHZ)
-            else:
-                f_low = f_high = divider.START_GHZ
+            f_low, f_high = divider.div2_edges(vdd, record, ceiling=options.ceiling, resolution=RESOLUTION_GHZ)
             swing = divider.div2_swing(SWING_GHZ, vdd, record)[0]
             label = "unsplit" if ratio is None else f"{ratio:g}:1"
             rows.append((name, label, f_low, f_high, swing))

@@ -296,6 +296,20 @@ def div2_scan(name, points, vdd, record):
     return passes
 
 
+def div2_edges(vdd, record, floor=FLOOR_GHZ, ceiling=CEILING_GHZ, resolution=RESOLUTION_GHZ):
+    """Low and high edges of division around START_GHZ, both START_GHZ when it does not divide there."""
+    def full(ghz):
+        return div2_passes(ghz, vdd, record)
+
+    if not full(START_GHZ):
+        return START_GHZ, START_GHZ
+    low = div2_scan("scan_low", scan_points(START_GHZ, floor, SCAN_STEP_GHZ), vdd, record)
+    f_low = find_edge(low, full, START_GHZ, floor, SCAN_STEP_GHZ, resolution)
+    high = div2_scan("scan_high", scan_points(START_GHZ, ceiling, SCAN_STEP_GHZ), vdd, record)
+    f_high = find_edge(high, full, START_GHZ, ceiling, SCAN_STEP_GHZ, resolution)
+    return f_low, f_high
+
+
 def duty_cycle(time, value, level):
     """Mean high time over the mean period of a logic wave, from whole cycles between rising crossings."""
     rises = measure.crossings(time, value, level, "rise")
@@ -341,20 +355,13 @@ def main():
     record = []
 
     # EDGES
-    if not div2_passes(START_GHZ, vdd, record):
+    f_low, f_high = div2_edges(vdd, record)
+    if f_low == f_high == START_GHZ:
         print(f"DIV2 does not divide at {START_GHZ} GHz, so its range is empty")
-        f_low = f_high = START_GHZ
-    else:
-        def full(ghz):
-            return div2_passes(ghz, vdd, record)
-        low = div2_scan("scan_low", scan_points(START_GHZ, FLOOR_GHZ, SCAN_STEP_GHZ), vdd, record)
-        f_low = find_edge(low, full, START_GHZ, FLOOR_GHZ, SCAN_STEP_GHZ, RESOLUTION_GHZ)
-        high = div2_scan("scan_high", scan_points(START_GHZ, CEILING_GHZ, SCAN_STEP_GHZ), vdd, record)
-        f_high = find_edge(high, full, START_GHZ, CEILING_GHZ, SCAN_STEP_GHZ, RESOLUTION_GHZ)
-        if f_low == FLOOR_GHZ:
-            print(f"DIV2 divides at every scan point down to the floor of the search, {FLOOR_GHZ} GHz")
-        if f_high == CEILING_GHZ:
-            print(f"DIV2 divides at every scan point up to the ceiling of the search, {CEILING_GHZ} GHz")
+    if f_low == FLOOR_GHZ:
+        print(f"DIV2 divides at every scan point down to the floor of the search, {FLOOR_GHZ} GHz")
+    if f_high == CEILING_GHZ:
+        print(f"DIV2 divides at every scan point up to the ceiling of the search, {CEILING_GHZ} GHz")
 
     # SWING
     swings = {}

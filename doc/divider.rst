@@ -57,7 +57,8 @@ Split-load sweep
 
 benches/div2_sweep.py keeps R1 at 1200 Ohm and sets R2 for each ratio R1:R2, then runs the
 divider bench's edge search (0.25 GHz resolution, 2 to 10 GHz) and its swing check at 5.5 GHz.
-An unsplit load has R2 of 1 mOhm.
+An unsplit load has R2 of 1 mOhm. The table below was made before the edge search scanned its
+range, when it checked 3.9 GHz and the two search limits only.
 
 .. list-table:: Split-load sweep, R1 = 1200 Ohm, transistors
    :header-rows: 1
@@ -212,8 +213,18 @@ the wire load.
 
 - A frequency divides when the differential output has exactly 10 rising edges (25 mV
   hysteresis) in the 20 input cycles after 4 cycles of settling, each two input periods apart
-  within half a period. The edges come from bisection to 0.05 GHz between 3.9 GHz and the
-  search limits 2.0 and 10.0 GHz. A limit that divides is printed as the figure.
+  within half a period. Each run starts from the operating point. This full check is made at
+  3.9 GHz first, and if it fails there both edges are 3.9 GHz.
+- Each edge is then scanned from 3.9 GHz toward its search limit (2.0 GHz below, 10.0 GHz
+  above) in equal steps of at most 0.25 GHz, which gives 8 points below and 25 above. The
+  points of one side share one run. It settles for 4 cycles at 3.9 GHz and then steps the
+  rate, holding each point for 6 cycles, and the check above is applied to the last 4 of them
+  (2 output edges). The first 2 cycles after a step are left out because the first output
+  edge after a step can land on the window's boundary.
+- The edge is bisected to 0.05 GHz between the last point of the unbroken passing run from
+  3.9 GHz and the first point that fails, with the full check at each bisection point. The
+  figure is therefore where division first fails going away from 3.9 GHz. When every scan
+  point divides, the search limit is printed as the figure.
 - Swing is the least peak-to-peak of the differential output over each span of two input
   periods at 3.5, 4.5 and 5.5 GHz. The CML2CMOS duty cycle is taken over the second half of
   the same runs.
@@ -221,6 +232,13 @@ the wire load.
   after 4 cycles of settling, with the clock still (over 6 ns) and at 1, 2, 3, 3.5 and 3.9 GHz.
   In the divide-by-8 setting fb_clk toggles every 8 input cycles, so the window always holds two
   toggles. The 3.9 GHz rate is within 0.2% of 3.9 GHz / 16.
+
+A single check at each search limit would not see a band of missed divisions between the limit
+and 3.9 GHz, so both sides are scanned. A band narrower than the scan step can still fall between
+two points. The scan shares one run a side, rather than one run a point, to hold the bench's CPU
+time, and this also follows the band search, which steps the ring while the divider runs. A
+failure that shows only when the divider starts at a given rate is caught by the full check at
+3.9 GHz and at the bisection points, but not at the scan points.
 
 Every run uses a largest step of 1.5 ps and nothing else (see Simulation notes). A simulation
 that stops, or a measure that finds nothing, fails the bench.

@@ -258,3 +258,20 @@ def test_each_step_of_a_stepped_run_is_checked_alone():
     value[(cycles > 12.5) & (cycles < 14.5)] = -0.15
     assert divider.divides_by_two(time, value, 1 / 3.0e9, windows[3.0], 4)
     assert not divider.divides_by_two(time, value, 1 / 2.5e9, windows[2.5], 4)
+
+
+def test_edges_from_the_bench_checks(monkeypatch):
+    def rule(ghz):
+        return 2.5 <= ghz <= 6.0
+    monkeypatch.setattr(divider, "div2_passes", lambda ghz, vdd, record: rule(ghz))
+    monkeypatch.setattr(divider, "div2_scan", lambda name, points, vdd, record: rule)
+    f_low, f_high = divider.div2_edges(0.7, [])
+    assert 2.5 <= f_low <= 2.55 and 5.95 <= f_high <= 6.0
+
+
+def test_no_division_at_the_start_gives_an_empty_range(monkeypatch):
+    def scan(name, points, vdd, record):
+        raise AssertionError("no scan without division at the start")
+    monkeypatch.setattr(divider, "div2_passes", lambda ghz, vdd, record: ghz != divider.START_GHZ)
+    monkeypatch.setattr(divider, "div2_scan", scan)
+    assert divider.div2_edges(0.7, []) == (divider.START_GHZ, divider.START_GHZ)

@@ -247,9 +247,9 @@ Results
 -------
 
 Every figure below is on transistors (schematic with wire loads) from the divider bench as
-signoff runs it (``signoff sim signoff/kobring.toml divider --corner C``), one run per corner and
-temperature, with kobring_bias and kobring_tap in place. Each run names its corner and
-temperature in the first two columns.
+signoff runs it (``signoff sim signoff/kobring.toml divider --corner C -j 1``), one run per corner
+and temperature, with kobring_bias and kobring_tap in place and the scanned edge search. Each run
+names its corner and temperature in the first two columns.
 
 .. list-table::
    :header-rows: 1
@@ -271,7 +271,7 @@ temperature in the first two columns.
      - 0.8973
      - 49.8 to 49.9
      - 0.346
-     - 328
+     - 425
    * - tt, 0.70 V
      - 125
      - 2.0 (floor)
@@ -280,7 +280,7 @@ temperature in the first two columns.
      - 0.8973
      - 49.6 to 49.7
      - 0.325
-     - 295
+     - 431
    * - ss, 0.665 V
      - -40
      - 2.0 (floor)
@@ -289,7 +289,7 @@ temperature in the first two columns.
      - 0.8972
      - 49.8
      - 0.242
-     - 312
+     - 414
    * - ss, 0.665 V
      - 125
      - 2.0 (floor)
@@ -298,7 +298,7 @@ temperature in the first two columns.
      - 0.8972
      - 49.6 to 49.7
      - 0.225
-     - 291
+     - 395
    * - ff, 0.735 V
      - -40
      - 2.0 (floor)
@@ -307,7 +307,7 @@ temperature in the first two columns.
      - 0.8973
      - 49.8
      - 0.483
-     - 283
+     - 404
    * - ff, 0.735 V
      - 125
      - 2.0 (floor)
@@ -316,15 +316,18 @@ temperature in the first two columns.
      - 0.8974
      - 49.8
      - 0.460
-     - 311
+     - 383
 
 Every row of the specification for the divider is met at every corner and both temperature
-ends. DIV2 divides at every frequency tried from the 2.0 GHz floor to the 10 GHz ceiling, so the
-edges are the search limits. The least swing, 379 mV at ss and 125 C, is 2.5 times the 150 mV
-limit. The chain ratios are 0 with the clock still and 0.256, 0.512, 0.769 and 0.897 at 1, 2, 3
+ends. DIV2 divides at every scan point (8 from 3.66 down to 2.0 GHz and 25 from 4.14 up to
+10 GHz) and in every full check, so no bisection was needed and the edges are the search
+limits. The least swing, 379 mV at ss and 125 C, is 2.5 times the 150 mV limit. The chain ratios are 0 with the clock still and 0.256, 0.512, 0.769 and 0.897 at 1, 2, 3
 and 3.5 GHz, which is the ideal count, so the chain neither misses nor adds edges. The duty
 cycle is measured at 3.5, 4.5 and 5.5 GHz and stays within 49.6 to 49.9%. DIV2 power is given
-at 5.5 GHz. A run takes 283 to 328 s of CPU.
+at 5.5 GHz. A run took 383 to 431 s of CPU, with other benches running on the same machine.
+Before the scan the same runs took 283 to 328 s. Run one after the other at ss and 125 C, the two
+scan runs took 83 s of CPU against 33 s for the single full checks at 2.0 and 10 GHz that they
+replace. We put the rest of the rise down to the load.
 
 The duty cycle is not a row of the specification. It is printed on each swing line of the bench
 and held here against 45 to 55%.
@@ -355,7 +358,9 @@ and 25 C. It finished normally (exit 0, 276 s of CPU) and printed:
      - 0.8949
      - at most 0.98
 
-divider_high_edge fails, as the fault entry expects, and divider_low_edge fails with it. The
+divider_high_edge fails, as the fault entry expects, and divider_low_edge fails with it. This
+run was made before the edge search scanned its range. A DIV2 that misses at 3.9 GHz is not
+scanned, so the current bench takes the same path. The
 faulty chain counts twice as fast at 3.9 GHz (494 MHz on fb_clk), but in proportion at every
 rate, so the low-rate row does not see it.
 

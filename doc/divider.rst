@@ -57,8 +57,7 @@ Split-load sweep
 
 benches/div2_sweep.py keeps R1 at 1200 Ohm and sets R2 for each ratio R1:R2, then runs the
 divider bench's edge search (0.25 GHz resolution, 2 to 10 GHz) and its swing check at 5.5 GHz.
-An unsplit load has R2 of 1 mOhm. The table below was made before the edge search scanned its
-range, when it checked 3.9 GHz and the two search limits only.
+An unsplit load has R2 of 1 mOhm. The table below comes from the scanned edge search.
 
 .. list-table:: Split-load sweep, R1 = 1200 Ohm, transistors
    :header-rows: 1
@@ -119,14 +118,26 @@ range, when it checked 3.9 GHz and the two search limits only.
      - no division
      - 1
 
-Every ratio down to 2:1 divides from the 2.0 GHz floor to the 10 GHz ceiling at both corners,
-so in this static divider the split does not move the edges that the specification bounds. A
-second sweep with the ceiling raised to 20 GHz found the same ratios, the unsplit load
-included, still dividing at 20 GHz at both corners, so the top-end gain that the reference
-credits to the split lies beyond any rate this chain sees. What the split does change is the hold. The swing falls
-as R2 grows, and at 1:1 the latch no longer holds at ss and 125 C. Its outputs sit balanced
-(1 mV) and it does not divide at any rate, while at tt the same latch still divides with 123 mV.
-This is the failure at a hot corner that a sweep at tt alone would miss.
+Every ratio down to 2:1 divides at every scan point from the 2.0 GHz floor to the 10 GHz
+ceiling at both corners, so in this static divider the split does not move the edges that the
+specification bounds. An earlier sweep with the ceiling raised to 20 GHz, made when the search
+checked only 3.9 GHz and its limits, found the same ratios, the unsplit load included, dividing
+at 20 GHz at both corners. A scan of the chosen 4:1 load at tt and 25 C from 10 to 30 GHz in
+0.25 GHz steps found no miss. The top-end gain that the reference credits to the split
+therefore lies beyond any rate this chain sees.
+
+What the split does change is the hold. The swing falls as R2 grows, and at 1:1 the latch no
+longer holds at ss and 125 C. Its outputs sit balanced (1 mV) and it does not divide at any
+rate, while at tt the same latch still divides with 123 mV. This is the failure at a hot corner
+that a sweep at tt alone would miss. Between 2:1 and 1:1 at ss and 125 C we ran the bench's own
+edge search (0.05 GHz) on three more ratios:
+
+- 1.4:1 divides over the whole search.
+- 1.25:1 divides from 2.0 up to 5.85 GHz only. The scan's first miss is at 6.10 GHz, full checks
+  at 5.88 to 5.97 GHz miss as well, and every scan point from 6.10 to 10 GHz misses.
+- 1.15:1 does not divide at 3.9 GHz.
+
+As the hold weakens, the top of the range goes first.
 
 We keep a split, as the specification asks, and choose 4:1. It is the largest split that keeps
 more than twice the 150 mV limit at ss and 125 C (379 mV). 2:1 leaves 260 mV there.

@@ -234,8 +234,8 @@ the wire load.
   edge after a step can land on the window's boundary.
 - The edge is bisected to 0.05 GHz between the last point of the unbroken passing run from
   3.9 GHz and the first point that fails, with the full check at each bisection point. The
-  figure is therefore where division first fails going away from 3.9 GHz. When every scan
-  point divides, the search limit is printed as the figure.
+  figure is therefore the last frequency that divides before the first miss going away from
+  3.9 GHz. When every scan point divides, the search limit is printed as the figure.
 - Swing is the least peak-to-peak of the differential output over each span of two input
   periods at 3.5, 4.5 and 5.5 GHz. The CML2CMOS duty cycle is taken over the second half of
   the same runs.
@@ -249,7 +249,8 @@ and 3.9 GHz, so both sides are scanned. A band narrower than the scan step can s
 two points. The scan shares one run a side, rather than one run a point, to hold the bench's CPU
 time, and this also follows the band search, which steps the ring while the divider runs. A
 failure that shows only when the divider starts at a given rate is caught by the full check at
-3.9 GHz and at the bisection points, but not at the scan points.
+3.9 GHz and at the bisection points, but not at the scan points. The swing runs at 3.5, 4.5 and
+5.5 GHz make the full check too, and the bench prints it, but it does not set the edges.
 
 Every run uses a largest step of 1.5 ps and nothing else (see Simulation notes). A simulation
 that stops, or a measure that finds nothing, fails the bench.

@@ -58,7 +58,7 @@ Split-load sweep
 
 benches/div2_sweep.py keeps R1 at 1200 Ohm and sets R2 for each ratio R1:R2, then runs the
 divider bench's edge search (0.25 GHz resolution, 2 to 10 GHz) and its swing check at 5.5 GHz.
-An unsplit load has R2 of 1 mOhm.
+An unsplit load has R2 of 1 mOhm. The table below comes from the scanned edge search.
 
 .. list-table:: Split-load sweep, R1 = 1200 Ohm, transistors
    :header-rows: 1
@@ -119,14 +119,26 @@ An unsplit load has R2 of 1 mOhm.
      - no division
      - 1
 
-Every ratio down to 2:1 divides from the 2.0 GHz floor to the 10 GHz ceiling at both corners,
-so in this static divider the split does not move the edges that the specification bounds. A
-second sweep with the ceiling raised to 20 GHz found the same ratios, the unsplit load
-included, still dividing at 20 GHz at both corners, so the top-end gain that the reference
-credits to the split lies beyond any rate this chain sees. What the split does change is the hold. The swing falls
-as R2 grows, and at 1:1 the latch no longer holds at ss and 125 C. Its outputs sit balanced
-(1 mV) and it does not divide at any rate, while at tt the same latch still divides with 123 mV.
-This is the failure at a hot corner that a sweep at tt alone would miss.
+Every ratio down to 2:1 divides at every scan point from the 2.0 GHz floor to the 10 GHz
+ceiling at both corners, so in this static divider the split does not move the edges that the
+specification bounds. An earlier sweep with the ceiling raised to 20 GHz, made when the search
+checked only 3.9 GHz and its limits, found the same ratios, the unsplit load included, dividing
+at 20 GHz at both corners. A scan of the chosen 4:1 load at tt and 25 C from 10 to 30 GHz in
+0.25 GHz steps found no miss. The top-end gain that the reference credits to the split
+therefore lies beyond any rate this chain sees.
+
+What the split does change is the hold. The swing falls as R2 grows, and at 1:1 the latch no
+longer holds at ss and 125 C. Its outputs sit balanced (1 mV) and it does not divide at any
+rate, while at tt the same latch still divides with 123 mV. This is the failure at a hot corner
+that a sweep at tt alone would miss. Between 2:1 and 1:1 at ss and 125 C we ran the bench's own
+edge search (0.05 GHz) on three more ratios:
+
+- 1.4:1 divides over the whole search.
+- 1.25:1 divides from 2.0 up to 5.85 GHz only. The scan's first miss is at 6.10 GHz, full checks
+  at 5.88 to 5.97 GHz miss as well, and every scan point from 6.10 to 10 GHz misses.
+- 1.15:1 does not divide at 3.9 GHz.
+
+As the hold weakens, the top of the range goes first.
 
 We keep a split, as the specification asks, and choose 4:1. It is the largest split that keeps
 more than twice the 150 mV limit at ss and 125 C (379 mV). 2:1 leaves 260 mV there.
@@ -213,8 +225,18 @@ the wire load.
 
 - A frequency divides when the differential output has exactly 10 rising edges (25 mV
   hysteresis) in the 20 input cycles after 4 cycles of settling, each two input periods apart
-  within half a period. The edges come from bisection to 0.05 GHz between 3.9 GHz and the
-  search limits 2.0 and 10.0 GHz. A limit that divides is printed as the figure.
+  within half a period. Each run starts from the operating point. This full check is made at
+  3.9 GHz first, and if it fails there both edges are 3.9 GHz.
+- Each edge is then scanned from 3.9 GHz toward its search limit (2.0 GHz below, 10.0 GHz
+  above) in equal steps of at most 0.25 GHz, which gives 8 points below and 25 above. The
+  points of one side share one run. It settles for 4 cycles at 3.9 GHz and then steps the
+  rate, holding each point for 6 cycles, and the check above is applied to the last 4 of them
+  (2 output edges). The first 2 cycles after a step are left out because the first output
+  edge after a step can land on the window's boundary.
+- The edge is bisected to 0.05 GHz between the last point of the unbroken passing run from
+  3.9 GHz and the first point that fails, with the full check at each bisection point. The
+  figure is therefore the last frequency that divides before the first miss going away from
+  3.9 GHz. When every scan point divides, the search limit is printed as the figure.
 - Swing is the least peak-to-peak of the differential output over each span of two input
   periods at 3.5, 4.5 and 5.5 GHz. The CML2CMOS duty cycle is taken over the second half of
   the same runs.
@@ -223,6 +245,14 @@ the wire load.
   In the divide-by-8 setting fb_clk toggles every 8 input cycles, so the window always holds two
   toggles. The 3.9 GHz rate is within 0.2% of 3.9 GHz / 16.
 
+A single check at each search limit would not see a band of missed divisions between the limit
+and 3.9 GHz, so both sides are scanned. A band narrower than the scan step can still fall between
+two points. The scan shares one run a side, rather than one run a point, to hold the bench's CPU
+time, and this also follows the band search, which steps the ring while the divider runs. A
+failure that shows only when the divider starts at a given rate is caught by the full check at
+3.9 GHz and at the bisection points, but not at the scan points. The swing runs at 3.5, 4.5 and
+5.5 GHz make the full check too, and the bench prints it, but it does not set the edges.
+
 Every run uses a largest step of 1.5 ps and nothing else (see Simulation notes). A simulation
 that stops, or a measure that finds nothing, fails the bench.
 
@@ -230,9 +260,9 @@ Results
 -------
 
 Every figure below is on transistors (schematic with wire loads) from the divider bench as
-signoff runs it (``signoff sim signoff/kobring.toml divider --corner C``), one run per corner and
-temperature, with kobring_bias and kobring_tap in place. Each run names its corner and
-temperature in the first two columns.
+signoff runs it (``signoff sim signoff/kobring.toml divider --corner C -j 1``), one run per corner
+and temperature, with kobring_bias and kobring_tap in place and the scanned edge search. Each run
+names its corner and temperature in the first two columns.
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +284,7 @@ temperature in the first two columns.
      - 0.8973
      - 49.8 to 49.9
      - 0.346
-     - 328
+     - 425
    * - tt, 0.70 V
      - 125
      - 2.0 (floor)
@@ -263,7 +293,7 @@ temperature in the first two columns.
      - 0.8973
      - 49.6 to 49.7
      - 0.325
-     - 295
+     - 431
    * - ss, 0.665 V
      - -40
      - 2.0 (floor)
@@ -272,7 +302,7 @@ temperature in the first two columns.
      - 0.8972
      - 49.8
      - 0.242
-     - 312
+     - 414
    * - ss, 0.665 V
      - 125
      - 2.0 (floor)
@@ -281,7 +311,7 @@ temperature in the first two columns.
      - 0.8972
      - 49.6 to 49.7
      - 0.225
-     - 291
+     - 395
    * - ff, 0.735 V
      - -40
      - 2.0 (floor)
@@ -290,7 +320,7 @@ temperature in the first two columns.
      - 0.8973
      - 49.8
      - 0.483
-     - 283
+     - 404
    * - ff, 0.735 V
      - 125
      - 2.0 (floor)
@@ -299,15 +329,18 @@ temperature in the first two columns.
      - 0.8974
      - 49.8
      - 0.460
-     - 311
+     - 383
 
 Every row of the specification for the divider is met at every corner and both temperature
-ends. DIV2 divides at every frequency tried from the 2.0 GHz floor to the 10 GHz ceiling, so the
-edges are the search limits. The least swing, 379 mV at ss and 125 C, is 2.5 times the 150 mV
-limit. The chain ratios are 0 with the clock still and 0.256, 0.512, 0.769 and 0.897 at 1, 2, 3
+ends. DIV2 divides at every scan point (8 from 3.66 down to 2.0 GHz and 25 from 4.14 up to
+10 GHz) and in every full check, so no bisection was needed and the edges are the search
+limits. The least swing, 379 mV at ss and 125 C, is 2.5 times the 150 mV limit. The chain ratios are 0 with the clock still and 0.256, 0.512, 0.769 and 0.897 at 1, 2, 3
 and 3.5 GHz, which is the ideal count, so the chain neither misses nor adds edges. The duty
 cycle is measured at 3.5, 4.5 and 5.5 GHz and stays within 49.6 to 49.9%. DIV2 power is given
-at 5.5 GHz. A run takes 283 to 328 s of CPU.
+at 5.5 GHz. A run took 383 to 431 s of CPU, with other benches running on the same machine.
+Before the scan the same runs took 283 to 328 s. Run one after the other at ss and 125 C, the two
+scan runs took 83 s of CPU against 33 s for the single full checks at 2.0 and 10 GHz that they
+replace. We put the rest of the rise down to the load.
 
 The duty cycle is not a row of the specification. It is printed on each swing line of the bench
 and held here against 45 to 55%.
@@ -338,7 +371,9 @@ and 25 C. It finished normally (exit 0, 276 s of CPU) and printed:
      - 0.8949
      - at most 0.98
 
-divider_high_edge fails, as the fault entry expects, and divider_low_edge fails with it. The
+divider_high_edge fails, as the fault entry expects, and divider_low_edge fails with it. This
+run was made before the edge search scanned its range. A DIV2 that misses at 3.9 GHz is not
+scanned, so the current bench takes the same path. The
 faulty chain counts twice as fast at 3.9 GHz (494 MHz on fb_clk), but in proportion at every
 rate, so the low-rate row does not see it.
 

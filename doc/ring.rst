@@ -6,18 +6,21 @@ Design
 
 The oscillator is four pseudo-differential stages on a shared current-fed supply, vring.
 Each stage is two inverters, n(k) driven by n(k+3), with a cross-coupled inverter pair between
-n(k) and n(k+4) at a quarter of the stage size. The stage inverters are slvt at l=80n with 96
-n-fins and 144 p-fins, each device built from four instances so that threshold offsets average.
-The ring draws about 1.2 mA at tt, so the buffer and tap inputs (about 4.6 fF a node) and the
+n(k) and n(k+4) of 6 fins a device, a quarter of one stage nmos instance. The stage inverters are
+slvt at l=80n with 96 n-fins and 144 p-fins, each device built from four instances so that
+threshold offsets average. The ring and trim draw about 1.1 mA at tt (operating point at vmid),
+so the buffer and tap inputs (about 4.6 fF a node) and the
 wire loads are a small part of each node's capacitance, and leakage at 125 C is a small part of
 the current. The swing is 0 V to vring, about 0.45 V.
 
 The supply current has three parts:
 
-- a fixed part, 80 fins mirrored from the 4-fin pbias diode (about 0.38 mA at tt),
+- a fixed part, 60 fins mirrored from the 4-fin pbias diode (0.27 mA at tt),
 - a V-to-I from vctrl, a source-degenerated slvt device (2.5 kOhm) whose current is mirrored
-  ten times into vring,
-- the trim DAC output (iout), about 0.4 mA at mid-code.
+  ten times into vring (0.35 mA at tt and vmid),
+- the trim DAC output (iout), about 0.45 mA at mid-code.
+
+These currents come from an operating point at tt and 25 C with vctrl at vmid (transistors).
 
 The fixed part and the DAC follow the bias current, which is 30% low at ss and 33% high at ff.
 At a fixed current the frequency moves by less than 10% over process and temperature, so the
@@ -25,11 +28,20 @@ bank has to cover mainly the bias spread. The V-to-I mirror runs at a low curren
 because at 40 uA a fin its output left saturation at the top of the window and the gain there
 fell by half.
 
-The band bank has one capacitor and one slvt switch per bit on every node: 3.3, 6.6, 13.2 and
-26.4 fF with 4, 8, 16 and 32 switch fins. A capacitor is on while its band bit is low, so band
-0 is the slowest. The bank ratio and the ring current are set together so that band 15 at vmid
-stays above 5.0 GHz at ss and 125 C, and band 0 at vlo stays below 3.9 GHz at ff and -40 C.
-These are the slowest and the fastest points.
+The band bank has one capacitor and one slvt switch per bit on every node: 3.5, 7.0, 14.0 and
+28.0 fF with 4, 8, 16 and 32 switch fins. A capacitor is on while its band bit is low, so band
+0 is the slowest. The bank unit and the fixed current are set together so that band 0 at vlo
+stays more than 5% under 3.9 GHz at ff, and band 15 at vmid more than 10% above 5.0 GHz at ss,
+at both temperature ends. The ring runs faster when cold, so ss at 125 C is the slowest point.
+At ff band 0 reads about the same at both ends, because the bias current rises with temperature
+and makes up for the slower devices.
+
+The first sizing (80 fixed fins and a 3.3 fF unit) put band 0 at vlo at 3.90 GHz at ff and 125 C
+and 4.02 GHz at ff and -40 C. Cutting the fixed source to 60 fins lowered band 0 at ff and -40 C
+by 6.7%, to 3.75 GHz. Band 15 at vmid at ss and 125 C then read 5.55 GHz, against 5.74 GHz in
+the earlier stepped run, so the fast end moved about half as far, because the fixed source is a
+larger share of the current at vlo than at vmid. The larger unit took band 0 down another
+2.7% and left band 15 at vmid within 0.1%.
 
 Power-down
 ----------
@@ -101,9 +113,55 @@ and vctrl comes through 5 kOhm.
 Results
 -------
 
-Two stepped transients have been run on transistors with the ring, band bank and trim as they
-stand. Both stopped in their frequency measurement, at a segment whose 0.45 ns gate held too few
-crossings, after the whole transient had been written. Their figures below were then taken from
+Range at the corners
+~~~~~~~~~~~~~~~~~~~~
+
+The stepped testbench has not been run on the present sizes. The figures below come from short
+runs of the same loaded ring (buffers with their lane loads, taps, kobring_div2, the six
+replicas, the bias block and vctrl through 5 kOhm), all on transistors, with trim at mid-code and
+cwire at 0.15 fF. Each run starts from the operating point with Gear, rshunt=1e9 and a largest
+step of 1.5 ps (1 ps at ff and -40 C, where 1.5 ps stalled at node vring). The first band is held
+for 1.5 ns, which is dropped, and the frequency of n0 - n4 is taken over the next 1 ns from whole
+periods. A later band in the same run settles for 0.5 ns before its own 1 ns gate. At every
+point, run lo holds vctrl at vlo (0.35 vdd) with bands 0, 14 and 15, and run hi holds vhi
+(0.65 vdd) with bands 15 and 14. At ss, run mid holds vmid with band 15.
+
+The margin of ring_low_end is (3.9 GHz - f)/3.9 GHz, and that of ring_high_end is
+(f - 5.0 GHz)/5.0 GHz.
+
+=========  ===========  ==========  ===========  ===========  ============  ==============
+Point      Band 0 at    Margin,     Band 15 at   Margin,      Band 15 at    Overlap of
+           vlo (lo)     low end     vhi (hi)     high end     vmid (mid)    bands 14, 15
+=========  ===========  ==========  ===========  ===========  ============  ==============
+tt, -40 C  2.628 GHz    32.6 %      7.879 GHz    57.6 %       not run       68.9 %
+tt, 125 C  2.683 GHz    31.2 %      6.755 GHz    35.1 %       not run       61.3 %
+ss, -40 C  1.819 GHz    53.4 %      6.924 GHz    38.5 %       6.101 GHz     62.4 %
+ss, 125 C  1.909 GHz    51.0 %      5.992 GHz    19.8 %       5.553 GHz     49.7 %
+ff, -40 C  3.650 GHz    6.4 %       8.672 GHz    73.4 %       not run       82.2 %
+ff, 125 C  3.632 GHz    6.9 %       7.376 GHz    47.5 %       not run       73.1 %
+=========  ===========  ==========  ===========  ===========  ============  ==============
+
+- The overlap is (f14 at vhi - f15 at vlo) divided by the narrower span of the two bands. It is
+  least at ss and 125 C, where Kvco is lowest (band 15 spans 17% of its vmid frequency, 86 %/V,
+  against 134 %/V at ss and -40 C). Bands 7 and 8 at ss and 125 C overlap by 69.5 % (runs lo and
+  hi with those bands). No other pair has been run on the present sizes.
+- The frequency moves by up to 0.5% between the two halves of a gate, because the mirror nodes
+  still settle, and band 0 at ss and -40 C still falls by about 1% a period. The figures hold to
+  about 0.5%, and band 0 at ss is far from any limit.
+- The trim gain was taken from two runs at band 15 and vmid at ss and 125 C, with and without
+  20 uA into vring (5.553 and 5.610 GHz): 0.051% per uA. The DAC sweep with iout at the measured
+  vring (0.447 V) gives a largest step of 0.500 uA and a median of 0.457 uA, so the largest trim
+  step is 0.026% (limit 0.05%) and the LSB 0.023%. The first sizing read 0.017% and 0.015% with
+  the stepped testbench's gain segment, which was read while start-up still drifted, so not all
+  of the rise comes from the smaller fixed current.
+
+Stepped testbench on the first sizing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These runs used the first sizing (80 fixed fins, a 3.3 fF unit) and the earlier replica.
+
+Two stepped transients were run on transistors. Both stopped in their frequency measurement, at
+a segment whose 0.45 ns gate held too few crossings, after the whole transient had been written. Their figures below were then taken from
 the written waveforms with the testbench's own functions, with each gate widened to the whole
 segment less 0.1 ns, and the DAC sweep and the power-down operating point were run on top. A
 testbench with longer gates (0.55 ns, and 1.1 ns for bands 0 to 7) stopped at its operating
@@ -135,7 +193,7 @@ start-up after pd falls (start_ns)         0.30 ns     0.18 ns
 
 The least overlap is always between bands 14 and 15, where the binary bank's step is largest.
 At tt and 25 C the ring reaches 5.0 GHz on band 10 near vctrl = 0.34 V and on band 9 near
-0.40 V (interpolated between the window edges). The tuning curves are in
+0.40 V (interpolated between the window edges). The tuning curves of the first sizing are in
 doc/plots/tuning_curves.png.
 
 The DAC sweep alone, with iout held at 0.45 V, gives a largest step of 1.03 to 1.10 LSB at tt
@@ -144,11 +202,12 @@ The DAC sweep alone, with iout held at 0.45 V, gives a largest step of 1.03 to 1
 Open issues
 -----------
 
-- ff, tt at -40 and 125 C and ss at -40 C have not been run in the testbench. Exploratory runs
-  with lumped replicas of the buffer and tap inputs gave band 0 at vlo 3.78 GHz at ff and -40 C,
-  which leaves only 3% margin on the low end.
-- The trim half-range is 7.8% at ss and 125 C against a plan of about 15%. A wider range needs a
-  larger output mirror, which raises the LSB toward the 0.05% limit.
+- The stepped testbench has not been run on the present sizes. Adjacent-band overlap has been
+  run for bands 14 and 15 at six points and for bands 7 and 8 at ss and 125 C only.
+- Kvco at band 15 reaches 134 %/V at ss and -40 C. The loop bandwidth has not been rechecked
+  with the present ring.
+- The trim half-range was 7.8% at ss and 125 C on the first sizing, against a plan of about 15%.
+  A wider range needs a larger output mirror, which raises the LSB toward the 0.05% limit.
 - The power-down current (about 100 uA) is mostly the leakage of the wide lvt source mirrors.
 - The testbench's operating point failed at tt and 25 C with the bias block left on (e_tt25),
   although the same operating point converged in d_tt25 and at ss and 125 C.

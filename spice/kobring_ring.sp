@@ -12,7 +12,7 @@ Ngatp pbias pd pgate vdd pmos_lvt l=20n nfin=2
 Ngoff pgate pdb vdd vdd pmos_lvt l=20n nfin=2
 
 * FIXED SUPPLY CURRENT
-* 60 fins against the 4-fin pbias diode, about 0.29 mA at tt
+* 60 fins against the 4-fin pbias diode, about 0.27 mA at tt
 Nfix vring pgate vdd vdd pmos_lvt l=40n nfin=10 m=6
 
 * V-TO-I

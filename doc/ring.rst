@@ -143,8 +143,10 @@ ff, 125 C  3.632 GHz    6.9 %       7.376 GHz    47.5 %       not run       73.1
 
 - The overlap is (f14 at vhi - f15 at vlo) divided by the narrower span of the two bands. It is
   least at ss and 125 C, where Kvco is lowest (band 15 spans 17% of its vmid frequency, 86 %/V,
-  against 134 %/V at ss and -40 C). Bands 7 and 8 at ss and 125 C overlap by 69.5 % (runs lo and
-  hi with those bands). No other pair has been run on the present sizes.
+  against 134 %/V at ss and -40 C). Two more runs at ss and 125 C stepped all 16 bands at vlo
+  (0 up) and at vhi (15 down). The overlap falls steadily from 81.8 % (bands 0 and 1) to 49.4 %
+  (bands 14 and 15), so the last pair sets the row. Bands 7 and 8 read 69.5 % in separate runs.
+  At the other five points only bands 14 and 15 have been run.
 - The frequency moves by up to 0.5% between the two halves of a gate, because the mirror nodes
   still settle, and band 0 at ss and -40 C still falls by about 1% a period. The figures hold to
   about 0.5%, and band 0 at ss is far from any limit.
@@ -202,8 +204,8 @@ The DAC sweep alone, with iout held at 0.45 V, gives a largest step of 1.03 to 1
 Open issues
 -----------
 
-- The stepped testbench has not been run on the present sizes. Adjacent-band overlap has been
-  run for bands 14 and 15 at six points and for bands 7 and 8 at ss and 125 C only.
+- The stepped testbench has not been run on the present sizes. Every adjacent pair has been run
+  at ss and 125 C, and bands 14 and 15 alone at the other five points.
 - Kvco at band 15 reaches 134 %/V at ss and -40 C. The loop bandwidth has not been rechecked
   with the present ring.
 - The trim half-range was 7.8% at ss and 125 C on the first sizing, against a plan of about 15%.

@@ -13,8 +13,8 @@ Nbp3 on3 band3 vdd vdd pmos_lvt l=20n nfin=4
 
 * SWITCHED CAPACITORS
 * Bit b is 2^b units of 3.5 fF, each unit with a 4-fin switch, on every node. The unit and the ring's
-* fixed current are set together: band 0 at the low window edge stays over 5% under 3.9 GHz at ff, and
-* band 15 at mid-window over 10% above 5.0 GHz at ss, at both temperature ends.
+* fixed current are set together: band 0 at the low window edge stays more than 5% below 3.9 GHz at ff,
+* and band 15 at mid-window more than 10% above 5.0 GHz at ss, at both temperature ends.
 Cb0_0 n0 x0_0 {3.5e-15*cscale}
 Nsw0_0 x0_0 on0 vss vss nmos_slvt l=20n nfin=4 m=1
 Cb0_1 n0 x0_1 {7.0e-15*cscale}

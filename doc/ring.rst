@@ -210,6 +210,11 @@ Open issues
   with the present ring.
 - The trim half-range was 7.8% at ss and 125 C on the first sizing, against a plan of about 15%.
   A wider range needs a larger output mirror, which raises the LSB toward the 0.05% limit.
+- With the present replica the loaded ring stalls at a 2 ps largest step at ff and -40 C and at
+  tt and -40 C (timestep too small at node vring, 0.25 ns into the run), where the earlier
+  replica ran through at tt and -40 C. A replica with resistor pull-ups in place of the inverter
+  stalled in the same way at ff and -40 C. 1.5 ps stalled once at ff and -40 C, after a band
+  step, and every run went through at 1 ps.
 - The power-down current (about 100 uA) is mostly the leakage of the wide lvt source mirrors.
 - The testbench's operating point failed at tt and 25 C with the bias block left on (e_tt25),
   although the same operating point converged in d_tt25 and at ss and 125 C.

@@ -11,6 +11,8 @@ import argparse
 import math
 import resource
 import sys
+import time as time_module
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -146,15 +148,15 @@ def free_run(vctrl, band, trim, model, index):
             "rise": rise_time(time, fb, 0.2 * vdd, 0.8 * vdd)}
 
 
-def retried(name, deck, steps, minutes, cells=True):
-    """Run deck(step) at the first step, and once more at the next after a time-step stall."""
-    for step in steps:
+def retried(name, deck, steps, minutes, cells=True, folder=None):
+    """Run deck(step) at each step in turn until one finishes; only a time-step stall moves on to the next."""
+    for step, following in zip(steps, steps[1:] + (None,)):
         try:
-            return ngspice.run(name, deck(step), minutes=minutes, cells=cells)
+            return ngspice.run(name, deck(step), folder=folder, minutes=minutes, cells=cells)
         except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or step == steps[-1]:
+            if "timestep too small" not in str(error).lower() or following is None:
                 raise
-            print(f"{name}: time-step stall at a {step * 1e12:g} ps step, run again at {steps[-1] * 1e12:g} ps",
+            print(f"{name}: time-step stall at a {step * 1e12:g} ps step, run again at {following * 1e12:g} ps",
                   flush=True)
 
 
@@ -286,6 +288,7 @@ def main():
     parser.add_argument("--trim", type=int, default=512, help="trim code of the preset")
     parser.add_argument("--model", action="store_true", help="behavioural blocks from model/ in the transistor runs")
     args = parser.parse_args()
+    began = time_module.monotonic()
     folder = ngspice.environment()[0]
     vdd, _ = ngspice.corner()
     cells = not args.model
@@ -295,29 +298,37 @@ def main():
     first, enable_at, aligned = timing(fit["edges"], fit["delay"])
     preset_cpu = cpu_minutes()
 
-    # transistor check: ten reference cycles from lock, reference stepped late
+    # The check and the settling run need only the preset, so they run side by side, each in its own folder
     stop = enable_at + (CHECK_CYCLES + 0.5) * REF_PERIOD
     reference = reference_wave(first, stop, enable_at)
-    log = retried("check", lambda step: ip_deck(fit["v0"], fit["band"], fit["trim"], stop, reference, enable_at,
-                                                 args.model, step), (2e-12, 1.5e-12), minutes=30, cells=cells)
-    time, (_, _, ref, fb, vctrl, _) = ngspice.read_table(folder / "wave.txt", 6)
-    check_edges, check_errors, check_counts = phase_errors(time, ref, fb, enable_at)
-    count_ok = int(check_counts.size >= CHECK_CYCLES and np.all(check_counts == 1))
-    sign_ok = correction_sign(check_errors, np.interp(enable_at, time, vctrl), vctrl[-1])
-    supply = ngspice.measures(log, ["supply"])["supply"]
-    check_cpu = cpu_minutes() - preset_cpu
-
-    # settling run: fitted oscillator and divider, the loop's other blocks on transistors
     fit["phase0"] = (-aligned * fit["f0"] / RATIO) % 1.0
     fit["slope"] = edge_slope(fit["rise"], fit["f0"] / RATIO)
     settle_stop = enable_at + SETTLED_RUN + REF_PERIOD
     settle_reference = reference_wave(first, settle_stop, enable_at)
-    retried("settle", lambda step: settle_deck(fit["v0"], fit, settle_reference, enable_at, settle_stop, args.model,
-                                               step), (5e-12, 2e-12), minutes=20, cells=cells)
-    time, (ref, fb, _) = ngspice.read_table(folder / "settle.txt", 3)
+    check_folder, settle_folder = folder / "check", folder / "settle"
+    for place in (check_folder, settle_folder):
+        place.mkdir(exist_ok=True)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        check = pool.submit(retried, "check", lambda step: ip_deck(fit["v0"], fit["band"], fit["trim"], stop, reference,
+                                                                   enable_at, args.model, step),
+                            (2e-12, 1.5e-12), minutes=45, cells=cells, folder=check_folder)
+        settle = pool.submit(retried, "settle", lambda step: settle_deck(fit["v0"], fit, settle_reference, enable_at,
+                                                                         settle_stop, args.model, step),
+                             (5e-12, 2e-12), minutes=30, cells=cells, folder=settle_folder)
+        log = check.result()
+        settle.result()
+
+    # transistor check: ten reference cycles from lock, reference stepped late
+    time, (_, _, ref, fb, vctrl, _) = ngspice.read_table(check_folder / "wave.txt", 6)
+    check_edges, check_errors, check_counts = phase_errors(time, ref, fb, enable_at)
+    count_ok = int(check_counts.size >= CHECK_CYCLES and np.all(check_counts == 1))
+    sign_ok = correction_sign(check_errors, np.interp(enable_at, time, vctrl), vctrl[-1])
+    supply = ngspice.measures(log, ["supply"])["supply"]
+
+    # settling run: fitted oscillator and divider, the loop's other blocks on transistors
+    time, (ref, fb, _) = ngspice.read_table(settle_folder / "settle.txt", 3)
     settle_edges, settle_errors, settle_counts = phase_errors(time, ref, fb, enable_at)
     settle_locked = measure.lock_verdict(settle_errors, settle_counts, STEP)
-    settle_cpu = cpu_minutes() - preset_cpu - check_cpu
 
     np.savetxt(folder / "phase_error.txt", np.column_stack([settle_edges, settle_errors]),
                header="settling run: reference_edge_s phase_error_s")
@@ -342,9 +353,9 @@ def main():
     print(f"locked = {int(settle_locked and count_ok and sign_ok)}")
     print(f"power_mw = {-supply * vdd * 1e3:.4f}")
     print(f"preset_cpu_minutes = {preset_cpu:.2f}")
-    print(f"check_cpu_minutes = {check_cpu:.2f}")
-    print(f"settle_cpu_minutes = {settle_cpu:.2f}")
+    print(f"check_and_settle_cpu_minutes = {cpu_minutes() - preset_cpu:.2f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print(f"wall_minutes = {(time_module.monotonic() - began) / 60:.2f}")
 
 
 if __name__ == "__main__":

@@ -16,12 +16,12 @@ from kobring import ngspice  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", type=Path, help="folder of a loop run (settle.txt, phase_error.txt, check_error.txt)")
+    parser.add_argument("run", type=Path, help="folder of a loop run (settle/settle.txt, phase_error.txt, check_error.txt)")
     parser.add_argument("--out", type=Path, default=ngspice.ROOT / "doc" / "plots" / "lock_transient.png")
     parser.add_argument("--title", default="5.0 GHz mode, 20 ps reference step, tt")
     args = parser.parse_args()
 
-    time, (_, _, vctrl) = ngspice.read_table(args.run / "settle.txt", 3)
+    time, (_, _, vctrl) = ngspice.read_table(args.run / "settle" / "settle.txt", 3)
     settle_edges, settle_errors = np.loadtxt(args.run / "phase_error.txt", unpack=True)
     check_edges, check_errors = np.loadtxt(args.run / "check_error.txt", unpack=True)
 

@@ -103,3 +103,80 @@ listed in ``signoff/pending``).
 
 A minor finding, that the band search takes 3.4 to 3.6 us rather than 3.0 us, changed the cold-start budget to
 6.1 us. It is covered by the ``cold_start`` row once the logic and the model exist.
+
+Review of the first loop
+------------------------
+
+The first landed loop (every block on first-cut transistors, the loop in the two-run form) was reviewed in
+the same way, from its netlists, logs and waveforms and from one sign-off run of that commit. The findings and
+the runs that cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - RV-1
+     - The loop settles 8.6 ps off at tt. In the PFD the pass gate that makes upb and dnb switched about 3 ps
+       ahead of the inverters that make up and dn, so the pump's net charge was zero at +7.8 ps of input skew.
+     - serious
+     - A weak cross-coupled pair on up/upb and on dn/dnb makes each pair cross at one instant, and the
+       complement drivers are sized so that the charge injection cancels at matched inputs. The settling run's
+       behavioural feedback edge is fitted to the counter's own edge (20 to 80% rise time).
+     - Pump bench figure ``static_offset_ps`` at vctrl 0.35, 0.5 and 0.65 of vdd, project row ``static_offset``
+       (at most 2.5 ps) at every corner and both temperature ends; ``lock_typical``. STATUS_RV1
+   * - RV-2
+     - Band 0 at the low window edge reads 3.903 GHz at ff and 125 C (limit 3.9 GHz), and ff at -40 C was
+       never measured.
+     - serious
+     - The fixed ring source was cut from 80 to 60 fins and the band unit raised from 3.3 to 3.5 fF, which
+       moves band 0 at ff down by about 9% and band 15 at ss by about 3%.
+     - ``ring_low_end`` and ``ring_high_end`` at every corner and both temperature ends. STATUS_RV2
+   * - RV-3
+     - The ring bench lost its rows to a power-down check that no row uses, read its gain across start-up
+       drift and had gates too short for the slow bands. The spacing bench started the ring from a uic preset,
+       so vctrl moved nothing. kobring_tapload tied drain, source and bulk to one rail, which left a singular
+       matrix in every ring and loop run.
+     - serious
+     - Ring rows printed first, power-down current in its own short run, gates of at least 1.5 periods of the
+       slowest band, gain from settled off/on/off segments, one retry at a 1.5 ps step. Spacing runs start
+       from the operating point with rshunt, vctrl is clipped to the window and drifting runs are rejected. The
+       replica is an inverter with a DC path whose gate charge matches a divider clock pin.
+     - Ring bench at all six points, spacing bench at ss, loop preset at ss, unit tests of the gain and of the
+       drift check. STATUS_RV3
+   * - RV-4
+     - The pump bench took the last sample of a run that ended 130 ns (bias) and 430 ns (preset) after the
+       event as the final value, so a 120 ns tail would read 406 ns instead of 613 ns and pass.
+     - serious
+     - Each settling run lasts the 500 ns limit plus three time constants and its tail must be flat.
+     - Unit test with a 120 ns exponential tail over 350 mV that must read about 613 ns; ``bias_settle`` and
+       ``preset_settle``. STATUS_RV4
+   * - RV-5
+     - The PFD and pump deliver 0.77 to 0.85 of the ideal charge per picosecond of error, so the least
+       bandwidth falls to about 5.2 MHz and an ideal-PFD model overstates the loop gain by about 30%.
+     - serious
+     - The model's pump carries the charge against phase error fitted from the pump bench, and the pump unit
+       rises if the bandwidth margin stays under 10%.
+     - Model bandwidth rows and ``model_agreement`` at every corner. Later: the loop model is not built yet.
+   * - RV-6
+     - The trim LSB is 0.015 to 0.019% and the ring drifts 715 to 818 ppm/C at fixed codes, so one LSB every
+       34 cycles only just keeps pace with the thermal ramp.
+     - serious
+     - TRACK.dwell resets to 16 cycles, and the model applies the fitted LSB and the real code limits.
+     - Model ramp at ss and ff with the target half a band step off centre. Later: the logic and the model are
+       not built yet.
+   * - RV-7
+     - The landed sign-off run took about 280 CPU-minutes, with several benches stopping early.
+     - serious
+     - The model is characterised by short block decks, and each bench's time limit follows its measured time.
+     - CPU time of every bench from one whole sign-off run, in the datasheet. STATUS_RV7
+   * - RV-8
+     - A cycle slip moves the running edge difference by one, not two, and a loop 0.3% off shows no change
+       inside a 256-cycle lock count, so locked can assert between slips.
+     - serious
+     - Loss of lock when the difference leaves +-1 of its value at lock, and locked falls with it.
+     - Logic bench cases with the ring held 0.3%, 2% and 5% off. Later: the logic is not written yet.

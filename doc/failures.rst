@@ -79,6 +79,30 @@ Trim steps at the carries
    transfer curve (1.7 to 0.65 LSB steps), and lvt switches leaked enough at 125 C to make the bin4 carry
    1.7 LSB. A two-stage regulator and rvt switches at l=40n bring the largest step to 1.03 to 1.10 LSB.
 
+Range too high at ff
+   Band 0 at vlo read 4.02 GHz at ff and -40 C and 3.90 GHz at ff and 125 C, against 3.9 GHz, because the
+   bias runs 33% high at ff and the bank takes -20% there. The fixed source went from 80 to 60 fins, which
+   moves band 0 more than band 15 because the fixed source is a larger share of the current at vlo, and the
+   band unit from 3.3 to 3.5 fF. Band 0 at vlo now reads 3.650 and 3.632 GHz (hand runs on transistors).
+
+Singular tap replica
+   kobring_tapload had drain, source and bulk of each device on one rail, which left the devices' internal
+   nodes singular in every ring and loop run and broke the loop's first preset at ss. A channel tied to a rail
+   through 10 kOhm was still singular. The replica is now an inverter (17 and 2 fins) whose gate charge is
+   within 4% of a divider clock pin.
+
+Tap replica output stalled the whole IP
+   With the inverter replica the loaded ring and the whole IP stopped at a 2 ps step at ff and -40 C
+   ("timestep too small" within 40 ps of the start, reported at the reference buffer's gate node) and at tt
+   and -40 C. The replica's output carried only its wire load and switched in a few picoseconds. 1 fF on that
+   output lets a 3 ns run of the whole IP at ff and -40 C finish at 2 ps and moves the gate charge by under
+   0.3%.
+
+Stale comments in the ring
+   The fixed source's comment still gave 112 fins and 0.54 mA after it had been cut to 80 fins, and the
+   cross-coupled pairs were called a quarter of the stage where they are a quarter of one instance. Both
+   comments now match their devices.
+
 Ring bench gates and operating point
    Segments of 0.45 ns held too few crossings for the slow bands at ss and 125 C, and the bench stopped in
    its frequency measurement. With the bias left on, the bench's operating point failed at tt and 25 C
@@ -104,6 +128,12 @@ CML-to-CMOS with no DC level
 Output stage too fast for the step
    A 6-fin output into a 2-fin inverter kicked its node past the rail within one step and triggered the step
    collapse. The output and its dummy are now 2 fins.
+
+Edge search reported its limit after one check
+   The edge search checked its limit first (2.0 or 10 GHz) and returned it when the divider divided there, so
+   a band of missed divisions between 3.9 GHz and the limit would have gone unseen. Each side is now scanned
+   from 3.9 GHz in steps of at most 0.25 GHz in one stepped run, and the bisection runs only between the last
+   passing point and the first miss. Unit tests with holes at 2.6 to 2.8 and 6.0 to 6.2 GHz cover it.
 
 Loop blocks
 -----------
@@ -162,9 +192,33 @@ Newton iterations with band switches off
 
 Settling run stalls at ff
    The settling run uses a 5 ps step, since nothing in it runs at the ring's rate. At ff it stopped with the
-   time-step stall of the kit's gate-current model, so the step must come down to 2 ps there too.
+   time-step stall of the kit's gate-current model, and with the fitted feedback edge it stops at tt too. It is
+   now run again at 2 ps after a stall, which costs about 10 CPU-minutes at tt.
 
 Pump enabled on a stale PFD state
    In the first form of the check run, the pump was enabled before the first aligned pair of edges, while the
    PFD still held a down pulse from the divider's first irregular edge, and the phase error jumped by 100 ps.
    The pump is now enabled half a period after the first aligned pair.
+
+Static phase offset of the PFD
+   The first loop settled 8.6 ps off at tt. The pass gate that made upb and dnb switched about 3 ps ahead of
+   the two inverters that made up and dn, so the up window was short and the down window long, and the pump's
+   net charge was zero at +7.8 ps of input skew. A weak cross-coupled pair on up/upb and on dn/dnb now makes
+   each pair cross at one instant, and the complement drivers are sized so that the pump's charge injection
+   cancels at matched inputs. The settling run at tt now ends 0.04 ps off.
+
+Check run started 38 ps off
+   The reference's source edges were aligned to the free run's feedback edges, but the reference reaches the
+   PFD through a kit buffer, 17.5 ps later at tt, so a 20 ps step started as 38 ps. The free runs now drive the
+   reference with the pump off, the buffer's delay is measured there, and the source edges lead by it. At tt
+   the check now starts 0.5 ps from the intended step.
+
+Behavioural feedback edge slower than the counter's
+   The settling run's feedback edge had a fixed tanh slope with a 15 ps rise from 20 to 80%, against 4 ps
+   for the counter's own edge, and the edge shape alone moved the settled error by 2.6 ps. The slope is now
+   fitted to the counter's rise time in the last preset run.
+
+Loop bench over its time
+   At tt the bench took 52 CPU-minutes in one process (three or four preset runs of 4 minutes, the check 28
+   and the settling run 10). The check and the settling run need only the preset, so they now run side by
+   side in their own folders, which takes about 12 minutes off the bench's wall time.

@@ -10,7 +10,6 @@ from kobring import measure, ngspice  # noqa: E402
 
 TEMPS = (-40, 125)
 FILTER_OHMS = 5e3
-OFFSET = 10e-12                                # PFD phase error for the dead-zone check
 PERIOD = 4e-9                                  # 250 MHz reference
 RESET_RANGE = (25e-12, 40e-12)
 # Decks with logic edges keep the step at 10 ps and reltol at 1e-4. With ASAP7 BSIM-CMG in ngspice 45, three
@@ -18,8 +17,33 @@ RESET_RANGE = (25e-12, 40e-12)
 # 20 ps with the default reltol at ff and -40 C.
 WINDOW_STEP = 10e-12
 WINDOW_OPTIONS = ".options method=trap reltol=1e-4"
-WINDOW_STOP = 0.45e-6
-SETTLE_STOP = 150e-9
+WINDOW_STOP = 0.32e-6
+# The settling decks hold the step at WINDOW_STEP by a breakpoint grid for GRID_SPAN from just before the event,
+# where the logic switches, and let it grow to TAIL_STEP on the slow tail. A run that stalls is repeated once with
+# WINDOW_STEP throughout. Without the grid, a 100 ps step stalled the preset deck 3.6 ns after its edge.
+GRID_SPAN = 30e-9
+TAIL_STEP = 100e-12
+SETTLE_EVENT = 20e-9                           # pd falls, or the preset edge, here
+SETTLE_LIMIT = 500e-9
+# Each settling run goes on for three time constants of a 120 ns tail past the limit, and its last 100 ns must
+# move by under a quarter of the tolerance, so the last sample stands for the final value.
+TAIL_TAU = 120e-9
+FLAT_SPAN = 100e-9
+SETTLE_STOP = SETTLE_EVENT + SETTLE_LIMIT + 3 * TAIL_TAU
+
+# STATIC OFFSET
+# Skew is the feedback edge minus the reference edge at the PFD's pins, so a positive skew is a late feedback
+# edge, which pumps charge into vctrl. The static offset is the skew at which the net charge over one reference
+# cycle is zero, and a positive offset means the loop settles with feedback late.
+OFFSET_LEVELS = (0.35, 0.5, 0.65)              # vctrl as a share of vdd
+OFFSET_BRACKET = (-4e-12, 4e-12)
+OFFSET_RESOLUTION = 0.2e-12
+OFFSET_ROUNDS = 4
+SKEW_LIMIT = 40e-12
+FIRST_EDGE = 0.3e-9
+CHARGE_DELAY = 0.2e-9                          # the measured cycle starts this long after the first edge
+# 2 ps moved the offset by under 0.1 ps against 1 ps, and 5 ps by 1.4 ps
+PFD_STEP = 2e-12
 
 
 # MEASUREMENTS
@@ -56,17 +80,129 @@ def largest_departure(values, reference):
     return errors[name]
 
 
-def settle_time(time, value, start, tolerance):
-    """Time after start at which value last leaves final value +- tolerance."""
+def settle_time(time, value, start, tolerance, limit=SETTLE_LIMIT, flat=FLAT_SPAN):
+    """Time after start at which value last leaves its final value +- tolerance.
+
+    The last sample stands for the final value, so the run must reach three tail time constants past the limit
+    and its last `flat` seconds must move by under a quarter of the tolerance.
+    """
     time, value = measure._checked(time, value)
     if not time[0] <= start < time[-1]:
         raise measure.MeasureError("start lies outside the run")
+    if time[-1] < start + limit + 3 * TAIL_TAU * (1 - 1e-9):
+        raise measure.MeasureError("the run ends before the limit plus three tail time constants")
+    tail = value[time >= time[-1] - flat]
+    if tail.size < 2 or np.ptp(tail) > tolerance / 4:
+        raise measure.MeasureError("the tail is not flat")
     outside = np.nonzero((np.abs(value - value[-1]) > tolerance) & (time >= start))[0]
     if outside.size == 0:
         return 0.0
-    if outside[-1] >= time.size - 2:
-        raise measure.MeasureError("the waveform has not settled by the end of the run")
     return float(time[outside[-1] + 1] - start)
+
+
+def net_charge(time, current, start, period=PERIOD):
+    """Charge carried by current over the whole cycle from start, with the cycle's ends interpolated."""
+    time, current = measure._checked(time, current)
+    end = start + period
+    if start < time[0] or end > time[-1] * (1 + 1e-9):
+        raise measure.MeasureError("the run does not hold the whole cycle")
+    inside = (time > start) & (time < end)
+    moments = np.concatenate([[start], time[inside], [end]])
+    values = np.concatenate([[np.interp(start, time, current)], current[inside], [np.interp(end, time, current)]])
+    return float(np.trapezoid(values, moments))
+
+
+def _skew_samples(skews, charges):
+    skews, charges = np.asarray(skews, float), np.asarray(charges, float)
+    if skews.ndim != 1 or skews.shape != charges.shape or skews.size < 2:
+        raise measure.MeasureError("the search needs two or more skews, each with its charge")
+    if not (np.all(np.isfinite(skews)) and np.all(np.isfinite(charges))):
+        raise measure.MeasureError("a skew or a charge is not finite")
+    order = np.argsort(skews)
+    skews, charges = skews[order], charges[order]
+    if np.any(np.diff(skews) == 0):
+        raise measure.MeasureError("a skew was simulated twice")
+    return skews, charges
+
+
+def bracket(skews, charges):
+    """Index k such that the charge changes sign between sorted skews k and k + 1, or None if all have one sign.
+
+    The charge must rise with skew across the bracket, and it may change sign only once.
+    """
+    skews, charges = _skew_samples(skews, charges)
+    signs = np.sign(charges)
+    changes = np.nonzero(signs[1:] != signs[:-1])[0]
+    if changes.size == 0:
+        return None
+    if changes.size > 1 and not (changes.size == 2 and signs[changes[0] + 1] == 0):
+        raise measure.MeasureError("the net charge changes sign more than once")
+    k = changes[0]
+    if charges[k + 1] <= charges[k] and charges[k] != 0:
+        raise measure.MeasureError("the net charge falls as the feedback edge moves later")
+    return int(k)
+
+
+def zero_skew(skews, charges):
+    """Skew of zero net charge, on the line across the tightest bracket."""
+    k = bracket(skews, charges)
+    if k is None:
+        raise measure.MeasureError("the skews do not bracket a zero of net charge")
+    skews, charges = _skew_samples(skews, charges)
+    if charges[k] == 0:
+        return float(skews[k])
+    return float(skews[k] - charges[k] * (skews[k + 1] - skews[k]) / (charges[k + 1] - charges[k]))
+
+
+def parabola_zero(skews, charges):
+    """Zero inside the tightest bracket of the parabola through it and the nearest third skew, or on the line
+    across the bracket where no third skew or no single root is found."""
+    line = zero_skew(skews, charges)
+    k = bracket(skews, charges)
+    skews, charges = _skew_samples(skews, charges)
+    low, high = skews[k], skews[k + 1]
+    others = [j for j in (k - 1, k + 2) if 0 <= j < skews.size]
+    if charges[k] == 0 or not others:
+        return line
+    third = min(others, key=lambda j: min(abs(skews[j] - low), abs(skews[j] - high)))
+    chosen = [k, k + 1, third]
+    # centred and scaled so that the fit is well conditioned at picosecond skews
+    scale = high - low
+    curve = np.polyfit((skews[chosen] - line) / scale, charges[chosen], 2)
+    if abs(curve[0]) < 1e-12 * np.max(np.abs(charges[chosen])):
+        return line
+    roots = [line + root.real * scale for root in np.roots(curve) if abs(root.imag) < 1e-9]
+    roots = [root for root in roots if low <= root <= high]
+    return float(roots[0]) if len(roots) == 1 else line
+
+
+def next_skew(skews, charges, resolution=OFFSET_RESOLUTION, limit=SKEW_LIMIT):
+    """The next skew to simulate, or None once the charge at a simulated skew is worth under resolution.
+
+    The charge is turned into skew by the mean slope across the samples. Inside a bracket the next skew is the
+    zero of a parabola through the nearest samples. Without one, a secant through the two skews nearest the
+    zero is carried beyond them, at most twice their span and never past +-limit.
+    """
+    skews, charges = _skew_samples(skews, charges)
+    slope = (charges[-1] - charges[0]) / (skews[-1] - skews[0])
+    if slope <= 0:
+        raise measure.MeasureError("the net charge does not rise with skew")
+    if bracket(skews, charges) is not None:
+        if np.min(np.abs(charges)) <= slope * resolution:
+            return None
+        guess = parabola_zero(skews, charges)
+        return guess if np.min(np.abs(skews - guess)) > 1e-3 * resolution else zero_skew(skews, charges)
+    side = slice(0, 2) if charges[0] > 0 else slice(-2, None)
+    (low, high), (charge_low, charge_high) = skews[side], charges[side]
+    slope = (charge_high - charge_low) / (high - low)
+    if slope <= 0:
+        raise measure.MeasureError("the net charge does not rise with skew, so the zero cannot be bracketed")
+    guess = (high if charges[0] < 0 else low) - (charge_high if charges[0] < 0 else charge_low) / slope
+    span = 2 * (high - low)
+    guess = float(np.clip(guess, low - span, high + span))
+    if abs(guess) > limit:
+        raise measure.MeasureError(f"the zero of net charge lies beyond {limit * 1e12:g} ps")
+    return guess
 
 
 def trip_points(time, vin, out, level):
@@ -138,17 +274,26 @@ xcpdn 0 high high 0 high 0 high 0 0 cp_en vctrldn refdn vdd 0 kobring_cp
 """
 
 
-def settle_deck(vdd):
+def step_grid(start, until):
+    """A source on a node of its own whose corners fall every 2 x WINDOW_STEP from start to until. After each
+    corner ngspice restarts from a short step, so the step stays near WINDOW_STEP between them."""
+    count = int(np.ceil((until - start) / (8 * WINDOW_STEP)))
+    step = f"{2 * WINDOW_STEP:g}"
+    return f"vgrid grid 0 pulse(0 1 {start:g} {step} {step} {step} {8 * WINDOW_STEP:g} {count})\nrgrid grid 0 1k"
+
+
+def settle_deck(vdd, tail_step=TAIL_STEP):
     # Start from zero (uic) in power-down. The power-down operating point has nodes whose only DC path is
     # leakage, and at ss and -40 C its Newton iteration ends in NaN.
-    run = f"tran 0.2n {SETTLE_STOP:g} 0 {WINDOW_STEP:g} uic\nwrdata settle_{{temp}}.txt v(nbias) v(pbias) v(icpref)"
+    run = f"tran 0.2n {SETTLE_STOP:g} 0 {tail_step:g} uic\nwrdata settle_{{temp}}.txt v(nbias) v(pbias) v(icpref)"
     return f"""
 vsupply vdd 0 {vdd}
-vpd pd 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
+vpd pd 0 pwl(0 {vdd} {SETTLE_EVENT:g} {vdd} {SETTLE_EVENT + 0.1e-9:g} 0)
 vhigh high 0 {vdd}
 vctrl vctrl 0 {vdd / 2}
 xbias pd nbias pbias icpref vdd 0 kobring_bias
 xcp 0 high 0 high high 0 high 0 0 high vctrl icpref vdd 0 kobring_cp
+{step_grid(SETTLE_EVENT - 1e-9, SETTLE_EVENT + GRID_SPAN)}
 {WINDOW_OPTIONS}
 .control
 {option_temps(run)}
@@ -165,7 +310,7 @@ def window_ramp(vdd):
 
 def window_deck(vdd):
     run = (f"tran 0.2n {WINDOW_STOP:g} 0 {WINDOW_STEP:g}\n"
-           "wrdata window_{temp}.txt v(vramp) v(winhi) v(winlo) v(vpreset) v(vmidpreset)")
+           "wrdata window_{temp}.txt v(vramp) v(winhi) v(winlo)")
     return f"""
 vsupply vdd 0 {vdd}
 vpd pd 0 0
@@ -174,13 +319,6 @@ vramp vramp 0 pwl({window_ramp(vdd)})
 xwcomp vramp nbias vmid winhi winlo vdd 0 kobring_wcomp
 cwinhi winhi 0 1f
 cwinlo winlo 0 1f
-* filter preset from ground with a sharp edge, as at power-up
-vpreset preset 0 pwl(0 0 20n 0 20.02n {vdd})
-xlfpreset vpreset preset vmidpreset vdd 0 kobring_lf
-xwcomppreset vpreset nbias vmidpreset winhipreset winlopreset vdd 0 kobring_wcomp
-cwinhipreset winhipreset 0 1f
-cwinlopreset winlopreset 0 1f
-.ic v(vpreset)=0 v(xlfpreset.vc1)=0
 {WINDOW_OPTIONS}
 .control
 {option_temps(run)}
@@ -188,21 +326,49 @@ cwinlopreset winlopreset 0 1f
 """
 
 
-def clock(name, node, vdd, delay):
-    return (f"v{name} {name}src 0 pulse(0 {vdd} {delay} 20p 20p {PERIOD / 2 - 20e-12} {PERIOD})\n"
-            f"r{name} {name}src {node} 100")
+def preset_deck(vdd, tail_step=TAIL_STEP):
+    """Filter preset from ground with a sharp edge, as at power-up."""
+    run = f"tran 0.2n {SETTLE_STOP:g} 0 {tail_step:g}\nwrdata preset_{{temp}}.txt v(vctrl) v(vmid)"
+    return f"""
+vsupply vdd 0 {vdd}
+vpd pd 0 0
+xbias pd nbias pbias icpref vdd 0 kobring_bias
+vpreset preset 0 pwl(0 0 {SETTLE_EVENT:g} 0 {SETTLE_EVENT + 0.02e-9:g} {vdd})
+xlf vctrl preset vmid vdd 0 kobring_lf
+xwcomp vctrl nbias vmid winhi winlo vdd 0 kobring_wcomp
+cwinhi winhi 0 1f
+cwinlo winlo 0 1f
+.ic v(vctrl)=0 v(xlf.vc1)=0
+{step_grid(SETTLE_EVENT - 1e-9, SETTLE_EVENT + GRID_SPAN)}
+{WINDOW_OPTIONS}
+.control
+{option_temps(run)}
+.endc
+"""
 
 
-def pfd_deck(vdd, case, delay):
-    """One PFD driving its pump, fb delay after ref. Each case runs alone to keep its operating point small."""
-    rows = [clock("ref", "ref", vdd, 1e-9), clock("fb", "fb", vdd, 1e-9 + delay),
-            "xpfd ref fb up upb dn dnb vdd 0 kobring_pfd",
-            "xbias 0 nbias pbias icpref vdd 0 kobring_bias",
-            "xcp up upb dn dnb high 0 high 0 0 high vctrl icpref vdd 0 kobring_cp",
-            "vmeter vset vctrl 0"]
-    run = f"tran 1p 13n 0 1p\nwrdata pfd_{case}_{{temp}}.txt v(up) v(dn) i(vmeter)"
-    return "\n".join([f"vsupply vdd 0 {vdd}", f"vhigh high 0 {vdd}", f"vset vset 0 {vdd / 2}", *rows,
-                      ".options method=trap", ".control", option_temps(run), ".endc"])
+def edge_source(name, vdd, delay):
+    return f"v{name} {name} 0 pulse(0 {vdd} {delay:.6g} 20p 20p {PERIOD / 2 - 20e-12:g} {PERIOD:g})"
+
+
+def offset_deck(vdd, name, points, temps=TEMPS):
+    """A bias, PFD and pump for every (skew, level) point. Each pump drives a source at level x vdd through a
+    meter, and each PFD input is driven through its own 100 ohm with 20 ps edges."""
+    rows = [f"vsupply vdd 0 {vdd}", f"vhigh high 0 {vdd}", edge_source("refsrc", vdd, FIRST_EDGE)]
+    vectors = []
+    for k, (skew, level) in enumerate(points):
+        rows += [edge_source(f"fbsrc{k}", vdd, FIRST_EDGE + skew),
+                 f"rref{k} refsrc ref{k} 100",
+                 f"rfb{k} fbsrc{k} fb{k} 100",
+                 f"xpfd{k} ref{k} fb{k} up{k} upb{k} dn{k} dnb{k} vdd 0 kobring_pfd",
+                 f"xbias{k} 0 nbias{k} pbias{k} icpref{k} vdd 0 kobring_bias",
+                 f"xcp{k} up{k} upb{k} dn{k} dnb{k} high 0 high 0 0 high vctrl{k} icpref{k} vdd 0 kobring_cp",
+                 f"vset{k} vset{k} 0 {level * vdd:.6g}",
+                 f"vmeter{k} vset{k} vctrl{k} 0"]
+        vectors += [f"v(up{k})", f"v(dn{k})", f"i(vmeter{k})"]
+    run = (f"tran 1p {FIRST_EDGE + CHARGE_DELAY + PERIOD:g} 0 {PFD_STEP:g}\n"
+           f"wrdata {name}_{{temp}}.txt {' '.join(vectors)}")
+    return "\n".join([*rows, ".options method=trap", ".control", option_temps(run, temps), ".endc"])
 
 
 # REFERENCE AT TT 25 C
@@ -230,6 +396,31 @@ def reference_header(text):
 def icp_at_mid(folder, name, vdd, temp):
     sweep, (up, down) = ngspice.read_table(folder / f"{name}_{temp}.txt", 2)
     return value_at(sweep, up, vdd / 2), value_at(sweep, down, vdd / 2), up, down
+
+
+def run_settling(name, deck):
+    """Run a settling deck with its breakpoint grid, and once more with the short step throughout if it stalls."""
+    vdd, _ = ngspice.corner()
+    try:
+        ngspice.run(name, deck(vdd), minutes=10)
+    except ngspice.SimulationError as error:
+        if "too small" not in str(error).lower():
+            raise
+        print(f"{name} stalled with the breakpoint grid; rerun with a {WINDOW_STEP * 1e12:g} ps step", file=sys.stderr)
+        ngspice.run(name, deck(vdd, WINDOW_STEP), minutes=15)
+
+
+def run_offset(folder, name, vdd, points, temps):
+    """Net charge into vctrl over the measured cycle, with time, up and dn, for every temperature and point."""
+    ngspice.run(name, offset_deck(vdd, name, points, temps), minutes=15)
+    found = {}
+    for temp in temps:
+        time, columns = ngspice.read_table(folder / f"{name}_{temp}.txt", 3 * len(points))
+        for k, point in enumerate(points):
+            up, down, meter = columns[3 * k:3 * k + 3]
+            # the meter reads the current that the pump draws from the held node
+            found[temp, point] = (net_charge(time, -meter, FIRST_EDGE + CHARGE_DELAY), time, up, down)
+    return found
 
 
 def main():
@@ -261,37 +452,68 @@ def main():
         products[f"{temp} C"] = currents[temp] * FILTER_OHMS * rscale
         mismatches.append(mismatch_pct(ups, downs))
 
+    # static offset by a bracketing search on the skew, one temperature and skew a deck so that no deck holds the
+    # edges of several skews
+    samples = {(temp, level): {} for temp in TEMPS for level in OFFSET_LEVELS}
+    waves = {}
+    for search in range(OFFSET_ROUNDS):
+        decks = []
+        for temp in TEMPS:
+            if search == 0:
+                decks += [(temp, [(skew, level) for level in OFFSET_LEVELS]) for skew in OFFSET_BRACKET]
+                continue
+            for level in OFFSET_LEVELS:
+                found = samples[temp, level]
+                skew = next_skew(list(found), list(found.values()))
+                if skew is not None:
+                    decks.append((temp, [(skew, level)]))
+        for index, (temp, points) in enumerate(decks):
+            for (_, (skew, level)), (charge, *wave) in run_offset(folder, f"pump_offset{search}_{index}", vdd,
+                                                                  points, (temp,)).items():
+                samples[temp, level][skew] = charge
+                waves[temp, level, skew] = wave
+    offsets, resets = {}, []
+    for (temp, level), found in samples.items():
+        if next_skew(list(found), list(found.values())) is not None:
+            raise measure.MeasureError(f"the static offset at {temp} C and {level} vdd is not found to "
+                                       f"{OFFSET_RESOLUTION * 1e12:g} ps after {OFFSET_ROUNDS} runs")
+        offsets[temp, level] = zero_skew(list(found), list(found.values()))
+        # reset pulse at the skew nearest the zero, which is where the loop settles
+        nearest = min(found, key=lambda skew: abs(skew - offsets[temp, level]))
+        time, up, down = waves[temp, level, nearest]
+        resets += list(overlap_widths(time, up, down, vdd / 2)[1:])
+    print("static offset by point, ps: " + ", ".join(f"{temp} C and {level:.2f} vdd {offset * 1e12:+.2f}"
+                                                     for (temp, level), offset in offsets.items()))
+
+    # charge gain across the bracket at vmid
+    gains = []
+    for temp in TEMPS:
+        low, high = OFFSET_BRACKET
+        rise = samples[temp, 0.5][high] - samples[temp, 0.5][low]
+        gains.append(rise / ((high - low) * currents[temp]) * 100)
+
     # bias settling
-    ngspice.run("pump_settle", settle_deck(vdd), minutes=10)
+    run_settling("pump_settle", settle_deck)
     settles, presets = [], []
     for temp in TEMPS:
         time, waves = ngspice.read_table(folder / f"settle_{temp}.txt", 3)
-        settles.append(max(settle_time(time, wave, 20e-9, 2e-3) for wave in waves))
+        settles.append(max(settle_time(time, wave, SETTLE_EVENT, 2e-3) for wave in waves))
+
+    # filter preset
+    run_settling("pump_preset", preset_deck)
+    for temp in TEMPS:
+        time, (vctrl, _) = ngspice.read_table(folder / f"preset_{temp}.txt", 2)
+        presets.append(settle_time(time, vctrl, SETTLE_EVENT, 2e-3))
 
     # window comparators
     ngspice.run("pump_window", window_deck(vdd), minutes=10)
     lows, highs, hysteresis = {}, {}, []
     for temp in TEMPS:
-        time, (vin, high, low, vctrl, vmid) = ngspice.read_table(folder / f"window_{temp}.txt", 5)
-        presets.append(settle_time(time, vctrl, 20e-9, 2e-3))
+        time, (vin, high, low) = ngspice.read_table(folder / f"window_{temp}.txt", 3)
         high_rise, high_fall = trip_points(time, vin, high, vdd / 2)
         low_rise, low_fall = trip_points(time, vin, low, vdd / 2)
         highs[temp], lows[temp] = high_rise, low_rise
         hysteresis += [high_rise - high_fall, low_fall - low_rise]
-
-    # PFD reset pulse and dead zone
-    for case, delay in (("even", 0.0), ("late", OFFSET)):
-        ngspice.run(f"pump_pfd_{case}", pfd_deck(vdd, case, delay), minutes=15)
-    resets, gains = [], []
-    for temp in TEMPS:
-        time, (up_even, down_even, i_even) = ngspice.read_table(folder / f"pfd_even_{temp}.txt", 3)
-        late_time, (_, _, i_late) = ngspice.read_table(folder / f"pfd_late_{temp}.txt", 3)
-        resets += list(overlap_widths(time, up_even, down_even, vdd / 2)[1:])
-        start = PERIOD + 0.5e-9
-        charge = (np.trapezoid(i_even[time >= start], time[time >= start])
-                  - np.trapezoid(i_late[late_time >= start], late_time[late_time >= start]))
-        cycles = np.floor((time[-1] - start) / PERIOD)
-        gains.append(charge / (cycles * currents[temp] * OFFSET) * 100)
 
     print(f"icp_r_error_pct = {largest_departure(products, reference):.3f}")
     # Icp*R follows k*vdd by design, so the row holds its ratio to the supply
@@ -306,6 +528,7 @@ def main():
     print(f"preset_settle_ns = {max(presets) * 1e9:.1f}")
     print(f"reset_ps = {farthest_from_centre(resets, *RESET_RANGE) * 1e12:.1f}")
     print(f"pfd_gain_pct = {min(gains):.1f}")
+    print(f"static_offset_ps = {max(offsets.values(), key=abs) * 1e12:.2f}")
 
 
 if __name__ == "__main__":

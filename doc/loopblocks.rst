@@ -36,6 +36,35 @@ precharge node, which keeps the flip-flop clear while its clock input is still h
 ``dn``/``dnb`` are taken from the state node, the true output through two inverters and the complement
 through an inverter and a pass gate.
 
+The pump steers its current where each complementary pair crosses, so the timing of these four outputs sets
+the static phase offset of the loop. We fixed it in two steps:
+
+* A weak cross-coupled pair (``lvt``, nfin=1) on ``up``/``upb`` and on ``dn``/``dnb`` ties each pair's
+  crossing to one instant. Before, the pass gate switched about 3 ps ahead of the inverter pair, and the zero
+  of net charge lay at +7.3 ps (tt, 25 C, ``vctrl`` at ``vmid``).
+* With both pairs crossing near mid-supply, both steering switches of each pair are almost off at the
+  crossing. ``pu`` rises and ``nd`` falls, and that charge goes to ``vctrl`` at the start of the pulse and to
+  the dummy at its end. The ``nd`` excursion was the larger, which still left about +6 ps. The inverter that
+  drives ``upb`` (``Nuo5``/``Nuo6``) therefore has a one-fin pull-up against a two-fin pull-down, so ``upb``
+  falls early and rises late. The up steering switch then closes before the dummy switch opens, and the up
+  window widens by what the pump loses. The ``dnb`` inverter is of minimum size.
+
+We chose these sizes in hand runs of the PFD and pump at tt and 25 C, with the charge taken at matched inputs.
+Each line below is the zero of net charge, estimated from that charge and the charge gain:
+
+=========================================== ============
+PFD outputs                                 zero of net charge
+=========================================== ============
+inverter pair and pass gate, as first built +7.3 ps
+cross-coupled pairs, drivers 2:2            +6.0 ps
+``upb`` driver 1:2, ``dnb`` driver 2:1      -1.4 ps
+``upb`` driver 2:3, ``dnb`` driver 2:1      +2.3 ps
+``upb`` driver 1:2, ``dnb`` driver 1:1      -0.25 ps
+=========================================== ============
+
+The last line is the circuit as it stands. The offset still moves with ``vctrl`` by about 2.4 ps across the
+control window and with temperature by about 1.5 ps, and the testbench figures below give it at every corner.
+
 The reset pulse must lie between 25 and 40 ps at every corner and temperature, a ratio of 1.6. A loop
 of gates alone cannot meet this, because in this kit the delay of a gate chain spreads by 1.76
 (``slvt``) to 1.84 (``lvt``) between ff at -40 C and ss at 125 C. We therefore make the gate share
@@ -139,13 +168,20 @@ it in the window and PFD decks.
 Simulation notes
 ----------------
 
-Decks with logic edges (``pump_window`` and ``pump_settle``) run with a 10 ps maximum step and reltol
-1e-4, and the PFD decks with a 1 ps step. With ASAP7 BSIM-CMG in ngspice 45, a transient that crosses a
-logic transition with a long step stops with "timestep too small", and the step collapses to about
-1e-22 s. Three inverters on a 100 ns ramp do this at tt and -40 C with a 50 ps step and pass at 20 ps, and the window
-deck still stopped at 20 ps at ff and -40 C. The message names an unrelated node (``xbias.pdb`` or
-``nbias``). This was the failure of the window testbench in the previous design, and the comparators
-were not at fault.
+Decks with logic edges run with reltol 1e-4 and a 10 ps maximum step (``pump_window``), and the static
+offset decks with a 2 ps step, which moved the offset by under 0.1 ps against 1 ps (5 ps moved it by 1.4 ps).
+With ASAP7 BSIM-CMG in ngspice 45, a transient that crosses a logic transition with a long step stops with
+"timestep too small", and the step collapses to about 1e-22 s. Three inverters on a 100 ns ramp do this at
+tt and -40 C with a 50 ps step and pass at 20 ps, and the window deck still stopped at 20 ps at ff and -40 C.
+The message names an unrelated node (``xbias.pdb`` or ``nbias``). This was the failure of the window
+testbench in the previous design, and the comparators were not at fault.
+
+The settling decks run for 880 ns, and a 10 ps step throughout cost about 4.6 CPU minutes for
+``pump_settle`` alone. Their step is therefore held near 10 ps only from 1 ns before the event to 30 ns
+after it, by a pulse source on a node of its own whose corners fall every 20 ps, and may grow to 100 ps on
+the tail. Without that grid, a 100 ps step stalled the preset deck 3.6 ns after its edge. In hand runs at tt the
+grid gave the same bias settling as a 10 ps step throughout (8.2 and 18.6 ns), and the preset time moved by
+under 0.1 ns between grids of 30 and 100 ns. A deck that stalls is run once more with 10 ps throughout.
 
 The power-down operating point does not converge at ss and -40 C (the Newton iteration ends in NaN),
 because several bias and pump nodes then have only leakage as a DC path. ``pump_settle`` therefore

@@ -54,12 +54,32 @@ def test_settle_time_known_answer():
     assert pump.settle_time(time, wave, 20e-9, 2e-3) == pytest.approx(10e-9 * np.log(185), abs=1.5e-9)
 
 
+def test_settle_time_reads_a_slow_tail():
+    # 350 mV with a 120 ns time constant is within 2 mV after about 613 ns; a run ending 430 ns after the
+    # event, with its last sample as the final value, read about 406 ns
+    time = np.arange(0, pump.SETTLE_STOP + 0.5e-9, 1e-9)
+    wave = 0.35 * (1 - np.exp(-np.clip(time - 20e-9, 0, None) / 120e-9))
+    assert pump.settle_time(time, wave, 20e-9, 2e-3) == pytest.approx(613e-9, abs=12e-9)
+    short = time <= 450e-9
+    with pytest.raises(MeasureError):
+        pump.settle_time(time[short], wave[short], 20e-9, 2e-3)
+
+
+def test_settle_time_refuses_a_tail_that_still_moves():
+    time = np.arange(0, pump.SETTLE_STOP + 0.5e-9, 1e-9)
+    wave = 0.35 * (1 - np.exp(-np.clip(time - 20e-9, 0, None) / 300e-9))
+    with pytest.raises(MeasureError):
+        pump.settle_time(time, wave, 20e-9, 2e-3)
+
+
 def test_settle_time_refuses_unsettled_and_garbled():
     time = np.linspace(0, 1e-6, 101)
     with pytest.raises(MeasureError):
         pump.settle_time(time, time * 1e6, 0.0, 1e-3)
     with pytest.raises(MeasureError):
         pump.settle_time(time[::-1], time, 0.0, 1e-3)
+    with pytest.raises(MeasureError):
+        pump.settle_time(time, np.where(time > 0.5e-6, np.nan, 0.3), 0.0, 1e-3)
 
 
 # COMPARATOR TRIP POINTS
@@ -139,17 +159,120 @@ def test_farthest_from_centre_refuses_bad_input():
 
 
 def test_decks_with_logic_edges_limit_the_step():
-    for deck in (pump.window_deck(0.7), pump.settle_deck(0.7)):
-        assert pump.WINDOW_OPTIONS in deck and f"0 {pump.WINDOW_STEP:g}" in deck
+    assert pump.WINDOW_OPTIONS in pump.window_deck(0.7) and f"0 {pump.WINDOW_STEP:g}\n" in pump.window_deck(0.7)
     assert "uic" in pump.settle_deck(0.7)
-    assert "20.02n" in pump.window_deck(0.7)
+    for deck in (pump.settle_deck, pump.preset_deck):
+        assert pump.WINDOW_OPTIONS in deck(0.7)
+        assert f"tran 0.2n {pump.SETTLE_STOP:g} 0 {pump.TAIL_STEP:g}" in deck(0.7) and "vgrid" in deck(0.7)
+        assert f"tran 0.2n {pump.SETTLE_STOP:g} 0 {pump.WINDOW_STEP:g}" in deck(0.7, pump.WINDOW_STEP)
+    assert pump.SETTLE_STOP >= pump.SETTLE_EVENT + pump.SETTLE_LIMIT + 3 * pump.TAIL_TAU
 
 
-def test_pfd_deck_runs_one_case():
-    deck = pump.pfd_deck(0.7, "late", 10e-12)
-    assert deck.count("kobring_pfd") == 1 and "pfd_late_{temp}" not in deck
-    assert "pfd_late_-40.txt" in deck and "pfd_late_125.txt" in deck
-    assert "1.001e-09" in deck or "1.01e-09" in deck
+def test_step_grid_covers_the_span_at_the_short_step():
+    words = pump.step_grid(19e-9, 50e-9).split("\n")[0].split("(")[1].rstrip(")").split()
+    start, rise, fall, width, period, count = (float(word) for word in words[2:8])
+    assert start == pytest.approx(19e-9) and rise == fall == width == pytest.approx(2 * pump.WINDOW_STEP)
+    assert period == pytest.approx(8 * pump.WINDOW_STEP) and start + count * period >= 50e-9
+
+
+# STATIC OFFSET
+
+def test_offset_deck_drives_each_point():
+    deck = pump.offset_deck(0.7, "offset", [(-4e-12, 0.35), (3e-12, 0.65)], (125,))
+    assert deck.count("kobring_pfd") == 2 and deck.count("kobring_cp") == 2
+    assert "pulse(0 0.7 2.96e-10 " in deck and "pulse(0 0.7 3.03e-10 " in deck
+    assert "vset0 vset0 0 0.245" in deck and "vset1 vset1 0 0.455" in deck
+    assert "offset_125.txt v(up0) v(dn0) i(vmeter0) v(up1) v(dn1) i(vmeter1)" in deck
+    assert f"tran 1p {pump.FIRST_EDGE + pump.CHARGE_DELAY + pump.PERIOD:g} 0 {pump.PFD_STEP:g}" in deck
+
+
+def test_net_charge_known_answer():
+    time = np.arange(0, 4.6e-9, 1e-12)
+    current = np.zeros_like(time)
+    current[(time >= 4.30e-9) & (time < 4.33e-9)] = 50e-6            # 30 ps up
+    current[(time >= 4.33e-9) & (time < 4.35e-9)] = -50e-6           # 20 ps down
+    current[(time >= 0.30e-9) & (time < 0.40e-9)] = 1e-3             # start-up, before the measured cycle
+    assert pump.net_charge(time, current, 0.5e-9) == pytest.approx(0.5e-15, rel=0.03)
+    assert pump.net_charge(time, -current, 0.5e-9) == pytest.approx(-0.5e-15, rel=0.03)
+
+
+def test_net_charge_refuses_a_short_run():
+    time = np.arange(0, 4.0e-9, 1e-12)
+    with pytest.raises(MeasureError):
+        pump.net_charge(time, np.zeros_like(time), 0.5e-9)
+    with pytest.raises(MeasureError):
+        pump.net_charge(time, np.full_like(time, np.nan), 0.0, 1e-9)
+    with pytest.raises(MeasureError):
+        pump.net_charge(time, np.zeros(3), 0.0, 1e-9)
+
+
+def test_zero_skew_known_answer_in_any_order():
+    def charge(skew):
+        return 40e-6 * (skew - 2.3e-12)
+    skews = [-4e-12, 4e-12, 1e-12]
+    assert pump.zero_skew(skews, [charge(s) for s in skews]) == pytest.approx(2.3e-12, abs=1e-15)
+    skews = skews[::-1]
+    assert pump.zero_skew(skews, [charge(s) for s in skews]) == pytest.approx(2.3e-12, abs=1e-15)
+    assert pump.zero_skew([-4e-12, 4e-12], [-0.1e-15, 0.3e-15]) == pytest.approx(-2e-12, abs=1e-15)
+
+
+def test_parabola_zero_follows_a_curved_charge():
+    def charge(skew):
+        return 40e-6 * (skew - 1.5e-12) + 3e6 * (skew - 1.5e-12) ** 2
+    skews = [-4e-12, 4e-12, 1e-12]
+    assert pump.parabola_zero(skews, [charge(s) for s in skews]) == pytest.approx(1.5e-12, abs=1e-15)
+    # the line across the tightest bracket lands 0.08 ps early
+    assert pump.zero_skew(skews, [charge(s) for s in skews]) == pytest.approx(1.4185e-12, abs=0.002e-12)
+    assert pump.parabola_zero(skews[1:], [charge(s) for s in skews[1:]]) == pytest.approx(1.4185e-12, abs=0.002e-12)
+
+
+def test_zero_skew_refuses_bad_samples():
+    with pytest.raises(MeasureError):                                # charge falls with a later feedback edge
+        pump.zero_skew([-4e-12, 4e-12], [0.1e-15, -0.1e-15])
+    with pytest.raises(MeasureError):                                # no zero between the skews
+        pump.zero_skew([-4e-12, 4e-12], [0.1e-15, 0.2e-15])
+    with pytest.raises(MeasureError):                                # two zeros
+        pump.zero_skew([-4e-12, 0.0, 4e-12], [-0.1e-15, 0.1e-15, -0.1e-15])
+    with pytest.raises(MeasureError):
+        pump.zero_skew([-4e-12, 4e-12], [-0.1e-15, np.nan])
+    with pytest.raises(MeasureError):
+        pump.zero_skew([-4e-12], [-0.1e-15])
+    with pytest.raises(MeasureError):
+        pump.zero_skew([1e-12, 1e-12], [-0.1e-15, 0.1e-15])
+
+
+def test_next_skew_brackets_then_converges():
+    def charge(skew):
+        return 40e-6 * (skew - 9e-12) + 1e6 * (skew - 9e-12) ** 3
+    skews = [-4e-12, 4e-12]
+    for _ in range(8):
+        skew = pump.next_skew(skews, [charge(s) for s in skews])
+        if skew is None:
+            break
+        skews.append(skew)
+    assert skew is None and len(skews) <= 6
+    assert pump.zero_skew(skews, [charge(s) for s in skews]) == pytest.approx(9e-12, abs=pump.OFFSET_RESOLUTION)
+
+
+def test_next_skew_stops_on_a_small_charge():
+    # the mean slope is 0.04 fC/ps, so 0.004 fC is worth 0.1 ps and 0.02 fC 0.5 ps
+    assert pump.next_skew([-4e-12, 1.5e-12, 4e-12], [-0.22e-15, 0.004e-15, 0.1e-15]) is None
+    assert pump.next_skew([-4e-12, 1.5e-12, 4e-12], [-0.22e-15, 0.02e-15, 0.1e-15]) < 1.5e-12
+
+
+def test_next_skew_extrapolates_towards_the_zero():
+    # all negative: later than the latest skew; all positive: earlier than the earliest
+    assert pump.next_skew([-4e-12, 4e-12], [-0.4e-15, -0.08e-15]) == pytest.approx(6e-12)
+    assert pump.next_skew([4e-12, -4e-12], [0.4e-15, 0.08e-15]) == pytest.approx(-6e-12)
+    # the step is held to twice the span of the two skews
+    assert pump.next_skew([-1e-12, 1e-12], [-1e-15, -0.99e-15]) == pytest.approx(5e-12)
+
+
+def test_next_skew_refuses_a_falling_charge_or_a_far_zero():
+    with pytest.raises(MeasureError):
+        pump.next_skew([-4e-12, 4e-12], [-0.1e-15, -0.3e-15])
+    with pytest.raises(MeasureError):
+        pump.next_skew([20e-12, 30e-12], [-0.3e-15, -0.2e-15])
 
 
 # TYPICAL HEADER

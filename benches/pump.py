@@ -42,7 +42,11 @@ OFFSET_ROUNDS = 4
 SKEW_LIMIT = 40e-12
 FIRST_EDGE = 0.3e-9
 CHARGE_DELAY = 0.2e-9                          # the measured cycle starts this long after the first edge
-# 2 ps moved the offset by under 0.1 ps against 1 ps, and 5 ps by 1.4 ps
+# Breakpoints every 4 ps around each clock edge keep the step near 1 ps where the PFD and pump switch, and the
+# step grows to 20 ps between. Against a 1 ps step throughout this moved the charge by under 0.002 fC (0.05 ps)
+# for 0.4 of the CPU time. A plain 2 ps step, used once more if a run stalls, moved it by up to 0.007 fC.
+EDGE_GRID = 4e-12
+OFFSET_TAIL_STEP = 20e-12
 PFD_STEP = 2e-12
 
 
@@ -351,9 +355,22 @@ def edge_source(name, vdd, delay):
     return f"v{name} {name} 0 pulse(0 {vdd} {delay:.6g} 20p 20p {PERIOD / 2 - 20e-12:g} {PERIOD:g})"
 
 
-def offset_deck(vdd, name, points, temps=TEMPS):
+def edge_grid(skews, spacing=EDGE_GRID):
+    """Breakpoints every `spacing` around each clock edge of the run, written as a PWL source on a node of its
+    own, so the step stays short where the PFD and pump switch and can grow to OFFSET_TAIL_STEP between."""
+    early, late = min(0.0, *skews), max(0.0, *skews)
+    windows = [(FIRST_EDGE + early - 10e-12, FIRST_EDGE + late + 160e-12),
+               (FIRST_EDGE + PERIOD / 2 + early - 10e-12, FIRST_EDGE + PERIOD / 2 + late + 120e-12),
+               (FIRST_EDGE + PERIOD + early - 10e-12, FIRST_EDGE + PERIOD + late + 160e-12)]
+    corners = np.concatenate([np.arange(start, end, spacing) for start, end in windows])
+    pairs = " ".join(f"{moment:.5g} {index % 2}" for index, moment in enumerate(corners))
+    return f"vgrid grid 0 pwl(0 0 {pairs})\nrgrid grid 0 1k"
+
+
+def offset_deck(vdd, name, points, temps=TEMPS, step=None):
     """A bias, PFD and pump for every (skew, level) point. Each pump drives a source at level x vdd through a
-    meter, and each PFD input is driven through its own 100 ohm with 20 ps edges."""
+    meter, and each PFD input is driven through its own 100 ohm with 20 ps edges. With a step given, the
+    step is held to it throughout and the grid is left out."""
     rows = [f"vsupply vdd 0 {vdd}", f"vhigh high 0 {vdd}", edge_source("refsrc", vdd, FIRST_EDGE)]
     vectors = []
     for k, (skew, level) in enumerate(points):
@@ -366,7 +383,9 @@ def offset_deck(vdd, name, points, temps=TEMPS):
                  f"vset{k} vset{k} 0 {level * vdd:.6g}",
                  f"vmeter{k} vset{k} vctrl{k} 0"]
         vectors += [f"v(up{k})", f"v(dn{k})", f"i(vmeter{k})"]
-    run = (f"tran 1p {FIRST_EDGE + CHARGE_DELAY + PERIOD:g} 0 {PFD_STEP:g}\n"
+    if step is None:
+        rows.append(edge_grid([skew for skew, _ in points]))
+    run = (f"tran 1p {FIRST_EDGE + CHARGE_DELAY + PERIOD:g} 0 {step or OFFSET_TAIL_STEP:g}\n"
            f"wrdata {name}_{{temp}}.txt {' '.join(vectors)}")
     return "\n".join([*rows, ".options method=trap", ".control", option_temps(run, temps), ".endc"])
 
@@ -412,7 +431,13 @@ def run_settling(name, deck):
 
 def run_offset(folder, name, vdd, points, temps):
     """Net charge into vctrl over the measured cycle, with time, up and dn, for every temperature and point."""
-    ngspice.run(name, offset_deck(vdd, name, points, temps), minutes=15)
+    try:
+        ngspice.run(name, offset_deck(vdd, name, points, temps), minutes=15)
+    except ngspice.SimulationError as error:
+        if "too small" not in str(error).lower():
+            raise
+        print(f"{name} stalled with the edge grid; rerun with a {PFD_STEP * 1e12:g} ps step", file=sys.stderr)
+        ngspice.run(name, offset_deck(vdd, name, points, temps, PFD_STEP), minutes=15)
     found = {}
     for temp in temps:
         time, columns = ngspice.read_table(folder / f"{name}_{temp}.txt", 3 * len(points))

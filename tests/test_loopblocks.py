@@ -183,7 +183,21 @@ def test_offset_deck_drives_each_point():
     assert "pulse(0 0.7 2.96e-10 " in deck and "pulse(0 0.7 3.03e-10 " in deck
     assert "vset0 vset0 0 0.245" in deck and "vset1 vset1 0 0.455" in deck
     assert "offset_125.txt v(up0) v(dn0) i(vmeter0) v(up1) v(dn1) i(vmeter1)" in deck
-    assert f"tran 1p {pump.FIRST_EDGE + pump.CHARGE_DELAY + pump.PERIOD:g} 0 {pump.PFD_STEP:g}" in deck
+    stop = pump.FIRST_EDGE + pump.CHARGE_DELAY + pump.PERIOD
+    assert f"tran 1p {stop:g} 0 {pump.OFFSET_TAIL_STEP:g}" in deck and "vgrid" in deck
+    plain = pump.offset_deck(0.7, "offset", [(-4e-12, 0.35)], (125,), pump.PFD_STEP)
+    assert f"tran 1p {stop:g} 0 {pump.PFD_STEP:g}" in plain and "vgrid" not in plain
+
+
+def test_edge_grid_covers_every_clock_edge():
+    words = pump.edge_grid([-4e-12, 3e-12]).split("\n")[0].split("(")[1].rstrip(")").split()
+    corners = np.array([float(word) for word in words[0::2]])
+    assert np.all(np.diff(corners) > 0)
+    for edge in (pump.FIRST_EDGE, pump.FIRST_EDGE + pump.PERIOD / 2, pump.FIRST_EDGE + pump.PERIOD):
+        for moment in np.arange(edge - 4e-12, edge + 103e-12, 1e-12):
+            assert np.min(np.abs(corners - moment)) <= pump.EDGE_GRID
+    # none in the quiet part of the cycle
+    assert not np.any((corners > pump.FIRST_EDGE + 0.5e-9) & (corners < pump.FIRST_EDGE + 1.5e-9))
 
 
 def test_net_charge_known_answer():

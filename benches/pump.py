@@ -38,7 +38,7 @@ SETTLE_STOP = SETTLE_EVENT + SETTLE_LIMIT + 3 * TAIL_TAU
 OFFSET_LEVELS = (0.35, 0.5, 0.65)              # vctrl as a share of vdd
 OFFSET_BRACKET = (-4e-12, 4e-12)
 OFFSET_RESOLUTION = 0.2e-12
-OFFSET_ROUNDS = 4
+OFFSET_ROUNDS = 8
 SKEW_LIMIT = 40e-12
 FIRST_EDGE = 0.3e-9
 CHARGE_DELAY = 0.2e-9                          # the measured cycle starts this long after the first edge
@@ -183,19 +183,23 @@ def parabola_zero(skews, charges):
 def next_skew(skews, charges, resolution=OFFSET_RESOLUTION, limit=SKEW_LIMIT):
     """The next skew to simulate, or None once the charge at a simulated skew is worth under resolution.
 
-    The charge is turned into skew by the mean slope across the samples. Inside a bracket the next skew is the
-    zero of a parabola through the nearest samples. Without one, a secant through the two skews nearest the
-    zero is carried beyond them, at most twice their span and never past +-limit.
+    The charge is turned into skew by the mean slope across the samples, and a bracket narrower than twice the
+    resolution also ends the search. Inside a bracket the next skew is the zero of a parabola through the
+    nearest samples, kept out of the outer eighths of the bracket so that a curved charge cannot hold one
+    end in place. Without a bracket, a secant through the two skews nearest the zero is carried beyond them,
+    at most twice their span and never past +-limit.
     """
     skews, charges = _skew_samples(skews, charges)
     slope = (charges[-1] - charges[0]) / (skews[-1] - skews[0])
     if slope <= 0:
         raise measure.MeasureError("the net charge does not rise with skew")
-    if bracket(skews, charges) is not None:
-        if np.min(np.abs(charges)) <= slope * resolution:
+    k = bracket(skews, charges)
+    if k is not None:
+        low, high = skews[k], skews[k + 1]
+        if np.min(np.abs(charges)) <= slope * resolution or high - low <= 2 * resolution:
             return None
-        guess = parabola_zero(skews, charges)
-        return guess if np.min(np.abs(skews - guess)) > 1e-3 * resolution else zero_skew(skews, charges)
+        margin = (high - low) / 8
+        return float(np.clip(parabola_zero(skews, charges), low + margin, high - margin))
     side = slice(0, 2) if charges[0] > 0 else slice(-2, None)
     (low, high), (charge_low, charge_high) = skews[side], charges[side]
     slope = (charge_high - charge_low) / (high - low)

@@ -268,6 +268,27 @@ def test_next_skew_brackets_then_converges():
     assert pump.zero_skew(skews, [charge(s) for s in skews]) == pytest.approx(9e-12, abs=pump.OFFSET_RESOLUTION)
 
 
+def test_next_skew_converges_on_a_plateau():
+    # net charge read at ff and -40 C with vctrl at 0.35 of vdd, flat between 2.2 and 2.6 ps
+    skews = np.array([-4, 1.191, 2.163, 2.574, 4]) * 1e-12
+    charges = np.array([-0.28538, -0.01792, 0.01307, 0.01476, 0.0619]) * 1e-15
+    def charge(skew):
+        return float(np.interp(skew, skews, charges))
+    found = [-4e-12, 4e-12]
+    for _ in range(pump.OFFSET_ROUNDS - 1):
+        skew = pump.next_skew(found, [charge(s) for s in found])
+        if skew is None:
+            break
+        found.append(skew)
+    assert skew is None
+    assert pump.zero_skew(found, [charge(s) for s in found]) == pytest.approx(1.758e-12, abs=pump.OFFSET_RESOLUTION)
+
+
+def test_next_skew_stops_on_a_narrow_bracket():
+    assert pump.next_skew([-4e-12, 1.0e-12, 1.3e-12, 4e-12], [-0.2e-15, -0.02e-15, 0.02e-15, 0.1e-15]) is None
+    assert pump.next_skew([-4e-12, 1.0e-12, 1.5e-12, 4e-12], [-0.2e-15, -0.02e-15, 0.02e-15, 0.1e-15]) is not None
+
+
 def test_next_skew_stops_on_a_small_charge():
     # the mean slope is 0.04 fC/ps, so 0.004 fC is worth 0.1 ps and 0.02 fC 0.5 ps
     assert pump.next_skew([-4e-12, 1.5e-12, 4e-12], [-0.22e-15, 0.004e-15, 0.1e-15]) is None

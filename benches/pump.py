@@ -490,6 +490,7 @@ def main():
         for temp in TEMPS:
             if search == 0:
                 decks += [(temp, [(skew, level) for level in OFFSET_LEVELS]) for skew in OFFSET_BRACKET]
+                decks.append((temp, [(0.0, 0.5)]))
                 continue
             for level in OFFSET_LEVELS:
                 found = samples[temp, level]
@@ -501,15 +502,19 @@ def main():
                                                                   points, (temp,)).items():
                 samples[temp, level][skew] = charge
                 waves[temp, level, skew] = wave
-    offsets, resets = {}, []
+    offsets, resets, locked_resets = {}, [], []
     for (temp, level), found in samples.items():
         if next_skew(list(found), list(found.values())) is not None:
             raise measure.MeasureError(f"the static offset at {temp} C and {level} vdd is not found to "
                                        f"{OFFSET_RESOLUTION * 1e12:g} ps after {OFFSET_ROUNDS} runs")
         offsets[temp, level] = zero_skew(list(found), list(found.values()))
-        # reset pulse at the skew nearest the zero, which is where the loop settles
         nearest = min(found, key=lambda skew: abs(skew - offsets[temp, level]))
         time, up, down = waves[temp, level, nearest]
+        locked_resets += list(overlap_widths(time, up, down, vdd / 2)[1:])
+    # The reset pulse is taken with the inputs in phase. It moves by about 1 ps with the skew,
+    # so the pulse at the skew nearest each zero is printed as well.
+    for temp in TEMPS:
+        time, up, down = waves[temp, 0.5, 0.0]
         resets += list(overlap_widths(time, up, down, vdd / 2)[1:])
     print("static offset by point, ps: " + ", ".join(f"{temp} C and {level:.2f} vdd {offset * 1e12:+.2f}"
                                                      for (temp, level), offset in offsets.items()))
@@ -556,6 +561,7 @@ def main():
     print(f"bias_settle_ns = {max(settles) * 1e9:.1f}")
     print(f"preset_settle_ns = {max(presets) * 1e9:.1f}")
     print(f"reset_ps = {farthest_from_centre(resets, *RESET_RANGE) * 1e12:.1f}")
+    print(f"reset_at_offset_ps = {farthest_from_centre(locked_resets, *RESET_RANGE) * 1e12:.1f}")
     print(f"pfd_gain_pct = {min(gains):.1f}")
     print(f"static_offset_ps = {max(offsets.values(), key=abs) * 1e12:.2f}")
 

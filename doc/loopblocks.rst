@@ -52,18 +52,19 @@ the static phase offset of the loop. We fixed it in two steps:
 We chose these sizes in hand runs of the PFD and pump at tt and 25 C, with the charge taken at matched inputs.
 Each line below is the zero of net charge, estimated from that charge and the charge gain:
 
-=========================================== ============
+=========================================== ==================
 PFD outputs                                 zero of net charge
-=========================================== ============
+=========================================== ==================
 inverter pair and pass gate, as first built +7.3 ps
 cross-coupled pairs, drivers 2:2            +6.0 ps
 ``upb`` driver 1:2, ``dnb`` driver 2:1      -1.4 ps
 ``upb`` driver 2:3, ``dnb`` driver 2:1      +2.3 ps
 ``upb`` driver 1:2, ``dnb`` driver 1:1      -0.25 ps
-=========================================== ============
+=========================================== ==================
 
-The last line is the circuit as it stands. The offset still moves with ``vctrl`` by about 2.4 ps across the
-control window and with temperature by about 1.5 ps, and the testbench figures below give it at every corner.
+The last line is the circuit as it stands. The offset still moves by up to 2.6 ps with ``vctrl`` across the
+control window and by up to 2.6 ps between -40 C and 125 C, and the testbench figures below give it at
+every corner.
 
 The reset pulse must lie between 25 and 40 ps at every corner and temperature, a ratio of 1.6. A loop
 of gates alone cannot meet this, because in this kit the delay of a gate chain spreads by 1.76
@@ -131,45 +132,86 @@ Results
 -------
 
 All figures are schematic (transistor) results from the pump testbench (``benches/pump.py``), run by
-hand at each corner with the stand-in header, so every block is as listed in ``spice/``. Each deck runs
-at -40 C and 125 C. The decks are:
+``signoff sim`` at each corner, one corner at a time. Each deck runs at -40 C and 125 C. The decks are:
 
 * ``pump_sweep``, a DC sweep of ``vctrl`` across ``vmid`` +- 0.15 ``vdd`` at the corner's supply with a
   pump at icp = 20 sourcing and a second one sinking. Icp R error is taken against the same product at
   tt, 25 C and 0.70 V (``pump_typical``).
+* ``pump_offset*``, a PFD with its own bias and pump at icp = 20 for every point, the pump's output held
+  at 0.35, 0.5 or 0.65 of ``vdd`` by a source, and the reference and feedback driven through 100 Ohm with
+  20 ps edges. Skew is the feedback edge minus the reference edge, so a positive skew pumps up. The net
+  charge is taken over one whole reference cycle that starts 0.2 ns after the first edge. The first decks
+  (one for each temperature and skew) bracket the zero at -4 and +4 ps, with a point at 0 ps and ``vmid``
+  for the reset pulse. Each later deck simulates the zero of a parabola through the nearest skews, kept out
+  of the outer eighths of the bracket, until the charge at a simulated skew is worth under 0.2 ps at the
+  mean charge gain or the bracket is narrower than 0.4 ps. The static offset is the zero on the line across
+  the tightest bracket. The reset pulse is the overlap of ``up`` and ``dn`` at ``vdd``/2 with the inputs
+  in phase, and it is also printed at the skew nearest each zero (``reset_at_offset_ps``). The charge gain
+  is the charge from -4 to +4 ps at ``vmid`` as a share of 8 ps x Icp.
 * ``pump_settle``, from zero in power-down, ``pd`` released at 20 ns, settling of ``nbias``, ``pbias``
   and ``icp_ref`` to 2 mV.
+* ``pump_preset``, a filter and comparator preset from 0 V with a 20 ps edge, settling of ``vctrl`` to
+  2 mV.
 * ``pump_window``, ``vctrl`` ramped from 0 to ``vdd`` and back (about 2 mV/ns across the trip points)
-  into one comparator, and a second filter and comparator preset from 0 V with a 20 ps edge. The trip
-  points are the ``vctrl`` levels at which ``win_lo`` and ``win_hi`` are asserted, and the preset time
-  is that of ``vctrl`` to 2 mV of its final value.
-* ``pump_pfd_even`` and ``pump_pfd_late``, the PFD driving a pump at icp = 20, with the reference and
-  feedback driven through 100 Ohm with 20 ps edges, in phase and with feedback 10 ps late. The reset
-  pulse is the overlap of ``up`` and ``dn`` at ``vdd``/2. The charge is the pump's net charge per cycle
-  for the 10 ps error, as a share of 10 ps x Icp.
+  into one comparator. The trip points are the ``vctrl`` levels at which ``win_lo`` and ``win_hi`` are
+  asserted.
 
-========== ====== ======== ======== ======== ======== ======== ========== ======== ======= =======
-corner     temp   Icp      Icp R    mismatch win_lo   win_hi   hysteresis bias     preset  reset
-                           error             asserted asserted hi / lo    settling         pulse
-========== ====== ======== ======== ======== ======== ======== ========== ======== ======= =======
-tt 0.70 V  -40 C  50.2 uA  +0.79 %  0.54 %   0.3394   0.6590   13 / 15 mV 8 ns     249 ns  29.4 ps
-tt 0.70 V  125 C  49.3 uA  -0.93 %  1.70 %   0.3398   0.6572   10 / 14 mV 19 ns    265 ns  33.4 ps
-ss 0.665 V -40 C  39.2 uA  -5.68 %  0.77 %   0.3385   0.6598   13 / 15 mV 14 ns    356 ns  34.3 ps
-ss 0.665 V 125 C  38.0 uA  -8.44 %  2.14 %   0.3388   0.6578   10 / 15 mV 34 ns    363 ns  39.4 ps
-ff 0.735 V -40 C  66.5 uA  +6.79 %  0.44 %   0.3402   0.6583   12 / 14 mV 5 ns     152 ns  26.1 ps
-ff 0.735 V 125 C  65.8 uA  +5.68 %  1.43 %   0.3407   0.6568   10 / 14 mV 10 ns    165 ns  29.0 ps
-========== ====== ======== ======== ======== ======== ======== ========== ======== ======= =======
+Both settling decks run to 880 ns, which is the 500 ns limit plus three time constants of a 120 ns tail.
+The last sample stands for the final value, and a run whose last 100 ns move by more than 0.5 mV fails.
 
-The trip points are given as a share of ``vdd``. The charge for a 10 ps error is 75 to 79 % of
-10 ps x Icp at every corner. Icp R follows ``vdd`` by design (the reference is 2/7 of ``vdd``), so
-5 % of the error at ss and ff is the supply. The bench takes about 4 to 5 CPU minutes a corner, most of
-it in the window and PFD decks.
+Each figure below is the one the testbench prints, which is the worse of -40 C and 125 C (the runs are
+``signoff sim signoff/kobring.toml pump --corner tt``, ``ss`` and ``ff``):
+
+=================== ========== ========== ==========
+figure              tt 0.70 V  ss 0.665 V ff 0.735 V
+=================== ========== ========== ==========
+Icp R / vdd error   -0.93 %    -3.62 %    +1.71 %
+Icp R error         -0.93 %    -8.44 %    +6.80 %
+mismatch            1.70 %     2.14 %     1.43 %
+Icp at -40 C        50.2 uA    39.2 uA    66.5 uA
+Icp at 125 C        49.3 uA    38.0 uA    65.8 uA
+win_lo asserted     0.2376 V   0.2251 V   0.2501 V
+win_hi asserted     0.4613 V   0.4388 V   0.4839 V
+hysteresis          10.1 mV    10.4 mV    10.0 mV
+bias settling       18.6 ns    34.0 ns    10.3 ns
+preset settling     267.2 ns   414.1 ns   164.9 ns
+reset pulse         29.4 ps    39.2 ps    26.0 ps
+reset at the offset 29.0 ps    39.8 ps    24.9 ps
+charge gain         75.8 %     80.8 %     72.3 %
+static offset       -1.62 ps   +1.36 ps   +1.74 ps
+CPU time            5.3 min    4.9 min    5.6 min
+=================== ========== ========== ==========
+
+The static offset at each point, in ps:
+
+======= ====== ========= ========= =========
+corner  temp   0.35 vdd  0.50 vdd  0.65 vdd
+======= ====== ========= ========= =========
+tt      -40 C  +1.32     +0.66     -0.51
+tt      125 C  -0.57     -1.26     -1.62
+ss      -40 C  +1.36     +1.22     +0.18
+ss      125 C  -1.25     -1.27     -1.36
+ff      -40 C  +1.74     +0.21     -0.88
+ff      125 C  +0.02     -0.99     -1.59
+======= ====== ========= ========= =========
+
+Preset settling reads longer than in the earlier bench (414 against 363 ns at ss), because that bench took
+the last sample of a run that ended 430 ns after the edge as the final value.
+
+The net charge is not linear in the skew near its zero. At ff and -40 C with ``vctrl`` at 0.35 of ``vdd``
+it rose by 0.031 fC from 1.19 to 2.16 ps and by only 0.002 fC from there to 2.57 ps, so the zero is found
+to the stop rule (0.2 ps) and no closer. The step control adds under 0.05 ps. The same decks with a plain
+2 ps step read up to 0.35 ps higher. Icp R follows ``vdd`` by design (the reference is 2/7 of ``vdd``), so
+5 % of the error at ss and ff is the supply. Most of the CPU time is in the static offset decks.
 
 Simulation notes
 ----------------
 
-Decks with logic edges run with reltol 1e-4 and a 10 ps maximum step (``pump_window``), and the static
-offset decks with a 2 ps step, which moved the offset by under 0.1 ps against 1 ps (5 ps moved it by 1.4 ps).
+Decks with logic edges run with reltol 1e-4 and a 10 ps maximum step (``pump_window``). The static offset
+decks hold the step near 1 ps around each clock edge by breakpoints every 4 ps and let it grow to 20 ps
+between. Against a 1 ps step throughout, this moved the charge by under 0.002 fC (about 0.05 ps) at tt and
+-40 C, where a plain 2 ps step moved it by up to 0.007 fC and a 5 ps step moved the offset by 1.4 ps. A deck
+that stalls is run once more with a plain 2 ps step.
 With ASAP7 BSIM-CMG in ngspice 45, a transient that crosses a logic transition with a long step stops with
 "timestep too small", and the step collapses to about 1e-22 s. Three inverters on a 100 ns ramp do this at
 tt and -40 C with a 50 ps step and pass at 20 ps, and the window deck still stopped at 20 ps at ff and -40 C.
@@ -190,10 +232,13 @@ starts from zero with ``uic``.
 Open items
 ----------
 
-* The reset pulse has less than 1 ps of margin at both ends (26.1 ps at ff and -40 C, 39.4 ps at ss
-  and 125 C). ``Rrd`` was chosen for equal margins, and the doubled wire load will shift both ends.
-* The charge for a small phase error is about 77 % of the ideal at every corner. There is no dead
-  zone, but the PFD gain at small errors is below one.
+* The reset pulse has 1.0 ps of margin at ff (26.0 ps at -40 C) and 0.8 ps at ss (39.2 ps at 125 C). It
+  moves by about 1 ps with the skew, and at the skew where the loop settles it reads 24.9 ps at ff and
+  -40 C, which is under the 25 ps limit, and 39.8 ps at ss and 125 C. The doubled wire load will shift
+  both ends.
+* The static offset is worst at -40 C with ``vctrl`` at 0.35 of ``vdd`` (+1.74 ps at ff). The drivers
+  of ``upb`` and ``dnb`` are set in whole fins, and the next step of either moves the offset by about 1 ps.
+* The charge for a small phase error is 70 to 80 % of the ideal. There is no dead zone, but the PFD gain at
+  small errors is below one.
 * The power-down state has nodes with only leakage as a DC path (see above). Pull-downs on those nodes
   in power-down would let the operating point converge.
-* The pump testbench is not yet listed in the sign-off configuration.

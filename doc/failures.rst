@@ -161,6 +161,22 @@ Slow preset from 0 V
    Through the ladder alone vmid took 475 ns at tt to settle within 2 mV. A half-supply divider switched onto
    vmid during the preset brings it to 152 to 363 ns.
 
+Settling read from a short run
+   The pump bench took the last sample of a run that ended 130 ns (bias) or 430 ns (preset) after the event
+   as the final value, so a 120 ns tail would have read 406 ns instead of about 613 ns. The runs now last
+   880 ns and the last 100 ns must move by less than 0.5 mV. The preset at ss reads 414 ns (363 ns before).
+
+Long settling runs
+   880 ns at a 10 ps step made the pump bench time out, and a 100 ps step stalled the preset deck where the
+   comparator switches. Time points every 20 ps from 1 ns before the event to 30 ns after it, a 100 ps step on
+   the tail and one retry at 10 ps after a stall keep the bench at about 5 CPU-minutes a corner.
+
+Offset search that did not converge
+   A false-position search with one end fixed did not converge on the static offset, and at ff, -40 C and
+   0.35 vdd the charge barely changed between 2.16 and 2.57 ps of skew. The next skew now comes from a parabola
+   kept out of the outer eighths of the bracket, and the search stops when the bracket is under 0.4 ps or the
+   charge is worth under 0.2 ps.
+
 Buffers
 -------
 

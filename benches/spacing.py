@@ -17,15 +17,20 @@ TARGET = 5.0e9
 SIGMA_VT = 0.015
 PHASES = 8
 BLOCKS = ("bias", "ring", "band", "trim", "obuf", "tap")
+WINDOW = (0.35, 0.65)          # control window, share of vdd
+BANDS = 16
+RELEASE = 100e-12              # end of the ring's pd pulse
 
 # Lane load: 20 fF and one inverter with the drive of four INVx2_ASAP7_75t_R, on its own supply
-LANE_LOAD = """C{name} {node} 0 20f
+LANE_LOAD = """C{name} {node} 0 {{20e-15*cscale}}
+Cw{name} {node} 0 {{cwire}}
 N{name}_n {name}_y {node} 0 0 nmos_rvt l=20n nfin=24
 N{name}_p {name}_y {node} {supply} {supply} pmos_rvt l=20n nfin=24
 C{name}_y {name}_y 0 {{cwire}}"""
 
 # Divide-by-two clock input seen by each tap
-TAP_LOAD = "C{name} {node} 0 3f"
+TAP_LOAD = """C{name} {node} 0 {{3e-15*cscale}}
+Cw{name} {node} 0 {{cwire}}"""
 
 
 # MEASUREMENTS
@@ -109,6 +114,21 @@ def worst_departure(values, target):
         raise measure.MeasureError("no spacings, or one without a value")
     index = int(np.argmax(np.abs(values - target)))
     return index, float(values[index] - target)
+
+
+def drift(edges):
+    """Frequency over the second half of the edges' span against the first half, less one.
+
+    Both halves hold the same whole number of periods; with an odd count the middle period is left out."""
+    edges = np.asarray(edges, float)
+    if edges.ndim != 1 or edges.size < 3 or not np.all(np.isfinite(edges)):
+        raise measure.MeasureError("drift needs three or more finite edge times")
+    if np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("edge times must rise")
+    half = (edges.size - 1) // 2
+    first = half / (edges[half] - edges[0])
+    second = half / (edges[-1] - edges[-1 - half])
+    return float(second / first - 1)
 
 
 # NETLIST WITH MISMATCH
@@ -210,8 +230,9 @@ class Ring:
                     self.definitions[index] = re.sub(r"delvtrand=\S+", "delvtrand=0", self.definitions[index])
         self.band, self.trim = band, trim
 
-    def deck(self, name, vctrl, settle, cycles, vring=None, step=None):
-        vdd, _ = ngspice.corner()
+    def deck(self, name, vctrl, lead, cycles, step=None):
+        """Transient from the operating point, with the ring's pd pulsed high and released at RELEASE.
+        The phase outputs are written from shortly before the end of the lead on."""
         period = 1 / TARGET
         therm = self.trim >> 5
         lines = self.definitions + [
@@ -219,10 +240,10 @@ class Ring:
             "Vdd vdd 0 {vdd}",
             "Vlane vlane 0 {vdd}",
             "Vbias_pd bias_pd 0 0",
-            f"Vring_pd ring_pd 0 PWL(0 {{vdd}} 20p {{vdd}} 40p 0)",
+            f"Vring_pd ring_pd 0 PWL(0 0 10p 0 30p {{vdd}} {RELEASE - 20e-12:.3g} {{vdd}} {RELEASE:.3g} 0)",
             f"Vctrl ctrl_src 0 {vctrl:.6f}",
-            "Rctrl ctrl_src vctrl 5k",
-            "Cctrl vctrl 0 1p",
+            "Rctrl ctrl_src vctrl {5e3*rscale}",
+            "Cctrl vctrl 0 {1e-12*cscale}",
         ]
         lines += [f"Vband{bit} band{bit} 0 {{{'vdd' if self.band >> bit & 1 else 0}}}" for bit in range(4)]
         lines += [f"Vtherm{k} therm{k} 0 {{{'vdd' if k < therm else 0}}}" for k in range(31)]
@@ -243,13 +264,18 @@ class Ring:
                       LANE_LOAD.format(node=f"ph{k}", name=f"lane{k}", supply="vlane"),
                       f"Xtap{k} n{k} n{(k + 4) % PHASES} tap{k} vdd 0 {self.name[f'tap{k}']}",
                       TAP_LOAD.format(node=f"tap{k}", name=f"tap{k}")]
-        stop = (settle + cycles) * period
+        for net in ("vctrl", "nbias", "pbias", "icp_ref"):
+            lines.append(f"Cw_{net} {net} 0 {{cwire}}")
+
+        # No uic: the bias, the V-to-I and vctrl start at their operating point, and rshunt gives the
+        # nodes that only leakage holds a path for it. The operating point is taken with pd low, because
+        # with pd high the trim still feeds vring and the ring settles in its common-mode latch. The
+        # pulse then starts the ring from a differential state.
+        keep = max(RELEASE + lead * period - 2 * period, 0.0)
         lines += [
-            f".ic v(vring)={vring if vring is not None else 0.75 * vdd:.5f} v(vctrl)={vctrl:.6f}",
-            f".tran {period / 50:.4g} {stop:.4g} 0 {step or period / 50:.4g} uic",
-            ".options method=trap",
+            ".options method=trap rshunt=1e9",
             ".control",
-            "run",
+            f"tran {period / 50:.4g} {RELEASE + (lead + cycles) * period:.4g} {keep:.4g} {step or period / 50:.4g}",
             f"wrdata {name}.txt v(vring) " + " ".join(f"v(ph{k})" for k in range(PHASES)),
             ".endc",
         ]
@@ -257,7 +283,8 @@ class Ring:
 
 
 def measure_run(folder, name, vdd, start):
-    """Frequency, the eight mean spacings and the mean ring supply of one run, from the phase outputs.
+    """Frequency, drift, the eight mean spacings and the mean ring supply of one run, from the phase
+    outputs after start.
 
     The spacings are scaled by the measured frequency over the target, which refers a run that lands
     within the tuning tolerance to exactly 5.0 GHz."""
@@ -265,87 +292,117 @@ def measure_run(folder, name, vdd, start):
     edges = [measure.crossings(time, phase, vdd / 2) for phase in phases]
     edges = [phase[phase >= start] for phase in edges]
     frequency = measure.frequency(time, phases[0], vdd / 2, start=start)
-    return frequency, spacings(edges, 1 / frequency) * frequency / TARGET, float(vring[time >= start].mean())
+    return (frequency, drift(edges[0]), spacings(edges, 1 / frequency) * frequency / TARGET,
+            float(vring[time >= start].mean()))
 
 
-def simulate(deck, vctrl, lead, cycles, vring, folder):
+def simulate(ring, vctrl, lead, cycles, folder):
     """Run one deck. A run that stops on a collapsed time step is repeated with a shorter largest step,
     because the BSIM-CMG model occasionally stalls at the default limit of 50 steps a cycle."""
     for step in (None, 3e-12, 2e-12):
         try:
-            return ngspice.run("spacing", deck("spacing", vctrl, lead, cycles, vring, step), folder)
+            return ngspice.run("spacing", ring.deck("spacing", vctrl, lead, cycles, step), folder)
         except ngspice.SimulationError as error:
             if "timestep too small" not in str(error).lower() or step == 2e-12:
                 raise
 
 
-def tune(ring, folder, vdd, start_point, slope, settle, cycles, tolerance, tries=8):
-    """Secant search of vctrl for the target frequency.
+def settled_run(ring, folder, vdd, vctrl, settle, cycles, tolerance, longest=4):
+    """Frequency and spacings at vctrl from a run whose frequency holds within tolerance between the
+    halves of its measured span. A drifting run is thrown away and repeated with twice the lead."""
+    lead = settle
+    while True:
+        simulate(ring, vctrl, lead, cycles, folder)
+        frequency, change, steps, vring = measure_run(folder, "spacing", vdd, RELEASE + lead / TARGET)
+        if abs(change) <= tolerance:
+            return frequency, steps, lead
+        if lead >= longest * settle:
+            raise ngspice.SimulationError(f"the ring still drifts by {100 * change:+.2f}% after {lead} cycles "
+                                          f"at vctrl {vctrl:.4f} V")
+        print(f"  drift {100 * change:+.2f}% at vctrl {vctrl:.4f} V after {lead} cycles: run again with "
+              f"{2 * lead}", flush=True)
+        lead *= 2
 
-    start_point holds a first vctrl and, if known, the ring supply there. Every run starts from initial
-    conditions (uic) with the ring supply preset, because the supply's decoupling would otherwise take tens
-    of cycles to settle, and because the operating point of the ring with its preset asserted does not
-    always converge. Returns vctrl, frequency, spacings, the slope and the settled ring supply.
-    """
+
+def tune(ring, folder, vdd, vctrl, slope, settle, cycles, tolerance, tries=8):
+    """Secant search of vctrl for the target frequency, clipped to the control window.
+
+    Returns vctrl, frequency, spacings and the slope."""
+    low, high = (share * vdd for share in WINDOW)
+    vctrl = float(np.clip(vctrl, low, high))
     points = []
-    vctrl, vring = start_point
     for _ in range(tries):
-        lead = settle if vring is not None else 4 * settle
-        simulate(ring.deck, vctrl, lead, cycles, vring, folder)
-        frequency, steps, vring = measure_run(folder, "spacing", vdd, lead / TARGET)
+        frequency, steps, _ = settled_run(ring, folder, vdd, vctrl, settle, cycles, tolerance)
         if abs(frequency / TARGET - 1) <= tolerance:
-            return vctrl, frequency, steps, slope, vring
+            return vctrl, frequency, steps, slope
         points.append((vctrl, frequency))
         if len(points) >= 2 and points[-1][0] != points[-2][0]:
             measured = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
             if measured > 0:
                 slope = measured
-        vctrl = float(np.clip(vctrl + (TARGET - frequency) / slope, 0.05 * vdd, 0.95 * vdd))
+        vctrl = float(np.clip(vctrl + (TARGET - frequency) / slope, low, high))
         if vctrl == points[-1][0]:
-            raise ngspice.SimulationError(f"{TARGET / 1e9:g} GHz lies outside the vctrl range (reached "
-                                          f"{frequency / 1e9:.3f} GHz at {vctrl:.3f} V)")
+            raise ngspice.SimulationError(f"{TARGET / 1e9:g} GHz lies outside the control window "
+                                          f"({frequency / 1e9:.4f} GHz at {vctrl:.4f} V)")
     raise ngspice.SimulationError(f"vctrl not found for {TARGET / 1e9:g} GHz in {tries} runs (last {points[-1]})")
 
 
-def choose_band(cells, folder, vdd, settle, cycles, trim):
-    """The band whose nominal ring (no offsets) runs nearest the target at vmid, by bisection on the band code."""
-    vring = None
-    measured = {}
+def choose_band(cells, folder, vdd, settle, cycles, trim, tolerance):
+    """The band of the nominal ring (no offsets) that runs nearest the target at vmid and reaches it
+    inside the control window.
 
-    def at(band):
-        nonlocal vring
-        ring = Ring(cells, 0, 0.0, band, trim)
-        lead = settle if vring is not None else 4 * settle
-        simulate(ring.deck, vdd / 2, lead, cycles, vring, folder)
-        measured[band], _, vring = measure_run(folder, "spacing", vdd, lead / TARGET)
-        return measured[band]
+    The period is taken as linear in the band code to guess a band from the two end bands, and the
+    guess is walked until two neighbours bracket the target. Returns the band, the first vctrl and
+    slope for the search, and every run as (band, vctrl, frequency)."""
+    low, high = (share * vdd for share in WINDOW)
+    middle = vdd / 2
+    runs = []
 
-    if at(15) <= TARGET:
-        return 15, measured
-    low, high = 0, 15
-    if at(0) >= TARGET:
-        return 0, measured
-    while high - low > 1:
-        middle = (low + high) // 2
-        if at(middle) >= TARGET:
-            high = middle
-        else:
-            low = middle
-    best = min((low, high), key=lambda band: abs(measured[band] / TARGET - 1))
-    return best, measured
+    def at(band, vctrl=middle):
+        for code, voltage, frequency in runs:
+            if code == band and voltage == vctrl:
+                return frequency
+        frequency, _, _ = settled_run(Ring(cells, 0, 0.0, band, trim), folder, vdd, vctrl, settle, cycles,
+                                      tolerance)
+        runs.append((band, vctrl, frequency))
+        print(f"nominal ring: band {band} at {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz", flush=True)
+        return frequency
+
+    slowest, fastest = at(0), at(BANDS - 1)
+    if fastest < TARGET:
+        band = BANDS - 1
+    elif slowest > TARGET:
+        band = 0
+    else:
+        guess = (1 / slowest - 1 / TARGET) / (1 / slowest - 1 / fastest) * (BANDS - 1)
+        band = int(np.clip(np.floor(guess), 0, BANDS - 2))
+        while at(band) > TARGET and band > 0:
+            band -= 1
+        while at(band + 1) < TARGET and band < BANDS - 2:
+            band += 1
+        band = min((band, band + 1), key=lambda code: abs(at(code) / TARGET - 1))
+
+    edge = high if at(band) < TARGET else low
+    reach = at(band, edge)
+    if (reach - TARGET) * (at(band) - TARGET) > 0:
+        raise ngspice.SimulationError(f"no band reaches {TARGET / 1e9:g} GHz inside the control window: band "
+                                      f"{band} runs at {at(band) / 1e9:.4f} GHz at vmid and {reach / 1e9:.4f} GHz "
+                                      f"at {edge:.4f} V")
+    slope = (reach - at(band)) / (edge - middle)
+    return band, middle + (TARGET - at(band)) / slope, slope, runs
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--samples", type=int, default=20)
     parser.add_argument("--first-seed", type=int, default=1)
-    parser.add_argument("--band", type=int, help="band code; by default the one nearest the target at vmid")
+    parser.add_argument("--band", type=int, help="band code; by default the nominal ring's band nearest the target")
     parser.add_argument("--trim", type=int, default=512)
     parser.add_argument("--sigma", type=float, default=SIGMA_VT)
     parser.add_argument("--blocks", default=",".join(BLOCKS), help="blocks that carry mismatch")
-    parser.add_argument("--settle", type=int, default=8, help="cycles before the measurement")
+    parser.add_argument("--settle", type=int, default=10, help="cycles from release to the measurement")
     parser.add_argument("--cycles", type=int, default=6, help="cycles averaged")
-    parser.add_argument("--tolerance", type=float, default=5e-3, help="frequency tolerance, relative")
+    parser.add_argument("--tolerance", type=float, default=5e-3, help="frequency and drift tolerance, relative")
     arguments = parser.parse_args()
 
     folder, _, netlist = ngspice.environment()
@@ -359,16 +416,17 @@ def main():
     began = clock.process_time()
     children = os.times()
     band = arguments.band
+    vctrl, slope = vdd / 2, 0.8 * TARGET
     if band is None:
-        band, measured = choose_band(cells, folder, vdd, arguments.settle, arguments.cycles, arguments.trim)
-        print("band search at vmid: " + ", ".join(f"{code} {value / 1e9:.3f} GHz"
-                                                  for code, value in sorted(measured.items())), flush=True)
-    vctrl, vring, slope = vdd / 2, None, 0.8 * TARGET
+        band, vctrl, slope, _ = choose_band(cells, folder, vdd, arguments.settle, arguments.cycles, arguments.trim,
+                                            arguments.tolerance)
+        print(f"band {band}, nominal vctrl {vctrl:.4f} V, {slope / 1e9:.3f} GHz/V", flush=True)
+    nominal = vctrl
     errors, controls = [], []
     for seed in range(arguments.first_seed, arguments.first_seed + arguments.samples):
         ring = Ring(cells, seed, arguments.sigma, band, arguments.trim, arguments.blocks.split(","))
-        vctrl, frequency, steps, slope, vring = tune(ring, folder, vdd, (vctrl, vring), slope, arguments.settle,
-                                                     arguments.cycles, arguments.tolerance)
+        vctrl, frequency, steps, slope = tune(ring, folder, vdd, nominal, slope, arguments.settle, arguments.cycles,
+                                              arguments.tolerance)
         errors.append(steps - 1 / TARGET / PHASES)
         controls.append(vctrl)
         index, worst = worst_departure(steps, 1 / TARGET / PHASES)

@@ -179,3 +179,116 @@ def test_charge_capacitance_refuses_a_garbled_record():
         spacing.charge_capacitance(time, current, np.array([500e-12]), PERIOD, 0.5)
     with pytest.raises(MeasureError):
         spacing.charge_capacitance(time, current[:400], np.array([500e-12]), PERIOD, 0.5)
+
+
+# DRIFT
+
+def test_drift_of_a_ring_that_speeds_up():
+    edges = np.cumsum([0.0] + [200e-12] * 3 + [199e-12] * 3)
+    assert spacing.drift(edges) == pytest.approx(200 / 199 - 1, rel=1e-6)
+
+
+def test_drift_of_a_ring_that_slows_down_is_negative():
+    edges = np.cumsum([0.0] + [199e-12] * 3 + [200e-12] * 3)
+    assert spacing.drift(edges) == pytest.approx(199 / 200 - 1, rel=1e-6)
+
+
+def test_drift_leaves_out_the_middle_period_of_an_odd_count():
+    edges = np.cumsum([0.0, 200e-12, 200e-12, 150e-12, 210e-12, 210e-12])
+    assert spacing.drift(edges) == pytest.approx(200 / 210 - 1, rel=1e-6)
+    assert spacing.drift(np.arange(9) * 200e-12) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_drift_refuses_a_garbled_record():
+    for edges in ([], [0.0, 200e-12], [0.0, 200e-12, np.nan, 600e-12], [0.0, 400e-12, 200e-12, 600e-12],
+                  np.zeros((2, 4))):
+        with pytest.raises(MeasureError):
+            spacing.drift(edges)
+
+
+# SEARCH
+
+def fake_runs(monkeypatch, frequency_at, drifts=None):
+    """settled_run's simulate and measure_run replaced by a ring whose frequency follows frequency_at(vctrl)
+    and whose drift comes from the list drifts, one value a run."""
+    runs = []
+
+    def simulate(ring, vctrl, lead, cycles, folder):
+        runs.append((vctrl, lead))
+
+    def measure_run(folder, name, vdd, start):
+        change = drifts.pop(0) if drifts else 0.0
+        return frequency_at(runs[-1][0]), change, np.full(8, 25e-12), 0.45
+
+    monkeypatch.setattr(spacing, "simulate", simulate)
+    monkeypatch.setattr(spacing, "measure_run", measure_run)
+    return runs
+
+
+def test_a_drifting_run_is_repeated_longer_and_never_used(monkeypatch):
+    runs = fake_runs(monkeypatch, lambda vctrl: 5.0e9, drifts=[0.02, 0.004])
+    frequency, _, lead = spacing.settled_run(None, None, 0.7, 0.35, 10, 6, 5e-3)
+    assert [lead for _, lead in runs] == [10, 20]
+    assert lead == 20 and frequency == 5.0e9
+
+
+def test_a_ring_that_keeps_drifting_fails(monkeypatch):
+    runs = fake_runs(monkeypatch, lambda vctrl: 5.0e9, drifts=[-0.01] * 5)
+    with pytest.raises(spacing.ngspice.SimulationError, match="drifts"):
+        spacing.settled_run(None, None, 0.7, 0.35, 10, 6, 5e-3)
+    assert [lead for _, lead in runs] == [10, 20, 40]
+
+
+def test_the_search_lands_inside_the_window(monkeypatch):
+    fake_runs(monkeypatch, lambda vctrl: 4.8e9 + 3.2e9 * (vctrl - 0.35))
+    vctrl, frequency, _, slope = spacing.tune(None, None, 0.7, 0.35, 2e9, 10, 6, 5e-3)
+    assert abs(frequency / 5.0e9 - 1) <= 5e-3
+    assert 0.245 <= vctrl <= 0.455 and vctrl == pytest.approx(0.4125, abs=0.01)
+    assert slope == pytest.approx(3.2e9)
+
+
+def test_the_search_never_leaves_the_window(monkeypatch):
+    runs = fake_runs(monkeypatch, lambda vctrl: 4.5e9 + 1e9 * (vctrl - 0.35))
+    with pytest.raises(spacing.ngspice.SimulationError, match="outside the control window"):
+        spacing.tune(None, None, 0.7, 0.35, 1e9, 10, 6, 5e-3)
+    assert max(vctrl for vctrl, _ in runs) == pytest.approx(0.65 * 0.7)
+    runs = fake_runs(monkeypatch, lambda vctrl: 5.6e9 + 1e9 * (vctrl - 0.35))
+    with pytest.raises(spacing.ngspice.SimulationError, match="outside the control window"):
+        spacing.tune(None, None, 0.7, 0.6, 1e9, 10, 6, 5e-3)
+    assert min(vctrl for vctrl, _ in runs) == pytest.approx(0.35 * 0.7)
+    assert runs[0][0] == pytest.approx(0.455)
+
+
+def band_ring(monkeypatch, top, spread=1.12):
+    """A nominal ring whose period is linear in the band code (band 15 runs at top at vmid) and whose
+    frequency rises 60% a volt of vctrl."""
+    def frequency(band, vctrl):
+        period = 1 / top * (1 + (spread - 1) * (15 - band) / 15)
+        return (1 + 0.6 * (vctrl - 0.35)) / period
+
+    runs = []
+    monkeypatch.setattr(spacing, "Ring", lambda cells, seed, sigma, band, trim: band)
+    monkeypatch.setattr(spacing, "settled_run",
+                        lambda band, folder, vdd, vctrl, *rest: runs.append((band, vctrl)) or
+                        (frequency(band, vctrl), None, 10))
+    return frequency, runs
+
+
+def test_the_band_brackets_the_target_and_keeps_it_inside_the_window(monkeypatch):
+    frequency, runs = band_ring(monkeypatch, 5.3e9, spread=1.6)
+    band, vctrl, slope, _ = spacing.choose_band(None, None, 0.7, 10, 6, 512, 5e-3)
+    middle = [frequency(code, 0.35) for code in range(16)]
+    best = min(range(16), key=lambda code: abs(middle[code] / 5e9 - 1))
+    assert band == best
+    assert frequency(band, vctrl) == pytest.approx(5e9, rel=1e-3)
+    assert 0.245 <= vctrl <= 0.455
+    assert len(runs) <= 7
+
+
+def test_no_band_in_reach_fails(monkeypatch):
+    band_ring(monkeypatch, 4.5e9)
+    with pytest.raises(spacing.ngspice.SimulationError, match="no band reaches"):
+        spacing.choose_band(None, None, 0.7, 10, 6, 512, 5e-3)
+    band_ring(monkeypatch, 7.0e9, spread=1.05)
+    with pytest.raises(spacing.ngspice.SimulationError, match="no band reaches"):
+        spacing.choose_band(None, None, 0.7, 10, 6, 512, 5e-3)

@@ -324,17 +324,18 @@ def settled_run(ring, folder, vdd, vctrl, settle, cycles, tolerance, longest=4):
         lead *= 2
 
 
-def tune(ring, folder, vdd, vctrl, slope, settle, cycles, tolerance, tries=8):
-    """Secant search of vctrl for the target frequency, clipped to the control window.
+def tune(ring, folder, vdd, vctrl, slope, settle, cycles, tolerance, known=(), tries=8):
+    """Secant search of vctrl for the target frequency, clipped to the control window. known holds
+    (vctrl, frequency) points already run on this ring.
 
-    Returns vctrl, frequency, spacings and the slope."""
+    Returns vctrl, frequency and spacings."""
     low, high = (share * vdd for share in WINDOW)
     vctrl = float(np.clip(vctrl, low, high))
-    points = []
+    points = list(known)
     for _ in range(tries):
         frequency, steps, _ = settled_run(ring, folder, vdd, vctrl, settle, cycles, tolerance)
         if abs(frequency / TARGET - 1) <= tolerance:
-            return vctrl, frequency, steps, slope
+            return vctrl, frequency, steps
         points.append((vctrl, frequency))
         if len(points) >= 2 and points[-1][0] != points[-2][0]:
             measured = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
@@ -347,13 +348,36 @@ def tune(ring, folder, vdd, vctrl, slope, settle, cycles, tolerance, tries=8):
     raise ngspice.SimulationError(f"vctrl not found for {TARGET / 1e9:g} GHz in {tries} runs (last {points[-1]})")
 
 
+def band_frequencies(measured):
+    """Frequency at vmid of every band: as measured where run, otherwise from a period linear in the band
+    code between bands 0 and 15."""
+    first, last = 1 / measured[0], 1 / measured[BANDS - 1]
+    return {band: measured.get(band, 1 / (first + (last - first) * band / (BANDS - 1))) for band in range(BANDS)}
+
+
+def predict(frequencies, gain, scale, vdd):
+    """Band and vctrl at which a ring running scale times the nominal frequencies reaches the target,
+    the band being the one whose vctrl lies nearest vmid. gain is the relative frequency change a volt."""
+    low, high = (share * vdd for share in WINDOW)
+    options = []
+    for band, frequency in frequencies.items():
+        vctrl = vdd / 2 + (TARGET / (scale * frequency) - 1) / gain
+        if low <= vctrl <= high:
+            options.append((abs(vctrl - vdd / 2), band, vctrl))
+    if not options:
+        raise ngspice.SimulationError(f"no band reaches {TARGET / 1e9:g} GHz inside the control window at "
+                                      f"{scale:.3f} times the nominal frequency")
+    _, band, vctrl = min(options)
+    return band, vctrl
+
+
 def choose_band(cells, folder, vdd, settle, cycles, trim, tolerance):
     """The band of the nominal ring (no offsets) that runs nearest the target at vmid and reaches it
     inside the control window.
 
     The period is taken as linear in the band code to guess a band from the two end bands, and the
-    guess is walked until two neighbours bracket the target. Returns the band, the first vctrl and
-    slope for the search, and every run as (band, vctrl, frequency)."""
+    guess is walked until two neighbours bracket the target. Returns the band, its vctrl for the
+    target, the relative gain a volt and the frequency at vmid of every band."""
     low, high = (share * vdd for share in WINDOW)
     middle = vdd / 2
     runs = []
@@ -389,19 +413,34 @@ def choose_band(cells, folder, vdd, settle, cycles, trim, tolerance):
                                       f"{band} runs at {at(band) / 1e9:.4f} GHz at vmid and {reach / 1e9:.4f} GHz "
                                       f"at {edge:.4f} V")
     slope = (reach - at(band)) / (edge - middle)
-    return band, middle + (TARGET - at(band)) / slope, slope, runs
+    measured = {code: frequency for code, vctrl, frequency in runs if vctrl == middle}
+    return band, middle + (TARGET - at(band)) / slope, slope / at(band), band_frequencies(measured)
+
+
+def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance):
+    """Band, vctrl, frequency and spacings of one seed at the target. The first run is on the nominal
+    band at its vctrl. A seed that misses is moved to the band that the nominal ring, scaled to the
+    seed's frequency, predicts nearest vmid, as the band search would, and its vctrl is then searched."""
+    band, vctrl, gain, frequencies = nominal
+    frequency, steps, _ = settled_run(ring_on(band), folder, vdd, vctrl, settle, cycles, tolerance)
+    if abs(frequency / TARGET - 1) <= tolerance:
+        return band, vctrl, frequency, steps
+    scale = frequency / (frequencies[band] * (1 + gain * (vctrl - vdd / 2)))
+    moved, guess = predict(frequencies, gain, scale, vdd)
+    known = [(vctrl, frequency)] if moved == band else []
+    slope = gain * scale * frequencies[moved]
+    return (moved, *tune(ring_on(moved), folder, vdd, guess, slope, settle, cycles, tolerance, known))
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--samples", type=int, default=20)
     parser.add_argument("--first-seed", type=int, default=1)
-    parser.add_argument("--band", type=int, help="band code; by default the nominal ring's band nearest the target")
     parser.add_argument("--trim", type=int, default=512)
     parser.add_argument("--sigma", type=float, default=SIGMA_VT)
     parser.add_argument("--blocks", default=",".join(BLOCKS), help="blocks that carry mismatch")
     parser.add_argument("--settle", type=int, default=10, help="cycles from release to the measurement")
-    parser.add_argument("--cycles", type=int, default=6, help="cycles averaged")
+    parser.add_argument("--cycles", type=int, default=4, help="cycles averaged")
     parser.add_argument("--tolerance", type=float, default=5e-3, help="frequency and drift tolerance, relative")
     arguments = parser.parse_args()
 
@@ -415,22 +454,20 @@ def main():
 
     began = clock.process_time()
     children = os.times()
-    band = arguments.band
-    vctrl, slope = vdd / 2, 0.8 * TARGET
-    if band is None:
-        band, vctrl, slope, _ = choose_band(cells, folder, vdd, arguments.settle, arguments.cycles, arguments.trim,
-                                            arguments.tolerance)
-        print(f"band {band}, nominal vctrl {vctrl:.4f} V, {slope / 1e9:.3f} GHz/V", flush=True)
-    nominal = vctrl
-    errors, controls = [], []
+    nominal = choose_band(cells, folder, vdd, arguments.settle, arguments.cycles, arguments.trim, arguments.tolerance)
+    print(f"band {nominal[0]}, nominal vctrl {nominal[1]:.4f} V, gain {100 * nominal[2]:.1f}%/V", flush=True)
+    errors, controls, bands = [], [], []
     for seed in range(arguments.first_seed, arguments.first_seed + arguments.samples):
-        ring = Ring(cells, seed, arguments.sigma, band, arguments.trim, arguments.blocks.split(","))
-        vctrl, frequency, steps, slope = tune(ring, folder, vdd, nominal, slope, arguments.settle, arguments.cycles,
+        def ring_on(band):
+            return Ring(cells, seed, arguments.sigma, band, arguments.trim, arguments.blocks.split(","))
+
+        band, vctrl, frequency, steps = place(ring_on, folder, vdd, nominal, arguments.settle, arguments.cycles,
                                               arguments.tolerance)
+        bands.append(band)
         errors.append(steps - 1 / TARGET / PHASES)
         controls.append(vctrl)
         index, worst = worst_departure(steps, 1 / TARGET / PHASES)
-        print(f"seed {seed}: vctrl {vctrl:.4f} V, {frequency / 1e9:.4f} GHz, worst spacing {index} to "
+        print(f"seed {seed}: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.4f} GHz, worst spacing {index} to "
               f"{(index + 1) % PHASES} at {1e12 * worst:+.3f} ps", flush=True)
 
     errors = np.array(errors)
@@ -441,7 +478,9 @@ def main():
     print(f"sigma_ps = {1e12 * np.std(errors - errors.mean(axis=0)):.4g}")
     print(f"systematic_ps = {1e12 * np.max(np.abs(errors.mean(axis=0))):.4g}")
     print(f"samples = {len(errors)}")
-    print(f"band = {band}")
+    print(f"band = {nominal[0]}")
+    print(f"band_min = {min(bands)}")
+    print(f"band_max = {max(bands)}")
     print(f"vctrl_min_v = {min(controls):.4g}")
     print(f"vctrl_max_v = {max(controls):.4g}")
     print(f"cpu_minutes = {cpu / 60:.3g}")

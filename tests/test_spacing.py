@@ -240,11 +240,11 @@ def test_a_ring_that_keeps_drifting_fails(monkeypatch):
 
 
 def test_the_search_lands_inside_the_window(monkeypatch):
-    fake_runs(monkeypatch, lambda vctrl: 4.8e9 + 3.2e9 * (vctrl - 0.35))
-    vctrl, frequency, _, slope = spacing.tune(None, None, 0.7, 0.35, 2e9, 10, 6, 5e-3)
+    runs = fake_runs(monkeypatch, lambda vctrl: 4.8e9 + 3.2e9 * (vctrl - 0.35))
+    vctrl, frequency, _ = spacing.tune(None, None, 0.7, 0.35, 2e9, 10, 6, 5e-3)
     assert abs(frequency / 5.0e9 - 1) <= 5e-3
-    assert 0.245 <= vctrl <= 0.455 and vctrl == pytest.approx(0.4125, abs=0.01)
-    assert slope == pytest.approx(3.2e9)
+    assert vctrl == pytest.approx(0.4125, abs=1e-6)
+    assert [vctrl for vctrl, _ in runs] == pytest.approx([0.35, 0.45, 0.4125])
 
 
 def test_the_search_never_leaves_the_window(monkeypatch):
@@ -276,12 +276,14 @@ def band_ring(monkeypatch, top, spread=1.12):
 
 def test_the_band_brackets_the_target_and_keeps_it_inside_the_window(monkeypatch):
     frequency, runs = band_ring(monkeypatch, 5.3e9, spread=1.6)
-    band, vctrl, slope, _ = spacing.choose_band(None, None, 0.7, 10, 6, 512, 5e-3)
+    band, vctrl, gain, frequencies = spacing.choose_band(None, None, 0.7, 10, 6, 512, 5e-3)
     middle = [frequency(code, 0.35) for code in range(16)]
     best = min(range(16), key=lambda code: abs(middle[code] / 5e9 - 1))
     assert band == best
     assert frequency(band, vctrl) == pytest.approx(5e9, rel=1e-3)
     assert 0.245 <= vctrl <= 0.455
+    assert gain == pytest.approx(0.6, rel=1e-6)
+    assert frequencies == pytest.approx({code: middle[code] for code in range(16)}, rel=1e-9)
     assert len(runs) <= 7
 
 
@@ -292,3 +294,46 @@ def test_no_band_in_reach_fails(monkeypatch):
     band_ring(monkeypatch, 7.0e9, spread=1.05)
     with pytest.raises(spacing.ngspice.SimulationError, match="no band reaches"):
         spacing.choose_band(None, None, 0.7, 10, 6, 512, 5e-3)
+
+
+def test_band_frequencies_fill_in_from_a_period_linear_in_the_code():
+    filled = spacing.band_frequencies({0: 2.5e9, 15: 5.0e9, 9: 4.0e9})
+    assert filled[0] == 2.5e9 and filled[15] == 5.0e9 and filled[9] == 4.0e9
+    assert filled[5] == pytest.approx(1 / (400e-12 - 200e-12 * 5 / 15))
+    assert sorted(filled) == list(range(16))
+    with pytest.raises(KeyError):
+        spacing.band_frequencies({0: 2.5e9, 9: 4.0e9})
+
+
+def test_a_slow_seed_is_predicted_onto_a_faster_band_and_a_fast_one_onto_a_slower():
+    frequencies = {band: 4.0e9 * 1.08 ** (band - 10) for band in range(16)}
+    assert spacing.predict(frequencies, 0.7, 1.0, 0.7) == (13, pytest.approx(0.35 + (5e9 / frequencies[13] - 1) / 0.7))
+    assert spacing.predict(frequencies, 0.7, 0.93, 0.7)[0] == 14
+    assert spacing.predict(frequencies, 0.7, 1.07, 0.7)[0] == 12
+    with pytest.raises(spacing.ngspice.SimulationError, match="no band"):
+        spacing.predict(frequencies, 0.7, 0.5, 0.7)
+
+
+def test_a_seed_on_target_takes_one_run_and_a_slow_one_moves_band(monkeypatch):
+    frequencies = {band: 4.0e9 * 1.08 ** (band - 10) for band in range(16)}
+    vctrl = 0.35 + (5e9 / frequencies[13] - 1) / 0.7
+    nominal = (13, vctrl, 0.7, frequencies)
+    runs = []
+
+    def ring_on(scale):
+        def frequency(band, voltage):
+            return scale * frequencies[band] * (1 + 0.7 * (voltage - 0.35))
+
+        def settled_run(band, folder, vdd, voltage, *rest):
+            runs.append((band, voltage))
+            return frequency(band, voltage), np.full(8, 25e-12), 10
+        monkeypatch.setattr(spacing, "settled_run", settled_run)
+        return lambda band: band
+
+    band, found, frequency, _ = spacing.place(ring_on(1.0), None, 0.7, nominal, 10, 6, 5e-3)
+    assert (band, found) == (13, vctrl) and len(runs) == 1
+
+    runs.clear()
+    band, found, frequency, _ = spacing.place(ring_on(0.92), None, 0.7, nominal, 10, 6, 5e-3)
+    assert band == 14 and runs[0][0] == 13 and runs[-1][0] == 14
+    assert abs(frequency / 5e9 - 1) <= 5e-3 and 0.245 <= found <= 0.455

@@ -386,8 +386,10 @@ def choose_band(cells, folder, vdd, settle, cycles, trim, tolerance):
         for code, voltage, frequency in runs:
             if code == band and voltage == vctrl:
                 return frequency
-        frequency, _, _ = settled_run(Ring(cells, 0, 0.0, band, trim), folder, vdd, vctrl, settle, cycles,
-                                      tolerance)
+
+        # band 0 runs at about half the target, so its span is stretched to hold as many periods
+        span = 3 * cycles if band == 0 else cycles
+        frequency, _, _ = settled_run(Ring(cells, 0, 0.0, band, trim), folder, vdd, vctrl, settle, span, tolerance)
         runs.append((band, vctrl, frequency))
         print(f"nominal ring: band {band} at {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz", flush=True)
         return frequency

@@ -19,7 +19,7 @@ PHASES = 8
 BLOCKS = ("bias", "ring", "band", "trim", "obuf", "tap")
 WINDOW = (0.35, 0.65)          # control window, share of vdd
 BANDS = 16
-RELEASE = 100e-12              # end of the ring's pd pulse
+RELEASE = 50e-12               # end of the ring's pd pulse
 
 # Lane load: 20 fF and one inverter with the drive of four INVx2_ASAP7_75t_R, on its own supply
 LANE_LOAD = """C{name} {node} 0 {{20e-15*cscale}}
@@ -240,7 +240,7 @@ class Ring:
             "Vdd vdd 0 {vdd}",
             "Vlane vlane 0 {vdd}",
             "Vbias_pd bias_pd 0 0",
-            f"Vring_pd ring_pd 0 PWL(0 0 10p 0 30p {{vdd}} {RELEASE - 20e-12:.3g} {{vdd}} {RELEASE:.3g} 0)",
+            f"Vring_pd ring_pd 0 PWL(0 0 10p 0 25p {{vdd}} {RELEASE - 15e-12:.3g} {{vdd}} {RELEASE:.3g} 0)",
             f"Vctrl ctrl_src 0 {vctrl:.6f}",
             "Rctrl ctrl_src vctrl {5e3*rscale}",
             "Cctrl vctrl 0 {1e-12*cscale}",
@@ -269,8 +269,9 @@ class Ring:
 
         # No uic: the bias, the V-to-I and vctrl start at their operating point, and rshunt gives the
         # nodes that only leakage holds a path for it. The operating point is taken with pd low, because
-        # with pd high the trim still feeds vring and the ring settles in its common-mode latch. The
-        # pulse then starts the ring from a differential state.
+        # with pd high the trim still feeds vring and the ring settles in its common-mode latch. A short
+        # pd pulse then starts the ring from a differential state. A longer one pulls pgate to vdd and
+        # leaves pbias and vring settling for several nanoseconds.
         keep = max(RELEASE + lead * period - 2 * period, 0.0)
         lines += [
             ".options method=trap rshunt=1e9",
@@ -441,7 +442,7 @@ def main():
     parser.add_argument("--trim", type=int, default=512)
     parser.add_argument("--sigma", type=float, default=SIGMA_VT)
     parser.add_argument("--blocks", default=",".join(BLOCKS), help="blocks that carry mismatch")
-    parser.add_argument("--settle", type=int, default=10, help="cycles from release to the measurement")
+    parser.add_argument("--settle", type=int, default=6, help="cycles from release to the measurement")
     parser.add_argument("--cycles", type=int, default=4, help="cycles averaged")
     parser.add_argument("--tolerance", type=float, default=5e-3, help="frequency and drift tolerance, relative")
     arguments = parser.parse_args()

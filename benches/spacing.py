@@ -268,10 +268,11 @@ class Ring:
             lines.append(f"Cw_{net} {net} 0 {{cwire}}")
 
         # No uic: the bias, the V-to-I and vctrl start at their operating point, and rshunt gives the
-        # nodes that only leakage holds a path for it. The operating point is taken with pd low, because
-        # with pd high the trim still feeds vring and the ring settles in its common-mode latch. A short
-        # pd pulse then starts the ring from a differential state. A longer one pulls pgate to vdd and
-        # leaves pbias and vring settling for several nanoseconds.
+        # nodes that only leakage holds a path for it. The bias stays on, because it takes far longer to
+        # settle than the run. The trim then feeds vring even while the ring's pd is high, so the
+        # operating point with pd high is the common-mode latch. It is taken with pd low instead, and a
+        # short pd pulse starts the ring from a differential state. A longer pulse pulls pgate to vdd
+        # and leaves pbias and vring settling for several nanoseconds.
         keep = max(RELEASE + lead * period - 2 * period, 0.0)
         lines += [
             ".options method=trap rshunt=1e9",
@@ -325,6 +326,12 @@ def settled_run(ring, folder, vdd, vctrl, settle, cycles, tolerance, longest=4):
         lead *= 2
 
 
+class OutsideWindow(ngspice.SimulationError):
+    def __init__(self, message, faster):
+        super().__init__(message)
+        self.faster = faster  # a faster band is needed
+
+
 def tune(ring, folder, vdd, vctrl, slope, settle, cycles, tolerance, known=(), tries=8):
     """Secant search of vctrl for the target frequency, clipped to the control window. known holds
     (vctrl, frequency) points already run on this ring.
@@ -344,8 +351,8 @@ def tune(ring, folder, vdd, vctrl, slope, settle, cycles, tolerance, known=(), t
                 slope = measured
         vctrl = float(np.clip(vctrl + (TARGET - frequency) / slope, low, high))
         if vctrl == points[-1][0]:
-            raise ngspice.SimulationError(f"{TARGET / 1e9:g} GHz lies outside the control window "
-                                          f"({frequency / 1e9:.4f} GHz at {vctrl:.4f} V)")
+            raise OutsideWindow(f"{TARGET / 1e9:g} GHz lies outside the control window "
+                                f"({frequency / 1e9:.4f} GHz at {vctrl:.4f} V)", frequency < TARGET)
     raise ngspice.SimulationError(f"vctrl not found for {TARGET / 1e9:g} GHz in {tries} runs (last {points[-1]})")
 
 
@@ -423,7 +430,8 @@ def choose_band(cells, folder, vdd, settle, cycles, trim, tolerance):
 def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance):
     """Band, vctrl, frequency and spacings of one seed at the target. The first run is on the nominal
     band at its vctrl. A seed that misses is moved to the band that the nominal ring, scaled to the
-    seed's frequency, predicts nearest vmid, as the band search would, and its vctrl is then searched."""
+    seed's frequency, predicts nearest vmid, as the band search would, and its vctrl is then searched.
+    Where the search ends at a window edge, the seed moves on one band in the same direction."""
     band, vctrl, gain, frequencies = nominal
     frequency, steps, _ = settled_run(ring_on(band), folder, vdd, vctrl, settle, cycles, tolerance)
     if abs(frequency / TARGET - 1) <= tolerance:
@@ -431,8 +439,17 @@ def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance):
     scale = frequency / (frequencies[band] * (1 + gain * (vctrl - vdd / 2)))
     moved, guess = predict(frequencies, gain, scale, vdd)
     known = [(vctrl, frequency)] if moved == band else []
-    slope = gain * scale * frequencies[moved]
-    return (moved, *tune(ring_on(moved), folder, vdd, guess, slope, settle, cycles, tolerance, known))
+    direction = 0
+    while True:
+        try:
+            return (moved, *tune(ring_on(moved), folder, vdd, guess, gain * scale * frequencies[moved], settle,
+                                 cycles, tolerance, known))
+        except OutsideWindow as error:
+            step = 1 if error.faster else -1
+            if direction == -step or not 0 <= moved + step < BANDS:
+                raise
+            print(f"  band {moved}: {error}; band {moved + step} next", flush=True)
+            direction, moved, guess, known = step, moved + step, vdd / 2, []
 
 
 def main():
@@ -442,7 +459,7 @@ def main():
     parser.add_argument("--trim", type=int, default=512)
     parser.add_argument("--sigma", type=float, default=SIGMA_VT)
     parser.add_argument("--blocks", default=",".join(BLOCKS), help="blocks that carry mismatch")
-    parser.add_argument("--settle", type=int, default=6, help="cycles from release to the measurement")
+    parser.add_argument("--settle", type=int, default=5, help="cycles from release to the measurement")
     parser.add_argument("--cycles", type=int, default=4, help="cycles averaged")
     parser.add_argument("--tolerance", type=float, default=5e-3, help="frequency and drift tolerance, relative")
     arguments = parser.parse_args()

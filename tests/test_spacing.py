@@ -337,3 +337,31 @@ def test_a_seed_on_target_takes_one_run_and_a_slow_one_moves_band(monkeypatch):
     band, found, frequency, _ = spacing.place(ring_on(0.92), None, 0.7, nominal, 10, 6, 5e-3)
     assert band == 14 and runs[0][0] == 13 and runs[-1][0] == 14
     assert abs(frequency / 5e9 - 1) <= 5e-3 and 0.245 <= found <= 0.455
+
+
+def test_a_seed_that_reaches_a_window_edge_moves_one_band_on(monkeypatch):
+    frequencies = {band: 4.0e9 * 1.08 ** (band - 10) for band in range(16)}
+    nominal = (13, 0.35 + (5e9 / frequencies[13] - 1) / 0.7, 0.7, frequencies)
+    runs = []
+
+    def settled_run(band, folder, vdd, voltage, *rest):
+        runs.append((band, voltage))
+        return 1.04 * frequencies[band] * (1 + 0.7 * (voltage - 0.35)), np.full(8, 25e-12), 10
+
+    # a prediction two bands too slow
+    monkeypatch.setattr(spacing, "predict", lambda *arguments: (10, 0.35))
+    monkeypatch.setattr(spacing, "settled_run", settled_run)
+    band, found, frequency, _ = spacing.place(lambda band: band, None, 0.7, nominal, 10, 6, 5e-3)
+    assert abs(frequency / 5e9 - 1) <= 5e-3 and 0.245 <= found <= 0.455
+    bands = [code for code, _ in runs]
+    assert bands[0] == 13 and bands[1:] == sorted(bands[1:]) and bands[1] == 10 and band == 12
+    assert frequency == pytest.approx(1.04 * frequencies[12] * (1 + 0.7 * (found - 0.35)))
+
+
+def test_a_seed_that_no_band_reaches_fails(monkeypatch):
+    frequencies = {band: 4.0e9 * 1.08 ** (band - 10) for band in range(16)}
+    nominal = (13, 0.35 + (5e9 / frequencies[13] - 1) / 0.7, 0.7, frequencies)
+    monkeypatch.setattr(spacing, "settled_run", lambda band, folder, vdd, voltage, *rest:
+                        (0.7 * frequencies[band] * (1 + 0.7 * (voltage - 0.35)), np.full(8, 25e-12), 10))
+    with pytest.raises(spacing.ngspice.SimulationError, match="no band"):
+        spacing.place(lambda band: band, None, 0.7, nominal, 10, 6, 5e-3)

@@ -488,7 +488,8 @@ def main():
         controls.append(vctrl)
         index, worst = worst_departure(steps, 1 / TARGET / PHASES)
         print(f"seed {seed}: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.4f} GHz, worst spacing {index} to "
-              f"{(index + 1) % PHASES} at {1e12 * worst:+.3f} ps", flush=True)
+              f"{(index + 1) % PHASES} at {1e12 * worst:+.3f} ps; spacings (ps) "
+              + " ".join(f"{1e12 * step:.3f}" for step in steps), flush=True)
 
     errors = np.array(errors)
     finished = os.times()

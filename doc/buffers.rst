@@ -90,15 +90,31 @@ benches/spacing.py builds the bias, ring, band bank and trim with eight phase bu
 each buffer with its lane load and each tap with 3 fF for the divide-by-two clock input. Every device
 of those blocks is written as its own instance with a ``delvtrand`` drawn from a normal distribution
 of 15 mV, by ``numpy.random.default_rng(seed)`` in a fixed order, seeds 1 to 20. The spacings are
-taken between rising edges of the buffer outputs at ``vdd``/2 and averaged over 6 cycles after 8
-cycles of settling.
+taken between rising edges of the buffer outputs at ``vdd``/2 and averaged over 4 cycles. The trim
+stays at 512, so the spacings are untrimmed.
 
-The band is the one whose nominal ring (no offsets) runs nearest 5.0 GHz at ``vmid``, found by
-bisection on the band code, and the trim stays at 512. For each seed ``vctrl`` is set by a secant
-search to 5.0 GHz within 0.5%, starting from the last seed's value, and the spacings are scaled by
-the measured frequency over 5.0 GHz. Every run starts from initial conditions with the ring supply
-preset to its last settled value, because the supply takes tens of cycles to settle and the
-operating point with the ring's preset asserted does not always converge.
+Every run starts from the operating point with ``rshunt=1e9``, never from initial conditions, so the
+bias, the V-to-I and ``vctrl`` start where they settle. The bias stays on throughout. With the bias on,
+the trim feeds ``vring`` even while the ring's pd is high, and the operating point with pd high is the
+common-mode latch of the even loop, from which the ring never starts. We therefore take the operating
+point with pd low and pulse pd for about 20 ps, which starts the ring from a differential state. A
+pulse of 250 ps pulls the local bias copy to ``vdd`` and leaves the frequency settling for about 3 ns.
+
+The frequency is read only after 5 cycles of 5.0 GHz from the release. A run whose frequency differs
+by more than the tolerance (0.5%) between the two halves of its measured span is thrown away and
+repeated with twice the lead, and the bench fails if the ring still drifts after four times the lead.
+
+The band is chosen on the nominal ring (no offsets). Bands 0 and 15 are run at ``vmid``, a band is
+guessed from a period linear in the band code, and the guess is walked until two neighbours bracket
+5.0 GHz. The one nearer 5.0 GHz at ``vmid`` is kept only if 5.0 GHz lies inside the control window
+(0.35 to 0.65 of ``vdd``) on its own runs, and the bench fails otherwise.
+
+Mismatch moves the ring's frequency by several percent, so a seed is placed as the band search would
+place it. Its first run is on the nominal band at the nominal ``vctrl``. A seed that misses 5.0 GHz by
+more than 0.5% moves to the band that the nominal ring, scaled to the seed's frequency, puts nearest
+``vmid``, and ``vctrl`` is then found by a secant search clipped to the window. A search that ends at a
+window edge moves the seed one band on in the same direction, and the bench fails when no band is
+left. The spacings are scaled by the measured frequency over 5.0 GHz.
 
 ================================ ====================================================================
 figure                           meaning
@@ -106,7 +122,9 @@ figure                           meaning
 ``error_ps``                     worst departure from 25 ps over every seed and adjacent spacing
 ``sigma_ps``                     standard deviation of the spacing errors about their per-spacing mean
 ``systematic_ps``                largest per-spacing mean error over the seeds
-``samples``, ``band``            seeds run and the band used
+``samples``                      seeds run
+``band``                         band of the nominal ring
+``band_min``, ``band_max``       range of the bands that the seeds used
 ``vctrl_min_v``, ``vctrl_max_v`` range of the tuned control voltage
 ``cpu_minutes``                  CPU time of the whole run, ngspice included
 ================================ ====================================================================
@@ -120,26 +138,37 @@ use M devices.
 Results
 ~~~~~~~
 
-The ring, band and trim were still being sized while these runs were made, and the ring at that time
-did not reach 5.0 GHz at ss with the present buffer load (band 15 gave 4.46 GHz at ``vmid`` and
-4.78 GHz at 0.632 V, so the bench stopped with an error). The buffer contribution was therefore measured on a stand-in: the ring and trim
-netlists as they stood earlier in the day, with the ring's fixed supply source raised from 24 to 96
-fins so that band 15 runs near 5.0 GHz. Offsets were applied to the buffers and taps only
-(``--blocks obuf,tap``), and the tolerance was widened to 3% because this ring's gain is low. Its
-runs landed at 4.85 to 4.89 GHz and were scaled to 5.0 GHz.
+These runs used the ring, band bank and trim of the commit 9b4b419 (schematic, every block on
+transistors). At ss and 125 C the nominal ring runs at 2.31 GHz on band 0 and 5.75 GHz on band 15 at
+``vmid``. The bench picked band 13 (4.86 GHz at ``vmid``, 5.22 GHz at 0.65 of ``vdd``, 74%/V), with
+5.0 GHz at 0.372 V.
 
-=============================== ==========
+The sign-off run of the bench at ss stopped at its 40-minute limit after 16 of the 20 seeds, so it
+gave no figure. Seeds 17 to 20 were then run alone with the same script and corner. Each seed took one
+to three searches and about 2.5 CPU-minutes, and the nominal ring took about 4.5.
+
+=============================== ========================================================
 figure (schematic, ss, 125 C)   value
-=============================== ==========
-``error_ps``                    1.74
-``sigma_ps``                    0.56
-``systematic_ps``               0.21
-``samples``                     20
-``cpu_minutes``                 14.2
-=============================== ==========
+=============================== ========================================================
+worst spacing error             +18.4 ps (seed 12, band 15, spacing 2 to 3)
+seeds within 2.5 ps             2 of 16
+bands used by the seeds         12 to 15 (nominal 13)
+``vctrl`` at 5.0 GHz            0.274 to 0.384 V
+=============================== ========================================================
 
-The buffers alone use 1.74 ps of the specification's 2.5 ps. With the first buffer version, two
-seeds with every block carrying offsets (on an earlier ring) gave 4.9 and 6.0 ps, while three seeds
-with offsets on the buffers and taps alone gave 3.2 to 3.9 ps. The rest comes from the ring, whose
-stage devices are single instances. The whole bench, with every block carrying offsets on the final
-ring, has not been run yet.
+The row fails by a wide margin. The spacings of a bad seed alternate (40, 9, 42, 10, 42, 11, 38 and
+10 ps for seed 12 at 5.03 GHz). Its even nodes (``n0``, ``n2``, ``n4``, ``n6``) settle at a mean of
+0.250 V and its odd nodes at 0.156 V within about 1 ns of release, while the nominal ring at the same
+band and ``vctrl`` keeps both at 0.233 V. Mismatch thus pulls the ring partly into the common-mode
+latch of its even loop, which the cross-coupled pairs (a quarter of a stage) do not hold off. The
+differential crossings of the ring nodes themselves are off by up to 3 ps, and the buffers turn the
+90 mV of common-mode difference between odd and even pairs into the rest, because each input
+inverter trips on its own node.
+
+Mismatch also moves the frequency. On seed 1 at band 13 and 0.379 V, offsets on every block gave
+4.66 GHz against 5.00 GHz nominal. Offsets on the ring alone gave 4.64 GHz, on the trim alone 4.74
+GHz and on the bias alone 5.27 GHz. The seeds needed bands 12 to 15, and seeds that land on band 15
+have no band left above them.
+
+An earlier run on a stand-in ring, with offsets on the buffers and taps alone, gave 1.74 ps
+(``sigma_ps`` 0.56 ps, ``systematic_ps`` 0.21 ps, 20 seeds).

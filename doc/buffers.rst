@@ -98,7 +98,7 @@ bias, the V-to-I and ``vctrl`` start where they settle. The bias stays on throug
 the trim feeds ``vring`` even while the ring's pd is high, and the operating point with pd high is the
 common-mode latch of the even loop, from which the ring never starts. We therefore take the operating
 point with pd low and pulse pd for about 20 ps, which starts the ring from a differential state. A
-pulse of 250 ps pulls the local bias copy to ``vdd`` and leaves the frequency settling for about 3 ns.
+pulse of 80 ps pulls the local bias copy to ``vdd`` and leaves the frequency settling for about 3 ns.
 
 The frequency is read only after 5 cycles of 5.0 GHz from the release. A run whose frequency differs
 by more than the tolerance (0.5%) between the two halves of its measured span is thrown away and
@@ -144,16 +144,18 @@ transistors). At ss and 125 C the nominal ring runs at 2.31 GHz on band 0 and 5.
 5.0 GHz at 0.372 V.
 
 The sign-off run of the bench at ss stopped at its 40-minute limit after 16 of the 20 seeds, so it
-gave no figure. Seeds 17 to 20 were then run alone with the same script and corner. Each seed took one
-to three searches and about 2.5 CPU-minutes, and the nominal ring took about 4.5.
+gave no figure. Seeds 17 to 20 were then run with the same script and corner outside sign-off. Each
+seed took one to three searches and about 2 to 2.5 CPU-minutes, and the nominal ring about 4, so the
+whole bench needs about 50 CPU-minutes.
 
 =============================== ========================================================
 figure (schematic, ss, 125 C)   value
 =============================== ========================================================
 worst spacing error             +18.4 ps (seed 12, band 15, spacing 2 to 3)
-seeds within 2.5 ps             2 of 16
+seeds within 2.5 ps             2 of 19
+seed 19                         0.80 of the nominal frequency, no band reaches 5.0 GHz
 bands used by the seeds         12 to 15 (nominal 13)
-``vctrl`` at 5.0 GHz            0.274 to 0.384 V
+``vctrl`` at 5.0 GHz            0.255 to 0.384 V
 =============================== ========================================================
 
 The row fails by a wide margin. The spacings of a bad seed alternate (40, 9, 42, 10, 42, 11, 38 and

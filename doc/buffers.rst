@@ -165,7 +165,10 @@ band and ``vctrl`` keeps both at 0.233 V. Mismatch thus pulls the ring partly in
 latch of its even loop, which the cross-coupled pairs (a quarter of a stage) do not hold off. The
 differential crossings of the ring nodes themselves are off by up to 3 ps, and the buffers turn the
 90 mV of common-mode difference between odd and even pairs into the rest, because each input
-inverter trips on its own node.
+inverter trips on its own node. Single runs of seed 12 (band 15, 0.35 V) split the cause. With offsets
+on the ring and band bank alone, the nodes split by the same 90 mV and the spacings run from 5 to 44
+ps. With offsets on the buffers and taps alone, the ring's crossings stay within 0.05 ps of 25 ps and
+the buffers give 23.7 to 27.5 ps.
 
 Mismatch also moves the frequency. On seed 1 at band 13 and 0.379 V, offsets on every block gave
 4.66 GHz against 5.00 GHz nominal. Offsets on the ring alone gave 4.64 GHz, on the trim alone 4.74

@@ -179,3 +179,189 @@ def test_charge_capacitance_refuses_a_garbled_record():
         spacing.charge_capacitance(time, current, np.array([500e-12]), PERIOD, 0.5)
     with pytest.raises(MeasureError):
         spacing.charge_capacitance(time, current[:400], np.array([500e-12]), PERIOD, 0.5)
+
+
+# DRIFT
+
+def test_drift_of_a_ring_that_speeds_up():
+    edges = np.cumsum([0.0] + [200e-12] * 3 + [199e-12] * 3)
+    assert spacing.drift(edges) == pytest.approx(200 / 199 - 1, rel=1e-6)
+
+
+def test_drift_of_a_ring_that_slows_down_is_negative():
+    edges = np.cumsum([0.0] + [199e-12] * 3 + [200e-12] * 3)
+    assert spacing.drift(edges) == pytest.approx(199 / 200 - 1, rel=1e-6)
+
+
+def test_drift_leaves_out_the_middle_period_of_an_odd_count():
+    edges = np.cumsum([0.0, 200e-12, 200e-12, 150e-12, 210e-12, 210e-12])
+    assert spacing.drift(edges) == pytest.approx(200 / 210 - 1, rel=1e-6)
+    assert spacing.drift(np.arange(9) * 200e-12) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_drift_refuses_a_garbled_record():
+    for edges in ([], [0.0, 200e-12], [0.0, 200e-12, np.nan, 600e-12], [0.0, 400e-12, 200e-12, 600e-12],
+                  np.zeros((2, 4))):
+        with pytest.raises(MeasureError):
+            spacing.drift(edges)
+
+
+# SEARCH
+
+def fake_runs(monkeypatch, frequency_at, drifts=None):
+    """settled_run's simulate and measure_run replaced by a ring whose frequency follows frequency_at(vctrl)
+    and whose drift comes from the list drifts, one value a run."""
+    runs = []
+
+    def simulate(ring, vctrl, lead, cycles, folder):
+        runs.append((vctrl, lead))
+
+    def measure_run(folder, name, vdd, start):
+        change = drifts.pop(0) if drifts else 0.0
+        return frequency_at(runs[-1][0]), change, np.full(8, 25e-12), 0.45
+
+    monkeypatch.setattr(spacing, "simulate", simulate)
+    monkeypatch.setattr(spacing, "measure_run", measure_run)
+    return runs
+
+
+def test_a_drifting_run_is_repeated_longer_and_never_used(monkeypatch):
+    runs = fake_runs(monkeypatch, lambda vctrl: 5.0e9, drifts=[0.02, 0.004])
+    frequency, _, lead = spacing.settled_run(None, None, 0.7, 0.35, 10, 6, 5e-3)
+    assert [lead for _, lead in runs] == [10, 20]
+    assert lead == 20 and frequency == 5.0e9
+
+
+def test_a_ring_that_keeps_drifting_fails(monkeypatch):
+    runs = fake_runs(monkeypatch, lambda vctrl: 5.0e9, drifts=[-0.01] * 5)
+    with pytest.raises(spacing.ngspice.SimulationError, match="drifts"):
+        spacing.settled_run(None, None, 0.7, 0.35, 10, 6, 5e-3)
+    assert [lead for _, lead in runs] == [10, 20, 40]
+
+
+def test_the_search_lands_inside_the_window(monkeypatch):
+    runs = fake_runs(monkeypatch, lambda vctrl: 4.8e9 + 3.2e9 * (vctrl - 0.35))
+    vctrl, frequency, _ = spacing.tune(None, None, 0.7, 0.35, 2e9, 10, 6, 5e-3)
+    assert abs(frequency / 5.0e9 - 1) <= 5e-3
+    assert vctrl == pytest.approx(0.4125, abs=1e-6)
+    assert [vctrl for vctrl, _ in runs] == pytest.approx([0.35, 0.45, 0.4125])
+
+
+def test_the_search_never_leaves_the_window(monkeypatch):
+    runs = fake_runs(monkeypatch, lambda vctrl: 4.5e9 + 1e9 * (vctrl - 0.35))
+    with pytest.raises(spacing.ngspice.SimulationError, match="outside the control window"):
+        spacing.tune(None, None, 0.7, 0.35, 1e9, 10, 6, 5e-3)
+    assert max(vctrl for vctrl, _ in runs) == pytest.approx(0.65 * 0.7)
+    runs = fake_runs(monkeypatch, lambda vctrl: 5.6e9 + 1e9 * (vctrl - 0.35))
+    with pytest.raises(spacing.ngspice.SimulationError, match="outside the control window"):
+        spacing.tune(None, None, 0.7, 0.6, 1e9, 10, 6, 5e-3)
+    assert min(vctrl for vctrl, _ in runs) == pytest.approx(0.35 * 0.7)
+    assert runs[0][0] == pytest.approx(0.455)
+
+
+def band_ring(monkeypatch, top, spread=1.12):
+    """A nominal ring whose period is linear in the band code (band 15 runs at top at vmid) and whose
+    frequency rises 60% a volt of vctrl."""
+    def frequency(band, vctrl):
+        period = 1 / top * (1 + (spread - 1) * (15 - band) / 15)
+        return (1 + 0.6 * (vctrl - 0.35)) / period
+
+    runs = []
+    monkeypatch.setattr(spacing, "Ring", lambda cells, seed, sigma, band, trim: band)
+    monkeypatch.setattr(spacing, "settled_run",
+                        lambda band, folder, vdd, vctrl, *rest: runs.append((band, vctrl)) or
+                        (frequency(band, vctrl), None, 10))
+    return frequency, runs
+
+
+def test_the_band_brackets_the_target_and_keeps_it_inside_the_window(monkeypatch):
+    frequency, runs = band_ring(monkeypatch, 5.3e9, spread=1.6)
+    band, vctrl, gain, frequencies = spacing.choose_band(None, None, 0.7, 10, 6, 512, 5e-3)
+    middle = [frequency(code, 0.35) for code in range(16)]
+    best = min(range(16), key=lambda code: abs(middle[code] / 5e9 - 1))
+    assert band == best
+    assert frequency(band, vctrl) == pytest.approx(5e9, rel=1e-3)
+    assert 0.245 <= vctrl <= 0.455
+    assert gain == pytest.approx(0.6, rel=1e-6)
+    assert frequencies == pytest.approx({code: middle[code] for code in range(16)}, rel=1e-9)
+    assert len(runs) <= 7
+
+
+def test_no_band_in_reach_fails(monkeypatch):
+    band_ring(monkeypatch, 4.5e9)
+    with pytest.raises(spacing.ngspice.SimulationError, match="no band reaches"):
+        spacing.choose_band(None, None, 0.7, 10, 6, 512, 5e-3)
+    band_ring(monkeypatch, 7.0e9, spread=1.05)
+    with pytest.raises(spacing.ngspice.SimulationError, match="no band reaches"):
+        spacing.choose_band(None, None, 0.7, 10, 6, 512, 5e-3)
+
+
+def test_band_frequencies_fill_in_from_a_period_linear_in_the_code():
+    filled = spacing.band_frequencies({0: 2.5e9, 15: 5.0e9, 9: 4.0e9})
+    assert filled[0] == 2.5e9 and filled[15] == 5.0e9 and filled[9] == 4.0e9
+    assert filled[5] == pytest.approx(1 / (400e-12 - 200e-12 * 5 / 15))
+    assert sorted(filled) == list(range(16))
+    with pytest.raises(KeyError):
+        spacing.band_frequencies({0: 2.5e9, 9: 4.0e9})
+
+
+def test_a_slow_seed_is_predicted_onto_a_faster_band_and_a_fast_one_onto_a_slower():
+    frequencies = {band: 4.0e9 * 1.08 ** (band - 10) for band in range(16)}
+    assert spacing.predict(frequencies, 0.7, 1.0, 0.7) == (13, pytest.approx(0.35 + (5e9 / frequencies[13] - 1) / 0.7))
+    assert spacing.predict(frequencies, 0.7, 0.93, 0.7)[0] == 14
+    assert spacing.predict(frequencies, 0.7, 1.07, 0.7)[0] == 12
+    with pytest.raises(spacing.ngspice.SimulationError, match="no band"):
+        spacing.predict(frequencies, 0.7, 0.5, 0.7)
+
+
+def test_a_seed_on_target_takes_one_run_and_a_slow_one_moves_band(monkeypatch):
+    frequencies = {band: 4.0e9 * 1.08 ** (band - 10) for band in range(16)}
+    vctrl = 0.35 + (5e9 / frequencies[13] - 1) / 0.7
+    nominal = (13, vctrl, 0.7, frequencies)
+    runs = []
+
+    def ring_on(scale):
+        def frequency(band, voltage):
+            return scale * frequencies[band] * (1 + 0.7 * (voltage - 0.35))
+
+        def settled_run(band, folder, vdd, voltage, *rest):
+            runs.append((band, voltage))
+            return frequency(band, voltage), np.full(8, 25e-12), 10
+        monkeypatch.setattr(spacing, "settled_run", settled_run)
+        return lambda band: band
+
+    band, found, frequency, _ = spacing.place(ring_on(1.0), None, 0.7, nominal, 10, 6, 5e-3)
+    assert (band, found) == (13, vctrl) and len(runs) == 1
+
+    runs.clear()
+    band, found, frequency, _ = spacing.place(ring_on(0.92), None, 0.7, nominal, 10, 6, 5e-3)
+    assert band == 14 and runs[0][0] == 13 and runs[-1][0] == 14
+    assert abs(frequency / 5e9 - 1) <= 5e-3 and 0.245 <= found <= 0.455
+
+
+def test_a_seed_that_reaches_a_window_edge_moves_one_band_on(monkeypatch):
+    frequencies = {band: 4.0e9 * 1.08 ** (band - 10) for band in range(16)}
+    nominal = (13, 0.35 + (5e9 / frequencies[13] - 1) / 0.7, 0.7, frequencies)
+    runs = []
+
+    def settled_run(band, folder, vdd, voltage, *rest):
+        runs.append((band, voltage))
+        return 1.04 * frequencies[band] * (1 + 0.7 * (voltage - 0.35)), np.full(8, 25e-12), 10
+
+    # a prediction two bands too slow
+    monkeypatch.setattr(spacing, "predict", lambda *arguments: (10, 0.35))
+    monkeypatch.setattr(spacing, "settled_run", settled_run)
+    band, found, frequency, _ = spacing.place(lambda band: band, None, 0.7, nominal, 10, 6, 5e-3)
+    assert abs(frequency / 5e9 - 1) <= 5e-3 and 0.245 <= found <= 0.455
+    bands = [code for code, _ in runs]
+    assert bands[0] == 13 and bands[1:] == sorted(bands[1:]) and bands[1] == 10 and band == 12
+    assert frequency == pytest.approx(1.04 * frequencies[12] * (1 + 0.7 * (found - 0.35)))
+
+
+def test_a_seed_that_no_band_reaches_fails(monkeypatch):
+    frequencies = {band: 4.0e9 * 1.08 ** (band - 10) for band in range(16)}
+    nominal = (13, 0.35 + (5e9 / frequencies[13] - 1) / 0.7, 0.7, frequencies)
+    monkeypatch.setattr(spacing, "settled_run", lambda band, folder, vdd, voltage, *rest:
+                        (0.7 * frequencies[band] * (1 + 0.7 * (voltage - 0.35)), np.full(8, 25e-12), 10))
+    with pytest.raises(spacing.ngspice.SimulationError, match="no band"):
+        spacing.place(lambda band: band, None, 0.7, nominal, 10, 6, 5e-3)

@@ -1,6 +1,7 @@
 """Adjacent phase spacing at 5.0 GHz over a mismatch run of the ring, its buffers and its taps."""
 
 import argparse
+from concurrent.futures import ThreadPoolExecutor
 import os
 import re
 import sys
@@ -462,6 +463,7 @@ def main():
     parser.add_argument("--settle", type=int, default=5, help="cycles from release to the measurement")
     parser.add_argument("--cycles", type=int, default=4, help="cycles averaged")
     parser.add_argument("--tolerance", type=float, default=5e-3, help="frequency and drift tolerance, relative")
+    parser.add_argument("--workers", type=int, default=4, help="seeds run at once, one ngspice thread each")
     arguments = parser.parse_args()
 
     folder, _, netlist = ngspice.environment()
@@ -476,13 +478,26 @@ def main():
     children = os.times()
     nominal = choose_band(cells, folder, vdd, arguments.settle, arguments.cycles, arguments.trim, arguments.tolerance)
     print(f"band {nominal[0]}, nominal vctrl {nominal[1]:.4f} V, gain {100 * nominal[2]:.1f}%/V", flush=True)
-    errors, controls, bands = [], [], []
-    for seed in range(arguments.first_seed, arguments.first_seed + arguments.samples):
+    # Seeds are independent, so they run as parallel workers, each in its own folder with one ngspice thread
+    def run_seed(seed):
         def ring_on(band):
             return Ring(cells, seed, arguments.sigma, band, arguments.trim, arguments.blocks.split(","))
 
-        band, vctrl, frequency, steps = place(ring_on, folder, vdd, nominal, arguments.settle, arguments.cycles,
-                                              arguments.tolerance)
+        place_folder = folder / f"seed{seed}"
+        place_folder.mkdir(exist_ok=True)
+        return place(ring_on, place_folder, vdd, nominal, arguments.settle, arguments.cycles, arguments.tolerance)
+
+    seeds = list(range(arguments.first_seed, arguments.first_seed + arguments.samples))
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+        results = {seed: pool.submit(run_seed, seed) for seed in seeds}
+    errors, controls, bands, failed = [], [], [], []
+    for seed, result in results.items():
+        try:
+            band, vctrl, frequency, steps = result.result()
+        except (ngspice.SimulationError, measure.MeasureError) as error:
+            failed.append(seed)
+            print(f"seed {seed}: not placed: {error}", flush=True)
+            continue
         bands.append(band)
         errors.append(steps - 1 / TARGET / PHASES)
         controls.append(vctrl)
@@ -490,6 +505,10 @@ def main():
         print(f"seed {seed}: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.4f} GHz, worst spacing {index} to "
               f"{(index + 1) % PHASES} at {1e12 * worst:+.3f} ps; spacings (ps) "
               + " ".join(f"{1e12 * step:.3f}" for step in steps), flush=True)
+    if failed:
+        worst_placed = max(np.max(np.abs(error)) for error in errors) if errors else float("nan")
+        raise ngspice.SimulationError(f"seeds {failed} found no band and vctrl for {TARGET / 1e9:g} GHz, so the run "
+                                      f"has no figure; the {len(errors)} placed seeds reach {1e12 * worst_placed:.3g} ps")
 
     errors = np.array(errors)
     finished = os.times()

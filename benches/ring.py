@@ -1,5 +1,4 @@
 import os
-import re
 import sys
 import time
 from pathlib import Path
@@ -13,10 +12,14 @@ BANDS = 16
 TRIM_MID = 512
 WINDOW = 0.15                 # control window half-width, share of vdd
 SOURCE_OHMS = 5e3             # loop filter resistor in front of vctrl
-SETTLE = 0.15e-9              # after each band or vctrl step
-GATE = 0.45e-9                # frequency gate of each segment
-SLOW_BANDS = 6                # bands with a doubled gate
-STEP_UA = 20.0                # known current step into vring for df/dI
+SETTLE = 0.06e-9              # after each band step
+STEP_SETTLE = 0.2e-9          # after each step of the test current
+VCTRL_SETTLE = 0.6e-9         # whole segment after each vctrl step
+SLOWEST_HZ = 1.8e9            # floor for band 0 at vlo, ss and 125 C
+BAND_SPREAD = 2.2             # floor for band 15 over band 0 at one vctrl
+GATE_PERIODS = 1.5            # periods of a band's floor in its gate
+STEP_UA = 40.0                # known current step into vring for df/dI
+STEPS = (2e-12, 1.5e-12)      # largest time step, then the retry after a stall
 
 
 # CIRCUIT
@@ -32,9 +35,10 @@ def bits(band):
     return [(band >> k) & 1 for k in range(4)]
 
 
-def circuit(band_sources, trim_code, vctrl_source, pd_source="0", inject="0", bias_pd="0"):
+def circuit(band_sources, trim_code, vctrl_source, pd_source="0", inject="0", bias_pd="0", loads=True):
     """The ring with its band bank, trim DAC, bias, buffers, taps and loads, fed by the given sources.
-    inject is the source of a test current into vring, and bias_pd drives the bias block's pd."""
+    inject is the source of a test current into vring, and bias_pd drives the bias block's pd.
+    Without loads the buffers, taps and divider are left out, which only a DC supply figure allows."""
     therm, binary = trim_lines(trim_code)
     nodes = " ".join(f"n{k}" for k in range(8))
     lines = [
@@ -59,6 +63,10 @@ def circuit(band_sources, trim_code, vctrl_source, pd_source="0", inject="0", bi
     for k in range(5):
         lines.append(f"Vbin{k} bin{k} 0 {'{vdd}' if binary[k] else 0}")
 
+    if not loads:
+        lines += [f"Cw_{net} {net} 0 {{cwire}}" for net in ("vctrl", "nbias", "pbias", "icp_ref")]
+        return "\n".join(lines) + "\n"
+
     # phase buffers with their lane loads
     for k in range(8):
         lines += [f"Xobuf{k} n{k} n{(k + 4) % 8} lane{k} vdd 0 kobring_obuf",
@@ -81,15 +89,18 @@ def circuit(band_sources, trim_code, vctrl_source, pd_source="0", inject="0", bi
 
 # STEPPED TRANSIENT
 def plan(vdd, bands=range(BANDS)):
-    """Segments as (band, vctrl, weight) with vctrl held while the band steps: band 15 at vmid twice
-    (start-up, then the gain point with a current step into vring), the bands down at vhi, then up at
-    vlo. Each vctrl change is held for two segments, because the V-to-I mirror settles slowly."""
+    """Segments as (band, vctrl, kind) with vctrl held while the band steps: band 15 at vmid for
+    start-up, the bands down at vhi and up at vlo, then band 15 at vmid again, off, on and off for
+    a current step into vring. The gain is read last, because the ring's supply current drifts
+    for nanoseconds after pd falls. A segment after each vctrl change is discarded, because the
+    V-to-I mirror settles slowly."""
     vmid, half = vdd / 2, WINDOW * vdd
-    top = max(bands)
-    segments = [(top, vmid, "start"), (top, vmid, "mid"), (top, vmid, "gain"), (top, vmid + half, "settle")]
+    top, bottom = max(bands), min(bands)
+    segments = [(top, vmid, "start"), (top, vmid + half, "settle")]
     segments += [(band, vmid + half, "high") for band in sorted(bands, reverse=True)]
-    segments.append((min(bands), vmid - half, "settle"))
+    segments.append((bottom, vmid - half, "settle"))
     segments += [(band, vmid - half, "low") for band in sorted(bands)]
+    segments += [(top, vmid, "settle"), (top, vmid, "mid"), (top, vmid, "step"), (top, vmid, "after")]
     return segments
 
 
@@ -104,21 +115,44 @@ def pwl(levels, bounds, edge=20e-12):
     return "pwl(" + " ".join(f"{t:.4g} {v:.6g}" for t, v in points) + ")"
 
 
+def floor_frequency(band):
+    """Lowest frequency expected of a band at ss and 125 C. The period is taken as linear in the
+    band code, as it is for a binary bank on a current-fed ring, between band 0 at SLOWEST_HZ and
+    band 15 at BAND_SPREAD times that."""
+    if not 0 <= band < BANDS:
+        raise ValueError(f"band {band} is outside 0..{BANDS - 1}")
+    share = band / (BANDS - 1)
+    return SLOWEST_HZ / (1 - share * (1 - 1 / BAND_SPREAD))
+
+
 def gate(band):
-    """Frequency gate of a band's segment: the slow bands get a longer one, so that every gate holds
-    at least one whole period at ss and 125 C."""
-    return 2 * GATE if band < SLOW_BANDS else GATE
+    """Frequency gate of a band's segment, GATE_PERIODS periods of its floor frequency."""
+    return GATE_PERIODS / floor_frequency(band)
 
 
 def boundaries(segments, start):
-    """End time of every segment, each SETTLE plus its band's gate long."""
-    return list(start + np.cumsum([SETTLE + gate(band) for band, *_ in segments]))
+    """End time of every segment. A band's segment settles briefly and then holds its gate, the
+    segments of the current step settle longer, and a segment after a vctrl change is
+    VCTRL_SETTLE long."""
+    lengths = []
+    for band, _, kind in segments:
+        if kind == "settle":
+            lengths.append(VCTRL_SETTLE)
+        else:
+            lengths.append((STEP_SETTLE if kind in ("mid", "step", "after") else SETTLE) + gate(band))
+    return list(start + np.cumsum(lengths))
 
 
-def segment_frequencies(time, n0, n4, ends, gates):
-    """Mean frequency of the n0 - n4 difference over whole half-periods in the last gates[k] before
-    ends[k]. Both crossings are used, so a short gate still holds several half-periods."""
-    frequencies = []
+def gates(segments):
+    """Frequency gate of every segment, which ends with the segment."""
+    return [VCTRL_SETTLE if kind == "settle" else gate(band) for band, _, kind in segments]
+
+
+def segment_frequencies(time, n0, n4, ends, gates, centres=False):
+    """Mean frequency of the n0 - n4 difference over whole periods in the last gates[k] before
+    ends[k]. Both crossings are used, so a short gate still holds several half-periods. With
+    centres, the midpoint of the edges used in each segment is returned as well."""
+    frequencies, middles = [], []
     for k, (end, length) in enumerate(zip(ends, gates)):
         window = (time >= end - length) & (time <= end)
         edges = measure.crossings(time[window], (n0 - n4)[window], 0.0, "both")
@@ -127,6 +161,9 @@ def segment_frequencies(time, n0, n4, ends, gates):
         # whole periods only, so that an unequal duty cycle does not bias the result
         edges = edges[:edges.size - (edges.size - 1) % 2]
         frequencies.append((edges.size - 1) / (2 * (edges[-1] - edges[0])))
+        middles.append((edges[0] + edges[-1]) / 2)
+    if centres:
+        return np.array(frequencies), np.array(middles)
     return np.array(frequencies)
 
 
@@ -164,6 +201,30 @@ def overlap(low, high):
         raise measure.MeasureError("a band's frequency does not rise with vctrl")
     shares = [(high[b] - low[b + 1]) / min(span[b], span[b + 1]) for b in range(low.size - 1)]
     return 100 * min(shares)
+
+
+def ring_gain(frequencies, centres, step):
+    """Relative gain df/dI / f (1/A) from three settled segments: off, on with a current step into
+    vring, and off again. The drift is taken out by interpolating the off segments to the centre
+    of the on segment. A drift across the step larger than the step's own effect means the
+    segments had not settled."""
+    frequencies, centres = np.asarray(frequencies, float), np.asarray(centres, float)
+    if frequencies.shape != (3,) or centres.shape != (3,) or not np.all(np.isfinite(frequencies)) \
+            or not np.all(np.isfinite(centres)) or not np.isfinite(step) or step == 0:
+        raise measure.MeasureError("the gain needs three frequencies, their times and a current step")
+    if np.any(frequencies <= 0) or not centres[0] < centres[1] < centres[2]:
+        raise measure.MeasureError("the gain segments must hold positive frequencies in time order")
+    before, during, after = frequencies
+    share = (centres[1] - centres[0]) / (centres[2] - centres[0])
+    base = before + share * (after - before)
+    effect = during - base
+    if abs(after - before) > abs(effect):
+        raise measure.MeasureError(f"drift across the step ({100 * (after / before - 1):+.3f}%) exceeds its "
+                                   f"effect ({100 * effect / base:+.3f}%)")
+    gain = effect / step / base
+    if not gain > 0:
+        raise measure.MeasureError("the ring did not speed up with the current step")
+    return gain
 
 
 def trim_step(currents, gain):
@@ -212,94 +273,148 @@ def read_dac(path):
 
 
 # BENCH
-def run_bands(vdd):
-    """The stepped transient of plan(). Returns the segments, their frequencies, the start-up time,
-    the ring and trim power at band 15 and vmid, and vring there."""
+def run_bands(vdd, step, name="bands"):
+    """The stepped transient of plan() at a largest time step. Returns the segments, their
+    frequencies and centre times, the start-up time, and the ring and trim power and vring in the
+    mid segment."""
     segments = plan(vdd)
     release = 0.3e-9
-    start = 1.2e-9
+    start = 1.0e-9
     ends = boundaries(segments, start)
-    gates = [gate(band) for band, *_ in segments]
+    windows = gates(segments)
     levels = [segments[0]] + segments
     band_sources = [pwl([vdd * bits(band)[k] for band, _, _ in levels], [start] + ends[:-1]) for k in range(4)]
     vctrl_source = pwl([v for _, v, _ in levels], [start] + ends[:-1])
-    gain = [k for k, (_, _, kind) in enumerate(segments) if kind == "gain"][0]
-    inject = pwl([STEP_UA * 1e-6 if k == gain + 1 else 0.0 for k in range(len(levels))], [start] + ends[:-1])
+    kinds = [kind for _, _, kind in levels]
+    inject = pwl([STEP_UA * 1e-6 if kind == "step" else 0.0 for kind in kinds], [start] + ends[:-1])
     stop = ends[-1]
     # The operating point is taken with pd low. The ring's pd then rises and falls again, and the
     # run counts from that fall. The bias block stays on, because it takes far longer to settle
-    # than the ring and its drift would spoil the gain step.
+    # than the ring.
     pd_source = f"pwl(0 0 30p 0 50p {{vdd}} {release:.3g} {{vdd}} {release + 20e-12:.3g} 0)"
     body = circuit(band_sources, TRIM_MID, vctrl_source, pd_source=pd_source, inject=inject)
-    # Gear with a 2 ps ceiling on the step, because larger steps stall on the kit's gate-current
-    # model. rshunt gives the nodes that only leakage holds a path for the operating point.
-    body += (f".options method=gear rshunt=1e9\n.control\ntran 2p {stop:.4g} 0 2p\n"
-             "wrdata bands.txt v(n0) v(n4) v(vring) i(Vcore)\n.endc\n")
-    ngspice.run("bands", body)
+    # Gear with a ceiling on the step, because larger steps stall on the kit's gate-current model.
+    # rshunt gives the nodes that only leakage holds a path for the operating point.
+    body += (f".options method=gear rshunt=1e9\n.control\ntran {step:.3g} {stop:.4g} 0 {step:.3g}\n"
+             f"wrdata {name}.txt v(n0) v(n4) v(vring) i(Vcore)\n.endc\n")
+    ngspice.run(name, body)
     folder, _, _ = ngspice.environment()
-    time_axis, (n0, n4, vring, core) = ngspice.read_table(folder / "bands.txt", 4)
-    frequencies = segment_frequencies(time_axis, n0, n4, ends, gates)
+    time_axis, (n0, n4, vring, core) = ngspice.read_table(folder / f"{name}.txt", 4)
+    frequencies, centres = segment_frequencies(time_axis, n0, n4, ends, windows, centres=True)
     first = time_axis <= ends[0]
     startup = start_time(time_axis[first], (n0 - n4)[first], release + 10e-12, start)
-    middle = [k for k, (_, _, kind) in enumerate(segments) if kind == "mid"][0]
-    window = (time_axis > ends[middle] - gates[middle]) & (time_axis <= ends[middle])
+    middle = [kind for _, _, kind in segments].index("mid")
+    window = (time_axis > ends[middle] - windows[middle]) & (time_axis <= ends[middle])
     power = -np.mean(core[window]) * vdd
     vring_mid = float(np.mean(vring[window]))
-    return segments, frequencies, startup, power, vring_mid
+    return segments, frequencies, centres, startup, power, vring_mid
+
+
+def stepped_run(vdd):
+    """run_bands at the first largest step, and once more at the second after a time-step stall."""
+    for step in STEPS:
+        try:
+            return run_bands(vdd, step, f"bands_{step * 1e12:g}ps".replace(".", "p"))
+        except ngspice.SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == STEPS[-1]:
+                raise
+            print(f"stepped transient stalled at a {step * 1e12:g} ps largest step (timestep too small), "
+                  f"rerun at {STEPS[-1] * 1e12:g} ps", flush=True)
+
+
+def settled_value(time, value, length):
+    """Mean of value over the last `length` of the record. The mean over the `length` before must
+    agree within 5%, or the record has not settled."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or time.size < 4 or not np.all(np.isfinite(value)):
+        raise measure.MeasureError("the record is short or holds a value that is not finite")
+    if time[-1] - time[0] < 2 * length:
+        raise measure.MeasureError(f"the record is shorter than {2 * length:g} s")
+    last = value[time > time[-1] - length].mean()
+    before = value[(time > time[-1] - 2 * length) & (time <= time[-1] - length)].mean()
+    if abs(last - before) > 0.05 * max(abs(last), abs(before)):
+        raise measure.MeasureError(f"not settled: {before:.4g} then {last:.4g}")
+    return float(last)
 
 
 def power_down_current():
-    """Ring and trim supply current with pd held high, from an operating point."""
-    body = circuit(["0"] * 4, TRIM_MID, "{vdd/2}", pd_source="{vdd}", bias_pd="{vdd}")
-    body += ".options rshunt=1e9\n.control\nop\nprint i(Vcore)\n.endc\n"
-    log = ngspice.run("powerdown", body)
-    match = re.search(r"(?im)^i\(vcore\)\s*=\s*([-+0-9.eE]+)", log)
-    if not match:
-        raise measure.MeasureError("the power-down operating point gave no supply current")
-    return -float(match[1])
+    """Ring and trim supply current with pd high on the ring and the bias. A short transient from
+    zero (uic) with pd high throughout needs no operating point, which failed at several corners
+    with pd high. The buffers and taps draw nothing from this supply and are left out."""
+    body = circuit(["0"] * 4, TRIM_MID, "{vdd/2}", pd_source="{vdd}", bias_pd="{vdd}", loads=False)
+    body += (".options method=gear rshunt=1e9\n.control\ntran 2p 6n 0 2p uic\n"
+             "wrdata powerdown.txt i(Vcore)\n.endc\n")
+    ngspice.run("powerdown", body)
+    folder, _, _ = ngspice.environment()
+    time_axis, (core,) = ngspice.read_table(folder / "powerdown.txt", 1)
+    return -settled_value(time_axis, core, 1e-9)
 
 
 def main():
     clock = time.process_time()
     vdd, temp = ngspice.corner()
     folder, _, _ = ngspice.environment()
-    segments, frequencies, startup, power, vring_mid = run_bands(vdd)
-    power_down = power_down_current()
+    segments, frequencies, centres, startup, power, vring_mid = stepped_run(vdd)
 
-    found = {kind: {} for kind in ("low", "high")}
+    found = {kind: {} for kind in ("low", "high", "mid", "step", "after")}
     for (band, _, kind), frequency in zip(segments, frequencies):
         if kind in found:
             found[kind][band] = frequency
     low = np.array([found["low"][band] for band in range(BANDS)])
     high = np.array([found["high"][band] for band in range(BANDS)])
-    kinds = [kind for _, _, kind in segments]
-    middle, stepped = frequencies[kinds.index("mid")], frequencies[kinds.index("gain")]
-    gain = (stepped - middle) / (STEP_UA * 1e-6) / middle
-    if not gain > 0:
-        raise measure.MeasureError("the ring did not speed up with the current step")
-
-    ngspice.run("dac", dac_deck(vring_mid))
-    currents = read_dac(folder / "dac.txt")
+    top = BANDS - 1
+    middle = found["mid"][top]
 
     vlo, vhi = vdd / 2 - WINDOW * vdd, vdd / 2 + WINDOW * vdd
     with open(folder / "ring_bands.txt", "w") as out:
         out.write(f"# {os.environ.get('SIGNOFF_PROCESS', 'tt')} {vdd:g} V {temp:g} C\n# band vctrl f_hz\n")
         for band in range(BANDS):
             out.write(f"{band} {vlo:.4f} {low[band]:.6e}\n{band} {vhi:.4f} {high[band]:.6e}\n")
-        out.write(f"{BANDS - 1} {vdd / 2:.4f} {middle:.6e}\n")
+        out.write(f"{top} {vdd / 2:.4f} {middle:.6e}\n")
 
-    print(f"f_low_ghz = {low[0] / 1e9:.4f}")
-    print(f"f_high_ghz = {high[-1] / 1e9:.4f}")
-    print(f"overlap_pct = {overlap(low, high):.2f}")
-    print(f"trim_step_pct = {trim_step(currents, gain):.4f}")
-    print(f"start_ns = {startup * 1e9:.3f}")
+    # ROWS
+    rows = {"f_low_ghz": f"{low[0] / 1e9:.4f}", "f_high_ghz": f"{high[-1] / 1e9:.4f}"}
+    missing = []
+    try:
+        rows["overlap_pct"] = f"{overlap(low, high):.2f}"
+    except measure.MeasureError as error:
+        missing.append(("overlap_pct", error))
+    gain = currents = None
+    try:
+        kinds = [kind for _, _, kind in segments]
+        chosen = [kinds.index(kind) for kind in ("mid", "step", "after")]
+        gain = ring_gain(frequencies[chosen], centres[chosen], STEP_UA * 1e-6)
+        ngspice.run("dac", dac_deck(vring_mid))
+        currents = read_dac(folder / "dac.txt")
+        rows["trim_step_pct"] = f"{trim_step(currents, gain):.4f}"
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        missing.append(("trim_step_pct", error))
+    rows["start_ns"] = f"{startup * 1e9:.3f}"
+    for name in ("f_low_ghz", "f_high_ghz", "overlap_pct", "trim_step_pct", "start_ns"):
+        if name in rows:
+            print(f"{name} = {rows[name]}")
+    for name, error in missing:
+        print(f"{name} is not given: {error}")
+    sys.stdout.flush()
+
+    # OTHER FIGURES
     print(f"f_band15_mid_ghz = {middle / 1e9:.4f}")
     print(f"kvco_pct_per_v = {100 * (high[-1] - low[-1]) / (vhi - vlo) / middle:.1f}")
-    print(f"trim_lsb_pct = {100 * gain * np.median(np.abs(np.diff(currents))):.4f}")
-    print(f"trim_range_pct = {100 * gain * (currents[1023] - currents[0]) / 2:.2f}")
+    print(f"gain_drift_pct = {100 * (found['after'][top] / middle - 1):.4f}")
+    if gain is not None:
+        print(f"ring_gain_pct_per_ua = {100 * gain * 1e-6:.4f}")
+    if gain is not None and currents is not None:
+        print(f"trim_lsb_pct = {100 * gain * np.median(np.abs(np.diff(currents))):.4f}")
+        print(f"trim_range_pct = {100 * gain * (currents[1023] - currents[0]) / 2:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"pd_current_ua = {power_down * 1e6:.1f}")
+    sys.stdout.flush()
+    try:
+        print(f"pd_current_ua = {power_down_current() * 1e6:.1f}")
+    except (ngspice.SimulationError, measure.MeasureError) as error:
+        print(f"power-down run failed, so pd_current_ua is not given: {error}")
     print(f"cpu_s = {time.process_time() - clock + child_cpu():.0f}")
+    if missing:
+        sys.exit(1)
 
 
 def child_cpu():

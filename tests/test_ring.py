@@ -41,12 +41,14 @@ def test_segment_frequencies_refuses_a_dead_segment():
 
 def test_plan_holds_vctrl_while_the_band_steps():
     segments = ring.plan(0.7, range(3))
-    assert [kind for _, _, kind in segments] == ["start", "mid", "gain", "settle", "high", "high", "high",
-                                                 "settle", "low", "low", "low"]
+    assert [kind for _, _, kind in segments] == ["start", "settle", "high", "high", "high", "settle", "low", "low",
+                                                 "low", "settle", "mid", "step", "after"]
     assert [band for band, _, kind in segments if kind == "high"] == [2, 1, 0]
     assert [band for band, _, kind in segments if kind == "low"] == [0, 1, 2]
     assert {round(v, 4) for _, v, kind in segments if kind == "high"} == {0.455}
     assert {round(v, 4) for _, v, kind in segments if kind == "low"} == {0.245}
+    assert {round(v, 4) for _, v, kind in segments if kind in ("mid", "step", "after")} == {0.35}
+    assert {band for band, _, kind in segments if kind in ("start", "mid", "step", "after")} == {2}
 
 
 def test_plan_changes_one_input_at_a_time():
@@ -63,10 +65,48 @@ def test_segment_frequencies_uses_whole_periods_only():
     assert found[0] == pytest.approx(5e9, rel=1e-3)
 
 
-def test_slow_bands_get_the_longer_gate():
-    ends = ring.boundaries([(0, 0.3, "low"), (15, 0.3, "low")], 1e-9)
-    assert ends[0] - 1e-9 == pytest.approx(ring.SETTLE + 2 * ring.GATE)
-    assert ends[1] - ends[0] == pytest.approx(ring.SETTLE + ring.GATE)
+# GATES
+def test_every_gate_holds_one_and_a_half_periods_of_the_slowest_band():
+    # band 0 at vlo reads 2.09 GHz at ss and 125 C, and the range may move down by 10%
+    assert ring.gate(0) >= 1.5 / 1.8e9
+    for band in range(ring.BANDS):
+        assert ring.gate(band) * ring.floor_frequency(band) >= 1.5 * (1 - 1e-9)
+
+
+def test_gates_shorten_with_the_band_code():
+    gates = [ring.gate(band) for band in range(ring.BANDS)]
+    assert all(a > b for a, b in zip(gates, gates[1:]))
+    assert ring.floor_frequency(15) == pytest.approx(ring.BAND_SPREAD * ring.SLOWEST_HZ)
+    # period linear in the code: band 5 is a third of the way from band 0 to band 15
+    periods = [1 / ring.floor_frequency(band) for band in (0, 5, 15)]
+    assert periods[1] == pytest.approx(periods[0] + (periods[2] - periods[0]) / 3)
+
+
+def test_gate_refuses_a_band_out_of_range():
+    with pytest.raises(ValueError):
+        ring.gate(16)
+
+
+def test_segments_are_settle_plus_gate_long():
+    segments = [(0, 0.3, "low"), (15, 0.3, "low"), (15, 0.35, "settle"), (15, 0.35, "step")]
+    ends = ring.boundaries(segments, 1e-9)
+    assert ends[0] - 1e-9 == pytest.approx(ring.SETTLE + ring.gate(0))
+    assert ends[1] - ends[0] == pytest.approx(ring.SETTLE + ring.gate(15))
+    assert ends[2] - ends[1] == pytest.approx(ring.VCTRL_SETTLE)
+    assert ends[3] - ends[2] == pytest.approx(ring.STEP_SETTLE + ring.gate(15))
+    assert ring.gates(segments) == pytest.approx([ring.gate(0), ring.gate(15), ring.VCTRL_SETTLE, ring.gate(15)])
+
+
+def test_slowest_segment_is_measured_from_its_gate():
+    # band 0 at 1.8 GHz in its own gate, after a faster band whose edges must not leak in
+    start = 1e-9
+    ends = ring.boundaries([(15, 0.3, "high"), (0, 0.3, "low")], start)
+    time = np.arange(0, ends[-1], 1e-12)
+    phase = np.where(time < ends[0], 2 * np.pi * 3.6e9 * time,
+                     2 * np.pi * 3.6e9 * ends[0] + 2 * np.pi * 1.8e9 * (time - ends[0]))
+    wave = np.sin(phase + 0.3)
+    found = ring.segment_frequencies(time, wave, -wave, ends, [ring.gate(15), ring.gate(0)])
+    assert found == pytest.approx([3.6e9, 1.8e9], rel=2e-3)
 
 
 def test_pwl_holds_each_level_to_its_boundary():
@@ -99,6 +139,53 @@ def test_overlap_negative_when_bands_leave_a_gap():
 def test_overlap_refuses_a_falling_band():
     with pytest.raises(MeasureError):
         ring.overlap([4.0, 5.0], [3.9, 5.5])
+
+
+# RING GAIN
+def drifting_segments(gain, drift, step=40e-6, base=5e9):
+    """A sine whose frequency drifts linearly by `drift` (share per ns) and rises by gain * step * f
+    during the middle of three segments; returns the segment frequencies and centres."""
+    segments = [(15, 0.35, kind) for kind in ("mid", "step", "after")]
+    start = 1e-9
+    ends = ring.boundaries(segments, start)
+    time = np.arange(start, ends[-1], 0.5e-12)
+    frequency = base * (1 + drift * (time - start) / 1e-9)
+    frequency = np.where((time > ends[0]) & (time <= ends[1]), frequency * (1 + gain * step), frequency)
+    phase = 2 * np.pi * np.concatenate([[0], np.cumsum(frequency[1:] * np.diff(time))])
+    wave = np.sin(phase + 0.4)
+    return ring.segment_frequencies(time, wave, -wave, ends, ring.gates(segments), centres=True)
+
+
+def test_ring_gain_known_answer_under_drift():
+    # 250 /A is 1% for 40 uA, and a drift of 0.5% a ns either way moves the on segment by about
+    # a quarter of that against the off segment before it
+    for drift in (-0.005, 0.005):
+        frequencies, centres = drifting_segments(250.0, drift)
+        assert ring.ring_gain(frequencies, centres, 40e-6) == pytest.approx(250.0, rel=0.03)
+
+
+def test_ring_gain_catches_a_factor_of_two_and_a_sign():
+    frequencies, centres = drifting_segments(125.0, -0.003)
+    assert ring.ring_gain(frequencies, centres, 40e-6) == pytest.approx(125.0, rel=0.03)
+    frequencies, centres = drifting_segments(-250.0, 0.002)
+    with pytest.raises(MeasureError):
+        ring.ring_gain(frequencies, centres, 40e-6)
+
+
+def test_ring_gain_refuses_a_drift_larger_than_the_step():
+    frequencies, centres = drifting_segments(50.0, 0.01)
+    with pytest.raises(MeasureError):
+        ring.ring_gain(frequencies, centres, 40e-6)
+
+
+def test_ring_gain_refuses_garbled_input():
+    good = ([5e9, 5.05e9, 5e9], [1e-9, 2e-9, 3e-9], 40e-6)
+    assert ring.ring_gain(*good) == pytest.approx(250.0)
+    for frequencies, centres, step in (([5e9, np.nan, 5e9], good[1], 40e-6), ([0.0, 5.05e9, 5e9], good[1], 40e-6),
+                                       (good[0], good[1], 0.0), (good[0], [1e-9, 3e-9, 2e-9], 40e-6),
+                                       (good[0][:2], good[1][:2], 40e-6)):
+        with pytest.raises(MeasureError):
+            ring.ring_gain(frequencies, centres, step)
 
 
 # TRIM STEP
@@ -144,6 +231,32 @@ def test_start_time_refuses_a_ring_that_never_reaches_full_swing():
     wave = (time / 6e-9) ** 4 * np.sin(2 * np.pi * 5e9 * time)
     with pytest.raises(MeasureError):
         ring.start_time(time, wave, 0.5e-9, 0.5e-9)
+
+
+# POWER-DOWN CURRENT
+def test_settled_value_known_answer():
+    time = np.arange(0, 6e-9, 2e-12)
+    current = 80e-6 + 2e-3 * np.exp(-time / 0.3e-9)
+    assert ring.settled_value(time, current, 1e-9) == pytest.approx(80e-6, rel=1e-3)
+
+
+def test_settled_value_refuses_a_tail_in_either_direction():
+    time = np.arange(0, 6e-9, 2e-12)
+    for sign in (1, -1):
+        current = 80e-6 * (1 + sign * 0.1 * time / 6e-9) + sign * 20e-6 * (time > 4.5e-9)
+        with pytest.raises(MeasureError):
+            ring.settled_value(time, current, 1e-9)
+
+
+def test_settled_value_refuses_a_short_or_garbled_record():
+    time = np.arange(0, 1.5e-9, 2e-12)
+    with pytest.raises(MeasureError):
+        ring.settled_value(time, 0 * time + 80e-6, 1e-9)
+    time = np.arange(0, 6e-9, 2e-12)
+    current = 0 * time + 80e-6
+    current[100] = np.nan
+    with pytest.raises(MeasureError):
+        ring.settled_value(time, current, 1e-9)
 
 
 # DAC TABLE

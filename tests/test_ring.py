@@ -283,3 +283,101 @@ def test_read_dac_refuses_codes_out_of_order(tmp_path):
     path.write_text("".join(f"{code} {code}e-7\n" for code in range(1024)))
     with pytest.raises(MeasureError):
         ring.read_dac(path)
+
+
+# TIME-STEP RETRY
+def test_stepped_run_retries_once_after_a_stall(monkeypatch, capsys):
+    steps = []
+
+    def fake(vdd, step, name):
+        steps.append(step)
+        if len(steps) == 1:
+            raise ring.ngspice.SimulationError("bands.sp: doAnalyses: TRAN:  Timestep too small; see bands.log")
+        return "result"
+
+    monkeypatch.setattr(ring, "run_bands", fake)
+    assert ring.stepped_run(0.7) == "result"
+    assert steps == [2e-12, 1.5e-12]
+    assert "rerun at 1.5 ps" in capsys.readouterr().out
+
+
+def test_stepped_run_does_not_retry_other_failures(monkeypatch):
+    steps = []
+
+    def fake(vdd, step, name):
+        steps.append(step)
+        raise ring.ngspice.SimulationError("bands.sp: exit code 1")
+
+    monkeypatch.setattr(ring, "run_bands", fake)
+    with pytest.raises(ring.ngspice.SimulationError):
+        ring.stepped_run(0.7)
+    assert steps == [2e-12]
+
+
+def test_stepped_run_fails_after_a_second_stall(monkeypatch):
+    steps = []
+
+    def fake(vdd, step, name):
+        steps.append(step)
+        raise ring.ngspice.SimulationError("timestep too small")
+
+    monkeypatch.setattr(ring, "run_bands", fake)
+    with pytest.raises(ring.ngspice.SimulationError):
+        ring.stepped_run(0.7)
+    assert steps == [2e-12, 1.5e-12]
+
+
+# BENCH OUTPUT
+def fake_bench(monkeypatch, tmp_path, power_down_fails, stepped=6.06e9):
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "h"), ("SIGNOFF_NETLIST", tmp_path / "n"),
+                        ("SPICE_USERINIT_DIR", tmp_path), ("SIGNOFF_VDD", "0.7"), ("SIGNOFF_TEMP", "125")):
+        monkeypatch.setenv(name, str(value))
+    segments = ring.plan(0.7)
+    frequencies = []
+    for band, _, kind in segments:
+        low = 3e9 + 0.2e9 * band
+        frequencies.append({"high": 1.2 * low, "low": low, "step": stepped}.get(kind, 6e9))
+    centres = np.arange(len(segments)) * 1e-9
+    monkeypatch.setattr(ring, "stepped_run", lambda vdd: (segments, np.array(frequencies), centres, 0.3e-9,
+                                                          0.8e-3, 0.45))
+
+    def run(name, body):
+        if name == "dac":
+            (tmp_path / "dac.txt").write_text("".join(f"{code % 32} {code}e-7\n" for code in range(1024)))
+        elif power_down_fails:
+            raise ring.ngspice.SimulationError("powerdown.sp: timestep too small")
+        else:
+            (tmp_path / "powerdown.txt").write_text("".join(f"{k * 2e-12} -80e-6\n" for k in range(3000)))
+        return ""
+
+    monkeypatch.setattr(ring.ngspice, "run", run)
+
+
+def test_bench_prints_the_rows_first(monkeypatch, tmp_path, capsys):
+    fake_bench(monkeypatch, tmp_path, power_down_fails=False)
+    ring.main()
+    lines = capsys.readouterr().out.splitlines()
+    names = [line.split(" = ")[0] for line in lines]
+    assert names[:5] == ["f_low_ghz", "f_high_ghz", "overlap_pct", "trim_step_pct", "start_ns"]
+    assert lines[0] == "f_low_ghz = 3.0000" and lines[1] == "f_high_ghz = 7.2000"
+    # 1% for 40 uA and a largest DAC step of 0.1 uA
+    assert lines[3] == "trim_step_pct = 0.0025"
+    assert "pd_current_ua = 80.0" in lines
+
+
+def test_bench_keeps_its_rows_when_the_power_down_run_fails(monkeypatch, tmp_path, capsys):
+    fake_bench(monkeypatch, tmp_path, power_down_fails=True)
+    ring.main()
+    out = capsys.readouterr().out
+    assert "start_ns = 0.300" in out and "pd_current_ua =" not in out
+    assert "power-down run failed, so pd_current_ua is not given" in out
+
+
+def test_bench_fails_when_a_row_is_missing(monkeypatch, tmp_path, capsys):
+    fake_bench(monkeypatch, tmp_path, power_down_fails=False, stepped=5.94e9)
+    with pytest.raises(SystemExit) as stop:
+        ring.main()
+    assert stop.value.code == 1
+    out = capsys.readouterr().out
+    assert "overlap_pct = " in out and "trim_step_pct = " not in out
+    assert "trim_step_pct is not given: the ring did not speed up" in out

@@ -322,32 +322,35 @@ def stepped_run(vdd):
                   f"rerun at {STEPS[-1] * 1e12:g} ps", flush=True)
 
 
-def settled_value(time, value, length):
-    """Mean of value over the last `length` of the record. The mean over the `length` before must
-    agree within 5%, or the record has not settled."""
+def settled_value(time, value, length, tolerance=0.02):
+    """Time average of value over the last `length` of the record. The average over the `length`
+    before must agree within `tolerance`, or the record has not settled."""
     time, value = np.asarray(time, float), np.asarray(value, float)
-    if time.shape != value.shape or time.size < 4 or not np.all(np.isfinite(value)):
+    if time.shape != value.shape or time.size < 4 or not np.all(np.isfinite(value)) \
+            or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
         raise measure.MeasureError("the record is short or holds a value that is not finite")
     if time[-1] - time[0] < 2 * length:
         raise measure.MeasureError(f"the record is shorter than {2 * length:g} s")
-    last = value[time > time[-1] - length].mean()
-    before = value[(time > time[-1] - 2 * length) & (time <= time[-1] - length)].mean()
-    if abs(last - before) > 0.05 * max(abs(last), abs(before)):
+    grid = np.linspace(time[-1] - 2 * length, time[-1], 401)
+    uniform = np.interp(grid, time, value)
+    before, last = uniform[:200].mean(), uniform[201:].mean()
+    if abs(last - before) > tolerance * max(abs(last), abs(before)):
         raise measure.MeasureError(f"not settled: {before:.4g} then {last:.4g}")
     return float(last)
 
 
 def power_down_current():
-    """Ring and trim supply current with pd high on the ring and the bias. A short transient from
-    zero (uic) with pd high throughout needs no operating point, which failed at several corners
-    with pd high. The buffers and taps draw nothing from this supply and are left out."""
+    """Ring and trim supply current with pd high on the ring and the bias. A transient from zero
+    (uic) with pd high throughout needs no operating point, which failed at several corners with
+    pd high. Nothing switches, so the step is long, and leakage takes about 80 ns to charge the
+    ring's nodes (ff, -40 C). The buffers and taps draw nothing from this supply and are left out."""
     body = circuit(["0"] * 4, TRIM_MID, "{vdd/2}", pd_source="{vdd}", bias_pd="{vdd}", loads=False)
-    body += (".options method=gear rshunt=1e9\n.control\ntran 2p 6n 0 2p uic\n"
+    body += (".options method=gear rshunt=1e9\n.control\ntran 0.2n 300n uic\n"
              "wrdata powerdown.txt i(Vcore)\n.endc\n")
     ngspice.run("powerdown", body)
     folder, _, _ = ngspice.environment()
     time_axis, (core,) = ngspice.read_table(folder / "powerdown.txt", 1)
-    return -settled_value(time_axis, core, 1e-9)
+    return -settled_value(time_axis, core, 50e-9)
 
 
 def main():

@@ -240,6 +240,25 @@ def test_settled_value_known_answer():
     assert ring.settled_value(time, current, 1e-9) == pytest.approx(80e-6, rel=1e-3)
 
 
+def test_settled_value_weights_by_time():
+    # dense points at 90 uA early in the last window must not pull the average up
+    time = np.concatenate([np.arange(0, 5e-9, 0.5e-9), np.linspace(5e-9, 5.1e-9, 100), [6e-9]])
+    current = np.full(time.shape, 80e-6)
+    current[(time > 5e-9) & (time < 5.05e-9)] = 81e-6
+    assert ring.settled_value(time, current, 1e-9) == pytest.approx(80e-6, rel=2e-3)
+
+
+def test_settled_value_refuses_a_slow_tail():
+    # the ff -40 C record: 272 uA at 1 ns falling to 180 uA at 6 ns
+    time = np.arange(0, 6e-9, 0.2e-9)
+    current = 105e-6 + 175e-6 * np.exp(-time / 10e-9)
+    with pytest.raises(MeasureError):
+        ring.settled_value(time, current, 1e-9)
+    time = np.arange(0, 300e-9, 0.2e-9)
+    current = 105e-6 + 175e-6 * np.exp(-time / 10e-9)
+    assert ring.settled_value(time, current, 50e-9) == pytest.approx(105e-6, rel=1e-3)
+
+
 def test_settled_value_refuses_a_tail_in_either_direction():
     time = np.arange(0, 6e-9, 2e-12)
     for sign in (1, -1):
@@ -347,7 +366,7 @@ def fake_bench(monkeypatch, tmp_path, power_down_fails, stepped=6.06e9):
         elif power_down_fails:
             raise ring.ngspice.SimulationError("powerdown.sp: timestep too small")
         else:
-            (tmp_path / "powerdown.txt").write_text("".join(f"{k * 2e-12} -80e-6\n" for k in range(3000)))
+            (tmp_path / "powerdown.txt").write_text("".join(f"{k * 0.2e-9} -80e-6\n" for k in range(1501)))
         return ""
 
     monkeypatch.setattr(ring.ngspice, "run", run)

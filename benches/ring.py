@@ -92,15 +92,16 @@ def plan(vdd, bands=range(BANDS)):
     """Segments as (band, vctrl, kind) with vctrl held while the band steps: band 15 at vmid for
     start-up, the bands down at vhi and up at vlo, then band 15 at vmid again, off, on and off for
     a current step into vring. The gain is read last, because the ring's supply current drifts
-    for nanoseconds after pd falls. A segment after each vctrl change is discarded, because the
-    V-to-I mirror settles slowly."""
+    for nanoseconds after pd falls. A segment after each vctrl change is discarded, and two
+    before the gain, because the V-to-I mirror settles slowly."""
     vmid, half = vdd / 2, WINDOW * vdd
     top, bottom = max(bands), min(bands)
     segments = [(top, vmid, "start"), (top, vmid + half, "settle")]
     segments += [(band, vmid + half, "high") for band in sorted(bands, reverse=True)]
     segments.append((bottom, vmid - half, "settle"))
     segments += [(band, vmid - half, "low") for band in sorted(bands)]
-    segments += [(top, vmid, "settle"), (top, vmid, "mid"), (top, vmid, "step"), (top, vmid, "after")]
+    segments += [(top, vmid, "settle"), (top, vmid, "settle"), (top, vmid, "mid"), (top, vmid, "step"),
+                 (top, vmid, "after")]
     return segments
 
 

@@ -42,7 +42,7 @@ def test_segment_frequencies_refuses_a_dead_segment():
 def test_plan_holds_vctrl_while_the_band_steps():
     segments = ring.plan(0.7, range(3))
     assert [kind for _, _, kind in segments] == ["start", "settle", "high", "high", "high", "settle", "low", "low",
-                                                 "low", "settle", "mid", "step", "after"]
+                                                 "low", "settle", "settle", "mid", "step", "after"]
     assert [band for band, _, kind in segments if kind == "high"] == [2, 1, 0]
     assert [band for band, _, kind in segments if kind == "low"] == [0, 1, 2]
     assert {round(v, 4) for _, v, kind in segments if kind == "high"} == {0.455}

@@ -85,28 +85,33 @@ Four changes brought the largest step from 1.88 LSB to about 1.1 LSB:
 Testbench
 ---------
 
-The ring testbench (benches/ring.py) loads every node as in the IP. Each phase has a buffer
-with its lane load (20 fF and an inverter of four INVx2), and each node pair a tap. Taps 0 and 4
-clock kobring_div2 and the other six drive kobring_tapload. The bias block is on transistors,
-and vctrl comes through 5 kOhm.
+The ring testbench (benches/ring.py) loads every node as in the IP. Each phase has a buffer with its
+lane load, each node pair has a tap, taps 0 and 4 clock kobring_div2, and the others drive
+kobring_tapload. The bias block is on transistors and vctrl comes through 5 kOhm.
 
-- One stepped transient holds vctrl while the band steps, because band steps settle within a
-  few cycles and vctrl steps do not (the V-to-I mirror node is slow). Band 15 is visited at vmid
-  twice (start-up, then the operating point for the power and vring), then with a 20 uA step
-  into vring for the ring gain, then every band at vhi from 15 down, then every band at vlo from
-  0 up. The segment after each vctrl change is discarded.
-- Each segment settles for 0.15 ns and the frequency of n0 - n4 is taken over the next 0.45 ns
-  (0.9 ns for bands 0 to 5) from whole periods between zero crossings.
-- The operating point is taken with pd low. The ring's pd is then raised for 0.25 ns, and
-  start_ns counts from its fall. The bias block's pd stays low, because the bias settles far
-  more slowly than the ring and its drift masked the 20 uA gain step.
-- pd_current_ua comes from an operating point with pd high on both the ring and the bias.
-- The trim step is the largest DAC current step over all 1023 code boundaries, times the ring
-  gain. The DAC currents come from a nested DC sweep of two sources (the five MSBs and the five
-  LSBs) with iout held at the measured vring, which takes a few seconds.
-- The transient uses Gear with a 2 ps step ceiling, because larger steps stall on the kit's
-  gate-current model. `.options rshunt=1e9` puts 1 GOhm from every node to ground, which lets
-  the operating point converge where some nodes are held only by leakage.
+- One stepped transient starts from the operating point with pd low. The ring's pd is raised for
+  0.25 ns, and start_ns counts from its fall.
+- vctrl is held while the band steps: every band at vhi from 15 down, then every band at vlo from 0
+  up. A 0.6 ns segment after each vctrl change is discarded, because the V-to-I mirror settles
+  slowly.
+- Each band segment settles for 60 ps. The frequency of n0 - n4 is then taken over whole periods
+  in a gate of 1.5 periods of a floor for that band. The floor is 1.8 GHz for band 0, with the
+  period linear in the band code up to 2.2 times that at band 15, so the gates run from 0.83 ns
+  down to 0.38 ns.
+- The ring gain is read last, at band 15 and vmid after 1.2 ns of settling, from three segments:
+  off, 40 uA into vring, and off. The off frequencies are interpolated to the time of the on
+  segment to take out the drift, and a drift across the step larger than the step's own effect
+  fails the row. The supply current drifts by about 10% for 2 ns after pd falls, so the gain is
+  not read at start-up.
+- The trim step is the largest DAC current step over all 1023 code boundaries times the ring
+  gain. The currents come from a nested DC sweep with iout held at the vring of the gain's off
+  segment.
+- Gear with a 2 ps largest step, because larger steps stall on the kit's gate-current model.
+  After "timestep too small" the run is repeated once at 1.5 ps, and the bench says so.
+  ``.options rshunt=1e9`` gives the nodes that only leakage holds a path for the operating point.
+- The rows are printed first. pd_current_ua comes from its own 300 ns run from zero (uic) with pd
+  high on the ring and the bias, and is given only if it has settled within 2%. If that run
+  fails, the bench says that the figure is missing and keeps its rows.
 - The table f(band, vctrl) is written to ring_bands.txt in the run folder, and
   benches/plot_tuning.py draws doc/plots/tuning_curves.png from such tables.
 

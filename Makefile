@@ -28,10 +28,12 @@ spacing-200:
 	SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=125 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2 \
 	KOBRING_RUN=$(CURDIR)/build/spacing-200 $(PYTHON) benches/spacing.py --samples 200
 
-# RUN is the folder of a loop run, e.g. the one that signoff sim leaves under build/signoff
+# RUN is the folder of a sign-off run, by default the last one
+RUN ?= build/signoff/kobring
+TITLE ?= tt, 5.0 GHz mode, 20 ps reference step, loop bench of the sign-off run
 plots:
-	$(PYTHON) benches/plot_tuning.py
-	$(PYTHON) benches/plot_loop.py $(RUN)
+	$(PYTHON) benches/plot_tuning.py doc/plots/tuning_curves.png $(RUN)/spec/ring/*/ring_bands.txt
+	$(PYTHON) benches/plot_loop.py $(RUN)/spec/loop/tt --title "$(TITLE)"
 
 clean:
 	rm -rf build

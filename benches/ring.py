@@ -168,6 +168,16 @@ def segment_frequencies(time, n0, n4, ends, gates, centres=False):
     return np.array(frequencies)
 
 
+def kept_frequencies(time, n0, n4, segments, ends, gates):
+    """segment_frequencies with centres for every segment but those after a vctrl change, which are
+    discarded and read as nan, so that their few crossings never stop the bench."""
+    frequencies, centres = np.full(len(segments), np.nan), np.full(len(segments), np.nan)
+    kept = [k for k, (_, _, kind) in enumerate(segments) if kind != "settle"]
+    frequencies[kept], centres[kept] = segment_frequencies(time, n0, n4, [ends[k] for k in kept],
+                                                           [gates[k] for k in kept], centres=True)
+    return frequencies, centres
+
+
 def start_time(time, difference, release, settled):
     """Time from release until the n0 - n4 difference oscillates at full swing: the first rising
     crossing after which every half-cycle peak reaches 80% of the peak seen from settled on.
@@ -301,7 +311,7 @@ def run_bands(vdd, step, name="bands"):
     ngspice.run(name, body)
     folder, _, _ = ngspice.environment()
     time_axis, (n0, n4, vring, core) = ngspice.read_table(folder / f"{name}.txt", 4)
-    frequencies, centres = segment_frequencies(time_axis, n0, n4, ends, windows, centres=True)
+    frequencies, centres = kept_frequencies(time_axis, n0, n4, segments, ends, windows)
     first = time_axis <= ends[0]
     startup = start_time(time_axis[first], (n0 - n4)[first], release + 10e-12, start)
     middle = [kind for _, _, kind in segments].index("mid")

@@ -103,10 +103,21 @@ Stale comments in the ring
    cross-coupled pairs were called a quarter of the stage where they are a quarter of one instance. Both
    comments now match their devices.
 
-Ring bench gates and operating point
-   Segments of 0.45 ns held too few crossings for the slow bands at ss and 125 C, and the bench stopped in
-   its frequency measurement. With the bias left on, the bench's operating point failed at tt and 25 C
-   although it converged at ss and 125 C. The second is not fixed yet, and the ring rows stay pending.
+Ring bench lost its rows to a power-down check
+   The operating point with pd high failed at tt (both ends) and at ff and 125 C after the stepped transient
+   had finished, and the bench stopped before it printed. The rows now print first, and the power-down
+   current comes from its own 300 ns run from zero (uic). A 6 ns version of that run was unsettled at ff and
+   -40 C, because leakage takes about 80 ns to charge the ring's nodes.
+
+Ring gain read across start-up drift
+   After pd falls, the ring's supply current drifts by about 10% over 2 ns, a frequency drop of 2.4% at ss and
+   -40 C, which swamped the +0.6% of the 20 uA gain step and gave a negative gain. The gain is now read last,
+   from off, on and off segments with 40 uA, with the drift interpolated out. The drift across the step is
+   now -0.02 to +0.16%, against an effect of 0.9 to 2.4%.
+
+Ring bench gates too short
+   Gates of 0.45 ns held about one period of the middle bands at ss and 125 C. Each gate now holds 1.5 periods
+   of a floor frequency for its band (1.8 GHz for band 0).
 
 Divider chain
 -------------
@@ -189,6 +200,24 @@ Buffer mismatch
 Tap duty
    The tap's input inverters tripped above the middle of the ring's swing and gave 44% duty. Weak 4-instance
    pull-ups brought it to 48%.
+
+Spacing bench found no 5.0 GHz point
+   The spacing bench started the ring from a uic preset of vring, which left the bias and V-to-I nodes at
+   0 V, so vctrl moved nothing. Runs now start from the operating point with rshunt and a short pd pulse on
+   the ring, vctrl is clipped to the window, and a run whose frequency drifts by more than 0.5% between the
+   halves of its span is repeated with a longer lead or fails.
+
+Ring under mismatch
+   With 15 mV offsets on every device at ss and 125 C, some seeds pull the ring partly into the common-mode
+   latch of its even loop (about 90 mV between the means of the odd and even nodes), and the phase spacings
+   alternate by up to 18 ps. Offsets on the ring and band bank alone reproduce it, offsets on the buffers and
+   taps alone do not. The cross-coupled pairs (a quarter of one stage instance) are too weak to hold the
+   pairs complementary. Not fixed yet: stronger pairs or common-mode feedback on vring are the candidates.
+
+Ring frequency under mismatch
+   Mismatch moves the ring's frequency by -20% to +5% at ss and 125 C, because the fixed source, the V-to-I
+   mirror, the trim output and the bias are single instances, and the frequency plan has no margin for it.
+   One seed could not reach 5.0 GHz on any band. Not fixed yet: those sources must be split into instances.
 
 Loop
 ----

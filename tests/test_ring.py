@@ -400,3 +400,17 @@ def test_bench_fails_when_a_row_is_missing(monkeypatch, tmp_path, capsys):
     out = capsys.readouterr().out
     assert "overlap_pct = " in out and "trim_step_pct = " not in out
     assert "trim_step_pct is not given: the ring did not speed up" in out
+
+
+def test_kept_frequencies_skip_the_settling_segments_only():
+    time = np.linspace(0, 3e-9, 30001)
+    wave = np.where(time < 1e-9, np.sin(2 * np.pi * 2e9 * time), 0.1 + 0 * time)
+    wave = np.where(time >= 2e-9, np.sin(2 * np.pi * 3e9 * time), wave)
+    segments = [(0, 0.3, "low"), (0, 0.3, "settle"), (1, 0.3, "low")]
+    found, centres = ring.kept_frequencies(time, wave, -wave, segments, [1e-9, 2e-9, 3e-9], [0.9e-9] * 3)
+    assert found[0] == pytest.approx(2e9, rel=1e-3)
+    assert np.isnan(found[1]) and np.isnan(centres[1])
+    assert found[2] == pytest.approx(3e9, rel=1e-3)
+    with pytest.raises(MeasureError):
+        ring.kept_frequencies(time, wave, -wave, [(0, 0.3, "low"), (0, 0.3, "low"), (1, 0.3, "low")],
+                              [1e-9, 2e-9, 3e-9], [0.9e-9] * 3)

@@ -19,12 +19,13 @@ def read_bands(path):
 
 def main(paths, output):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
-    for path in paths:
+    for index, path in enumerate(paths):
         label, data = read_bands(path)
+        colour = f"C{index}"
         for band in np.unique(data[:, 0]):
             rows = data[data[:, 0] == band]
             rows = rows[np.argsort(rows[:, 1])]
-            axes.plot(rows[:, 1], rows[:, 2] / 1e9, "o-", markersize=2, linewidth=0.8,
+            axes.plot(rows[:, 1], rows[:, 2] / 1e9, "o-", color=colour, markersize=2, linewidth=0.7,
                       label=label if band == 0 else None)
     axes.axhline(3.9, color="gray", linestyle=":")
     axes.axhline(5.0, color="gray", linestyle=":")

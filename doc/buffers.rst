@@ -159,7 +159,14 @@ use M devices.
 Results
 ~~~~~~~
 
-These runs used the ring, band bank and trim of the commit 9b4b419 (schematic, every block on
+The sign-off run of 9d853f2, on the present ring (60 fixed fins, 3.5 fF band unit), ran the 20 seeds
+four at a time in 14.9 minutes of wall time. The nominal ring chose band 14, with 5.0 GHz at 0.316 V and
+94%/V. Seeds 8, 18 and 19 did not oscillate after the pd pulse, and seed 16 ran at 0.795 of the nominal
+frequency with no band reaching 5.0 GHz, so the bench gave no figure. The other 16 seeds used bands 12 to 15
+and reached 18.6 ps (seed 12 again, spacings alternating between 7 and 44 ps), and only seed 14 stayed within
+2.5 ps.
+
+The earlier runs below used the ring, band bank and trim of the commit 9b4b419 (schematic, every block on
 transistors). At ss and 125 C the nominal ring runs at 2.31 GHz on band 0 and 5.75 GHz on band 15 at
 ``vmid``. The bench picked band 13 (4.86 GHz at ``vmid``, 5.22 GHz at 0.65 of ``vdd``, 74%/V), with
 5.0 GHz at 0.372 V.

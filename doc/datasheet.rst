@@ -100,60 +100,86 @@ Until the control logic exists, a start-up is driven from the pins in this order
 
 1. pd and preset high, cp_en low, band 0, trim 512, the mode's divsel and icp.
 2. pd low. The bias settles within 34 ns (pump bench, every corner), and the ring starts from its
-   differential state within 0.3 ns (ring bench by hand at tt 25 C and ss 125 C).
-3. The band is chosen so that the target lies inside the control window, with preset still high.
-4. preset low and cp_en high. The loop's lock time on transistors is not measured yet. With every block
-   behavioural (``make model-loop``) a 20 ps reference step settles to within 1 ps in about 60 ns.
+   differential state within 0.19 ns (ring bench, every corner and both temperature ends).
+3. The band is chosen so that the target lies inside the control window, with preset still high. The
+   filter preset settles from 0 V within 414 ns (pump bench, ss).
+4. preset low and cp_en high. In the settling run of the loop bench (behavioural ring and divider fitted
+   to the transistors, the other blocks on transistors) a 20 ps reference step settles to within 10% of
+   the step (2 ps of its final value) within 36 ns at tt, 52 ns at ss and 32 ns at ff (sign-off run of
+   9d853f2).
 
 Results
 -------
 
 The results table with its limits and runs is in the README. Every figure there is from transistor-level
-schematic runs with estimated wire loads. In short, from the sign-off run of this revision's circuits:
+schematic runs with estimated wire loads. In short, from the sign-off run of commit 9d853f2:
 
+- The ring covers band 0 at the low window edge from 1.84 GHz (ss, -40 C) to 3.685 GHz (ff, -40 C) and band
+  15 at the high edge from 5.975 GHz (ss, 125 C) upward, with at least 48.4% overlap of adjacent bands and a
+  largest trim step of 0.031% (ring bench, ss at -40 C from a hand run of the repaired bench).
 - The divider chain divides by two from below 2.0 GHz to above 10.0 GHz at every corner and both temperature
-  ends, with at least 379 mV of swing, and below 3.5 GHz its output rate never exceeds 0.897 of its rate at 3.9 GHz.
-- Icp times R over vdd stays within 3.7% of its tt 25 C value, up/down mismatch within 2.2%, the PFD reset
-  pulse between 26.1 and 39.4 ps, the bias settles within 34 ns of pd falling and the filter preset within
-  363 ns.
-- The whole IP draws 2.16 mW at tt in the 5.0 GHz mode in lock (ten-cycle transistor check of the loop bench).
-- At tt the loop's transistor check counts right and corrects a 20 ps step with the right sign, and the
-  settling run agrees with it within 6.7% of the step, but settles to a static 8.6 ps at the PFD's pins.
-- The ring and phase-spacing rows were not measured in that run (see ``signoff/pending``).
+  ends, with at least 379 mV of swing, and below 3.5 GHz its output rate never exceeds 0.897 of its rate at
+  3.9 GHz.
+- The PFD and pump reach zero net charge within -1.62 to +1.74 ps of matched edges, Icp times R over vdd stays
+  within 3.7% of its tt 25 C value, up/down mismatch within 2.2%, the PFD reset pulse between 26.0 and 39.2 ps,
+  the bias settles within 34 ns of pd falling and the filter preset within 414 ns.
+- The whole IP draws 2.20 mW at tt in the 5.0 GHz mode in lock (ten-cycle transistor check of the loop bench),
+  1.70 mW at ss and 2.93 mW at ff.
+- The loop locks on transistors at tt, ss and ff in the specification's two-run form, and the settling run
+  agrees with the transistor check within 7.2, 17.0 and 4.1% of the 20 ps step.
+- Phase spacing has no figure: under 15 mV of mismatch at ss, 4 of 20 seeds found no 5.0 GHz point and the
+  other 16 reach 18.6 ps (see ``signoff/pending``).
 
 Bench run times
 ---------------
 
-Wall time of each bench run in the sign-off run of commit 9b4b419, eight runs at a time on eight cores, one
-core a run. A run that stopped early is marked.
+Times of each bench in the sign-off run of commit 9d853f2, eight runs at a time on eight cores. A run uses one
+core, except the loop bench, whose check and settling run go side by side, and the spacing bench, which runs
+four seeds at a time. CPU is that of ngspice and the script together where the bench prints it.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Minutes a run
-   * - divider
-     - 6 (3 corners, -40 and 125 C)
-     - 4.3 to 6.3
-   * - pump
-     - 3 (both temperature ends inside each run)
-     - 4.1 to 4.5
-   * - ring
-     - 6
-     - 1.9 to 16.4, every run stopped early
-   * - spacing
-     - 1 (ss, 20 seeds planned)
-     - 7.1, stopped at the band search
+     - Wall minutes a run
+     - CPU minutes a run
+     - Limit (minutes)
    * - loop
      - 3
-     - 42.8 at tt; at ff six preset runs and the check took about 50, then the settling run stalled; at ss the first preset run's operating point failed
+     - 40.4 (tt), 43.2 (ss), 49.3 (ff)
+     - 47.6, 44.7, 57.2
+     - 60
+   * - spacing
+     - 1 (ss, 20 seeds)
+     - 14.9, stopped after the seeds because 4 found no 5.0 GHz point
+     - not printed
+     - 30
+   * - ring
+     - 6 (3 corners, -40 and 125 C)
+     - 10.7 to 13.0
+     - 10.6 to 12.9
+     - 25
+   * - divider
+     - 6
+     - 8.3 to 9.6
+     - 7.2 to 8.4
+     - 12
+   * - pump
+     - 3 (both temperature ends inside each run)
+     - 6.0 to 6.8
+     - 4.9 to 5.6 (hand runs)
+     - 9
+
+The rows of that run took 62 minutes of wall time and about 330 CPU-minutes (the spacing bench's share
+estimated from its wall time and four workers), against the plan's 240 CPU-minutes and 60 minutes on 8 cores. The loop bench is the longest, and it starts only after the ring and divider points,
+because the rows are run in the order of the locked limits. This is listed in ``signoff/pending``.
 
 Limits of this revision
 -----------------------
 
 - The closed loop on transistors is judged by the specification's two-run form (ten reference cycles of the
   whole IP, and a settling run with the oscillator and divider behavioural), because 250 ns of the whole IP
-  would take about 90 CPU-minutes a corner.
+  would take over two CPU-hours a corner.
 - Random jitter, bandwidth, peaking, cold start and the thermal ramp need the loop model and the logic, which
   are not built yet.

@@ -24,7 +24,7 @@ listed in ``signoff/pending``).
      - serious
      - Span of at least 1.5 times the largest step at every corner with Kvco at its low end (Kvco about 80%/V
        over a 210 mV window), pump unit cut to 2.5 uA so that the loop gain is unchanged.
-     - ``ring_band_overlap`` at every corner, -40 and 125 C. Pending: the ring bench does not finish at every point (hand runs give 59.2% at tt 25 C and 45.1% at ss 125 C).
+     - ``ring_band_overlap`` at every corner, -40 and 125 C. Met: least overlap 48.4% at ss and 125 C (ring bench, the sign-off run of 9d853f2, with ss at -40 C from a hand run of the repaired bench).
    * - DR-2
      - A beta-multiplier pump reference holds gm*R, not I*R, so Icp*R follows temperature: 21.4 MHz at ss and
        4.8 MHz at ff in the 4.0 GHz mode.
@@ -37,7 +37,7 @@ listed in ``signoff/pending``).
      - serious
      - The ring's current comes from a beta multiplier whose resistor is a triode MOS, so only the bank's
        capacitors carry the passive spread.
-     - ``ring_high_end`` at ss and ``ring_low_end`` at ff, both temperature ends, bias on transistors. Pending: the ring bench does not finish at every point (hand runs give 6.11 GHz at ss 125 C).
+     - ``ring_high_end`` at ss and ``ring_low_end`` at ff, both temperature ends, bias on transistors. Met: band 15 at vhi 5.975 GHz at ss and 125 C, band 0 at vlo 3.685 GHz at ff and -40 C (ring bench, the sign-off run of 9d853f2, with ss at -40 C from a hand run of the repaired bench).
    * - DR-4
      - A tailless latch with an AC-coupled, near-threshold clock free-runs near 2.2 GHz at its output when the
        clock is slow, so the band search keeps band 0 in the 4.0 GHz mode and never locks.
@@ -60,15 +60,16 @@ listed in ``signoff/pending``).
      - Transistor-weighted trim cells give MSB steps of 0.23%, a 43 to 60 ps phase kick.
      - serious
      - Resistor-set weights (31 equal branches and an R-2R ladder) with switch Ron under 1% of the branch.
-     - ``trim_step`` at every corner and both temperature ends. Pending: the ring bench does not finish at every point (hand runs give 0.017% at ss 125 C).
+     - ``trim_step`` at every corner and both temperature ends. Met: largest step 0.031% at ss and -40 C (ring bench, the sign-off run of 9d853f2, with ss at -40 C from a hand run of the repaired bench). The 20-seed DAC mismatch target is not built yet.
    * - DR-8
      - 300 ns of transistor loop neither settles nor shows lock, and costs about 28 minutes.
      - serious
      - vctrl preset to the lock point on the transistor ring, a 20 ps phase step, 250 ns on transistors judged
        on exact counts and settling, plus a model run for the tail. Lane loads are one sized inverter a phase.
      - Loop bench (``lock_typical``, ``lock_every_corner``, ``model_agreement``) with its CPU time recorded.
-       Pending: in the two-run form at tt the check counts right and corrects with the right sign, but the
-       settling run ends 8.6 ps off (limit 5 ps); at ss and ff the bench does not finish within its limit.
+       Met in the sign-off run of 9d853f2: the loop locks at tt, ss and ff in the two-run form, the
+       settling run agrees with the check within 17.0% of the step, and the bench takes 45 to 57 CPU-minutes a
+       corner (datasheet).
    * - DR-9
      - CI as planned costs about 480 CPU-minutes.
      - serious
@@ -82,8 +83,9 @@ listed in ``signoff/pending``).
      - Sigma under 0.55 ps, buffers sensing each node against its complement, four parallel instances at
        sensitive positions.
      - ``phase_spacing`` (20 seeds at ss) and the 200-seed make target ``spacing-200``.
-       Pending: at ss the spacing bench finds no 5.0 GHz point inside the window on the redesigned ring
-       (4.91 GHz at best).
+       Pending: in the sign-off run of 9d853f2 at ss, 4 of 20 seeds found no 5.0 GHz point (three did not
+       oscillate after the pd pulse, one ran 20% slow), so the row has no figure, and the other 16 reach
+       18.6 ps. Mismatch pulls the ring partly into the common-mode latch of its even loop.
    * - R-1
      - The ring has a stable state that never oscillates: stages 1 and 3 with both outputs high and 2 and 4 with
        both low hold each other through the crossed connection, and the weak pairs lose. A ring that powers up
@@ -92,7 +94,11 @@ listed in ``signoff/pending``).
      - pd high forces the ring's nodes to complementary levels and cuts its current, so the ring leaves power-down
        in the differential state.
      - Project row ``ring_start``: start-up from pd falling with no initial conditions, bias on transistors, at
-       every corner and both temperature ends. Pending: the ring bench does not finish at every point (hand runs give 0.30 ns at tt 25 C and 0.18 ns at ss 125 C).
+       every corner and both temperature ends. Met without mismatch: the ring starts within 0.19 ns at every point (ring bench, the sign-off run
+       of 9d853f2, with ss at -40 C from a hand run of the repaired bench). Open under mismatch: at ss
+       three of twenty seeds of the spacing bench did not oscillate after its 20 ps pd pulse, which leaves
+       the bias on. A start from the IP's full power-down under mismatch has not been run (listed in
+       ``signoff/pending``).
    * - R-2
      - The ramp test applies each tracker step as at least 0.05%, so the model's trim has far more range and
        speed than a real trim whose LSB is 0.015%, and the ramp can pass while the real trim runs out.
@@ -128,14 +134,16 @@ the runs that cover them:
        complement drivers are sized so that the charge injection cancels at matched inputs. The settling run's
        behavioural feedback edge is fitted to the counter's own edge (20 to 80% rise time).
      - Pump bench figure ``static_offset_ps`` at vctrl 0.35, 0.5 and 0.65 of vdd, project row ``static_offset``
-       (at most 2.5 ps) at every corner and both temperature ends; ``lock_typical``. STATUS_RV1
+       (at most 2.5 ps) at every corner and both temperature ends; ``lock_typical``. Met in the sign-off run of 9d853f2:
+       static offset -1.62 to +1.74 ps over the corners (pump bench), and the settling run at tt ends 0.04 ps
+       off, so ``lock_typical`` is met.
    * - RV-2
      - Band 0 at the low window edge reads 3.903 GHz at ff and 125 C (limit 3.9 GHz), and ff at -40 C was
        never measured.
      - serious
      - The fixed ring source was cut from 80 to 60 fins and the band unit raised from 3.3 to 3.5 fF, which
        moves band 0 at ff down by about 9% and band 15 at ss by about 3%.
-     - ``ring_low_end`` and ``ring_high_end`` at every corner and both temperature ends. STATUS_RV2
+     - ``ring_low_end`` and ``ring_high_end`` at every corner and both temperature ends. Met: band 0 at vlo reads 3.685 GHz at ff and -40 C (5.5% margin) and 3.643 GHz at ff and 125 C, band 15 at vhi 5.975 GHz at ss and 125 C (ring bench, sign-off run of 9d853f2).
    * - RV-3
      - The ring bench lost its rows to a power-down check that no row uses, read its gain across start-up
        drift and had gates too short for the slow bands. The spacing bench started the ring from a uic preset,
@@ -147,14 +155,17 @@ the runs that cover them:
        from the operating point with rshunt, vctrl is clipped to the window and drifting runs are rejected. The
        replica is an inverter with a DC path whose gate charge matches a divider clock pin.
      - Ring bench at all six points, spacing bench at ss, loop preset at ss, unit tests of the gain and of the
-       drift check. STATUS_RV3
+       drift check. Ring bench: rows at five points in the sign-off run of 9d853f2, and at ss and -40 C from a hand run
+       after a further repair (the segment after a vctrl step is no longer measured). Spacing bench: runs at
+       ss from the operating point, but 4 of 20 seeds found no 5.0 GHz point, so ``phase_spacing`` stays
+       pending (see DR-10). Loop preset at ss: met, the preset found band 14 at 0.3254 V and the loop locked there.
    * - RV-4
      - The pump bench took the last sample of a run that ended 130 ns (bias) and 430 ns (preset) after the
        event as the final value, so a 120 ns tail would read 406 ns instead of 613 ns and pass.
      - serious
      - Each settling run lasts the 500 ns limit plus three time constants and its tail must be flat.
      - Unit test with a 120 ns exponential tail over 350 mV that must read about 613 ns; ``bias_settle`` and
-       ``preset_settle``. STATUS_RV4
+       ``preset_settle``. Met: the unit test reads 605 ns, and the sign-off run of 9d853f2 gives 34.0 ns and 414.1 ns at ss.
    * - RV-5
      - The PFD and pump deliver 0.77 to 0.85 of the ideal charge per picosecond of error, so the least
        bandwidth falls to about 5.2 MHz and an ideal-PFD model overstates the loop gain by about 30%.
@@ -173,7 +184,9 @@ the runs that cover them:
      - The landed sign-off run took about 280 CPU-minutes, with several benches stopping early.
      - serious
      - The model is characterised by short block decks, and each bench's time limit follows its measured time.
-     - CPU time of every bench from one whole sign-off run, in the datasheet. STATUS_RV7
+     - CPU time of every bench from one whole sign-off run, in the datasheet. The sign-off run of 9d853f2 took about 330
+       CPU-minutes and 62 minutes of wall time for its rows, over the plan's 240 CPU-minutes and 60 minutes;
+       listed in ``signoff/pending``.
    * - RV-8
      - A cycle slip moves the running edge difference by one, not two, and a loop 0.3% off shows no change
        inside a 256-cycle lock count, so locked can assert between slips.

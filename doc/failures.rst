@@ -119,6 +119,11 @@ Ring bench gates too short
    Gates of 0.45 ns held about one period of the middle bands at ss and 125 C. Each gate now holds 1.5 periods
    of a floor frequency for its band (1.8 GHz for band 0).
 
+Ring bench stopped on a discarded segment
+   In the sign-off run of 9d853f2 the ring bench stopped at ss and -40 C on the 0.6 ns segment after the
+   step to vlo, which held two crossings of band 0 at 1.84 GHz. That segment is discarded, but its frequency
+   was still taken. Such segments are no longer measured, and the point now prints its rows.
+
 Divider chain
 -------------
 

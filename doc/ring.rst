@@ -118,10 +118,37 @@ kobring_tapload. The bias block is on transistors and vctrl comes through 5 kOhm
 Results
 -------
 
-Range at the corners
-~~~~~~~~~~~~~~~~~~~~
+Ring bench at six points
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-The stepped testbench has not been run on the present sizes. The figures below come from short
+The ring bench ran at all six points in the sign-off run of commit 9d853f2 (transistors, schematic with
+0.15 fF wire loads). At ss and -40 C that run stopped on the discarded segment after a vctrl step, and the
+figures of that point come from a run of the repaired bench by hand (``signoff sim signoff/kobring.toml ring
+--corner ss --at temp=-40``). The margin of ring_low_end is (3.9 GHz - f)/3.9 GHz, that of ring_high_end
+(f - 5.0 GHz)/5.0 GHz.
+
+=========  =========  =======  =========  =======  ========  ======  =======  ====  ======  ======  ====
+Point      Band 0     Margin   Band 15    Margin   Overlap   Trim    Band 15  Kvco  Trim    Power   CPU
+           at vlo     (low)    at vhi     (high)             step    at vmid        range
+=========  =========  =======  =========  =======  ========  ======  =======  ====  ======  ======  ====
+tt, -40 C  2.673 GHz  31.5 %   7.754 GHz  55.1 %   68.1 %    0.029%  7.06     106   14.4 %  0.77    700
+tt, 125 C  2.696 GHz  30.9 %   6.732 GHz  34.6 %   60.1 %    0.023%  6.28     75    10.8 %  0.85    650
+ss, -40 C  1.840 GHz  52.8 %   6.867 GHz  37.3 %   60.0 %    0.031%  6.10     127   15.1 %  0.52    608
+ss, 125 C  1.917 GHz  50.8 %   5.975 GHz  19.5 %   48.4 %    0.024%  5.53     85    11.2 %  0.58    636
+ff, -40 C  3.685 GHz  5.5 %    8.498 GHz  70.0 %   79.6 %    0.028%  7.82     95    13.7 %  1.11    776
+ff, 125 C  3.643 GHz  6.6 %    7.334 GHz  46.7 %   72.0 %    0.022%  6.88     67    10.4 %  1.23    680
+=========  =========  =======  =========  =======  ========  ======  =======  ====  ======  ======  ====
+
+Band 15 at vmid is in GHz, Kvco at band 15 in %/V of the vmid frequency, trim range is the half-range, power is that of the ring and
+trim at band 15 and vmid in mW, and CPU is the bench's time at that point in seconds. Every point starts
+within 0.19 ns of pd falling. Band 15 at vmid stays 10.6% above 5.0 GHz at ss and 125 C, the slowest point.
+The trim half-range (9 to 15%) and the drift tracker's use of it are judged by the model, which is not
+built yet.
+
+Range at the corners, hand runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+These figures were taken before the testbench was repaired. They come from short
 runs of the same loaded ring (buffers with their lane loads, taps, kobring_div2, the six
 replicas, the bias block and vctrl through 5 kOhm), all on transistors, with trim at mid-code and
 cwire at 0.15 fF. Each run starts from the operating point with Gear, rshunt=1e9 and a largest
@@ -209,19 +236,12 @@ The DAC sweep alone, with iout held at 0.45 V, gives a largest step of 1.03 to 1
 Open issues
 -----------
 
-- The stepped testbench has not been run on the present sizes. Every adjacent pair has been run
-  at ss and 125 C, and bands 14 and 15 alone at the other five points.
-- Kvco at band 15 reaches 134 %/V at ss and -40 C. The loop bandwidth has not been rechecked
+- Under 15 mV of mismatch at ss and 125 C some seeds pull the ring partly into the common-mode
+  latch of its even loop, and three of twenty did not oscillate at all after the spacing bench's
+  pd pulse (see the buffer notes). The cross-coupled pairs are too weak, and the fixed source,
+  V-to-I mirror and trim output are single instances that move the frequency by -20% to +5%.
+- Kvco at band 15 reaches 127 %/V at ss and -40 C. The loop bandwidth has not been rechecked
   with the present ring.
-- The trim half-range was 7.8% at ss and 125 C on the first sizing, against a plan of about 15%.
-  A wider range needs a larger output mirror, which raises the LSB toward the 0.05% limit.
-- With the present replica the loaded ring stalls at a 2 ps largest step at ff and -40 C and at
-  tt and -40 C (timestep too small at node vring, 0.25 ns into the run), where the earlier
-  replica ran through at tt and -40 C. A replica with resistor pull-ups in place of the inverter
-  stalled in the same way at ff and -40 C. 1.5 ps stalled once at ff and -40 C, after a band
-  step, and every run went through at 1 ps.
-- The power-down current (about 100 uA) is mostly the leakage of the wide lvt source mirrors.
-- The testbench's operating point failed at tt and 25 C with the bias block left on (e_tt25),
-  although the same operating point converged in d_tt25 and at ss and 125 C.
-- The testbench needs about 10 to 12 CPU-minutes, almost all of it the stepped transient
-  (1,100 devices at a 2 ps step over about 35 ns).
+- The power-down current (46 to 221 uA) is mostly the leakage of the wide lvt source mirrors.
+- The testbench takes 10 to 13 CPU-minutes a point, against a plan of 8, almost all of it the
+  stepped transient (about 1,000 devices at a 2 ps step over 27 ns).

@@ -9,8 +9,8 @@ Nclk x ck vss vss nmos_slvt l=20n nfin=17
 Npld x ck vdd vdd pmos_lvt l=20n nfin=2
 
 * OUTPUT LOAD
-* 1 fF slows the replica's otherwise unloaded output. Without it the whole IP stalled at a 2 ps step at
-* ff and -40 C; the gate charge moves by under 0.3%.
+* 1 fF slows the replica's otherwise unloaded output, which stalled the whole IP at a 2 ps step at ff and
+* -40 C. It moves the gate charge by under 0.3%.
 Cslow x vss {1f*cscale}
 
 * WIRE LOADS

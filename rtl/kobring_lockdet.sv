@@ -1,0 +1,47 @@
+// Lock and loss-of-lock detector on the running difference of reference cycles and fb_clk edges.
+module kobring_lockdet (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       arm,         // acquire or track; low clears the detector
+    input  logic [2:0] edges,       // fb_clk edges in the last reference cycle
+    output logic       locked,
+    output logic       lost         // the difference leaves its band while locked; locked falls on this edge
+);
+
+    localparam int LOCK_CYCLES = 256;
+
+    // The difference is kept relative to the value at which the current count started, saturating at
+    // +-3. The detector only asks whether it is still within +-1, so nothing wider is needed.
+    logic signed [2:0] offset;
+    logic signed [4:0] offset_next;
+    logic [8:0]        stable;
+    logic              in_band;
+
+    assign offset_next = 5'(offset) + 5'sd1 - $signed({2'b00, edges});
+    assign in_band      = (offset_next >= -5'sd1) && (offset_next <= 5'sd1);
+
+    assign lost = arm && locked && !in_band;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            offset <= '0;
+            stable <= '0;
+            locked <= 1'b0;
+        end else begin
+            if (!arm) begin
+                offset <= '0;
+                stable <= '0;
+                locked <= 1'b0;
+            end else if (!in_band) begin
+                offset <= '0;
+                stable <= '0;
+                locked <= 1'b0;
+            end else begin
+                offset <= offset_next[2:0];
+                if (stable == 9'(LOCK_CYCLES - 1)) locked <= 1'b1;
+                if (!locked && stable != 9'(LOCK_CYCLES - 1)) stable <= stable + 1'b1;
+            end
+        end
+    end
+
+endmodule

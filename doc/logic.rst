@@ -264,7 +264,7 @@ Checks
   give no warning with Verilator 5.046. Two waivers remain, each explained at its line: ``reg_wdata[15:11]``,
   which no register uses, and the wrapper's read port and status bits that repeat other outputs.
 * Synthesis: ``yosys -p "read_slang rtl/*.sv --top kobring_ctrl; hierarchy -top kobring_ctrl; synth -top
-  kobring_ctrl; stat"`` with Yosys 0.69 reads with 0 errors and 0 warnings and gives 180 flops, every one with
+  kobring_ctrl; stat"`` with Yosys 0.69 reads with 0 errors and 0 warnings and gives 179 flops, every one with
   an asynchronous reset or set, and about 900 gates. ABC notes once that a network is combinational.
 * Reset: ``benches/reset.py`` runs ``benches/reset_tb.sv`` in Icarus Verilog 13 with the inputs at known
   values, ``fb_clk`` free-running, 10 cycles of reset and 2000 cycles after release, while ``reg_addr`` walks

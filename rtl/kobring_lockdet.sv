@@ -10,15 +10,15 @@ module kobring_lockdet (
 
     localparam int LOCK_CYCLES = 256;
 
-    // The difference is kept relative to the value at which the current count started, saturating at
-    // +-3. The detector only asks whether it is still within +-1, so nothing wider is needed.
+    // The difference is kept relative to the value at which the current count began. It is cleared
+    // whenever it leaves +-1, so three bits hold it.
     logic signed [2:0] offset;
     logic signed [4:0] offset_next;
     logic [8:0]        stable;
     logic              in_band;
 
     assign offset_next = 5'(offset) + 5'sd1 - $signed({2'b00, edges});
-    assign in_band      = (offset_next >= -5'sd1) && (offset_next <= 5'sd1);
+    assign in_band     = (offset_next >= -5'sd1) && (offset_next <= 5'sd1);
 
     assign lost = arm && locked && !in_band;
 

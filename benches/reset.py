@@ -33,14 +33,14 @@ def unknown_outputs(log):
     return unknown
 
 
-def simulate(folder):
-    """Compile rtl/*.sv with the testbench in Icarus, run it and return its log."""
+def simulate(folder, rtl=ROOT / "rtl"):
+    """Compile the logic in rtl with the testbench in Icarus, run it and return its log."""
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise BenchError(f"{tool} is not installed")
-    sources = sorted((ROOT / "rtl").glob("*.sv"))
+    sources = sorted(Path(rtl).glob("*.sv"))
     if not sources:
-        raise BenchError("no rtl/*.sv")
+        raise BenchError(f"no *.sv in {rtl}")
     image = folder / "reset.vvp"
     image.unlink(missing_ok=True)
     compiled = subprocess.run(["iverilog", "-g2012", "-s", "reset_tb", "-o", str(image), *map(str, sources), str(TESTBENCH)],

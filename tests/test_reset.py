@@ -1,3 +1,4 @@
+import shutil
 import sys
 from pathlib import Path
 
@@ -31,3 +32,25 @@ def test_report_one_unknown_bit_counts():
 def test_report_missing_or_garbled_fails(log):
     with pytest.raises(reset.BenchError):
         reset.unknown_outputs(log)
+
+
+# ICARUS
+
+def test_bench_counts_a_flop_without_reset(tmp_path):
+    """TRACK.dwell left without a reset value reads X on reg_rdata[1:0] at address 4."""
+    rtl = tmp_path / "rtl"
+    shutil.copytree(reset.ROOT / "rtl", rtl)
+    registers = rtl / "kobring_regs.sv"
+    text = registers.read_text()
+    assert text.count("dwell         <= 2'd1;") == 1
+    registers.write_text(text.replace("dwell         <= 2'd1;", ""))
+    assert reset.unknown_outputs(reset.simulate(tmp_path, rtl)) == 2
+    assert reset.unknown_outputs(reset.simulate(tmp_path)) == 0
+
+
+def test_bench_refuses_logic_that_does_not_compile(tmp_path):
+    rtl = tmp_path / "rtl"
+    shutil.copytree(reset.ROOT / "rtl", rtl)
+    (rtl / "kobring_ctrl.sv").write_text("module kobring_ctrl (\n")
+    with pytest.raises(reset.BenchError):
+        reset.simulate(tmp_path, rtl)

@@ -2,13 +2,23 @@ CONFIG := signoff/kobring.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: setup test loop ring divider spacing pump signoff model-loop div2-sweep spacing-200 plots clean
+.PHONY: setup test lint cosim loop ring divider spacing pump signoff model-loop div2-sweep spacing-200 plots clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
 
-test:
+test: lint
 	$(PYTHON) -m pytest -q tests
+
+# LOGIC
+lint:
+	verilator --lint-only -Wall --top-module kobring_ctrl rtl/*.sv
+	verilator --lint-only -Wall --top-module kobring_ctrl_cosim model/kobring_ctrl_cosim.sv rtl/*.sv
+	mkdir -p build/lint
+	yosys -q -l build/lint/yosys.log -p "read_slang rtl/*.sv --top kobring_ctrl; hierarchy -top kobring_ctrl; synth -top kobring_ctrl; stat"
+
+cosim:
+	$(PYTHON) -m pytest -q tests/test_ctrl_cosim.py
 
 # BENCHES AT ONE CORNER
 loop ring divider spacing pump:

@@ -72,10 +72,14 @@ counted over W = 32 cycles. A band ends the climb only when its count is at leas
 of the band just below it. A free-running divider gives a flat count, so it never ends the climb, and band 0
 never ends it on its own count.
 
-The band that ends the climb and the band below it are then counted again over 128 cycles, and we keep the
-one nearer 128 (the upper one on a tie). The band below is recounted only if its own W = 32 count had risen
-over its lower neighbour's, otherwise the upper band is kept without a second count. Each recount has its own
-4 settling cycles.
+The band that ends the climb and the band below it are then counted again over 128 cycles. A W = 32 count
+is read to within one count, because each end of the window is sampled through the synchroniser, so a flat
+count that reads one higher on the next band passes the climb's test. The recount settles it: unless the
+upper band counts at least 2 more than the band below at W = 128, the rise is taken as a free-running
+divider and the climb goes on from the band above the upper one. After a real rise we keep the one nearer
+128 (the upper one on a tie). The band below may be kept only if its W = 32 count stayed under 32 and had
+risen over its own lower neighbour's, because a band below that already reached the target without ending
+the climb was flat. Each recount has its own 4 settling cycles.
 
 If band 15 does not end the climb, trim is raised by 32 codes (512, 544, ... 992, then 1023) and band 15 is
 counted again against the count that band 14 gave at trim 512. ``cal_fail`` sets only when band 15 still
@@ -83,12 +87,9 @@ fails at trim 1023. The loop is then closed on band 15 at trim 1023, 1152 cycles
 began. With a trim override the code cannot be raised, so a failing band 15 sets ``cal_fail`` at once and
 the loop is closed on band 15 at the override code.
 
-Note that a W = 32 count is read to within one count, because each end of the window is sampled through
-the synchroniser. A flat count that reads one higher on the next band passes as a rise, and a band whose
-true rise is under one count can read flat. We saw both in hand runs in Icarus with a behavioural
-``fb_clk``, which are not kept. With ``fb_clk`` at 1.1 times the reference on every band the climb ended at
-band 4, and a band rising by 1.3 counts read the same as the band below, so it could not be kept at the
-recount.
+Before the W = 128 rise test was added, hand runs in Icarus with a behavioural ``fb_clk`` at 1.1 times the
+reference on every band ended the climb at band 4. Those runs are not kept. The logic bench's case with a
+divider that free-runs at 2.2 GHz is the test of this rule.
 
 Lock and loss of lock
 ---------------------

@@ -51,6 +51,7 @@ module kobring_seq (
     logic [8:0] below_count;    // W = 32 count of the band below
     logic       below_rose;     // the band below counted more than its own lower neighbour
     logic [8:0] upper_count;
+    logic [8:0] upper_short;    // W = 32 count of the band that ended the climb
     logic       lower_allowed;
     logic [9:0] wait_cycles;
     logic       lock_seen;
@@ -80,6 +81,7 @@ module kobring_seq (
             below_count    <= '0;
             below_rose     <= 1'b0;
             upper_count    <= '0;
+            upper_short    <= '0;
             lower_allowed  <= 1'b0;
             band           <= '0;
             trim_load      <= 1'b1;
@@ -151,7 +153,8 @@ module kobring_seq (
                                     // only if it reaches the target and counts more than the band below.
                                     if (band != 0 && count_final >= 9'(SHORT_WINDOW) && count_final > below_count) begin
                                         step          <= UPPER;
-                                        lower_allowed <= below_rose;
+                                        upper_short   <= count_final;
+                                        lower_allowed <= below_rose && below_count < 9'(SHORT_WINDOW);
                                     end else if (band != 4'd15) begin
                                         below_rose  <= band != 0 && count_final > below_count;
                                         below_count <= count_final;
@@ -168,20 +171,24 @@ module kobring_seq (
                                 end
                                 UPPER: begin
                                     upper_count <= count_final;
-                                    if (lower_allowed) begin
-                                        step <= LOWER;
-                                        band <= band - 1'b1;
+                                    step        <= LOWER;
+                                    band        <= band - 1'b1;
+                                end
+                                default: begin
+                                    // A W = 32 count is good to one count, so a free-running divider can read
+                                    // as a rise of one. The climb ends only on a rise of two or more at W = 128.
+                                    if (upper_count < count_final + 9'd2 && band != 4'd14) begin
+                                        step        <= CLIMB;
+                                        band        <= band + 4'd2;
+                                        below_count <= upper_short;
+                                        below_rose  <= 1'b0;
                                     end else begin
+                                        if (!lower_allowed || distance(count_final) >= distance(upper_count))
+                                            band <= band + 1'b1;
                                         current     <= ACQUIRE;
                                         wait_cycles <= '0;
                                         lock_seen   <= 1'b0;
                                     end
-                                end
-                                default: begin
-                                    if (distance(count_final) >= distance(upper_count)) band <= band + 1'b1;
-                                    current     <= ACQUIRE;
-                                    wait_cycles <= '0;
-                                    lock_seen   <= 1'b0;
                                 end
                             endcase
                         end

@@ -1,0 +1,607 @@
+"""Behavioural loop model in the time domain: fitted ring, divider, PFD, pump, filter, comparators and the logic."""
+
+import json
+import os
+import shutil
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from kobring import ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
+
+REF_PERIOD = 4e-9
+FIRST_REF = 4e-9  # first rising edge of ref_clk
+DIVIDE = {0: 8, 1: 9, 2: 10}
+TARGET_HZ = {0: 4.0e9, 1: 4.5e9, 2: 5.0e9}
+GATE = 1e-12  # delay of every XSPICE gate, flip-flop and bridge unless stated
+BRIDGE_EDGE = 5e-12
+SETTLE_AFTER_RELEASE = 1e-6
+
+IN_BITS = ["ref_clk", "rst_n", "fb_clk", "win_hi", "win_lo", "reg_we"] + [f"addr{k}" for k in range(3)] \
+    + [f"data{k}" for k in range(16)]
+OUT_BITS = ["pd", "preset", "cp_en"] + [f"icp{k}" for k in range(5)] + [f"band{k}" for k in range(4)] \
+    + [f"trim{k}" for k in range(10)] + ["divsel0", "divsel1", "locked", "lol", "cal_fail", "trim_limit",
+                                         "timeout"] + [f"state{k}" for k in range(3)]
+FIELDS = {"pd": 1, "preset": 1, "cp_en": 1, "icp": 5, "band": 4, "trim": 10, "divsel": 2, "locked": 1, "lol": 1,
+          "cal_fail": 1, "trim_limit": 1, "timeout": 1, "state": 3}
+REGISTER = {"ctrl": 0, "pump": 1, "band": 2, "trim": 3, "track": 4, "status": 5}
+
+
+class ModelError(RuntimeError):
+    pass
+
+
+@dataclass
+class Case:
+    mode: int = 2
+    writes: list = field(default_factory=list)  # (time, register, value), written on the next ref_clk edge
+    temperature: list = None  # PWL points (time, degC); None holds the fit's temperature
+    release: float = 0.1e-6  # rst_n rises here
+    resets: list = field(default_factory=list)  # (assert, release) pairs after the first release
+    stop: float = 12e-6
+    offset_pct: float = 0.0  # ring detuned from its fit, whole run
+    detune: list = None  # PWL points (time, percent) instead of offset_pct
+    hold: list = None  # PWL points (time, Hz) of a ring held whatever vctrl does, 0 for free
+    divider_fault: bool = False
+    ring_scale: float = 1.0  # multiplies every band frequency
+
+
+def load_fit(corner, root=ROOT):
+    """The committed fit of a corner, tests/cases/fit_<corner>.json."""
+    path = Path(root) / "tests" / "cases" / f"fit_{corner}.json"
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    return json.loads(path.read_text())
+
+
+# LOGIC BUILD
+
+def logic_sources(root=ROOT):
+    """The RTL and the co-simulation wrapper of the project tree at root."""
+    rtl = sorted((Path(root) / "rtl").glob("*.sv"))
+    wrapper = Path(root) / "model" / "kobring_ctrl_cosim.sv"
+    if not rtl or not wrapper.is_file():
+        raise ModelError(f"no rtl/*.sv or {wrapper} under {root}")
+    return rtl, wrapper
+
+
+def build_logic(folder, root=None):
+    """Verilate the logic with its wrapper into folder/kobring_ctrl_cosim.so and return the path.
+
+    KOBRING_RTL_ROOT points at another tree holding rtl/ and the wrapper while the branches are apart.
+    """
+    root = Path(root or os.environ.get("KOBRING_RTL_ROOT") or ROOT)
+    rtl, wrapper = logic_sources(root)
+    folder = Path(folder)
+    work = folder / "logic_build"
+    shutil.rmtree(work, ignore_errors=True)
+    work.mkdir(parents=True)
+    # vlnggen passes every argument to Verilator, but ngspice would take a -W option as its own, so the
+    # lint waivers go in a control file
+    (work / "waivers.vlt").write_text("`verilator_config\nlint_off\n")
+    sources = [str(wrapper)] + [str(path) for path in rtl]
+    done = subprocess.run(["ngspice", "--", str(VLNGGEN), "waivers.vlt", "--top-module", "kobring_ctrl_cosim"] + sources,
+                          cwd=work, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                          text=True, timeout=600)
+    (work / "build.log").write_text(done.stdout)
+    # with no .v among the sources vlnggen names the library ".so"
+    built = work / ".so"
+    if done.returncode or not built.is_file() or "%Error" in done.stdout:
+        raise ModelError(f"the logic did not build; see {work / 'build.log'}")
+    target = folder / "kobring_ctrl_cosim.so"
+    shutil.move(built, target)
+    return target
+
+
+def compile_vco(folder):
+    folder = Path(folder)
+    target = folder / "loop_vco.osdi"
+    done = subprocess.run(["openvaf", str(ROOT / "model" / "loop_vco.va"), "-o", str(target)],
+                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    if done.returncode or not target.is_file():
+        raise ModelError(f"OpenVAF failed on loop_vco.va:\n{done.stdout}")
+    return target
+
+
+# STIMULUS
+
+def register_word(register, value):
+    if register not in REGISTER:
+        raise ModelError(f"no register {register!r}")
+    return REGISTER[register], int(value) & 0xFFFF
+
+
+def ref_edge_after(time):
+    """The first ref_clk rising edge after time."""
+    return FIRST_REF + REF_PERIOD * np.floor((time - FIRST_REF) / REF_PERIOD + 1)
+
+
+def source_lines(case):
+    """d_source rows of rst_n, reg_we, reg_addr and reg_wdata.
+
+    Each write is held from a quarter period before a ref_clk edge to a quarter after it, so the logic sees
+    reg_we high at exactly that one edge.
+    """
+    events = [(0.0, {"rst_n": 0, "we": 0, "addr": 0, "data": 0}), (case.release, {"rst_n": 1})]
+    for start, end in case.resets:
+        events += [(start, {"rst_n": 0}), (end, {"rst_n": 1})]
+    for time, register, value in case.writes:
+        edge = ref_edge_after(time)
+        address, data = register_word(register, value)
+        events += [(edge - REF_PERIOD / 4, {"we": 1, "addr": address, "data": data}),
+                   (edge + REF_PERIOD / 4, {"we": 0})]
+    events.sort(key=lambda item: item[0])
+    state = {"rst_n": 0, "we": 0, "addr": 0, "data": 0}
+    lines = []
+    for time, change in events:
+        state.update(change)
+        bits = [state["rst_n"], state["we"]] + [state["addr"] >> k & 1 for k in range(3)] \
+            + [state["data"] >> k & 1 for k in range(16)]
+        lines.append(f"{time:.12e} " + " ".join(f"{bit}s" for bit in bits))
+    return "\n".join(lines) + "\n"
+
+
+def pwl_source(name, node, points, scale, constant):
+    if not points:
+        return f"{name} {node} 0 {constant * scale:.9g}"
+    return f"{name} {node} 0 pwl(" + " ".join(f"{time:.9e} {value * scale:.9g}" for time, value in points) + ")"
+
+
+def temperature_source(fit, case):
+    if not case.temperature:
+        return f"vtemp temp 0 {fit['corner']['temp']}"
+    points = " ".join(f"{time:.9e} {value:g}" for time, value in case.temperature)
+    return f"vtemp temp 0 pwl({points})"
+
+
+# DECK
+
+def vco_parameters(fit, case):
+    ring = fit["ring"]
+    if len(ring["band_hz"]) != 16 or len(ring["temps"]) != 3:
+        raise ModelError("the fit needs 16 bands and 3 temperatures")
+    values = {f"f{k}": f * case.ring_scale for k, f in enumerate(ring["band_hz"])}
+    for name in ("scale", "k1", "k2"):
+        values |= {f"{name}{k}" if name == "scale" else f"{name}_{k}": v for k, v in enumerate(ring[name])}
+    values |= {f"t{k}": t for k, t in enumerate(ring["temps"])}
+    values |= {"vdd": fit["corner"]["vdd"], "lsb_down": ring["trim_lsb_down"], "lsb_up": ring["trim_lsb_up"],
+               "fault": int(case.divider_fault)}
+    return " ".join(f"{name}={value:.9g}" for name, value in values.items())
+
+
+def deck(fit, case, logic, vco, source_file):
+    vdd = fit["corner"]["vdd"]
+    pump, window, loop_filter = fit["pump"], fit["window"], fit["filter"]
+    offset = pump.get("offset_s", 0.0)
+    ins = " ".join(reversed(["ref_clk", "rst_n", "fb_clk", "win_hi", "win_lo", "reg_we", "addr0", "addr1", "addr2"]
+                            + [f"data{k}" for k in range(16)]))
+    outs = " ".join(reversed(OUT_BITS))
+    units = " + ".join(f"{1 << k} * v(a_icp{k})" for k in range(5))
+    trim = " + ".join(f"{1 << k} * v(a_trim{k})" for k in range(10))
+    band = " + ".join(f"{1 << k} * v(a_band{k})" for k in range(4))
+    analog = [f"icp{k}" for k in range(5)] + [f"trim{k}" for k in range(10)] + [f"band{k}" for k in range(4)] \
+        + ["preset", "cp_en", "up", "dn"]
+    stop = case.stop
+    return f"""
+.param vsup={vdd}
+vmid vmid 0 {vdd / 2}
+{temperature_source(fit, case)}
+
+* REFERENCE AND REGISTER WRITES
+vref_ctl ref_ctl 0 0.25
+aref ref_ctl ref_clk reference
+.model reference d_osc (cntl_array=[0 10] freq_array=[0 10e9] duty_cycle=0.5 init_phase=180
++ rise_delay={GATE} fall_delay={GATE})
+asource [rst_n reg_we addr0 addr1 addr2 {' '.join(f'data{k}' for k in range(16))}] stimulus
+.model stimulus d_source (input_file="{source_file}")
+
+* LOGIC
+* d_cosim maps a vector's most significant bit to the first node of the list
+alogic [{ins}] [{outs}] logic
+.model logic d_cosim (simulation="{logic}" delay={GATE})
+
+* OUTPUT BITS AS 0 TO 1 V
+abits [{' '.join(analog)}] [{' '.join('a_' + name for name in analog)}] bits
+.model bits dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE})
+bband band_v 0 v = {band}
+btrim trim_v 0 v = {trim}
+
+* RING
+{pwl_source("vdetune", "detune", case.detune, 0.01, case.offset_pct)}
+{pwl_source("vhold", "hold", case.hold, 1e-9, 0.0)}
+nvco vctrl band_v trim_v temp detune hold freq fdiv ring_fit
+.model ring_fit loop_vco {vco_parameters(fit, case)}
+rfreq freq 0 1e9
+rfdiv fdiv 0 1e9
+aring fdiv ring ring_edges
+.model ring_edges d_osc (cntl_array=[0 20] freq_array=[0 20e9] duty_cycle=0.5 init_phase=0
++ rise_delay={GATE} fall_delay={GATE})
+
+* DIVIDER
+adiv2 ring half div2
+.model div2 d_fdiv (div_factor=2 high_cycles=1 i_count=0 rise_delay={GATE} fall_delay={GATE})
+adiv8 half count8 div8
+adiv9 half count9 div9
+adiv10 half count10 div10
+.model div8 d_fdiv (div_factor=8 high_cycles=4 i_count=0 rise_delay={GATE} fall_delay={GATE})
+.model div9 d_fdiv (div_factor=9 high_cycles=4 i_count=0 rise_delay={GATE} fall_delay={GATE})
+.model div10 d_fdiv (div_factor=10 high_cycles=5 i_count=0 rise_delay={GATE} fall_delay={GATE})
+ainv0 divsel0 sel0_n gate_inv
+ainv1 divsel1 sel1_n gate_inv
+apick8 [count8 sel0_n sel1_n] pick8 gate_and
+apick9 [count9 divsel0 sel1_n] pick9 gate_and
+apick10 [count10 sel0_n divsel1] pick10 gate_and
+afb [pick8 pick9 pick10] fb_clk gate_or
+.model gate_inv d_inverter (rise_delay={GATE} fall_delay={GATE})
+.model gate_and d_and (rise_delay={GATE} fall_delay={GATE})
+.model gate_or d_or (rise_delay={GATE} fall_delay={GATE})
+
+* PFD
+* The pump's static offset is a later fb edge at the PFD, so a positive offset_s locks fb_clk early by it
+aref_pfd ref_clk ref_pfd pfd_ref_path
+afb_pfd fb_clk fb_pfd pfd_fb_path
+.model pfd_ref_path d_buffer (rise_delay={GATE + max(-offset, 0):.6e} fall_delay={GATE + max(-offset, 0):.6e})
+.model pfd_fb_path d_buffer (rise_delay={GATE + max(offset, 0):.6e} fall_delay={GATE + max(offset, 0):.6e})
+aone one logic_one
+.model logic_one d_pullup
+aup one ref_pfd pfd_none pfd_reset up up_n pfd_flop
+adn one fb_pfd pfd_none pfd_reset dn dn_n pfd_flop
+azero pfd_none logic_zero
+.model logic_zero d_pulldown
+areset [up dn] pfd_reset pfd_and
+.model pfd_flop d_dff (clk_delay={GATE} set_delay={GATE} reset_delay={GATE} rise_delay={GATE} fall_delay={GATE} ic=0)
+.model pfd_and d_and (rise_delay={fit['pfd']['reset_s']:.6e} fall_delay={GATE})
+
+* PUMP AND FILTER
+bpump 0 vctrl i = {pump['charge_gain']} * {pump['unit_a']} * ({units}) * (1 + {pump['slope_per_v']} * (v(vctrl) - {vdd / 2}))
++ * v(a_cp_en) * ((1 + {pump['mismatch'] / 2}) * v(a_up) - (1 - {pump['mismatch'] / 2}) * v(a_dn))
+rzero vctrl vint {loop_filter['r_ohm']}
+cint vint 0 {loop_filter['c1_f']}
+cpole vctrl 0 {loop_filter['c2_f']}
+spreset_out vctrl vmid a_preset 0 preset_switch
+spreset_int vint vmid a_preset 0 preset_switch
+.model preset_switch sw (vt=0.5 vh=0.1 ron=100 roff=1e12)
+
+* WINDOW COMPARATORS
+* Each latch is set by one trip point and cleared by the other. The bridges' unequal delays keep set and
+* clear from overlapping when vctrl crosses both trip points within one time step
+.model sense_hi_rise adc_bridge (in_low={window['hi_rise']} in_high={window['hi_rise']} rise_delay=3e-12 fall_delay=1e-12)
+ahi_rise [vctrl] [above_hi_rise] sense_hi_rise
+ahi_fall [vctrl] [above_hi_fall] sense_hi_fall
+alo_fall [vctrl] [above_lo_fall] sense_lo_fall
+alo_rise [vctrl] [above_lo_rise] sense_lo_rise
+.model sense_hi_fall adc_bridge (in_low={window['hi_fall']} in_high={window['hi_fall']} rise_delay=1e-12 fall_delay=3e-12)
+.model sense_lo_fall adc_bridge (in_low={window['lo_fall']} in_high={window['lo_fall']} rise_delay=1e-12 fall_delay=3e-12)
+.model sense_lo_rise adc_bridge (in_low={window['lo_rise']} in_high={window['lo_rise']} rise_delay=3e-12 fall_delay=1e-12)
+ainv_hi above_hi_fall below_hi_fall gate_inv
+ainv_lo above_lo_fall below_lo_fall gate_inv
+ahi pfd_none pfd_none above_hi_rise below_hi_fall win_hi win_hi_n latch
+alo pfd_none pfd_none below_lo_fall above_lo_rise win_lo win_lo_n latch
+.model latch d_dff (clk_delay={GATE} set_delay={GATE} reset_delay={GATE} rise_delay={GATE} fall_delay={GATE} ic=0)
+
+.options method=trap
+.control
+set num_threads=1
+pre_osdi {vco}
+tran 10n {stop:.6e} 0 1n
+linearize vctrl freq temp
+wrdata analog.txt vctrl freq temp
+{chr(10).join(f'eprint {name} > edges_{name}.txt' for name in ['ref_clk', 'fb_clk', 'win_hi', 'win_lo'] + OUT_BITS)}
+.endc
+"""
+
+
+# READERS
+
+def read_events(path):
+    """Times and 0/1 levels of one eprint listing. An unknown level or an unparsed row raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} was not written")
+    times, levels = [], []
+    started = False
+    for line in path.read_text().splitlines():
+        if line.startswith("**** Messages"):
+            break
+        words = line.split()
+        if len(words) == 2 and words[1] in ("0s", "1s", "Us", "0r", "1r", "Ur", "0z", "1z", "Uz", "0u", "1u", "Uu"):
+            started = True
+            if words[1][0] == "U":
+                if times:
+                    raise ModelError(f"{path.name}: unknown level at {words[0]}")
+                continue
+            times.append(float(words[0]))
+            levels.append(int(words[1][0]))
+        elif started and line.strip():
+            raise ModelError(f"{path.name}: unparsed row {line!r}")
+    if not times:
+        raise ModelError(f"{path.name} holds no events")
+    return np.array(times), np.array(levels)
+
+
+def rising_edges(times, levels):
+    times, levels = np.asarray(times, float), np.asarray(levels, int)
+    rise = np.nonzero((levels[1:] == 1) & (levels[:-1] == 0))[0] + 1
+    return times[rise]
+
+
+def field_value(bits, time):
+    """Value at time of a field given as a list of (times, levels), least significant bit first."""
+    value = 0
+    for k, (times, levels) in enumerate(bits):
+        index = np.searchsorted(times, time, side="right") - 1
+        value |= int(levels[max(index, 0)]) << k
+    return value
+
+
+class Result:
+    """Time series of one model run."""
+
+    def __init__(self, folder, case, fit):
+        self.folder, self.case, self.fit = Path(folder), case, fit
+        time, (vctrl, freq, temp) = ngspice.read_table(self.folder / "analog.txt", 3)
+        self.time, self.vctrl, self.freq_hz, self.temp = time, vctrl, freq * 1e9, temp
+        self.bits = {name: read_events(self.folder / f"edges_{name}.txt")
+                     for name in ["ref_clk", "fb_clk", "win_hi", "win_lo"] + OUT_BITS}
+        self.ref_edges = rising_edges(*self.bits["ref_clk"])
+        expected = FIRST_REF + REF_PERIOD * np.arange(min(self.ref_edges.size, 3))
+        if self.ref_edges.size < 3 or np.max(np.abs(self.ref_edges[:3] - expected)) > 2e-12:
+            raise ModelError(f"ref_clk rises at {self.ref_edges[:3]}, not every {REF_PERIOD:g} s from {FIRST_REF:g} s")
+        self.fb_edges = rising_edges(*self.bits["fb_clk"])
+
+    def field(self, name):
+        if FIELDS[name] == 1:
+            return [self.bits[name]]
+        return [self.bits[f"{name}{k}"] for k in range(FIELDS[name])]
+
+    def at(self, name, time):
+        return field_value(self.field(name), time)
+
+    def changes(self, name):
+        """Times at which a field changes and its value from then on, starting at time 0."""
+        times = np.unique(np.concatenate([t for t, _ in self.field(name)]))
+        return times, np.array([self.at(name, t) for t in times])
+
+    def errors(self):
+        """ref_clk edge times and the phase error of fb_clk against each."""
+        return self.ref_edges, phase_errors(self.ref_edges, self.fb_edges)
+
+    def vctrl_at(self, time):
+        return float(np.interp(time, self.time, self.vctrl))
+
+
+def run(fit, case, folder, logic):
+    """Build the deck of case, run it in folder and return its Result."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("edges_*.txt"):
+        old.unlink()
+    vco = compile_vco(folder)
+    (folder / "stimulus.txt").write_text(source_lines(case))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+    body = deck(fit, case, Path(logic).resolve(), vco.resolve(), "stimulus.txt")
+    previous = os.environ.get("SPICE_USERINIT_DIR")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+    try:
+        ngspice.run("model", body, folder=folder, minutes=30, cells=False)
+    finally:
+        if previous is None:
+            del os.environ["SPICE_USERINIT_DIR"]
+        else:
+            os.environ["SPICE_USERINIT_DIR"] = previous
+    return Result(folder, case, fit)
+
+
+# MEASUREMENTS
+
+def _edges(values, name):
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size < 2:
+        raise ModelError(f"{name} needs two or more edges")
+    if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
+        raise ModelError(f"{name} must be finite and rising")
+    return values
+
+
+def phase_errors(reference, feedback):
+    """For each reference edge, the nearest feedback edge minus it (positive when fb_clk is late)."""
+    reference, feedback = _edges(reference, "reference"), _edges(feedback, "feedback")
+    index = np.clip(np.searchsorted(feedback, reference), 1, feedback.size - 1)
+    before, after = feedback[index - 1], feedback[index]
+    nearest = np.where(reference - before <= after - reference, before, after)
+    return nearest - reference
+
+
+def edge_difference(reference, feedback):
+    """At each reference edge, reference edges so far minus feedback edges so far."""
+    reference, feedback = _edges(reference, "reference"), _edges(feedback, "feedback")
+    return np.arange(1, reference.size + 1) - np.searchsorted(feedback, reference, side="right")
+
+
+def slip_times(reference, feedback, start):
+    """Reference edge times at which fb_clk has gained or lost 1, 2, ... whole cycles on ref_clk since the first
+    reference edge after start. fb_clk's position is its edge count interpolated at each reference edge."""
+    reference, feedback = _edges(reference, "reference"), _edges(feedback, "feedback")
+    inside = (reference >= max(start, feedback[0])) & (reference <= feedback[-1])
+    if not inside.any():
+        raise ModelError("no reference edge after start within the feedback edges")
+    times = reference[inside]
+    drift = np.interp(times, feedback, np.arange(feedback.size)) - np.arange(times.size)
+    moved = np.abs(drift - drift[0])
+    return [float(times[np.argmax(moved >= slips)]) for slips in range(1, int(moved.max() + 1e-9) + 1)]
+
+
+def beyond_window(time, vctrl, high, low):
+    """Longest stretch with vctrl above high or below low, in seconds, and the side (+1 above, -1 below)."""
+    time, vctrl = np.asarray(time, float), np.asarray(vctrl, float)
+    if time.ndim != 1 or time.shape != vctrl.shape or time.size < 2:
+        raise ModelError("time and vctrl must be equal arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vctrl))) or np.any(np.diff(time) <= 0):
+        raise ModelError("time must rise and both must be finite")
+    if not high > low:
+        raise ModelError("the window's high edge must lie above its low edge")
+    worst, side = 0.0, 0
+    for sign, outside in ((1, vctrl > high), (-1, vctrl < low)):
+        edges = np.diff(np.concatenate([[0], outside.astype(int), [0]]))
+        starts, ends = np.nonzero(edges == 1)[0], np.nonzero(edges == -1)[0]
+        for first, last in zip(starts, ends):
+            length = time[min(last, time.size - 1)] - time[first]
+            if length > worst:
+                worst, side = float(length), sign
+    return worst, side
+
+
+def step_excursions(ref_times, errors, step_times, window):
+    """Largest |error - error just before the step| within window after each step, one a step."""
+    ref_times, errors = _edges(ref_times, "reference"), np.asarray(errors, float)
+    if errors.shape != ref_times.shape or not np.all(np.isfinite(errors)):
+        raise ModelError("one finite error is needed at every reference edge")
+    found = []
+    for step in np.asarray(step_times, float):
+        before = np.searchsorted(ref_times, step) - 1
+        if before < 0:
+            raise ModelError(f"no reference edge before the step at {step:g} s")
+        after = (ref_times > step) & (ref_times <= step + window)
+        if not after.any():
+            raise ModelError(f"no reference edge after the step at {step:g} s")
+        found.append(float(np.max(np.abs(errors[after] - errors[before]))))
+    return found
+
+
+def lock_time(result):
+    """Time from reset release to the last rise of locked, which must stay high to the end."""
+    times, locked = result.changes("locked")
+    if locked[-1] != 1:
+        raise ModelError("locked is low at the end of the run")
+    rises = times[(locked == 1) & (np.concatenate([[0], locked[:-1]]) == 0)]
+    return float(rises[-1] - start_time(result.case))
+
+
+def final_error(result, cycles=20):
+    ref, errors = result.errors()
+    return float(np.mean(errors[-cycles:]))
+
+
+# ANALYSES
+
+def mode_writes(mode, release=0.1e-6):
+    """Register writes that start the loop in mode: none for the reset mode, else stop, set mode, start."""
+    if mode == 2:
+        return []
+    return [(release + 0.02e-6, "ctrl", mode | 0x10), (release + 0.04e-6, "ctrl", mode | 0x14)]
+
+
+def start_time(case):
+    """The last reset release or 0 to 1 write of CTRL.start."""
+    times = [case.release] + [end for _, end in case.resets]
+    times += [ref_edge_after(time) for time, register, value in case.writes if register == "ctrl" and value & 4]
+    return max(times)
+
+
+def start_case(fit, mode, **options):
+    return Case(mode=mode, writes=mode_writes(mode), **options)
+
+
+def cold_start(fit, mode, folder, logic):
+    """Lock time from reset release in us and the final phase error in ps."""
+    case = start_case(fit, mode, stop=12e-6)
+    result = run(fit, case, folder, logic)
+    return lock_time(result) * 1e6, final_error(result) * 1e12, result
+
+
+def dwell_seconds(dwell_code=1):
+    return (8 << dwell_code) * REF_PERIOD
+
+
+def half_band_offset(fit, mode, temp):
+    """Band nearest the mode's target at temp and the ring offset in percent that puts the target half a
+    band step off that band's centre, on the slow side."""
+    ring = fit["ring"]
+    target = TARGET_HZ[mode]
+    weights = np.polyfit(ring["temps"], ring["scale"], 2)
+    scale = np.polyval(weights, temp)
+    bands = np.array(ring["band_hz"]) * scale
+    band = int(np.argmin(np.abs(bands - target)))
+    neighbour = bands[min(band + 1, 15)] if band < 15 else bands[14]
+    step = abs(neighbour / bands[band] - 1)
+    centre_offset = target / bands[band] - 1
+    return band, 100 * (centre_offset - step / 2)
+
+
+def ramp(fit, mode, folder, logic, band_offset_half_step=False, hold=12e-6, leg=100e-6):
+    """-40 to 125 to -40 degC at leg each way after a start at -40 degC.
+
+    Returns (ramp_locked, track_step_ps, worst time beyond the window in s, result).
+    """
+    writes = mode_writes(mode)
+    offset = 0.0
+    if band_offset_half_step:
+        band, offset = half_band_offset(fit, mode, -40)
+        writes.insert(0, (0.11e-6, "band", band | 0x10))
+        if mode == 2:
+            writes += [(0.13e-6, "ctrl", 0x12), (0.15e-6, "ctrl", 0x16)]
+    temperature = [(0, -40), (hold, -40), (hold + leg, 125), (hold + 2 * leg, -40)]
+    case = Case(mode=mode, writes=writes, temperature=temperature, stop=hold + 2 * leg, offset_pct=offset)
+    result = run(fit, case, folder, logic)
+    return judge_ramp(result, hold) + (result,)
+
+
+def judge_ramp(result, hold, dwell_code=1):
+    window = result.fit["window"]
+    ramp_part = result.time >= hold
+    worst, _ = beyond_window(result.time[ramp_part], result.vctrl[ramp_part], window["hi_rise"], window["lo_fall"])
+    ok = worst <= 2 * dwell_seconds(dwell_code)
+
+    times, locked = result.changes("locked")
+    ok &= result.at("locked", hold) == 1 and not np.any(locked[times >= hold] == 0)
+    ok &= result.at("lol", result.case.stop) == 0
+
+    times, limit = result.changes("trim_limit")
+    for time in times[limit == 1]:
+        vctrl = result.vctrl_at(time)
+        if vctrl > window["hi_rise"] or vctrl < window["lo_fall"]:
+            ok = False
+
+    ref, errors = result.errors()
+    trim_times, trims = result.changes("trim")
+    steps = trim_times[(trim_times >= hold) & (np.abs(np.diff(np.concatenate([[trims[0]], trims]))) == 1)]
+    excursions = step_excursions(ref, errors, steps, dwell_seconds(dwell_code)) if steps.size else [0.0]
+    return int(ok), max(excursions) * 1e12, worst
+
+
+def main():
+    import argparse
+    import resource
+
+    parser = argparse.ArgumentParser(description="cold start or temperature ramp of the loop model")
+    parser.add_argument("analysis", choices=("cold_start", "ramp"))
+    parser.add_argument("--fit", required=True, help="fit JSON of one corner")
+    parser.add_argument("--mode", type=int, default=2, choices=(0, 1, 2))
+    parser.add_argument("--half-step", action="store_true", help="ramp with the band placed half a step off")
+    options = parser.parse_args()
+
+    fit = json.loads(Path(options.fit).read_text())
+    folder = Path(os.environ.get("KOBRING_RUN", ROOT / "build" / "model"))
+    folder.mkdir(parents=True, exist_ok=True)
+    logic = build_logic(folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if options.analysis == "cold_start":
+        lock, error, _ = cold_start(fit, options.mode, folder / "cold_start", logic)
+        print(f"lock_us = {lock:.3f}")
+        print(f"final_error_ps = {error:.2f}")
+    else:
+        locked, step, beyond, _ = ramp(fit, options.mode, folder / "ramp", logic, options.half_step)
+        print(f"ramp_locked = {locked}")
+        print(f"track_step_ps = {step:.2f}")
+        print(f"beyond_window_ns = {beyond * 1e9:.1f}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"CPU time of the run {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f} s")
+
+
+if __name__ == "__main__":
+    main()

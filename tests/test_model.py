@@ -1,0 +1,195 @@
+import numpy as np
+import pytest
+
+from kobring import model
+
+PERIOD = model.REF_PERIOD
+
+
+def reference(count=40):
+    return model.FIRST_REF + PERIOD * np.arange(count)
+
+
+# PHASE ERROR
+
+def test_phase_error_of_late_and_early_feedback():
+    ref = reference()
+    assert model.phase_errors(ref, ref + 7e-12) == pytest.approx(np.full(ref.size, 7e-12), abs=1e-16)
+    assert model.phase_errors(ref, ref - 3e-12) == pytest.approx(np.full(ref.size, -3e-12), abs=1e-16)
+
+
+def test_phase_error_takes_the_nearest_edge():
+    ref = reference(5)
+    feedback = ref + np.array([1e-12, 1.9e-9, -1.9e-9, 2.1e-9, 0])
+    errors = model.phase_errors(ref, np.sort(feedback))
+    assert errors[0] == pytest.approx(1e-12)
+    assert errors[4] == pytest.approx(0, abs=1e-16)
+
+
+@pytest.mark.parametrize("feedback", [np.array([1e-9]), np.array([3e-9, 1e-9, 5e-9]),
+                                      np.array([1e-9, np.nan, 9e-9]), np.array([[1e-9, 2e-9]])])
+def test_phase_error_refuses_garbled_edges(feedback):
+    with pytest.raises(model.ModelError):
+        model.phase_errors(reference(), feedback)
+
+
+# SLIPS
+
+def drifting(percent, count=400):
+    """fb_clk edges of a ring percent off target, aligned with ref_clk at the start."""
+    period = PERIOD / (1 + percent / 100)
+    return model.FIRST_REF + period * np.arange(int(count * (1 + abs(percent) / 100)) + 5)
+
+
+@pytest.mark.parametrize("percent", [2.0, -2.0])
+def test_slips_every_fifty_cycles_at_two_percent_either_way(percent):
+    ref = reference(400)
+    slips = model.slip_times(ref, drifting(percent), model.FIRST_REF)
+    cycles = (np.array(slips) - model.FIRST_REF) / PERIOD
+    expected = 50  # fb_clk gains or loses 0.02 of its cycles a reference cycle
+    assert len(slips) >= 6
+    assert cycles[0] == pytest.approx(expected, abs=1)
+    assert np.diff(cycles) == pytest.approx(np.full(len(slips) - 1, expected), abs=1)
+
+
+def test_slips_of_a_five_percent_ring_come_faster_than_of_two():
+    ref = reference(400)
+    fast = model.slip_times(ref, drifting(5), model.FIRST_REF)
+    slow = model.slip_times(ref, drifting(2), model.FIRST_REF)
+    assert len(fast) > 2 * len(slow)
+
+
+def test_no_slip_when_aligned_and_start_counts():
+    ref = reference(200)
+    assert model.slip_times(ref, ref + 2e-12, model.FIRST_REF) == []
+    later = model.slip_times(ref, drifting(2, 200), model.FIRST_REF + 100 * PERIOD)
+    assert (later[0] - model.FIRST_REF) / PERIOD == pytest.approx(150, abs=1)
+    with pytest.raises(model.ModelError):
+        model.slip_times(ref, ref, 1.0)
+
+
+# BEYOND THE WINDOW
+
+def test_beyond_window_above_and_below_in_both_orders():
+    time = np.arange(0, 100e-9, 1e-9)
+    vctrl = np.full(time.size, 0.35)
+    vctrl[10:20] = 0.5   # 10 ns above
+    vctrl[50:75] = 0.2   # 25 ns below
+    assert model.beyond_window(time, vctrl, 0.455, 0.245) == (pytest.approx(25e-9), -1)
+    assert model.beyond_window(time, 0.7 - vctrl, 0.455, 0.245) == (pytest.approx(25e-9), 1)
+    swapped = vctrl.copy()
+    swapped[10:20], swapped[50:75] = 0.2, 0.5
+    assert model.beyond_window(time, swapped, 0.455, 0.245) == (pytest.approx(25e-9), 1)
+
+
+def test_beyond_window_counts_a_stretch_to_the_end():
+    time = np.arange(0, 10e-9, 1e-9)
+    vctrl = np.where(time >= 6e-9, 0.5, 0.35)
+    assert model.beyond_window(time, vctrl, 0.455, 0.245)[0] == pytest.approx(3e-9)
+    assert model.beyond_window(time, np.full(10, 0.35), 0.455, 0.245) == (0.0, 0)
+
+
+@pytest.mark.parametrize("time, vctrl, high, low", [
+    (np.array([0, 1e-9]), np.array([0.3]), 0.455, 0.245),
+    (np.array([0, 2e-9, 1e-9]), np.array([0.3, 0.3, 0.3]), 0.455, 0.245),
+    (np.array([0, 1e-9]), np.array([0.3, np.nan]), 0.455, 0.245),
+    (np.array([0, 1e-9]), np.array([0.3, 0.3]), 0.245, 0.455)])
+def test_beyond_window_refuses_garbled_input(time, vctrl, high, low):
+    with pytest.raises(model.ModelError):
+        model.beyond_window(time, vctrl, high, low)
+
+
+# TRACKER STEP
+
+def test_step_excursion_against_the_error_before():
+    ref = reference(20)
+    errors = np.full(20, 2e-12)
+    errors[11:14] = [6e-12, 9e-12, 5e-12]
+    errors[16] = -10e-12
+    found = model.step_excursions(ref, errors, [ref[10] + 1e-9, ref[15] + 1e-9], 3 * PERIOD)
+    assert found == pytest.approx([7e-12, 12e-12])
+
+
+def test_step_excursion_refuses_a_step_outside_the_run():
+    ref = reference(20)
+    with pytest.raises(model.ModelError):
+        model.step_excursions(ref, np.zeros(20), [ref[0] - 1e-9], PERIOD)
+    with pytest.raises(model.ModelError):
+        model.step_excursions(ref, np.zeros(19), [ref[5]], PERIOD)
+
+
+# EVENT LISTINGS
+
+LISTING = """
+**** Results Data ****
+
+Time or Step
+locked
+
+
+0.000000000e+00    0s
+1.010203234e-10    1s
+4.572001000e-06    0s
+
+
+
+**** Messages ****
+"""
+
+
+def test_event_listing(tmp_path):
+    path = tmp_path / "edges_locked.txt"
+    path.write_text(LISTING)
+    times, levels = model.read_events(path)
+    assert list(levels) == [0, 1, 0]
+    assert times[2] == pytest.approx(4.572001e-6)
+    assert model.field_value([(times, levels)], 1e-6) == 1
+    assert model.field_value([(times, levels), (np.array([0.0]), np.array([1]))], 5e-6) == 2
+
+
+@pytest.mark.parametrize("text", [LISTING.replace("4.572001000e-06    0s", "4.572001000e-06    Us"),
+                                  LISTING.replace("1.010203234e-10    1s", "1.010203234e-10    1s 0s"),
+                                  "\n**** Results Data ****\n"])
+def test_event_listing_refuses_garbled_rows(tmp_path, text):
+    path = tmp_path / "edges_locked.txt"
+    path.write_text(text)
+    with pytest.raises(model.ModelError):
+        model.read_events(path)
+    with pytest.raises(model.ModelError):
+        model.read_events(tmp_path / "missing.txt")
+
+
+# REGISTER WRITES
+
+def test_write_is_seen_at_exactly_one_ref_edge():
+    case = model.Case(writes=[(1.001e-6, "trim", 300 | 0x400)])
+    rows = [line.split() for line in model.source_lines(case).splitlines()]
+    times = [float(row[0]) for row in rows]
+    we = [row[2] for row in rows]
+    high = [(start, end) for start, end, level in zip(times, times[1:] + [1.0], we) if level == "1s"]
+    assert len(high) == 1
+    edges = model.FIRST_REF + PERIOD * np.arange(400)
+    assert np.sum((edges > high[0][0]) & (edges < high[0][1])) == 1
+    row = rows[times.index(high[0][0])]
+    data = sum(int(bit[0]) << k for k, bit in enumerate(row[6:22]))
+    address = sum(int(bit[0]) << k for k, bit in enumerate(row[3:6]))
+    assert (address, data) == (3, 300 | 0x400)
+    with pytest.raises(model.ModelError):
+        model.source_lines(model.Case(writes=[(1e-6, "nothing", 1)]))
+
+
+def test_mode_start_writes_stop_then_start():
+    writes = model.mode_writes(0)
+    assert [value & 4 for _, _, value in writes] == [0, 4]
+    assert all(value & 3 == 0 for _, _, value in writes)
+    assert model.mode_writes(2) == []
+    assert model.start_time(model.Case(writes=writes)) == pytest.approx(model.ref_edge_after(writes[1][0]))
+
+
+def test_half_band_offset_lands_between_bands():
+    fit = {"ring": {"band_hz": [4.0e9 * 1.02 ** k for k in range(16)], "temps": [-40, 25, 125],
+                    "scale": [1.0, 1.0, 1.0]}}
+    band, percent = model.half_band_offset(fit, 2, 25)
+    centre = 100 * (5.0e9 / fit["ring"]["band_hz"][band] - 1)
+    assert abs(centre) <= 1.0
+    assert percent == pytest.approx(centre - 1.0, abs=0.01)

@@ -417,12 +417,6 @@ def phase_errors(reference, feedback):
     return nearest - reference
 
 
-def edge_difference(reference, feedback):
-    """At each reference edge, reference edges so far minus feedback edges so far."""
-    reference, feedback = _edges(reference, "reference"), _edges(feedback, "feedback")
-    return np.arange(1, reference.size + 1) - np.searchsorted(feedback, reference, side="right")
-
-
 def slip_times(reference, feedback, start):
     """Reference edge times at which fb_clk has gained or lost 1, 2, ... whole cycles on ref_clk since the first
     reference edge after start. fb_clk's position is its edge count interpolated at each reference edge."""
@@ -507,11 +501,21 @@ def start_case(fit, mode, **options):
     return Case(mode=mode, writes=mode_writes(mode), **options)
 
 
-def cold_start(fit, mode, folder, logic):
-    """Lock time from reset release in us and the final phase error in ps."""
-    case = start_case(fit, mode, stop=12e-6)
-    result = run(fit, case, folder, logic)
+def _setup(folder, logic):
+    folder = Path(folder or os.environ.get("KOBRING_RUN", ROOT / "build" / "model"))
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder, Path(logic) if logic else build_logic(folder)
+
+
+def cold_start_run(fit, mode, folder=None, logic=None):
+    folder, logic = _setup(folder, logic)
+    result = run(fit, start_case(fit, mode, stop=12e-6), folder / "cold_start", logic)
     return lock_time(result) * 1e6, final_error(result) * 1e12, result
+
+
+def cold_start(fit, mode, folder=None, logic=None):
+    """Lock time from reset release (or the start write) in us and the final phase error in ps."""
+    return cold_start_run(fit, mode, folder, logic)[:2]
 
 
 def dwell_seconds(dwell_code=1):
@@ -533,21 +537,22 @@ def half_band_offset(fit, mode, temp):
     return band, 100 * (centre_offset - step / 2)
 
 
-def ramp(fit, mode, folder, logic, band_offset_half_step=False, hold=12e-6, leg=100e-6):
-    """-40 to 125 to -40 degC at leg each way after a start at -40 degC.
+def ramp(fit, mode, band_offset_half_step=False, folder=None, logic=None):
+    """(ramp_locked 0/1, track_step_ps, worst time beyond the window in s) of the -40 to 125 to -40 degC ramp."""
+    return ramp_run(fit, mode, band_offset_half_step, folder, logic)[:3]
 
-    Returns (ramp_locked, track_step_ps, worst time beyond the window in s, result).
-    """
+
+def ramp_run(fit, mode, band_offset_half_step=False, folder=None, logic=None, hold=12e-6, leg=100e-6):
+    """The ramp after a start at -40 degC, leg each way, with its Result as a fourth value."""
+    folder, logic = _setup(folder, logic)
     writes = mode_writes(mode)
     offset = 0.0
     if band_offset_half_step:
         band, offset = half_band_offset(fit, mode, -40)
         writes.insert(0, (0.11e-6, "band", band | 0x10))
-        if mode == 2:
-            writes += [(0.13e-6, "ctrl", 0x12), (0.15e-6, "ctrl", 0x16)]
     temperature = [(0, -40), (hold, -40), (hold + leg, 125), (hold + 2 * leg, -40)]
     case = Case(mode=mode, writes=writes, temperature=temperature, stop=hold + 2 * leg, offset_pct=offset)
-    result = run(fit, case, folder, logic)
+    result = run(fit, case, folder / "ramp", logic)
     return judge_ramp(result, hold) + (result,)
 
 
@@ -586,16 +591,14 @@ def main():
     options = parser.parse_args()
 
     fit = json.loads(Path(options.fit).read_text())
-    folder = Path(os.environ.get("KOBRING_RUN", ROOT / "build" / "model"))
-    folder.mkdir(parents=True, exist_ok=True)
-    logic = build_logic(folder)
+    folder, logic = _setup(None, None)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     if options.analysis == "cold_start":
-        lock, error, _ = cold_start(fit, options.mode, folder / "cold_start", logic)
+        lock, error = cold_start(fit, options.mode, folder, logic)
         print(f"lock_us = {lock:.3f}")
         print(f"final_error_ps = {error:.2f}")
     else:
-        locked, step, beyond, _ = ramp(fit, options.mode, folder / "ramp", logic, options.half_step)
+        locked, step, beyond = ramp(fit, options.mode, options.half_step, folder, logic)
         print(f"ramp_locked = {locked}")
         print(f"track_step_ps = {step:.2f}")
         print(f"beyond_window_ns = {beyond * 1e9:.1f}")

@@ -1,0 +1,152 @@
+Loop model
+==========
+
+The loop model is an ngspice deck that closes the loop around the control logic with behavioural blocks
+fitted to the transistor benches of one corner. It runs the real RTL in d_cosim, so the start-up, the
+band search, the lock detector and the drift tracker are the ones that will be built. A cold start of
+12 us takes a few CPU-seconds and a 200 us temperature ramp under a minute, which is what lets the logic
+bench and the ramp check the loop over many reference cycles.
+
+``kobring/model.py`` writes the deck from a fit (the JSON that the fit bench writes for a corner) and a
+case, runs it and reads the results back. The ring's frequency comes from ``model/loop_vco.va``, compiled
+with OpenVAF into the run folder.
+
+Blocks
+------
+
+Ring
+~~~~
+
+The Verilog-A module gives the ring's frequency as a voltage of 1 V per GHz:
+
+.. math::
+
+   f = f_b \, s(T) \, \left(1 + k_1(T)\,\Delta v + k_2(T)\,\Delta v^2\right) \, t(c) \, (1 + \delta),
+   \qquad \Delta v = v_{ctrl} - v_{dd}/2
+
+* ``f_b`` is the fitted frequency of band b at ``vdd/2``, trim 512 and 25 C. The band input is an analog
+  voltage rounded to the nearest code.
+* ``s``, ``k1`` and ``k2`` are each interpolated quadratically through the three fitted temperatures.
+  The temperature is a node, so a PWL source can ramp it.
+* ``t(c) = 1 + (c - 512) lsb_down`` below code 512 and ``1 + (c - 512) lsb_up`` from 512 up, with the
+  code clamped to 0 and 1023. No step is rounded up.
+* ``delta`` is a detuning node (ring offset in the cases). A second node, ``hold``, fixes the frequency
+  whatever vctrl does, which models a ring that vctrl can no longer reach.
+
+The module is continuous in time. It emits no events, so an XSPICE ``d_osc`` turns its output into ring
+edges. The oscillator reads its control only at analog time points, which the 1 ns largest step keeps
+well inside one reference cycle.
+
+Divider
+~~~~~~~
+
+DIV2 is a ``d_fdiv`` by two. Three ``d_fdiv`` counters divide its output by 8, 9 and 10, and gates
+decoded from ``divsel`` pick one of them as ``fb_clk``. For the divider fault (a DIV2 that free-runs at
+2.2 GHz below 3.5 GHz), the module's second output drives the oscillator at 4.4 GHz whenever the ring is
+below 3.5 GHz, so DIV2 delivers 2.2 GHz.
+
+PFD and pump
+~~~~~~~~~~~~
+
+Two ``d_dff`` with D high form the PFD. An AND gate whose rise delay is the fitted ``pfd.reset_s`` clears
+both. The pump is a current into vctrl:
+
+.. math::
+
+   I = g \, N \, I_u \left(1 + s\,\Delta v\right) \, \mathrm{cp\_en}
+       \left((1 + m/2)\,\mathrm{up} - (1 - m/2)\,\mathrm{dn}\right)
+
+where N is the ``icp`` code, ``I_u`` the unit current, s the fitted slope, g the charge gain and m the
+mismatch. The fitted static offset ``offset_s`` delays ``fb_clk`` at the PFD, so a positive offset locks
+``fb_clk`` early by that amount.
+
+Filter and comparators
+~~~~~~~~~~~~~~~~~~~~~~
+
+R, C1 and C2 are the fitted values. While ``preset`` is high, two 100 Ohm switches tie vctrl and the C1
+node to ``vdd/2``, as in the transistor filter. Each window comparator is a latch set at one trip point
+and cleared at the other, so ``win_hi`` rises at ``hi_rise`` and falls at ``hi_fall``, and ``win_lo``
+rises at ``lo_fall`` and falls at ``lo_rise``.
+
+Logic
+~~~~~
+
+``model/kobring_ctrl_cosim.sv`` wraps ``kobring_ctrl`` in one 25-bit input and one 32-bit output vector.
+ngspice's ``vlnggen`` builds it with Verilator into the run folder from ``rtl/*.sv`` of the project tree.
+A ``d_source`` drives ``rst_n`` and the register port from a file that the case writes. Every write is
+held from 1 ns before to 1 ns after one rising edge of ``ref_clk``. d_cosim maps the first node of each
+vector's list to its most significant bit. Every XSPICE gate, flip-flop and bridge has a 1 ps delay, with
+the exceptions noted above.
+
+Readings
+--------
+
+The deck writes vctrl, the ring frequency and the temperature every 10 ns, and every event of the logic's
+outputs, ``ref_clk``, ``fb_clk`` and the comparators.
+
+=================== ==================================================================================
+reading             definition
+=================== ==================================================================================
+phase error         at each ``ref_clk`` rising edge, the nearest ``fb_clk`` rising edge minus it
+cycle slip          ``fb_clk``'s edge count, interpolated at each reference edge, has moved one more
+                    whole cycle against the reference count since the start of the check
+lock time           from the last reset release or start write to the last rise of ``locked``, which
+                    must stay high to the end
+final phase error   mean over the last 20 reference cycles
+beyond the window   longest stretch of vctrl above ``hi_rise`` or below ``lo_fall``
+tracker step        for each trim step while tracking, the largest change of the phase error within one
+                    dwell, against the error at the reference edge before the step
+=================== ==================================================================================
+
+The ramp starts at -40 C, holds for 12 us while the loop locks, rises to 125 C in 100 us and falls back in
+100 us. It passes (``ramp_locked`` 1) when vctrl never stays beyond a window edge for more than two dwells,
+``trim_limit`` never sets while vctrl is outside the window, and ``locked`` stays high and ``lol`` low
+throughout. With the half-step option the band is overridden to the band nearest the target at -40 C and
+the ring is detuned so that the target sits half a band step below that band's centre.
+
+Logic bench
+-----------
+
+``benches/logic.py`` runs each case in its own folder, three at a time, and prints a line per case with
+the figure it judged, then ``failures`` and ``cases``. It reads ``tests/cases/fit_tt.json`` and
+``fit_ss.json``.
+
+===================== =========================================================== ===================
+case                  expected                                                    figure
+===================== =========================================================== ===================
+start in each mode    locked, ``cal_fail`` 0, lock within 8 us                    lock time
+start at -40 and 125  the same in the 5.0 GHz mode                                lock time
+calibration fails     every band at 0.7 of its fit: ``cal_fail`` 1, band 15,     ``cal_fail``
+                      trim 1023, pump on and preset off
+free-running DIV2     4.0 GHz mode, band 0 moved to 3.2 GHz so the lowest bands   band kept
+                      free-run: the kept band runs above 3.5 GHz and the loop
+                      locks
+ring held off         0.3, 2 and 5 % after lock, trim overridden: ``lol`` within  slips before ``lol``
+                      two slips (plus four cycles for the synchroniser), and
+                      ``locked`` stays low after it
+ss at 125 C           5.0 GHz mode: ``cal_fail`` 0, vctrl inside the window       time to the window
+                      within 1 us of the preset's release
+overrides             band, trim and pump pins follow their registers             pin value
+loss of lock          ``auto_restart`` set, ring held 5 % off for 0.5 us: the     time to lock again
+                      search runs again and the loop locks again
+reset in the search   ``rst_n`` low for 0.2 us at 1.5 us: the reset step, then a  lock time
+                      clean start
+tracker direction     after lock the ring slows until vctrl sits about 30 mV      trim steps
+                      above the window: trim rises, vctrl returns inside the
+                      window and lock holds
+===================== =========================================================== ===================
+
+The tracker case fails when the tracker's sign is reversed (trim falls by about 250 codes and vctrl ends
+near 0.57 V in the run with that fault).
+
+What the model leaves out
+-------------------------
+
+* ``pd`` does not stop the ring. The logic counts no ``fb_clk`` edges until the search, so the
+  sequence is unchanged.
+* There is no noise or jitter, no supply dependence and only the ring follows the temperature node. The
+  pump, filter and comparators keep the values of the fit's corner.
+* The eight output phases, the taps and the output buffers are not modelled.
+* The logic is zero-delay. When ``fb_clk`` and ``ref_clk`` rise within a fraction of a picosecond, which is
+  what a locked loop does, the simulator's event order decides which edge the synchronisers see first.
+  On silicon this is the synchroniser's one-count ambiguity, which the lock detector must tolerate.

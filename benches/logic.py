@@ -1,7 +1,6 @@
 """Self-checking logic bench: the control logic in d_cosim inside the loop model, loops closed."""
 
 import argparse
-import json
 import os
 import resource
 import sys
@@ -16,21 +15,14 @@ from kobring import model  # noqa: E402
 
 LOCK_LIMIT = 8e-6
 WORKERS = 3
-LOCKED_AT = 6e-6  # every normal start has locked by here
+LOCKED_AT = 8.5e-6  # every start that passes has locked by here
 SYNC_CYCLES = 4  # fb_clk count reaches the lock detector through two synchroniser flops, a register and a compare
 CTRL_RUN = 0x14  # start and track_en
 CTRL_RESTART = 0x1C  # start, auto_restart and track_en
 
 
 def fits(folder):
-    folder = Path(folder) if folder else model.ROOT / "tests" / "cases"
-    found = {}
-    for corner in ("tt", "ss"):
-        path = folder / f"fit_{corner}.json"
-        if not path.is_file():
-            raise model.ModelError(f"{path} is missing")
-        found[corner] = json.loads(path.read_text())
-    return found
+    return {corner: model.load_fit(corner, folder) for corner in ("tt", "ss")}
 
 
 def outcome(name, ok, figure, value, note=""):
@@ -187,7 +179,7 @@ def tracker_direction(fit, folder, logic):
     gain = float(np.polyval(np.polyfit(fit["ring"]["temps"], fit["ring"]["k1"], 2), temp))
     step_at = LOCKED_AT
     percent = -100 * gain * (window["hi_rise"] + 0.03 - vdd / 2)
-    case = model.start_case(fit, 2, stop=step_at + 16e-6)
+    case = model.start_case(fit, 2, stop=step_at + 30e-6)
     case.detune = [(0, 0), (step_at, 0), (step_at + 10e-9, percent)]
     result = model.run(fit, case, folder, logic)
     trim_before, trim_after = result.at("trim", step_at), result.at("trim", case.stop)

@@ -16,11 +16,9 @@ VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
 
 REF_PERIOD = 4e-9
 FIRST_REF = 4e-9  # first rising edge of ref_clk
-DIVIDE = {0: 8, 1: 9, 2: 10}
 TARGET_HZ = {0: 4.0e9, 1: 4.5e9, 2: 5.0e9}
 GATE = 1e-12  # delay of every XSPICE gate, flip-flop and bridge unless stated
 BRIDGE_EDGE = 5e-12
-SETTLE_AFTER_RELEASE = 1e-6
 
 IN_BITS = ["ref_clk", "rst_n", "fb_clk", "win_hi", "win_lo", "reg_we"] + [f"addr{k}" for k in range(3)] \
     + [f"data{k}" for k in range(16)]
@@ -51,9 +49,9 @@ class Case:
     ring_scale: float = 1.0  # multiplies every band frequency
 
 
-def load_fit(corner, root=ROOT):
-    """The committed fit of a corner, tests/cases/fit_<corner>.json."""
-    path = Path(root) / "tests" / "cases" / f"fit_{corner}.json"
+def load_fit(corner, folder=None):
+    """The fit of a corner, fit_<corner>.json in folder or in tests/cases."""
+    path = Path(folder or ROOT / "tests" / "cases") / f"fit_{corner}.json"
     if not path.is_file():
         raise ModelError(f"{path} is missing")
     return json.loads(path.read_text())
@@ -178,8 +176,7 @@ def deck(fit, case, logic, vco, source_file):
     vdd = fit["corner"]["vdd"]
     pump, window, loop_filter = fit["pump"], fit["window"], fit["filter"]
     offset = pump.get("offset_s", 0.0)
-    ins = " ".join(reversed(["ref_clk", "rst_n", "fb_clk", "win_hi", "win_lo", "reg_we", "addr0", "addr1", "addr2"]
-                            + [f"data{k}" for k in range(16)]))
+    ins = " ".join(reversed(IN_BITS))
     outs = " ".join(reversed(OUT_BITS))
     units = " + ".join(f"{1 << k} * v(a_icp{k})" for k in range(5))
     trim = " + ".join(f"{1 << k} * v(a_trim{k})" for k in range(10))

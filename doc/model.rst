@@ -136,8 +136,8 @@ tracker direction     after lock the ring slows until vctrl sits about 30 mV    
                       window and lock holds
 ===================== =========================================================== ===================
 
-The tracker case fails when the tracker's sign is reversed (trim falls by about 250 codes and vctrl ends
-near 0.57 V in the run with that fault).
+The tracker case fails when the tracker's sign is reversed. In a run of the bench with that fault applied
+to a copy of the RTL, trim fell by 468 codes and vctrl ended at 0.63 V.
 
 What the model leaves out
 -------------------------

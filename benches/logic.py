@@ -59,8 +59,11 @@ def normal_start(fit, mode, folder, logic, temp=None):
 
 
 def calibration_fails(fit, folder, logic):
-    # every band at 0.7 of its fit, so band 15 at the top trim code stays under 5 GHz
-    case = model.start_case(fit, 2, stop=14e-6, ring_scale=0.7)
+    # every band scaled so that band 15 at the top trim code and vdd/2 runs at 0.85 of 5 GHz
+    ring = fit["ring"]
+    top = ring["band_hz"][15] * (1 + 511 * ring["trim_lsb_up"])
+    top *= float(np.polyval(np.polyfit(ring["temps"], ring["scale"], 2), fit["corner"]["temp"]))
+    case = model.start_case(fit, 2, stop=14e-6, ring_scale=0.85 * model.TARGET_HZ[2] / top)
     result = model.run(fit, case, folder, logic)
     end = case.stop
     closed = result.at("cp_en", end) == 1 and result.at("preset", end) == 0

@@ -116,7 +116,8 @@ case                  expected                                                  
 ===================== =========================================================== ===================
 start in each mode    locked, ``cal_fail`` 0, lock within 8 us                    lock time
 start at -40 and 125  the same in the 5.0 GHz mode                                lock time
-calibration fails     every band at 0.7 of its fit: ``cal_fail`` 1, band 15,     ``cal_fail``
+calibration fails     bands scaled so that band 15 at trim 1023 and ``vdd/2``     ``cal_fail``
+                      runs at 4.25 GHz: ``cal_fail`` 1, band 15,
                       trim 1023, pump on and preset off
 free-running DIV2     4.0 GHz mode, band 0 moved to 3.2 GHz so the lowest bands   band kept
                       free-run: the kept band runs above 3.5 GHz and the loop

@@ -98,10 +98,14 @@ tracker step        for each trim step while tracking, the largest change of the
                     dwell, against the error at the reference edge before the step
 =================== ==================================================================================
 
+vctrl is read every 10 ns, which is after the pump's ripple on C2 has spread into C1. The comparators see
+the ripple, so ``win_hi`` can trip with the sampled vctrl a fraction of a millivolt under ``hi_rise`` (0.25 mV
+in the tt ramps below).
+
 The ramp starts at -40 C, holds for 12 us while the loop locks, rises to 125 C in 100 us and falls back in
 100 us. It passes (``ramp_locked`` 1) when vctrl never stays beyond a window edge for more than two dwells,
 ``trim_limit`` never sets while vctrl is outside the window, and ``locked`` stays high and ``lol`` low
-throughout. With the half-step option the band is overridden to the band nearest the target at -40 C and
+throughout. ``track_step_ps`` is not a number when the tracker never stepped. With the half-step option the band is overridden to the band nearest the target at -40 C and
 the ring is detuned so that the target sits half a band step below that band's centre.
 
 Logic bench
@@ -139,6 +143,27 @@ tracker direction     after lock the ring slows until vctrl sits about 30 mV    
 
 The tracker case fails when the tracker's sign is reversed. In a run of the bench with that fault applied
 to a copy of the RTL, trim fell by 468 codes and vctrl ended at 0.63 V.
+
+Results at tt
+-------------
+
+These figures come from the model with the tt fit of the fit bench (its first complete fit) and the RTL as
+it stood when they were run. The lock time counts from reset release in the 5.0 GHz mode and from the
+start write in the other two.
+
+=============== ========= ========= ========= =====================================
+figure          4.0 GHz   4.5 GHz   5.0 GHz   run
+=============== ========= ========= ========= =====================================
+lock time       3.75 us   4.04 us   4.33 us   logic bench, normal starts
+ramp_locked     1         1         1         ramp, band half a step off
+track_step_ps   8.5       7.8       7.2       ramp, band half a step off
+beyond window   0         0         0         ramp, band half a step off
+=============== ========= ========= ========= =====================================
+
+Without the band override the 4.0 GHz ramp keeps vctrl inside the window, so the tracker never steps.
+
+A cold start costs about 4 CPU-seconds and a ramp 40 to 55, after about 20 s to build the logic. The whole
+logic bench took 76 CPU-seconds.
 
 What the model leaves out
 -------------------------

@@ -535,7 +535,8 @@ def half_band_offset(fit, mode, temp):
 
 
 def ramp(fit, mode, band_offset_half_step=False, folder=None, logic=None):
-    """(ramp_locked 0/1, track_step_ps, worst time beyond the window in s) of the -40 to 125 to -40 degC ramp."""
+    """(ramp_locked 0/1, track_step_ps, worst time beyond the window in s) of the -40 to 125 to -40 degC ramp.
+    track_step_ps is nan when the tracker never stepped."""
     return ramp_run(fit, mode, band_offset_half_step, folder, logic)[:3]
 
 
@@ -572,7 +573,8 @@ def judge_ramp(result, hold, dwell_code=1):
     ref, errors = result.errors()
     trim_times, trims = result.changes("trim")
     steps = trim_times[(trim_times >= hold) & (np.abs(np.diff(np.concatenate([[trims[0]], trims]))) == 1)]
-    excursions = step_excursions(ref, errors, steps, dwell_seconds(dwell_code)) if steps.size else [0.0]
+    # a ramp in which the tracker never steps has no step excursion to report
+    excursions = step_excursions(ref, errors, steps, dwell_seconds(dwell_code)) if steps.size else [float("nan")]
     return int(ok), max(excursions) * 1e12, worst
 
 

@@ -193,3 +193,54 @@ def test_half_band_offset_lands_between_bands():
     centre = 100 * (5.0e9 / fit["ring"]["band_hz"][band] - 1)
     assert abs(centre) <= 1.0
     assert percent == pytest.approx(centre - 1.0, abs=0.01)
+
+
+# RAMP VERDICT
+
+class RampStub:
+    """A ramp result with one trim step, locked from 1 us on."""
+
+    def __init__(self, vctrl_high_for=0.0, limit_at=None, lose_lock_at=None):
+        self.fit = {"window": {"hi_rise": 0.455, "hi_fall": 0.45, "lo_fall": 0.245, "lo_rise": 0.25}}
+        self.case = model.Case(stop=20e-6)
+        self.time = np.arange(0, 20e-6, 10e-9)
+        self.vctrl = np.where((self.time >= 10e-6) & (self.time < 10e-6 + vctrl_high_for), 0.47, 0.35)
+        self.fields = {"locked": ([0, 1e-6], [0, 1]), "lol": ([0], [0]), "trim_limit": ([0], [0]),
+                       "trim": ([0, 12e-6], [512, 513])}
+        if lose_lock_at:
+            self.fields["locked"] = ([0, 1e-6, lose_lock_at], [0, 1, 0])
+            self.fields["lol"] = ([0, lose_lock_at], [0, 1])
+        if limit_at:
+            self.fields["trim_limit"] = ([0, limit_at], [0, 1])
+        self.ref = model.FIRST_REF + PERIOD * np.arange(5000)
+        self.error = np.where((self.ref > 12e-6) & (self.ref < 12.03e-6), 6e-12, 1e-12)
+
+    def changes(self, name):
+        times, values = self.fields[name]
+        return np.array(times, float), np.array(values)
+
+    def at(self, name, time):
+        times, values = self.changes(name)
+        return int(values[np.searchsorted(times, time, side="right") - 1])
+
+    def errors(self):
+        return self.ref, self.error
+
+    def vctrl_at(self, time):
+        return float(np.interp(time, self.time, self.vctrl))
+
+
+def test_ramp_passes_and_measures_the_step():
+    locked, step, beyond = model.judge_ramp(RampStub(), hold=2e-6)
+    assert (locked, beyond) == (1, 0.0)
+    assert step == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("stub", [RampStub(vctrl_high_for=200e-9), RampStub(vctrl_high_for=100e-9, limit_at=10.05e-6),
+                                  RampStub(lose_lock_at=15e-6)])
+def test_ramp_fails_beyond_two_dwells_on_a_limit_outside_or_on_lost_lock(stub):
+    assert model.judge_ramp(stub, hold=2e-6)[0] == 0
+
+
+def test_ramp_allows_a_short_excursion_and_a_limit_inside():
+    assert model.judge_ramp(RampStub(vctrl_high_for=100e-9, limit_at=15e-6), hold=2e-6)[0] == 1

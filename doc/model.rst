@@ -144,26 +144,42 @@ tracker direction     after lock the ring slows until vctrl sits about 30 mV    
 The tracker case fails when the tracker's sign is reversed. In a run of the bench with that fault applied
 to a copy of the RTL, trim fell by 468 codes and vctrl ended at 0.63 V.
 
-Results at tt
--------------
+Results
+-------
 
-These figures come from the model with the tt fit of the fit bench (its first complete fit) and the RTL as
-it stood when they were run. The lock time counts from reset release in the 5.0 GHz mode and from the
-start write in the other two.
+These figures come from the model with the fits of the fit bench at tt, ss and ff and the RTL as it stood
+when they were run. In the logic bench every case passed except the ring held 0.3 % off, where the logic
+locks again about 1 us after ``lol`` (between the slips, which come every 333 cycles). Lock took 3.75, 4.04
+and 4.33 us in the 4.0, 4.5 and 5.0 GHz modes at tt, counted from reset release in the 5.0 GHz mode and from
+the start write in the other two.
 
-=============== ========= ========= ========= =====================================
-figure          4.0 GHz   4.5 GHz   5.0 GHz   run
-=============== ========= ========= ========= =====================================
-lock time       3.75 us   4.04 us   4.33 us   logic bench, normal starts
-ramp_locked     1         1         1         ramp, band half a step off
-track_step_ps   8.5       7.8       7.2       ramp, band half a step off
-beyond window   0         0         0         ramp, band half a step off
-=============== ========= ========= ========= =====================================
+Each ramp below is one run, with the band left to the search or overridden half a step off:
 
-Without the band override the 4.0 GHz ramp keeps vctrl inside the window, so the tracker never steps.
+====== ======= ========= ============= ================= ==============
+corner mode    band      ramp_locked   track_step_ps     beyond window
+====== ======= ========= ============= ================= ==============
+tt     4.0 GHz search    1             no step           0
+tt     4.5 GHz search    1             7.9               0
+tt     5.0 GHz search    1             7.4               0
+tt     4.0 GHz half step 1             8.5               0
+tt     4.5 GHz half step 1             7.8               0
+tt     5.0 GHz half step 1             7.2               0
+ss     5.0 GHz search    1             7.6               0
+ss     4.0 GHz half step 1             9.3               0
+ss     5.0 GHz half step 0             7.4               0
+ff     5.0 GHz search    1             no step           0
+ff     4.0 GHz half step 1             8.0               0
+ff     5.0 GHz half step 1             6.7               0
+====== ======= ========= ============= ================= ==============
+
+The ss ramp with the band half a step off fails on a loss of lock at 93.6 us with no cycle slip. Counted
+at each reference edge, the difference of reference and ``fb_clk`` edges only moved between two adjacent
+values after the lock count began, each time the phase error crossed zero, and ``lol`` followed such a
+crossing by three cycles. The lock detector must tolerate this one-count dither, because a locked loop
+keeps the two edges within a picosecond.
 
 A cold start costs about 4 CPU-seconds and a ramp 40 to 55, after about 20 s to build the logic. The whole
-logic bench took 76 CPU-seconds.
+logic bench took 80 CPU-seconds.
 
 What the model leaves out
 -------------------------

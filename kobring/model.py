@@ -365,8 +365,12 @@ class Result:
         return times, np.array([self.at(name, t) for t in times])
 
     def errors(self):
-        """ref_clk edge times and the phase error of fb_clk against each."""
-        return self.ref_edges, phase_errors(self.ref_edges, self.fb_edges)
+        """ref_clk edge times and the phase error of fb_clk against each.
+
+        A reference edge after the last fb_clk edge is left out, since its own fb_clk edge may fall after the
+        end of the run."""
+        ref = self.ref_edges[(self.ref_edges >= self.fb_edges[0]) & (self.ref_edges <= self.fb_edges[-1])]
+        return ref, phase_errors(ref, self.fb_edges)
 
     def vctrl_at(self, time):
         return float(np.interp(time, self.time, self.vctrl))

@@ -244,3 +244,12 @@ def test_ramp_fails_beyond_two_dwells_on_a_limit_outside_or_on_lost_lock(stub):
 
 def test_ramp_allows_a_short_excursion_and_a_limit_inside():
     assert model.judge_ramp(RampStub(vctrl_high_for=100e-9, limit_at=15e-6), hold=2e-6)[0] == 1
+
+
+def test_result_leaves_out_a_reference_edge_after_the_last_feedback_edge():
+    result = model.Result.__new__(model.Result)
+    result.ref_edges = reference(10)
+    result.fb_edges = reference(9) + 0.3e-12
+    ref, errors = result.errors()
+    assert ref.size == 8
+    assert errors == pytest.approx(np.full(8, 0.3e-12), abs=1e-16)

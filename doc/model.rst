@@ -142,7 +142,7 @@ tracker direction     after lock the ring slows until vctrl sits about 30 mV    
 ===================== =========================================================== ===================
 
 The tracker case fails when the tracker's sign is reversed. In a run of the bench with that fault applied
-to a copy of the RTL, trim fell by 468 codes and vctrl ended at 0.63 V.
+to a copy of the RTL, trim fell by 468 codes and vctrl ended at 0.74 V.
 
 Results
 -------
@@ -160,7 +160,7 @@ corner mode    band      ramp_locked   track_step_ps     beyond window
 ====== ======= ========= ============= ================= ==============
 tt     4.0 GHz search    1             no step           0
 tt     4.5 GHz search    1             7.9               0
-tt     5.0 GHz search    1             7.4               0
+tt     5.0 GHz search    1             7.5               0
 tt     4.0 GHz half step 1             8.5               0
 tt     4.5 GHz half step 1             7.8               0
 tt     5.0 GHz half step 1             7.2               0
@@ -179,7 +179,7 @@ crossing by three cycles. The lock detector must tolerate this one-count dither,
 keeps the two edges within a picosecond.
 
 A cold start costs about 4 CPU-seconds and a ramp 40 to 55, after about 20 s to build the logic. The whole
-logic bench took 80 CPU-seconds.
+logic bench took 77 CPU-seconds.
 
 What the model leaves out
 -------------------------

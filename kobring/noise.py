@@ -23,8 +23,9 @@ NOISE_SWEEP = (1e4, 1e10, 10)     # .noise start, stop, points a decade
 SOURCES = ("ring", "supply", "pump", "resistor", "reference", "divider")
 
 # ISF transient
-KICKS = 24
-KICK_CYCLES = 4                   # cycles from one kick to the next
+KICKS = 20
+KICK_CYCLES = 4                   # planned cycles from one kick to the next
+SLOWEST = 0.8                     # of the target frequency, for which the kicks are planned
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 2e-12
 SETTLE_CYCLES = 2                 # edges this soon after a kick are left out of the fit
@@ -140,10 +141,14 @@ def ring_spectrum(frequencies, isf, currents, nodes):
 
 # DECKS
 def band_for(fit, frequency):
-    bands = fit["ring"]["band_hz"]
+    """The band nearest a frequency at vdd/2 and the corner's temperature."""
+    ring = fit["ring"]
+    bands = ring["band_hz"]
     if not isinstance(bands, list) or len(bands) != 16:
         raise loopgain.FitError("ring.band_hz must hold 16 numbers")
-    return int(np.argmin([abs(loopgain._number(value, "ring.band_hz") - frequency) for value in bands]))
+    scales = loopgain._numbers(ring["scale"], 3, "ring.scale", True)
+    scale = float(np.polyval(np.polyfit(ring["temps"], scales, 2), fit["corner"]["temp"]))
+    return int(np.argmin([abs(loopgain._number(value, "ring.band_hz") * scale - frequency) for value in bands]))
 
 
 def kick_times(period):
@@ -286,7 +291,7 @@ def characterise(fit, folder):
     # ISF transient
     for step in STEPS:
         try:
-            body, kicks, begin = isf_deck(vdd, band, 1 / target, step)
+            body, kicks, begin = isf_deck(vdd, band, 1 / (SLOWEST * target), step)
             ngspice.run("isf", body, folder, minutes=20)
             break
         except ngspice.SimulationError as error:

@@ -163,3 +163,13 @@ def test_garbled_fit_and_missing_spectrum_fail(tmp_path):
         noise.budget(fit, None, fake_sources())
     with pytest.raises(ngspice.SimulationError):
         noise.read_spectrum(tmp_path / "noise_pump.txt")
+
+
+def test_band_for_the_mode_at_the_corner_temperature():
+    assert noise.band_for(FIT, 5.0e9) == 14
+    hot = copy.deepcopy(FIT)
+    hot["corner"]["temp"] = 125
+    assert noise.band_for(hot, 4.5e9) == 14
+    hot["ring"]["band_hz"] = hot["ring"]["band_hz"][:15]
+    with pytest.raises(loopgain.FitError):
+        noise.band_for(hot, 4.5e9)

@@ -1,0 +1,142 @@
+Loop transfer and noise budget
+==============================
+
+Loop transfer
+-------------
+
+Bandwidth and peaking come from a phase-domain AC deck built from a corner's fit
+(``kobring/loopgain.py``). Every case is one subcircuit instance in a single ngspice run, driven by one
+reference phase source:
+
+- the pump is a transconductance of Icp x charge_gain / 2 pi on the phase error, with
+  Icp = N x unit_a x (1 + slope_per_v x (vctrl - vdd/2)) taken at vctrl = vdd/2,
+- the filter is the fit's R, C1 and C2 times the case's spread,
+- the oscillator is an integrator 2 pi Kvco / s with Kvco = f_mode x k1(T), k1 quadratic in T through
+  the fit's three temperatures,
+- the divider is 1/N,
+- the PFD's half-period sampling delay (2 ns) is a second-order Pade all-pass, built as a series RLC
+  whose resistor voltage is subtracted twice from the input.
+
+The bandwidth is the half-power frequency of the closed-loop jitter transfer and the peaking its
+largest gain, read from 400 points a decade between 10 kHz and 1 GHz. The cases are the three modes
+(N = 16, 18, 20 at 4.0, 4.5 and 5.0 GHz), R at 0.8, 1.0 and 1.2 and C1 with C2 at 0.8, 1.0 and 1.2 of
+the fit's values, and Kvco at -40, 25 and 125 C, 81 in all. Note that the fit's R and C already carry
+the corner's rscale and cscale, and that the pump current is held while R moves, although the V/R
+leg makes Icp follow 1/R. Both make the range wider than the circuit's.
+
+The deck agrees with a closed-form evaluation of the same transfer to 1e-6 (test case of the plan's
+nominal loop: 50 uA, 5 kOhm, 80 pF, 1 pF, 4 GHz/V, N = 20), which gives a crossover of 7.7 MHz,
+a bandwidth of 12.08 MHz and 0.38 dB of peaking.
+
+Noise budget
+------------
+
+The random jitter is an estimate from simulated sensitivities and device noise (``kobring/noise.py``).
+ngspice has no periodic noise analysis and its devices are silent in transient, so no transient run
+gives random jitter. Each source is shaped by the loop with the same equations as the AC deck, at the
+corner's temperature and the fit's own R and C, and the sum is integrated from 100 kHz to 100 MHz.
+The worst of the three modes is reported.
+
+Sources:
+
+- Ring nodes. One transient holds two copies of the ring, its band bank, trim DAC and bias. The first
+  takes 20 charge kicks of 0.5 fC on n0, 4.6 cycles of 4.0 GHz apart so that their phases spread over
+  the cycle, and the second runs untouched, so the start-up drift of both cancels in the difference of their
+  edges. The step in that difference across each kick gives the impulse sensitivity function (rad/C).
+  ``.noise`` with every ring node and vring held at 16 bias points over one cycle gives the noise
+  current into n0. The white floor is folded by the whole ISF and the flicker part by its mean, and
+  the eight nodes add.
+- Ring supply. The noise current into the held vring at the same bias points, times the ring's
+  frequency gain for current into vring. That gain comes from a 40 uA step into vring of the kicked
+  copy at the end of the same transient, against the untouched copy.
+- Pump. ``.noise`` of the output current with up and down both on (20 units, vctrl at vdd/2), weighted
+  by the share of the reference period that the reset pulse and the static offset take.
+- Filter resistor, 4kTR in series with R.
+- Reference, an assumed floor of -150 dBc/Hz at 250 MHz.
+- Divider, an assumed floor of -150 dBc/Hz at its 250 MHz output. The counter was not simulated for
+  noise.
+
+Assumptions that limit the estimate:
+
+- The kit's model cards carry no noise parameters, so BSIM-CMG's default noise applies, and flicker
+  noise above all is only as good as those defaults.
+- The cards set kt1 = 0, so the threshold has no temperature slope.
+- The ring's buffer and tap inputs are a 4.6 fF capacitor a node, because their transistors would
+  cost about six times the ring's own time. The band is the fit's nearest to 5.0 GHz at vdd/2 and the
+  corner's temperature, and the ring's phase noise is scaled to each mode's frequency by its square.
+  The other modes run on slower bands, which this scaling does not see.
+- A stage PMOS's channel noise reaches both n0 and vring, and the two paths are added as if
+  independent.
+- The reset pulse shares the pump's flicker noise by its duty, not its square.
+
+Reference spur
+--------------
+
+The spur is an estimate of the ripple that the pump's mismatch puts on vctrl. In lock the net charge
+of a cycle is zero, so the weaker side stays on alone for the mismatch's share of the reset pulse, and
+the pulse then carries the difference. The fundamental of that current at 250 MHz passes through the
+filter impedance and frequency-modulates the ring (sideband = Kvco x ripple / 2 fref). Charge injection,
+leakage and the dummy branch are not included.
+
+Results
+-------
+
+The fits are those of the fit bench at tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +20%) and ff
+(0.735 V, -40 C, R and C -20%). Kvco runs at each corner's three temperatures in every case.
+
+Loop transfer from the AC deck (``python3 kobring/loopgain.py FIT``), about 1.2 s of CPU a corner.
+The first three columns take R and C at 0.8, 1.0 and 1.2 of the fit's values, the last three the
+fit's own values:
+
+======  ==========  ==========  ========  ==========  ==========  ==========
+Corner  Least bw    Most bw     Peaking   Least bw    Most bw     Peaking
+        (spread)    (spread)    (spread)  (own R, C)  (own R, C)  (own R, C)
+======  ==========  ==========  ========  ==========  ==========  ==========
+tt      4.82 MHz    17.37 MHz   1.00 dB   6.21 MHz    13.91 MHz   0.58 dB
+ss      4.87 MHz    17.57 MHz   1.27 dB   6.56 MHz    14.52 MHz   0.43 dB
+ff      4.60 MHz    16.19 MHz   1.47 dB   5.76 MHz    12.25 MHz   0.88 dB
+======  ==========  ==========  ========  ==========  ==========  ==========
+
+The least bandwidth is always in the 4.0 GHz mode with Kvco at 125 C, and with the spread also R at
+0.8 (and C at 1.2 at ff). The most is in the 5.0 GHz mode with Kvco at -40 C and R at 1.2. The greatest
+peaking is in the 4.0 GHz mode with Kvco at 125 C and R and C at 0.8, except at ss with the spread
+(5.0 GHz, R and C at 1.2, Kvco at -40 C). With the spread on top of the corner's own the least
+bandwidth falls under the specification's 5 MHz at every corner, because a low R is taken with an
+unchanged pump current. With the corner's own R and C every mode lies inside 5 to 20 MHz with under
+1.5 dB of peaking.
+
+Noise budget (``python3 kobring/noise.py FIT`` with the corner's environment). The ring and pump
+sources come from transistor runs at the corner (schematic), and the loop shaping and the spur from
+the fit (model). CPU is that of the ISF transient and of the ``.noise`` runs:
+
+======  ==============  =========  ===========  ================================  ===========  ==========
+Corner  Ring run        rj (est.)  Worst mode   Shares                            Spur (est.)  CPU
+======  ==============  =========  ===========  ================================  ===========  ==========
+tt      band 11, 5.103  10.85 ps   4.0 GHz      supply 98.3%, ring 0.9%,          -126 dBc     247 s, 34 s
+        GHz                                     resistor 0.6%, pump 0.1%
+ss      band 14, 4.986  10.33 ps   4.0 GHz      supply 97.2%, ring 1.7%,          -121 dBc     219 s, 26 s
+        GHz                                     resistor 0.8%, pump 0.2%
+ff      band 5, 5.104   10.00 ps   4.0 GHz      supply 98.7%, ring 0.7%,          -132 dBc     264 s, 34 s
+        GHz                                     resistor 0.5%, pump 0.1%
+======  ==============  =========  ===========  ================================  ===========  ==========
+
+The reference and divider shares are under 0.05%. In the 5.0 GHz mode the estimate is 9.94 ps at tt,
+9.37 ps at ss and 9.10 ps at ff. The 4.0 GHz mode is the worst because its loop gain is the lowest.
+The spur is worst in the 5.0 GHz mode at every corner. Every corner misses the specification's 5 ps
+by a factor of two, so the random-jitter row is not met.
+
+.. image:: plots/phase_noise.png
+
+The plot comes from the tt run above (``python3 kobring/noise.py FIT --sources noise_sources.json
+--plot doc/plots/phase_noise.png``, where the sources file is the one that the run leaves in its
+folder). Free-running at 5.1 GHz, the ring's own nodes give -88 dBc/Hz at 1 MHz and the supply path
+-67 dBc/Hz.
+
+The noise current into vring is 6e-20 to 7e-20 A^2/Hz from 1 to 30 MHz with a peak of 1.3e-19 A^2/Hz
+near 100 MHz, almost the same at every bias point, so it does not come from the stages. In hand
+``.noise`` runs at one bias point (tt, without the 4.6 fF node loads) we grounded single nodes for AC.
+The trim DAC's output gate (``outA`` in kobring_trim) carries about 87% of that noise power at 1 MHz
+and 95% at 100 MHz, and ``nbias`` and ``pbias`` most of the rest. The DAC mirrors the small regulated
+source behind ``outA`` twenty times into vring, and its amplifier peaks near 100 MHz. A filter on
+``outA``, a larger input pair in that amplifier or decoupling on vring are the candidates, and none has
+been tried.

@@ -99,11 +99,19 @@ of reference cycles and ``fb_clk`` edges, relative to the value at which its cur
 declared when that difference has stayed within +-1 for 256 cycles. Any cycle outside +-1 restarts the count
 from the new value.
 
-While locked, a difference outside +-1 of the value at which the count began is a loss of lock. This is one
-or two cycle slips, given the synchroniser's +-1 ambiguity. ``locked`` falls on that edge and ``STATUS.lol``
-sets on the same edge and stays set until 1 is written to bit 4 of STATUS. With ``auto_restart`` the
-sequencer returns to the search (band 0, trim 512, preset on). Otherwise it stays in acquire and may lock
-again. The band never changes in acquire or track.
+While locked, a difference that stays outside +-1 of the value at which the count began for two cycles in a
+row is a loss of lock. This is one or two cycle slips, given the synchroniser's +-1 ambiguity, and the second
+cycle costs 4 ns. A single cycle outside is not a loss, because a count misread at one sample is made good at
+the next while a slip stays. In a locked loop ``fb_clk`` and ``ref_clk`` rise within a picosecond, and in the
+loop model's thermal ramps the co-simulated logic once saw such a one-cycle excursion with no slip of the
+edges (ss, 5.0 GHz mode, band half a step off), which is why the second cycle is required.
+
+``locked`` falls when lock is lost and ``STATUS.lol`` sets on the same edge. lol stays set until 1 is
+written to bit 4 of STATUS or the sequencer passes the reset step. With ``auto_restart`` the sequencer
+returns to the search (band 0, trim 512, preset on) and may lock again. Otherwise it stays in acquire and
+does not return to track while lol is set, because a ring held slightly off (0.3 %) slips only every 333
+cycles, more rarely than the 256-cycle lock count, and would otherwise be called locked between its slips.
+The band never changes in acquire or track.
 
 ``timeout`` sets when no lock is seen within 1000 cycles (4 us) after the search ends. It is not set after
 a loss of lock, because lock was seen.

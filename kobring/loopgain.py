@@ -42,6 +42,8 @@ def checked(fit):
         corner, ring, pump, pfd, loop_filter = (fit[key] for key in ("corner", "ring", "pump", "pfd", "filter"))
         _number(corner["vdd"], "corner.vdd", True)
         _number(corner["temp"], "corner.temp")
+        _number(corner["rscale"], "corner.rscale", True)
+        _number(corner["cscale"], "corner.cscale", True)
         temps = _numbers(ring["temps"], 3, "ring.temps")
         if not temps[0] < temps[1] < temps[2]:
             raise FitError("ring.temps must rise")
@@ -88,18 +90,25 @@ def pump_current(fit, units, vctrl=None):
 # CASES
 def cases(fit, spread=SPREAD):
     """Every loop case: mode, R and C factors, and the temperature of Kvco, with its element values.
-    The pump gain is in A/rad and the oscillator gain in rad/s/V."""
+
+    The factors are on the nominal R and C (5 kOhm, 80 pF, 1 pF), whatever the corner's own rscale and
+    cscale, so the fit's values are first divided by them. The pump reference is a V/R leg on a resistor of
+    the filter's kind, so Icp follows 1/R and the fitted pump current is moved with R. The pump gain is in
+    A/rad and the oscillator gain in rad/s/V."""
+    corner = fit["corner"]
     found = []
     for (units, frequency), r_factor, c_factor, temp in itertools.product(
             MODES.items(), spread, spread, fit["ring"]["temps"]):
+        r_share = r_factor / corner["rscale"]
+        c_share = c_factor / corner["cscale"]
         found.append({
             "divide": units, "f_out_hz": frequency, "r_factor": r_factor, "c_factor": c_factor, "temp": temp,
-            "kpd": pump_current(fit, units) / (2 * math.pi),
+            "kpd": pump_current(fit, units) / r_share / (2 * math.pi),
             "kvco_hz_per_v": frequency * k1_at(fit, temp),
             "kv": 2 * math.pi * frequency * k1_at(fit, temp),
-            "r": fit["filter"]["r_ohm"] * r_factor,
-            "c1": fit["filter"]["c1_f"] * c_factor,
-            "c2": fit["filter"]["c2_f"] * c_factor,
+            "r": fit["filter"]["r_ohm"] * r_share,
+            "c1": fit["filter"]["c1_f"] * c_share,
+            "c2": fit["filter"]["c2_f"] * c_share,
         })
     return found
 

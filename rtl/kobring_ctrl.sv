@@ -48,6 +48,7 @@ module kobring_ctrl (
     logic [2:0]  edges;
     logic        detector_locked;
     logic        lost;
+    logic        lol;
     logic [9:0]  trim_tracked;
     logic        trim_limit_step;
     logic        trim_limit;
@@ -84,6 +85,7 @@ module kobring_ctrl (
         .state        (state),
         .locked       (locked),
         .lost         (lost),
+        .lol          (lol),
         .cal_fail     (cal_fail),
         .trim_limit   (trim_limit),
         .timeout      (timeout),
@@ -120,6 +122,7 @@ module kobring_ctrl (
         .trim           (trim_tracked),
         .edges          (edges),
         .detector_locked(detector_locked),
+        .lol            (lol),
         .state          (state),
         .arm            (arm),
         .band           (band_search),

@@ -27,6 +27,7 @@ module kobring_regs (
     input  logic [2:0]  state,
     input  logic        locked,
     input  logic        lost,         // pulse, sets lol
+    output logic        lol,          // sticky, cleared at the reset step or by a write
     input  logic        cal_fail,
     input  logic        trim_limit,
     input  logic        timeout,
@@ -42,8 +43,6 @@ module kobring_regs (
     localparam logic [2:0] ADDR_TRIM   = 3'd3;
     localparam logic [2:0] ADDR_TRACK  = 3'd4;
     localparam logic [2:0] ADDR_STATUS = 3'd5;
-
-    logic lol;
 
     // WRITES
     always_ff @(posedge clk or negedge rst_n) begin
@@ -90,6 +89,7 @@ module kobring_regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) lol <= 1'b0;
         else if (lost) lol <= 1'b1;
+        else if (state == 3'd0) lol <= 1'b0;
         else if (we && addr == ADDR_STATUS && wdata[4]) lol <= 1'b0;
     end
 

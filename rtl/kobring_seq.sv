@@ -9,6 +9,7 @@ module kobring_seq (
     input  logic [9:0] trim,          // code in use
     input  logic [2:0] edges,         // fb_clk edges in the last reference cycle
     input  logic       detector_locked,
+    input  logic       lol,
     output logic [2:0] state,
     output logic       arm,           // runs the lock detector
     output logic [3:0] band,
@@ -196,7 +197,9 @@ module kobring_seq (
 
                     // ACQUIRE AND TRACK
                     ACQUIRE: begin
-                        if (detector_locked) begin
+                        // Without auto_restart a loop that lost lock is not called locked again until lol
+                        // is cleared, because a ring slightly off slips less often than the lock count.
+                        if (detector_locked && !(lol && !auto_restart)) begin
                             current   <= TRACK;
                             lock_seen <= 1'b1;
                         end else if (!lock_seen && !timeout) begin

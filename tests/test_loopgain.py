@@ -95,3 +95,18 @@ def test_missing_fit_file_fails(tmp_path):
     (tmp_path / "bad.json").write_text("{\"corner\": ")
     with pytest.raises(loopgain.FitError):
         loopgain.load(tmp_path / "bad.json")
+
+
+def test_spread_is_on_nominal_passives_and_the_pump_follows_r():
+    slow = copy.deepcopy(FIT)
+    slow["corner"] |= {"rscale": 1.2, "cscale": 1.2}
+    slow["filter"] = {"r_ohm": 6000.0, "c1_f": 96e-12, "c2_f": 1.2e-12}
+    own = loopgain.cases(FIT)
+    shifted = loopgain.cases(slow)
+    for mine, theirs in zip(own, shifted):
+        assert theirs["r"] == pytest.approx(5000 * mine["r_factor"])
+        assert theirs["c1"] == pytest.approx(80e-12 * mine["c_factor"])
+        assert theirs["kpd"] * theirs["r"] == pytest.approx(1.2 * mine["kpd"] * mine["r"])
+    at_corner = next(case for case in shifted if case["r_factor"] == 1.2)
+    nominal_r = next(case for case in shifted if case["r_factor"] == 1.0)
+    assert nominal_r["kpd"] == pytest.approx(1.2 * at_corner["kpd"])

@@ -102,9 +102,10 @@ from the new value.
 While locked, a difference that stays outside +-1 of the value at which the count began for two cycles in a
 row is a loss of lock. This is one or two cycle slips, given the synchroniser's +-1 ambiguity, and the second
 cycle costs 4 ns. A single cycle outside is not a loss, because a count misread at one sample is made good at
-the next while a slip stays. In a locked loop ``fb_clk`` and ``ref_clk`` rise within a picosecond, and in the
-loop model's thermal ramps the co-simulated logic once saw such a one-cycle excursion with no slip of the
-edges (ss, 5.0 GHz mode, band half a step off), which is why the second cycle is required.
+the next while a slip stays. In a locked loop ``fb_clk`` and ``ref_clk`` rise within a picosecond. With a single
+cycle counted, the co-simulated logic lost lock in two of the loop model's thermal ramps (ss with the band
+half a step off, and tt, both in the 5.0 GHz mode, and tt in the 4.0 GHz mode) although the feedback edges
+never slipped. Both runs held lock with the second cycle required.
 
 ``locked`` falls when lock is lost and ``STATUS.lol`` sets on the same edge. lol stays set until 1 is
 written to bit 4 of STATUS or the sequencer passes the reset step. With ``auto_restart`` the sequencer

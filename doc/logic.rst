@@ -103,9 +103,10 @@ While locked, a difference that stays outside +-1 of the value at which the coun
 row is a loss of lock. This is one or two cycle slips, given the synchroniser's +-1 ambiguity, and the second
 cycle costs 4 ns. A single cycle outside is not a loss, because a count misread at one sample is made good at
 the next while a slip stays. In a locked loop ``fb_clk`` and ``ref_clk`` rise within a picosecond. With a single
-cycle counted, the co-simulated logic lost lock in two of the loop model's thermal ramps (ss with the band
-half a step off, and tt, both in the 5.0 GHz mode, and tt in the 4.0 GHz mode) although the feedback edges
-never slipped. Both runs held lock with the second cycle required.
+cycle counted, the co-simulated logic lost lock in three of the loop model's thermal ramps (tt in the 4.0 and
+5.0 GHz modes with a first-guess fit, and ss in the 5.0 GHz mode with the band half a step off) although the
+feedback edges never slipped. With the second cycle required, the ss ramp and the tt ramp in the 4.0 GHz
+mode, run again with the committed fits, held lock.
 
 ``locked`` falls when lock is lost and ``STATUS.lol`` sets on the same edge. lol stays set until 1 is
 written to bit 4 of STATUS or the sequencer passes the reset step. With ``auto_restart`` the sequencer

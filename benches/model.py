@@ -1,0 +1,106 @@
+"""Loop model at one corner: characterise the blocks on transistors, fit, then run the model's analyses."""
+
+import argparse
+import json
+import math
+import resource
+import sys
+import time as time_module
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import fit as fitting  # noqa: E402
+from kobring import loopgain, measure, model, ngspice, noise  # noqa: E402
+
+MODES = (0, 1, 2)                 # 4.0, 4.5 and 5.0 GHz
+WORKERS = 3
+SETTLED_ERROR = 5e-12             # a cold start counts only if the phase error has settled under this
+
+
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
+
+
+def lock_time(starts):
+    """Worst lock time in us over the modes' (lock_us, final_error_ps) pairs; a start that never settled raises."""
+    if len(starts) != len(MODES):
+        raise measure.MeasureError(f"{len(starts)} cold starts for {len(MODES)} modes")
+    for mode, (lock_us, error_ps) in starts.items():
+        if not math.isfinite(lock_us) or not math.isfinite(error_ps) or abs(error_ps) * 1e-12 > SETTLED_ERROR:
+            raise measure.MeasureError(f"the cold start in mode {mode} did not settle: lock {lock_us} us, "
+                                       f"phase error {error_ps} ps")
+    return max(lock_us for lock_us, _ in starts.values())
+
+
+def ramp_figures(ramps):
+    """ramp_locked (the least over the modes) and track_step_ps (the greatest) of (locked, step_ps, beyond) rows."""
+    if len(ramps) != len(MODES):
+        raise measure.MeasureError(f"{len(ramps)} ramps for {len(MODES)} modes")
+    steps = [step for _, step, _ in ramps.values() if math.isfinite(step)]
+    if not steps:
+        raise measure.MeasureError("the tracker never stepped in any ramp, so no tracking step was measured")
+    return min(int(locked) for locked, _, _ in ramps.values()), max(steps)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--fit", type=Path, help="a fit file to run the model with, in place of characterising")
+    args = parser.parse_args()
+    began = time_module.monotonic()
+    folder = ngspice.environment()[0]
+
+    # CHARACTERISATION AND FIT
+    if args.fit:
+        fit = json.loads(args.fit.read_text())
+    else:
+        fit = fitting.characterise(folder / "fit")
+        fit.pop("record", None)
+    (folder / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
+    fit_cpu = cpu_minutes()
+
+    # MODEL ANALYSES
+    # The noise budget's transistor runs, the cold starts and the ramps are independent, so they run as
+    # workers, each in its own folder with one ngspice thread.
+    logic = model.build_logic(folder / "logic")
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        budget = pool.submit(noise.budget, fit, folder / "noise")
+        starts = {mode: pool.submit(model.cold_start, fit, mode, folder / f"start{mode}", logic) for mode in MODES}
+        ramps = {mode: pool.submit(model.ramp, fit, mode, True, folder / f"ramp{mode}", logic) for mode in MODES}
+        transfer = loopgain.bandwidth(fit, folder / "loopgain")
+        starts = {mode: job.result() for mode, job in starts.items()}
+        ramps = {mode: job.result() for mode, job in ramps.items()}
+        budget = budget.result()
+    locked, step = ramp_figures(ramps)
+
+    for mode in MODES:
+        print(f"mode {mode}: cold start {starts[mode][0]:.3f} us, final error {starts[mode][1]:.2f} ps; "
+              f"ramp locked {ramps[mode][0]}, tracking step {ramps[mode][1]:.2f} ps, "
+              f"beyond the window {ramps[mode][2] * 1e9:.1f} ns")
+    print(f"bw_min case: {transfer['bw_min_case']}")
+    print(f"bw_max case: {transfer['bw_max_case']}")
+    print(f"peaking case: {transfer['peaking_case']}")
+    print("random jitter shares: " + ", ".join(f"{name} {100 * share:.1f}%"
+                                               for name, share in budget["shares"].items()))
+    print(f"bw_min_mhz = {transfer['bw_min_mhz']:.3f}")
+    print(f"bw_max_mhz = {transfer['bw_max_mhz']:.3f}")
+    print(f"peaking_db = {transfer['peaking_db']:.3f}")
+    print(f"lock_time_us = {lock_time(starts):.3f}")
+    print(f"ramp_locked = {locked}")
+    print(f"track_step_ps = {step:.2f}")
+    print(f"rj_ps = {budget['rj_ps']:.3f}")
+    print(f"spur_dbc = {budget['spur_dbc']:.1f}")
+    print(f"fit_cpu_minutes = {fit_cpu:.2f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print(f"wall_minutes = {(time_module.monotonic() - began) / 60:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError, model.ModelError, loopgain.FitError, OSError,
+            ValueError, KeyError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -316,7 +316,7 @@ def window_ramp(vdd):
     return " ".join(f"{time:g} {share * vdd:.5g}" for time, share in points)
 
 
-def window_deck(vdd):
+def window_deck(vdd, temps=TEMPS):
     run = (f"tran 0.2n {WINDOW_STOP:g} 0 {WINDOW_STEP:g}\n"
            "wrdata window_{temp}.txt v(vramp) v(winhi) v(winlo)")
     return f"""
@@ -329,7 +329,7 @@ cwinhi winhi 0 1f
 cwinlo winlo 0 1f
 {WINDOW_OPTIONS}
 .control
-{option_temps(run)}
+{option_temps(run, temps)}
 .endc
 """
 

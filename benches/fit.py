@@ -1,0 +1,256 @@
+import argparse
+import json
+import os
+import re
+import resource
+import sys
+import time as time_module
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import loop  # noqa: E402
+import pump  # noqa: E402
+import ring  # noqa: E402
+from kobring import fit as fitting  # noqa: E402
+from kobring import measure, ngspice  # noqa: E402
+
+WORKERS = 3
+LEVELS = (0.35, 0.5, 0.65)                     # vctrl as a share of vdd
+SKEWS = (-5e-12, 0.0, 5e-12, 10e-12, 20e-12)   # fb minus ref
+UNITS = 20                                     # pump units of the charge and sweep decks
+LOADED_BANDS = (15, 8, 0)
+# The ring starts from its operating point with n0 and n4 held apart (.ic), and pd stays low. A pd pulse
+# leaves the V-to-I mirror and pgate recovering for several nanoseconds (2% in the first 2 ns at tt), while
+# after the kick the frequency is within 0.15% of its final value at 1.5 ns.
+KICK_SETTLE = 2.0e-9
+
+
+# RING DECKS
+def ring_body(band_sources, vctrl_source, trim, temp, stop, step, loads, name):
+    body = ring.circuit(band_sources, trim, vctrl_source, loads=loads)
+    return body + (".ic v(n0)=0 v(n4)={vdd/2}\n"
+                   f".options method=gear rshunt=1e9\n.control\noption temp={temp}\n"
+                   f"tran {step:.3g} {stop:.4g} 0 {step:.3g}\nwrdata {name}.txt v(n0) v(n4)\n.endc\n")
+
+
+def band_run(folder, vdd, bands, loads, name="bands"):
+    """The given bands in turn at vdd/2, trim 512 and 25 C, each gated as in the ring bench."""
+    plan = [(band, vdd / 2, f"band{band}") for band in bands]
+    ends = ring.boundaries(plan, KICK_SETTLE)
+    bounds = [KICK_SETTLE] + ends[:-1]
+    levels = [plan[0]] + plan
+    band_sources = [ring.pwl([vdd * ring.bits(band)[k] for band, _, _ in levels], bounds) for k in range(4)]
+
+    def deck(step):
+        return ring_body(band_sources, f"{vdd / 2:.6g}", fitting.TRIM_MID, 25, ends[-1], step, loads, name)
+
+    loop.retried(name, deck, ring.STEPS, minutes=30, folder=folder)
+    time, (n0, n4) = ngspice.read_table(folder / f"{name}.txt", 2)
+    frequencies = ring.segment_frequencies(time, n0, n4, ends, ring.gates(plan))
+    return {band: float(frequency) for band, frequency in zip(bands, frequencies)}
+
+
+def point_run(folder, band, vctrl, trim, temp, name):
+    """Frequency of the ring without its loads at one static point, gated once it has settled.
+
+    The buffers, taps and divider are left off, because they cost about seven times the CPU of the ring, bank,
+    trim and bias alone. They lower the frequency, which the band runs carry, and move the relative gain
+    and drift far less. The points give only ratios (scale, k1, k2 and the trim steps).
+    """
+    gate = ring.gate(band)
+    stop = KICK_SETTLE + gate
+    band_sources = ["{vdd}" if bit else "0" for bit in ring.bits(band)]
+
+    def deck(step):
+        return ring_body(band_sources, f"{vctrl:.6g}", trim, temp, stop, step, False, name)
+
+    loop.retried(name, deck, ring.STEPS, minutes=10, folder=folder)
+    time, (n0, n4) = ngspice.read_table(folder / f"{name}.txt", 2)
+    return float(ring.segment_frequencies(time, n0, n4, [stop], [gate])[0])
+
+
+# PUMP DECKS
+def sweep_run(folder, vdd, temp):
+    """unit_a, slope_per_v and mismatch from Icp of up and down across the control window."""
+    ngspice.run("pump_sweep", pump.pump_sweep(vdd, "sweep", (temp,)), folder=folder, minutes=5)
+    levels, (up, down) = ngspice.read_table(folder / f"sweep_{temp}.txt", 2)
+    return fitting.pump_current(levels, up, down, vdd, UNITS)
+
+
+def charge_run(folder, vdd, temp, skew):
+    """Net charge into vctrl at vdd/2 over one reference cycle at one skew, and the overlap of up and dn.
+    Each skew has a deck of its own, as in the pump bench, so that no deck holds the edges of several skews."""
+    name = "charge"
+    try:
+        ngspice.run(name, pump.offset_deck(vdd, name, [(skew, 0.5)], (temp,)), folder=folder, minutes=15)
+    except ngspice.SimulationError as error:
+        if "too small" not in str(error).lower():
+            raise
+        print(f"{folder.name} stalled with the edge grid, run again at a {pump.PFD_STEP * 1e12:g} ps step", flush=True)
+        ngspice.run(name, pump.offset_deck(vdd, name, [(skew, 0.5)], (temp,), pump.PFD_STEP),
+                    folder=folder, minutes=15)
+    time, (up, down, meter) = ngspice.read_table(folder / f"{name}_{temp}.txt", 3)
+    # the meter reads the current that the pump draws from the held node
+    charge = pump.net_charge(time, -meter, pump.FIRST_EDGE + pump.CHARGE_DELAY)
+    return charge, float(np.mean(pump.overlap_widths(time, up, down, vdd / 2)[1:]))
+
+
+def window_run(folder, vdd, temp):
+    ngspice.run("pump_window", pump.window_deck(vdd, (temp,)), folder=folder, minutes=10)
+    time, (vin, high, low) = ngspice.read_table(folder / f"window_{temp}.txt", 3)
+    high_set, high_clear = pump.trip_points(time, vin, high, vdd / 2)
+    low_set, low_clear = pump.trip_points(time, vin, low, vdd / 2)
+    return fitting.window_trips(high_set, high_clear, low_set, low_clear)
+
+
+# CORNER
+def corner_values(header):
+    """Process, supply, temperature and passive scales from the corner's header."""
+    text = Path(header).read_text()
+    process = re.search(r"7nm_(TT|SS|FF)", text, re.IGNORECASE)
+    temp = re.search(r"(?im)^\s*\.temp\s+(\S+)", text)
+    params = dict(re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)\b", " ".join(
+        line for line in text.splitlines() if line.strip().lower().startswith(".param"))))
+    try:
+        values = {"process": process[1].lower(), "vdd": float(params["vdd"]), "temp": float(temp[1]),
+                  "rscale": float(params["rscale"]), "cscale": float(params["cscale"]),
+                  "cwire": float(params["cwire"])}
+    except (TypeError, KeyError, ValueError):
+        raise measure.MeasureError(f"{header} does not give the corner's process, vdd, temp, rscale, cscale "
+                                   "and cwire") from None
+    if values["temp"] == int(values["temp"]):
+        values["temp"] = int(values["temp"])
+    return values
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# CHARACTERISATION
+def characterise(folder=None):
+    """Run the block decks at the corner in up to WORKERS folders under folder and return the fit as a dict,
+    with the run's CPU and wall time and the measured points under "record" (not part of the fit)."""
+    began, spent = time_module.monotonic(), cpu_seconds()
+    where, header, netlist = ngspice.environment()
+    folder = Path(folder or where)
+    corner = corner_values(header)
+    vdd, temp = corner["vdd"], corner["temp"]
+    # every worker runs from these files, so they are written once here and not again by each run
+    saved = {key: os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR")}
+    os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist))
+    os.environ.setdefault("SPICE_USERINIT_DIR", str(where))
+
+    def place(name):
+        path = folder / name
+        path.mkdir(parents=True, exist_ok=True)
+        return path
+
+    points = [(f"{t}_{share:g}", share * vdd, fitting.TRIM_MID, t) for t in fitting.TEMPS for share in LEVELS]
+    points += [(f"25_trim{code}", vdd / 2, code, 25) for code in (0, fitting.TRIM_TOP)]
+    try:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            loaded = pool.submit(band_run, place("bands_loaded"), vdd, LOADED_BANDS, True)
+            bare = pool.submit(band_run, place("bands"), vdd, range(fitting.BANDS - 1, -1, -1), False)
+            swept = pool.submit(sweep_run, place("pump_sweep"), vdd, temp)
+            charged = [pool.submit(charge_run, place(f"pump_charge_{k}"), vdd, temp, skew)
+                       for k, skew in enumerate(SKEWS)]
+            window = pool.submit(window_run, place("window"), vdd, temp)
+            band_hz = fitting.loaded_bands([bare.result()[band] for band in range(fitting.BANDS)], loaded.result())
+            reference = fitting.reference_band(band_hz)
+            runs = {name: pool.submit(point_run, place(f"ring_{name}"), reference, vctrl, trim, t, f"ring_{name}")
+                    for name, vctrl, trim, t in points}
+            found = {name: run.result() for name, run in runs.items()}
+            unit, slope, mismatch = swept.result()
+            charges = [run.result() for run in charged]
+            window_fit = window.result()
+    finally:
+        for key, value in saved.items():
+            if value is None:
+                os.environ.pop(key, None)
+            else:
+                os.environ[key] = value
+
+    dv = [(share - 0.5) * vdd for share in LEVELS]
+    curves = [fitting.quadratic(dv, [found[f"{t}_{share:g}"] for share in LEVELS]) for t in fitting.TEMPS]
+    scale = fitting.temperature_scale(fitting.TEMPS, [found[f"{t}_0.5"] for t in fitting.TEMPS])
+    gain, offset = fitting.charge_line(SKEWS, [charge for charge, _ in charges], unit * UNITS)
+    down, up = fitting.trim_lsb(found["25_trim0"], found["25_0.5"], found[f"25_trim{fitting.TRIM_TOP}"])
+    fit = {
+        "corner": corner,
+        "ring": {"band_hz": band_hz, "temps": list(fitting.TEMPS), "scale": scale,
+                 "k1": [k1 for _, k1, _ in curves], "k2": [k2 for _, _, k2 in curves],
+                 "trim_lsb_down": down, "trim_lsb_up": up, "reference_band": reference},
+        "pump": {"unit_a": unit, "slope_per_v": slope, "charge_gain": gain, "offset_s": offset,
+                 "mismatch": mismatch},
+        "pfd": {"reset_s": charges[SKEWS.index(0.0)][1]},
+        "window": window_fit,
+        "filter": fitting.filter_values(corner["rscale"], corner["cscale"]),
+    }
+    fitting.check(fit)
+    fit["record"] = {"cpu_s": cpu_seconds() - spent, "wall_s": time_module.monotonic() - began,
+                     "bands_bare_hz": [bare.result()[band] for band in range(fitting.BANDS)],
+                     "bands_loaded_hz": {str(band): value for band, value in loaded.result().items()},
+                     "points_bare_hz": found, "skews_s": list(SKEWS),
+                     "charges_c": [charge for charge, _ in charges]}
+    return fit
+
+
+def figures(fit):
+    ring_fit, pump_fit = fit["ring"], fit["pump"]
+    slowest, fastest = fitting.kvco_extremes(ring_fit["k1"])
+    rows = {
+        "fit_band0_ghz": ring_fit["band_hz"][0] / 1e9,
+        "fit_band15_ghz": ring_fit["band_hz"][-1] / 1e9,
+        "fit_reference_band": ring_fit["reference_band"],
+        "fit_kvco_pct_per_v": 100 * ring_fit["k1"][1],
+        "fit_kvco_cold_pct_per_v": 100 * ring_fit["k1"][0],
+        "fit_kvco_hot_pct_per_v": 100 * ring_fit["k1"][2],
+        "fit_kvco_min_pct_per_v": slowest,
+        "fit_kvco_max_pct_per_v": fastest,
+        "fit_scale_cold": ring_fit["scale"][0],
+        "fit_scale_hot": ring_fit["scale"][2],
+        "fit_trim_lsb_down_pct": 100 * ring_fit["trim_lsb_down"],
+        "fit_trim_lsb_up_pct": 100 * ring_fit["trim_lsb_up"],
+        "fit_charge_gain": pump_fit["charge_gain"],
+        "fit_offset_ps": pump_fit["offset_s"] * 1e12,
+        "fit_unit_ua": pump_fit["unit_a"] * 1e6,
+        "fit_icp_slope_pct_per_v": 100 * pump_fit["slope_per_v"],
+        "fit_mismatch_pct": 100 * pump_fit["mismatch"],
+        "fit_reset_ps": fit["pfd"]["reset_s"] * 1e12,
+        "fit_window_hi_v": fit["window"]["hi_rise"],
+        "fit_window_lo_v": fit["window"]["lo_fall"],
+        "fit_window_hyst_mv": 1e3 * min(fit["window"]["hi_rise"] - fit["window"]["hi_fall"],
+                                        fit["window"]["lo_rise"] - fit["window"]["lo_fall"]),
+    }
+    if "record" in fit:
+        rows["fit_cpu_minutes"] = fit["record"]["cpu_s"] / 60
+        rows["fit_wall_minutes"] = fit["record"]["wall_s"] / 60
+    return rows
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Characterise the blocks at the corner and write the model's fit.")
+    parser.add_argument("--out", type=Path, help="fit file to write (JSON)")
+    args = parser.parse_args()
+    fit = characterise()
+    record = fit.pop("record")
+    if args.out:
+        args.out.write_text(json.dumps(fit, indent=1) + "\n")
+    (ngspice.environment()[0] / "fit_record.json").write_text(json.dumps(record, indent=1) + "\n")
+    fit["record"] = record
+    for name, value in figures(fit).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError, OSError, ValueError, KeyError) as error:
+        print(f"fit bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

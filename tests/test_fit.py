@@ -1,0 +1,273 @@
+import copy
+import json
+
+import numpy as np
+import pytest
+
+from kobring import fit
+from kobring.measure import MeasureError
+
+DV = [-0.105, 0.0, 0.105]
+
+
+# RING
+
+def test_quadratic_recovers_known_curve():
+    f0, k1, k2 = 5.1e9, 0.85, -0.6
+    frequencies = [f0 * (1 + k1 * v + k2 * v * v) for v in DV]
+    assert fit.quadratic(DV, frequencies) == pytest.approx((f0, k1, k2), rel=1e-9)
+
+
+def test_quadratic_order_of_points_does_not_matter():
+    frequencies = [5e9 * (1 + 0.9 * v + 0.3 * v * v) for v in DV]
+    assert fit.quadratic(DV[::-1], frequencies[::-1]) == pytest.approx(fit.quadratic(DV, frequencies), rel=1e-9)
+
+
+def test_quadratic_catches_sign_error():
+    frequencies = [5e9 * (1 + 0.9 * v) for v in DV]
+    with pytest.raises(MeasureError, match="falls"):
+        fit.quadratic([-v for v in DV], frequencies)
+
+
+@pytest.mark.parametrize("dv, frequencies", [
+    ([-0.1, 0.0], [4.9e9, 5e9]),
+    ([-0.1, 0.0, 0.0], [4.9e9, 5e9, 5e9]),
+    ([0.0, 0.1, 0.2], [5e9, 5.1e9, 5.2e9]),
+    ([-0.1, 0.0, 0.1], [4.9e9, float("nan"), 5.1e9]),
+    ([-0.1, 0.0, 0.1], [4.9e9, -5e9, 5.1e9]),
+    ([-0.1, 0.0, 0.1], ["4.9 GHz", 5e9, 5.1e9]),
+])
+def test_quadratic_refuses_bad_input(dv, frequencies):
+    with pytest.raises(MeasureError):
+        fit.quadratic(dv, frequencies)
+
+
+def test_temperature_scale_known_answer():
+    assert fit.temperature_scale([-40, 25, 125], [5.5e9, 5e9, 4.5e9]) == pytest.approx([1.1, 1.0, 0.9])
+
+
+def test_temperature_scale_catches_swapped_temperatures():
+    with pytest.raises(MeasureError):
+        fit.temperature_scale([-40, 25, 125], [4.5e9, 5e9, 5.5e9])
+    with pytest.raises(MeasureError):
+        fit.temperature_scale([125, 25, -40], [4.5e9, 5e9, 5.5e9])
+
+
+def test_temperature_scale_refuses_missing_point():
+    with pytest.raises(MeasureError):
+        fit.temperature_scale([-40, 25], [5.5e9, 5e9])
+
+
+def test_trim_lsb_known_answer():
+    middle = 5e9
+    down, up = fit.trim_lsb(middle * (1 - 512 * 1.8e-4), middle, middle * (1 + 511 * 2.1e-4))
+    assert (down, up) == pytest.approx((1.8e-4, 2.1e-4), rel=1e-9)
+
+
+def test_trim_lsb_catches_swapped_ends():
+    with pytest.raises(MeasureError):
+        fit.trim_lsb(5.4e9, 5e9, 4.6e9)
+    with pytest.raises(MeasureError):
+        fit.trim_lsb(4.6e9, 5e9, None)
+
+
+def bands(low=3.8e9, ratio=1.03):
+    return [low * ratio ** band for band in range(16)]
+
+
+def test_reference_band_picks_nearest_from_either_side():
+    even = [4.0e9 + 0.1e9 * band for band in range(16)]
+    assert fit.reference_band(even) == 10
+    assert fit.reference_band([frequency + 0.04e9 for frequency in even]) == 10   # 4.94 and 5.04 GHz
+    assert fit.reference_band([frequency + 0.06e9 for frequency in even]) == 9    # 4.96 and 5.06 GHz
+
+
+def test_loaded_bands_recovers_added_period():
+    bare = bands(4.2e9)
+    added = [1.6e-11 + 1e-13 * band - 2e-15 * band * band for band in range(16)]
+    loaded = [1 / (1 / frequency + extra) for frequency, extra in zip(bare, added)]
+    found = fit.loaded_bands(bare, {band: loaded[band] for band in (15, 8, 0)})
+    assert found == pytest.approx(loaded, rel=1e-9)
+    found = fit.loaded_bands(bare, {band: loaded[band] for band in (0, 15)})
+    assert found[0] == pytest.approx(loaded[0], rel=1e-9) and found[15] == pytest.approx(loaded[15], rel=1e-9)
+
+
+def test_loaded_bands_refuses_bad_input():
+    bare = bands(4.2e9)
+    with pytest.raises(MeasureError):
+        fit.loaded_bands(bare, {15: 5e9})
+    with pytest.raises(MeasureError):
+        fit.loaded_bands(bare, {15: bare[15] * 1.01, 0: bare[0] * 0.9})      # faster with the loads
+    with pytest.raises(MeasureError):
+        fit.loaded_bands(bare, {15: bare[15] * 0.9, 8: bare[8] * 0.9})       # band 0 missing
+    with pytest.raises(MeasureError):
+        fit.loaded_bands(bare[:15], {15: bare[15] * 0.9, 0: bare[0] * 0.9})
+    with pytest.raises(MeasureError):
+        fit.loaded_bands(bare, {15: "fast", 0: bare[0] * 0.9})
+
+
+def test_reference_band_refuses_bad_bank():
+    with pytest.raises(MeasureError):
+        fit.reference_band(bands()[::-1])
+    with pytest.raises(MeasureError):
+        fit.reference_band(bands()[:15])
+
+
+def test_kvco_extremes_in_both_orders():
+    assert fit.kvco_extremes([1.2, 0.9, 0.7]) == pytest.approx((70.0, 120.0))
+    assert fit.kvco_extremes([0.7, 0.9, 1.2]) == pytest.approx((70.0, 120.0))
+
+
+# PUMP
+
+def test_charge_line_known_answer():
+    current, gain, offset = 50e-6, 0.78, 1.5e-12
+    skews = np.array([-5e-12, 0, 5e-12, 10e-12, 20e-12])
+    charges = gain * current * (skews - offset)
+    assert fit.charge_line(skews, charges, current) == pytest.approx((gain, offset), rel=1e-9)
+
+
+def test_charge_line_offset_of_either_sign():
+    current = 50e-6
+    skews = np.array([-5e-12, 0, 5e-12, 10e-12, 20e-12])
+    for offset in (-2e-12, 3e-12):
+        charges = 0.75 * current * (skews - offset)
+        assert fit.charge_line(skews[::-1], charges[::-1], current)[1] == pytest.approx(offset, rel=1e-9)
+
+
+def test_charge_line_catches_sign_error():
+    skews = np.array([0, 5e-12, 10e-12, 20e-12])
+    with pytest.raises(MeasureError):
+        fit.charge_line(skews, -0.78 * 50e-6 * skews, 50e-6)
+    with pytest.raises(MeasureError):
+        fit.charge_line(skews, 0.78 * 50e-6 * skews, -50e-6)
+
+
+def test_charge_line_refuses_bad_input():
+    with pytest.raises(MeasureError):
+        fit.charge_line([0, 0], [1e-16, 2e-16], 50e-6)
+    with pytest.raises(MeasureError):
+        fit.charge_line([0, 5e-12], [1e-16], 50e-6)
+    with pytest.raises(MeasureError):
+        fit.charge_line([0, 5e-12], [1e-16, float("inf")], 50e-6)
+
+
+def test_pump_current_known_answer():
+    vdd, units, unit, slope = 0.7, 20, 2.5e-6, -0.2
+    levels = np.linspace(0.245, 0.455, 13)
+    mean = units * unit * (1 + slope * (levels - vdd / 2))
+    up, down = mean * 1.01, mean * 0.99
+    found = fit.pump_current(levels, up, down, vdd, units)
+    assert found == pytest.approx((unit, slope, 0.02), rel=1e-6)
+    assert fit.pump_current(levels, down, up, vdd, units)[2] == pytest.approx(-0.02, rel=1e-6)
+
+
+def test_pump_current_refuses_bad_input():
+    levels = np.linspace(0.245, 0.455, 13)
+    with pytest.raises(MeasureError):
+        fit.pump_current(levels, np.full(13, 50e-6), np.full(12, 50e-6), 0.7, 20)
+    with pytest.raises(MeasureError):
+        fit.pump_current(levels + 0.2, np.full(13, 50e-6), np.full(13, 50e-6), 0.7, 20)
+    with pytest.raises(MeasureError):
+        fit.pump_current(levels, np.full(13, -50e-6), np.full(13, 50e-6), 0.7, 20)
+
+
+def test_window_trips_names_and_order():
+    assert fit.window_trips(0.461, 0.451, 0.238, 0.248) == {
+        "hi_rise": 0.461, "hi_fall": 0.451, "lo_fall": 0.238, "lo_rise": 0.248}
+    with pytest.raises(MeasureError):
+        fit.window_trips(0.451, 0.461, 0.238, 0.248)
+    with pytest.raises(MeasureError):
+        fit.window_trips(0.461, 0.451, 0.248, 0.238)
+
+
+def test_filter_values_scale():
+    assert fit.filter_values(1.2, 0.8) == pytest.approx({"r_ohm": 6e3, "c1_f": 64e-12, "c2_f": 0.8e-12})
+    with pytest.raises(MeasureError):
+        fit.filter_values(0, 1)
+
+
+# FIT FILE
+
+GOOD = {
+    "corner": {"process": "tt", "vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0, "cwire": 1.5e-16},
+    "ring": {"band_hz": bands(), "temps": [-40, 25, 125], "scale": [1.05, 1.0, 0.92], "k1": [1.1, 0.85, 0.7],
+             "k2": [0.0, 0.0, 0.0], "trim_lsb_down": 1.8e-4, "trim_lsb_up": 1.7e-4, "reference_band": 9},
+    "pump": {"unit_a": 2.5e-6, "slope_per_v": 0.0, "charge_gain": 0.78, "offset_s": 1e-12, "mismatch": 0.02},
+    "pfd": {"reset_s": 30e-12},
+    "window": {"hi_rise": 0.455, "hi_fall": 0.450, "lo_fall": 0.245, "lo_rise": 0.250},
+    "filter": {"r_ohm": 5000, "c1_f": 80e-12, "c2_f": 1e-12},
+}
+
+
+def test_load_reads_a_good_fit(tmp_path):
+    path = tmp_path / "fit.json"
+    path.write_text(json.dumps(GOOD))
+    assert fit.load(path) == GOOD
+
+
+@pytest.mark.parametrize("group, key, value", [
+    ("ring", "band_hz", bands()[:15]),
+    ("ring", "k1", [1.1, 0.85]),
+    ("ring", "scale", [0.92, 1.0, 1.05, 1.1]),
+    ("ring", "temps", [125, 25, -40]),
+    ("ring", "trim_lsb_up", "0.00017"),
+    ("pump", "charge_gain", None),
+    ("pump", "charge_gain", -0.78),
+    ("window", "hi_fall", 0.46),
+    ("corner", "process", "typical"),
+])
+def test_check_refuses_garbled_entry(group, key, value):
+    garbled = copy.deepcopy(GOOD)
+    garbled[group][key] = value
+    with pytest.raises(MeasureError):
+        fit.check(garbled)
+
+
+def test_check_refuses_missing_entry():
+    for group, keys in fit.SHAPE.items():
+        missing = copy.deepcopy(GOOD)
+        del missing[group][keys[0]]
+        with pytest.raises(MeasureError):
+            fit.check(missing)
+        missing = copy.deepcopy(GOOD)
+        del missing[group]
+        with pytest.raises(MeasureError):
+            fit.check(missing)
+
+
+def test_load_refuses_missing_or_broken_file(tmp_path):
+    with pytest.raises(MeasureError):
+        fit.load(tmp_path / "absent.json")
+    broken = tmp_path / "broken.json"
+    broken.write_text('{"corner": ')
+    with pytest.raises(MeasureError):
+        fit.load(broken)
+
+
+# CORNER HEADER
+
+def corner_reader():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "fit.py"
+    spec = importlib.util.spec_from_file_location("fit_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.corner_values
+
+
+def test_corner_values_from_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".include /opt/pdk/asap7/models/ngspice/7nm_SS.pm\n.temp 125\n.param vdd=0.665\n"
+                      ".param rscale=1.2 cscale=1.2 cwire=0.15e-15\n")
+    assert corner_reader()(header) == {"process": "ss", "vdd": 0.665, "temp": 125, "rscale": 1.2, "cscale": 1.2,
+                                       "cwire": pytest.approx(1.5e-16)}
+
+
+def test_corner_values_refuses_incomplete_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".include /opt/pdk/asap7/models/ngspice/7nm_TT.pm\n.temp 25\n.param vdd=0.7\n"
+                      ".param rscale=1 cscale=1\n")
+    with pytest.raises(MeasureError):
+        corner_reader()(header)

@@ -23,9 +23,9 @@ LEVELS = (0.35, 0.5, 0.65)                     # vctrl as a share of vdd
 SKEWS = (-5e-12, 0.0, 5e-12, 10e-12, 20e-12)   # fb minus ref
 UNITS = 20                                     # pump units of the charge and sweep decks
 LOADED_BANDS = (15, 8, 0)
-# The ring starts from its operating point with n0 and n4 held apart (.ic), and pd stays low. A pd pulse
-# leaves the V-to-I mirror and pgate recovering for several nanoseconds (2% in the first 2 ns at tt), while
-# after the kick the frequency is within 0.15% of its final value at 1.5 ns.
+# The ring starts from its operating point with n0 and n4 held apart (.ic), and pd stays low. After a pd
+# pulse the frequency fell by about 3% over the next 3 ns (tt, 25 C, no loads), and after the kick it was
+# within 0.15% of its final value at 1.5 ns.
 KICK_SETTLE = 2.0e-9
 
 
@@ -38,8 +38,16 @@ def ring_body(band_sources, vctrl_source, trim, temp, stop, step, loads, name):
 
 
 def band_run(folder, vdd, bands, loads, name="bands"):
-    """The given bands in turn at vdd/2, trim 512 and 25 C, each gated as in the ring bench."""
-    plan = [(band, vdd / 2, f"band{band}") for band in bands]
+    """The given bands in turn at vdd/2, trim 512 and 25 C, each gated as in the ring bench.
+
+    A step of more than one band code is followed by a discarded segment, because the ring took about two
+    periods to settle after a step from band 8 to band 0, where the ring bench's 60 ps serve for adjacent bands.
+    """
+    plan = []
+    for band in bands:
+        if plan and abs(band - plan[-1][0]) > 1:
+            plan.append((band, vdd / 2, "settle"))
+        plan.append((band, vdd / 2, f"band{band}"))
     ends = ring.boundaries(plan, KICK_SETTLE)
     bounds = [KICK_SETTLE] + ends[:-1]
     levels = [plan[0]] + plan
@@ -50,8 +58,8 @@ def band_run(folder, vdd, bands, loads, name="bands"):
 
     loop.retried(name, deck, ring.STEPS, minutes=30, folder=folder)
     time, (n0, n4) = ngspice.read_table(folder / f"{name}.txt", 2)
-    frequencies = ring.segment_frequencies(time, n0, n4, ends, ring.gates(plan))
-    return {band: float(frequency) for band, frequency in zip(bands, frequencies)}
+    frequencies, _ = ring.kept_frequencies(time, n0, n4, plan, ends, ring.gates(plan))
+    return {band: float(frequency) for (band, _, kind), frequency in zip(plan, frequencies) if kind != "settle"}
 
 
 def point_run(folder, band, vctrl, trim, temp, name):

@@ -23,6 +23,9 @@ LEVELS = (0.35, 0.5, 0.65)                     # vctrl as a share of vdd
 SKEWS = (-5e-12, 0.0, 5e-12, 10e-12, 20e-12)   # fb minus ref
 UNITS = 20                                     # pump units of the charge and sweep decks
 LOADED_BANDS = (15, 8, 0)
+# With its discarded segments the loaded band run stalled at a 2 ps step at all three corners, so it starts
+# at 1.5 ps and retries at 1 ps
+LOADED_STEPS = (1.5e-12, 1e-12)
 # The ring starts from its operating point with n0 and n4 held apart (.ic), and pd stays low. After a pd
 # pulse the frequency fell by about 3% over the next 3 ns (tt, 25 C, no loads), and after the kick it was
 # within 0.15% of its final value at 1.5 ns.
@@ -56,7 +59,7 @@ def band_run(folder, vdd, bands, loads, name="bands"):
     def deck(step):
         return ring_body(band_sources, f"{vdd / 2:.6g}", fitting.TRIM_MID, 25, ends[-1], step, loads, name)
 
-    loop.retried(name, deck, ring.STEPS, minutes=30, folder=folder)
+    loop.retried(name, deck, LOADED_STEPS if loads else ring.STEPS, minutes=30, folder=folder)
     time, (n0, n4) = ngspice.read_table(folder / f"{name}.txt", 2)
     frequencies, _ = ring.kept_frequencies(time, n0, n4, plan, ends, ring.gates(plan))
     return {band: float(frequency) for (band, _, kind), frequency in zip(plan, frequencies) if kind != "settle"}

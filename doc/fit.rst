@@ -1,0 +1,121 @@
+Loop model fit
+==============
+
+Design
+------
+
+The loop model takes the ring, pump, PFD, window comparators and filter from a fit of short transistor
+decks at the corner (``benches/fit.py``). The fit is a JSON file in SI units, and ``kobring/fit.py`` reads
+and checks it. The ring is
+
+   f = f25 x scale(T) x (1 + k1(T) dv + k2(T) dv^2),   dv = vctrl - vdd/2
+
+where f25 is the band's frequency at 25 C, vdd/2 and trim 512, and scale, k1 and k2 are interpolated
+quadratically in temperature through -40, 25 and 125 C. Trim moves f by trim_lsb_down per code below 512 and
+trim_lsb_up per code above. The pump is Icp(v) = N x unit_a x (1 + slope_per_v (v - vdd/2)).
+
+==================  ==========================================================================
+Entry               Taken from
+==================  ==========================================================================
+ring.band_hz        every band at vdd/2, trim 512, 25 C, with the ring's loads
+ring.scale, k1, k2  the reference band at 0.35, 0.5 and 0.65 of vdd at -40, 25 and 125 C
+ring.trim_lsb_*     the reference band at vdd/2 and 25 C with trim codes 0, 512 and 1023
+pump.unit_a         mean of up and down at vdd/2 from a DC sweep at icp = 20, over 20
+pump.slope_per_v    slope of a line through that mean across vdd/2 +- 0.15 vdd, over the mean at vdd/2
+pump.mismatch       (up - down) / mean at vdd/2
+pump.charge_gain    slope of the net charge of one cycle at 0, 5, 10 and 20 ps of skew, over Icp
+pump.offset_s       skew of zero net charge, between the two skews that bracket it (-5 and 0 ps)
+pfd.reset_s         overlap of up and dn at vdd/2 with the inputs in phase
+window              vctrl at which win_hi and win_lo set and clear on the pump bench's slow ramp
+filter              5 kOhm, 80 pF and 1 pF times rscale and cscale
+==================  ==========================================================================
+
+The reference band is the band nearest 5.0 GHz in band_hz. The pump, PFD and window decks are those of the
+pump bench, run at the corner's own temperature. The ring entries come from three temperatures at every
+corner.
+
+Ring decks
+----------
+
+Every ring deck starts from the operating point with n0 and n4 held apart (``.ic``) and pd low. After a pd
+pulse, as in the ring bench, the frequency fell by about 3% over the next 3 ns at tt and 25 C, which would
+bias a short deck. After the kick it is within 0.15% of its final value at 1.5 ns, and we gate after 2 ns.
+
+Each scale, k1, k2 and trim point is a static deck of its own without the phase buffers, taps and divider.
+These loads cost about seven times the CPU of the ring, bank, trim and bias, and they enter the fit only
+through band_hz. A trim code cannot be stepped inside a ring transient. In a first run that stepped it, the
+frequency 0.6 to 1.2 ns after a step from code 512 to 1023 read 2% under its value at 512, and after a step to
+code 0 it read 10% above, so the DAC moves the wrong way first and had not settled.
+
+band_hz combines two runs at 25 C. One steps all 16 bands without the loads, and one steps bands 15, 8 and 0
+with them. The loads add to each band's period, and the added period is interpolated in the band code by
+a parabola through the three loaded bands. A step of more than one band is followed by a 0.6 ns segment
+that is discarded, because the ring took about two periods to settle after a step from band 8 to band 0.
+
+Checks at tt and 25 C
+~~~~~~~~~~~~~~~~~~~~~
+
+We checked both shortcuts against runs with the loads at tt and 25 C (transistors):
+
+* A run of all 16 bands with the loads agreed with band_hz within 0.21% at every band.
+* Static decks of band 11 with the loads gave k1 = 1.103/V, k2 = -0.329/V^2 and trim steps of 0.0337% and
+  0.0259%, against 1.082/V, -0.330/V^2, 0.0331% and 0.0254% without them. The fit's k1 and trim steps are
+  therefore about 2% low at tt and 25 C.
+* The same deck at vdd/2 with the loads gave a scale of 1.038 at -40 C and 0.957 at 125 C, against 1.041
+  and 0.954 without them. The fit's drift from -40 to 125 C (8.8%) is therefore 0.6 points high.
+* Band 15 at vdd/2 in a static deck with the loads read 0.09% under band_hz.
+
+The ring's drift at fixed codes reads 8.1 to 8.8% here at tt, under the 11.8 to 13.5% that the ring bench's
+stepped runs give at band 15, which start from a pd pulse.
+
+Results
+-------
+
+The fits are ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``, made by the commands in
+that folder's README (transistors, schematic with 0.15 fF wire loads). tt is 0.70 V with nominal passives,
+ss 0.665 V with R and C +20%, and ff 0.735 V with R and C -20%. The pump, PFD and window figures are at 25,
+125 and -40 C in turn.
+
+========================  ==============  ==============  ==============
+Entry                     tt              ss              ff
+========================  ==============  ==============  ==============
+band 0, band 15           3.051, 6.696    2.136, 5.826    4.179, 7.392
+                          GHz             GHz             GHz
+reference band            11 (5.104 GHz)  13 (4.792 GHz)  6 (5.063 GHz)
+scale at -40, 125 C       1.041, 0.954    1.040, 0.963    1.038, 0.952
+k1 at -40, 25, 125 C      127, 108, 83    141, 120, 91    120, 102, 79
+(%/V)
+k2 at -40, 25, 125 C      -0.12, -0.33,   0.23, -0.18,    -0.30, -0.40,
+(1/V^2)                   -0.55           -0.59           -0.51
+trim step down, up        0.0331,         0.0345,         0.0320,
+(% per code)              0.0254          0.0262          0.0248
+unit current              2.491 uA        1.900 uA        3.325 uA
+Icp slope                 -37.7 %/V       -68.7 %/V       -25.4 %/V
+mismatch at vdd/2         -0.52 %         -1.14 %         -0.24 %
+charge gain               0.706           0.743           0.660
+static offset             -0.13 ps        -1.28 ps        +0.47 ps
+reset pulse               31.2 ps         39.2 ps         26.0 ps
+win_hi sets, clears       461.6, 448.3    437.4, 427.0    483.9, 471.6
+(mV)
+win_lo sets, clears       237.0, 253.0    225.3, 240.2    250.1, 264.4
+(mV)
+========================  ==============  ==============  ==============
+
+Kvco lies within the 65 to 133 %/V of the ring bench except at ss and -40 C (141 %/V on band 13, where the
+ring bench read 127 %/V on band 15). Below mid-code the trim step is about 0.033%, over the 0.015 to 0.030% of the ring
+bench, and above it 0.025%. The ring bench takes its step from the DAC current and the ring's gain at one
+point, and here the step is the mean over half the codes. The
+reset pulse, offset and trip points agree with the pump bench at the same temperature.
+
+The charge gain is the slope over 0 to 20 ps and reads 0.66 to 0.74, under the 0.72 to 0.81 that the pump
+bench takes over -4 to +4 ps. The charge is not linear in the skew. Between neighbouring skews the gain
+runs 0.77, 0.77, 0.62 and 0.73 at tt (from -5 ps up), and the dip from 5 to 10 ps appears at every corner.
+
+Cost
+----
+
+With the final bench, tt took 6.1 CPU-minutes and 3.1 minutes on three workers, and it wrote the same
+fit as the run that made ``fit_tt.json``. The ss and ff fits came from runs in which the loaded band run
+stalled at a 2 ps step and was repeated at 1.5 ps, which took 8.7 and 9.6 CPU-minutes. It stalled so at all
+three corners once it held discarded segments, so it now starts at 1.5 ps, and its result is the one the
+repeat gave.

@@ -65,8 +65,10 @@ We checked both shortcuts against runs with the loads at tt and 25 C (transistor
   and 0.954 without them. The fit's drift from -40 to 125 C (8.8%) is therefore 0.6 points high.
 * Band 15 at vdd/2 in a static deck with the loads read 0.09% under band_hz.
 
-The ring's drift at fixed codes reads 8.1 to 8.8% here at tt, under the 11.8 to 13.5% that the ring bench's
-stepped runs give at band 15, which start from a pd pulse.
+The drift depends on the band. Static decks of band 15 with the loads read 7.049, 6.690 and 6.277 GHz at -40,
+25 and 125 C (tt, vdd/2), a drift of 11.5%, close to the ring bench's 11.6% on that band, against 8.1% on band
+11. The fit's scale holds for the reference band only, and the model applies it to every band, so it
+understates the drift of the faster bands.
 
 Results
 -------

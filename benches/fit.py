@@ -69,8 +69,9 @@ def point_run(folder, band, vctrl, trim, temp, name):
     """Frequency of the ring without its loads at one static point, gated once it has settled.
 
     The buffers, taps and divider are left off, because they cost about seven times the CPU of the ring, bank,
-    trim and bias alone. They lower the frequency, which the band runs carry, and move the relative gain
-    and drift far less. The points give only ratios (scale, k1, k2 and the trim steps).
+    trim and bias alone. They lower the frequency, which the band runs carry. At tt they raised k1 and the
+    trim steps by about 2% and lowered the drift from -40 to 125 C from 8.8 to 8.1%, and the points give
+    only these ratios (scale, k1, k2 and the trim steps).
     """
     gate = ring.gate(band)
     stop = KICK_SETTLE + gate

@@ -66,7 +66,7 @@ We checked both shortcuts against runs with the loads at tt and 25 C (transistor
 * Band 15 at vdd/2 in a static deck with the loads read 0.09% under band_hz.
 
 The drift depends on the band. Static decks of band 15 with the loads read 7.049, 6.690 and 6.277 GHz at -40,
-25 and 125 C (tt, vdd/2), a drift of 11.5%, close to the ring bench's 11.6% on that band, against 8.1% on band
+25 and 125 C (tt, vdd/2), a drift of 11.5%, close to the 11.7% of the ring bench on that band, against 8.1% on band
 11. The fit's scale holds for the reference band only, and the model applies it to every band, so it
 understates the drift of the faster bands.
 

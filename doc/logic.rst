@@ -219,7 +219,7 @@ Registers
    * - 5
      - STATUS
      - state[2:0], locked[3], lol[4], cal_fail[5], trim_limit[6], timeout[7], band[11:8], trim[21:12],
-       last count[29:22] (the last W = 32 count, saturating at 255); read only, writing 1 to bit 4 clears lol
+       last count[29:22] (the last W = 32 count, saturating at 255); read only, lol clears when 1 is written to bit 4 or at the reset step
      - live values (state 0, band 0 and trim 512 in reset)
 
 The band and trim overrides act outside the reset step, which always drives band 0 and trim 512.

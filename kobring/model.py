@@ -386,15 +386,9 @@ def run(fit, case, folder, logic):
     (folder / "stimulus.txt").write_text(source_lines(case))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
     body = deck(fit, case, Path(logic).resolve(), vco.resolve(), "stimulus.txt")
-    previous = os.environ.get("SPICE_USERINIT_DIR")
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
-    try:
-        ngspice.run("model", body, folder=folder, minutes=30, cells=False)
-    finally:
-        if previous is None:
-            del os.environ["SPICE_USERINIT_DIR"]
-        else:
-            os.environ["SPICE_USERINIT_DIR"] = previous
+    # its own .spiceinit, without the kit's OSDI model, given to this run alone because the benches run
+    # model and transistor decks side by side in one process
+    ngspice.run("model", body, folder=folder, minutes=30, cells=False, userinit=folder)
     return Result(folder, case, fit)
 
 

@@ -68,11 +68,12 @@ def corner():
     return float(os.environ.get("SIGNOFF_VDD", 0.7)), float(os.environ.get("SIGNOFF_TEMP", 25))
 
 
-def run(name, body, folder=None, minutes=30, cells=True):
+def run(name, body, folder=None, minutes=30, cells=True, userinit=None):
     """Write NAME.sp with the corner's header and cells ahead of body, run it, and return the log.
 
     body holds the circuit, the analysis and a .control block that writes results to files. With cells false
-    the deck brings its own subcircuits.
+    the deck brings its own subcircuits. userinit is a folder whose .spiceinit this run reads in place of
+    the corner's.
     """
     where, header, netlist = environment()
     folder = Path(folder or where)
@@ -82,6 +83,8 @@ def run(name, body, folder=None, minutes=30, cells=True):
     log = folder / f"{name}.log"
     env = dict(os.environ)
     env.setdefault("SPICE_USERINIT_DIR", str(where))
+    if userinit:
+        env["SPICE_USERINIT_DIR"] = str(userinit)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env, stdin=subprocess.DEVNULL,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT, timeout=minutes * 60, text=True)

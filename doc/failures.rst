@@ -272,3 +272,60 @@ Loop bench over its time
    At tt the bench took 52 CPU-minutes in one process (three or four preset runs of 4 minutes, the check 28
    and the settling run 10). The check and the settling run need only the preset, so they now run side by
    side in their own folders, which takes about 12 minutes off the bench's wall time.
+
+Control logic and loop model
+----------------------------
+
+Band search ended on a free-running divider
+   A W = 32 count is read to within one count, because each end of the window is sampled through the
+   synchroniser. In Icarus runs with ``fb_clk`` at 1.1 times the reference on every band, a flat count read one
+   higher on band 4 than on band 3 and ended the climb there. The band that ends the climb and the band below
+   are now recounted at W = 128 and the climb goes on unless the upper one counts at least 2 more. The logic
+   bench's free-running divider case (2.2 GHz below 3.5 GHz) passes four free-running bands and keeps band 6.
+
+Loss of lock without a slip
+   In thermal ramps of the loop model the co-simulated logic set lol although no feedback edge slipped: the
+   edge difference only moved between two values each time the phase error crossed zero (within 0.8 ps), and
+   the detector read a third value for one sample. The detector now needs two cycles outside its band while
+   locked, because a misread count is made good at the next sample while a slip stays. The ramps that failed
+   (ss with the band half a step off, tt in the 4.0 GHz mode) hold lock.
+
+Locked again between slips
+   With the ring held 0.3% off, a slip comes every 333 cycles, longer than the 256-cycle lock count, so the
+   logic set locked again between slips. Without auto_restart the sequencer now stays in acquire until lol is
+   cleared, and lol clears at the reset step.
+
+Bandwidth spread counted twice
+   The first loop-transfer cases took R and C at 0.8 and 1.2 of the corner's fit, whose R and C already carry
+   the corner's 1.2 or 0.8, and moved R with the pump current fixed. The least bandwidth then read 4.6 to 4.9
+   MHz. The cases now take R and C at 0.8, 1.0 and 1.2 of nominal, and the pump current follows 1/R because its
+   reference is a V/R leg on a resistor of the filter's kind. The least bandwidth is 5.76 MHz (ff, 4.0 GHz mode).
+
+Random jitter over its budget
+   The noise budget gives 10.0 to 10.9 ps against 5 ps. 97 to 99% of it is noise current into the ring's supply
+   node, and single-point ``.noise`` runs put most of it on the trim DAC's output gate (the regulator and its
+   reference leg, mirrored 20 times into vring). Still open, listed in ``signoff/pending``.
+
+Co-simulation vectors reversed
+   ``d_cosim`` maps the first node of each list to the vector's most significant bit, so the first model runs
+   drove ``reg_wdata[15]`` with the reference clock. Both lists are now written MSB first. vlnggen names its
+   library after the first source ending in ``.v``, so with ``.sv`` sources it wrote a hidden ``.so``, which is
+   renamed after the build.
+
+Model decks lost the kit's models
+   The model bench runs transistor decks (noise budget) and model decks side by side in one process, and each
+   model run set ``SPICE_USERINIT_DIR`` in the process environment to its own folder, so a transistor deck
+   started meanwhile read a ``.spiceinit`` without the BSIM-CMG model and failed. The folder is now passed to
+   the one run that needs it.
+
+Fit decks
+   A ring deck started by a pd pulse drifted 3% over 3 ns, and trim codes stepped inside one transient moved the
+   ring the wrong way while the DAC settled. Every ring deck of the fit bench now starts from the operating
+   point, and the trim ends have static decks of their own. The loaded ring costs about seven times the bare
+   one, so only the band run carries the loads, and the loads' effect on the other ratios was measured at tt
+   (k1 and the trim steps about 2% low, the drift 0.6 points high).
+
+Impulse sensitivity from one ring
+   After its start the ring's phase wandered by about 10 ps, which buried the phase shifts of small charge
+   kicks. The transient now holds the kicked ring and an untouched twin, and the shifts are read from the
+   difference of their edges.

@@ -107,7 +107,8 @@ unchanged pump current. With the corner's own R and C every mode lies inside 5 t
 
 Noise budget (``python3 kobring/noise.py FIT`` with the corner's environment). The ring and pump
 sources come from transistor runs at the corner (schematic), and the loop shaping and the spur from
-the fit (model). CPU is that of the ISF transient and of the ``.noise`` runs:
+the fit (model). CPU is that of the ISF transient and of the ``.noise`` runs. The first table is the
+design before the supply filters (see below):
 
 ======  ==============  =========  ===========  ================================  ===========  ==========
 Corner  Ring run        rj (est.)  Worst mode   Shares                            Spur (est.)  CPU
@@ -122,21 +123,103 @@ ff      band 5, 5.104   10.00 ps   4.0 GHz      supply 98.7%, ring 0.7%,        
 
 The reference and divider shares are under 0.05%. In the 5.0 GHz mode the estimate is 9.94 ps at tt,
 9.37 ps at ss and 9.10 ps at ff. The 4.0 GHz mode is the worst because its loop gain is the lowest.
-The spur is worst in the 5.0 GHz mode at every corner. Every corner misses the specification's 5 ps
-by a factor of two, so the random-jitter row is not met.
+The spur is worst in the 5.0 GHz mode at every corner. Without the supply filters every corner
+missed the specification's 5 ps by a factor of two.
 
 .. image:: plots/phase_noise.png
 
-The plot comes from the tt run above (``python3 kobring/noise.py FIT --sources noise_sources.json
---plot doc/plots/phase_noise.png``, where the sources file is the one that the run leaves in its
-folder). Free-running at 5.1 GHz, the ring's own nodes give -88 dBc/Hz at 1 MHz and the supply path
--67 dBc/Hz.
+The plot comes from the tt run with both filters and their bypass (run noise_tt_bypass, below,
+drawn with ``python3 kobring/noise.py FIT --sources noise_sources.json --plot
+doc/plots/phase_noise.png``, where the sources file is the one that the run leaves in its folder).
+Free-running at 5.1 GHz, the ring's own nodes give -88 dBc/Hz at 1 MHz and the supply path -69 dBc/Hz
+(-67 dBc/Hz without the filters). At 10 MHz the supply path gives -101 dBc/Hz, against -88 dBc/Hz
+without them. In the loop the supply's share now peaks near 0.5 MHz, below the filters' corner.
 
-The noise current into vring is 6e-20 to 7e-20 A^2/Hz from 1 to 30 MHz with a peak of 1.3e-19 A^2/Hz
-near 100 MHz, almost the same at every bias point, so it does not come from the stages. In hand
-``.noise`` runs at one bias point (tt, without the 4.6 fF node loads) we grounded single nodes for AC.
-The trim DAC's output gate (``outA`` in kobring_trim) carries about 87% of that noise power at 1 MHz
-and 95% at 100 MHz, and ``nbias`` and ``pbias`` most of the rest. The DAC mirrors the small regulated
-source behind ``outA`` twenty times into vring, and its amplifier peaks near 100 MHz. A filter on
-``outA``, a larger input pair in that amplifier or decoupling on vring are the candidates, and none has
-been tried.
+Without the filters the noise current into vring was 6e-20 to 7e-20 A^2/Hz from 1 to 30 MHz with a
+peak of 1.3e-19 A^2/Hz near 100 MHz, almost the same at every bias point, so it did not come from the
+stages. In hand ``.noise`` runs at one bias point (tt, without the 4.6 fF node loads) we grounded
+single nodes for AC. The trim DAC's output gate (``outA`` in kobring_trim) carried about 87% of that
+noise power at 1 MHz and 95% at 100 MHz, and ``nbias`` and ``pbias`` most of the rest. The DAC
+mirrors the small regulated source behind ``outA`` twenty times into vring, and its amplifier peaks
+near 100 MHz.
+
+Supply filters
+~~~~~~~~~~~~~~
+
+The output mirror of the trim DAC and the ring's fixed source now take their gates through RC
+low-passes of 40 kOhm and 4 pF to vdd, with a corner of 1 MHz (see the ring notes, Design and Fine
+trim). The loop suppresses the oscillator's own noise below its bandwidth of 6 to 15 MHz, so the
+band from about 3 to 100 MHz counts most, and the filters cut it by 10 dB at 3 MHz and more above.
+The DAC's filter also takes out the noise of nbias, which reaches outA through the DAC's reference
+leg. The time constant is held at 160 ns because the band search counts the ring 0.5 us after pd
+falls and the tracker may step trim every 64 ns.
+
+The same kind of one-point probe as above (tt, vring and the ring nodes held, vctrl grounded for AC,
+runs probe/base, probe/filt and probe/filt2) gives the noise current into vring in A^2/Hz:
+
+=====================  =========  =========  =========  =========
+Design                 1 MHz      3.2 MHz    10 MHz     100 MHz
+=====================  =========  =========  =========  =========
+no filter              7.3e-20    5.7e-20    5.4e-20    1.3e-19
+DAC filter             5.1e-20    1.3e-20    6.7e-21    6.3e-21
+DAC and pbias filters  4.4e-20    7.9e-21    2.4e-21    1.8e-21
+=====================  =========  =========  =========  =========
+
+With the DAC's filter alone the floor above 10 MHz came from pgate, and grounding pgate for AC took
+it from 6.4e-21 to 1.3e-21 A^2/Hz, which led to the second filter. The filter resistors' own noise is
+about a fifth of what is left at 1 MHz and a seventh at 3.2 MHz (probe with the DAC's resistor made
+noiseless). Below the corner the supply noise passes the filters, and only the loop's suppression
+keeps it down there.
+
+The budget at tt, one attempt after another (the figure is the estimate in the worst mode,
+4.0 GHz), and then ss and ff with both filters. CPU is the script's total:
+
+=========  ===========================  ==================  ==========  ===========================  =====
+Corner     Design                       Run                 rj (est.)   Shares                       CPU
+=========  ===========================  ==================  ==========  ===========================  =====
+tt         no filter                    noise_tt_before     10.85 ps    supply 98.3%, ring 0.9%      279 s
+tt         DAC filter                   noise_tt_filter     5.39 ps     supply 93.3%, ring 3.6%,     240 s
+                                                                        resistor 2.4%
+tt         DAC and pbias filters        noise_tt_both       4.50 ps     supply 90.5%, ring 5.1%,     266 s
+                                                                        resistor 3.4%
+tt         both, with their bypass      noise_tt_bypass     4.50 ps     supply 90.5%, ring 5.1%,     326 s
+                                                                        resistor 3.4%
+ss         DAC and pbias filters        noise_ss_both       4.11 ps     supply 83.9%, ring 10.4%,    267 s
+                                                                        resistor 4.6%
+ff         DAC and pbias filters        noise_ff_both       5.00 ps     supply 94.0%, ring 2.7%,     325 s
+                                                                        resistor 2.4%
+=========  ===========================  ==================  ==========  ===========================  =====
+
+With both filters the 5.0 GHz mode reads 3.77 ps at tt, 3.49 ps at ss and 4.15 ps at ff. The ring
+runs used band 11 at 5.103 GHz (tt), band 14 at 4.973 GHz (ss) and band 5 at 5.103 GHz (ff). tt and
+ss are under the specification's 5 ps, and ff reads 4.999 ps, at the limit, because its R and C are
+20% low and the filters' corner rises to 1.6 MHz. The estimate has no margin at ff, so the row is
+not met. The supply path still carries most of the noise, now from the filter resistors, the mirrors'
+own channels and what passes the filters near 1 to 3 MHz. The spur does not depend on the filters.
+The ss and ff runs were made before the bypass below was added.
+
+The filters slow the ring's supply after power-down. A deck of the bias, the trim DAC and the ring
+(transistors, tt, ring nodes and vring held at one bias point, filter and timer capacitors started at
+vdd as after power-down) gives the ring supply current against its settled value, converted to
+frequency with the ring run's gain of 0.047 %/uA (runs settle/base, settle/dac_only, settle/both and
+settle/bypass, under 40 s of CPU each). The run without filters started in power-down, with pd
+falling 100 ns in:
+
+==================================  ===========  ===========  ===========  ===========
+Design                              0.3 us       0.5 us       0.7 us       1.0 us
+==================================  ===========  ===========  ===========  ===========
+no filter                           0.00%        0.00%        0.00%        0.00%
+DAC filter                          -9.3%        -3.1%        -0.9%        -0.15%
+DAC and pbias filters               -22%         -9.7%        -3.7%        -0.8%
+both filters with their bypass      -0.34%       -0.12%       -0.04%       -0.01%
+==================================  ===========  ===========  ===========  ===========
+
+Without the bypass the ring was still 10% slow when the band search starts, and the search would
+likely have chosen a band that is too fast. The diodes across the resistors helped little, because
+the bias core and the DAC's regulator must supply the capacitors' charge, and 32 fins in place of 4
+only moved the 0.5 us figure from -9.7% to -8.9%. The timed bypass (see the ring notes) fixes this.
+It is off in normal operation, and the one-point probe reads the same noise current with it to 0.1%.
+
+After a trim step the supply reaches 30% of the LSB in 64 ns, 53% in 128 ns and 96% in 512 ns, so a
+tracker step is complete by the next dwell only to a third. We have not run the tracker against this
+lag. A step is 0.03% and the window 210 mV wide, so a few extra steps would stay well inside it.

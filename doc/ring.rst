@@ -172,22 +172,22 @@ with 0.15 fF wire loads. The bench starts from the operating point with the bias
 do not see the filters' start after a full power-down. No run of the bench at tt and 25 C without
 the filters exists to compare against.
 
-===============================  ==========  ===============  =================
-Figure                           Filters     With the bypass  Limit or aim
-===============================  ==========  ===============  =================
-band 0 at vlo (f_low_ghz)        2.656 GHz   2.656 GHz        at most 3.9 GHz
-band 15 at vhi (f_high_ghz)      7.368 GHz   7.369 GHz        at least 5.0 GHz
-least overlap (overlap_pct)      67.4 %      67.3 %           at least 33.4 %
-largest trim step                0.0276 %    0.0275 %         at most 0.05 %
-start-up after pd (start_ns)     0.146 ns    0.146 ns
-band 15 at vmid                  6.689 GHz   6.690 GHz
-Kvco at band 15                  99 %/V      99 %/V
-ring gain                        0.0435 %/uA 0.0434 %/uA
-trim LSB                         0.0263 %    0.0262 %
-trim half-range                  13.45 %     13.43 %
-ring and trim power              0.79 mW     0.79 mW
-power-down current               71.6 uA     not given
-===============================  ==========  ===============  =================
+===============================  ============  ===============  =================
+Figure                           Filters       With the bypass  Limit or aim
+===============================  ============  ===============  =================
+band 0 at vlo (f_low_ghz)        2.656 GHz     2.656 GHz        at most 3.9 GHz
+band 15 at vhi (f_high_ghz)      7.368 GHz     7.369 GHz        at least 5.0 GHz
+least overlap (overlap_pct)      67.4 %        67.3 %           at least 33.4 %
+largest trim step                0.0276 %      0.0275 %         at most 0.05 %
+start-up after pd (start_ns)     0.146 ns      0.146 ns
+band 15 at vmid                  6.689 GHz     6.690 GHz
+Kvco at band 15                  99 %/V        99 %/V
+ring gain                        0.0435 %/uA   0.0434 %/uA
+trim LSB                         0.0263 %      0.0262 %
+trim half-range                  13.45 %       13.43 %
+ring and trim power              0.79 mW       0.79 mW
+power-down current               71.6 uA       not given
+===============================  ============  ===============  =================
 
 With the bypass the bench's power-down run (300 ns from zero with pd high) stopped with "timestep
 too small" at vring after 7.5 ns, so the bench gives no power-down current. The timer resistors add

@@ -6,9 +6,10 @@ and gives eight phases 45 degrees apart at 4.0, 4.5 or 5.0 GHz. The ring is four
 current-fed supply, with a 4-bit band bank and a 10-bit segmented trim DAC. The feedback path is a static
 split-load CML divide-by-two, a CML-to-CMOS stage and a counter dividing by 8, 9 or 10.
 
-This revision is a pre-layout design on transistors. The control logic (start-up sequencer, band search, lock
-detector, drift tracker and registers) and the behavioural loop model are not built yet, so the band, trim, mode
-and pump codes are pins of ``kobring_top`` driven by the testbench.
+This revision is a pre-layout design on transistors with its control logic in SystemVerilog (``rtl/``) and a
+behavioural loop model in ngspice (``model/``, ``kobring/model.py``). The analog blocks' pins below are those of
+``kobring_top``. In the IP they are driven by ``kobring_ctrl`` (see Control logic), and the benches on
+transistors drive them directly.
 
 Ports
 -----
@@ -93,20 +94,114 @@ The pump current follows the ratio so that the loop gain is the same in every mo
 leg that forces 2/7 of vdd across a resistor of the filter's kind, so Icp times the filter resistor follows the
 supply and carries no resistor spread.
 
+Control logic
+-------------
+
+``kobring_ctrl`` runs on the 250 MHz reference. It drives every control pin of ``kobring_top`` (pd, preset,
+cp_en, icp, band, the 31 thermometer and 5 binary trim lines and divsel) and reads fb_clk, win_hi and win_lo.
+fb_clk is counted by a Gray counter in its own domain and passed through a two-flop synchroniser, and win_hi
+and win_lo pass two-flop synchronisers. Its design notes are in ``doc/logic.rst``.
+
+.. list-table:: Logic ports
+   :header-rows: 1
+   :widths: 30 10 60
+
+   * - Port
+     - Dir
+     - Function
+   * - ref_clk, rst_n
+     - in
+     - 250 MHz reference. Reset asserted low at once, released through a synchroniser.
+   * - fb_clk, win_hi, win_lo
+     - in
+     - From ``kobring_top``.
+   * - reg_we, reg_addr[2:0], reg_wdata[15:0]
+     - in
+     - Register write on the ref_clk edge where reg_we is 1.
+   * - pd, preset, cp_en, icp[4:0], band[3:0], trim_therm[30:0], trim_bin[4:0], divsel[1:0]
+     - out
+     - To ``kobring_top``.
+   * - locked
+     - out
+     - In track with the lock detector locked.
+   * - reg_rdata[31:0], status[31:0]
+     - out
+     - The register at reg_addr, and STATUS.
+
+.. list-table:: Registers
+   :header-rows: 1
+   :widths: 8 10 57 25
+
+   * - Address
+     - Name
+     - Fields
+     - Reset
+   * - 0
+     - CTRL
+     - mode[1:0] (0 for 4.0, 1 for 4.5, 2 for 5.0 GHz), start[2], auto_restart[3], track_en[4]
+     - 5.0 GHz, start 1, auto_restart 0, track_en 1
+   * - 1
+     - PUMP
+     - icp_code[4:0], override[5]. Without override icp is 16, 18 or 20 by mode.
+     - 20, no override
+   * - 2
+     - BAND
+     - band[3:0], override[4]. The override skips the search.
+     - 0, no override
+   * - 3
+     - TRIM
+     - trim[9:0], override[10]. With the override the tracker does not step.
+     - 512, no override
+   * - 4
+     - TRACK
+     - dwell[1:0] (8, 16, 32 or 64 reference cycles)
+     - 16 cycles
+   * - 5
+     - STATUS
+     - state[2:0], locked[3], lol[4], cal_fail[5], trim_limit[6], timeout[7], band[11:8], trim[21:12], last
+       count[29:22]. Read only. lol is sticky and clears when 1 is written to bit 4 or at the reset step.
+     - state 0, band 0, trim 512
+
 Start-up
 --------
 
-Until the control logic exists, a start-up is driven from the pins in this order:
+A start runs at reset release with CTRL.start at 1, or when start is written from 0 to 1. The times are
+those of the loop model at tt in the 5.0 GHz mode (logic bench, ``start_5g0``).
 
-1. pd and preset high, cp_en low, band 0, trim 512, the mode's divsel and icp.
-2. pd low. The bias settles within 34 ns (pump bench, every corner), and the ring starts from its
-   differential state within 0.19 ns (ring bench, every corner and both temperature ends).
-3. The band is chosen so that the target lies inside the control window, with preset still high. The
-   filter preset settles from 0 V within 414 ns (pump bench, ss).
-4. preset low and cp_en high. In the settling run of the loop bench (behavioural ring and divider fitted
-   to the transistors, the other blocks on transistors) a 20 ps reference step settles to within 10% of
-   the step (2 ps of its final value) within 36 ns at tt, 52 ns at ss and 32 ns at ff (sign-off run of
-   9d853f2).
+.. list-table::
+   :header-rows: 1
+   :widths: 12 53 35
+
+   * - Step
+     - Action
+     - Time
+   * - reset
+     - pd and preset high, cp_en low, band 0, trim 512, the mode's divsel and icp
+     - while rst_n is low or start is 0
+   * - bias
+     - pd low. The bias settles within 34 ns and the filter preset within 414 ns (pump bench).
+     - 128 cycles (0.51 us)
+   * - search
+     - Climb from band 0, 4 cycles to settle and a count of fb_clk over W = 32 cycles a band. A band ends the
+       climb only when its count reaches 32 and rises over the band below, and the rise is confirmed by a
+       recount of both over 128 cycles (a flat count is a free-running divider). The nearer of the two to 128
+       is kept. If band 15 stays below 32, trim rises in 32-code steps, and only at trim 1023 is cal_fail set.
+     - 2.78 us to band 11
+   * - acquire
+     - preset low, pump on, lock detector armed
+     - until locked
+   * - lock
+     - The running difference of reference cycles and fb_clk edges stays within +-1 for 256 cycles. Cold start
+       to locked takes 4.33 us.
+     - 256 cycles (1.02 us)
+   * - track
+     - When win_hi or win_lo has held for a dwell, trim steps by one code toward the window.
+     - one code every 64 ns at most
+
+Loss of lock is the difference leaving +-1 of its value at lock for two cycles, one or two cycle slips.
+locked falls and STATUS.lol sets on the same edge. With auto_restart the search runs again. Without it the
+logic stays in acquire and is not called locked again until lol is cleared. timeout sets when no lock is seen
+1000 cycles after the search.
 
 Results
 -------

@@ -84,26 +84,24 @@ Results
 The fits are those of the fit bench at tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +20%) and ff
 (0.735 V, -40 C, R and C -20%). Kvco runs at each corner's three temperatures in every case.
 
-Loop transfer from the AC deck (``python3 kobring/loopgain.py FIT``), about 1.2 s of CPU a corner.
-The first three columns take R and C at 0.8, 1.0 and 1.2 of the fit's values, the last three the
-fit's own values:
+Loop transfer from the AC deck (``python3 kobring/loopgain.py FIT``), about 1.2 s of CPU a corner. The
+cases take R and C each at 0.8, 1.0 and 1.2 of nominal (5 kOhm, 80 pF, 1 pF), whatever the corner's own
+rscale and cscale, and the pump current follows 1/R, because the pump's reference is a V/R leg on a
+resistor of the filter's kind. Kvco is taken at each of the fit's three temperatures. Hand runs on the
+committed fits:
 
-======  ==========  ==========  ========  ==========  ==========  ==========
-Corner  Least bw    Most bw     Peaking   Least bw    Most bw     Peaking
-        (spread)    (spread)    (spread)  (own R, C)  (own R, C)  (own R, C)
-======  ==========  ==========  ========  ==========  ==========  ==========
-tt      4.82 MHz    17.37 MHz   1.00 dB   6.21 MHz    13.91 MHz   0.58 dB
-ss      4.87 MHz    17.57 MHz   1.27 dB   6.56 MHz    14.52 MHz   0.43 dB
-ff      4.60 MHz    16.19 MHz   1.47 dB   5.76 MHz    12.25 MHz   0.88 dB
-======  ==========  ==========  ========  ==========  ==========  ==========
+======  ==========  ==========  ========
+Corner  Least bw    Most bw     Peaking
+======  ==========  ==========  ========
+tt      6.11 MHz    14.13 MHz   0.84 dB
+ss      6.48 MHz    15.26 MHz   0.81 dB
+ff      5.76 MHz    13.29 MHz   0.88 dB
+======  ==========  ==========  ========
 
-The least bandwidth is always in the 4.0 GHz mode with Kvco at 125 C, and with the spread also R at
-0.8 (and C at 1.2 at ff). The most is in the 5.0 GHz mode with Kvco at -40 C and R at 1.2. The greatest
-peaking is in the 4.0 GHz mode with Kvco at 125 C and R and C at 0.8, except at ss with the spread
-(5.0 GHz, R and C at 1.2, Kvco at -40 C). With the spread on top of the corner's own the least
-bandwidth falls under the specification's 5 MHz at every corner, because a low R is taken with an
-unchanged pump current. With the corner's own R and C every mode lies inside 5 to 20 MHz with under
-1.5 dB of peaking.
+The least bandwidth is in the 4.0 GHz mode with Kvco at 125 C, the most in the 5.0 GHz mode with Kvco at
+-40 C, and the greatest peaking in the 4.0 GHz mode with R and C at 0.8 and Kvco at 125 C. An earlier form
+of the cases took the spread on top of the corner's own R and C and held the pump current when R moved, and
+read a least bandwidth of 4.6 to 4.9 MHz, which counted the passive spread twice.
 
 Noise budget (``python3 kobring/noise.py FIT`` with the corner's environment). The ring and pump
 sources come from transistor runs at the corner (schematic), and the loop shaping and the spur from
@@ -147,12 +145,14 @@ Supply filters
 ~~~~~~~~~~~~~~
 
 The output mirror of the trim DAC and the ring's fixed source now take their gates through RC
-low-passes of 40 kOhm and 4 pF to vdd, with a corner of 1 MHz (see the ring notes, Design and Fine
-trim). The loop suppresses the oscillator's own noise below its bandwidth of 6 to 15 MHz, so the
+low-passes of 40 kOhm and 8 pF to vdd, with a corner of 500 kHz (see the ring notes, Design and Fine
+trim). The first cut had 4 pF (1 MHz), and the runs below name which was used. The loop suppresses the oscillator's own noise below its bandwidth of 6 to 15 MHz, so the
 band from about 3 to 100 MHz counts most, and the filters cut it by 10 dB at 3 MHz and more above.
 The DAC's filter also takes out the noise of nbias, which reaches outA through the DAC's reference
-leg. The time constant is held at 160 ns because the band search counts the ring 0.5 us after pd
-falls and the tracker may step trim every 64 ns.
+leg. The time constant would hold the ring off its settled frequency when the band search counts it,
+0.5 us after pd falls, so each filter is bypassed for the first 260 ns after power-down (below). A
+trim step reaches the ring through the DAC's filter, so the tracker's steps, one every 64 ns at most,
+arrive smoothed over about 320 ns.
 
 The same kind of one-point probe as above (tt, vring and the ring nodes held, vctrl grounded for AC,
 runs probe/base, probe/filt and probe/filt2) gives the noise current into vring in A^2/Hz:
@@ -197,6 +197,12 @@ ss are under the specification's 5 ps, and ff reads 4.999 ps, at the limit, beca
 not met. The supply path still carries most of the noise, now from the filter resistors, the mirrors'
 own channels and what passes the filters near 1 to 3 MHz. The spur does not depend on the filters.
 The ss and ff runs were made before the bypass below was added.
+
+A third attempt doubled both capacitors to 8 pF (corner 500 kHz), which takes in the noise that peaked
+near 0.5 MHz. At ff, the corner that missed, the estimate falls to 3.77 ps in the worst mode (run
+lead_ff_c8, the ff fit, with the bypass), and with 16 pF to 2.91 ps (lead_ff_c16, not kept, because the
+tracker's steps would then take 640 ns to arrive). The design keeps 8 pF. The model bench's own noise
+budget at each corner of the sign-off run gives the figures of record.
 
 The filters slow the ring's supply after power-down. A deck of the bias, the trim DAC and the ring
 (transistors, tt, ring nodes and vring held at one bias point, filter and timer capacitors started at

@@ -29,8 +29,8 @@ because at 40 uA a fin its output left saturation at the top of the window and t
 fell by half.
 
 The fixed source and the trim DAC's output mirror each take their gate through an RC low-pass of
-40 kOhm and 4 pF to vdd, a corner of 1 MHz (160 ns at nominal passives, 230 ns at ss with R and C
-+20%). Without them the noise of pbias and of the DAC's regulator reached vring almost unfiltered and
+40 kOhm and 8 pF to vdd, a corner of 500 kHz (320 ns at nominal passives, 460 ns at ss with R and C
++20%). A first cut of 4 pF left the random-jitter estimate at 5.0 ps at ff. Without them the noise of pbias and of the DAC's regulator reached vring almost unfiltered and
 set the loop's random jitter. The ring's filter sits ahead of the transmission gate that feeds pgate,
 so a short pd pulse on the ring leaves its capacitor charged.
 

@@ -7,10 +7,10 @@ Npdbp pdb pd vdd vdd pmos_lvt l=20n nfin=1
 * PBIAS FILTER
 * pbias carried most of the supply noise that the trim DAC's filter left. The filter sits ahead of
 * the transmission gate, so a short pd pulse leaves its capacitor charged.
-* 40 kOhm and 4 pF put the corner at 1 MHz (160 ns), 10 dB down at 3 MHz
+* 40 kOhm and 8 pF put the corner at 500 kHz (320 ns), as on the trim DAC's mirror gate
 Rpfilt pbias pfilt {40e3*rscale}
 * to vdd, because the fixed source is pmos
-Cpfilt pfilt vdd {4e-12*cscale}
+Cpfilt pfilt vdd {8e-12*cscale}
 * helps the bypass with the large step after power-down and is off once the gate has settled
 Npfast pfilt pbias pbias vdd pmos_lvt l=20n nfin=4
 

@@ -33,11 +33,11 @@ Nhold outA sleepb vdd vdd pmos_lvt l=20n nfin=8
 
 * OUTPUT FILTER
 * outA carried most of the noise current into vring, so the mirror gate takes it through a low-pass.
-* 40 kOhm and 4 pF put the corner at 1 MHz (160 ns), 10 dB down at 3 MHz, and the resistor's own
-* noise stays under that of outA.
+* 40 kOhm and 8 pF put the corner at 500 kHz (320 ns), because the supply noise left with a 1 MHz
+* corner peaked near 0.5 MHz. The resistor's own noise stays under that of outA.
 Rfilt outA gateA {40e3*rscale}
 * to vdd, because the mirror is pmos
-Cfilt gateA vdd {4e-12*cscale}
+Cfilt gateA vdd {8e-12*cscale}
 * helps the bypass with the large step after power-down and is off once the gate has settled
 Nfast gateA outA outA vdd pmos_lvt l=20n nfin=4
 * turns the mirror off at once in power-down rather than after the filter's delay

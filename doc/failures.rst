@@ -302,19 +302,16 @@ Bandwidth spread counted twice
    reference is a V/R leg on a resistor of the filter's kind. The least bandwidth is 5.76 MHz (ff, 4.0 GHz mode).
 
 Random jitter over its budget
-   The noise budget gave 10.0 to 10.9 ps against 5 ps. 97 to 99% of it was noise current into the ring's
+   The noise budget gives 10.0 to 10.9 ps against 5 ps. 97 to 99% of it is noise current into the ring's
    supply node, and single-point ``.noise`` runs put most of it on the trim DAC's output gate (the regulator
-   and its reference leg, mirrored 20 times into vring) and the rest on pbias. The DAC's mirror gate and the
-   ring's copy of pbias now pass RC low-passes to vdd. With 4 pF (1 MHz) the estimate fell to 4.50 ps at tt
-   and 4.11 at ss but stayed at 5.0 ps at ff, where R and C are 20% low, and 8 pF (500 kHz) takes ff to
-   3.77 ps.
-
-Supply filters slowed the start
-   With the filters alone the ring was still 9.7% slow 0.5 us after pd fell, when the band search counts
-   it, because the bias core and the DAC's regulator must charge the capacitors. A transmission gate now
-   shorts each filter resistor until an RC timer runs out about 260 ns after release, which brings the error
-   to 0.12% at tt. Hand decks of the bias and the DAC stalled on the pd edge whatever its rise time, and they
-   start from the operating point with the filter and timer nodes set to vdd instead.
+   and its reference leg, mirrored 20 times into vring) and the rest on pbias. RC low-passes to vdd on the
+   DAC's mirror gate and the ring's copy of pbias took the estimate to 4.50, 4.11 and 5.00 ps at tt, ss and
+   ff with 4 pF and to 3.45, 3.26 and 3.78 ps with 8 pF. With the filters alone the ring was still 9.7% slow
+   0.5 us after pd fell, when the band search counts it, and a timer-driven bypass of each filter resistor
+   for the first 260 ns fixed that. The loop bench then failed at tt: its ten-cycle transistor check starts
+   in lock from the operating point, the filters settle over microseconds from there, and the ring's
+   frequency drifted enough in the 40 ns check to end 4.1 ps past zero (agreement 33.3%). The filters were
+   taken out again, and the row stays open until the loop bench starts its check with them settled.
 
 Co-simulation vectors reversed
    ``d_cosim`` maps the first node of each list to the vector's most significant bit, so the first model runs

@@ -147,11 +147,12 @@ to a copy of the RTL, trim fell by 468 codes and vctrl ended at 0.74 V.
 Results
 -------
 
-These figures come from the model with the fits of the fit bench at tt, ss and ff and the RTL as it stood
-when they were run. In the logic bench every case passed except the ring held 0.3 % off, where the logic
-locks again about 1 us after ``lol`` (between the slips, which come every 333 cycles). Lock took 3.75, 4.04
-and 4.33 us in the 4.0, 4.5 and 5.0 GHz modes at tt, counted from reset release in the 5.0 GHz mode and from
-the start write in the other two.
+These figures come from the model with the fits of the fit bench at tt, ss and ff. In the first runs of
+the logic bench every case passed except the ring held 0.3 % off, where the logic locked again about 1 us
+after ``lol`` (between the slips, which come every 333 cycles). Without ``auto_restart`` the sequencer now
+stays in acquire until ``lol`` is cleared, and all 17 cases pass (hand run of the bench, 78 CPU-seconds).
+Lock took 3.75, 4.04 and 4.33 us in the 4.0, 4.5 and 5.0 GHz modes at tt, counted from reset release in the
+5.0 GHz mode and from the start write in the other two.
 
 Each ramp below is one run, with the band left to the search or overridden half a step off:
 
@@ -172,11 +173,13 @@ ff     4.0 GHz half step 1             8.0               0
 ff     5.0 GHz half step 1             6.7               0
 ====== ======= ========= ============= ================= ==============
 
-The ss ramp with the band half a step off fails on a loss of lock at 93.6 us with no cycle slip. Counted
+The ss ramp with the band half a step off failed on a loss of lock at 93.6 us with no cycle slip. Counted
 at each reference edge, the difference of reference and ``fb_clk`` edges only moved between two adjacent
 values after the lock count began, each time the phase error crossed zero, and ``lol`` followed such a
-crossing by three cycles. The lock detector must tolerate this one-count dither, because a locked loop
-keeps the two edges within a picosecond.
+crossing by three cycles. The lock detector now needs two cycles outside its band while locked, and the
+same ramp run again holds lock (ramp_locked 1, largest tracking step 7.4 ps), as does the tt ramp in the
+4.0 GHz mode. The table above is from the runs before that change. The model bench runs the half-step
+ramp in every mode at every corner.
 
 A cold start costs about 4 CPU-seconds and a ramp 40 to 55, after about 20 s to build the logic. The whole
 logic bench took 77 CPU-seconds.

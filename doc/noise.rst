@@ -126,8 +126,7 @@ missed the specification's 5 ps by a factor of two.
 
 .. image:: plots/phase_noise.png
 
-The plot comes from the tt run with both filters and their bypass (run noise_tt_bypass, below,
-drawn with ``python3 kobring/noise.py FIT --sources noise_sources.json --plot
+The plot comes from the tt run without the filters (the first table's tt row, drawn with ``python3 kobring/noise.py FIT --sources noise_sources.json --plot
 doc/plots/phase_noise.png``, where the sources file is the one that the run leaves in its folder).
 Free-running at 5.1 GHz, the ring's own nodes give -88 dBc/Hz at 1 MHz and the supply path -69 dBc/Hz
 (-67 dBc/Hz without the filters). At 10 MHz the supply path gives -101 dBc/Hz, against -88 dBc/Hz
@@ -141,12 +140,21 @@ noise power at 1 MHz and 95% at 100 MHz, and ``nbias`` and ``pbias`` most of the
 mirrors the small regulated source behind ``outA`` twenty times into vring, and its amplifier peaks
 near 100 MHz.
 
-Supply filters
-~~~~~~~~~~~~~~
+Supply filters (tried, not in this revision)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The output mirror of the trim DAC and the ring's fixed source now take their gates through RC
-low-passes of 40 kOhm and 8 pF to vdd, with a corner of 500 kHz (see the ring notes, Design and Fine
-trim). The first cut had 4 pF (1 MHz), and the runs below name which was used. The loop suppresses the oscillator's own noise below its bandwidth of 6 to 15 MHz, so the
+The filters below brought the estimate under 5 ps at every corner, but they are not in this revision. With
+8 pF, the model bench of the sign-off run of dfc6318 estimated 3.45, 3.26 and 3.78 ps at tt, ss and ff,
+and the same run's loop bench failed at tt: the ten-cycle transistor check ended 4.1 ps past zero where
+the settling run ended at -0.5 ps (agreement 33.3%, locked 0). The check starts from the operating point
+with the ring already in lock, and the filters settle over microseconds from there while the check lasts
+40 ns, so the ring's frequency drifts by a few hundredths of a percent during the check. Taking the filters
+back in needs a loop bench that starts the check with them settled (for example with the start-up bypass
+held on during the preset and the check). The circuit as described here is that of commits 58bed1e to
+dfc6318.
+
+The output mirror of the trim DAC and the ring's fixed source took their gates through RC
+low-passes of 40 kOhm and 8 pF to vdd, with a corner of 500 kHz The first cut had 4 pF (1 MHz), and the runs below name which was used. The loop suppresses the oscillator's own noise below its bandwidth of 6 to 15 MHz, so the
 band from about 3 to 100 MHz counts most, and the filters cut it by 10 dB at 3 MHz and more above.
 The DAC's filter also takes out the noise of nbias, which reaches outA through the DAC's reference
 leg. The time constant would hold the ring off its settled frequency when the band search counts it,
@@ -223,7 +231,7 @@ both filters with their bypass      -0.34%       -0.12%       -0.04%       -0.01
 Without the bypass the ring was still 10% slow when the band search starts, and the search would
 likely have chosen a band that is too fast. The diodes across the resistors helped little, because
 the bias core and the DAC's regulator must supply the capacitors' charge, and 32 fins in place of 4
-only moved the 0.5 us figure from -9.7% to -8.9%. The timed bypass (see the ring notes) fixes this.
+only moved the 0.5 us figure from -9.7% to -8.9%. The timed bypass (described in the ring notes of those commits) fixed this.
 It is off in normal operation, and the one-point probe reads the same noise current with it to 0.1%.
 
 After a trim step the supply reaches 30% of the LSB in 64 ns, 53% in 128 ns and 96% in 512 ns, so a

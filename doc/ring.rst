@@ -15,7 +15,7 @@ the current. The swing is 0 V to vring, about 0.45 V.
 
 The supply current has three parts:
 
-- a fixed part, 60 fins mirrored from the 4-fin pbias diode through a local low-pass (0.27 mA at tt),
+- a fixed part, 60 fins mirrored from the 4-fin pbias diode (0.27 mA at tt),
 - a V-to-I from vctrl, a source-degenerated slvt device (2.5 kOhm) whose current is mirrored
   ten times into vring (0.35 mA at tt and vmid),
 - the trim DAC output (iout), about 0.45 mA at mid-code.
@@ -27,22 +27,6 @@ At a fixed current the frequency moves by less than 10% over process and tempera
 bank has to cover mainly the bias spread. The V-to-I mirror runs at a low current density,
 because at 40 uA a fin its output left saturation at the top of the window and the gain there
 fell by half.
-
-The fixed source and the trim DAC's output mirror each take their gate through an RC low-pass of
-40 kOhm and 8 pF to vdd, a corner of 500 kHz (320 ns at nominal passives, 460 ns at ss with R and C
-+20%). A first cut of 4 pF left the random-jitter estimate at 5.0 ps at ff. Without them the noise of pbias and of the DAC's regulator reached vring almost unfiltered and
-set the loop's random jitter. The ring's filter sits ahead of the transmission gate that feeds pgate,
-so a short pd pulse on the ring leaves its capacitor charged.
-
-From a full power-down the filters alone would hold the ring 10% slow when the band search starts
-(see the noise notes). Each block therefore shorts its filter resistor with a transmission gate (8
-fins a side) until a timer runs out. The timer is a 1.5 pF capacitor that is held at vdd in
-power-down (by pd in the ring and by sleepb in the DAC) and discharges through 250 kOhm after release.
-Two inverters open the bypass when it falls below their threshold, about 260 ns after release at
-nominal passives and 170 to 370 ns over the R and C spread. The ring's supply is then within 0.12% of
-its settled value 0.5 us after pd falls (tt). The timer resistors draw about 2.8 uA each in
-power-down. A pmos diode (l=20n, 4 fins) across each filter resistor adds a little to the bypass on
-the large step and is off once the gate has settled.
 
 The band bank has one capacitor and one slvt switch per bit on every node: 3.5, 7.0, 14.0 and
 28.0 fF with 4, 8, 16 and 32 switch fins. A capacitor is on while its band bit is low, so band
@@ -78,9 +62,7 @@ at tt. A two-stage amplifier holds the sum node at vset by driving the pmos that
 current. Four branches (37.5 kOhm) are always on, the 31 thermometer branches are 150 kOhm each,
 and the five binary bits are binary-weighted resistors from 300 kOhm to 4.8 MOhm. Every branch
 returns to vss through an rvt switch at l=40n whose on-resistance is under 1% of the branch. A
-copy of the sum-node pmos, 20 times wider, drives iout into vring. Its gate follows outA through the
-low-pass described above, and sleepb pulls the gate to vdd directly in power-down, so the mirror turns
-off as fast as it did without the filter.
+copy of the sum-node pmos, 20 times wider, drives iout into vring.
 
 The DAC has no power-down input. nbias is clamped to vss while the IP is powered down, and a
 sensor on nbias then pulls the regulator output to vdd, which turns off the output mirror.
@@ -162,38 +144,6 @@ trim at band 15 and vmid in mW, and CPU is the bench's time at that point in sec
 within 0.19 ns of pd falling. Band 15 at vmid stays 10.6% above 5.0 GHz at ss and 125 C, the slowest point.
 The trim half-range (9 to 15%) and the drift tracker's use of it are judged by the model, which is not
 built yet.
-
-Ring bench at tt with the supply filters
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The ring bench ran by hand at tt, 0.7 V and 25 C with the two supply filters (run ring_tt, 716 s
-of CPU) and again after their bypass was added (run ring_tt_bypass, 635 s), both on transistors
-with 0.15 fF wire loads. The bench starts from the operating point with the bias on, so its figures
-do not see the filters' start after a full power-down. No run of the bench at tt and 25 C without
-the filters exists to compare against.
-
-===============================  ============  ===============  =================
-Figure                           Filters       With the bypass  Limit or aim
-===============================  ============  ===============  =================
-band 0 at vlo (f_low_ghz)        2.656 GHz     2.656 GHz        at most 3.9 GHz
-band 15 at vhi (f_high_ghz)      7.368 GHz     7.369 GHz        at least 5.0 GHz
-least overlap (overlap_pct)      67.4 %        67.3 %           at least 33.4 %
-largest trim step                0.0276 %      0.0275 %         at most 0.05 %
-start-up after pd (start_ns)     0.146 ns      0.146 ns
-band 15 at vmid                  6.689 GHz     6.690 GHz
-Kvco at band 15                  99 %/V        99 %/V
-ring gain                        0.0435 %/uA   0.0434 %/uA
-trim LSB                         0.0263 %      0.0262 %
-trim half-range                  13.45 %       13.43 %
-ring and trim power              0.79 mW       0.79 mW
-power-down current               71.6 uA       not given
-===============================  ============  ===============  =================
-
-With the bypass the bench's power-down run (300 ns from zero with pd high) stopped with "timestep
-too small" at vring after 7.5 ns, so the bench gives no power-down current. The timer resistors add
-about 5.6 uA to it by design.
-
-The figures lie between those of tt at -40 C and 125 C in the table above.
 
 Range at the corners, hand runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -292,9 +242,6 @@ Open issues
   V-to-I mirror and trim output are single instances that move the frequency by -20% to +5%.
 - Kvco at band 15 reaches 127 %/V at ss and -40 C. The loop bandwidth has not been rechecked
   with the present ring.
-- The filter bypass has been checked only at tt, in a deck with the ring's nodes held. The ring
-  bench does not cover it, because its short pd pulse leaves the timers nearly discharged. A trim
-  step still reaches only 30% of its LSB within one 64 ns dwell.
 - The power-down current (46 to 221 uA) is mostly the leakage of the wide lvt source mirrors.
 - The testbench takes 10 to 13 CPU-minutes a point, against a plan of 8, almost all of it the
   stepped transient (about 1,000 devices at a 2 ps step over 27 ns).

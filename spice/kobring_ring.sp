@@ -4,39 +4,11 @@
 Npdbn pdb pd vss vss nmos_lvt l=20n nfin=1
 Npdbp pdb pd vdd vdd pmos_lvt l=20n nfin=1
 
-* PBIAS FILTER
-* pbias carried most of the supply noise that the trim DAC's filter left. The filter sits ahead of
-* the transmission gate, so a short pd pulse leaves its capacitor charged.
-* 40 kOhm and 8 pF put the corner at 500 kHz (320 ns), as on the trim DAC's mirror gate
-Rpfilt pbias pfilt {40e3*rscale}
-* to vdd, because the fixed source is pmos
-Cpfilt pfilt vdd {8e-12*cscale}
-* helps the bypass with the large step after power-down and is off once the gate has settled
-Npfast pfilt pbias pbias vdd pmos_lvt l=20n nfin=4
-
-* FILTER BYPASS AT START-UP
-* From power-down the filter would take about 1 us to settle, past the band search's wait. A
-* transmission gate shorts the filter resistor until a timer runs out, about 260 ns after pd falls.
-* pulls the timer to vdd in power-down
-Ntmrset tmr pdb vdd vdd pmos_lvt l=20n nfin=2
-* 375 ns with Ctmr, crossing vdd/2 after about 260 ns. It draws 2.8 uA in power-down.
-Rtmr tmr vss {250e3*rscale}
-* sets the timer with Rtmr
-Ctmr tmr vss {1.5e-12*cscale}
-* two minimum inverters, byp high while the timer is above their threshold
-Nbyin bypb tmr vss vss nmos_lvt l=20n nfin=1
-Nbyip bypb tmr vdd vdd pmos_lvt l=20n nfin=1
-Nbyon byp bypb vss vss nmos_lvt l=20n nfin=1
-Nbyop byp bypb vdd vdd pmos_lvt l=20n nfin=1
-* 8 fins a side, which brings the supply within 0.4% 300 ns after release at tt
-Nbypn pbias byp pfilt vss nmos_lvt l=20n nfin=8
-Nbypp pbias bypb pfilt vdd pmos_lvt l=20n nfin=8
-
 * LOCAL BIAS COPY
-* pgate follows the filtered pbias through a transmission gate and is pulled to vdd in power-down,
-* which turns off every source into vring before the preset acts
-Ngatn pfilt pdb pgate vss nmos_lvt l=20n nfin=2
-Ngatp pfilt pd pgate vdd pmos_lvt l=20n nfin=2
+* pgate follows pbias through a transmission gate and is pulled to vdd in power-down, which turns
+* off every source into vring before the preset acts
+Ngatn pbias pdb pgate vss nmos_lvt l=20n nfin=2
+Ngatp pbias pd pgate vdd pmos_lvt l=20n nfin=2
 Ngoff pgate pdb vdd vdd pmos_lvt l=20n nfin=2
 
 * FIXED SUPPLY CURRENT
@@ -176,10 +148,6 @@ Cwn7 n7 vss {cwire}
 Cwvring vring vss {cwire}
 Cwpdb pdb vss {cwire}
 Cwpgate pgate vss {cwire}
-Cwpfilt pfilt vss {cwire}
-Cwtmr tmr vss {cwire}
-Cwbyp byp vss {cwire}
-Cwbypb bypb vss {cwire}
 Cwvtoi vtoi vss {cwire}
 Cwsx sx vss {cwire}
 .ends

@@ -23,49 +23,17 @@ Nsource sum outA vdd vdd pmos_lvt l=80n nfin=16
 
 * POWER-DOWN
 * nbias is clamped to vss while the IP is powered down. The sensor then releases sleepb low, which
-* pulls outA and the mirror gate to vdd, because the regulator alone would leave the output mirror
-* fully on.
+* pulls outA to vdd, because the regulator alone would leave the output mirror fully on.
 Nsense awake nbias vss vss nmos_lvt l=20n nfin=4
 Nsenp awake vss vdd vdd pmos_rvt l=200n nfin=1
 Nslpn sleepb awake vss vss nmos_lvt l=20n nfin=1
 Nslpp sleepb awake vdd vdd pmos_lvt l=20n nfin=1
 Nhold outA sleepb vdd vdd pmos_lvt l=20n nfin=8
 
-* OUTPUT FILTER
-* outA carried most of the noise current into vring, so the mirror gate takes it through a low-pass.
-* 40 kOhm and 8 pF put the corner at 500 kHz (320 ns), because the supply noise left with a 1 MHz
-* corner peaked near 0.5 MHz. The resistor's own noise stays under that of outA.
-Rfilt outA gateA {40e3*rscale}
-* to vdd, because the mirror is pmos
-Cfilt gateA vdd {8e-12*cscale}
-* helps the bypass with the large step after power-down and is off once the gate has settled
-Nfast gateA outA outA vdd pmos_lvt l=20n nfin=4
-* turns the mirror off at once in power-down rather than after the filter's delay
-Nholdg gateA sleepb vdd vdd pmos_lvt l=20n nfin=8
-
-* FILTER BYPASS AT START-UP
-* From power-down the filter would take about 1 us to settle, past the band search's wait. A
-* transmission gate shorts the filter resistor until a timer runs out, about 260 ns after sleepb
-* rises.
-* pulls the timer to vdd while asleep
-Ntmrset tmr sleepb vdd vdd pmos_lvt l=20n nfin=2
-* 375 ns with Ctmr, crossing vdd/2 after about 260 ns. It draws 2.8 uA in power-down.
-Rtmr tmr vss {250e3*rscale}
-* sets the timer with Rtmr
-Ctmr tmr vss {1.5e-12*cscale}
-* two minimum inverters, byp high while the timer is above their threshold
-Nbyin bypb tmr vss vss nmos_lvt l=20n nfin=1
-Nbyip bypb tmr vdd vdd pmos_lvt l=20n nfin=1
-Nbyon byp bypb vss vss nmos_lvt l=20n nfin=1
-Nbyop byp bypb vdd vdd pmos_lvt l=20n nfin=1
-* 8 fins a side, which brings the supply within 0.4% 300 ns after release at tt
-Nbypn outA byp gateA vss nmos_lvt l=20n nfin=8
-Nbypp outA bypb gateA vdd pmos_lvt l=20n nfin=8
-
 * OUTPUT
 * 20 times the DAC current into the ring supply. The mirror is long because its two drains sit at
 * different voltages, and near code 0 that made the first steps twice the LSB.
-Nout iout gateA vdd vdd pmos_lvt l=80n nfin=40 m=8
+Nout iout outA vdd vdd pmos_lvt l=80n nfin=40 m=8
 
 * THERMOMETER BRANCHES
 * 150 kOhm each, 1 uA at the 0.15 V sum node. The switches are rvt at l=40n, because the
@@ -158,10 +126,6 @@ Cwpref pref vss {cwire}
 Cwvset vset vss {cwire}
 CwtailA tailA vss {cwire}
 CwoutA outA vss {cwire}
-CwgateA gateA vss {cwire}
-Cwtmr tmr vss {cwire}
-Cwbyp byp vss {cwire}
-Cwbypb bypb vss {cwire}
 CwdioA dioA vss {cwire}
 CwfirstA firstA vss {cwire}
 Cwsum sum vss {cwire}

@@ -308,10 +308,11 @@ Random jitter over its budget
    DAC's mirror gate and the ring's copy of pbias took the estimate to 4.50, 4.11 and 5.00 ps at tt, ss and
    ff with 4 pF and to 3.45, 3.26 and 3.78 ps with 8 pF. With the filters alone the ring was still 9.7% slow
    0.5 us after pd fell, when the band search counts it, and a timer-driven bypass of each filter resistor
-   for the first 260 ns fixed that. The loop bench then failed at tt: its ten-cycle transistor check starts
-   in lock from the operating point, the filters settle over microseconds from there, and the ring's
-   frequency drifted enough in the 40 ns check to end 4.1 ps past zero (agreement 33.3%). The filters were
-   taken out again, and the row stays open until the loop bench starts its check with them settled.
+   for the first 260 ns fixed that. The loop bench then failed at tt: its ten-cycle
+   transistor check went from -19.5 to +4.1 ps, up to 1.35 times as fast as the settling run, crossed zero
+   and failed its correction check (agreement 33.3%). The cause was not run down; the check starts in lock
+   from the operating point while the filters' nodes move over hundreds of nanoseconds. The filters were
+   taken out again, and the row stays open.
 
 Co-simulation vectors reversed
    ``d_cosim`` maps the first node of each list to the vector's most significant bit, so the first model runs

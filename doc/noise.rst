@@ -145,12 +145,14 @@ Supply filters (tried, not in this revision)
 
 The filters below brought the estimate under 5 ps at every corner, but they are not in this revision. With
 8 pF, the model bench of the sign-off run of dfc6318 estimated 3.45, 3.26 and 3.78 ps at tt, ss and ff,
-and the same run's loop bench failed at tt: the ten-cycle transistor check ended 4.1 ps past zero where
-the settling run ended at -0.5 ps (agreement 33.3%, locked 0). The check starts from the operating point
-with the ring already in lock, and the filters settle over microseconds from there while the check lasts
-40 ns, so the ring's frequency drifts by a few hundredths of a percent during the check. Taking the filters
-back in needs a loop bench that starts the check with them settled (for example with the start-up bypass
-held on during the preset and the check). The circuit as described here is that of commits 58bed1e to
+and the same run's loop bench failed at tt: the ten-cycle transistor check went from -19.5 to +4.1 ps,
+its error changing up to 1.35 times as fast as the settling run's (which ended at -2.5 ps after ten cycles
+and settled at -0.5 ps), so it crossed zero and the correction check failed (agreement 33.3%, locked 0).
+Without the filters the same check ended at -2.3 ps. The cause was not run down. The check starts from the
+operating point with the ring already in lock while the filters' nodes move over hundreds of nanoseconds,
+and the preset's short free runs, which set the settling run's gain and frequency, may not see the ring
+that the check sees. Taking the filters back in needs that settled first, for example with the start-up
+bypass held on during the preset and the check. The circuit as described here is that of commits 58bed1e to
 dfc6318.
 
 The output mirror of the trim DAC and the ring's fixed source took their gates through RC

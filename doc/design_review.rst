@@ -33,8 +33,8 @@ listed in ``signoff/pending``).
        filter's kind, so Icp*R = k*vdd.
      - Pump bench printing the Icp*R error at every corner and both temperature ends. Met (row ``pump_icp_r``, Icp*R over vdd within +-7%).
        Model bandwidth rows at every corner, with R and C each at 0.8, 1.0 and 1.2 of nominal and the pump current
-       following 1/R. Met in the model bench's hand run at tt (6.11 to 14.13 MHz, 0.84 dB) and in its loop-transfer
-       runs on the committed ss and ff fits (6.48 to 15.26 MHz and 5.76 to 13.29 MHz, at most 0.88 dB).
+       following 1/R. Met in the sign-off run of 10e533f: 5.76 MHz (ff, 4.0 GHz mode) to 15.26 MHz (ss, 5.0 GHz
+       mode), peaking at most 0.88 dB (model bench).
    * - DR-3
      - A resistor-set ring bias makes the ring current follow 1/R, and band 15 reaches only 3.1 to 4.7 GHz at ss.
      - serious
@@ -49,20 +49,21 @@ listed in ``signoff/pending``).
        accepts a band only if its count rises over the last band's.
      - ``divider_no_false_count`` (clock held still and at 1 to 3.5 GHz). Met at every corner and both temperature ends (0.897, the chain dividing exactly by 20).
        Logic-bench case ``divider_free_running`` (DIV2 free-running at 2.2 GHz below 3.5 GHz, 4.0 GHz mode): met,
-       the search passed the four free-running bands and kept band 6, and the loop locked. It needed a second
+       the search passed the four free-running bands and kept band 6, and the loop locked (sign-off run of 10e533f). It needed a second
        rule, because a W = 32 count is good to one count: the climb ends only on a rise of two at W = 128.
    * - DR-5
      - Lock and loss of lock by 32-cycle counts accept a loop that slips a cycle every 200 ns.
      - serious
      - Lock from the running difference of reference and feedback edges, loss of lock when it moves by 2.
-     - Logic bench cases ``held_off_2`` and ``held_off_5``. Met: lol after the first slip, locked stays low.
+     - Logic bench cases ``held_off_2`` and ``held_off_5``. Met: lol after the first slip, locked stays low
+       (logic bench, sign-off run of 10e533f).
    * - DR-6
      - At ss in the 5.0 GHz mode band 15 at vmid gives 4.79 GHz, so every start sets cal_fail.
      - serious
      - Band 15 sized for 5.0 GHz at vmid at ss at both temperature ends, trim raised in 1% steps before
        cal_fail is set.
      - Logic bench case ``ss_hot_start`` with the committed ss fit at 125 C. Met: cal_fail 0, band 14, vctrl
-       never left the window after release.
+       never left the window after release (logic bench, sign-off run of 10e533f).
    * - DR-7
      - Transistor-weighted trim cells give MSB steps of 0.23%, a 43 to 60 ps phase kick.
      - serious
@@ -112,10 +113,12 @@ listed in ``signoff/pending``).
      - serious
      - The ramp analysis uses the fitted LSB and the real code limits and fails if trim_limit is reached with
        vctrl outside the window. The 0.05% step is used only in a separate run for ``tracking_step``.
-     - Later: the model is not built yet. Listed in ``signoff/pending``.
+     - Met: the model bench's ramps use the fitted LSBs and the real code limits and fail when trim_limit sets
+       with vctrl outside the window. Following RV-6, ``tracking_step`` is taken from the same ramps with the
+       fitted LSB, not from a 0.05% step.
 
 A minor finding, that the band search takes 3.4 to 3.6 us rather than 3.0 us, changed the cold-start budget to
-6.1 us. It is covered by the ``cold_start`` row once the logic and the model exist.
+6.1 us. It is covered by the ``cold_start`` row: at most 4.76 us (ss, 5.0 GHz mode, sign-off run of 10e533f).
 
 Review of the first loop
 ------------------------
@@ -181,7 +184,7 @@ the runs that cover them:
        rises if the bandwidth margin stays under 10%.
      - Model bandwidth rows and ``model_agreement`` at every corner. The fit bench measures the charge against
        0 to 20 ps of error (0.66 to 0.74 of the ideal at ff, tt and ss), and the least bandwidth is 5.76 MHz at ff
-       in the 4.0 GHz mode, a 15% margin, so the pump unit was not raised. ``model_agreement`` still compares the
+       in the 4.0 GHz mode, a 15% margin (sign-off run of 10e533f), so the pump unit was not raised. ``model_agreement`` still compares the
        loop bench's own fitted settling run (listed in ``signoff/pending``).
    * - RV-6
      - The trim LSB is 0.015 to 0.019% and the ring drifts 715 to 818 ppm/C at fixed codes, so one LSB every
@@ -189,9 +192,9 @@ the runs that cover them:
      - serious
      - TRACK.dwell resets to 16 cycles, and the model applies the fitted LSB and the real code limits.
      - Model ramp in every mode at every corner with the band overridden so that the target sits half a band
-       step off centre, with the fitted LSBs and the codes clamped at 0 and 1023. Met in the model bench's hand
-       run at tt (locked in every mode, no time beyond the window, largest tracking step 8.5 ps) and in hand
-       ramps on the committed ss and ff fits. The model takes the drift of its reference band for every band,
+       step off centre, with the fitted LSBs and the codes clamped at 0 and 1023. Met at tt, ss and ff in the
+       sign-off run of 10e533f: locked in every mode, no time beyond the window, largest tracking step 9.4 ps
+       (ss, 4.0 GHz mode). The model takes the drift of its reference band for every band,
        which understates the top bands' drift (listed in ``signoff/pending``).
    * - RV-7
      - The landed sign-off run took about 280 CPU-minutes, with several benches stopping early.
@@ -207,4 +210,5 @@ the runs that cover them:
      - Loss of lock when the difference leaves +-1 of its value at lock, and locked falls with it.
      - Logic bench cases ``held_off_0p3``, ``held_off_2`` and ``held_off_5``. Met: lol after the first slip,
        and locked stays low after it, because without auto_restart the sequencer does not return to track
-       until lol is cleared. The 0.3% case failed before that rule, relocking between slips.
+       until lol is cleared. The 0.3% case failed before that rule, relocking between slips. Met in the
+       sign-off run of 10e533f.

@@ -18,31 +18,43 @@ BIAS: resistorless beta multiplier ─► RING, DIV2, WCOMP, TRIM;  V/R leg ─�
 The ring is four pseudo-differential stages on a current-fed supply, with a 4-bit capacitor band bank and a
 segmented current-DAC fine trim. The first divider is a static CML master-slave divide-by-two whose latches use
 split loads, followed by a CML-to-CMOS stage and a transistor counter. Each block is one SPICE subcircuit in
-`spice/`, and `spice/kobring_top.sp` wires them. The behavioural versions of the blocks, which closed the loop
-before the transistors did, are in `model/`.
+`spice/`, and `spice/kobring_top.sp` wires them. The control logic (`rtl/`, SystemVerilog on the reference clock)
+holds the registers, the start-up sequencer with the band search, the lock and loss-of-lock detector and the drift
+tracker. The loop model is an ngspice deck written by `kobring/model.py`: a Verilog-A oscillator
+(`model/loop_vco.va`, compiled with OpenVAF), XSPICE dividers and PFD, the fitted pump, the real filter and the
+logic itself in `d_cosim` through Verilator, fitted per corner by `benches/fit.py`. The behavioural stand-ins of
+the transistor blocks, which closed the loop before the transistors did, are also in `model/`.
 
 Results
 -------
 
-The table gives the worst figure of the sign-off run of commit 9d853f2 (`signoff run signoff/kobring.toml`, as
-`.ci/run` runs it, on a clean clone), whose circuits and benches are those of this revision except for one
-repair of the ring bench noted below. It covers the corners tt (0.70 V, 25 °C), ss (0.665 V, 125 °C, R and C
-+20%) and ff (0.735 V, −40 °C, R and C −20%), each block row at −40 and 125 °C. Every figure comes from
-transistor-level schematic runs with estimated wire loads (0.15 fF a net). This revision is not signed off: rows
-not met and parts not built are listed, with their reasons, in `signoff/pending`.
+The table gives the worst figure of the sign-off run of commit 10e533f (`signoff run signoff/kobring.toml`, as
+`.ci/run` runs it, on a clean clone with an empty HOME). It covers the corners tt (0.70 V, 25 °C), ss (0.665 V,
+125 °C, R and C +20%) and ff (0.735 V, −40 °C, R and C −20%), each block row at −40 and 125 °C. Block figures come
+from transistor-level schematic runs with estimated wire loads (0.15 fF a net). Model figures come from the loop
+model fitted by the model bench to transistor decks of the blocks at the same corner. Random jitter and the spur
+are estimates from simulated sensitivities and device noise (the kit's model cards carry no noise parameters, so
+BSIM-CMG's defaults apply). This revision is not signed off: rows not met and parts not built are listed, with
+their reasons, in `signoff/pending`.
+
+That run ended `SIGNOFF FAIL` on one point: the divider bench at ff and 125 °C ran past its 12-minute limit
+while the three model benches shared the cores, after it had measured every row but the last chain point. Its
+figures at that point (2.0 to 10.0 GHz, 416.9 mV, 0.8974) are from the sign-off run of dfc6318, whose divider
+is the same circuit. The divider's limit is now 20 minutes and the model bench's 30, which no whole run has
+checked yet.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
 | Band 0 at the low window edge (`ring_low_end`) | at most 3.9 GHz | 3.685 GHz | ff, −40 °C | transistors, ring bench | met |
 | Band 15 at the high window edge (`ring_high_end`) | at least 5.0 GHz | 5.975 GHz | ss, 125 °C | transistors, ring bench | met |
 | Least overlap of adjacent bands (`ring_band_overlap`) | at least 33.4% | 48.38% | ss, 125 °C | transistors, ring bench | met |
-| Largest trim step (`trim_step`) | at most 0.05% | 0.0306% | ss, −40 °C (hand run, see below) | transistors, ring bench | met |
+| Largest trim step (`trim_step`) | at most 0.05% | 0.0306% | ss, −40 °C | transistors, ring bench | met |
 | Ring start after pd falls (`ring_start`, project) | at most 500 ns | 0.186 ns | ss, 125 °C | transistors, ring bench | met |
 | Divider divides from (`divider_low_edge`) | at most 3.5 GHz | below 2.0 GHz (end of the scan) | every corner, −40 and 125 °C | transistors, divider bench | met |
 | Divider divides up to (`divider_high_edge`) | at least 5.5 GHz | above 10.0 GHz (end of the scan) | every corner, −40 and 125 °C | transistors, divider bench | met |
 | DIV2 swing into its load (`divider_swing`) | at least 150 mV | 379.0 mV | ss, 125 °C | transistors, divider bench | met |
-| Chain rate below 3.5 GHz over its rate at 3.9 GHz (`divider_no_false_count`) | at most 0.98 | 0.8974 | ff, 125 °C | transistors, divider bench | met |
-| Static phase offset of PFD and pump (`static_offset`, project) | ±2.5 ps | +1.74 ps | ff, −40 °C, vctrl 0.35 vdd | transistors, pump bench | met |
+| Chain rate below 3.5 GHz over its rate at 3.9 GHz (`divider_no_false_count`) | at most 0.98 | 0.8974 | ff and tt | transistors, divider bench | met |
+| Static phase offset of PFD and pump (`static_offset`, project) | ±2.5 ps | +1.74 ps | ff | transistors, pump bench | met |
 | Icp·R over vdd, departure from tt 25 °C (`pump_icp_r`, project) | ±7% | −3.62% | ss | transistors, pump bench | met |
 | Pump up/down mismatch across the window (`pump_mismatch`, project) | at most 3% | 2.14% | ss | transistors, pump bench | met |
 | PFD reset pulse (`pfd_reset_low`, `pfd_reset_high`, project) | 25 to 40 ps | 26.0 and 39.2 ps | ff and ss | transistors, pump bench | met |
@@ -53,15 +65,24 @@ not met and parts not built are listed, with their reasons, in `signoff/pending`
 | Lock on transistors at tt (`lock_typical`) | locked | 1 | tt | transistors, loop bench in the two-run form | met |
 | Lock on transistors at every corner (`lock_every_corner`) | locked | 1 at tt, ss and ff | every corner | transistors, loop bench in the two-run form | met |
 | Model against transistors on the 20 ps step (`model_agreement`) | at most 20% | 17.0% | ss | loop bench, settling run (fitted ring and divider) against the transistor check | met |
-| Model and logic rows (bandwidth, peaking, jitter, cold start, thermal ramp, tracking step, logic, reset, flow) | see the specification | not built yet | | | pending |
+| Least closed-loop bandwidth (`bandwidth_low`) | at least 5 MHz | 5.76 MHz | ff, 4.0 GHz mode, R and C at 0.8 of nominal, Kvco at 125 °C | model, model bench | met |
+| Greatest closed-loop bandwidth (`bandwidth_high`) | at most 20 MHz | 15.26 MHz | ss, 5.0 GHz mode, R at 1.0 and C at 1.2 of nominal, Kvco at −40 °C | model, model bench | met |
+| Jitter-transfer peaking (`peaking`) | at most 1.5 dB | 0.88 dB | ff, 4.0 GHz mode, R and C at 0.8 of nominal, Kvco at 125 °C | model, model bench | met |
+| Random jitter, 100 kHz to 100 MHz (`random_jitter`; stretch 4 ps) | at most 5 ps | 10.85 ps (estimate) | tt, 4.0 GHz mode | estimate: transistor `.noise` and ISF, model loop shaping | pending |
+| Reference spur (`reference_spur`, stretch) | at most −35 dBc | −117.3 dBc (estimate) | ss, 5.0 GHz mode | estimate from the fitted pump | met |
+| Cold start to lock (`cold_start`) | under 8 µs | 4.76 µs | ss, 5.0 GHz mode | model with the logic in d_cosim, model bench | met |
+| Lock through −40 → 125 → −40 °C, 100 µs each way (`thermal_ramp_lock`) | locked | 1 in every mode at every corner | band half a step off centre | model with the logic, model bench | met |
+| Largest phase step from one tracker step (`tracking_step`) | at most 35 ps | 9.4 ps | ss, 4.0 GHz mode | model with the logic, model bench | met |
+| Logic bench failures (`logic_bench`) | 0 | 0 of 17 cases | | model with the logic in d_cosim, logic bench | met |
+| Logic bench cases (`logic_cases`) | at least 10 | 17 | | logic bench | met |
+| Unknown outputs after reset (`logic_reset`) | 0 | 0 | | Icarus, reset bench | met |
+| OpenROAD flow of the logic (`flow_routing`, `flow_setup`, `flow_hold`) | see the specification | not built yet | | | pending |
 
-The ring bench at ss and −40 °C stopped in that run on a segment that the bench discards (the one after a
-vctrl step, 2 crossings in its gate), before it printed. The bench now leaves such segments out, and its hand run
-at that point (`signoff sim signoff/kobring.toml ring --corner ss --at temp=-40`) gave band 0 at vlo
-1.840 GHz, band 15 at vhi 6.867 GHz, 60.0% overlap, a 0.0306% trim step and a 0.153 ns start. The other five
-ring points and every other row above are from the sign-off run itself. That run took 72 minutes on 8 cores
-(62 for the rows, 7 for the planted fault), over the 60 minutes that the project aims at, which is listed in
-`signoff/pending`.
+Random jitter misses by a factor of two. The noise budget (`kobring/noise.py`, run by the model bench at each
+corner) puts 97 to 99% of it on noise current into the ring's supply node, from the trim DAC's output gate and
+from pbias. RC filters on those two gates brought the estimate to 3.3 to 3.8 ps at every corner in the sign-off
+run of dfc6318, but the loop bench's transistor check then failed at tt, so they were taken out again; the
+attempts are in `doc/noise.rst` and `signoff/pending`.
 
 The loop bench uses the specification's two-run form, because 250 ns of the whole IP would take hours at the
 2 ps step that the kit's models need. The preset searches band and vctrl for 5.0 GHz on the whole IP with the
@@ -73,9 +94,9 @@ settling run go side by side. In the sign-off run:
 
 | Corner | Band, vctrl | Check starts at | Check ends at | Settled error, spread | Agreement | CPU, wall (min) |
 |---|---|---|---|---|---|---|
-| tt | 11, 0.3349 V | −20.54 ps | −2.25 ps | +0.04 ps, 0.05 ps | 7.2% | 47.6, 40.4 |
-| ss | 14, 0.3254 V | −18.66 ps | +0.20 ps | +2.42 ps, 0.57 ps | 17.0% | 44.7, 43.2 |
-| ff | 6, 0.3327 V | −19.18 ps | −0.29 ps | +0.97 ps, 0.29 ps | 4.1% | 57.2, 49.3 |
+| tt | 11, 0.3349 V | −20.54 ps | −2.25 ps | +0.04 ps, 0.05 ps | 7.2% | 49.5, 45.5 |
+| ss | 14, 0.3254 V | −18.66 ps | +0.20 ps | +2.42 ps, 0.57 ps | 17.0% | 47.8, 50.3 |
+| ff | 6, 0.3327 V | −19.18 ps | −0.29 ps | +0.97 ps, 0.29 ps | 4.1% | 60.5, 57.0 |
 
 Every check counted exactly one feedback edge a reference cycle and moved vctrl against the error. The
 check starts within 1.4 ps of the intended −20 ps. The static offset that the settling run ends on follows the
@@ -83,15 +104,17 @@ pump bench's `static_offset_ps` (−1.62, +1.36 and +1.74 ps at tt, ss and ff).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-The planted fault that clocks both DIV2 latches in phase (`tests/faults/div2_in_phase.patch`) is caught by
-`divider_high_edge` in the same run: the divider then divides only up to 3.9 GHz at every corner and both
-temperature ends.
+Three planted faults are caught in the same run: both DIV2 latches clocked in phase
+(`tests/faults/div2_in_phase.patch`) fail `divider_high_edge`, the pump's unit mirror doubled
+(`tests/faults/pump_mirror_doubled.patch`) fails `bandwidth_high` through the fitted model, and the drift
+tracker's sign reversed (`tests/faults/tracker_sign.patch`) fails the logic bench (2 of 17 cases fail with it, among them the tracker case, whose trim falls by 468 codes).
 
 Setting up and running
 ----------------------
 
-kobring needs ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT`, Python 3 with NumPy,
-and the `signoff` command, which is the project's sign-off. Only a sign-off run whose last line is
+kobring needs ngspice 45 with the OSDI BSIM-CMG model of the ASAP7 kit under `$PDK_ROOT`, OpenVAF, Verilator
+(with ngspice's vlnggen), Icarus Verilog, Yosys with read_slang, Python 3 with NumPy, and the `signoff` command,
+which is the project's sign-off. Only a sign-off run whose last line is
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list in `signoff/pending`.
 
 On a fresh machine, the closed loop at the typical corner is run with
@@ -102,8 +125,11 @@ and the tests with
 
     make test
 
-`make signoff` runs the whole sign-off, as CI does (`.ci/run`). `make ring`, `make divider`, `make spacing` and
-`make pump` run one bench at one corner (`CORNER=ss` picks another). `make div2-sweep` records the split-load
+`make signoff` runs the whole sign-off, as CI does (`.ci/run`). `make ring`, `make divider`, `make spacing`,
+`make pump` and `make model` run one bench at one corner (`CORNER=ss` picks another), and `make logic` and
+`make reset` run the logic's benches. `make lint` reads the RTL in Verilator and Yosys. `make fits` remakes the
+committed fits that the logic bench runs with, `make model-ramp` runs one thermal ramp of the model
+(`MODE=0`, `1` or `2`), and `make phase-noise-plot` redraws the phase noise by source at tt. `make div2-sweep` records the split-load
 sweep, `make spacing-200` the 200-seed phase-spacing run, and `make model-loop` the loop with every block
 behavioural. `make plots` redraws the tuning curves and the lock transient from a sign-off run's folder
 (`RUN=...`).
@@ -115,3 +141,5 @@ Documents
 - `doc/design_review.rst`: the review of the plan and the test that covers each finding.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/ring.rst`, `doc/divider.rst`, `doc/loopblocks.rst`, `doc/buffers.rst`: block notes.
+- `doc/logic.rst`: the control logic, its registers and its co-simulation.
+- `doc/model.rst`, `doc/fit.rst`, `doc/noise.rst`: the loop model, its fit and the noise budget.

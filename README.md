@@ -104,10 +104,13 @@ pump bench's `static_offset_ps` (−1.62, +1.36 and +1.74 ps at tt, ss and ff).
 
 ![Lock transient at tt](doc/plots/lock_transient.png)
 
-Three planted faults are caught in the same run: both DIV2 latches clocked in phase
+Three planted faults go with the rows they test: both DIV2 latches clocked in phase
 (`tests/faults/div2_in_phase.patch`) fail `divider_high_edge`, the pump's unit mirror doubled
 (`tests/faults/pump_mirror_doubled.patch`) fails `bandwidth_high` through the fitted model, and the drift
 tracker's sign reversed (`tests/faults/tracker_sign.patch`) fails the logic bench (2 of 17 cases fail with it, among them the tracker case, whose trim falls by 468 codes).
+In the fault runs of the sign-off run of 10e533f the pump fault raised the greatest bandwidth to 35.6 MHz
+(tt) and 32.6 MHz (ss) and the tracker fault gave 2 failures, so both were caught; the DIV2 fault's run had not
+ended when these notes were written, and it was caught in the runs of 9d853f2 and f71d8d8.
 
 Setting up and running
 ----------------------

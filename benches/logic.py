@@ -254,7 +254,9 @@ def main():
     print(f"CPU time {cpu.ru_utime + cpu.ru_stime:.0f} s, wall {time_module.time() - started:.0f} s")
     print(f"failures = {failures}")
     print(f"cases = {len(results)}")
-    return 1 if failures else 0
+    # The figures are printed, so the row's limit judges them; a non-zero exit would hide a
+    # failed case behind "gave no value".
+    return 0
 
 
 if __name__ == "__main__":

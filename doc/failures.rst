@@ -314,6 +314,12 @@ Random jitter over its budget
    from the operating point while the filters' nodes move over hundreds of nanoseconds. The filters were
    taken out again, and the row stays open.
 
+Tracker fault read as no value
+   The whole run of 40267d7 applied the tracker fault to a copy and the logic bench printed its figures with
+   two failed cases, but it then exited with 1, so the sign-off read "gave no value" and the fault was not
+   caught. The bench now exits 0 whenever it has printed ``failures`` and ``cases`` and leaves them to the
+   row's limit; it still exits 1 when its set-up (fits, the Verilator build) fails.
+
 Co-simulation vectors reversed
    ``d_cosim`` maps the first node of each list to the vector's most significant bit, so the first model runs
    drove ``reg_wdata[15]`` with the reference clock. Both lists are now written MSB first. vlnggen names its

@@ -19,6 +19,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kobring import measure, ngspice  # noqa: E402
+from kobring.model import compile_vco  # noqa: E402
 
 TARGET_HZ = 5.0e9
 REF_PERIOD = 4e-9
@@ -111,9 +112,75 @@ def ip_deck(vctrl, band, trim, stop, reference, enable_at=None, model=False, ste
     return "\n".join(lines)
 
 
-def settle_deck(vctrl, fit, reference, enable_at, stop, model=False, step=5e-12):
-    """Bias, PFD, pump, filter and comparators on transistors around the fitted oscillator and divider."""
-    lines = [f".include {ngspice.ROOT / 'model' / 'kobring_oscdiv.sp'}"]
+def oscillator_lines(fit, start, vctrl="vctrl"):
+    """The loop model's oscillator and dividers at the preset's band and trim, held still until start.
+
+    loop_vco is given one band whose line passes through the preset's frequency and gain at v0, and XSPICE
+    dividers by 2 and 10 make fb_clk. The ring's phase stays put until start, so the first feedback edge comes a
+    fixed delay after it, and fb_clk's edge ramps over the transistor run's rise time.
+    """
+    vdd, temp = ngspice.corner()
+    band_hz = fit["f0"] - fit["gain"] * (fit["v0"] - vdd / 2)
+    values = {f"f{k}": band_hz for k in range(16)} | {"vdd": vdd, "t0": -40, "t1": 25, "t2": 125}
+    for k in range(3):
+        values |= {f"scale{k}": 1.0, f"k1_{k}": fit["gain"] / band_hz, f"k2_{k}": 0.0}
+    parameters = " ".join(f"{name}={value:.9g}" for name, value in values.items())
+    bridge_edge = fit["rise"] / 0.6  # the bridge ramps linearly, so 20 to 80% takes 0.6 of it
+    return [f"vvco_band vco_band 0 {fit['band']}", f"vvco_trim vco_trim 0 {fit['trim']}",
+            f"vvco_temp vco_temp 0 {temp}", "vvco_zero vco_zero 0 0",
+            f"nvco {vctrl} vco_band vco_trim vco_temp vco_zero vco_zero vco_freq vco_fdiv ring_fit",
+            f".model ring_fit loop_vco {parameters}",
+            "rvco_freq vco_freq 0 1e9", "rvco_fdiv vco_fdiv 0 1e9",
+            f"vvco_start vco_start 0 pwl(0 0 {start:.9e} 0 {start + 1e-15:.9e} 1)",
+            # a d_osc at zero frequency complains, so the held ring runs at 1 Hz
+            "bvco_run vco_run 0 v = v(vco_start) > 0.5 ? v(vco_fdiv) : 1e-9",
+            "avco vco_run vco_ring vco_edges",
+            ".model vco_edges d_osc (cntl_array=[0 20] freq_array=[0 20e9] duty_cycle=0.5 init_phase=0"
+            " rise_delay=1e-12 fall_delay=1e-12)",
+            "avco_div2 vco_ring vco_half vco_div2",
+            ".model vco_div2 d_fdiv (div_factor=2 high_cycles=1 i_count=0 rise_delay=1e-12 fall_delay=1e-12)",
+            "avco_div10 vco_half vco_fb vco_div10",
+            ".model vco_div10 d_fdiv (div_factor=10 high_cycles=5 i_count=0 rise_delay=1e-12 fall_delay=1e-12)",
+            "avco_out [vco_fb] [fb_clk] vco_bridge",
+            f".model vco_bridge dac_bridge (out_low=0 out_high={vdd} out_undef={vdd / 2}"
+            f" t_rise={bridge_edge:.4e} t_fall={bridge_edge:.4e})"]
+
+
+def first_edge_delay(fit, osdi):
+    """Delay from the oscillator's start to its first feedback edge at vdd/2, vctrl held at the preset."""
+    vdd, _ = ngspice.corner()
+    start = 1e-9
+    lines = [f"vvctrl vctrl 0 {fit['v0']:.6f}", *oscillator_lines(fit, start), "cfb fb_clk 0 1f",
+             ".options method=trap", f".tran 1p {start + 2 * REF_PERIOD:.4e} 0 5p",
+             ".control", f"pre_osdi {osdi}", "run", "wrdata start.txt v(fb_clk)", ".endc"]
+    ngspice.run("oscillator_start", "\n".join(lines), cells=False)
+    time, (fb,) = ngspice.read_table(ngspice.environment()[0] / "start.txt", 1)
+    edges = measure.crossings(time, fb, vdd / 2)
+    if edges.size < 2 or not start < edges[0] < start + 0.1 * REF_PERIOD:
+        raise measure.MeasureError(f"the held oscillator's first edges came at {edges * 1e9} ns")
+    if abs(edges[1] - edges[0] - RATIO / fit["f0"]) > 0.1e-12:
+        raise measure.MeasureError(f"the oscillator's divided period is {(edges[1] - edges[0]) * 1e12:.2f} ps, "
+                                   f"not {RATIO / fit['f0'] * 1e12:.2f} ps")
+    return float(edges[0] - start)
+
+
+def oscillator_start(aligned, delay, f0):
+    """Start of the held oscillator that puts a feedback edge on aligned, within the first divided period.
+
+    Starting a whole number of periods ahead of the aligned edge lets the PFD see pairs of edges from the first
+    reference edge on; a lone reference edge would hold UP for a period and the idle pump would leak charge
+    onto vctrl.
+    """
+    period = RATIO / f0
+    if not 0 <= delay < period or aligned - delay < 0.1e-9:
+        raise measure.MeasureError(f"no start puts an edge on {aligned * 1e9:g} ns with a {delay * 1e12:g} ps delay")
+    start = aligned - delay
+    return start - period * math.floor((start - 0.1e-9) / period)
+
+
+def settle_deck(vctrl, fit, reference, enable_at, stop, osdi, model=False, step=5e-12):
+    """Bias, PFD, pump, filter and comparators on transistors around the loop model's oscillator and dividers."""
+    lines = []
     if model:
         lines += [f".include {ngspice.ROOT / 'model' / name}.sp" for name in
                   ("parameters", "kobring_bias", "kobring_pfd", "kobring_cp", "kobring_lf", "kobring_wcomp")]
@@ -123,15 +190,14 @@ def settle_deck(vctrl, fit, reference, enable_at, stop, model=False, step=5e-12)
               "xpfd ref fb_clk up upb dn dnb vdd 0 kobring_pfd",
               "xcp up upb dn dnb icp4 icp3 icp2 icp1 icp0 cp_en vctrl icp_ref vdd 0 kobring_cp",
               "xlf vctrl preset vmid vdd 0 kobring_lf",
-              "xwcomp vctrl nbias vmid win_hi win_lo vdd 0 kobring_wcomp",
-              f"xosc vctrl fb_clk vdd 0 kobring_oscdiv f0={fit['f0']:.8e} v0={fit['v0']:.6f} gain={fit['gain']:.6e}"
-              f" ratio={RATIO} phase0={fit['phase0']:.8f} slope={fit['slope']:.4f}"]
+              "xwcomp vctrl nbias vmid win_hi win_lo vdd 0 kobring_wcomp"]
+    lines += oscillator_lines(fit, fit["start"])
     lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "icp_ref", "up", "upb", "dn", "dnb",
                                                          "vctrl", "vmid", "win_hi", "win_lo", "fb_clk")]
     lines.append(f".ic v(vctrl)={vctrl:.6f} v(xlf.vc1)={vctrl:.6f}")
     # nothing here runs at the ring's rate, so a 5 ps step keeps the reference's edges resolved
     lines += [TRANSISTOR_OPTIONS, f".tran 1p {stop:.4e} 0 {step:.3e}"]
-    lines += [".control", "run", "wrdata settle.txt v(ref) v(fb_clk) v(vctrl)", ".endc"]
+    lines += [".control", f"pre_osdi {osdi}", "run", "wrdata settle.txt v(ref) v(fb_clk) v(vctrl)", ".endc"]
     return "\n".join(lines)
 
 
@@ -193,13 +259,6 @@ def rise_time(time, value, low, high):
     if not rises:
         raise measure.MeasureError("no rising edge passes both levels")
     return float(np.mean(rises))
-
-
-def edge_slope(rise, divided_hz):
-    """tanh slope of kobring_oscdiv whose 20 to 80% rise time is rise at the divided frequency."""
-    if not rise > 0 or not divided_hz > 0:
-        raise measure.MeasureError("rise time and frequency must be positive")
-    return 2 * math.atanh(0.6) / (2 * math.pi * divided_hz * rise)
 
 
 def next_vctrl(points, vdd):
@@ -301,8 +360,8 @@ def main():
     # The check and the settling run need only the preset, so they run side by side, each in its own folder
     stop = enable_at + (CHECK_CYCLES + 0.5) * REF_PERIOD
     reference = reference_wave(first, stop, enable_at)
-    fit["phase0"] = (-aligned * fit["f0"] / RATIO) % 1.0
-    fit["slope"] = edge_slope(fit["rise"], fit["f0"] / RATIO)
+    osdi = compile_vco(folder).resolve()
+    fit["start"] = oscillator_start(aligned, first_edge_delay(fit, osdi), fit["f0"])
     settle_stop = enable_at + SETTLED_RUN + REF_PERIOD
     settle_reference = reference_wave(first, settle_stop, enable_at)
     check_folder, settle_folder = folder / "check", folder / "settle"
@@ -313,7 +372,7 @@ def main():
                                                                    enable_at, args.model, step),
                             (2e-12, 1.5e-12), minutes=45, cells=cells, folder=check_folder)
         settle = pool.submit(retried, "settle", lambda step: settle_deck(fit["v0"], fit, settle_reference, enable_at,
-                                                                         settle_stop, args.model, step),
+                                                                         settle_stop, osdi, args.model, step),
                              (5e-12, 2e-12), minutes=30, cells=cells, folder=settle_folder)
         log = check.result()
         settle.result()

@@ -29,7 +29,7 @@ def main():
     top.plot(time * 1e9, vctrl * 1e3, lw=0.8)
     top.set_ylabel("vctrl (mV)")
     bottom.plot(settle_edges * 1e9, settle_errors * 1e12, ".-", ms=3, lw=0.8,
-                label="settling run (ring and divider behavioural)")
+                label="settling run (loop model's oscillator and dividers)")
     bottom.plot(check_edges * 1e9, check_errors * 1e12, "o", ms=4, mfc="none", label="whole IP on transistors")
     bottom.axhline(0, color="gray", lw=0.5)
     bottom.set_ylabel("phase error (ps)")

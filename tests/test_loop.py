@@ -1,3 +1,5 @@
+import math
+import shutil
 import sys
 from pathlib import Path
 
@@ -7,6 +9,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import loop  # noqa: E402
 from kobring import measure  # noqa: E402
+from kobring.model import compile_vco  # noqa: E402
 
 
 def test_codes_of_mid_trim_and_band():
@@ -83,15 +86,15 @@ def test_rise_time_known_answer():
         loop.rise_time(time, 0.5 * wave, 0.2, 0.8)
 
 
-def test_edge_slope_reproduces_the_fitted_edge():
+def test_rise_time_of_a_tanh_edge():
     divided = 250e6
     time = np.linspace(0, 8e-9, 800001)
     for slope in (30.0, 60.0):
         wave = 0.5 * (1 + np.tanh(slope * np.sin(2 * np.pi * divided * time)))
-        rise = loop.rise_time(time, wave, 0.2, 0.8)
-        assert loop.edge_slope(rise, divided) == pytest.approx(slope, rel=0.01)
+        expected = 2 * math.atanh(0.6) / (slope * 2 * math.pi * divided)
+        assert loop.rise_time(time, wave, 0.2, 0.8) == pytest.approx(expected, rel=0.01)
     with pytest.raises(measure.MeasureError):
-        loop.edge_slope(0.0, divided)
+        loop.rise_time(time, wave, 0.8, 0.2)
 
 
 def test_secant_step_known_answer():
@@ -119,3 +122,36 @@ def test_agreement_known_answer_and_order():
     assert loop.agreement(transistors, model) == pytest.approx(10.0)
     with pytest.raises(measure.MeasureError):
         loop.agreement(np.array([np.nan, 1e-12]), transistors)
+
+
+def test_oscillator_start_puts_an_edge_on_the_aligned_one():
+    period = loop.RATIO / 5e9
+    start = loop.oscillator_start(9.5e-9, 6e-12, 5e9)
+    assert 0.1e-9 <= start < 0.1e-9 + period
+    assert (9.5e-9 - 6e-12 - start) / period == pytest.approx(2, abs=1e-9)
+    assert loop.oscillator_start(1.6e-9, 6e-12, 5e9) == pytest.approx(1.594e-9, abs=1e-15)
+
+
+def test_oscillator_start_refuses_a_delay_it_cannot_place():
+    with pytest.raises(measure.MeasureError):
+        loop.oscillator_start(1.6e-9, -1e-12, 5e9)
+    with pytest.raises(measure.MeasureError):
+        loop.oscillator_start(0.05e-9, 1e-12, 5e9)
+
+
+def test_first_edge_delay_of_the_model_oscillator(tmp_path, monkeypatch):
+    if not shutil.which("openvaf") or not shutil.which("ngspice"):
+        pytest.fail("openvaf and ngspice are needed")
+    monkeypatch.setenv("KOBRING_RUN", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    osdi = compile_vco(tmp_path)
+    fit = {"f0": 5e9, "gain": 6e9, "v0": 0.33, "band": 11, "trim": 512, "rise": 6e-12}
+    # the oscillator's first edge comes at its start, then two 1 ps divider delays and half the bridge's ramp
+    assert loop.first_edge_delay(fit, osdi) == pytest.approx(7e-12, abs=0.3e-12)
+    fit["rise"] = 12e-12
+    assert loop.first_edge_delay(fit, osdi) == pytest.approx(12e-12, abs=0.3e-12)
+    fit["f0"] = 0.0
+    with pytest.raises(measure.MeasureError):
+        loop.first_edge_delay(fit, osdi)

@@ -62,10 +62,12 @@ spacing-200:
 
 # RUN is the folder of a sign-off run, by default the last one
 RUN ?= build/signoff/kobring
-TITLE ?= tt, 5.0 GHz mode, 20 ps reference step, loop bench of the sign-off run
 plots:
 	$(PYTHON) benches/plot_tuning.py doc/plots/tuning_curves.png $(RUN)/spec/ring/*/ring_bands.txt
-	$(PYTHON) benches/plot_loop.py $(RUN)/spec/loop/tt --title "$(TITLE)"
+	for corner in tt ss ff; do \
+	  $(PYTHON) benches/plot_loop.py $(RUN)/spec/loop/$$corner --out doc/plots/lock_transient_$$corner.png \
+	  --title "$$corner, 5.0 GHz mode, 20 ps reference step, loop bench of the sign-off run (transistors)" || exit 1; \
+	done
 
 clean:
 	rm -rf build

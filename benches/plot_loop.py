@@ -17,7 +17,7 @@ from kobring import ngspice  # noqa: E402
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="folder of a loop run (settle/settle.txt, phase_error.txt, check_error.txt)")
-    parser.add_argument("--out", type=Path, default=ngspice.ROOT / "doc" / "plots" / "lock_transient.png")
+    parser.add_argument("--out", type=Path, required=True, help="PNG to write")
     parser.add_argument("--title", default="5.0 GHz mode, 20 ps reference step, tt")
     args = parser.parse_args()
 

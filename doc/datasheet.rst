@@ -221,7 +221,9 @@ the same corner. In short, from the sign-off run of commit 10e533f:
   the bias settles within 34 ns of pd falling and the filter preset within 414 ns.
 - The whole IP draws 2.20 mW at tt in the 5.0 GHz mode in lock (ten-cycle transistor check of the loop
   bench).
-- The loop locks on transistors at tt, ss and ff in the specification's two-run form, and the settling run agrees with the transistor check within 7.2, 17.0 and 4.1% of the 20 ps step.
+- The loop locks on transistors at tt, ss and ff in the specification's two-run form (sign-off run of 10e533f).
+  With the loop model's oscillator and dividers in the settling run (settling deck of a393b8f on the same
+  presets) the settling run agrees with the transistor check within 7.7, 17.1 and 5.4% of the 20 ps step.
 - Model (model bench, fitted at each corner): closed-loop bandwidth 5.76 MHz (ff, 4.0 GHz mode, R and C at 0.8
   of nominal, Kvco at 125 C) to 15.26 MHz (ss, 5.0 GHz mode), peaking at most 0.88 dB, cold start to lock
   within 4.33, 4.76 and 3.47 us at tt, ss and ff in the worst mode, lock held through the -40 to 125 to -40 C
@@ -238,6 +240,13 @@ the same corner. In short, from the sign-off run of commit 10e533f:
   other 16 reach 18.6 ps (see ``signoff/pending``).
 
 .. image:: plots/phase_noise.png
+
+Lock transients at tt, ss and ff (transistor check of the sign-off run of 10e533f and the settling deck of
+a393b8f on the same preset):
+
+.. image:: plots/lock_transient_tt.png
+.. image:: plots/lock_transient_ss.png
+.. image:: plots/lock_transient_ff.png
 
 Bench run times
 ---------------
@@ -307,8 +316,8 @@ Limits of this revision
 
 - The closed loop on transistors is judged by the specification's two-run form (ten reference cycles of the
   whole IP, and a settling run with the oscillator and divider behavioural), because 250 ns of the whole IP
-  would take over two CPU-hours a corner. The settling run's oscillator and divider are still its own,
-  fitted to its preset runs, not the loop model's.
+  would take over two CPU-hours a corner. The settling run uses the loop model's oscillator and dividers,
+  fitted to the preset runs of the same corner.
 - Random jitter misses its limit by a factor of two (see Results).
 - The loop model takes the temperature drift of one reference band for every band, which understates the
   drift of the top bands.

@@ -320,6 +320,14 @@ Tracker fault read as no value
    caught. The bench now exits 0 whenever it has printed ``failures`` and ``cases`` and leaves them to the
    row's limit; it still exits 1 when its set-up (fits, the Verilator build) fails.
 
+Settling run started with a lone reference edge
+   When the settling run took the loop model's oscillator, the oscillator was first held until the preset's
+   aligned feedback edge. At ss that edge comes 5.4 ns in, so the reference's first edge held UP for a whole
+   period with the pump off, and the idle pump leaked about 0.4 mV onto vctrl. The ring then started 1.5 MHz
+   off, and the settling run agreed with the check only within 23.9% of the step. The oscillator now starts a
+   whole number of divided periods earlier, so the PFD sees pairs of edges from the first reference edge, and
+   the agreement at ss is 17.1%.
+
 Co-simulation vectors reversed
    ``d_cosim`` maps the first node of each list to the vector's most significant bit, so the first model runs
    drove ``reg_wdata[15]`` with the reference clock. Both lists are now written MSB first. vlnggen names its

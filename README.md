@@ -64,7 +64,7 @@ checked yet.
 | Power of the IP in lock, 5.0 GHz mode (`power`) | at most 20 mW | 2.20 mW | tt | transistors, loop bench (ten-cycle check) | met |
 | Lock on transistors at tt (`lock_typical`) | locked | 1 | tt | transistors, loop bench in the two-run form | met |
 | Lock on transistors at every corner (`lock_every_corner`) | locked | 1 at tt, ss and ff | every corner | transistors, loop bench in the two-run form | met |
-| Model against transistors on the 20 ps step (`model_agreement`) | at most 20% | 17.0% | ss | loop bench, settling run (fitted ring and divider) against the transistor check | met |
+| Model against transistors on the 20 ps step (`model_agreement`) | at most 20% | 17.0% | ss | loop bench, settling run (loop model's oscillator and dividers) against the transistor check; 17.1% with the settling deck of a393b8f | met |
 | Least closed-loop bandwidth (`bandwidth_low`) | at least 5 MHz | 5.76 MHz | ff, 4.0 GHz mode, R and C at 0.8 of nominal, Kvco at 125 °C | model, model bench | met |
 | Greatest closed-loop bandwidth (`bandwidth_high`) | at most 20 MHz | 15.26 MHz | ss, 5.0 GHz mode, R at 1.0 and C at 1.2 of nominal, Kvco at −40 °C | model, model bench | met |
 | Jitter-transfer peaking (`peaking`) | at most 1.5 dB | 0.88 dB | ff, 4.0 GHz mode, R and C at 0.8 of nominal, Kvco at 125 °C | model, model bench | met |
@@ -88,21 +88,26 @@ The loop bench uses the specification's two-run form, because 250 ns of the whol
 2 ps step that the kit's models need. The preset searches band and vctrl for 5.0 GHz on the whole IP with the
 pump off, and measures there the reference buffer's delay and the rise time of the counter's fb_clk. Ten
 reference cycles of the whole IP on transistors then start in lock with the reference stepped 20 ps late, and
-a settling run of 250 ns keeps the bias, PFD, pump, filter and comparators on transistors around a
-behavioural ring and divider fitted to the preset (frequency, gain, phase and edge). The check and the
-settling run go side by side. In the sign-off run:
+a settling run of 250 ns keeps the bias, PFD, pump, filter and comparators on transistors around the loop
+model's oscillator (`model/loop_vco.va`) and XSPICE dividers, fitted to the preset at that corner (frequency
+and gain at the preset's band and trim, feedback edge rise time, and a start that puts its feedback edge on
+the preset's). The check and the settling run go side by side. The preset and the check below are from the
+sign-off run of 10e533f, whose circuits are those of this revision, and the settling run from the loop
+bench's settling deck of a393b8f run by hand on the same preset:
 
-| Corner | Band, vctrl | Check starts at | Check ends at | Settled error, spread | Agreement | CPU, wall (min) |
+| Corner | Band, vctrl | Check starts at | Check ends at | Settled error, spread | Agreement | CPU, wall of the 10e533f bench (min) |
 |---|---|---|---|---|---|---|
-| tt | 11, 0.3349 V | −20.54 ps | −2.25 ps | +0.04 ps, 0.05 ps | 7.2% | 49.5, 45.5 |
-| ss | 14, 0.3254 V | −18.66 ps | +0.20 ps | +2.42 ps, 0.57 ps | 17.0% | 47.8, 50.3 |
-| ff | 6, 0.3327 V | −19.18 ps | −0.29 ps | +0.97 ps, 0.29 ps | 4.1% | 60.5, 57.0 |
+| tt | 11, 0.3349 V | −20.54 ps | −2.25 ps | +0.13 ps, 0.06 ps | 7.7% | 49.5, 45.5 |
+| ss | 14, 0.3254 V | −18.66 ps | +0.20 ps | +2.04 ps, 0.37 ps | 17.1% | 47.8, 50.3 |
+| ff | 6, 0.3327 V | −19.18 ps | −0.29 ps | +1.09 ps, 0.17 ps | 5.4% | 60.5, 57.0 |
 
 Every check counted exactly one feedback edge a reference cycle and moved vctrl against the error. The
 check starts within 1.4 ps of the intended −20 ps. The static offset that the settling run ends on follows the
 pump bench's `static_offset_ps` (−1.62, +1.36 and +1.74 ps at tt, ss and ff).
 
-![Lock transient at tt](doc/plots/lock_transient.png)
+![Lock transient at tt](doc/plots/lock_transient_tt.png)
+![Lock transient at ss](doc/plots/lock_transient_ss.png)
+![Lock transient at ff](doc/plots/lock_transient_ff.png)
 
 Three planted faults go with the rows they test: both DIV2 latches clocked in phase
 (`tests/faults/div2_in_phase.patch`) fail `divider_high_edge`, the pump's unit mirror doubled
@@ -134,7 +139,7 @@ and the tests with
 committed fits that the logic bench runs with, `make model-ramp` runs one thermal ramp of the model
 (`MODE=0`, `1` or `2`), and `make phase-noise-plot` redraws the phase noise by source at tt. `make div2-sweep` records the split-load
 sweep, `make spacing-200` the 200-seed phase-spacing run, and `make model-loop` the loop with every block
-behavioural. `make plots` redraws the tuning curves and the lock transient from a sign-off run's folder
+behavioural. `make plots` redraws the tuning curves and the lock transients from a sign-off run's folder
 (`RUN=...`).
 
 Documents

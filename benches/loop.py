@@ -216,14 +216,8 @@ def free_run(vctrl, band, trim, model, index):
 
 def retried(name, deck, steps, minutes, cells=True, folder=None):
     """Run deck(step) at each step in turn until one finishes; only a time-step stall moves on to the next."""
-    for step, following in zip(steps, steps[1:] + (None,)):
-        try:
-            return ngspice.run(name, deck(step), folder=folder, minutes=minutes, cells=cells)
-        except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or following is None:
-                raise
-            print(f"{name}: time-step stall at a {step * 1e12:g} ps step, run again at {following * 1e12:g} ps",
-                  flush=True)
+    return ngspice.with_shorter_steps(
+        steps, lambda step: ngspice.run(name, deck(step), folder=folder, minutes=minutes, cells=cells), name)
 
 
 # EDGE MEASUREMENTS

@@ -323,14 +323,8 @@ def run_bands(vdd, step, name="bands"):
 
 def stepped_run(vdd):
     """run_bands at the first largest step, and once more at the second after a time-step stall."""
-    for step in STEPS:
-        try:
-            return run_bands(vdd, step, f"bands_{step * 1e12:g}ps".replace(".", "p"))
-        except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or step == STEPS[-1]:
-                raise
-            print(f"stepped transient stalled at a {step * 1e12:g} ps largest step (timestep too small), "
-                  f"rerun at {STEPS[-1] * 1e12:g} ps", flush=True)
+    return ngspice.with_shorter_steps(
+        STEPS, lambda step: run_bands(vdd, step, f"bands_{step * 1e12:g}ps".replace(".", "p")), "stepped transient")
 
 
 def settled_value(time, value, length, tolerance=0.02):

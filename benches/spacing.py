@@ -302,12 +302,9 @@ def measure_run(folder, name, vdd, start):
 def simulate(ring, vctrl, lead, cycles, folder):
     """Run one deck. A run that stops on a collapsed time step is repeated with a shorter largest step,
     because the BSIM-CMG model occasionally stalls at the default limit of 50 steps a cycle."""
-    for step in (None, 3e-12, 2e-12):
-        try:
-            return ngspice.run("spacing", ring.deck("spacing", vctrl, lead, cycles, step), folder)
-        except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or step == 2e-12:
-                raise
+    return ngspice.with_shorter_steps(
+        (None, 3e-12, 2e-12), lambda step: ngspice.run("spacing", ring.deck("spacing", vctrl, lead, cycles, step), folder),
+        "spacing")
 
 
 def settled_run(ring, folder, vdd, vctrl, settle, cycles, tolerance, longest=4):

@@ -97,6 +97,28 @@ def run(name, body, folder=None, minutes=30, cells=True, userinit=None):
     return done.stdout
 
 
+def with_shorter_steps(steps, attempt, name):
+    """attempt(step) at each step in turn until one finishes; only a collapsed time step moves on to the next.
+
+    The kit's BSIM-CMG model now and then stalls a transient at a step that suits the circuit, so each deck
+    names the steps it may fall back to. None stands for ngspice's own limit.
+    """
+    steps = tuple(steps)
+    if not steps:
+        raise ValueError("no time step to try")
+    for step, following in zip(steps, steps[1:] + (None,)):
+        try:
+            return attempt(step)
+        except SimulationError as error:
+            if following is None or "timestep too small" not in str(error).lower():
+                raise
+            print(f"{name}: time-step stall at {_step_label(step)}, run again at {_step_label(following)}", flush=True)
+
+
+def _step_label(step):
+    return "the default step" if step is None else f"a {step * 1e12:g} ps step"
+
+
 def read_table(path, columns):
     """Read a wrdata file of `columns` vectors: returns time and a list of value arrays.
 

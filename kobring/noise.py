@@ -289,14 +289,12 @@ def characterise(fit, folder):
     clock = os.times()
 
     # ISF transient
-    for step in STEPS:
-        try:
-            body, kicks, begin = isf_deck(vdd, band, 1 / (SLOWEST * target), step)
-            ngspice.run("isf", body, folder, minutes=20)
-            break
-        except ngspice.SimulationError as error:
-            if "timestep too small" not in str(error).lower() or step == STEPS[-1]:
-                raise
+    def isf_run(step):
+        body, kicks, begin = isf_deck(vdd, band, 1 / (SLOWEST * target), step)
+        ngspice.run("isf", body, folder, minutes=20)
+        return kicks, begin
+
+    kicks, begin = ngspice.with_shorter_steps(STEPS, isf_run, "isf")
     time_axis, waves = ngspice.read_table(folder / "isf.txt", len(NODES) + 2)
     edges = measure.crossings(time_axis, waves[0] - waves[1], 0.0, "rise")
     reference = measure.crossings(time_axis, waves[-2] - waves[-1], 0.0, "rise")

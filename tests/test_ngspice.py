@@ -38,3 +38,31 @@ def test_fatal_lines_are_found():
     assert ngspice.FATAL.search("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
     assert ngspice.FATAL.search("Error: no such vector v(x)")
     assert not ngspice.FATAL.search("Total analysis time (seconds) = 3")
+
+
+def test_shorter_steps_after_a_stall_only():
+    tried = []
+
+    def attempt(step):
+        tried.append(step)
+        if step == 3e-12:
+            raise ngspice.SimulationError("deck.sp: doAnalyses: TRAN:  Timestep too small; see deck.log")
+        return f"done at {step}"
+
+    assert ngspice.with_shorter_steps((3e-12, 2e-12), attempt, "deck") == "done at 2e-12"
+    assert tried == [3e-12, 2e-12]
+
+
+def test_shorter_steps_raise_other_errors_and_the_last_stall():
+    def other(step):
+        raise ngspice.SimulationError("deck.sp: Error: no such vector v(x)")
+
+    def stall(step):
+        raise ngspice.SimulationError("timestep too small")
+
+    with pytest.raises(ngspice.SimulationError, match="no such vector"):
+        ngspice.with_shorter_steps((None, 2e-12), other, "deck")
+    with pytest.raises(ngspice.SimulationError, match="timestep"):
+        ngspice.with_shorter_steps((None, 3e-12, 2e-12), stall, "deck")
+    with pytest.raises(ValueError):
+        ngspice.with_shorter_steps((), stall, "deck")

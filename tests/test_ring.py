@@ -317,7 +317,7 @@ def test_stepped_run_retries_once_after_a_stall(monkeypatch, capsys):
     monkeypatch.setattr(ring, "run_bands", fake)
     assert ring.stepped_run(0.7) == "result"
     assert steps == [2e-12, 1.5e-12]
-    assert "rerun at 1.5 ps" in capsys.readouterr().out
+    assert "run again at a 1.5 ps step" in capsys.readouterr().out
 
 
 def test_stepped_run_does_not_retry_other_failures(monkeypatch):

@@ -72,6 +72,22 @@ module kobring_seq (
         return (value >= 9'(LONG_WINDOW)) ? value - 9'(LONG_WINDOW) : 9'(LONG_WINDOW) - value;
     endfunction
 
+    // SEARCH FROM BAND 0
+    task automatic begin_search();
+        step        <= CLIMB;
+        settling    <= 1'b1;
+        timer       <= '0;
+        band        <= '0;
+        below_count <= '0;
+        below_rose  <= 1'b0;
+    endtask
+
+    task automatic begin_acquire();
+        current     <= ACQUIRE;
+        wait_cycles <= '0;
+        lock_seen   <= 1'b0;
+    endtask
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             current        <= RESET;
@@ -115,25 +131,16 @@ module kobring_seq (
                     BIAS: begin
                         timer <= timer + 1'b1;
                         if (timer == 7'(BIAS_CYCLES - 1)) begin
-                            if (band_override) current <= ACQUIRE;
+                            begin_search();
+                            if (band_override) begin_acquire();
                             else current <= SEARCH;
-                            step        <= CLIMB;
-                            settling    <= 1'b1;
-                            timer       <= '0;
-                            band        <= '0;
-                            below_count <= '0;
-                            below_rose  <= 1'b0;
-                            wait_cycles <= '0;
-                            lock_seen   <= 1'b0;
                         end
                     end
 
                     // BAND SEARCH
                     SEARCH: begin
                         if (band_override) begin
-                            current     <= ACQUIRE;
-                            wait_cycles <= '0;
-                            lock_seen   <= 1'b0;
+                            begin_acquire();
                         end else if (settling) begin
                             timer <= timer + 1'b1;
                             if (timer == 7'(SETTLE_CYCLES - 1)) begin
@@ -165,9 +172,7 @@ module kobring_seq (
                                         trim_load_code <= (trim_raised > 11'(TRIM_TOP)) ? TRIM_TOP : trim_raised[9:0];
                                     end else begin
                                         cal_fail    <= 1'b1;
-                                        current     <= ACQUIRE;
-                                        wait_cycles <= '0;
-                                        lock_seen   <= 1'b0;
+                                        begin_acquire();
                                     end
                                 end
                                 UPPER: begin
@@ -186,9 +191,7 @@ module kobring_seq (
                                     end else begin
                                         if (!lower_allowed || distance(count_final) >= distance(upper_count))
                                             band <= band + 1'b1;
-                                        current     <= ACQUIRE;
-                                        wait_cycles <= '0;
-                                        lock_seen   <= 1'b0;
+                                        begin_acquire();
                                     end
                                 end
                             endcase
@@ -211,13 +214,8 @@ module kobring_seq (
                     TRACK: begin
                         if (!detector_locked) begin
                             if (auto_restart) begin
+                                begin_search();
                                 current        <= SEARCH;
-                                step           <= CLIMB;
-                                settling       <= 1'b1;
-                                timer          <= '0;
-                                band           <= '0;
-                                below_count    <= '0;
-                                below_rose     <= 1'b0;
                                 trim_load      <= 1'b1;
                                 trim_load_code <= TRIM_MID;
                                 cal_fail       <= 1'b0;

@@ -241,8 +241,8 @@ the same corner. In short, from the sign-off run of commit 10e533f:
 
 .. image:: plots/phase_noise.png
 
-Lock transients at tt, ss and ff (transistor check of the sign-off run of 10e533f and the settling deck of
-a393b8f on the same preset):
+Lock transients at tt, ss and ff (at tt and ff the transistor check of the sign-off run of 10e533f and the
+settling deck of a393b8f on the same preset, at ss the whole loop bench of b8fbbc5):
 
 .. image:: plots/lock_transient_tt.png
 .. image:: plots/lock_transient_ss.png

@@ -64,7 +64,7 @@ checked yet.
 | Power of the IP in lock, 5.0 GHz mode (`power`) | at most 20 mW | 2.20 mW | tt | transistors, loop bench (ten-cycle check) | met |
 | Lock on transistors at tt (`lock_typical`) | locked | 1 | tt | transistors, loop bench in the two-run form | met |
 | Lock on transistors at every corner (`lock_every_corner`) | locked | 1 at tt, ss and ff | every corner | transistors, loop bench in the two-run form | met |
-| Model against transistors on the 20 ps step (`model_agreement`) | at most 20% | 17.0% | ss | loop bench, settling run (loop model's oscillator and dividers) against the transistor check; 17.1% with the settling deck of a393b8f | met |
+| Model against transistors on the 20 ps step (`model_agreement`) | at most 20% | 17.0% | ss | loop bench, settling run (loop model's oscillator and dividers) against the transistor check; 17.2% in the loop bench of b8fbbc5 at ss | met |
 | Least closed-loop bandwidth (`bandwidth_low`) | at least 5 MHz | 5.76 MHz | ff, 4.0 GHz mode, R and C at 0.8 of nominal, Kvco at 125 °C | model, model bench | met |
 | Greatest closed-loop bandwidth (`bandwidth_high`) | at most 20 MHz | 15.26 MHz | ss, 5.0 GHz mode, R at 1.0 and C at 1.2 of nominal, Kvco at −40 °C | model, model bench | met |
 | Jitter-transfer peaking (`peaking`) | at most 1.5 dB | 0.88 dB | ff, 4.0 GHz mode, R and C at 0.8 of nominal, Kvco at 125 °C | model, model bench | met |
@@ -93,12 +93,14 @@ model's oscillator (`model/loop_vco.va`) and XSPICE dividers, fitted to the pres
 and gain at the preset's band and trim, feedback edge rise time, and a start that puts its feedback edge on
 the preset's). The check and the settling run go side by side. The preset and the check below are from the
 sign-off run of 10e533f, whose circuits are those of this revision, and the settling run from the loop
-bench's settling deck of a393b8f run by hand on the same preset:
+bench's settling deck of a393b8f run by hand on the same preset. At ss the whole loop bench of b8fbbc5 was
+also run (`signoff sim signoff/kobring.toml loop --corner ss`): it found the same preset and check, and its
+settling run gives the row below.
 
 | Corner | Band, vctrl | Check starts at | Check ends at | Settled error, spread | Agreement | CPU, wall of the 10e533f bench (min) |
 |---|---|---|---|---|---|---|
 | tt | 11, 0.3349 V | −20.54 ps | −2.25 ps | +0.13 ps, 0.06 ps | 7.7% | 49.5, 45.5 |
-| ss | 14, 0.3254 V | −18.66 ps | +0.20 ps | +2.04 ps, 0.37 ps | 17.1% | 47.8, 50.3 |
+| ss | 14, 0.3254 V | −18.66 ps | +0.20 ps | +2.03 ps, 0.37 ps | 17.2% | 45.8, 42.4 (whole bench of b8fbbc5) |
 | ff | 6, 0.3327 V | −19.18 ps | −0.29 ps | +1.09 ps, 0.17 ps | 5.4% | 60.5, 57.0 |
 
 Every check counted exactly one feedback edge a reference cycle and moved vctrl against the error. The

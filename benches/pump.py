@@ -474,12 +474,12 @@ def main():
 
     # pump sweep across the window
     ngspice.run("pump_sweep", pump_sweep(vdd, "sweep"), minutes=5)
-    products, mismatches, currents = {}, [], {}
+    products, mismatches, currents = {}, {}, {}
     for temp in TEMPS:
         up, down, ups, downs = icp_at_mid(folder, "sweep", vdd, temp)
         currents[temp] = (up + down) / 2
         products[f"{temp} C"] = currents[temp] * FILTER_OHMS * rscale
-        mismatches.append(mismatch_pct(ups, downs))
+        mismatches[temp] = mismatch_pct(ups, downs)
 
     # static offset by a bracketing search on the skew, one temperature and skew a deck so that no deck holds the
     # edges of several skews
@@ -502,7 +502,7 @@ def main():
                                                                   points, (temp,)).items():
                 samples[temp, level][skew] = charge
                 waves[temp, level, skew] = wave
-    offsets, resets, locked_resets = {}, [], []
+    offsets, resets, locked_resets = {}, {}, []
     for (temp, level), found in samples.items():
         if next_skew(list(found), list(found.values())) is not None:
             raise measure.MeasureError(f"the static offset at {temp} C and {level} vdd is not found to "
@@ -515,7 +515,7 @@ def main():
     # so the pulse at the skew nearest each zero is printed as well.
     for temp in TEMPS:
         time, up, down = waves[temp, 0.5, 0.0]
-        resets += list(overlap_widths(time, up, down, vdd / 2)[1:])
+        resets[temp] = list(overlap_widths(time, up, down, vdd / 2)[1:])
     print("static offset by point, ps: " + ", ".join(f"{temp} C and {level:.2f} vdd {offset * 1e12:+.2f}"
                                                      for (temp, level), offset in offsets.items()))
 
@@ -528,16 +528,16 @@ def main():
 
     # bias settling
     run_settling("pump_settle", settle_deck)
-    settles, presets = [], []
+    settles, presets = {}, {}
     for temp in TEMPS:
         time, waves = ngspice.read_table(folder / f"settle_{temp}.txt", 3)
-        settles.append(max(settle_time(time, wave, SETTLE_EVENT, 2e-3) for wave in waves))
+        settles[temp] = max(settle_time(time, wave, SETTLE_EVENT, 2e-3) for wave in waves)
 
     # filter preset
     run_settling("pump_preset", preset_deck)
     for temp in TEMPS:
         time, (vctrl, _) = ngspice.read_table(folder / f"preset_{temp}.txt", 2)
-        presets.append(settle_time(time, vctrl, SETTLE_EVENT, 2e-3))
+        presets[temp] = settle_time(time, vctrl, SETTLE_EVENT, 2e-3)
 
     # window comparators
     ngspice.run("pump_window", window_deck(vdd), minutes=10)
@@ -552,18 +552,30 @@ def main():
     print(f"icp_r_error_pct = {largest_departure(products, reference):.3f}")
     # Icp*R follows k*vdd by design, so the row holds its ratio to the supply
     print(f"icp_r_per_vdd_error_pct = {largest_departure({k: v / vdd for k, v in products.items()}, reference / 0.7):.3f}")
-    print(f"mismatch_pct = {max(mismatches):.3f}")
+    print(f"mismatch_pct = {max(mismatches.values()):.3f}")
     print(f"icp_cold_ua = {currents[TEMPS[0]] * 1e6:.3f}")
     print(f"icp_hot_ua = {currents[TEMPS[1]] * 1e6:.3f}")
     print(f"window_lo_v = {max(lows.values(), key=lambda v: abs(v - 0.35 * vdd)):.4f}")
     print(f"window_hi_v = {max(highs.values(), key=lambda v: abs(v - 0.65 * vdd)):.4f}")
     print(f"window_hyst_mv = {min(hysteresis) * 1e3:.2f}")
-    print(f"bias_settle_ns = {max(settles) * 1e9:.1f}")
-    print(f"preset_settle_ns = {max(presets) * 1e9:.1f}")
-    print(f"reset_ps = {farthest_from_centre(resets, *RESET_RANGE) * 1e12:.1f}")
+    print(f"bias_settle_ns = {max(settles.values()) * 1e9:.1f}")
+    print(f"preset_settle_ns = {max(presets.values()) * 1e9:.1f}")
+    print(f"reset_ps = {farthest_from_centre(sum(resets.values(), []), *RESET_RANGE) * 1e12:.1f}")
     print(f"reset_at_offset_ps = {farthest_from_centre(locked_resets, *RESET_RANGE) * 1e12:.1f}")
     print(f"pfd_gain_pct = {min(gains):.1f}")
     print(f"static_offset_ps = {max(offsets.values(), key=abs) * 1e12:.2f}")
+
+    # ROW FIGURES AT EACH END
+    # The rows take the worst of both ends, and these tell the ends apart. The decks set their own temperatures,
+    # so --at temp does not move this bench.
+    for temp, end in zip(TEMPS, ("cold", "hot")):
+        product = {f"{temp} C": products[f"{temp} C"] / vdd}
+        print(f"icp_r_per_vdd_error_{end}_pct = {largest_departure(product, reference / 0.7):.3f}")
+        print(f"mismatch_{end}_pct = {mismatches[temp]:.3f}")
+        print(f"bias_settle_{end}_ns = {settles[temp] * 1e9:.1f}")
+        print(f"preset_settle_{end}_ns = {presets[temp] * 1e9:.1f}")
+        print(f"reset_{end}_ps = {farthest_from_centre(resets[temp], *RESET_RANGE) * 1e12:.1f}")
+        print(f"static_offset_{end}_ps = {max((offsets[temp, level] for level in OFFSET_LEVELS), key=abs) * 1e12:.2f}")
 
 
 if __name__ == "__main__":

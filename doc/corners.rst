@@ -47,7 +47,9 @@ per-end prints.
 Ring
 ~~~~
 
-Frequencies are in GHz, overlap and trim step in %, and start-up in ns.
+Frequencies are in GHz, overlap and trim step in %, and start-up in ns. Every column is from before
+the trim DAC fix described below. Only D at -40 C was run again after it, and the fix moved the
+sign-off figures by up to 2 %.
 
 =================  ================  ==========  ==========  ==========  ==========  ============  ==========
 Row                Limit             A, -40 C    B, 125 C    C, -40 C    C, 125 C    D, -40 C      D, 125 C
@@ -181,7 +183,27 @@ gives the new figure and, in parentheses, the figure before the fix. At D that i
 the sign-off corners it is the table of Ring oscillator, band bank and fine trim (section Ring bench at
 six points), which has the same circuit apart from the DAC.
 
-RERUN_PLACEHOLDER
+=========  ==================  ==================  =================  ==================  =================  =======
+Point      ring_low_end        ring_high_end       ring_band_overlap  trim_step           ring_start         CPU (s)
+=========  ==================  ==================  =================  ==================  =================  =======
+D, -40 C   2.9013 met (2.506)  8.1408 met (7.791)  61.67 met (-3.63)  0.0300 met (none)   0.104 met (0.091)  727
+tt, -40 C  2.6519 met (2.673)  7.8798 met (7.754)  70.80 met (68.1)   0.0293 met (0.029)  0.122 met          674
+tt, 125 C  2.6892 met (2.696)  6.7359 met (6.732)  60.43 met (60.1)   0.0227 met (0.023)  0.146 met          725
+ss, -40 C  1.8238 met (1.840)  6.9065 met (6.867)  61.01 met (60.0)   0.0311 met (0.031)  0.159 met          632
+ss, 125 C  1.9136 met (1.917)  5.9743 met (5.975)  48.29 met (48.4)   0.0239 met (0.024)  0.187 met          688
+ff, -40 C  3.6756 met (3.685)  8.6686 met (8.498)  79.69 met (79.6)   0.0269 met (0.028)  0.099 met          1163
+ff, 125 C  3.6347 met (3.643)  7.3478 met (7.334)  72.47 met (72.0)   0.0216 met (0.022)  0.116 met          762
+=========  ==================  ==================  =================  ==================  =================  =======
+
+Every row is met at every point. CPU is the bench's own figure (``cpu_s``), and the four commands took
+730, 1405, 1325 and 1931 s of CPU in all (D, tt, ss and ff). At ff and -40 C the 2 ps run stopped at
+2.9 ns with "timestep too small" at node vring, and the bench's own retry at 1.5 ps then ran through.
+We do not know whether the earlier sign-off runs needed the retry at that point.
+
+Away from D the figures moved by up to 2.0 % (band 15 at vhi, ff and -40 C, 8.498 to 8.669 GHz). In the
+ss and -40 C run the change is largest in the first segments, band 15 down to 12 at vhi (up to 1.3 %),
+and is nil at vmid at the end of the run. The old DAC was still ringing after start-up and after the step
+to vhi, so the earlier sign-off figures of those segments carried part of that ringing.
 
 Divider at C and 125 C
 ----------------------

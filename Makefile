@@ -1,9 +1,11 @@
 CONFIG := signoff/kobring.toml
 CORNER ?= tt
 PYTHON ?= python3
+JOBS ?= 3
+comma := ,
 
 .PHONY: setup test lint cosim loop ring divider spacing pump model logic reset signoff fits model-ramp model-loop \
-	div2-sweep spacing-200 phase-noise-plot plots clean
+	div2-sweep spacing-200 phase-noise-plot plots wires clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -53,12 +55,43 @@ phase-noise-plot:
 model-loop:
 	KOBRING_RUN=$(CURDIR)/build/model-loop $(PYTHON) benches/loop.py --model
 
+CWIRE ?= 0.15e-15
 div2-sweep:
-	KOBRING_RUN=$(CURDIR)/build/div2-sweep $(PYTHON) benches/div2_sweep.py
+	KOBRING_RUN=$(CURDIR)/build/div2-sweep $(PYTHON) benches/div2_sweep.py --cwire $(CWIRE) \
+	--out build/div2-sweep/cwire_$(CWIRE) --jobs $(JOBS)
 
 spacing-200:
 	SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=125 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2 \
 	KOBRING_RUN=$(CURDIR)/build/spacing-200 $(PYTHON) benches/spacing.py --samples 200
+
+# WIRE LOADS
+# A bench that misses a row still leaves its figures, so the exit codes of signoff sim and of the fits do not
+# stop the target. benches/wires.py fails on any figure or fit that is missing.
+WIRES := build/wires
+LOADS := 0.15e-15,0.3e-15
+wires:
+	mkdir -p $(WIRES)/fit
+	git describe --always --dirty > $(WIRES)/commit.txt
+	-signoff sim $(CONFIG) ring divider pump --corner tt --at temp=25 --at cwire=$(LOADS) --out $(WIRES)/tt -j $(JOBS) \
+	> $(WIRES)/tt.txt 2>&1
+	-signoff sim $(CONFIG) ring divider pump --corner ss --at temp=125 --at cwire=$(LOADS) --out $(WIRES)/ss -j $(JOBS) \
+	> $(WIRES)/ss.txt 2>&1
+	-signoff sim $(CONFIG) ring divider pump --corner ff --at temp=-40 --at cwire=$(LOADS) --out $(WIRES)/ff -j $(JOBS) \
+	> $(WIRES)/ff.txt 2>&1
+	-signoff sim $(CONFIG) divider --corner tt,ss,ff --at temp=125 --at cwire=0.3e-15 --out $(WIRES)/divider_125 \
+	-j $(JOBS) > $(WIRES)/divider_125.txt 2>&1
+	-for load in $(subst $(comma), ,$(LOADS)); do \
+	  SIGNOFF_PROCESS=tt SIGNOFF_VDD=0.70 SIGNOFF_TEMP=25 SIGNOFF_RSCALE=1 SIGNOFF_CSCALE=1 SIGNOFF_CWIRE=$$load \
+	  KOBRING_RUN=$(CURDIR)/$(WIRES)/fit/tt_$$load $(PYTHON) benches/fit.py --out $(WIRES)/fit/tt_$$load.json \
+	  > $(WIRES)/fit/tt_$$load.txt 2>&1; \
+	  SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=125 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2 SIGNOFF_CWIRE=$$load \
+	  KOBRING_RUN=$(CURDIR)/$(WIRES)/fit/ss_$$load $(PYTHON) benches/fit.py --out $(WIRES)/fit/ss_$$load.json \
+	  > $(WIRES)/fit/ss_$$load.txt 2>&1; \
+	  SIGNOFF_PROCESS=ff SIGNOFF_VDD=0.735 SIGNOFF_TEMP=-40 SIGNOFF_RSCALE=0.8 SIGNOFF_CSCALE=0.8 SIGNOFF_CWIRE=$$load \
+	  KOBRING_RUN=$(CURDIR)/$(WIRES)/fit/ff_$$load $(PYTHON) benches/fit.py --out $(WIRES)/fit/ff_$$load.json \
+	  > $(WIRES)/fit/ff_$$load.txt 2>&1; \
+	done
+	$(PYTHON) benches/wires.py $(WIRES) --doc doc/wires.rst
 
 # RUN is the folder of a sign-off run, by default the last one
 RUN ?= build/signoff/kobring

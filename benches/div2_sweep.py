@@ -1,6 +1,7 @@
 """Split-load sweep of DIV2: edges and swing against the ratio R1:R2 at fixed R1."""
 
 import argparse
+import multiprocessing
 import os
 import re
 import sys
@@ -39,11 +40,37 @@ def swept_cell(ratio, folder):
     return path
 
 
+def sweep_corner(name, corner, options, others):
+    folder = options.out / name.split()[0]
+    folder.mkdir(exist_ok=True)
+    os.environ.update(KOBRING_RUN=str(folder), SIGNOFF_PROCESS=corner["process"], SIGNOFF_VDD=str(corner["vdd"]),
+                      SIGNOFF_TEMP=str(corner["temp"]), SIGNOFF_RSCALE=str(corner["rscale"]),
+                      SIGNOFF_CSCALE=str(corner["cscale"]), SIGNOFF_CWIRE=str(options.cwire))
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_DIR"):
+        os.environ.pop(key, None)
+    rows = []
+    for ratio in RATIOS:
+        netlist = folder / "cells.spice"
+        netlist.write_text("".join(f".include {path}\n" for path in others + [swept_cell(ratio, folder)]))
+        os.environ["SIGNOFF_NETLIST"] = str(netlist)
+        vdd = corner["vdd"]
+        record = []
+        f_low, f_high = divider.div2_edges(vdd, record, ceiling=options.ceiling, resolution=RESOLUTION_GHZ)
+        swing = divider.div2_swing(SWING_GHZ, vdd, record)[0]
+        label = "unsplit" if ratio is None else f"{ratio:g}:1"
+        rows.append((name, label, f_low, f_high, swing))
+        print(f"{name:9s} {label:8s} f_low {f_low:6.2f} GHz  f_high {f_high:6.2f} GHz  swing {1e3 * swing:4.0f} mV",
+              flush=True)
+    return rows
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cells", type=Path, help="netlist of the other blocks (default: spice/kobring_*.sp)")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "div2_sweep")
     parser.add_argument("--ceiling", type=float, default=divider.CEILING_GHZ, help="top of the high-edge search (GHz)")
+    parser.add_argument("--cwire", type=float, default=0.15e-15, help="wire load on each local net (F)")
+    parser.add_argument("--jobs", type=int, default=1, help="corners run at once, one ngspice each")
     options = parser.parse_args()
     options.out = options.out.resolve()
     options.out.mkdir(parents=True, exist_ok=True)
@@ -53,31 +80,19 @@ def main():
         others = [path for path in sorted((ROOT / "spice").glob("kobring_*.sp"))
                   if path.stem not in ("kobring_div2", "kobring_top")]
 
-    rows = []
-    for name, corner in CORNERS.items():
-        folder = options.out / name.split()[0]
-        folder.mkdir(exist_ok=True)
-        os.environ.update(KOBRING_RUN=str(folder), SIGNOFF_PROCESS=corner["process"], SIGNOFF_VDD=str(corner["vdd"]),
-                          SIGNOFF_TEMP=str(corner["temp"]), SIGNOFF_RSCALE=str(corner["rscale"]),
-                          SIGNOFF_CSCALE=str(corner["cscale"]))
-        for key in ("SIGNOFF_HEADER", "SIGNOFF_DIR"):
-            os.environ.pop(key, None)
-        for ratio in RATIOS:
-            netlist = folder / "cells.spice"
-            netlist.write_text("".join(f".include {path}\n" for path in others + [swept_cell(ratio, folder)]))
-            os.environ["SIGNOFF_NETLIST"] = str(netlist)
-            vdd = corner["vdd"]
-            record = []
-            f_low, f_high = divider.div2_edges(vdd, record, ceiling=options.ceiling, resolution=RESOLUTION_GHZ)
-            swing = divider.div2_swing(SWING_GHZ, vdd, record)[0]
-            label = "unsplit" if ratio is None else f"{ratio:g}:1"
-            rows.append((name, label, f_low, f_high, swing))
-            print(f"{name:9s} {label:8s} f_low {f_low:6.2f} GHz  f_high {f_high:6.2f} GHz  swing {1e3 * swing:4.0f} mV",
-                  flush=True)
+    # The corners run in their own processes because each sets the corner through the environment.
+    jobs = [(name, corner, options, others) for name, corner in CORNERS.items()]
+    if options.jobs > 1:
+        with multiprocessing.get_context("fork").Pool(min(options.jobs, len(jobs))) as pool:
+            found = pool.starmap(sweep_corner, jobs)
+    else:
+        found = [sweep_corner(*job) for job in jobs]
+    rows = [row for corner_rows in found for row in corner_rows]
 
     table = ["| corner | R1:R2 | f_low (GHz) | f_high (GHz) | swing at 5.5 GHz (mV) |", "|---|---|---|---|---|"]
     table += [f"| {name} | {label} | {f_low:.2f} | {f_high:.2f} | {1e3 * swing:.0f} |"
               for name, label, f_low, f_high, swing in rows]
+    table.insert(0, f"cwire {options.cwire:g} F\n")
     (options.out / "table.md").write_text("\n".join(table) + "\n")
     print("\n".join(table))
 

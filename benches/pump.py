@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import resource
 import sys
 from pathlib import Path
 
@@ -564,6 +565,8 @@ def main():
     print(f"reset_at_offset_ps = {farthest_from_centre(locked_resets, *RESET_RANGE) * 1e12:.1f}")
     print(f"pfd_gain_pct = {min(gains):.1f}")
     print(f"static_offset_ps = {max(offsets.values(), key=abs) * 1e12:.2f}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(one.ru_utime + one.ru_stime for one in used):.0f}")
 
 
 if __name__ == "__main__":

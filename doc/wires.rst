@@ -1,0 +1,5 @@
+Doubled wire loads
+==================
+
+.. Tables written by benches/wires.py
+.. End of the tables written by benches/wires.py

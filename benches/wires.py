@@ -15,8 +15,8 @@ LOADS = tuple(map(float, LOAD_WORDS))
 BENCHES = ("ring", "divider", "pump")
 HOT_ROWS = ("divider_low_edge", "divider_high_edge", "divider_swing", "divider_no_false_count")
 FIT_FIGURES = {
-    "fit_band0_ghz": ("band 0 (GHz)", "{:.3f}"),
-    "fit_band15_ghz": ("band 15 (GHz)", "{:.3f}"),
+    "fit_band0_ghz": ("band 0 at vmid and 25 C (GHz)", "{:.3f}"),
+    "fit_band15_ghz": ("band 15 at vmid and 25 C (GHz)", "{:.3f}"),
     "fit_kvco_pct_per_v": ("Kvco at 25 C (%/V)", "{:.1f}"),
     "fit_kvco_min_pct_per_v": ("least Kvco (%/V)", "{:.1f}"),
     "fit_trim_lsb_down_pct": ("trim LSB, down (%)", "{:.4f}"),
@@ -31,6 +31,7 @@ FIT_FIGURES = {
 BEGIN = ".. Tables written by benches/wires.py"
 END = ".. End of the tables written by benches/wires.py"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+CPU = re.compile(r"^cpu_s = (\d+)\s*$|ngspice CPU time (\d+) s$", re.M)
 
 
 class TableError(RuntimeError):
@@ -120,9 +121,21 @@ def read_figures(path, names):
     return found
 
 
+def cpu_minutes(log):
+    """CPU time that a bench printed in its log, or None where it printed none."""
+    path = Path(log)
+    if not path.is_file():
+        raise TableError(f"{path} is missing")
+    found = CPU.findall(path.read_text())
+    if len(found) > 1:
+        raise TableError(f"{path} prints its CPU time {len(found)} times")
+    return int(found[0][0] or found[0][1]) / 60 if found else None
+
+
 # TABLES
 def percent(share):
-    return f"{100 * share:+.1f} %"
+    text = f"{100 * share:+.1f} %"
+    return "0.0 %" if text in ("+0.0 %", "-0.0 %") else text
 
 
 def number(value):
@@ -179,6 +192,19 @@ def fit_lines(fits):
     return lines
 
 
+def cpu_lines(folder):
+    lines = []
+    for bench in BENCHES:
+        cells = [bench]
+        for corner in CORNERS:
+            for load in LOADS:
+                run = folder / corner / "spec" / bench / f"{corner}_cwire_{load:g}_temp_{TEMPS[corner]:.1f}"
+                minutes = cpu_minutes(run / "command.log")
+                cells.append("not printed" if minutes is None else f"{minutes:.1f}")
+        lines.append(cells)
+    return lines
+
+
 def list_table(title, header, lines):
     text = [f".. list-table:: {title}", "   :header-rows: 1", ""]
     for cells in [header] + lines:
@@ -199,15 +225,18 @@ def tables(folder, rows, stamp):
             for corner in CORNERS for load, word in zip(LOADS, LOAD_WORDS)}
 
     loads = [f"{load * 1e15:g} fF" for load in LOADS]
-    text = [BEGIN, "", f"Made by ``make wires`` at commit {stamp}. Every figure is on transistors (schematic with wire loads).", ""]
+    text = [BEGIN, "", f"Made by ``make wires`` at commit {stamp}. Every figure is on transistors (schematic with wire",
+            "loads).", ""]
     text.append(list_table("Block rows at each corner's own temperature, worst over tt, ss and ff",
                            ["row", f"at {loads[0]}", f"at {loads[1]}", f"margin at {loads[0]}",
                             f"margin at {loads[1]}", "change in margin", "limit"], lines))
     text.append(list_table(f"Divider rows at 125 C and {loads[1]}",
                            ["row", "tt", "ss", "ff", "limit", "least margin"], hot))
-    text.append(list_table("Fits at each corner's own temperature",
+    text.append(list_table("Fits, ring at 25 C, pump, PFD and window at the corner's own temperature",
                            ["parameter"] + [f"{corner} {load}" for corner in CORNERS for load in loads],
                            fit_lines(fits)))
+    text.append(list_table("CPU minutes of each bench run, script and ngspice (divider: ngspice alone)",
+                           ["bench"] + [f"{corner} {load}" for corner in CORNERS for load in loads], cpu_lines(folder)))
     return "\n".join(text) + "\n" + END, missing
 
 

@@ -40,6 +40,11 @@ def make_folder(tmp_path, figures):
             path = tmp_path / "fit" / f"{corner}_{word}.txt"
             path.parent.mkdir(parents=True, exist_ok=True)
             path.write_text("fit bench\n" + FIT_TEXT)
+        for bench in wires.BENCHES:
+            for load in ("1.5e-16", "3e-16"):
+                run = tmp_path / corner / "spec" / bench / f"{corner}_cwire_{load}_temp_{wires.TEMPS[corner]:.1f}"
+                run.mkdir(parents=True, exist_ok=True)
+                (run / "command.log").write_text("cpu_s = 90\n" if bench == "ring" else "no time\n")
     return tmp_path
 
 
@@ -184,6 +189,7 @@ def test_tables_from_a_folder_and_splice(tmp_path):
     hot = text.split("Divider rows")[1].split("Fits")[0]
     assert "     - +33.3 % (ss)" in hot
     assert "     - 1.5" in text.split("Fits")[1]
+    assert "   * - ring\n     - 1.5\n" in text and "   * - pump\n     - not printed\n" in text
     document = f"Intro\n\n{wires.BEGIN}\nold\n{wires.END}\n\nAfter\n"
     done = wires.splice(document, text)
     assert done.startswith("Intro") and done.endswith("After\n") and "old" not in done
@@ -215,3 +221,22 @@ def test_script_exits_non_zero_on_an_empty_folder(tmp_path):
     done = subprocess.run([sys.executable, str(wires.ROOT / "benches" / "wires.py"), str(tmp_path)],
                           capture_output=True, text=True)
     assert done.returncode == 1 and "wires table failed" in done.stderr
+
+
+def test_cpu_time_is_read_in_either_form(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("f_low_ghz = 2.000\ncorner 0.7 V, 25.0 C: ngspice CPU time 539 s\n")
+    assert wires.cpu_minutes(log) == pytest.approx(539 / 60)
+    log.write_text("power_mw = 0.794\ncpu_s = 739\n")
+    assert wires.cpu_minutes(log) == pytest.approx(739 / 60)
+    log.write_text("cpu_s = 739\ncpu_s = 12\n")
+    with pytest.raises(wires.TableError):
+        wires.cpu_minutes(log)
+    with pytest.raises(wires.TableError):
+        wires.cpu_minutes(tmp_path / "absent.log")
+
+
+def test_percent_keeps_the_sign_and_drops_it_at_zero():
+    assert wires.percent(0.1234) == "+12.3 %"
+    assert wires.percent(-0.0004) == "0.0 %"
+    assert wires.percent(-0.0006) == "-0.1 %"

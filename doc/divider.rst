@@ -60,7 +60,7 @@ benches/div2_sweep.py keeps R1 at 1200 Ohm and sets R2 for each ratio R1:R2, the
 divider bench's edge search (0.25 GHz resolution, 2 to 10 GHz) and its swing check at 5.5 GHz.
 An unsplit load has R2 of 1 mOhm. The table below comes from the scanned edge search.
 
-.. list-table:: Split-load sweep, R1 = 1200 Ohm, transistors
+.. list-table:: Split-load sweep at 0.15 fF a net, R1 = 1200 Ohm, transistors
    :header-rows: 1
 
    * - corner
@@ -142,6 +142,75 @@ As the hold weakens, the top of the range goes first.
 
 We keep a split, as the specification asks, and choose 4:1. It is the largest split that keeps
 more than twice the 150 mV limit at ss and 125 C (379 mV). 2:1 leaves 260 mV there.
+
+At twice the wire load
+~~~~~~~~~~~~~~~~~~~~~~
+
+``make div2-sweep CWIRE=0.3e-15`` runs the same sweep with 0.3 fF on every net, both corners at once with one
+ngspice each. It took 11.5 minutes of wall time.
+
+.. list-table:: Split-load sweep at 0.3 fF a net, R1 = 1200 Ohm, transistors
+   :header-rows: 1
+
+   * - corner
+     - R1:R2
+     - f_low (GHz)
+     - f_high (GHz)
+     - swing at 5.5 GHz (mV)
+   * - tt, 25 C
+     - unsplit
+     - 2.00
+     - 10.00
+     - 605
+   * - tt, 25 C
+     - 8:1
+     - 2.00
+     - 10.00
+     - 581
+   * - tt, 25 C
+     - 4:1
+     - 2.00
+     - 10.00
+     - 542
+   * - tt, 25 C
+     - 2:1
+     - 2.00
+     - 10.00
+     - 418
+   * - tt, 25 C
+     - 1:1
+     - 2.00
+     - 10.00
+     - 122
+   * - ss, 125 C
+     - unsplit
+     - 2.00
+     - 10.00
+     - 459
+   * - ss, 125 C
+     - 8:1
+     - 2.00
+     - 10.00
+     - 425
+   * - ss, 125 C
+     - 4:1
+     - 2.00
+     - 10.00
+     - 378
+   * - ss, 125 C
+     - 2:1
+     - 2.00
+     - 10.00
+     - 259
+   * - ss, 125 C
+     - 1:1
+     - no division
+     - no division
+     - 0
+
+The edges and the failure at 1:1 are as at 0.15 fF, and no swing moved by more than 2 mV. The chosen 4:1
+split still holds, with 378 mV at ss and 125 C, 2.5 times the 150 mV limit, and 2:1 still leaves only
+259 mV there.
 
 CML2CMOS
 --------

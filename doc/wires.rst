@@ -404,16 +404,15 @@ inputs in phase and ``vctrl`` at ``vdd``/2):
      - 30.1
 
 The edge delay is taken from the 50% point of the reference source, so it includes the 100 Ohm source and
-is only compared between loads. The reset loop slows by 23 to 31% and the set path by 19 to 22%. Every
-node of the reset loop (``rn``, ``rm``, ``rdp``, ``rd``, ``rstb``, ``up1``/``dp1`` and ``uq``/``dq``) is
-driven by devices of one to four fins, whose own capacitance is comparable with 0.15 fF, so each added
-0.15 fF slows every gate of the loop. The node ``rd`` also charges through ``Rrd`` (26 kOhm), and 0.15 fF
-more there adds about 3 ps to the RC share alone.
+is only compared between loads. The reset loop slows by 23 to 31% and the set path by 19 to 22%, so the
+added load acts on every gate and not on one node. Every node of the reset loop (``rn``, ``rm``, ``rdp``,
+``rd``, ``rstb``, ``up1``/``dp1`` and ``uq``/``dq``) is driven by devices of one to four fins. The node ``rd``
+also charges through ``Rrd``, and 0.15 fF more there adds 26 kOhm x 0.15 fF = 3.9 ps to its time constant.
 
 The spread over the corners grows with the load, from 26.0 to 39.2 ps (a ratio of 1.51) at 0.15 fF to 32.1
 to 51.5 ps (1.60) at 0.3 fF. The limits allow exactly 1.6, so lowering ``Rrd`` cannot re-centre the pulse at
-0.3 fF. At the measured 0.4 to 0.5 ps per kOhm, taking ss at 125 C under 40 ps would take ff at -40 C under
-25 ps. We propose a mend that was not run:
+0.3 fF. At 0.4 to 0.5 ps per kOhm, as measured at 0.15 fF (Loop blocks, section PFD), taking ss at 125 C
+under 40 ps would take ff at -40 C under 25 ps. We propose a mend that was not run:
 
 - widen the NAND, the two reset inverters and the flip-flops' reset devices two to three times, so that the
   wire load is a small part of each node,
@@ -533,8 +532,8 @@ At k = 0.8 every mode is still reached. At tt the search would settle on bands 1
 The search would then raise the trim by about 6.5%, some 300 codes at the measured 0.022% a code, and
 that leaves under half of the upper trim range for the drift tracker. At the low end of the range, k = 0.45,
 no mode is reached at tt or ss. At ff and -40 C only 4.0 GHz is, on band 15 with the trim raised, and the
-search sets ``cal_fail`` for the others. Band 0 only moves further below 3.5 GHz as k falls, so the low end is
-never at risk, and the overlap of 48% or more means no gap opens between bands.
+search sets ``cal_fail`` for the others. Band 0 only moves further below 3.9 GHz as k falls, so the low end is
+never at risk, and a common scale leaves the overlap (48% or more) as it is, so no gap opens between bands.
 
 The range would therefore survive an extraction loss down to about k = 0.85 at the slow corner with the trim
 free for tracking, and down to 0.77 with the whole upper trim spent. The tuning range itself is wide enough
@@ -542,5 +541,6 @@ for a smaller spread of k than 0.45 to 0.8. Band 15 at the high edge at ss and 1
 edge at ff and -40 C is 5.870 / 3.688 = 1.59 at 0.3 fF, while the modes and the low-end limit need
 5.0 / 3.9 = 1.28 of it. Any k within a spread of 1.59 / 1.28 = 1.24 to 1 can be placed in the range by moving
 the bank and the fixed current, against 0.8 / 0.45 = 1.78 to 1 for the whole spread. Once the extraction
-factor is known to within about 20%, the bank can be re-centred on it. Until then the range cannot be
-guaranteed below k = 0.77.
+factor is known within that spread, the bank can be re-centred on it. Until then the range cannot be
+guaranteed below k = 0.77. Only each corner's own temperature was run here, so ss at -40 C and ff at 125 C are
+not in these figures.

@@ -5,7 +5,7 @@ JOBS ?= 3
 comma := ,
 
 .PHONY: setup test lint cosim loop ring divider spacing pump model logic reset signoff fits model-ramp model-loop \
-	div2-sweep spacing-200 phase-noise-plot plots wires clean
+	div2-sweep spacing-200 phase-noise-plot plots wires crossings clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -92,6 +92,14 @@ wires:
 	  > $(WIRES)/fit/ff_$$load.txt 2>&1; \
 	done
 	$(PYTHON) benches/wires.py $(WIRES) --doc doc/wires.rst
+
+# CROSSING CORNERS, outside CI
+# Some crossings hold known misses (signoff/pending), so each command runs whatever the one before gave.
+crossings:
+	-signoff sim $(CONFIG) ring divider pump --corner ss --at temp=-40 --out build/crossings/A -j $(JOBS)
+	-signoff sim $(CONFIG) ring divider pump --corner ff --at temp=125 --at vdd=0.665 --out build/crossings/B -j $(JOBS)
+	-signoff sim $(CONFIG) ring divider pump --corner ss --at rscale=0.8 --at cscale=0.8 --out build/crossings/C -j $(JOBS)
+	-signoff sim $(CONFIG) ring divider pump --corner ff --at rscale=1.2 --at cscale=1.2 --out build/crossings/D -j $(JOBS)
 
 # RUN is the folder of a sign-off run, by default the last one
 RUN ?= build/signoff/kobring

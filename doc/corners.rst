@@ -18,8 +18,8 @@ D         passives against fast devices       ``--corner ff --at rscale=1.2 --at
 
 Every other setting is the corner's own (ss is 0.665 V with R and C at 1.2, ff is 0.735 V with R and C at
 0.8, and cwire is 0.15 fF in both). Each bench and crossing was one command,
-``signoff sim signoff/kobring.toml BENCH OPTIONS --out /work/runs/crossings/BENCH-X -j 1``, where X is
-the crossing. Every figure is from transistors (schematic netlists with estimated wire loads), none
+``signoff sim signoff/kobring.toml BENCH OPTIONS -j 1``, where OPTIONS are the crossing's; ``make
+crossings`` runs the three benches at each crossing into build/crossings. Every figure is from transistors (schematic netlists with estimated wire loads), none
 from the model.
 
 Temperature of each figure
@@ -172,8 +172,7 @@ D, 125 C    23.7        39.8          7.1           2.0           2.5
 The step is the DC change of the DAC current for one branch, and the other columns are the
 peak-to-peak DAC current in uA over the named time after the step. Ringing of more than the step
 is overshoot. The hot points keep 2 to 4 uA of slow drift in both forms. Each deck took about 6 s of
-CPU, and the decks, with a copy of the cells for each capacitor form, are in
-``/work/runs/crossings/probe-dac``.
+CPU. These decks of the DAC alone were run by hand and are not kept in the repository.
 
 The fix changes no DC level, so the DAC curve is unchanged. After it we ran the ring bench again at D
 and -40 C and at the three sign-off corners at both ends, at commit ba32421

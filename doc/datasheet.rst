@@ -210,9 +210,10 @@ The results table with its limits and runs is in the README. Block figures are f
 schematic runs with estimated wire loads, and model figures from the loop model fitted to transistor decks at
 the same corner. In short, from the sign-off run of commit 10e533f:
 
-- The ring covers band 0 at the low window edge from 1.84 GHz (ss, -40 C) to 3.685 GHz (ff, -40 C) and band
-  15 at the high edge from 5.975 GHz (ss, 125 C) upward, with at least 48.4% overlap of adjacent bands and a
-  largest trim step of 0.031% (ring bench).
+- The ring covers band 0 at the low window edge from 1.82 GHz (ss, -40 C) to 3.676 GHz (ff, -40 C) and band
+  15 at the high edge from 5.974 GHz (ss, 125 C) upward, with at least 48.3% overlap of adjacent bands and a
+  largest trim step of 0.031% (ring bench at every corner and both ends, commit ba32421, after the trim DAC's
+  regulator got its series resistor).
 - The divider chain divides by two from below 2.0 GHz to above 10.0 GHz at every corner and both temperature
   ends, with at least 379 mV of swing, and below 3.5 GHz its output rate never exceeds 0.897 of its rate at
   3.9 GHz.
@@ -247,6 +248,39 @@ settling deck of a393b8f on the same preset, at ss the whole loop bench of b8fbb
 .. image:: plots/lock_transient_tt.png
 .. image:: plots/lock_transient_ss.png
 .. image:: plots/lock_transient_ff.png
+
+Margins at twice the wire load
+------------------------------
+
+Nothing analog is drawn on ASAP7, so the wire load on every net is doubled from 0.15 to 0.3 fF in place of
+extraction (``make wires`` at commit cbfc0da, transistors, each corner at its own temperature). The margin is
+the distance from the limit as a share of it, worst over tt, ss and ff.
+
+============================  =================  =================
+Row                           Margin at 0.15 fF  Margin at 0.3 fF
+============================  =================  =================
+ring_low_end                  +5.5%              +5.4%
+ring_high_end                 +19.5%             +17.4%
+ring_band_overlap             +44.9%             +52.8%
+trim_step                     +45.0%             +44.6%
+divider_low_edge              +42.9%             +42.9%
+divider_high_edge             +81.8%             +81.8%
+divider_swing                 +152.7%            +152.1%
+divider_no_false_count        +8.4%              +8.4%
+pump_icp_r                    +48.3%             +48.3%
+pump_mismatch                 +28.8%             +28.8%
+pfd_reset_low                 +4.0%              +43.6%
+pfd_reset_high                +2.0%              -28.7% (missed)
+static_offset                 +30.4%             -11.2% (missed)
+bias_settle                   +93.2%             +93.2%
+preset_settle                 +17.2%             +17.2%
+============================  =================  =================
+
+The divider's four rows are held at 0.3 fF and 125 C on every corner in the sign-off. The PFD's reset pulse
+(51.5 ps at ss) and the static offset (+2.78 ps at tt) miss at 0.3 fF and are open in ``signoff/pending``.
+The crossings of the specification's ranges outside the sign-off corners are in ``doc/corners.rst``; three
+of their misses are open there too (DIV2 at ss and 125 C with R at 0.9 or below, the pump current at ss with
+R and C at 0.8, the static offset at ff with R and C at 1.2).
 
 Bench run times
 ---------------
@@ -322,3 +356,5 @@ Limits of this revision
 - The loop model takes the temperature drift of one reference band for every band, which understates the
   drift of the top bands.
 - The logic has not been through the OpenROAD flow yet.
+- At 0.3 fF a net the PFD reset pulse and the static offset miss their project limits, and three crossings
+  of the specification's ranges miss a block row (see Margins at twice the wire load).

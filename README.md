@@ -37,7 +37,11 @@ are estimates from simulated sensitivities and device noise (the kit's model car
 BSIM-CMG's defaults apply). This revision is not signed off: rows not met and parts not built are listed, with
 their reasons, in `signoff/pending`.
 
-That run ended `SIGNOFF FAIL` on one point: the divider bench at ff and 125 °C ran past its 12-minute limit
+The ring rows are from the ring bench run at every corner and both ends at commit ba32421 (`signoff sim
+signoff/kobring.toml ring --corner X`), after the trim DAC's regulator got a series resistor in its Miller
+compensation (see Crossings below), which moved the ring's figures by up to 2%.
+
+The run of 10e533f ended `SIGNOFF FAIL` on one point: the divider bench at ff and 125 °C ran past its 12-minute limit
 while the three model benches shared the cores, after it had measured every row but the last chain point. Its
 figures at that point (2.0 to 10.0 GHz, 416.9 mV, 0.8974) are from the sign-off run of dfc6318, whose divider
 is the same circuit. The divider's limit is now 20 minutes and the model bench's 30, which no whole run has
@@ -45,11 +49,11 @@ checked yet.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Band 0 at the low window edge (`ring_low_end`) | at most 3.9 GHz | 3.685 GHz | ff, −40 °C | transistors, ring bench | met |
-| Band 15 at the high window edge (`ring_high_end`) | at least 5.0 GHz | 5.975 GHz | ss, 125 °C | transistors, ring bench | met |
-| Least overlap of adjacent bands (`ring_band_overlap`) | at least 33.4% | 48.38% | ss, 125 °C | transistors, ring bench | met |
-| Largest trim step (`trim_step`) | at most 0.05% | 0.0306% | ss, −40 °C | transistors, ring bench | met |
-| Ring start after pd falls (`ring_start`, project) | at most 500 ns | 0.186 ns | ss, 125 °C | transistors, ring bench | met |
+| Band 0 at the low window edge (`ring_low_end`) | at most 3.9 GHz | 3.676 GHz | ff, −40 °C | transistors, ring bench of ba32421 | met |
+| Band 15 at the high window edge (`ring_high_end`) | at least 5.0 GHz | 5.974 GHz | ss, 125 °C | transistors, ring bench of ba32421 | met |
+| Least overlap of adjacent bands (`ring_band_overlap`) | at least 33.4% | 48.29% | ss, 125 °C | transistors, ring bench of ba32421 | met |
+| Largest trim step (`trim_step`) | at most 0.05% | 0.0311% | ss, −40 °C | transistors, ring bench of ba32421 | met |
+| Ring start after pd falls (`ring_start`, project) | at most 500 ns | 0.187 ns | ss, 125 °C | transistors, ring bench of ba32421 | met |
 | Divider divides from (`divider_low_edge`) | at most 3.5 GHz | below 2.0 GHz (end of the scan) | every corner, −40 and 125 °C | transistors, divider bench | met |
 | Divider divides up to (`divider_high_edge`) | at least 5.5 GHz | above 10.0 GHz (end of the scan) | every corner, −40 and 125 °C | transistors, divider bench | met |
 | DIV2 swing into its load (`divider_swing`) | at least 150 mV | 379.0 mV | ss, 125 °C | transistors, divider bench | met |
@@ -114,10 +118,51 @@ pump bench's `static_offset_ps` (−1.62, +1.36 and +1.74 ps at tt, ss and ff).
 Three planted faults go with the rows they test: both DIV2 latches clocked in phase
 (`tests/faults/div2_in_phase.patch`) fail `divider_high_edge`, the pump's unit mirror doubled
 (`tests/faults/pump_mirror_doubled.patch`) fails `bandwidth_high` through the fitted model, and the drift
-tracker's sign reversed (`tests/faults/tracker_sign.patch`) fails the logic bench (2 of 17 cases fail with it, among them the tracker case, whose trim falls by 468 codes).
-In the fault runs of the sign-off run of 10e533f the pump fault raised the greatest bandwidth to 35.6 MHz
-(tt) and 32.6 MHz (ss) and the tracker fault gave 2 failures, so both were caught; the DIV2 fault's run had not
-ended when these notes were written, and it was caught in the runs of 9d853f2 and f71d8d8.
+tracker's sign reversed (`tests/faults/tracker_sign.patch`) fails the logic bench (2 of 17 cases fail with it,
+among them the tracker case, whose trim falls by 468 codes). In the CI run of 40267d7 the DIV2 and pump
+faults were caught, but the tracker fault was not: the logic bench printed its two failures and then exited
+with 1, which the sign-off reads as no value. The bench now exits 0 once it has printed its figures, and a
+hand run of it on a copy with the fault applied gave `failures = 2`.
+
+Crossings and doubled wire loads
+--------------------------------
+
+The block benches were also run outside CI at four crossings of the specification's ranges
+(`doc/corners.rst`, `make crossings`): slow and cold, fast and hot at 0.665 V, and R and C at 0.8 against
+slow devices and at 1.2 against fast ones. At ff and −40 °C with R and C at 1.2 the trim DAC's regulator
+rang at about 170 MHz and the band overlap read −3.6%. A 10 kΩ resistor in series with its Miller capacitor
+cured it (overlap 61.7%), and that case is now a project row in CI (`ring_overlap_fast_high_rc`,
+`trim_step_fast_high_rc`). Three misses are not mended and are listed in `signoff/pending` with their
+figures: DIV2 stops dividing at ss and 125 °C with R at 0.9 of nominal or below, the pump's current falls
+15% short at ss and 125 °C with R and C at 0.8, and the static offset reaches +3.6 ps at ff with R and C at
+1.2.
+
+Nothing analog is drawn on ASAP7, so the layout step is stood in for by doubling the wire load on every net
+from 0.15 to 0.3 fF (`doc/wires.rst`, `make wires`, run at cbfc0da, each corner at its own temperature).
+Margins are the distance from the limit as a share of it, worst over the corners:
+
+| Row | Margin at 0.15 fF | Margin at 0.3 fF | Change |
+|---|---|---|---|
+| `ring_low_end` | +5.5% | +5.4% | −0.1% |
+| `ring_high_end` | +19.5% | +17.4% | −2.4% |
+| `ring_band_overlap` | +44.9% | +52.8% | +2.2% |
+| `trim_step` | +45.0% | +44.6% | −0.4% |
+| `divider_low_edge`, `divider_high_edge` | +42.9%, +81.8% (scan ends) | +42.9%, +81.8% | 0 |
+| `divider_swing` | +152.7% | +152.1% | −1.1% |
+| `divider_no_false_count` | +8.4% | +8.4% | 0 |
+| `pump_icp_r`, `pump_mismatch` | +48.3%, +28.8% | +48.3%, +28.8% | 0 |
+| `pfd_reset_low` | +4.0% | +43.6% | +39.6% |
+| `pfd_reset_high` | +2.0% | −28.7% (51.5 ps at ss) | −32.2% |
+| `static_offset` | +30.4% | −11.2% (+2.78 ps at tt) | −46.4% |
+| `bias_settle`, `preset_settle` | +93.2%, +17.2% | +93.2%, +17.2% | 0 |
+
+The divider's four rows hold at 0.3 fF and 125 °C at every corner (swing 413.1, 378.2 and 416.8 mV at tt, ss
+and ff), are held so in CI (`divider_*_wires`), and the 4:1 split of its loads still holds at 0.3 fF
+(`doc/divider.rst`). The PFD's reset pulse and the static offset miss at 0.3 fF: every gate of the reset
+loop drives one to four fins, so the added load lengthens the pulse by 23 to 31%. Both are listed in
+`signoff/pending`. The ring's range at 0.3 fF moves by under 2%; an extracted ring at 0.8 of its schematic
+frequency still reaches every mode with the trim raised, but the range covers a spread of only 1.24:1, not
+the 0.45 to 0.8 seen on other kits (`doc/wires.rst`).
 
 Setting up and running
 ----------------------
@@ -139,7 +184,7 @@ and the tests with
 `make pump` and `make model` run one bench at one corner (`CORNER=ss` picks another), and `make logic` and
 `make reset` run the logic's benches. `make lint` reads the RTL in Verilator and Yosys. `make fits` remakes the
 committed fits that the logic bench runs with, `make model-ramp` runs one thermal ramp of the model
-(`MODE=0`, `1` or `2`), and `make phase-noise-plot` redraws the phase noise by source at tt. `make div2-sweep` records the split-load
+(`MODE=0`, `1` or `2`), and `make phase-noise-plot` redraws the phase noise by source at tt. `make wires` runs the block benches and the fits at both wire loads and writes the tables of `doc/wires.rst`, `make crossings` runs the block benches at the four crossings, and `make div2-sweep` (`CWIRE=0.3e-15` for the doubled load) records the split-load
 sweep, `make spacing-200` the 200-seed phase-spacing run, and `make model-loop` the loop with every block
 behavioural. `make plots` redraws the tuning curves and the lock transients from a sign-off run's folder
 (`RUN=...`).
@@ -151,5 +196,6 @@ Documents
 - `doc/design_review.rst`: the review of the plan and the test that covers each finding.
 - `doc/failures.rst`: design failures met on the way, with cause and fix.
 - `doc/ring.rst`, `doc/divider.rst`, `doc/loopblocks.rst`, `doc/buffers.rst`: block notes.
+- `doc/corners.rst`, `doc/wires.rst`: the crossing corners and the doubled wire loads.
 - `doc/logic.rst`: the control logic, its registers and its co-simulation.
 - `doc/model.rst`, `doc/fit.rst`, `doc/noise.rst`: the loop model, its fit and the noise budget.

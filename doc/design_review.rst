@@ -146,7 +146,9 @@ the runs that cover them:
      - Pump bench figure ``static_offset_ps`` at vctrl 0.35, 0.5 and 0.65 of vdd, project row ``static_offset``
        (at most 2.5 ps) at every corner and both temperature ends; ``lock_typical``. Met in the sign-off run of 9d853f2:
        static offset -1.62 to +1.74 ps over the corners (pump bench), and the settling run at tt ends 0.04 ps
-       off, so ``lock_typical`` is met.
+       off, so ``lock_typical`` is met. Outside the sign-off the offset misses at twice the wire load (+2.78 ps
+       at tt, make wires at cbfc0da) and at ff with R and C at 1.2 (+3.61 ps, crossing run of 3819d2a), both
+       open in ``signoff/pending``.
    * - RV-2
      - Band 0 at the low window edge reads 3.903 GHz at ff and 125 C (limit 3.9 GHz), and ff at -40 C was
        never measured.

@@ -351,3 +351,37 @@ Impulse sensitivity from one ring
    After its start the ring's phase wandered by about 10 ps, which buried the phase shifts of small charge
    kicks. The transient now holds the kicked ring and an untouched twin, and the shifts are read from the
    difference of their edges.
+
+Corners and wire loads
+----------------------
+
+Trim DAC regulator rang at ff with high R and C
+   At ff and -40 C with R and C at 1.2 of nominal the ring bench read a band overlap of -3.6% and gave no trim
+   step. The trim DAC's regulator rang with a period of about 6 ns: its sum node swung 0.14 to 0.33 V and the
+   ring current 0.9 to 1.85 mA, so the bands and the gain step were read at random points of the swing. A
+   deck of the DAC alone showed it, and doubling the Miller capacitor did not help, which pointed at the
+   capacitor's zero. A 10 kOhm resistor (scaled with R) in series with the 300 fF damped it at every point
+   checked, and the overlap there is 61.7%. The resistor moved the sign-off figures of the ring by up to 2%.
+
+DIV2 stops at low R on slow devices (open)
+   At ss and 125 C with R at 0.9 of nominal or below, DIV2 does not divide. Its latch loads carry the
+   resistor spread, while its tails follow nbias, which has none, so the latch gain falls with R. A tail
+   current that follows 1/R has not been made.
+
+Pump current short at ss with low R and C (open)
+   At ss and 125 C with R and C at 0.8, Icp times R over vdd is 15% under its tt value. The V/R reference
+   holds within 1 mV, but the pump mirror gives 80% of five times its reference at 1.5 times the ss corner's
+   current on 0.665 V, most likely from devices out of headroom. Not mended.
+
+Static offset at ff with high R and C (open)
+   With R and C at 1.2 at ff, the offset reaches +3.61 ps (-40 C) and -2.94 ps (125 C). Icp falls with 1/R
+   while the charge injected at each switching edge is set by the fast devices, which explains a 1.46-fold
+   rise; about 1 ps is not run down.
+
+PFD reset pulse and static offset at twice the wire load (open)
+   At 0.3 fF a net the reset pulse grows by 23 to 31% and reads 51.5 ps at ss, against at most 40 ps. Every
+   node of the reset loop is driven by devices of one to four fins, and at 0.15 fF the pulse already spans
+   26.0 to 39.2 ps, so lowering the reset resistor alone would take ff under 25 ps. The reset path must be
+   widened and more of the pulse put in its RC. The static offset at -40 C and 0.35 of vdd moves by up to
+   1.46 ps and reads +2.78 ps at tt; the longer pulse explains about 0.2 ps of it, and the complement drivers
+   are the likely cause.

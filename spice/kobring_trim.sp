@@ -18,11 +18,7 @@ NdioA dioA dioA vss vss nmos_lvt l=80n nfin=1
 NmirA firstA dioA vss vss nmos_lvt l=80n nfin=1
 NsecA outA firstA vss vss nmos_lvt l=80n nfin=8
 NldA outA pref vdd vdd pmos_lvt l=40n nfin=1
-* The compensation capacitor has a 10 kOhm resistor in series to move the zero of the second stage
-* into the left half-plane. Without it the loop oscillated at about 170 MHz at ff, -40 C with R and C
-* at 1.2, and the DAC current swung by about 0.4 mA peak to peak.
-RzeroA outA zeroA {10e3*rscale}
-CcompA zeroA firstA {300e-15*cscale}
+CcompA outA firstA {300e-15*cscale}
 Nsource sum outA vdd vdd pmos_lvt l=80n nfin=16
 
 * POWER-DOWN
@@ -132,7 +128,6 @@ CwtailA tailA vss {cwire}
 CwoutA outA vss {cwire}
 CwdioA dioA vss {cwire}
 CwfirstA firstA vss {cwire}
-CwzeroA zeroA vss {cwire}
 Cwsum sum vss {cwire}
 Cwtbase tbase vss {cwire}
 Cwawake awake vss {cwire}

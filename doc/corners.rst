@@ -145,12 +145,12 @@ showed the DAC's sum node swinging from 0.14 to 0.33 V around vset (0.237 V), wh
 and the V-to-I gate held still. The sum-node regulator of the trim DAC oscillated.
 
 We reproduced this in a deck of the DAC alone, with its bias, the code at 512 and iout held at 0.42 to
-0.45 V. One thermometer branch is switched on at 2 ns and off again at 14 ns. At D and -40 C the ringing
-grew to 324 uA peak to peak 8 to 12 ns after the step and to 530 uA after the second step, and at the ff
-sign-off corner at -40 C it overshot by twice the step and decayed within about 8 ns. Doubling the
-Miller capacitor to 600 fF did not damp it, which points at the zero that the Miller capacitor forms
-with the second stage rather than at the dominant pole. A 10 kOhm resistor (x ``rscale``) in series with
-the 300 fF capacitor cured it at every point:
+0.45 V. One thermometer branch is switched on at 2 ns and off again at 14 ns. At D and -40 C the ringing grew
+to 324 uA peak to peak 8 to 12 ns after the step and to 530 uA after the second step, and at the ff
+sign-off corner at -40 C it overshot by twice the step and decayed within about 8 ns. Doubling the Miller capacitor to 600 fF did not damp it,
+which points at the zero that the Miller capacitor forms with the second stage rather than at the
+dominant pole. A 10 kOhm resistor (x ``rscale``) in series with the 300 fF capacitor cured it at every
+point:
 
 ==========  ==========  ============  ============  ============  ============
 Point       Step (uA)   1-4 ns,       1-4 ns,       8-12 ns,      8-12 ns,

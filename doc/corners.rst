@@ -47,9 +47,9 @@ per-end prints.
 Ring
 ~~~~
 
-Frequencies are in GHz, overlap and trim step in %, and start-up in ns. Every column is from before
-the trim DAC fix described below. Only D at -40 C was run again after it, and the fix moved the
-sign-off figures by up to 2 %.
+Frequencies are in GHz, overlap and trim step in %, and start-up in ns. Every column is of the trim
+DAC without a resistor in its compensation, which is the DAC of this revision (the fix tried below was
+taken out again).
 
 =================  ================  ==========  ==========  ==========  ==========  ============  ==========
 Row                Limit             A, -40 C    B, 125 C    C, -40 C    C, 125 C    D, -40 C      D, 125 C
@@ -204,6 +204,14 @@ ss and -40 C run the change is largest in the first segments, band 15 down to 12
 and is nil at vmid at the end of the run. The old DAC was still ringing after start-up and after the step
 to vhi, so the earlier sign-off figures of those segments carried part of that ringing.
 
+The fix was taken out again. With it, the loop bench's ten-cycle transistor check at tt (CI run of
+5ffe7e2) went from -20.49 ps to +2.11 ps, still rising by about 1 ps a cycle at its end, and failed its
+correction check, so ``lock_typical`` read 0. Without it the same check ends at -2.25 ps. The preset
+measures the ring's frequency 2 to 6 ns after the operating point, and a regulator that settles more
+slowly from there likely leaves the ring at another frequency during the 40 ns check, as the supply filters
+did before (Random jitter over its budget, in the failure notes). The cure needs a compensation that damps
+the ringing without a slow tail, checked with the loop bench, and has not been made.
+
 Divider at C and 125 C
 ----------------------
 
@@ -281,8 +289,9 @@ Open items
   currents differ by 3.84 %. Not mended.
 * At ff with R and C at 1.2 the static offset reaches +3.61 ps at -40 C and -2.94 ps at 125 C. Not
   mended.
-* The trim DAC's series resistor has been checked by the ring bench and the DAC deck above. The loop,
-  model and spacing benches have not been run with it.
+* The trim DAC's regulator rings at ff and -40 C with R and C at 1.2 (band overlap -3.63 %, no trim step).
+  A series resistor in its compensation cured it in the ring bench but broke the loop bench's transistor
+  check at tt, so it was taken out and the case is open.
 * Crossing A adds no point that the sign-off does not already run for the ring and the divider. For the
   pump, the bench's own pair of temperatures means that crossings A and B also run ss at 125 C and ff at
   0.665 V and -40 C, and both passed.

@@ -210,10 +210,9 @@ The results table with its limits and runs is in the README. Block figures are f
 schematic runs with estimated wire loads, and model figures from the loop model fitted to transistor decks at
 the same corner. In short, from the sign-off run of commit 10e533f:
 
-- The ring covers band 0 at the low window edge from 1.82 GHz (ss, -40 C) to 3.676 GHz (ff, -40 C) and band
-  15 at the high edge from 5.974 GHz (ss, 125 C) upward, with at least 48.3% overlap of adjacent bands and a
-  largest trim step of 0.031% (ring bench at every corner and both ends, commit ba32421, after the trim DAC's
-  regulator got its series resistor).
+- The ring covers band 0 at the low window edge from 1.84 GHz (ss, -40 C) to 3.685 GHz (ff, -40 C) and band
+  15 at the high edge from 5.975 GHz (ss, 125 C) upward, with at least 48.4% overlap of adjacent bands and a
+  largest trim step of 0.031% (ring bench).
 - The divider chain divides by two from below 2.0 GHz to above 10.0 GHz at every corner and both temperature
   ends, with at least 379 mV of swing, and below 3.5 GHz its output rate never exceeds 0.897 of its rate at
   3.9 GHz.
@@ -280,7 +279,8 @@ The divider's four rows are held at 0.3 fF and 125 C on every corner in the sign
 (51.5 ps at ss) and the static offset (+2.78 ps at tt) miss at 0.3 fF and are open in ``signoff/pending``.
 The crossings of the specification's ranges outside the sign-off corners are in ``doc/corners.rst``; three
 of their misses are open there too (DIV2 at ss and 125 C with R at 0.9 or below, the pump current at ss with
-R and C at 0.8, the static offset at ff with R and C at 1.2).
+R and C at 0.8, the static offset at ff with R and C at 1.2), and a fourth, the trim DAC's regulator ringing
+at ff and -40 C with R and C at 1.2, had a cure that broke the loop bench's transistor check and was taken out.
 
 Bench run times
 ---------------
@@ -356,5 +356,5 @@ Limits of this revision
 - The loop model takes the temperature drift of one reference band for every band, which understates the
   drift of the top bands.
 - The logic has not been through the OpenROAD flow yet.
-- At 0.3 fF a net the PFD reset pulse and the static offset miss their project limits, and three crossings
+- At 0.3 fF a net the PFD reset pulse and the static offset miss their project limits, and four crossings
   of the specification's ranges miss a block row (see Margins at twice the wire load).

@@ -355,13 +355,17 @@ Impulse sensitivity from one ring
 Corners and wire loads
 ----------------------
 
-Trim DAC regulator rang at ff with high R and C
+Trim DAC regulator rang at ff with high R and C (open)
    At ff and -40 C with R and C at 1.2 of nominal the ring bench read a band overlap of -3.6% and gave no trim
    step. The trim DAC's regulator rang with a period of about 6 ns: its sum node swung 0.14 to 0.33 V and the
    ring current 0.9 to 1.85 mA, so the bands and the gain step were read at random points of the swing. A
    deck of the DAC alone showed it, and doubling the Miller capacitor did not help, which pointed at the
    capacitor's zero. A 10 kOhm resistor (scaled with R) in series with the 300 fF damped it at every point
-   checked, and the overlap there is 61.7%. The resistor moved the sign-off figures of the ring by up to 2%.
+   checked, and the overlap there became 61.7%. With it, though, the loop bench's ten-cycle transistor check
+   at tt drifted from -20.5 to +2.1 ps, still rising at its end, and failed its correction check, the same
+   symptom as the supply filters. The preset reads the ring's frequency 2 to 6 ns after the operating point,
+   and a regulator that settles more slowly from there leaves the ring elsewhere during the check. The
+   resistor was taken out again, and the case is open.
 
 DIV2 stops at low R on slow devices (open)
    At ss and 125 C with R at 0.9 of nominal or below, DIV2 does not divide. Its latch loads carry the

@@ -59,8 +59,8 @@ Fine trim
 
 The trim DAC takes its reference from nbias: 5 uA through a 30 kOhm resistor sets vset, 0.15 V
 at tt. A two-stage amplifier holds the sum node at vset by driving the pmos that sources the DAC
-current. Its Miller capacitor (300 fF) has 10 kOhm in series, because without it the loop oscillated
-at about 170 MHz at ff and -40 C with R and C at 1.2 (Crossing corners, section Ring). Four branches (37.5 kOhm) are always on, the 31 thermometer branches are 150 kOhm each,
+current, compensated by a 300 fF Miller capacitor. At ff and -40 C with R and C at 1.2 this loop rings
+at about 170 MHz (Crossing corners, section Ring), which is open. Four branches (37.5 kOhm) are always on, the 31 thermometer branches are 150 kOhm each,
 and the five binary bits are binary-weighted resistors from 300 kOhm to 4.8 MOhm. Every branch
 returns to vss through an rvt switch at l=40n whose on-resistance is under 1% of the branch. A
 copy of the sum-node pmos, 20 times wider, drives iout into vring.

@@ -322,10 +322,6 @@ loads).
 
 .. End of the tables written by benches/wires.py
 
-These tables were made before the trim DAC's regulator got its series resistor (see the crossing corners),
-which moved the ring's figures at 0.15 fF by up to 2.0% (band 15 at ff and -40 C), and they have not been
-made again since. The divider and the pump do not contain the trim DAC.
-
 Every row of the ring and the divider holds at 0.3 fF at every corner, and so do the pump's current, mismatch
 and settling rows. Two PFD rows miss:
 

@@ -37,10 +37,6 @@ are estimates from simulated sensitivities and device noise (the kit's model car
 BSIM-CMG's defaults apply). This revision is not signed off: rows not met and parts not built are listed, with
 their reasons, in `signoff/pending`.
 
-The ring rows are from the ring bench run at every corner and both ends at commit ba32421 (`signoff sim
-signoff/kobring.toml ring --corner X`), after the trim DAC's regulator got a series resistor in its Miller
-compensation (see Crossings below), which moved the ring's figures by up to 2%.
-
 The run of 10e533f ended `SIGNOFF FAIL` on one point: the divider bench at ff and 125 °C ran past its 12-minute limit
 while the three model benches shared the cores, after it had measured every row but the last chain point. Its
 figures at that point (2.0 to 10.0 GHz, 416.9 mV, 0.8974) are from the sign-off run of dfc6318, whose divider
@@ -49,11 +45,11 @@ checked yet.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| Band 0 at the low window edge (`ring_low_end`) | at most 3.9 GHz | 3.676 GHz | ff, −40 °C | transistors, ring bench of ba32421 | met |
-| Band 15 at the high window edge (`ring_high_end`) | at least 5.0 GHz | 5.974 GHz | ss, 125 °C | transistors, ring bench of ba32421 | met |
-| Least overlap of adjacent bands (`ring_band_overlap`) | at least 33.4% | 48.29% | ss, 125 °C | transistors, ring bench of ba32421 | met |
-| Largest trim step (`trim_step`) | at most 0.05% | 0.0311% | ss, −40 °C | transistors, ring bench of ba32421 | met |
-| Ring start after pd falls (`ring_start`, project) | at most 500 ns | 0.187 ns | ss, 125 °C | transistors, ring bench of ba32421 | met |
+| Band 0 at the low window edge (`ring_low_end`) | at most 3.9 GHz | 3.685 GHz | ff, −40 °C | transistors, ring bench | met |
+| Band 15 at the high window edge (`ring_high_end`) | at least 5.0 GHz | 5.975 GHz | ss, 125 °C | transistors, ring bench | met |
+| Least overlap of adjacent bands (`ring_band_overlap`) | at least 33.4% | 48.38% | ss, 125 °C | transistors, ring bench | met |
+| Largest trim step (`trim_step`) | at most 0.05% | 0.0306% | ss, −40 °C | transistors, ring bench | met |
+| Ring start after pd falls (`ring_start`, project) | at most 500 ns | 0.186 ns | ss, 125 °C | transistors, ring bench | met |
 | Divider divides from (`divider_low_edge`) | at most 3.5 GHz | below 2.0 GHz (end of the scan) | every corner, −40 and 125 °C | transistors, divider bench | met |
 | Divider divides up to (`divider_high_edge`) | at least 5.5 GHz | above 10.0 GHz (end of the scan) | every corner, −40 and 125 °C | transistors, divider bench | met |
 | DIV2 swing into its load (`divider_swing`) | at least 150 mV | 379.0 mV | ss, 125 °C | transistors, divider bench | met |
@@ -129,13 +125,13 @@ Crossings and doubled wire loads
 
 The block benches were also run outside CI at four crossings of the specification's ranges
 (`doc/corners.rst`, `make crossings`): slow and cold, fast and hot at 0.665 V, and R and C at 0.8 against
-slow devices and at 1.2 against fast ones. At ff and −40 °C with R and C at 1.2 the trim DAC's regulator
-rang at about 170 MHz and the band overlap read −3.6%. A 10 kΩ resistor in series with its Miller capacitor
-cured it (overlap 61.7%), and that case is now a project row in CI (`ring_overlap_fast_high_rc`,
-`trim_step_fast_high_rc`). Three misses are not mended and are listed in `signoff/pending` with their
-figures: DIV2 stops dividing at ss and 125 °C with R at 0.9 of nominal or below, the pump's current falls
-15% short at ss and 125 °C with R and C at 0.8, and the static offset reaches +3.6 ps at ff with R and C at
-1.2.
+slow devices and at 1.2 against fast ones. Four misses are not mended and are listed in `signoff/pending`
+with their figures. At ff and −40 °C with R and C at 1.2 the trim DAC's regulator rings at about 170 MHz
+and the band overlap reads −3.6%; a 10 kΩ resistor in series with its Miller capacitor cured that in the
+ring bench (overlap 61.7%), but with it the loop bench's transistor check at tt drifted past zero and
+failed its sign check (CI run of 5ffe7e2), so it was taken out again. DIV2 stops dividing at ss and
+125 °C with R at 0.9 of nominal or below, the pump's current falls 15% short at ss and 125 °C with R and C
+at 0.8, and the static offset reaches +3.6 ps at ff with R and C at 1.2.
 
 Nothing analog is drawn on ASAP7, so the layout step is stood in for by doubling the wire load on every net
 from 0.15 to 0.3 fF (`doc/wires.rst`, `make wires`, run at cbfc0da, each corner at its own temperature).

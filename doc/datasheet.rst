@@ -208,7 +208,7 @@ Results
 
 The results table with its limits and runs is in the README. Block figures are from transistor-level
 schematic runs with estimated wire loads, and model figures from the loop model fitted to transistor decks at
-the same corner. In short, from the sign-off run of commit 10e533f:
+the same corner. In short, from the sign-off run of commit a0c22ab (whose circuits are those of the run of 10e533f that the bench times below come from):
 
 - The ring covers band 0 at the low window edge from 1.84 GHz (ss, -40 C) to 3.685 GHz (ff, -40 C) and band
   15 at the high edge from 5.975 GHz (ss, 125 C) upward, with at least 48.4% overlap of adjacent bands and a
@@ -221,9 +221,9 @@ the same corner. In short, from the sign-off run of commit 10e533f:
   the bias settles within 34 ns of pd falling and the filter preset within 414 ns.
 - The whole IP draws 2.20 mW at tt in the 5.0 GHz mode in lock (ten-cycle transistor check of the loop
   bench).
-- The loop locks on transistors at tt, ss and ff in the specification's two-run form (sign-off run of 10e533f).
-  With the loop model's oscillator and dividers in the settling run (settling deck of a393b8f on the same
-  presets) the settling run agrees with the transistor check within 7.7, 17.1 and 5.4% of the 20 ps step.
+- The loop locks on transistors at tt, ss and ff in the specification's two-run form, and the settling run,
+  on the loop model's oscillator and dividers, agrees with the transistor check within 7.8, 17.2 and 5.4% of
+  the 20 ps step (sign-off run of a0c22ab).
 - Model (model bench, fitted at each corner): closed-loop bandwidth 5.76 MHz (ff, 4.0 GHz mode, R and C at 0.8
   of nominal, Kvco at 125 C) to 15.26 MHz (ss, 5.0 GHz mode), peaking at most 0.88 dB, cold start to lock
   within 4.33, 4.76 and 3.47 us at tt, ss and ff in the worst mode, lock held through the -40 to 125 to -40 C
@@ -241,8 +241,7 @@ the same corner. In short, from the sign-off run of commit 10e533f:
 
 .. image:: plots/phase_noise.png
 
-Lock transients at tt, ss and ff (at tt and ff the transistor check of the sign-off run of 10e533f and the
-settling deck of a393b8f on the same preset, at ss the whole loop bench of b8fbbc5):
+Lock transients at tt, ss and ff (loop bench of the sign-off run of a0c22ab):
 
 .. image:: plots/lock_transient_tt.png
 .. image:: plots/lock_transient_ss.png

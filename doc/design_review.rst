@@ -188,8 +188,7 @@ the runs that cover them:
        0 to 20 ps of error (0.66 to 0.74 of the ideal at ff, tt and ss), and the least bandwidth is 5.76 MHz at ff
        in the 4.0 GHz mode, a 15% margin (sign-off run of 10e533f), so the pump unit was not raised. ``model_agreement`` compares the
        loop bench's settling run, on the loop model's oscillator and dividers fitted to the preset at that
-       corner, with the transistor check (7.7, 17.1 and 5.4% at tt, ss and ff, settling deck of a393b8f on the
-       presets of the sign-off run of 10e533f).
+       corner, with the transistor check (7.8, 17.2 and 5.4% at tt, ss and ff, sign-off run of a0c22ab).
    * - RV-6
      - The trim LSB is 0.015 to 0.019% and the ring drifts 715 to 818 ppm/C at fixed codes, so one LSB every
        34 cycles only just keeps pace with the thermal ramp.

@@ -28,7 +28,7 @@ the transistor blocks, which closed the loop before the transistors did, are als
 Results
 -------
 
-The table gives the worst figure of the sign-off run of commit 10e533f (`signoff run signoff/kobring.toml`, as
+The table gives the worst figure of the sign-off run of commit a0c22ab (`signoff run signoff/kobring.toml`, as
 `.ci/run` runs it, on a clean clone with an empty HOME). It covers the corners tt (0.70 V, 25 °C), ss (0.665 V,
 125 °C, R and C +20%) and ff (0.735 V, −40 °C, R and C −20%), each block row at −40 and 125 °C. Block figures come
 from transistor-level schematic runs with estimated wire loads (0.15 fF a net). Model figures come from the loop
@@ -37,11 +37,8 @@ are estimates from simulated sensitivities and device noise (the kit's model car
 BSIM-CMG's defaults apply). This revision is not signed off: rows not met and parts not built are listed, with
 their reasons, in `signoff/pending`.
 
-The run of 10e533f ended `SIGNOFF FAIL` on one point: the divider bench at ff and 125 °C ran past its 12-minute limit
-while the three model benches shared the cores, after it had measured every row but the last chain point. Its
-figures at that point (2.0 to 10.0 GHz, 416.9 mV, 0.8974) are from the sign-off run of dfc6318, whose divider
-is the same circuit. The divider's limit is now 20 minutes and the model bench's 30, which no whole run has
-checked yet.
+That run's spec rows took 71.5 minutes on 8 cores (loop bench 46 to 59 minutes a corner), over the 60 that
+the plan allows, which is listed in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -53,7 +50,8 @@ checked yet.
 | Divider divides from (`divider_low_edge`) | at most 3.5 GHz | below 2.0 GHz (end of the scan) | every corner, −40 and 125 °C | transistors, divider bench | met |
 | Divider divides up to (`divider_high_edge`) | at least 5.5 GHz | above 10.0 GHz (end of the scan) | every corner, −40 and 125 °C | transistors, divider bench | met |
 | DIV2 swing into its load (`divider_swing`) | at least 150 mV | 379.0 mV | ss, 125 °C | transistors, divider bench | met |
-| Chain rate below 3.5 GHz over its rate at 3.9 GHz (`divider_no_false_count`) | at most 0.98 | 0.8974 | ff and tt | transistors, divider bench | met |
+| Chain rate below 3.5 GHz over its rate at 3.9 GHz (`divider_no_false_count`) | at most 0.98 | 0.8974 | ff, 125 °C | transistors, divider bench | met |
+| Divider rows at twice the wire load, 125 °C (`divider_*_wires`, project) | as the four rows above | 2.0 to 10.0 GHz, 378.2 mV, 0.8974 | every corner, 0.3 fF a net | transistors, divider bench | met |
 | Static phase offset of PFD and pump (`static_offset`, project) | ±2.5 ps | +1.74 ps | ff | transistors, pump bench | met |
 | Icp·R over vdd, departure from tt 25 °C (`pump_icp_r`, project) | ±7% | −3.62% | ss | transistors, pump bench | met |
 | Pump up/down mismatch across the window (`pump_mismatch`, project) | at most 3% | 2.14% | ss | transistors, pump bench | met |
@@ -64,7 +62,7 @@ checked yet.
 | Power of the IP in lock, 5.0 GHz mode (`power`) | at most 20 mW | 2.20 mW | tt | transistors, loop bench (ten-cycle check) | met |
 | Lock on transistors at tt (`lock_typical`) | locked | 1 | tt | transistors, loop bench in the two-run form | met |
 | Lock on transistors at every corner (`lock_every_corner`) | locked | 1 at tt, ss and ff | every corner | transistors, loop bench in the two-run form | met |
-| Model against transistors on the 20 ps step (`model_agreement`) | at most 20% | 17.0% | ss | loop bench, settling run (loop model's oscillator and dividers) against the transistor check; 17.2% in the loop bench of b8fbbc5 at ss | met |
+| Model against transistors on the 20 ps step (`model_agreement`) | at most 20% | 17.2% | ss | loop bench, settling run (loop model's oscillator and dividers) against the transistor check | met |
 | Least closed-loop bandwidth (`bandwidth_low`) | at least 5 MHz | 5.76 MHz | ff, 4.0 GHz mode, R and C at 0.8 of nominal, Kvco at 125 °C | model, model bench | met |
 | Greatest closed-loop bandwidth (`bandwidth_high`) | at most 20 MHz | 15.26 MHz | ss, 5.0 GHz mode, R at 1.0 and C at 1.2 of nominal, Kvco at −40 °C | model, model bench | met |
 | Jitter-transfer peaking (`peaking`) | at most 1.5 dB | 0.88 dB | ff, 4.0 GHz mode, R and C at 0.8 of nominal, Kvco at 125 °C | model, model bench | met |
@@ -91,17 +89,13 @@ reference cycles of the whole IP on transistors then start in lock with the refe
 a settling run of 250 ns keeps the bias, PFD, pump, filter and comparators on transistors around the loop
 model's oscillator (`model/loop_vco.va`) and XSPICE dividers, fitted to the preset at that corner (frequency
 and gain at the preset's band and trim, feedback edge rise time, and a start that puts its feedback edge on
-the preset's). The check and the settling run go side by side. The preset and the check below are from the
-sign-off run of 10e533f, whose circuits are those of this revision, and the settling run from the loop
-bench's settling deck of a393b8f run by hand on the same preset. At ss the whole loop bench of b8fbbc5 was
-also run (`signoff sim signoff/kobring.toml loop --corner ss`): it found the same preset and check, and its
-settling run gives the row below.
+the preset's). The check and the settling run go side by side. In the sign-off run of a0c22ab:
 
-| Corner | Band, vctrl | Check starts at | Check ends at | Settled error, spread | Agreement | CPU, wall of the 10e533f bench (min) |
+| Corner | Band, vctrl | Check starts at | Check ends at | Settled error, spread | Agreement | CPU, wall (min) |
 |---|---|---|---|---|---|---|
-| tt | 11, 0.3349 V | −20.54 ps | −2.25 ps | +0.13 ps, 0.06 ps | 7.7% | 49.5, 45.5 |
-| ss | 14, 0.3254 V | −18.66 ps | +0.20 ps | +2.03 ps, 0.37 ps | 17.2% | 45.8, 42.4 (whole bench of b8fbbc5) |
-| ff | 6, 0.3327 V | −19.18 ps | −0.29 ps | +1.09 ps, 0.17 ps | 5.4% | 60.5, 57.0 |
+| tt | 11, 0.3349 V | −20.54 ps | −2.25 ps | +0.13 ps, 0.06 ps | 7.8% | 51.1, 46.1 |
+| ss | 14, 0.3254 V | −18.66 ps | +0.20 ps | +2.03 ps, 0.37 ps | 17.2% | 48.2, 50.7 |
+| ff | 6, 0.3327 V | −19.18 ps | −0.29 ps | +1.09 ps, 0.17 ps | 5.4% | 63.5, 58.6 |
 
 Every check counted exactly one feedback edge a reference cycle and moved vctrl against the error. The
 check starts within 1.4 ps of the intended −20 ps. The static offset that the settling run ends on follows the

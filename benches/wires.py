@@ -46,7 +46,8 @@ def limits(paths):
         with open(path, "rb") as stream:
             config = tomllib.load(stream)
         for row in config.get("spec", []):
-            if row["figure"].split(".")[0] in BENCHES and not row.get("stretch"):
+            # rows that fix cwire in their own `at` are the doubled-load copies, which the hot table shows
+            if row["figure"].split(".")[0] in BENCHES and not row.get("stretch") and "cwire" not in row.get("at", {}):
                 found[row["name"]] = (row["figure"], row.get("min"), row.get("max"), row.get("unit", ""))
     if not found:
         raise TableError(f"no row of {', '.join(BENCHES)} in {', '.join(map(str, paths))}")

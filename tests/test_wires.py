@@ -240,3 +240,11 @@ def test_percent_keeps_the_sign_and_drops_it_at_zero():
     assert wires.percent(0.1234) == "+12.3 %"
     assert wires.percent(-0.0004) == "0.0 %"
     assert wires.percent(-0.0006) == "-0.1 %"
+
+
+def test_rows_that_fix_the_wire_load_are_left_out(tmp_path):
+    path = tmp_path / "rows.toml"
+    path.write_text('[[spec]]\nname = "divider_swing"\nfigure = "divider.swing_mv"\nmin = 150\n\n'
+                    '[[spec]]\nname = "divider_swing_wires"\nfigure = "divider.swing_mv"\nmin = 150\n'
+                    'at = { temp = [125], cwire = [0.3e-15] }\n')
+    assert list(wires.limits([path])) == ["divider_swing"]

@@ -1,6 +1,5 @@
 """Divider chain bench: tap, DIV2, CML2CMOS and counter on transistors."""
 
-import resource
 import sys
 from pathlib import Path
 
@@ -390,8 +389,7 @@ def main():
     print(f"f_high_ghz = {f_high:.3f}")
     print(f"swing_mv = {1e3 * swing:.1f}")
     print(f"low_rate_ratio = {ratio:.4f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"corner {vdd} V, {temp} C: ngspice CPU time {used.ru_utime + used.ru_stime:.0f} s")
+    print(f"corner {vdd} V, {temp} C: ngspice CPU time {ngspice.cpu_seconds():.0f} s")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@ import argparse
 import json
 import os
 import re
-import resource
 import sys
 import time as time_module
 from concurrent.futures import ThreadPoolExecutor
@@ -139,16 +138,11 @@ def corner_values(header):
     return values
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 # CHARACTERISATION
 def characterise(folder=None):
     """Run the block decks at the corner in up to WORKERS folders under folder and return the fit as a dict,
     with the run's CPU and wall time and the measured points under "record" (not part of the fit)."""
-    began, spent = time_module.monotonic(), cpu_seconds()
+    began, spent = time_module.monotonic(), ngspice.cpu_seconds()
     where, header, netlist = ngspice.environment()
     folder = Path(folder or where)
     corner = corner_values(header)
@@ -205,7 +199,7 @@ def characterise(folder=None):
         "filter": fitting.filter_values(corner["rscale"], corner["cscale"]),
     }
     fitting.check(fit)
-    fit["record"] = {"cpu_s": cpu_seconds() - spent, "wall_s": time_module.monotonic() - began,
+    fit["record"] = {"cpu_s": ngspice.cpu_seconds() - spent, "wall_s": time_module.monotonic() - began,
                      "bands_bare_hz": [bare.result()[band] for band in range(fitting.BANDS)],
                      "bands_loaded_hz": {str(band): value for band, value in loaded.result().items()},
                      "points_bare_hz": found, "skews_s": list(SKEWS),

@@ -2,7 +2,6 @@
 
 import argparse
 import os
-import resource
 import sys
 import time as time_module
 from concurrent.futures import ProcessPoolExecutor
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from kobring import model  # noqa: E402
+from kobring import model, ngspice  # noqa: E402
 
 LOCK_LIMIT = 8e-6
 WORKERS = 3
@@ -250,8 +249,7 @@ def main():
         failures += not found["ok"]
         print(f"{found['name']:22s} {'pass' if found['ok'] else 'FAIL'}  {found['figure']} {found['value']:.4g}"
               f"  ({found['note']})")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"CPU time {cpu.ru_utime + cpu.ru_stime:.0f} s, wall {time_module.time() - started:.0f} s")
+    print(f"CPU time {ngspice.cpu_seconds():.0f} s, wall {time_module.time() - started:.0f} s")
     print(f"failures = {failures}")
     print(f"cases = {len(results)}")
     # The figures are printed, so the row's limit judges them; a non-zero exit would hide a

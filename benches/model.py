@@ -3,7 +3,6 @@
 import argparse
 import json
 import math
-import resource
 import sys
 import time as time_module
 from concurrent.futures import ThreadPoolExecutor
@@ -20,8 +19,7 @@ SETTLED_ERROR = 5e-12             # a cold start counts only if the phase error 
 
 
 def cpu_minutes():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (used.ru_utime + used.ru_stime) / 60
+    return ngspice.cpu_seconds() / 60
 
 
 def lock_time(starts):

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import os
-import resource
 import sys
 from pathlib import Path
 
@@ -565,8 +564,7 @@ def main():
     print(f"reset_at_offset_ps = {farthest_from_centre(locked_resets, *RESET_RANGE) * 1e12:.1f}")
     print(f"pfd_gain_pct = {min(gains):.1f}")
     print(f"static_offset_ps = {max(offsets.values(), key=abs) * 1e12:.2f}")
-    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
-    print(f"cpu_s = {sum(one.ru_utime + one.ru_stime for one in used):.0f}")
+    print(f"cpu_s = {ngspice.cpu_seconds(own=True):.0f}")
 
     # ROW FIGURES AT EACH END
     # The rows take the worst of both ends, and these tell the ends apart. The decks set their own temperatures,

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -117,6 +118,12 @@ def with_shorter_steps(steps, attempt, name):
 
 def _step_label(step):
     return "the default step" if step is None else f"a {step * 1e12:g} ps step"
+
+
+def cpu_seconds(own=False):
+    """CPU of the runs this process has started and waited for, and with own its own CPU as well."""
+    who = (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF) if own else (resource.RUSAGE_CHILDREN,)
+    return sum(used.ru_utime + used.ru_stime for used in map(resource.getrusage, who))
 
 
 def read_table(path, columns):

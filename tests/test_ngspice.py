@@ -1,3 +1,6 @@
+import subprocess
+import sys
+
 import numpy as np
 import pytest
 
@@ -66,3 +69,11 @@ def test_shorter_steps_raise_other_errors_and_the_last_stall():
         ngspice.with_shorter_steps((None, 3e-12, 2e-12), stall, "deck")
     with pytest.raises(ValueError):
         ngspice.with_shorter_steps((), stall, "deck")
+
+
+def test_cpu_seconds_counts_waited_runs_and_optionally_its_own():
+    before = ngspice.cpu_seconds()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    spent = ngspice.cpu_seconds() - before
+    assert spent > 0.01
+    assert ngspice.cpu_seconds(own=True) > ngspice.cpu_seconds()

@@ -88,14 +88,45 @@ def stimulus(band, trim, reference, enable_at):
     return lines
 
 
-def ip_deck(vctrl, band, trim, stop, reference, enable_at=None, model=False, step=2e-12):
-    """The whole IP with its lane loads. Without enable_at the pump stays off."""
-    lines = [f".include {ngspice.ROOT / 'spice' / 'kobring_top.sp'}"]
+def probed_top(text):
+    """kobring_top as kobring_top_probed, each block fed through a 0 V source of its own so that its supply
+    current can be read. The blocks are grouped by cell; every instance must end in vdd vss and a kobring cell."""
+    lines, groups, inside = [], [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "kobring_top"]:
+            inside = True
+            line = line.replace("kobring_top", "kobring_top_probed", 1)
+        elif words[:1] == [".ends"] and inside:
+            lines += [f"vp_{group} vdd vdd_{group} 0" for group in groups]
+            line, inside = ".ends kobring_top_probed", False
+        elif inside and words and words[0].lower().startswith("x"):
+            if len(words) < 4 or words[-3:-1] != ["vdd", "vss"] or not words[-1].startswith("kobring_"):
+                raise ValueError(f"kobring_top: no block supply in '{line}'")
+            group = words[-1].removeprefix("kobring_")
+            groups += [] if group in groups else [group]
+            line = " ".join(words[:-3] + [f"vdd_{group}", "vss", words[-1]])
+        lines.append(line)
+    if not groups or inside:
+        raise ValueError("kobring_top: no whole subcircuit with blocks")
+    return "\n".join(lines), groups
+
+
+def ip_deck(vctrl, band, trim, stop, reference, enable_at=None, model=False, step=2e-12, probed=False):
+    """The whole IP with its lane loads. Without enable_at the pump stays off. With probed, each block's supply
+    current is measured over the last five reference cycles."""
+    top = ngspice.ROOT / "spice" / "kobring_top.sp"
+    groups = []
+    if probed:
+        text, groups = probed_top(top.read_text())
+        lines = [text]
+    else:
+        lines = [f".include {top}"]
     if model:
         lines += [f".include {path}" for path in sorted((ngspice.ROOT / "model").glob("*.sp"))]
         lines += [f".param band_code={band} trim_code={trim}", ngspice.kit_cells(["BUFx2_ASAP7_75t_R"])]
     lines += stimulus(band, trim, reference, enable_at)
-    lines += ["vlane vlane 0 {vdd}", f"xtop {PORTS.replace(' vss', ' 0')} kobring_top"]
+    lines += ["vlane vlane 0 {vdd}", f"xtop {PORTS.replace(' vss', ' 0')} {'kobring_top_probed' if probed else 'kobring_top'}"]
 
     # lane loads: 20 fF and one inverter of four INVx2 on every phase
     for k in range(8):
@@ -107,8 +138,10 @@ def ip_deck(vctrl, band, trim, stop, reference, enable_at=None, model=False, ste
     options, step = (BEHAVIOURAL_OPTIONS, 2 * step) if model else (TRANSISTOR_OPTIONS, step)
     lines += [options, f".tran 1p {stop:.4e} 0 {step:.3e}"]
     probes = "v(xtop.n0) v(xtop.n4) v(ref) v(fb_clk) v(vctrl) v(refsrc)"
-    lines += [".control", "run", f"wrdata wave.txt {probes}",
-              f"meas tran supply avg i(vdd) from={max(0.0, stop - 5 * REF_PERIOD):.4e} to={stop:.4e}", ".endc"]
+    window = f"from={max(0.0, stop - 5 * REF_PERIOD):.4e} to={stop:.4e}"
+    lines += [".control", "run", f"wrdata wave.txt {probes}", f"meas tran supply avg i(vdd) {window}"]
+    lines += [f"meas tran supply_{group} avg i(v.xtop.vp_{group}) {window}" for group in groups]
+    lines.append(".endc")
     return "\n".join(lines)
 
 
@@ -363,7 +396,7 @@ def main():
         place.mkdir(exist_ok=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
         check = pool.submit(retried, "check", lambda step: ip_deck(fit["v0"], fit["band"], fit["trim"], stop, reference,
-                                                                   enable_at, args.model, step),
+                                                                   enable_at, args.model, step, probed=True),
                             (2e-12, 1.5e-12), minutes=45, cells=cells, folder=check_folder)
         settle = pool.submit(retried, "settle", lambda step: settle_deck(fit["v0"], fit, settle_reference, enable_at,
                                                                          settle_stop, osdi, args.model, step),
@@ -376,7 +409,9 @@ def main():
     check_edges, check_errors, check_counts = phase_errors(time, ref, fb, enable_at)
     count_ok = int(check_counts.size >= CHECK_CYCLES and np.all(check_counts == 1))
     sign_ok = correction_sign(check_errors, np.interp(enable_at, time, vctrl), vctrl[-1])
-    supply = ngspice.measures(log, ["supply"])["supply"]
+    groups = probed_top((ngspice.ROOT / "spice" / "kobring_top.sp").read_text())[1]
+    supplies = ngspice.measures(log, ["supply"] + [f"supply_{group}" for group in groups])
+    supply = supplies["supply"]
 
     # settling run: fitted oscillator and divider, the loop's other blocks on transistors
     time, (ref, fb, _) = ngspice.read_table(settle_folder / "settle.txt", 3)
@@ -405,6 +440,8 @@ def main():
     print(f"agreement_pct = {agreement(settle_errors, check_errors):.2f}")
     print(f"locked = {int(settle_locked and count_ok and sign_ok)}")
     print(f"power_mw = {-supply * vdd * 1e3:.4f}")
+    for group in groups:
+        print(f"power_{group}_mw = {supplies[f'supply_{group}'] * vdd * 1e3:.4f}")
     print(f"preset_cpu_minutes = {preset_cpu:.2f}")
     print(f"check_and_settle_cpu_minutes = {cpu_minutes() - preset_cpu:.2f}")
     print(f"cpu_minutes = {cpu_minutes():.2f}")

@@ -155,3 +155,32 @@ def test_first_edge_delay_of_the_model_oscillator(tmp_path, monkeypatch):
     fit["f0"] = 0.0
     with pytest.raises(measure.MeasureError):
         loop.first_edge_delay(fit, osdi)
+
+
+def test_probed_top_feeds_each_cell_group_through_its_own_source():
+    text = "\n".join([".subckt kobring_top a b vdd vss", "xbias a nb vdd vss kobring_bias",
+                      "xobuf0 a b p0 vdd vss kobring_obuf", "xobuf1 b a p1 vdd vss kobring_obuf",
+                      "cw_a a vss 1f", ".ends kobring_top"])
+    probed, groups = loop.probed_top(text)
+    assert groups == ["bias", "obuf"]
+    lines = probed.splitlines()
+    assert lines[0] == ".subckt kobring_top_probed a b vdd vss"
+    assert "xobuf1 b a p1 vdd_obuf vss kobring_obuf" in lines and "cw_a a vss 1f" in lines
+    assert lines[-3:] == ["vp_bias vdd vdd_bias 0", "vp_obuf vdd vdd_obuf 0", ".ends kobring_top_probed"]
+
+
+def test_probed_top_of_the_project_covers_every_block():
+    text = (Path(__file__).resolve().parent.parent / "spice" / "kobring_top.sp").read_text()
+    probed, groups = loop.probed_top(text)
+    assert set(groups) == {"bias", "pfd", "cp", "lf", "wcomp", "ring", "band", "trim", "obuf", "tap", "div2",
+                           "tapload", "cml2cmos", "count"}
+    assert " vdd vss kobring_" not in probed
+
+
+def test_probed_top_refuses_an_instance_without_a_block_supply():
+    with pytest.raises(ValueError):
+        loop.probed_top(".subckt kobring_top a vdd vss\nxodd a vss vdd kobring_bias\n.ends kobring_top")
+    with pytest.raises(ValueError):
+        loop.probed_top(".subckt kobring_top a vdd vss\nxbias a vdd vss kobring_bias")
+    with pytest.raises(ValueError):
+        loop.probed_top("* nothing here")

@@ -4,8 +4,14 @@ PYTHON ?= python3
 JOBS ?= 3
 comma := ,
 
-.PHONY: setup test lint cosim loop ring divider spacing pump model logic reset signoff fits model-ramp model-loop \
-	div2-sweep spacing-200 phase-noise-plot plots wires crossings clean
+.PHONY: start setup test lint cosim loop ring divider spacing pump model logic reset signoff fits model-ramp model-loop \
+	div2-sweep spacing-200 phase-noise-plot plots model-plots start-timing wires crossings clean
+
+# FIRST RUN
+# The loop model's cold start at tt in the 5.0 GHz mode takes under a minute. The transistor loop is make loop.
+start:
+	KOBRING_RUN=$(CURDIR)/build/start $(PYTHON) benches/plot_model.py cold_start --fit tests/cases/fit_tt.json \
+	--out build/start/cold_start_tt.png
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -109,6 +115,21 @@ plots:
 	  $(PYTHON) benches/plot_loop.py $(RUN)/spec/loop/$$corner --out doc/plots/lock_transient_$$corner.png \
 	  --title "$$corner, 5.0 GHz mode, 20 ps reference step, loop bench of the sign-off run (transistors)" || exit 1; \
 	done
+
+# The tuning curves come from the ring bench of the sign-off run in RUN, the rest from the model.
+model-plots:
+	KOBRING_RUN=$(CURDIR)/build/model-plots/cold_start $(PYTHON) benches/plot_model.py cold_start \
+	--fit tests/cases/fit_tt.json --out doc/plots/cold_start_tt.png
+	KOBRING_RUN=$(CURDIR)/build/model-plots/ramp $(PYTHON) benches/plot_model.py ramp \
+	--fit tests/cases/fit_tt.json --out doc/plots/thermal_ramp_tt.png
+	for corner in tt ss ff; do \
+	  $(PYTHON) benches/plot_tuning.py doc/plots/tuning_curves_$$corner.png $(RUN)/spec/ring/$${corner}_temp_*/ring_bands.txt \
+	  --title "Ring tuning at $$corner, trim 512, ring bench of the sign-off run (transistors)" || exit 1; \
+	done
+
+start-timing:
+	KOBRING_RUN=$(CURDIR)/build/start-timing $(PYTHON) benches/plot_model.py timing \
+	--fits tests/cases/fit_tt.json tests/cases/fit_ss.json tests/cases/fit_ff.json --out build/start-timing/start_timing.rst
 
 clean:
 	rm -rf build

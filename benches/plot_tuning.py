@@ -1,4 +1,4 @@
-import sys
+import argparse
 from pathlib import Path
 
 import matplotlib
@@ -12,12 +12,18 @@ def read_bands(path):
     lines = Path(path).read_text().splitlines()
     label = lines[0].lstrip("# ") if lines and lines[0].startswith("#") else Path(path).parent.name
     data = np.loadtxt(path, comments="#", ndmin=2)
-    if data.shape[1] != 3:
+    if data.shape[1] != 3 or data.shape[0] < 2:
         raise ValueError(f"{path} does not hold band, vctrl and frequency columns")
+    bands = data[:, 0]
+    if not np.all(np.isfinite(data)) or np.any(bands != np.round(bands)) or np.any((bands < 0) | (bands > 15)) \
+            or np.any(data[:, 2] <= 0):
+        raise ValueError(f"{path} holds a band outside 0 to 15, a frequency under zero or a value that is not a number")
     return label, data
 
 
-def main(paths, output):
+def main(paths, output, title="Ring tuning, bands 0 to 15, trim 512"):
+    if not paths:
+        raise ValueError("no ring_bands.txt to plot")
     figure, axes = plt.subplots(figsize=(6, 4), dpi=90)
     for index, path in enumerate(paths):
         label, data = read_bands(path)
@@ -31,13 +37,17 @@ def main(paths, output):
     axes.axhline(5.0, color="gray", linestyle=":")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("Ring tuning, bands 0 to 15, trim 512")
+    axes.set_title(title, fontsize=9)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(output)
+    plt.close(figure)
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 3:
-        sys.exit("usage: plot_tuning.py OUTPUT.png ring_bands.txt ...")
-    main(sys.argv[2:], sys.argv[1])
+    parser = argparse.ArgumentParser(description="tuning curves of the ring bench's ring_bands.txt tables")
+    parser.add_argument("output", help="PNG to write")
+    parser.add_argument("tables", nargs="+", help="ring_bands.txt of one or more corners")
+    parser.add_argument("--title", default="Ring tuning, bands 0 to 15, trim 512")
+    options = parser.parse_args()
+    main(options.tables, options.output, options.title)

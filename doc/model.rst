@@ -184,6 +184,79 @@ ramp in every mode at every corner.
 A cold start costs about 4 CPU-seconds and a ramp 40 to 55, after about 20 s to build the logic. The whole
 logic bench took 77 CPU-seconds.
 
+Start-up sequence
+-----------------
+
+``make`` with no target runs ``make start``, the model's cold start at tt in the 5.0 GHz mode from the tt
+fit, in ``build/start``. It prints the lock time, the final phase error, the band, trim, vctrl and ring
+frequency at the end of the run, the time of each moment below after the reset release, and the least and
+greatest bandwidth and the peaking of the phase-domain deck over the spread. It draws
+``build/start/cold_start_tt.png`` and takes about 30 s, most of it the Verilator build of the logic. The
+transistor loop is ``make loop``, about 40 CPU-minutes a corner.
+
+We read each moment from a logic output or from the model's phase error (``kobring/startup.py``):
+
+=========================== ===================================================
+moment                      read from
+=========================== ===================================================
+reset released              ``rst_n`` rises in the stimulus
+bias starts                 ``pd`` falls as ``state`` leaves RESET
+bias settled, search starts ``state`` enters SEARCH
+band found                  ``state`` leaves SEARCH for ACQUIRE
+acquire starts              ``preset`` falls and ``cp_en`` rises
+lock                        last rise of ``locked``
+into track                  ``state`` enters TRACK
+phase settled               phase error stays within 5 ps to the end of the run
+=========================== ===================================================
+
+Each moment is looked for after the one before it. Signals that one ``ref_clk`` edge drives must move
+within 1 ns of each other, and the run must end locked in TRACK. A moment that is not found fails the
+run. Band found and acquire starts fall on one edge, and so do lock and into track, because ``locked`` is
+the detector's lock gated by the TRACK state.
+
+``make start-timing`` runs the cold start in the 5.0 GHz mode with each fit, at the fit's own corner
+temperature (tt 25 C, ss 125 C, ff -40 C). In its run the times after the reset release were, in us:
+
+=========================== ======= ======= =======
+moment                      tt      ss      ff
+=========================== ======= ======= =======
+bias starts                 0.008   0.008   0.008
+bias settled, search starts 0.520   0.520   0.520
+band found, acquire starts  3.304   3.736   2.440
+lock, into track            4.332   4.764   3.468
+phase settled               5.220   6.236   3.632
+=========================== ======= ======= =======
+
+The search ended on band 11 at tt, 14 at ss and 5 at ff, with trim at 512. The three runs took
+32 CPU-seconds with the logic build. Lock comes 1.028 us (257 reference cycles) after acquire starts at
+every corner, so the lock detector's count was never restarted. The lock flag comes before the phase has
+settled. At the rise of ``locked`` the phase error was -45 ps at tt, -85 ps at ss and -8 ps at ff, and it
+stayed within 5 ps from 0.9, 1.5 and 0.2 us later. This is the tail of the filter zero. The final phase
+errors were 0.27, 1.75 and -0.41 ps.
+
+Plots
+-----
+
+``make model-plots RUN=<sign-off run>`` draws the plots below into ``doc/plots``. The first two come from
+the model with the tt fit. The tuning curves come from the ring bench's ``ring_bands.txt`` tables of the
+sign-off run in ``RUN`` (transistors), one plot a corner with its -40 and 125 C runs.
+
+==================================== ======================================================================
+plot                                 content
+==================================== ======================================================================
+``cold_start_tt.png``                ring frequency, band and trim, vctrl and phase error of the cold start
+                                     in the 5.0 GHz mode, with the steps of the sequence shaded and the
+                                     rise of ``locked`` marked
+``thermal_ramp_tt.png``              temperature, band and trim, vctrl and phase error over the ramp in the
+                                     5.0 GHz mode, with the band left to the search
+``tuning_curves_{tt,ss,ff}.png``     frequency of bands 0 to 15 against vctrl at trim 512
+==================================== ======================================================================
+
+In the tt ramp of the plot (``ramp_locked`` 1, 77 CPU-seconds with the logic build) the tracker made all
+its 37 steps within 2.3 us, one every dwell of 16 cycles, while vctrl stayed above ``hi_fall`` near
+125 C. Each step moved the phase error by at most 7.5 ps against the error before it, but over the whole
+burst the error went from +15.7 ps to -63.8 ps before the loop pulled it back to about -14 ps.
+
 What the model leaves out
 -------------------------
 

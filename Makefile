@@ -8,10 +8,10 @@ comma := ,
 	div2-sweep spacing-200 phase-noise-plot plots model-plots start-timing wires crossings clean
 
 # FIRST RUN
-# The loop model's cold start at tt in the 5.0 GHz mode takes under a minute. The transistor loop is make loop.
 start:
 	KOBRING_RUN=$(CURDIR)/build/start $(PYTHON) benches/plot_model.py cold_start --fit tests/cases/fit_tt.json \
 	--out build/start/cold_start_tt.png
+	@echo "The same loop on transistors at tt: make loop (about 40 CPU-minutes)."
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt

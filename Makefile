@@ -110,22 +110,18 @@ crossings:
 # RUN is the folder of a sign-off run, by default the last one
 RUN ?= build/signoff/kobring
 plots:
-	$(PYTHON) benches/plot_tuning.py doc/plots/tuning_curves.png $(RUN)/spec/ring/*/ring_bands.txt
 	for corner in tt ss ff; do \
+	  $(PYTHON) benches/plot_tuning.py doc/plots/tuning_curves_$$corner.png $(RUN)/spec/ring/$${corner}_temp_*/ring_bands.txt \
+	  --title "Ring tuning at $$corner, trim 512, ring bench of the sign-off run (transistors)" || exit 1; \
 	  $(PYTHON) benches/plot_loop.py $(RUN)/spec/loop/$$corner --out doc/plots/lock_transient_$$corner.png \
 	  --title "$$corner, 5.0 GHz mode, 20 ps reference step, loop bench of the sign-off run (transistors)" || exit 1; \
 	done
 
-# The tuning curves come from the ring bench of the sign-off run in RUN, the rest from the model.
 model-plots:
 	KOBRING_RUN=$(CURDIR)/build/model-plots/cold_start $(PYTHON) benches/plot_model.py cold_start \
 	--fit tests/cases/fit_tt.json --out doc/plots/cold_start_tt.png
 	KOBRING_RUN=$(CURDIR)/build/model-plots/ramp $(PYTHON) benches/plot_model.py ramp \
 	--fit tests/cases/fit_tt.json --out doc/plots/thermal_ramp_tt.png
-	for corner in tt ss ff; do \
-	  $(PYTHON) benches/plot_tuning.py doc/plots/tuning_curves_$$corner.png $(RUN)/spec/ring/$${corner}_temp_*/ring_bands.txt \
-	  --title "Ring tuning at $$corner, trim 512, ring bench of the sign-off run (transistors)" || exit 1; \
-	done
 
 start-timing:
 	KOBRING_RUN=$(CURDIR)/build/start-timing $(PYTHON) benches/plot_model.py timing \

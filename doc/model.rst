@@ -237,9 +237,9 @@ errors were 0.27, 1.75 and -0.41 ps.
 Plots
 -----
 
-``make model-plots RUN=<sign-off run>`` draws the plots below into ``doc/plots``. The first two come from
-the model with the tt fit. The tuning curves come from the ring bench's ``ring_bands.txt`` tables of the
-sign-off run in ``RUN`` (transistors), one plot a corner with its -40 and 125 C runs.
+``make model-plots`` draws the first two plots below into ``doc/plots`` from the model with the tt fit.
+``make plots RUN=<sign-off run>`` draws the tuning curves from the ring bench's ``ring_bands.txt`` tables of
+that sign-off run (transistors), one plot a corner with its -40 and 125 C runs, beside the lock transients.
 
 ==================================== ======================================================================
 plot                                 content

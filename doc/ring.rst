@@ -114,7 +114,7 @@ kobring_tapload. The bias block is on transistors and vctrl comes through 5 kOhm
   high on the ring and the bias, and is given only if it has settled within 2%. If that run
   fails, the bench says that the figure is missing and keeps its rows.
 - The table f(band, vctrl) is written to ring_bands.txt in the run folder, and
-  benches/plot_tuning.py draws doc/plots/tuning_curves.png from such tables.
+  benches/plot_tuning.py draws doc/plots/tuning_curves_{tt,ss,ff}.png from such tables.
 
 Results
 -------
@@ -228,8 +228,8 @@ start-up after pd falls (start_ns)         0.30 ns     0.18 ns
 
 The least overlap is always between bands 14 and 15, where the binary bank's step is largest.
 At tt and 25 C the ring reaches 5.0 GHz on band 10 near vctrl = 0.34 V and on band 9 near
-0.40 V (interpolated between the window edges). The tuning curves of the first sizing are in
-doc/plots/tuning_curves.png.
+0.40 V (interpolated between the window edges). The tuning curves of the sign-off run of a0c22ab are in
+doc/plots/tuning_curves_{tt,ss,ff}.png.
 
 The DAC sweep alone, with iout held at 0.45 V, gives a largest step of 1.03 to 1.10 LSB at tt
 25 C, ss 125 C, ss -40 C, ff -40 C and ff 125 C.

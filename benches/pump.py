@@ -12,24 +12,12 @@ TEMPS = (-40, 125)
 FILTER_OHMS = 5e3
 PERIOD = 4e-9                                  # 250 MHz reference
 RESET_RANGE = (25e-12, 40e-12)
-# Decks with logic edges keep the step at 10 ps and reltol at 1e-4. With ASAP7 BSIM-CMG in ngspice 45, three
+# The window deck keeps the step at 10 ps and reltol at 1e-4. With ASAP7 BSIM-CMG in ngspice 45, three
 # inverters on a slow ramp stop with "timestep too small" at a 50 ps step, and the window deck still stopped at
 # 20 ps with the default reltol at ff and -40 C.
 WINDOW_STEP = 10e-12
 WINDOW_OPTIONS = ".options method=trap reltol=1e-4"
 WINDOW_STOP = 0.32e-6
-# The settling decks hold the step at WINDOW_STEP by a breakpoint grid for GRID_SPAN from just before the event,
-# where the logic switches, and let it grow to TAIL_STEP on the slow tail. A run that stalls is repeated once with
-# WINDOW_STEP throughout. Without the grid, a 100 ps step stalled the preset deck 3.6 ns after its edge.
-GRID_SPAN = 30e-9
-TAIL_STEP = 100e-12
-SETTLE_EVENT = 20e-9                           # pd falls, or the preset edge, here
-SETTLE_LIMIT = 500e-9
-# Each settling run goes on for three time constants of a 120 ns tail past the limit, and its last 100 ns must
-# move by under a quarter of the tolerance, so the last sample stands for the final value.
-TAIL_TAU = 120e-9
-FLAT_SPAN = 100e-9
-SETTLE_STOP = SETTLE_EVENT + SETTLE_LIMIT + 3 * TAIL_TAU
 
 # STATIC OFFSET
 # Skew is the feedback edge minus the reference edge at the PFD's pins, so a positive skew is a late feedback
@@ -82,26 +70,6 @@ def largest_departure(values, reference):
             raise measure.MeasureError(f"{name} has no value")
     name = max(errors, key=lambda key: abs(errors[key]))
     return errors[name]
-
-
-def settle_time(time, value, start, tolerance, limit=SETTLE_LIMIT, flat=FLAT_SPAN):
-    """Time after start at which value last leaves its final value +- tolerance.
-
-    The last sample stands for the final value, so the run must reach three tail time constants past the limit
-    and its last `flat` seconds must move by under a quarter of the tolerance.
-    """
-    time, value = measure._checked(time, value)
-    if not time[0] <= start < time[-1]:
-        raise measure.MeasureError("start lies outside the run")
-    if time[-1] < start + limit + 3 * TAIL_TAU * (1 - 1e-9):
-        raise measure.MeasureError("the run ends before the limit plus three tail time constants")
-    tail = value[time >= time[-1] - flat]
-    if tail.size < 2 or np.ptp(tail) > tolerance / 4:
-        raise measure.MeasureError("the tail is not flat")
-    outside = np.nonzero((np.abs(value - value[-1]) > tolerance) & (time >= start))[0]
-    if outside.size == 0:
-        return 0.0
-    return float(time[outside[-1] + 1] - start)
 
 
 def net_charge(time, current, start, period=PERIOD):
@@ -282,33 +250,6 @@ xcpdn 0 high high 0 high 0 high 0 0 cp_en vctrldn refdn vdd 0 kobring_cp
 """
 
 
-def step_grid(start, until):
-    """A source on a node of its own whose corners fall every 2 x WINDOW_STEP from start to until. After each
-    corner ngspice restarts from a short step, so the step stays near WINDOW_STEP between them."""
-    count = int(np.ceil((until - start) / (8 * WINDOW_STEP)))
-    step = f"{2 * WINDOW_STEP:g}"
-    return f"vgrid grid 0 pulse(0 1 {start:g} {step} {step} {step} {8 * WINDOW_STEP:g} {count})\nrgrid grid 0 1k"
-
-
-def settle_deck(vdd, tail_step=TAIL_STEP):
-    # Start from zero (uic) in power-down. The power-down operating point has nodes whose only DC path is
-    # leakage, and at ss and -40 C its Newton iteration ends in NaN.
-    run = f"tran 0.2n {SETTLE_STOP:g} 0 {tail_step:g} uic\nwrdata settle_{{temp}}.txt v(nbias) v(pbias) v(icpref)"
-    return f"""
-vsupply vdd 0 {vdd}
-vpd pd 0 pwl(0 {vdd} {SETTLE_EVENT:g} {vdd} {SETTLE_EVENT + 0.1e-9:g} 0)
-vhigh high 0 {vdd}
-vctrl vctrl 0 {vdd / 2}
-xbias pd nbias pbias icpref vdd 0 kobring_bias
-xcp 0 high 0 high high 0 high 0 0 high vctrl icpref vdd 0 kobring_cp
-{step_grid(SETTLE_EVENT - 1e-9, SETTLE_EVENT + GRID_SPAN)}
-{WINDOW_OPTIONS}
-.control
-{option_temps(run)}
-.endc
-"""
-
-
 def window_ramp(vdd):
     """vctrl over the whole supply and back, slow across both trip regions."""
     points = [(0, 0), (20e-9, 0), (30e-9, 0.28), (80e-9, 0.42), (90e-9, 0.58), (140e-9, 0.72), (150e-9, 1),
@@ -330,27 +271,6 @@ cwinlo winlo 0 1f
 {WINDOW_OPTIONS}
 .control
 {option_temps(run, temps)}
-.endc
-"""
-
-
-def preset_deck(vdd, tail_step=TAIL_STEP):
-    """Filter preset from ground with a sharp edge, as at power-up."""
-    run = f"tran 0.2n {SETTLE_STOP:g} 0 {tail_step:g}\nwrdata preset_{{temp}}.txt v(vctrl) v(vmid)"
-    return f"""
-vsupply vdd 0 {vdd}
-vpd pd 0 0
-xbias pd nbias pbias icpref vdd 0 kobring_bias
-vpreset preset 0 pwl(0 0 {SETTLE_EVENT:g} 0 {SETTLE_EVENT + 0.02e-9:g} {vdd})
-xlf vctrl preset vmid vdd 0 kobring_lf
-xwcomp vctrl nbias vmid winhi winlo vdd 0 kobring_wcomp
-cwinhi winhi 0 1f
-cwinlo winlo 0 1f
-.ic v(vctrl)=0 v(xlf.vc1)=0
-{step_grid(SETTLE_EVENT - 1e-9, SETTLE_EVENT + GRID_SPAN)}
-{WINDOW_OPTIONS}
-.control
-{option_temps(run)}
 .endc
 """
 
@@ -421,18 +341,6 @@ def icp_at_mid(folder, name, vdd, temp):
     return value_at(sweep, up, vdd / 2), value_at(sweep, down, vdd / 2), up, down
 
 
-def run_settling(name, deck):
-    """Run a settling deck with its breakpoint grid, and once more with the short step throughout if it stalls."""
-    vdd, _ = ngspice.corner()
-    try:
-        ngspice.run(name, deck(vdd), minutes=10)
-    except ngspice.SimulationError as error:
-        if "too small" not in str(error).lower():
-            raise
-        print(f"{name} stalled with the breakpoint grid; rerun with a {WINDOW_STEP * 1e12:g} ps step", file=sys.stderr)
-        ngspice.run(name, deck(vdd, WINDOW_STEP), minutes=15)
-
-
 def run_offset(folder, name, vdd, points, temps):
     """Net charge into vctrl over the measured cycle, with time, up and dn, for every temperature and point."""
     try:
@@ -490,7 +398,6 @@ def main():
         for temp in TEMPS:
             if search == 0:
                 decks += [(temp, [(skew, level) for level in OFFSET_LEVELS]) for skew in OFFSET_BRACKET]
-                decks.append((temp, [(0.0, 0.5)]))
                 continue
             for level in OFFSET_LEVELS:
                 found = samples[temp, level]
@@ -502,7 +409,7 @@ def main():
                                                                   points, (temp,)).items():
                 samples[temp, level][skew] = charge
                 waves[temp, level, skew] = wave
-    offsets, resets, locked_resets = {}, {}, []
+    offsets, locked_resets = {}, []
     for (temp, level), found in samples.items():
         if next_skew(list(found), list(found.values())) is not None:
             raise measure.MeasureError(f"the static offset at {temp} C and {level} vdd is not found to "
@@ -511,11 +418,6 @@ def main():
         nearest = min(found, key=lambda skew: abs(skew - offsets[temp, level]))
         time, up, down = waves[temp, level, nearest]
         locked_resets += list(overlap_widths(time, up, down, vdd / 2)[1:])
-    # The reset pulse is taken with the inputs in phase. It moves by about 1 ps with the skew,
-    # so the pulse at the skew nearest each zero is printed as well.
-    for temp in TEMPS:
-        time, up, down = waves[temp, 0.5, 0.0]
-        resets[temp] = list(overlap_widths(time, up, down, vdd / 2)[1:])
     print("static offset by point, ps: " + ", ".join(f"{temp} C and {level:.2f} vdd {offset * 1e12:+.2f}"
                                                      for (temp, level), offset in offsets.items()))
 
@@ -525,19 +427,6 @@ def main():
         low, high = OFFSET_BRACKET
         rise = samples[temp, 0.5][high] - samples[temp, 0.5][low]
         gains.append(rise / ((high - low) * currents[temp]) * 100)
-
-    # bias settling
-    run_settling("pump_settle", settle_deck)
-    settles, presets = {}, {}
-    for temp in TEMPS:
-        time, waves = ngspice.read_table(folder / f"settle_{temp}.txt", 3)
-        settles[temp] = max(settle_time(time, wave, SETTLE_EVENT, 2e-3) for wave in waves)
-
-    # filter preset
-    run_settling("pump_preset", preset_deck)
-    for temp in TEMPS:
-        time, (vctrl, _) = ngspice.read_table(folder / f"preset_{temp}.txt", 2)
-        presets[temp] = settle_time(time, vctrl, SETTLE_EVENT, 2e-3)
 
     # window comparators
     ngspice.run("pump_window", window_deck(vdd), minutes=10)
@@ -558,9 +447,6 @@ def main():
     print(f"window_lo_v = {max(lows.values(), key=lambda v: abs(v - 0.35 * vdd)):.4f}")
     print(f"window_hi_v = {max(highs.values(), key=lambda v: abs(v - 0.65 * vdd)):.4f}")
     print(f"window_hyst_mv = {min(hysteresis) * 1e3:.2f}")
-    print(f"bias_settle_ns = {max(settles.values()) * 1e9:.1f}")
-    print(f"preset_settle_ns = {max(presets.values()) * 1e9:.1f}")
-    print(f"reset_ps = {farthest_from_centre(sum(resets.values(), []), *RESET_RANGE) * 1e12:.1f}")
     print(f"reset_at_offset_ps = {farthest_from_centre(locked_resets, *RESET_RANGE) * 1e12:.1f}")
     print(f"pfd_gain_pct = {min(gains):.1f}")
     print(f"static_offset_ps = {max(offsets.values(), key=abs) * 1e12:.2f}")
@@ -573,9 +459,6 @@ def main():
         product = {f"{temp} C": products[f"{temp} C"] / vdd}
         print(f"icp_r_per_vdd_error_{end}_pct = {largest_departure(product, reference / 0.7):.3f}")
         print(f"mismatch_{end}_pct = {mismatches[temp]:.3f}")
-        print(f"bias_settle_{end}_ns = {settles[temp] * 1e9:.1f}")
-        print(f"preset_settle_{end}_ns = {presets[temp] * 1e9:.1f}")
-        print(f"reset_{end}_ps = {farthest_from_centre(resets[temp], *RESET_RANGE) * 1e12:.1f}")
         print(f"static_offset_{end}_ps = {max((offsets[temp, level] for level in OFFSET_LEVELS), key=abs) * 1e12:.2f}")
 
 

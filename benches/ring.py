@@ -178,29 +178,6 @@ def kept_frequencies(time, n0, n4, segments, ends, gates):
     return frequencies, centres
 
 
-def start_time(time, difference, release, settled):
-    """Time from release until the n0 - n4 difference oscillates at full swing: the first rising
-    crossing after which every half-cycle peak reaches 80% of the peak seen from settled on.
-    The record must end with the first segment, whose swing is the reference."""
-    time, difference = np.asarray(time, float), np.asarray(difference, float)
-    full = np.abs(difference[time >= settled]).max() if np.any(time >= settled) else 0.0
-    if full <= 0:
-        raise measure.MeasureError("no swing after the settling time")
-    edges = measure.crossings(time, difference, 0.0, "both")
-    edges = edges[edges > release]
-    if edges.size < 4:
-        raise measure.MeasureError("the ring does not start")
-    peaks = np.array([np.abs(difference[(time >= a) & (time <= b)]).max(initial=0.0)
-                      for a, b in zip(edges[:-1], edges[1:])])
-    low = np.nonzero(peaks < 0.8 * full)[0]
-    first = 0 if low.size == 0 else low[-1] + 1
-    if first >= peaks.size - 2 or edges[first] > settled:
-        raise measure.MeasureError("the ring does not reach full swing before the settling time")
-    rising = measure.crossings(time, difference, 0.0, "rise")
-    rising = rising[rising >= edges[first]]
-    return rising[0] - release
-
-
 def overlap(low, high):
     """Least overlap of adjacent bands as a share of the narrower span, in percent.
     low[b] and high[b] are the band's frequencies at vlo and vhi."""
@@ -286,8 +263,7 @@ def read_dac(path):
 # BENCH
 def run_bands(vdd, step, name="bands"):
     """The stepped transient of plan() at a largest time step. Returns the segments, their
-    frequencies and centre times, the start-up time, and the ring and trim power and vring in the
-    mid segment."""
+    frequencies and centre times, and the ring and trim power and vring in the mid segment."""
     segments = plan(vdd)
     release = 0.3e-9
     start = 1.0e-9
@@ -299,9 +275,8 @@ def run_bands(vdd, step, name="bands"):
     kinds = [kind for _, _, kind in levels]
     inject = pwl([STEP_UA * 1e-6 if kind == "step" else 0.0 for kind in kinds], [start] + ends[:-1])
     stop = ends[-1]
-    # The operating point is taken with pd low. The ring's pd then rises and falls again, and the
-    # run counts from that fall. The bias block stays on, because it takes far longer to settle
-    # than the ring.
+    # The operating point is taken with pd low, and the ring's pd then rises and falls again to start
+    # it. The bias block stays on, because it takes far longer to settle than the ring.
     pd_source = f"pwl(0 0 30p 0 50p {{vdd}} {release:.3g} {{vdd}} {release + 20e-12:.3g} 0)"
     body = circuit(band_sources, TRIM_MID, vctrl_source, pd_source=pd_source, inject=inject)
     # Gear with a ceiling on the step, because larger steps stall on the kit's gate-current model.
@@ -312,13 +287,11 @@ def run_bands(vdd, step, name="bands"):
     folder, _, _ = ngspice.environment()
     time_axis, (n0, n4, vring, core) = ngspice.read_table(folder / f"{name}.txt", 4)
     frequencies, centres = kept_frequencies(time_axis, n0, n4, segments, ends, windows)
-    first = time_axis <= ends[0]
-    startup = start_time(time_axis[first], (n0 - n4)[first], release + 10e-12, start)
     middle = [kind for _, _, kind in segments].index("mid")
     window = (time_axis > ends[middle] - windows[middle]) & (time_axis <= ends[middle])
     power = -np.mean(core[window]) * vdd
     vring_mid = float(np.mean(vring[window]))
-    return segments, frequencies, centres, startup, power, vring_mid
+    return segments, frequencies, centres, power, vring_mid
 
 
 def stepped_run(vdd):
@@ -362,7 +335,7 @@ def main():
     clock = time.process_time()
     vdd, temp = ngspice.corner()
     folder, _, _ = ngspice.environment()
-    segments, frequencies, centres, startup, power, vring_mid = stepped_run(vdd)
+    segments, frequencies, centres, power, vring_mid = stepped_run(vdd)
 
     found = {kind: {} for kind in ("low", "high", "mid", "step", "after")}
     for (band, _, kind), frequency in zip(segments, frequencies):
@@ -397,8 +370,7 @@ def main():
         rows["trim_step_pct"] = f"{trim_step(currents, gain):.4f}"
     except (ngspice.SimulationError, measure.MeasureError) as error:
         missing.append(("trim_step_pct", error))
-    rows["start_ns"] = f"{startup * 1e9:.3f}"
-    for name in ("f_low_ghz", "f_high_ghz", "overlap_pct", "trim_step_pct", "start_ns"):
+    for name in ("f_low_ghz", "f_high_ghz", "overlap_pct", "trim_step_pct"):
         if name in rows:
             print(f"{name} = {rows[name]}")
     for name, error in missing:

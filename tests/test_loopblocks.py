@@ -45,43 +45,6 @@ def test_largest_departure_keeps_sign_and_picks_worst():
         pump.largest_departure({"cold": 0.25}, None)
 
 
-# SETTLING
-
-def test_settle_time_known_answer():
-    time = np.linspace(0, 1e-6, 1001)
-    wave = 0.37 * (1 - np.exp(-np.clip(time - 20e-9, 0, None) / 10e-9))
-    # 2 mV of 0.37 V is reached after ln(185) time constants
-    assert pump.settle_time(time, wave, 20e-9, 2e-3) == pytest.approx(10e-9 * np.log(185), abs=1.5e-9)
-
-
-def test_settle_time_reads_a_slow_tail():
-    # 350 mV with a 120 ns time constant is within 2 mV after about 613 ns; a run ending 430 ns after the
-    # event, with its last sample as the final value, read about 406 ns
-    time = np.arange(0, pump.SETTLE_STOP + 0.5e-9, 1e-9)
-    wave = 0.35 * (1 - np.exp(-np.clip(time - 20e-9, 0, None) / 120e-9))
-    assert pump.settle_time(time, wave, 20e-9, 2e-3) == pytest.approx(613e-9, abs=12e-9)
-    short = time <= 450e-9
-    with pytest.raises(MeasureError):
-        pump.settle_time(time[short], wave[short], 20e-9, 2e-3)
-
-
-def test_settle_time_refuses_a_tail_that_still_moves():
-    time = np.arange(0, pump.SETTLE_STOP + 0.5e-9, 1e-9)
-    wave = 0.35 * (1 - np.exp(-np.clip(time - 20e-9, 0, None) / 300e-9))
-    with pytest.raises(MeasureError):
-        pump.settle_time(time, wave, 20e-9, 2e-3)
-
-
-def test_settle_time_refuses_unsettled_and_garbled():
-    time = np.linspace(0, 1e-6, 101)
-    with pytest.raises(MeasureError):
-        pump.settle_time(time, time * 1e6, 0.0, 1e-3)
-    with pytest.raises(MeasureError):
-        pump.settle_time(time[::-1], time, 0.0, 1e-3)
-    with pytest.raises(MeasureError):
-        pump.settle_time(time, np.where(time > 0.5e-6, np.nan, 0.3), 0.0, 1e-3)
-
-
 # COMPARATOR TRIP POINTS
 
 def test_trip_points_with_hysteresis():
@@ -158,21 +121,8 @@ def test_farthest_from_centre_refuses_bad_input():
         pump.farthest_from_centre([30e-12], 40e-12, 25e-12)
 
 
-def test_decks_with_logic_edges_limit_the_step():
+def test_window_deck_limits_the_step():
     assert pump.WINDOW_OPTIONS in pump.window_deck(0.7) and f"0 {pump.WINDOW_STEP:g}\n" in pump.window_deck(0.7)
-    assert "uic" in pump.settle_deck(0.7)
-    for deck in (pump.settle_deck, pump.preset_deck):
-        assert pump.WINDOW_OPTIONS in deck(0.7)
-        assert f"tran 0.2n {pump.SETTLE_STOP:g} 0 {pump.TAIL_STEP:g}" in deck(0.7) and "vgrid" in deck(0.7)
-        assert f"tran 0.2n {pump.SETTLE_STOP:g} 0 {pump.WINDOW_STEP:g}" in deck(0.7, pump.WINDOW_STEP)
-    assert pump.SETTLE_STOP >= pump.SETTLE_EVENT + pump.SETTLE_LIMIT + 3 * pump.TAIL_TAU
-
-
-def test_step_grid_covers_the_span_at_the_short_step():
-    words = pump.step_grid(19e-9, 50e-9).split("\n")[0].split("(")[1].rstrip(")").split()
-    start, rise, fall, width, period, count = (float(word) for word in words[2:8])
-    assert start == pytest.approx(19e-9) and rise == fall == width == pytest.approx(2 * pump.WINDOW_STEP)
-    assert period == pytest.approx(8 * pump.WINDOW_STEP) and start + count * period >= 50e-9
 
 
 # STATIC OFFSET

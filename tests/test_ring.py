@@ -211,28 +211,6 @@ def test_trim_step_refuses_a_missing_gain():
         ring.trim_step(np.arange(1024) * 1e-7, float("nan"))
 
 
-# START-UP
-def test_start_time_known_answer():
-    time = np.arange(0, 6e-9, 1e-12)
-    envelope = np.where(time < 2e-9, 0.02, 0.4)
-    wave = envelope * np.sin(2 * np.pi * 5e9 * time)
-    found = ring.start_time(time, wave, 0.5e-9, 4e-9)
-    assert found == pytest.approx(1.5e-9, abs=0.25e-9)
-
-
-def test_start_time_refuses_a_dead_ring():
-    time = np.arange(0, 6e-9, 1e-12)
-    with pytest.raises(MeasureError):
-        ring.start_time(time, 0 * time + 0.3, 0.5e-9, 4e-9)
-
-
-def test_start_time_refuses_a_ring_that_never_reaches_full_swing():
-    time = np.arange(0, 6e-9, 1e-12)
-    wave = (time / 6e-9) ** 4 * np.sin(2 * np.pi * 5e9 * time)
-    with pytest.raises(MeasureError):
-        ring.start_time(time, wave, 0.5e-9, 0.5e-9)
-
-
 # POWER-DOWN CURRENT
 def test_settled_value_known_answer():
     time = np.arange(0, 6e-9, 2e-12)
@@ -357,8 +335,7 @@ def fake_bench(monkeypatch, tmp_path, power_down_fails, stepped=6.06e9):
         low = 3e9 + 0.2e9 * band
         frequencies.append({"high": 1.2 * low, "low": low, "step": stepped}.get(kind, 6e9))
     centres = np.arange(len(segments)) * 1e-9
-    monkeypatch.setattr(ring, "stepped_run", lambda vdd: (segments, np.array(frequencies), centres, 0.3e-9,
-                                                          0.8e-3, 0.45))
+    monkeypatch.setattr(ring, "stepped_run", lambda vdd: (segments, np.array(frequencies), centres, 0.8e-3, 0.45))
 
     def run(name, body):
         if name == "dac":
@@ -377,7 +354,7 @@ def test_bench_prints_the_rows_first(monkeypatch, tmp_path, capsys):
     ring.main()
     lines = capsys.readouterr().out.splitlines()
     names = [line.split(" = ")[0] for line in lines]
-    assert names[:5] == ["f_low_ghz", "f_high_ghz", "overlap_pct", "trim_step_pct", "start_ns"]
+    assert names[:4] == ["f_low_ghz", "f_high_ghz", "overlap_pct", "trim_step_pct"]
     assert lines[0] == "f_low_ghz = 3.0000" and lines[1] == "f_high_ghz = 7.2000"
     # 1% for 40 uA and a largest DAC step of 0.1 uA
     assert lines[3] == "trim_step_pct = 0.0025"
@@ -388,7 +365,7 @@ def test_bench_keeps_its_rows_when_the_power_down_run_fails(monkeypatch, tmp_pat
     fake_bench(monkeypatch, tmp_path, power_down_fails=True)
     ring.main()
     out = capsys.readouterr().out
-    assert "start_ns = 0.300" in out and "pd_current_ua =" not in out
+    assert "trim_step_pct = 0.0025" in out and "pd_current_ua =" not in out
     assert "power-down run failed, so pd_current_ua is not given" in out
 
 

@@ -35,9 +35,9 @@ def bits(band):
     return [(band >> k) & 1 for k in range(4)]
 
 
-def circuit(band_sources, trim_code, vctrl_source, pd_source="0", inject="0", bias_pd="0", loads=True):
+def circuit(band_sources, trim_code, vctrl_source, pd_source="0", inject="0", loads=True):
     """The ring with its band bank, trim DAC, bias, buffers, taps and loads, fed by the given sources.
-    inject is the source of a test current into vring, and bias_pd drives the bias block's pd.
+    inject is the source of a test current into vring.
     Without loads the buffers, taps and divider are left out, which only a DC supply figure allows."""
     therm, binary = trim_lines(trim_code)
     nodes = " ".join(f"n{k}" for k in range(8))
@@ -47,7 +47,7 @@ def circuit(band_sources, trim_code, vctrl_source, pd_source="0", inject="0", bi
         f"Iinject 0 vring {inject}",
         "Vlane vlane 0 {vdd}",
         f"Vpd pd 0 {pd_source}",
-        f"Vbiaspd biaspd 0 {bias_pd}",
+        "Vbiaspd biaspd 0 0",
         "Xbias biaspd nbias pbias icp_ref vdd 0 kobring_bias",
         "Nicp icp_ref icp_ref vdd vdd pmos_lvt l=40n nfin=4",
         f"Vctl vsrc 0 {vctrl_source}",
@@ -300,37 +300,6 @@ def stepped_run(vdd):
         STEPS, lambda step: run_bands(vdd, step, f"bands_{step * 1e12:g}ps".replace(".", "p")), "stepped transient")
 
 
-def settled_value(time, value, length, tolerance=0.02):
-    """Time average of value over the last `length` of the record. The average over the `length`
-    before must agree within `tolerance`, or the record has not settled."""
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if time.shape != value.shape or time.size < 4 or not np.all(np.isfinite(value)) \
-            or not np.all(np.isfinite(time)) or np.any(np.diff(time) < 0):
-        raise measure.MeasureError("the record is short or holds a value that is not finite")
-    if time[-1] - time[0] < 2 * length:
-        raise measure.MeasureError(f"the record is shorter than {2 * length:g} s")
-    grid = np.linspace(time[-1] - 2 * length, time[-1], 401)
-    uniform = np.interp(grid, time, value)
-    before, last = uniform[:200].mean(), uniform[201:].mean()
-    if abs(last - before) > tolerance * max(abs(last), abs(before)):
-        raise measure.MeasureError(f"not settled: {before:.4g} then {last:.4g}")
-    return float(last)
-
-
-def power_down_current():
-    """Ring and trim supply current with pd high on the ring and the bias. A transient from zero
-    (uic) with pd high throughout needs no operating point, which failed at several corners with
-    pd high. Nothing switches, so the step is long, and leakage takes about 80 ns to charge the
-    ring's nodes (ff, -40 C). The buffers and taps draw nothing from this supply and are left out."""
-    body = circuit(["0"] * 4, TRIM_MID, "{vdd/2}", pd_source="{vdd}", bias_pd="{vdd}", loads=False)
-    body += (".options method=gear rshunt=1e9\n.control\ntran 0.2n 300n uic\n"
-             "wrdata powerdown.txt i(Vcore)\n.endc\n")
-    ngspice.run("powerdown", body)
-    folder, _, _ = ngspice.environment()
-    time_axis, (core,) = ngspice.read_table(folder / "powerdown.txt", 1)
-    return -settled_value(time_axis, core, 50e-9)
-
-
 def main():
     clock = time.process_time()
     vdd, temp = ngspice.corner()
@@ -387,11 +356,6 @@ def main():
         print(f"trim_lsb_pct = {100 * gain * np.median(np.abs(np.diff(currents))):.4f}")
         print(f"trim_range_pct = {100 * gain * (currents[1023] - currents[0]) / 2:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    sys.stdout.flush()
-    try:
-        print(f"pd_current_ua = {power_down_current() * 1e6:.1f}")
-    except (ngspice.SimulationError, measure.MeasureError) as error:
-        print(f"power-down run failed, so pd_current_ua is not given: {error}")
     print(f"cpu_s = {time.process_time() - clock + child_cpu():.0f}")
     if missing:
         sys.exit(1)

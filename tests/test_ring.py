@@ -211,51 +211,6 @@ def test_trim_step_refuses_a_missing_gain():
         ring.trim_step(np.arange(1024) * 1e-7, float("nan"))
 
 
-# POWER-DOWN CURRENT
-def test_settled_value_known_answer():
-    time = np.arange(0, 6e-9, 2e-12)
-    current = 80e-6 + 2e-3 * np.exp(-time / 0.3e-9)
-    assert ring.settled_value(time, current, 1e-9) == pytest.approx(80e-6, rel=1e-3)
-
-
-def test_settled_value_weights_by_time():
-    # dense points at 90 uA early in the last window must not pull the average up
-    time = np.concatenate([np.arange(0, 5e-9, 0.5e-9), np.linspace(5e-9, 5.1e-9, 100), [6e-9]])
-    current = np.full(time.shape, 80e-6)
-    current[(time > 5e-9) & (time < 5.05e-9)] = 81e-6
-    assert ring.settled_value(time, current, 1e-9) == pytest.approx(80e-6, rel=2e-3)
-
-
-def test_settled_value_refuses_a_slow_tail():
-    # the ff -40 C record: 272 uA at 1 ns falling to 180 uA at 6 ns
-    time = np.arange(0, 6e-9, 0.2e-9)
-    current = 105e-6 + 175e-6 * np.exp(-time / 10e-9)
-    with pytest.raises(MeasureError):
-        ring.settled_value(time, current, 1e-9)
-    time = np.arange(0, 300e-9, 0.2e-9)
-    current = 105e-6 + 175e-6 * np.exp(-time / 10e-9)
-    assert ring.settled_value(time, current, 50e-9) == pytest.approx(105e-6, rel=1e-3)
-
-
-def test_settled_value_refuses_a_tail_in_either_direction():
-    time = np.arange(0, 6e-9, 2e-12)
-    for sign in (1, -1):
-        current = 80e-6 * (1 + sign * 0.1 * time / 6e-9) + sign * 20e-6 * (time > 4.5e-9)
-        with pytest.raises(MeasureError):
-            ring.settled_value(time, current, 1e-9)
-
-
-def test_settled_value_refuses_a_short_or_garbled_record():
-    time = np.arange(0, 1.5e-9, 2e-12)
-    with pytest.raises(MeasureError):
-        ring.settled_value(time, 0 * time + 80e-6, 1e-9)
-    time = np.arange(0, 6e-9, 2e-12)
-    current = 0 * time + 80e-6
-    current[100] = np.nan
-    with pytest.raises(MeasureError):
-        ring.settled_value(time, current, 1e-9)
-
-
 # DAC TABLE
 def test_read_dac_refuses_a_missing_file(tmp_path):
     with pytest.raises(Exception):
@@ -325,7 +280,7 @@ def test_stepped_run_fails_after_a_second_stall(monkeypatch):
 
 
 # BENCH OUTPUT
-def fake_bench(monkeypatch, tmp_path, power_down_fails, stepped=6.06e9):
+def fake_bench(monkeypatch, tmp_path, stepped=6.06e9):
     for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "h"), ("SIGNOFF_NETLIST", tmp_path / "n"),
                         ("SPICE_USERINIT_DIR", tmp_path), ("SIGNOFF_VDD", "0.7"), ("SIGNOFF_TEMP", "125")):
         monkeypatch.setenv(name, str(value))
@@ -340,17 +295,13 @@ def fake_bench(monkeypatch, tmp_path, power_down_fails, stepped=6.06e9):
     def run(name, body):
         if name == "dac":
             (tmp_path / "dac.txt").write_text("".join(f"{code % 32} {code}e-7\n" for code in range(1024)))
-        elif power_down_fails:
-            raise ring.ngspice.SimulationError("powerdown.sp: timestep too small")
-        else:
-            (tmp_path / "powerdown.txt").write_text("".join(f"{k * 0.2e-9} -80e-6\n" for k in range(1501)))
         return ""
 
     monkeypatch.setattr(ring.ngspice, "run", run)
 
 
 def test_bench_prints_the_rows_first(monkeypatch, tmp_path, capsys):
-    fake_bench(monkeypatch, tmp_path, power_down_fails=False)
+    fake_bench(monkeypatch, tmp_path)
     ring.main()
     lines = capsys.readouterr().out.splitlines()
     names = [line.split(" = ")[0] for line in lines]
@@ -358,19 +309,10 @@ def test_bench_prints_the_rows_first(monkeypatch, tmp_path, capsys):
     assert lines[0] == "f_low_ghz = 3.0000" and lines[1] == "f_high_ghz = 7.2000"
     # 1% for 40 uA and a largest DAC step of 0.1 uA
     assert lines[3] == "trim_step_pct = 0.0025"
-    assert "pd_current_ua = 80.0" in lines
-
-
-def test_bench_keeps_its_rows_when_the_power_down_run_fails(monkeypatch, tmp_path, capsys):
-    fake_bench(monkeypatch, tmp_path, power_down_fails=True)
-    ring.main()
-    out = capsys.readouterr().out
-    assert "trim_step_pct = 0.0025" in out and "pd_current_ua =" not in out
-    assert "power-down run failed, so pd_current_ua is not given" in out
 
 
 def test_bench_fails_when_a_row_is_missing(monkeypatch, tmp_path, capsys):
-    fake_bench(monkeypatch, tmp_path, power_down_fails=False, stepped=5.94e9)
+    fake_bench(monkeypatch, tmp_path, stepped=5.94e9)
     with pytest.raises(SystemExit) as stop:
         ring.main()
     assert stop.value.code == 1

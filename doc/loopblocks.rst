@@ -131,8 +131,9 @@ window while ``preset`` is high.
 Results
 -------
 
-All figures are schematic (transistor) results from the pump testbench (``benches/pump.py``), run by
-``signoff sim`` at each corner, one corner at a time. Each deck runs at -40 C and 125 C. The decks are:
+All figures are schematic (transistor) results, run by ``signoff sim`` at each corner, one corner at a
+time. The pump testbench (``benches/pump.py``) runs each of its decks at -40 C and 125 C itself. Its decks
+are:
 
 * ``pump_sweep``, a DC sweep of ``vctrl`` across ``vmid`` +- 0.15 ``vdd`` at the corner's supply with a
   pump at icp = 20 sourcing and a second one sinking. Icp R error is taken against the same product at
@@ -141,26 +142,35 @@ All figures are schematic (transistor) results from the pump testbench (``benche
   at 0.35, 0.5 or 0.65 of ``vdd`` by a source, and the reference and feedback driven through 100 Ohm with
   20 ps edges. Skew is the feedback edge minus the reference edge, so a positive skew pumps up. The net
   charge is taken over one whole reference cycle that starts 0.2 ns after the first edge. The first decks
-  (one for each temperature and skew) bracket the zero at -4 and +4 ps, with a point at 0 ps and ``vmid``
-  for the reset pulse. Each later deck simulates the zero of a parabola through the nearest skews, kept out
+  (one for each temperature and skew) bracket the zero at -4 and +4 ps. Each later deck simulates the zero of a parabola through the nearest skews, kept out
   of the outer eighths of the bracket, until the charge at a simulated skew is worth under 0.2 ps at the
   mean charge gain or the bracket is narrower than 0.4 ps. The static offset is the zero on the line across
-  the tightest bracket. The reset pulse is the overlap of ``up`` and ``dn`` at ``vdd``/2 with the inputs
-  in phase, and it is also printed at the skew nearest each zero (``reset_at_offset_ps``). The charge gain
-  is the charge from -4 to +4 ps at ``vmid`` as a share of 8 ps x Icp.
-* ``pump_settle``, from zero in power-down, ``pd`` released at 20 ns, settling of ``nbias``, ``pbias``
-  and ``icp_ref`` to 2 mV.
-* ``pump_preset``, a filter and comparator preset from 0 V with a 20 ps edge, settling of ``vctrl`` to
-  2 mV.
+  the tightest bracket. The reset pulse at the skew nearest each zero is printed as
+  ``reset_at_offset_ps``. The charge gain is the charge from -4 to +4 ps at ``vmid`` as a share of
+  8 ps x Icp.
 * ``pump_window``, ``vctrl`` ramped from 0 to ``vdd`` and back (about 2 mV/ns across the trip points)
   into one comparator. The trip points are the ``vctrl`` levels at which ``win_lo`` and ``win_hi`` are
   asserted.
 
-Both settling decks run to 880 ns, which is the 500 ns limit plus three time constants of a 120 ns tail.
-The last sample stands for the final value, and a run whose last 100 ns move by more than 0.5 mV fails.
+The reset pulse and the two settling times are single runs, so they are plain ngspice decks. signoff
+runs each at -40 C and 125 C, and every value that a deck prints is judged:
 
-Each figure below is the one the testbench prints, which is the worse of -40 C and 125 C (the runs are
-``signoff sim signoff/kobring.toml pump --corner tt``, ``ss`` and ``ff``):
+* ``benches/pfd_reset.sp`` (bench ``pfd_reset``) holds one PFD with its bias and pump, the inputs in
+  phase and ``vctrl`` held at ``vdd``/2, with the same sources and step grid as the static offset decks.
+  The pulse is the time that ``up`` and ``dn`` are both above ``vdd``/2 on the second reference edge,
+  from the later rise to the earlier fall (``pulse_ps``).
+* ``benches/bias_settle.sp`` (bench ``bias_settle``) starts from zero in power-down with ``pd`` released
+  at 20 ns, and ``settle_ns`` is the last time that ``nbias``, ``pbias`` or ``icp_ref`` leaves 2 mV of
+  its final value.
+* ``benches/preset_settle.sp`` (bench ``preset_settle``) is a filter and comparator preset from 0 V with
+  a 20 ps edge, and ``settle_ns`` is the last time that ``vctrl`` leaves 2 mV of its final value.
+
+Both settling decks run to 880 ns, which is the 500 ns limit plus three time constants of a 120 ns tail.
+The last sample stands for the final value. A run whose last 100 ns move by more than 0.5 mV prints an
+error line in place of ``settle_ns``, which voids it.
+
+Each figure below is the worse of -40 C and 125 C, from ``signoff sim signoff/kobring.toml pump --corner
+tt``, ``ss`` and ``ff`` and the same for the three deck benches. The CPU rows hold both temperatures.
 
 =================== ========== ========== ==========
 figure              tt 0.70 V  ss 0.665 V ff 0.735 V
@@ -173,13 +183,14 @@ Icp at 125 C        49.3 uA    38.0 uA    65.8 uA
 win_lo asserted     0.2376 V   0.2251 V   0.2501 V
 win_hi asserted     0.4613 V   0.4388 V   0.4839 V
 hysteresis          10.1 mV    10.4 mV    10.0 mV
-bias settling       18.6 ns    34.0 ns    10.3 ns
-preset settling     267.2 ns   414.1 ns   164.9 ns
-reset pulse         29.4 ps    39.2 ps    26.0 ps
+bias settling       18.6 ns    33.9 ns    10.3 ns
+preset settling     267.1 ns   414.0 ns   164.9 ns
+reset pulse         29.4 ps    39.0 ps    25.9 ps
 reset at the offset 29.0 ps    39.8 ps    24.9 ps
 charge gain         75.8 %     80.8 %     72.3 %
 static offset       -1.62 ps   +1.36 ps   +1.74 ps
-CPU time            5.3 min    4.9 min    5.6 min
+CPU, pump bench     3.1 min    3.2 min    3.1 min
+CPU, three decks    2.1 min    2.0 min    1.8 min
 =================== ========== ========== ==========
 
 The static offset at each point, in ps:
@@ -187,12 +198,12 @@ The static offset at each point, in ps:
 ======= ====== ========= ========= =========
 corner  temp   0.35 vdd  0.50 vdd  0.65 vdd
 ======= ====== ========= ========= =========
-tt      -40 C  +1.32     +0.66     -0.51
-tt      125 C  -0.57     -1.26     -1.62
-ss      -40 C  +1.36     +1.22     +0.18
-ss      125 C  -1.25     -1.27     -1.36
-ff      -40 C  +1.74     +0.21     -0.88
-ff      125 C  +0.02     -0.99     -1.59
+tt      -40 C  +1.32     +0.54     -0.51
+tt      125 C  -0.57     -1.23     -1.62
+ss      -40 C  +1.36     +1.29     +0.18
+ss      125 C  -1.25     -1.28     -1.36
+ff      -40 C  +1.74     +0.11     -0.88
+ff      125 C  +0.02     -0.97     -1.59
 ======= ====== ========= ========= =========
 
 Preset settling reads longer than in the earlier bench (414 against 363 ns at ss), because that bench took
@@ -218,24 +229,29 @@ tt and -40 C with a 50 ps step and pass at 20 ps, and the window deck still stop
 The message names an unrelated node (``xbias.pdb`` or ``nbias``). This was the failure of the window
 testbench in the previous design, and the comparators were not at fault.
 
-The settling decks run for 880 ns, and a 10 ps step throughout cost about 4.6 CPU minutes for
-``pump_settle`` alone. Their step is therefore held near 10 ps only from 1 ns before the event to 30 ns
-after it, by a pulse source on a node of its own whose corners fall every 20 ps, and may grow to 100 ps on
-the tail. Without that grid, a 100 ps step stalled the preset deck 3.6 ns after its edge. In hand runs at tt the
-grid gave the same bias settling as a 10 ps step throughout (8.2 and 18.6 ns), and the preset time moved by
-under 0.1 ns between grids of 30 and 100 ns. A deck that stalls is run once more with 10 ps throughout.
+The settling decks run for 880 ns, and a 10 ps step throughout cost about 4.6 CPU minutes for the bias
+deck alone. Their step is therefore held near 10 ps only from 1 ns before the event to 30 ns after it, by
+a pulse source on a node of its own whose corners fall every 20 ps, and may grow to 100 ps on the tail.
+Without that grid, a 100 ps step stalled the preset deck 3.6 ns after its edge. In hand runs at tt the grid
+gave the same bias settling as a 10 ps step throughout (8.2 and 18.6 ns), and the preset time moved by
+under 0.1 ns between grids of 30 and 100 ns. A plain deck cannot run itself again at a shorter step, so a
+stall in any of the three deck benches voids its run.
 
 The power-down operating point does not converge at ss and -40 C (the Newton iteration ends in NaN),
-because several bias and pump nodes then have only leakage as a DC path. ``pump_settle`` therefore
+because several bias and pump nodes then have only leakage as a DC path. The bias settling deck therefore
 starts from zero with ``uic``.
 
 Open items
 ----------
 
-* The reset pulse has 1.0 ps of margin at ff (26.0 ps at -40 C) and 0.8 ps at ss (39.2 ps at 125 C). It
+* The reset pulse has 0.9 ps of margin at ff (25.9 ps at -40 C) and 1.0 ps at ss (39.0 ps at 125 C). It
   moves by about 1 ps with the skew, and at the skew where the loop settles it reads 24.9 ps at ff and
   -40 C, which is under the 25 ps limit, and 39.8 ps at ss and 125 C. The doubled wire load will shift
   both ends.
+* ``reset_at_offset_ps`` and the fit's reset come from the pump bench's overlap function, which moves each
+  edge of the sampled overlap to the nearest crossing of either signal. Where ``up`` and ``dn`` cross
+  within one time step it can take the wrong one, and on the same waveforms it read 0.1 to 0.18 ps longer
+  than the later rise to the earlier fall that the reset deck measures.
 * The static offset is worst at -40 C with ``vctrl`` at 0.35 of ``vdd`` (+1.74 ps at ff). The drivers
   of ``upb`` and ``dnb`` are set in whole fins, and the next step of either moves the offset by about 1 ps.
 * The charge for a small phase error is 70 to 80 % of the ideal. There is no dead zone, but the PFD gain at

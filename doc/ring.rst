@@ -91,7 +91,7 @@ lane load, each node pair has a tap, taps 0 and 4 clock kobring_div2, and the ot
 kobring_tapload. The bias block is on transistors and vctrl comes through 5 kOhm.
 
 - One stepped transient starts from the operating point with pd low. The ring's pd is raised for
-  0.25 ns, and start_ns counts from its fall.
+  0.25 ns to start it.
 - vctrl is held while the band steps: every band at vhi from 15 down, then every band at vlo from 0
   up. A 0.6 ns segment after each vctrl change is discarded, because the V-to-I mirror settles
   slowly.
@@ -110,11 +110,22 @@ kobring_tapload. The bias block is on transistors and vctrl comes through 5 kOhm
 - Gear with a 2 ps largest step, because larger steps stall on the kit's gate-current model.
   After "timestep too small" the run is repeated once at 1.5 ps, and the bench says so.
   ``.options rshunt=1e9`` gives the nodes that only leakage holds a path for the operating point.
-- The rows are printed first. pd_current_ua comes from its own 300 ns run from zero (uic) with pd
-  high on the ring and the bias, and is given only if it has settled within 2%. If that run
-  fails, the bench says that the figure is missing and keeps its rows.
 - The table f(band, vctrl) is written to ring_bands.txt in the run folder, and
   benches/plot_tuning.py draws doc/plots/tuning_curves.png from such tables.
+
+The start-up time and the power-down current are single runs, so they are plain ngspice decks, and
+signoff runs each at -40 C and 125 C:
+
+- benches/ring_start.sp (bench ring_start) is the first segment of the stepped transient on its own:
+  the same loads, band 15, trim at mid-code and vctrl at vdd/2, with pd raised from 50 ps to 0.3 ns,
+  run to 1.44 ns. The full swing is the largest |n0 - n4| after 1 ns. start_ns is the first rising
+  zero crossing of n0 - n4 after which every half-cycle peaks at 80% of full swing or more, counted
+  from 0.31 ns. A ring that makes fewer than four crossings, or reaches full swing only after 1 ns,
+  prints an error line, which voids the run.
+- benches/ring_powerdown.sp (bench ring_powerdown) runs 300 ns from zero (uic) with pd high on the
+  ring and the bias, without the buffers and taps, which draw nothing from vcore. pd_current_ua is
+  the mean vcore current over the last 50 ns, given only if it agrees within 2% with the 50 ns
+  before. Otherwise the deck prints an error line.
 
 Results
 -------

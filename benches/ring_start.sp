@@ -122,7 +122,8 @@ cwdn divn 0 {cwire}
 tran 2p 1.438788n 0 2p
 
 * FULL SWING
-* The swing reached after 1 ns is the reference. The end is where the Python bench's band 15 segment ended.
+* The largest swing after 1 ns is the reference. The run ends where the ring bench's first segment ends, 60 ps
+* of settling and 1.5 periods of band 15's floor frequency after 1 ns.
 let diff = v(n0) - v(n4)
 let magnitude = abs(diff)
 meas tran full_swing max magnitude from=1n to=1.438788n

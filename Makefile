@@ -4,7 +4,8 @@ PYTHON ?= python3
 JOBS ?= 3
 comma := ,
 
-.PHONY: start setup test lint cosim loop ring divider spacing pump model logic reset signoff fits model-ramp model-loop \
+.PHONY: start setup test lint cosim loop ring divider spacing pump model ring_start ring_powerdown bias_settle \
+	preset_settle pfd_reset logic reset signoff fits model-ramp model-loop \
 	div2-sweep spacing-200 phase-noise-plot plots model-plots start-timing wires crossings clean
 
 # FIRST RUN
@@ -30,7 +31,7 @@ cosim:
 	$(PYTHON) -m pytest -q tests/test_ctrl_cosim.py
 
 # BENCHES AT ONE CORNER
-loop ring divider spacing pump model:
+loop ring divider spacing pump model ring_start ring_powerdown bias_settle preset_settle pfd_reset:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic reset:
@@ -71,6 +72,8 @@ spacing-200:
 	KOBRING_RUN=$(CURDIR)/build/spacing-200 $(PYTHON) benches/spacing.py --samples 200
 
 # WIRE LOADS
+# the block benches and decks that the wire loads and the crossings run
+BLOCKS := ring divider pump ring_start pfd_reset bias_settle preset_settle
 # A bench that misses a row still leaves its figures, so the exit codes of signoff sim and of the fits do not
 # stop the target. benches/wires.py fails on any figure or fit that is missing.
 WIRES := build/wires
@@ -78,11 +81,11 @@ LOADS := 0.15e-15,0.3e-15
 wires:
 	mkdir -p $(WIRES)/fit
 	git describe --always --dirty > $(WIRES)/commit.txt
-	-signoff sim $(CONFIG) ring divider pump --corner tt --at temp=25 --at cwire=$(LOADS) --out $(WIRES)/tt -j $(JOBS) \
+	-signoff sim $(CONFIG) $(BLOCKS) --corner tt --at temp=25 --at cwire=$(LOADS) --out $(WIRES)/tt -j $(JOBS) \
 	> $(WIRES)/tt.txt 2>&1
-	-signoff sim $(CONFIG) ring divider pump --corner ss --at temp=125 --at cwire=$(LOADS) --out $(WIRES)/ss -j $(JOBS) \
+	-signoff sim $(CONFIG) $(BLOCKS) --corner ss --at temp=125 --at cwire=$(LOADS) --out $(WIRES)/ss -j $(JOBS) \
 	> $(WIRES)/ss.txt 2>&1
-	-signoff sim $(CONFIG) ring divider pump --corner ff --at temp=-40 --at cwire=$(LOADS) --out $(WIRES)/ff -j $(JOBS) \
+	-signoff sim $(CONFIG) $(BLOCKS) --corner ff --at temp=-40 --at cwire=$(LOADS) --out $(WIRES)/ff -j $(JOBS) \
 	> $(WIRES)/ff.txt 2>&1
 	-signoff sim $(CONFIG) divider --corner tt,ss,ff --at temp=125 --at cwire=0.3e-15 --out $(WIRES)/divider_125 \
 	-j $(JOBS) > $(WIRES)/divider_125.txt 2>&1
@@ -102,10 +105,10 @@ wires:
 # CROSSING CORNERS, outside CI
 # Some crossings hold known misses (signoff/pending), so each command runs whatever the one before gave.
 crossings:
-	-signoff sim $(CONFIG) ring divider pump --corner ss --at temp=-40 --out build/crossings/A -j $(JOBS)
-	-signoff sim $(CONFIG) ring divider pump --corner ff --at temp=125 --at vdd=0.665 --out build/crossings/B -j $(JOBS)
-	-signoff sim $(CONFIG) ring divider pump --corner ss --at rscale=0.8 --at cscale=0.8 --out build/crossings/C -j $(JOBS)
-	-signoff sim $(CONFIG) ring divider pump --corner ff --at rscale=1.2 --at cscale=1.2 --out build/crossings/D -j $(JOBS)
+	-signoff sim $(CONFIG) $(BLOCKS) --corner ss --at temp=-40 --out build/crossings/A -j $(JOBS)
+	-signoff sim $(CONFIG) $(BLOCKS) --corner ff --at temp=125 --at vdd=0.665 --out build/crossings/B -j $(JOBS)
+	-signoff sim $(CONFIG) $(BLOCKS) --corner ss --at rscale=0.8 --at cscale=0.8 --out build/crossings/C -j $(JOBS)
+	-signoff sim $(CONFIG) $(BLOCKS) --corner ff --at rscale=1.2 --at cscale=1.2 --out build/crossings/D -j $(JOBS)
 
 # RUN is the folder of a sign-off run, by default the last one
 RUN ?= build/signoff/kobring

@@ -208,18 +208,22 @@ def overlap_widths(time, first, second, level):
     count = min(rises.size, falls.size)
     if count == 0:
         raise measure.MeasureError("the signals are never high together")
-    edges = np.sort(np.concatenate([measure.crossings(time, first, level, "both"),
-                                    measure.crossings(time, second, level, "both")]))
     step = float(np.max(np.diff(time)))
 
-    # move each edge of the sampled overlap onto the nearest interpolated crossing
-    def refined(moments):
-        nearest = edges[np.argmin(np.abs(edges[None, :] - moments[:, None]), axis=1)]
-        if np.any(np.abs(nearest - moments) > step):
-            raise measure.MeasureError("an overlap edge has no crossing of either signal")
-        return nearest
+    # An overlap starts at the later of the two rising crossings and ends at the earlier of the two falling
+    # ones. Both signals often cross within one time step, so the nearest crossing of either can be wrong.
+    def refined(moments, edge, pick):
+        crossings = np.concatenate([measure.crossings(time, first, level, edge),
+                                    measure.crossings(time, second, level, edge)])
+        found = []
+        for moment in moments:
+            near = crossings[np.abs(crossings - moment) <= step]
+            if not near.size:
+                raise measure.MeasureError("an overlap edge has no crossing of either signal")
+            found.append(pick(near))
+        return np.array(found)
 
-    return refined(falls[:count]) - refined(rises[:count])
+    return refined(falls[:count], "fall", np.min) - refined(rises[:count], "rise", np.max)
 
 
 # DECKS

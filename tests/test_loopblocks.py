@@ -100,6 +100,16 @@ def test_overlap_widths_interpolate_between_samples():
     assert pump.overlap_widths(time, second, first, 0.35) == pytest.approx([23.9e-12], abs=0.2e-12)
 
 
+def test_overlap_widths_take_the_later_rise_and_the_earlier_fall():
+    # Both signals cross within one 1 ps step at each end. On the samples the rises read 10.0 and 10.44 ps and
+    # the falls 40.29 and 40.56 ps, so the nearest crossing to the sampled end would give 30.11 ps.
+    time = np.arange(0, 60e-12, 1e-12)
+    first = np.clip((time - 9.5e-12) / 1e-12, 0, 1) - np.clip((time - 40.1e-12) / 1e-12, 0, 1)
+    second = np.clip((time - 9.9e-12) / 1e-12, 0, 1) - np.clip((time - 39.7e-12) / 1e-12, 0, 1)
+    for pair in ((first, second), (second, first)):
+        assert pump.overlap_widths(time, *pair, 0.5) == pytest.approx([29.84e-12], abs=0.05e-12)
+
+
 def test_overlap_widths_refuse_no_overlap():
     time = np.arange(0, 100e-12, 1e-12)
     with pytest.raises(MeasureError):

@@ -389,3 +389,11 @@ PFD reset pulse and static offset at twice the wire load (open)
    widened and more of the pulse put in its RC. The static offset at -40 C and 0.35 of vdd moves by up to
    1.46 ps and reads +2.78 ps at tt; the longer pulse explains about 0.2 ps of it, and the complement drivers
    are the likely cause.
+
+PFD reset pulse read long by the pump bench
+   When the pulse moved into a plain deck (``benches/pfd_reset.sp``, its figure from ``.meas`` from the later
+   rise of up and dn to the earlier fall), it read 0.1 to 0.18 ps shorter than the pump bench had (33.32
+   against 33.49 ps at tt and 125 C). The pump bench moved each end of the sampled overlap to the nearest
+   crossing of either signal, and when up and dn cross within one time step it could take the wrong one.
+   It now takes the later rising and the earlier falling crossing, which the deck's figure and a test with
+   both signals crossing inside one step agree on.

@@ -5,7 +5,7 @@ JOBS ?= 3
 comma := ,
 
 .PHONY: setup test lint cosim loop ring divider spacing pump model logic reset signoff fits model-ramp model-loop \
-	div2-sweep spacing-200 phase-noise-plot plots wires crossings clean
+	div2-sweep spacing-200 phase-noise-plot plots wires crossings flow clean
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -109,6 +109,12 @@ plots:
 	  $(PYTHON) benches/plot_loop.py $(RUN)/spec/loop/$$corner --out doc/plots/lock_transient_$$corner.png \
 	  --title "$$corner, 5.0 GHz mode, 20 ps reference step, loop bench of the sign-off run (transistors)" || exit 1; \
 	done
+
+# LAYOUT OF THE LOGIC
+flow:
+	flow/run.sh build/flow
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} flow/layout_png.py \
+	build/flow/results/asap7/kobring_ctrl/base/6_final.gds doc/plots/logic_layout.png
 
 clean:
 	rm -rf build

@@ -1,7 +1,5 @@
-# Times in ps, capacitance in fF
-
 # CLOCKS
-set ref_period 4000
+set ref_period 4000    ;# ps and fF throughout, the units of the ASAP7 Liberty
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 
 # Fastest feedback clock is band 15 at its high edge (6.1 GHz) over 16, so 2500 ps covers it.

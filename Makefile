@@ -6,7 +6,7 @@ comma := ,
 
 .PHONY: start setup test lint cosim loop ring divider spacing pump model ring_start ring_powerdown bias_settle \
 	preset_settle pfd_reset logic reset signoff fits model-ramp model-loop \
-	div2-sweep spacing-200 phase-noise-plot plots model-plots start-timing wires crossings clean
+	div2-sweep spacing-200 phase-noise-plot plots model-plots start-timing wires crossings flow clean
 
 # FIRST RUN
 start:
@@ -129,6 +129,12 @@ model-plots:
 start-timing:
 	KOBRING_RUN=$(CURDIR)/build/start-timing $(PYTHON) benches/plot_model.py timing \
 	--fits tests/cases/fit_tt.json tests/cases/fit_ss.json tests/cases/fit_ff.json --out build/start-timing/start_timing.rst
+
+# LAYOUT OF THE LOGIC
+flow:
+	flow/run.sh build/flow
+	$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module} flow/layout_png.py \
+	build/flow/results/asap7/kobring_ctrl/base/6_final.gds doc/plots/logic_layout.png
 
 clean:
 	rm -rf build

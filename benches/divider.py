@@ -264,7 +264,8 @@ def simulate(name, stop, ghz, vdd, chain, segments=None):
     folder, _, _ = ngspice.environment()
     wave = folder / "wave.txt"
     wave.unlink(missing_ok=True)
-    log = ngspice.run(name, deck(ghz, vdd, stop, chain, segments))
+    # parallel copies of a device run as one device with m, which gives the same currents and charges
+    log = ngspice.run(name, f".include {ngspice.merged_cells()}\n" + deck(ghz, vdd, stop, chain, segments), cells=False)
     time, waves = ngspice.read_table(wave, 1 if chain else 3)
     current = ngspice.measures(log, ["idiv"])["idiv"]
     return time, waves, current

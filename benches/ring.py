@@ -308,7 +308,9 @@ def run_bands(vdd, step, name="bands"):
     # rshunt gives the nodes that only leakage holds a path for the operating point.
     body += (f".options method=gear rshunt=1e9\n.control\ntran {step:.3g} {stop:.4g} 0 {step:.3g}\n"
              f"wrdata {name}.txt v(n0) v(n4) v(vring) i(Vcore)\n.endc\n")
-    ngspice.run(name, body)
+    # Parallel copies of a device are run as one device with m, which gives the same currents and
+    # charges and takes the model once. The phase buffers are drawn one fin an instance.
+    ngspice.run(name, f".include {ngspice.merged_cells()}\n" + body, cells=False)
     folder, _, _ = ngspice.environment()
     time_axis, (n0, n4, vring, core) = ngspice.read_table(folder / f"{name}.txt", 4)
     frequencies, centres = kept_frequencies(time_axis, n0, n4, segments, ends, windows)

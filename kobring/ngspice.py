@@ -149,3 +149,69 @@ def measures(log, names):
             raise SimulationError(f"measure {name} found nothing")
         found[name] = float(match[1])
     return found
+
+
+# PARALLEL DEVICES
+DEVICE = re.compile(r"(?i)^(N\S*)((?:\s+\S+){4})\s+([A-Za-z_]\w*)((?:\s+\w+=[^\s={}()]+)*)\s*$")
+
+
+def inlined(path, seen=()):
+    """Text of a netlist with every .include replaced by the text of the file it names."""
+    path = Path(path)
+    if path in seen:
+        raise SimulationError(f"{path} includes itself")
+    if not path.is_file():
+        raise SimulationError(f"netlist {path} does not exist")
+    lines = []
+    for line in path.read_text(errors="replace").splitlines():
+        match = re.match(r"(?i)^\s*\.include\s+(\S+)\s*$", line)
+        if match:
+            name = Path(match[1].strip("'\""))
+            lines.append(inlined(name if name.is_absolute() else path.parent / name, seen + (path,)))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def merge_parallel(text):
+    """Netlist text with the devices that share every node, model and parameter inside one subcircuit
+    merged into the first of them, with m the sum of their m. Other lines stay as they are."""
+    lines = text.splitlines()
+    if any(line.lstrip().startswith("+") for line in lines):
+        raise SimulationError("a netlist with continuation lines cannot be merged")
+    kept, merged, groups = [], [], {}
+    for line in lines:
+        if re.match(r"(?i)^\s*\.(subckt|ends)\b", line):
+            groups = {}
+        match = DEVICE.match(line)
+        if not match:
+            kept.append(line)
+            continue
+        parameters = dict(item.split("=") for item in match[4].split())
+        count = parameters.pop("m", parameters.pop("M", "1"))
+        if not re.fullmatch(r"[1-9]\d*", count):
+            kept.append(line)
+            continue
+        key = (tuple(match[2].lower().split()), match[3].lower(),
+               tuple(sorted((name.lower(), value.lower()) for name, value in parameters.items())))
+        if key not in groups:
+            groups[key] = [len(kept), 0, 0, match, parameters]
+            merged.append(groups[key])
+            kept.append(line)
+        groups[key][1] += int(count)
+        groups[key][2] += 1
+    for index, count, copies, match, parameters in merged:
+        if copies > 1:
+            words = [match[1], *match[2].split(), match[3]] + [f"{name}={value}" for name, value in parameters.items()]
+            kept[index] = " ".join(words + [f"m={count}"])
+    return "\n".join(kept) + "\n"
+
+
+def merged_cells(name="cells_merged.spice"):
+    """The corner's cells with parallel devices merged (merge_parallel), written to the run folder.
+    The file's first line says what it was made from."""
+    folder, _, netlist = environment()
+    path = folder / name
+    path.write_text(f"* {netlist} with parallel devices merged by kobring.ngspice.merge_parallel\n"
+                    + merge_parallel(inlined(netlist)))
+    return path

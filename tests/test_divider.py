@@ -275,3 +275,25 @@ def test_no_division_at_the_start_gives_an_empty_range(monkeypatch):
     monkeypatch.setattr(divider, "div2_passes", lambda ghz, vdd, record: ghz != divider.START_GHZ)
     monkeypatch.setattr(divider, "div2_scan", scan)
     assert divider.div2_edges(0.7, []) == (divider.START_GHZ, divider.START_GHZ)
+
+
+# CELLS
+
+def test_decks_run_on_the_merged_cells(monkeypatch, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt pair a b\nNa a b 0 0 nmos_lvt nfin=1\nNb a b 0 0 nmos_lvt nfin=1\n.ends\n")
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", cells), ("SPICE_USERINIT_DIR", tmp_path)):
+        monkeypatch.setenv(name, str(value))
+    runs = []
+
+    def run(name, body, cells=True):
+        runs.append((body, cells))
+        np.savetxt(tmp_path / "wave.txt", [[0, 0, 0, 0, 0, 0], [1e-9, 0, 1e-9, 0, 1e-9, 0]])
+        return "idiv = -2e-4\n"
+
+    monkeypatch.setattr(divider.ngspice, "run", run)
+    assert divider.simulate("div2", 1e-9, 4.0, 0.7, chain=False)[2] == pytest.approx(-2e-4)
+    body, with_cells = runs[0]
+    included = Path(body.splitlines()[0].split()[1])
+    assert not with_cells and "Na a b 0 0 nmos_lvt nfin=1 m=2" in included.read_text()

@@ -77,3 +77,75 @@ def test_cpu_seconds_counts_waited_runs_and_optionally_its_own():
     spent = ngspice.cpu_seconds() - before
     assert spent > 0.01
     assert ngspice.cpu_seconds(own=True) > ngspice.cpu_seconds()
+
+
+# PARALLEL DEVICES
+def devices(text):
+    return [line for line in text.splitlines() if line.startswith("N")]
+
+
+def test_merge_parallel_sums_copies_and_their_m():
+    text = (".subckt buf in out vdd vss\n"
+            "Na1 out in vss vss nmos_lvt l=20n nfin=1\n"
+            "Na2 out in vss vss nmos_lvt l=20n nfin=1 m=2\n"
+            "Cx out vss {cwire}\n"
+            "Na3 out in vss vss nmos_lvt nfin=1 l=20n\n"
+            "Nb1 out in vdd vdd pmos_lvt l=20n nfin=1\n"
+            ".ends\n")
+    merged = ngspice.merge_parallel(text)
+    assert devices(merged) == ["Na1 out in vss vss nmos_lvt l=20n nfin=1 m=4", "Nb1 out in vdd vdd pmos_lvt l=20n nfin=1"]
+    assert "Cx out vss {cwire}" in merged and merged.index("Cx") > merged.index("Na1")
+
+
+def test_merge_parallel_keeps_devices_that_differ():
+    text = ("Na out in vss vss nmos_lvt l=20n nfin=1\n"
+            "Nb in out vss vss nmos_lvt l=20n nfin=1\n"
+            "Nc out in vss vss nmos_lvt l=20n nfin=2\n"
+            "Nd out in vss vss nmos_slvt l=20n nfin=1\n"
+            "Ne out in vss vss nmos_lvt l=40n nfin=1\n")
+    assert len(devices(ngspice.merge_parallel(text))) == 5
+
+
+def test_merge_parallel_stays_inside_each_subcircuit():
+    text = (".subckt one a b\nNa a b 0 0 nmos_lvt nfin=1\n.ends\n"
+            ".subckt two a b\nNa a b 0 0 nmos_lvt nfin=1\nNb a b 0 0 nmos_lvt nfin=1\n.ends\n")
+    assert devices(ngspice.merge_parallel(text)) == ["Na a b 0 0 nmos_lvt nfin=1", "Na a b 0 0 nmos_lvt nfin=1 m=2"]
+
+
+def test_merge_parallel_leaves_lines_it_cannot_read():
+    text = ("Na out in vss vss nmos_lvt l=20n nfin={fins}\n"
+            "Nb out in vss vss nmos_lvt l=20n nfin={fins}\n"
+            "Nc out in vss vss nmos_lvt l=20n nfin=1 m=0.5\n"
+            "Nd out in vss vss nmos_lvt l=20n nfin=1 m=0.5\n")
+    assert devices(ngspice.merge_parallel(text)) == text.splitlines()
+
+
+def test_merge_parallel_refuses_continuation_lines():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.merge_parallel("Na out in vss vss nmos_lvt\n+ l=20n nfin=1\n")
+
+
+def test_inlined_follows_includes_and_refuses_missing_files(tmp_path):
+    (tmp_path / "inner.sp").write_text("Na a b 0 0 nmos_lvt nfin=1\n")
+    (tmp_path / "outer.sp").write_text("* cells\n.include inner.sp\n.INCLUDE '" + str(tmp_path / "inner.sp") + "'\n")
+    assert devices(ngspice.inlined(tmp_path / "outer.sp")) == ["Na a b 0 0 nmos_lvt nfin=1"] * 2
+    (tmp_path / "broken.sp").write_text(".include absent.sp\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.inlined(tmp_path / "broken.sp")
+    (tmp_path / "loop.sp").write_text(".include loop.sp\n")
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.inlined(tmp_path / "loop.sp")
+
+
+def test_merged_cells_written_from_the_corner_netlist(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt pair a b\nNa a b 0 0 nmos_lvt nfin=1\nNb a b 0 0 nmos_lvt nfin=1\n.ends\n")
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", cells), ("SPICE_USERINIT_DIR", tmp_path)):
+        monkeypatch.setenv(name, str(value))
+    path = ngspice.merged_cells()
+    assert path.parent == tmp_path
+    assert devices(path.read_text()) == ["Na a b 0 0 nmos_lvt nfin=1 m=2"]
+    cells.unlink()
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.merged_cells()

@@ -414,3 +414,23 @@ def test_kept_frequencies_skip_the_settling_segments_only():
     with pytest.raises(MeasureError):
         ring.kept_frequencies(time, wave, -wave, [(0, 0.3, "low"), (0, 0.3, "low"), (1, 0.3, "low")],
                               [1e-9, 2e-9, 3e-9], [0.9e-9] * 3)
+
+
+def test_stepped_transient_runs_on_the_merged_cells(monkeypatch, tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt pair a b\nNa a b 0 0 nmos_lvt nfin=1\nNb a b 0 0 nmos_lvt nfin=1\n.ends\n")
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", cells), ("SPICE_USERINIT_DIR", tmp_path)):
+        monkeypatch.setenv(name, str(value))
+    runs = []
+
+    def run(name, body, cells=True):
+        runs.append((body, cells))
+        raise ring.ngspice.SimulationError("no waveform in this test")
+
+    monkeypatch.setattr(ring.ngspice, "run", run)
+    with pytest.raises(ring.ngspice.SimulationError):
+        ring.run_bands(0.7, 2e-12)
+    body, with_cells = runs[0]
+    included = Path(body.splitlines()[0].split()[1])
+    assert not with_cells and "Na a b 0 0 nmos_lvt nfin=1 m=2" in included.read_text()

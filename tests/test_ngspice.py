@@ -102,8 +102,10 @@ def test_merge_parallel_keeps_devices_that_differ():
             "Nb in out vss vss nmos_lvt l=20n nfin=1\n"
             "Nc out in vss vss nmos_lvt l=20n nfin=2\n"
             "Nd out in vss vss nmos_slvt l=20n nfin=1\n"
-            "Ne out in vss vss nmos_lvt l=40n nfin=1\n")
-    assert len(devices(ngspice.merge_parallel(text))) == 5
+            "Ne out in vss vss nmos_lvt l=40n nfin=1\n"
+            "Nf out in vss vss nmos_lvt l=20n nfin=1 delvtrand=0.012\n"
+            "Ng out in vss vss nmos_lvt l=20n nfin=1 delvtrand=-0.004\n")
+    assert len(devices(ngspice.merge_parallel(text))) == 7
 
 
 def test_merge_parallel_stays_inside_each_subcircuit():

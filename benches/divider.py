@@ -264,7 +264,7 @@ def simulate(name, stop, ghz, vdd, chain, segments=None):
     folder, _, _ = ngspice.environment()
     wave = folder / "wave.txt"
     wave.unlink(missing_ok=True)
-    # parallel copies of a device run as one device with m, which gives the same currents and charges
+    # Parallel copies of a device run as one device with m, which gives the same currents and charges.
     log = ngspice.run(name, f".include {ngspice.merged_cells()}\n" + deck(ghz, vdd, stop, chain, segments), cells=False)
     time, waves = ngspice.read_table(wave, 1 if chain else 3)
     current = ngspice.measures(log, ["idiv"])["idiv"]

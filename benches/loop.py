@@ -8,6 +8,7 @@ transistor preset runs of the same corner) and the rest on transistors shows the
 """
 
 import argparse
+import functools
 import math
 import resource
 import sys
@@ -247,10 +248,18 @@ def free_run(vctrl, band, trim, model, index):
             "rise": rise_time(time, fb, 0.2 * vdd, 0.8 * vdd)}
 
 
+@functools.cache
+def merged_cells():
+    """The corner's cells with parallel copies of a device merged, written once for every run of the bench."""
+    return ngspice.merged_cells()
+
+
 def retried(name, deck, steps, minutes, cells=True, folder=None):
-    """Run deck(step) at each step in turn until one finishes; only a time-step stall moves on to the next."""
+    """Run deck(step) at each step in turn until one finishes; only a time-step stall moves on to the next.
+    With cells the deck runs on the corner's cells with parallel devices merged."""
+    include = f".include {merged_cells()}\n" if cells else ""
     return ngspice.with_shorter_steps(
-        steps, lambda step: ngspice.run(name, deck(step), folder=folder, minutes=minutes, cells=cells), name)
+        steps, lambda step: ngspice.run(name, include + deck(step), folder=folder, minutes=minutes, cells=False), name)
 
 
 # EDGE MEASUREMENTS

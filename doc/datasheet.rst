@@ -1,15 +1,33 @@
 kobring datasheet
 =================
 
-kobring is an integer-N charge-pump PLL on ASAP7 at 0.7 V. It multiplies a 250 MHz reference by 16, 18 or 20
-and gives eight phases 45 degrees apart at 4.0, 4.5 or 5.0 GHz. The ring is four pseudo-differential stages on a
-current-fed supply, with a 4-bit band bank and a 10-bit segmented trim DAC. The feedback path is a static
-split-load CML divide-by-two, a CML-to-CMOS stage and a counter dividing by 8, 9 or 10.
+kobring is an integer-N charge-pump PLL for the receive lanes of a network-switch chip. It multiplies a 250 MHz
+reference by 16, 18 or 20 and gives eight phases 45 degrees apart at 4.0, 4.5 or 5.0 GHz to a cluster of four
+lanes. It is built on the ASAP7 predictive FinFET kit at 0.7 V +-5%, from -40 to 125 C. The ring is four
+pseudo-differential stages on a current-fed supply, with a 4-bit capacitor band bank and a 10-bit segmented
+trim DAC. The feedback path is a static split-load CML divide-by-two, a CML-to-CMOS stage and a counter
+dividing by 8, 9 or 10. A control block on the reference clock powers the PLL up, finds the band, detects lock
+and loss of lock, and steps the trim as the die heats.
 
-This revision is a pre-layout design on transistors with its control logic in SystemVerilog (``rtl/``) and a
-behavioural loop model in ngspice (``model/``, ``kobring/model.py``). The analog blocks' pins below are those of
-``kobring_top``. In the IP they are driven by ``kobring_ctrl`` (see Control logic), and the benches on
-transistors drive them directly.
+This revision is a pre-layout design. The analog blocks are hand-written SPICE subcircuits on transistors
+(``spice/``), the control logic is SystemVerilog (``rtl/``) taken through the kit's stock OpenROAD flow, and the
+behavioural loop model is an ngspice deck (``kobring/model.py``, ``model/``). Nothing analog is drawn on this
+kit, so the layout's wiring is stood in for by a load on every net (0.15 fF, doubled to 0.3 fF for the margins).
+
+Block diagram
+-------------
+
+::
+
+   ref ─► PFD ─up/dn─► CP ─► LF (R, C1, C2) ──vctrl──► RING ── 8 nodes ─► OBUF x8 ─► ph[7:0]
+           ▲                     │                      ▲  ▲       └─────► TAP x8 (0 and 4 used)
+           │               WCOMP ┘ win_hi, win_lo       │  band[3:0], trim code
+           │                     │                      │
+           │                     ▼                      │
+           │           kobring_ctrl (ref_clk) ──────────┘  pd, preset, cp_en, icp, band, trim, divsel
+           │                     ▲
+           └─ fb_clk ◄─ COUNT ÷8/9/10 ◄─ CML2CMOS ◄─ DIV2 ◄─ taps 0 and 4
+   BIAS: beta multiplier ─► RING, DIV2, WCOMP, TRIM;  V/R leg ─► CP
 
 Ports
 -----
@@ -165,87 +183,485 @@ and win_lo pass two-flop synchronisers. Its design notes are in ``doc/logic.rst`
 Start-up
 --------
 
-A start runs at reset release with CTRL.start at 1, or when start is written from 0 to 1. The times are
-those of the loop model at tt in the 5.0 GHz mode (logic bench, ``start_5g0``).
+A start runs at reset release with CTRL.start at 1, or when start is written from 0 to 1. Writing start to 0
+returns to the reset step at any time.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 53 35
+   :widths: 12 58 30
 
    * - Step
      - Action
-     - Time
+     - Length
    * - reset
      - pd and preset high, cp_en low, band 0, trim 512, the mode's divsel and icp
-     - while rst_n is low or start is 0
+     - while rst_n is low or start is 0, then one cycle
    * - bias
      - pd low. The bias settles within 34 ns and the filter preset within 414 ns (pump bench).
-     - 128 cycles (0.51 us)
+     - 128 cycles (0.512 us)
    * - search
      - Climb from band 0, 4 cycles to settle and a count of fb_clk over W = 32 cycles a band. A band ends the
        climb only when its count reaches 32 and rises over the band below, and the rise is confirmed by a
        recount of both over 128 cycles (a flat count is a free-running divider). The nearer of the two to 128
        is kept. If band 15 stays below 32, trim rises in 32-code steps, and only at trim 1023 is cal_fail set.
-     - 2.78 us to band 11
+     - 36 cycles a band, at most 840 cycles (3.36 us) at trim 512
    * - acquire
      - preset low, pump on, lock detector armed
-     - until locked
+     - until lock, at least 257 cycles (1.03 us)
    * - lock
-     - The running difference of reference cycles and fb_clk edges stays within +-1 for 256 cycles. Cold start
-       to locked takes 4.33 us.
-     - 256 cycles (1.02 us)
+     - The running difference of reference cycles and fb_clk edges has stayed within +-1 for 256 cycles.
+       locked rises and the sequencer enters track on the same edge.
+     - 256 cycles
    * - track
      - When win_hi or win_lo has held for a dwell, trim steps by one code toward the window.
      - one code every 64 ns at most
+
+The times below come from the loop model's cold start in the 5.0 GHz mode, each fit at its own corner
+temperature (``make start-timing`` at 0364ee8, model with the logic in d_cosim). They are in us after reset
+release.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 36 10 10 10
+
+   * - Moment
+     - Read from
+     - tt
+     - ss
+     - ff
+   * - bias starts
+     - pd falls as the state leaves reset
+     - 0.008
+     - 0.008
+     - 0.008
+   * - bias settled, search starts
+     - the state enters search
+     - 0.520
+     - 0.520
+     - 0.520
+   * - band found, acquire starts
+     - the state leaves search, preset falls and cp_en rises
+     - 3.304
+     - 3.736
+     - 2.440
+   * - lock, into track
+     - the last rise of locked
+     - 4.332
+     - 4.764
+     - 3.468
+   * - phase settled
+     - the model's phase error stays within 5 ps to the end
+     - 5.220
+     - 6.236
+     - 3.632
+
+The search ended on band 11 at tt, 14 at ss and 5 at ff, each at trim 512. Note that locked rises before the
+phase has settled (the phase error is -45, -85 and -8 ps at tt, ss and ff when it rises), because the lock
+detector counts edges and not phase. The specification's cold start row is judged on the rise of locked.
 
 Loss of lock is the difference leaving +-1 of its value at lock for two cycles, one or two cycle slips.
 locked falls and STATUS.lol sets on the same edge. With auto_restart the search runs again. Without it the
 logic stays in acquire and is not called locked again until lol is cleared. timeout sets when no lock is seen
 1000 cycles after the search.
 
+.. image:: plots/cold_start_tt.png
+
+Cold start at tt, 25 C, in the 5.0 GHz mode: ring frequency, band and trim, vctrl and phase error with the
+steps of the sequence shaded (loop model with the tt fit, ``make model-plots`` at 0364ee8).
+
+Power by block
+--------------
+
+The loop bench's ten-cycle check feeds each group of blocks in ``kobring_top`` through a 0 V source of its
+own and averages its current over the last five reference cycles, in lock in the 5.0 GHz mode with the lane
+loads on ph[7:0] (loop bench at tt, 25 C, run of 8c9a047 by hand, transistors). The filter and the band bank
+draw no supply current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Block
+     - Power (mW)
+     - Note
+   * - output buffers, 8
+     - 0.647
+     - each drives 20 fF and one lane inverter
+   * - ring core
+     - 0.457
+     - its fixed and vctrl-driven sources into vring
+   * - DIV2
+     - 0.331
+     - CML, tail from nbias
+   * - trim DAC
+     - 0.311
+     - its segments into vring and its regulator
+   * - taps, 8
+     - 0.170
+     -
+   * - window comparator
+     - 0.134
+     -
+   * - charge pump
+     - 0.062
+     - with its V/R reference
+   * - bias
+     - 0.049
+     -
+   * - tap loads, 6
+     - 0.023
+     - replicas of the divider's clock pins
+   * - counter
+     - 0.011
+     -
+   * - CML-to-CMOS
+     - 0.007
+     -
+   * - PFD
+     - 0.002
+     -
+   * - IP in all
+     - 2.203
+     - the specification's power row allows 20 mW
+
 Results
 -------
 
-The results table with its limits and runs is in the README. Block figures are from transistor-level
-schematic runs with estimated wire loads, and model figures from the loop model fitted to transistor decks at
-the same corner. In short, from the sign-off run of commit a0c22ab (whose circuits are those of the run of 10e533f that the bench times below come from):
+Every row below names the run that made its figure. The sign-off runs are ``signoff run
+signoff/kobring.toml`` on a clean clone with an empty HOME, as CI runs it. Block figures come from
+transistor-level schematic runs with the estimated wire load of 0.15 fF a net at tt (0.70 V, 25 C), ss
+(0.665 V, 125 C, R and C +20%) and ff (0.735 V, -40 C, R and C -20%), each block row at -40 and 125 C.
+Model figures come from the loop model fitted by the model bench to transistor decks of the blocks at the
+same corner. Random jitter and the spur are estimates from simulated sensitivities and device noise, and the
+kit's model cards carry no noise parameters, so BSIM-CMG's defaults apply. The worst figure over the corners
+is given.
 
-- The ring covers band 0 at the low window edge from 1.84 GHz (ss, -40 C) to 3.685 GHz (ff, -40 C) and band
-  15 at the high edge from 5.975 GHz (ss, 125 C) upward, with at least 48.4% overlap of adjacent bands and a
-  largest trim step of 0.031% (ring bench).
-- The divider chain divides by two from below 2.0 GHz to above 10.0 GHz at every corner and both temperature
-  ends, with at least 379 mV of swing, and below 3.5 GHz its output rate never exceeds 0.897 of its rate at
-  3.9 GHz.
-- The PFD and pump reach zero net charge within -1.62 to +1.74 ps of matched edges, Icp times R over vdd stays
-  within 3.7% of its tt 25 C value, up/down mismatch within 2.2%, the PFD reset pulse between 26.0 and 39.2 ps,
-  the bias settles within 34 ns of pd falling and the filter preset within 414 ns.
-- The whole IP draws 2.20 mW at tt in the 5.0 GHz mode in lock (ten-cycle transistor check of the loop
-  bench).
-- The loop locks on transistors at tt, ss and ff in the specification's two-run form, and the settling run,
-  on the loop model's oscillator and dividers, agrees with the transistor check within 7.8, 17.2 and 5.4% of
-  the 20 ps step (sign-off run of a0c22ab).
-- Model (model bench, fitted at each corner): closed-loop bandwidth 5.76 MHz (ff, 4.0 GHz mode, R and C at 0.8
-  of nominal, Kvco at 125 C) to 15.26 MHz (ss, 5.0 GHz mode), peaking at most 0.88 dB, cold start to lock
-  within 4.33, 4.76 and 3.47 us at tt, ss and ff in the worst mode, lock held through the -40 to 125 to -40 C
-  ramp in every mode with the band half a step off centre, and no tracker step moving the output phase by
-  more than 9.4 ps.
-- Random jitter, estimated from transistor ``.noise`` at bias points over the ring's cycle, the ring's impulse
-  sensitivity from charge kicks and the model's loop shaping, is 10.85 ps at tt, 9.82 ps at ss and 10.36 ps
-  at ff (worst mode 4.0 GHz), over the specification's 5 ps. The kit's model cards carry no noise parameters,
-  so BSIM-CMG's defaults apply. 97 to 99% of it is noise into the ring's supply node from the trim DAC's
-  output gate and pbias (see ``doc/noise.rst`` and ``signoff/pending``). The reference spur is estimated at
-  -117.3 dBc at worst (ss, 5.0 GHz mode).
-- The logic bench passes all 17 cases, and no output of the logic is unknown after reset in Icarus.
-- Phase spacing has no figure: under 15 mV of mismatch at ss, 4 of 20 seeds found no 5.0 GHz point and the
-  other 16 reach 18.6 ps (see ``signoff/pending``).
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 18 14 8 18
 
-.. image:: plots/phase_noise.png
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Run
+     - Source
+   * - ``ring_low_end``: band 0 at the low window edge
+     - at most 3.9 GHz
+     - 3.685 GHz
+     - ff, -40 C
+     - a0c22ab
+     - transistors, ring bench
+   * - ``ring_high_end``: band 15 at the high window edge
+     - at least 5.0 GHz
+     - 5.975 GHz
+     - ss, 125 C
+     - a0c22ab
+     - transistors, ring bench
+   * - ``ring_band_overlap``: least overlap of adjacent bands
+     - at least 33.4%
+     - 48.38%
+     - ss, 125 C
+     - a0c22ab
+     - transistors, ring bench
+   * - ``trim_step``: largest trim step
+     - at most 0.05%
+     - 0.0306%
+     - ss, -40 C
+     - a0c22ab
+     - transistors, ring bench
+   * - ``ring_start`` (project): ring running after pd falls
+     - at most 500 ns
+     - 0.186 ns
+     - ss, 125 C
+     - a0c22ab
+     - transistors, ring bench
+   * - ``divider_low_edge``: divides by two from
+     - at most 3.5 GHz
+     - below 2.0 GHz (scan end)
+     - every corner, -40 and 125 C
+     - a0c22ab
+     - transistors, divider bench
+   * - ``divider_high_edge``: divides by two up to
+     - at least 5.5 GHz
+     - above 10.0 GHz (scan end)
+     - every corner, -40 and 125 C
+     - a0c22ab
+     - transistors, divider bench
+   * - ``divider_swing``: DIV2 swing into its load
+     - at least 150 mV
+     - 379.0 mV
+     - ss, 125 C
+     - a0c22ab
+     - transistors, divider bench
+   * - ``divider_no_false_count``: chain rate below 3.5 GHz over its rate at 3.9 GHz
+     - at most 0.98
+     - 0.8974
+     - ff, 125 C
+     - a0c22ab
+     - transistors, divider bench
+   * - ``divider_*_wires`` (project): the four divider rows at 0.3 fF a net, 125 C
+     - as above
+     - 2.0 to 10.0 GHz, 378.2 mV, 0.8974
+     - every corner
+     - a0c22ab
+     - transistors, divider bench
+   * - ``static_offset`` (project): PFD and pump static phase offset
+     - +-2.5 ps
+     - +1.74 ps
+     - ff
+     - a0c22ab
+     - transistors, pump bench
+   * - ``pump_icp_r`` (project): Icp R over vdd, from tt 25 C
+     - +-7%
+     - -3.62%
+     - ss
+     - a0c22ab
+     - transistors, pump bench
+   * - ``pump_mismatch`` (project): up and down mismatch over the window
+     - at most 3%
+     - 2.14%
+     - ss
+     - a0c22ab
+     - transistors, pump bench
+   * - ``pfd_reset_low``, ``pfd_reset_high`` (project): PFD reset pulse
+     - 25 to 40 ps
+     - 26.0 and 39.2 ps
+     - ff and ss
+     - a0c22ab
+     - transistors, pump bench
+   * - ``bias_settle`` (project): bias settled after pd falls
+     - at most 500 ns
+     - 34.0 ns
+     - ss
+     - a0c22ab
+     - transistors, pump bench
+   * - ``preset_settle`` (project): vctrl preset from 0 V
+     - at most 500 ns
+     - 414.1 ns
+     - ss
+     - a0c22ab
+     - transistors, pump bench
+   * - ``phase_spacing``: phase spacing error under mismatch
+     - at most 2.5 ps
+     - no figure (4 of 20 seeds found no 5.0 GHz point), 18.6 ps over the other 16
+     - ss, 20 seeds
+     - a0c22ab
+     - transistors, spacing bench
+   * - ``power``: the IP in lock, 5.0 GHz mode
+     - at most 20 mW
+     - 2.20 mW
+     - tt
+     - a0c22ab
+     - transistors, loop bench (ten-cycle check)
+   * - ``lock_typical``: lock on transistors
+     - locked
+     - 1
+     - tt
+     - a0c22ab
+     - transistors and model oscillator, loop bench
+   * - ``lock_every_corner``
+     - locked
+     - 1 at tt, ss and ff
+     - every corner
+     - a0c22ab
+     - transistors and model oscillator, loop bench
+   * - ``model_agreement``: settling run against the transistor check, 20 ps step
+     - at most 20%
+     - 17.2%
+     - ss
+     - a0c22ab
+     - loop bench
+   * - ``bandwidth_low``: least closed-loop bandwidth
+     - at least 5 MHz
+     - 5.76 MHz
+     - ff, 4.0 GHz mode, R and C at 0.8
+     - a0c22ab
+     - model, model bench
+   * - ``bandwidth_high``: greatest closed-loop bandwidth
+     - at most 20 MHz
+     - 15.26 MHz
+     - ss, 5.0 GHz mode
+     - a0c22ab
+     - model, model bench
+   * - ``peaking``: jitter-transfer peaking
+     - at most 1.5 dB
+     - 0.88 dB
+     - ff, 4.0 GHz mode
+     - a0c22ab
+     - model, model bench
+   * - ``random_jitter``: 100 kHz to 100 MHz (stretch 4 ps)
+     - at most 5 ps
+     - 10.85 ps (estimate)
+     - tt, 4.0 GHz mode
+     - a0c22ab
+     - estimate from transistor .noise, ISF and the model's loop shaping
+   * - ``reference_spur``
+     - at most -35 dBc
+     - -117.3 dBc (estimate)
+     - ss, 5.0 GHz mode
+     - a0c22ab
+     - estimate from the fitted pump
+   * - ``cold_start``: cold start to lock
+     - under 8 us
+     - 4.76 us
+     - ss, 5.0 GHz mode
+     - a0c22ab
+     - model with the logic, model bench
+   * - ``thermal_ramp_lock``: -40 to 125 to -40 C, 100 us each way
+     - locked
+     - 1 in every mode
+     - every corner, band half a step off
+     - a0c22ab
+     - model with the logic, model bench
+   * - ``tracking_step``: phase step of one tracker step
+     - at most 35 ps
+     - 9.4 ps
+     - ss, 4.0 GHz mode
+     - a0c22ab
+     - model with the logic, model bench
+   * - ``logic_bench``, ``logic_cases``
+     - 0 failures, at least 10 cases
+     - 0 of 17
+     - 
+     - a0c22ab
+     - model with the logic, logic bench
+   * - ``logic_reset``: unknown outputs after reset
+     - 0
+     - 0
+     - 
+     - a0c22ab
+     - Icarus, reset bench
+   * - ``flow_routing``: routing violations
+     - 0
+     - @FLOWV@
+     - slow and fast
+     - @FLOWRUN@
+     - OpenROAD flow, flow bench
+   * - ``flow_setup``: worst setup slack, 5% derate
+     - at least 0 ps
+     - @FLOWS@
+     - slow and fast
+     - @FLOWRUN@
+     - OpenROAD flow, flow bench
+   * - ``flow_hold``: worst hold slack, 5% derate
+     - at least 0 ps
+     - @FLOWH@
+     - slow and fast
+     - @FLOWRUN@
+     - OpenROAD flow, flow bench
 
-Lock transients at tt, ss and ff (loop bench of the sign-off run of a0c22ab):
+Closed loop on transistors
+--------------------------
+
+The loop bench uses the specification's two-run form, because 250 ns of the whole IP would take hours at the
+2 ps step that the kit's models need. A preset search finds band and vctrl for 5.0 GHz on the whole IP with
+the pump off. Ten reference cycles of the whole IP then start in lock with the reference stepped 20 ps late,
+and a settling run of 250 ns keeps the bias, PFD, pump, filter and comparators on transistors around the loop
+model's oscillator and XSPICE dividers, fitted to the preset at that corner. In the sign-off run of a0c22ab:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Band, vctrl
+     - Check starts at
+     - Check ends at
+     - Settled error, spread
+     - Agreement
+   * - tt
+     - 11, 0.3349 V
+     - -20.54 ps
+     - -2.25 ps
+     - +0.13 ps, 0.06 ps
+     - 7.8%
+   * - ss
+     - 14, 0.3254 V
+     - -18.66 ps
+     - +0.20 ps
+     - +2.03 ps, 0.37 ps
+     - 17.2%
+   * - ff
+     - 6, 0.3327 V
+     - -19.18 ps
+     - -0.29 ps
+     - +1.09 ps, 0.17 ps
+     - 5.4%
+
+Every check counted exactly one feedback edge a reference cycle and moved vctrl against the error. The
+static offset that the settling run ends on follows the pump bench's static offset (-1.62, +1.36 and
++1.74 ps at tt, ss and ff).
 
 .. image:: plots/lock_transient_tt.png
 .. image:: plots/lock_transient_ss.png
 .. image:: plots/lock_transient_ff.png
+
+Lock transients at tt, ss and ff, 5.0 GHz mode, 20 ps reference step (loop bench of the sign-off run of
+a0c22ab, transistors with the model's oscillator in the settling run).
+
+Tuning, temperature and noise
+-----------------------------
+
+.. image:: plots/tuning_curves_tt.png
+.. image:: plots/tuning_curves_ss.png
+.. image:: plots/tuning_curves_ff.png
+
+Ring tuning at each corner at -40 and 125 C, bands 0 to 15 at trim 512 (ring bench of the sign-off run of
+a0c22ab, transistors). The dotted lines are the ring's targets at the window's edges.
+
+.. image:: plots/thermal_ramp_tt.png
+
+Ramp from -40 to 125 C and back, 100 us each way, 5.0 GHz mode, band from the search (loop model with the tt
+fit, ``make model-plots`` at 0364ee8). ``ramp_locked`` is 1 and the largest tracking step is 7.5 ps. Near
+125 C the tracker made all of its 37 steps within 2.3 us, one every dwell of 16 cycles, and over that burst
+the phase error went from +15.7 to -63.8 ps before the loop pulled it back to about -14 ps. No row of the
+specification judges the burst as a whole.
+
+.. image:: plots/phase_noise.png
+
+Phase noise by source at tt, 25 C, in the 5.0 GHz mode. This is an estimate: device noise from transistor
+``.noise`` at bias points over the ring's cycle, the ring's impulse sensitivity from charge kicks and the
+loop model's transfer functions (``kobring/noise.py`` with the tt fit, the noise budget's tt run of the
+present design, see the noise notes). The reference and divider curves are both an assumed -150 dBc/Hz floor and lie on
+each other, and the total lies under the supply curve, which dominates.
+
+Logic layout
+------------
+
+``kobring_ctrl`` goes through the kit's stock OpenROAD flow for ASAP7 at the 250 MHz reference clock, with
+the SDC in ps and fF, a 5% derate on cells and nets, synthesis at the slow corner and repair at the slow and
+fast corners with a 20 ps hold margin (``flow/``, ``make flow``, see the layout notes). The flow bench reads
+the detailed router's violation count and the slack at each corner after routing, with parasitics from the
+routed layout. In the bench's run at 498088f (``signoff sim``, the flow on two threads):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow corner
+     - Fast corner
+     - Row
+   * - setup slack
+     - 1527.45 ps
+     - 1782.09 ps
+     - ``flow_setup``, at least 0
+   * - hold slack
+     - 24.72 ps
+     - 22.57 ps
+     - ``flow_hold``, at least 0
+   * - routing violations
+     - 0
+     -
+     - ``flow_routing``, 0
+
+The block has 1765 cells besides fill and taps (191 flops) on a die of 29.0 by 29.0 um at 30%
+utilisation. The planted fault ``tests/faults/flow_hold_repair_off.patch`` switches off timing repair
+after the clock tree and after global routing, and leaves the register-bus inputs at -21.75 ps of hold
+slack at the slow corner.
+
+.. image:: plots/logic_layout.png
+
+Routed layout of ``kobring_ctrl`` (``make flow``, 6_final.gds drawn with KLayout).
 
 Margins at twice the wire load
 ------------------------------
@@ -284,76 +700,23 @@ at ff and -40 C with R and C at 1.2, had a cure that broke the loop bench's tran
 Bench run times
 ---------------
 
-Times of each bench in the sign-off run of commit 10e533f, eight commands at a time on eight cores. A run
-uses one core, except the loop bench, whose check and settling run go side by side, the spacing bench, which
-runs four seeds at a time, and the model bench, which runs three workers. CPU is that of ngspice and the
-script together where the bench prints it.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - Wall minutes a run
-     - CPU minutes a run
-     - Limit (minutes)
-   * - loop
-     - 3
-     - 45.5 (tt), 50.3 (ss), 57.0 (ff)
-     - 49.5, 47.8, 60.5
-     - 60
-   * - model
-     - 3
-     - 15.4 (tt), 14.2 (ss), 12.9 (ff)
-     - 16.3, 15.5, 15.4 (of which the fit 7.7 to 8.0)
-     - 30 (25 in that run)
-   * - spacing
-     - 1 (ss, 20 seeds)
-     - stopped after the seeds because 4 found no 5.0 GHz point
-     - not printed
-     - 30
-   * - ring
-     - 6 (3 corners, -40 and 125 C)
-     - about 11 to 13 (10.6 to 12.9 CPU alone in the run of 9d853f2)
-     - not printed
-     - 25
-   * - divider
-     - 6
-     - over 12 at ff and 125 C, where it was stopped
-     - 7.2 to 8.4 alone (run of 9d853f2)
-     - 20 (12 in that run)
-   * - pump
-     - 3 (both temperature ends inside each run)
-     - about 6 to 7
-     - 4.9 to 5.6 (hand runs)
-     - 9
-   * - logic
-     - 1
-     - 1.9
-     - 1.5
-     - 5
-   * - reset
-     - 1
-     - under 0.1
-     - under 0.1
-     - 2
-
-The rows of that run took 69 minutes of wall time, over the 60 minutes that the project aims at, and about
-380 CPU-minutes (summed from the printed CPU times, with the ring, divider and spacing benches taken from the
-run of 9d853f2), against the plan's 240. The model bench costs about 15 CPU-minutes a corner against the
-plan's 6: the fit takes about 8 and the noise budget's transistor runs about 5. This is listed in
-``signoff/pending``.
+@TIMES@
 
 Limits of this revision
 -----------------------
 
-- The closed loop on transistors is judged by the specification's two-run form (ten reference cycles of the
-  whole IP, and a settling run with the oscillator and divider behavioural), because 250 ns of the whole IP
-  would take over two CPU-hours a corner. The settling run uses the loop model's oscillator and dividers,
-  fitted to the preset runs of the same corner.
-- Random jitter misses its limit by a factor of two (see Results).
+- Random jitter misses its limit by a factor of two. 97 to 99% of the estimate is noise current into the
+  ring's supply node from the trim DAC's output gate and from pbias. RC filters on those two gates brought
+  it to 3.3 to 3.8 ps at every corner, but the loop bench's transistor check then failed at tt, so they were
+  taken out. Three attempts are recorded in ``signoff/pending`` and the noise notes.
+- Phase spacing has no figure. Under 15 mV of mismatch at ss, 4 of 20 seeds found no 5.0 GHz point and the
+  other 16 reach 18.6 ps, because mismatch pulls the ring partly into the common-mode latch of its even
+  loop. The cure is a ring redesign.
+- The closed loop on transistors is judged by the specification's two-run form.
 - The loop model takes the temperature drift of one reference band for every band, which understates the
   drift of the top bands.
-- The logic has not been through the OpenROAD flow yet.
 - At 0.3 fF a net the PFD reset pulse and the static offset miss their project limits, and four crossings
   of the specification's ranges miss a block row (see Margins at twice the wire load).
+- A whole sign-off takes longer than the plan's 60 minutes on 8 cores and more than its 240 CPU-minutes
+  (see Bench run times).
+

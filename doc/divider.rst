@@ -290,7 +290,13 @@ benches/divider.py drives taps 0 and 4 with trapezoids of ring swing (5/7 of vdd
 through 1 kOhm. DIV2 is loaded by CML2CMOS, and CML2CMOS by an inverter of the counter's clock
 input with 1 fF for the flip-flops' clock gates. The chain runs add the counter in the 4.0 GHz
 setting (divide by 8) with one INVx2-sized inverter on fb_clk. Each net between blocks carries
-the wire load.
+the wire load. The decks run on the corner's cells with parallel copies of a device merged into one
+device with m (kobring.ngspice.merge_parallel), 83 devices in place of 99 without the counter and 243
+in place of 259 with it. This took about 9% off the bench's CPU time (6.4 to 7.3 CPU-minutes a point at
+59988be against 7.3 to 8.7 in the sign-off run of a0c22ab), and the four figures came out the same at
+all nine points. The operating point can settle in either state of DIV2's latches, and a small change to
+the netlist flips it. The CML2CMOS duty printed beside the figures then moves by up to 0.3 points,
+because it is read while the coupling capacitors still settle.
 
 - A frequency divides when the differential output has exactly 10 rising edges (25 mV
   hysteresis) in the 20 input cycles after 4 cycles of settling, each two input periods apart

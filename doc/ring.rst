@@ -107,6 +107,10 @@ kobring_tapload. The bias block is on transistors and vctrl comes through 5 kOhm
 - The trim step is the largest DAC current step over all 1023 code boundaries times the ring
   gain. The currents come from a nested DC sweep with iout held at the vring of the gain's off
   segment.
+- The stepped transient runs on the corner's cells with parallel copies of a device merged into one
+  device with m (kobring.ngspice.merge_parallel), which takes it from 1,022 devices to 414 with the
+  same figures. The buffers and taps are drawn as single-fin and 4-fin instances so that each copy
+  draws its own mismatch in the spacing bench, and devices that carry a mismatch draw are never merged.
 - Gear with a 2 ps largest step, because larger steps stall on the kit's gate-current model.
   After "timestep too small" the run is repeated once at 1.5 ps, and the bench says so.
   ``.options rshunt=1e9`` gives the nodes that only leakage holds a path for the operating point.
@@ -255,5 +259,7 @@ Open issues
 - Kvco at band 15 reaches 127 %/V at ss and -40 C. The loop bandwidth has not been rechecked
   with the present ring.
 - The power-down current (46 to 221 uA) is mostly the leakage of the wide lvt source mirrors.
-- The testbench takes 10 to 13 CPU-minutes a point, against a plan of 8, almost all of it the
-  stepped transient (about 1,000 devices at a 2 ps step over 27 ns).
+- The testbench took 10.7 to 12.9 CPU-minutes a point in the sign-off run of a0c22ab, almost all of it
+  the stepped transient (1,022 devices at a 2 ps step over 27 ns). With the parallel devices merged it
+  took 4.1 to 5.0 CPU-minutes a point (signoff sim at each of the six points at 59988be), against a plan
+  of 8, and every row figure came out the same to its last printed digit.

@@ -12,5 +12,5 @@ exec make -C "$FLOW_HOME" \
     DESIGN_CONFIG="$root/flow/config.mk" \
     FLOW_HOME="$FLOW_HOME" \
     WORK_HOME="$work" \
-    NUM_CORES="${NUM_CORES:-2}" \
+    NUM_CORES="${NUM_CORES:-4}" \
     finish

@@ -382,6 +382,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--trim", type=int, default=512, help="trim code of the preset")
     parser.add_argument("--model", action="store_true", help="behavioural blocks from model/ in the transistor runs")
+    parser.add_argument("--power", action="store_true", help="power of each block group in the ten-cycle check")
     args = parser.parse_args()
     began = time_module.monotonic()
     folder = ngspice.environment()[0]
@@ -405,7 +406,7 @@ def main():
         place.mkdir(exist_ok=True)
     with ThreadPoolExecutor(max_workers=2) as pool:
         check = pool.submit(retried, "check", lambda step: ip_deck(fit["v0"], fit["band"], fit["trim"], stop, reference,
-                                                                   enable_at, args.model, step, probed=True),
+                                                                   enable_at, args.model, step, args.power),
                             (2e-12, 1.5e-12), minutes=45, cells=cells, folder=check_folder)
         settle = pool.submit(retried, "settle", lambda step: settle_deck(fit["v0"], fit, settle_reference, enable_at,
                                                                          settle_stop, osdi, args.model, step),
@@ -418,7 +419,7 @@ def main():
     check_edges, check_errors, check_counts = phase_errors(time, ref, fb, enable_at)
     count_ok = int(check_counts.size >= CHECK_CYCLES and np.all(check_counts == 1))
     sign_ok = correction_sign(check_errors, np.interp(enable_at, time, vctrl), vctrl[-1])
-    groups = probed_top((ngspice.ROOT / "spice" / "kobring_top.sp").read_text())[1]
+    groups = probed_top((ngspice.ROOT / "spice" / "kobring_top.sp").read_text())[1] if args.power else []
     supplies = ngspice.measures(log, ["supply"] + [f"supply_{group}" for group in groups])
     supply = supplies["supply"]
 

@@ -272,10 +272,12 @@ steps of the sequence shaded (loop model with the tt fit, ``make model-plots`` a
 Power by block
 --------------
 
-The loop bench's ten-cycle check feeds each group of blocks in ``kobring_top`` through a 0 V source of its
-own and averages its current over the last five reference cycles, in lock in the 5.0 GHz mode with the lane
-loads on ph[7:0] (loop bench at tt, 25 C, run of 8c9a047 by hand, transistors). The filter and the band bank
-draw no supply current.
+With ``--power`` the loop bench's ten-cycle check feeds each group of blocks in ``kobring_top`` through a
+0 V source of its own and averages its current over the last five reference cycles, in lock in the 5.0 GHz
+mode with the lane loads on ph[7:0]. The table is from such a run at tt and 25 C (``signoff sim`` of the loop
+bench at 8c9a047, where the check always did this, transistors). The filter and the band bank draw no supply
+current. The sign-off runs the check without the extra sources, because with them and the merged cells the
+operating point at ff failed where either alone converged.
 
 .. list-table::
    :header-rows: 1

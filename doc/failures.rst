@@ -397,3 +397,12 @@ PFD reset pulse read long by the pump bench
    crossing of either signal, and when up and dn cross within one time step it could take the wrong one.
    It now takes the later rising and the earlier falling crossing, which the deck's figure and a test with
    both signals crossing inside one step agree on.
+
+Loop check's operating point at ff with block supply sources
+   The loop bench's ten-cycle check was given a 0 V source in each block group's supply, to read power by
+   block, and its whole-IP decks were moved onto merged cells to save time. At tt it ran as before, but at ff
+   the check's operating point failed: gmin stepping and source stepping both gave up. The operating point
+   there is marginal even on the plain netlist (gmin stepping already fails in the sign-off run of a0c22ab,
+   and source stepping completes), and with the sources and the merged cells together it no longer
+   converged, while with either change alone it did. The sources are now added only with ``--power``, for a
+   hand run at tt, and the sign-off runs the check without them.

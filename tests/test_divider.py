@@ -279,17 +279,12 @@ def test_no_division_at_the_start_gives_an_empty_range(monkeypatch):
 
 # CELLS
 
-def test_decks_run_on_the_merged_cells(monkeypatch, tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt pair a b\nNa a b 0 0 nmos_lvt nfin=1\nNb a b 0 0 nmos_lvt nfin=1\n.ends\n")
-    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
-                        ("SIGNOFF_NETLIST", cells), ("SPICE_USERINIT_DIR", tmp_path)):
-        monkeypatch.setenv(name, str(value))
+def test_decks_run_on_the_merged_cells(monkeypatch, pair_cells):
     runs = []
 
     def run(name, body, cells=True):
         runs.append((body, cells))
-        np.savetxt(tmp_path / "wave.txt", [[0, 0, 0, 0, 0, 0], [1e-9, 0, 1e-9, 0, 1e-9, 0]])
+        np.savetxt(pair_cells / "wave.txt", [[0, 0, 0, 0, 0, 0], [1e-9, 0, 1e-9, 0, 1e-9, 0]])
         return "idiv = -2e-4\n"
 
     monkeypatch.setattr(divider.ngspice, "run", run)

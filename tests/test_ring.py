@@ -335,12 +335,7 @@ def test_kept_frequencies_skip_the_settling_segments_only():
                               [1e-9, 2e-9, 3e-9], [0.9e-9] * 3)
 
 
-def test_stepped_transient_runs_on_the_merged_cells(monkeypatch, tmp_path):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt pair a b\nNa a b 0 0 nmos_lvt nfin=1\nNb a b 0 0 nmos_lvt nfin=1\n.ends\n")
-    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
-                        ("SIGNOFF_NETLIST", cells), ("SPICE_USERINIT_DIR", tmp_path)):
-        monkeypatch.setenv(name, str(value))
+def test_stepped_transient_runs_on_the_merged_cells(monkeypatch, pair_cells):
     runs = []
 
     def run(name, body, cells=True):

@@ -249,13 +249,97 @@ doc/plots/tuning_curves_{tt,ss,ff}.png.
 The DAC sweep alone, with iout held at 0.45 V, gives a largest step of 1.03 to 1.10 LSB at tt
 25 C, ss 125 C, ss -40 C, ff -40 C and ff 125 C.
 
+Phase spacing attempts
+----------------------
+
+The phase_spacing row is not met. In the sign-off run of 10e533f the placed seeds reached 18.6 ps
+(seed 12), with spacings that alternate between adjacent phases, and seeds 8, 16, 18 and 19 found
+no 5.0 GHz point. We took the alternation as the two halves of the ring drifting apart, because the
+cross-coupled pairs are 1/16 of a stage, and tried two stronger pairs. Nothing else in the ring was
+changed, so every seed keeps its offsets on the same devices.
+
+The runs are on transistors (schematic) at ss, 0.665 V and 125 C with R and C at 1.2, 0.15 fF wire
+loads and the spacing bench's 15 mV offsets, on commit 4f68854 with the pair lines below. The
+baseline seeds ran as ``benches/spacing.py --first-seed N --samples 1 --workers 1``. For the two
+attempts one nominal band search was run and each seed was then placed in turn with the bench's own
+functions (choose_band, place). Band 15 at vhi was taken twice on the nominal ring (no offsets,
+trim at mid-code): as one settled run with the spacing bench's loads, and from the ring bench
+(``signoff sim signoff/kobring.toml ring --corner ss --at temp=125``). The ring bench figure of the
+present ring is that of the sign-off run of 9d853f2.
+
+Attempt 2 sets the pairs to 1/4 of a stage device with the stage's p to n ratio. With the trim at
+mid-code no band reaches 5.0 GHz, so the bench stops in its band search before any seed. Its seeds
+were run with the trim at full code (1023), where band 15 reads 5.030 GHz at vmid. Attempt 3 halves
+the pairs to 1/8 of a stage and runs at mid-code like the row.
+
+=========  ===========  ===========  ===========  ===========  ============
+Ring       Nxn0..Nxn7   Nxp0..Nxp7   Band 15 at   Band 15 at   Band 15 at
+           (fins)       (fins)       vmid         vhi          vhi, ring
+                                                               bench
+=========  ===========  ===========  ===========  ===========  ============
+Present    6            6            5.566 GHz    5.999 GHz    5.975 GHz
+Attempt 2  24           36           4.578 GHz    4.940 GHz    4.921 GHz
+Attempt 3  12           18           5.161 GHz    5.565 GHz    5.547 GHz
+=========  ===========  ===========  ===========  ===========  ============
+
+With attempt 3 the ring bench meets ring_low_end, ring_high_end, ring_band_overlap and trim_step
+at ss and 125 C (band 0 at vlo 1.839 GHz, overlap 50.44 %, trim step 0.0238 %). With attempt 2 the
+ring stopped for the whole gate of band 2 at vlo, right after the step from band 1, and ran again
+on band 3, so the bench gave no figure. Its band 15 figure was read from the written waveform with
+the bench's own gate and frequency functions.
+
+A seed that could not be placed is given with the spacings of its first run, which is on the
+nominal band and vctrl. The bench scales them to 5.0 GHz by the measured frequency, so they are off
+target and only show the trend. The baseline figures of seeds 16, 18 and 19 are those of the
+sign-off run.
+
+====  ==============================  ==============================  ==============================
+Seed  Present ring                    Attempt 2, trim 1023            Attempt 3
+====  ==============================  ==============================  ==============================
+12    band 15, 0.3862 V, 4.987 GHz,   not placed (0.876 of nominal),  does not oscillate
+      +18.56 ps                       4.378 GHz, +2.09 ps off target
+8     does not oscillate              not placed (0.900 of nominal),  does not oscillate at its
+                                      4.501 GHz, +2.35 ps off target  second vctrl (0.4130 V)
+16    not placed (0.795 of nominal)   not placed (0.830 of nominal),  not placed (0.797 of nominal),
+                                      4.150 GHz, -1.30 ps off target  3.983 GHz, -2.60 ps off target
+18    does not oscillate              does not oscillate              does not oscillate
+19    does not oscillate              not placed (0.797 of nominal),  not placed (0.777 of nominal),
+                                      3.985 GHz, -2.14 ps off target  3.887 GHz, +2.21 ps off target
+====  ==============================  ==============================  ==============================
+
+What the runs show:
+
+- Stronger pairs remove the alternating error. Every seed whose spacings were read in either
+  attempt shows at most 2.6 ps off target, against 18.6 ps for seed 12 on the present ring.
+- The pairs load every node and fight every transition. Pairs at 1/4 of a stage cost 18% of
+  frequency and put band 15 at vhi under 5.0 GHz, so attempt 2 fails ring_high_end. At 1/8 of a
+  stage the cost is 7%.
+- Neither sizing removes the common-mode latch. In every latched run the phase outputs are
+  alternately high and low, which is what equal inputs on every buffer give. The latch of the even
+  loop stays stable while a pair is weaker than the stage inverter it fights, and seeds 12 and 8
+  changed between latching and running from one sizing to the next. Start-up after the bench's
+  short pd pulse (high from 25 to 35 ps, low at 50 ps) therefore depends on the offsets and on vctrl
+  rather than on the pair size. With the pulse held until 0.3 ns, as in the ring bench (a patched
+  copy of the bench at the nominal band and vctrl), seeds 12 and 18 still did not oscillate on
+  attempt 3. The bench keeps the bias, and so the trim output, on during the pulse, so the preset
+  works against stage inverters that are still supplied. A start from the IP's full power-down
+  under mismatch has not been run.
+- The unplaced seeds run at 0.78 to 0.90 of the nominal frequency with either sizing, as in the
+  sign-off run. The pairs do not change this spread, which the single-instance sources are expected
+  to set (see Open issues).
+
+The ring is left as it was. A fix needs the latch taken out at start-up and the frequency spread of
+the sources reduced before the pair size can be chosen against the spacing.
+
 Open issues
 -----------
 
 - Under 15 mV of mismatch at ss and 125 C some seeds pull the ring partly into the common-mode
   latch of its even loop, and three of twenty did not oscillate at all after the spacing bench's
-  pd pulse (see the buffer notes). The cross-coupled pairs are too weak, and the fixed source,
-  V-to-I mirror and trim output are single instances that move the frequency by -20% to +5%.
+  pd pulse (see the buffer notes). The cross-coupled pairs are too weak to keep the two halves
+  complementary, and stronger pairs cost frequency and do not remove the latch (see Phase spacing
+  attempts). The fixed source, V-to-I mirror and trim output are single instances that move the
+  frequency by -20% to +5%.
 - Kvco at band 15 reaches 127 %/V at ss and -40 C. The loop bandwidth has not been rechecked
   with the present ring.
 - The power-down current (46 to 221 uA) is mostly the leakage of the wide lvt source mirrors.

@@ -406,3 +406,12 @@ Loop check's operating point at ff with block supply sources
    and source stepping completes), and with the sources and the merged cells together it no longer
    converged, while with either change alone it did. The sources are now added only with ``--power``, for a
    hand run at tt, and the sign-off runs the check without them.
+
+Phase spacing under mismatch (open)
+   At ss with 15 mV offsets the spacings alternate between adjacent phases, up to 18.6 ps off, because
+   cross-coupled pairs of 1/16 of a stage cannot keep n(k) and n(k+4) complementary. Pairs at 1/4 of a
+   stage cured the alternation but cost 18% of frequency, put band 15 under the high window edge and
+   stopped the ring for a whole band segment at vlo. Pairs at 1/8 cost 7%, but seeds still latched in
+   common mode after the pd pulse, also with the pulse held to 0.3 ns, and two seeds ran at 0.78 to 0.80
+   of nominal, which points at the single-instance sources. The ring is unchanged (ring notes, Phase
+   spacing attempts).

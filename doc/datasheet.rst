@@ -197,7 +197,7 @@ returns to the reset step at any time.
      - pd and preset high, cp_en low, band 0, trim 512, the mode's divsel and icp
      - while rst_n is low or start is 0, then one cycle
    * - bias
-     - pd low. The bias settles within 34 ns and the filter preset within 414 ns (pump bench).
+     - pd low. The bias settles within 34 ns and the filter preset within 414 ns (bias_settle and preset_settle decks).
      - 128 cycles (0.512 us)
    * - search
      - Climb from band 0, 4 cycles to settle and a count of fb_clk over W = 32 cycles a band. A band ends the
@@ -340,7 +340,7 @@ is given.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 18 14 8 18
+   :widths: 28 11 17 13 7 16 8
 
    * - Row
      - Limit
@@ -348,210 +348,245 @@ is given.
      - Where
      - Run
      - Source
+     - Status
    * - ``ring_low_end``: band 0 at the low window edge
      - at most 3.9 GHz
      - 3.685 GHz
      - ff, -40 C
-     - a0c22ab
+     - 4f68854
      - transistors, ring bench
+     - met
    * - ``ring_high_end``: band 15 at the high window edge
      - at least 5.0 GHz
      - 5.975 GHz
      - ss, 125 C
-     - a0c22ab
+     - 4f68854
      - transistors, ring bench
+     - met
    * - ``ring_band_overlap``: least overlap of adjacent bands
      - at least 33.4%
-     - 48.38%
+     - 48.37%
      - ss, 125 C
-     - a0c22ab
+     - 4f68854
      - transistors, ring bench
+     - met
    * - ``trim_step``: largest trim step
      - at most 0.05%
      - 0.0306%
      - ss, -40 C
-     - a0c22ab
+     - 4f68854
      - transistors, ring bench
+     - met
    * - ``ring_start`` (project): ring running after pd falls
      - at most 500 ns
      - 0.186 ns
      - ss, 125 C
-     - a0c22ab
-     - transistors, ring bench
+     - 4f68854
+     - transistors, ring_start deck
+     - met
    * - ``divider_low_edge``: divides by two from
      - at most 3.5 GHz
      - below 2.0 GHz (scan end)
      - every corner, -40 and 125 C
-     - a0c22ab
+     - 4f68854
      - transistors, divider bench
+     - met
    * - ``divider_high_edge``: divides by two up to
      - at least 5.5 GHz
      - above 10.0 GHz (scan end)
      - every corner, -40 and 125 C
-     - a0c22ab
+     - 4f68854
      - transistors, divider bench
+     - met
    * - ``divider_swing``: DIV2 swing into its load
      - at least 150 mV
      - 379.0 mV
      - ss, 125 C
-     - a0c22ab
+     - 4f68854
      - transistors, divider bench
+     - met
    * - ``divider_no_false_count``: chain rate below 3.5 GHz over its rate at 3.9 GHz
      - at most 0.98
      - 0.8974
      - ff, 125 C
-     - a0c22ab
+     - 4f68854
      - transistors, divider bench
+     - met
    * - ``divider_*_wires`` (project): the four divider rows at 0.3 fF a net, 125 C
      - as above
      - 2.0 to 10.0 GHz, 378.2 mV, 0.8974
      - every corner
-     - a0c22ab
+     - 4f68854
      - transistors, divider bench
+     - met
    * - ``static_offset`` (project): PFD and pump static phase offset
      - +-2.5 ps
      - +1.74 ps
      - ff
-     - a0c22ab
+     - 4f68854
      - transistors, pump bench
+     - met
    * - ``pump_icp_r`` (project): Icp R over vdd, from tt 25 C
      - +-7%
      - -3.62%
      - ss
-     - a0c22ab
+     - 4f68854
      - transistors, pump bench
+     - met
    * - ``pump_mismatch`` (project): up and down mismatch over the window
      - at most 3%
      - 2.14%
      - ss
-     - a0c22ab
+     - 4f68854
      - transistors, pump bench
+     - met
    * - ``pfd_reset_low``, ``pfd_reset_high`` (project): PFD reset pulse
      - 25 to 40 ps
-     - 26.0 and 39.2 ps
-     - ff and ss
-     - a0c22ab
-     - transistors, pump bench
+     - 25.90 and 39.04 ps
+     - ff -40 C and ss 125 C
+     - 4f68854
+     - transistors, pfd_reset deck
+     - met
    * - ``bias_settle`` (project): bias settled after pd falls
      - at most 500 ns
-     - 34.0 ns
-     - ss
-     - a0c22ab
-     - transistors, pump bench
+     - 33.9 ns
+     - ss, 125 C
+     - 4f68854
+     - transistors, bias_settle deck
+     - met
    * - ``preset_settle`` (project): vctrl preset from 0 V
      - at most 500 ns
-     - 414.1 ns
-     - ss
-     - a0c22ab
-     - transistors, pump bench
+     - 414.0 ns
+     - ss, 125 C
+     - 4f68854
+     - transistors, preset_settle deck
+     - met
    * - ``phase_spacing``: phase spacing error under mismatch
      - at most 2.5 ps
      - no figure (4 of 20 seeds found no 5.0 GHz point), 18.6 ps over the other 16
      - ss, 20 seeds
-     - a0c22ab
+     - 4f68854
      - transistors, spacing bench
+     - pending, three attempts
    * - ``power``: the IP in lock, 5.0 GHz mode
      - at most 20 mW
      - 2.20 mW
      - tt
-     - a0c22ab
+     - 4f68854
      - transistors, loop bench (ten-cycle check)
+     - met
    * - ``lock_typical``: lock on transistors
      - locked
      - 1
      - tt
-     - a0c22ab
+     - 4f68854
      - transistors and model oscillator, loop bench
+     - met
    * - ``lock_every_corner``
      - locked
      - 1 at tt, ss and ff
      - every corner
-     - a0c22ab
+     - 4f68854
      - transistors and model oscillator, loop bench
+     - met
    * - ``model_agreement``: settling run against the transistor check, 20 ps step
      - at most 20%
-     - 17.2%
+     - 15.72%
      - ss
-     - a0c22ab
+     - 4f68854
      - loop bench
+     - met
    * - ``bandwidth_low``: least closed-loop bandwidth
      - at least 5 MHz
      - 5.76 MHz
      - ff, 4.0 GHz mode, R and C at 0.8
-     - a0c22ab
+     - 4f68854
      - model, model bench
+     - met
    * - ``bandwidth_high``: greatest closed-loop bandwidth
      - at most 20 MHz
      - 15.26 MHz
      - ss, 5.0 GHz mode
-     - a0c22ab
+     - 4f68854
      - model, model bench
+     - met
    * - ``peaking``: jitter-transfer peaking
      - at most 1.5 dB
      - 0.88 dB
      - ff, 4.0 GHz mode
-     - a0c22ab
+     - 4f68854
      - model, model bench
+     - met
    * - ``random_jitter``: 100 kHz to 100 MHz (stretch 4 ps)
      - at most 5 ps
      - 10.85 ps (estimate)
      - tt, 4.0 GHz mode
-     - a0c22ab
+     - 4f68854
      - estimate from transistor .noise, ISF and the model's loop shaping
-   * - ``reference_spur``
+     - pending, three attempts
+   * - ``reference_spur`` (stretch)
      - at most -35 dBc
-     - -117.3 dBc (estimate)
+     - -117.4 dBc (estimate)
      - ss, 5.0 GHz mode
-     - a0c22ab
+     - 4f68854
      - estimate from the fitted pump
+     - met
    * - ``cold_start``: cold start to lock
      - under 8 us
      - 4.76 us
      - ss, 5.0 GHz mode
-     - a0c22ab
+     - 4f68854
      - model with the logic, model bench
+     - met
    * - ``thermal_ramp_lock``: -40 to 125 to -40 C, 100 us each way
      - locked
      - 1 in every mode
      - every corner, band half a step off
-     - a0c22ab
+     - 4f68854
      - model with the logic, model bench
+     - met
    * - ``tracking_step``: phase step of one tracker step
      - at most 35 ps
      - 9.4 ps
      - ss, 4.0 GHz mode
-     - a0c22ab
+     - 4f68854
      - model with the logic, model bench
+     - met
    * - ``logic_bench``, ``logic_cases``
      - 0 failures, at least 10 cases
      - 0 of 17
      - 
-     - a0c22ab
+     - 4f68854
      - model with the logic, logic bench
+     - met
    * - ``logic_reset``: unknown outputs after reset
      - 0
      - 0
      - 
-     - a0c22ab
+     - 4f68854
      - Icarus, reset bench
+     - met
    * - ``flow_routing``: routing violations
      - 0
-     - @FLOWV@
+     - 0
      - slow and fast
-     - @FLOWRUN@
+     - 4f68854
      - OpenROAD flow, flow bench
+     - met
    * - ``flow_setup``: worst setup slack, 5% derate
      - at least 0 ps
-     - @FLOWS@
-     - slow and fast
-     - @FLOWRUN@
+     - 1527.45 ps
+     - slow
+     - 4f68854
      - OpenROAD flow, flow bench
+     - met
    * - ``flow_hold``: worst hold slack, 5% derate
      - at least 0 ps
-     - @FLOWH@
-     - slow and fast
-     - @FLOWRUN@
+     - 22.57 ps
+     - fast
+     - 4f68854
      - OpenROAD flow, flow bench
+     - met
 
 Closed loop on transistors
 --------------------------
@@ -560,46 +595,53 @@ The loop bench uses the specification's two-run form, because 250 ns of the whol
 2 ps step that the kit's models need. A preset search finds band and vctrl for 5.0 GHz on the whole IP with
 the pump off. Ten reference cycles of the whole IP then start in lock with the reference stepped 20 ps late,
 and a settling run of 250 ns keeps the bias, PFD, pump, filter and comparators on transistors around the loop
-model's oscillator and XSPICE dividers, fitted to the preset at that corner. In the sign-off run of a0c22ab:
+model's oscillator and XSPICE dividers, fitted to the preset at that corner. In the sign-off run of 4f68854:
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Band, vctrl
+     - Preset runs
      - Check starts at
      - Check ends at
      - Settled error, spread
      - Agreement
    * - tt
      - 11, 0.3349 V
-     - -20.54 ps
-     - -2.25 ps
-     - +0.13 ps, 0.06 ps
-     - 7.8%
+     - 3
+     - -20.59 ps
+     - -2.45 ps
+     - +0.02 ps, 0.04 ps
+     - 7.53%
    * - ss
-     - 14, 0.3254 V
-     - -18.66 ps
-     - +0.20 ps
-     - +2.03 ps, 0.37 ps
-     - 17.2%
+     - 14, 0.3255 V
+     - 4
+     - -19.40 ps
+     - -1.88 ps
+     - -2.22 ps, 0.07 ps
+     - 15.72%
    * - ff
-     - 6, 0.3327 V
-     - -19.18 ps
-     - -0.29 ps
-     - +1.09 ps, 0.17 ps
-     - 5.4%
+     - 6, 0.3328 V
+     - 5
+     - -19.34 ps
+     - -0.74 ps
+     - +0.87 ps, 0.10 ps
+     - 4.07%
 
-Every check counted exactly one feedback edge a reference cycle and moved vctrl against the error. The
-static offset that the settling run ends on follows the pump bench's static offset (-1.62, +1.36 and
-+1.74 ps at tt, ss and ff).
+Every check counted exactly one feedback edge a reference cycle and moved vctrl against the error, and every
+settling run held lock within 5 ps. The whole-IP decks run on the corner's cells with parallel copies of a
+device merged into one device with m, which halved the loop bench's time (24 to 33 CPU-minutes a corner in
+this run, against 48 to 64 in the sign-off run of a0c22ab). Against that run the check's first error
+moved by 0.05 to 0.74 ps and its last by 0.20 to 2.08 ps (the most at ss, from +0.20 to -1.88 ps), with
+the same band and vctrl within 0.1 mV at each corner.
 
 .. image:: plots/lock_transient_tt.png
 .. image:: plots/lock_transient_ss.png
 .. image:: plots/lock_transient_ff.png
 
 Lock transients at tt, ss and ff, 5.0 GHz mode, 20 ps reference step (loop bench of the sign-off run of
-a0c22ab, transistors with the model's oscillator in the settling run).
+4f68854, transistors with the model's oscillator in the settling run).
 
 Tuning, temperature and noise
 -----------------------------
@@ -609,7 +651,7 @@ Tuning, temperature and noise
 .. image:: plots/tuning_curves_ff.png
 
 Ring tuning at each corner at -40 and 125 C, bands 0 to 15 at trim 512 (ring bench of the sign-off run of
-a0c22ab, transistors). The dotted lines are the ring's targets at the window's edges.
+4f68854, transistors). The dotted lines are the ring's targets at the window's edges.
 
 .. image:: plots/thermal_ramp_tt.png
 
@@ -702,7 +744,78 @@ at ff and -40 C with R and C at 1.2, had a cure that broke the loop bench's tran
 Bench run times
 ---------------
 
-@TIMES@
+Times of each bench in the sign-off run of 4f68854 on 8 cores with an empty HOME, as CI runs it. A run uses
+one core, except the loop bench, whose check and settling run go side by side, the spacing bench, which runs
+four seeds at a time, the model bench, which runs three workers, and the flow, which runs on four threads.
+CPU is that of the simulators and the script together where the bench prints it. The plain decks print no
+CPU time, so their wall time is given, which bounds it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU minutes a run
+     - CPU minutes in all
+     - Limit (minutes)
+   * - loop
+     - 3
+     - 28.2 (tt), 23.5 (ss), 32.1 (ff), wall 28.5, 29.5, 33.0
+     - 83.9
+     - 60
+   * - model
+     - 3
+     - 10.4, 9.8, 10.6
+     - 30.8
+     - 30
+   * - spacing
+     - 1 (ss, 20 seeds)
+     - not printed, four workers over 18.7 minutes of wall time
+     - at most 75
+     - 30
+   * - divider
+     - 9 (6 corners and temperatures, 3 at twice the wire load)
+     - 5.3 to 7.3
+     - 55.2
+     - 20
+   * - ring
+     - 6
+     - 3.9 to 4.7
+     - 25.3
+     - 12
+   * - flow
+     - 1
+     - 15.8 (14.5 minutes of wall time)
+     - 15.8
+     - 20
+   * - pump
+     - 3
+     - 2.8 to 3.0
+     - 8.7
+     - 9
+   * - ring_start, ring_powerdown, bias_settle, preset_settle, pfd_reset (decks)
+     - 6 each
+     - wall 1.4, 0.1, 0.6, 0.3, 0.1
+     - at most 14.7
+     - 5
+   * - logic
+     - 1
+     - 1.0
+     - 1.0
+     - 5
+   * - reset
+     - 1
+     - under 0.1
+     - under 0.1
+     - 2
+
+The rows took 41.6 minutes of wall time and the four planted faults 14.2 more (divider at six points 27.3
+CPU-minutes, model at three corners 30.3, flow 14.7, logic 1.0), so the whole sign-off took 55.8 minutes,
+within the plan's 60. Its CPU time is about 310 CPU-minutes for the rows (with the spacing bench and the
+decks at their bounds) and 73 for the faults, against the plan's 240. The divider (about 6 a point against
+the plan's 5), the model bench (about 10 a corner against 6) and the spacing bench (up to 75 against 20)
+are the largest excesses, and the flow and its fault add 30 the plan did not hold. This is listed in
+``signoff/pending``.
 
 Limits of this revision
 -----------------------
@@ -712,13 +825,14 @@ Limits of this revision
   it to 3.3 to 3.8 ps at every corner, but the loop bench's transistor check then failed at tt, so they were
   taken out. Three attempts are recorded in ``signoff/pending`` and the noise notes.
 - Phase spacing has no figure. Under 15 mV of mismatch at ss, 4 of 20 seeds found no 5.0 GHz point and the
-  other 16 reach 18.6 ps, because mismatch pulls the ring partly into the common-mode latch of its even
-  loop. The cure is a ring redesign.
+  other 16 reach 18.6 ps, with the spacings alternating between adjacent phases. Stronger cross-coupled
+  pairs cured the alternation but cost band 15 its margin, and seeds still latched in common mode after
+  the pd pulse. Three attempts are recorded in ``signoff/pending`` and the ring notes.
 - The closed loop on transistors is judged by the specification's two-run form.
 - The loop model takes the temperature drift of one reference band for every band, which understates the
   drift of the top bands.
 - At 0.3 fF a net the PFD reset pulse and the static offset miss their project limits, and four crossings
   of the specification's ranges miss a block row (see Margins at twice the wire load).
-- A whole sign-off takes longer than the plan's 60 minutes on 8 cores and more than its 240 CPU-minutes
-  (see Bench run times).
+- A whole sign-off takes about 380 CPU-minutes, more than the plan's 240, although its wall time of 56
+  minutes on 8 cores is within the plan's 60 (see Bench run times).
 

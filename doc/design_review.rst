@@ -83,7 +83,9 @@ listed in ``signoff/pending``).
      - serious
      - One stepped transient for the ring, a DC sweep for the trim, bisection for the divider edges, block rows
        at -40 and 125 C only, budget 240 CPU-minutes.
-     - CPU time of every bench from one whole sign-off run (see the datasheet). The CPU time of each bench is in the datasheet.
+     - CPU time of every bench from one whole sign-off run, in the datasheet. Pending: the sign-off run of
+       4f68854 took 55.8 minutes on 8 cores, within the 60 planned, but about 380 CPU-minutes with its
+       faults, against 240.
    * - DR-10
      - Phase spacing with 0.7 ps sigma and 0.5 ps systematic fails 29% of seed sets, and a single-instance
        buffer input has an 11 mV trip offset.
@@ -91,9 +93,11 @@ listed in ``signoff/pending``).
      - Sigma under 0.55 ps, buffers sensing each node against its complement, four parallel instances at
        sensitive positions.
      - ``phase_spacing`` (20 seeds at ss) and the 200-seed make target ``spacing-200``.
-       Pending: in the sign-off run of 9d853f2 at ss, 4 of 20 seeds found no 5.0 GHz point (three did not
-       oscillate after the pd pulse, one ran 20% slow), so the row has no figure, and the other 16 reach
-       18.6 ps. Mismatch pulls the ring partly into the common-mode latch of its even loop.
+       Pending: in the sign-off runs of 9d853f2 and 4f68854 at ss, 4 of 20 seeds found no 5.0 GHz point
+       (three did not oscillate after the pd pulse, one ran 20% slow), so the row has no figure, and the
+       other 16 reach 18.6 ps, alternating between adjacent phases. Cross-coupled pairs of 1/4 and 1/8 of a
+       stage were tried by hand on five seeds (ring notes, Phase spacing attempts): the first cost band 15
+       its margin, and with the second seeds still latched in common mode. Three attempts are recorded.
    * - R-1
      - The ring has a stable state that never oscillates: stages 1 and 3 with both outputs high and 2 and 4 with
        both low hold each other through the crossed connection, and the weak pairs lose. A ring that powers up
@@ -203,9 +207,10 @@ the runs that cover them:
      - The landed sign-off run took about 280 CPU-minutes, with several benches stopping early.
      - serious
      - The model is characterised by short block decks, and each bench's time limit follows its measured time.
-     - CPU time of every bench from one whole sign-off run, in the datasheet. The sign-off run of 9d853f2 took about 330
-       CPU-minutes and 62 minutes of wall time for its rows, over the plan's 240 CPU-minutes and 60 minutes;
-       listed in ``signoff/pending``.
+     - CPU time of every bench from one whole sign-off run, in the datasheet. The ring, divider and loop
+       benches now run on cells with parallel devices merged, the loop bench in 24 to 33 CPU-minutes a
+       corner. The sign-off run of 4f68854 took 41.6 minutes for its rows and 55.8 with its faults, but about
+       380 CPU-minutes against the plan's 240; listed in ``signoff/pending``.
    * - RV-8
      - A cycle slip moves the running edge difference by one, not two, and a loop 0.3% off shows no change
        inside a 256-cycle lock count, so locked can assert between slips.

@@ -502,15 +502,16 @@ def main():
         print(f"seed {seed}: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.4f} GHz, worst spacing {index} to "
               f"{(index + 1) % PHASES} at {1e12 * worst:+.3f} ps; spacings (ps) "
               + " ".join(f"{1e12 * step:.3f}" for step in steps), flush=True)
+    finished = os.times()
+    cpu = (finished.children_user + finished.children_system - children.children_user - children.children_system
+           + clock.process_time() - began)
     if failed:
         worst_placed = max(np.max(np.abs(error)) for error in errors) if errors else float("nan")
+        print(f"CPU time {cpu / 60:.3g} minutes", flush=True)
         raise ngspice.SimulationError(f"seeds {failed} found no band and vctrl for {TARGET / 1e9:g} GHz, so the run "
                                       f"has no figure; the {len(errors)} placed seeds reach {1e12 * worst_placed:.3g} ps")
 
     errors = np.array(errors)
-    finished = os.times()
-    cpu = (finished.children_user + finished.children_system - children.children_user - children.children_system
-           + clock.process_time() - began)
     print(f"error_ps = {1e12 * np.max(np.abs(errors)):.4g}")
     print(f"sigma_ps = {1e12 * np.std(errors - errors.mean(axis=0)):.4g}")
     print(f"systematic_ps = {1e12 * np.max(np.abs(errors.mean(axis=0))):.4g}")

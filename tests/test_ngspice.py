@@ -139,15 +139,10 @@ def test_inlined_follows_includes_and_refuses_missing_files(tmp_path):
         ngspice.inlined(tmp_path / "loop.sp")
 
 
-def test_merged_cells_written_from_the_corner_netlist(tmp_path, monkeypatch):
-    cells = tmp_path / "cells.spice"
-    cells.write_text(".subckt pair a b\nNa a b 0 0 nmos_lvt nfin=1\nNb a b 0 0 nmos_lvt nfin=1\n.ends\n")
-    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
-                        ("SIGNOFF_NETLIST", cells), ("SPICE_USERINIT_DIR", tmp_path)):
-        monkeypatch.setenv(name, str(value))
+def test_merged_cells_written_from_the_corner_netlist(pair_cells):
     path = ngspice.merged_cells()
-    assert path.parent == tmp_path
+    assert path.parent == pair_cells
     assert devices(path.read_text()) == ["Na a b 0 0 nmos_lvt nfin=1 m=2"]
-    cells.unlink()
+    (pair_cells / "cells.spice").unlink()
     with pytest.raises(ngspice.SimulationError):
         ngspice.merged_cells()

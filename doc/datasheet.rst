@@ -770,8 +770,9 @@ CPU time, so their wall time is given, which bounds it.
      - 30
    * - spacing
      - 1 (ss, 20 seeds)
-     - not printed, four workers over 18.7 minutes of wall time
-     - at most 75
+     - not printed in this run, four workers over 18.7 minutes of wall time; 28.3 in a hand run of the same
+       bench at f7b2e12, which prints it
+     - 28.3
      - 30
    * - divider
      - 9 (6 corners and temperatures, 3 at twice the wire load)
@@ -811,11 +812,11 @@ CPU time, so their wall time is given, which bounds it.
 
 The rows took 41.6 minutes of wall time and the four planted faults 14.2 more (divider at six points 27.3
 CPU-minutes, model at three corners 30.3, flow 14.7, logic 1.0), so the whole sign-off took 55.8 minutes,
-within the plan's 60. Its CPU time is about 310 CPU-minutes for the rows (with the spacing bench and the
-decks at their bounds) and 73 for the faults, against the plan's 240. The divider (about 6 a point against
-the plan's 5), the model bench (about 10 a corner against 6) and the spacing bench (up to 75 against 20)
-are the largest excesses, and the flow and its fault add 30 the plan did not hold. This is listed in
-``signoff/pending``.
+within the plan's 60. Its CPU time is about 264 CPU-minutes for the rows (with the decks at their bound)
+and 73 for the faults, against the plan's 240 for the whole. The divider (about 6 a point against the
+plan's 5), the model bench (about 10 a corner against 6), the loop (28 a corner against 40, but three
+corners) and the flow with its fault (30, which the plan did not hold) are where the time goes. This is
+listed in ``signoff/pending``.
 
 Limits of this revision
 -----------------------
@@ -833,6 +834,6 @@ Limits of this revision
   drift of the top bands.
 - At 0.3 fF a net the PFD reset pulse and the static offset miss their project limits, and four crossings
   of the specification's ranges miss a block row (see Margins at twice the wire load).
-- A whole sign-off takes about 380 CPU-minutes, more than the plan's 240, although its wall time of 56
+- A whole sign-off takes about 340 CPU-minutes, more than the plan's 240, although its wall time of 56
   minutes on 8 cores is within the plan's 60 (see Bench run times).
 

@@ -84,7 +84,7 @@ listed in ``signoff/pending``).
      - One stepped transient for the ring, a DC sweep for the trim, bisection for the divider edges, block rows
        at -40 and 125 C only, budget 240 CPU-minutes.
      - CPU time of every bench from one whole sign-off run, in the datasheet. Pending: the sign-off run of
-       4f68854 took 55.8 minutes on 8 cores, within the 60 planned, but about 380 CPU-minutes with its
+       4f68854 took 55.8 minutes on 8 cores, within the 60 planned, but about 340 CPU-minutes with its
        faults, against 240.
    * - DR-10
      - Phase spacing with 0.7 ps sigma and 0.5 ps systematic fails 29% of seed sets, and a single-instance
@@ -210,7 +210,7 @@ the runs that cover them:
      - CPU time of every bench from one whole sign-off run, in the datasheet. The ring, divider and loop
        benches now run on cells with parallel devices merged, the loop bench in 24 to 33 CPU-minutes a
        corner. The sign-off run of 4f68854 took 41.6 minutes for its rows and 55.8 with its faults, but about
-       380 CPU-minutes against the plan's 240; listed in ``signoff/pending``.
+       340 CPU-minutes with its faults against the plan's 240; listed in ``signoff/pending``.
    * - RV-8
      - A cycle slip moves the running edge difference by one, not two, and a loop 0.3% off shows no change
        inside a 256-cycle lock count, so locked can assert between slips.

@@ -126,6 +126,18 @@ def cpu_seconds(own=False):
     return sum(used.ru_utime + used.ru_stime for used in map(resource.getrusage, who))
 
 
+def cpu_minutes():
+    """CPU minutes of a bench: its own and those of every run it has started and waited for."""
+    return cpu_seconds(own=True) / 60
+
+
+def workers(wanted):
+    """Parallel workers for a bench: wanted, but never more than the cores that this process may use."""
+    if wanted < 1:
+        raise ValueError("a bench needs at least one worker")
+    return min(wanted, len(os.sched_getaffinity(0)))
+
+
 def read_table(path, columns):
     """Read a wrdata file of `columns` vectors: returns time and a list of value arrays.
 

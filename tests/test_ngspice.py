@@ -79,6 +79,25 @@ def test_cpu_seconds_counts_waited_runs_and_optionally_its_own():
     assert ngspice.cpu_seconds(own=True) > ngspice.cpu_seconds()
 
 
+def test_cpu_minutes_counts_a_child_run_in_minutes():
+    burn = "import time\nstart = time.process_time()\nwhile time.process_time() - start < 0.6: pass\n"
+    before = ngspice.cpu_minutes()
+    subprocess.run([sys.executable, "-c", burn], check=True)
+    spent = (ngspice.cpu_minutes() - before) * 60
+    assert 0.55 < spent < 0.9
+
+
+def test_workers_follow_the_cores_given(monkeypatch):
+    monkeypatch.setattr(ngspice.os, "sched_getaffinity", lambda pid: {0, 1})
+    assert ngspice.workers(4) == 2
+    assert ngspice.workers(1) == 1
+    monkeypatch.setattr(ngspice.os, "sched_getaffinity", lambda pid: set(range(8)))
+    assert ngspice.workers(4) == 4
+    assert ngspice.workers(3) == 3
+    with pytest.raises(ValueError):
+        ngspice.workers(0)
+
+
 # PARALLEL DEVICES
 def devices(text):
     return [line for line in text.splitlines() if line.startswith("N")]

@@ -11,7 +11,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from kobring.ngspice import cpu_seconds  # noqa: E402
+from kobring.ngspice import cpu_minutes  # noqa: E402
 
 DESIGN = Path("asap7") / "kobring_ctrl" / "base"
 CORNERS = ("slow", "fast")
@@ -118,7 +118,7 @@ def main():
     print(f"route_violations = {violations}")
     print(f"setup_slack_ps = {setup:.2f}")
     print(f"hold_slack_ps = {hold:.2f}")
-    print(f"cpu_s = {cpu_seconds():.0f}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

@@ -13,7 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kobring import model, ngspice  # noqa: E402
 
 LOCK_LIMIT = 8e-6
-WORKERS = 3
 LOCKED_AT = 8.5e-6  # every start that passes has locked by here
 SYNC_CYCLES = 4  # fb_clk count reaches the lock detector through two synchroniser flops, a register and a compare
 CTRL_RUN = 0x14  # start and track_en
@@ -240,7 +239,7 @@ def main():
         print(f"cases = {len(cases)}")
         return 1
 
-    with ProcessPoolExecutor(max_workers=WORKERS) as pool:
+    with ProcessPoolExecutor(max_workers=ngspice.workers(3)) as pool:
         results = list(pool.map(run_case, cases, [fit_by_corner] * len(cases), [folder] * len(cases),
                                 [logic] * len(cases)))
 
@@ -249,9 +248,10 @@ def main():
         failures += not found["ok"]
         print(f"{found['name']:22s} {'pass' if found['ok'] else 'FAIL'}  {found['figure']} {found['value']:.4g}"
               f"  ({found['note']})")
-    print(f"CPU time {ngspice.cpu_seconds():.0f} s, wall {time_module.time() - started:.0f} s")
+    print(f"wall {time_module.time() - started:.0f} s")
     print(f"failures = {failures}")
     print(f"cases = {len(results)}")
+    print(f"cpu_minutes = {ngspice.cpu_minutes():.2f}")
     # The figures are printed, so the row's limit judges them; a non-zero exit would hide a
     # failed case behind "gave no value".
     return 0

@@ -454,7 +454,7 @@ def main():
     print(f"reset_at_offset_ps = {farthest_from_centre(locked_resets, *RESET_RANGE) * 1e12:.1f}")
     print(f"pfd_gain_pct = {min(gains):.1f}")
     print(f"static_offset_ps = {max(offsets.values(), key=abs) * 1e12:.2f}")
-    print(f"cpu_s = {ngspice.cpu_seconds(own=True):.0f}")
+    print(f"cpu_minutes = {ngspice.cpu_minutes():.2f}")
 
     # ROW FIGURES AT EACH END
     # The rows take the worst of both ends, and these tell the ends apart. The decks set their own temperatures,

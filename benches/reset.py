@@ -9,6 +9,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from kobring.ngspice import cpu_minutes  # noqa: E402
+
 TESTBENCH = ROOT / "benches" / "reset_tb.sv"
 OUTPUT_BITS = 115    # every output port of kobring_ctrl
 SAMPLES = 2010       # 10 reference cycles in reset and 2000 after release, as in the testbench
@@ -65,6 +68,7 @@ def main():
         print(f"reset bench failed: {error}", file=sys.stderr)
         return 1
     print(f"unknown_outputs = {count}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     return 0
 
 

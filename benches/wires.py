@@ -31,7 +31,7 @@ FIT_FIGURES = {
 BEGIN = ".. Tables written by benches/wires.py"
 END = ".. End of the tables written by benches/wires.py"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
-CPU = re.compile(r"^cpu_s = (\d+)\s*$|ngspice CPU time (\d+) s$", re.M)
+CPU = re.compile(r"^cpu_minutes = (\d+\.?\d*)\s*$", re.M)
 
 
 class TableError(RuntimeError):
@@ -130,7 +130,7 @@ def cpu_minutes(log):
     found = CPU.findall(path.read_text())
     if len(found) > 1:
         raise TableError(f"{path} prints its CPU time {len(found)} times")
-    return int(found[0][0] or found[0][1]) / 60 if found else None
+    return float(found[0]) if found else None
 
 
 # TABLES
@@ -236,7 +236,7 @@ def tables(folder, rows, stamp):
     text.append(list_table("Fits, ring at 25 C, pump, PFD and window at the corner's own temperature",
                            ["parameter"] + [f"{corner} {load}" for corner in CORNERS for load in loads],
                            fit_lines(fits)))
-    text.append(list_table("CPU minutes of each bench run, script and ngspice (divider: ngspice alone)",
+    text.append(list_table("CPU minutes of each bench run, script and ngspice",
                            ["bench"] + [f"{corner} {load}" for corner in CORNERS for load in loads], cpu_lines(folder)))
     return "\n".join(text) + "\n" + END, missing
 

@@ -100,7 +100,8 @@ corner. Hold repair after clock tree synthesis inserted 38 buffers for 40 endpoi
 routing found no hold violation left.
 
 The flow took 670 s of wall time and 1016 s of CPU at two threads. Detailed routing is 362 s of it and
-global routing, most of which is pin access, 62 s. At four threads, which ``flow/run.sh`` now uses, the
+global routing, most of which is pin access, 62 s. At four threads, which ``flow/run.sh`` uses where it is
+given four cores or more (on fewer it takes as many threads as ``nproc`` gives), the
 same flow took 516 s of wall time and 1071 s of CPU (``flow/run.sh`` by hand at 0997c4b), with detailed
 routing at 243 s, and every slack came out the same to the last digit. Every other step takes 26 s or less. Steps with
 nothing to do here, such as macro placement, still take about 10 s, the start-up of an OpenROAD session

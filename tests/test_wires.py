@@ -44,7 +44,7 @@ def make_folder(tmp_path, figures):
             for load in ("1.5e-16", "3e-16"):
                 run = tmp_path / corner / "spec" / bench / f"{corner}_cwire_{load}_temp_{wires.TEMPS[corner]:.1f}"
                 run.mkdir(parents=True, exist_ok=True)
-                (run / "command.log").write_text("cpu_s = 90\n" if bench == "ring" else "no time\n")
+                (run / "command.log").write_text("cpu_minutes = 1.50\n" if bench == "ring" else "no time\n")
     return tmp_path
 
 
@@ -223,13 +223,15 @@ def test_script_exits_non_zero_on_an_empty_folder(tmp_path):
     assert done.returncode == 1 and "wires table failed" in done.stderr
 
 
-def test_cpu_time_is_read_in_either_form(tmp_path):
+def test_cpu_time_is_read_in_minutes(tmp_path):
     log = tmp_path / "command.log"
-    log.write_text("f_low_ghz = 2.000\ncorner 0.7 V, 25.0 C: ngspice CPU time 539 s\n")
-    assert wires.cpu_minutes(log) == pytest.approx(539 / 60)
-    log.write_text("power_mw = 0.794\ncpu_s = 739\n")
-    assert wires.cpu_minutes(log) == pytest.approx(739 / 60)
-    log.write_text("cpu_s = 739\ncpu_s = 12\n")
+    log.write_text("f_low_ghz = 2.000\ncpu_minutes = 8.98\n")
+    assert wires.cpu_minutes(log) == pytest.approx(8.98)
+    log.write_text("power_mw = 0.794\ncpu_minutes = 12\n")
+    assert wires.cpu_minutes(log) == pytest.approx(12)
+    log.write_text("cpu_s = 739\n")
+    assert wires.cpu_minutes(log) is None
+    log.write_text("cpu_minutes = 12.3\ncpu_minutes = 0.2\n")
     with pytest.raises(wires.TableError):
         wires.cpu_minutes(log)
     with pytest.raises(wires.TableError):

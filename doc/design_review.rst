@@ -220,3 +220,98 @@ the runs that cover them:
        and locked stays low after it, because without auto_restart the sequencer does not return to track
        until lol is cleared. The 0.3% case failed before that rule, relocking between slips. Met in the
        sign-off run of 10e533f.
+
+Review of the built specification
+---------------------------------
+
+The revision that met 36 of 38 rows (sign-off run of 4f68854) was reviewed from its netlists, benches, logic and
+model, with a mode change and a tracker burst on the loop model, one operating point of the ring in power-down, and
+the recorded crossing and doubled-wire runs. The findings and the runs that cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - RV-9
+     - In power-down the inverters at the twist fight their preset devices, so the ring settles in the
+       common-mode latch pattern (n0, n2, n4, n6 at 3 to 15 mV and the others near 0.2 V at ss and 125 C, whole
+       IP, 1.53 mA drawn) and the V-to-I still feeds vring.
+     - serious
+     - The two inverters that drive n0 and n4 go tri-state on pd and the other six carry equal always-on series
+       devices, so the open loop settles with n0..n3 low and n4..n7 high. Nvin's source opens in power-down.
+     - Plain deck with pd high at every corner and both temperature ends, with a project row on the preset
+       state. Later: not built, listed in ``signoff/pending`` (``ring_powerdown_preset``, ``ring_start_mismatch``).
+   * - RV-10
+     - The cross-coupled pairs (1/16 to 1/24 of a stage) sit under the even loop's latch condition gx > 0.146 gm.
+     - serious
+     - Pairs above the condition with margin at ss 125 C and ff -40 C, a source for each stage pair, and stage
+       devices enlarged from the power headroom.
+     - Latch condition with its figures in the ring notes, ``phase_spacing`` with every seed placed. Later:
+       ``phase_spacing`` is pending with three attempts.
+   * - RV-11
+     - Each ring supply source is one device line, so one 15 mV draw moves the ring current by up to about 15%.
+     - serious
+     - Each large source drawn as at least 16 instances.
+     - Spacing bench with every seed placed, trim range still spanning the drift. Later, with RV-10.
+   * - RV-12
+     - Random jitter of 10.85 ps at tt comes 98% from current noise into vring (the trim DAC's regulator through
+       its 20x mirror, and the pbias copy), and the regulator rings at ff -40 C with R and C at 1.2.
+     - serious
+     - Trim DAC of unit current cells behind a gate filter of at least 1 us with a start-up bypass, the pbias
+       copy filtered the same way, a smaller V-to-I share and longer source devices.
+     - ``random_jitter`` at every corner, ring rows at ff -40 C with R and C at 1.2 as project rows. Later:
+       ``random_jitter`` and ``crossing_trim_dac_fast_high_rc`` are pending.
+   * - RV-13
+     - The ten-cycle check starts every node but n0, n4 and vctrl from the operating point of a ring that is not
+       running, so a filtered gate settles during the check (it drifted through zero with 8 pF filters).
+     - serious
+     - Check and settling run start from the running ring's node voltages, and the bench fails when the free
+       run drifts over 0.01% in 50 ns.
+     - Loop bench at every corner with the filtered supply. Later: listed as ``loop_running_start``.
+   * - RV-14
+     - A mode written while locked leaves the loop stuck in acquire with lock_seen set, so no timeout follows.
+     - serious
+     - A divsel change while start is set restarts through reset, and every entry to acquire clears lock_seen.
+     - Logic-bench case of a mode change in lock. Later: listed as ``logic_mode_change``.
+   * - RV-15
+     - ``tracking_step`` takes each step against the error just before it, so a burst of 37 steps that moved the
+       phase by 79.5 ps read 7.5 ps.
+     - serious
+     - Steps less than 2 us apart are judged together, and the tracker waits for the loop's answer or steps in
+       proportion.
+     - Model ramp at every corner from both ends. Later: listed as ``tracker_bursts``.
+   * - RV-16
+     - The ramp starts only cold, and every band takes the reference band's drift.
+     - moderate
+     - A temperature scale for each band, and ramps from both ends with the band from the search.
+     - Ramp rows from -40 and 125 C at every corner. Later: listed as ``model_band_drift`` and ``ramp_hot_start``.
+   * - RV-17
+     - ``model_agreement`` holds the settling run, not the loop model's own deck, against transistors.
+     - moderate
+     - The agreement comes from the loop model's deck with the corner's fit, against the transistor check.
+     - ``model_agreement`` at every corner. Later: listed as ``model_agreement_own_deck``.
+   * - RV-18
+     - Four block rows miss inside the +-20% spread of R and C, and two at twice the wire load, none judged in CI.
+     - serious
+     - DIV2's tail follows 1/R, pump mirror headroom at ss, offset drivers set at both ends and loads, the PFD
+       reset path widened, and each crossing held by a project row.
+     - Crossing rows in CI, ``make crossings`` and ``make wires``. Later: the six misses are pending with their
+       figures.
+   * - RV-19
+     - The spacing bench loads each tap with 3 fF and measures 5 cycles after a short pd pulse with the bias on,
+       and ``bias_settle`` loads the bias with the pump alone.
+     - moderate
+     - The IP's own loads, and the spacing run starts from full power-down and measures after 20 cycles or more.
+     - Spacing and bias_settle rows. Later: listed as ``bench_loads``.
+   * - RV-20
+     - The logic bench runs on committed fits that carry no mark of the netlists they came from, some cases
+       cannot fail, and an erroring case exits 0.
+     - moderate
+     - Each fit carries a digest of its sources and the bench fails on a stale fit, the missing checks are added,
+       and an error exits non-zero.
+     - Logic bench. Later: listed as ``logic_fit_digest``.

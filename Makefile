@@ -5,7 +5,7 @@ JOBS ?= 3
 comma := ,
 
 .PHONY: start setup test lint cosim loop ring divider spacing pump model ring_start ring_powerdown bias_settle \
-	preset_settle pfd_reset logic reset signoff fits model-ramp model-loop \
+	preset_settle pfd_reset div2_fast logic reset signoff fits model-ramp model-loop \
 	div2-sweep spacing-200 phase-noise-plot plots model-plots start-timing wires crossings flow clean
 
 # FIRST RUN
@@ -31,7 +31,7 @@ cosim:
 	$(PYTHON) -m pytest -q tests/test_ctrl_cosim.py
 
 # BENCHES AT ONE CORNER
-loop ring divider spacing pump model ring_start ring_powerdown bias_settle preset_settle pfd_reset:
+loop ring divider spacing pump model ring_start ring_powerdown bias_settle preset_settle pfd_reset div2_fast:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic reset:
@@ -73,7 +73,7 @@ spacing-200:
 
 # WIRE LOADS
 # the block benches and decks that the wire loads and the crossings run
-BLOCKS := ring divider pump ring_start pfd_reset bias_settle preset_settle
+BLOCKS := ring divider pump ring_start pfd_reset bias_settle preset_settle div2_fast
 # A bench that misses a row still leaves its figures, so the exit codes of signoff sim and of the fits do not
 # stop the target. benches/wires.py fails on any figure or fit that is missing.
 WIRES := build/wires

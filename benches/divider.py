@@ -10,8 +10,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kobring import measure, ngspice  # noqa: E402
 
 START_GHZ = 3.9
-FLOOR_GHZ = 2.0  # lowest input the low-edge search looks at
-CEILING_GHZ = 10.0  # highest input the high-edge search looks at
+LOW_EDGE_GHZ = 3.5  # the divider_low_edge row's bound
+HIGH_EDGE_GHZ = 5.5  # the divider_high_edge row's bound
+MARGIN = 0.1  # share by which each scan runs past the bound it decides
+FLOOR_GHZ = round(LOW_EDGE_GHZ * (1 - MARGIN), 6)  # lowest input the low-edge search looks at
+CEILING_GHZ = round(HIGH_EDGE_GHZ * (1 + MARGIN), 6)  # highest input the high-edge search looks at
 SCAN_STEP_GHZ = 0.25  # largest gap between scan points
 RESOLUTION_GHZ = 0.05
 SWING_GHZ = (3.5, 4.5, 5.5)
@@ -19,14 +22,15 @@ LOW_RATE_GHZ = (0.0, 1.0, 2.0, 3.0, 3.5)  # 0 holds the clock still
 
 SETTLE_CYCLES = 4  # input cycles before the DIV2 check starts
 CHECK_CYCLES = 20  # input cycles over which every output period must be two input periods
-SCAN_GUARD = 2  # input cycles after each frequency step before its check starts
+SCAN_GUARD = 2  # input cycles after each frequency step before its check or rate window starts
 SCAN_CYCLES = 4  # input cycles checked at each scan point
 HYSTERESIS = 0.025  # V of differential output that an edge must pass on either side
-CHAIN_SETTLE = 4  # input cycles before the chain's toggles are counted
+CHAIN_SETTLE = 4  # input cycles from the operating point, or after the clock stops, before toggles are counted
 CHAIN_WINDOW = 18  # input cycles over which the chain's toggles are counted
-STILL_NS = 6.0  # length of the run with the clock held still
+STILL_NS = 6.0  # window with the clock held still
 DIVSEL_4G = (0, 0)  # divide by 8, so fb_clk toggles every 8 input cycles
 SOURCE_OHM = 1000  # ring node source impedance
+EDGE = 0.3  # ring node rise and fall times as a share of the period
 
 # Every run uses this largest step and no other. A step that spans a regenerating edge of the taps,
 # latches or counter can make a Newton attempt fail, and ngspice then retries from the failed iterate,
@@ -186,48 +190,72 @@ def stepped(points):
     return segments, windows, now
 
 
-def corners(segments, vring):
+def chain_steps(rates):
+    """Segments (GHz, cycles) of the chain run, the rate window (start, length) at START_GHZ, at each of
+    rates and with the clock held still (0), and the end of the run.
+
+    The run holds START_GHZ from the operating point for the full DIV2 check, steps through rates, and
+    then stops the clock with n0 high.
+    """
+    period = 1e-9 / START_GHZ
+    segments = [(START_GHZ, SETTLE_CYCLES + CHECK_CYCLES)]
+    windows = {START_GHZ: (CHAIN_SETTLE * period, CHAIN_WINDOW * period)}
+    now = (SETTLE_CYCLES + CHECK_CYCLES) * period
+    for ghz in rates:
+        if ghz <= 0 or ghz in windows:
+            raise measure.MeasureError(f"{ghz} GHz cannot be a step of the chain run")
+        period = 1e-9 / ghz
+        windows[ghz] = (now + SCAN_GUARD * period, CHAIN_WINDOW * period)
+        segments.append((ghz, SCAN_GUARD + CHAIN_WINDOW))
+        now += (SCAN_GUARD + CHAIN_WINDOW) * period
+    still = now + EDGE * period + CHAIN_SETTLE * 1e-9 / START_GHZ
+    windows[0.0] = (still, STILL_NS * 1e-9)
+    return segments, windows, still + STILL_NS * 1e-9 + 1e-9 / START_GHZ
+
+
+def corners(segments, vring, hold=False):
     """Corner times and values of the n0 trapezoids for segments of (GHz, cycles), with the same edges as
-    the fixed-rate PULSE sources."""
+    the fixed-rate PULSE sources. With hold, n0 rises once more after the last cycle and stays high."""
     times, values, now = [], [], 0.0
     for ghz, cycles in segments:
         if ghz <= 0 or cycles < 1:
             raise measure.MeasureError(f"a segment of {cycles} cycles at {ghz} GHz cannot be drawn")
         period = 1e-9 / ghz
         for _ in range(cycles):
-            times += [now, now + 0.3 * period, now + 0.5 * period, now + 0.8 * period]
+            times += [now, now + EDGE * period, now + 0.5 * period, now + (0.5 + EDGE) * period]
             values += [0.0, vring, vring, 0.0]
             now += period
     times.append(now)
     values.append(0.0)
+    if hold:
+        times.append(now + EDGE * period)
+        values.append(vring)
     return np.array(times), np.array(values)
 
 
-def drive(ghz, vring, segments=None):
-    """Ring nodes n0 and n4 through the ring's source impedance: trapezoids of ring swing, or held still.
+def drive(ghz, vring, segments=None, hold=False):
+    """Ring nodes n0 and n4 through the ring's source impedance: trapezoids of ring swing.
 
-    With segments the rate steps through them, in one PWL source a node.
+    With segments the rate steps through them, in one PWL source a node, and with hold n0 then stays high.
     """
     if segments:
-        times, values = corners(segments, vring)
+        times, values = corners(segments, vring, hold)
         high = " ".join(f"{t:.6e} {v:g}" for t, v in zip(times, values))
         low = " ".join(f"{t:.6e} {vring - v:g}" for t, v in zip(times, values))
         sources = f"Vr0 r0 0 PWL({high})\nVr4 r4 0 PWL({low})\n"
-    elif ghz == 0:
-        sources = f"Vr0 r0 0 {vring}\nVr4 r4 0 0\n"
     else:
         period = 1e-9 / ghz
-        edge, width = 0.3 * period, 0.2 * period
+        edge, width = EDGE * period, (0.5 - EDGE) * period
         sources = (f"Vr0 r0 0 PULSE(0 {vring} 0 {edge:.4e} {edge:.4e} {width:.4e} {period:.4e})\n"
                    f"Vr4 r4 0 PULSE({vring} 0 0 {edge:.4e} {edge:.4e} {width:.4e} {period:.4e})\n")
     return sources + f"Rs0 r0 n0 {SOURCE_OHM}\nRs4 r4 n4 {SOURCE_OHM}\n"
 
 
-def deck(ghz, vdd, stop, chain, segments=None):
+def deck(ghz, vdd, stop, chain, segments=None, hold=False):
     vring = round(vdd * 5 / 7, 4)
     lines = [f"Vdd vdd 0 {vdd}", "Vdiv vdd vdiv 0", "Vpd pd 0 0",
              "Xbias pd nbias pbias icp_ref vdd 0 kobring_bias",
-             drive(ghz, vring, segments).strip(),
+             drive(ghz, vring, segments, hold).strip(),
              "Xtap0 n0 n4 ckp vdd 0 kobring_tap",
              "Xtap4 n4 n0 ckn vdd 0 kobring_tap",
              "Xdiv ckp ckn outp outn nbias vdiv 0 kobring_div2",
@@ -239,7 +267,7 @@ def deck(ghz, vdd, stop, chain, segments=None):
                   "* PFD input: one INVx2 of the kit",
                   "Nnpfd pfd fb 0 0 nmos_rvt l=20n nfin=6",
                   "Nppfd pfd fb vdd vdd pmos_rvt l=20n nfin=6"]
-        nets, saved = ("n0", "n4", "ckp", "ckn", "pfd"), "v(fb)"
+        nets, saved = ("n0", "n4", "ckp", "ckn", "pfd"), "v(outp) v(outn) v(fb)"
     else:
         lines += ["* counter clock input: its first clock inverter",
                   "Nnck ckload cmos 0 0 nmos_lvt l=20n nfin=2",
@@ -259,14 +287,16 @@ def deck(ghz, vdd, stop, chain, segments=None):
     return "\n".join(lines)
 
 
-def simulate(name, stop, ghz, vdd, chain, segments=None):
-    """Run one deck and return time, waves and the DIV2 supply current."""
+def simulate(name, stop, ghz, vdd, chain, segments=None, hold=False):
+    """Run one deck and return time, waves (outp, outn, and fb_clk with chain or cmos without) and the DIV2
+    supply current."""
     folder, _, _ = ngspice.environment()
     wave = folder / "wave.txt"
     wave.unlink(missing_ok=True)
     # Parallel copies of a device run as one device with m, which gives the same currents and charges.
-    log = ngspice.run(name, f".include {ngspice.merged_cells()}\n" + deck(ghz, vdd, stop, chain, segments), cells=False)
-    time, waves = ngspice.read_table(wave, 1 if chain else 3)
+    log = ngspice.run(name, f".include {ngspice.merged_cells()}\n" + deck(ghz, vdd, stop, chain, segments, hold),
+                      cells=False)
+    time, waves = ngspice.read_table(wave, 3)
     current = ngspice.measures(log, ["idiv"])["idiv"]
     return time, waves, current
 
@@ -296,12 +326,18 @@ def div2_scan(name, points, vdd, record):
     return passes
 
 
-def div2_edges(vdd, record, floor=FLOOR_GHZ, ceiling=CEILING_GHZ, resolution=RESOLUTION_GHZ):
-    """Low and high edges of division around START_GHZ, both START_GHZ when it does not divide there."""
+def div2_edges(vdd, record, divides_at_start=None, floor=FLOOR_GHZ, ceiling=CEILING_GHZ,
+               resolution=RESOLUTION_GHZ):
+    """Low and high edges of division around START_GHZ, both START_GHZ when it does not divide there.
+
+    divides_at_start is the full check at START_GHZ where a chain run has made it, and None runs it here.
+    """
     def full(ghz):
         return div2_passes(ghz, vdd, record)
 
-    if not full(START_GHZ):
+    if divides_at_start is None:
+        divides_at_start = full(START_GHZ)
+    if not verdict(divides_at_start, START_GHZ):
         return START_GHZ, START_GHZ
     low = div2_scan("scan_low", scan_points(START_GHZ, floor, SCAN_STEP_GHZ), vdd, record)
     f_low = find_edge(low, full, START_GHZ, floor, SCAN_STEP_GHZ, resolution)
@@ -341,27 +377,37 @@ def div2_swing(ghz, vdd, record):
 
 # WHOLE CHAIN
 
-def chain_rate(ghz, vdd):
-    period = 1e-9 / (ghz or START_GHZ)
-    window = STILL_NS * 1e-9 if ghz == 0 else CHAIN_WINDOW * period
-    start = CHAIN_SETTLE * period
-    name = f"chain_{ghz:g}".replace(".", "p")
-    time, (fb,), _ = simulate(name, start + window + period, ghz, vdd, chain=True)
-    return toggle_rate(time, fb, 0.3 * vdd, 0.7 * vdd, start, window)
+def chain_rates(vdd, record):
+    """fb_clk rate at START_GHZ, at each low rate and with the clock held still, and the full DIV2 check at
+    START_GHZ, all from one chain run."""
+    rates = sorted((ghz for ghz in LOW_RATE_GHZ if ghz > 0), reverse=True)
+    segments, windows, end = chain_steps(rates)
+    time, (outp, outn, fb), _ = simulate("chain", end, START_GHZ, vdd, chain=True, segments=segments, hold=True)
+    period = 1e-9 / START_GHZ
+    divides = divides_by_two(time, outp - outn, period, SETTLE_CYCLES * period, CHECK_CYCLES)
+    record.append((START_GHZ, divides, f"{CHECK_CYCLES} cycles from the operating point in the chain run"))
+    found = {ghz: toggle_rate(time, fb, 0.3 * vdd, 0.7 * vdd, start, window)
+             for ghz, (start, window) in windows.items()}
+    return found, divides
 
 
 def main():
     vdd, temp = ngspice.corner()
     record = []
 
+    # CHAIN
+    rates, divides_at_start = chain_rates(vdd, record)
+
     # EDGES
-    f_low, f_high = div2_edges(vdd, record)
+    f_low, f_high = div2_edges(vdd, record, divides_at_start)
     if f_low == f_high == START_GHZ:
         print(f"DIV2 does not divide at {START_GHZ} GHz, so its range is empty")
     if f_low == FLOOR_GHZ:
-        print(f"DIV2 divides at every scan point down to the floor of the search, {FLOOR_GHZ} GHz")
+        print(f"DIV2 divides at every scan point down to the end of the scan, {FLOOR_GHZ} GHz "
+              f"({LOW_EDGE_GHZ} GHz less {100 * MARGIN:g}%)")
     if f_high == CEILING_GHZ:
-        print(f"DIV2 divides at every scan point up to the ceiling of the search, {CEILING_GHZ} GHz")
+        print(f"DIV2 divides at every scan point up to the end of the scan, {CEILING_GHZ} GHz "
+              f"({HIGH_EDGE_GHZ} GHz plus {100 * MARGIN:g}%)")
 
     # SWING
     swings = {}
@@ -376,13 +422,13 @@ def main():
         print(f"  {ghz:7.4f} GHz: {'divides' if result else 'misses'} ({how})")
 
     # LOW RATES
-    reference = chain_rate(START_GHZ, vdd)
+    reference = rates[START_GHZ]
     if reference <= 0:
         raise measure.MeasureError(f"the chain gives no fb_clk edge at {START_GHZ} GHz")
     print(f"  chain at {START_GHZ} GHz: fb_clk at {reference / 1e6:.2f} MHz")
     ratios = {}
     for ghz in LOW_RATE_GHZ:
-        ratios[f"{ghz} GHz"] = chain_rate(ghz, vdd) / reference
+        ratios[f"{ghz} GHz"] = rates[ghz] / reference
         print(f"  chain at {ghz} GHz: {ratios[f'{ghz} GHz']:.3f} of its rate at {START_GHZ} GHz")
     _, ratio = measure.worst(ratios, key=max)
 
@@ -390,7 +436,7 @@ def main():
     print(f"f_high_ghz = {f_high:.3f}")
     print(f"swing_mv = {1e3 * swing:.1f}")
     print(f"low_rate_ratio = {ratio:.4f}")
-    print(f"corner {vdd} V, {temp} C: ngspice CPU time {ngspice.cpu_seconds():.0f} s")
+    print(f"corner {vdd} V, {temp} C")
 
 
 if __name__ == "__main__":
@@ -399,3 +445,5 @@ if __name__ == "__main__":
     except (ngspice.SimulationError, measure.MeasureError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        print(f"cpu_minutes = {ngspice.cpu_minutes():.2f}", flush=True)

@@ -262,19 +262,114 @@ def test_each_step_of_a_stepped_run_is_checked_alone():
 
 def test_edges_from_the_bench_checks(monkeypatch):
     def rule(ghz):
-        return 2.5 <= ghz <= 6.0
+        return 3.3 <= ghz <= 5.8
     monkeypatch.setattr(divider, "div2_passes", lambda ghz, vdd, record: rule(ghz))
     monkeypatch.setattr(divider, "div2_scan", lambda name, points, vdd, record: rule)
-    f_low, f_high = divider.div2_edges(0.7, [])
-    assert 2.5 <= f_low <= 2.55 and 5.95 <= f_high <= 6.0
+    f_low, f_high = divider.div2_edges(0.7, [], True)
+    assert 3.3 <= f_low <= 3.35 and 5.75 <= f_high <= 5.8
+
+
+def test_the_scans_end_a_tenth_past_the_rows_bounds(monkeypatch):
+    asked = []
+
+    def scan(name, points, vdd, record):
+        asked.append(points)
+        return lambda ghz: True
+    monkeypatch.setattr(divider, "div2_scan", scan)
+    assert divider.div2_edges(0.7, [], True) == (3.15, 6.05)
+    assert divider.FLOOR_GHZ == 3.15 and divider.CEILING_GHZ == 6.05
+    low, high = asked
+    assert low == pytest.approx([3.65, 3.4, 3.15]) and len(high) == 9 and high[-1] == 6.05
 
 
 def test_no_division_at_the_start_gives_an_empty_range(monkeypatch):
     def scan(name, points, vdd, record):
         raise AssertionError("no scan without division at the start")
-    monkeypatch.setattr(divider, "div2_passes", lambda ghz, vdd, record: ghz != divider.START_GHZ)
+    monkeypatch.setattr(divider, "div2_passes", lambda ghz, vdd, record: True)
     monkeypatch.setattr(divider, "div2_scan", scan)
+    assert divider.div2_edges(0.7, [], False) == (divider.START_GHZ, divider.START_GHZ)
+    for garbled in (1, "True", np.nan):
+        with pytest.raises(MeasureError):
+            divider.div2_edges(0.7, [], garbled)
+
+
+def test_the_edges_make_their_own_start_check_without_a_chain_run(monkeypatch):
+    asked = []
+
+    def full(ghz, vdd, record):
+        asked.append(ghz)
+        return False
+    monkeypatch.setattr(divider, "div2_passes", full)
     assert divider.div2_edges(0.7, []) == (divider.START_GHZ, divider.START_GHZ)
+    assert asked == [divider.START_GHZ]
+
+
+# CHAIN RUN
+
+def test_chain_steps_known_answer():
+    segments, windows, end = divider.chain_steps([3.5, 1.0])
+    assert segments == [(3.9, 24), (3.5, 20), (1.0, 20)]
+    assert windows[3.9] == pytest.approx((4 / 3.9e9, 18 / 3.9e9))
+    assert windows[3.5] == pytest.approx((24 / 3.9e9 + 2 / 3.5e9, 18 / 3.5e9))
+    stop = 24 / 3.9e9 + 20 / 3.5e9 + 20e-9
+    assert windows[1.0] == pytest.approx((stop - 18e-9, 18e-9))
+    assert windows[0.0] == pytest.approx((stop + 0.3e-9 + 4 / 3.9e9, 6e-9))
+    assert end == pytest.approx(windows[0.0][0] + 6e-9 + 1 / 3.9e9)
+    with pytest.raises(MeasureError):
+        divider.chain_steps([3.5, 0.0])
+    with pytest.raises(MeasureError):
+        divider.chain_steps([3.9])
+
+
+def test_a_held_drive_rises_once_more_and_stays_high():
+    times, values = divider.corners([(2.0, 1)], 0.5, hold=True)
+    assert times == pytest.approx(np.array([0, 0.15, 0.25, 0.4, 0.5, 0.65]) * 1e-9)
+    assert list(values) == [0, 0.5, 0.5, 0, 0, 0.5]
+
+
+def chain_waves(free_running=False, step=0.5e-12):
+    """Waves of an ideal chain in the chain run: DIV2 at half the input rate and fb_clk toggling every
+    8 input cycles, going on at 4 GHz once the clock stops when free-running."""
+    segments, windows, end = divider.chain_steps(sorted((g for g in divider.LOW_RATE_GHZ if g > 0), reverse=True))
+    bounds = np.cumsum([0] + [n / (g * 1e9) for g, n in segments])
+    counts = np.cumsum([0] + [n for _, n in segments])
+    time = np.arange(0, end + step, step)
+    cycles = np.interp(time, bounds, counts) + 0.4
+    if free_running:
+        cycles = cycles + np.clip(time - bounds[-1], 0, None) / 0.25e-9
+    outp = np.where((cycles / 2) % 1 < 0.5, 0.6, 0.3)
+    fb = np.where((cycles / 16) % 1 < 0.5, 0.7, 0.0)
+    return time, (outp, 0.9 - outp, fb), -2e-4
+
+
+def test_chain_rates_known_answer(monkeypatch):
+    monkeypatch.setattr(divider, "simulate", lambda *args, **kwargs: chain_waves())
+    record = []
+    rates, divides = divider.chain_rates(0.7, record)
+    assert divides and record == [(3.9, True, "20 cycles from the operating point in the chain run")]
+    assert sorted(rates) == [0.0, 1.0, 2.0, 3.0, 3.5, 3.9]
+    for ghz in (1.0, 2.0, 3.0, 3.5, 3.9):
+        assert rates[ghz] == pytest.approx(ghz * 1e9 / 16, rel=1e-3)
+    assert rates[0.0] == 0
+
+
+def test_chain_rates_see_a_free_running_chain_and_a_missed_division(monkeypatch):
+    time, (outp, outn, fb), current = chain_waves(free_running=True)
+    monkeypatch.setattr(divider, "simulate", lambda *args, **kwargs: (time, (outp, outn, fb), current))
+    rates, divides = divider.chain_rates(0.7, [])
+    assert divides and rates[0.0] == pytest.approx(4e9 / 16, rel=1e-3)
+    stuck = np.where(time > 2.5e-9, outp[0], outp)
+    monkeypatch.setattr(divider, "simulate", lambda *args, **kwargs: (time, (stuck, 0.9 - stuck, fb), current))
+    assert divider.chain_rates(0.7, [])[1] is False
+
+
+def test_chain_rates_refuse_a_short_run(monkeypatch):
+    time, waves, current = chain_waves()
+    kept = time < 40e-9
+    monkeypatch.setattr(divider, "simulate",
+                        lambda *args, **kwargs: (time[kept], [wave[kept] for wave in waves], current))
+    with pytest.raises(MeasureError):
+        divider.chain_rates(0.7, [])
 
 
 # CELLS

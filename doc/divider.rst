@@ -57,8 +57,10 @@ Split-load sweep
 ~~~~~~~~~~~~~~~~
 
 benches/div2_sweep.py keeps R1 at 1200 Ohm and sets R2 for each ratio R1:R2, then runs the
-divider bench's edge search (0.25 GHz resolution, 2 to 10 GHz) and its swing check at 5.5 GHz.
-An unsplit load has R2 of 1 mOhm. The table below comes from the scanned edge search.
+divider bench's edge search (0.25 GHz resolution) and its swing check at 5.5 GHz. An unsplit load
+has R2 of 1 mOhm. The tables below come from the scanned edge search as it stood then, from 2 to
+10 GHz. The search now ends at 3.15 and 6.05 GHz (see Testbench), so a new ``make div2-sweep``
+scans that span unless it is given ``--ceiling``.
 
 .. list-table:: Split-load sweep at 0.15 fF a net, R1 = 1200 Ohm, transistors
    :header-rows: 1
@@ -301,24 +303,29 @@ because it is read while the coupling capacitors still settle.
 - A frequency divides when the differential output has exactly 10 rising edges (25 mV
   hysteresis) in the 20 input cycles after 4 cycles of settling, each two input periods apart
   within half a period. Each run starts from the operating point. This full check is made at
-  3.9 GHz first, and if it fails there both edges are 3.9 GHz.
-- Each edge is then scanned from 3.9 GHz toward its search limit (2.0 GHz below, 10.0 GHz
-  above) in equal steps of at most 0.25 GHz, which gives 8 points below and 25 above. The
-  points of one side share one run. It settles for 4 cycles at 3.9 GHz and then steps the
-  rate, holding each point for 6 cycles, and the check above is applied to the last 4 of them
-  (2 output edges). The first 2 cycles after a step are left out because the first output
-  edge after a step can land on the window's boundary.
+  3.9 GHz first, in the chain run below, and if it fails there both edges are 3.9 GHz.
+- Each edge is then scanned from 3.9 GHz toward its search limit in equal steps of at most
+  0.25 GHz. The limits lie 10% past the bounds that the rows decide, at 3.15 GHz (3.5 GHz less
+  10%) and 6.05 GHz (5.5 GHz plus 10%), which gives 3 points below and 9 above. The points of one
+  side share one run. It settles for 4 cycles at 3.9 GHz and then steps the rate, holding each
+  point for 6 cycles, and the check above is applied to the last 4 of them (2 output edges). The
+  first 2 cycles after a step are left out because the first output edge after a step can land on
+  the window's boundary.
 - The edge is bisected to 0.05 GHz between the last point of the unbroken passing run from
   3.9 GHz and the first point that fails, with the full check at each bisection point. The
   figure is therefore the last frequency that divides before the first miss going away from
-  3.9 GHz. When every scan point divides, the search limit is printed as the figure.
+  3.9 GHz. When every scan point divides, the search limit is printed as the figure, and the
+  bench says that the scan reached its end.
 - Swing is the least peak-to-peak of the differential output over each span of two input
   periods at 3.5, 4.5 and 5.5 GHz. The CML2CMOS duty cycle is taken over the second half of
   the same runs.
-- The chain's rate comes from the toggles of fb_clk (0.3 and 0.7 of vdd) over 18 input cycles
-  after 4 cycles of settling, with the clock still (over 6 ns) and at 1, 2, 3, 3.5 and 3.9 GHz.
-  In the divide-by-8 setting fb_clk toggles every 8 input cycles, so the window always holds two
-  toggles. The 3.9 GHz rate is within 0.2% of 3.9 GHz / 16.
+- The chain's rate comes from the toggles of fb_clk (0.3 and 0.7 of vdd) over windows of 18
+  input cycles, all in one chain run. The run starts from the operating point at 3.9 GHz for the
+  24 cycles of the full check, and its rate window starts after 4 cycles. It then steps to 3.5,
+  3, 2 and 1 GHz, 20 cycles each, with the window after the first 2. Last, n0 rises once more
+  and the clock is held still, and the window is 6 ns from 4 cycles of 3.9 GHz after that edge.
+  In the divide-by-8 setting fb_clk toggles every 8 input cycles, so each window holds two or
+  three toggles. The 3.9 GHz rate is within 0.2% of 3.9 GHz / 16.
 
 A single check at each search limit would not see a band of missed divisions between the limit
 and 3.9 GHz, so both sides are scanned. A band narrower than the scan step can still fall between
@@ -328,6 +335,54 @@ failure that shows only when the divider starts at a given rate is caught by the
 3.9 GHz and at the bisection points, but not at the scan points. The swing runs at 3.5, 4.5 and
 5.5 GHz make the full check too, and the bench prints it, but it does not set the edges.
 
+The scans stop 10% past the bounds because a figure beyond that decides the rows no
+differently. Earlier scans ran to 2 and 10 GHz, and every point there divided at every corner
+(see Results), so the edges that the bench prints are now 3.15 and 6.05 GHz in place of 2.0 and
+10.0 GHz. A divider whose range ends inside the margin is still bisected and printed as it is.
+
+The chain run replaces six runs from the operating point (3.9 GHz, the still clock, and 1, 2, 3
+and 3.5 GHz) and the separate full check at 3.9 GHz. The 2 cycles after each step keep the
+toggles of the window clear of clock edges from the rate before. A window that holds only two
+toggles measures either the high or the low half of fb_clk, and each half is about 0.2% off the
+mean. The high half was 4.7 ps short of 8 input periods in the separate run at 3.5 GHz (ss and
+125 C, a43963c). The separate runs all started in the same counter state and read the same half
+at every rate, so the two errors cancelled in the ratio. In the chain run the windows fall at
+different counts, so low_rate_ratio can now move by up to about 0.4% from the ideal 0.8974. The
+divider bench at 01d75ea gave 0.8936 at ss and 125 C and 0.8952 at ff and -40 C, against 0.8972
+and 0.8973 at a43963c (``signoff sim signoff/kobring.toml divider --corner ss --at temp=125``,
+and ff with ``--at temp=-40``). The row's limit is 0.98. The swing did not move, and the edges
+are the new search limits.
+
+The CPU time of a run on the shared machine drifts with the load of the other jobs (one ss,
+125 C point of a43963c took 191 s of ngspice CPU in one run and 263 s in another), so we ran
+a43963c and 01d75ea side by side, one core each (``-j 1``), on the same two points (the corner
+and twice the wire load).
+
+.. list-table:: Divider bench, two points one after the other on one core
+   :header-rows: 1
+
+   * - corner
+     - a43963c, CPU (min)
+     - a43963c, wall (min)
+     - 01d75ea, CPU (min)
+     - 01d75ea, wall (min)
+   * - ss, 125 C
+     - 9.05
+     - 9.06
+     - 6.92
+     - 6.93
+   * - ff, -40 C
+     - 9.21
+     - 9.21
+     - 7.12
+     - 7.13
+
+The bench takes about 23% less CPU and wall time.
+
+Rerun by hand from those runs' folders, side by side on one core each, the chain decks of a43963c
+at ss and 125 C took 169 s of CPU and its full check at 3.9 GHz 6 s, against 138 s for the chain
+run of 01d75ea. The shorter scans give most of the rest.
+
 Every run uses a largest step of 1.5 ps and nothing else (see Simulation notes). A simulation
 that stops, or a measure that finds nothing, fails the bench.
 
@@ -336,8 +391,9 @@ Results
 
 Every figure below is on transistors (schematic with wire loads) from the divider bench as
 signoff runs it (``signoff sim signoff/kobring.toml divider --corner C -j 1``), one run per corner
-and temperature, with kobring_bias and kobring_tap in place and the scanned edge search. Each run
-names its corner and temperature in the first two columns.
+and temperature, with kobring_bias and kobring_tap in place and the scanned edge search from 2 to
+10 GHz, before the scans ended at the rows' margin. Each run names its corner and temperature in
+the first two columns.
 
 .. list-table::
    :header-rows: 1
@@ -424,33 +480,104 @@ Planted fault
 -------------
 
 tests/faults/div2_in_phase.patch clocks the slave in phase with the master, so both latches
-track and hold together. We applied it to a copy of the checkout and ran the whole bench at tt
-and 25 C. It finished normally (exit 0, 276 s of CPU) and printed:
+track and hold together. The fault is judged by benches/div2_fast.sp (row div2_fast, at -40 and
+125 C on every corner), and not by the divider bench, because a fault reruns its row at every
+point. The deck drives the taps from n0 and n4 as the bench does, at 5.5 GHz (the upper bound of
+the range), and loads DIV2 with CML2CMOS and the counter's clock inverter with 1 fF. It starts from
+the operating point with the bench's 1.5 ps step. A loop in its control block reads every time
+point of the differential output and prints:
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - faulty DIV2
-     - limit
-   * - f_low_ghz
-     - 3.900 (no division at 3.9 GHz)
-     - at most 3.5
-   * - f_high_ghz
-     - 3.900 (no division at 3.9 GHz)
-     - at least 5.5
+     - meaning
+   * - divides
+     - 1 when the output toggles (through +-25 mV) within one period after 4 settling cycles and then exactly 40 times in 39.5 periods, the k-th within a quarter period of k periods after the first, else 0
+   * - cycles
+     - output cycles checked (20)
+   * - period_ps
+     - mean output period over those toggles (363.6 ps when it divides)
    * - swing_mv
-     - 326.5
-     - at least 150
-   * - low_rate_ratio
-     - 0.8949
-     - at most 0.98
+     - peak-to-peak differential output over the 40 input periods
 
-divider_high_edge fails, as the fault entry expects, and divider_low_edge fails with it. This
-run was made before the edge search scanned its range. A DIV2 that misses at 3.9 GHz is not
-scanned, so the current bench takes the same path. The
-faulty chain counts twice as fast at 3.9 GHz (494 MHz on fb_clk), but in proportion at every
-rate, so the low-rate row does not see it.
+A pair that follows the clock gives too many toggles, a stalled pair too few, and a free-running
+pair more than about 0.6% off half the clock slips off the grid. Each case prints 0 and no
+measure can fail. tests/test_div2_fast.py runs the same control block on ideal outputs.
+
+We ran the deck on 01d75ea with ``signoff sim signoff/kobring.toml div2_fast --corner tt,ss,ff
+--at temp=-40,125 -j 1``, once on the checkout and once on a copy with the patch applied. Both
+gave the figures below in each of two such runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - temp (C)
+     - divides
+     - period_ps
+     - swing_mv
+     - divides, faulty
+     - period_ps, faulty
+     - swing_mv, faulty
+   * - tt
+     - -40
+     - 1
+     - 363.64
+     - 596.2
+     - 0
+     - 181.82
+     - 366.7
+   * - tt
+     - 125
+     - 1
+     - 363.64
+     - 413.9
+     - 0
+     - 180.73
+     - 254.9
+   * - ss
+     - -40
+     - 1
+     - 363.64
+     - 538.3
+     - 0
+     - 181.82
+     - 322.2
+   * - ss
+     - 125
+     - 1
+     - 363.64
+     - 379.2
+     - 0
+     - 196.94
+     - 205.6
+   * - ff
+     - -40
+     - 1
+     - 363.64
+     - 623.2
+     - 0
+     - 181.82
+     - 385.8
+   * - ff
+     - 125
+     - 1
+     - 363.64
+     - 417.3
+     - 0
+     - 181.82
+     - 262.9
+
+The faulty pair follows the clock at every point (about one output period per input period), so
+the row fails everywhere. The swings of the product agree with the divider bench's least swing
+(Results) within 0.6 mV. The six runs took 84 to 107 s of CPU in all (14 to 18 s each), against
+3.2 to 4.6 CPU-minutes for each point of the divider bench that judged the fault before.
+
+An earlier run of the whole divider bench with the fault, at tt and 25 C, gave 3.9 GHz for both
+edges (no division at 3.9 GHz), so divider_low_edge and divider_high_edge fail there as well.
+Its chain counted twice as fast at 3.9 GHz (494 MHz on fb_clk), but in proportion at every rate,
+so the low-rate row does not see this fault.
 
 Simulation notes
 ----------------

@@ -572,7 +572,7 @@ gave the figures below in each of two such runs.
 The faulty pair follows the clock at every point (about one output period per input period), so
 the row fails everywhere. The swings of the product agree with the divider bench's least swing
 (Results) within 0.6 mV. The six runs took 84 to 107 s of CPU in all (14 to 18 s each), against
-3.2 to 4.6 CPU-minutes for each point of the divider bench that judged the fault before.
+3.1 to 4.6 CPU-minutes for each point of the divider bench that judged the fault before.
 
 An earlier run of the whole divider bench with the fault, at tt and 25 C, gave 3.9 GHz for both
 edges (no division at 3.9 GHz), so divider_low_edge and divider_high_edge fail there as well.

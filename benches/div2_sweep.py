@@ -20,6 +20,9 @@ CORNERS = {
     "ss 125 C": dict(process="ss", vdd=0.665, temp=125, rscale=1.2, cscale=1.2),
 }
 RESOLUTION_GHZ = 0.25
+# The sweep compares whole ranges, so it searches wider than the divider bench, which stops at its rows' margin
+FLOOR_GHZ = 2.0
+CEILING_GHZ = 10.0
 SWING_GHZ = 5.5  # the least swing of the range is at its top
 LOAD = re.compile(r"^(R[ms]2[pn] \S+ \S+) \{\d+\*rscale\}$", re.M)
 TOP = re.compile(r"^Rm1p \S+ \S+ \{(\d+)\*rscale\}$", re.M)
@@ -55,7 +58,8 @@ def sweep_corner(name, corner, options, others):
         os.environ["SIGNOFF_NETLIST"] = str(netlist)
         vdd = corner["vdd"]
         record = []
-        f_low, f_high = divider.div2_edges(vdd, record, ceiling=options.ceiling, resolution=RESOLUTION_GHZ)
+        f_low, f_high = divider.div2_edges(vdd, record, floor=FLOOR_GHZ, ceiling=options.ceiling,
+                                            resolution=RESOLUTION_GHZ)
         swing = divider.div2_swing(SWING_GHZ, vdd, record)[0]
         label = "unsplit" if ratio is None else f"{ratio:g}:1"
         rows.append((name, label, f_low, f_high, swing))
@@ -68,7 +72,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cells", type=Path, help="netlist of the other blocks (default: spice/kobring_*.sp)")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "div2_sweep")
-    parser.add_argument("--ceiling", type=float, default=divider.CEILING_GHZ, help="top of the high-edge search (GHz)")
+    parser.add_argument("--ceiling", type=float, default=CEILING_GHZ, help="top of the high-edge search (GHz)")
     parser.add_argument("--cwire", type=float, default=0.15e-15, help="wire load on each local net (F)")
     parser.add_argument("--jobs", type=int, default=1, help="corners run at once, one ngspice each")
     options = parser.parse_args()

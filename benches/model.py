@@ -14,12 +14,8 @@ import fit as fitting  # noqa: E402
 from kobring import loopgain, measure, model, ngspice, noise  # noqa: E402
 
 MODES = (0, 1, 2)                 # 4.0, 4.5 and 5.0 GHz
-WORKERS = 3
+WORKERS = ngspice.workers(3)
 SETTLED_ERROR = 5e-12             # a cold start counts only if the phase error has settled under this
-
-
-def cpu_minutes():
-    return ngspice.cpu_seconds() / 60
 
 
 def lock_time(starts):
@@ -57,11 +53,11 @@ def main():
         fit = fitting.characterise(folder / "fit")
         fit.pop("record", None)
     (folder / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
-    fit_cpu = cpu_minutes()
+    fit_cpu = ngspice.cpu_minutes()
 
     # MODEL ANALYSES
     # The noise budget's transistor runs, the cold starts and the ramps are independent, so they run as
-    # workers, each in its own folder with one ngspice thread.
+    # workers, each in its own folder with one ngspice thread. The noise budget is the longest and goes first.
     logic = model.build_logic(folder / "logic")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         budget = pool.submit(noise.budget, fit, folder / "noise")
@@ -91,7 +87,7 @@ def main():
     print(f"rj_ps = {budget['rj_ps']:.3f}")
     print(f"spur_dbc = {budget['spur_dbc']:.1f}")
     print(f"fit_cpu_minutes = {fit_cpu:.2f}")
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print(f"cpu_minutes = {ngspice.cpu_minutes():.2f}")
     print(f"wall_minutes = {(time_module.monotonic() - began) / 60:.2f}")
 
 

@@ -25,7 +25,7 @@ SOURCES = ("ring", "supply", "pump", "resistor", "reference", "divider")
 # ISF transient
 KICKS = 20
 KICK_CYCLES = 4                   # planned cycles from one kick to the next
-SLOWEST = 0.8                     # of the target frequency, for which the kicks are planned
+PLAN_SHARE = 0.95                 # of the band's fitted frequency, for which the kicks are planned
 KICK_CHARGE = 0.5e-15
 KICK_WIDTH = 2e-12
 SETTLE_CYCLES = 2                 # edges this soon after a kick are left out of the fit
@@ -140,15 +140,20 @@ def ring_spectrum(frequencies, isf, currents, nodes):
 
 
 # DECKS
-def band_for(fit, frequency):
-    """The band nearest a frequency at vdd/2 and the corner's temperature."""
+def band_frequencies(fit):
+    """Every band's fitted frequency at vdd/2 and the corner's temperature."""
     ring = fit["ring"]
     bands = ring["band_hz"]
     if not isinstance(bands, list) or len(bands) != 16:
         raise loopgain.FitError("ring.band_hz must hold 16 numbers")
     scales = loopgain._numbers(ring["scale"], 3, "ring.scale", True)
     scale = float(np.polyval(np.polyfit(ring["temps"], scales, 2), fit["corner"]["temp"]))
-    return int(np.argmin([abs(loopgain._number(value, "ring.band_hz") * scale - frequency) for value in bands]))
+    return [loopgain._number(value, "ring.band_hz", True) * scale for value in bands]
+
+
+def band_for(fit, frequency):
+    """The band nearest a frequency at vdd/2 and the corner's temperature."""
+    return int(np.argmin([abs(value - frequency) for value in band_frequencies(fit)]))
 
 
 def kick_times(period):
@@ -286,12 +291,16 @@ def characterise(fit, folder):
     vdd, _ = ngspice.corner()
     target = loopgain.MODES[max(loopgain.MODES)]
     band = band_for(fit, target)
+    planned = PLAN_SHARE * band_frequencies(fit)[band]
+    # parallel copies of a device run as one device with m, which gives the same currents, charges and
+    # noise (the .noise spectra of both netlists agreed to 1e-7 at tt)
+    cells = f".include {ngspice.merged_cells('cells_merged_noise.spice')}\n"
     clock = os.times()
 
     # ISF transient
     def isf_run(step):
-        body, kicks, begin = isf_deck(vdd, band, 1 / (SLOWEST * target), step)
-        ngspice.run("isf", body, folder, minutes=20)
+        body, kicks, begin = isf_deck(vdd, band, 1 / planned, step)
+        ngspice.run("isf", cells + body, folder, minutes=20, cells=False)
         return kicks, begin
 
     kicks, begin = ngspice.with_shorter_steps(STEPS, isf_run, "isf")
@@ -311,13 +320,13 @@ def characterise(fit, folder):
     first = before[-2]
     moments = first + np.arange(BIAS_POINTS) / BIAS_POINTS * period
     points = [[float(np.interp(moment, time_axis, wave)) for wave in waves[:len(NODES)]] for moment in moments]
-    ngspice.run("ring_noise", noise_deck(vdd, band, points), folder, minutes=20)
+    ngspice.run("ring_noise", cells + noise_deck(vdd, band, points), folder, minutes=20, cells=False)
     node_noise, supply_noise = [], []
     for index in range(BIAS_POINTS):
         noise_frequencies, spectrum = read_spectrum(folder / f"noise_n0_{index}.txt")
         node_noise.append(spectrum)
         supply_noise.append(read_spectrum(folder / f"noise_vring_{index}.txt")[1])
-    ngspice.run("pump_noise", pump_deck(vdd), folder, minutes=10)
+    ngspice.run("pump_noise", cells + pump_deck(vdd), folder, minutes=10, cells=False)
     pump_frequencies, pump_noise = read_spectrum(folder / "noise_pump.txt")
     if not np.allclose(pump_frequencies, noise_frequencies):
         raise ngspice.SimulationError("the pump and ring noise sweeps differ")

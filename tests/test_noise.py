@@ -173,3 +173,14 @@ def test_band_for_the_mode_at_the_corner_temperature():
     hot["ring"]["band_hz"] = hot["ring"]["band_hz"][:15]
     with pytest.raises(loopgain.FitError):
         noise.band_for(hot, 4.5e9)
+
+
+def test_band_frequencies_follow_the_corner_temperature():
+    cold = copy.deepcopy(FIT)
+    cold["corner"]["temp"] = cold["ring"]["temps"][0]
+    found = noise.band_frequencies(cold)
+    expected = np.array(FIT["ring"]["band_hz"]) * FIT["ring"]["scale"][0]
+    assert found == pytest.approx(expected, rel=1e-9)
+    cold["ring"]["band_hz"][3] = -1.0
+    with pytest.raises(loopgain.FitError):
+        noise.band_frequencies(cold)

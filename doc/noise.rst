@@ -40,9 +40,10 @@ The worst of the three modes is reported.
 Sources:
 
 - Ring nodes. One transient holds two copies of the ring, its band bank, trim DAC and bias. The first
-  takes 20 charge kicks of 0.5 fC on n0, 4.6 cycles of 4.0 GHz apart so that their phases spread over
-  the cycle, and the second runs untouched, so the start-up drift of both cancels in the difference of their
-  edges. The step in that difference across each kick gives the impulse sensitivity function (rad/C).
+  takes 20 charge kicks of 0.5 fC on n0, and the second runs untouched, so the start-up drift of both
+  cancels in the difference of their edges. The kicks are 4.6 cycles apart, so that their phases spread
+  over the cycle, with the cycle planned at 0.95 of the band's fitted frequency at the corner's
+  temperature. The step in the difference across each kick gives the impulse sensitivity function (rad/C).
   ``.noise`` with every ring node and vring held at 16 bias points over one cycle gives the noise
   current into n0. The white floor is folded by the whole ISF and the flicker part by its mean, and
   the eight nodes add.
@@ -55,6 +56,13 @@ Sources:
 - Reference, an assumed floor of -150 dBc/Hz at 250 MHz.
 - Divider, an assumed floor of -150 dBc/Hz at its 250 MHz output. The counter was not simulated for
   noise.
+
+The transistor runs take the cells with parallel devices merged into one device with m
+(``kobring.ngspice.merged_cells``), which carries the same currents, charges and noise. At tt the
+``.noise`` spectra of the merged and the drawn netlist agreed to 1e-7. Until fa429ea the kicks were planned
+on 0.8 of 4.0 GHz, which made the transient a fifth longer. With the tt fit of the model bench at a43963c,
+the two changes moved the estimate from 10.847 to 10.833 ps and cut the CPU of the transistor runs from
+120 to 85 s (hand run of ``kobring/noise.py`` at fa429ea against the model bench's own runs at a43963c).
 
 Assumptions that limit the estimate:
 

@@ -242,7 +242,9 @@ def noise_deck(vdd, band, points):
     body += "".join(f"Vhold_{node} {node} 0 dc {points[0][k]:.6f} ac 1\n" for k, node in enumerate(NODES))
     body += "Hsense_n0 sense_n0 0 Vhold_n0 1\nHsense_vring sense_vring 0 Vhold_vring 1\n"
     start, stop, density = NOISE_SWEEP
-    lines = [".options rshunt=1e9", ".control"]
+    # Newton from zero never converged at a bias point and cost a fifth of the run before gmin stepping took
+    # over, so noopiter goes straight to stepping. The spectra agreed with those of the default to 1e-7 at tt.
+    lines = [".options rshunt=1e9 noopiter", ".control"]
     plot = 1
     for index, point in enumerate(points):
         lines += [f"alter Vhold_{node} dc = {point[k]:.6f}" for k, node in enumerate(NODES)]

@@ -29,9 +29,6 @@ LOADED_STEPS = (1.5e-12, 1e-12)
 # pulse the frequency fell by about 3% over the next 3 ns (tt, 25 C, no loads), and after the kick it was
 # within 0.15% of its final value at 1.5 ns.
 KICK_SETTLE = 2.0e-9
-# The window deck's largest step. Against the pump bench's 10 ps it moved no trip point by more than 0.01 mV
-# at tt and took a quarter of the CPU, and at 100 ps the comparators did not switch.
-WINDOW_STEP = 40e-12
 
 
 # RING DECKS
@@ -113,28 +110,8 @@ def charge_run(folder, vdd, temp, skew):
     return charge, float(np.mean(pump.overlap_widths(time, up, down, vdd / 2)[1:]))
 
 
-def window_deck(vdd, temp):
-    """The pump bench's window deck (bias, comparators and the slow vctrl ramp) at one temperature and
-    WINDOW_STEP."""
-    return f"""
-vsupply vdd 0 {vdd}
-vpd pd 0 0
-xbias pd nbias pbias icpref vdd 0 kobring_bias
-vramp vramp 0 pwl({pump.window_ramp(vdd)})
-xwcomp vramp nbias vmid winhi winlo vdd 0 kobring_wcomp
-cwinhi winhi 0 1f
-cwinlo winlo 0 1f
-{pump.WINDOW_OPTIONS}
-.control
-option temp={temp}
-tran 0.2n {pump.WINDOW_STOP:g} 0 {WINDOW_STEP:g}
-wrdata window_{temp}.txt v(vramp) v(winhi) v(winlo)
-.endc
-"""
-
-
 def window_run(folder, vdd, temp):
-    ngspice.run("pump_window", window_deck(vdd, temp), folder=folder, minutes=10)
+    ngspice.run("pump_window", pump.window_deck(vdd, (temp,)), folder=folder, minutes=10)
     time, (vin, high, low) = ngspice.read_table(folder / f"window_{temp}.txt", 3)
     high_set, high_clear = pump.trip_points(time, vin, high, vdd / 2)
     low_set, low_clear = pump.trip_points(time, vin, low, vdd / 2)

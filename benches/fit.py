@@ -29,6 +29,11 @@ LOADED_STEPS = (1.5e-12, 1e-12)
 # pulse the frequency fell by about 3% over the next 3 ns (tt, 25 C, no loads), and after the kick it was
 # within 0.15% of its final value at 1.5 ns.
 KICK_SETTLE = 2.0e-9
+# The window ramp is the pump bench's without its excursion to vdd and its tail at 0 V. It turns at 0.72 vdd,
+# about 20 ns after win_hi has set at every corner, and stops after the last slow segment. Against the pump
+# bench's ramp no trip point moved by more than 2 uV at tt, ss and ff, for 60 to 70% of the CPU.
+WINDOW_RAMP = ((0, 0), (20e-9, 0), (30e-9, 0.28), (80e-9, 0.42), (90e-9, 0.58), (140e-9, 0.72), (190e-9, 0.58),
+               (200e-9, 0.42), (250e-9, 0.28))
 
 
 # RING DECKS
@@ -110,8 +115,28 @@ def charge_run(folder, vdd, temp, skew):
     return charge, float(np.mean(pump.overlap_widths(time, up, down, vdd / 2)[1:]))
 
 
+def window_deck(vdd, temp):
+    """The pump bench's window deck at one temperature on WINDOW_RAMP."""
+    ramp = " ".join(f"{time:g} {share * vdd:.5g}" for time, share in WINDOW_RAMP)
+    return f"""
+vsupply vdd 0 {vdd}
+vpd pd 0 0
+xbias pd nbias pbias icpref vdd 0 kobring_bias
+vramp vramp 0 pwl({ramp})
+xwcomp vramp nbias vmid winhi winlo vdd 0 kobring_wcomp
+cwinhi winhi 0 1f
+cwinlo winlo 0 1f
+{pump.WINDOW_OPTIONS}
+.control
+option temp={temp}
+tran 0.2n {WINDOW_RAMP[-1][0]:g} 0 {pump.WINDOW_STEP:g}
+wrdata window_{temp}.txt v(vramp) v(winhi) v(winlo)
+.endc
+"""
+
+
 def window_run(folder, vdd, temp):
-    ngspice.run("pump_window", pump.window_deck(vdd, (temp,)), folder=folder, minutes=10)
+    ngspice.run("pump_window", window_deck(vdd, temp), folder=folder, minutes=10)
     time, (vin, high, low) = ngspice.read_table(folder / f"window_{temp}.txt", 3)
     high_set, high_clear = pump.trip_points(time, vin, high, vdd / 2)
     low_set, low_clear = pump.trip_points(time, vin, low, vdd / 2)

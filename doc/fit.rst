@@ -26,13 +26,16 @@ pump.mismatch       (up - down) / mean at vdd/2
 pump.charge_gain    slope of the net charge of one cycle at 0, 5, 10 and 20 ps of skew, over Icp
 pump.offset_s       skew of zero net charge, between the two skews that bracket it (-5 and 0 ps)
 pfd.reset_s         overlap of up and dn at vdd/2 with the inputs in phase
-window              vctrl at which win_hi and win_lo set and clear on the pump bench's slow ramp
+window              vctrl at which win_hi and win_lo set and clear on a slow ramp (below)
 filter              5 kOhm, 80 pF and 1 pF times rscale and cscale
 ==================  ==========================================================================
 
 The reference band is the band nearest 5.0 GHz in band_hz. The pump, PFD and window decks are those of the
-pump bench, run at the corner's own temperature. The ring entries come from three temperatures at every
-corner.
+pump bench, run at the corner's own temperature. The window deck leaves out the pump bench's excursion of
+vctrl to vdd and its tail at 0 V, so its ramp turns at 0.72 vdd, about 20 ns after win_hi has set, and ends
+with the last slow segment at 250 ns. Against the pump bench's ramp, no trip point moved by more than 2 uV at
+tt, ss and ff (hand runs of both decks), and the deck takes 60 to 70% of the CPU. The ring entries come from
+three temperatures at every corner.
 
 Ring decks
 ----------

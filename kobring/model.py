@@ -172,15 +172,23 @@ def vco_parameters(fit, case):
     return " ".join(f"{name}={value:.9g}" for name, value in values.items())
 
 
+def weighted_sum(name, bits):
+    """Lines that make node NAME_v the binary value of the bridged bits a_NAME0 up, as the voltage of linear
+    sources into 1 Ohm. A behavioural source did the same but was evaluated at every iteration, and the
+    linear form took a tenth off the CPU of a ramp with the same events."""
+    lines = [f"g{name}{k} 0 {name}_v a_{name}{k} 0 {1 << k}" for k in range(bits)]
+    return "\n".join(lines + [f"r{name}_sum {name}_v 0 1"])
+
+
 def deck(fit, case, logic, vco, source_file):
     vdd = fit["corner"]["vdd"]
     pump, window, loop_filter = fit["pump"], fit["window"], fit["filter"]
     offset = pump.get("offset_s", 0.0)
     ins = " ".join(reversed(IN_BITS))
     outs = " ".join(reversed(OUT_BITS))
-    units = " + ".join(f"{1 << k} * v(a_icp{k})" for k in range(5))
-    trim = " + ".join(f"{1 << k} * v(a_trim{k})" for k in range(10))
-    band = " + ".join(f"{1 << k} * v(a_band{k})" for k in range(4))
+    units = weighted_sum("icp", 5)
+    trim = weighted_sum("trim", 10)
+    band = weighted_sum("band", 4)
     analog = [f"icp{k}" for k in range(5)] + [f"trim{k}" for k in range(10)] + [f"band{k}" for k in range(4)] \
         + ["preset", "cp_en", "up", "dn"]
     stop = case.stop
@@ -205,8 +213,8 @@ alogic [{ins}] [{outs}] logic
 * OUTPUT BITS AS 0 TO 1 V
 abits [{' '.join(analog)}] [{' '.join('a_' + name for name in analog)}] bits
 .model bits dac_bridge (out_low=0 out_high=1 out_undef=0.5 t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE})
-bband band_v 0 v = {band}
-btrim trim_v 0 v = {trim}
+{band}
+{trim}
 
 * RING
 {pwl_source("vdetune", "detune", case.detune, 0.01, case.offset_pct)}
@@ -255,7 +263,8 @@ areset [up dn] pfd_reset pfd_and
 .model pfd_and d_and (rise_delay={fit['pfd']['reset_s']:.6e} fall_delay={GATE})
 
 * PUMP AND FILTER
-bpump 0 vctrl i = {pump['charge_gain']} * {pump['unit_a']} * ({units}) * (1 + {pump['slope_per_v']} * (v(vctrl) - {vdd / 2}))
+{units}
+bpump 0 vctrl i = {pump['charge_gain']} * {pump['unit_a']} * v(icp_v) * (1 + {pump['slope_per_v']} * (v(vctrl) - {vdd / 2}))
 + * v(a_cp_en) * ((1 + {pump['mismatch'] / 2}) * v(a_up) - (1 - {pump['mismatch'] / 2}) * v(a_dn))
 rzero vctrl vint {loop_filter['r_ohm']}
 cint vint 0 {loop_filter['c1_f']}

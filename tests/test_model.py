@@ -253,3 +253,12 @@ def test_result_leaves_out_a_reference_edge_after_the_last_feedback_edge():
     ref, errors = result.errors()
     assert ref.size == 8
     assert errors == pytest.approx(np.full(8, 0.3e-12), abs=1e-16)
+
+
+def test_weighted_sum_drives_its_node_with_binary_weights():
+    lines = model.weighted_sum("icp", 5).splitlines()
+    sources = [line.split() for line in lines if line.startswith("g")]
+    # current flows from the first node through the source into the second, so 0 then icp_v raises icp_v
+    assert [words[1:5] for words in sources] == [["0", "icp_v", f"a_icp{k}", "0"] for k in range(5)]
+    assert [float(words[5]) for words in sources] == [1, 2, 4, 8, 16]
+    assert lines[-1].split()[1:] == ["icp_v", "0", "1"]

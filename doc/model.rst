@@ -78,6 +78,12 @@ held from 1 ns before to 1 ns after one rising edge of ``ref_clk``. d_cosim maps
 vector's list to its most significant bit. Every XSPICE gate, flip-flop and bridge has a 1 ps delay, with
 the exceptions noted above.
 
+A ``dac_bridge`` turns the logic's outputs into 0 to 1 V. Linear transconductances into 1 Ohm sum the
+``icp``, ``band`` and ``trim`` bits into one node each (``icp_v``, ``band_v``, ``trim_v``), which the pump
+and the ring read. Before b69e362 behavioural sources made these sums and were evaluated at every
+iteration. In a 40 us ramp at tt the linear form gave the same events, vctrl within 33 nV, and took about
+a tenth less CPU.
+
 Readings
 --------
 
@@ -183,6 +189,50 @@ ramp in every mode at every corner.
 
 A cold start costs about 4 CPU-seconds and a ramp 40 to 55, after about 20 s to build the logic. The whole
 logic bench took 77 CPU-seconds.
+
+Model bench
+-----------
+
+``benches/model.py`` characterises the blocks at the corner with the decks of ``benches/fit.py``, writes
+the fit, and then runs the model's analyses: the noise budget's transistor runs, a cold start and a
+half-step ramp in each mode, and the phase-domain AC deck. The decks run as parallel workers with one
+ngspice thread each, and there are never more workers than the cores the bench is given
+(``ngspice.workers``). The bench prints the rows' figures, then ``fit_cpu_minutes`` and ``cpu_minutes``,
+its own CPU with that of every run it started.
+
+To cut the bench's CPU we changed how the runs are made and kept every analysis, mode, length and limit:
+
+* The noise budget's transistor runs take the merged cells, its ISF kicks are planned on the band's fitted
+  frequency, and its ``.noise`` goes straight to gmin stepping (see the noise notes).
+* The fit's window deck runs a shorter ramp (see the fit notes).
+* The model deck sums the logic's bits with linear sources (above).
+* The workers follow the cores. At a43963c three workers shared two cores.
+
+The CPU of identical decks moved by up to half between runs made at different loads of the machine, so the
+bench before and after was run side by side, each pinned to one core of its own (tt, signoff sim, runs
+sim-ab-before at a43963c and sim-ab-after at b69e362). CPU-seconds of each group of runs:
+
+======================================  ==========  ==========
+Runs                                    a43963c     b69e362
+======================================  ==========  ==========
+fit: bare and loaded band runs          69          61
+fit: eleven ring points                 65          59
+fit: window deck                        24          17
+fit: pump sweep and five charge decks   15          14
+logic build                             15          12
+noise: ISF transient                    190         105
+noise: ring and pump ``.noise``         21          14
+cold starts                             8           6
+ramps                                   114         87
+AC deck and VCO builds                  2           2
+bench (``cpu_minutes``)                 8.71 min    6.30 min
+======================================  ==========  ==========
+
+Both runs gave the same figures except rj_ps, which moved from 10.847 to 10.833 ps with the new kick plan.
+At a43963c the ISF transient and the ramps ran three to a core and lost most to that. Run alone on two
+cores, the bench took 5.48 CPU-minutes and 3.44 minutes at a43963c on a quiet machine, and 6.53 CPU-minutes
+and 3.65 minutes at b69e362 on a loaded one. The noise budget's ISF transient and the three ramps
+still take more than half of the bench, and the fit's decks stay near what their figures need.
 
 Start-up sequence
 -----------------

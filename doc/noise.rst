@@ -59,10 +59,12 @@ Sources:
 
 The transistor runs take the cells with parallel devices merged into one device with m
 (``kobring.ngspice.merged_cells``), which carries the same currents, charges and noise. At tt the
-``.noise`` spectra of the merged and the drawn netlist agreed to 1e-7. Until fa429ea the kicks were planned
+``.noise`` spectra of the merged and the drawn netlist agreed to 1e-7. Before fa429ea the kicks were planned
 on 0.8 of 4.0 GHz, which made the transient a fifth longer. With the tt fit of the model bench at a43963c,
 the two changes moved the estimate from 10.847 to 10.833 ps and cut the CPU of the transistor runs from
 120 to 85 s (hand run of ``kobring/noise.py`` at fa429ea against the model bench's own runs at a43963c).
+The ring's ``.noise`` deck goes straight to gmin stepping (``noopiter``), because Newton from zero never
+converged at a bias point. At tt its spectra agreed with those of the default to 1e-7, for a fifth less CPU.
 
 Assumptions that limit the estimate:
 

@@ -124,3 +124,7 @@ fit as the run that made ``fit_tt.json``. The ss and ff fits came from runs in w
 stalled at a 2 ps step and was repeated at 1.5 ps, which took 8.7 and 9.6 CPU-minutes. It stalled so at all
 three corners once it held discarded segments, so it now starts at 1.5 ps, and its result is the one the
 repeat gave.
+
+In the model bench at b69e362, on two cores of a loaded machine, the fit took 2.76, 2.59 and 2.97
+CPU-minutes at tt, ss and ff (``fit_cpu_minutes``). The band runs and the eleven ring points take about
+four fifths of it.

@@ -187,8 +187,8 @@ same ramp run again holds lock (ramp_locked 1, largest tracking step 7.4 ps), as
 4.0 GHz mode. The table above is from the runs before that change. The model bench runs the half-step
 ramp in every mode at every corner.
 
-A cold start costs about 4 CPU-seconds and a ramp 40 to 55, after about 20 s to build the logic. The whole
-logic bench took 77 CPU-seconds.
+In the model bench at b69e362 a cold start cost about 2 CPU-seconds and a ramp 25 to 30, after about 12 s to
+build the logic. The whole logic bench took 77 CPU-seconds in an earlier revision.
 
 Model bench
 -----------

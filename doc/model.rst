@@ -229,10 +229,11 @@ bench (``cpu_minutes``)                 8.71 min    6.30 min
 ======================================  ==========  ==========
 
 Both runs gave the same figures except rj_ps, which moved from 10.847 to 10.833 ps with the new kick plan.
-At a43963c the ISF transient and the ramps ran three to a core and lost most to that. Run alone on two
-cores, the bench took 5.48 CPU-minutes and 3.44 minutes at a43963c on a quiet machine, and 6.53 CPU-minutes
-and 3.65 minutes at b69e362 on a loaded one. The noise budget's ISF transient and the three ramps
-still take more than half of the bench, and the fit's decks stay near what their figures need.
+At a43963c the ISF transient and the ramps ran three to a core and lost most to that. On two cores, run one
+after the other (runs sim-pair-before and sim-pair-after), the bench took 6.41 CPU-minutes and 4.12 minutes
+at a43963c and 5.81 CPU-minutes and 3.18 minutes at 853de90. Alone on a quiet machine a43963c had taken
+5.48 CPU-minutes and 3.44 minutes. The noise budget's ISF transient and the three ramps still take more
+than half of the bench, and the fit's decks stay near what their figures need.
 
 Start-up sequence
 -----------------

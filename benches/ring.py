@@ -1,6 +1,5 @@
 import os
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +16,9 @@ STEP_SETTLE = 0.2e-9          # after each step of the test current
 VCTRL_SETTLE = 0.6e-9         # whole segment after each vctrl step
 SLOWEST_HZ = 1.8e9            # floor for band 0 at vlo, ss and 125 C
 BAND_SPREAD = 2.2             # floor for band 15 over band 0 at one vctrl
+# Floors of each process at either temperature end, as (band 0 at vlo, band 15 over band 0)
+CORNER_FLOORS = {"ss": (SLOWEST_HZ, BAND_SPREAD), "tt": (2.4e9, 2.0), "ff": (3.3e9, 1.7)}
+HIGH_RISE = 1.1               # least rise of any band from vlo to vhi
 GATE_PERIODS = 1.5            # periods of a band's floor in its gate
 STEP_UA = 40.0                # known current step into vring for df/dI
 STEPS = (2e-12, 1.5e-12)      # largest time step, then the retry after a stall
@@ -116,37 +118,62 @@ def pwl(levels, bounds, edge=20e-12):
     return "pwl(" + " ".join(f"{t:.4g} {v:.6g}" for t, v in points) + ")"
 
 
-def floor_frequency(band):
-    """Lowest frequency expected of a band at ss and 125 C. The period is taken as linear in the
-    band code, as it is for a binary bank on a current-fed ring, between band 0 at SLOWEST_HZ and
-    band 15 at BAND_SPREAD times that."""
+def floor_frequency(band, slowest=SLOWEST_HZ, spread=BAND_SPREAD):
+    """Lowest frequency expected of a band, by default at ss and 125 C. The period is taken as linear
+    in the band code, as it is for a binary bank on a current-fed ring, between band 0 at slowest and
+    band 15 at spread times that."""
     if not 0 <= band < BANDS:
         raise ValueError(f"band {band} is outside 0..{BANDS - 1}")
     share = band / (BANDS - 1)
-    return SLOWEST_HZ / (1 - share * (1 - 1 / BAND_SPREAD))
+    return slowest / (1 - share * (1 - 1 / spread))
 
 
-def gate(band):
+def gate(band, slowest=SLOWEST_HZ, spread=BAND_SPREAD):
     """Frequency gate of a band's segment, GATE_PERIODS periods of its floor frequency."""
-    return GATE_PERIODS / floor_frequency(band)
+    return GATE_PERIODS / floor_frequency(band, slowest, spread)
 
 
-def boundaries(segments, start):
-    """End time of every segment. A band's segment settles briefly and then holds its gate, the
-    segments of the current step settle longer, and a segment after a vctrl change is
-    VCTRL_SETTLE long."""
+def boundaries(segments, start, windows=None):
+    """End time of every segment. A band's segment settles briefly and then holds its gate (gates()
+    unless windows gives them), the segments of the current step settle longer, and a segment after
+    a vctrl change is VCTRL_SETTLE long."""
+    windows = gates(segments) if windows is None else windows
+    if len(windows) != len(segments):
+        raise ValueError("one gate is needed for every segment")
     lengths = []
-    for band, _, kind in segments:
+    for (_, _, kind), window in zip(segments, windows):
         if kind == "settle":
             lengths.append(VCTRL_SETTLE)
         else:
-            lengths.append((STEP_SETTLE if kind in ("mid", "step", "after") else SETTLE) + gate(band))
+            lengths.append((STEP_SETTLE if kind in ("mid", "step", "after") else SETTLE) + window)
     return list(start + np.cumsum(lengths))
 
 
 def gates(segments):
     """Frequency gate of every segment, which ends with the segment."""
     return [VCTRL_SETTLE if kind == "settle" else gate(band) for band, _, kind in segments]
+
+
+def sweep_gates(segments, process):
+    """gates() with the bands of both sweeps gated on the floors of the process (CORNER_FLOORS), raised
+    by HIGH_RISE at vhi. The first band of each sweep keeps its gate, so that band 15 at vhi and band 0
+    at vlo, which give f_high and f_low, are read as long after their vctrl step as before, and so do
+    the start and the current step."""
+    slowest, spread = CORNER_FLOORS[process]
+    windows = gates(segments)
+    kinds = [kind for _, _, kind in segments]
+    firsts = {kinds.index(kind) for kind in ("high", "low") if kind in kinds}
+    for index, (band, _, kind) in enumerate(segments):
+        if kind in ("high", "low") and index not in firsts:
+            windows[index] = gate(band, slowest * (HIGH_RISE if kind == "high" else 1), spread)
+    return windows
+
+
+def short_gates(frequencies, segments, windows):
+    """Indices of the band segments whose gate held fewer than GATE_PERIODS periods of the frequency
+    read in it, or no reading at all."""
+    return [index for index, ((_, _, kind), frequency, window) in enumerate(zip(segments, frequencies, windows))
+            if kind in ("high", "low") and not frequency * window >= GATE_PERIODS * (1 - 1e-9)]
 
 
 def segment_frequencies(time, n0, n4, ends, gates, centres=False):
@@ -261,14 +288,19 @@ def read_dac(path):
 
 
 # BENCH
-def run_bands(vdd, step, name="bands"):
-    """The stepped transient of plan() at a largest time step. Returns the segments, their
-    frequencies and centre times, and the ring and trim power and vring in the mid segment."""
+class ShortGate(measure.MeasureError):
+    pass
+
+
+def run_bands(vdd, step, name="bands", process=None):
+    """The stepped transient of plan() at a largest time step, gated as gates() or, for a process, as
+    sweep_gates(). Returns the segments, their frequencies and centre times, and the ring and trim
+    power and vring in the mid segment. A band that runs under its process floor raises ShortGate."""
     segments = plan(vdd)
     release = 0.3e-9
     start = 1.0e-9
-    ends = boundaries(segments, start)
-    windows = gates(segments)
+    windows = gates(segments) if process is None else sweep_gates(segments, process)
+    ends = boundaries(segments, start, windows)
     levels = [segments[0]] + segments
     band_sources = [pwl([vdd * bits(band)[k] for band, _, _ in levels], [start] + ends[:-1]) for k in range(4)]
     vctrl_source = pwl([v for _, v, _ in levels], [start] + ends[:-1])
@@ -288,7 +320,18 @@ def run_bands(vdd, step, name="bands"):
     ngspice.run(name, f".include {ngspice.merged_cells()}\n" + body, cells=False)
     folder, _, _ = ngspice.environment()
     time_axis, (n0, n4, vring, core) = ngspice.read_table(folder / f"{name}.txt", 4)
-    frequencies, centres = kept_frequencies(time_axis, n0, n4, segments, ends, windows)
+    try:
+        frequencies, centres = kept_frequencies(time_axis, n0, n4, segments, ends, windows)
+    except measure.MeasureError as error:
+        if process is None:
+            raise
+        raise ShortGate(f"{error} on the floors of {process}") from None
+    if process is not None:
+        short = short_gates(frequencies, segments, windows)
+        if short:
+            band, vctrl, _ = segments[short[0]]
+            raise ShortGate(f"band {band} at {vctrl:.4f} V runs at {frequencies[short[0]] / 1e9:.4f} GHz, under "
+                            f"the floor of {process} ({GATE_PERIODS / windows[short[0]] / 1e9:.4f} GHz)")
     middle = [kind for _, _, kind in segments].index("mid")
     window = (time_axis > ends[middle] - windows[middle]) & (time_axis <= ends[middle])
     power = -np.mean(core[window]) * vdd
@@ -296,17 +339,31 @@ def run_bands(vdd, step, name="bands"):
     return segments, frequencies, centres, power, vring_mid
 
 
-def stepped_run(vdd):
+def stepped_run(vdd, process=None):
     """run_bands at the first largest step, and once more at the second after a time-step stall."""
+    prefix = "bands" if process is None else f"bands_{process}"
     return ngspice.with_shorter_steps(
-        STEPS, lambda step: run_bands(vdd, step, f"bands_{step * 1e12:g}ps".replace(".", "p")), "stepped transient")
+        STEPS, lambda step: run_bands(vdd, step, f"{prefix}_{step * 1e12:g}ps".replace(".", "p"), process),
+        "stepped transient")
+
+
+def gated_run(vdd, process):
+    """stepped_run on the floors of the process, and on the slowest floors (gates()) where a band ran
+    under them, so that every gate holds GATE_PERIODS periods of its band."""
+    if process not in CORNER_FLOORS:
+        return stepped_run(vdd)
+    try:
+        return stepped_run(vdd, process)
+    except ShortGate as error:
+        print(f"stepped transient: {error}; run again on the floors of ss and 125 C", flush=True)
+        return stepped_run(vdd)
 
 
 def main():
-    clock = time.process_time()
     vdd, temp = ngspice.corner()
     folder, _, _ = ngspice.environment()
-    segments, frequencies, centres, power, vring_mid = stepped_run(vdd)
+    process = os.environ.get("SIGNOFF_PROCESS", "tt")
+    segments, frequencies, centres, power, vring_mid = gated_run(vdd, process)
 
     found = {kind: {} for kind in ("low", "high", "mid", "step", "after")}
     for (band, _, kind), frequency in zip(segments, frequencies):
@@ -319,7 +376,7 @@ def main():
 
     vlo, vhi = vdd / 2 - WINDOW * vdd, vdd / 2 + WINDOW * vdd
     with open(folder / "ring_bands.txt", "w") as out:
-        out.write(f"# {os.environ.get('SIGNOFF_PROCESS', 'tt')} {vdd:g} V {temp:g} C\n# band vctrl f_hz\n")
+        out.write(f"# {process} {vdd:g} V {temp:g} C\n# band vctrl f_hz\n")
         for band in range(BANDS):
             out.write(f"{band} {vlo:.4f} {low[band]:.6e}\n{band} {vhi:.4f} {high[band]:.6e}\n")
         out.write(f"{top} {vdd / 2:.4f} {middle:.6e}\n")
@@ -358,14 +415,9 @@ def main():
         print(f"trim_lsb_pct = {100 * gain * np.median(np.abs(np.diff(currents))):.4f}")
         print(f"trim_range_pct = {100 * gain * (currents[1023] - currents[0]) / 2:.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"cpu_s = {time.process_time() - clock + child_cpu():.0f}")
+    print(f"cpu_minutes = {ngspice.cpu_minutes():.3g}")
     if missing:
         sys.exit(1)
-
-
-def child_cpu():
-    usage = os.times()
-    return usage.children_user + usage.children_system
 
 
 if __name__ == "__main__":

@@ -2,10 +2,8 @@
 
 import argparse
 from concurrent.futures import ThreadPoolExecutor
-import os
 import re
 import sys
-import time as clock
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +19,9 @@ BLOCKS = ("bias", "ring", "band", "trim", "obuf", "tap")
 WINDOW = (0.35, 0.65)          # control window, share of vdd
 BANDS = 16
 RELEASE = 50e-12               # end of the ring's pd pulse
+PERIOD_SPREAD = 2.6            # period of band 0 over band 15 at vmid, nominal ring at ss and 125 C
+RUNS = 8                       # runs that may go into placing one seed
+MOVES = 2                      # band moves of a seed past its predicted band
 
 # Lane load: 20 fF and one inverter with the drive of four INVx2_ASAP7_75t_R, on its own supply
 LANE_LOAD = """C{name} {node} 0 {{20e-15*cscale}}
@@ -307,14 +308,34 @@ def simulate(ring, vctrl, lead, cycles, folder):
         "spacing")
 
 
-def settled_run(ring, folder, vdd, vctrl, settle, cycles, tolerance, longest=4):
+class Budget:
+    """Runs left for placing one seed, and the lead that last settled it."""
+
+    def __init__(self, runs=RUNS):
+        self.runs, self.used, self.lead = runs, 0, 0
+
+    def spend(self, vctrl):
+        if self.used >= self.runs:
+            raise ngspice.SimulationError(f"no run left after {self.used} runs (next at vctrl {vctrl:.4f} V)")
+        self.used += 1
+
+
+def settled_run(ring, folder, vdd, vctrl, settle, cycles, tolerance, longest=4, budget=None):
     """Frequency and spacings at vctrl from a run whose frequency holds within tolerance between the
-    halves of its measured span. A drifting run is thrown away and repeated with twice the lead."""
-    lead = settle
+    halves of its measured span. A drifting run is thrown away and repeated with twice the lead.
+    With a budget, the run starts at the lead that last settled the seed."""
+    lead = settle if budget is None else max(settle, budget.lead)
     while True:
+        if budget is not None:
+            budget.spend(vctrl)
         simulate(ring, vctrl, lead, cycles, folder)
-        frequency, change, steps, vring = measure_run(folder, "spacing", vdd, RELEASE + lead / TARGET)
+        try:
+            frequency, change, steps, vring = measure_run(folder, "spacing", vdd, RELEASE + lead / TARGET)
+        except measure.MeasureError as error:
+            raise measure.MeasureError(f"at vctrl {vctrl:.4f} V after {lead} cycles: {error}") from None
         if abs(change) <= tolerance:
+            if budget is not None:
+                budget.lead = lead
             return frequency, steps, lead
         if lead >= longest * settle:
             raise ngspice.SimulationError(f"the ring still drifts by {100 * change:+.2f}% after {lead} cycles "
@@ -330,7 +351,7 @@ class OutsideWindow(ngspice.SimulationError):
         self.faster = faster  # a faster band is needed
 
 
-def tune(ring, folder, vdd, vctrl, slope, settle, cycles, tolerance, known=(), tries=8):
+def tune(ring, folder, vdd, vctrl, slope, settle, cycles, tolerance, known=(), tries=8, budget=None):
     """Secant search of vctrl for the target frequency, clipped to the control window. known holds
     (vctrl, frequency) points already run on this ring.
 
@@ -339,7 +360,7 @@ def tune(ring, folder, vdd, vctrl, slope, settle, cycles, tolerance, known=(), t
     vctrl = float(np.clip(vctrl, low, high))
     points = list(known)
     for _ in range(tries):
-        frequency, steps, _ = settled_run(ring, folder, vdd, vctrl, settle, cycles, tolerance)
+        frequency, steps, _ = settled_run(ring, folder, vdd, vctrl, settle, cycles, tolerance, budget=budget)
         if abs(frequency / TARGET - 1) <= tolerance:
             return vctrl, frequency, steps
         points.append((vctrl, frequency))
@@ -356,9 +377,24 @@ def tune(ring, folder, vdd, vctrl, slope, settle, cycles, tolerance, known=(), t
 
 def band_frequencies(measured):
     """Frequency at vmid of every band: as measured where run, otherwise from a period linear in the band
-    code between bands 0 and 15."""
-    first, last = 1 / measured[0], 1 / measured[BANDS - 1]
-    return {band: measured.get(band, 1 / (first + (last - first) * band / (BANDS - 1))) for band in range(BANDS)}
+    code, between the measured bands on either side or along the two measured bands nearest."""
+    if len(measured) < 2:
+        raise KeyError("two measured bands are needed")
+    codes = sorted(measured)
+    periods = [1 / measured[code] for code in codes]
+    filled = {}
+    for band in range(BANDS):
+        if band in measured:
+            filled[band] = measured[band]
+            continue
+        if codes[0] < band < codes[-1]:
+            period = float(np.interp(band, codes, periods))
+        else:
+            pair = [0, 1] if band < codes[0] else [-2, -1]
+            (first, last), (early, late) = [codes[k] for k in pair], [periods[k] for k in pair]
+            period = early + (late - early) * (band - first) / (last - first)
+        filled[band] = 1 / period
+    return filled
 
 
 def predict(frequencies, gain, scale, vdd):
@@ -381,8 +417,8 @@ def choose_band(cells, folder, vdd, settle, cycles, trim, tolerance):
     """The band of the nominal ring (no offsets) that runs nearest the target at vmid and reaches it
     inside the control window.
 
-    The period is taken as linear in the band code to guess a band from the two end bands, and the
-    guess is walked until two neighbours bracket the target. Returns the band, its vctrl for the
+    Band 15 is run first, a band is guessed from it with a period linear in the band code (PERIOD_SPREAD),
+    and the guess is walked until two neighbours bracket the target. Returns the band, its vctrl for the
     target, the relative gain a volt and the frequency at vmid of every band."""
     low, high = (share * vdd for share in WINDOW)
     middle = vdd / 2
@@ -400,14 +436,12 @@ def choose_band(cells, folder, vdd, settle, cycles, trim, tolerance):
         print(f"nominal ring: band {band} at {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz", flush=True)
         return frequency
 
-    slowest, fastest = at(0), at(BANDS - 1)
+    fastest = at(BANDS - 1)
     if fastest < TARGET:
         band = BANDS - 1
-    elif slowest > TARGET:
-        band = 0
     else:
-        guess = (1 / slowest - 1 / TARGET) / (1 / slowest - 1 / fastest) * (BANDS - 1)
-        band = int(np.clip(np.floor(guess), 0, BANDS - 2))
+        slower = (fastest / TARGET - 1) / (PERIOD_SPREAD - 1) * (BANDS - 1)
+        band = int(np.clip(np.floor(BANDS - 1 - slower), 0, BANDS - 2))
         while at(band) > TARGET and band > 0:
             band -= 1
         while at(band + 1) < TARGET and band < BANDS - 2:
@@ -425,29 +459,32 @@ def choose_band(cells, folder, vdd, settle, cycles, trim, tolerance):
     return band, middle + (TARGET - at(band)) / slope, slope / at(band), band_frequencies(measured)
 
 
-def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance):
+def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance, budget=None):
     """Band, vctrl, frequency and spacings of one seed at the target. The first run is on the nominal
     band at its vctrl. A seed that misses is moved to the band that the nominal ring, scaled to the
     seed's frequency, predicts nearest vmid, as the band search would, and its vctrl is then searched.
-    Where the search ends at a window edge, the seed moves on one band in the same direction."""
+    Where the search ends at a window edge, the seed moves on one band in the same direction, at most
+    MOVES times. budget bounds the runs."""
     band, vctrl, gain, frequencies = nominal
-    frequency, steps, _ = settled_run(ring_on(band), folder, vdd, vctrl, settle, cycles, tolerance)
+    frequency, steps, _ = settled_run(ring_on(band), folder, vdd, vctrl, settle, cycles, tolerance, budget=budget)
     if abs(frequency / TARGET - 1) <= tolerance:
         return band, vctrl, frequency, steps
     scale = frequency / (frequencies[band] * (1 + gain * (vctrl - vdd / 2)))
     moved, guess = predict(frequencies, gain, scale, vdd)
     known = [(vctrl, frequency)] if moved == band else []
-    direction = 0
+    direction, moves = 0, 0
     while True:
         try:
             return (moved, *tune(ring_on(moved), folder, vdd, guess, gain * scale * frequencies[moved], settle,
-                                 cycles, tolerance, known))
+                                 cycles, tolerance, known, budget=budget))
         except OutsideWindow as error:
             step = 1 if error.faster else -1
             if direction == -step or not 0 <= moved + step < BANDS:
                 raise
+            if moves == MOVES:
+                raise ngspice.SimulationError(f"band {moved}: {error}, after {MOVES} band moves") from None
             print(f"  band {moved}: {error}; band {moved + step} next", flush=True)
-            direction, moved, guess, known = step, moved + step, vdd / 2, []
+            direction, moved, guess, known, moves = step, moved + step, vdd / 2, [], moves + 1
 
 
 def main():
@@ -460,7 +497,9 @@ def main():
     parser.add_argument("--settle", type=int, default=5, help="cycles from release to the measurement")
     parser.add_argument("--cycles", type=int, default=4, help="cycles averaged")
     parser.add_argument("--tolerance", type=float, default=5e-3, help="frequency and drift tolerance, relative")
-    parser.add_argument("--workers", type=int, default=4, help="seeds run at once, one ngspice thread each")
+    parser.add_argument("--runs", type=int, default=RUNS, help="runs that may go into placing one seed")
+    parser.add_argument("--workers", type=int, default=ngspice.workers(4),
+                        help="seeds run at once, one ngspice thread each")
     arguments = parser.parse_args()
 
     folder, _, netlist = ngspice.environment()
@@ -471,43 +510,43 @@ def main():
     if missing:
         raise ngspice.SimulationError(f"{netlist} lacks {', '.join(missing)}")
 
-    began = clock.process_time()
-    children = os.times()
     nominal = choose_band(cells, folder, vdd, arguments.settle, arguments.cycles, arguments.trim, arguments.tolerance)
     print(f"band {nominal[0]}, nominal vctrl {nominal[1]:.4f} V, gain {100 * nominal[2]:.1f}%/V", flush=True)
+
     # Seeds are independent, so they run as parallel workers, each in its own folder with one ngspice thread
-    def run_seed(seed):
+    def run_seed(seed, budget):
         def ring_on(band):
             return Ring(cells, seed, arguments.sigma, band, arguments.trim, arguments.blocks.split(","))
 
         place_folder = folder / f"seed{seed}"
         place_folder.mkdir(exist_ok=True)
-        return place(ring_on, place_folder, vdd, nominal, arguments.settle, arguments.cycles, arguments.tolerance)
+        return place(ring_on, place_folder, vdd, nominal, arguments.settle, arguments.cycles, arguments.tolerance,
+                     budget)
 
     seeds = list(range(arguments.first_seed, arguments.first_seed + arguments.samples))
+    budgets = {seed: Budget(arguments.runs) for seed in seeds}
     with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
-        results = {seed: pool.submit(run_seed, seed) for seed in seeds}
+        results = {seed: pool.submit(run_seed, seed, budgets[seed]) for seed in seeds}
     errors, controls, bands, failed = [], [], [], []
     for seed, result in results.items():
+        runs = budgets[seed].used
         try:
             band, vctrl, frequency, steps = result.result()
         except (ngspice.SimulationError, measure.MeasureError) as error:
             failed.append(seed)
-            print(f"seed {seed}: not placed: {error}", flush=True)
+            print(f"seed {seed}: not placed in {runs} runs: {error}", flush=True)
             continue
         bands.append(band)
         errors.append(steps - 1 / TARGET / PHASES)
         controls.append(vctrl)
         index, worst = worst_departure(steps, 1 / TARGET / PHASES)
-        print(f"seed {seed}: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.4f} GHz, worst spacing {index} to "
-              f"{(index + 1) % PHASES} at {1e12 * worst:+.3f} ps; spacings (ps) "
+        print(f"seed {seed}: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.4f} GHz in {runs} runs, worst "
+              f"spacing {index} to {(index + 1) % PHASES} at {1e12 * worst:+.3f} ps; spacings (ps) "
               + " ".join(f"{1e12 * step:.3f}" for step in steps), flush=True)
-    finished = os.times()
-    cpu = (finished.children_user + finished.children_system - children.children_user - children.children_system
-           + clock.process_time() - began)
+    print(f"runs = {sum(budget.used for budget in budgets.values())}")
+    print(f"cpu_minutes = {ngspice.cpu_minutes():.3g}", flush=True)
     if failed:
         worst_placed = max(np.max(np.abs(error)) for error in errors) if errors else float("nan")
-        print(f"CPU time {cpu / 60:.3g} minutes", flush=True)
         raise ngspice.SimulationError(f"seeds {failed} found no band and vctrl for {TARGET / 1e9:g} GHz, so the run "
                                       f"has no figure; the {len(errors)} placed seeds reach {1e12 * worst_placed:.3g} ps")
 
@@ -521,8 +560,6 @@ def main():
     print(f"band_max = {max(bands)}")
     print(f"vctrl_min_v = {min(controls):.4g}")
     print(f"vctrl_max_v = {max(controls):.4g}")
-    print(f"cpu_minutes = {cpu / 60:.3g}")
-
 
 if __name__ == "__main__":
     try:

@@ -241,7 +241,7 @@ def test_read_dac_refuses_codes_out_of_order(tmp_path):
 def test_stepped_run_retries_once_after_a_stall(monkeypatch, capsys):
     steps = []
 
-    def fake(vdd, step, name):
+    def fake(vdd, step, name, process=None):
         steps.append(step)
         if len(steps) == 1:
             raise ring.ngspice.SimulationError("bands.sp: doAnalyses: TRAN:  Timestep too small; see bands.log")
@@ -256,7 +256,7 @@ def test_stepped_run_retries_once_after_a_stall(monkeypatch, capsys):
 def test_stepped_run_does_not_retry_other_failures(monkeypatch):
     steps = []
 
-    def fake(vdd, step, name):
+    def fake(vdd, step, name, process=None):
         steps.append(step)
         raise ring.ngspice.SimulationError("bands.sp: exit code 1")
 
@@ -269,7 +269,7 @@ def test_stepped_run_does_not_retry_other_failures(monkeypatch):
 def test_stepped_run_fails_after_a_second_stall(monkeypatch):
     steps = []
 
-    def fake(vdd, step, name):
+    def fake(vdd, step, name, process=None):
         steps.append(step)
         raise ring.ngspice.SimulationError("timestep too small")
 
@@ -290,7 +290,8 @@ def fake_bench(monkeypatch, tmp_path, stepped=6.06e9):
         low = 3e9 + 0.2e9 * band
         frequencies.append({"high": 1.2 * low, "low": low, "step": stepped}.get(kind, 6e9))
     centres = np.arange(len(segments)) * 1e-9
-    monkeypatch.setattr(ring, "stepped_run", lambda vdd: (segments, np.array(frequencies), centres, 0.8e-3, 0.45))
+    monkeypatch.setattr(ring, "stepped_run", lambda vdd, process=None: (segments, np.array(frequencies), centres,
+                                                                         0.8e-3, 0.45))
 
     def run(name, body):
         if name == "dac":
@@ -309,6 +310,7 @@ def test_bench_prints_the_rows_first(monkeypatch, tmp_path, capsys):
     assert lines[0] == "f_low_ghz = 3.0000" and lines[1] == "f_high_ghz = 7.2000"
     # 1% for 40 uA and a largest DAC step of 0.1 uA
     assert lines[3] == "trim_step_pct = 0.0025"
+    assert lines[-1].startswith("cpu_minutes = ")
 
 
 def test_bench_fails_when_a_row_is_missing(monkeypatch, tmp_path, capsys):
@@ -348,3 +350,73 @@ def test_stepped_transient_runs_on_the_merged_cells(monkeypatch, pair_cells):
     body, with_cells = runs[0]
     included = Path(body.splitlines()[0].split()[1])
     assert not with_cells and "Na a b 0 0 nmos_lvt nfin=1 m=2" in included.read_text()
+
+
+# CORNER GATES
+def test_corner_gates_shorten_the_sweeps_but_not_the_row_segments():
+    segments = ring.plan(0.7)
+    slow = ring.gates(segments)
+    for process, slowest, spread in (("tt", 2.4e9, 2.0), ("ff", 3.3e9, 1.7)):
+        fast = ring.sweep_gates(segments, process)
+        kinds = [kind for _, _, kind in segments]
+        first_high, first_low = kinds.index("high"), kinds.index("low")
+        assert fast[first_high] == slow[first_high] and fast[first_low] == slow[first_low]
+        for index, (band, _, kind) in enumerate(segments):
+            if kind in ("start", "settle", "mid", "step", "after"):
+                assert fast[index] == slow[index]
+            elif index not in (first_high, first_low):
+                rise = ring.HIGH_RISE if kind == "high" else 1
+                assert fast[index] * ring.floor_frequency(band, slowest * rise, spread) == pytest.approx(1.5)
+                assert fast[index] < slow[index]
+        assert ring.boundaries(segments, 1e-9, fast)[-1] < ring.boundaries(segments, 1e-9)[-1]
+
+
+def test_ss_gates_shorten_only_at_vhi():
+    segments = ring.plan(0.665)
+    fast, slow = ring.sweep_gates(segments, "ss"), ring.gates(segments)
+    for index, (band, _, kind) in enumerate(segments):
+        if kind == "high" and band != 15:
+            assert fast[index] == pytest.approx(slow[index] / ring.HIGH_RISE)
+        else:
+            assert fast[index] == slow[index]
+
+
+def test_boundaries_refuse_a_missing_gate():
+    with pytest.raises(ValueError):
+        ring.boundaries([(0, 0.3, "low"), (1, 0.3, "low")], 1e-9, [0.5e-9])
+
+
+def test_short_gates_find_a_band_under_its_floor():
+    segments = [(15, 0.3, "high"), (14, 0.3, "high"), (14, 0.2, "settle"), (0, 0.2, "low"), (15, 0.35, "mid")]
+    windows = [0.3e-9, 0.3e-9, 0.6e-9, 0.6e-9, 0.3e-9]
+    # 1.5 periods need 5 GHz in a 0.3 ns gate and 2.5 GHz in a 0.6 ns gate
+    frequencies = np.array([5.1e9, 4.9e9, np.nan, 2.6e9, 1e9])
+    assert ring.short_gates(frequencies, segments, windows) == [1]
+    frequencies = np.array([4.9e9, 5.1e9, np.nan, np.nan, 1e9])
+    assert ring.short_gates(frequencies, segments, windows) == [0, 3]
+
+
+def test_gated_run_falls_back_to_the_slowest_floors(monkeypatch, capsys):
+    calls = []
+
+    def fake(vdd, process=None):
+        calls.append(process)
+        if process is not None:
+            raise ring.ShortGate("band 3 at 0.2570 V runs at 3.2000 GHz, under the floor of ff")
+        return "slow gates"
+
+    monkeypatch.setattr(ring, "stepped_run", fake)
+    assert ring.gated_run(0.735, "ff") == "slow gates"
+    assert calls == ["ff", None]
+    assert "under the floor of ff; run again on the floors of ss" in capsys.readouterr().out
+    calls.clear()
+    assert ring.gated_run(0.7, "sf") == "slow gates" and calls == [None]
+
+
+def test_gated_run_does_not_hide_other_failures(monkeypatch):
+    def fake(vdd, process=None):
+        raise MeasureError("the gain segments must hold positive frequencies in time order")
+
+    monkeypatch.setattr(ring, "stepped_run", fake)
+    with pytest.raises(MeasureError):
+        ring.gated_run(0.7, "tt")

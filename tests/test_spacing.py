@@ -269,7 +269,7 @@ def band_ring(monkeypatch, top, spread=1.12):
     runs = []
     monkeypatch.setattr(spacing, "Ring", lambda cells, seed, sigma, band, trim: band)
     monkeypatch.setattr(spacing, "settled_run",
-                        lambda band, folder, vdd, vctrl, *rest: runs.append((band, vctrl)) or
+                        lambda band, folder, vdd, vctrl, *rest, **options: runs.append((band, vctrl)) or
                         (frequency(band, vctrl), None, 10))
     return frequency, runs
 
@@ -299,10 +299,20 @@ def test_no_band_in_reach_fails(monkeypatch):
 def test_band_frequencies_fill_in_from_a_period_linear_in_the_code():
     filled = spacing.band_frequencies({0: 2.5e9, 15: 5.0e9, 9: 4.0e9})
     assert filled[0] == 2.5e9 and filled[15] == 5.0e9 and filled[9] == 4.0e9
-    assert filled[5] == pytest.approx(1 / (400e-12 - 200e-12 * 5 / 15))
+    # between bands 0 and 9, periods of 400 and 250 ps
+    assert filled[5] == pytest.approx(1 / (400e-12 - 150e-12 * 5 / 9))
+    assert filled[12] == pytest.approx(1 / (250e-12 - 50e-12 * 3 / 6))
     assert sorted(filled) == list(range(16))
     with pytest.raises(KeyError):
-        spacing.band_frequencies({0: 2.5e9, 9: 4.0e9})
+        spacing.band_frequencies({9: 4.0e9})
+
+
+def test_band_frequencies_extend_the_two_nearest_bands():
+    filled = spacing.band_frequencies({15: 1 / 180e-12, 14: 1 / 197e-12, 13: 1 / 215e-12})
+    assert filled[12] == pytest.approx(1 / 233e-12)
+    assert filled[0] == pytest.approx(1 / (215e-12 + 13 * 18e-12))
+    filled = spacing.band_frequencies({3: 1 / 400e-12, 5: 1 / 360e-12})
+    assert filled[15] == pytest.approx(1 / 160e-12) and filled[0] == pytest.approx(1 / 460e-12)
 
 
 def test_a_slow_seed_is_predicted_onto_a_faster_band_and_a_fast_one_onto_a_slower():
@@ -324,7 +334,7 @@ def test_a_seed_on_target_takes_one_run_and_a_slow_one_moves_band(monkeypatch):
         def frequency(band, voltage):
             return scale * frequencies[band] * (1 + 0.7 * (voltage - 0.35))
 
-        def settled_run(band, folder, vdd, voltage, *rest):
+        def settled_run(band, folder, vdd, voltage, *rest, **options):
             runs.append((band, voltage))
             return frequency(band, voltage), np.full(8, 25e-12), 10
         monkeypatch.setattr(spacing, "settled_run", settled_run)
@@ -344,7 +354,7 @@ def test_a_seed_that_reaches_a_window_edge_moves_one_band_on(monkeypatch):
     nominal = (13, 0.35 + (5e9 / frequencies[13] - 1) / 0.7, 0.7, frequencies)
     runs = []
 
-    def settled_run(band, folder, vdd, voltage, *rest):
+    def settled_run(band, folder, vdd, voltage, *rest, **options):
         runs.append((band, voltage))
         return 1.04 * frequencies[band] * (1 + 0.7 * (voltage - 0.35)), np.full(8, 25e-12), 10
 
@@ -361,7 +371,75 @@ def test_a_seed_that_reaches_a_window_edge_moves_one_band_on(monkeypatch):
 def test_a_seed_that_no_band_reaches_fails(monkeypatch):
     frequencies = {band: 4.0e9 * 1.08 ** (band - 10) for band in range(16)}
     nominal = (13, 0.35 + (5e9 / frequencies[13] - 1) / 0.7, 0.7, frequencies)
-    monkeypatch.setattr(spacing, "settled_run", lambda band, folder, vdd, voltage, *rest:
+    monkeypatch.setattr(spacing, "settled_run", lambda band, folder, vdd, voltage, *rest, **options:
                         (0.7 * frequencies[band] * (1 + 0.7 * (voltage - 0.35)), np.full(8, 25e-12), 10))
     with pytest.raises(spacing.ngspice.SimulationError, match="no band"):
         spacing.place(lambda band: band, None, 0.7, nominal, 10, 6, 5e-3)
+
+
+# RUN COUNTS
+
+def test_the_nominal_band_takes_four_runs_and_never_band_zero(monkeypatch):
+    frequency, runs = band_ring(monkeypatch, 5.5655e9, spread=2.6)
+    band, vctrl, gain, frequencies = spacing.choose_band(None, None, 0.7, 10, 6, 512, 5e-3)
+    assert band == 14 and len(runs) == 4
+    assert [code for code, _ in runs] == [15, 13, 14, 14]
+    assert frequency(band, vctrl) == pytest.approx(5e9, rel=1e-3)
+    assert frequencies[0] == pytest.approx(frequency(0, 0.35), rel=1e-9)
+
+
+def test_a_seed_stops_when_its_runs_are_spent(monkeypatch):
+    runs = fake_runs(monkeypatch, lambda vctrl: 5.0e9, drifts=[0.02] * 5)
+    budget = spacing.Budget(2)
+    with pytest.raises(spacing.ngspice.SimulationError, match="no run left after 2 runs"):
+        spacing.settled_run(None, None, 0.7, 0.35, 10, 6, 5e-3, budget=budget)
+    assert len(runs) == 2 and budget.used == 2
+
+
+def test_a_seed_that_needs_more_runs_than_given_is_not_placed(monkeypatch):
+    frequencies = {band: 4.0e9 * 1.08 ** (band - 10) for band in range(16)}
+    nominal = (13, 0.35 + (5e9 / frequencies[13] - 1) / 0.7, 0.7, frequencies)
+    runs = fake_runs(monkeypatch, lambda vctrl: 0.92 * frequencies[13] * (1 + 0.7 * (vctrl - 0.35)))
+    with pytest.raises(spacing.ngspice.SimulationError, match="no run left after 1 runs"):
+        spacing.place(lambda band: band, None, 0.7, nominal, 10, 6, 5e-3, spacing.Budget(1))
+    assert len(runs) == 1
+
+
+def test_a_seed_moves_band_at_most_twice(monkeypatch):
+    frequencies = {band: 4.0e9 * 1.08 ** (band - 10) for band in range(16)}
+    nominal = (13, 0.35 + (5e9 / frequencies[13] - 1) / 0.7, 0.7, frequencies)
+    runs = []
+
+    def settled_run(band, folder, vdd, voltage, *rest, **options):
+        runs.append(band)
+        return 1.04 * frequencies[band] * (1 + 0.7 * (voltage - 0.35)), np.full(8, 25e-12), 10
+
+    # a prediction three bands too slow
+    monkeypatch.setattr(spacing, "predict", lambda *arguments: (9, 0.35))
+    monkeypatch.setattr(spacing, "settled_run", settled_run)
+    with pytest.raises(spacing.ngspice.SimulationError, match="after 2 band moves"):
+        spacing.place(lambda band: band, None, 0.7, nominal, 10, 6, 5e-3)
+    assert max(runs[1:]) == 11
+
+
+def test_a_run_without_a_reading_names_its_vctrl(monkeypatch):
+    monkeypatch.setattr(spacing, "simulate", lambda *arguments: None)
+
+    def measure_run(*arguments):
+        raise MeasureError("only 0 rising edges after 1e-09 s: it does not oscillate")
+
+    monkeypatch.setattr(spacing, "measure_run", measure_run)
+    with pytest.raises(MeasureError, match="at vctrl 0.3162 V after 10 cycles: only 0 rising edges"):
+        spacing.settled_run(None, None, 0.7, 0.3162, 10, 6, 5e-3)
+
+
+def test_a_seed_that_drifted_starts_its_next_run_at_the_longer_lead(monkeypatch):
+    runs = fake_runs(monkeypatch, lambda vctrl: 5.0e9, drifts=[0.02, 0.004, 0.0])
+    budget = spacing.Budget()
+    spacing.settled_run(None, None, 0.7, 0.35, 10, 6, 5e-3, budget=budget)
+    spacing.settled_run(None, None, 0.7, 0.40, 10, 6, 5e-3, budget=budget)
+    assert runs == [(0.35, 10), (0.35, 20), (0.40, 20)] and budget.used == 3
+    # without a budget every run starts at the given lead
+    runs.clear()
+    spacing.settled_run(None, None, 0.7, 0.40, 10, 6, 5e-3)
+    assert runs == [(0.40, 10)]

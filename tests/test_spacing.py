@@ -443,3 +443,40 @@ def test_a_seed_that_drifted_starts_its_next_run_at_the_longer_lead(monkeypatch)
     runs.clear()
     spacing.settled_run(None, None, 0.7, 0.40, 10, 6, 5e-3)
     assert runs == [(0.40, 10)]
+
+
+# BENCH OUTPUT
+
+def fake_bench(monkeypatch, tmp_path, unplaced=()):
+    for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "h"), ("SIGNOFF_NETLIST", tmp_path / "n"),
+                        ("SPICE_USERINIT_DIR", tmp_path), ("SIGNOFF_VDD", "0.665"), ("SIGNOFF_TEMP", "125")):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(spacing, "read_cells", lambda path: {f"kobring_{block}": None for block in spacing.BLOCKS})
+    monkeypatch.setattr(spacing, "choose_band", lambda *arguments: (14, 0.3162, 0.937, {}))
+    monkeypatch.setattr(spacing, "Ring", lambda *arguments: None)
+
+    def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance, budget):
+        budget.spend(0.3162)
+        if int(folder.name[4:]) in unplaced:
+            raise spacing.measure.MeasureError("at vctrl 0.3162 V after 5 cycles: it does not oscillate")
+        return 14, 0.3162, 5.0e9, np.array([26e-12, 24e-12] * 4)
+
+    monkeypatch.setattr(spacing, "place", place)
+    monkeypatch.setattr(sys, "argv", ["spacing.py", "--samples", "3"])
+
+
+def test_bench_prints_its_figures_and_cpu_time(monkeypatch, tmp_path, capsys):
+    fake_bench(monkeypatch, tmp_path)
+    spacing.main()
+    out = capsys.readouterr().out
+    assert "error_ps = 1" in out and "samples = 3" in out and "runs = 3" in out
+    assert "cpu_minutes = " in out and "in 1 runs" in out
+
+
+def test_bench_with_an_unplaced_seed_fails_and_still_prints_cpu_time(monkeypatch, tmp_path, capsys):
+    fake_bench(monkeypatch, tmp_path, unplaced=(2,))
+    with pytest.raises(spacing.ngspice.SimulationError, match=r"seeds \[2\]"):
+        spacing.main()
+    out = capsys.readouterr().out
+    assert "seed 2: not placed in 1 runs: at vctrl 0.3162 V after 5 cycles: it does not oscillate" in out
+    assert "cpu_minutes = " in out and "error_ps" not in out

@@ -96,9 +96,14 @@ kobring_tapload. The bias block is on transistors and vctrl comes through 5 kOhm
   up. A 0.6 ns segment after each vctrl change is discarded, because the V-to-I mirror settles
   slowly.
 - Each band segment settles for 60 ps. The frequency of n0 - n4 is then taken over whole periods
-  in a gate of 1.5 periods of a floor for that band. The floor is 1.8 GHz for band 0, with the
-  period linear in the band code up to 2.2 times that at band 15, so the gates run from 0.83 ns
-  down to 0.38 ns.
+  in a gate of 1.5 periods of a floor for that band. The floor has its period linear in the band
+  code, from band 0 at vlo to band 15 at a given multiple of that. The floors of each process hold
+  at both temperature ends (table below), and at vhi they are raised by 10%, because no band rises
+  less than that across the window. Band 15 at vhi and band 0 at vlo, which give f_high_ghz and
+  f_low_ghz, keep the gates of the ss floor (0.38 and 0.83 ns), so that they are read as long after
+  their vctrl step as before.
+- A band that reads under the floor it was gated on would hold fewer than 1.5 periods. The bench
+  then says so and runs the transient again with every gate on the ss floor.
 - The ring gain is read last, at band 15 and vmid after 1.2 ns of settling, from three segments:
   off, 40 uA into vring, and off. The off frequencies are interpolated to the time of the on
   segment to take out the drift, and a drift across the step larger than the step's own effect
@@ -116,6 +121,18 @@ kobring_tapload. The bias block is on transistors and vctrl comes through 5 kOhm
   ``.options rshunt=1e9`` gives the nodes that only leakage holds a path for the operating point.
 - The table f(band, vctrl) is written to ring_bands.txt in the run folder, and
   benches/plot_tuning.py draws doc/plots/tuning_curves_{tt,ss,ff}.png from such tables.
+
+The floors of the band gates are given below with the lowest reading of band 0 at vlo at each
+process (Ring bench at six points):
+
+=======  ==============  ===============  =====================
+Process  Band 0 at vlo   Band 15 over     Band 0 at vlo, lowest
+         (floor)         band 0 (floor)   reading
+=======  ==============  ===============  =====================
+ss       1.8 GHz         2.2              1.840 GHz
+tt       2.4 GHz         2.0              2.673 GHz
+ff       3.3 GHz         1.7              3.643 GHz
+=======  ==============  ===============  =====================
 
 The start-up time and the power-down current are single runs, so they are plain ngspice decks, and
 signoff runs each at -40 C and 125 C:
@@ -331,6 +348,87 @@ What the runs show:
 The ring is left as it was. A fix needs the latch taken out at start-up and the frequency spread of
 the sources reduced before the pair size can be chosen against the spacing.
 
+Bench time
+----------
+
+The ring testbench took 10.7 to 12.9 CPU-minutes a point in the sign-off run of a0c22ab, almost all of
+it the stepped transient (1,022 devices at a 2 ps step over 27 ns). With the parallel devices merged it
+took 4.1 to 5.0 CPU-minutes a point (signoff sim at each of the six points at 59988be), and every row
+figure came out the same to its last printed digit. For CI on two cores we then cut both the ring and
+the spacing bench again, and neither drops a row, seed, draw or cycle. The runs below are
+``signoff sim`` on two cores of the shared 8-core machine. Where another bench ran on the other cores
+at the same time, the CPU time of the same deck rose by about a third, so the time points and the run
+counts are the firmer measure.
+
+In the ring bench the stepped transient takes almost all the time (the DAC sweep takes about 3 s), at
+one time point about every 2 ps. The gates of the two band sweeps are about three quarters of its
+length, so the bench now gates them on the floors of the corner's process (see Testbench). The
+transient runs 26.0 ns at ss, 22.1 ns at tt and 19.0 ns at ff, against 26.9 ns at every point before.
+The bands still settle for a few periods after each band step and the frequency drifts slowly after
+pd falls, so a shorter gate reads a band up to 1.2% off its former figure. The rows moved by less:
+
+=========  ========  ============  ===========  ====  =====  =========  =========  =======  ======
+Point      Run       Started       Transient    CPU   Wall   Band 0     Band 15    Overlap  Trim
+                                   (time pts)   min   min    at vlo     at vhi              step
+=========  ========  ============  ===========  ====  =====  =========  =========  =======  ======
+ss, 125 C  a43963c   16:41         13,701       1.90  1.91   1.917 GHz  5.975 GHz  48.37 %  0.0239
+ss, 125 C  a43963c   17:30         13,701       2.63  2.66   1.917 GHz  5.975 GHz  48.37 %  0.0239
+ss, 125 C  b161c93   17:14         13,275       2.56  2.58   1.918 GHz  5.975 GHz  48.57 %  0.0238
+ff, -40 C  a43963c   16:43         13,701       2.20  2.21   3.685 GHz  8.498 GHz  79.56 %  0.0275
+ff, -40 C  a43963c   17:33         13,701       2.85  2.88   3.685 GHz  8.498 GHz  79.56 %  0.0275
+ff, -40 C  b161c93   17:17         9,775        2.47  2.48   3.694 GHz  8.498 GHz  78.91 %  0.0274
+tt, -40 C  b161c93   17:19         11,314       2.74  2.76   2.666 GHz  7.754 GHz  67.49 %  0.0291
+tt, 125 C  b161c93   17:22         11,314       2.41  2.43   2.692 GHz  6.732 GHz  59.24 %  0.0228
+ss, -40 C  b161c93   17:25         13,275       2.95  2.97   1.846 GHz  6.867 GHz  59.27 %  0.0308
+ff, 125 C  b161c93   17:28         9,775        2.20  2.22   3.640 GHz  7.334 GHz  71.74 %  0.0216
+=========  ========  ============  ===========  ====  =====  =========  =========  =======  ======
+
+The CPU is the bench's own figure (its ``cpu_s`` before, ``cpu_minutes`` after) and the wall time that
+of ``signoff sim`` on cores 6 and 7. The two runs of a43963c at each point show how much the load of
+the other cores moves the CPU time of one deck (38% at ss and 125 C, 30% at ff and -40 C). Against the
+run of a43963c nearest in time the bench takes 3% less at ss and 125 C and 13% less at ff and -40 C,
+and the time points fall by 3% at ss, 17% at tt and 29% at ff. No point fell back to the ss floors.
+f_low_ghz moved by at most 0.25% (ff, -40 C), f_high_ghz not at all, the overlap by at most 0.65
+points and the trim step by at most 0.0001%. At the other four points the rows are within 0.35%
+(frequencies) and 0.9 points (overlap) of the table of six points above.
+
+In the spacing bench each run takes about 21 s of CPU, about 7 s of it the operating point with its gmin
+stepping, and the figures depend on the exact run sequence of each seed. The run of a43963c made 59
+runs, five of them for the nominal band (one twice as long), and the seeds that were not placed took
+only one or two runs each. So the bench keeps every run that decides a figure, and we took out the
+rest:
+
+- The nominal band search runs band 15 first and guesses the band from a period spread of 2.6 between
+  bands 0 and 15 at vmid (5.5655 and 2.1450 GHz in the run of a43963c). It needs four runs (bands 15,
+  13 and 14 at vmid, band 14 at vlo) and no longer runs band 0, whose run is twice as long.
+- A seed that has drifted once starts its later runs at the lead that settled it. Seeds 11 and 12
+  drifted at each of their band 15 voltages, so each now takes one run less.
+- A seed gets at most 8 runs (the placed seeds take 2 to 5) and two band moves past its predicted band.
+  Every seed's run count and the reason for each seed that is not placed are printed, with the total
+  as ``runs``.
+- The bench runs one seed a core, up to four (``ngspice.workers(4)``).
+
+Bands 0 to 12 at vmid are now extended from bands 13 and 14 instead of interpolated from band 0.
+Seeds 2 and 6 move to band 12, so their search changed (seed 2 from -5.821 to -5.798 ps in one run
+more, seed 6 from +4.634 to +4.585 ps). Every other seed gave the same band, vctrl and spacings to
+the last printed digit. The row still misses at 18.6 ps (seed 12), and seeds 8, 18 and 19 (no oscillation at the
+nominal vctrl) and 16 (0.795 of the nominal frequency) are still not placed.
+
+=========  =======  =======  ======  =====  =====  ==========================================
+Run        Started  Workers  Runs    CPU    Wall   Note
+                                     min    min
+=========  =======  =======  ======  =====  =====  ==========================================
+a43963c    16:45    4        5 + 54  19.9   10.96
+b161c93    17:00    2        4 + 53  21.6   12.11
+a43963c    17:35    4        5 + 54  21.7   12.31  unit tests on the same cores for 4 minutes
+b161c93    17:47    2        4 + 53  20.5   11.17
+=========  =======  =======  ======  =====  =====  ==========================================
+
+The runs are those of the nominal band and of the seeds (the bench's ``runs`` figure counts the
+latter). Each run gave the same figures as the other run of its commit, seed for seed. The 5% fewer
+runs are within the spread of the CPU time under load, so the spacing bench is about as long as
+before. Its time goes into the placed seeds, whose runs all decide their figures.
+
 Open issues
 -----------
 
@@ -343,7 +441,3 @@ Open issues
 - Kvco at band 15 reaches 127 %/V at ss and -40 C. The loop bandwidth has not been rechecked
   with the present ring.
 - The power-down current (46 to 221 uA) is mostly the leakage of the wide lvt source mirrors.
-- The testbench took 10.7 to 12.9 CPU-minutes a point in the sign-off run of a0c22ab, almost all of it
-  the stepped transient (1,022 devices at a 2 ps step over 27 ns). With the parallel devices merged it
-  took 4.1 to 5.0 CPU-minutes a point (signoff sim at each of the six points at 59988be), against a plan
-  of 8, and every row figure came out the same to its last printed digit.

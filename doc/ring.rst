@@ -139,7 +139,7 @@ signoff runs each at -40 C and 125 C:
 
 - benches/ring_start.sp (bench ring_start) is the first segment of the stepped transient on its own:
   the same loads, band 15, trim at mid-code and vctrl at vdd/2, with pd raised from 50 ps to 0.3 ns,
-  run to 1.44 ns. The full swing is the largest |n0 - n4| after 1 ns. start_ns is the first rising
+  run to 1.44 ns. The full swing is the largest magnitude of n0 - n4 after 1 ns. start_ns is the first rising
   zero crossing of n0 - n4 after which every half-cycle peaks at 80% of full swing or more, counted
   from 0.31 ns. A ring that makes fewer than four crossings, or reaches full swing only after 1 ns,
   prints an error line, which voids the run.

@@ -125,9 +125,10 @@ The frequency is read only after 5 cycles of 5.0 GHz from the release. A run who
 by more than the tolerance (0.5%) between the two halves of its measured span is thrown away and
 repeated with twice the lead, and the bench fails if the ring still drifts after four times the lead.
 
-The band is chosen on the nominal ring (no offsets). Bands 0 and 15 are run at ``vmid``, a band is
-guessed from a period linear in the band code, and the guess is walked until two neighbours bracket
-5.0 GHz. The one nearer 5.0 GHz at ``vmid`` is kept only if 5.0 GHz lies inside the control window
+The band is chosen on the nominal ring (no offsets). Band 15 is run at ``vmid``, a band is guessed
+from it with a period linear in the band code (band 0 taken at 2.6 times the period of band 15, as the
+nominal ring runs at ss and 125 C), and the guess is walked until two neighbours bracket 5.0 GHz. Band
+0 is not run, because its run is twice as long as any other. The one nearer 5.0 GHz at ``vmid`` is kept only if 5.0 GHz lies inside the control window
 (0.35 to 0.65 of ``vdd``) on its own runs, and the bench fails otherwise.
 
 Mismatch moves the ring's frequency by several percent, so a seed is placed as the band search would
@@ -135,7 +136,9 @@ place it. Its first run is on the nominal band at the nominal ``vctrl``. A seed 
 more than 0.5% moves to the band that the nominal ring, scaled to the seed's frequency, puts nearest
 ``vmid``, and ``vctrl`` is then found by a secant search clipped to the window. A search that ends at a
 window edge moves the seed one band on in the same direction, and the bench fails when no band is
-left. The spacings are scaled by the measured frequency over 5.0 GHz.
+left. A seed gets at most 8 runs and 2 band moves, and one that drifted once starts its later runs at
+the lead that settled it. A seed that is not placed is printed with its run count and the reason. The
+spacings are scaled by the measured frequency over 5.0 GHz.
 
 ================================ ====================================================================
 figure                           meaning
@@ -147,6 +150,7 @@ figure                           meaning
 ``band``                         band of the nominal ring
 ``band_min``, ``band_max``       range of the bands that the seeds used
 ``vctrl_min_v``, ``vctrl_max_v`` range of the tuned control voltage
+``runs``                         runs that went into placing the seeds
 ``cpu_minutes``                  CPU time of the whole run, ngspice included
 ================================ ====================================================================
 

@@ -10,7 +10,7 @@ transistor preset runs of the same corner) and the rest on transistors shows the
 import argparse
 import functools
 import math
-import resource
+import os
 import sys
 import time as time_module
 from concurrent.futures import ThreadPoolExecutor
@@ -36,6 +36,16 @@ GAIN_GUESS = 0.8  # Kvco as a share of f per volt, for the first secant step onl
 BAND_RATIO_GUESS = 1.08  # frequency ratio of adjacent bands, for band jumps only
 BAND_START = 11
 PRESET_RUNS = 8
+# The search starts at the band and vctrl of each process's preset in the sign-off run of 4f68854. A first pair
+# of runs, the second GAIN_SPAN under the first, gives the ring's gain as well, which the settling run needs.
+START = {"tt": (11, 0.3349), "ss": (14, 0.3255), "ff": (6, 0.3328)}
+GAIN_SPAN = 7e-3
+CHECK_TAIL = 0.1e-9  # the check ends this long after the last cycle's counting window
+# Breakpoints every EDGE_GRID from before to after each reference edge (rising, falling) hold the settling run's
+# step near 1 ps where the PFD and pump switch, and the step may grow to SETTLE_TAIL_STEP between.
+EDGE_GRID = 4e-12
+EDGE_WINDOWS = {True: (40e-12, 160e-12), False: (40e-12, 120e-12)}
+SETTLE_TAIL_STEP = 50e-12
 MODE = {"divsel1": 1, "divsel0": 0, "icp4": 1, "icp3": 0, "icp2": 1, "icp1": 0, "icp0": 0}  # divide by 20, 20 units
 
 PORTS = ("ref pd preset cp_en icp4 icp3 icp2 icp1 icp0 band3 band2 band1 band0 "
@@ -50,6 +60,8 @@ PORTS = ("ref pd preset cp_en icp4 icp3 icp2 icp1 icp0 band3 band2 band1 band0 "
 TRANSISTOR_OPTIONS = ".options method=gear rshunt=1e9 klu"
 # The behavioural ring's smooth edges need neither, and gear with a 2 ps step makes it very slow
 BEHAVIOURAL_OPTIONS = ".options method=trap"
+# The settling run has no ring, and on its edge grid trap took 0.8 of gear's CPU
+SETTLE_OPTIONS = ".options method=trap rshunt=1e9 klu"
 
 
 def codes(band, trim):
@@ -212,8 +224,24 @@ def oscillator_start(aligned, delay, f0):
     return start - period * math.floor((start - 0.1e-9) / period)
 
 
-def settle_deck(vctrl, fit, reference, enable_at, stop, osdi, model=False, step=5e-12):
-    """Bias, PFD, pump, filter and comparators on transistors around the loop model's oscillator and dividers."""
+def edge_grid(reference, stop):
+    """PWL source on a node of its own with a corner every EDGE_GRID around each edge of the reference's points."""
+    corners = []
+    for (start, low), (end, high) in zip(reference, reference[1:]):
+        if low != high:
+            before, after = EDGE_WINDOWS[high > low]
+            middle = (start + end) / 2
+            corners += list(middle - before + EDGE_GRID * np.arange(round((before + after) / EDGE_GRID)))
+    corners = [moment for moment in sorted(set(corners)) if 0 < moment < stop]
+    if not corners:
+        raise measure.MeasureError("the reference has no edge to hold the step at")
+    pairs = " ".join(f"{moment:.6e} {index % 2}" for index, moment in enumerate(corners))
+    return [f"vgrid grid 0 pwl(0 0 {pairs})", "rgrid grid 0 1k"]
+
+
+def settle_deck(vctrl, fit, reference, enable_at, stop, osdi, model=False, step=None):
+    """Bias, PFD, pump, filter and comparators on transistors around the loop model's oscillator and dividers.
+    Without step the step follows the edge grid, and with one it is held to it throughout."""
     lines = []
     if model:
         lines += [f".include {ngspice.ROOT / 'model' / name}.sp" for name in
@@ -229,8 +257,10 @@ def settle_deck(vctrl, fit, reference, enable_at, stop, osdi, model=False, step=
     lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "icp_ref", "up", "upb", "dn", "dnb",
                                                          "vctrl", "vmid", "win_hi", "win_lo", "fb_clk")]
     lines.append(f".ic v(vctrl)={vctrl:.6f} v(xlf.vc1)={vctrl:.6f}")
-    # nothing here runs at the ring's rate, so a 5 ps step keeps the reference's edges resolved
-    lines += [TRANSISTOR_OPTIONS, f".tran 1p {stop:.4e} 0 {step:.3e}"]
+    if step is None:
+        lines += edge_grid(reference, stop) + [SETTLE_OPTIONS, f".tran 1p {stop:.4e} 0 {SETTLE_TAIL_STEP:.3e}"]
+    else:
+        lines += [TRANSISTOR_OPTIONS, f".tran 1p {stop:.4e} 0 {step:.3e}"]
     lines += [".control", f"pre_osdi {osdi}", "run", "wrdata settle.txt v(ref) v(fb_clk) v(vctrl)", ".endc"]
     return "\n".join(lines)
 
@@ -238,9 +268,11 @@ def settle_deck(vctrl, fit, reference, enable_at, stop, osdi, model=False, step=
 def free_run(vctrl, band, trim, model, index):
     """Ring frequency, feedback edges, reference buffer delay and feedback rise time of the whole IP, pump off."""
     reference = reference_wave(1e-9, PRESET_RUN, math.inf)
+    folder = ngspice.environment()[0] / f"preset{index}"
+    folder.mkdir(exist_ok=True)
     retried(f"preset{index}", lambda step: ip_deck(vctrl, band, trim, PRESET_RUN, reference, model=model, step=step),
-            (2e-12, 1.5e-12), minutes=15, cells=not model)
-    time, (n0, n4, ref, fb, _, source) = ngspice.read_table(ngspice.environment()[0] / "wave.txt", 6)
+            (2e-12, 1.5e-12), minutes=15, cells=not model, folder=folder)
+    time, (n0, n4, ref, fb, _, source) = ngspice.read_table(folder / "wave.txt", 6)
     vdd, _ = ngspice.corner()
     return {"f0": measure.frequency(time, n0 - n4, 0.0, start=COUNT_START),
             "edges": measure.crossings(time, fb, vdd / 2),
@@ -260,6 +292,17 @@ def retried(name, deck, steps, minutes, cells=True, folder=None):
     include = f".include {merged_cells()}\n" if cells else ""
     return ngspice.with_shorter_steps(
         steps, lambda step: ngspice.run(name, include + deck(step), folder=folder, minutes=minutes, cells=False), name)
+
+
+def settle_run(deck, cells, folder):
+    """The settling run on its edge grid, and once more at a 2 ps step throughout if that stalls."""
+    try:
+        return retried("settle", deck, (None,), minutes=30, cells=cells, folder=folder)
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        print("settle: time-step stall on the edge grid, run again at a 2 ps step", flush=True)
+        return retried("settle", deck, (2e-12,), minutes=30, cells=cells, folder=folder)
 
 
 # EDGE MEASUREMENTS
@@ -307,27 +350,49 @@ def next_vctrl(points, vdd):
     return v2 + (TARGET_HZ - f2) / slope, slope
 
 
+def start_point(vdd):
+    """Band and vctrl at which the search starts: the process's entry in START, or the window's middle."""
+    return START.get(os.environ.get("SIGNOFF_PROCESS", "").lower(), (BAND_START, 0.5 * vdd))
+
+
+def gain_pair(vctrl, low):
+    """The first pair of runs on a band, in the order run: a second point GAIN_SPAN under vctrl, or over it
+    where that leaves the window, then vctrl."""
+    return [vctrl - GAIN_SPAN if vctrl - GAIN_SPAN >= low else vctrl + GAIN_SPAN, vctrl]
+
+
 def preset(trim, model):
-    """Band and vctrl for TARGET_HZ with the pump off: secant on vctrl, a band step when the point leaves the window."""
+    """Band and vctrl for TARGET_HZ with the pump off. Each band starts with a pair of runs side by side, which
+    gives the gain, and goes on by secant steps on vctrl; a band step follows when the estimate leaves the window."""
     vdd, _ = ngspice.corner()
     low, high = 0.35 * vdd, 0.65 * vdd
-    band, tried, runs = BAND_START, {}, 0
-    while runs < PRESET_RUNS:
+    band, vctrl = start_point(vdd)
+    trials, tried, runs = gain_pair(vctrl, low), {}, 0
+    while runs + len(trials) <= PRESET_RUNS:
         points = tried.setdefault(band, [])
-        vctrl = 0.5 * vdd if not points else min(vdd, max(0.0, next_vctrl([(v, f) for v, f, _ in points], vdd)[0]))
-        found = free_run(vctrl, band, trim, model, runs)
-        frequency = found["f0"]
-        runs += 1
-        points.append((vctrl, frequency, found))
-        estimate, slope = next_vctrl([(v, f) for v, f, _ in points], vdd)
-        if abs(frequency / TARGET_HZ - 1) < TOLERANCE and low <= vctrl <= high:
-            return found | {"band": band, "trim": trim, "v0": vctrl, "gain": slope, "runs": runs}
-        if len(points) >= 2 and (band == 15 and estimate > high or band == 0 and estimate < low):
+        with ThreadPoolExecutor(max_workers=ngspice.workers(len(trials))) as pool:
+            found = list(pool.map(lambda pair: free_run(pair[1], band, trim, model, runs + pair[0]),
+                                  enumerate(trials)))
+        runs += len(trials)
+        points += [(level, result["f0"], result) for level, result in zip(trials, found)]
+        estimate, slope = next_vctrl([(level, frequency) for level, frequency, _ in points], vdd)
+        inside = [point for point in points[-len(trials):]
+                  if abs(point[1] / TARGET_HZ - 1) < TOLERANCE and low <= point[0] <= high]
+        if inside:
+            level, frequency, result = min(inside, key=lambda point: abs(point[1] - TARGET_HZ))
+            return result | {"band": band, "trim": trim, "v0": level, "gain": slope, "runs": runs}
+        if band == 15 and estimate > high or band == 0 and estimate < low:
             break
-        if not low <= estimate <= high:
-            at_middle = frequency * (1 + (0.5 * vdd - vctrl) * slope / frequency)
-            jump = round(math.log(TARGET_HZ / at_middle) / math.log(BAND_RATIO_GUESS))
-            band = min(15, max(0, band + (jump or (1 if estimate > high else -1))))
+        if low <= estimate <= high:
+            trials = [estimate]
+            continue
+        level, frequency, _ = points[-1]
+        at_middle = frequency * (1 + (0.5 * vdd - level) * slope / frequency)
+        jump = round(math.log(TARGET_HZ / at_middle) / math.log(BAND_RATIO_GUESS))
+        jump = min(15, max(0, band + (jump or (1 if estimate > high else -1)))) - band
+        band += jump
+        guess = 0.5 * vdd + (TARGET_HZ - at_middle * BAND_RATIO_GUESS ** jump) / slope
+        trials = gain_pair(min(high, max(low, guess)), low)
     raise ngspice.SimulationError(f"no band and vctrl gave {TARGET_HZ / 1e9:g} GHz within the window in {runs} runs")
 
 
@@ -374,10 +439,6 @@ def agreement(model_errors, transistor_errors):
     return 100 * difference.max() / STEP
 
 
-def cpu_minutes():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime / 60
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--trim", type=int, default=512, help="trim code of the preset")
@@ -388,14 +449,16 @@ def main():
     folder = ngspice.environment()[0]
     vdd, _ = ngspice.corner()
     cells = not args.model
+    if cells:
+        merged_cells()
 
     # preset: band and vctrl on the whole IP
     fit = preset(args.trim, args.model)
     first, enable_at, aligned = timing(fit["edges"], fit["delay"])
-    preset_cpu = cpu_minutes()
+    preset_cpu = ngspice.cpu_minutes()
 
     # The check and the settling run need only the preset, so they run side by side, each in its own folder
-    stop = enable_at + (CHECK_CYCLES + 0.5) * REF_PERIOD
+    stop = enable_at + CHECK_CYCLES * REF_PERIOD + CHECK_TAIL
     reference = reference_wave(first, stop, enable_at)
     osdi = compile_vco(folder).resolve()
     fit["start"] = oscillator_start(aligned, first_edge_delay(fit, osdi), fit["f0"])
@@ -404,13 +467,13 @@ def main():
     check_folder, settle_folder = folder / "check", folder / "settle"
     for place in (check_folder, settle_folder):
         place.mkdir(exist_ok=True)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=ngspice.workers(2)) as pool:
         check = pool.submit(retried, "check", lambda step: ip_deck(fit["v0"], fit["band"], fit["trim"], stop, reference,
                                                                    enable_at, args.model, step, args.power),
                             (2e-12, 1.5e-12), minutes=45, cells=cells, folder=check_folder)
-        settle = pool.submit(retried, "settle", lambda step: settle_deck(fit["v0"], fit, settle_reference, enable_at,
-                                                                         settle_stop, osdi, args.model, step),
-                             (5e-12, 2e-12), minutes=30, cells=cells, folder=settle_folder)
+        settle = pool.submit(settle_run, lambda step: settle_deck(fit["v0"], fit, settle_reference, enable_at,
+                                                                  settle_stop, osdi, args.model, step),
+                             cells, settle_folder)
         log = check.result()
         settle.result()
 
@@ -453,8 +516,8 @@ def main():
     for group in groups:
         print(f"power_{group}_mw = {supplies[f'supply_{group}'] * vdd * 1e3:.4f}")
     print(f"preset_cpu_minutes = {preset_cpu:.2f}")
-    print(f"check_and_settle_cpu_minutes = {cpu_minutes() - preset_cpu:.2f}")
-    print(f"cpu_minutes = {cpu_minutes():.2f}")
+    print(f"check_and_settle_cpu_minutes = {ngspice.cpu_minutes() - preset_cpu:.2f}")
+    print(f"cpu_minutes = {ngspice.cpu_minutes():.2f}")
     print(f"wall_minutes = {(time_module.monotonic() - began) / 60:.2f}")
 
 

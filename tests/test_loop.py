@@ -184,3 +184,81 @@ def test_probed_top_refuses_an_instance_without_a_block_supply():
         loop.probed_top(".subckt kobring_top a vdd vss\nxbias a vdd vss kobring_bias")
     with pytest.raises(ValueError):
         loop.probed_top("* nothing here")
+
+
+# PRESET SEARCH
+
+def fake_ring(gain_share, band_ratio, runs):
+    """A ring whose frequency rises by gain_share of 5 GHz per volt and by band_ratio a band, 5 GHz at band 9 and
+    0.33 V."""
+    def free_run(vctrl, band, trim, model, index):
+        runs.append((index, band, vctrl))
+        frequency = 5e9 * band_ratio ** (band - 9) * (1 + gain_share * (vctrl - 0.33))
+        return {"f0": frequency, "edges": np.array([2.3e-9]), "delay": 17e-12, "rise": 5e-12}
+    return free_run
+
+
+def test_preset_from_the_start_point_runs_one_pair(monkeypatch):
+    runs = []
+    monkeypatch.setattr(loop, "free_run", fake_ring(1.2, 1.07, runs))
+    monkeypatch.setattr(loop, "START", {"tt": (9, 0.3301)})
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    fit = loop.preset(512, False)
+    assert fit["runs"] == 2 and fit["band"] == 9
+    assert fit["v0"] == pytest.approx(0.3301)
+    assert fit["gain"] == pytest.approx(1.2 * 5e9)
+    assert sorted(runs)[0][:2] == (0, 9) and sorted(runs)[1][:2] == (1, 9)
+    assert [vctrl for _, _, vctrl in sorted(runs)] == pytest.approx([0.3301 - loop.GAIN_SPAN, 0.3301])
+
+
+def test_preset_steps_band_and_vctrl_from_a_poor_start(monkeypatch):
+    runs = []
+    monkeypatch.setattr(loop, "free_run", fake_ring(0.6, 1.07, runs))
+    monkeypatch.setattr(loop, "START", {})
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    fit = loop.preset(512, False)
+    assert fit["band"] == 9
+    assert abs(fit["f0"] / loop.TARGET_HZ - 1) < loop.TOLERANCE
+    assert fit["gain"] == pytest.approx(0.6 * 5e9, rel=1e-6)
+    assert runs[0][1] == loop.BAND_START and fit["runs"] == len(runs) <= loop.PRESET_RUNS
+
+
+def test_preset_fails_when_no_band_reaches_the_target(monkeypatch):
+    monkeypatch.setattr(loop, "free_run", fake_ring(0.8, 1.0, []))
+    monkeypatch.setattr(loop, "START", {})
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setattr(loop, "TARGET_HZ", 9e9)
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.preset(512, False)
+
+
+def test_gain_pair_stays_in_the_window():
+    assert loop.gain_pair(0.33, 0.245) == pytest.approx([0.33 - loop.GAIN_SPAN, 0.33])
+    assert loop.gain_pair(0.25, 0.245) == pytest.approx([0.25 + loop.GAIN_SPAN, 0.25])
+
+
+# SETTLING RUN GRID
+
+def grid_corners(lines):
+    words = lines[0].split("pwl(", 1)[1].rstrip(")").split()
+    return np.array([float(word) for word in words[0::2]]), [int(word) for word in words[1::2]]
+
+
+def test_edge_grid_holds_each_edge_in_its_window():
+    reference = loop.reference_wave(1e-9, 6e-9, math.inf)
+    corners, levels = grid_corners(loop.edge_grid(reference, 6e-9))
+    rising = corners[(corners > 0.9e-9) & (corners < 1.5e-9)]
+    falling = corners[(corners > 2.9e-9) & (corners < 3.5e-9)]
+    assert rising.size == 50 and falling.size == 40
+    assert rising[0] == pytest.approx(1e-9 - 40e-12) and rising[-1] == pytest.approx(1e-9 + 156e-12)
+    assert falling[0] == pytest.approx(3e-9 - 40e-12) and falling[-1] == pytest.approx(3e-9 + 116e-12)
+    assert np.diff(rising) == pytest.approx(np.full(49, loop.EDGE_GRID))
+    assert corners[-1] < 6e-9 and np.all(np.diff(corners) > 0)
+    assert levels[:4] == [0, 0, 1, 0]
+
+
+def test_edge_grid_refuses_a_reference_without_edges():
+    with pytest.raises(measure.MeasureError):
+        loop.edge_grid([(0.0, 0), (5e-9, 0)], 6e-9)

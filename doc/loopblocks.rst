@@ -241,6 +241,67 @@ The power-down operating point does not converge at ss and -40 C (the Newton ite
 because several bias and pump nodes then have only leakage as a DC path. The bias settling deck therefore
 starts from zero with ``uic``.
 
+Loop bench
+----------
+
+The loop bench (``benches/loop.py``) uses the specification's two-run form. A preset search on the whole IP
+finds the band and ``vctrl`` for 5.0 GHz with the pump off. Ten reference cycles of the whole IP then start in
+lock with the reference stepped 20 ps late, and a 250 ns settling run keeps the bias, PFD, pump, filter and
+comparators on transistors around the loop model's oscillator and dividers, fitted to the preset. The check
+and the settling run go side by side, one worker each.
+
+Most of the time is in the check (about 44 ns of the whole IP at a 2 ps step). We cut the rest as follows:
+
+* The search starts at the band and ``vctrl`` of each process's preset in the sign-off run of 4f68854 (tt:
+  band 11 at 0.3349 V, ss: band 14 at 0.3255 V, ff: band 6 at 0.3328 V). Every band starts with a pair of
+  6 ns runs side by side, the second 7 mV under the first, and the pair gives the ring's gain for the
+  settling run. Where a point of the pair is within 2e-4 of 5.0 GHz, the pair is the whole preset, as it
+  was at all three corners in the runs below. Otherwise secant steps on ``vctrl`` and band steps follow.
+  Before, the search started at band 11 and half the supply and took 3, 4 and 5 runs one after another.
+* The check ends 0.1 ns after the counting window of its tenth cycle closes, half a period after that
+  cycle's reference edge. Before, it ran on for another 1.9 ns.
+* The settling run holds its step near 1 ps with breakpoints every 4 ps from 40 ps before to 160 ps after
+  each rising reference edge (120 ps after a falling one), and lets it grow to 50 ps between, with trap. A
+  stall reruns it at a plain 2 ps step with gear. Before, it ran at a plain 5 ps step, which stalled at
+  79.6 ns at tt and was then run again at 2 ps, so it took 5 to 6 minutes at tt against about 2 on the
+  grid.
+
+The check keeps its 2 ps step and the retry at 1.5 ps. On 12 ns of the tt check, trap in place of gear took
+5 % more CPU and moved the feedback edges by up to 8 ps, and an abstol of 1e-10 or 1e-9 saved no Newton
+iterations.
+
+The check and the settling run start from the preset, which may land anywhere within 2e-4 of 5.0 GHz. The
+frequency error that is left accumulates over the ten cycles of the check and sets the slow R x C1 tail of the
+settling run, so their figures move with the preset. At tt the preset moved from 5.0001 to 4.9999 GHz
+(``vctrl`` from 0.33494 to 0.3349 V), which moved the check's last error by 0.83 ps and the settled error by
+0.23 ps. The moves at ss and ff have the same cause. On the preset of the ss run below, the earlier plain 5 ps
+step gave a settled error of -1.09 ps and the edge grid -0.94 ps, so the step accounts for 0.15 ps of the 1.30 ps
+move there. The larger spread at tt is the tail of that settling, still falling by 0.008 ps a cycle at the end
+of the run. Every figure stays inside its row.
+
+The figures below are from ``signoff sim signoff/kobring.toml loop`` at a43963c (tt) and in the sign-off run
+of 4f68854 (ss, ff) before, and at cfb7a0e after:
+
+=========================== ========= ========= ========= ========= ========= =========
+figure                      tt before tt after  ss before ss after  ff before ff after
+=========================== ========= ========= ========= ========= ========= =========
+preset runs                 3         2         4         2         5         2
+preset ``vctrl``            0.33494 V 0.3349 V  0.3255 V  0.3255 V  0.3328 V  0.3328 V
+check first error           -20.59 ps -20.37 ps -19.40 ps -19.18 ps -19.34 ps -19.56 ps
+check last error            -2.45 ps  -1.62 ps  -1.88 ps  -2.79 ps  -0.74 ps  -1.43 ps
+settled error               +0.02 ps  +0.25 ps  -2.22 ps  -0.92 ps  +0.87 ps  +0.21 ps
+settled spread              0.04 ps   0.15 ps   0.07 ps   0.07 ps   0.10 ps   0.05 ps
+agreement                   7.53 %    6.52 %    15.72 %   14.32 %   4.07 %    4.86 %
+=========================== ========= ========= ========= ========= ========= =========
+
+Power at tt reads 2.2029 mW in both runs, and every run counted one feedback edge a cycle, moved ``vctrl``
+against the error and held lock (``locked`` = 1).
+
+At tt on two cores, with the rest of the machine nearly idle, the bench took 11.8 CPU minutes and 8.8
+minutes of wall time at cfb7a0e against 15.0 and 10.0 at a43963c. With other runs on the machine's other
+cores the same benches took 15.6 and 17.8 CPU minutes, so times of runs made at different loads do not
+compare.
+
 Open items
 ----------
 

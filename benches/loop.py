@@ -36,6 +36,8 @@ GAIN_GUESS = 0.8  # Kvco as a share of f per volt, for the first secant step onl
 BAND_RATIO_GUESS = 1.08  # frequency ratio of adjacent bands, for band jumps only
 BAND_START = 11
 PRESET_RUNS = 8
+# The behavioural deck of --model stalled at 4 and 3 ps at one vctrl and ran at 2 ps, 7 uV away at 4 ps
+PRESET_STEPS = (2e-12, 1.5e-12, 1e-12)
 # The search starts at the band and vctrl of each process's preset in the sign-off run of 4f68854. A first pair
 # of runs, the second GAIN_SPAN under the first, gives the ring's gain as well, which the settling run needs.
 START = {"tt": (11, 0.3349), "ss": (14, 0.3255), "ff": (6, 0.3328)}
@@ -271,7 +273,7 @@ def free_run(vctrl, band, trim, model, index):
     folder = ngspice.environment()[0] / f"preset{index}"
     folder.mkdir(exist_ok=True)
     retried(f"preset{index}", lambda step: ip_deck(vctrl, band, trim, PRESET_RUN, reference, model=model, step=step),
-            (2e-12, 1.5e-12), minutes=15, cells=not model, folder=folder)
+            PRESET_STEPS, minutes=15, cells=not model, folder=folder)
     time, (n0, n4, ref, fb, _, source) = ngspice.read_table(folder / "wave.txt", 6)
     vdd, _ = ngspice.corner()
     return {"f0": measure.frequency(time, n0 - n4, 0.0, start=COUNT_START),

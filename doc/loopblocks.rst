@@ -266,7 +266,10 @@ Most of the time is in the check (about 44 ns of the whole IP at a 2 ps step). W
   79.6 ns at tt and was then run again at 2 ps, so it took 5 to 6 minutes at tt against about 2 on the
   grid.
 
-The check keeps its 2 ps step and the retry at 1.5 ps. On 12 ns of the tt check, trap in place of gear took
+A preset run that stalls is run again at 1.5 ps and then at 1 ps. The third step is there for ``--model``
+(``make model-loop``), whose behavioural deck runs at twice these steps and stalled at 4 and 3 ps at one search
+point (band 11, 0.389575 V), while it ran at 2 ps there and at 4 ps 7 uV away. The check keeps its 2 ps step
+and the retry at 1.5 ps. On 12 ns of the tt check, trap in place of gear took
 5 % more CPU and moved the feedback edges by up to 8 ps, and an abstol of 1e-10 or 1e-9 saved no Newton
 iterations.
 

@@ -12,7 +12,7 @@ comma := ,
 start:
 	KOBRING_RUN=$(CURDIR)/build/start $(PYTHON) benches/plot_model.py cold_start --fit tests/cases/fit_tt.json \
 	--out build/start/cold_start_tt.png
-	@echo "The same loop on transistors at tt: make loop (about 30 CPU-minutes)."
+	@echo "The same loop on transistors at tt: make loop (about 12 CPU-minutes)."
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt

@@ -79,7 +79,8 @@ listed, with their reasons and three recorded attempts for each open row, in `si
 | `flow_hold`: worst hold slack, 5% derate | at least 0 ps | 22.57 ps | fast | 4f68854 | OpenROAD flow, flow bench | met |
 
 Four planted faults go with the rows they test, each a patch that the sign-off applies to a copy:
-both DIV2 latches clocked in phase (`tests/faults/div2_in_phase.patch`) must fail `divider_high_edge`, the
+both DIV2 latches clocked in phase (`tests/faults/div2_in_phase.patch`) must fail `div2_fast`, a short deck that
+clocks DIV2 at 5.5 GHz with its real load, the
 pump's unit mirror doubled (`tests/faults/pump_mirror_doubled.patch`) `bandwidth_high` through the fitted
 model, the drift tracker's sign reversed (`tests/faults/tracker_sign.patch`) the logic bench, and timing
 repair switched off in the logic's flow (`tests/faults/flow_hold_repair_off.patch`) `flow_hold`. In the sign-off run of 4f68854 all four were caught.
@@ -102,11 +103,11 @@ and the tests with
 
     make test
 
-`make` alone runs the same cold start. `make loop` runs the closed loop on transistors at tt (about 30
+`make` alone runs the same cold start. `make loop` runs the closed loop on transistors at tt (about 12
 CPU-minutes), and `make signoff` the whole sign-off, as CI does (`.ci/run`). `make ring`, `make divider`,
 `make spacing`, `make pump` and `make model` run one bench at one corner (`CORNER=ss` picks another), as do the
-plain decks `make ring_start`, `make ring_powerdown`, `make bias_settle`, `make preset_settle` and
-`make pfd_reset`, which also run by hand with `ngspice -b benches/NAME.sp` from the project's root (see each
+plain decks `make ring_start`, `make ring_powerdown`, `make bias_settle`, `make preset_settle`,
+`make pfd_reset` and `make div2_fast`, which also run by hand with `ngspice -b benches/NAME.sp` from the project's root (see each
 deck's opening lines). `make logic` and `make reset` run the logic's benches, `make lint` reads the RTL in
 Verilator and Yosys, and `make flow` takes the logic through the stock OpenROAD flow and redraws its layout.
 `make fits` remakes the committed fits that the logic bench runs with, `make model-ramp` runs one thermal ramp

@@ -243,7 +243,7 @@ fit, in ``build/start``. It prints the lock time, the final phase error, the ban
 frequency at the end of the run, the time of each moment below after the reset release, and the least and
 greatest bandwidth and the peaking of the phase-domain deck over the spread. It draws
 ``build/start/cold_start_tt.png`` and takes about 30 s, most of it the Verilator build of the logic. The
-transistor loop is ``make loop``, about 40 CPU-minutes a corner.
+transistor loop is ``make loop``, about 12 CPU-minutes at tt on two cores (loop notes).
 
 We read each moment from a logic output or from the model's phase error (``kobring/startup.py``):
 

@@ -351,240 +351,247 @@ is given.
      - Status
    * - ``ring_low_end``: band 0 at the low window edge
      - at most 3.9 GHz
-     - 3.685 GHz
+     - 3.694 GHz
      - ff, -40 C
-     - 4f68854
+     - f10da6a
      - transistors, ring bench
      - met
    * - ``ring_high_end``: band 15 at the high window edge
      - at least 5.0 GHz
      - 5.975 GHz
      - ss, 125 C
-     - 4f68854
+     - f10da6a
      - transistors, ring bench
      - met
    * - ``ring_band_overlap``: least overlap of adjacent bands
      - at least 33.4%
-     - 48.37%
+     - 48.57%
      - ss, 125 C
-     - 4f68854
+     - f10da6a
      - transistors, ring bench
      - met
    * - ``trim_step``: largest trim step
      - at most 0.05%
-     - 0.0306%
+     - 0.0308%
      - ss, -40 C
-     - 4f68854
+     - f10da6a
      - transistors, ring bench
      - met
    * - ``ring_start`` (project): ring running after pd falls
      - at most 500 ns
      - 0.186 ns
      - ss, 125 C
-     - 4f68854
+     - f10da6a
      - transistors, ring_start deck
      - met
    * - ``divider_low_edge``: divides by two from
      - at most 3.5 GHz
-     - below 2.0 GHz (scan end)
+     - below 3.15 GHz (scan end, 10% past the limit)
      - every corner, -40 and 125 C
-     - 4f68854
+     - f10da6a
      - transistors, divider bench
      - met
    * - ``divider_high_edge``: divides by two up to
      - at least 5.5 GHz
-     - above 10.0 GHz (scan end)
+     - above 6.05 GHz (scan end, 10% past the limit)
      - every corner, -40 and 125 C
-     - 4f68854
+     - f10da6a
      - transistors, divider bench
      - met
    * - ``divider_swing``: DIV2 swing into its load
      - at least 150 mV
      - 379.0 mV
      - ss, 125 C
-     - 4f68854
+     - f10da6a
      - transistors, divider bench
      - met
    * - ``divider_no_false_count``: chain rate below 3.5 GHz over its rate at 3.9 GHz
      - at most 0.98
-     - 0.8974
-     - ff, 125 C
-     - 4f68854
+     - 0.8952
+     - ff, -40 C
+     - f10da6a
      - transistors, divider bench
      - met
    * - ``divider_*_wires`` (project): the four divider rows at 0.3 fF a net, 125 C
      - as above
-     - 2.0 to 10.0 GHz, 378.2 mV, 0.8974
+     - 3.15 to 6.05 GHz (scan ends), 378.2 mV, 0.8951
      - every corner
-     - 4f68854
+     - f10da6a
      - transistors, divider bench
      - met
    * - ``static_offset`` (project): PFD and pump static phase offset
      - +-2.5 ps
      - +1.74 ps
      - ff
-     - 4f68854
+     - f10da6a
      - transistors, pump bench
      - met
    * - ``pump_icp_r`` (project): Icp R over vdd, from tt 25 C
      - +-7%
      - -3.62%
      - ss
-     - 4f68854
+     - f10da6a
      - transistors, pump bench
      - met
    * - ``pump_mismatch`` (project): up and down mismatch over the window
      - at most 3%
      - 2.14%
      - ss
-     - 4f68854
+     - f10da6a
      - transistors, pump bench
      - met
    * - ``pfd_reset_low``, ``pfd_reset_high`` (project): PFD reset pulse
      - 25 to 40 ps
      - 25.90 and 39.04 ps
      - ff -40 C and ss 125 C
-     - 4f68854
+     - f10da6a
      - transistors, pfd_reset deck
+     - met
+   * - ``div2_fast`` (project): DIV2 at 5.5 GHz with its load divides by two
+     - 1
+     - 1
+     - every corner, -40 and 125 C
+     - f10da6a
+     - transistors, div2_fast deck
      - met
    * - ``bias_settle`` (project): bias settled after pd falls
      - at most 500 ns
      - 33.9 ns
      - ss, 125 C
-     - 4f68854
+     - f10da6a
      - transistors, bias_settle deck
      - met
    * - ``preset_settle`` (project): vctrl preset from 0 V
      - at most 500 ns
      - 414.0 ns
      - ss, 125 C
-     - 4f68854
+     - f10da6a
      - transistors, preset_settle deck
      - met
    * - ``phase_spacing``: phase spacing error under mismatch
      - at most 2.5 ps
      - no figure (4 of 20 seeds found no 5.0 GHz point), 18.6 ps over the other 16
      - ss, 20 seeds
-     - 4f68854
+     - f10da6a
      - transistors, spacing bench
      - pending, three attempts
    * - ``power``: the IP in lock, 5.0 GHz mode
      - at most 20 mW
      - 2.20 mW
      - tt
-     - 4f68854
+     - f10da6a
      - transistors, loop bench (ten-cycle check)
      - met
    * - ``lock_typical``: lock on transistors
      - locked
      - 1
      - tt
-     - 4f68854
+     - f10da6a
      - transistors and model oscillator, loop bench
      - met
    * - ``lock_every_corner``
      - locked
      - 1 at tt, ss and ff
      - every corner
-     - 4f68854
+     - f10da6a
      - transistors and model oscillator, loop bench
      - met
    * - ``model_agreement``: settling run against the transistor check, 20 ps step
      - at most 20%
-     - 15.72%
+     - 14.32%
      - ss
-     - 4f68854
+     - f10da6a
      - loop bench
      - met
    * - ``bandwidth_low``: least closed-loop bandwidth
      - at least 5 MHz
      - 5.76 MHz
      - ff, 4.0 GHz mode, R and C at 0.8
-     - 4f68854
+     - f10da6a
      - model, model bench
      - met
    * - ``bandwidth_high``: greatest closed-loop bandwidth
      - at most 20 MHz
      - 15.26 MHz
      - ss, 5.0 GHz mode
-     - 4f68854
+     - f10da6a
      - model, model bench
      - met
    * - ``peaking``: jitter-transfer peaking
      - at most 1.5 dB
      - 0.88 dB
      - ff, 4.0 GHz mode
-     - 4f68854
+     - f10da6a
      - model, model bench
      - met
    * - ``random_jitter``: 100 kHz to 100 MHz (stretch 4 ps)
      - at most 5 ps
-     - 10.85 ps (estimate)
+     - 10.83 ps (estimate)
      - tt, 4.0 GHz mode
-     - 4f68854
+     - f10da6a
      - estimate from transistor .noise, ISF and the model's loop shaping
      - pending, three attempts
    * - ``reference_spur`` (stretch)
      - at most -35 dBc
      - -117.4 dBc (estimate)
      - ss, 5.0 GHz mode
-     - 4f68854
+     - f10da6a
      - estimate from the fitted pump
      - met
    * - ``cold_start``: cold start to lock
      - under 8 us
      - 4.76 us
      - ss, 5.0 GHz mode
-     - 4f68854
+     - f10da6a
      - model with the logic, model bench
      - met
    * - ``thermal_ramp_lock``: -40 to 125 to -40 C, 100 us each way
      - locked
      - 1 in every mode
      - every corner, band half a step off
-     - 4f68854
+     - f10da6a
      - model with the logic, model bench
      - met
    * - ``tracking_step``: phase step of one tracker step
      - at most 35 ps
      - 9.4 ps
      - ss, 4.0 GHz mode
-     - 4f68854
+     - f10da6a
      - model with the logic, model bench
      - met
    * - ``logic_bench``, ``logic_cases``
      - 0 failures, at least 10 cases
      - 0 of 17
      - 
-     - 4f68854
+     - f10da6a
      - model with the logic, logic bench
      - met
    * - ``logic_reset``: unknown outputs after reset
      - 0
      - 0
      - 
-     - 4f68854
+     - f10da6a
      - Icarus, reset bench
      - met
    * - ``flow_routing``: routing violations
      - 0
      - 0
      - slow and fast
-     - 4f68854
+     - f10da6a
      - OpenROAD flow, flow bench
      - met
    * - ``flow_setup``: worst setup slack, 5% derate
      - at least 0 ps
      - 1527.45 ps
      - slow
-     - 4f68854
+     - f10da6a
      - OpenROAD flow, flow bench
      - met
    * - ``flow_hold``: worst hold slack, 5% derate
      - at least 0 ps
      - 22.57 ps
      - fast
-     - 4f68854
+     - f10da6a
      - OpenROAD flow, flow bench
      - met
 
@@ -595,7 +602,7 @@ The loop bench uses the specification's two-run form, because 250 ns of the whol
 2 ps step that the kit's models need. A preset search finds band and vctrl for 5.0 GHz on the whole IP with
 the pump off. Ten reference cycles of the whole IP then start in lock with the reference stepped 20 ps late,
 and a settling run of 250 ns keeps the bias, PFD, pump, filter and comparators on transistors around the loop
-model's oscillator and XSPICE dividers, fitted to the preset at that corner. In the sign-off run of 4f68854:
+model's oscillator and XSPICE dividers, fitted to the preset at that corner. In the sign-off run of f10da6a:
 
 .. list-table::
    :header-rows: 1
@@ -609,32 +616,34 @@ model's oscillator and XSPICE dividers, fitted to the preset at that corner. In 
      - Agreement
    * - tt
      - 11, 0.3349 V
-     - 3
-     - -20.59 ps
-     - -2.45 ps
-     - +0.02 ps, 0.04 ps
-     - 7.53%
+     - 2
+     - -20.37 ps
+     - -1.62 ps
+     - +0.25 ps, 0.15 ps
+     - 6.52%
    * - ss
      - 14, 0.3255 V
-     - 4
-     - -19.40 ps
-     - -1.88 ps
-     - -2.22 ps, 0.07 ps
-     - 15.72%
+     - 2
+     - -19.18 ps
+     - -2.79 ps
+     - -0.92 ps, 0.07 ps
+     - 14.32%
    * - ff
      - 6, 0.3328 V
-     - 5
-     - -19.34 ps
-     - -0.74 ps
-     - +0.87 ps, 0.10 ps
-     - 4.07%
+     - 2
+     - -19.56 ps
+     - -1.43 ps
+     - +0.21 ps, 0.05 ps
+     - 4.86%
 
 Every check counted exactly one feedback edge a reference cycle and moved vctrl against the error, and every
 settling run held lock within 5 ps. The whole-IP decks run on the corner's cells with parallel copies of a
-device merged into one device with m, which halved the loop bench's time (24 to 33 CPU-minutes a corner in
-this run, against 48 to 64 in the sign-off run of a0c22ab). Against that run the check's first error
-moved by 0.05 to 0.74 ps and its last by 0.20 to 2.08 ps (the most at ss, from +0.20 to -1.88 ps), with
-the same band and vctrl within 0.1 mV at each corner.
+device merged into one device with m. The preset search starts from each process's preset of an earlier
+sign-off run with a pair of runs side by side, which also gives the gain, so every corner needed two preset
+runs. The check ends just after its tenth counting window, and the settling run steps on a grid that is fine
+only near the reference edges. The bench took 11.1 to 11.9 CPU-minutes a corner in this run, against 23.5 to
+32.1 in the sign-off run of 4f68854. Against that run the settled error moved by up to 1.3 ps and the check's
+last error by up to 0.9 ps, most of it from where the preset lands inside its frequency tolerance (loop notes).
 
 .. image:: plots/lock_transient_tt.png
 .. image:: plots/lock_transient_ss.png
@@ -744,79 +753,136 @@ at ff and -40 C with R and C at 1.2, had a cure that broke the loop bench's tran
 Bench run times
 ---------------
 
-Times of each bench in the sign-off run of 4f68854 on 8 cores with an empty HOME, as CI runs it. A run uses
-one core, except the loop bench, whose check and settling run go side by side, the spacing bench, which runs
-four seeds at a time, the model bench, which runs three workers, and the flow, which runs on four threads.
-CPU is that of the simulators and the script together where the bench prints it. The plain decks print no
-CPU time, so their wall time is given, which bounds it.
+We ran ``.ci/run`` twice on clean clones with an empty HOME, alone on the machine: f10da6a on all 8 cores and
+60c6109 restricted to 2 (``taskset -c 0,1 /usr/bin/time -v bash .ci/run``). The two revisions differ only in
+one sentence of the model notes, and the runs gave the same figure for every row. Both ended ``SIGNOFF OPEN``
+with 37 of 39 rows met and the four planted faults caught.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Rows
+     - Faults
+     - Whole ``.ci/run``
+     - CPU (user and system)
+   * - 8 cores, f10da6a
+     - 16.3 minutes
+     - 6.9 minutes
+     - 23.7 minutes
+     - 144.4 CPU-minutes
+   * - 2 cores, 60c6109
+     - 54.5 minutes
+     - 11.5 minutes
+     - 66.5 minutes
+     - 129.7 CPU-minutes
+
+The install and the unit tests took under a minute of it on this machine, where the packages were already
+installed. Each bench run holds one of signoff's cores, and
+its own workers follow the cores that ``nproc`` gives: the loop bench runs its check and settling run side by
+side, the spacing bench up to four seeds at a time, the model bench up to three workers, and the flow up to four
+threads. A run's CPU grows with the load on the rest of the machine, because the runs share the cache and the
+memory bus, so the same runs cost about 10% more CPU on 8 cores than on 2. CPU is the bench's own figure
+(``cpu_minutes``, the script and its simulators). The plain decks print none, so their wall time is given,
+which bounds it. Wall time is from the start to the end of each run's log.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU minutes a run
-     - CPU minutes in all
+     - CPU minutes a run, 8 cores
+     - CPU minutes a run, 2 cores
+     - Wall minutes a run, 8 and 2 cores
+     - CPU minutes in all, 8 and 2 cores
      - Limit (minutes)
    * - loop
      - 3
-     - 28.2 (tt), 23.5 (ss), 32.1 (ff), wall 28.5, 29.5, 33.0
-     - 83.9
-     - 60
-   * - model
-     - 3
-     - 10.4, 9.8, 10.6
-     - 30.8
-     - 30
-   * - spacing
-     - 1 (ss, 20 seeds)
-     - not printed in this run, four workers over 18.7 minutes of wall time; 28.3 in a hand run of the same
-       bench at f7b2e12, which prints it
-     - 28.3
+     - 11.2 (tt), 11.1 (ss), 11.9 (ff)
+     - 8.9 (tt), 9.6 (ss), 10.2 (ff)
+     - 11.8 to 12.2, 8.1 to 11.4
+     - 34.1, 28.7
      - 30
    * - divider
      - 9 (6 corners and temperatures, 3 at twice the wire load)
-     - 5.3 to 7.3
-     - 55.2
+     - 2.3 to 2.9
+     - 2.1 to 2.7
+     - 2.3 to 4.3, 2.1 to 2.7
+     - 23.9, 20.8
+     - 8
+   * - spacing
+     - 1 (ss, 20 seeds)
+     - 18.1
+     - 15.1
+     - 9.5, 15.3
+     - 18.1, 15.1
+     - 40
+   * - model
+     - 3
+     - 4.9, 4.7, 5.1
+     - 4.1, 3.8, 4.1
+     - 4.5 to 4.9, 2.9 to 3.4
+     - 14.7, 12.0
      - 20
    * - ring
      - 6
-     - 3.9 to 4.7
-     - 25.3
-     - 12
+     - 1.7 to 2.3
+     - 1.3 to 1.7
+     - 1.7 to 2.3, 1.3 to 1.7
+     - 11.8, 9.4
+     - 5
    * - flow
      - 1
-     - 15.8 (14.5 minutes of wall time)
-     - 15.8
-     - 20
+     - 7.3
+     - 7.2
+     - 8.9, 7.9
+     - 7.3, 7.2
+     - 25
    * - pump
      - 3
-     - 2.8 to 3.0
-     - 8.7
-     - 9
-   * - ring_start, ring_powerdown, bias_settle, preset_settle, pfd_reset (decks)
+     - 1.5
+     - 1.5 to 1.8
+     - 1.5, 1.5 to 1.8
+     - 4.6, 5.0
+     - 5
+   * - ring_start, ring_powerdown, bias_settle, preset_settle, pfd_reset, div2_fast (decks)
      - 6 each
-     - wall 1.4, 0.1, 0.6, 0.3, 0.1
-     - at most 14.7
+     - not printed
+     - not printed
+     - 8 cores: at most 0.54, 0.06, 0.25, 0.17, 0.05, 0.24; 2 cores: at most 0.51, 0.07, 0.30, 0.21,
+       0.04, 0.30
+     - at most 7.3, 7.6
      - 5
    * - logic
      - 1
-     - 1.0
-     - 1.0
+     - 0.6
+     - 0.5
+     - 0.8, 0.7
+     - 0.6, 0.5
      - 5
    * - reset
      - 1
      - under 0.1
      - under 0.1
+     - under 0.1
+     - under 0.1
      - 2
 
-The rows took 41.6 minutes of wall time and the four planted faults 14.2 more (divider at six points 27.3
-CPU-minutes, model at three corners 30.3, flow 14.7, logic 1.0), so the whole sign-off took 55.8 minutes,
-within the plan's 60. Its CPU time is about 264 CPU-minutes for the rows (with the decks at their bound)
-and 73 for the faults, against the plan's 240 for the whole. The divider (about 6 a point against the
-plan's 5), the model bench (about 10 a corner against 6), the loop (28 a corner against 40, but three
-corners) and the flow with its fault (30, which the plan did not hold) are where the time goes. This is
-listed in ``signoff/pending``.
+The faults each rerun the row they must fail, at every corner and temperature point of that row. DIV2 clocked
+in phase fails the ``div2_fast`` deck at six points (1.7 and 3.5 minutes of deck wall time in all, on 8 and 2
+cores), the doubled pump mirror fails ``bandwidth_high`` through the model bench at three corners (12.8 and 13.6
+CPU-minutes), the reversed tracker the logic bench (0.5 and 0.6) and the flow without hold repair
+``flow_hold`` (6.8 and 7.1). Each limit is about two to three times the bench's longest wall time in the
+2-core run, and was set after it, so the limits of the ring, divider, model and pump benches in this revision
+differ from those of 60c6109 (5, 8, 20 and 5 minutes against 10, 10, 15 and 6). No run came near either.
+
+Against the whole run of bc3d807 (42.7 minutes and 254.5 CPU-minutes on 8 cores, and 201 minutes and 391
+CPU-minutes on 2 cores, where it did not finish within CI's 120 minutes), the time was cut in four places. The DIV2 fault moved from the divider
+bench (26 CPU-minutes) to the short ``div2_fast`` deck. The divider's scans end 10% past the rows' limits, and
+one stepped run of the chain serves the check at 3.9 GHz and every low rate. The loop bench starts its preset
+search from each process's preset of an earlier run and cuts its settling run's time points by a grid that is
+fine only near the reference edges. Every bench's workers follow the cores given, so that no bench runs more
+workers than a 2-core machine has. The block notes give each bench's changes and any figure that moved.
 
 Limits of this revision
 -----------------------
@@ -834,6 +900,7 @@ Limits of this revision
   drift of the top bands.
 - At 0.3 fF a net the PFD reset pulse and the static offset miss their project limits, and four crossings
   of the specification's ranges miss a block row (see Margins at twice the wire load).
-- A whole sign-off takes about 340 CPU-minutes, more than the plan's 240, although its wall time of 56
-  minutes on 8 cores is within the plan's 60 (see Bench run times).
+- A whole ``.ci/run`` takes 23.7 minutes on 8 cores and 66.5 minutes on 2, within the plan's 30 and 110, and
+  129.7 CPU-minutes on 2 cores against the plan's 200. On 8 cores the same runs cost 144.4 CPU-minutes,
+  more than on 2 cores, where the plan expected about a third less (see Bench run times).
 

@@ -83,9 +83,9 @@ listed in ``signoff/pending``).
      - serious
      - One stepped transient for the ring, a DC sweep for the trim, bisection for the divider edges, block rows
        at -40 and 125 C only, budget 240 CPU-minutes.
-     - CPU time of every bench from one whole sign-off run, in the datasheet. Pending: the sign-off run of
-       4f68854 took 55.8 minutes on 8 cores, within the 60 planned, but about 340 CPU-minutes with its
-       faults, against 240.
+     - CPU time of every bench from one whole sign-off run, in the datasheet. Met under the budget that RV-21
+       set: the whole ``.ci/run`` of 60c6109 on 2 cores took 66.5 minutes and 129.7 CPU-minutes, and that of
+       f10da6a on 8 cores 23.7 minutes and 144.4 CPU-minutes.
    * - DR-10
      - Phase spacing with 0.7 ps sigma and 0.5 ps systematic fails 29% of seed sets, and a single-instance
        buffer input has an 11 mV trip offset.
@@ -208,9 +208,8 @@ the runs that cover them:
      - serious
      - The model is characterised by short block decks, and each bench's time limit follows its measured time.
      - CPU time of every bench from one whole sign-off run, in the datasheet. The ring, divider and loop
-       benches now run on cells with parallel devices merged, the loop bench in 24 to 33 CPU-minutes a
-       corner. The sign-off run of 4f68854 took 41.6 minutes for its rows and 55.8 with its faults, but about
-       340 CPU-minutes with its faults against the plan's 240; listed in ``signoff/pending``.
+       benches run on cells with parallel devices merged, and the loop bench takes 8.9 to 11.9 CPU-minutes a
+       corner. Met with RV-21 (whole runs of f10da6a on 8 cores and 60c6109 on 2).
    * - RV-8
      - A cycle slip moves the running edge difference by one, not two, and a loop 0.3% off shows no change
        inside a 256-cycle lock count, so locked can assert between slips.
@@ -315,3 +314,14 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
      - Each fit carries a digest of its sources and the bench fails on a stale fit, the missing checks are added,
        and an error exits non-zero.
      - Logic bench. Later: listed as ``logic_fit_digest``.
+   * - RV-21
+     - A whole ``.ci/run`` of bc3d807 took 42.7 minutes and 254.5 CPU-minutes on 8 cores, and on 2 cores was
+       still in its rows at CI's limit of 120 minutes (201 minutes and 391 CPU-minutes in all).
+     - serious
+     - Faults aimed at the shortest bench that shows them (DIV2 at 5.5 GHz in the ``div2_fast`` deck), the
+       divider's scans ended 10% past the rows' limits, the loop bench's search started from each process's
+       last preset, workers that follow the cores given, and each bench's limit set from its 2-core time.
+     - A whole ``.ci/run`` restricted to 2 cores with its wall and CPU time. Met: 66.5 minutes and 129.7
+       CPU-minutes on 2 cores (run of 60c6109) against 110 and about 200, and 23.7 minutes and 144.4
+       CPU-minutes on 8 cores (sign-off run of f10da6a), both ``SIGNOFF OPEN`` with the same figures. Bench by
+       bench in the datasheet.

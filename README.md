@@ -37,53 +37,56 @@ runs are `signoff run signoff/kobring.toml` on a clean clone with an empty HOME,
 figures come from transistor-level schematic runs with estimated wire loads (0.15 fF a net), model figures
 from the loop model fitted to transistor decks of the blocks at the same corner. Random jitter and the spur
 are estimates from simulated sensitivities and device noise. This revision is not signed off: the sign-off
-run of 4f68854 ended `SIGNOFF OPEN`, with 36 of 38 rows met and all four planted faults caught, in 55.8
-minutes on 8 cores. The two open rows, `phase_spacing` and `random_jitter`, and the parts not built are
-listed, with their reasons and three recorded attempts for each open row, in `signoff/pending`.
+run of f10da6a ended `SIGNOFF OPEN`, with 37 of 39 rows met and all four planted faults caught, in 23.7
+minutes of `.ci/run` on 8 cores, and a run of 60c6109 (the same circuits and benches) restricted to 2 cores
+ended the same way with the same figures in 66.5 minutes and 129.7 CPU-minutes (datasheet, Bench run
+times). The two open rows, `phase_spacing` and `random_jitter`, and the parts not built are listed, with
+their reasons and three recorded attempts for each open row, in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Run | Source | Status |
 |---|---|---|---|---|---|---|
-| `ring_low_end`: band 0 at the low window edge | at most 3.9 GHz | 3.685 GHz | ff, -40 C | 4f68854 | transistors, ring bench | met |
-| `ring_high_end`: band 15 at the high window edge | at least 5.0 GHz | 5.975 GHz | ss, 125 C | 4f68854 | transistors, ring bench | met |
-| `ring_band_overlap`: least overlap of adjacent bands | at least 33.4% | 48.37% | ss, 125 C | 4f68854 | transistors, ring bench | met |
-| `trim_step`: largest trim step | at most 0.05% | 0.0306% | ss, -40 C | 4f68854 | transistors, ring bench | met |
-| `ring_start` (project): ring running after pd falls | at most 500 ns | 0.186 ns | ss, 125 C | 4f68854 | transistors, ring_start deck | met |
-| `divider_low_edge`: divides by two from | at most 3.5 GHz | below 2.0 GHz (scan end) | every corner, -40 and 125 C | 4f68854 | transistors, divider bench | met |
-| `divider_high_edge`: divides by two up to | at least 5.5 GHz | above 10.0 GHz (scan end) | every corner, -40 and 125 C | 4f68854 | transistors, divider bench | met |
-| `divider_swing`: DIV2 swing into its load | at least 150 mV | 379.0 mV | ss, 125 C | 4f68854 | transistors, divider bench | met |
-| `divider_no_false_count`: chain rate below 3.5 GHz over its rate at 3.9 GHz | at most 0.98 | 0.8974 | ff, 125 C | 4f68854 | transistors, divider bench | met |
-| `divider_*_wires` (project): the four divider rows at 0.3 fF a net, 125 C | as above | 2.0 to 10.0 GHz, 378.2 mV, 0.8974 | every corner | 4f68854 | transistors, divider bench | met |
-| `static_offset` (project): PFD and pump static phase offset | +-2.5 ps | +1.74 ps | ff | 4f68854 | transistors, pump bench | met |
-| `pump_icp_r` (project): Icp R over vdd, from tt 25 C | +-7% | -3.62% | ss | 4f68854 | transistors, pump bench | met |
-| `pump_mismatch` (project): up and down mismatch over the window | at most 3% | 2.14% | ss | 4f68854 | transistors, pump bench | met |
-| `pfd_reset_low`, `pfd_reset_high` (project): PFD reset pulse | 25 to 40 ps | 25.90 and 39.04 ps | ff -40 C and ss 125 C | 4f68854 | transistors, pfd_reset deck | met |
-| `bias_settle` (project): bias settled after pd falls | at most 500 ns | 33.9 ns | ss, 125 C | 4f68854 | transistors, bias_settle deck | met |
-| `preset_settle` (project): vctrl preset from 0 V | at most 500 ns | 414.0 ns | ss, 125 C | 4f68854 | transistors, preset_settle deck | met |
-| `phase_spacing`: phase spacing error under mismatch | at most 2.5 ps | no figure (4 of 20 seeds found no 5.0 GHz point), 18.6 ps over the other 16 | ss, 20 seeds | 4f68854 | transistors, spacing bench | pending, three attempts |
-| `power`: the IP in lock, 5.0 GHz mode | at most 20 mW | 2.20 mW | tt | 4f68854 | transistors, loop bench (ten-cycle check) | met |
-| `lock_typical`: lock on transistors | locked | 1 | tt | 4f68854 | transistors and model oscillator, loop bench | met |
-| `lock_every_corner` | locked | 1 at tt, ss and ff | every corner | 4f68854 | transistors and model oscillator, loop bench | met |
-| `model_agreement`: settling run against the transistor check, 20 ps step | at most 20% | 15.72% | ss | 4f68854 | loop bench | met |
-| `bandwidth_low`: least closed-loop bandwidth | at least 5 MHz | 5.76 MHz | ff, 4.0 GHz mode, R and C at 0.8 | 4f68854 | model, model bench | met |
-| `bandwidth_high`: greatest closed-loop bandwidth | at most 20 MHz | 15.26 MHz | ss, 5.0 GHz mode | 4f68854 | model, model bench | met |
-| `peaking`: jitter-transfer peaking | at most 1.5 dB | 0.88 dB | ff, 4.0 GHz mode | 4f68854 | model, model bench | met |
-| `random_jitter`: 100 kHz to 100 MHz (stretch 4 ps) | at most 5 ps | 10.85 ps (estimate) | tt, 4.0 GHz mode | 4f68854 | estimate from transistor .noise, ISF and the model's loop shaping | pending, three attempts |
-| `reference_spur` (stretch) | at most -35 dBc | -117.4 dBc (estimate) | ss, 5.0 GHz mode | 4f68854 | estimate from the fitted pump | met |
-| `cold_start`: cold start to lock | under 8 us | 4.76 us | ss, 5.0 GHz mode | 4f68854 | model with the logic, model bench | met |
-| `thermal_ramp_lock`: -40 to 125 to -40 C, 100 us each way | locked | 1 in every mode | every corner, band half a step off | 4f68854 | model with the logic, model bench | met |
-| `tracking_step`: phase step of one tracker step | at most 35 ps | 9.4 ps | ss, 4.0 GHz mode | 4f68854 | model with the logic, model bench | met |
-| `logic_bench`, `logic_cases` | 0 failures, at least 10 cases | 0 of 17 |  | 4f68854 | model with the logic, logic bench | met |
-| `logic_reset`: unknown outputs after reset | 0 | 0 |  | 4f68854 | Icarus, reset bench | met |
-| `flow_routing`: routing violations | 0 | 0 | slow and fast | 4f68854 | OpenROAD flow, flow bench | met |
-| `flow_setup`: worst setup slack, 5% derate | at least 0 ps | 1527.45 ps | slow | 4f68854 | OpenROAD flow, flow bench | met |
-| `flow_hold`: worst hold slack, 5% derate | at least 0 ps | 22.57 ps | fast | 4f68854 | OpenROAD flow, flow bench | met |
+| `ring_low_end`: band 0 at the low window edge | at most 3.9 GHz | 3.694 GHz | ff, -40 C | f10da6a | transistors, ring bench | met |
+| `ring_high_end`: band 15 at the high window edge | at least 5.0 GHz | 5.975 GHz | ss, 125 C | f10da6a | transistors, ring bench | met |
+| `ring_band_overlap`: least overlap of adjacent bands | at least 33.4% | 48.57% | ss, 125 C | f10da6a | transistors, ring bench | met |
+| `trim_step`: largest trim step | at most 0.05% | 0.0308% | ss, -40 C | f10da6a | transistors, ring bench | met |
+| `ring_start` (project): ring running after pd falls | at most 500 ns | 0.186 ns | ss, 125 C | f10da6a | transistors, ring_start deck | met |
+| `divider_low_edge`: divides by two from | at most 3.5 GHz | below 3.15 GHz (scan end, 10% past the limit) | every corner, -40 and 125 C | f10da6a | transistors, divider bench | met |
+| `divider_high_edge`: divides by two up to | at least 5.5 GHz | above 6.05 GHz (scan end, 10% past the limit) | every corner, -40 and 125 C | f10da6a | transistors, divider bench | met |
+| `divider_swing`: DIV2 swing into its load | at least 150 mV | 379.0 mV | ss, 125 C | f10da6a | transistors, divider bench | met |
+| `divider_no_false_count`: chain rate below 3.5 GHz over its rate at 3.9 GHz | at most 0.98 | 0.8952 | ff, -40 C | f10da6a | transistors, divider bench | met |
+| `divider_*_wires` (project): the four divider rows at 0.3 fF a net, 125 C | as above | 3.15 to 6.05 GHz (scan ends), 378.2 mV, 0.8951 | every corner | f10da6a | transistors, divider bench | met |
+| `static_offset` (project): PFD and pump static phase offset | +-2.5 ps | +1.74 ps | ff | f10da6a | transistors, pump bench | met |
+| `pump_icp_r` (project): Icp R over vdd, from tt 25 C | +-7% | -3.62% | ss | f10da6a | transistors, pump bench | met |
+| `pump_mismatch` (project): up and down mismatch over the window | at most 3% | 2.14% | ss | f10da6a | transistors, pump bench | met |
+| `pfd_reset_low`, `pfd_reset_high` (project): PFD reset pulse | 25 to 40 ps | 25.90 and 39.04 ps | ff -40 C and ss 125 C | f10da6a | transistors, pfd_reset deck | met |
+| `div2_fast` (project): DIV2 at 5.5 GHz with its load divides by two | 1 | 1 | every corner, -40 and 125 C | f10da6a | transistors, div2_fast deck | met |
+| `bias_settle` (project): bias settled after pd falls | at most 500 ns | 33.9 ns | ss, 125 C | f10da6a | transistors, bias_settle deck | met |
+| `preset_settle` (project): vctrl preset from 0 V | at most 500 ns | 414.0 ns | ss, 125 C | f10da6a | transistors, preset_settle deck | met |
+| `phase_spacing`: phase spacing error under mismatch | at most 2.5 ps | no figure (4 of 20 seeds found no 5.0 GHz point), 18.6 ps over the other 16 | ss, 20 seeds | f10da6a | transistors, spacing bench | pending, three attempts |
+| `power`: the IP in lock, 5.0 GHz mode | at most 20 mW | 2.20 mW | tt | f10da6a | transistors, loop bench (ten-cycle check) | met |
+| `lock_typical`: lock on transistors | locked | 1 | tt | f10da6a | transistors and model oscillator, loop bench | met |
+| `lock_every_corner` | locked | 1 at tt, ss and ff | every corner | f10da6a | transistors and model oscillator, loop bench | met |
+| `model_agreement`: settling run against the transistor check, 20 ps step | at most 20% | 14.32% | ss | f10da6a | loop bench | met |
+| `bandwidth_low`: least closed-loop bandwidth | at least 5 MHz | 5.76 MHz | ff, 4.0 GHz mode, R and C at 0.8 | f10da6a | model, model bench | met |
+| `bandwidth_high`: greatest closed-loop bandwidth | at most 20 MHz | 15.26 MHz | ss, 5.0 GHz mode | f10da6a | model, model bench | met |
+| `peaking`: jitter-transfer peaking | at most 1.5 dB | 0.88 dB | ff, 4.0 GHz mode | f10da6a | model, model bench | met |
+| `random_jitter`: 100 kHz to 100 MHz (stretch 4 ps) | at most 5 ps | 10.83 ps (estimate) | tt, 4.0 GHz mode | f10da6a | estimate from transistor .noise, ISF and the model's loop shaping | pending, three attempts |
+| `reference_spur` (stretch) | at most -35 dBc | -117.4 dBc (estimate) | ss, 5.0 GHz mode | f10da6a | estimate from the fitted pump | met |
+| `cold_start`: cold start to lock | under 8 us | 4.76 us | ss, 5.0 GHz mode | f10da6a | model with the logic, model bench | met |
+| `thermal_ramp_lock`: -40 to 125 to -40 C, 100 us each way | locked | 1 in every mode | every corner, band half a step off | f10da6a | model with the logic, model bench | met |
+| `tracking_step`: phase step of one tracker step | at most 35 ps | 9.4 ps | ss, 4.0 GHz mode | f10da6a | model with the logic, model bench | met |
+| `logic_bench`, `logic_cases` | 0 failures, at least 10 cases | 0 of 17 |  | f10da6a | model with the logic, logic bench | met |
+| `logic_reset`: unknown outputs after reset | 0 | 0 |  | f10da6a | Icarus, reset bench | met |
+| `flow_routing`: routing violations | 0 | 0 | slow and fast | f10da6a | OpenROAD flow, flow bench | met |
+| `flow_setup`: worst setup slack, 5% derate | at least 0 ps | 1527.45 ps | slow | f10da6a | OpenROAD flow, flow bench | met |
+| `flow_hold`: worst hold slack, 5% derate | at least 0 ps | 22.57 ps | fast | f10da6a | OpenROAD flow, flow bench | met |
 
-Four planted faults go with the rows they test, each a patch that the sign-off applies to a copy:
-both DIV2 latches clocked in phase (`tests/faults/div2_in_phase.patch`) must fail `div2_fast`, a short deck that
-clocks DIV2 at 5.5 GHz with its real load, the
-pump's unit mirror doubled (`tests/faults/pump_mirror_doubled.patch`) `bandwidth_high` through the fitted
-model, the drift tracker's sign reversed (`tests/faults/tracker_sign.patch`) the logic bench, and timing
-repair switched off in the logic's flow (`tests/faults/flow_hold_repair_off.patch`) `flow_hold`. In the sign-off run of 4f68854 all four were caught.
+Four planted faults go with the rows they test, each a patch that the sign-off applies to a copy: both DIV2
+latches clocked in phase (`tests/faults/div2_in_phase.patch`) must fail `div2_fast`, a short deck that clocks
+DIV2 at 5.5 GHz with its real load, the pump's unit mirror doubled (`tests/faults/pump_mirror_doubled.patch`)
+`bandwidth_high` through the fitted model, the drift tracker's sign reversed (`tests/faults/tracker_sign.patch`)
+the logic bench, and timing repair switched off in the logic's flow (`tests/faults/flow_hold_repair_off.patch`)
+`flow_hold`. In the sign-off run of f10da6a all four were caught.
 
 Setting up and running
 ----------------------

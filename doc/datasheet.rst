@@ -650,7 +650,7 @@ last error by up to 0.9 ps, most of it from where the preset lands inside its fr
 .. image:: plots/lock_transient_ff.png
 
 Lock transients at tt, ss and ff, 5.0 GHz mode, 20 ps reference step (loop bench of the sign-off run of
-4f68854, transistors with the model's oscillator in the settling run).
+f10da6a, transistors with the model's oscillator in the settling run).
 
 Tuning, temperature and noise
 -----------------------------
@@ -660,7 +660,7 @@ Tuning, temperature and noise
 .. image:: plots/tuning_curves_ff.png
 
 Ring tuning at each corner at -40 and 125 C, bands 0 to 15 at trim 512 (ring bench of the sign-off run of
-4f68854, transistors). The dotted lines are the ring's targets at the window's edges.
+f10da6a, transistors). The dotted lines are the ring's targets at the window's edges.
 
 .. image:: plots/thermal_ramp_tt.png
 

@@ -64,8 +64,9 @@ ring_start         at most 500 ns    0.153 met   0.142 met   0.146 met   0.154 m
 Divider
 ~~~~~~~
 
-Frequencies are in GHz and swing in mV. The edge search scans from 2.0 to 10.0 GHz, so those two figures
-mean that the divider divided over the whole scan. At C and 125 C the bench stopped with an error, after
+Frequencies are in GHz and swing in mV. The edge search of these runs scanned from 2.0 to 10.0 GHz, so
+those two figures mean that the divider divided over the whole scan. The bench now scans from 3.15 to 6.05
+GHz, 10% past the rows' limits. At C and 125 C the bench stopped with an error, after
 it had reported 0 mV of swing at 3.5, 4.5 and 5.5 GHz.
 
 ======================  ================  ==========  ==========  ==========  ============  ==========  ==========

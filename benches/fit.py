@@ -115,28 +115,9 @@ def charge_run(folder, vdd, temp, skew):
     return charge, float(np.mean(pump.overlap_widths(time, up, down, vdd / 2)[1:]))
 
 
-def window_deck(vdd, temp):
-    """The pump bench's window deck at one temperature on WINDOW_RAMP."""
-    ramp = " ".join(f"{time:g} {share * vdd:.5g}" for time, share in WINDOW_RAMP)
-    return f"""
-vsupply vdd 0 {vdd}
-vpd pd 0 0
-xbias pd nbias pbias icpref vdd 0 kobring_bias
-vramp vramp 0 pwl({ramp})
-xwcomp vramp nbias vmid winhi winlo vdd 0 kobring_wcomp
-cwinhi winhi 0 1f
-cwinlo winlo 0 1f
-{pump.WINDOW_OPTIONS}
-.control
-option temp={temp}
-tran 0.2n {WINDOW_RAMP[-1][0]:g} 0 {pump.WINDOW_STEP:g}
-wrdata window_{temp}.txt v(vramp) v(winhi) v(winlo)
-.endc
-"""
-
-
 def window_run(folder, vdd, temp):
-    ngspice.run("pump_window", window_deck(vdd, temp), folder=folder, minutes=10)
+    ngspice.run("pump_window", pump.window_deck(vdd, (temp,), WINDOW_RAMP, WINDOW_RAMP[-1][0]), folder=folder,
+                minutes=10)
     time, (vin, high, low) = ngspice.read_table(folder / f"window_{temp}.txt", 3)
     high_set, high_clear = pump.trip_points(time, vin, high, vdd / 2)
     low_set, low_clear = pump.trip_points(time, vin, low, vdd / 2)

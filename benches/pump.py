@@ -254,21 +254,24 @@ xcpdn 0 high high 0 high 0 high 0 0 cp_en vctrldn refdn vdd 0 kobring_cp
 """
 
 
-def window_ramp(vdd):
-    """vctrl over the whole supply and back, slow across both trip regions."""
-    points = [(0, 0), (20e-9, 0), (30e-9, 0.28), (80e-9, 0.42), (90e-9, 0.58), (140e-9, 0.72), (150e-9, 1),
-              (160e-9, 1), (170e-9, 0.72), (220e-9, 0.58), (230e-9, 0.42), (280e-9, 0.28), (290e-9, 0)]
+# vctrl over the whole supply and back as (time, share of vdd), slow across both trip regions
+WINDOW_RAMP = ((0, 0), (20e-9, 0), (30e-9, 0.28), (80e-9, 0.42), (90e-9, 0.58), (140e-9, 0.72), (150e-9, 1),
+               (160e-9, 1), (170e-9, 0.72), (220e-9, 0.58), (230e-9, 0.42), (280e-9, 0.28), (290e-9, 0))
+
+
+def window_ramp(vdd, points=WINDOW_RAMP):
     return " ".join(f"{time:g} {share * vdd:.5g}" for time, share in points)
 
 
-def window_deck(vdd, temps=TEMPS):
-    run = (f"tran 0.2n {WINDOW_STOP:g} 0 {WINDOW_STEP:g}\n"
+def window_deck(vdd, temps=TEMPS, points=WINDOW_RAMP, stop=WINDOW_STOP):
+    """The window comparators on a vctrl ramp of (time, share of vdd) points, run to stop at each temperature."""
+    run = (f"tran 0.2n {stop:g} 0 {WINDOW_STEP:g}\n"
            "wrdata window_{temp}.txt v(vramp) v(winhi) v(winlo)")
     return f"""
 vsupply vdd 0 {vdd}
 vpd pd 0 0
 xbias pd nbias pbias icpref vdd 0 kobring_bias
-vramp vramp 0 pwl({window_ramp(vdd)})
+vramp vramp 0 pwl({window_ramp(vdd, points)})
 xwcomp vramp nbias vmid winhi winlo vdd 0 kobring_wcomp
 cwinhi winhi 0 1f
 cwinlo winlo 0 1f

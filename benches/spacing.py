@@ -561,6 +561,7 @@ def main():
     print(f"vctrl_min_v = {min(controls):.4g}")
     print(f"vctrl_max_v = {max(controls):.4g}")
 
+
 if __name__ == "__main__":
     try:
         main()

@@ -415,3 +415,22 @@ Phase spacing under mismatch (open)
    common mode after the pd pulse, also with the pulse held to 0.3 ns, and two seeds ran at 0.78 to 0.80
    of nominal, which points at the single-instance sources. The ring is unchanged (ring notes, Phase
    spacing attempts).
+
+Loop settling run stalled at its 5 ps step
+   In the loop bench at a43963c (tt, two cores) the settling run stalled at 79.6 ns with "timestep too
+   small" at its 5 ps step, and the whole 250 ns was run again at 2 ps, about 130,000 points and 5
+   CPU-minutes. The PFD and pump switch within a few picoseconds of each reference edge, and a fixed 5 ps
+   step spans those edges. The run now places breakpoints every 4 ps around each reference edge and lets the
+   step grow to 50 ps between them (trap), with a plain 2 ps run only after a stall. It took about 33,000
+   points and 2 CPU-minutes, and the settled error moved by 0.15 ps at ss (loop notes).
+
+Preset of the behavioural loop stalled
+   ``benches/loop.py --model`` (cfb7a0e) stopped in its preset search: the behavioural deck stalled at 4 and
+   3 ps at band 11 and 0.3896 V, on ph0 and vlane, while a point 7 uV away ran at 4 ps. The preset runs now
+   fall back to a third step of 1 ps. ``make model-loop`` has not been run to the end since.
+
+Unit tests of a hand run lost their folders
+   The first hand run of ``.ci/run`` on a clean clone at 5940b11 failed 19 unit tests with missing working
+   folders. A second pytest session, started by hand alongside, removed the older session's temporary
+   folders, which pytest keeps only for its last three sessions. The run was repeated alone and passed;
+   CI runs one session, so nothing was changed.

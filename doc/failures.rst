@@ -434,3 +434,12 @@ Unit tests of a hand run lost their folders
    folders. A second pytest session, started by hand alongside, removed the older session's temporary
    folders, which pytest keeps only for its last three sessions. The run was repeated alone and passed;
    CI runs one session, so nothing was changed.
+
+Merged cells read part written
+   CI's run of 768ea8f failed its faults: in the pump-mirror fault's copy, the fit bench's loaded band deck at
+   tt stopped with an ngspice Error, so bandwidth_high gave no value. Every run of the bench wrote the merged
+   cells file in place, and the fit bench runs three decks at once on threads, so one ngspice could read the
+   file while another thread had truncated it. The file is now left alone when it already holds the same
+   text, and is otherwise written beside itself and renamed over the old one (``kobring.ngspice.shared_file``);
+   a unit test reads the file while another thread rewrites it, and the old in-place write failed that test.
+   The Error line itself was not seen here, since the CI machine's log is not kept.

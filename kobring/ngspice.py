@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -22,6 +23,25 @@ KIT_EXTRA = ("BUFx2_ASAP7_75t_R",)  # used by the benches themselves
 
 class SimulationError(RuntimeError):
     pass
+
+
+def shared_file(path, text):
+    """Write a file that runs on other threads may be reading: left alone when it already holds text, else
+    written beside it and renamed over it, so that no reader sees it part written.
+
+    The fit bench's threads each wrote the merged cells in place, and one ngspice read the file while another
+    thread had it truncated (faults run of 768ea8f on the CI machine: bands.sp stopped with Error).
+    """
+    path = Path(path)
+    try:
+        if path.read_text() == text:
+            return path
+    except FileNotFoundError:
+        pass
+    spare = path.with_name(f".{path.name}.{os.getpid()}.{threading.get_ident()}")
+    spare.write_text(text)
+    os.replace(spare, path)
+    return path
 
 
 def kit_cells(names):
@@ -50,16 +70,16 @@ def environment():
         temp = os.environ.get("SIGNOFF_TEMP", "25")
         vdd = os.environ.get("SIGNOFF_VDD", "0.7")
         header = folder / "header.spice"
-        header.write_text(f".include {pdk}/asap7/models/ngspice/7nm_{process}.pm\n.temp {temp}\n.param vdd={vdd}\n"
-                          f".param rscale={os.environ.get('SIGNOFF_RSCALE', 1)} cscale={os.environ.get('SIGNOFF_CSCALE', 1)}"
-                          f" cwire={os.environ.get('SIGNOFF_CWIRE', '0.15e-15')}\n")
+        shared_file(header, f".include {pdk}/asap7/models/ngspice/7nm_{process}.pm\n.temp {temp}\n.param vdd={vdd}\n"
+                    f".param rscale={os.environ.get('SIGNOFF_RSCALE', 1)} cscale={os.environ.get('SIGNOFF_CSCALE', 1)}"
+                    f" cwire={os.environ.get('SIGNOFF_CWIRE', '0.15e-15')}\n")
     if not netlist:
         netlist = folder / "cells.spice"
         own = [path for path in sorted((ROOT / "spice").glob("kobring_*.sp")) if path.stem != "kobring_top"]
         used = set(re.findall(r"(?im)^x\S*\s.*\s(\w+_ASAP7_75t_R)\s*$", "\n".join(path.read_text() for path in own)))
-        netlist.write_text("".join(f".include {path}\n" for path in own) + kit_cells(sorted(used | set(KIT_EXTRA))))
+        shared_file(netlist, "".join(f".include {path}\n" for path in own) + kit_cells(sorted(used | set(KIT_EXTRA))))
     if not os.environ.get("SPICE_USERINIT_DIR"):
-        (folder / ".spiceinit").write_text(f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
+        shared_file(folder / ".spiceinit", f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
                                            f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
     return folder, Path(header), Path(netlist)
 
@@ -223,7 +243,5 @@ def merged_cells(name="cells_merged.spice"):
     """The corner's cells with parallel devices merged (merge_parallel), written to the run folder.
     The file's first line says what it was made from."""
     folder, _, netlist = environment()
-    path = folder / name
-    path.write_text(f"* {netlist} with parallel devices merged by kobring.ngspice.merge_parallel\n"
-                    + merge_parallel(inlined(netlist)))
-    return path
+    return shared_file(folder / name, f"* {netlist} with parallel devices merged by kobring.ngspice.merge_parallel\n"
+                       + merge_parallel(inlined(netlist)))

@@ -1,4 +1,5 @@
 import subprocess
+import threading
 import sys
 
 import numpy as np
@@ -165,3 +166,33 @@ def test_merged_cells_written_from_the_corner_netlist(pair_cells):
     (pair_cells / "cells.spice").unlink()
     with pytest.raises(ngspice.SimulationError):
         ngspice.merged_cells()
+
+
+def test_shared_file_keeps_same_text_and_replaces_other_text(tmp_path):
+    path = tmp_path / "cells_merged.spice"
+    ngspice.shared_file(path, "first\n")
+    inode = path.stat().st_ino
+    ngspice.shared_file(path, "first\n")
+    assert path.stat().st_ino == inode
+    ngspice.shared_file(path, "second\n")
+    assert path.read_text() == "second\n"
+    assert path.stat().st_ino != inode
+    assert [item.name for item in tmp_path.iterdir()] == ["cells_merged.spice"]
+
+
+def test_shared_file_is_never_read_part_written(tmp_path):
+    path = tmp_path / "cells.spice"
+    texts = ["a" * 200000 + "\n", "b" * 300000 + "\n"]
+    ngspice.shared_file(path, texts[0])
+    seen = set()
+
+    def writer():
+        for index in range(40):
+            ngspice.shared_file(path, texts[index % 2])
+
+    thread = threading.Thread(target=writer)
+    thread.start()
+    while thread.is_alive():
+        seen.add(path.read_text())
+    thread.join()
+    assert seen <= set(texts)

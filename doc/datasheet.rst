@@ -753,10 +753,13 @@ at ff and -40 C with R and C at 1.2, had a cure that broke the loop bench's tran
 Bench run times
 ---------------
 
-We ran ``.ci/run`` twice on clean clones with an empty HOME, alone on the machine: f10da6a on all 8 cores and
-60c6109 restricted to 2 (``taskset -c 0,1 /usr/bin/time -v bash .ci/run``). The two revisions differ only in
-one sentence of the model notes, and the runs gave the same figure for every row. Both ended ``SIGNOFF OPEN``
-with 37 of 39 rows met and the four planted faults caught.
+We ran ``.ci/run`` of eb158b3, whose circuits, benches and tests are those of this revision (the commits
+after it change documents only), twice on clean clones with an empty HOME, alone on the machine: on all 8
+cores and restricted to 2 (``taskset -c 0,1 /usr/bin/time -v bash .ci/run``). The two runs gave the same
+figure for every row, and the same figures as the sign-off run of f10da6a, whose figures the tables above
+give. Both ended ``SIGNOFF OPEN`` with 37 of 39 rows met and the four planted faults caught.
+Before eb158b3 we ran f10da6a on 8 cores and 60c6109 (the same benches) on 2; those runs are in the first
+table too.
 
 .. list-table::
    :header-rows: 1
@@ -766,6 +769,16 @@ with 37 of 39 rows met and the four planted faults caught.
      - Faults
      - Whole ``.ci/run``
      - CPU (user and system)
+   * - 8 cores, eb158b3
+     - 12.5 minutes
+     - 6.3 minutes
+     - 19.1 minutes
+     - 110.4 CPU-minutes
+   * - 2 cores, eb158b3
+     - 48.9 minutes
+     - 10.7 minutes
+     - 60.1 minutes
+     - 116.2 CPU-minutes
    * - 8 cores, f10da6a
      - 16.3 minutes
      - 6.9 minutes
@@ -777,14 +790,16 @@ with 37 of 39 rows met and the four planted faults caught.
      - 66.5 minutes
      - 129.7 CPU-minutes
 
-The install and the unit tests took under a minute of it on this machine, where the packages were already
-installed. Each bench run holds one of signoff's cores, and
-its own workers follow the cores that ``nproc`` gives: the loop bench runs its check and settling run side by
-side, the spacing bench up to four seeds at a time, the model bench up to three workers, and the flow up to four
-threads. A run's CPU grows with the load on the rest of the machine, because the runs share the cache and the
-memory bus, so the same runs cost about 10% more CPU on 8 cores than on 2. CPU is the bench's own figure
-(``cpu_minutes``, the script and its simulators). The plain decks print none, so their wall time is given,
-which bounds it. Wall time is from the start to the end of each run's log.
+The install and the unit tests took under a minute of each run on this machine, where the packages were
+already installed. Each bench run holds one of signoff's cores, and its own workers follow the cores that
+``nproc`` gives: the loop bench runs its check and settling run side by side, the spacing bench up to four
+seeds at a time, the model bench up to three workers, and the flow up to four threads. The same benches cost
+different CPU from run to run, and the cause was not run down: f10da6a on 8 cores cost 11% more CPU than
+60c6109 on 2, while eb158b3 on 8 cores cost 5% less than on 2, and eb158b3 cost 10 to 24% less than the
+earlier runs, whose benches differ from its own only in how the merged cells file is written. CPU is the
+bench's own figure (``cpu_minutes``, the script and its simulators). The plain decks print none, so their wall
+time is given, which bounds it. Wall time is from the start to the end of each run's log. The table gives the
+runs of eb158b3.
 
 .. list-table::
    :header-rows: 1
@@ -798,67 +813,67 @@ which bounds it. Wall time is from the start to the end of each run's log.
      - Limit (minutes)
    * - loop
      - 3
-     - 11.2 (tt), 11.1 (ss), 11.9 (ff)
-     - 8.9 (tt), 9.6 (ss), 10.2 (ff)
-     - 11.8 to 12.2, 8.1 to 11.4
-     - 34.1, 28.7
+     - 7.9 (tt), 8.1 (ss), 8.6 (ff)
+     - 8.5 (tt), 8.7 (ss), 8.8 (ff)
+     - 8.4 to 8.8, 7.1 to 10.6
+     - 24.6, 26.0
      - 30
    * - divider
      - 9 (6 corners and temperatures, 3 at twice the wire load)
-     - 2.3 to 2.9
-     - 2.1 to 2.7
-     - 2.3 to 4.3, 2.1 to 2.7
-     - 23.9, 20.8
+     - 2.0 to 2.1
+     - 2.0 to 2.2
+     - 2.0 to 3.2, 2.0 to 2.2
+     - 18.3, 18.8
      - 8
    * - spacing
      - 1 (ss, 20 seeds)
-     - 18.1
-     - 15.1
-     - 9.5, 15.3
-     - 18.1, 15.1
+     - 12.8
+     - 14.1
+     - 6.8, 13.7
+     - 12.8, 14.1
      - 40
    * - model
      - 3
-     - 4.9, 4.7, 5.1
-     - 4.1, 3.8, 4.1
-     - 4.5 to 4.9, 2.9 to 3.4
-     - 14.7, 12.0
+     - 3.7, 3.6, 3.9
+     - 3.9, 3.8, 4.1
+     - 3.4 to 3.7, 3.3 to 3.9
+     - 11.2, 11.8
      - 20
    * - ring
      - 6
-     - 1.7 to 2.3
-     - 1.3 to 1.7
-     - 1.7 to 2.3, 1.3 to 1.7
-     - 11.8, 9.4
+     - 1.2 to 1.5
+     - 1.2 to 1.6
+     - 1.2 to 1.5, 1.2 to 1.6
+     - 8.0, 8.5
      - 5
    * - flow
      - 1
-     - 7.3
-     - 7.2
-     - 8.9, 7.9
-     - 7.3, 7.2
+     - 6.2
+     - 6.3
+     - 7.4, 6.9
+     - 6.2, 6.3
      - 25
    * - pump
      - 3
-     - 1.5
-     - 1.5 to 1.8
-     - 1.5, 1.5 to 1.8
-     - 4.6, 5.0
+     - 1.2
+     - 1.3
+     - 1.2, 1.3
+     - 3.6, 3.8
      - 5
    * - ring_start, ring_powerdown, bias_settle, preset_settle, pfd_reset, div2_fast (decks)
      - 6 each
      - not printed
      - not printed
-     - 8 cores: at most 0.54, 0.06, 0.25, 0.17, 0.05, 0.24; 2 cores: at most 0.51, 0.07, 0.30, 0.21,
-       0.04, 0.30
-     - at most 7.3, 7.6
+     - 8 cores: at most 0.37, 0.05, 0.21, 0.13, 0.03, 0.21; 2 cores: at most 0.38, 0.05, 0.22, 0.14,
+       0.03, 0.22
+     - at most 5.7, 5.9
      - 5
    * - logic
      - 1
-     - 0.6
      - 0.5
-     - 0.8, 0.7
-     - 0.6, 0.5
+     - 0.5
+     - 0.6, 0.7
+     - 0.5, 0.5
      - 5
    * - reset
      - 1
@@ -869,12 +884,12 @@ which bounds it. Wall time is from the start to the end of each run's log.
      - 2
 
 The faults each rerun the row they must fail, at every corner and temperature point of that row. DIV2 clocked
-in phase fails the ``div2_fast`` deck at six points (1.7 and 3.5 minutes of deck wall time in all, on 8 and 2
-cores), the doubled pump mirror fails ``bandwidth_high`` through the model bench at three corners (12.8 and 13.6
-CPU-minutes), the reversed tracker the logic bench (0.5 and 0.6) and the flow without hold repair
-``flow_hold`` (6.8 and 7.1). Each limit is about two to three times the bench's longest wall time in the
-2-core run, and was set after it, so the limits of the ring, divider, model and pump benches in this revision
-differ from those of 60c6109 (5, 8, 20 and 5 minutes against 10, 10, 15 and 6). No run came near either.
+in phase fails the ``div2_fast`` deck at six points (1.5 and 3.0 minutes of deck wall time in all, on 8 and 2
+cores), the doubled pump mirror fails ``bandwidth_high`` through the model bench at three corners (11.2 and 11.9
+CPU-minutes), the reversed tracker the logic bench (0.5 and 0.4) and the flow without hold repair
+``flow_hold`` (6.1 and 6.4). Each limit is about two to three times the bench's longest wall time in the
+2-core run of 60c6109, and was set after it, so the limits of the ring, divider, model and pump benches differ
+from those of that run (5, 8, 20 and 5 minutes against 10, 10, 15 and 6). No run came near either.
 
 Against the whole run of bc3d807 (42.7 minutes and 254.5 CPU-minutes on 8 cores, and 201 minutes and 391
 CPU-minutes on 2 cores, where it did not finish within CI's 120 minutes), the time was cut in four places. The DIV2 fault moved from the divider
@@ -900,7 +915,8 @@ Limits of this revision
   drift of the top bands.
 - At 0.3 fF a net the PFD reset pulse and the static offset miss their project limits, and four crossings
   of the specification's ranges miss a block row (see Margins at twice the wire load).
-- A whole ``.ci/run`` takes 23.7 minutes on 8 cores and 66.5 minutes on 2, within the plan's 30 and 110, and
-  129.7 CPU-minutes on 2 cores against the plan's 200. On 8 cores the same runs cost 144.4 CPU-minutes,
-  more than on 2 cores, where the plan expected about a third less (see Bench run times).
+- A whole ``.ci/run`` of eb158b3 took 19.1 minutes on 8 cores and 60.1 minutes on 2, within the plan's 30
+  and 110, and 116.2 CPU-minutes on 2 cores against the plan's 200. On 8 cores it cost 110.4 CPU-minutes,
+  where the plan expected about 130. Earlier runs of the same benches cost 11% more CPU on 8 cores than on 2
+  (see Bench run times).
 

@@ -321,7 +321,8 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
      - Faults aimed at the shortest bench that shows them (DIV2 at 5.5 GHz in the ``div2_fast`` deck), the
        divider's scans ended 10% past the rows' limits, the loop bench's search started from each process's
        last preset, workers that follow the cores given, and each bench's limit set from its 2-core time.
-     - A whole ``.ci/run`` restricted to 2 cores with its wall and CPU time. Met: 66.5 minutes and 129.7
-       CPU-minutes on 2 cores (run of 60c6109) against 110 and about 200, and 23.7 minutes and 144.4
-       CPU-minutes on 8 cores (sign-off run of f10da6a), both ``SIGNOFF OPEN`` with the same figures. Bench by
-       bench in the datasheet.
+     - A whole ``.ci/run`` restricted to 2 cores with its wall and CPU time. Met: 60.1 minutes and 116.2
+       CPU-minutes on 2 cores (run of eb158b3) against 110 and about 200, and 19.1 minutes and 110.4
+       CPU-minutes on 8 cores (run of eb158b3), both ``SIGNOFF OPEN`` with the same figures as the sign-off
+       run of f10da6a; earlier runs of 60c6109 on 2 cores (66.5 minutes, 129.7 CPU-minutes) and f10da6a on 8
+       (23.7 minutes, 144.4). Bench by bench in the datasheet.

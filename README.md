@@ -37,10 +37,10 @@ runs are `signoff run signoff/kobring.toml` on a clean clone with an empty HOME,
 figures come from transistor-level schematic runs with estimated wire loads (0.15 fF a net), model figures
 from the loop model fitted to transistor decks of the blocks at the same corner. Random jitter and the spur
 are estimates from simulated sensitivities and device noise. This revision is not signed off: the sign-off
-run of f10da6a ended `SIGNOFF OPEN`, with 37 of 39 rows met and all four planted faults caught, in 23.7
-minutes of `.ci/run` on 8 cores, and a run of 60c6109 (the same circuits and benches) restricted to 2 cores
-ended the same way with the same figures in 66.5 minutes and 129.7 CPU-minutes (datasheet, Bench run
-times). The two open rows, `phase_spacing` and `random_jitter`, and the parts not built are listed, with
+run of f10da6a ended `SIGNOFF OPEN`, with 37 of 39 rows met and all four planted faults caught. Whole runs of
+`.ci/run` of eb158b3 (the same circuits and benches, with the merged cells written by rename) ended the same
+way with the same figures, in 19.1 minutes and 110.4 CPU-minutes on 8 cores and in 60.1 minutes and 116.2
+CPU-minutes restricted to 2 cores (datasheet, Bench run times). The two open rows, `phase_spacing` and `random_jitter`, and the parts not built are listed, with
 their reasons and three recorded attempts for each open row, in `signoff/pending`.
 
 | Row | Limit | Figure | Where | Run | Source | Status |

@@ -441,5 +441,6 @@ Merged cells read part written
    cells file in place, and the fit bench runs three decks at once on threads, so one ngspice could read the
    file while another thread had truncated it. The file is now left alone when it already holds the same
    text, and is otherwise written beside itself and renamed over the old one (``kobring.ngspice.shared_file``);
-   a unit test reads the file while another thread rewrites it, and the old in-place write failed that test.
+   a unit test reads the file while another thread rewrites it. The same reads against an in-place write, run
+   as a separate script, saw the file part written.
    The Error line itself was not seen here, since the CI machine's log is not kept.

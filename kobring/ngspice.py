@@ -80,7 +80,7 @@ def environment():
         shared_file(netlist, "".join(f".include {path}\n" for path in own) + kit_cells(sorted(used | set(KIT_EXTRA))))
     if not os.environ.get("SPICE_USERINIT_DIR"):
         shared_file(folder / ".spiceinit", f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
-                                           f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
+                    f"osdi {pdk}/asap7/models/osdi/bsimcmg.osdi\n")
     return folder, Path(header), Path(netlist)
 
 

@@ -1,6 +1,6 @@
 import subprocess
-import threading
 import sys
+import threading
 
 import numpy as np
 import pytest

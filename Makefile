@@ -6,7 +6,7 @@ comma := ,
 
 .PHONY: start setup test lint cosim loop ring divider spacing pump model ring_start ring_powerdown bias_settle \
 	preset_settle pfd_reset div2_fast logic reset signoff fits model-ramp model-loop \
-	div2-sweep spacing-200 phase-noise-plot plots model-plots start-timing wires crossings flow clean
+	div2-sweep spacing-200 ring-start-mismatch phase-noise-plot plots model-plots start-timing wires crossings flow clean
 
 # FIRST RUN
 start:
@@ -70,6 +70,18 @@ div2-sweep:
 spacing-200:
 	SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=125 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2 \
 	KOBRING_RUN=$(CURDIR)/build/spacing-200 $(PYTHON) benches/spacing.py --samples 200
+
+# Start of the spacing bench's 20 seeds from full power-down at the other two corners. Each corner's log is kept,
+# and one that fails does not stop the other.
+START := build/ring-start-mismatch
+ring-start-mismatch:
+	mkdir -p $(START)
+	git describe --always --dirty > $(START)/commit.txt
+	-SIGNOFF_PROCESS=ff SIGNOFF_VDD=0.735 SIGNOFF_TEMP=-40 SIGNOFF_RSCALE=0.8 SIGNOFF_CSCALE=0.8 \
+	KOBRING_RUN=$(CURDIR)/$(START)/ff $(PYTHON) benches/spacing.py --start-only > $(START)/ff.txt 2>&1
+	-SIGNOFF_PROCESS=tt SIGNOFF_VDD=0.70 SIGNOFF_TEMP=25 SIGNOFF_RSCALE=1 SIGNOFF_CSCALE=1 \
+	KOBRING_RUN=$(CURDIR)/$(START)/tt $(PYTHON) benches/spacing.py --start-only > $(START)/tt.txt 2>&1
+	tail -n 5 $(START)/ff.txt $(START)/tt.txt
 
 # WIRE LOADS
 # the block benches and decks that the wire loads and the crossings run

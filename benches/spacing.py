@@ -15,13 +15,16 @@ from kobring import measure, ngspice  # noqa: E402
 TARGET = 5.0e9
 SIGMA_VT = 0.015
 PHASES = 8
-BLOCKS = ("bias", "ring", "band", "trim", "obuf", "tap")
+BLOCKS = ("bias", "ring", "band", "trim", "obuf", "tap", "div2", "cml2cmos", "tapload")
 WINDOW = (0.35, 0.65)          # control window, share of vdd
 BANDS = 16
-RELEASE = 50e-12               # end of the ring's pd pulse
+RELEASE = 50e-12               # pd falls from vdd to 0 over the 15 ps before this
 PERIOD_SPREAD = 2.6            # period of band 0 over band 15 at vmid, nominal ring at ss and 125 C
 RUNS = 8                       # runs that may go into placing one seed
 MOVES = 2                      # band moves of a seed past its predicted band
+FULL_SWING = 0.8               # least peak of n0 - n4 in a half cycle, share of the mean vring
+START_SPAN = 2.0               # start run's record after its lead, in target periods a judged cycle
+TAPLOADS = (1, 2, 3, 5, 6, 7)  # taps that drive a replica of the divider's clock pin
 
 # Lane load: 20 fF and one inverter with the drive of four INVx2_ASAP7_75t_R, on its own supply
 LANE_LOAD = """C{name} {node} 0 {{20e-15*cscale}}
@@ -30,9 +33,11 @@ N{name}_n {name}_y {node} 0 0 nmos_rvt l=20n nfin=24
 N{name}_p {name}_y {node} {supply} {supply} pmos_rvt l=20n nfin=24
 C{name}_y {name}_y 0 {{cwire}}"""
 
-# Divide-by-two clock input seen by each tap
-TAP_LOAD = """C{name} {node} 0 {{3e-15*cscale}}
-Cw{name} {node} 0 {{cwire}}"""
+# Counter clock inverter on the CML-to-CMOS output
+COUNTER_LOAD = """Ncount_n count_y {node} 0 0 nmos_lvt l=20n nfin=2
+Ncount_p count_y {node} vdd vdd pmos_lvt l=20n nfin=2
+Cw{node} {node} 0 {{cwire}}
+Ccount_y count_y 0 {{cwire}}"""
 
 
 # MEASUREMENTS
@@ -81,11 +86,12 @@ def charge_capacitance(time, current, edges, period, swing):
     return float(np.mean(charges) / swing)
 
 
-def spacings(edges, period):
+def spacings(edges, period, count=None):
     """Mean spacing from phase k to phase k+1 (phase 7 to the next edge of phase 0).
 
     edges holds the rising-edge times of every phase in order. Each edge of phase 0 that has a full set of
-    later phases within one period starts a cycle, and the spacings are averaged over those cycles.
+    later phases within one period starts a cycle, and the spacings are averaged over those cycles, or
+    over the first count of them, which must all be there.
     """
     if len(edges) != PHASES:
         raise measure.MeasureError(f"{len(edges)} phases, not {PHASES}")
@@ -106,6 +112,10 @@ def spacings(edges, period):
                 raise measure.MeasureError("a phase is out of order or has lost an edge")
     if not cycles:
         raise measure.MeasureError("no cycle holds the eight phases in order")
+    if count is not None:
+        if len(cycles) < count:
+            raise measure.MeasureError(f"{len(cycles)} cycles hold the eight phases in order, not {count}")
+        cycles = cycles[:count]
     return np.mean(cycles, axis=0)
 
 
@@ -131,6 +141,80 @@ def drift(edges):
     first = half / (edges[half] - edges[0])
     second = half / (edges[-1] - edges[-1 - half])
     return float(second / first - 1)
+
+
+def _waveforms(time, *values):
+    time = np.asarray(time, float)
+    values = [np.asarray(value, float) for value in values]
+    if time.ndim != 1 or time.size < 2 or any(value.shape != time.shape for value in values):
+        raise measure.MeasureError("time and every waveform must be equal one-dimensional arrays")
+    if not all(np.all(np.isfinite(array)) for array in [time, *values]):
+        raise measure.MeasureError("a waveform holds a value that is not finite")
+    if np.any(np.diff(time) < 0):
+        raise measure.MeasureError("time must not fall")
+    return time, values
+
+
+def full_swing(time, difference, vring, start, cycles, least=None):
+    """Judged span and the reason n0 - n4 is not at full swing there ("" when it is).
+
+    The span runs over `cycles` whole cycles from the first rising zero crossing at or after start, or
+    over as many as the record holds, which must be `least` (by default all of them). Every half cycle
+    must peak at FULL_SWING of the mean vring over the span or more."""
+    time, (difference, vring) = _waveforms(time, difference, vring)
+    least = cycles if least is None else least
+    if not 1 <= least <= cycles:
+        raise measure.MeasureError("at least one cycle is judged, and no more than are asked for")
+    edges = measure.crossings(time, difference, 0.0, "both")
+    edges = edges[edges >= start]
+    rising = [k for k, edge in enumerate(edges) if np.interp(edge + 1e-15, time, difference) > 0]
+    whole = min((edges.size - rising[0] - 1) // 2, cycles) if rising else 0
+    if whole < least:
+        return None, (f"n0 - n4 makes {max(whole, 0)} of {least} whole cycles from {1e9 * start:.3f} to "
+                      f"{1e9 * time[-1]:.3f} ns")
+    edges = edges[rising[0]:rising[0] + 2 * whole + 1]
+    inside = (time >= edges[0]) & (time <= edges[-1])
+    level = FULL_SWING * vring[inside].mean()
+    for left, right in zip(edges[:-1], edges[1:]):
+        part = (time > left) & (time < right)
+        peak = np.abs(difference[part]).max() if part.any() else 0.0
+        if peak < level:
+            return None, (f"n0 - n4 peaks at {1e3 * peak:.1f} mV between {1e9 * left:.3f} and {1e9 * right:.3f} ns, "
+                          f"under {1e3 * level:.1f} mV")
+    return (float(edges[0]), float(edges[-1])), ""
+
+
+def in_order(edges, start, stop):
+    """Reason the phase outputs' rising edges in [start, stop) break the order 0, 1, .. 7, 0 or miss a
+    whole cycle ("" when they hold it). edges holds the rising-edge times of each phase."""
+    if len(edges) != PHASES:
+        raise measure.MeasureError(f"{len(edges)} phases, not {PHASES}")
+    edges = [np.asarray(phase, float) for phase in edges]
+    if any(phase.ndim != 1 or not np.all(np.isfinite(phase)) for phase in edges):
+        raise measure.MeasureError("edge times must be finite lists")
+    times = np.concatenate(edges)
+    phases = np.concatenate([np.full(phase.size, k) for k, phase in enumerate(edges)])
+    kept = (times >= start) & (times < stop)
+    order = phases[kept][np.argsort(times[kept], kind="stable")]
+    if order.size < PHASES:
+        return f"{order.size} phase edges between {1e9 * start:.3f} and {1e9 * stop:.3f} ns, fewer than one cycle"
+    broken = np.nonzero(np.diff(order) % PHASES != 1)[0]
+    if broken.size:
+        return f"phase {order[broken[0] + 1]} follows phase {order[broken[0]]}"
+    return ""
+
+
+def oscillation(time, vring, n0, n4, phases, vdd, start, cycles, least=None):
+    """Judged span and the reason the ring is not oscillating at full swing after start ("" when it is):
+    n0 - n4 at full swing over its whole cycles (full_swing), and the phase outputs crossing vdd/2 in
+    order over the same span."""
+    time, (vring, n0, n4, *phases) = _waveforms(time, vring, n0, n4, *phases)
+    if len(phases) != PHASES:
+        raise measure.MeasureError(f"{len(phases)} phase outputs, not {PHASES}")
+    span, reason = full_swing(time, n0 - n4, vring, start, cycles, least)
+    if reason:
+        return None, reason
+    return span, in_order([measure.crossings(time, phase, vdd / 2) for phase in phases], *span)
 
 
 # NETLIST WITH MISMATCH
@@ -211,7 +295,7 @@ def device_count(cell, cells):
 # TESTBENCH
 
 class Ring:
-    """The ring, its band bank, trim, bias, buffers and taps, with one seed's offsets on every device."""
+    """The oscillator with the loads of kobring_top, with one seed's offsets on every device."""
 
     def __init__(self, cells, seed, sigma, band, trim, blocks=BLOCKS):
         draws = np.random.default_rng(seed).normal(0.0, sigma, 100000)
@@ -221,6 +305,8 @@ class Ring:
         placed = [(block, block, "0") for block in ("bias", "ring", "band", "trim")]
         for k in range(PHASES):
             placed += [("obuf", f"obuf{k}", str(k)), ("tap", f"tap{k}", str(k))]
+        placed += [("div2", "div2", "0"), ("cml2cmos", "cml2cmos", "0")]
+        placed += [("tapload", f"tapload{k}", str(k)) for k in TAPLOADS]
         for block, label, tag in placed:
             first = len(self.definitions)
             self.name[label] = uniquify(f"kobring_{block}", tag, cells, offsets, self.definitions)
@@ -230,19 +316,30 @@ class Ring:
             if block not in blocks:
                 for index in range(first, len(self.definitions)):
                     self.definitions[index] = re.sub(r"delvtrand=\S+", "delvtrand=0", self.definitions[index])
+
+        # Without offsets the parallel copies of a device are one device, and the nominal ring runs about
+        # twice as fast merged.
+        if sigma == 0:
+            self.definitions = [ngspice.merge_parallel(text).rstrip("\n") for text in self.definitions]
         self.band, self.trim = band, trim
 
-    def deck(self, name, vctrl, lead, cycles, step=None):
-        """Transient from the operating point, with the ring's pd pulsed high and released at RELEASE.
-        The phase outputs are written from shortly before the end of the lead on."""
+    def deck(self, name, vctrl, lead, span, start=False, step=None, shunt=1e9, guess=False):
+        """Transient from an operating point, run for RELEASE plus lead + span target periods. With start,
+        the operating point is the IP's full power-down (pd high on the bias and the ring) and pd falls
+        at RELEASE; otherwise pd is low and n0 and n4 are held apart for the operating point only. The
+        waveforms are written from two periods before the end of the lead on. shunt is the resistance
+        from every node to ground, and with guess a plain operating point is taken first as the
+        transient's starting guess."""
         period = 1 / TARGET
         therm = self.trim >> 5
+        release = f"PWL(0 {{vdd}} {RELEASE - 15e-12:.3g} {{vdd}} {RELEASE:.3g} 0)"
         lines = self.definitions + [
             "* SUPPLIES AND CONTROLS",
             "Vdd vdd 0 {vdd}",
             "Vlane vlane 0 {vdd}",
-            "Vbias_pd bias_pd 0 0",
-            f"Vring_pd ring_pd 0 PWL(0 0 10p 0 25p {{vdd}} {RELEASE - 15e-12:.3g} {{vdd}} {RELEASE:.3g} 0)",
+        ]
+        lines += [f"Vpd pd 0 {release}"] if start else ["Vpd pd 0 0", ".ic v(n0)=0 v(n4)={vdd/2}"]
+        lines += [
             f"Vctrl ctrl_src 0 {vctrl:.6f}",
             "Rctrl ctrl_src vctrl {5e3*rscale}",
             "Cctrl vctrl 0 {1e-12*cscale}",
@@ -254,9 +351,9 @@ class Ring:
         therms = " ".join(f"therm{k}" for k in range(30, -1, -1))
         lines += [
             "* OSCILLATOR",
-            f"Xbias bias_pd nbias pbias icp_ref vdd 0 {self.name['bias']}",
+            f"Xbias pd nbias pbias icp_ref vdd 0 {self.name['bias']}",
             "Nicp icp_ref icp_ref vdd vdd pmos_lvt l=40n nfin=4",
-            f"Xring vctrl ring_pd pbias vring {nodes} vdd 0 {self.name['ring']}",
+            f"Xring vctrl pd pbias vring {nodes} vdd 0 {self.name['ring']}",
             f"Xband {nodes} band3 band2 band1 band0 vdd 0 {self.name['band']}",
             f"Xtrim {therms} bin4 bin3 bin2 bin1 bin0 vring nbias vdd 0 {self.name['trim']}",
             "* PHASE OUTPUTS AND TAPS",
@@ -265,47 +362,105 @@ class Ring:
             lines += [f"Xobuf{k} n{k} n{(k + 4) % PHASES} ph{k} vdd 0 {self.name[f'obuf{k}']}",
                       LANE_LOAD.format(node=f"ph{k}", name=f"lane{k}", supply="vlane"),
                       f"Xtap{k} n{k} n{(k + 4) % PHASES} tap{k} vdd 0 {self.name[f'tap{k}']}",
-                      TAP_LOAD.format(node=f"tap{k}", name=f"tap{k}")]
+                      f"Cw_tap{k} tap{k} 0 {{cwire}}"]
+        lines += [
+            "* FEEDBACK DIVIDER AND CLOCK-PIN REPLICAS",
+            f"Xdiv2 tap0 tap4 div2p div2n nbias vdd 0 {self.name['div2']}",
+            f"Xcml2cmos div2p div2n div2_out vdd 0 {self.name['cml2cmos']}",
+            COUNTER_LOAD.format(node="div2_out"),
+            "Cw_div2p div2p 0 {cwire}",
+            "Cw_div2n div2n 0 {cwire}",
+        ]
+        lines += [f"Xtapload{k} tap{k} vdd 0 {self.name[f'tapload{k}']}" for k in TAPLOADS]
         for net in ("vctrl", "nbias", "pbias", "icp_ref"):
             lines.append(f"Cw_{net} {net} 0 {{cwire}}")
 
-        # No uic: the bias, the V-to-I and vctrl start at their operating point, and rshunt gives the
-        # nodes that only leakage holds a path for it. The bias stays on, because it takes far longer to
-        # settle than the run. The trim then feeds vring even while the ring's pd is high, so the
-        # operating point with pd high is the common-mode latch. It is taken with pd low instead, and a
-        # short pd pulse starts the ring from a differential state. A longer pulse pulls pgate to vdd
-        # and leaves pbias and vring settling for several nanoseconds.
+        # No uic: every node starts at the operating point, and rshunt gives the nodes that only leakage
+        # holds a path for it. A start run is in full power-down until RELEASE (nbias clamped, so the
+        # trim and the divider are off), as the IP is before pd falls. Its bias then settles for tens of
+        # nanoseconds, so a measuring run takes its operating point with everything on, where the bias
+        # is settled and the frequency holds from the start. The ring alone would rest at its
+        # metastable point there, so n0 and n4 are held apart until the transient starts, as in the fit
+        # and loop benches. The bias on with only the ring's pd high is no state of the IP, and its
+        # operating point did not converge for the nominal ring at ff and -40 C.
         keep = max(RELEASE + lead * period - 2 * period, 0.0)
+        columns = ["v(vring)", "v(n0)", "v(n4)"] + [f"v(ph{k})" for k in range(PHASES)]
         lines += [
-            ".options method=trap rshunt=1e9",
+            f".options method=trap rshunt={shunt:g}",
             ".control",
-            f"tran {period / 50:.4g} {RELEASE + (lead + cycles) * period:.4g} {keep:.4g} {step or period / 50:.4g}",
-            f"wrdata {name}.txt v(vring) " + " ".join(f"v(ph{k})" for k in range(PHASES)),
+            *(["op"] if guess else []),
+            f"tran {period / 50:.4g} {RELEASE + (lead + span) * period:.4g} {keep:.4g} {step or period / 50:.4g}",
+            f"wrdata {name}.txt " + " ".join(columns),
             ".endc",
         ]
         return "\n".join(lines)
 
 
-def measure_run(folder, name, vdd, start):
-    """Frequency, drift, the eight mean spacings and the mean ring supply of one run, from the phase
-    outputs after start.
+class Latched(Exception):
+    """A run in which the ring does not oscillate at full swing."""
+
+
+def read_run(folder, name):
+    """Time, vring, n0, n4 and the eight phase outputs of a run."""
+    time, (vring, n0, n4, *phases) = ngspice.read_table(folder / f"{name}.txt", PHASES + 3)
+    return time, vring, n0, n4, phases
+
+
+def measure_run(folder, name, vdd, start, cycles):
+    """Frequency, drift, the eight mean spacings and the mean ring supply over `cycles` whole cycles of
+    n0 - n4 from its first rising zero crossing after start. A ring too slow to make them all in the
+    record is judged and measured over those it makes, at least half, and gives no spacings (None).
+    A ring that is not at full swing raises Latched.
 
     The spacings are scaled by the measured frequency over the target, which refers a run that lands
     within the tuning tolerance to exactly 5.0 GHz."""
-    time, (vring, *phases) = ngspice.read_table(folder / f"{name}.txt", PHASES + 1)
-    edges = [measure.crossings(time, phase, vdd / 2) for phase in phases]
-    edges = [phase[phase >= start] for phase in edges]
-    frequency = measure.frequency(time, phases[0], vdd / 2, start=start)
-    return (frequency, drift(edges[0]), spacings(edges, 1 / frequency) * frequency / TARGET,
-            float(vring[time >= start].mean()))
+    time, vring, n0, n4, phases = read_run(folder, name)
+    span, reason = oscillation(time, vring, n0, n4, phases, vdd, start, cycles, max(cycles // 2, 1))
+    if reason:
+        raise Latched(reason)
+    first, last = span
+    rising = measure.crossings(time, n0 - n4, 0.0)
+    rising = rising[(rising >= first - 1e-15) & (rising <= last + 1e-15)]
+    frequency = (rising.size - 1) / (rising[-1] - rising[0])
+    steps = None
+    if rising.size == cycles + 1:
+        edges = [measure.crossings(time, phase, vdd / 2) for phase in phases]
+        steps = spacings([phase[phase >= first] for phase in edges], 1 / frequency, cycles) * frequency / TARGET
+    inside = (time >= first) & (time <= last)
+    return frequency, drift(rising), steps, float(vring[inside].mean())
 
 
-def simulate(ring, vctrl, lead, cycles, folder):
+def simulate(ring, vctrl, lead, span, folder, start=False):
     """Run one deck. A run that stops on a collapsed time step is repeated with a shorter largest step,
     because the BSIM-CMG model occasionally stalls at the default limit of 50 steps a cycle."""
-    return ngspice.with_shorter_steps(
-        (None, 3e-12, 2e-12), lambda step: ngspice.run("spacing", ring.deck("spacing", vctrl, lead, cycles, step), folder),
-        "spacing")
+    def attempt(shunt, guess):
+        return ngspice.with_shorter_steps(
+            (None, 3e-12, 2e-12),
+            lambda step: ngspice.run("spacing", ring.deck("spacing", vctrl, lead, span, start, step, shunt, guess),
+                                     folder),
+            "spacing")
+
+    # In full power-down some nodes are held by leakage alone, and under mismatch the operating point
+    # then fails now and then (seed 10 of the present ring at ss and 125 C). A tenfold shunt and a plain
+    # operating point as the starting guess let source stepping converge there, and 10 nS on a ring
+    # node is far below what moves its timing.
+    try:
+        return attempt(1e9, False)
+    except ngspice.SimulationError:
+        log = Path(folder) / "spacing.log"
+        if not (log.is_file() and "operating point could not be simulated" in log.read_text()):
+            raise
+    print(f"spacing: no operating point in {folder.name} with rshunt at 1 GOhm, run again at 100 MOhm from a "
+          f"plain operating point", flush=True)
+    return attempt(1e8, True)
+
+
+def start_run(ring, folder, vdd, vctrl, lead, cycles):
+    """Start from the IP's full power-down: the reason the ring is not oscillating at full swing over
+    `cycles` whole cycles from `lead` periods after release ("" when it is)."""
+    simulate(ring, vctrl, lead, (cycles + 2) * START_SPAN, folder, start=True)
+    time, vring, n0, n4, phases = read_run(folder, "spacing")
+    return oscillation(time, vring, n0, n4, phases, vdd, RELEASE + lead / TARGET, cycles)[1]
 
 
 class Budget:
@@ -328,11 +483,13 @@ def settled_run(ring, folder, vdd, vctrl, settle, cycles, tolerance, longest=4, 
     while True:
         if budget is not None:
             budget.spend(vctrl)
-        simulate(ring, vctrl, lead, cycles, folder)
+        simulate(ring, vctrl, lead, cycles + 2, folder)
         try:
-            frequency, change, steps, vring = measure_run(folder, "spacing", vdd, RELEASE + lead / TARGET)
+            frequency, change, steps, vring = measure_run(folder, "spacing", vdd, RELEASE + lead / TARGET, cycles)
         except measure.MeasureError as error:
             raise measure.MeasureError(f"at vctrl {vctrl:.4f} V after {lead} cycles: {error}") from None
+        except Latched as error:
+            raise Latched(f"at vctrl {vctrl:.4f} V after {lead} cycles: {error}") from None
         if abs(change) <= tolerance:
             if budget is not None:
                 budget.lead = lead
@@ -343,6 +500,12 @@ def settled_run(ring, folder, vdd, vctrl, settle, cycles, tolerance, longest=4, 
         print(f"  drift {100 * change:+.2f}% at vctrl {vctrl:.4f} V after {lead} cycles: run again with "
               f"{2 * lead}", flush=True)
         lead *= 2
+
+
+class NoBand(ngspice.SimulationError):
+    def __init__(self, message, nearest):
+        super().__init__(message)
+        self.nearest = nearest  # band and vctrl that come nearest the target
 
 
 class OutsideWindow(ngspice.SimulationError):
@@ -431,7 +594,11 @@ def choose_band(cells, folder, vdd, settle, cycles, trim, tolerance):
 
         # band 0 runs at about half the target, so its span is stretched to hold as many periods
         span = 3 * cycles if band == 0 else cycles
-        frequency, _, _ = settled_run(Ring(cells, 0, 0.0, band, trim), folder, vdd, vctrl, settle, span, tolerance)
+        try:
+            frequency, _, _ = settled_run(Ring(cells, 0, 0.0, band, trim), folder, vdd, vctrl, settle, span,
+                                          tolerance)
+        except Latched as error:
+            raise ngspice.SimulationError(f"the nominal ring on band {band} latched {error}") from None
         runs.append((band, vctrl, frequency))
         print(f"nominal ring: band {band} at {vctrl:.4f} V runs at {frequency / 1e9:.4f} GHz", flush=True)
         return frequency
@@ -451,9 +618,8 @@ def choose_band(cells, folder, vdd, settle, cycles, trim, tolerance):
     edge = high if at(band) < TARGET else low
     reach = at(band, edge)
     if (reach - TARGET) * (at(band) - TARGET) > 0:
-        raise ngspice.SimulationError(f"no band reaches {TARGET / 1e9:g} GHz inside the control window: band "
-                                      f"{band} runs at {at(band) / 1e9:.4f} GHz at vmid and {reach / 1e9:.4f} GHz "
-                                      f"at {edge:.4f} V")
+        raise NoBand(f"no band reaches {TARGET / 1e9:g} GHz inside the control window: band {band} runs at "
+                     f"{at(band) / 1e9:.4f} GHz at vmid and {reach / 1e9:.4f} GHz at {edge:.4f} V", (band, edge))
     slope = (reach - at(band)) / (edge - middle)
     measured = {code: frequency for code, vctrl, frequency in runs if vctrl == middle}
     return band, middle + (TARGET - at(band)) / slope, slope / at(band), band_frequencies(measured)
@@ -494,48 +660,79 @@ def main():
     parser.add_argument("--trim", type=int, default=512)
     parser.add_argument("--sigma", type=float, default=SIGMA_VT)
     parser.add_argument("--blocks", default=",".join(BLOCKS), help="blocks that carry mismatch")
-    parser.add_argument("--settle", type=int, default=5, help="cycles from release to the measurement")
-    parser.add_argument("--cycles", type=int, default=4, help="cycles averaged")
+    parser.add_argument("--settle", type=int, default=20, help="cycles from release to the measurement")
+    parser.add_argument("--cycles", type=int, default=8, help="cycles averaged")
+    parser.add_argument("--start-lead", type=int, default=10,
+                        help="cycles from the release of full power-down to the start judgement")
+    parser.add_argument("--start-only", action="store_true", help="judge each seed's start and place none")
     parser.add_argument("--tolerance", type=float, default=5e-3, help="frequency and drift tolerance, relative")
     parser.add_argument("--runs", type=int, default=RUNS, help="runs that may go into placing one seed")
     parser.add_argument("--workers", type=int, default=ngspice.workers(4),
                         help="seeds run at once, one ngspice thread each")
     arguments = parser.parse_args()
+    if arguments.settle < 20 or arguments.cycles < 8:
+        parser.error("the spacings are measured after 20 cycles of settling or more, over 8 cycles or more")
 
     folder, _, netlist = ngspice.environment()
     vdd, _ = ngspice.corner()
     cells = read_cells(netlist)
-    missing = [f"kobring_{block}" for block in ("bias", "ring", "band", "trim", "obuf", "tap")
-               if f"kobring_{block}" not in cells]
+    missing = [f"kobring_{block}" for block in BLOCKS if f"kobring_{block}" not in cells]
     if missing:
         raise ngspice.SimulationError(f"{netlist} lacks {', '.join(missing)}")
 
-    nominal = choose_band(cells, folder, vdd, arguments.settle, arguments.cycles, arguments.trim, arguments.tolerance)
-    print(f"band {nominal[0]}, nominal vctrl {nominal[1]:.4f} V, gain {100 * nominal[2]:.1f}%/V", flush=True)
+    # A ring that no band takes to the target has no spacing figure, but its seeds still start as the IP
+    # would, on the band and vctrl nearest the target, so ring_start_mismatch keeps its count.
+    try:
+        nominal = choose_band(cells, folder, vdd, arguments.settle, arguments.cycles, arguments.trim,
+                              arguments.tolerance)
+        print(f"band {nominal[0]}, nominal vctrl {nominal[1]:.4f} V, gain {100 * nominal[2]:.1f}%/V", flush=True)
+        unreached = ""
+    except NoBand as error:
+        nominal, unreached = error.nearest, str(error)
+        print(f"{error}; the seeds start on band {nominal[0]} at {nominal[1]:.4f} V and are not placed", flush=True)
 
-    # Seeds are independent, so they run as parallel workers, each in its own folder with one ngspice thread
+    # Seeds are independent, so they run as parallel workers, each in its own folder with one ngspice thread.
+    # A seed's first run is its start from full power-down, and it is placed only if the ring runs at full swing.
+    judged = set()
+
     def run_seed(seed, budget):
         def ring_on(band):
             return Ring(cells, seed, arguments.sigma, band, arguments.trim, arguments.blocks.split(","))
 
-        place_folder = folder / f"seed{seed}"
-        place_folder.mkdir(exist_ok=True)
-        return place(ring_on, place_folder, vdd, nominal, arguments.settle, arguments.cycles, arguments.tolerance,
+        seed_folder = folder / f"seed{seed}"
+        seed_folder.mkdir(exist_ok=True)
+        reason = start_run(ring_on(nominal[0]), seed_folder, vdd, nominal[1], arguments.start_lead, arguments.cycles)
+        judged.add(seed)
+        if reason:
+            raise Latched(f"after full power-down: {reason}")
+        if arguments.start_only or unreached:
+            return None
+        return place(ring_on, seed_folder, vdd, nominal, arguments.settle, arguments.cycles, arguments.tolerance,
                      budget)
 
     seeds = list(range(arguments.first_seed, arguments.first_seed + arguments.samples))
     budgets = {seed: Budget(arguments.runs) for seed in seeds}
     with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
         results = {seed: pool.submit(run_seed, seed, budgets[seed]) for seed in seeds}
-    errors, controls, bands, failed = [], [], [], []
+    errors, controls, bands, latched, failed = [], [], [], [], []
     for seed, result in results.items():
-        runs = budgets[seed].used
+        runs = budgets[seed].used + 1
         try:
-            band, vctrl, frequency, steps = result.result()
+            placed = result.result()
+        except Latched as error:
+            latched.append(seed)
+            print(f"seed {seed}: latched in {runs} runs: {error}", flush=True)
+            continue
         except (ngspice.SimulationError, measure.MeasureError) as error:
             failed.append(seed)
             print(f"seed {seed}: not placed in {runs} runs: {error}", flush=True)
             continue
+        if placed is None:
+            print(f"seed {seed}: at full swing after full power-down", flush=True)
+            if not arguments.start_only:
+                failed.append(seed)
+            continue
+        band, vctrl, frequency, steps = placed
         bands.append(band)
         errors.append(steps - 1 / TARGET / PHASES)
         controls.append(vctrl)
@@ -543,18 +740,29 @@ def main():
         print(f"seed {seed}: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.4f} GHz in {runs} runs, worst "
               f"spacing {index} to {(index + 1) % PHASES} at {1e12 * worst:+.3f} ps; spacings (ps) "
               + " ".join(f"{1e12 * step:.3f}" for step in steps), flush=True)
-    print(f"runs = {sum(budget.used for budget in budgets.values())}")
+    print(f"runs = {sum(budget.used for budget in budgets.values()) + len(judged)}")
     print(f"cpu_minutes = {ngspice.cpu_minutes():.3g}", flush=True)
-    if failed:
-        worst_placed = max(np.max(np.abs(error)) for error in errors) if errors else float("nan")
-        raise ngspice.SimulationError(f"seeds {failed} found no band and vctrl for {TARGET / 1e9:g} GHz, so the run "
-                                      f"has no figure; the {len(errors)} placed seeds reach {1e12 * worst_placed:.3g} ps")
+    unjudged = [seed for seed in seeds if seed not in judged]
+    if unjudged:
+        raise ngspice.SimulationError(f"the start of seeds {unjudged} could not be judged, so the run has no figure")
+    print(f"samples = {len(seeds)}")
+    print(f"seeds_latched = {len(latched)}")
+    if arguments.start_only:
+        return
+    print(f"seeds_placed = {len(errors)}")
+    if unreached:
+        print(f"no error_ps: {unreached}", flush=True)
+        return
+    if len(errors) < len(seeds):
+        worst_placed = f"{1e12 * max(np.max(np.abs(error)) for error in errors):.3g} ps" if errors else "nothing"
+        print(f"no error_ps: seeds {sorted(latched + failed)} have no {TARGET / 1e9:g} GHz point, and the "
+              f"{len(errors)} placed seeds reach {worst_placed}", flush=True)
+        return
 
     errors = np.array(errors)
     print(f"error_ps = {1e12 * np.max(np.abs(errors)):.4g}")
     print(f"sigma_ps = {1e12 * np.std(errors - errors.mean(axis=0)):.4g}")
     print(f"systematic_ps = {1e12 * np.max(np.abs(errors.mean(axis=0))):.4g}")
-    print(f"samples = {len(errors)}")
     print(f"band = {nominal[0]}")
     print(f"band_min = {min(bands)}")
     print(f"band_max = {max(bands)}")
@@ -565,5 +773,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ngspice.SimulationError, measure.MeasureError) as error:
+    except (ngspice.SimulationError, measure.MeasureError, Latched) as error:
         sys.exit(f"spacing: {error}")

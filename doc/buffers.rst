@@ -107,36 +107,60 @@ step at -40 C (tt and ss), with the trouble reported at the input node.
 Phase spacing
 -------------
 
-benches/spacing.py builds the bias, ring, band bank and trim with eight phase buffers and eight taps,
-each buffer with its lane load and each tap with 3 fF for the divide-by-two clock input. Every device
-of those blocks is written as its own instance with a ``delvtrand`` drawn from a normal distribution
-of 15 mV, by ``numpy.random.default_rng(seed)`` in a fixed order, seeds 1 to 20. The spacings are
-taken between rising edges of the buffer outputs at ``vdd``/2 and averaged over 4 cycles. The trim
-stays at 512, so the spacings are untrimmed.
+benches/spacing.py builds the oscillator with the loads that kobring_top gives it: the bias, ring, band
+bank and trim, eight phase buffers each with its lane load, and eight taps. Taps 0 and 4 clock
+kobring_div2, whose ``nbias`` comes from the bias block and whose outputs drive kobring_cml2cmos. A
+2-fin inverter, as at the counter's clock input, loads the CML-to-CMOS output. The other six taps drive
+kobring_tapload. Every device of those blocks is written as its own instance with a ``delvtrand`` drawn
+from a normal distribution of 15 mV, by ``numpy.random.default_rng(seed)`` in a fixed order, seeds 1
+to 20. The divider, its CML-to-CMOS stage and the six replicas draw after every other block, so the
+older blocks keep the draws they had before these loads were added. The trim stays at 512, so the
+spacings are untrimmed.
 
-Every run starts from the operating point with ``rshunt=1e9``, never from initial conditions, so the
-bias, the V-to-I and ``vctrl`` start where they settle. The bias stays on throughout. With the bias on,
-the trim feeds ``vring`` even while the ring's pd is high, and the operating point with pd high is the
-common-mode latch of the even loop, from which the ring never starts. We therefore take the operating
-point with pd low and pulse pd for about 20 ps, which starts the ring from a differential state. A
-pulse of 80 ps pulls the local bias copy to ``vdd`` and leaves the frequency settling for about 3 ns.
+Each seed's first run starts from the IP's full power-down. Its operating point is taken with one pd
+source high on the bias and the ring, so ``nbias`` is clamped and the trim and the divider are off, and
+pd falls at 50 ps. The ring must then oscillate at full swing. The test starts 10 cycles of 5.0 GHz
+after release, at the next rising zero crossing of ``n0 - n4``, and holds over the 8 whole cycles that
+follow:
 
-The frequency is read only after 5 cycles of 5.0 GHz from the release. A run whose frequency differs
-by more than the tolerance (0.5%) between the two halves of its measured span is thrown away and
-repeated with twice the lead, and the bench fails if the ring still drifts after four times the lead.
+- every half cycle of ``n0 - n4`` peaks at 80% of the mean ``vring`` over those cycles or more,
+- the rising edges of the eight phase outputs at ``vdd``/2 come in the order 0 to 7 with none missing.
+
+The record ends 20 periods after the test starts, so a ring slower than about 0.45 of 5.0 GHz fails it.
+A seed that fails is counted as latched and is not placed. The bias takes up to 34 ns to settle
+(bias_settle), and in the start run the ring still runs well under its settled frequency, so the start
+run gives no frequency to the search.
+
+Every later run takes its operating point with pd low, where the bias is settled, so the frequency
+holds from the start. The ring alone would rest at its metastable point there, so ``n0`` is held at 0 V
+and ``n4`` at ``vdd``/2 for the operating point only, as in the fit and loop benches. We first took the
+operating point with the bias on and only the ring's pd high, the ring's own preset. That is no state
+of the IP, it is the common-mode latch on the present ring, and it did not converge for the nominal ring
+at ff and -40 C (see Results). The spacings are taken between rising edges of the buffer outputs at
+``vdd``/2, over the 8 whole cycles of ``n0 - n4`` that follow the first rising zero crossing 20 cycles of
+5.0 GHz after the start. The same full-swing and order test is applied to those cycles, and a seed that
+fails it in any run is latched as well. The record holds 10 periods after the lead, so a run far from 5.0 GHz
+may hold fewer cycles. It is then judged and measured over the 4 or more it holds and gives only its
+frequency. A run whose frequency differs by more than the tolerance (0.5%) between the two halves of
+its 8 cycles is thrown away and repeated with twice the lead, and the bench fails if the ring still
+drifts after four times the lead.
 
 The band is chosen on the nominal ring (no offsets). Band 15 is run at ``vmid``, a band is guessed
 from it with a period linear in the band code (band 0 taken at 2.6 times the period of band 15, as the
 nominal ring runs at ss and 125 C), and the guess is walked until two neighbours bracket 5.0 GHz. Band
-0 is not run, because its run is twice as long as any other. The one nearer 5.0 GHz at ``vmid`` is kept only if 5.0 GHz lies inside the control window
+0 is not run, because its run is twice as long as any other. The nominal ring carries no offsets, so the
+parallel copies of each device are merged into one (kobring.ngspice.merge_parallel), from 1,040 devices to
+432. In hand runs of the nominal ring's start at 435ff65 (ss, 125 C, band 14 at 0.316 V, transistors)
+the merged deck took 21 s of CPU for 20 periods after the lead against 41 s for 15 periods unmerged,
+and its frequency in the judged cycles moved by 0.002% (3.56873 against 3.56867 GHz). The one nearer 5.0 GHz at ``vmid`` is kept only if 5.0 GHz lies inside the control window
 (0.35 to 0.65 of ``vdd``) on its own runs, and the bench fails otherwise.
 
 Mismatch moves the ring's frequency by several percent, so a seed is placed as the band search would
-place it. Its first run is on the nominal band at the nominal ``vctrl``. A seed that misses 5.0 GHz by
+place it. Its first run after the start run is on the nominal band at the nominal ``vctrl``. A seed that misses 5.0 GHz by
 more than 0.5% moves to the band that the nominal ring, scaled to the seed's frequency, puts nearest
 ``vmid``, and ``vctrl`` is then found by a secant search clipped to the window. A search that ends at a
 window edge moves the seed one band on in the same direction, and the bench fails when no band is
-left. A seed gets at most 8 runs and 2 band moves, and one that drifted once starts its later runs at
+left. A seed gets at most 8 runs besides its start run and 2 band moves, and one that drifted once starts its later runs at
 the lead that settled it. A seed that is not placed is printed with its run count and the reason. The
 spacings are scaled by the measured frequency over 5.0 GHz.
 
@@ -147,21 +171,103 @@ figure                           meaning
 ``sigma_ps``                     standard deviation of the spacing errors about their per-spacing mean
 ``systematic_ps``                largest per-spacing mean error over the seeds
 ``samples``                      seeds run
+``seeds_placed``                 seeds placed at 5.0 GHz
+``seeds_latched``                seeds not at full swing in their start run or a later run
 ``band``                         band of the nominal ring
 ``band_min``, ``band_max``       range of the bands that the seeds used
 ``vctrl_min_v``, ``vctrl_max_v`` range of the tuned control voltage
-``runs``                         runs that went into placing the seeds
+``runs``                         runs that went into the seeds, start runs included
 ``cpu_minutes``                  CPU time of the whole run, ngspice included
 ================================ ====================================================================
+
+The spacing figures, the bands and the ``vctrl`` range are printed only when every seed is placed. A
+seed that is not placed is printed with its run count and the reason, and the bench still exits 0 with
+``seeds_latched`` and ``seeds_placed``, because sign-off reads no figure at all from a command that exits
+non-zero. The
+phase_spacing row then has no value and fails, and ring_start_mismatch has its count. When no band of
+the nominal ring reaches 5.0 GHz inside the window, the seeds still start on the band and at the window
+edge that come nearest, as the IP's search would leave them, and none is placed. The bench exits non-zero
+when the band search fails otherwise or a start run gives no verdict (a failed simulation or an
+unreadable record).
+
+With ``--start-only`` the bench runs the band search and each seed's start run, and prints
+``seeds_latched``, ``samples``, ``runs`` and ``cpu_minutes``. ``make ring-start-mismatch`` runs it at ff,
+-40 C (0.735 V, R and C at 0.8) and at tt, 25 C into build/ring-start-mismatch, with one log a corner,
+and goes on to the second corner when the first fails.
 
 The option ``--blocks`` limits the mismatch to some blocks while every seed keeps its own draws,
 which splits the error between the ring and the buffers. The 200-seed run is the same script with
 ``--samples 200``. A run that stops on a collapsed time step is repeated at 3 ps and then 2 ps steps.
+In full power-down some nodes are held by leakage alone, and the operating point of seed 10 on the present
+ring failed at ss and 125 C with every node shunted by 1 GOhm (gmin and source stepping both gave up), and
+with 100 MOhm alone it failed again in the transient's own operating point. A run whose operating point
+fails is therefore repeated once with 100 MOhm and a plain operating point taken first as the starting
+guess, with which it converged, and the bench says so.
 Kit standard cells inside a listed block keep their devices without offsets, because their netlists
 use M devices.
 
 Results
 ~~~~~~~
+
+The start from full power-down was first run on the present ring, as hand runs of the bench's start run
+alone at 06b71aa (ss, 0.665 V, 125 C, R and C at 1.2, transistors, schematic). The seeds ran on band 14
+at 0.316 V, the nominal point of the sign-off run of 9d853f2, because with the bias on and only the
+ring's pd high the present ring rests in the common-mode latch and its band search cannot run. Three
+of the 20 seeds latched:
+
+========  ======================================================================================
+Seed      Start run
+========  ======================================================================================
+3         never oscillates, with ``n0`` and ``n4`` both at about 8 mV and ``vring`` at 0.505 V
+12        6 cycles at about 3.2 GHz, then the common-mode latch at 4.0 ns, ``n0`` and ``n4`` at 0.43 V
+16        5 cycles, then the same latch at 3.9 ns
+others    full swing and in order over 8 cycles, at 2.90 to 4.20 GHz with the bias still settling
+========  ======================================================================================
+
+The 20 start runs took 18.5 CPU-minutes, about 50 s each, with seed 10's second operating point
+included. In an earlier hand run with a record of 1.5 periods a judged cycle, seed 19 (2.90 GHz) made
+only 7 whole cycles in it and was counted as latched, so the record is now 2.0 periods a judged cycle.
+
+The whole bench then ran on the present ring at 6f7aaaf (``signoff sim`` at ss on two cores of the shared
+machine, 13.1 minutes of wall time, 24.1 CPU-minutes, 38 runs), with its measuring runs started from the
+ring's preset with the bias on. The nominal ring chose band 14 with 5.0 GHz at 0.3224 V and 96.2%/V, and
+it started from that preset. The seeds did not: 16 of the 17 that started from full power-down rested in the common-mode latch after their first
+measuring run, so seeds_latched read 19 and ring_start_mismatch missed. Seed 5 alone was placed (band 13,
+0.3384 V), with spacings alternating between 16.2 and 32.9 ps (-8.79 ps). phase_spacing had no value.
+The present ring with pd high and the bias on is the common-mode latch pattern of RV-9, so this is what
+the bench is meant to catch, but in the measuring runs it hides the spacings. ``make ring-start-mismatch``
+at 5c433c2 stopped in the band search at both corners, before any seed: at ff and -40 C the nominal ring's operating point with the bias on and the
+ring's pd high did not converge, even at 100 MOhm, and at tt and 25 C the nominal ring latched on band
+15 at vmid.
+
+After the ring's power-down cut was merged (tri-state twist, sources as 20 and 16 instances, trim
+output as 16), the bench ran at 51efad7 (``signoff sim`` at ss on two cores, 9.5 minutes of wall time,
+18.3 CPU-minutes, 2 nominal runs and 20 start runs). Band 15 of the nominal ring reads 4.6183 GHz at
+vmid and 4.8923 GHz at the top of the window, so no band reaches 5.0 GHz, and phase_spacing has no value.
+Every seed started on band 15 at 0.4323 V, and all 20 were at full swing and in order after full
+power-down, so ring_start_mismatch was met with 0.
+
+``make ring-start-mismatch`` at 51efad7 ran on the same ring. At ff, -40 C (0.735 V, R and C at 0.8)
+the nominal ring chose band 9 with 5.0 GHz at 0.3823 V and 92.4%/V. Fourteen runs stalled at the 4 ps
+step and ten of them again at 3 ps, so they ran at 2 ps. Eight seeds (2, 5, 6, 10, 14, 15, 17 and 20) did not oscillate at all
+after full power-down, and for the other twelve the operating point in full power-down failed at both
+shunts, so the corner has no seeds_latched and the bench exited non-zero after 72.7 CPU-minutes. The
+power-down decks of the ring and the bias start from zero with uic for the same reason, and the spacing
+bench's start runs will need that fallback at ff and -40 C. At tt and 25 C the nominal ring chose band 13
+with 5.0 GHz at 0.3772 V and 80.9%/V. The operating point in full power-down failed at 1 GOhm for seeds 1
+and 3 as well, and the run was stopped after 8 minutes with only seed 2 judged, which did not oscillate.
+The tt corner has not been run to its end.
+
+The start runs alone take about 55 s of CPU each. A measuring run is as long (its 20-cycle lead and 10
+periods against the start run's 10 and 20), so with the 2 to 3 measuring runs that placed a seed in
+earlier runs, the whole bench will take about 55 to 75 CPU-minutes once a band reaches 5.0 GHz, about
+30 to 40 minutes on two cores. That is over its budget of 35 CPU-minutes. The costs are set by the
+rules of the run (a start from full power-down for every seed, 20 cycles of settling and 8 measured in
+every run, 50 steps a cycle on about 1,100 devices), at about 1.2 s of CPU a period of 5.0 GHz and 9 s
+an operating point.
+
+The runs below used the earlier bench, with 3 fF on each tap, a 20 ps pd pulse with the bias on and
+5 cycles of settling.
 
 The sign-off run of 9d853f2, on the present ring (60 fixed fins, 3.5 fF band unit), ran the 20 seeds
 four at a time in 14.9 minutes of wall time. The nominal ring chose band 14, with 5.0 GHz at 0.316 V and

@@ -35,8 +35,16 @@ Ring
 
 Common-mode latch
    A ring started with a partial initial condition sat with stages 1 and 3 high and 2 and 4 low, which the weak
-   cross-coupled pairs cannot break. pd now forces n0 to n3 low and n4 to n7 high, so the ring leaves power-down
-   in the differential state.
+   cross-coupled pairs cannot break. pd then pulled n0 to n3 low and n4 to n7 high, and we took that for a
+   differential start. It was not one. The inverters at the twist (n0 from n3, n4 from n7) stayed in the loop
+   and fought the preset devices, and the single-fin pull-up on n4 lost to the stage nmos. An operating point
+   of the whole IP in power-down at ss and 125 C read n0, n2, n4 and n6 at 3 to 15 mV and the odd nodes at
+   0.19 to 0.22 V, which is the latch pattern itself, with 1.53 mA drawn, and the V-to-I still fed vring
+   (design review RV-9). The ring_preset deck of the first ring read the least high node at 0.095 of vring and
+   the greatest low node at 0.32 of it at tt. The two twist inverters now go tri-state in power-down, the
+   other six carry equal series devices that are always on, and the V-to-I's input device loses its source,
+   so the open loop settles into n0 to n3 low and n4 to n7 high (1.000 and 0.001 of vring at ss and 125 C,
+   256 uA drawn).
 
 Band bank not binary
    With one switch a bit, the fixed 0.15 fF wire load on each switch node made bit 3 worth about 11.6 LSB, and

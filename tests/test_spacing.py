@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -152,6 +153,19 @@ def test_every_device_gets_its_own_offset_in_a_fixed_order(tmp_path):
     assert "Rr a c {1k*rscale}" in text
 
 
+def test_the_nominal_ring_merges_parallel_copies_and_a_seed_keeps_them(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(CELLS.replace("Nn1 a b vss vss nmos_lvt l=20n nfin=1",
+                                  "Nn1 a b vss vss nmos_lvt l=20n nfin=1\nNn1b a b vss vss nmos_lvt l=20n nfin=1"))
+    cells = {**spacing.read_cells(path)}
+    for block in spacing.BLOCKS:
+        cells[f"kobring_{block}"] = cells["outer"]
+    nominal = "\n".join(spacing.Ring(cells, 0, 0.0, 15, 512).definitions)
+    assert "Nn1 a b vss vss nmos_lvt l=20n nfin=1 delvtrand=0 m=2" in nominal and "Nn1b" not in nominal
+    seeded = "\n".join(spacing.Ring(cells, 5, 0.015, 15, 512).definitions)
+    assert seeded.count("Nn1b ") == 28 and " m=2" not in seeded
+
+
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(spacing.ngspice.SimulationError):
         spacing.read_cells(tmp_path / "absent.sp")
@@ -161,14 +175,33 @@ def test_seeds_repeat_and_differ(tmp_path):
     path = tmp_path / "cells.sp"
     path.write_text(CELLS)
     cells = {**spacing.read_cells(path)}
-    for block in ("bias", "ring", "band", "trim", "obuf", "tap"):
+    for block in spacing.BLOCKS:
         cells[f"kobring_{block}"] = cells["outer"]
     first = spacing.Ring(cells, 7, 0.015, 15, 512).definitions
     assert spacing.Ring(cells, 7, 0.015, 15, 512).definitions == first
     assert spacing.Ring(cells, 8, 0.015, 15, 512).definitions != first
     offsets = [float(word.split("=")[1]) for text in first for word in text.split() if word.startswith("delvtrand")]
-    assert len(offsets) == 2 * 20
+    # bias, ring, band, trim, eight buffers, eight taps, the divider, its CML-to-CMOS stage and six replicas
+    assert len(offsets) == 2 * 28
     assert 0.005 < np.std(offsets) < 0.03
+
+
+def test_the_divider_and_replicas_draw_after_every_other_block(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(CELLS)
+    cells = {**spacing.read_cells(path)}
+    for block in spacing.BLOCKS:
+        cells[f"kobring_{block}"] = cells["outer"]
+    ring = spacing.Ring(cells, 7, 0.015, 15, 512)
+    draws = np.random.default_rng(7).normal(0.0, 0.015, 100000)
+    offsets = [float(word.split("=")[1]) for text in ring.definitions for word in text.split()
+               if word.startswith("delvtrand")]
+    # each block writes its inner cell (second draw) ahead of itself (first draw)
+    assert offsets == pytest.approx([draws[2 * block + k] for block in range(28) for k in (1, 0)], abs=1e-6)
+    assert list(ring.name)[:6] == ["bias", "ring", "band", "trim", "obuf0", "tap0"]
+    assert list(ring.name)[20:] == ["div2", "cml2cmos"] + [f"tapload{k}" for k in (1, 2, 3, 5, 6, 7)]
+    assert ring.name["div2"] == "kobring_div2__0" and ring.name["cml2cmos"] == "kobring_cml2cmos__0"
+    assert [label for label in ring.name if label.startswith("tapload")] == [f"tapload{k}" for k in (1, 2, 3, 5, 6, 7)]
 
 
 def test_charge_capacitance_refuses_a_garbled_record():
@@ -216,7 +249,7 @@ def fake_runs(monkeypatch, frequency_at, drifts=None):
     def simulate(ring, vctrl, lead, cycles, folder):
         runs.append((vctrl, lead))
 
-    def measure_run(folder, name, vdd, start):
+    def measure_run(folder, name, vdd, start, cycles):
         change = drifts.pop(0) if drifts else 0.0
         return frequency_at(runs[-1][0]), change, np.full(8, 25e-12), 0.45
 
@@ -445,38 +478,404 @@ def test_a_seed_that_drifted_starts_its_next_run_at_the_longer_lead(monkeypatch)
     assert runs == [(0.40, 10)]
 
 
+# FULL SWING AND PHASE ORDER
+
+VRING = 0.45
+VDD = 0.665
+
+
+def ring_waves(cycles=12, amplitude=1.0, order=range(8), period=PERIOD, points=100, lag=40e-12):
+    """n0 and n4 in antiphase about vring/2 with n0 - n4 peaking at amplitude times vring, and the eight
+    phase outputs rising at lag + k T/8 past each rising zero crossing of n0 - n4, k taken from order."""
+    time = np.arange(cycles * points + 1) * period / points
+    difference = amplitude * VRING * np.sin(2 * np.pi * time / period)
+    phases = [VDD / 2 * (1 + np.tanh(8 * np.sin(2 * np.pi * (time - lag - position * period / 8) / period)))
+              for position in order]
+    return time, np.full(time.size, VRING), VRING / 2 + difference / 2, VRING / 2 - difference / 2, phases
+
+
+def test_a_full_swing_ring_is_judged_over_exactly_the_cycles_asked():
+    time, vring, n0, n4, _ = ring_waves(cycles=20)
+    span, reason = spacing.full_swing(time, n0 - n4, vring, 1.05e-9, 8)
+    assert reason == ""
+    # first rising zero crossing after 1.05 ns is at 1.2 ns, and eight cycles end at 2.8 ns
+    assert span == pytest.approx((1.2e-9, 2.8e-9), abs=1e-14)
+
+
+def test_a_swing_under_eighty_percent_is_not_full():
+    time, vring, n0, n4, _ = ring_waves(amplitude=0.78)
+    span, reason = spacing.full_swing(time, n0 - n4, vring, 0.0, 8)
+    assert span is None and "peaks at 351.0 mV between 0.200 and 0.300 ns, under 360.0 mV" in reason
+    time, vring, n0, n4, _ = ring_waves(amplitude=0.82)
+    assert spacing.full_swing(time, n0 - n4, vring, 0.0, 8)[1] == ""
+
+
+def test_one_weak_half_cycle_of_either_sign_is_caught():
+    for sign in (1, -1):
+        time, vring, n0, n4, _ = ring_waves()
+        difference = n0 - n4
+        weak = (time > 1.3e-9) & (time < 1.5e-9) & (sign * difference > 0)
+        difference[weak] *= 0.5
+        span, reason = spacing.full_swing(time, difference, vring, 0.0, 8)
+        assert span is None and "peaks at 225.0 mV" in reason
+
+
+def test_a_ring_that_stops_makes_too_few_cycles():
+    time, vring, n0, n4, _ = ring_waves()
+    difference = np.where(time < 1.0e-9, n0 - n4, 0.3)
+    span, reason = spacing.full_swing(time, difference, vring, 0.0, 8)
+    assert span is None and reason.startswith("n0 - n4 makes 4 of 8 whole cycles")
+    # a flat common-mode latch makes none
+    assert spacing.full_swing(time, np.zeros(time.size), vring, 0.0, 8)[1].startswith("n0 - n4 makes 0 of 8")
+
+
+def test_a_short_record_is_judged_over_what_it_holds_when_allowed():
+    time, vring, n0, n4, _ = ring_waves(cycles=6)
+    assert spacing.full_swing(time, n0 - n4, vring, 0.0, 8)[1].startswith("n0 - n4 makes 5 of 8")
+    span, reason = spacing.full_swing(time, n0 - n4, vring, 0.0, 8, least=4)
+    assert reason == "" and span == pytest.approx((0.2e-9, 1.2e-9), abs=1e-14)
+
+
+def test_full_swing_refuses_garbled_waveforms():
+    time, vring, n0, n4, _ = ring_waves()
+    difference = n0 - n4
+    with pytest.raises(MeasureError):
+        spacing.full_swing(time, difference[:-1], vring, 0.0, 8)
+    broken = difference.copy()
+    broken[500] = np.nan
+    with pytest.raises(MeasureError):
+        spacing.full_swing(time, broken, vring, 0.0, 8)
+    with pytest.raises(MeasureError):
+        spacing.full_swing(time[::-1], difference, vring, 0.0, 8)
+    with pytest.raises(MeasureError):
+        spacing.full_swing(time, difference, vring, 0.0, 8, least=9)
+
+
+def rising_edges(order=range(8), cycles=4):
+    return [np.arange(cycles) * PERIOD + position * PERIOD / 8 + 40e-12 for position in order]
+
+
+def test_phases_in_order_pass_and_a_swap_is_named():
+    assert spacing.in_order(rising_edges(), 0.0, 4 * PERIOD) == ""
+    order = [0, 1, 5, 3, 4, 2, 6, 7]
+    assert spacing.in_order(rising_edges(order), 0.0, 4 * PERIOD) == "phase 5 follows phase 1"
+
+
+def test_a_lost_edge_or_a_silent_phase_breaks_the_order():
+    edges = rising_edges()
+    edges[3] = np.delete(edges[3], 2)
+    assert spacing.in_order(edges, 0.0, 4 * PERIOD) == "phase 4 follows phase 2"
+    edges = rising_edges()
+    edges[6] = np.array([])
+    assert spacing.in_order(edges, 0.0, 4 * PERIOD) == "phase 7 follows phase 5"
+    assert "fewer than one cycle" in spacing.in_order([np.array([])] * 8, 0.0, 4 * PERIOD)
+
+
+def test_in_order_refuses_garbled_edges():
+    with pytest.raises(MeasureError):
+        spacing.in_order(rising_edges()[:7], 0.0, 4 * PERIOD)
+    edges = rising_edges()
+    edges[2] = np.array([np.nan])
+    with pytest.raises(MeasureError):
+        spacing.in_order(edges, 0.0, 4 * PERIOD)
+
+
+def test_oscillation_needs_both_full_swing_and_order():
+    time, vring, n0, n4, phases = ring_waves()
+    span, reason = spacing.oscillation(time, vring, n0, n4, phases, VDD, 0.3e-9, 8)
+    assert reason == "" and span == pytest.approx((0.4e-9, 2.0e-9), abs=1e-14)
+    time, vring, n0, n4, phases = ring_waves(order=[0, 1, 2, 3, 4, 5, 7, 6])
+    # the span opens just after the edge of phase 6, which now comes last in the cycle
+    assert spacing.oscillation(time, vring, n0, n4, phases, VDD, 0.3e-9, 8)[1] == "phase 0 follows phase 6"
+    time, vring, n0, n4, phases = ring_waves(amplitude=0.5)
+    span, reason = spacing.oscillation(time, vring, n0, n4, phases, VDD, 0.3e-9, 8)
+    assert span is None and "under" in reason
+    with pytest.raises(MeasureError):
+        spacing.oscillation(time, vring, n0, n4, phases[:7], VDD, 0.3e-9, 8)
+
+
+# RUN RECORDS
+
+def write_run(folder, waves):
+    """A wrdata file of vring, n0, n4 and the eight phases, with its time column before each vector."""
+    time, vring, n0, n4, phases = waves
+    columns = []
+    for value in [vring, n0, n4, *phases]:
+        columns += [time, value]
+    np.savetxt(folder / "spacing.txt", np.column_stack(columns))
+
+
+def test_a_run_is_measured_over_the_cycles_after_the_lead(tmp_path):
+    time, vring, n0, n4, phases = ring_waves(cycles=14, period=202e-12)
+    # phase 3 rises 2 ps late, so spacing 2 widens and spacing 3 narrows, by 2 ps a 202 ps period
+    phases[3] = VDD / 2 * (1 + np.tanh(8 * np.sin(2 * np.pi * (time - 42e-12 - 3 * 202e-12 / 8) / 202e-12)))
+    write_run(tmp_path, (time, vring, n0, n4, phases))
+    frequency, change, steps, supply = spacing.measure_run(tmp_path, "spacing", VDD, 0.5e-9, 8)
+    assert frequency == pytest.approx(1 / 202e-12, rel=1e-6)
+    assert change == pytest.approx(0.0, abs=1e-6) and supply == pytest.approx(VRING)
+    # scaled by 202/200 to the target
+    expected = np.full(8, 202e-12 / 8)
+    expected[2] += 2e-12
+    expected[3] -= 2e-12
+    assert steps == pytest.approx(expected * 200 / 202, abs=0.05e-12)
+
+
+def test_a_slow_run_gives_its_frequency_and_no_spacings(tmp_path):
+    write_run(tmp_path, ring_waves(cycles=6, period=300e-12))
+    frequency, _, steps, _ = spacing.measure_run(tmp_path, "spacing", VDD, 0.0, 8)
+    assert frequency == pytest.approx(1 / 300e-12, rel=1e-6) and steps is None
+
+
+def test_a_run_without_full_swing_raises_latched_and_a_garbled_one_fails(tmp_path):
+    write_run(tmp_path, ring_waves(amplitude=0.6))
+    with pytest.raises(spacing.Latched, match="under"):
+        spacing.measure_run(tmp_path, "spacing", VDD, 0.0, 8)
+    time, vring, n0, n4, phases = ring_waves()
+    write_run(tmp_path, (time, vring, n0, n4, phases[:7]))
+    with pytest.raises(spacing.ngspice.SimulationError, match="columns"):
+        spacing.measure_run(tmp_path, "spacing", VDD, 0.0, 8)
+    (tmp_path / "spacing.txt").unlink()
+    with pytest.raises(spacing.ngspice.SimulationError, match="was not written"):
+        spacing.measure_run(tmp_path, "spacing", VDD, 0.0, 8)
+
+
+def test_a_start_run_gives_its_verdict(monkeypatch, tmp_path):
+    asked = []
+    monkeypatch.setattr(spacing, "simulate", lambda *arguments, **options: asked.append((arguments, options)))
+    write_run(tmp_path, ring_waves(cycles=30, period=280e-12))
+    assert spacing.start_run(None, tmp_path, VDD, 0.33, 10, 8) == ""
+    assert asked[0][0][2:4] == (10, 20.0) and asked[0][1] == {"start": True}
+    write_run(tmp_path, ring_waves(cycles=30, amplitude=0.3))
+    assert "under" in spacing.start_run(None, tmp_path, VDD, 0.33, 10, 8)
+    # a ring that slows and stops within the record
+    write_run(tmp_path, ring_waves(cycles=9, period=400e-12))
+    assert spacing.start_run(None, tmp_path, VDD, 0.33, 1, 8) == "n0 - n4 makes 7 of 8 whole cycles from 0.250 to 3.600 ns"
+
+
+def test_spacings_average_only_the_cycles_counted():
+    edges = phase_edges(np.zeros(8), cycles=6)
+    edges[3][4] += 4e-12
+    assert spacing.spacings(edges, PERIOD, 4) == pytest.approx(np.full(8, 25e-12), abs=1e-16)
+    assert spacing.spacings(edges, PERIOD, 5)[2] == pytest.approx(25.8e-12)
+    with pytest.raises(MeasureError):
+        spacing.spacings(edges, PERIOD, 7)
+
+
+# DECK
+
+def test_a_start_deck_powers_down_the_bias_and_the_ring_and_a_measuring_deck_holds_n0_and_n4_apart(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(CELLS)
+    cells = {**spacing.read_cells(path)}
+    for block in spacing.BLOCKS:
+        cells[f"kobring_{block}"] = cells["outer"]
+    ring = spacing.Ring(cells, 3, 0.015, 14, 512)
+    start = ring.deck("spacing", 0.33, 10, 15, start=True).splitlines()
+    assert [line for line in start if line.startswith("V") and "pd" in line.split()[1]] == \
+        ["Vpd pd 0 PWL(0 {vdd} 3.5e-11 {vdd} 5e-11 0)"]
+    assert next(line for line in start if line.startswith("Xbias")).split()[1] == "pd"
+    assert next(line for line in start if line.startswith("Xring")).split()[2] == "pd"
+    assert "tran 4e-12 5.05e-09 1.65e-09 4e-12" in start and "op" not in start
+    assert ring.deck("spacing", 0.33, 10, 15, True, None, 1e8, True).splitlines()[-4:-2] == \
+        ["op", "tran 4e-12 5.05e-09 1.65e-09 4e-12"]
+    measuring = ring.deck("spacing", 0.33, 20, 10, step=2e-12).splitlines()
+    assert "Vpd pd 0 0" in measuring and ".ic v(n0)=0 v(n4)={vdd/2}" in measuring
+    assert ".ic v(n0)=0 v(n4)={vdd/2}" not in start
+    assert "tran 4e-12 6.05e-09 3.65e-09 2e-12" in measuring
+
+
+def test_the_deck_loads_the_taps_as_the_ip_does(tmp_path):
+    path = tmp_path / "cells.sp"
+    path.write_text(CELLS)
+    cells = {**spacing.read_cells(path)}
+    for block in spacing.BLOCKS:
+        cells[f"kobring_{block}"] = cells["outer"]
+    deck = spacing.Ring(cells, 3, 0.015, 14, 512).deck("spacing", 0.33, 20, 10)
+    assert "Xdiv2 tap0 tap4 div2p div2n nbias vdd 0 kobring_div2__0" in deck
+    assert "Xcml2cmos div2p div2n div2_out vdd 0 kobring_cml2cmos__0" in deck
+    assert re.findall(r"(?m)^Xtapload\d (tap\d) ", deck) == [f"tap{k}" for k in (1, 2, 3, 5, 6, 7)]
+    assert "3e-15" not in deck
+    assert "wrdata spacing.txt v(vring) v(n0) v(n4) v(ph0)" in deck
+
+
 # BENCH OUTPUT
 
-def fake_bench(monkeypatch, tmp_path, unplaced=()):
+def fake_bench(monkeypatch, tmp_path, unplaced=(), latched=(), unjudged=(), arguments=()):
     for name, value in (("SIGNOFF_DIR", tmp_path), ("SIGNOFF_HEADER", tmp_path / "h"), ("SIGNOFF_NETLIST", tmp_path / "n"),
                         ("SPICE_USERINIT_DIR", tmp_path), ("SIGNOFF_VDD", "0.665"), ("SIGNOFF_TEMP", "125")):
         monkeypatch.setenv(name, str(value))
     monkeypatch.setattr(spacing, "read_cells", lambda path: {f"kobring_{block}": None for block in spacing.BLOCKS})
     monkeypatch.setattr(spacing, "choose_band", lambda *arguments: (14, 0.3162, 0.937, {}))
-    monkeypatch.setattr(spacing, "Ring", lambda *arguments: None)
+    monkeypatch.setattr(spacing, "Ring", lambda cells, seed, *rest: seed)
+    placed = []
+
+    def start_run(seed, folder, vdd, vctrl, lead, cycles):
+        if seed in unjudged:
+            raise spacing.ngspice.SimulationError("spacing.sp: timestep too small")
+        return "n0 - n4 makes 0 of 8 whole cycles from 2.050 to 6.050 ns" if seed in latched else ""
 
     def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance, budget):
+        placed.append(ring_on(14))
         budget.spend(0.3162)
         if int(folder.name[4:]) in unplaced:
-            raise spacing.measure.MeasureError("at vctrl 0.3162 V after 5 cycles: it does not oscillate")
+            raise spacing.ngspice.SimulationError("band 15: 5 GHz lies outside the control window")
         return 14, 0.3162, 5.0e9, np.array([26e-12, 24e-12] * 4)
 
+    monkeypatch.setattr(spacing, "start_run", start_run)
     monkeypatch.setattr(spacing, "place", place)
-    monkeypatch.setattr(sys, "argv", ["spacing.py", "--samples", "3"])
+    monkeypatch.setattr(sys, "argv", ["spacing.py", "--samples", "3", *arguments])
+    return placed
+
+
+def figures(out):
+    return dict(re.findall(r"(?m)^(\w+) = (\S+)$", out))
 
 
 def test_bench_prints_its_figures_and_cpu_time(monkeypatch, tmp_path, capsys):
-    fake_bench(monkeypatch, tmp_path)
+    placed = fake_bench(monkeypatch, tmp_path)
     spacing.main()
     out = capsys.readouterr().out
-    assert "error_ps = 1" in out and "samples = 3" in out and "runs = 3" in out
-    assert "cpu_minutes = " in out and "in 1 runs" in out
+    found = figures(out)
+    assert found["error_ps"] == "1" and found["samples"] == "3" and found["runs"] == "6"
+    assert found["seeds_placed"] == "3" and found["seeds_latched"] == "0"
+    assert "cpu_minutes" in found and "in 2 runs" in out and sorted(placed) == [1, 2, 3]
 
 
-def test_bench_with_an_unplaced_seed_fails_and_still_prints_cpu_time(monkeypatch, tmp_path, capsys):
-    fake_bench(monkeypatch, tmp_path, unplaced=(2,))
-    with pytest.raises(spacing.ngspice.SimulationError, match=r"seeds \[2\]"):
+def test_a_seed_latched_at_start_is_counted_and_leaves_no_spacing_figure(monkeypatch, tmp_path, capsys):
+    placed = fake_bench(monkeypatch, tmp_path, latched=(2,))
+    spacing.main()
+    out = capsys.readouterr().out
+    found = figures(out)
+    assert found["seeds_latched"] == "1" and found["seeds_placed"] == "2" and "error_ps" not in found
+    assert "seed 2: latched in 1 runs: after full power-down: n0 - n4 makes 0 of 8" in out
+    assert "no error_ps: seeds [2] have no 5 GHz point" in out
+    assert sorted(placed) == [1, 3]
+
+
+def test_an_unplaced_seed_leaves_no_spacing_figure_and_is_not_latched(monkeypatch, tmp_path, capsys):
+    fake_bench(monkeypatch, tmp_path, unplaced=(3,))
+    spacing.main()
+    out = capsys.readouterr().out
+    found = figures(out)
+    assert found["seeds_latched"] == "0" and found["seeds_placed"] == "2" and "error_ps" not in found
+    assert "seed 3: not placed in 2 runs: band 15: 5 GHz lies outside the control window" in out
+
+
+def test_a_seed_latched_in_a_later_run_counts_as_latched(monkeypatch, tmp_path, capsys):
+    fake_bench(monkeypatch, tmp_path)
+
+    def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance, budget):
+        budget.spend(0.3162)
+        if int(folder.name[4:]) == 1:
+            raise spacing.Latched("at vctrl 0.3162 V after 20 cycles: n0 - n4 makes 0 of 4 whole cycles")
+        return 14, 0.3162, 5.0e9, np.array([26e-12, 24e-12] * 4)
+
+    monkeypatch.setattr(spacing, "place", place)
+    spacing.main()
+    found = figures(capsys.readouterr().out)
+    assert found["seeds_latched"] == "1" and found["seeds_placed"] == "2" and "error_ps" not in found
+
+
+def test_a_start_that_cannot_be_judged_fails_the_bench(monkeypatch, tmp_path, capsys):
+    fake_bench(monkeypatch, tmp_path, unjudged=(2,))
+    with pytest.raises(spacing.ngspice.SimulationError, match=r"start of seeds \[2\] could not be judged"):
         spacing.main()
     out = capsys.readouterr().out
-    assert "seed 2: not placed in 1 runs: at vctrl 0.3162 V after 5 cycles: it does not oscillate" in out
-    assert "cpu_minutes = " in out and "error_ps" not in out
+    assert "seeds_latched" not in out and "error_ps" not in out and "cpu_minutes = " in out
+
+
+def test_start_only_judges_every_seed_and_places_none(monkeypatch, tmp_path, capsys):
+    placed = fake_bench(monkeypatch, tmp_path, latched=(1, 3), arguments=["--start-only"])
+    spacing.main()
+    out = capsys.readouterr().out
+    found = figures(out)
+    assert found["seeds_latched"] == "2" and found["samples"] == "3" and found["runs"] == "3"
+    assert "seeds_placed" not in found and "error_ps" not in found and not placed
+    assert "seed 2: at full swing after full power-down" in out
+
+
+def test_the_bench_refuses_a_shorter_settling_or_measurement(monkeypatch, tmp_path):
+    fake_bench(monkeypatch, tmp_path, arguments=["--settle", "10"])
+    with pytest.raises(SystemExit):
+        spacing.main()
+    fake_bench(monkeypatch, tmp_path, arguments=["--cycles", "4"])
+    with pytest.raises(SystemExit):
+        spacing.main()
+
+
+def test_a_nominal_ring_that_latches_stops_the_band_search(monkeypatch):
+    monkeypatch.setattr(spacing, "Ring", lambda cells, seed, sigma, band, trim: band)
+
+    def settled_run(band, *rest, **options):
+        raise spacing.Latched("at vctrl 0.3325 V after 20 cycles: n0 - n4 makes 0 of 4 whole cycles")
+
+    monkeypatch.setattr(spacing, "settled_run", settled_run)
+    with pytest.raises(spacing.ngspice.SimulationError, match="nominal ring on band 15 latched at vctrl 0.3325 V"):
+        spacing.choose_band(None, None, 0.7, 20, 8, 512, 5e-3)
+
+
+def test_a_failed_operating_point_is_run_again_with_a_stronger_shunt(monkeypatch, tmp_path, capsys):
+    decks = []
+
+    class Ring:
+        def deck(self, name, vctrl, lead, span, start, step, shunt, guess):
+            return f".options method=trap rshunt={shunt:g}" + "\nop" * guess
+
+    def run(name, deck, folder):
+        decks.append(deck)
+        if len(decks) == 1:
+            (folder / "spacing.log").write_text("Error: The operating point could not be simulated successfully.\n")
+            raise spacing.ngspice.SimulationError("spacing.sp: Error; see spacing.log")
+        return "ok"
+
+    monkeypatch.setattr(spacing.ngspice, "run", run)
+    assert spacing.simulate(Ring(), 0.33, 10, 20, tmp_path, start=True) == "ok"
+    assert decks == [".options method=trap rshunt=1e+09", ".options method=trap rshunt=1e+08\nop"]
+    assert "run again at 100 MOhm" in capsys.readouterr().out
+
+
+def test_any_other_failure_is_not_run_again(monkeypatch, tmp_path):
+    decks = []
+
+    class Ring:
+        def deck(self, *arguments):
+            return "deck"
+
+    def run(name, deck, folder):
+        decks.append(deck)
+        (folder / "spacing.log").write_text("Error: no such vector v(ph9)\n")
+        raise spacing.ngspice.SimulationError("spacing.sp: Error; see spacing.log")
+
+    monkeypatch.setattr(spacing.ngspice, "run", run)
+    with pytest.raises(spacing.ngspice.SimulationError):
+        spacing.simulate(Ring(), 0.33, 10, 20, tmp_path)
+    assert len(decks) == 1
+
+
+def test_a_ring_that_no_band_takes_to_the_target_still_judges_every_start(monkeypatch, tmp_path, capsys):
+    placed = fake_bench(monkeypatch, tmp_path, latched=(3,))
+    started = []
+
+    def choose_band(*arguments):
+        raise spacing.NoBand("no band reaches 5 GHz inside the control window: band 15 runs at 4.6183 GHz at vmid "
+                             "and 4.8923 GHz at 0.4323 V", (15, 0.4323))
+
+    def start_run(seed, folder, vdd, vctrl, lead, cycles):
+        started.append((seed, vctrl))
+        return "n0 - n4 makes 0 of 8 whole cycles from 2.050 to 6.050 ns" if seed == 3 else ""
+
+    monkeypatch.setattr(spacing, "choose_band", choose_band)
+    monkeypatch.setattr(spacing, "start_run", start_run)
+    spacing.main()
+    out = capsys.readouterr().out
+    found = figures(out)
+    assert found["seeds_latched"] == "1" and found["seeds_placed"] == "0" and "error_ps" not in found
+    assert sorted(started) == [(1, 0.4323), (2, 0.4323), (3, 0.4323)] and not placed
+    assert "no error_ps: no band reaches 5 GHz" in out
+
+
+def test_no_band_names_the_point_nearest_the_target(monkeypatch):
+    band_ring(monkeypatch, 4.5e9)
+    with pytest.raises(spacing.NoBand) as raised:
+        spacing.choose_band(None, None, 0.7, 10, 6, 512, 5e-3)
+    assert raised.value.nearest == (15, pytest.approx(0.455))

@@ -209,6 +209,18 @@ use M devices.
 Results
 ~~~~~~~
 
+The sign-off run of e6b083d (ss, 0.665 V, 125 C, R and C at 1.2, transistors, schematic, 8 cores) ran the
+bench on the present ring in 24.6 minutes of wall time and 64.7 CPU-minutes. The nominal ring chose band
+14, with 5.0 GHz at 0.3221 V and 95.8%/V. Seeds 3, 12 and 16 did not reach full swing after full
+power-down (``seeds_latched`` 3, against at most 0 for ring_start_mismatch). Fourteen seeds were placed,
+on bands 12 to 15, with spacings that alternate between adjacent phases as before. Their worst
+spacing errors lie between 1.82 ps (seed 14) and 11.66 ps (seed 17) in magnitude. Seeds 4 and 20 were not placed because a measured cycle lost the order of
+the eight phases, and seed 19 ran at 0.774 of the nominal frequency, where no band reaches 5.0 GHz.
+phase_spacing therefore has no value. The bench made 4 runs of the nominal ring and 56 runs of the seeds,
+each of about a minute of CPU, against the 35 CPU-minutes it should keep to.
+
+The earlier runs below led to the bench as it is.
+
 The start from full power-down was first run on the present ring, as hand runs of the bench's start run
 alone at 06b71aa (ss, 0.665 V, 125 C, R and C at 1.2, transistors, schematic). The seeds ran on band 14
 at 0.316 V, the nominal point of the sign-off run of 9d853f2, because with the bias on and only the
@@ -240,8 +252,8 @@ at 5c433c2 stopped in the band search at both corners, before any seed: at ff an
 ring's pd high did not converge, even at 100 MOhm, and at tt and 25 C the nominal ring latched on band
 15 at vmid.
 
-After the ring's power-down cut was merged (tri-state twist, sources as 20 and 16 instances, trim
-output as 16), the bench ran at 51efad7 (``signoff sim`` at ss on two cores, 9.5 minutes of wall time,
+On the first state of the ring's second cut (tri-state twist, sources as 20 and 16 instances, trim
+output as 16, the present ring's sizes otherwise; not landed, ring notes), the bench ran at 51efad7 (``signoff sim`` at ss on two cores, 9.5 minutes of wall time,
 18.3 CPU-minutes, 2 nominal runs and 20 start runs). Band 15 of the nominal ring reads 4.6183 GHz at
 vmid and 4.8923 GHz at the top of the window, so no band reaches 5.0 GHz, and phase_spacing has no value.
 Every seed started on band 15 at 0.4323 V, and all 20 were at full swing and in order after full

@@ -470,11 +470,18 @@ is given.
      - met
    * - ``phase_spacing``: phase spacing error under mismatch
      - at most 2.5 ps
-     - no figure (4 of 20 seeds found no 5.0 GHz point), 18.6 ps over the other 16
+     - no figure (3 of 20 seeds latched after full power-down, 3 not placed), 11.66 ps over the other 14
      - ss, 20 seeds
-     - f10da6a
+     - e6b083d
      - transistors, spacing bench
      - pending, three attempts
+   * - ``ring_start_mismatch`` (project): seeds of the spacing bench not at full swing after full power-down
+     - at most 0
+     - 3
+     - ss, 20 seeds
+     - e6b083d
+     - transistors, spacing bench
+     - pending
    * - ``power``: the IP in lock, 5.0 GHz mode
      - at most 20 mW
      - 2.20 mW
@@ -753,13 +760,20 @@ at ff and -40 C with R and C at 1.2, had a cure that broke the loop bench's tran
 Bench run times
 ---------------
 
-We ran ``.ci/run`` of eb158b3, whose circuits, benches and tests are those of this revision (the commits
-after it change documents only), twice on clean clones with an empty HOME, alone on the machine: on all 8
-cores and restricted to 2 (``taskset -c 0,1 /usr/bin/time -v bash .ci/run``). The two runs gave the same
-figure for every row, and the same figures as the sign-off run of f10da6a, whose figures the tables above
-give. Both ended ``SIGNOFF OPEN`` with 37 of 39 rows met and the four planted faults caught.
-Before eb158b3 we ran f10da6a on 8 cores and 60c6109 (the same benches) on 2; those runs are in the first
-table too.
+The whole ``.ci/run`` of e6b083d, whose circuits and benches are those of this revision, ran once on a
+clean clone with an empty HOME, alone on the machine's 8 cores. It ended ``SIGNOFF OPEN`` with 37 of 40
+rows met and the four planted faults caught, and every row that it shares with the run of f10da6a gave
+the same figure. Its spacing bench took 64.7 CPU-minutes and 24.6 minutes of wall time, against 12.8 and
+6.8 before. The other benches took 14 to 75% more CPU than in the 8-core run of eb158b3 (loop 13.8 to 14.3
+a corner, divider 3.0 to 3.4 a point, model 6.0 to 6.1 a corner), with the spacing bench's four workers
+running beside them; the cause was not run down. This revision has not been run restricted to 2 cores.
+
+Before it we ran ``.ci/run`` of eb158b3, whose circuits are those of this revision and whose spacing bench
+is the earlier one, twice on clean clones with an empty HOME, alone on the machine: on all 8 cores and
+restricted to 2 (``taskset -c 0,1 /usr/bin/time -v bash .ci/run``). The two runs gave the same figure for
+every row, and the same figures as the sign-off run of f10da6a. Both ended ``SIGNOFF OPEN`` with 37 of 39
+rows met and the four planted faults caught. Before eb158b3 we ran f10da6a on 8 cores and 60c6109 (the
+same benches) on 2; those runs are in the first table too.
 
 .. list-table::
    :header-rows: 1
@@ -769,6 +783,11 @@ table too.
      - Faults
      - Whole ``.ci/run``
      - CPU (user and system)
+   * - 8 cores, e6b083d
+     - 26.9 minutes
+     - 9.4 minutes
+     - 37.0 minutes
+     - 227.4 CPU-minutes
    * - 8 cores, eb158b3
      - 12.5 minutes
      - 6.3 minutes
@@ -825,13 +844,13 @@ runs of eb158b3.
      - 2.0 to 3.2, 2.0 to 2.2
      - 18.3, 18.8
      - 8
-   * - spacing
+   * - spacing (earlier bench; the present one took 64.7 CPU-minutes and 24.6 wall minutes in e6b083d on 8 cores)
      - 1 (ss, 20 seeds)
      - 12.8
      - 14.1
      - 6.8, 13.7
      - 12.8, 14.1
-     - 40
+     - 90
    * - model
      - 3
      - 3.7, 3.6, 3.9
@@ -906,10 +925,14 @@ Limits of this revision
   ring's supply node from the trim DAC's output gate and from pbias. RC filters on those two gates brought
   it to 3.3 to 3.8 ps at every corner, but the loop bench's transistor check then failed at tt, so they were
   taken out. Three attempts are recorded in ``signoff/pending`` and the noise notes.
-- Phase spacing has no figure. Under 15 mV of mismatch at ss, 4 of 20 seeds found no 5.0 GHz point and the
-  other 16 reach 18.6 ps, with the spacings alternating between adjacent phases. Stronger cross-coupled
-  pairs cured the alternation but cost band 15 its margin, and seeds still latched in common mode after
-  the pd pulse. Three attempts are recorded in ``signoff/pending`` and the ring notes.
+- Phase spacing has no figure. The spacing bench now loads the taps as the IP does and starts every seed
+  from the IP's full power-down. Under 15 mV of mismatch at ss, 3 of 20 seeds did not reach full swing
+  after full power-down, 3 more were not placed, and the other 14 reach 11.66 ps, with the spacings
+  alternating between adjacent phases (sign-off run of e6b083d). The ring leaves power-down in its
+  common-mode latch pattern (ring notes, Power-down). A second cut of the ring, which opens the loop in
+  power-down and sizes the cross-coupled pairs above the latch condition, is drawn but not in this
+  revision (ring notes, Second cut, not landed). Three attempts are recorded in ``signoff/pending``.
+- The spacing bench costs 64.7 CPU-minutes (sign-off run of e6b083d on 8 cores), against 35 planned.
 - The closed loop on transistors is judged by the specification's two-run form.
 - The loop model takes the temperature drift of one reference band for every band, which understates the
   drift of the top bands.

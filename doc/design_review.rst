@@ -244,19 +244,26 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
      - The two inverters that drive n0 and n4 go tri-state on pd and the other six carry equal always-on series
        devices, so the open loop settles with n0..n3 low and n4..n7 high. Nvin's source opens in power-down.
      - Plain deck with pd high at every corner and both temperature ends, with a project row on the preset
-       state. Later: not built, listed in ``signoff/pending`` (``ring_powerdown_preset``, ``ring_start_mismatch``).
+       state, and ``ring_start_mismatch``. Pending: the spacing bench now starts every seed from full
+       power-down and ``ring_start_mismatch`` runs in sign-off, where the present ring misses it. The
+       tri-state twist and the ring_preset deck are drawn in a second cut of the ring, which held the
+       preset at every corner and both ends but is not landed (ring notes, Second cut, not landed);
+       listed as ``ring_powerdown_preset``.
    * - RV-10
      - The cross-coupled pairs (1/16 to 1/24 of a stage) sit under the even loop's latch condition gx > 0.146 gm.
      - serious
      - Pairs above the condition with margin at ss 125 C and ff -40 C, a source for each stage pair, and stage
        devices enlarged from the power headroom.
      - Latch condition with its figures in the ring notes, ``phase_spacing`` with every seed placed. Later:
-       ``phase_spacing`` is pending with three attempts.
+       the second cut reads gx/gm of 0.24 at tt, ss 125 C and ff -40 C (ring notes) and is not landed, and
+       no source for each stage pair is drawn; ``phase_spacing`` is pending with three attempts, and the
+       part is listed as ``ring_latch_condition``.
    * - RV-11
      - Each ring supply source is one device line, so one 15 mV draw moves the ring current by up to about 15%.
      - serious
      - Each large source drawn as at least 16 instances.
-     - Spacing bench with every seed placed, trim range still spanning the drift. Later, with RV-10.
+     - Spacing bench with every seed placed, trim range still spanning the drift. Later: drawn in the
+       second cut, not landed, listed as ``ring_source_instances``.
    * - RV-12
      - Random jitter of 10.85 ps at tt comes 98% from current noise into vring (the trim DAC's regulator through
        its 20x mirror, and the pbias copy), and the regulator rings at ff -40 C with R and C at 1.2.
@@ -306,7 +313,10 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
        and ``bias_settle`` loads the bias with the pump alone.
      - moderate
      - The IP's own loads, and the spacing run starts from full power-down and measures after 20 cycles or more.
-     - Spacing and bias_settle rows. Later: listed as ``bench_loads``.
+     - Spacing and bias_settle rows. Partly met: the spacing bench loads taps 0 and 4 with DIV2 and its
+       CML-to-CMOS stage and the others with tap loads, starts each seed from full power-down and
+       measures 8 cycles after 20 (buffer notes, Phase spacing). The bias loads of bias_settle are
+       listed as ``bench_loads``.
    * - RV-20
      - The logic bench runs on committed fits that carry no mark of the netlists they came from, some cases
        cannot fail, and an erroring case exits 0.
@@ -325,4 +335,6 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
        CPU-minutes on 2 cores (run of eb158b3) against 110 and about 200, and 19.1 minutes and 110.4
        CPU-minutes on 8 cores (run of eb158b3), both ``SIGNOFF OPEN`` with the same figures as the sign-off
        run of f10da6a; earlier runs of 60c6109 on 2 cores (66.5 minutes, 129.7 CPU-minutes) and f10da6a on 8
-       (23.7 minutes, 144.4). Bench by bench in the datasheet.
+       (23.7 minutes, 144.4). Bench by bench in the datasheet. The spacing bench of e6b083d, with its start
+       from full power-down (RV-19), costs 64.7 CPU-minutes against 12.8, and its whole run took 37.0
+       minutes and 227.4 CPU-minutes on 8 cores; it has not been run on 2 cores.

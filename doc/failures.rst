@@ -40,11 +40,13 @@ Common-mode latch
    and fought the preset devices, and the single-fin pull-up on n4 lost to the stage nmos. An operating point
    of the whole IP in power-down at ss and 125 C read n0, n2, n4 and n6 at 3 to 15 mV and the odd nodes at
    0.19 to 0.22 V, which is the latch pattern itself, with 1.53 mA drawn, and the V-to-I still fed vring
-   (design review RV-9). The ring_preset deck of the first ring read the least high node at 0.095 of vring and
-   the greatest low node at 0.32 of it at tt. The two twist inverters now go tri-state in power-down, the
-   other six carry equal series devices that are always on, and the V-to-I's input device loses its source,
-   so the open loop settles into n0 to n3 low and n4 to n7 high (1.000 and 0.001 of vring at ss and 125 C,
-   256 uA drawn).
+   (design review RV-9). The ring_preset deck of the second cut, run on this ring at ss and 125 C, read the
+   least high node at 0.061 of vring and the greatest low node at 0.746 of it. The cure is to open the loop
+   in power-down: the two twist inverters go tri-state, the other six carry equal series devices that are
+   always on, and the V-to-I's input device loses its source, so the chains settle into n0 to n3 low and n4
+   to n7 high. The second cut of the ring does this (least high node 0.99985 of vring or more, greatest low
+   node 0.00107 or less, at every corner and both ends) and is not in this revision (ring notes, Second cut,
+   not landed).
 
 Band bank not binary
    With one switch a bit, the fixed 0.15 fF wire load on each switch node made bit 3 worth about 11.6 LSB, and
@@ -423,6 +425,15 @@ Phase spacing under mismatch (open)
    common mode after the pd pulse, also with the pulse held to 0.3 ns, and two seeds ran at 0.78 to 0.80
    of nominal, which points at the single-instance sources. The ring is unchanged (ring notes, Phase
    spacing attempts).
+
+Second cut of the ring not landed (open)
+   The second cut opens the loop in power-down, sizes the pairs at 0.24 of a stage's gm and draws every
+   large source as 16 or more instances, and it meets the ring rows at five of six points. On it the loop
+   bench at tt locked but gave model_agreement 94.29%, because the ten-cycle check drifted while the
+   settling run did not, and the model bench at ss stopped in its fit, whose check wants the frequency to
+   fall with temperature (scale 1.0001, 1.0 and 1.0079 at -40, 25 and 125 C). The check starts from the
+   operating point of a ring that is not running (RV-13), and the flat drift is not run down. Not fixed
+   yet (ring notes, Second cut, not landed).
 
 Loop settling run stalled at its 5 ps step
    In the loop bench at a43963c (tt, two cores) the settling run stalled at 79.6 ns with "timestep too

@@ -47,12 +47,19 @@ Power-down
 ----------
 
 While pd is high, the local copy of pbias (pgate) and the V-to-I mirror gate are pulled to vdd,
-and the trim DAC output is turned off. The preset then pulls n0..n3 low and n4..n7 high, so
-release starts from a differential state and never from the common-mode latch of the even loop
-(stages 1 and 3 high, 2 and 4 low). Any static differential state leaves two stage inverters in
-contention, so the pull-ups are single-fin devices at l=200n that limit the current. Each node
-carries one pull-down and one pull-up, the unused one held off. The remaining power-down
-current is mostly the subthreshold leakage of the wide lvt source mirrors.
+and the trim DAC output is turned off. The preset then pulls n0..n3 low and n4..n7 high. Any static
+differential state leaves two stage inverters in contention, so the pull-ups are single-fin devices
+at l=200n that limit the current. Each node carries one pull-down and one pull-up, the unused one
+held off. The remaining power-down current is mostly the subthreshold leakage of the wide lvt
+source mirrors.
+
+The preset does not hold. The inverters at the twist (n0 from n3, n4 from n7) stay in the loop and
+fight it, and the pull-up on n4 loses to the stage nmos. An operating point of the whole IP with pd
+high at ss and 125 C reads n0, n2, n4 and n6 at 3 to 15 mV and the odd nodes at 0.19 to 0.22 V,
+which is the common-mode latch pattern, with 1.53 mA drawn, and Nvoff cannot lift vtoi against Nvin,
+so the V-to-I still feeds vring (design review, RV-9). The ring_preset deck of the second cut, run
+on this ring at ss and 125 C, read the least high node at 0.061 of vring and the greatest low node
+at 0.746 of it, with vring at 0.161 V and 1.39 mA drawn (see Second cut, not landed).
 
 Fine trim
 ---------
@@ -429,15 +436,115 @@ latter). Each run gave the same figures as the other run of its commit, seed for
 runs are within the spread of the CPU time under load, so the spacing bench is about as long as
 before. Its time goes into the placed seeds, whose runs all decide their figures.
 
+Second cut, not landed
+----------------------
+
+We drew a second cut of the ring for review findings RV-9 to RV-11 and ran it on its own benches. It is
+not in this revision, because the loop and model benches do not hold on it yet (see the last list). The
+figures below are transistors (schematic, 0.15 fF wire loads), each from ``signoff sim`` of the bench
+named, one ngspice thread a run.
+
+The second cut differs from the present ring in these ways:
+
+- Every inverter reaches vss and vring through a series nmos and pmos with the stage's fins at l=20n.
+  The two at the twist (driving n0 and n4) open in power-down and the other six are always on, so
+  the loop is open in power-down and delays and loads stay equal. The pull-down on n0 and the
+  pull-up on n4 then set both chains into n0..n3 low and n4..n7 high, and no preset device meets a
+  stage inverter. pdb drives about 400 fins of series gates, so its inverter has 24 fins. With one
+  fin the series nmos stayed on through the ring bench's 0.25 ns pd pulse and the ring latched.
+- A 32-fin switch in series with Rvdeg opens Nvin's source in power-down, so Nvoff lifts vtoi to vdd.
+  Its on-resistance is 6 to 7% of Rvdeg.
+- Stage devices are eight instances of 24 and 36 fins at l=40n, cross-coupled devices two instances
+  of 21 and 32 fins, the fixed source 20 instances (60 fins), the V-to-I output 32 instances of 16
+  fins and the trim output 16 instances at 35 times the DAC current. The band unit is 7 fF with 8-fin
+  switches.
+
+The latch condition was read from an operating point of the ring bench's circuit (band 15, trim at
+mid-code, vctrl at vdd/2, every load) with n1..n7 tied to n0 by 0 V sources, as the sums of
+``@n.xring.<device>[gm]`` over the instances of the stage devices driving n0 (gm) and of the pair
+devices driving n0 (gx), with the corner's R and C. A linearised ring at that point grows its
+common-mode mode at (gm - gx - g0)/C and its differential mode at (0.707 gm + gx - g0)/C, so the
+differential mode wins only with gx > 0.146 gm:
+
+=========  =========  =======  ========  ========  =======
+Point      Node       vring    gm        gx        gx/gm
+=========  =========  =======  ========  ========  =======
+tt, 25 C   0.219 V    0.436 V  8.28 mS   1.99 mS   0.241
+ss, 125 C  0.196 V    0.364 V  5.24 mS   1.27 mS   0.242
+ff, -40 C  0.233 V    0.482 V  12.89 mS  3.12 mS   0.242
+=========  =========  =======  ========  ========  =======
+
+The pairs share vring with the stages. We did not give each stage pair its own source, which the
+review asks for to degenerate the common-mode gain: with separate pair supplies each pair's supply
+settles where its mean current meets its own source, so a difference between the pair sources
+becomes a difference of stage delay, while on the shared vring it only moves the frequency. This is
+reasoned, not run.
+
+The ring bench on the second cut, at each point:
+
+=========  =========  =========  ========  ======  =====  ======
+Point      Band 0     Band 15    Overlap   Trim    Kvco   Power
+           at vlo     at vhi               step
+=========  =========  =========  ========  ======  =====  ======
+tt, -40 C  2.451 GHz  9.597 GHz  66.8 %    0.031%  144    1.23
+tt, 125 C  2.662 GHz  8.610 GHz  56.7 %    0.024%  96     1.42
+ss, -40 C  1.626 GHz  8.287 GHz  62.1 %    none    176    0.82
+ss, 125 C  1.832 GHz  7.464 GHz  48.1 %    0.026%  112    0.97
+ff, -40 C  3.512 GHz  10.71 GHz  73.9 %    0.030%  121    1.80
+ff, 125 C  3.786 GHz  9.633 GHz  65.9 %    0.022%  83     2.06
+=========  =========  =========  ========  ======  =====  ======
+
+Kvco is at band 15 and vmid in %/V, and power that of the ring and trim at band 15 and vmid in mW. At ss
+and -40 C band 0 at vlo runs under the bench's 1.8 GHz floor for ss, so the bench stopped without
+figures, and that row is read from its first transient with the bench's own functions.
+
+The ring_preset deck holds the state that the IP's full power-down leaves (pd high on the bias and
+the ring, band 15, trim at mid-code, every load). Its operating point with pd high did not converge at
+-40 C, so it takes the operating point with pd low, raises pd at 50 ps and reads the nodes at 300 ns.
+On the second cut the least high node was 0.99985 of vring or more and the greatest low node 0.00107
+of vring or less at tt, ss and ff at both temperature ends, with vring at 0.62 to 0.73 V and 1.3 to
+54 uA drawn from every supply. On the present ring at ss and 125 C it read 0.061 and 0.746. The
+ring_start deck gave 0.020 ns at ss and 125 C and 0.013 ns at ff and -40 C. ring_powerdown, which
+starts from zero with uic, stopped at its first time point at -40 C at every corner, and read 25.0,
+33.7 and 44.6 uA at ss, tt and ff at 125 C.
+
+Under mismatch (15 mV on every device line, ss, 125 C, R and C at 1.2) five seeds that the present
+ring could not place or placed worst were run on the spacing bench as it was before this revision (a
+20 ps pd pulse with the bias on, 5 cycles of settling). Seeds 8, 12, 16 and 19 were placed on band 12
+in one or two runs, at -2.63, +1.26, +2.62 and +2.91 ps. Seed 18 held the common-mode pattern through
+its run. Its pulse is 10 ps at full height, while the preset needs about 0.25 ns through the series
+devices.
+
+The runs that stopped the landing:
+
+- Loop bench at tt: locked 1 and power 2.61 mW, but model_agreement 94.29%. The ring was preset on band
+  11 at 0.2750 V, near the window's low edge, where its gain is 8.56 GHz/V. The committed tt fit of the
+  present ring gives 1.08 per volt at its reference band, about 5.4 GHz/V at 5.0 GHz. In the ten-cycle check vctrl fell by about 1 mV in the first 10 ns (to 0.2739 V), and the
+  phase error grew from -21.8 to -23.0 ps before it turned, ending at -17.2 ps, while the settling run
+  went from -20.3 to +1.1 ps. The check starts every node but n0, n4 and vctrl from the operating
+  point of a ring that is not running (RV-13).
+- Model bench at ss: the fit stopped with "the frequency does not fall with temperature: scale
+  [1.0001, 1.0, 1.0079]" (reference band at vmid, -40, 25 and 125 C), against 1.040, 1.0 and 0.963
+  in the committed ss fit of the present ring. The second cut's drift there is almost flat. The cause
+  was not run down. A larger share of its current comes from the V-to-I, whose slvt input device
+  gains current with temperature, and that is the first suspect.
+- The spacing bench of this revision on the second cut stopped in its nominal band search (at vctrl
+  0.3325 V, 7 cycles held the eight phases in order, not 8). The cause was not run down.
+
+An earlier state of the second cut, with the power-down changes on the present ring's sizes, let
+every one of the 20 seeds start at full swing from full power-down at ss and 125 C, but its band 15
+ran at 4.62 GHz at vmid and 4.89 GHz at vhi, so no seed was placed. The same start at ff and -40 C
+(``make ring-start-mismatch``) latched seeds 2, 5, 6, 10, 14, 15, 17 and 20, and the operating point
+in full power-down failed for the other twelve.
+
 Open issues
 -----------
 
-- Under 15 mV of mismatch at ss and 125 C some seeds pull the ring partly into the common-mode
-  latch of its even loop, and three of twenty did not oscillate at all after the spacing bench's
-  pd pulse (see the buffer notes). The cross-coupled pairs are too weak to keep the two halves
-  complementary, and stronger pairs cost frequency and do not remove the latch (see Phase spacing
-  attempts). The fixed source, V-to-I mirror and trim output are single instances that move the
-  frequency by -20% to +5%.
+- The ring leaves power-down in the common-mode latch pattern (see Power-down), and under 15 mV of
+  mismatch at ss and 125 C seeds do not reach full swing after the IP's full power-down (spacing
+  bench, ring_start_mismatch). The cross-coupled pairs are under the latch condition, and the fixed
+  source, V-to-I mirror and trim output are single instances that move the frequency by -20% to +5%.
+  The second cut answers these and is not landed (see Second cut, not landed).
 - Kvco at band 15 reaches 127 %/V at ss and -40 C. The loop bandwidth has not been rechecked
   with the present ring.
 - The power-down current (46 to 221 uA) is mostly the leakage of the wide lvt source mirrors.

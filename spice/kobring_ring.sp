@@ -6,7 +6,7 @@ Npdbp pdb pd vdd vdd pmos_lvt l=20n nfin=1
 
 * LOCAL BIAS COPY
 * pgate follows pbias through a transmission gate and is pulled to vdd in power-down, which turns
-* off every source into vring before the preset acts
+* off the fixed source
 Ngatn pbias pdb pgate vss nmos_lvt l=20n nfin=2
 Ngatp pbias pd pgate vdd pmos_lvt l=20n nfin=2
 Ngoff pgate pdb vdd vdd pmos_lvt l=20n nfin=2
@@ -111,11 +111,12 @@ Nxp6 n2 n6 vring vdd pmos_slvt l=80n nfin=6
 Nxn7 n3 n7 vss vss nmos_slvt l=80n nfin=6
 Nxp7 n3 n7 vring vdd pmos_slvt l=80n nfin=6
 
-* DIFFERENTIAL PRESET
-* The even loop also latches in common mode, so power-down pulls n0..n3 low and n4..n7 high and
-* release starts from a differential state. The sources are off by then. The pull-ups are long
-* and weak because any static differential state leaves two stage inverters in contention. Every
-* node carries one device of each kind, the unused one held off, to keep the loads equal.
+* PRESET
+* Power-down pulls n0..n3 low and n4..n7 high. The inverters at the twist stay in the loop and
+* overpower these weak devices, so in power-down the ring rests in the common-mode pattern and the
+* V-to-I still feeds vring (ring notes, Power-down). The pull-ups are single fins at l=200n to
+* limit the current where they meet a stage inverter. Every node carries one device of each kind,
+* the unused one held off, to keep the loads equal.
 Nfn0 n0 pd vss vss nmos_lvt l=40n nfin=2
 Nfp0 n0 vdd vdd vdd pmos_lvt l=200n nfin=1
 Nfn1 n1 pd vss vss nmos_lvt l=40n nfin=2

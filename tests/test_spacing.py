@@ -136,6 +136,16 @@ Rr a c {1k*rscale}
 """
 
 
+def stand_in_cells(tmp_path):
+    """The test cells with every block of the bench standing in as the outer cell."""
+    path = tmp_path / "cells.sp"
+    path.write_text(CELLS)
+    cells = {**spacing.read_cells(path)}
+    for block in spacing.BLOCKS:
+        cells[f"kobring_{block}"] = cells["outer"]
+    return cells
+
+
 def test_every_device_gets_its_own_offset_in_a_fixed_order(tmp_path):
     path = tmp_path / "cells.sp"
     path.write_text(CELLS)
@@ -172,11 +182,7 @@ def test_a_missing_netlist_fails(tmp_path):
 
 
 def test_seeds_repeat_and_differ(tmp_path):
-    path = tmp_path / "cells.sp"
-    path.write_text(CELLS)
-    cells = {**spacing.read_cells(path)}
-    for block in spacing.BLOCKS:
-        cells[f"kobring_{block}"] = cells["outer"]
+    cells = stand_in_cells(tmp_path)
     first = spacing.Ring(cells, 7, 0.015, 15, 512).definitions
     assert spacing.Ring(cells, 7, 0.015, 15, 512).definitions == first
     assert spacing.Ring(cells, 8, 0.015, 15, 512).definitions != first
@@ -187,11 +193,7 @@ def test_seeds_repeat_and_differ(tmp_path):
 
 
 def test_the_divider_and_replicas_draw_after_every_other_block(tmp_path):
-    path = tmp_path / "cells.sp"
-    path.write_text(CELLS)
-    cells = {**spacing.read_cells(path)}
-    for block in spacing.BLOCKS:
-        cells[f"kobring_{block}"] = cells["outer"]
+    cells = stand_in_cells(tmp_path)
     ring = spacing.Ring(cells, 7, 0.015, 15, 512)
     draws = np.random.default_rng(7).normal(0.0, 0.015, 100000)
     offsets = [float(word.split("=")[1]) for text in ring.definitions for word in text.split()
@@ -664,11 +666,7 @@ def test_spacings_average_only_the_cycles_counted():
 # DECK
 
 def test_a_start_deck_powers_down_the_bias_and_the_ring_and_a_measuring_deck_holds_n0_and_n4_apart(tmp_path):
-    path = tmp_path / "cells.sp"
-    path.write_text(CELLS)
-    cells = {**spacing.read_cells(path)}
-    for block in spacing.BLOCKS:
-        cells[f"kobring_{block}"] = cells["outer"]
+    cells = stand_in_cells(tmp_path)
     ring = spacing.Ring(cells, 3, 0.015, 14, 512)
     start = ring.deck("spacing", 0.33, 10, 15, start=True).splitlines()
     assert [line for line in start if line.startswith("V") and "pd" in line.split()[1]] == \
@@ -685,11 +683,7 @@ def test_a_start_deck_powers_down_the_bias_and_the_ring_and_a_measuring_deck_hol
 
 
 def test_the_deck_loads_the_taps_as_the_ip_does(tmp_path):
-    path = tmp_path / "cells.sp"
-    path.write_text(CELLS)
-    cells = {**spacing.read_cells(path)}
-    for block in spacing.BLOCKS:
-        cells[f"kobring_{block}"] = cells["outer"]
+    cells = stand_in_cells(tmp_path)
     deck = spacing.Ring(cells, 3, 0.015, 14, 512).deck("spacing", 0.33, 20, 10)
     assert "Xdiv2 tap0 tap4 div2p div2n nbias vdd 0 kobring_div2__0" in deck
     assert "Xcml2cmos div2p div2n div2_out vdd 0 kobring_cml2cmos__0" in deck

@@ -399,8 +399,9 @@ f_low_ghz moved by at most 0.25% (ff, -40 C), f_high_ghz not at all, the overlap
 points and the trim step by at most 0.0001%. At the other four points the rows are within 0.35%
 (frequencies) and 0.9 points (overlap) of the table of six points above.
 
-In the spacing bench each run takes about 21 s of CPU, about 7 s of it the operating point with its gmin
-stepping, and the figures depend on the exact run sequence of each seed. The run of a43963c made 59
+The spacing bench paragraphs below describe it before this revision, which gave it the IP's loads and a
+start from full power-down (buffer notes, Phase spacing). In the spacing bench each run took about 21 s
+of CPU, about 7 s of it the operating point with its gmin stepping, and the figures depend on the exact run sequence of each seed. The run of a43963c made 59
 runs, five of them for the nominal band (one twice as long), and the seeds that were not placed took
 only one or two runs each. So the bench keeps every run that decides a figure, and we took out the
 rest:

@@ -23,7 +23,7 @@ PERIOD_SPREAD = 2.6            # period of band 0 over band 15 at vmid, nominal 
 RUNS = 8                       # runs that may go into placing one seed
 MOVES = 2                      # band moves of a seed past its predicted band
 FULL_SWING = 0.8               # least peak of n0 - n4 in a half cycle, share of the mean vring
-START_SPAN = 2.0               # start run's record after its lead, in target periods a judged cycle
+START_SPAN = 1.5               # start run's record after its lead, in target periods a judged cycle
 TAPLOADS = (1, 2, 3, 5, 6, 7)  # taps that drive a replica of the divider's clock pin
 
 # Lane load: 20 fF and one inverter with the drive of four INVx2_ASAP7_75t_R, on its own supply
@@ -457,10 +457,14 @@ def simulate(ring, vctrl, lead, span, folder, start=False):
 
 def start_run(ring, folder, vdd, vctrl, lead, cycles):
     """Start from the IP's full power-down: the reason the ring is not oscillating at full swing over
-    `cycles` whole cycles from `lead` periods after release ("" when it is)."""
+    `cycles` whole cycles from `lead` periods after release ("" when it is), and the frequency of n0 - n4
+    over those cycles (None when it is not)."""
     simulate(ring, vctrl, lead, (cycles + 2) * START_SPAN, folder, start=True)
     time, vring, n0, n4, phases = read_run(folder, "spacing")
-    return oscillation(time, vring, n0, n4, phases, vdd, RELEASE + lead / TARGET, cycles)[1]
+    span, reason = oscillation(time, vring, n0, n4, phases, vdd, RELEASE + lead / TARGET, cycles)
+    if reason:
+        return reason, None
+    return "", cycles / (span[1] - span[0])
 
 
 class Budget:
@@ -625,19 +629,26 @@ def choose_band(cells, folder, vdd, settle, cycles, trim, tolerance):
     return band, middle + (TARGET - at(band)) / slope, slope / at(band), band_frequencies(measured)
 
 
-def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance, budget=None):
+def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance, budget=None, estimate=None):
     """Band, vctrl, frequency and spacings of one seed at the target. The first run is on the nominal
-    band at its vctrl. A seed that misses is moved to the band that the nominal ring, scaled to the
-    seed's frequency, predicts nearest vmid, as the band search would, and its vctrl is then searched.
-    Where the search ends at a window edge, the seed moves on one band in the same direction, at most
-    MOVES times. budget bounds the runs."""
+    band at its vctrl, or, given the seed's estimated frequency there, where that estimate predicts. A
+    seed that misses is moved to the band that the nominal ring, scaled to the seed's frequency,
+    predicts nearest vmid, as the band search would, and its vctrl is then searched. Where the search
+    ends at a window edge, the seed moves on one band in the same direction, at most MOVES times.
+    budget bounds the runs."""
     band, vctrl, gain, frequencies = nominal
-    frequency, steps, _ = settled_run(ring_on(band), folder, vdd, vctrl, settle, cycles, tolerance, budget=budget)
-    if abs(frequency / TARGET - 1) <= tolerance:
-        return band, vctrl, frequency, steps
+    known = []
+    if estimate is None:
+        frequency, steps, _ = settled_run(ring_on(band), folder, vdd, vctrl, settle, cycles, tolerance,
+                                          budget=budget)
+        if abs(frequency / TARGET - 1) <= tolerance:
+            return band, vctrl, frequency, steps
+        known = [(vctrl, frequency)]
+    else:
+        frequency = estimate
     scale = frequency / (frequencies[band] * (1 + gain * (vctrl - vdd / 2)))
     moved, guess = predict(frequencies, gain, scale, vdd)
-    known = [(vctrl, frequency)] if moved == band else []
+    known = known if moved == band else []
     direction, moves = 0, 0
     while True:
         try:
@@ -691,6 +702,19 @@ def main():
         nominal, unreached = error.nearest, str(error)
         print(f"{error}; the seeds start on band {nominal[0]} at {nominal[1]:.4f} V and are not placed", flush=True)
 
+    # The bias is still settling over the start run, so a seed's frequency in it is referred to the
+    # nominal ring's own start on the same band and vctrl, where the settled ring runs at the target.
+    # That estimate places the seed's first measuring run.
+    opening = None
+    if not unreached and not arguments.start_only:
+        nominal_folder = folder / "nominal"
+        nominal_folder.mkdir(exist_ok=True)
+        reason, opening = start_run(Ring(cells, 0, 0.0, nominal[0], arguments.trim), nominal_folder, vdd, nominal[1],
+                                    arguments.start_lead, arguments.cycles)
+        if reason:
+            raise ngspice.SimulationError(f"the nominal ring does not start from full power-down: {reason}")
+        print(f"nominal ring: {opening / 1e9:.4f} GHz over its start from full power-down", flush=True)
+
     # Seeds are independent, so they run as parallel workers, each in its own folder with one ngspice thread.
     # A seed's first run is its start from full power-down, and it is placed only if the ring runs at full swing.
     judged = set()
@@ -701,14 +725,15 @@ def main():
 
         seed_folder = folder / f"seed{seed}"
         seed_folder.mkdir(exist_ok=True)
-        reason = start_run(ring_on(nominal[0]), seed_folder, vdd, nominal[1], arguments.start_lead, arguments.cycles)
+        reason, frequency = start_run(ring_on(nominal[0]), seed_folder, vdd, nominal[1], arguments.start_lead,
+                                      arguments.cycles)
         judged.add(seed)
         if reason:
             raise Latched(f"after full power-down: {reason}")
         if arguments.start_only or unreached:
             return None
         return place(ring_on, seed_folder, vdd, nominal, arguments.settle, arguments.cycles, arguments.tolerance,
-                     budget)
+                     budget, TARGET * frequency / opening)
 
     seeds = list(range(arguments.first_seed, arguments.first_seed + arguments.samples))
     budgets = {seed: Budget(arguments.runs) for seed in seeds}

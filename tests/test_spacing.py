@@ -384,6 +384,52 @@ def test_a_seed_on_target_takes_one_run_and_a_slow_one_moves_band(monkeypatch):
     assert abs(frequency / 5e9 - 1) <= 5e-3 and 0.245 <= found <= 0.455
 
 
+def test_a_seed_with_an_estimate_starts_where_it_predicts(monkeypatch):
+    frequencies = {band: 4.0e9 * 1.08 ** (band - 10) for band in range(16)}
+    vctrl = 0.35 + (5e9 / frequencies[13] - 1) / 0.7
+    nominal = (13, vctrl, 0.7, frequencies)
+    runs = []
+
+    def settled_run(band, folder, vdd, voltage, *rest, **options):
+        runs.append((band, voltage))
+        return 0.92 * frequencies[band] * (1 + 0.7 * (voltage - 0.35)), np.full(8, 25e-12), 10
+    monkeypatch.setattr(spacing, "settled_run", settled_run)
+
+    # a good estimate: no run on the nominal band, and the first run lands
+    band, found, frequency, _ = spacing.place(lambda band: band, None, 0.7, nominal, 10, 6, 5e-3,
+                                              estimate=0.92 * 5e9)
+    assert band == 14 and len(runs) == 1 and abs(frequency / 5e9 - 1) <= 5e-3
+
+    # an estimate 3% high costs a secant run, not a run on the nominal band
+    runs.clear()
+    band, found, frequency, _ = spacing.place(lambda band: band, None, 0.7, nominal, 10, 6, 5e-3,
+                                              estimate=0.92 * 1.03 * 5e9)
+    assert 13 not in [code for code, _ in runs] and 2 <= len(runs) <= 3 and abs(frequency / 5e9 - 1) <= 5e-3
+
+
+def test_a_seed_estimate_is_its_start_over_the_nominal_start(monkeypatch, tmp_path, capsys):
+    fake_bench(monkeypatch, tmp_path)
+    starts = {0: 4.0e9, 1: 4.4e9, 2: 3.8e9, 3: 4.0e9}
+    estimates = {}
+    monkeypatch.setattr(spacing, "start_run", lambda seed, *rest: ("", starts[seed]))
+
+    def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance, budget, estimate):
+        estimates[int(folder.name[4:])] = estimate
+        return 14, 0.3162, 5.0e9, np.array([26e-12, 24e-12] * 4)
+    monkeypatch.setattr(spacing, "place", place)
+    spacing.main()
+    assert estimates == pytest.approx({1: 5.5e9, 2: 4.75e9, 3: 5.0e9})
+    assert "nominal ring: 4.0000 GHz over its start from full power-down" in capsys.readouterr().out
+
+
+def test_a_nominal_ring_that_does_not_start_stops_the_bench(monkeypatch, tmp_path):
+    fake_bench(monkeypatch, tmp_path)
+    monkeypatch.setattr(spacing, "start_run", lambda seed, *rest: ("n0 - n4 makes 0 of 8 whole cycles", None)
+                        if seed == 0 else ("", 5e9))
+    with pytest.raises(spacing.ngspice.SimulationError, match="nominal ring does not start"):
+        spacing.main()
+
+
 def test_a_seed_that_reaches_a_window_edge_moves_one_band_on(monkeypatch):
     frequencies = {band: 4.0e9 * 1.08 ** (band - 10) for band in range(16)}
     nominal = (13, 0.35 + (5e9 / frequencies[13] - 1) / 0.7, 0.7, frequencies)
@@ -641,17 +687,25 @@ def test_a_run_without_full_swing_raises_latched_and_a_garbled_one_fails(tmp_pat
         spacing.measure_run(tmp_path, "spacing", VDD, 0.0, 8)
 
 
-def test_a_start_run_gives_its_verdict(monkeypatch, tmp_path):
+def test_a_start_run_gives_its_verdict_and_its_frequency(monkeypatch, tmp_path):
     asked = []
     monkeypatch.setattr(spacing, "simulate", lambda *arguments, **options: asked.append((arguments, options)))
     write_run(tmp_path, ring_waves(cycles=30, period=280e-12))
-    assert spacing.start_run(None, tmp_path, VDD, 0.33, 10, 8) == ""
-    assert asked[0][0][2:4] == (10, 20.0) and asked[0][1] == {"start": True}
+    reason, frequency = spacing.start_run(None, tmp_path, VDD, 0.33, 10, 8)
+    assert reason == "" and frequency == pytest.approx(1 / 280e-12, rel=1e-4)
+    assert asked[0][0][2:4] == (10, 15.0) and asked[0][1] == {"start": True}
+    write_run(tmp_path, ring_waves(cycles=30, period=140e-12))
+    assert spacing.start_run(None, tmp_path, VDD, 0.33, 10, 8)[1] == pytest.approx(1 / 140e-12, rel=1e-4)
     write_run(tmp_path, ring_waves(cycles=30, amplitude=0.3))
-    assert "under" in spacing.start_run(None, tmp_path, VDD, 0.33, 10, 8)
+    reason, frequency = spacing.start_run(None, tmp_path, VDD, 0.33, 10, 8)
+    assert "under" in reason and frequency is None
     # a ring that slows and stops within the record
     write_run(tmp_path, ring_waves(cycles=9, period=400e-12))
-    assert spacing.start_run(None, tmp_path, VDD, 0.33, 1, 8) == "n0 - n4 makes 7 of 8 whole cycles from 0.250 to 3.600 ns"
+    assert spacing.start_run(None, tmp_path, VDD, 0.33, 1, 8) == \
+        ("n0 - n4 makes 7 of 8 whole cycles from 0.250 to 3.600 ns", None)
+    (tmp_path / "spacing.txt").unlink()
+    with pytest.raises(spacing.ngspice.SimulationError, match="was not written"):
+        spacing.start_run(None, tmp_path, VDD, 0.33, 10, 8)
 
 
 def test_spacings_average_only_the_cycles_counted():
@@ -706,9 +760,9 @@ def fake_bench(monkeypatch, tmp_path, unplaced=(), latched=(), unjudged=(), argu
     def start_run(seed, folder, vdd, vctrl, lead, cycles):
         if seed in unjudged:
             raise spacing.ngspice.SimulationError("spacing.sp: timestep too small")
-        return "n0 - n4 makes 0 of 8 whole cycles from 2.050 to 6.050 ns" if seed in latched else ""
+        return ("n0 - n4 makes 0 of 8 whole cycles from 2.050 to 6.050 ns", None) if seed in latched else ("", 5.1e9)
 
-    def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance, budget):
+    def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance, budget, estimate):
         placed.append(ring_on(14))
         budget.spend(0.3162)
         if int(folder.name[4:]) in unplaced:
@@ -758,7 +812,7 @@ def test_an_unplaced_seed_leaves_no_spacing_figure_and_is_not_latched(monkeypatc
 def test_a_seed_latched_in_a_later_run_counts_as_latched(monkeypatch, tmp_path, capsys):
     fake_bench(monkeypatch, tmp_path)
 
-    def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance, budget):
+    def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance, budget, estimate):
         budget.spend(0.3162)
         if int(folder.name[4:]) == 1:
             raise spacing.Latched("at vctrl 0.3162 V after 20 cycles: n0 - n4 makes 0 of 4 whole cycles")
@@ -856,7 +910,7 @@ def test_a_ring_that_no_band_takes_to_the_target_still_judges_every_start(monkey
 
     def start_run(seed, folder, vdd, vctrl, lead, cycles):
         started.append((seed, vctrl))
-        return "n0 - n4 makes 0 of 8 whole cycles from 2.050 to 6.050 ns" if seed == 3 else ""
+        return ("n0 - n4 makes 0 of 8 whole cycles from 2.050 to 6.050 ns", None) if seed == 3 else ("", 5.1e9)
 
     monkeypatch.setattr(spacing, "choose_band", choose_band)
     monkeypatch.setattr(spacing, "start_run", start_run)

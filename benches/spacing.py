@@ -422,10 +422,13 @@ def measure_run(folder, name, vdd, start, cycles):
     rising = measure.crossings(time, n0 - n4, 0.0)
     rising = rising[(rising >= first - 1e-15) & (rising <= last + 1e-15)]
     frequency = (rising.size - 1) / (rising[-1] - rising[0])
+    # The phase outputs lag n0 - n4 by the buffer delay, so a slow ring's last cycle of them may close
+    # after the record ends. That run gives its frequency alone.
     steps = None
-    if rising.size == cycles + 1:
-        edges = [measure.crossings(time, phase, vdd / 2) for phase in phases]
-        steps = spacings([phase[phase >= first] for phase in edges], 1 / frequency, cycles) * frequency / TARGET
+    edges = [measure.crossings(time, phase, vdd / 2) for phase in phases]
+    edges = [phase[phase >= first] for phase in edges]
+    if rising.size == cycles + 1 and edges[0].size > cycles:
+        steps = spacings(edges, 1 / frequency, cycles) * frequency / TARGET
     inside = (time >= first) & (time <= last)
     return frequency, drift(rising), steps, float(vring[inside].mean())
 
@@ -518,6 +521,14 @@ class OutsideWindow(ngspice.SimulationError):
         self.faster = faster  # a faster band is needed
 
 
+def on_target(steps, vctrl, cycles):
+    """The spacings of a run at the target, which must have them."""
+    if steps is None:
+        raise measure.MeasureError(f"the run at vctrl {vctrl:.4f} V is on target, but its record holds fewer than "
+                                   f"{cycles} cycles of the phase outputs")
+    return steps
+
+
 def tune(ring, folder, vdd, vctrl, slope, settle, cycles, tolerance, known=(), tries=8, budget=None):
     """Secant search of vctrl for the target frequency, clipped to the control window. known holds
     (vctrl, frequency) points already run on this ring.
@@ -529,7 +540,7 @@ def tune(ring, folder, vdd, vctrl, slope, settle, cycles, tolerance, known=(), t
     for _ in range(tries):
         frequency, steps, _ = settled_run(ring, folder, vdd, vctrl, settle, cycles, tolerance, budget=budget)
         if abs(frequency / TARGET - 1) <= tolerance:
-            return vctrl, frequency, steps
+            return vctrl, frequency, on_target(steps, vctrl, cycles)
         points.append((vctrl, frequency))
         if len(points) >= 2 and points[-1][0] != points[-2][0]:
             measured = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
@@ -642,7 +653,7 @@ def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance, budget=None,
         frequency, steps, _ = settled_run(ring_on(band), folder, vdd, vctrl, settle, cycles, tolerance,
                                           budget=budget)
         if abs(frequency / TARGET - 1) <= tolerance:
-            return band, vctrl, frequency, steps
+            return band, vctrl, frequency, on_target(steps, vctrl, cycles)
         known = [(vctrl, frequency)]
     else:
         frequency = estimate

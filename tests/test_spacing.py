@@ -674,6 +674,27 @@ def test_a_slow_run_gives_its_frequency_and_no_spacings(tmp_path):
     assert frequency == pytest.approx(1 / 300e-12, rel=1e-6) and steps is None
 
 
+def test_a_run_whose_phase_outputs_close_after_the_record_gives_no_spacings(tmp_path):
+    # n0 - n4 makes 8 cycles from 0.2 to 1.8 ns; the outputs lag by 40 ps, so their 8th cycle closes at 1.84 ns
+    time, vring, n0, n4, phases = ring_waves(cycles=10)
+    kept = time <= 1.82e-9
+    write_run(tmp_path, (time[kept], vring[kept], n0[kept], n4[kept], [phase[kept] for phase in phases]))
+    frequency, _, steps, _ = spacing.measure_run(tmp_path, "spacing", VDD, 0.0, 8)
+    assert frequency == pytest.approx(1 / PERIOD, rel=1e-6) and steps is None
+    kept = time <= 1.86e-9
+    write_run(tmp_path, (time[kept], vring[kept], n0[kept], n4[kept], [phase[kept] for phase in phases]))
+    assert spacing.measure_run(tmp_path, "spacing", VDD, 0.0, 8)[2] == pytest.approx(np.full(8, 25e-12), abs=0.05e-12)
+
+
+def test_a_run_on_target_without_spacings_fails(monkeypatch):
+    monkeypatch.setattr(spacing, "settled_run", lambda *arguments, **options: (5.0e9, None, 20))
+    with pytest.raises(MeasureError, match="fewer than 6 cycles of the phase outputs"):
+        spacing.tune(None, None, 0.7, 0.35, 5e9, 20, 6, 5e-3)
+    nominal = (13, 0.35, 0.7, {band: 5e9 for band in range(16)})
+    with pytest.raises(MeasureError, match="on target"):
+        spacing.place(lambda band: band, None, 0.7, nominal, 20, 6, 5e-3)
+
+
 def test_a_run_without_full_swing_raises_latched_and_a_garbled_one_fails(tmp_path):
     write_run(tmp_path, ring_waves(amplitude=0.6))
     with pytest.raises(spacing.Latched, match="under"):

@@ -642,24 +642,28 @@ def choose_band(cells, folder, vdd, settle, cycles, trim, tolerance):
 
 def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance, budget=None, estimate=None):
     """Band, vctrl, frequency and spacings of one seed at the target. The first run is on the nominal
-    band at its vctrl, or, given the seed's estimated frequency there, where that estimate predicts. A
-    seed that misses is moved to the band that the nominal ring, scaled to the seed's frequency,
-    predicts nearest vmid, as the band search would, and its vctrl is then searched. Where the search
-    ends at a window edge, the seed moves on one band in the same direction, at most MOVES times.
-    budget bounds the runs."""
+    band at its vctrl or, given the seed's estimated frequency there, on the band and at the vctrl that
+    the estimate predicts. A seed that misses is moved to the band that the nominal ring, scaled to the
+    seed's measured frequency, predicts nearest vmid, as the band search would, and its vctrl is then
+    searched. Where the search ends at a window edge, the seed moves on one band in the same direction,
+    at most MOVES times. budget bounds the runs."""
     band, vctrl, gain, frequencies = nominal
-    known = []
-    if estimate is None:
-        frequency, steps, _ = settled_run(ring_on(band), folder, vdd, vctrl, settle, cycles, tolerance,
-                                          budget=budget)
-        if abs(frequency / TARGET - 1) <= tolerance:
-            return band, vctrl, frequency, on_target(steps, vctrl, cycles)
-        known = [(vctrl, frequency)]
-    else:
-        frequency = estimate
-    scale = frequency / (frequencies[band] * (1 + gain * (vctrl - vdd / 2)))
+
+    def scaled(frequency, band, vctrl):
+        return frequency / (frequencies[band] * (1 + gain * (vctrl - vdd / 2)))
+
+    # An estimate that no band reaches is no verdict on the seed, which then starts on the nominal band
+    if estimate is not None:
+        try:
+            band, vctrl = predict(frequencies, gain, scaled(estimate, *nominal[:2]), vdd)
+        except ngspice.SimulationError:
+            pass
+    frequency, steps, _ = settled_run(ring_on(band), folder, vdd, vctrl, settle, cycles, tolerance, budget=budget)
+    if abs(frequency / TARGET - 1) <= tolerance:
+        return band, vctrl, frequency, on_target(steps, vctrl, cycles)
+    scale = scaled(frequency, band, vctrl)
     moved, guess = predict(frequencies, gain, scale, vdd)
-    known = known if moved == band else []
+    known = [(vctrl, frequency)] if moved == band else []
     direction, moves = 0, 0
     while True:
         try:
@@ -743,8 +747,11 @@ def main():
             raise Latched(f"after full power-down: {reason}")
         if arguments.start_only or unreached:
             return None
+        estimate = TARGET * frequency / opening
+        print(f"seed {seed}: {frequency / 1e9:.4f} GHz over its start, so about {estimate / 1e9:.4f} GHz settled",
+              flush=True)
         return place(ring_on, seed_folder, vdd, nominal, arguments.settle, arguments.cycles, arguments.tolerance,
-                     budget, TARGET * frequency / opening)
+                     budget, estimate)
 
     seeds = list(range(arguments.first_seed, arguments.first_seed + arguments.samples))
     budgets = {seed: Budget(arguments.runs) for seed in seeds}

@@ -426,6 +426,15 @@ Phase spacing under mismatch (open)
    of nominal, which points at the single-instance sources. The ring is unchanged (ring notes, Phase
    spacing attempts).
 
+Spacing runs lost their last cycle of phase outputs
+   In the sign-off run of e6b083d seeds 4 and 20 were not placed with "7 cycles hold the eight phases in
+   order, not 8", and the band search on the second cut stopped on the same line. The phases were in
+   order. A run records 10 target periods after its lead, and the phase outputs lag ``n0 - n4`` by the
+   buffer delay, so a ring about 8% or more under 5.0 GHz closes its eighth cycle of phase outputs after
+   the record ends (4.32 GHz: the cycle closed 6 ps past the end). Such a run now gives its frequency
+   alone, as a run with too few cycles of ``n0 - n4`` already did, and a run within the tolerance of 5.0
+   GHz still fails without its spacings.
+
 Second cut of the ring not landed (open)
    The second cut opens the loop in power-down, sizes the pairs at 0.24 of a stage's gm and draws every
    large source as 16 or more instances, and it meets the ring rows at five of six points. On it the loop

@@ -407,6 +407,20 @@ def test_a_seed_with_an_estimate_starts_where_it_predicts(monkeypatch):
     assert 13 not in [code for code, _ in runs] and 2 <= len(runs) <= 3 and abs(frequency / 5e9 - 1) <= 5e-3
 
 
+def test_an_estimate_that_no_band_reaches_leaves_the_first_run_on_the_nominal_band(monkeypatch):
+    frequencies = {band: 4.0e9 * 1.08 ** (band - 10) for band in range(16)}
+    vctrl = 0.35 + (5e9 / frequencies[13] - 1) / 0.7
+    runs = []
+
+    def settled_run(band, folder, vdd, voltage, *rest, **options):
+        runs.append((band, voltage))
+        return frequencies[band] * (1 + 0.7 * (voltage - 0.35)), np.full(8, 25e-12), 10
+    monkeypatch.setattr(spacing, "settled_run", settled_run)
+    band, found, _, _ = spacing.place(lambda band: band, None, 0.7, (13, vctrl, 0.7, frequencies), 10, 6, 5e-3,
+                                      estimate=0.3 * 5e9)
+    assert runs == [(13, vctrl)] and (band, found) == (13, vctrl)
+
+
 def test_a_seed_estimate_is_its_start_over_the_nominal_start(monkeypatch, tmp_path, capsys):
     fake_bench(monkeypatch, tmp_path)
     starts = {0: 4.0e9, 1: 4.4e9, 2: 3.8e9, 3: 4.0e9}

@@ -126,10 +126,12 @@ follow:
 - every half cycle of ``n0 - n4`` peaks at 80% of the mean ``vring`` over those cycles or more,
 - the rising edges of the eight phase outputs at ``vdd``/2 come in the order 0 to 7 with none missing.
 
-The record ends 20 periods after the test starts, so a ring slower than about 0.45 of 5.0 GHz fails it.
+The record ends 15 periods after the test starts, so a ring slower than about 0.6 of 5.0 GHz fails it.
 A seed that fails is counted as latched and is not placed. The bias takes up to 34 ns to settle
-(bias_settle), and in the start run the ring still runs well under its settled frequency, so the start
-run gives no frequency to the search.
+(bias_settle), and in the start run the ring still runs well under its settled frequency (the nominal
+ring on the present cut at 3.62 GHz, where it settles at 5.0 GHz). The nominal ring's own start on the
+same band and ``vctrl`` is run once, and a seed's frequency over its start, referred to it, is the
+estimate that places the seed's first measuring run.
 
 Every later run takes its operating point with pd low, where the bias is settled, so the frequency
 holds from the start. The ring alone would rest at its metastable point there, so ``n0`` is held at 0 V
@@ -141,7 +143,9 @@ at ff and -40 C (see Results). The spacings are taken between rising edges of th
 5.0 GHz after the start. The same full-swing and order test is applied to those cycles, and a seed that
 fails it in any run is latched as well. The record holds 10 periods after the lead, so a run far from 5.0 GHz
 may hold fewer cycles. It is then judged and measured over the 4 or more it holds and gives only its
-frequency. A run whose frequency differs by more than the tolerance (0.5%) between the two halves of
+frequency. The phase outputs lag ``n0 - n4`` by the buffer delay, so a run about 8% or more under
+5.0 GHz may close its eighth cycle of them after the record ends, and it too gives only its frequency.
+A run within the tolerance of 5.0 GHz always holds its 8 cycles, and the bench fails if it does not. A run whose frequency differs by more than the tolerance (0.5%) between the two halves of
 its 8 cycles is thrown away and repeated with twice the lead, and the bench fails if the ring still
 drifts after four times the lead.
 
@@ -156,8 +160,9 @@ and its frequency in the judged cycles moved by 0.002% (3.56873 against 3.56867 
 (0.35 to 0.65 of ``vdd``) on its own runs, and the bench fails otherwise.
 
 Mismatch moves the ring's frequency by several percent, so a seed is placed as the band search would
-place it. Its first run after the start run is on the nominal band at the nominal ``vctrl``. A seed that misses 5.0 GHz by
-more than 0.5% moves to the band that the nominal ring, scaled to the seed's frequency, puts nearest
+place it. Its first run after the start run is on the band and at the ``vctrl`` that its estimate
+predicts, or on the nominal band at the nominal ``vctrl`` when the estimate reaches no band. A seed
+that misses 5.0 GHz by more than 0.5% there moves to the band that the nominal ring, scaled to the seed's frequency, puts nearest
 ``vmid``, and ``vctrl`` is then found by a secant search clipped to the window. A search that ends at a
 window edge moves the seed one band on in the same direction, and the bench fails when no band is
 left. A seed gets at most 8 runs besides its start run and 2 band moves, and one that drifted once starts its later runs at
@@ -218,6 +223,22 @@ spacing errors lie between 1.82 ps (seed 14) and 11.66 ps (seed 17) in magnitude
 the eight phases, and seed 19 ran at 0.774 of the nominal frequency, where no band reaches 5.0 GHz.
 phase_spacing therefore has no value. The bench made 4 runs of the nominal ring and 56 runs of the seeds,
 each of about a minute of CPU, against the 35 CPU-minutes it should keep to.
+
+The bench of this revision ran at c341555 on the same ring and corner (``signoff sim``, three workers on
+three cores of a shared machine) in 25 minutes of wall time and 55.8 CPU-minutes, 58 runs against 56
+plus 4 of the nominal ring before. The nominal ring started at 3.62 GHz, and a placed seed took 2 to 5
+runs, its start included. The same three seeds latched.
+Seed 20, which had lost the last cycle of its phase outputs at the end of the record, was placed at
+3.18 ps. Seed 4, which had stopped on the same fault, runs at 0.823 of the nominal frequency, where no
+band reaches 5.0 GHz, and seed 19 at 0.774 as before. The other 15 seeds are placed, with the worst error
+11.59 ps (seed 17), and phase_spacing has no value.
+
+One measuring run costs about a CPU-minute. Seed 5's last run of the sign-off run of e6b083d, run again
+by hand, took 1,521 time points at the 4 ps largest step and 7,653 Newton iterations in 56.8 s, almost
+all of it in the device model. Largest steps of 5, 6 and 8 ps stopped on a collapsed step within the
+first 250 ps ("trouble with node vctrl"), also with breakpoints every 2 ps over the first 200 ps, and
+gear, reltol 2e-3, abstol 1e-10 or vntol 1e-5 left the iterations within 2%. 20 starts and 20
+measuring runs therefore take about 40 CPU-minutes on their own.
 
 The earlier runs below led to the bench as it is.
 

@@ -470,16 +470,16 @@ is given.
      - met
    * - ``phase_spacing``: phase spacing error under mismatch
      - at most 2.5 ps
-     - no figure (3 of 20 seeds latched after full power-down, 3 not placed), 11.66 ps over the other 14
+     - no figure (3 of 20 seeds latched after full power-down, 2 not placed), 11.6 ps over the other 15
      - ss, 20 seeds
-     - e6b083d
+     - c341555
      - transistors, spacing bench
      - pending, three attempts
    * - ``ring_start_mismatch`` (project): seeds of the spacing bench not at full swing after full power-down
      - at most 0
      - 3
      - ss, 20 seeds
-     - e6b083d
+     - c341555
      - transistors, spacing bench
      - pending
    * - ``power``: the IP in lock, 5.0 GHz mode
@@ -927,12 +927,15 @@ Limits of this revision
   taken out. Three attempts are recorded in ``signoff/pending`` and the noise notes.
 - Phase spacing has no figure. The spacing bench now loads the taps as the IP does and starts every seed
   from the IP's full power-down. Under 15 mV of mismatch at ss, 3 of 20 seeds did not reach full swing
-  after full power-down, 3 more were not placed, and the other 14 reach 11.66 ps, with the spacings
-  alternating between adjacent phases (sign-off run of e6b083d). The ring leaves power-down in its
-  common-mode latch pattern (ring notes, Power-down). A second cut of the ring, which opens the loop in
-  power-down and sizes the cross-coupled pairs above the latch condition, is drawn but not in this
-  revision (ring notes, Second cut, not landed). Three attempts are recorded in ``signoff/pending``.
-- The spacing bench costs 64.7 CPU-minutes (sign-off run of e6b083d on 8 cores), against 35 planned.
+  after full power-down, 2 more run too slow for any band to reach 5.0 GHz, and the other 15 reach
+  11.6 ps, with the spacings alternating between adjacent phases (spacing bench at c341555). The ring
+  leaves power-down in its common-mode latch pattern (ring notes, Power-down). A second cut of the ring,
+  which opens the loop in power-down and sizes the cross-coupled pairs above the latch condition, placed
+  all 20 seeds with none latched and a worst error of 4.685 ps, but it raises the ring's gain so that
+  bandwidth_high misses, and it is not in this revision (ring notes, Second cut, not landed). Three
+  attempts are recorded in ``signoff/pending``.
+- The spacing bench costs 55.8 CPU-minutes (spacing bench at c341555 on three cores of a shared
+  machine), against 35 planned.
 - The closed loop on transistors is judged by the specification's two-run form.
 - The loop model takes the temperature drift of one reference band for every band, which understates the
   drift of the top bands.

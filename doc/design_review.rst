@@ -247,16 +247,17 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
        state, and ``ring_start_mismatch``. Pending: the spacing bench now starts every seed from full
        power-down and ``ring_start_mismatch`` runs in sign-off, where the present ring misses it. The
        tri-state twist and the ring_preset deck are drawn in a second cut of the ring, which held the
-       preset at every corner and both ends but is not landed (ring notes, Second cut, not landed);
-       listed as ``ring_powerdown_preset``.
+       preset at every corner and both ends and latched none of the spacing bench's 20 seeds, but is not
+       landed because bandwidth_high misses on it (ring notes, Second cut, not landed); listed as
+       ``ring_powerdown_preset``.
    * - RV-10
      - The cross-coupled pairs (1/16 to 1/24 of a stage) sit under the even loop's latch condition gx > 0.146 gm.
      - serious
      - Pairs above the condition with margin at ss 125 C and ff -40 C, a source for each stage pair, and stage
        devices enlarged from the power headroom.
      - Latch condition with its figures in the ring notes, ``phase_spacing`` with every seed placed. Later:
-       the second cut reads gx/gm of 0.24 at tt, ss 125 C and ff -40 C (ring notes) and is not landed, and
-       no source for each stage pair is drawn; ``phase_spacing`` is pending with three attempts, and the
+       the second cut reads gx/gm of 0.24 at tt, ss 125 C and ff -40 C (ring notes), placed all 20 seeds
+       at a worst 4.685 ps and is not landed, and no source for each stage pair is drawn; ``phase_spacing`` is pending with three attempts, and the
        part is listed as ``ring_latch_condition``.
    * - RV-11
      - Each ring supply source is one device line, so one 15 mV draw moves the ring current by up to about 15%.
@@ -337,4 +338,5 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
        run of f10da6a; earlier runs of 60c6109 on 2 cores (66.5 minutes, 129.7 CPU-minutes) and f10da6a on 8
        (23.7 minutes, 144.4). Bench by bench in the datasheet. The spacing bench of e6b083d, with its start
        from full power-down (RV-19), costs 64.7 CPU-minutes against 12.8, and its whole run took 37.0
-       minutes and 227.4 CPU-minutes on 8 cores; it has not been run on 2 cores.
+       minutes and 227.4 CPU-minutes on 8 cores. The bench of c341555 took 55.8 CPU-minutes alone on three
+       cores; it has not been run on 2 cores.

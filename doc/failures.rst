@@ -437,12 +437,13 @@ Spacing runs lost their last cycle of phase outputs
 
 Second cut of the ring not landed (open)
    The second cut opens the loop in power-down, sizes the pairs at 0.24 of a stage's gm and draws every
-   large source as 16 or more instances, and it meets the ring rows at five of six points. On it the loop
-   bench at tt locked but gave model_agreement 94.29%, because the ten-cycle check drifted while the
-   settling run did not, and the model bench at ss stopped in its fit, whose check wants the frequency to
-   fall with temperature (scale 1.0001, 1.0 and 1.0079 at -40, 25 and 125 C). The check starts from the
-   operating point of a ring that is not running (RV-13), and the flat drift is not run down. Not fixed
-   yet (ring notes, Second cut, not landed).
+   large source as 16 or more instances. It meets the ring rows at all six points once the ring bench's
+   band floors follow it, and on the spacing bench it placed all 20 seeds with none latched (worst 4.685
+   ps). Its stages at l=40n run faster for the same current, so the V-to-I's share gives the ring 29 to
+   40% more gain, and on its own fits bandwidth_high reads 22.12 MHz at ss against at most 20. The ring
+   also barely drifts with temperature, so the fit's check that the frequency falls as it warms stopped
+   the model bench, and the thermal ramps no longer step the trim. A gain cut needs a smaller V-to-I
+   share with the band step and overlap redone. Not fixed yet (ring notes, Second cut, not landed).
 
 Loop settling run stalled at its 5 ps step
    In the loop bench at a43963c (tt, two cores) the settling run stalled at 79.6 ns with "timestep too

@@ -39,7 +39,9 @@ from the loop model fitted to transistor decks of the blocks at the same corner.
 are estimates from simulated sensitivities and device noise. This revision is not signed off: the sign-off
 run of e6b083d ended `SIGNOFF OPEN`, with 37 of 40 rows met and all four planted faults caught, in 37.0
 minutes and 227.4 CPU-minutes on 8 cores. Its rows are those of the sign-off run of f10da6a, with the same
-figures, plus `ring_start_mismatch` and the spacing bench's new start and loads. Whole runs of `.ci/run` of
+figures, plus `ring_start_mismatch` and the spacing bench's new start and loads. The spacing bench of this
+revision, run alone at c341555 (`signoff sim`, three cores of a shared machine), took 55.8 CPU-minutes and
+gave the two spacing rows below. Whole runs of `.ci/run` of
 eb158b3 (the earlier spacing bench) took 19.1 minutes and 110.4 CPU-minutes on 8 cores and 60.1 minutes and
 116.2 CPU-minutes restricted to 2 cores; this revision has not been run on 2 cores (datasheet, Bench run
 times). The three open rows, `phase_spacing`, `ring_start_mismatch` and `random_jitter`, and the parts not
@@ -64,8 +66,8 @@ built are listed, with their reasons, in `signoff/pending`.
 | `div2_fast` (project): DIV2 at 5.5 GHz with its load divides by two | 1 | 1 | every corner, -40 and 125 C | f10da6a | transistors, div2_fast deck | met |
 | `bias_settle` (project): bias settled after pd falls | at most 500 ns | 33.9 ns | ss, 125 C | f10da6a | transistors, bias_settle deck | met |
 | `preset_settle` (project): vctrl preset from 0 V | at most 500 ns | 414.0 ns | ss, 125 C | f10da6a | transistors, preset_settle deck | met |
-| `phase_spacing`: phase spacing error under mismatch | at most 2.5 ps | no figure (3 of 20 seeds latched after full power-down, 3 not placed), 11.66 ps over the other 14 | ss, 20 seeds | e6b083d | transistors, spacing bench | pending, three attempts |
-| `ring_start_mismatch` (project): seeds not at full swing after full power-down | at most 0 | 3 | ss, 20 seeds | e6b083d | transistors, spacing bench | pending |
+| `phase_spacing`: phase spacing error under mismatch | at most 2.5 ps | no figure (3 of 20 seeds latched after full power-down, 2 not placed), 11.6 ps over the other 15 | ss, 20 seeds | c341555 | transistors, spacing bench | pending, three attempts |
+| `ring_start_mismatch` (project): seeds not at full swing after full power-down | at most 0 | 3 | ss, 20 seeds | c341555 | transistors, spacing bench | pending |
 | `power`: the IP in lock, 5.0 GHz mode | at most 20 mW | 2.20 mW | tt | f10da6a | transistors, loop bench (ten-cycle check) | met |
 | `lock_typical`: lock on transistors | locked | 1 | tt | f10da6a | transistors and model oscillator, loop bench | met |
 | `lock_every_corner` | locked | 1 at tt, ss and ff | every corner | f10da6a | transistors and model oscillator, loop bench | met |

@@ -532,6 +532,16 @@ The runs that stopped the landing, and those made since:
   to 14. The spacings no longer alternate. The worst error is 4.685 ps (seed 20), the standard deviation
   1.42 ps and the largest mean error 0.47 ps, so phase_spacing still misses its 2.5 ps. The run made 76
   runs in 84.1 CPU-minutes, three workers on a shared machine.
+- Loop bench at tt: on the merged second cut (27748f0) it locked, with power 2.61 mW, but
+  model_agreement read 94.29%. The ten-cycle check started every node but n0, n4 and vctrl from the
+  operating point of a ring that is not running (RV-13), and that ring was still speeding up after the
+  6 ns preset runs had read it (5.0067 GHz carried on from the preset's last point, against 5.0000).
+  With the check and the settling run started from the running ring's node voltages after a 50 ns
+  free run that must hold within 0.01% (branch cut-loop, f4446dc), agreement read 2.62%. The second
+  cut's faster loop crosses zero error by the tenth cycle, so that branch reads the sign of the
+  correction over the first cycle after the step. At ss and ff the preset's operating point failed
+  at some search points, and its fallback start left a drift of 0.21% over 50 ns at ss, so the bench
+  did not finish there. The running start adds about 11 CPU-minutes a corner.
 - Model bench (branch cut-model, 6ee54a1), with the fit's temperature check reading each run's own
   temperature from its log in place of the sign of the drift: the fits of the second cut raise the
   ring's gain by 29 to 40% (k1 166 %/V at ss and 25 C against 120), so bandwidth_high reads 22.12 MHz

@@ -25,6 +25,13 @@ Kit cells in hand runs
    The kit's cell netlists use M devices, which the OSDI model refuses. sign-off renames them to N and drops W,
    and the hand-run netlist in ``kobring/ngspice.py`` now does the same, so a kit buffer is usable in both.
 
+Hand runs could not merge the kit's cells
+   ``make fits`` stopped with "a netlist with continuation lines cannot be merged", as did every hand run
+   of a bench that merges parallel devices, because the hand-run netlist carries the kit buffer's
+   netlist with its continuation lines (subcircuit headers, instance lines and layout coordinates).
+   Sign-off's own netlist has none, so CI did not see it. The kit cells are now written with each
+   continuation joined to its line, which leaves the circuit as it was.
+
 Behavioural blocks
    The XSPICE flip-flops' set inputs were first tied high, which held every flip-flop set. The phase integrator
    of the behavioural ring had no DC path and made the operating point singular. The set inputs are now tied

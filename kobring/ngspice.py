@@ -45,7 +45,9 @@ def shared_file(path, text):
 
 
 def kit_cells(names):
-    """The kit's netlists of these cells, with the device names and widths that the OSDI model takes."""
+    """The kit's netlists of these cells, with the device names and widths that the OSDI model takes.
+    Continuation lines are joined to the lines they continue, so that the netlist can be merged
+    (merge_parallel)."""
     text = KIT_NETLIST.read_text(errors="replace")
     found = []
     for name in names:
@@ -55,7 +57,7 @@ def kit_cells(names):
         parasitics = re.findall(rf"(?ims)^\.subckt PM_{re.escape(name)}%.*?^\.ends", text)
         body = re.sub(r"(?im)^m(\w+)", r"NM\1", match[0])
         found += parasitics + [re.sub(r"(?i)\s+W=\S+", "", body)]
-    return "\n".join(found) + "\n"
+    return re.sub(r"\n\+\s*", " ", "\n".join(found)) + "\n"
 
 
 def environment():

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 import threading
@@ -196,3 +197,16 @@ def test_shared_file_is_never_read_part_written(tmp_path):
         seen.add(path.read_text())
     thread.join()
     assert seen <= set(texts)
+
+
+def test_kit_cells_join_their_continuation_lines():
+    text = ngspice.kit_cells(["BUFx2_ASAP7_75t_R"])
+    assert not any(line.lstrip().startswith("+") for line in text.splitlines())
+    kit = ngspice.KIT_NETLIST.read_text(errors="replace")
+    block = re.search(r"(?ims)^\.subckt PM_BUFx2_ASAP7_75t_R%.*?^\.ends", kit)[0]
+    elements = [line.split()[0] for line in block.splitlines() if re.match(r"(?i)^[rc]\d", line)]
+    assert len(elements) > 10
+    assert [line.split()[0] for line in text.splitlines() if re.match(r"(?i)^[rc]\d", line)][:len(elements)] == elements
+    assert "NM" in text and ngspice.merge_parallel(text).count("\n") > len(elements)
+    header = next(line for line in text.splitlines() if line.startswith(".subckt PM_BUFx2_ASAP7_75t_R%4 "))
+    assert header.split()[-7:] == ["14", "1", "2", "15", "17", "22", "12"]

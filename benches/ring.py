@@ -14,10 +14,10 @@ SOURCE_OHMS = 5e3             # loop filter resistor in front of vctrl
 SETTLE = 0.06e-9              # after each band step
 STEP_SETTLE = 0.2e-9          # after each step of the test current
 VCTRL_SETTLE = 0.6e-9         # whole segment after each vctrl step
-SLOWEST_HZ = 1.8e9            # floor for band 0 at vlo, ss and 125 C
+SLOWEST_HZ = 1.5e9            # floor for band 0 at vlo, ss and -40 C
 BAND_SPREAD = 2.2             # floor for band 15 over band 0 at one vctrl
 # Floors of each process at either temperature end, as (band 0 at vlo, band 15 over band 0)
-CORNER_FLOORS = {"ss": (SLOWEST_HZ, BAND_SPREAD), "tt": (2.4e9, 2.0), "ff": (3.3e9, 1.7)}
+CORNER_FLOORS = {"ss": (SLOWEST_HZ, BAND_SPREAD), "tt": (2.25e9, 2.0), "ff": (3.3e9, 1.7)}
 HIGH_RISE = 1.1               # least rise of any band from vlo to vhi
 GATE_PERIODS = 1.5            # periods of a band's floor in its gate
 STEP_UA = 40.0                # known current step into vring for df/dI

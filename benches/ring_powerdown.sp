@@ -32,9 +32,8 @@ cwicpref icp_ref 0 {cwire}
 .options method=gear rshunt=1e9
 
 .control
-* Start from zero (uic), because the operating point with pd high failed at several corners. Nothing
-* switches, so the step is long, and leakage takes about 80 ns to charge the ring's nodes at ff and -40 C.
-tran 0.2n 300n uic
+* From the operating point with pd high. Nothing switches, so the step is long.
+tran 0.2n 300n
 
 * SETTLED CURRENT
 * The mean over the last 50 ns must agree within 2 % with the mean over the 50 ns before.

@@ -31,9 +31,25 @@ Nslpp sleepb awake vdd vdd pmos_lvt l=20n nfin=1
 Nhold outA sleepb vdd vdd pmos_lvt l=20n nfin=8
 
 * OUTPUT
-* 20 times the DAC current into the ring supply. The mirror is long because its two drains sit at
-* different voltages, and near code 0 that made the first steps twice the LSB.
-Nout iout outA vdd vdd pmos_lvt l=80n nfin=40 m=8
+* 35 times the DAC current into the ring supply, in 16 instances so that their offsets average. The
+* mirror is long because its two drains sit at different voltages, and near code 0 that made the first
+* steps twice the LSB.
+Nout_0 iout outA vdd vdd pmos_lvt l=80n nfin=35
+Nout_1 iout outA vdd vdd pmos_lvt l=80n nfin=35
+Nout_2 iout outA vdd vdd pmos_lvt l=80n nfin=35
+Nout_3 iout outA vdd vdd pmos_lvt l=80n nfin=35
+Nout_4 iout outA vdd vdd pmos_lvt l=80n nfin=35
+Nout_5 iout outA vdd vdd pmos_lvt l=80n nfin=35
+Nout_6 iout outA vdd vdd pmos_lvt l=80n nfin=35
+Nout_7 iout outA vdd vdd pmos_lvt l=80n nfin=35
+Nout_8 iout outA vdd vdd pmos_lvt l=80n nfin=35
+Nout_9 iout outA vdd vdd pmos_lvt l=80n nfin=35
+Nout_10 iout outA vdd vdd pmos_lvt l=80n nfin=35
+Nout_11 iout outA vdd vdd pmos_lvt l=80n nfin=35
+Nout_12 iout outA vdd vdd pmos_lvt l=80n nfin=35
+Nout_13 iout outA vdd vdd pmos_lvt l=80n nfin=35
+Nout_14 iout outA vdd vdd pmos_lvt l=80n nfin=35
+Nout_15 iout outA vdd vdd pmos_lvt l=80n nfin=35
 
 * THERMOMETER BRANCHES
 * 150 kOhm each, 1 uA at the 0.15 V sum node. The switches are rvt at l=40n, because the

@@ -1,0 +1,167 @@
+Ring preset in full power-down, band 15, trim at mid-code, vctrl at vdd/2, with its phase loads
+* Run by hand from the project root with a .spiceinit that loads the kit's bsimcmg.osdi. The lines below
+* stand in for what signoff supplies, which drops them.
+.include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
+.include spice/kobring_bias.sp
+.include spice/kobring_ring.sp
+.include spice/kobring_band.sp
+.include spice/kobring_trim.sp
+.include spice/kobring_obuf.sp
+.include spice/kobring_tap.sp
+.include spice/kobring_tapload.sp
+.include spice/kobring_div2.sp
+.param vdd=0.7 rscale=1 cscale=1 cwire=0.15e-15
+
+* SUPPLIES AND CONTROLS
+* The operating point with pd high did not converge at -40 C, so it is taken with pd low. pd then rises on the
+* ring and the bias together at 50 ps, as in the IP's full power-down, and the nodes are read at 10 ns.
+vdd vdd 0 {vdd}
+vcore vcore 0 {vdd}
+vlane vlane 0 {vdd}
+vhigh high 0 {vdd}
+vpd pd 0 pwl(0 0 50p 0 70p {vdd})
+vbiaspd biaspd 0 pwl(0 0 50p 0 70p {vdd})
+vctl vsrc 0 {vdd/2}
+rctl vsrc vctrl 5k
+
+* BIAS, RING, BANDS AND TRIM
+xbias biaspd nbias pbias icp_ref vdd 0 kobring_bias
+nicp icp_ref icp_ref vdd vdd pmos_lvt l=40n nfin=4
+xring vctrl pd pbias vring n0 n1 n2 n3 n4 n5 n6 n7 vcore 0 kobring_ring
+xband n0 n1 n2 n3 n4 n5 n6 n7 high high high high vdd 0 kobring_band
+xtrim 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 high high high high high high high high high high high high high high high high
++ 0 0 0 0 0 vring nbias vcore 0 kobring_trim
+cwvctrl vctrl 0 {cwire}
+cwnbias nbias 0 {cwire}
+cwpbias pbias 0 {cwire}
+cwicpref icp_ref 0 {cwire}
+
+* PHASE BUFFERS AND LANE LOADS
+xobuf0 n0 n4 lane0 vdd 0 kobring_obuf
+xobuf1 n1 n5 lane1 vdd 0 kobring_obuf
+xobuf2 n2 n6 lane2 vdd 0 kobring_obuf
+xobuf3 n3 n7 lane3 vdd 0 kobring_obuf
+xobuf4 n4 n0 lane4 vdd 0 kobring_obuf
+xobuf5 n5 n1 lane5 vdd 0 kobring_obuf
+xobuf6 n6 n2 lane6 vdd 0 kobring_obuf
+xobuf7 n7 n3 lane7 vdd 0 kobring_obuf
+clane0 lane0 0 {20e-15*cscale}
+clane1 lane1 0 {20e-15*cscale}
+clane2 lane2 0 {20e-15*cscale}
+clane3 lane3 0 {20e-15*cscale}
+clane4 lane4 0 {20e-15*cscale}
+clane5 lane5 0 {20e-15*cscale}
+clane6 lane6 0 {20e-15*cscale}
+clane7 lane7 0 {20e-15*cscale}
+nlanen0 lout0 lane0 0 0 nmos_rvt l=20n nfin=24
+nlanen1 lout1 lane1 0 0 nmos_rvt l=20n nfin=24
+nlanen2 lout2 lane2 0 0 nmos_rvt l=20n nfin=24
+nlanen3 lout3 lane3 0 0 nmos_rvt l=20n nfin=24
+nlanen4 lout4 lane4 0 0 nmos_rvt l=20n nfin=24
+nlanen5 lout5 lane5 0 0 nmos_rvt l=20n nfin=24
+nlanen6 lout6 lane6 0 0 nmos_rvt l=20n nfin=24
+nlanen7 lout7 lane7 0 0 nmos_rvt l=20n nfin=24
+nlanep0 lout0 lane0 vlane vlane pmos_rvt l=20n nfin=24
+nlanep1 lout1 lane1 vlane vlane pmos_rvt l=20n nfin=24
+nlanep2 lout2 lane2 vlane vlane pmos_rvt l=20n nfin=24
+nlanep3 lout3 lane3 vlane vlane pmos_rvt l=20n nfin=24
+nlanep4 lout4 lane4 vlane vlane pmos_rvt l=20n nfin=24
+nlanep5 lout5 lane5 vlane vlane pmos_rvt l=20n nfin=24
+nlanep6 lout6 lane6 vlane vlane pmos_rvt l=20n nfin=24
+nlanep7 lout7 lane7 vlane vlane pmos_rvt l=20n nfin=24
+cwl0 lane0 0 {cwire}
+cwl1 lane1 0 {cwire}
+cwl2 lane2 0 {cwire}
+cwl3 lane3 0 {cwire}
+cwl4 lane4 0 {cwire}
+cwl5 lane5 0 {cwire}
+cwl6 lane6 0 {cwire}
+cwl7 lane7 0 {cwire}
+cwlo0 lout0 0 {cwire}
+cwlo1 lout1 0 {cwire}
+cwlo2 lout2 0 {cwire}
+cwlo3 lout3 0 {cwire}
+cwlo4 lout4 0 {cwire}
+cwlo5 lout5 0 {cwire}
+cwlo6 lout6 0 {cwire}
+cwlo7 lout7 0 {cwire}
+
+* TAPS AND DIVIDER
+* Taps 0 and 4 clock the divider, and the others drive its clock-pin replica.
+xtap0 n0 n4 tap0 vdd 0 kobring_tap
+xtap1 n1 n5 tap1 vdd 0 kobring_tap
+xtap2 n2 n6 tap2 vdd 0 kobring_tap
+xtap3 n3 n7 tap3 vdd 0 kobring_tap
+xtap4 n4 n0 tap4 vdd 0 kobring_tap
+xtap5 n5 n1 tap5 vdd 0 kobring_tap
+xtap6 n6 n2 tap6 vdd 0 kobring_tap
+xtap7 n7 n3 tap7 vdd 0 kobring_tap
+cwt0 tap0 0 {cwire}
+cwt1 tap1 0 {cwire}
+cwt2 tap2 0 {cwire}
+cwt3 tap3 0 {cwire}
+cwt4 tap4 0 {cwire}
+cwt5 tap5 0 {cwire}
+cwt6 tap6 0 {cwire}
+cwt7 tap7 0 {cwire}
+xtapload1 tap1 vdd 0 kobring_tapload
+xtapload2 tap2 vdd 0 kobring_tapload
+xtapload3 tap3 vdd 0 kobring_tapload
+xtapload5 tap5 vdd 0 kobring_tapload
+xtapload6 tap6 vdd 0 kobring_tapload
+xtapload7 tap7 vdd 0 kobring_tapload
+xdiv2 tap0 tap4 divp divn nbias vdd 0 kobring_div2
+cwdp divp 0 {cwire}
+cwdn divn 0 {cwire}
+
+
+* Gear with a 2 ps ceiling on the step, because larger steps stall on the kit's gate-current model. rshunt
+* gives the nodes that only leakage holds a path for the operating point.
+.options method=gear rshunt=1e9
+
+.control
+tran 2p 10n 0 2p
+
+* PRESET STATE
+* n0..n3 must rest low and n4..n7 high. high_share is the least high node and low_share the greatest low
+* node, each as a share of vring.
+meas tran ring_v find v(vring) at=10n
+meas tran low0 find v(n0) at=10n
+meas tran low1 find v(n1) at=10n
+meas tran low2 find v(n2) at=10n
+meas tran low3 find v(n3) at=10n
+meas tran high4 find v(n4) at=10n
+meas tran high5 find v(n5) at=10n
+meas tran high6 find v(n6) at=10n
+meas tran high7 find v(n7) at=10n
+let least_high = high4
+if high5 lt least_high
+  let least_high = high5
+end
+if high6 lt least_high
+  let least_high = high6
+end
+if high7 lt least_high
+  let least_high = high7
+end
+let greatest_low = low0
+if low1 gt greatest_low
+  let greatest_low = low1
+end
+if low2 gt greatest_low
+  let greatest_low = low2
+end
+if low3 gt greatest_low
+  let greatest_low = low3
+end
+if ring_v le 0.05
+  echo "Error: vring is under 50 mV in power-down"
+else
+  let high_share = least_high / ring_v
+  let low_share = greatest_low / ring_v
+  print high_share
+  print low_share
+end
+.endc
+
+.end

@@ -356,7 +356,8 @@ def test_stepped_transient_runs_on_the_merged_cells(monkeypatch, pair_cells):
 def test_corner_gates_shorten_the_sweeps_but_not_the_row_segments():
     segments = ring.plan(0.7)
     slow = ring.gates(segments)
-    for process, slowest, spread in (("tt", 2.4e9, 2.0), ("ff", 3.3e9, 1.7)):
+    for process in ("tt", "ff"):
+        slowest, spread = ring.CORNER_FLOORS[process]
         fast = ring.sweep_gates(segments, process)
         kinds = [kind for _, _, kind in segments]
         first_high, first_low = kinds.index("high"), kinds.index("low")

@@ -312,8 +312,9 @@ def run_bands(vdd, step, name="bands", process=None):
     pd_source = f"pwl(0 0 30p 0 50p {{vdd}} {release:.3g} {{vdd}} {release + 20e-12:.3g} 0)"
     body = circuit(band_sources, TRIM_MID, vctrl_source, pd_source=pd_source, inject=inject)
     # Gear with a ceiling on the step, because larger steps stall on the kit's gate-current model.
-    # rshunt gives the nodes that only leakage holds a path for the operating point.
-    body += (f".options method=gear rshunt=1e9\n.control\ntran {step:.3g} {stop:.4g} 0 {step:.3g}\n"
+    # rshunt gives the nodes that only leakage holds a path for the operating point. Without a nodeset on
+    # vring the operating point failed at tt and -40 C on every homotopy.
+    body += (f".nodeset v(vring)={{0.65*vdd}}\n.options method=gear rshunt=1e9\n.control\ntran {step:.3g} {stop:.4g} 0 {step:.3g}\n"
              f"wrdata {name}.txt v(n0) v(n4) v(vring) i(Vcore)\n.endc\n")
     # Parallel copies of a device are run as one device with m, which gives the same currents and
     # charges and takes the model once. The phase buffers are drawn one fin an instance.

@@ -172,22 +172,120 @@ def reset_in_search(fit, folder, logic):
     return ok, "lock_us", lock * 1e6, f"searching {int(searching)} reset step {int(clean)}"
 
 
-def tracker_direction(fit, folder, logic):
-    # After lock the ring slows in one step so that vctrl settles about 30 mV above the window. The tracker
-    # must raise trim until vctrl is back inside, with lock held throughout
+# TRACKER CASES
+# After lock the ring is detuned, so the tracker answers a drift of known size whatever the fit's temperature
+# slope, which the second cut of the ring nearly removed. The band is overridden to the one that locks nearest
+# vdd/2, so the lock point and the detune that puts vctrl past the window follow from the fit alone.
+
+TRACKER_MODE = 2
+TRACKER_BAND_AT = 0.11e-6
+TRACKER_BEYOND = 0.03  # V past the window edge at which the detuned ring would settle without the tracker
+TRACKER_RAMP = 1e-6  # the detune is ramped in, because a step slipped cycles with the faster second cut
+TRACKER_REACH = 0.5  # share of TRACKER_BEYOND that vctrl must reach past the edge
+TRACKER_LOCK_ERROR = 5e-3  # V between the fitted and the simulated lock point
+TRACKER_SYNC_CYCLES = 3  # synchroniser and the cycle that restarts the dwell after a step
+
+
+def ring_curve(fit):
+    """Frequency over that at vdd/2 as a function of vctrl, the ring's scale, and k1 and k2, at the fit's
+    temperature."""
+    try:
+        ring, temp, half = fit["ring"], fit["corner"]["temp"], fit["corner"]["vdd"] / 2
+        k1, k2, scale = (float(np.polyval(np.polyfit(ring["temps"], ring[name], 2), temp))
+                         for name in ("k1", "k2", "scale"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise model.ModelError(f"the fit's ring cannot be read ({type(error).__name__}: {error})") from None
+    if not (k1 > 0 and scale > 0):
+        raise model.ModelError("the fit's ring gain and scale must be positive")
+
+    def curve(vctrl):
+        return 1 + k1 * (vctrl - half) + k2 * (vctrl - half) ** 2
+
+    return curve, scale, (k1, k2)
+
+
+def lock_point(fit, band, mode):
+    """vctrl at which band runs at the mode's target with trim at mid-code, on the rising side of the curve."""
+    curve, scale, (k1, k2) = ring_curve(fit)
+    half = fit["corner"]["vdd"] / 2
+    ratio = model.TARGET_HZ[mode] / (fit["ring"]["band_hz"][band] * scale)
+    if not np.isfinite(ratio) or ratio <= 0:
+        raise model.ModelError(f"band {band} has no positive frequency")
+    if k2 == 0:
+        return half + (ratio - 1) / k1
+    root = k1 * k1 + 4 * k2 * (ratio - 1)
+    if root < 0:
+        return float("nan")
+    return half + (-k1 + np.sqrt(root)) / (2 * k2)
+
+
+def tracker_plan(fit, raise_trim, mode=TRACKER_MODE):
+    """Band, lock point, settling point without the tracker, detune (percent), trim codes to answer it and the
+    run's stop time of a tracker case. With raise_trim the ring is slowed so that vctrl settles above the
+    window, otherwise it is sped up so that vctrl settles below it."""
     window, vdd = fit["window"], fit["corner"]["vdd"]
-    temp = fit["corner"]["temp"]
-    gain = float(np.polyval(np.polyfit(fit["ring"]["temps"], fit["ring"]["k1"], 2), temp))
+    curve, _, _ = ring_curve(fit)
+    points = {band: lock_point(fit, band, mode) for band in range(16)}
+    inside = {band: vctrl for band, vctrl in points.items() if window["lo_rise"] < vctrl < window["hi_fall"]}
+    if not inside:
+        raise model.ModelError("no band locks with vctrl inside the window")
+    band = min(inside, key=lambda key: abs(inside[key] - vdd / 2))
+    start = inside[band]
+
+    ring = fit["ring"]
+    if raise_trim:
+        far, back, lsb, room = window["hi_rise"] + TRACKER_BEYOND, window["hi_fall"], ring["trim_lsb_up"], 511
+    else:
+        far, back, lsb, room = window["lo_fall"] - TRACKER_BEYOND, window["lo_rise"], ring["trim_lsb_down"], 512
+    if not 0 < far < vdd or curve(far) <= 0:
+        raise model.ModelError(f"vctrl {far:.3f} V past the window is outside the supply or the fitted curve")
+    percent = 100 * (curve(start) / curve(far) - 1)
+    codes = abs(np.log(curve(far) / curve(back))) / np.log(1 + lsb)
+    if not codes < room:
+        raise model.ModelError(f"the detune needs {codes:.0f} trim codes, more than the {room} in range")
+
     step_at = LOCKED_AT
-    percent = -100 * gain * (window["hi_rise"] + 0.03 - vdd / 2)
-    case = model.start_case(fit, 2, stop=step_at + 30e-6)
-    case.detune = [(0, 0), (step_at, 0), (step_at + 10e-9, percent)]
+    answer = codes * (model.dwell_seconds() + TRACKER_SYNC_CYCLES * model.REF_PERIOD)
+    stop = step_at + TRACKER_RAMP + 2 * answer + 4e-6
+    return {"band": band, "start_v": start, "far_v": far, "percent": percent, "codes": codes,
+            "step_at": step_at, "stop": stop}
+
+
+def tracker_verdict(plan, raise_trim, window, result):
+    """Pass, trim codes moved the way that answers the detune, and a note."""
+    step_at, stop = plan["step_at"], result.case.stop
+    after = result.time > step_at
+    if not after.any():
+        raise model.ModelError("no vctrl sample after the detune")
+    lock_v = result.vctrl_at(step_at)
+    reach = TRACKER_REACH * TRACKER_BEYOND
+    if raise_trim:
+        beyond = result.vctrl[after].max() >= window["hi_rise"] + reach
+    else:
+        beyond = result.vctrl[after].min() <= window["lo_fall"] - reach
+    sign = 1 if raise_trim else -1
+    moved = sign * (result.at("trim", stop) - result.at("trim", step_at))
+    end_v = result.vctrl[-1]
+    inside = window["lo_fall"] < end_v < window["hi_rise"]
+    matched = abs(lock_v - plan["start_v"]) <= TRACKER_LOCK_ERROR
+    limit = result.at("trim_limit", stop)
+    held = locked_throughout(result, step_at, stop)
+    ok = matched and beyond and inside and moved > 0 and limit == 0 and held
+    note = (f"band {result.at('band', step_at)} lock {lock_v:.3f} V (fit {plan['start_v']:.3f}), "
+            f"detune {plan['percent']:+.2f} %, beyond {int(beyond)}, end {end_v:.3f} V, "
+            f"trim_limit {limit}, locked {int(held)}")
+    return ok, moved, note
+
+
+def tracker_direction(fit, folder, logic, raise_trim=True):
+    plan = tracker_plan(fit, raise_trim)
+    step_at = plan["step_at"]
+    case = model.start_case(fit, TRACKER_MODE, stop=plan["stop"])
+    case.writes = [(TRACKER_BAND_AT, "band", plan["band"] | 0x10)] + case.writes
+    case.detune = [(0, 0), (step_at, 0), (step_at + TRACKER_RAMP, plan["percent"])]
     result = model.run(fit, case, folder, logic)
-    trim_before, trim_after = result.at("trim", step_at), result.at("trim", case.stop)
-    inside = window["lo_fall"] < result.vctrl[-1] < window["hi_rise"]
-    beyond = result.vctrl[result.time > step_at].max() > window["hi_rise"]
-    ok = beyond and inside and trim_after > trim_before and locked_throughout(result, step_at, case.stop)
-    return ok, "trim_steps", trim_after - trim_before, f"vctrl end {result.vctrl[-1]:.3f} V, beyond {int(beyond)}"
+    ok, moved, note = tracker_verdict(plan, raise_trim, fit["window"], result)
+    return ok, "trim_steps", moved, note
 
 
 def case_list():
@@ -204,7 +302,8 @@ def case_list():
               ("pump_override", "tt", override, ("pump", 9 | 0x20, "icp", 9)),
               ("lol_restart", "tt", restart, ()),
               ("reset_in_search", "tt", reset_in_search, ()),
-              ("tracker_direction", "tt", tracker_direction, ())]
+              ("tracker_direction", "tt", tracker_direction, ()),
+              ("tracker_direction_low", "tt", tracker_direction, (), {"raise_trim": False})]
     return [entry if len(entry) == 5 else entry + ({},) for entry in cases]
 
 

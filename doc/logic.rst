@@ -131,6 +131,55 @@ stays set until the next start-up.
 At the reset value of 16 cycles, with two cycles of synchroniser, the tracker moves at most one code every
 16 cycles (64 ns).
 
+Tracker cases of the logic bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic bench checks the tracker in two cases at tt in the 5.0 GHz mode, with the logic co-simulated in
+the loop model. Neither case depends on the ring's drift with temperature, which the second cut of the
+ring nearly removed (Ring notes, section Second cut, not landed). The temperature stays at the fit's own,
+and the drift is made by detuning the model's oscillator:
+
+* The band is overridden to the band whose lock point at trim 512, solved from the fit's curve of
+  frequency against ``vctrl``, lies nearest ``vdd/2``.
+* From 8.5 us after reset release the oscillator is detuned over 1 us by the amount that would hold
+  ``vctrl`` 30 mV above ``hi_rise`` (``tracker_direction``, ring slowed) or 30 mV below ``lo_fall``
+  (``tracker_direction_low``, ring sped up) if trim did not move.
+* The run goes on for twice the time the tracker needs to bring ``vctrl`` back to ``hi_fall`` or
+  ``lo_rise`` at one code every dwell plus three cycles, and for 4 us more.
+
+A case passes when the simulated lock point is within 5 mV of the fitted one, ``vctrl`` passes the window
+edge by at least 15 mV, trim moves the way that answers the detune, ``vctrl`` ends inside the window,
+``locked`` stays high from the detune to the end and ``trim_limit`` is clear at the end. The figure is the
+number of codes moved in the answering direction, so a reversed tracker gives a negative figure.
+
+An earlier form of ``tracker_direction`` stepped the detune in 10 ns, sized for ``vctrl`` at ``vdd/2`` and a
+linear ring gain. In a run of that bench (fdf1eb1) with the fit of the second cut at tt below, the step was
+-20.7%, the loop lost lock 0.10 us after it and the sequencer went back to acquire, so the tracker never
+stepped.
+
+The figures below are from hand runs of the logic bench at 810dddd (model with the co-simulated logic),
+once with the committed fits of the first cut and once with fits of the second cut at tt and ss made for
+these runs by the fit bench (transistors, schematic, 0.15 fF wire loads) and not committed. All 18 cases
+passed with each set, in 0.70 and 0.73 CPU-minutes. Each entry gives the detune, the codes moved and
+``vctrl`` at the end.
+
+==========  ============  ==================================  ==================================
+Fits        Band, lock    ``tracker_direction``               ``tracker_direction_low``
+==========  ============  ==================================  ==================================
+first cut   11, 0.331 V   -14.55%, 153 codes, 0.449 V         +16.83%, 179 codes, 0.252 V
+second cut  9, 0.367 V    -14.39%, 168 codes, 0.449 V         +31.22%, 223 codes, 0.252 V
+==========  ============  ==================================  ==================================
+
+The second cut's ss fit was made with the fit bench's check that the ring slows with temperature replaced
+by a check of each run's temperature in its log, because at ss the second cut runs 0.79% faster at 125 C
+than at 25 C and the check refuses it. Only ``ss_hot_start`` uses the ss fit.
+
+With the tracker's sign reversed (the planted tracker fault, applied to a copy of the tree) both tracker
+cases fail with either set of fits (``failures`` 3 of 18 in each run). Trim moved 426 and 510 codes the
+wrong way with the first cut's fits and 459 and 511 with the second cut's, and ``vctrl`` ended at 0.695 and
+0.127 V, and at 0.702 and 0.144 V. ``calibration_fails`` fails as well, because the reversed tracker lowers
+the code from 1023 once the loop has locked on band 15 (903 at the end of the run).
+
 Ports
 -----
 

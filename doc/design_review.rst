@@ -244,27 +244,29 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
      - The two inverters that drive n0 and n4 go tri-state on pd and the other six carry equal always-on series
        devices, so the open loop settles with n0..n3 low and n4..n7 high. Nvin's source opens in power-down.
      - Plain deck with pd high at every corner and both temperature ends, with a project row on the preset
-       state, and ``ring_start_mismatch``. Pending: the spacing bench now starts every seed from full
-       power-down and ``ring_start_mismatch`` runs in sign-off, where the present ring misses it. The
-       tri-state twist and the ring_preset deck are drawn in a second cut of the ring, which held the
-       preset at every corner and both ends and latched none of the spacing bench's 20 seeds, but is not
-       landed because bandwidth_high misses on it (ring notes, Second cut, not landed); listed as
-       ``ring_powerdown_preset``.
+       state, and ``ring_start_mismatch``. Met: the second cut of the ring opens the loop in power-down,
+       and the ring_preset deck reads the least high node at 1.0000 of vring or more and the greatest low
+       node at 0.0018 of it or less at every corner and both ends (rows ``ring_preset_high`` and
+       ``ring_preset_low``, ``signoff sim`` at 406400e, transistors). ``ring_start_mismatch``: see
+       ``phase_spacing`` (ring notes, Power-down).
    * - RV-10
      - The cross-coupled pairs (1/16 to 1/24 of a stage) sit under the even loop's latch condition gx > 0.146 gm.
      - serious
      - Pairs above the condition with margin at ss 125 C and ff -40 C, a source for each stage pair, and stage
        devices enlarged from the power headroom.
-     - Latch condition with its figures in the ring notes, ``phase_spacing`` with every seed placed. Later:
-       the second cut reads gx/gm of 0.24 at tt, ss 125 C and ff -40 C (ring notes), placed all 20 seeds
-       at a worst 4.685 ps and is not landed, and no source for each stage pair is drawn; ``phase_spacing`` is pending with three attempts, and the
-       part is listed as ``ring_latch_condition``.
+     - Latch condition with its figures in the ring notes, ``phase_spacing`` with every seed placed. Met for
+       the condition: the ring_latch deck reads gx/gm of 0.238 to 0.245 at every corner and both ends
+       (row ``ring_latch_condition``, at least 0.146, ``signoff sim`` at 3594427, transistors). No source
+       for each stage pair is drawn, because separate pair supplies turn a difference of the sources into
+       a difference of stage delay (reasoned, not run; ring notes, Latch condition).
    * - RV-11
      - Each ring supply source is one device line, so one 15 mV draw moves the ring current by up to about 15%.
      - serious
      - Each large source drawn as at least 16 instances.
-     - Spacing bench with every seed placed, trim range still spanning the drift. Later: drawn in the
-       second cut, not landed, listed as ``ring_source_instances``.
+     - Spacing bench with every seed placed, trim range still spanning the drift. Drawn: the fixed source is
+       20 instances, the V-to-I output 32 and the trim output 16 (ring notes, Design); the trim half-range
+       reads 11.0 to 16.9 % at the six points (ring bench at 406400e); the spacing bench: see
+       ``phase_spacing``.
    * - RV-12
      - Random jitter of 10.85 ps at tt comes 98% from current noise into vring (the trim DAC's regulator through
        its 20x mirror, and the pbias copy), and the regulator rings at ff -40 C with R and C at 1.2.

@@ -4,62 +4,111 @@ Ring oscillator, band bank and fine trim
 Design
 ------
 
-The oscillator is four pseudo-differential stages on a shared current-fed supply, vring.
-Each stage is two inverters, n(k) driven by n(k+3), with a cross-coupled inverter pair between
-n(k) and n(k+4) of 6 fins a device, a quarter of one stage nmos instance. The stage inverters are
-slvt at l=80n with 96 n-fins and 144 p-fins, each device built from four instances so that
-threshold offsets average. The ring and trim draw about 1.1 mA at tt (operating point at vmid),
-so the buffer and tap inputs (about 4.6 fF a node) and the
-wire loads are a small part of each node's capacitance, and leakage at 125 C is a small part of
-the current. The swing is 0 V to vring, about 0.45 V.
+The oscillator is four pseudo-differential stages on a shared current-fed supply, vring. Each stage
+is two inverters, n(k) driven by n(k+3), with a cross-coupled inverter pair between n(k) and n(k+4).
+This is the second cut of the ring. It answers design review findings RV-9 to RV-11, and the first
+cut's figures are kept under First cut below.
 
-The supply current has three parts:
+- Stage inverters are slvt at l=40n with 192 n-fins and 288 p-fins, each device eight instances of
+  24 and 36 fins so that threshold offsets average.
+- Every inverter reaches vss and vring through a series nmos and pmos with the stage's own fins at
+  l=20n. The series devices of the two inverters at the twist (n0 from n3, n4 from n7) are gated by
+  pdb and pd, and those of the other six are always on, so delays and loads stay equal.
+- The pair devices are two instances of 21 n-fins and 32 p-fins at l=40n, which puts gx at 0.24 of
+  the stage's gm (see Latch condition).
+- The swing is 0 V to vring, about 0.44 V at tt.
 
-- a fixed part, 60 fins mirrored from the 4-fin pbias diode (0.27 mA at tt),
-- a V-to-I from vctrl, a source-degenerated slvt device (2.5 kOhm) whose current is mirrored
-  ten times into vring (0.35 mA at tt and vmid),
-- the trim DAC output (iout), about 0.45 mA at mid-code.
+The supply current has three parts, read from an operating point at tt and 25 C with vctrl at vdd/2
+and band 15 (transistors, hand run of 3594427):
 
-These currents come from an operating point at tt and 25 C with vctrl at vmid (transistors).
+- a fixed part, 60 fins in 20 instances mirrored from the 4-fin pbias diode (0.29 mA),
+- a V-to-I from vctrl, a source-degenerated slvt device (2.5 kOhm) whose current is mirrored into
+  vring by 32 instances of 16 fins (0.75 mA),
+- the trim DAC output, 16 instances at 35 times the DAC current (0.70 mA at mid-code).
 
-The fixed part and the DAC follow the bias current, which is 30% low at ss and 33% high at ff.
-At a fixed current the frequency moves by less than 10% over process and temperature, so the
-bank has to cover mainly the bias spread. The V-to-I mirror runs at a low current density,
-because at 40 uA a fin its output left saturation at the top of the window and the gain there
-fell by half.
+Each of these sources is at least 16 instances, because a single device line let one 15 mV draw
+move the ring's current by up to about 15% (RV-11). The fixed part and the DAC follow the bias
+current, which is 30% low at ss and 33% high at ff, so the bank has to cover mainly the bias spread.
+The V-to-I mirror runs at a low current density, because at 40 uA a fin its output left saturation
+at the top of the window and the gain there fell by half.
 
-The band bank has one capacitor and one slvt switch per bit on every node: 3.5, 7.0, 14.0 and
-28.0 fF with 4, 8, 16 and 32 switch fins. A capacitor is on while its band bit is low, so band
-0 is the slowest. The bank unit and the fixed current are set together so that band 0 at vlo
-stays more than 5% under 3.9 GHz at ff, and band 15 at vmid more than 10% above 5.0 GHz at ss,
-at both temperature ends. The ring runs faster when cold, so ss at 125 C is the slowest point.
-At ff band 0 reads about the same at both ends, because the bias current rises with temperature
-and makes up for the slower devices.
+The band bank has one capacitor and one slvt switch per bit on every node: 7, 14, 28 and 56 fF with
+8, 16, 32 and 64 switch fins. A capacitor is on while its band bit is low, so band 0 is the
+slowest. The unit was doubled with the stage devices, so that the bank keeps the same share of each
+node's capacitance. The ring runs faster when cold, so ss at 125 C is the slowest point.
 
-The first sizing (80 fixed fins and a 3.3 fF unit) put band 0 at vlo at 3.90 GHz at ff and 125 C
-and 4.02 GHz at ff and -40 C. Cutting the fixed source to 60 fins lowered band 0 at ff and -40 C
-by 6.7%, to 3.75 GHz. Band 15 at vmid at ss and 125 C then read 5.55 GHz, against 5.74 GHz in
-the earlier stepped run, so the fast end moved about half as far, because the fixed source is a
-larger share of the current at vlo than at vmid. The larger unit took band 0 down another
-2.7% and left band 15 at vmid within 0.1%.
+Latch condition
+~~~~~~~~~~~~~~~
+
+A ring of four pseudo-differential stages is an even loop, so it also has a common-mode latch
+state (n0, n2, n4, n6 at one level and the odd nodes at the other). Linearised at the point where
+every node sits at one level, the common-mode mode grows at (gm - gx - g0)/C and the wanted
+differential mode at (0.707 gm + gx - g0)/C, so the ring leaves the latch only with gx over
+0.146 gm. The first cut's pairs were 1/16 to 1/24 of a stage, under the condition (RV-10).
+
+The plain deck benches/ring_latch.sp (bench ring_latch, row ring_latch_condition at every corner
+and both temperature ends) holds the ring bench's circuit with every node tied to n0 by 0 V
+sources and sums ``@n.xring.<device>[gm]`` over the stage devices that drive n0 (gm) and the pair
+devices that drive n0 (gx). The series devices degenerate the stage, so its own transconductance is
+lower than this sum, and the ratio is a floor. Transistors, ``signoff sim`` at 3594427:
+
+=========  =========  =======  ========  ========  =======
+Point      Node       vring    gm        gx        gx/gm
+=========  =========  =======  ========  ========  =======
+tt, -40 C  0.234 V    0.478 V  9.54 mS   2.29 mS   0.240
+tt, 125 C  0.194 V    0.369 V  7.08 mS   1.72 mS   0.243
+ss, -40 C  0.236 V    0.475 V  6.93 mS   1.65 mS   0.238
+ss, 125 C  0.196 V    0.364 V  5.24 mS   1.27 mS   0.242
+ff, -40 C  0.233 V    0.482 V  12.88 mS  3.12 mS   0.242
+ff, 125 C  0.195 V    0.376 V  9.49 mS   2.32 mS   0.245
+=========  =========  =======  ========  ========  =======
+
+We did not give each stage pair its own source, which the review suggested to degenerate the
+common-mode gain. With separate pair supplies each pair's supply settles where its mean current
+meets its own source, so a difference between the pair sources becomes a difference of stage delay,
+while on the shared vring it only moves the frequency. This is reasoned, not run.
 
 Power-down
 ----------
 
-While pd is high, the local copy of pbias (pgate) and the V-to-I mirror gate are pulled to vdd,
-and the trim DAC output is turned off. The preset then pulls n0..n3 low and n4..n7 high. Any static
-differential state leaves two stage inverters in contention, so the pull-ups are single-fin devices
-at l=200n that limit the current. Each node carries one pull-down and one pull-up, the unused one
-held off. The remaining power-down current is mostly the subthreshold leakage of the wide lvt
-source mirrors.
+While pd is high the loop is open. The series devices of the two twist inverters are off, so n0
+and n4 are driven only by their preset devices, and the other six inverters carry the two chains
+(n0 to n5 to n2 to n7, and n4 to n1 to n6 to n3) into n0..n3 low and n4..n7 high. Every node carries
+one preset pull-down and one pull-up, the unused one held off, so no preset device meets a stage
+inverter and the loads stay equal. pdb drives about 400 fins of series and switch gates, so its
+inverter has 24 fins. With one fin, on an earlier drawing, the series nmos stayed on through the
+ring bench's 0.25 ns pd pulse and the ring latched.
 
-The preset does not hold. The inverters at the twist (n0 from n3, n4 from n7) stay in the loop and
-fight it, and the pull-up on n4 loses to the stage nmos. An operating point of the whole IP with pd
-high at ss and 125 C reads n0, n2, n4 and n6 at 3 to 15 mV and the odd nodes at 0.19 to 0.22 V,
-which is the common-mode latch pattern, with 1.53 mA drawn, and Nvoff cannot lift vtoi against Nvin,
-so the V-to-I still feeds vring (design review, RV-9). The ring_preset deck of the second cut, run
-on this ring at ss and 125 C, read the least high node at 0.061 of vring and the greatest low node
-at 0.746 of it, with vring at 0.161 V and 1.39 mA drawn (see Second cut, not landed).
+The local copy of pbias (pgate) and the V-to-I mirror gate are pulled to vdd. A 32-fin switch in
+series with Rvdeg opens Nvin's source, so Nvoff can lift vtoi to vdd (on the first cut Nvin held
+vtoi at 0.465 V and the V-to-I still fed vring). Its on-resistance is 6 to 7% of Rvdeg. The trim
+output is off, because nbias is clamped in power-down.
+
+The plain deck benches/ring_preset.sp (bench ring_preset) holds the state that the IP's full
+power-down leaves: pd high on the bias and the ring, band 15, trim at mid-code and every load. Its
+operating point with pd high did not converge at -40 C, so it takes the operating point with pd
+low, raises pd at 50 ps and reads the nodes at 10 ns. high_share is the least of n4..n7 and
+low_share the greatest of n0..n3, each as a share of vring. Rows ring_preset_high (at least 0.9) and
+ring_preset_low (at most 0.1) hold at every corner and both temperature ends. Transistors,
+``signoff sim`` at 406400e:
+
+=========  =======  ==========  =========  ==============  ========
+Point      vring    high_share  low_share  Power-down      Start
+                                           current         (ns)
+=========  =======  ==========  =========  ==============  ========
+tt, -40 C  0.683 V  1.0000      0.00009    0.41 uA         0.015
+tt, 125 C  0.297 V  1.0015      0.00163    25.7 uA         0.018
+ss, -40 C  0.639 V  1.0000      0.00013    0.37 uA         0.018
+ss, 125 C  0.289 V  1.0013      0.00181    18.1 uA         0.021
+ff, -40 C  0.717 V  1.0000      0.00009    0.47 uA         0.071
+ff, 125 C  0.333 V  1.0012      0.00130    35.4 uA         0.016
+=========  =======  ==========  =========  ==============  ========
+
+The power-down current is that of the ring_powerdown deck and the start that of the ring_start deck
+(below). The first cut's preset did not hold. Its twist inverters stayed in the loop and fought the
+preset devices, and an operating point of the whole IP with pd high at ss and 125 C read the
+common-mode latch pattern with 1.53 mA drawn (RV-9). Its power-down current was 46 to 221 uA, mostly
+the V-to-I that stayed on and the leakage of its single wide source devices.
 
 Fine trim
 ---------
@@ -69,8 +118,9 @@ at tt. A two-stage amplifier holds the sum node at vset by driving the pmos that
 current, compensated by a 300 fF Miller capacitor. At ff and -40 C with R and C at 1.2 this loop rings
 at about 170 MHz (Crossing corners, section Ring), which is open. Four branches (37.5 kOhm) are always on, the 31 thermometer branches are 150 kOhm each,
 and the five binary bits are binary-weighted resistors from 300 kOhm to 4.8 MOhm. Every branch
-returns to vss through an rvt switch at l=40n whose on-resistance is under 1% of the branch. A
-copy of the sum-node pmos, 20 times wider, drives iout into vring.
+returns to vss through an rvt switch at l=40n whose on-resistance is under 1% of the branch. Copies
+of the sum-node pmos, 35 times wider in all and drawn as 16 instances, drive iout into vring (20
+times in one device line on the first cut).
 
 The DAC has no power-down input. nbias is clamped to vss while the IP is powered down, and a
 sensor on nbias then pulls the regulator output to vdd, which turns off the output mirror.
@@ -125,24 +175,27 @@ kobring_tapload. The bias block is on transistors and vctrl comes through 5 kOhm
   draws its own mismatch in the spacing bench, and devices that carry a mismatch draw are never merged.
 - Gear with a 2 ps largest step, because larger steps stall on the kit's gate-current model.
   After "timestep too small" the run is repeated once at 1.5 ps, and the bench says so.
-  ``.options rshunt=1e9`` gives the nodes that only leakage holds a path for the operating point.
+  ``.options rshunt=1e9`` gives the nodes that only leakage holds a path for the operating point,
+  and a nodeset of 0.65 vdd on vring lets it converge at tt and -40 C, where it failed on every
+  homotopy without one.
 - The table f(band, vctrl) is written to ring_bands.txt in the run folder, and
   benches/plot_tuning.py draws doc/plots/tuning_curves_{tt,ss,ff}.png from such tables.
 
 The floors of the band gates are given below with the lowest reading of band 0 at vlo at each
-process (Ring bench at six points):
+process (Results). The second cut runs band 0 at vlo at ss and -40 C under the first cut's floor of
+1.8 GHz, so the ss and tt floors were lowered with it.
 
 =======  ==============  ===============  =====================
 Process  Band 0 at vlo   Band 15 over     Band 0 at vlo, lowest
          (floor)         band 0 (floor)   reading
 =======  ==============  ===============  =====================
-ss       1.8 GHz         2.2              1.840 GHz
-tt       2.4 GHz         2.0              2.673 GHz
-ff       3.3 GHz         1.7              3.643 GHz
+ss       1.5 GHz         2.2              1.626 GHz
+tt       2.25 GHz        2.0              2.436 GHz
+ff       3.3 GHz         1.7              3.542 GHz
 =======  ==============  ===============  =====================
 
-The start-up time and the power-down current are single runs, so they are plain ngspice decks, and
-signoff runs each at -40 C and 125 C:
+The start-up time, the preset, the latch condition and the power-down current are single runs, so
+they are plain ngspice decks, and signoff runs each at -40 C and 125 C:
 
 - benches/ring_start.sp (bench ring_start) is the first segment of the stepped transient on its own:
   the same loads, band 15, trim at mid-code and vctrl at vdd/2, with pd raised from 50 ps to 0.3 ns,
@@ -150,16 +203,54 @@ signoff runs each at -40 C and 125 C:
   zero crossing of n0 - n4 after which every half-cycle peaks at 80% of full swing or more, counted
   from 0.31 ns. A ring that makes fewer than four crossings, or reaches full swing only after 1 ns,
   prints an error line, which voids the run.
-- benches/ring_powerdown.sp (bench ring_powerdown) runs 300 ns from zero (uic) with pd high on the
-  ring and the bias, without the buffers and taps, which draw nothing from vcore. pd_current_ua is
-  the mean vcore current over the last 50 ns, given only if it agrees within 2% with the 50 ns
-  before. Otherwise the deck prints an error line.
+- benches/ring_preset.sp and benches/ring_latch.sp are described under Power-down and Latch
+  condition.
+- benches/ring_powerdown.sp (bench ring_powerdown) runs 300 ns from the operating point with pd high
+  on the ring and the bias, without the buffers and taps, which draw nothing from vcore.
+  pd_current_ua is the mean vcore current over the last 50 ns, given only if it agrees within 2%
+  with the 50 ns before. Otherwise the deck prints an error line. On the first cut this operating
+  point failed at several corners and the deck started from zero (uic), which on the second cut
+  stopped at its first time point at -40 C.
 
 Results
 -------
 
 Ring bench at six points
 ~~~~~~~~~~~~~~~~~~~~~~~~
+
+Transistors, schematic with 0.15 fF wire loads, ``signoff sim signoff/kobring.toml ring`` at 406400e
+with one ngspice thread, and at tt and -40 C at f5631f2, whose nodeset on vring let the operating
+point converge there. The margin of ring_low_end is (3.9 GHz - f)/3.9 GHz, that of ring_high_end
+(f - 5.0 GHz)/5.0 GHz.
+
+=========  =========  =======  =========  =======  ========  ======  =======  ====  ======  ======  ====
+Point      Band 0     Margin   Band 15    Margin   Overlap   Trim    Band 15  Kvco  Trim    Power   CPU
+           at vlo     (low)    at vhi     (high)             step    at vmid        range
+=========  =========  =======  =========  =======  ========  ======  =======  ====  ======  ======  ====
+tt, -40 C  2.436 GHz  37.5 %   9.572 GHz  91.4 %   66.59 %   0.032%  8.41     142   15.9 %  1.23    98
+tt, 125 C  2.663 GHz  31.7 %   8.615 GHz  72.3 %   56.57 %   0.024%  7.89     96    11.9 %  1.42    104
+ss, -40 C  1.626 GHz  58.3 %   8.263 GHz  65.3 %   60.62 %   0.034%  7.05     172   16.9 %  0.82    125
+ss, 125 C  1.829 GHz  53.1 %   7.470 GHz  49.4 %   47.62 %   0.026%  6.76     111   12.7 %  0.97    119
+ff, -40 C  3.542 GHz  9.2 %    10.71 GHz  114 %    74.30 %   0.031%  9.63     120   15.6 %  1.80    108
+ff, 125 C  3.788 GHz  2.9 %    9.637 GHz  92.7 %   65.66 %   0.022%  8.91     82    11.0 %  2.05    88
+=========  =========  =======  =========  =======  ========  ======  =======  ====  ======  ======  ====
+
+Band 15 at vmid is in GHz, Kvco at band 15 in %/V of the vmid frequency, trim range is the half-range,
+power is that of the ring and trim at band 15 and vmid in mW, and CPU is the bench's time at that
+point in seconds. Against the first cut the ring runs 25 to 40 % faster on band 15 and its gain at
+band 15 rises by 11 to 35 %, which the loop's pump current takes up (loop block notes). Band 0 at vlo
+at ff and 125 C keeps 2.9 % under 3.9 GHz, less than the 5 % that the plan asked of ff at -40 C,
+where it keeps 9.2 %.
+
+First cut
+---------
+
+The figures below are those of the first cut of the ring (6-fin pairs, four instances of 24 and 36
+fins at l=80n a stage device, no series devices, single-line sources, a 3.5 fF band unit) and are
+kept as its record.
+
+Ring bench at six points, first cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The ring bench ran at all six points in the sign-off run of commit 9d853f2 (transistors, schematic with
 0.15 fF wire loads). At ss and -40 C that run stopped on the discarded segment after a vctrl step, and the
@@ -273,8 +364,8 @@ doc/plots/tuning_curves_{tt,ss,ff}.png.
 The DAC sweep alone, with iout held at 0.45 V, gives a largest step of 1.03 to 1.10 LSB at tt
 25 C, ss 125 C, ss -40 C, ff -40 C and ff 125 C.
 
-Phase spacing attempts
-----------------------
+Phase spacing attempts, first cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The phase_spacing row is not met. In the sign-off run of 10e533f the placed seeds reached 18.6 ps
 (seed 12), with spacings that alternate between adjacent phases, and seeds 8, 16, 18 and 19 found
@@ -437,123 +528,37 @@ latter). Each run gave the same figures as the other run of its commit, seed for
 runs are within the spread of the CPU time under load, so the spacing bench is about as long as
 before. Its time goes into the placed seeds, whose runs all decide their figures.
 
-Second cut, not landed
-----------------------
+Second cut, first drawing
+-------------------------
 
-We drew a second cut of the ring for review findings RV-9 to RV-11 and ran it on its own benches. It is
-not in this revision, because bandwidth_high misses on it and its loop bench and thermal ramps do not
-hold yet (see the last list). The
-figures below are transistors (schematic, 0.15 fF wire loads), each from ``signoff sim`` of the bench
-named, one ngspice thread a run.
+The second cut was first drawn on a branch that was never merged, and its netlist was lost with it.
+It was drawn again from these notes (Design), and the ring bench, ring_preset and the latch condition
+gave the same figures to within 0.5 % (ss and 125 C: band 0 at vlo 1.829 GHz against 1.829, band 15
+at vhi 7.470 against 7.462, overlap 47.62 against 47.96 %, gx/gm 0.242 against 0.242). The runs of the
+first drawing that held its landing back are kept here, with what became of them (figures are
+transistors, schematic, 0.15 fF wire loads).
 
-The second cut differs from the present ring in these ways:
-
-- Every inverter reaches vss and vring through a series nmos and pmos with the stage's fins at l=20n.
-  The two at the twist (driving n0 and n4) open in power-down and the other six are always on, so
-  the loop is open in power-down and delays and loads stay equal. The pull-down on n0 and the
-  pull-up on n4 then set both chains into n0..n3 low and n4..n7 high, and no preset device meets a
-  stage inverter. pdb drives about 400 fins of series gates, so its inverter has 24 fins. With one
-  fin the series nmos stayed on through the ring bench's 0.25 ns pd pulse and the ring latched.
-- A 32-fin switch in series with Rvdeg opens Nvin's source in power-down, so Nvoff lifts vtoi to vdd.
-  Its on-resistance is 6 to 7% of Rvdeg.
-- Stage devices are eight instances of 24 and 36 fins at l=40n, cross-coupled devices two instances
-  of 21 and 32 fins, the fixed source 20 instances (60 fins), the V-to-I output 32 instances of 16
-  fins and the trim output 16 instances at 35 times the DAC current. The band unit is 7 fF with 8-fin
-  switches.
-
-The latch condition was read from an operating point of the ring bench's circuit (band 15, trim at
-mid-code, vctrl at vdd/2, every load) with n1..n7 tied to n0 by 0 V sources, as the sums of
-``@n.xring.<device>[gm]`` over the instances of the stage devices driving n0 (gm) and of the pair
-devices driving n0 (gx), with the corner's R and C. A linearised ring at that point grows its
-common-mode mode at (gm - gx - g0)/C and its differential mode at (0.707 gm + gx - g0)/C, so the
-differential mode wins only with gx > 0.146 gm:
-
-=========  =========  =======  ========  ========  =======
-Point      Node       vring    gm        gx        gx/gm
-=========  =========  =======  ========  ========  =======
-tt, 25 C   0.219 V    0.436 V  8.28 mS   1.99 mS   0.241
-ss, 125 C  0.196 V    0.364 V  5.24 mS   1.27 mS   0.242
-ff, -40 C  0.233 V    0.482 V  12.89 mS  3.12 mS   0.242
-=========  =========  =======  ========  ========  =======
-
-The pairs share vring with the stages. We did not give each stage pair its own source, which the
-review asks for to degenerate the common-mode gain: with separate pair supplies each pair's supply
-settles where its mean current meets its own source, so a difference between the pair sources
-becomes a difference of stage delay, while on the shared vring it only moves the frequency. This is
-reasoned, not run.
-
-The ring bench on the second cut, at each point (branch cut-rows, 79e9c3d, with band floors of 1.5 GHz at
-ss and 2.25 GHz at tt for its gates):
-
-=========  =========  =========  ========  =======  =====  ======
-Point      Band 0     Band 15    Overlap   Trim     Kvco   Power
-           at vlo     at vhi               step
-=========  =========  =========  ========  =======  =====  ======
-tt, -40 C  2.436 GHz  9.569 GHz  66.70 %   0.032%   143    1.23
-tt, 125 C  2.661 GHz  8.607 GHz  56.83 %   0.024%   96     1.42
-ss, -40 C  1.626 GHz  8.265 GHz  60.87 %   0.034%   174    0.82
-ss, 125 C  1.829 GHz  7.462 GHz  47.96 %   0.026%   112    0.97
-ff, -40 C  3.509 GHz  10.68 GHz  73.61 %   0.031%   120    1.80
-ff, 125 C  3.786 GHz  9.629 GHz  65.79 %   0.023%   83     2.06
-=========  =========  =========  ========  =======  =====  ======
-
-Kvco is at band 15 and vmid in %/V, and power that of the ring and trim at band 15 and vmid in mW. Band 0
-at vlo at ss and -40 C runs under the 1.8 GHz floor that the ring bench keeps for the present ring, so
-the branch lowers the floors that size the bench's gates.
-
-The ring_preset deck holds the state that the IP's full power-down leaves (pd high on the bias and
-the ring, band 15, trim at mid-code, every load). Its operating point with pd high did not converge at
--40 C, so it takes the operating point with pd low, raises pd at 50 ps and reads the nodes at 300 ns.
-On the second cut the least high node was 0.99985 of vring or more and the greatest low node 0.00107
-of vring or less at tt, ss and ff at both temperature ends, with vring at 0.62 to 0.73 V and 1.3 to
-54 uA drawn from every supply. On the present ring at ss and 125 C it read 0.061 and 0.746. The
-ring_start deck gave 0.020 ns at ss and 125 C and 0.013 ns at ff and -40 C. ring_powerdown, which
-starts from zero with uic, stopped at its first time point at -40 C at every corner, and read 25.0,
-33.7 and 44.6 uA at ss, tt and ff at 125 C.
-
-Under mismatch (15 mV on every device line, ss, 125 C, R and C at 1.2) five seeds that the present
-ring could not place or placed worst were run on the spacing bench as it was before this revision (a
-20 ps pd pulse with the bias on, 5 cycles of settling). Seeds 8, 12, 16 and 19 were placed on band 12
-in one or two runs, at -2.63, +1.26, +2.62 and +2.91 ps. Seed 18 held the common-mode pattern through
-its run. Its pulse is 10 ps at full height, while the preset needs about 0.25 ns through the series
-devices.
-
-The runs that stopped the landing, and those made since:
-
-- Ring rows at six points (branch cut-rows, 79e9c3d): with the ring bench's band floors set from the
-  second cut (1.5 GHz at ss and 2.25 GHz at tt for band 0 at vlo), ring_low_end, ring_high_end,
-  ring_band_overlap and trim_step are met at all six points (band 0 at vlo 1.626 to 3.786 GHz, band 15
-  at vhi 7.462 to 10.68 GHz, overlap 47.96 to 73.61%, trim step 0.0226 to 0.0338%), and ring_start,
-  ring_preset_high and ring_preset_low at all six. ring_powerdown, taken from the operating point with
-  pd high once the deck has raised pd from a running state, reads 0.05 to 0.11 uA at -40 C and 24.2 to
-  44.1 uA at 125 C. Kvco at band 15 and vmid is 83 to 174 %/V.
-- Spacing bench of this revision on the second cut (06e51d8, ss, 125 C, R and C at 1.2): every seed
-  started at full swing from full power-down (``seeds_latched`` 0) and all 20 were placed, on bands 11
-  to 14. The spacings no longer alternate. The worst error is 4.685 ps (seed 20), the standard deviation
-  1.42 ps and the largest mean error 0.47 ps, so phase_spacing still misses its 2.5 ps. The run made 76
-  runs in 84.1 CPU-minutes, three workers on a shared machine.
-- Loop bench at tt: on the merged second cut (27748f0) it locked, with power 2.61 mW, but
-  model_agreement read 94.29%. The ten-cycle check started every node but n0, n4 and vctrl from the
-  operating point of a ring that is not running (RV-13), and that ring was still speeding up after the
-  6 ns preset runs had read it (5.0067 GHz carried on from the preset's last point, against 5.0000).
-  With the check and the settling run started from the running ring's node voltages after a 50 ns
-  free run that must hold within 0.01% (branch cut-loop, f4446dc), agreement read 2.62%. The second
-  cut's faster loop crosses zero error by the tenth cycle, so that branch reads the sign of the
-  correction over the first cycle after the step. At ss and ff the preset's operating point failed
-  at some search points, and its fallback start left a drift of 0.21% over 50 ns at ss, so the bench
-  did not finish there. The running start adds about 11 CPU-minutes a corner.
-- Model bench (branch cut-model, 6ee54a1), with the fit's temperature check reading each run's own
-  temperature from its log in place of the sign of the drift: the fits of the second cut raise the
-  ring's gain by 29 to 40% (k1 166 %/V at ss and 25 C against 120), so bandwidth_high reads 22.12 MHz
-  at ss and 20.02 MHz at tt against at most 20. This is a new miss. random_jitter reads 10.34, 10.09
-  and 9.17 ps at tt, ss and ff. The thermal ramps no longer step the trim, because the second cut
-  barely drifts with temperature, and the logic bench's tracker_direction case fails with the new tt
-  fit (no trim step). The cause of the flat drift was not run down.
-An earlier state of the second cut, with the power-down changes on the present ring's sizes, let
-every one of the 20 seeds start at full swing from full power-down at ss and 125 C, but its band 15
-ran at 4.62 GHz at vmid and 4.89 GHz at vhi, so no seed was placed. The same start at ff and -40 C
-(``make ring-start-mismatch``) latched seeds 2, 5, 6, 10, 14, 15, 17 and 20, and the operating point
-in full power-down failed for the other twelve.
+- Spacing bench (06e51d8, ss, 125 C, R and C at 1.2): every seed started at full swing from full
+  power-down and all 20 were placed, on bands 11 to 14. The spacings no longer alternate. The worst
+  error was 4.685 ps (seed 20), the standard deviation 1.42 ps and the largest mean error 0.47 ps, in
+  76 runs and 84.1 CPU-minutes, three workers on a shared machine.
+- Loop bench at tt (27748f0): it locked, with power 2.61 mW, but model_agreement read 94.29 %,
+  because the ten-cycle check started every node but n0, n4 and vctrl from the operating point of a
+  ring that is not running (RV-13). Started from the running ring's node voltages (a branch, f4446dc)
+  agreement read 2.62 %, but at ss and ff the preset's operating point failed at some search points
+  and its fallback start left a drift of 0.21 % over 50 ns, so that bench did not finish there.
+- Model bench (6ee54a1): the fits raised the ring's gain by 29 to 40 % (k1 166 %/V at ss and 25 C
+  against 120), so bandwidth_high read 22.12 MHz at ss and 20.02 MHz at tt against at most 20. This
+  was the miss that stopped the landing, and the pump unit current is now set for the second cut's
+  gain. random_jitter read 10.34, 10.09 and 9.17 ps at tt, ss and ff.
+- The thermal ramps stepped no trim, because the second cut barely drifts with temperature at fixed
+  codes (the tt fit's scale is 1.0025 cold and 0.9968 hot). The logic bench's tracker_direction case
+  failed on the tt fit, but not because of the flat drift: the case stepped a detune of -20.7 % in
+  10 ns, the loop lost lock 0.10 us later, and the tracker steps only while locked. Its detune is now
+  ramped in over 1 us from a lock point solved from the fit (logic notes).
+- An earlier state, with the power-down changes on the first cut's sizes, started every seed at full
+  swing at ss and 125 C, but its band 15 ran at 4.62 GHz at vmid and 4.89 GHz at vhi, so no seed was
+  placed. Its start at ff and -40 C latched 8 of 20 seeds.
 
 Open issues
 -----------

@@ -84,7 +84,10 @@ def point_run(folder, band, vctrl, trim, temp, name):
     def deck(step):
         return ring_body(band_sources, f"{vctrl:.6g}", trim, temp, stop, step, False, name)
 
-    loop.retried(name, deck, ring.STEPS, minutes=10, folder=folder)
+    log = loop.retried(name, deck, ring.STEPS, minutes=10, folder=folder)
+    ran_at = fitting.run_temperature(log)
+    if ran_at != temp:
+        raise measure.MeasureError(f"{name} ran at {ran_at:g} C, not at {temp} C")
     time, (n0, n4) = ngspice.read_table(folder / f"{name}.txt", 2)
     return float(ring.segment_frequencies(time, n0, n4, [stop], [gate])[0])
 

@@ -30,13 +30,12 @@ def lock_time(starts):
 
 
 def ramp_figures(ramps):
-    """ramp_locked (the least over the modes) and track_step_ps (the greatest) of (locked, step_ps, beyond) rows."""
+    """ramp_locked (the least over the modes) and track_step_ps (the greatest) of (locked, step_ps, beyond) rows.
+    track_step_ps is None when the tracker never stepped in any ramp."""
     if len(ramps) != len(MODES):
         raise measure.MeasureError(f"{len(ramps)} ramps for {len(MODES)} modes")
     steps = [step for _, step, _ in ramps.values() if math.isfinite(step)]
-    if not steps:
-        raise measure.MeasureError("the tracker never stepped in any ramp, so no tracking step was measured")
-    return min(int(locked) for locked, _, _ in ramps.values()), max(steps)
+    return min(int(locked) for locked, _, _ in ramps.values()), max(steps) if steps else None
 
 
 def main():
@@ -83,7 +82,12 @@ def main():
     print(f"peaking_db = {transfer['peaking_db']:.3f}")
     print(f"lock_time_us = {lock_time(starts):.3f}")
     print(f"ramp_locked = {locked}")
-    print(f"track_step_ps = {step:.2f}")
+    # With no tracker step the row gets a line that is no number, so it fails alone and the rows beside it
+    # keep their figures
+    if step is None:
+        print("track_step_ps = none, the tracker never stepped in any ramp")
+    else:
+        print(f"track_step_ps = {step:.2f}")
     print(f"rj_ps = {budget['rj_ps']:.3f}")
     print(f"spur_dbc = {budget['spur_dbc']:.1f}")
     print(f"fit_cpu_minutes = {fit_cpu:.2f}")

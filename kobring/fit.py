@@ -2,6 +2,7 @@
 
 import json
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -49,17 +50,28 @@ def quadratic(dv, frequencies):
 
 
 def temperature_scale(temps, frequencies):
-    """Frequency at each temperature over that at 25 C. The ring runs faster when cold, so the scale
-    must fall as the temperature rises, which catches a swapped pair of runs."""
+    """Frequency at each temperature over that at 25 C. The scale may take either sign of drift, so a
+    swapped pair of runs is caught by each run's own temperature (run_temperature), not here."""
     temps, frequencies = _finite(temps, "temps"), _finite(frequencies, "frequencies")
     if temps.size != frequencies.size or list(temps) != list(TEMPS):
         raise MeasureError(f"the temperatures must be {list(TEMPS)} in that order")
     if np.any(frequencies <= 0):
         raise MeasureError("a frequency is not positive")
-    scale = frequencies / frequencies[TEMPS.index(25)]
-    if not np.all(np.diff(scale) < 0):
-        raise MeasureError(f"the frequency does not fall with temperature: scale {np.round(scale, 4).tolist()}")
-    return [float(value) for value in scale]
+    return [float(value) for value in frequencies / frequencies[TEMPS.index(25)]]
+
+
+def run_temperature(log):
+    """The temperature (C) at which an ngspice run made its analyses, read from its log. A log that names no
+    temperature, or more than one, raises."""
+    found = set()
+    for value in re.findall(r"Doing analysis at TEMP = (\S+)", log):
+        try:
+            found.add(float(value))
+        except ValueError:
+            raise MeasureError(f"the log gives the temperature as {value!r}") from None
+    if len(found) != 1:
+        raise MeasureError(f"the log must give one analysis temperature, not {sorted(found)}")
+    return found.pop()
 
 
 def trim_lsb(bottom, middle, top):

@@ -46,11 +46,33 @@ def test_temperature_scale_known_answer():
     assert fit.temperature_scale([-40, 25, 125], [5.5e9, 5e9, 4.5e9]) == pytest.approx([1.1, 1.0, 0.9])
 
 
-def test_temperature_scale_catches_swapped_temperatures():
-    with pytest.raises(MeasureError):
-        fit.temperature_scale([-40, 25, 125], [4.5e9, 5e9, 5.5e9])
+def test_temperature_scale_takes_either_drift():
+    assert fit.temperature_scale([-40, 25, 125], [4.5e9, 5e9, 5.5e9]) == pytest.approx([0.9, 1.0, 1.1])
+    assert fit.temperature_scale([-40, 25, 125], [5.001e9, 5e9, 5.04e9]) == pytest.approx([1.0002, 1.0, 1.008])
+
+
+def test_temperature_scale_refuses_temperatures_out_of_order():
     with pytest.raises(MeasureError):
         fit.temperature_scale([125, 25, -40], [4.5e9, 5e9, 5.5e9])
+
+
+LOG_AT_125 = "Note: Dynamic gmin stepping completed\nDoing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
+
+
+def test_run_temperature_known_answer():
+    assert fit.run_temperature(LOG_AT_125) == 125.0
+    assert fit.run_temperature(LOG_AT_125.replace("125.000000", "-40.000000")) == -40.0
+    assert fit.run_temperature(LOG_AT_125 + LOG_AT_125) == 125.0
+
+
+@pytest.mark.parametrize("log", [
+    "",
+    "Doing analysis at TEMP = 125.000000\nDoing analysis at TEMP = 25.000000\n",
+    "Doing analysis at TEMP = hot and TNOM = 27.000000\n",
+])
+def test_run_temperature_refuses_missing_mixed_or_garbled_log(log):
+    with pytest.raises(MeasureError):
+        fit.run_temperature(log)
 
 
 def test_temperature_scale_refuses_missing_point():

@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kobring import measure, ngspice  # noqa: E402
 
 TEMPS = (-40, 125)
-FILTER_OHMS = 5e3
+FILTER_OHMS = 4e3
 PERIOD = 4e-9                                  # 250 MHz reference
 RESET_RANGE = (25e-12, 40e-12)
 # The window deck keeps the step at 10 ps and reltol at 1e-4. With ASAP7 BSIM-CMG in ngspice 45, three

@@ -14,7 +14,7 @@ BANDS = 16
 TRIM_MID = 512
 TRIM_TOP = 1023
 TARGET_HZ = 5.0e9
-FILTER = {"r_ohm": 5e3, "c1_f": 80e-12, "c2_f": 1e-12}   # nominal values of the loop filter deck
+FILTER = {"r_ohm": 4e3, "c1_f": 80e-12, "c2_f": 1e-12}   # nominal values of the loop filter deck
 
 
 def _finite(values, name, count=None):

@@ -91,7 +91,7 @@ def pump_current(fit, units, vctrl=None):
 def cases(fit, spread=SPREAD):
     """Every loop case: mode, R and C factors, and the temperature of Kvco, with its element values.
 
-    The factors are on the nominal R and C (5 kOhm, 80 pF, 1 pF), whatever the corner's own rscale and
+    The factors are on the nominal R and C (4 kOhm, 80 pF, 1 pF), whatever the corner's own rscale and
     cscale, so the fit's values are first divided by them. The pump reference is a V/R leg on a resistor of
     the filter's kind, so Icp follows 1/R and the fitted pump current is moved with R. The pump gain is in
     A/rad and the oscillator gain in rad/s/V."""

@@ -1,9 +1,8 @@
 .subckt kobring_cp up upb dn dnb icp4 icp3 icp2 icp1 icp0 cp_en vctrl icp_ref vdd vss
 
 * REFERENCE
-* diode for the current sunk at icp_ref by kobring_bias. Five fins give a one-fin unit a fifth of it (about
-* 2 uA at tt), which puts the loop bandwidth near 10 MHz with the second cut's ring gain.
-Nref icp_ref icp_ref vdd vdd pmos_lvt l=40n nfin=5
+* diode for the current sunk at icp_ref by kobring_bias, 2.5 uA a fin at 10 uA
+Nref icp_ref icp_ref vdd vdd pmos_lvt l=40n nfin=4
 Cw0 icp_ref vss {cwire}
 
 * BIT ENABLES
@@ -57,7 +56,7 @@ Cw15 en4 vss {cwire}
 Cw16 mid4 vss {cwire}
 
 * UP SOURCES
-* binary groups of units, one fin a unit
+* binary groups of 2.5 uA units, one fin a unit
 Nus0 us0 icp_ref vdd vdd pmos_lvt l=40n nfin=1
 Nue0 pu enb0 us0 vdd pmos_lvt l=20n nfin=1
 Cw17 us0 vss {cwire}
@@ -117,7 +116,6 @@ Cw34 rn2 vss {cwire}
 
 * REPLICA AMPLIFIER
 * SLVT inputs for headroom at the top of the window, load at the sink density to cancel the systematic offset
-* tail of four units, so each load fin carries one unit as a sink fin does
 Nrt rtail icp_ref vdd vdd pmos_lvt l=40n nfin=4
 Nri1 ndn vctrl rtail vdd pmos_slvt l=40n nfin=4
 Nri2 rdiode vrep rtail vdd pmos_slvt l=40n nfin=4

@@ -1,7 +1,9 @@
 .subckt kobring_lf vctrl preset vmid vdd vss
 
 * FILTER
-Rzero vctrl vc1 {5k*rscale}
+* 4 kOhm sets the loop bandwidth near 10 MHz, the geometric centre of 5 to 20 MHz, with the second cut's
+* ring gain. The pump and C1 keep their values, so the pump's static offset is unchanged.
+Rzero vctrl vc1 {4k*rscale}
 Cint vc1 vss {80p*cscale}
 Cpole vctrl vss {1p*cscale}
 Cw1 vc1 vss {cwire}
@@ -12,7 +14,7 @@ Npi2 presetb preset vss vss nmos_lvt l=20n nfin=2
 Cw2 presetb vss {cwire}
 
 * PRESET SWITCHES
-* Cint is preset directly as well, because through Rzero alone it would take 0.4 us a time constant
+* Cint is preset directly as well, because through Rzero alone it would take 0.32 us a time constant
 * 40 fins a side keep Ron near 250 Ohm at mid-supply, where both devices see only vdd/2 of drive
 Nsw1 vc1 preset vmid vss nmos_lvt l=20n nfin=40
 Nsw2 vc1 presetb vmid vdd pmos_lvt l=20n nfin=40

@@ -27,7 +27,7 @@ pump.charge_gain    slope of the net charge of one cycle at 0, 5, 10 and 20 ps o
 pump.offset_s       skew of zero net charge, between the two skews that bracket it (-5 and 0 ps)
 pfd.reset_s         overlap of up and dn at vdd/2 with the inputs in phase
 window              vctrl at which win_hi and win_lo set and clear on a slow ramp (below)
-filter              5 kOhm, 80 pF and 1 pF times rscale and cscale
+filter              4 kOhm, 80 pF and 1 pF times rscale and cscale
 ==================  ==========================================================================
 
 The reference band is the band nearest 5.0 GHz in band_hz. The pump, PFD and window decks are those of the
@@ -36,6 +36,11 @@ vctrl to vdd and its tail at 0 V, so its ramp turns at 0.72 vdd, about 20 ns aft
 with the last slow segment at 250 ns. Against the pump bench's ramp, no trip point moved by more than 2 uV at
 tt, ss and ff (hand runs of both decks), and the deck takes 60 to 70% of the CPU. The ring entries come from
 three temperatures at every corner.
+
+The fit reads each ring run's temperature from its log (ngspice's line ``Doing analysis at TEMP``), and a
+run at any other temperature than the one asked stops the fit. This catches a swapped pair of runs. The fit
+used to require a frequency that falls with temperature instead, but the second cut of the ring barely
+drifts, and at ss its scale rises to 1.008 at 125 C.
 
 Ring decks
 ----------
@@ -58,7 +63,7 @@ that is discarded, because the ring took about two periods to settle after a ste
 Checks at tt and 25 C
 ~~~~~~~~~~~~~~~~~~~~~
 
-We checked both shortcuts against runs with the loads at tt and 25 C (transistors):
+We checked both shortcuts on the first ring against runs with the loads at tt and 25 C (transistors):
 
 * A run of all 16 bands with the loads agreed with band_hz within 0.21% at every band.
 * Static decks of band 11 with the loads gave k1 = 1.103/V, k2 = -0.329/V^2 and trim steps of 0.0337% and
@@ -76,41 +81,50 @@ understates the drift of the faster bands.
 Results
 -------
 
-The fits are ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``, made by the commands in
-that folder's README (transistors, schematic with 0.15 fF wire loads). tt is 0.70 V with nominal passives,
-ss 0.665 V with R and C +20%, and ff 0.735 V with R and C -20%. The pump, PFD and window figures are at 25,
-125 and -40 C in turn.
+The fits are ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``, written by ``make fits`` at
+3653adc on the second cut of the ring with the 4 kOhm filter (transistors, schematic with 0.15 fF wire
+loads). Each opens with a ``generated`` entry that names its generator and that commit. tt is 0.70 V with
+nominal passives, ss 0.665 V with R and C +20%, and ff 0.735 V with R and C -20%. The pump, PFD and window
+figures are at 25, 125 and -40 C in turn. The model bench at 3d265e5 wrote the same three fits.
 
 ========================  ==============  ==============  ==============
 Entry                     tt              ss              ff
 ========================  ==============  ==============  ==============
-band 0, band 15           3.051, 6.696    2.136, 5.826    4.179, 7.392
+band 0, band 15           2.996, 8.221    2.026, 6.946    4.310, 9.368
                           GHz             GHz             GHz
-reference band            11 (5.104 GHz)  13 (4.792 GHz)  6 (5.063 GHz)
-scale at -40, 125 C       1.041, 0.954    1.040, 0.963    1.038, 0.952
-k1 at -40, 25, 125 C      127, 108, 83    141, 120, 91    120, 102, 79
+reference band            9 (4.883 GHz)   12 (4.759 GHz)  4 (5.040 GHz)
+scale at -40, 125 C       1.003, 0.997    1.000, 1.008    1.003, 0.990
+k1 at -40, 25, 125 C      172, 146, 113   194, 166, 127   157, 132, 102
 (%/V)
-k2 at -40, 25, 125 C      -0.12, -0.33,   0.23, -0.18,    -0.30, -0.40,
-(1/V^2)                   -0.55           -0.59           -0.51
-trim step down, up        0.0331,         0.0345,         0.0320,
-(% per code)              0.0254          0.0262          0.0248
+k2 at -40, 25, 125 C      -0.38, -0.53,   0.14, -0.27,    -0.68, -0.68,
+(1/V^2)                   -0.66           -0.64           -0.68
+trim step down, up        0.0380,         0.0401,         0.0356,
+(% per code)              0.0299          0.0316          0.0278
 unit current              2.491 uA        1.900 uA        3.325 uA
 Icp slope                 -37.7 %/V       -68.7 %/V       -25.4 %/V
 mismatch at vdd/2         -0.52 %         -1.14 %         -0.24 %
 charge gain               0.706           0.743           0.660
 static offset             -0.13 ps        -1.28 ps        +0.47 ps
-reset pulse               31.2 ps         39.2 ps         26.0 ps
+reset pulse               31.2 ps         39.0 ps         25.9 ps
 win_hi sets, clears       461.6, 448.3    437.4, 427.0    483.9, 471.6
 (mV)
 win_lo sets, clears       237.0, 253.0    225.3, 240.2    250.1, 264.4
 (mV)
 ========================  ==============  ==============  ==============
 
-Kvco lies within the 65 to 133 %/V of the ring bench except at ss and -40 C (141 %/V on band 13, where the
-ring bench read 127 %/V on band 15). Below mid-code the trim step is about 0.033%, over the 0.015 to 0.030% of the ring
-bench, and above it 0.025%. The ring bench takes its step from the DAC current and the ring's gain at one
-point, and here the step is the mean over half the codes. The
-reset pulse, offset and trip points agree with the pump bench at the same temperature.
+The second cut has 29 to 40% more gain than the first ring at every corner and temperature (k1 at 25 C was
+108, 120 and 102 %/V), which is why the filter's R went from 5 to 4 kOhm (loop block notes, Loop filter).
+Its frequency stays within 1% of the 25 C value from -40 to 125 C at every corner, where the first ring
+drifted by 8 to 9%.
+The ring bench read Kvco from 83 to 174 %/V at band 15 and vmid on an earlier drawing of the second cut
+(ring notes), and the fit reads 102 to 194 %/V on the reference band. The trim step is 0.036 to 0.040% per
+code below mid-code and 0.028 to 0.032% above it, over the ring bench's 0.023 to 0.034%, because the ring
+bench takes its step from the DAC current and the ring's gain at one point, and here the step is the mean
+over half the codes.
+
+The pump entries are those of the first ring's fits, the reset pulse is within 0.2 ps of them and the trip
+points within 2 uV, because the pump and window decks hold neither the ring nor the filter. The reset
+pulse, offset and trip points agree with the pump bench at the same temperature.
 
 The charge gain is the slope over 0 to 20 ps and reads 0.66 to 0.74, under the 0.72 to 0.81 that the pump
 bench takes over -4 to +4 ps. The charge is not linear in the skew. Between neighbouring skews the gain
@@ -119,12 +133,9 @@ runs 0.77, 0.77, 0.62 and 0.73 at tt (from -5 ps up), and the dip from 5 to 10 p
 Cost
 ----
 
-With the final bench, tt took 6.1 CPU-minutes and 3.1 minutes on three workers, and it wrote the same
-fit as the run that made ``fit_tt.json``. The ss and ff fits came from runs in which the loaded band run
-stalled at a 2 ps step and was repeated at 1.5 ps, which took 8.7 and 9.6 CPU-minutes. It stalled so at all
-three corners once it held discarded segments, so it now starts at 1.5 ps, and its result is the one the
-repeat gave.
+``make fits`` at 3653adc, one core, took 2.03, 1.98 and 1.95 CPU-minutes at tt, ss and ff
+(``fit_cpu_minutes``), 6.0 minutes in all. In the model bench at 3d265e5, one core a run, the fit took 2.01,
+1.80 and 1.92 CPU-minutes. The band runs and the eleven ring points take about four fifths of it.
 
-In the model bench at b69e362, on two cores of a loaded machine, the fit took 2.76, 2.59 and 2.97
-CPU-minutes at tt, ss and ff (``fit_cpu_minutes``). The band runs and the eleven ring points take about
-four fifths of it.
+The loaded band run stalled at a 2 ps step at all three corners once it held discarded segments, and the
+repeat at 1.5 ps gave its result, so it now starts at 1.5 ps.

@@ -22,7 +22,7 @@ the systematic offset under 1 mV at every corner.
 
 ``icp_ref`` is defined as follows: kobring_bias sinks Iref = (2/7) vdd / (18.8 kOhm x rscale), about
 10.6 uA at tt, from a diode-connected ``pmos_lvt`` (l=40n, nfin=4) inside kobring_cp. The pump's unit
-(one fin) is a quarter of that diode, so Icp R = N / 4 x 2/7 x vdd x 5 kOhm / 18.8 kOhm.
+(one fin) is a quarter of that diode, so Icp R = N / 4 x 2/7 x vdd x 4 kOhm / 18.8 kOhm.
 
 PFD
 ---
@@ -100,9 +100,26 @@ the top of the window.
 Loop filter
 -----------
 
-R = 5 kOhm, C1 = 80 pF and C2 = 1 pF, each scaled. The preset closes two transmission gates (``lvt``,
+R = 4 kOhm, C1 = 80 pF and C2 = 1 pF, each scaled. The preset closes two transmission gates (``lvt``,
 nfin=40 on C1 and nfin=4 on ``vctrl``) to ``vmid``. C1 is preset directly because through R alone the
-time constant is 0.4 us.
+time constant is 0.32 us.
+
+R was 5 kOhm with the first ring. The second cut of the ring has 29 to 40% more gain (k1 of 166 %/V at ss
+and 25 C against 120 %/V in the fits), and with R at 5 kOhm the model bench read the greatest bandwidth as
+22.07 MHz at ss, over the 20 MHz limit. At 4 kOhm the loop gain falls to 0.8 of that, and the bandwidth runs
+from 6.02 MHz (ff) to 17.00 MHz (ss) over the modes, corners and passive spread, around a geometric centre
+of 10.1 MHz (loop model notes, Second cut). We chose R over the pump for these reasons:
+
+* A pump unit of a fifth of ``icp_ref`` (a reference diode of five fins) gives the same loop gain, and we ran
+  it first (pump bench at 3136624, schematic). The static offset then read +2.45 ps at tt and +2.75 ps at ff
+  against the +-2.5 ps limit, because the switches inject the same charge into a smaller current. With R
+  lowered the pump is unchanged and keeps the offsets below.
+* R also sets the zero, so the damping falls further than with a smaller pump. The greatest peaking is
+  1.02 dB (ff), against 0.85 dB with the smaller pump (estimate on the same fit) and the 1.5 dB limit.
+* C1 stays at 80 pF. A larger C1 would restore the damping, but the preset settling time grows with it,
+  and it reads 415 ns at ss against 500 ns.
+
+Icp R still follows the V/R leg, because its resistor is of the filter's kind.
 
 From 0 V the ladder's 1 kOhm alone brought ``vmid`` within 2 mV of its final value after 475 ns at tt,
 and the time scales with ``rscale`` x ``cscale`` (1.44 at ss). While ``preset`` is high a
@@ -169,8 +186,12 @@ Both settling decks run to 880 ns, which is the 500 ns limit plus three time con
 The last sample stands for the final value. A run whose last 100 ns move by more than 0.5 mV prints an
 error line in place of ``settle_ns``, which voids it.
 
-Each figure below is the worse of -40 C and 125 C, from ``signoff sim signoff/kobring.toml pump --corner
-tt``, ``ss`` and ``ff`` and the same for the three deck benches. The CPU rows hold both temperatures.
+Each figure below is the worse of -40 C and 125 C. The pump bench rows come from ``signoff sim
+signoff/kobring.toml pump --corner tt`` (and ``ss``, ``ff``) at 3d265e5, which has the 4 kOhm filter, each run
+on one core of its own. They match the earlier table of the same pump, except the reset at the offset,
+which read 29.0, 39.8 and 24.9 ps there. The deck rows are from the sign-off run of f10da6a, with R at
+5 kOhm, except preset settling at ss, which is from ``preset_settle --corner ss`` at 3d265e5 (414.0 ns at
+f10da6a). The CPU rows hold both temperatures.
 
 =================== ========== ========== ==========
 figure              tt 0.70 V  ss 0.665 V ff 0.735 V
@@ -184,12 +205,12 @@ win_lo asserted     0.2376 V   0.2251 V   0.2501 V
 win_hi asserted     0.4613 V   0.4388 V   0.4839 V
 hysteresis          10.1 mV    10.4 mV    10.0 mV
 bias settling       18.6 ns    33.9 ns    10.3 ns
-preset settling     267.1 ns   414.0 ns   164.9 ns
+preset settling     267.1 ns   415.2 ns   164.9 ns
 reset pulse         29.4 ps    39.0 ps    25.9 ps
-reset at the offset 29.0 ps    39.8 ps    24.9 ps
+reset at the offset 28.7 ps    39.1 ps    24.9 ps
 charge gain         75.8 %     80.8 %     72.3 %
 static offset       -1.62 ps   +1.36 ps   +1.74 ps
-CPU, pump bench     3.1 min    3.2 min    3.1 min
+CPU, pump bench     1.4 min    1.5 min    1.2 min
 CPU, three decks    2.1 min    2.0 min    1.8 min
 =================== ========== ========== ==========
 
@@ -206,7 +227,7 @@ ff      -40 C  +1.74     +0.11     -0.88
 ff      125 C  +0.02     -0.97     -1.59
 ======= ====== ========= ========= =========
 
-Preset settling reads longer than in the earlier bench (414 against 363 ns at ss), because that bench took
+Preset settling reads longer than in the earlier bench (414 against 363 ns at ss, f10da6a), because that bench took
 the last sample of a run that ended 430 ns after the edge as the final value.
 
 The net charge is not linear in the skew near its zero. At ff and -40 C with ``vctrl`` at 0.35 of ``vdd``

@@ -153,8 +153,14 @@ to a copy of the RTL, trim fell by 468 codes and vctrl ended at 0.74 V.
 Results
 -------
 
-These figures come from the model with the fits of the fit bench at tt, ss and ff. In the first runs of
-the logic bench every case passed except the ring held 0.3 % off, where the logic locked again about 1 us
+On the second cut's fits with the 4 kOhm filter (cd77f22, ``signoff sim signoff/kobring.toml logic`` on two
+cores, 0.54 CPU-minutes) 16 of the 17 cases of the logic bench pass. Lock took 3.608, 3.896 and 4.188 us in
+the 4.0, 4.5 and 5.0 GHz modes at tt, on bands 6, 8 and 9. The tracker case fails with no trim step (vctrl
+ends at 0.566 V), because its drift comes from the fit's temperature drift, which the second cut nearly
+lacks. The thermal ramps of the model bench step no trim either (Model bench, Second cut).
+
+The rest of this section comes from the model with the first ring's fits. In the first runs of the logic
+bench every case passed except the ring held 0.3 % off, where the logic locked again about 1 us
 after ``lol`` (between the slips, which come every 333 cycles). Without ``auto_restart`` the sequencer now
 stays in acquire until ``lol`` is cleared, and all 17 cases pass (hand run of the bench, 78 CPU-seconds).
 Lock took 3.75, 4.04 and 4.33 us in the 4.0, 4.5 and 5.0 GHz modes at tt, counted from reset release in the
@@ -235,6 +241,47 @@ at a43963c and 5.81 CPU-minutes and 3.18 minutes at 853de90. Alone on a quiet ma
 5.48 CPU-minutes and 3.44 minutes. The noise budget's ISF transient and the three ramps still take more
 than half of the bench, and the fit's decks stay near what their figures need.
 
+Second cut
+~~~~~~~~~~
+
+On the second cut of the ring the model bench gave the figures below (``signoff sim signoff/kobring.toml
+model``, each run on one core of its own, fits from transistors at the corner, the rest model). The first
+columns have the filter's R at 5 kOhm (4fb180c), the others at 4 kOhm (3d265e5). tt was not run at 5 kOhm.
+
+======================== ============ ============ ============ ============ ============
+figure                   ss, 5 kOhm   ff, 5 kOhm   tt, 4 kOhm   ss, 4 kOhm   ff, 4 kOhm
+======================== ============ ============ ============ ============ ============
+fitted k1 at 25 C        166 %/V      132 %/V      146 %/V      166 %/V      132 %/V
+least bandwidth          9.502 MHz    7.693 MHz    6.722 MHz    7.324 MHz    6.021 MHz
+greatest bandwidth       22.073 MHz   17.956 MHz   15.464 MHz   16.999 MHz   13.850 MHz
+peaking                  0.986 dB     0.715 dB     0.940 dB     0.885 dB     1.015 dB
+random jitter (estimate) 10.123 ps    49.745 ps    10.999 ps    10.926 ps    53.006 ps
+reference spur           -114.5 dBc   -133.1 dBc   -123.8 dBc   -114.5 dBc   -133.1 dBc
+cold start, worst mode   4.620 us     3.324 us     4.188 us     4.620 us     3.324 us
+ramp locked              1            1            1            1            1
+tracking step            no step      no step      no step      no step      no step
+fit CPU                  1.86 min     2.05 min     2.01 min     1.80 min     1.92 min
+bench CPU                4.32 min     4.77 min     4.62 min     4.46 min     4.96 min
+======================== ============ ============ ============ ============ ============
+
+With R at 4 kOhm the bandwidth runs from 6.021 MHz (ff, 4.0 GHz mode, R at 1.0 and C at 0.8 of nominal,
+Kvco at 125 C) to 16.999 MHz (ss, 5.0 GHz mode, R and C at 1.2, Kvco at -40 C), around a geometric centre
+of 10.1 MHz, so bandwidth_low keeps 20% and bandwidth_high 15% of margin. The worst peaking is at the low
+end (4.0 GHz mode, R and C at 0.8, Kvco at 125 C) at every corner. The cold start does not move, because
+the lock count sets it.
+
+The tracker made no trim step in any ramp at any corner, because the second cut barely drifts with
+temperature. The bench then prints ``track_step_ps`` as a line with no number, which fails tracking_step
+alone. It used to stop there, and the other rows lost their figures.
+
+Random jitter rose with the lower bandwidth (10.12 to 10.93 ps at ss, 49.7 to 53.0 ps at ff). Nearly all of
+it is current noise into vring (98 to 99.9% at every corner), which RV-12 of the design review addresses.
+
+With the pump's unit mirror doubled (``tests/faults/pump_mirror_doubled.patch`` applied to a copy of
+3d265e5), the model bench at ss read the greatest bandwidth as 37.084 MHz and the peaking as 2.297 dB, so
+bandwidth_high fails as it must. The fitted unit read 2.957 uA against 1.900 uA and the charge gain 0.919
+against 0.743.
+
 Start-up sequence
 -----------------
 
@@ -273,17 +320,16 @@ moment                      tt      ss      ff
 =========================== ======= ======= =======
 bias starts                 0.008   0.008   0.008
 bias settled, search starts 0.520   0.520   0.520
-band found, acquire starts  3.304   3.736   2.440
-lock, into track            4.332   4.764   3.468
-phase settled               5.220   6.236   3.632
+band found, acquire starts  3.160   3.592   2.296
+lock, into track            4.188   4.620   3.324
+phase settled               4.636   6.352   3.216
 =========================== ======= ======= =======
 
-The search ended on band 11 at tt, 14 at ss and 5 at ff, with trim at 512. The three runs took
-32 CPU-seconds with the logic build. Lock comes 1.028 us (257 reference cycles) after acquire starts at
-every corner, so the lock detector's count was never restarted. The lock flag comes before the phase has
-settled. At the rise of ``locked`` the phase error was -45 ps at tt, -85 ps at ss and -8 ps at ff, and it
-stayed within 5 ps from 0.9, 1.5 and 0.2 us later. This is the tail of the filter zero. The final phase
-errors were 0.27, 1.75 and -0.41 ps.
+These are the second cut's fits with the 4 kOhm filter (cd77f22). The search ended on band 9 at tt, 12 at
+ss and 4 at ff, with trim at 512. The three runs took 12.4 CPU-seconds. Lock comes 1.028 us (257 reference
+cycles) after acquire starts at every corner, so the lock detector's count was never restarted. At tt and
+ss the phase settles 0.45 and 1.73 us after the lock flag, on the tail of the filter zero, and at ff
+0.11 us before it.
 
 Plots
 -----

@@ -2,7 +2,7 @@
 
 * FILTER
 * 4 kOhm sets the loop bandwidth near 10 MHz, the geometric centre of 5 to 20 MHz, with the second cut's
-* ring gain. The pump and C1 keep their values, so the pump's static offset is unchanged.
+* ring gain. A smaller pump unit would do the same but raises the pump's static offset past 2.5 ps.
 Rzero vctrl vc1 {4k*rscale}
 Cint vc1 vss {80p*cscale}
 Cpole vctrl vss {1p*cscale}

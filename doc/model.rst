@@ -275,7 +275,8 @@ temperature. The bench then prints ``track_step_ps`` as a line with no number, w
 alone. It used to stop there, and the other rows lost their figures.
 
 Random jitter rose with the lower bandwidth (10.12 to 10.93 ps at ss, 49.7 to 53.0 ps at ff). Nearly all of
-it is current noise into vring (98 to 99.9% at every corner), which RV-12 of the design review addresses.
+it is current noise into vring (97.7 to 99.9% at the three corners), which finding RV-12 of the design
+review addresses.
 
 With the pump's unit mirror doubled (``tests/faults/pump_mirror_doubled.patch`` applied to a copy of
 3d265e5), the model bench at ss read the greatest bandwidth as 37.084 MHz and the peaking as 2.297 dB, so

@@ -10,7 +10,7 @@ from kobring import measure, ngspice  # noqa: E402
 BANDS = 16
 TRIM_MID = 512
 WINDOW = 0.15                 # control window half-width, share of vdd
-SOURCE_OHMS = 5e3             # loop filter resistor in front of vctrl
+SOURCE_OHMS = 4e3             # loop filter resistor in front of vctrl
 SETTLE = 0.06e-9              # after each band step
 STEP_SETTLE = 0.2e-9          # after each step of the test current
 VCTRL_SETTLE = 0.6e-9         # whole segment after each vctrl step

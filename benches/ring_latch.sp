@@ -21,7 +21,7 @@ vhigh high 0 {vdd}
 vpd pd 0 0
 vbiaspd biaspd 0 0
 vctl vsrc 0 {vdd/2}
-rctl vsrc vctrl 5k
+rctl vsrc vctrl 4k
 
 vtie1 n1 n0 0
 vtie2 n2 n0 0

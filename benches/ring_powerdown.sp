@@ -15,7 +15,7 @@ vcore vcore 0 {vdd}
 vhigh high 0 {vdd}
 vpd pd 0 {vdd}
 vctl vsrc 0 {vdd/2}
-rctl vsrc vctrl 5k
+rctl vsrc vctrl 4k
 
 * BIAS, RING, BANDS AND TRIM
 xbias pd nbias pbias icp_ref vdd 0 kobring_bias

@@ -22,7 +22,7 @@ vhigh high 0 {vdd}
 vpd pd 0 pwl(0 0 50p 0 70p {vdd})
 vbiaspd biaspd 0 pwl(0 0 50p 0 70p {vdd})
 vctl vsrc 0 {vdd/2}
-rctl vsrc vctrl 5k
+rctl vsrc vctrl 4k
 
 * BIAS, RING, BANDS AND TRIM
 xbias biaspd nbias pbias icp_ref vdd 0 kobring_bias

@@ -22,7 +22,7 @@ vhigh high 0 {vdd}
 vpd pd 0 pwl(0 0 30p 0 50p {vdd} 0.3n {vdd} 0.32n 0)
 vbiaspd biaspd 0 0
 vctl vsrc 0 {vdd/2}
-rctl vsrc vctrl 5k
+rctl vsrc vctrl 4k
 
 * BIAS, RING, BANDS AND TRIM
 xbias biaspd nbias pbias icp_ref vdd 0 kobring_bias

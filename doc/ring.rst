@@ -145,7 +145,7 @@ Testbench
 
 The ring testbench (benches/ring.py) loads every node as in the IP. Each phase has a buffer with its
 lane load, each node pair has a tap, taps 0 and 4 clock kobring_div2, and the others drive
-kobring_tapload. The bias block is on transistors and vctrl comes through 5 kOhm.
+kobring_tapload. The bias block is on transistors and vctrl comes through 4 kOhm, the loop filter's resistor (the runs under Results took 5 kOhm, the resistor before the loop was retuned).
 
 - One stepped transient starts from the operating point with pd low. The ring's pd is raised for
   0.25 ns to start it.

@@ -51,9 +51,9 @@ Common-mode latch
    least high node at 0.061 of vring and the greatest low node at 0.746 of it. The cure is to open the loop
    in power-down: the two twist inverters go tri-state, the other six carry equal series devices that are
    always on, and the V-to-I's input device loses its source, so the chains settle into n0 to n3 low and n4
-   to n7 high. The second cut of the ring does this (least high node 0.99985 of vring or more, greatest low
-   node 0.00107 or less, at every corner and both ends) and is not in this revision (ring notes, Second cut,
-   not landed).
+   to n7 high. The second cut of the ring does this (least high node 1.0000 of vring or more, greatest low
+   node 0.0018 or less, at every corner and both ends, ring_preset deck at 406400e), and its pairs hold gx
+   at 0.24 of the stage's gm, over the 0.146 that the ring needs to leave the latch (ring notes).
 
 Band bank not binary
    With one switch a bit, the fixed 0.15 fF wire load on each switch node made bit 3 worth about 11.6 LSB, and
@@ -293,6 +293,13 @@ Loop bench over its time
 Control logic and loop model
 ----------------------------
 
+Tracker case lost lock on the second cut
+   The logic bench's tracker_direction stepped a detune in 10 ns, sized for vctrl at vdd/2 with a linear
+   gain. With the second cut's tt fit (k1 146 %/V) the step was -20.7 %, the loop lost lock 0.10 us later,
+   and the tracker, which steps only while locked, never stepped. The band is now overridden to the band
+   that locks nearest vdd/2, the lock point is solved from the fit, and the detune is ramped in over 1 us,
+   in either direction (logic bench at 810dddd, model).
+
 Band search ended on a free-running divider
    A W = 32 count is read to within one count, because each end of the window is sampled through the
    synchroniser. In Icarus runs with ``fb_clk`` at 1.1 times the reference on every band, a flat count read one
@@ -442,15 +449,37 @@ Spacing runs lost their last cycle of phase outputs
    alone, as a run with too few cycles of ``n0 - n4`` already did, and a run within the tolerance of 5.0
    GHz still fails without its spacings.
 
-Second cut of the ring not landed (open)
-   The second cut opens the loop in power-down, sizes the pairs at 0.24 of a stage's gm and draws every
-   large source as 16 or more instances. It meets the ring rows at all six points once the ring bench's
-   band floors follow it, and on the spacing bench it placed all 20 seeds with none latched (worst 4.685
-   ps). Its stages at l=40n run faster for the same current, so the V-to-I's share gives the ring 29 to
-   40% more gain, and on its own fits bandwidth_high reads 22.12 MHz at ss against at most 20. The ring
-   also barely drifts with temperature, so the fit's check that the frequency falls as it warms stopped
-   the model bench, and the thermal ramps no longer step the trim. A gain cut needs a smaller V-to-I
-   share with the band step and overlap redone. Not fixed yet (ring notes, Second cut, not landed).
+Second cut of the ring lost with its branch
+   The second cut was first drawn and run on branches (ring rows, spacing, loop and model) that were never
+   merged, because bandwidth_high missed on it (below). Only main is kept, so its netlist was lost and
+   only the ring notes' description of it and the figures of its runs were left. It was drawn again from
+   those notes, and its ring bench, preset and latch figures came back within 0.5 % (ring notes, Second
+   cut, first drawing). A part now goes to main as soon as it works.
+
+Loop bandwidth over its limit with the second cut
+   The second cut's stages at l=40n run faster for the same current, so its fits raise the ring's gain by
+   29 to 40 % (k1 166 %/V at ss and 25 C against 120) and bandwidth_high read 22.07 MHz at ss against at
+   most 20 (model bench on the second cut with the first loop, 4fb180c). A pump unit of a fifth of the
+   V/R current in place of a quarter set the bandwidth right but raised the static offset to +2.75 ps at
+   ff, because the switches inject the same charge into a smaller current. The filter resistor was cut
+   from 5 to 4 kOhm in its place, which leaves the pump as it was: bandwidth 6.02 to 17.00 MHz over every
+   mode, corner and the passive spread, peaking at most 1.02 dB (model bench at 3d265e5, model).
+
+Fit stopped on a ring that does not drift
+   The fit bench checked that the ring's frequency falls as it warms, to catch swapped temperature runs.
+   The second cut barely drifts at fixed codes (scale 1.0002, 1.0 and 1.0079 at ss), so the fit stopped
+   and the model bench lost every row. The fit now reads each ring run's temperature from its own ngspice
+   log, which still catches swapped runs.
+
+Model bench voided by a ramp with no tracker step
+   With the flat drift the ramps never stepped the trim, and the model bench exited on the missing
+   tracking step, so every model row lost its figure. It now prints that tracking_step has no value, which
+   fails that row alone.
+
+Ring operating point at tt and -40 C
+   The ring bench's operating point, with pd low and the ring at its common level, failed on every
+   homotopy at tt and -40 C on the second cut ("trouble with node vring"). A nodeset of 0.65 vdd on vring
+   lets it converge, and the latch deck takes the same nodeset.
 
 Loop settling run stalled at its 5 ps step
    In the loop bench at a43963c (tt, two cores) the settling run stalled at 79.6 ns with "timestep too

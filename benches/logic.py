@@ -179,44 +179,10 @@ def reset_in_search(fit, folder, logic):
 
 TRACKER_MODE = 2
 TRACKER_BAND_AT = 0.11e-6
-TRACKER_BEYOND = 0.03  # V past the window edge at which the detuned ring would settle without the tracker
 TRACKER_RAMP = 1e-6  # the detune is ramped in, because a step slipped cycles with the faster second cut
-TRACKER_REACH = 0.5  # share of TRACKER_BEYOND that vctrl must reach past the edge
+TRACKER_REACH = 0.5  # share of model.DRIFT_BEYOND that vctrl must reach past the edge
 TRACKER_LOCK_ERROR = 5e-3  # V between the fitted and the simulated lock point
 TRACKER_SYNC_CYCLES = 3  # synchroniser and the cycle that restarts the dwell after a step
-
-
-def ring_curve(fit):
-    """Frequency over that at vdd/2 as a function of vctrl, the ring's scale, and k1 and k2, at the fit's
-    temperature."""
-    try:
-        ring, temp, half = fit["ring"], fit["corner"]["temp"], fit["corner"]["vdd"] / 2
-        k1, k2, scale = (float(np.polyval(np.polyfit(ring["temps"], ring[name], 2), temp))
-                         for name in ("k1", "k2", "scale"))
-    except (KeyError, TypeError, ValueError) as error:
-        raise model.ModelError(f"the fit's ring cannot be read ({type(error).__name__}: {error})") from None
-    if not (k1 > 0 and scale > 0):
-        raise model.ModelError("the fit's ring gain and scale must be positive")
-
-    def curve(vctrl):
-        return 1 + k1 * (vctrl - half) + k2 * (vctrl - half) ** 2
-
-    return curve, scale, (k1, k2)
-
-
-def lock_point(fit, band, mode):
-    """vctrl at which band runs at the mode's target with trim at mid-code, on the rising side of the curve."""
-    curve, scale, (k1, k2) = ring_curve(fit)
-    half = fit["corner"]["vdd"] / 2
-    ratio = model.TARGET_HZ[mode] / (fit["ring"]["band_hz"][band] * scale)
-    if not np.isfinite(ratio) or ratio <= 0:
-        raise model.ModelError(f"band {band} has no positive frequency")
-    if k2 == 0:
-        return half + (ratio - 1) / k1
-    root = k1 * k1 + 4 * k2 * (ratio - 1)
-    if root < 0:
-        return float("nan")
-    return half + (-k1 + np.sqrt(root)) / (2 * k2)
 
 
 def tracker_plan(fit, raise_trim, mode=TRACKER_MODE):
@@ -224,8 +190,8 @@ def tracker_plan(fit, raise_trim, mode=TRACKER_MODE):
     run's stop time of a tracker case. With raise_trim the ring is slowed so that vctrl settles above the
     window, otherwise it is sped up so that vctrl settles below it."""
     window, vdd = fit["window"], fit["corner"]["vdd"]
-    curve, _, _ = ring_curve(fit)
-    points = {band: lock_point(fit, band, mode) for band in range(16)}
+    curve, _, _ = model.ring_curve(fit)
+    points = {band: model.lock_point(fit, band, mode) for band in range(16)}
     inside = {band: vctrl for band, vctrl in points.items() if window["lo_rise"] < vctrl < window["hi_fall"]}
     if not inside:
         raise model.ModelError("no band locks with vctrl inside the window")
@@ -234,12 +200,10 @@ def tracker_plan(fit, raise_trim, mode=TRACKER_MODE):
 
     ring = fit["ring"]
     if raise_trim:
-        far, back, lsb, room = window["hi_rise"] + TRACKER_BEYOND, window["hi_fall"], ring["trim_lsb_up"], 511
+        far, back, lsb, room = window["hi_rise"] + model.DRIFT_BEYOND, window["hi_fall"], ring["trim_lsb_up"], 511
     else:
-        far, back, lsb, room = window["lo_fall"] - TRACKER_BEYOND, window["lo_rise"], ring["trim_lsb_down"], 512
-    if not 0 < far < vdd or curve(far) <= 0:
-        raise model.ModelError(f"vctrl {far:.3f} V past the window is outside the supply or the fitted curve")
-    percent = 100 * (curve(start) / curve(far) - 1)
+        far, back, lsb, room = window["lo_fall"] - model.DRIFT_BEYOND, window["lo_rise"], ring["trim_lsb_down"], 512
+    percent = model.detune_to(fit, band, mode, far)
     codes = abs(np.log(curve(far) / curve(back))) / np.log(1 + lsb)
     if not codes < room:
         raise model.ModelError(f"the detune needs {codes:.0f} trim codes, more than the {room} in range")
@@ -258,7 +222,7 @@ def tracker_verdict(plan, raise_trim, window, result):
     if not after.any():
         raise model.ModelError("no vctrl sample after the detune")
     lock_v = result.vctrl_at(step_at)
-    reach = TRACKER_REACH * TRACKER_BEYOND
+    reach = TRACKER_REACH * model.DRIFT_BEYOND
     if raise_trim:
         beyond = result.vctrl[after].max() >= window["hi_rise"] + reach
     else:

@@ -30,12 +30,16 @@ def lock_time(starts):
 
 
 def ramp_figures(ramps):
-    """ramp_locked (the least over the modes) and track_step_ps (the greatest) of (locked, step_ps, beyond) rows.
-    track_step_ps is None when the tracker never stepped in any ramp."""
+    """ramp_locked (the least over the modes) and track_step_ps (the greatest) of (locked, step_ps, beyond, steps)
+    rows. track_step_ps is None when the tracker never stepped in one ramp or more, since each mode must be
+    measured."""
     if len(ramps) != len(MODES):
         raise measure.MeasureError(f"{len(ramps)} ramps for {len(MODES)} modes")
-    steps = [step for _, step, _ in ramps.values() if math.isfinite(step)]
-    return min(int(locked) for locked, _, _ in ramps.values()), max(steps) if steps else None
+    locked = min(int(row[0]) for row in ramps.values())
+    steps = [row[1] for row in ramps.values()]
+    if not all(math.isfinite(step) for step in steps):
+        return locked, None
+    return locked, max(steps)
 
 
 def main():
@@ -69,8 +73,10 @@ def main():
     locked, step = ramp_figures(ramps)
 
     for mode in MODES:
+        band, offset, drift = model.ramp_plan(fit, mode, True)
         print(f"mode {mode}: cold start {starts[mode][0]:.3f} us, final error {starts[mode][1]:.2f} ps; "
-              f"ramp locked {ramps[mode][0]}, tracking step {ramps[mode][1]:.2f} ps, "
+              f"ramp on band {band}, offset {offset:+.2f} %, drift {drift:+.2f} % at 125 C: "
+              f"locked {ramps[mode][0]}, {ramps[mode][3]} tracker steps, largest {ramps[mode][1]:.2f} ps, "
               f"beyond the window {ramps[mode][2] * 1e9:.1f} ns")
     print(f"bw_min case: {transfer['bw_min_case']}")
     print(f"bw_max case: {transfer['bw_max_case']}")
@@ -82,10 +88,11 @@ def main():
     print(f"peaking_db = {transfer['peaking_db']:.3f}")
     print(f"lock_time_us = {lock_time(starts):.3f}")
     print(f"ramp_locked = {locked}")
-    # With no tracker step the row gets a line that is no number, so it fails alone and the rows beside it
-    # keep their figures
+    # With a ramp that never stepped the row gets a line that is no number, so it fails alone and the rows
+    # beside it keep their figures
     if step is None:
-        print("track_step_ps = none, the tracker never stepped in any ramp")
+        missing = ", ".join(str(mode) for mode in MODES if not math.isfinite(ramps[mode][1]))
+        print(f"track_step_ps = none, the tracker never stepped in the ramp of mode {missing}")
     else:
         print(f"track_step_ps = {step:.2f}")
     print(f"rj_ps = {budget['rj_ps']:.3f}")

@@ -182,15 +182,17 @@ def ramp(options, folder, logic):
     fit = json.loads(Path(options.fit).read_text())
     hold = 12e-6
     locked, step_ps, beyond, result = model.ramp_run(fit, options.mode, options.half_step, folder, logic, hold=hold)
+    _, _, drift = model.ramp_plan(fit, options.mode, options.half_step)
     band = "band half a step off" if options.half_step else "band from the search"
     title = (f"Loop model, {fit_name(options.fit)} fit: -40 to 125 to -40 C ramp, 100 us each way, "
-             f"{MODE_GHZ[options.mode]} GHz mode, {band}")
+             f"{MODE_GHZ[options.mode]} GHz mode, {band}, ring drift {drift:+.1f} % at 125 C")
     plot_ramp(series(result), hold, fit["window"], title, options.out)
 
     print(f"ramp_locked = {locked}")
     print(f"track_step_ps = {step_ps:.2f}")
     print(f"beyond_window_ns = {beyond * 1e9:.1f}")
-    print(f"trim_steps = {int(np.sum(np.abs(np.diff(result.changes('trim')[1])) == 1))}")
+    print(f"trim_steps = {model.tracker_steps(result, hold).size}")
+    print(f"ramp_drift_pct = {drift:.2f}")
     print(f"wrote {options.out}")
 
 

@@ -541,24 +541,128 @@ def half_band_offset(fit, mode, temp):
     return band, 100 * (centre_offset - step / 2)
 
 
+# RING OPERATING POINTS
+
+DRIFT_BEYOND = 0.03  # V past the window edge at which a forced drift would hold vctrl without the tracker
+COLD, HOT = -40, 125  # ramp ends, degC
+RAMP_HOLD = 12e-6  # lock at the cold end before the ramp
+
+
+def ring_curve(fit, temp=None):
+    """Frequency over that at vdd/2 as a function of vctrl, the ring's scale, and k1 and k2, at temp (the fit's
+    own temperature when None)."""
+    try:
+        ring = fit["ring"]
+        temp = fit["corner"]["temp"] if temp is None else temp
+        half = fit["corner"]["vdd"] / 2
+        k1, k2, scale = (float(np.polyval(np.polyfit(ring["temps"], ring[name], 2), temp))
+                         for name in ("k1", "k2", "scale"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"the fit's ring cannot be read ({type(error).__name__}: {error})") from None
+    if not (k1 > 0 and scale > 0):
+        raise ModelError("the fit's ring gain and scale must be positive")
+
+    def curve(vctrl):
+        return 1 + k1 * (vctrl - half) + k2 * (vctrl - half) ** 2
+
+    return curve, scale, (k1, k2)
+
+
+def band_ratio(fit, band, mode, temp=None, offset_pct=0.0):
+    """The mode's target over band's frequency at vdd/2 and mid-code trim, at temp and with the ring offset."""
+    _, scale, _ = ring_curve(fit, temp)
+    try:
+        band_hz = float(fit["ring"]["band_hz"][band])
+    except (IndexError, TypeError, ValueError) as error:
+        raise ModelError(f"band {band} cannot be read from the fit ({error})") from None
+    ring_hz = band_hz * scale * (1 + offset_pct / 100)
+    if not (np.isfinite(ring_hz) and ring_hz > 0):
+        raise ModelError(f"band {band} has no positive frequency")
+    return TARGET_HZ[mode] / ring_hz
+
+
+def lock_point(fit, band, mode, temp=None, offset_pct=0.0):
+    """vctrl at which band runs at the mode's target with trim at mid-code, on the rising side of the curve, or
+    nan when the curve never reaches the target."""
+    ratio = band_ratio(fit, band, mode, temp, offset_pct)
+    _, _, (k1, k2) = ring_curve(fit, temp)
+    half = fit["corner"]["vdd"] / 2
+    if k2 == 0:
+        return half + (ratio - 1) / k1
+    root = k1 * k1 + 4 * k2 * (ratio - 1)
+    if root < 0:
+        return float("nan")
+    return half + (-k1 + np.sqrt(root)) / (2 * k2)
+
+
+def detune_to(fit, band, mode, vctrl, temp=None, offset_pct=0.0):
+    """Detune in percent, on top of the ring offset, that moves band's lock point in the mode to vctrl with trim
+    at mid-code."""
+    curve, _, _ = ring_curve(fit, temp)
+    vdd = fit["corner"]["vdd"]
+    if not 0 < vctrl < vdd or curve(vctrl) <= 0:
+        raise ModelError(f"vctrl {vctrl:.3f} V is outside the supply or the fitted curve")
+    return 100 * (band_ratio(fit, band, mode, temp, offset_pct) / curve(vctrl) - 1)
+
+
+def ramp_drift(fit, band, mode, offset_pct=0.0):
+    """Detune in percent at the hot end that would hold vctrl DRIFT_BEYOND above hi_rise there without the
+    tracker. The ring slows as it heats, as the first cut did, so the drift must be negative."""
+    drift = detune_to(fit, band, mode, fit["window"]["hi_rise"] + DRIFT_BEYOND, HOT, offset_pct)
+    if not drift < 0:
+        raise ModelError(f"the ring already sits {DRIFT_BEYOND * 1e3:.0f} mV past the window at {HOT} C "
+                         f"(drift {drift:+.2f} %)")
+    return drift
+
+
+def drift_points(temperature, drift_pct, offset_pct=0.0):
+    """PWL points (time, percent) of the ring's detune over a temperature PWL: the offset at COLD and the drift on
+    top of it at HOT, in proportion to the temperature in between."""
+    points = []
+    for time, temp in temperature:
+        if not COLD <= temp <= HOT:
+            raise ModelError(f"temperature {temp} C is outside {COLD} to {HOT} C")
+        share = (temp - COLD) / (HOT - COLD)
+        points.append((time, 100 * ((1 + offset_pct / 100) * (1 + share * drift_pct / 100) - 1)))
+    return points
+
+
 def ramp(fit, mode, band_offset_half_step=False, folder=None, logic=None):
-    """(ramp_locked 0/1, track_step_ps, worst time beyond the window in s) of the -40 to 125 to -40 degC ramp.
-    track_step_ps is nan when the tracker never stepped."""
-    return ramp_run(fit, mode, band_offset_half_step, folder, logic)[:3]
+    """(ramp_locked 0/1, track_step_ps, worst time beyond the window in s, tracker steps) of the -40 to 125 to
+    -40 degC ramp. track_step_ps is nan when the tracker never stepped."""
+    locked, step_ps, beyond, result = ramp_run(fit, mode, band_offset_half_step, folder, logic)
+    return locked, step_ps, beyond, tracker_steps(result, RAMP_HOLD).size
 
 
-def ramp_run(fit, mode, band_offset_half_step=False, folder=None, logic=None, hold=12e-6, leg=100e-6):
-    """The ramp after a start at -40 degC, leg each way, with its Result as a fourth value."""
+def ramp_plan(fit, mode, band_offset_half_step=False):
+    """Band, ring offset at -40 degC and drift at 125 degC, in percent, of a ramp in the mode. The band is the one
+    nearest the target at -40 degC, which the search should find and the half-step option forces."""
+    band, offset = half_band_offset(fit, mode, COLD)
+    offset = offset if band_offset_half_step else 0.0
+    return band, offset, ramp_drift(fit, band, mode, offset)
+
+
+def ramp_run(fit, mode, band_offset_half_step=False, folder=None, logic=None, hold=RAMP_HOLD, leg=100e-6):
+    """The ramp after a start at -40 degC, leg each way, with its Result as a fourth value.
+
+    The ring is detuned in proportion to the temperature by the drift that would hold vctrl past the window at
+    125 degC if trim did not move."""
     folder, logic = _setup(folder, logic)
     writes = mode_writes(mode)
-    offset = 0.0
+    band, offset, drift = ramp_plan(fit, mode, band_offset_half_step)
     if band_offset_half_step:
-        band, offset = half_band_offset(fit, mode, -40)
         writes.insert(0, (0.11e-6, "band", band | 0x10))
-    temperature = [(0, -40), (hold, -40), (hold + leg, 125), (hold + 2 * leg, -40)]
-    case = Case(mode=mode, writes=writes, temperature=temperature, stop=hold + 2 * leg, offset_pct=offset)
+    temperature = [(0, COLD), (hold, COLD), (hold + leg, HOT), (hold + 2 * leg, COLD)]
+    detune = drift_points(temperature, drift, offset)
+    case = Case(mode=mode, writes=writes, temperature=temperature, stop=hold + 2 * leg, detune=detune)
     result = run(fit, case, folder / "ramp", logic)
     return judge_ramp(result, hold) + (result,)
+
+
+def tracker_steps(result, hold):
+    """Times of the tracker's one-code trim steps after hold."""
+    times, trims = result.changes("trim")
+    return times[(times >= hold) & (np.abs(np.diff(np.concatenate([[trims[0]], trims]))) == 1)]
 
 
 def judge_ramp(result, hold, dwell_code=1):
@@ -578,8 +682,7 @@ def judge_ramp(result, hold, dwell_code=1):
             ok = False
 
     ref, errors = result.errors()
-    trim_times, trims = result.changes("trim")
-    steps = trim_times[(trim_times >= hold) & (np.abs(np.diff(np.concatenate([[trims[0]], trims]))) == 1)]
+    steps = tracker_steps(result, hold)
     # a ramp in which the tracker never steps has no step excursion to report
     excursions = step_excursions(ref, errors, steps, dwell_seconds(dwell_code)) if steps.size else [float("nan")]
     return int(ok), max(excursions) * 1e12, worst
@@ -604,10 +707,15 @@ def main():
         print(f"lock_us = {lock:.3f}")
         print(f"final_error_ps = {error:.2f}")
     else:
-        locked, step, beyond = ramp(fit, options.mode, options.half_step, folder, logic)
+        band, offset, drift = ramp_plan(fit, options.mode, options.half_step)
+        locked, step, beyond, steps = ramp(fit, options.mode, options.half_step, folder, logic)
+        print(f"band = {band}")
+        print(f"ring_offset_pct = {offset:.2f}")
+        print(f"ramp_drift_pct = {drift:.2f}")
         print(f"ramp_locked = {locked}")
         print(f"track_step_ps = {step:.2f}")
         print(f"beyond_window_ns = {beyond * 1e9:.1f}")
+        print(f"trim_steps = {steps}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"CPU time of the run {after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime:.1f} s")
 

@@ -34,22 +34,6 @@ def tracker_fit(k1=1.2, k2=0.0, bands=BANDS, lsb=2.5e-4):
             "window": {"hi_rise": 0.46, "hi_fall": 0.45, "lo_fall": 0.24, "lo_rise": 0.25}}
 
 
-def test_lock_point_of_a_linear_and_a_bent_curve():
-    fit = tracker_fit(bands=[4.0e9] * 16)
-    assert logic.lock_point(fit, 3, 2) == pytest.approx(0.35 + 0.25 / 1.2)
-    fit = tracker_fit(k2=-0.5, bands=[4.8e9] * 16)
-    vctrl = logic.lock_point(fit, 0, 2)
-    curve, _, _ = logic.ring_curve(fit)
-    assert 4.8e9 * curve(vctrl) == pytest.approx(5.0e9)
-    assert 0.35 < vctrl < 0.40
-
-
-def test_lock_point_follows_the_temperature_scale():
-    fit = tracker_fit(bands=[5.0e9] * 16)
-    fit["corner"]["temp"] = 125
-    assert logic.lock_point(fit, 0, 2) == pytest.approx(0.35 + (1 / 0.98 - 1) / 1.2)
-
-
 @pytest.mark.parametrize("near, far", [(0.36, 0.33), (0.34, 0.375)])
 def test_plan_takes_the_band_that_locks_nearest_mid_supply(near, far):
     bands = [1e9] * 16

@@ -195,6 +195,101 @@ def test_half_band_offset_lands_between_bands():
     assert percent == pytest.approx(centre - 1.0, abs=0.01)
 
 
+# RING OPERATING POINTS
+
+BANDS = [5.0e9] * 16
+
+
+def ring_fit(k1=1.2, k2=0.0, bands=BANDS, scale=(1.02, 1.0, 0.98)):
+    return {"corner": {"vdd": 0.7, "temp": 25},
+            "ring": {"band_hz": list(bands), "temps": [-40, 25, 125], "scale": list(scale),
+                     "k1": [k1] * 3, "k2": [k2] * 3, "trim_lsb_up": 2.5e-4, "trim_lsb_down": 2.5e-4},
+            "window": {"hi_rise": 0.46, "hi_fall": 0.45, "lo_fall": 0.24, "lo_rise": 0.25}}
+
+
+def test_lock_point_of_a_linear_and_a_bent_curve():
+    assert model.lock_point(ring_fit(bands=[4.0e9] * 16), 3, 2) == pytest.approx(0.35 + 0.25 / 1.2)
+    fit = ring_fit(k2=-0.5, bands=[4.8e9] * 16)
+    vctrl = model.lock_point(fit, 0, 2)
+    curve, _, _ = model.ring_curve(fit)
+    assert 4.8e9 * curve(vctrl) == pytest.approx(5.0e9)
+    assert 0.35 < vctrl < 0.40
+
+
+def test_lock_point_follows_the_temperature_scale_and_the_offset():
+    fit = ring_fit()
+    assert model.lock_point(fit, 0, 2, temp=125) == pytest.approx(0.35 + (1 / 0.98 - 1) / 1.2)
+    assert model.lock_point(fit, 0, 2, temp=-40) == pytest.approx(0.35 + (1 / 1.02 - 1) / 1.2)
+    fit["corner"]["temp"] = 125
+    assert model.lock_point(fit, 0, 2) == pytest.approx(0.35 + (1 / 0.98 - 1) / 1.2)
+    slow = model.lock_point(ring_fit(), 0, 2, offset_pct=-5.0)
+    assert slow == pytest.approx(0.35 + (1 / 0.95 - 1) / 1.2)
+
+
+def test_detune_to_a_point_above_slows_the_ring_and_below_speeds_it():
+    fit = ring_fit()
+    assert model.detune_to(fit, 0, 2, 0.49) == pytest.approx(100 * (1 / (1 + 1.2 * 0.14) - 1))
+    assert model.detune_to(fit, 0, 2, 0.21) == pytest.approx(100 * (1 / (1 - 1.2 * 0.14) - 1))
+    # on top of an offset, the two together land on the same point
+    both = model.detune_to(fit, 0, 2, 0.49, offset_pct=-4.0)
+    assert 0.96 * (1 + both / 100) == pytest.approx(1 / (1 + 1.2 * 0.14))
+    assert model.lock_point(fit, 0, 2, offset_pct=100 * (0.96 * (1 + both / 100) - 1)) == pytest.approx(0.49)
+
+
+@pytest.mark.parametrize("change", ["nan_gain", "no_gain", "bad_temps", "no_band", "zero_band", "outside"])
+def test_operating_points_refuse_a_fit_they_cannot_use(change):
+    fit, band, vctrl = ring_fit(), 0, 0.49
+    if change == "nan_gain":
+        fit["ring"]["k1"] = [float("nan")] * 3
+    elif change == "no_gain":
+        del fit["ring"]["k1"]
+    elif change == "bad_temps":
+        fit["ring"]["temps"] = [25]
+    elif change == "no_band":
+        band = 16
+    elif change == "zero_band":
+        fit["ring"]["band_hz"][0] = 0.0
+    else:
+        vctrl = 0.75
+    with pytest.raises(model.ModelError):
+        model.detune_to(fit, band, 2, vctrl)
+
+
+def test_ramp_drift_holds_vctrl_past_the_window_when_hot():
+    fit = ring_fit()
+    drift = model.ramp_drift(fit, 0, 2)
+    # at 125 C the ring runs at 0.98 of its 25 C frequency, so the drift makes up the rest
+    assert 0.98 * (1 + drift / 100) * (1 + 1.2 * 0.14) == pytest.approx(1.0)
+    assert drift == pytest.approx(-12.64, abs=0.01)
+    assert model.lock_point(fit, 0, 2, temp=125, offset_pct=drift) == pytest.approx(0.49)
+    assert model.ramp_drift(fit, 0, 2, offset_pct=-4.0) == pytest.approx(100 * ((1 + drift / 100) / 0.96 - 1))
+
+
+def test_ramp_drift_refuses_a_ring_already_past_the_window():
+    with pytest.raises(model.ModelError):
+        model.ramp_drift(ring_fit(bands=[3.9e9] * 16), 0, 2)
+
+
+def test_drift_points_follow_the_temperature_up_and_back():
+    temperature = [(0, -40), (12e-6, -40), (112e-6, 125), (212e-6, -40)]
+    points = model.drift_points(temperature, -10.0, offset_pct=-4.0)
+    assert [time for time, _ in points] == [0, 12e-6, 112e-6, 212e-6]
+    assert [value for _, value in points] == pytest.approx([-4.0, -4.0, 100 * (0.96 * 0.9 - 1), -4.0])
+    halfway = model.drift_points([(0, 42.5)], -10.0)
+    assert halfway == [(0, pytest.approx(-5.0))]
+    with pytest.raises(model.ModelError):
+        model.drift_points([(0, -40), (1e-6, 150)], -10.0)
+
+
+def test_ramp_plan_uses_the_offset_only_with_the_half_step():
+    fit = ring_fit(bands=[4.0e9 * 1.05 ** band for band in range(16)])
+    band, offset, drift = model.ramp_plan(fit, 2, True)
+    assert (band, offset) == model.half_band_offset(fit, 2, -40)
+    assert drift == pytest.approx(model.ramp_drift(fit, band, 2, offset))
+    assert model.ramp_plan(fit, 2, False) == (band, 0.0, pytest.approx(model.ramp_drift(fit, band, 2)))
+    assert drift < 0
+
+
 # RAMP VERDICT
 
 class RampStub:
@@ -240,6 +335,20 @@ def test_ramp_passes_and_measures_the_step():
                                   RampStub(lose_lock_at=15e-6)])
 def test_ramp_fails_beyond_two_dwells_on_a_limit_outside_or_on_lost_lock(stub):
     assert model.judge_ramp(stub, hold=2e-6)[0] == 0
+
+
+def test_tracker_steps_are_single_codes_after_the_hold():
+    stub = RampStub()
+    stub.fields["trim"] = ([0, 0.5e-6, 1.5e-6, 3e-6, 4e-6, 5e-6, 6e-6], [0, 512, 513, 514, 516, 515, 514])
+    assert list(model.tracker_steps(stub, 2e-6)) == pytest.approx([3e-6, 5e-6, 6e-6])
+    assert list(model.tracker_steps(stub, 0.0)) == pytest.approx([1.5e-6, 3e-6, 5e-6, 6e-6])
+
+
+def test_ramp_without_a_tracker_step_has_no_step_figure():
+    stub = RampStub()
+    stub.fields["trim"] = ([0, 0.5e-6], [0, 512])
+    locked, step, _ = model.judge_ramp(stub, hold=2e-6)
+    assert locked == 1 and np.isnan(step)
 
 
 def test_ramp_allows_a_short_excursion_and_a_limit_inside():

@@ -12,20 +12,21 @@ SPEC.loader.exec_module(bench)
 
 
 def test_ramp_figures_take_least_lock_and_greatest_step_in_both_orders():
-    ramps = {0: (1, 7.5, 0.0), 1: (0, 12.25, 3e-9), 2: (1, math.nan, 0.0)}
+    ramps = {0: (1, 7.5, 0.0, 40), 1: (0, 12.25, 3e-9, 52), 2: (1, 9.0, 0.0, 47)}
     assert bench.ramp_figures(ramps) == (0, 12.25)
-    backwards = {0: (1, math.nan, 0.0), 1: (0, 12.25, 3e-9), 2: (1, 7.5, 0.0)}
+    backwards = {0: (1, 9.0, 0.0, 47), 1: (0, 12.25, 3e-9, 52), 2: (1, 7.5, 0.0, 40)}
     assert bench.ramp_figures(backwards) == (0, 12.25)
 
 
-def test_ramp_figures_give_no_step_when_the_tracker_never_stepped():
-    ramps = {mode: (1, math.nan, 0.0) for mode in bench.MODES}
+@pytest.mark.parametrize("stepless", [(0,), (2,), (0, 1, 2)])
+def test_ramp_figures_give_no_step_when_a_ramp_never_stepped(stepless):
+    ramps = {mode: (1, math.nan, 0.0, 0) if mode in stepless else (1, 7.5, 0.0, 40) for mode in bench.MODES}
     assert bench.ramp_figures(ramps) == (1, None)
 
 
 def test_ramp_figures_refuse_a_missing_mode():
     with pytest.raises(MeasureError):
-        bench.ramp_figures({0: (1, 7.5, 0.0), 1: (1, 8.0, 0.0)})
+        bench.ramp_figures({0: (1, 7.5, 0.0, 40), 1: (1, 8.0, 0.0, 41)})
 
 
 def test_lock_time_is_the_slowest_mode_in_both_orders():

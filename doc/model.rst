@@ -109,10 +109,25 @@ the ripple, so ``win_hi`` can trip with the sampled vctrl a fraction of a milliv
 in the tt ramps below).
 
 The ramp starts at -40 C, holds for 12 us while the loop locks, rises to 125 C in 100 us and falls back in
-100 us. It passes (``ramp_locked`` 1) when vctrl never stays beyond a window edge for more than two dwells,
+100 us. With the half-step option the band is overridden to the band nearest the target at -40 C and the
+ring is offset so that the target sits half a band step below that band's centre.
+
+The second cut of the ring barely drifts with temperature at fixed codes, so the fit's own drift never takes
+vctrl out of the window and the tracker would never step. The ramp therefore adds a detune of the model's
+oscillator that follows the temperature, none at -40 C and a drift at 125 C, in proportion to the
+temperature in between, going up and coming back. The drift is solved from the fit (``ramp_plan`` in
+``kobring/model.py``): it is the one that would hold vctrl 30 mV above ``hi_rise`` at 125 C with trim at
+mid-code, for the band nearest the target at -40 C and with the ring offset of the half-step option. The
+logic bench's tracker cases size their detune with the same code. The ring slows as it heats, so the
+tracker raises trim on the way up. On the way back vctrl falls but stays inside the window, so trim keeps
+its code. On the committed fits the drift is -8.7 to -10.4 %, a little less than the first cut's measured
+drift of 11.8 to 13.5 % over the same range.
+
+The ramp passes (``ramp_locked`` 1) when vctrl never stays beyond a window edge for more than two dwells,
 ``trim_limit`` never sets while vctrl is outside the window, and ``locked`` stays high and ``lol`` low
-throughout. ``track_step_ps`` is not a number when the tracker never stepped. With the half-step option the band is overridden to the band nearest the target at -40 C and
-the ring is detuned so that the target sits half a band step below that band's centre.
+throughout. ``track_step_ps`` is the largest tracker step over the ramp and is not a number when the
+tracker never stepped. The model bench then prints ``track_step_ps`` as a line with no number, which fails
+tracking_step alone, as soon as one mode's ramp has no step.
 
 Logic bench
 -----------

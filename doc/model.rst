@@ -286,8 +286,42 @@ end (4.0 GHz mode, R and C at 0.8, Kvco at 125 C) at every corner. The cold star
 the lock count sets it.
 
 The tracker made no trim step in any ramp at any corner, because the second cut barely drifts with
-temperature. The bench then prints ``track_step_ps`` as a line with no number, which fails tracking_step
-alone. It used to stop there, and the other rows lost their figures.
+temperature. The bench then printed ``track_step_ps`` as a line with no number, which failed tracking_step
+alone.
+
+With the ramp's drift that follows the temperature (above), the model bench was run again at each corner
+(``signoff sim signoff/kobring.toml model`` at 6dd029a and f941da0, which differ only in these notes, each run
+pinned to one core, fits from transistors at the corner, the rest model). Every figure outside the ramps is
+the same as at 3d265e5 with 4 kOhm, except the jitter estimate at ff (53.008 ps). In every ramp the tracker
+raised trim only, in two bursts of 48 to 62 steps (one every dwell) between 91 and 111 us, and vctrl never
+stayed beyond a window edge (0.0 ns):
+
+====== ======= ====== ========== ============= ========= ============== ===========
+corner mode    band   offset     drift, 125 C  steps     largest step   locked
+====== ======= ====== ========== ============= ========= ============== ===========
+tt     4.0 GHz 6      -3.99 %    -9.65 %       122       9.20 ps        1
+tt     4.5 GHz 8      -5.19 %    -9.12 %       120       8.50 ps        1
+tt     5.0 GHz 9      -1.62 %    -8.96 %       119       7.80 ps        1
+ss     4.0 GHz 10     -1.78 %    -10.42 %      100       9.70 ps        1
+ss     4.5 GHz 11     -0.10 %    -9.26 %       98        8.90 ps        1
+ss     5.0 GHz 12     -0.86 %    -9.33 %       98        8.20 ps        0
+ff     4.0 GHz 0      -9.33 %    -8.93 %       111       8.60 ps        1
+ff     4.5 GHz 1      -1.57 %    -8.97 %       111       8.00 ps        1
+ff     5.0 GHz 4      -3.29 %    -8.73 %       109       7.30 ps        1
+====== ======= ====== ========== ============= ========= ============== ===========
+
+So ``track_step_ps`` reads 9.2, 9.7 and 8.6 ps at tt, ss and ff, and ``ramp_locked`` 1, 0 and 1. The ss ramp
+in the 5.0 GHz mode lost lock at 105.956 us (115.0 C, vctrl 0.428 V, trim 610) with no cycle slip. Rebuilt
+by hand from the edge times, the difference of reference and ``fb_clk`` edges stayed within one count of its
+value at the start of the lock count for the whole run. ``lol`` set 16 ns after the phase error crossed zero,
+which it did slowly (about 0.3 ps a cycle) after the ramp's second burst of 48 steps (102.3 to 105.3 us).
+This is the loss of lock without a slip that the lock detector's two-cycle rule was meant to cure, and the
+row is left failing. The bench took 4.60, 4.28 and 4.68 CPU-minutes at tt, ss and ff, 1.83 to 1.92 of them
+in the fit.
+
+A hand run of the tt ramp in the 5.0 GHz mode with trim overridden at 512 shows the drift's reach: vctrl
+rose to 0.4915 V against the planned 0.4916 V (``hi_rise`` 0.4616 V), stayed beyond the window for
+33.15 us, and the ramp failed with no tracker step.
 
 Random jitter rose with the lower bandwidth (10.12 to 10.93 ps at ss, 49.7 to 53.0 ps at ff). Nearly all of
 it is current noise into vring (97.7 to 99.9% at the three corners), which finding RV-12 of the design

@@ -314,6 +314,12 @@ Loss of lock without a slip
    locked, because a misread count is made good at the next sample while a slip stays. The ramps that failed
    (ss with the band half a step off, tt in the 4.0 GHz mode) hold lock.
 
+Loss of lock without a slip, on a slow crossing (open)
+   With the ring drift that the thermal ramp now adds, the ss ramp in the 5.0 GHz mode lost lock at
+   105.956 us with no slip. The phase error crossed zero at about 0.3 ps a cycle after a burst of 48
+   tracker steps, and lol followed 16 ns later. The detector's two cycles outside its band do not cover a
+   crossing this slow. Not fixed, and thermal_ramp_lock reads 0 at ss (model bench at f941da0).
+
 Locked again between slips
    With the ring held 0.3% off, a slip comes every 333 cycles, longer than the 256-cycle lock count, so the
    logic set locked again between slips. Without auto_restart the sequencer now stays in acquire until lol is

@@ -342,3 +342,58 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
        from full power-down (RV-19), costs 64.7 CPU-minutes against 12.8, and its whole run took 37.0
        minutes and 227.4 CPU-minutes on 8 cores. The bench of c341555 took 55.8 CPU-minutes alone on three
        cores; it has not been run on 2 cores.
+
+The second cut of the ring was run on its benches before it landed. A whole ``.ci/run`` of ff360dc on a clean
+clone restricted to 2 cores took 68.3 minutes and 132.4 CPU-minutes. The findings on that state and the runs
+that cover them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, status
+   * - RV-22
+     - The second cut raises the ring's gain by 29 to 40%, so ``bandwidth_high`` reads 22.12 MHz at ss and the
+       ring could not land.
+     - serious
+     - Retune the pump unit current or the filter for a bandwidth near 10 MHz over every mode and corner, in
+       the same landing as the ring.
+     - ``bandwidth_low``, ``bandwidth_high`` and ``peaking`` at every corner on the second cut's fits. Met: the
+       filter resistor is 4 kOhm in place of 5 kOhm (a smaller pump unit raised the static offset to +2.75 ps
+       at ff), and the model bench reads 6.02 to 17.00 MHz with peaking at most 1.02 dB (3d265e5, model).
+   * - RV-23
+     - Phase spacing on the second cut: worst 4.685 ps, sigma 1.42 ps, against 2.5 ps.
+     - serious
+     - Split the sigma by block, then size for a sigma under 0.75 ps.
+     - ``phase_spacing`` at ss over 20 seeds, every seed placed; the split in the notes. Pending: the ring's
+       devices alone give 0.73 ps and the buffers and taps alone 1.00 ps (buffer notes, Results), whose
+       sensitive devices are already single-fin instances, so the buffer and tap inputs need about 2.4 times
+       their fins, with the ring resized to keep band 15's margin.
+   * - RV-24
+     - The spacing bench costs 55.8 CPU-minutes on the first cut and 84.1 on the second, against 35.
+     - moderate
+     - Place each seed from a short start run and measure with the fewest runs.
+     - Spacing bench under 35 CPU-minutes. Met: parallel copies of a device are run as one device at the mean
+       of their offsets (checked against separate instances on four seeds, within 0.14 ps), 19.4 CPU-minutes
+       for 20 seeds (buffer notes).
+   * - RV-25
+     - The loop bench's running start did not finish at ss and ff, because the preset's operating point
+       failed at some search points.
+     - serious
+     - Take the running state from the end of a free run of the transistor ring at the preset codes.
+     - ``lock_every_corner`` and ``model_agreement`` at every corner from the running start (model notes, Loop
+       bench).
+   * - RV-26
+     - With the second cut's flat drift the ramps step no trim and ``tracker_direction`` fails on the new tt
+       fit.
+     - moderate
+     - Tracker cases that force a drift the tracker must answer.
+     - Met in the logic bench: both tracker cases detune the ring over 1 us from a lock point solved from the
+       fit, hold on the first and second cut's fits, and both fail under the tracker fault (810dddd, model).
+       The failure was a loss of lock after a 10 ns detune step, not the flat drift. The model bench's ramps
+       add a drift that follows the temperature and step trim 98 to 122 times, which found a loss of lock
+       without a slip at ss (``thermal_ramp_lock`` pending).

@@ -11,6 +11,7 @@ import argparse
 import functools
 import math
 import os
+import re
 import sys
 import time as time_module
 from concurrent.futures import ThreadPoolExecutor
@@ -35,12 +36,13 @@ TOLERANCE = 2e-4  # relative frequency error of the preset, about 0.25 mV of vct
 GAIN_GUESS = 0.8  # Kvco as a share of f per volt, for the first secant step only
 BAND_RATIO_GUESS = 1.08  # frequency ratio of adjacent bands, for band jumps only
 BAND_START = 11
-PRESET_RUNS = 8
+PRESET_RUNS = 10
 # The behavioural deck of --model stalled at 4 and 3 ps at one vctrl and ran at 2 ps, 7 uV away at 4 ps
 PRESET_STEPS = (2e-12, 1.5e-12, 1e-12)
-# The search starts at the band and vctrl of each process's preset in the sign-off run of 4f68854. A first pair
-# of runs, the second GAIN_SPAN under the first, gives the ring's gain as well, which the settling run needs.
-START = {"tt": (11, 0.3349), "ss": (14, 0.3255), "ff": (6, 0.3328)}
+# The search starts near 5.0 GHz on the second cut, from hand runs of the first pair at tt and of the whole search
+# at ss. A first pair of runs, the second GAIN_SPAN under the first, gives the ring's gain as well, which the
+# settling run needs.
+START = {"tt": (10, 0.347), "ss": (12, 0.367), "ff": (8, 0.333)}
 GAIN_SPAN = 7e-3
 CHECK_TAIL = 0.1e-9  # the check ends this long after the last cycle's counting window
 # Breakpoints every EDGE_GRID from before to after each reference edge (rising, falling) hold the settling run's
@@ -48,6 +50,18 @@ CHECK_TAIL = 0.1e-9  # the check ends this long after the last cycle's counting 
 EDGE_GRID = 4e-12
 EDGE_WINDOWS = {True: (40e-12, 160e-12), False: (40e-12, 120e-12)}
 SETTLE_TAIL_STEP = 50e-12
+# Running start: the check and the settling run start from the last time point of a free run of the whole IP at
+# the preset, which must hold its frequency within DRIFT_LIMIT over its last FREE_RUN. Each end of that window
+# is gated over DRIFT_CYCLES ring cycles, two feedback periods, so that the divider's load ripple averages out.
+FREE_LEAD = 10e-9
+FREE_RUN = 50e-9
+DRIFT_LIMIT = 1e-4
+DRIFT_CYCLES = 40
+FIRST_LEAD = 0.2e-9  # least time from the check's start to its first reference source edge
+STATE = "state.ic"
+SETTLE_BLOCKS = ("xbias", "xpfd", "xcp", "xlf", "xwcomp")
+SETTLE_NETS = ("nbias", "pbias", "icp_ref", "up", "upb", "dn", "dnb", "vmid")
+IP_ONLY = re.compile(r"(?i)(ph\d|lane\d|vlane|fb_clk)$")
 MODE = {"divsel1": 1, "divsel0": 0, "icp4": 1, "icp3": 0, "icp2": 1, "icp1": 0, "icp0": 0}  # divide by 20, 20 units
 
 PORTS = ("ref pd preset cp_en icp4 icp3 icp2 icp1 icp0 band3 band2 band1 band0 "
@@ -127,9 +141,15 @@ def probed_top(text):
     return "\n".join(lines), groups
 
 
-def ip_deck(vctrl, band, trim, stop, reference, enable_at=None, model=False, step=2e-12, probed=False):
-    """The whole IP with its lane loads. Without enable_at the pump stays off. With probed, each block's supply
-    current is measured over the last five reference cycles."""
+def kick(vctrl):
+    """Start of a preset run from the operating point: ring kicked differentially, vctrl and the filter at vctrl."""
+    return [f".ic v(xtop.n0)=0 v(xtop.n4)={{vdd / 2}} v(vctrl)={vctrl:.6f} v(xtop.xlf.vc1)={vctrl:.6f}"]
+
+
+def ip_deck(start, band, trim, stop, reference, enable_at=None, model=False, step=2e-12, probed=False):
+    """The whole IP with its lane loads, started from the .ic lines of start. Without enable_at the pump stays
+    off. With probed, each block's supply current is measured over the last five reference cycles. Every run
+    leaves its last time point in state.ic."""
     top = ngspice.ROOT / "spice" / "kobring_top.sp"
     groups = []
     if probed:
@@ -148,13 +168,12 @@ def ip_deck(vctrl, band, trim, stop, reference, enable_at=None, model=False, ste
         lines += [f"clane{k} ph{k} 0 20f", f"nlane{k}n lane{k} ph{k} 0 0 nmos_rvt l=20n nfin=24",
                   f"nlane{k}p lane{k} ph{k} vlane vlane pmos_rvt l=20n nfin=24", f"clane{k}out lane{k} 0 {{cwire}}"]
 
-    # start: ring kicked differentially, vctrl at its preset
-    lines.append(f".ic v(xtop.n0)=0 v(xtop.n4)={{vdd / 2}} v(vctrl)={vctrl:.6f} v(xtop.xlf.vc1)={vctrl:.6f}")
+    lines += list(start)
     options, step = (BEHAVIOURAL_OPTIONS, 2 * step) if model else (TRANSISTOR_OPTIONS, step)
     lines += [options, f".tran 1p {stop:.4e} 0 {step:.3e}"]
     probes = "v(xtop.n0) v(xtop.n4) v(ref) v(fb_clk) v(vctrl) v(refsrc)"
     window = f"from={max(0.0, stop - 5 * REF_PERIOD):.4e} to={stop:.4e}"
-    lines += [".control", "run", f"wrdata wave.txt {probes}", f"meas tran supply avg i(vdd) {window}"]
+    lines += [".control", "run", f"wrdata wave.txt {probes}", f"wrnodev {STATE}", f"meas tran supply avg i(vdd) {window}"]
     lines += [f"meas tran supply_{group} avg i(v.xtop.vp_{group}) {window}" for group in groups]
     lines.append(".endc")
     return "\n".join(lines)
@@ -241,7 +260,7 @@ def edge_grid(reference, stop):
     return [f"vgrid grid 0 pwl(0 0 {pairs})", "rgrid grid 0 1k"]
 
 
-def settle_deck(vctrl, fit, reference, enable_at, stop, osdi, model=False, step=None):
+def settle_deck(start, fit, reference, enable_at, stop, osdi, model=False, step=None):
     """Bias, PFD, pump, filter and comparators on transistors around the loop model's oscillator and dividers.
     Without step the step follows the edge grid, and with one it is held to it throughout."""
     lines = []
@@ -258,7 +277,7 @@ def settle_deck(vctrl, fit, reference, enable_at, stop, osdi, model=False, step=
     lines += oscillator_lines(fit, fit["start"])
     lines += [f"cw_{net} {net} 0 {{cwire}}" for net in ("nbias", "pbias", "icp_ref", "up", "upb", "dn", "dnb",
                                                          "vctrl", "vmid", "win_hi", "win_lo", "fb_clk")]
-    lines.append(f".ic v(vctrl)={vctrl:.6f} v(xlf.vc1)={vctrl:.6f}")
+    lines += list(start)
     if step is None:
         lines += edge_grid(reference, stop) + [SETTLE_OPTIONS, f".tran 1p {stop:.4e} 0 {SETTLE_TAIL_STEP:.3e}"]
     else:
@@ -267,16 +286,21 @@ def settle_deck(vctrl, fit, reference, enable_at, stop, osdi, model=False, step=
     return "\n".join(lines)
 
 
-def free_run(vctrl, band, trim, model, index):
-    """Ring frequency, feedback edges, reference buffer delay and feedback rise time of the whole IP, pump off."""
+def free_run(vctrl, band, trim, model, index, state=None):
+    """Ring frequency, feedback edges, reference buffer delay and feedback rise time of the whole IP, pump off,
+    from the kick, or with state from the end of another preset run with vctrl and the filter moved to vctrl."""
     reference = reference_wave(1e-9, PRESET_RUN, math.inf)
     folder = ngspice.environment()[0] / f"preset{index}"
     folder.mkdir(exist_ok=True)
-    retried(f"preset{index}", lambda step: ip_deck(vctrl, band, trim, PRESET_RUN, reference, model=model, step=step),
+    if state is None:
+        start = kick(vctrl)
+    else:
+        start = ic_lines(read_state(state, PRESET_RUN) | {"vctrl": vctrl, "xtop.xlf.vc1": vctrl})
+    retried(f"preset{index}", lambda step: ip_deck(start, band, trim, PRESET_RUN, reference, model=model, step=step),
             PRESET_STEPS, minutes=15, cells=not model, folder=folder)
     time, (n0, n4, ref, fb, _, source) = ngspice.read_table(folder / "wave.txt", 6)
     vdd, _ = ngspice.corner()
-    return {"f0": measure.frequency(time, n0 - n4, 0.0, start=COUNT_START),
+    return {"f0": measure.frequency(time, n0 - n4, 0.0, start=COUNT_START), "state": folder / STATE,
             "edges": measure.crossings(time, fb, vdd / 2),
             "delay": buffer_delay(time, source, ref, vdd / 2),
             "rise": rise_time(time, fb, 0.2 * vdd, 0.8 * vdd)}
@@ -305,6 +329,111 @@ def settle_run(deck, cells, folder):
             raise
         print("settle: time-step stall on the edge grid, run again at a 2 ps step", flush=True)
         return retried("settle", deck, (2e-12,), minutes=30, cells=cells, folder=folder)
+
+
+# RUNNING START
+
+def read_state(path, stop):
+    """Node voltages that wrnodev wrote at the last time point of a run that stopped at stop, as {node: volts}."""
+    path = Path(path)
+    if not path.is_file():
+        raise ngspice.SimulationError(f"{path} was not written")
+    text = path.read_text()
+    recorded = re.search(r"(?m)^\* Recorded at simulation time: (\S+)\s*$", text)
+    if not recorded or abs(float(recorded[1]) - stop) > 1e-13:
+        raise measure.MeasureError(f"{path} was not written at the run's end, {stop:g} s")
+    state = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic v\(([^()\s]+)\) = ([-+0-9.eE]+)", line.strip())
+        if not match:
+            raise measure.MeasureError(f"{path}: line '{line}' is not a node voltage")
+        state[match[1].lower()] = float(match[2])
+    if "vctrl" not in state or "xtop.xlf.vc1" not in state:
+        raise measure.MeasureError(f"{path} holds no filter node")
+    return state
+
+
+def ic_lines(state):
+    return [f".ic v({node})={value:.9g}" for node, value in state.items()]
+
+
+def settle_state(state):
+    """The nodes of the whole IP's state that the settling deck holds, under that deck's names: the loop blocks
+    and their nets, and the stimulus. fb_clk is left to the model's dividers."""
+    found = {}
+    for node, value in state.items():
+        inner = node.removeprefix("xtop.")
+        if node.startswith("xtop."):
+            if inner.split(".")[0] in SETTLE_BLOCKS and "." in inner or inner in SETTLE_NETS:
+                found[inner] = value
+        elif not IP_ONLY.match(node) and not node.startswith("xtop"):
+            found[node] = value
+    if "vctrl" not in found or "xlf.vc1" not in found:
+        raise measure.MeasureError("the state holds no filter node")
+    return found
+
+
+def started(log, name):
+    """Refuse a run whose log shows an initial condition on a node that the deck does not have."""
+    missing = re.findall(r"(?im)^\s*warning\s*:\s*ic on non-existent node - (\S+)", log)
+    if missing:
+        raise ngspice.SimulationError(f"{name}: {len(missing)} nodes of the start are not in the deck, "
+                                      f"first {missing[0]}")
+    return log
+
+
+def frequency_drift(time, wave, start, stop, cycles=DRIFT_CYCLES):
+    """Frequency over the last `cycles` cycles before stop, and its change against the first `cycles` cycles
+    after start as a share of the first."""
+    edges = measure.crossings(time, wave, 0.0)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < 2 * cycles + 2:
+        raise measure.MeasureError(f"{edges.size} ring edges in the drift window, fewer than {2 * cycles + 2}")
+    first = cycles / (edges[cycles] - edges[0])
+    last = cycles / (edges[-1] - edges[-1 - cycles])
+    return float(last), float(last / first - 1)
+
+
+def running_start(fit, model, probed):
+    """Free run of the whole IP from the end of the preset run, pump off and reference low. Returns its last
+    time point, its feedback edges and the frequency and drift of its last FREE_RUN."""
+    vdd, _ = ngspice.corner()
+    folder = ngspice.environment()[0] / "free"
+    folder.mkdir(exist_ok=True)
+    stop = FREE_LEAD + FREE_RUN
+    start = ic_lines(read_state(fit["state"], PRESET_RUN))
+    log = retried("free", lambda step: ip_deck(start, fit["band"], fit["trim"], stop, [(0.0, 0)], model=model,
+                                               step=step, probed=probed),
+                  PRESET_STEPS, minutes=45, cells=not model, folder=folder)
+    started(log, "free")
+    time, (n0, n4, _, fb, _, _) = ngspice.read_table(folder / "wave.txt", 6)
+    frequency, drift = frequency_drift(time, n0 - n4, stop - FREE_RUN, stop)
+    state = read_state(folder / STATE, stop)
+    return {"state": state, "f0": frequency, "drift": drift, "v0": state["vctrl"], "stop": stop,
+            "edges": measure.crossings(time, fb, vdd / 2)}
+
+
+def running_timing(edges, stop, delay):
+    """First reference source edge, pump enable and aligned feedback edge of a check that starts where the free
+    run stopped, with the free run's feedback edges carried on at the period of its last four.
+
+    The first reference edge at the PFD meets the first feedback edge at least FIRST_LEAD plus the buffer delay
+    after the start. Until then DN has held since the free run's edges, and that pair resets it. The pump is
+    enabled half a period later.
+    """
+    edges = np.asarray(edges, float)
+    edges = edges[edges <= stop]
+    if edges.size < 5:
+        raise measure.MeasureError("the free run ended with fewer than five feedback edges")
+    period = (edges[-1] - edges[-5]) / 4
+    if abs(period / REF_PERIOD - 1) > 0.01:
+        raise measure.MeasureError(f"a feedback period of {period * 1e9:g} ns is not the reference's")
+    if not 0 <= delay < REF_PERIOD / 4:
+        raise measure.MeasureError(f"a reference buffer delay of {delay * 1e12:g} ps is not credible")
+    aligned = edges[-1] - stop + period * math.ceil((stop + FIRST_LEAD + delay - edges[-1]) / period)
+    return aligned - delay, aligned + REF_PERIOD / 2, aligned
 
 
 # EDGE MEASUREMENTS
@@ -363,23 +492,64 @@ def gain_pair(vctrl, low):
     return [vctrl - GAIN_SPAN if vctrl - GAIN_SPAN >= low else vctrl + GAIN_SPAN, vctrl]
 
 
+def search_runs(trials, band, trim, model, first, latest):
+    """Preset runs at the levels of trials side by side, from latest, the end of the last run, or from the kick
+    while there is none. The kick's operating point fails at some points of the second cut, so such a run is made
+    again from the end of a run beside it."""
+    if latest is not None:
+        with ThreadPoolExecutor(max_workers=ngspice.workers(len(trials))) as pool:
+            return list(pool.map(lambda pair: free_run(pair[1], band, trim, model, first + pair[0], latest)
+                                 | {"kicked": False}, enumerate(trials)))
+
+    def kicked(pair):
+        try:
+            return free_run(pair[1], band, trim, model, first + pair[0]) | {"kicked": True}
+        except ngspice.SimulationError as error:
+            return error
+
+    with ThreadPoolExecutor(max_workers=ngspice.workers(len(trials))) as pool:
+        found = list(pool.map(kicked, enumerate(trials)))
+    states = [result["state"] for result in found if isinstance(result, dict)]
+    for index, result in enumerate(found):
+        if isinstance(result, dict):
+            continue
+        if not states:
+            raise result
+        print(f"preset{first + index}: {result}; run again from the end of another run", flush=True)
+        found[index] = free_run(trials[index], band, trim, model, first + index, states[0]) | {"kicked": False}
+    return found
+
+
 def preset(trim, model):
-    """Band and vctrl for TARGET_HZ with the pump off. Each band starts with a pair of runs side by side, which
-    gives the gain, and goes on by secant steps on vctrl; a band step follows when the estimate leaves the window."""
+    """Band and vctrl for TARGET_HZ with the pump off.
+
+    The first pair of runs starts from the kick, and every later run from the end of the run before it with
+    vctrl and the filter moved. A kicked ring reads about 0.1% slow at the second cut's tt for tens of
+    nanoseconds, so only runs from a running ring may end the search. Each band starts with a pair of runs side
+    by side, which gives the gain, and goes on by secant steps on vctrl; a band step follows when the estimate
+    leaves the window.
+    """
     vdd, _ = ngspice.corner()
     low, high = 0.35 * vdd, 0.65 * vdd
     band, vctrl = start_point(vdd)
-    trials, tried, runs = gain_pair(vctrl, low), {}, 0
+    trials, tried, runs, latest = gain_pair(vctrl, low), {}, 0, None
     while runs + len(trials) <= PRESET_RUNS:
         points = tried.setdefault(band, [])
-        with ThreadPoolExecutor(max_workers=ngspice.workers(len(trials))) as pool:
-            found = list(pool.map(lambda pair: free_run(pair[1], band, trim, model, runs + pair[0]),
-                                  enumerate(trials)))
+        found = search_runs(trials, band, trim, model, runs, latest)
+        latest = found[-1]["state"]
         runs += len(trials)
-        points += [(level, result["f0"], result) for level, result in zip(trials, found)]
-        estimate, slope = next_vctrl([(level, frequency) for level, frequency, _ in points], vdd)
-        inside = [point for point in points[-len(trials):]
-                  if abs(point[1] / TARGET_HZ - 1) < TOLERANCE and low <= point[0] <= high]
+        batch = [(level, result["f0"], result) for level, result in zip(trials, found)]
+        points += batch
+        if len(batch) == 2:
+            gain = next_vctrl([point[:2] for point in batch], vdd)[1]
+        running = [point[:2] for point in points if not point[2]["kicked"]]
+        if len(running) >= 2:
+            estimate, slope = next_vctrl(running[-2:], vdd)
+        else:
+            level, frequency = running[-1] if running else batch[-1][:2]
+            estimate, slope = level + (TARGET_HZ - frequency) / gain, gain
+        inside = [point for point in batch if not point[2]["kicked"]
+                  and abs(point[1] / TARGET_HZ - 1) < TOLERANCE and low <= point[0] <= high]
         if inside:
             level, frequency, result = min(inside, key=lambda point: abs(point[1] - TARGET_HZ))
             return result | {"band": band, "trim": trim, "v0": level, "gain": slope, "runs": runs}
@@ -396,23 +566,6 @@ def preset(trim, model):
         guess = 0.5 * vdd + (TARGET_HZ - at_middle * BAND_RATIO_GUESS ** jump) / slope
         trials = gain_pair(min(high, max(low, guess)), low)
     raise ngspice.SimulationError(f"no band and vctrl gave {TARGET_HZ / 1e9:g} GHz within the window in {runs} runs")
-
-
-def timing(edges, delay):
-    """First reference source edge, pump enable and the aligned feedback edge of the free run.
-
-    The source edges lead the feedback edges by the reference buffer's delay, so the two edges meet at the PFD's
-    pins. The pump is enabled half a period after the first aligned pair of edges, which has cleared any state
-    that the feedback's first, irregular edges left in the PFD.
-    """
-    edges = edges[edges > 1.5e-9]
-    if edges.size < 1:
-        raise measure.MeasureError("the divider gave no edge in the free run")
-    if not 0 <= delay < REF_PERIOD / 4:
-        raise measure.MeasureError(f"a reference buffer delay of {delay * 1e12:g} ps is not credible")
-    source = edges[0] - delay
-    first = source - REF_PERIOD * math.floor((source - 1e-9) / REF_PERIOD)
-    return first, edges[0] + REF_PERIOD / 2, edges[0]
 
 
 def phase_errors(time, ref, fb, enable_at):
@@ -456,34 +609,48 @@ def main():
 
     # preset: band and vctrl on the whole IP
     fit = preset(args.trim, args.model)
-    first, enable_at, aligned = timing(fit["edges"], fit["delay"])
     preset_cpu = ngspice.cpu_minutes()
 
-    # The check and the settling run need only the preset, so they run side by side, each in its own folder
+    # running start: free run from the preset run's end, held to its drift limit
+    free = running_start(fit, args.model, args.power)
+    free_cpu = ngspice.cpu_minutes() - preset_cpu
+    print(f"free_ghz = {free['f0'] / 1e9:.5f}")
+    print(f"free_drift_pct = {100 * free['drift']:.4f}")
+    print(f"free_cpu_minutes = {free_cpu:.2f}", flush=True)
+    if abs(free["drift"]) >= DRIFT_LIMIT:
+        sys.exit(f"loop: the free run drifted {100 * free['drift']:+.4f}% over its last {FREE_RUN * 1e9:g} ns, "
+                 f"more than {100 * DRIFT_LIMIT:g}%")
+    first, enable_at, aligned = running_timing(free["edges"], free["stop"], fit["delay"])
+    fit |= {"f0": free["f0"], "v0": free["v0"]}
+
+    # The check and the settling run need only the running start, so they run side by side, each in its own folder
     stop = enable_at + CHECK_CYCLES * REF_PERIOD + CHECK_TAIL
     reference = reference_wave(first, stop, enable_at)
     osdi = compile_vco(folder).resolve()
     fit["start"] = oscillator_start(aligned, first_edge_delay(fit, osdi), fit["f0"])
     settle_stop = enable_at + SETTLED_RUN + REF_PERIOD
     settle_reference = reference_wave(first, settle_stop, enable_at)
+    check_start, settle_start = ic_lines(free["state"]), ic_lines(settle_state(free["state"]))
     check_folder, settle_folder = folder / "check", folder / "settle"
     for place in (check_folder, settle_folder):
         place.mkdir(exist_ok=True)
     with ThreadPoolExecutor(max_workers=ngspice.workers(2)) as pool:
-        check = pool.submit(retried, "check", lambda step: ip_deck(fit["v0"], fit["band"], fit["trim"], stop, reference,
-                                                                   enable_at, args.model, step, args.power),
+        check = pool.submit(retried, "check", lambda step: ip_deck(check_start, fit["band"], fit["trim"], stop,
+                                                                   reference, enable_at, args.model, step, args.power),
                             (2e-12, 1.5e-12), minutes=45, cells=cells, folder=check_folder)
-        settle = pool.submit(settle_run, lambda step: settle_deck(fit["v0"], fit, settle_reference, enable_at,
+        settle = pool.submit(settle_run, lambda step: settle_deck(settle_start, fit, settle_reference, enable_at,
                                                                   settle_stop, osdi, args.model, step),
                              cells, settle_folder)
-        log = check.result()
-        settle.result()
+        log = started(check.result(), "check")
+        started(settle.result(), "settle")
 
     # transistor check: ten reference cycles from lock, reference stepped late
     time, (_, _, ref, fb, vctrl, _) = ngspice.read_table(check_folder / "wave.txt", 6)
     check_edges, check_errors, check_counts = phase_errors(time, ref, fb, enable_at)
     count_ok = int(check_counts.size >= CHECK_CYCLES and np.all(check_counts == 1))
-    sign_ok = correction_sign(check_errors, np.interp(enable_at, time, vctrl), vctrl[-1])
+    # the second cut's loop crosses zero error within ten cycles, so the sign is read over the first one
+    around = check_edges[0] + np.array([-0.5, 0.5]) * REF_PERIOD
+    sign_ok = correction_sign(check_errors, *np.interp(around, time, vctrl))
     groups = probed_top((ngspice.ROOT / "spice" / "kobring_top.sp").read_text())[1] if args.power else []
     supplies = ngspice.measures(log, ["supply"] + [f"supply_{group}" for group in groups])
     supply = supplies["supply"]
@@ -518,7 +685,7 @@ def main():
     for group in groups:
         print(f"power_{group}_mw = {supplies[f'supply_{group}'] * vdd * 1e3:.4f}")
     print(f"preset_cpu_minutes = {preset_cpu:.2f}")
-    print(f"check_and_settle_cpu_minutes = {ngspice.cpu_minutes() - preset_cpu:.2f}")
+    print(f"check_and_settle_cpu_minutes = {ngspice.cpu_minutes() - preset_cpu - free_cpu:.2f}")
     print(f"cpu_minutes = {ngspice.cpu_minutes():.2f}")
     print(f"wall_minutes = {(time_module.monotonic() - began) / 60:.2f}")
 

@@ -27,27 +27,128 @@ def test_reference_steps_late_once():
     assert np.diff(rises) == pytest.approx([4e-9, 4e-9 + loop.STEP, 4e-9, 4e-9], abs=1e-15)
 
 
-def test_timing_enables_after_the_first_aligned_pair():
-    first, enable_at, aligned = loop.timing(np.array([0.4e-9, 2.3e-9, 6.3e-9]), 0.0)
-    assert aligned == pytest.approx(2.3e-9)
-    assert first == pytest.approx(2.3e-9)
-    assert enable_at == pytest.approx(4.3e-9)
-    first, _, _ = loop.timing(np.array([5.5e-9]), 0.0)
-    assert first == pytest.approx(1.5e-9)
-    with pytest.raises(measure.MeasureError):
-        loop.timing(np.array([0.5e-9]), 0.0)
+# RUNNING START
+
+def test_running_timing_carries_the_free_run_edges_on():
+    edges = 10e-9 + 4e-9 * np.arange(8)  # last edge at 38 ns
+    first, enable_at, aligned = loop.running_timing(edges, 40e-9, 0.0)
+    assert aligned == pytest.approx(2e-9)
+    assert first == pytest.approx(2e-9)
+    assert enable_at == pytest.approx(4e-9)
+    first, _, aligned = loop.running_timing(edges, 41.9e-9, 18e-12)
+    assert aligned == pytest.approx(4.1e-9)
+    assert first == pytest.approx(4.1e-9 - 18e-12)
 
 
-def test_timing_leads_the_source_by_the_buffer_delay():
-    first, enable_at, aligned = loop.timing(np.array([2.3e-9, 6.3e-9]), 18e-12)
-    assert first == pytest.approx(2.3e-9 - 18e-12)
-    assert aligned == pytest.approx(2.3e-9)
-    first, _, _ = loop.timing(np.array([1.6e-9]), 0.8e-9)
-    assert first == pytest.approx(0.8e-9 + loop.REF_PERIOD)
+def test_running_timing_keeps_the_first_edge_clear_of_the_start():
+    edges = 10e-9 + 4e-9 * np.arange(8)
+    _, _, aligned = loop.running_timing(edges, 38.1e-9, 0.0)
+    assert aligned == pytest.approx(3.9e-9)
+    _, _, aligned = loop.running_timing(edges, 37.95e-9, 0.0)
+    assert aligned == pytest.approx(4.05e-9)
+
+
+def test_running_timing_takes_the_period_of_the_last_edges():
+    edges = np.append(10e-9 + 4e-9 * np.arange(4), 22e-9 + 4.004e-9 * np.arange(1, 5))
+    _, _, aligned = loop.running_timing(edges, 39e-9, 0.0)
+    assert aligned == pytest.approx(edges[-1] + 4.004e-9 - 39e-9)
+
+
+def test_running_timing_refuses_a_poor_free_run():
     with pytest.raises(measure.MeasureError):
-        loop.timing(np.array([2.3e-9]), -5e-12)
+        loop.running_timing(10e-9 + 4e-9 * np.arange(4), 40e-9, 0.0)
     with pytest.raises(measure.MeasureError):
-        loop.timing(np.array([2.3e-9]), 2e-9)
+        loop.running_timing(10e-9 + 2e-9 * np.arange(8), 40e-9, 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.running_timing(10e-9 + 4e-9 * np.arange(8), 40e-9, -5e-12)
+
+
+def chirp(rate, stop=50e-9, base=5e9):
+    """n0 - n4 of a ring whose frequency moves by rate of base over stop, sampled finely."""
+    time = np.linspace(0, stop, 2_000_001)
+    phase = base * (time + rate * time ** 2 / (2 * stop))
+    return time, np.sin(2 * np.pi * phase)
+
+
+def test_frequency_drift_known_answer_and_sign():
+    time, wave = chirp(1e-3)
+    frequency, drift = loop.frequency_drift(time, wave, 0.0, 50e-9)
+    # the gates' middles lie 4 ns inside either end, so 42 of the 50 ns of drift are seen
+    assert drift == pytest.approx(1e-3 * 42 / 50, rel=0.02)
+    assert frequency == pytest.approx(5e9 * (1 + 1e-3 * 46 / 50), rel=2e-5)
+    _, drift = loop.frequency_drift(*chirp(-2e-4), 0.0, 50e-9)
+    assert drift == pytest.approx(-2e-4 * 42 / 50, rel=0.05)
+    _, drift = loop.frequency_drift(*chirp(0.0), 0.0, 50e-9)
+    assert abs(drift) < 2e-6
+
+
+def test_frequency_drift_refuses_a_short_window():
+    time, wave = chirp(0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.frequency_drift(time, wave, 40e-9, 50e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.frequency_drift(time, np.zeros_like(time) + 0.1, 0.0, 50e-9)
+
+
+STATE = """* Intermediate Transient Solution
+* Circuit: * free
+* Recorded at simulation time: 5.6e-08
+.ic v(vdd) = 0.7
+.ic v(vctrl) = 0.330512
+.ic v(xtop.xlf.vc1) = 0.330497
+.ic v(xtop.xlf.presetb) = 0.7
+.ic v(xtop.up) = 1.2e-05
+.ic v(xtop.n0) = 0.41
+.ic v(xtop.xring.pgate) = 0.212
+.ic v(xtop.fb_stage) = 0.7
+.ic v(fb_clk) = 0.69
+.ic v(ph3) = 0.01
+.ic v(lane3) = 0.69
+.ic v(vlane) = 0.7
+.ic v(xrefbuf.net1) = 0.0
+.ic v(ref) = 0
+"""
+
+
+def test_read_state_known_answer(tmp_path):
+    path = tmp_path / "state.ic"
+    path.write_text(STATE)
+    state = loop.read_state(path, 56e-9)
+    assert len(state) == 14
+    assert state["vctrl"] == pytest.approx(0.330512) and state["xtop.up"] == pytest.approx(1.2e-5)
+    assert loop.ic_lines(state)[1] == ".ic v(vctrl)=0.330512"
+
+
+def test_read_state_refuses_a_wrong_time_a_garbled_line_or_no_file(tmp_path):
+    path = tmp_path / "state.ic"
+    path.write_text(STATE)
+    with pytest.raises(measure.MeasureError):
+        loop.read_state(path, 50e-9)
+    path.write_text(STATE + ".ic v(n5) = 0.3x\n")
+    with pytest.raises(measure.MeasureError):
+        loop.read_state(path, 56e-9)
+    path.write_text(STATE.replace("vctrl", "vcontrol").replace("xtop.xlf.vc1", "xtop.xlf.v1"))
+    with pytest.raises(measure.MeasureError):
+        loop.read_state(path, 56e-9)
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.read_state(tmp_path / "none.ic", 56e-9)
+
+
+def test_settle_state_keeps_the_loop_blocks_under_their_own_names(tmp_path):
+    path = tmp_path / "state.ic"
+    path.write_text(STATE)
+    kept = loop.settle_state(loop.read_state(path, 56e-9))
+    assert kept == pytest.approx({"vdd": 0.7, "vctrl": 0.330512, "xlf.vc1": 0.330497, "xlf.presetb": 0.7,
+                                  "up": 1.2e-5, "xrefbuf.net1": 0.0, "ref": 0.0})
+    with pytest.raises(measure.MeasureError):
+        loop.settle_state({"vctrl": 0.33, "xtop.xring.vc1": 0.33})
+
+
+def test_started_refuses_a_node_the_deck_lacks():
+    log = "Circuit: * check\nWarning : IC on non-existent node - xtop.foo, ignored\n"
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.started(log, "check")
+    assert loop.started("Circuit: * check\n", "check") == "Circuit: * check\n"
 
 
 # EDGE MEASUREMENTS
@@ -188,28 +289,51 @@ def test_probed_top_refuses_an_instance_without_a_block_supply():
 
 # PRESET SEARCH
 
-def fake_ring(gain_share, band_ratio, runs):
+def fake_ring(gain_share, band_ratio, runs, failing=()):
     """A ring whose frequency rises by gain_share of 5 GHz per volt and by band_ratio a band, 5 GHz at band 9 and
-    0.33 V."""
-    def free_run(vctrl, band, trim, model, index):
-        runs.append((index, band, vctrl))
-        frequency = 5e9 * band_ratio ** (band - 9) * (1 + gain_share * (vctrl - 0.33))
-        return {"f0": frequency, "edges": np.array([2.3e-9]), "delay": 17e-12, "rise": 5e-12}
+    0.33 V, and reads 0.1% slow from the kick. A kick at a run index in failing has no operating point."""
+    def free_run(vctrl, band, trim, model, index, state=None):
+        runs.append((index, band, vctrl, state))
+        if state is None and index in failing:
+            raise loop.ngspice.SimulationError(f"preset{index}.sp: Error")
+        frequency = 5e9 * band_ratio ** (band - 9) * (1 + gain_share * (vctrl - 0.33)) * (1 - 1e-3 * (state is None))
+        return {"f0": frequency, "edges": np.array([2.3e-9]), "delay": 17e-12, "rise": 5e-12,
+                "state": f"preset{index}/state.ic"}
     return free_run
 
 
-def test_preset_from_the_start_point_runs_one_pair(monkeypatch):
+def test_preset_ends_on_a_run_from_a_running_ring(monkeypatch):
     runs = []
     monkeypatch.setattr(loop, "free_run", fake_ring(1.2, 1.07, runs))
     monkeypatch.setattr(loop, "START", {"tt": (9, 0.3301)})
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     fit = loop.preset(512, False)
-    assert fit["runs"] == 2 and fit["band"] == 9
-    assert fit["v0"] == pytest.approx(0.3301)
+    # the kicked pair, a Newton step from its slow reading and a secant step on the running ones
+    assert fit["runs"] == 4 and fit["band"] == 9
+    assert sorted(vctrl for _, _, vctrl, state in runs if state is None) == pytest.approx([0.3231, 0.3301])
+    assert [state for *_, state in runs[2:]] == ["preset1/state.ic", "preset2/state.ic"]
+    assert fit["v0"] == pytest.approx(0.33, abs=1e-5) and fit["state"] == "preset3/state.ic"
     assert fit["gain"] == pytest.approx(1.2 * 5e9)
-    assert sorted(runs)[0][:2] == (0, 9) and sorted(runs)[1][:2] == (1, 9)
-    assert [vctrl for _, _, vctrl in sorted(runs)] == pytest.approx([0.3301 - loop.GAIN_SPAN, 0.3301])
+    assert abs(fit["f0"] / loop.TARGET_HZ - 1) < loop.TOLERANCE
+
+
+def test_preset_runs_a_failed_kick_again_from_the_run_beside_it(monkeypatch):
+    monkeypatch.setattr(loop, "START", {"tt": (9, 0.3301)})
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    for failing, other in ((0, 1), (1, 0)):
+        runs = []
+        monkeypatch.setattr(loop, "free_run", fake_ring(1.2, 1.07, runs, failing=(failing,)))
+        fit = loop.preset(512, False)
+        assert abs(fit["f0"] / loop.TARGET_HZ - 1) < loop.TOLERANCE
+        again = [run for run in runs if run[0] == failing]
+        assert again[-1] == (failing, 9, pytest.approx(0.3301 - (1 - failing) * loop.GAIN_SPAN),
+                             f"preset{other}/state.ic")
+    runs = []
+    monkeypatch.setattr(loop, "free_run", fake_ring(1.2, 1.07, runs, failing=(0, 1)))
+    with pytest.raises(loop.ngspice.SimulationError):
+        loop.preset(512, False)
 
 
 def test_preset_steps_band_and_vctrl_from_a_poor_start(monkeypatch):
@@ -223,6 +347,8 @@ def test_preset_steps_band_and_vctrl_from_a_poor_start(monkeypatch):
     assert abs(fit["f0"] / loop.TARGET_HZ - 1) < loop.TOLERANCE
     assert fit["gain"] == pytest.approx(0.6 * 5e9, rel=1e-6)
     assert runs[0][1] == loop.BAND_START and fit["runs"] == len(runs) <= loop.PRESET_RUNS
+    assert [state for *_, state in runs[:2]] == [None, None]
+    assert [state for *_, state in runs[2:]] == [f"preset{index}/state.ic" for index in (1, 1, 3)][:len(runs) - 2]
 
 
 def test_preset_fails_when_no_band_reaches_the_target(monkeypatch):

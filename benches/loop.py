@@ -39,10 +39,10 @@ BAND_START = 11
 PRESET_RUNS = 10
 # The behavioural deck of --model stalled at 4 and 3 ps at one vctrl and ran at 2 ps, 7 uV away at 4 ps
 PRESET_STEPS = (2e-12, 1.5e-12, 1e-12)
-# The search starts near 5.0 GHz on the second cut, from hand runs of the first pair at tt and of the whole search
-# at ss. A first pair of runs, the second GAIN_SPAN under the first, gives the ring's gain as well, which the
+# The search starts at the band and vctrl of each process's preset on the second cut in the loop bench runs of
+# a513a3d, and at ff from a guess. A first pair of runs, the second GAIN_SPAN under the first, gives the ring's gain as well, which the
 # settling run needs.
-START = {"tt": (10, 0.347), "ss": (12, 0.367), "ff": (8, 0.333)}
+START = {"tt": (10, 0.3197), "ss": (12, 0.3679), "ff": (8, 0.333)}
 GAIN_SPAN = 7e-3
 CHECK_TAIL = 0.1e-9  # the check ends this long after the last cycle's counting window
 # Breakpoints every EDGE_GRID from before to after each reference edge (rising, falling) hold the settling run's
@@ -526,7 +526,7 @@ def preset(trim, model):
     The first pair of runs starts from the kick, and every later run from the end of the run before it with
     vctrl and the filter moved. A kicked ring reads about 0.1% slow at the second cut's tt for tens of
     nanoseconds, so only runs from a running ring may end the search. Each band starts with a pair of runs side
-    by side, which gives the gain, and goes on by secant steps on vctrl; a band step follows when the estimate
+    by side, which gives the gain, and goes on by Newton steps on vctrl; a band step follows when the estimate
     leaves the window.
     """
     vdd, _ = ngspice.corner()
@@ -542,12 +542,10 @@ def preset(trim, model):
         points += batch
         if len(batch) == 2:
             gain = next_vctrl([point[:2] for point in batch], vdd)[1]
-        running = [point[:2] for point in points if not point[2]["kicked"]]
-        if len(running) >= 2:
-            estimate, slope = next_vctrl(running[-2:], vdd)
-        else:
-            level, frequency = running[-1] if running else batch[-1][:2]
-            estimate, slope = level + (TARGET_HZ - frequency) / gain, gain
+        # Runs from a running ring still read within a few 1e-4 of one another at equal vctrl, so a secant over
+        # points under a millivolt apart can be far off. Steps after the pair take the pair's gain.
+        level, frequency = ([point[:2] for point in points if not point[2]["kicked"]] or [batch[-1][:2]])[-1]
+        estimate, slope = level + (TARGET_HZ - frequency) / gain, gain
         inside = [point for point in batch if not point[2]["kicked"]
                   and abs(point[1] / TARGET_HZ - 1) < TOLERANCE and low <= point[0] <= high]
         if inside:

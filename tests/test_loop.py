@@ -309,12 +309,12 @@ def test_preset_ends_on_a_run_from_a_running_ring(monkeypatch):
     monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
     monkeypatch.setenv("SIGNOFF_VDD", "0.7")
     fit = loop.preset(512, False)
-    # the kicked pair, a Newton step from its slow reading and a secant step on the running ones
+    # the kicked pair, a Newton step from its slow reading and one from the running ring, on the pair's gain
     assert fit["runs"] == 4 and fit["band"] == 9
     assert sorted(vctrl for _, _, vctrl, state in runs if state is None) == pytest.approx([0.3231, 0.3301])
     assert [state for *_, state in runs[2:]] == ["preset1/state.ic", "preset2/state.ic"]
     assert fit["v0"] == pytest.approx(0.33, abs=1e-5) and fit["state"] == "preset3/state.ic"
-    assert fit["gain"] == pytest.approx(1.2 * 5e9)
+    assert fit["gain"] == pytest.approx(1.2 * 5e9 * (1 - 1e-3))
     assert abs(fit["f0"] / loop.TARGET_HZ - 1) < loop.TOLERANCE
 
 
@@ -388,3 +388,21 @@ def test_edge_grid_holds_each_edge_in_its_window():
 def test_edge_grid_refuses_a_reference_without_edges():
     with pytest.raises(measure.MeasureError):
         loop.edge_grid([(0.0, 0), (5e-9, 0)], 6e-9)
+
+
+# PLOT
+
+def test_period_frequencies_of_a_steady_and_a_rising_ring():
+    import plot_loop
+
+    time = np.linspace(0, 20e-9, 400_001)
+    middles, frequencies = plot_loop.period_frequencies(time, -np.cos(2 * np.pi * 5e9 * time))
+    assert frequencies == pytest.approx(np.full(frequencies.size, 5e9), rel=1e-5)
+    # rising crossings from 50 ps on, a group of 20 every 4 ns
+    assert frequencies.size == 4 and middles[0] == pytest.approx(2.05e-9, abs=2e-12)
+    time, wave = chirp(1e-3)
+    _, frequencies = plot_loop.period_frequencies(time, wave)
+    assert np.all(np.diff(frequencies) > 0)
+    assert frequencies[-1] / frequencies[0] - 1 == pytest.approx(1e-3 * 46 / 50, rel=0.05)
+    with pytest.raises(measure.MeasureError):
+        plot_loop.period_frequencies(time[:100], wave[:100])

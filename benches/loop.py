@@ -53,7 +53,7 @@ SETTLE_TAIL_STEP = 50e-12
 # Running start: the check and the settling run start from the last time point of a free run of the whole IP at
 # the preset, which must hold its frequency within DRIFT_LIMIT over its last FREE_RUN. Each end of that window
 # is gated over DRIFT_CYCLES ring cycles, two feedback periods, so that the divider's load ripple averages out.
-FREE_LEAD = 10e-9
+FREE_LEAD = 20e-9
 FREE_RUN = 50e-9
 DRIFT_LIMIT = 1e-4
 DRIFT_CYCLES = 40
@@ -286,16 +286,18 @@ def settle_deck(start, fit, reference, enable_at, stop, osdi, model=False, step=
     return "\n".join(lines)
 
 
-def free_run(vctrl, band, trim, model, index, state=None):
-    """Ring frequency, feedback edges, reference buffer delay and feedback rise time of the whole IP, pump off,
-    from the kick, or with state from the end of another preset run with vctrl and the filter moved to vctrl."""
-    reference = reference_wave(1e-9, PRESET_RUN, math.inf)
+def free_run(vctrl, band, trim, model, index, previous=None):
+    """Ring frequency, feedback edges, reference buffer delay and feedback rise time of the whole IP, pump off.
+
+    The run starts from the kick, with the reference at any phase, or from the end of the previous preset run
+    with vctrl and the filter moved to vctrl and the reference on the feedback edges carried on from that run.
+    """
     folder = ngspice.environment()[0] / f"preset{index}"
     folder.mkdir(exist_ok=True)
-    if state is None:
-        start = kick(vctrl)
+    if previous is None:
+        start, reference = kick(vctrl), reference_wave(1e-9, PRESET_RUN, math.inf)
     else:
-        start = ic_lines(read_state(state, PRESET_RUN) | {"vctrl": vctrl, "xtop.xlf.vc1": vctrl})
+        start, reference, _ = carried_on(previous, vctrl, PRESET_RUN)
     retried(f"preset{index}", lambda step: ip_deck(start, band, trim, PRESET_RUN, reference, model=model, step=step),
             PRESET_STEPS, minutes=15, cells=not model, folder=folder)
     time, (n0, n4, ref, fb, _, source) = ngspice.read_table(folder / "wave.txt", 6)
@@ -396,15 +398,41 @@ def frequency_drift(time, wave, start, stop, cycles=DRIFT_CYCLES):
     return float(last), float(last / first - 1)
 
 
+def carried_edge(edges, elapsed, period, delay):
+    """The first feedback edge of a run restarted at `elapsed` of the run that gave edges, carried on at period,
+    that comes at least FIRST_LEAD plus the reference buffer's delay after the restart, in the new run's time."""
+    edges = np.asarray(edges, float)
+    edges = edges[edges <= elapsed]
+    if edges.size < 1:
+        raise measure.MeasureError("the run gave no feedback edge to carry on")
+    if not 0 <= delay < REF_PERIOD / 4:
+        raise measure.MeasureError(f"a reference buffer delay of {delay * 1e12:g} ps is not credible")
+    return edges[-1] - elapsed + period * math.ceil((elapsed + FIRST_LEAD + delay - edges[-1]) / period)
+
+
+def carried_on(previous, vctrl, stop):
+    """Start lines, reference and first aligned feedback edge of a run from the end of a preset run, with vctrl
+    and the filter at vctrl.
+
+    The reference's edges meet the feedback edges carried on at the preset run's frequency, so that UP and DN
+    only pulse. A disabled pump leaks from a held UP or DN (0.6 mV of vctrl in 60 ns at ss and 125 C).
+    """
+    start = ic_lines(read_state(previous["state"], PRESET_RUN) | {"vctrl": vctrl, "xtop.xlf.vc1": vctrl})
+    aligned = carried_edge(previous["edges"], PRESET_RUN, RATIO / previous["f0"], previous["delay"])
+    return start, reference_wave(aligned - previous["delay"], stop, math.inf), aligned
+
+
 def running_start(fit, model, probed):
-    """Free run of the whole IP from the end of the preset run, pump off and reference low. Returns its last
-    time point, its feedback edges and the frequency and drift of its last FREE_RUN."""
+    """Free run of the whole IP from the end of the preset run, pump off and the reference on the feedback edges.
+    It stops three quarters of a period after a reference edge, with the reference low and the PFD at rest.
+    Returns its last time point, its feedback edges and the frequency and drift of its last FREE_RUN."""
     vdd, _ = ngspice.corner()
     folder = ngspice.environment()[0] / "free"
     folder.mkdir(exist_ok=True)
-    stop = FREE_LEAD + FREE_RUN
-    start = ic_lines(read_state(fit["state"], PRESET_RUN))
-    log = retried("free", lambda step: ip_deck(start, fit["band"], fit["trim"], stop, [(0.0, 0)], model=model,
+    _, _, aligned = carried_on(fit, fit["v0"], 0.0)
+    stop = aligned + REF_PERIOD * (math.ceil((FREE_LEAD + FREE_RUN - aligned) / REF_PERIOD - 0.75) + 0.75)
+    start, reference, _ = carried_on(fit, fit["v0"], stop)
+    log = retried("free", lambda step: ip_deck(start, fit["band"], fit["trim"], stop, reference, model=model,
                                                step=step, probed=probed),
                   PRESET_STEPS, minutes=45, cells=not model, folder=folder)
     started(log, "free")
@@ -420,8 +448,7 @@ def running_timing(edges, stop, delay):
     run stopped, with the free run's feedback edges carried on at the period of its last four.
 
     The first reference edge at the PFD meets the first feedback edge at least FIRST_LEAD plus the buffer delay
-    after the start. Until then DN has held since the free run's edges, and that pair resets it. The pump is
-    enabled half a period later.
+    after the start, and the pump is enabled half a period later.
     """
     edges = np.asarray(edges, float)
     edges = edges[edges <= stop]
@@ -430,9 +457,7 @@ def running_timing(edges, stop, delay):
     period = (edges[-1] - edges[-5]) / 4
     if abs(period / REF_PERIOD - 1) > 0.01:
         raise measure.MeasureError(f"a feedback period of {period * 1e9:g} ns is not the reference's")
-    if not 0 <= delay < REF_PERIOD / 4:
-        raise measure.MeasureError(f"a reference buffer delay of {delay * 1e12:g} ps is not credible")
-    aligned = edges[-1] - stop + period * math.ceil((stop + FIRST_LEAD + delay - edges[-1]) / period)
+    aligned = carried_edge(edges, stop, period, delay)
     return aligned - delay, aligned + REF_PERIOD / 2, aligned
 
 
@@ -501,6 +526,7 @@ def search_runs(trials, band, trim, model, first, latest):
             return list(pool.map(lambda pair: free_run(pair[1], band, trim, model, first + pair[0], latest)
                                  | {"kicked": False}, enumerate(trials)))
 
+
     def kicked(pair):
         try:
             return free_run(pair[1], band, trim, model, first + pair[0]) | {"kicked": True}
@@ -509,14 +535,14 @@ def search_runs(trials, band, trim, model, first, latest):
 
     with ThreadPoolExecutor(max_workers=ngspice.workers(len(trials))) as pool:
         found = list(pool.map(kicked, enumerate(trials)))
-    states = [result["state"] for result in found if isinstance(result, dict)]
+    done = [result for result in found if isinstance(result, dict)]
     for index, result in enumerate(found):
         if isinstance(result, dict):
             continue
-        if not states:
+        if not done:
             raise result
         print(f"preset{first + index}: {result}; run again from the end of another run", flush=True)
-        found[index] = free_run(trials[index], band, trim, model, first + index, states[0]) | {"kicked": False}
+        found[index] = free_run(trials[index], band, trim, model, first + index, done[0]) | {"kicked": False}
     return found
 
 
@@ -536,7 +562,7 @@ def preset(trim, model):
     while runs + len(trials) <= PRESET_RUNS:
         points = tried.setdefault(band, [])
         found = search_runs(trials, band, trim, model, runs, latest)
-        latest = found[-1]["state"]
+        latest = found[-1]
         runs += len(trials)
         batch = [(level, result["f0"], result) for level, result in zip(trials, found)]
         points += batch

@@ -54,6 +54,19 @@ def test_running_timing_takes_the_period_of_the_last_edges():
     assert aligned == pytest.approx(edges[-1] + 4.004e-9 - 39e-9)
 
 
+def test_carried_edge_known_answer():
+    edges = np.array([1.3e-9, 5.3e-9])
+    assert loop.carried_edge(edges, 6e-9, 4e-9, 17e-12) == pytest.approx(3.3e-9)
+    assert loop.carried_edge(edges, 9e-9, 4.01e-9, 17e-12) == pytest.approx(5.3e-9 + 4.01e-9 - 9e-9)
+    assert loop.carried_edge(edges, 5.4e-9, 4e-9, 17e-12) == pytest.approx(3.9e-9)
+    # an edge 0.1 ns after the restart comes too soon, so the next one is taken
+    assert loop.carried_edge(edges, 9.2e-9, 4e-9, 17e-12) == pytest.approx(4.1e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.carried_edge(edges, 1e-9, 4e-9, 17e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.carried_edge(edges, 6e-9, 4e-9, -1e-12)
+
+
 def test_running_timing_refuses_a_poor_free_run():
     with pytest.raises(measure.MeasureError):
         loop.running_timing(10e-9 + 4e-9 * np.arange(4), 40e-9, 0.0)
@@ -292,7 +305,8 @@ def test_probed_top_refuses_an_instance_without_a_block_supply():
 def fake_ring(gain_share, band_ratio, runs, failing=()):
     """A ring whose frequency rises by gain_share of 5 GHz per volt and by band_ratio a band, 5 GHz at band 9 and
     0.33 V, and reads 0.1% slow from the kick. A kick at a run index in failing has no operating point."""
-    def free_run(vctrl, band, trim, model, index, state=None):
+    def free_run(vctrl, band, trim, model, index, previous=None):
+        state = previous and previous["state"]
         runs.append((index, band, vctrl, state))
         if state is None and index in failing:
             raise loop.ngspice.SimulationError(f"preset{index}.sp: Error")

@@ -39,10 +39,10 @@ BAND_START = 11
 PRESET_RUNS = 10
 # The behavioural deck of --model stalled at 4 and 3 ps at one vctrl and ran at 2 ps, 7 uV away at 4 ps
 PRESET_STEPS = (2e-12, 1.5e-12, 1e-12)
-# The search starts at the band and vctrl of each process's preset on the second cut in the loop bench runs of
-# a513a3d, and at ff from a guess. A first pair of runs, the second GAIN_SPAN under the first, gives the ring's gain as well, which the
+# The search starts at the band and vctrl of each process's preset on the second cut, from the loop bench at
+# a513a3d (tt, ss) and from its first three runs at ff. A first pair of runs, the second GAIN_SPAN under the first, gives the ring's gain as well, which the
 # settling run needs.
-START = {"tt": (10, 0.3197), "ss": (12, 0.3679), "ff": (8, 0.333)}
+START = {"tt": (10, 0.3197), "ss": (12, 0.3679), "ff": (6, 0.3078)}
 GAIN_SPAN = 7e-3
 CHECK_TAIL = 0.1e-9  # the check ends this long after the last cycle's counting window
 # Breakpoints every EDGE_GRID from before to after each reference edge (rising, falling) hold the settling run's

@@ -4,7 +4,8 @@ The whole IP on transistors costs about 40 ms of CPU a time point at the 2 ps st
 need, so 250 ns of it would take about 90 minutes. The specification's two-run form is used instead: ten
 reference cycles of the whole IP on transistors, started in lock with the phase step, show the count and
 the sign of the correction, and a settling run with the oscillator and divider behavioural (fitted to the
-transistor preset runs of the same corner) and the rest on transistors shows the settled lock.
+transistor runs of the same corner) and the rest on transistors shows the settled lock. Both start from the
+node voltages at the end of a free run of the whole IP at the preset.
 """
 
 import argparse
@@ -40,8 +41,8 @@ PRESET_RUNS = 10
 # The behavioural deck of --model stalled at 4 and 3 ps at one vctrl and ran at 2 ps, 7 uV away at 4 ps
 PRESET_STEPS = (2e-12, 1.5e-12, 1e-12)
 # The search starts at the band and vctrl of each process's preset on the second cut, from the loop bench at
-# a513a3d (tt, ss) and from its first three runs at ff. A first pair of runs, the second GAIN_SPAN under the first, gives the ring's gain as well, which the
-# settling run needs.
+# a513a3d at tt and ss, and at ff from the first preset runs of the bench before the running start. A first pair
+# of runs, the second GAIN_SPAN under the first, gives the ring's gain as well, which the settling run needs.
 START = {"tt": (10, 0.3197), "ss": (12, 0.3679), "ff": (6, 0.3078)}
 GAIN_SPAN = 7e-3
 CHECK_TAIL = 0.1e-9  # the check ends this long after the last cycle's counting window
@@ -173,7 +174,8 @@ def ip_deck(start, band, trim, stop, reference, enable_at=None, model=False, ste
     lines += [options, f".tran 1p {stop:.4e} 0 {step:.3e}"]
     probes = "v(xtop.n0) v(xtop.n4) v(ref) v(fb_clk) v(vctrl) v(refsrc)"
     window = f"from={max(0.0, stop - 5 * REF_PERIOD):.4e} to={stop:.4e}"
-    lines += [".control", "run", f"wrdata wave.txt {probes}", f"wrnodev {STATE}", f"meas tran supply avg i(vdd) {window}"]
+    lines += [".control", "run", f"wrdata wave.txt {probes}", f"wrnodev {STATE}",
+              f"meas tran supply avg i(vdd) {window}"]
     lines += [f"meas tran supply_{group} avg i(v.xtop.vp_{group}) {window}" for group in groups]
     lines.append(".endc")
     return "\n".join(lines)
@@ -431,6 +433,8 @@ def running_start(fit, model, probed):
     folder.mkdir(exist_ok=True)
     _, _, aligned = carried_on(fit, fit["v0"], 0.0)
     stop = aligned + REF_PERIOD * (math.ceil((FREE_LEAD + FREE_RUN - aligned) / REF_PERIOD - 0.75) + 0.75)
+    # whole picoseconds, which the deck's five digits give exactly, so that wrnodev's time matches stop
+    stop = round(stop * 1e12) * 1e-12
     start, reference, _ = carried_on(fit, fit["v0"], stop)
     log = retried("free", lambda step: ip_deck(start, fit["band"], fit["trim"], stop, reference, model=model,
                                                step=step, probed=probed),

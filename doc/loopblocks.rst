@@ -245,65 +245,112 @@ Loop bench
 ----------
 
 The loop bench (``benches/loop.py``) uses the specification's two-run form. A preset search on the whole IP
-finds the band and ``vctrl`` for 5.0 GHz with the pump off. Ten reference cycles of the whole IP then start in
-lock with the reference stepped 20 ps late, and a 250 ns settling run keeps the bias, PFD, pump, filter and
-comparators on transistors around the loop model's oscillator and dividers, fitted to the preset. The check
-and the settling run go side by side, one worker each.
+finds the band and ``vctrl`` for 5.0 GHz with the pump off, and a free run of the whole IP at the preset gives
+the running state. Ten reference cycles of the whole IP then start from that state with the reference stepped
+20 ps late, and a 250 ns settling run keeps the bias, PFD, pump, filter and comparators on transistors around
+the loop model's oscillator and dividers, fitted to the free run. The check and the settling run go side by
+side, one worker each.
 
-Most of the time is in the check (about 44 ns of the whole IP at a 2 ps step). We cut the rest as follows:
+Running start
+~~~~~~~~~~~~~
 
-* The search starts at the band and ``vctrl`` of each process's preset in the sign-off run of 4f68854 (tt:
-  band 11 at 0.3349 V, ss: band 14 at 0.3255 V, ff: band 6 at 0.3328 V). Every band starts with a pair of
-  6 ns runs side by side, the second 7 mV under the first, and the pair gives the ring's gain for the
-  settling run. Where a point of the pair is within 2e-4 of 5.0 GHz, the pair is the whole preset, as it
-  was at all three corners in the runs below. Otherwise secant steps on ``vctrl`` and band steps follow.
-  Before, the search started at band 11 and half the supply and took 3, 4 and 5 runs one after another.
+The check and the settling run start from the last time point of the free run, so no operating point of a
+running ring is needed:
+
+* The free run starts from the end of the preset's own run with ``vctrl`` and C1 set to the preset ``vctrl``.
+  It runs 20 ns and then the 50 ns that are judged, with the pump off, and stops three quarters of a reference
+  period after a reference edge, with the reference low and the PFD at rest.
+* ``wrnodev`` writes every node voltage of the circuit at that point, about 540 nodes with the filter's. The
+  check loads them all as ``.ic`` without ``uic``. Its operating point then only holds each node at its value
+  and solves the BSIM-CMG internal nodes, which ``wrnodev`` does not list. The settling deck takes the nodes of
+  the bias, PFD, pump, filter and comparators and their nets under its own instance names, and leaves
+  ``fb_clk`` to the model's dividers. ngspice only warns about an ``.ic`` on a node that a deck does not have,
+  so the bench fails on that warning.
+* The free run must hold its frequency within 0.01% over its last 50 ns. The frequency over the first 40 ring
+  cycles of that window (two feedback periods, so that the divider's load ripple averages out) is held
+  against the last 40. Otherwise the bench prints ``free_drift_pct`` and fails.
+* The reference of the free run meets the feedback edges carried on from the preset run, and so does that of
+  every preset run after the first pair. With the reference held low, DN stayed asserted after the first
+  feedback edge, and the disabled pump leaked through it. At ss (a513a3d) ``vctrl`` fell by 0.6 mV in 60 ns
+  and the ring drifted by 0.027% over the last 50 ns, so the bench failed there.
+* The check's first reference edge meets the first feedback edge carried on from the free run that comes at
+  least 0.2 ns plus the reference buffer's delay after the start. The pump is enabled half a period later, and
+  the reference steps from there. ``transistor_start_offset_ps`` is the first error plus 20 ps, which shows
+  how well the edge was carried on.
+* The second cut's loop crosses zero error by the tenth cycle, so the sign of the correction is read over the
+  first cycle after the step. ``vctrl`` half a period after the first stepped reference edge must have moved
+  against the error from half a period before it, and the last error must be smaller than the first.
+
+Preset search
+~~~~~~~~~~~~~
+
+The first pair of 6 ns runs starts from the kick (``n0`` at 0, ``n4`` at ``vdd``/2, ``vctrl`` and C1 at the
+point) and the operating point of a ring that is not running. On the second cut that operating point failed
+at some points (band 11 at 0.3279 V at tt, band 14 at 0.3255 V at ss, in hand runs), so a kicked run whose
+operating point fails is run again from the end of the run beside it. A kicked ring also reads about 0.1%
+slow for tens of nanoseconds (band 11 at 0.3349 V at tt: 5.518 GHz over 2 to 6 ns, 5.523 GHz from 30 ns on).
+Every later run therefore starts from the end of the run before it with ``vctrl`` and C1 moved, and only such
+a run may end the search, within 2e-4 of 5.0 GHz. Those runs still read within a few 1e-4 of one another, and
+a secant over points under a millivolt apart went far off (ss at a513a3d, seven runs), so the steps after the
+pair take the pair's gain. The search starts at each process's preset on the second cut (tt: band 10 at
+0.3197 V, ss: band 12 at 0.3679 V, ff: band 6 at 0.3078 V).
+
+Other ways the bench saves time, unchanged from the first ring:
+
+* Every band starts with a pair of runs side by side, the second 7 mV under the first, and the pair gives
+  the ring's gain for the settling run.
 * The check ends 0.1 ns after the counting window of its tenth cycle closes, half a period after that
-  cycle's reference edge. Before, it ran on for another 1.9 ns.
+  cycle's reference edge.
 * The settling run holds its step near 1 ps with breakpoints every 4 ps from 40 ps before to 160 ps after
   each rising reference edge (120 ps after a falling one), and lets it grow to 50 ps between, with trap. A
-  stall reruns it at a plain 2 ps step with gear. Before, it ran at a plain 5 ps step, which stalled at
-  79.6 ns at tt and was then run again at 2 ps, so it took 5 to 6 minutes at tt against about 2 on the
-  grid.
+  stall reruns it at a plain 2 ps step with gear.
+* A preset run that stalls is run again at 1.5 ps and then at 1 ps. The third step is there for
+  ``--model`` (``make model-loop``), whose behavioural deck runs at twice these steps. The check keeps its
+  2 ps step and the retry at 1.5 ps.
 
-A preset run that stalls is run again at 1.5 ps and then at 1 ps. The third step is there for ``--model``
-(``make model-loop``), whose behavioural deck runs at twice these steps and stalled at 4 and 3 ps at one search
-point (band 11, 0.389575 V), while it ran at 2 ps there and at 4 ps 7 uV away. The check keeps its 2 ps step
-and the retry at 1.5 ps. On 12 ns of the tt check, trap in place of gear took
-5 % more CPU and moved the feedback edges by up to 8 ps, and an abstol of 1e-10 or 1e-9 saved no Newton
-iterations.
+Results
+~~~~~~~
 
-The check and the settling run start from the preset, which may land anywhere within 2e-4 of 5.0 GHz. The
-frequency error that is left accumulates over the ten cycles of the check and sets the slow R x C1 tail of the
-settling run, so their figures move with the preset. At tt the preset moved from 5.0001 to 4.9999 GHz
-(``vctrl`` from 0.33494 to 0.3349 V), which moved the check's last error by 0.83 ps and the settled error by
-0.23 ps. The moves at ss and ff have the same cause. On the preset of the ss run below, the earlier plain 5 ps
-step gave a settled error of -1.09 ps and the edge grid -0.94 ps, so the step accounts for 0.15 ps of the 1.30 ps
-move there. The larger spread at tt is the tail of that settling, still falling by 0.008 ps a cycle at the end
-of the run. Every figure stays inside its row.
+The figures below are transistors (schematic, 0.15 fF wire loads) with the loop model's oscillator and
+dividers in the settling run, each from ``signoff sim signoff/kobring.toml loop -j 2`` on the second cut, one
+run a corner. The tt run is of a513a3d, whose free run held the reference low and was led by 10 ns.
 
-The figures below are from ``signoff sim signoff/kobring.toml loop`` at a43963c (tt) and in the sign-off run
-of 4f68854 (ss, ff) before, and at cfb7a0e after:
+=============================== ============ ============ ============
+figure                          tt           ss           ff
+=============================== ============ ============ ============
+commit                          a513a3d      41eaca1      74911f0
+preset runs                     6            5            5
+band                            10           12           6
+``vctrl`` at the start          0.31971 V    0.36817 V    0.30761 V
+free run frequency              4.99920 GHz  5.00073 GHz  4.99999 GHz
+free run drift over 50 ns       -0.0028 %    -0.0029 %    -0.0005 %
+check first error               -19.29 ps    -20.48 ps    -19.96 ps
+check last error                +1.62 ps     -6.07 ps     +1.54 ps
+settled error                   +0.67 ps     -3.31 ps     +1.08 ps
+settled spread                  0.15 ps      0.24 ps      0.14 ps
+``model_agreement``             3.87 %       0.84 %       2.21 %
+``locked``                      1            1            1
+power of the check              2.72 mW      2.25 mW      3.56 mW
+CPU: preset                     4.46 min     3.52 min     4.01 min
+CPU: free run                   7.79 min     7.92 min     9.45 min
+CPU: check and settling run     6.95 min     6.11 min     7.87 min
+CPU: bench                      19.20 min    17.54 min    21.34 min
+wall time                       17.05 min    15.48 min    18.88 min
+=============================== ============ ============ ============
 
-=========================== ========= ========= ========= ========= ========= =========
-figure                      tt before tt after  ss before ss after  ff before ff after
-=========================== ========= ========= ========= ========= ========= =========
-preset runs                 3         2         4         2         5         2
-preset ``vctrl``            0.33494 V 0.3349 V  0.3255 V  0.3255 V  0.3328 V  0.3328 V
-check first error           -20.59 ps -20.37 ps -19.40 ps -19.18 ps -19.34 ps -19.56 ps
-check last error            -2.45 ps  -1.62 ps  -1.88 ps  -2.79 ps  -0.74 ps  -1.43 ps
-settled error               +0.02 ps  +0.25 ps  -2.22 ps  -0.92 ps  +0.87 ps  +0.21 ps
-settled spread              0.04 ps   0.15 ps   0.07 ps   0.07 ps   0.10 ps   0.05 ps
-agreement                   7.53 %    6.52 %    15.72 %   14.32 %   4.07 %    4.86 %
-=========================== ========= ========= ========= ========= ========= =========
+Every check counted exactly one feedback edge a reference cycle and moved ``vctrl`` against the error over
+the first cycle. Power is ``power_mw`` of the check, which the specification bounds at tt only. The CPU
+times include the bench's own, and the machine was shared with other benches. The free run adds 7.8 to 9.5
+CPU-minutes a corner, and the running start of branch cut-loop added about 11.
 
-Power at tt reads 2.2029 mW in both runs, and every run counted one feedback edge a cycle, moved ``vctrl``
-against the error and held lock (``locked`` = 1).
+At ss the loop is slower, and after ten cycles the check is still at -6.1 ps, where the settling run reads
+-6.2 ps. Its settled error of -3.3 ps is likely the phase offset that holds ``vctrl`` against the pump's
+leakage at 125 C, which was not run down.
 
-At tt on two cores, with the rest of the machine nearly idle, the bench took 11.8 CPU minutes and 8.8
-minutes of wall time at cfb7a0e against 15.0 and 10.0 at a43963c. With other runs on the machine's other
-cores the same benches took 15.6 and 17.8 CPU minutes, so times of runs made at different loads do not
-compare.
+On the first ring the bench started the check from ``.ic`` on ``n0``, ``n4`` and ``vctrl`` and the operating
+point of a ring that was not running, and read an agreement of 6.52, 14.32 and 4.86% at tt, ss and ff (cfb7a0e)
+in 11.8 CPU-minutes at tt. The preset then landed anywhere within 2e-4 of 5.0 GHz, and that moved the check's
+last error by up to 0.83 ps and the settled error by up to 0.23 ps at tt between two runs.
 
 Open items
 ----------

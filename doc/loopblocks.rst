@@ -313,34 +313,35 @@ Results
 
 The figures below are transistors (schematic, 0.15 fF wire loads) with the loop model's oscillator and
 dividers in the settling run, each from ``signoff sim signoff/kobring.toml loop -j 2`` on the second cut, one
-run a corner. The tt run is of a513a3d, whose free run held the reference low and was led by 10 ns.
+run a corner. The ss run came before the free run's stop was rounded to a whole picosecond and the ff start
+point was set, which leave the bench at ss unchanged.
 
 =============================== ============ ============ ============
 figure                          tt           ss           ff
 =============================== ============ ============ ============
-commit                          a513a3d      41eaca1      74911f0
-preset runs                     6            5            5
+commit                          74911f0      41eaca1      74911f0
+preset runs                     4            5            5
 band                            10           12           6
-``vctrl`` at the start          0.31971 V    0.36817 V    0.30761 V
-free run frequency              4.99920 GHz  5.00073 GHz  4.99999 GHz
-free run drift over 50 ns       -0.0028 %    -0.0029 %    -0.0005 %
-check first error               -19.29 ps    -20.48 ps    -19.96 ps
-check last error                +1.62 ps     -6.07 ps     +1.54 ps
-settled error                   +0.67 ps     -3.31 ps     +1.08 ps
-settled spread                  0.15 ps      0.24 ps      0.14 ps
-``model_agreement``             3.87 %       0.84 %       2.21 %
+``vctrl`` at the start          0.31976 V    0.36817 V    0.30761 V
+free run frequency              4.99978 GHz  5.00073 GHz  4.99999 GHz
+free run drift over 50 ns       +0.0024 %    -0.0029 %    -0.0005 %
+check first error               -19.86 ps    -20.48 ps    -19.96 ps
+check last error                +1.58 ps     -6.07 ps     +1.54 ps
+settled error                   +0.60 ps     -3.31 ps     +1.08 ps
+settled spread                  0.11 ps      0.24 ps      0.14 ps
+``model_agreement``             1.20 %       0.84 %       2.21 %
 ``locked``                      1            1            1
 power of the check              2.72 mW      2.25 mW      3.56 mW
-CPU: preset                     4.46 min     3.52 min     4.01 min
-CPU: free run                   7.79 min     7.92 min     9.45 min
-CPU: check and settling run     6.95 min     6.11 min     7.87 min
-CPU: bench                      19.20 min    17.54 min    21.34 min
-wall time                       17.05 min    15.48 min    18.88 min
+CPU: preset                     3.24 min     3.52 min     4.01 min
+CPU: free run                   8.75 min     7.92 min     9.45 min
+CPU: check and settling run     6.77 min     6.11 min     7.87 min
+CPU: bench                      18.77 min    17.54 min    21.34 min
+wall time                       16.59 min    15.48 min    18.88 min
 =============================== ============ ============ ============
 
 Every check counted exactly one feedback edge a reference cycle and moved ``vctrl`` against the error over
 the first cycle. Power is ``power_mw`` of the check, which the specification bounds at tt only. The CPU
-times include the bench's own, and the machine was shared with other benches. The free run adds 7.8 to 9.5
+times include the bench's own, and the machine was shared with other benches. The free run adds 7.9 to 9.5
 CPU-minutes a corner, and the running start of branch cut-loop added about 11.
 
 At ss the loop is slower, and after ten cycles the check is still at -6.1 ps, where the settling run reads
@@ -350,7 +351,9 @@ leakage at 125 C, which was not run down.
 On the first ring the bench started the check from ``.ic`` on ``n0``, ``n4`` and ``vctrl`` and the operating
 point of a ring that was not running, and read an agreement of 6.52, 14.32 and 4.86% at tt, ss and ff (cfb7a0e)
 in 11.8 CPU-minutes at tt. The preset then landed anywhere within 2e-4 of 5.0 GHz, and that moved the check's
-last error by up to 0.83 ps and the settled error by up to 0.23 ps at tt between two runs.
+last error by up to 0.83 ps and the settled error by up to 0.23 ps at tt between two runs. At a513a3d, whose
+free run held the reference low and was led by 10 ns, tt read an agreement of 3.87% (free run 4.99920 GHz,
+drift -0.0028%) in 19.20 CPU-minutes.
 
 Open items
 ----------

@@ -281,7 +281,11 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
      - serious
      - Check and settling run start from the running ring's node voltages, and the bench fails when the free
        run drifts over 0.01% in 50 ns.
-     - Loop bench at every corner with the filtered supply. Later: listed as ``loop_running_start``.
+     - Loop bench at every corner with the filtered supply. Met without the filter: the check and the
+       settling run start from every node of the last time point of a free run at the preset, which must
+       drift under 0.01% over its last 50 ns (0.0005 to 0.0029% at tt, ss and ff), and agreement reads 0.84
+       to 2.21% (loop bench at 74911f0 and 41eaca1, transistors; model notes, Loop bench in the loop block
+       notes). The filtered supply is not drawn yet (RV-12).
    * - RV-14
      - A mode written while locked leaves the loop stuck in acquire with lock_seen set, so no timeout follows.
      - serious
@@ -385,8 +389,10 @@ that cover them:
        failed at some search points.
      - serious
      - Take the running state from the end of a free run of the transistor ring at the preset codes.
-     - ``lock_every_corner`` and ``model_agreement`` at every corner from the running start (model notes, Loop
-       bench).
+     - ``lock_every_corner`` and ``model_agreement`` at every corner from the running start. Met: the free run
+       carries on from the preset's own run, the check loads every node of its last time point, and a kick
+       whose operating point fails is rerun from the run beside it; locked 1 and agreement at most 2.21% at
+       tt, ss and ff, 17.5 to 21.3 CPU-minutes a corner (74911f0 and 41eaca1, loop block notes).
    * - RV-26
      - With the second cut's flat drift the ramps step no trim and ``tracker_direction`` fails on the new tt
        fit.

@@ -487,6 +487,14 @@ Ring operating point at tt and -40 C
    homotopy at tt and -40 C on the second cut ("trouble with node vring"). A nodeset of 0.65 vdd on vring
    lets it converge, and the latch deck takes the same nodeset.
 
+Loop free run drifted at ss
+   The loop bench's free run before the check first held the reference low. DN then stayed asserted after
+   the first feedback edge, and the disabled pump leaked through it at 125 C: vctrl fell 0.6 mV in 60 ns and
+   the run drifted 0.027% over 50 ns (ss at a513a3d). The free run's reference now meets the feedback edges
+   carried on from the run before, and the run stops with the PFD at rest (drift -0.0029% at 41eaca1). The
+   preset kick's operating point also failed at band 11 and 0.3279 V at tt and band 14 and 0.3255 V at ss
+   (hand runs), and such a run is now rerun from the run beside it.
+
 Loop settling run stalled at its 5 ps step
    In the loop bench at a43963c (tt, two cores) the settling run stalled at 79.6 ns with "timestep too
    small" at its 5 ps step, and the whole 250 ns was run again at 2 ps, about 130,000 points and 5

@@ -546,7 +546,10 @@ transistors, schematic, 0.15 fF wire loads).
   because the ten-cycle check started every node but n0, n4 and vctrl from the operating point of a
   ring that is not running (RV-13). Started from the running ring's node voltages (a branch, f4446dc)
   agreement read 2.62 %, but at ss and ff the preset's operating point failed at some search points
-  and its fallback start left a drift of 0.21 % over 50 ns, so that bench did not finish there.
+  and its fallback start left a drift of 0.21 % over 50 ns, so that bench did not finish there. The
+  check now starts from every node of the last time point of a free run at the preset, and the bench
+  finished at tt, ss and ff (model_agreement 1.20, 0.84 and 2.21 %, free-run drift 0.0024, 0.0029 and
+  0.0005 %, 18.8, 17.5 and 21.3 CPU-minutes a corner, 74911f0 and 41eaca1, with the 5 kOhm filter).
 - Model bench (6ee54a1): the fits raised the ring's gain by 29 to 40 % (k1 166 %/V at ss and 25 C
   against 120), so bandwidth_high read 22.12 MHz at ss and 20.02 MHz at tt against at most 20. This
   was the miss that stopped the landing, and the pump unit current is now set for the second cut's

@@ -297,7 +297,7 @@ def device_count(cell, cells):
 class Ring:
     """The oscillator with the loads of kobring_top, with one seed's offsets on every device."""
 
-    def __init__(self, cells, seed, sigma, band, trim, blocks=BLOCKS):
+    def __init__(self, cells, seed, sigma, band, trim, blocks=BLOCKS, merge=True):
         draws = np.random.default_rng(seed).normal(0.0, sigma, 100000)
         offsets = iter(draws)
         self.definitions = []
@@ -317,10 +317,11 @@ class Ring:
                 for index in range(first, len(self.definitions)):
                     self.definitions[index] = re.sub(r"delvtrand=\S+", "delvtrand=0", self.definitions[index])
 
-        # Without offsets the parallel copies of a device are one device, and the nominal ring runs about
-        # twice as fast merged.
-        if sigma == 0:
-            self.definitions = [ngspice.merge_parallel(text).rstrip("\n") for text in self.definitions]
+        # Parallel copies of a device are merged into one that carries the mean of their offsets, which is
+        # their current to first order. The ring runs about twice as fast merged (buffer notes, Phase spacing).
+        if merge:
+            self.definitions = [ngspice.merge_parallel(text, averaged=("delvtrand",)).rstrip("\n")
+                                for text in self.definitions]
         self.band, self.trim = band, trim
 
     def deck(self, name, vctrl, lead, span, start=False, step=None, shunt=1e9, guess=False):
@@ -679,6 +680,30 @@ def place(ring_on, folder, vdd, nominal, settle, cycles, tolerance, budget=None,
             direction, moved, guess, known, moves = step, moved + step, vdd / 2, [], moves + 1
 
 
+def measure_at(ring_on, folder, vdd, seeds, band, vctrl, arguments):
+    """Frequency and spacings of every seed at one band and vctrl, one settled run each."""
+    band = int(band)
+    if band != arguments.point[0] or not 0 <= band < BANDS:
+        raise ngspice.SimulationError(f"band {arguments.point[0]:g} is not a band code")
+
+    def one(seed):
+        seed_folder = folder / f"seed{seed}"
+        seed_folder.mkdir(exist_ok=True)
+        return settled_run(ring_on(seed, band), seed_folder, vdd, vctrl, arguments.settle, arguments.cycles,
+                           arguments.tolerance)
+
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
+        results = {seed: pool.submit(one, seed) for seed in seeds}
+    for seed, result in results.items():
+        frequency, steps, lead = result.result()
+        if steps is None:
+            raise measure.MeasureError(f"seed {seed} at {frequency / 1e9:.4f} GHz holds fewer than "
+                                       f"{arguments.cycles} cycles of the phase outputs")
+        print(f"seed {seed}: band {band}, vctrl {vctrl:.4f} V, {frequency / 1e9:.4f} GHz after {lead} cycles; "
+              "spacings (ps) " + " ".join(f"{1e12 * step:.3f}" for step in steps), flush=True)
+    print(f"cpu_minutes = {ngspice.cpu_minutes():.3g}", flush=True)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--samples", type=int, default=20)
@@ -695,6 +720,10 @@ def main():
     parser.add_argument("--runs", type=int, default=RUNS, help="runs that may go into placing one seed")
     parser.add_argument("--workers", type=int, default=ngspice.workers(4),
                         help="seeds run at once, one ngspice thread each")
+    parser.add_argument("--point", nargs=2, type=float, metavar=("BAND", "VCTRL"),
+                        help="measure each seed once at this band and vctrl, with no start run and no placing")
+    parser.add_argument("--unmerged", action="store_true",
+                        help="keep every parallel copy of a device as its own instance with its own offset")
     arguments = parser.parse_args()
     if arguments.settle < 20 or arguments.cycles < 8:
         parser.error("the spacings are measured after 20 cycles of settling or more, over 8 cycles or more")
@@ -705,6 +734,15 @@ def main():
     missing = [f"kobring_{block}" for block in BLOCKS if f"kobring_{block}" not in cells]
     if missing:
         raise ngspice.SimulationError(f"{netlist} lacks {', '.join(missing)}")
+    seeds = list(range(arguments.first_seed, arguments.first_seed + arguments.samples))
+
+    def ring_on(seed, band):
+        return Ring(cells, seed, arguments.sigma, band, arguments.trim, arguments.blocks.split(","),
+                    not arguments.unmerged)
+
+    if arguments.point:
+        measure_at(ring_on, folder, vdd, seeds, *arguments.point, arguments)
+        return
 
     # A ring that no band takes to the target has no spacing figure, but its seeds still start as the IP
     # would, on the band and vctrl nearest the target, so ring_start_mismatch keeps its count.
@@ -735,12 +773,9 @@ def main():
     judged = set()
 
     def run_seed(seed, budget):
-        def ring_on(band):
-            return Ring(cells, seed, arguments.sigma, band, arguments.trim, arguments.blocks.split(","))
-
         seed_folder = folder / f"seed{seed}"
         seed_folder.mkdir(exist_ok=True)
-        reason, frequency = start_run(ring_on(nominal[0]), seed_folder, vdd, nominal[1], arguments.start_lead,
+        reason, frequency = start_run(ring_on(seed, nominal[0]), seed_folder, vdd, nominal[1], arguments.start_lead,
                                       arguments.cycles)
         judged.add(seed)
         if reason:
@@ -750,10 +785,9 @@ def main():
         estimate = TARGET * frequency / opening
         print(f"seed {seed}: {frequency / 1e9:.4f} GHz over its start, so about {estimate / 1e9:.4f} GHz settled",
               flush=True)
-        return place(ring_on, seed_folder, vdd, nominal, arguments.settle, arguments.cycles, arguments.tolerance,
-                     budget, estimate)
+        return place(lambda band: ring_on(seed, band), seed_folder, vdd, nominal, arguments.settle,
+                     arguments.cycles, arguments.tolerance, budget, estimate)
 
-    seeds = list(range(arguments.first_seed, arguments.first_seed + arguments.samples))
     budgets = {seed: Budget(arguments.runs) for seed in seeds}
     with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
         results = {seed: pool.submit(run_seed, seed, budgets[seed]) for seed in seeds}

@@ -207,12 +207,17 @@ def inlined(path, seen=()):
     return "\n".join(lines)
 
 
-def merge_parallel(text):
+def merge_parallel(text, averaged=()):
     """Netlist text with the devices that share every node, model and parameter inside one subcircuit
-    merged into the first of them, with m the sum of their m. Other lines stay as they are."""
+    merged into the first of them, with m the sum of their m. Other lines stay as they are.
+
+    A parameter named in averaged may differ between the copies and is not part of the match. The merged
+    device carries its mean over the copies, weighted by their m, so that a threshold offset drawn per
+    copy (delvtrand) acts as it does to first order across the parallel devices."""
     lines = text.splitlines()
     if any(line.lstrip().startswith("+") for line in lines):
         raise SimulationError("a netlist with continuation lines cannot be merged")
+    averaged = {name.lower() for name in averaged}
     kept, merged, groups = [], [], {}
     for line in lines:
         if re.match(r"(?i)^\s*\.(subckt|ends)\b", line):
@@ -226,17 +231,28 @@ def merge_parallel(text):
         if not re.fullmatch(r"[1-9]\d*", count):
             kept.append(line)
             continue
+        spread = {name.lower(): parameters.pop(name) for name in list(parameters) if name.lower() in averaged}
+        try:
+            spread = {name: float(value) for name, value in spread.items()}
+        except ValueError:
+            kept.append(line)
+            continue
         key = (tuple(match[2].lower().split()), match[3].lower(),
-               tuple(sorted((name.lower(), value.lower()) for name, value in parameters.items())))
+               tuple(sorted((name.lower(), value.lower()) for name, value in parameters.items())),
+               tuple(sorted(spread)))
         if key not in groups:
-            groups[key] = [len(kept), 0, 0, match, parameters]
+            groups[key] = [len(kept), 0, 0, match, parameters, {name: 0.0 for name in spread}]
             merged.append(groups[key])
             kept.append(line)
-        groups[key][1] += int(count)
-        groups[key][2] += 1
-    for index, count, copies, match, parameters in merged:
+        group = groups[key]
+        group[1] += int(count)
+        group[2] += 1
+        for name, value in spread.items():
+            group[5][name] += int(count) * value
+    for index, count, copies, match, parameters, sums in merged:
         if copies > 1:
             words = [match[1], *match[2].split(), match[3]] + [f"{name}={value}" for name, value in parameters.items()]
+            words += [f"{name}={total / count:.6g}" for name, total in sums.items()]
             kept[index] = " ".join(words + [f"m={count}"])
     return "\n".join(kept) + "\n"
 

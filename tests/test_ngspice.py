@@ -143,6 +143,39 @@ def test_merge_parallel_leaves_lines_it_cannot_read():
     assert devices(ngspice.merge_parallel(text)) == text.splitlines()
 
 
+def test_merge_parallel_averages_the_offsets_of_the_copies():
+    text = ("Na1 out in vss vss nmos_lvt l=20n nfin=6 delvtrand=0.010\n"
+            "Na2 out in vss vss nmos_lvt l=20n nfin=6 delvtrand=-0.004\n"
+            "Na3 out in vss vss nmos_lvt l=20n nfin=6 delvtrand=0.012 m=2\n"
+            "Nb1 out in vdd vdd pmos_lvt l=20n nfin=9 delvtrand=0.007\n")
+    merged = devices(ngspice.merge_parallel(text, averaged=("delvtrand",)))
+    assert merged == ["Na1 out in vss vss nmos_lvt l=20n nfin=6 delvtrand=0.0075 m=4",
+                      "Nb1 out in vdd vdd pmos_lvt l=20n nfin=9 delvtrand=0.007"]
+
+
+def test_merge_parallel_averages_only_true_copies():
+    text = ("Na out in vss vss nmos_lvt l=20n nfin=6 delvtrand=0.010\n"
+            "Nb in out vss vss nmos_lvt l=20n nfin=6 delvtrand=0.002\n"
+            "Nc out in vss vss nmos_lvt l=20n nfin=9 delvtrand=-0.010\n"
+            "Nd out in vss vss nmos_lvt l=40n nfin=6 delvtrand=0.004\n"
+            "Ne out in vss vss nmos_slvt l=20n nfin=6 delvtrand=0.008\n"
+            "Nf out in vss vss nmos_lvt l=20n nfin=6\n"
+            "Ng out in vss vss nmos_lvt l=20n nfin=6 delvtrand=-0.020\n")
+    merged = devices(ngspice.merge_parallel(text, averaged=("delvtrand",)))
+    assert merged == ["Na out in vss vss nmos_lvt l=20n nfin=6 delvtrand=-0.005 m=2"] + text.splitlines()[1:6]
+
+
+def test_merge_parallel_without_averaging_keeps_every_offset():
+    text = ("Na out in vss vss nmos_lvt l=20n nfin=1 delvtrand=0.012\n"
+            "Nb out in vss vss nmos_lvt l=20n nfin=1 delvtrand=0.012\n"
+            "Nc out in vss vss nmos_lvt l=20n nfin=1 delvtrand=-0.004\n"
+            "Nd out in vss vss nmos_lvt l=20n nfin=1 delvtrand={offset}\n"
+            "Ne out in vss vss nmos_lvt l=20n nfin=1 delvtrand={offset}\n")
+    assert devices(ngspice.merge_parallel(text)) == [
+        "Na out in vss vss nmos_lvt l=20n nfin=1 delvtrand=0.012 m=2", *text.splitlines()[2:]]
+    assert devices(ngspice.merge_parallel(text, averaged=("delvtrand",)))[1:] == text.splitlines()[3:]
+
+
 def test_merge_parallel_refuses_continuation_lines():
     with pytest.raises(ngspice.SimulationError):
         ngspice.merge_parallel("Na out in vss vss nmos_lvt\n+ l=20n nfin=1\n")

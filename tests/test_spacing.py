@@ -163,7 +163,7 @@ def test_every_device_gets_its_own_offset_in_a_fixed_order(tmp_path):
     assert "Rr a c {1k*rscale}" in text
 
 
-def test_the_nominal_ring_merges_parallel_copies_and_a_seed_keeps_them(tmp_path):
+def test_parallel_copies_merge_into_one_device_at_the_mean_of_their_offsets(tmp_path):
     path = tmp_path / "cells.sp"
     path.write_text(CELLS.replace("Nn1 a b vss vss nmos_lvt l=20n nfin=1",
                                   "Nn1 a b vss vss nmos_lvt l=20n nfin=1\nNn1b a b vss vss nmos_lvt l=20n nfin=1"))
@@ -172,8 +172,21 @@ def test_the_nominal_ring_merges_parallel_copies_and_a_seed_keeps_them(tmp_path)
         cells[f"kobring_{block}"] = cells["outer"]
     nominal = "\n".join(spacing.Ring(cells, 0, 0.0, 15, 512).definitions)
     assert "Nn1 a b vss vss nmos_lvt l=20n nfin=1 delvtrand=0 m=2" in nominal and "Nn1b" not in nominal
-    seeded = "\n".join(spacing.Ring(cells, 5, 0.015, 15, 512).definitions)
-    assert seeded.count("Nn1b ") == 28 and " m=2" not in seeded
+
+    apart = spacing.Ring(cells, 5, 0.015, 15, 512, merge=False).definitions
+    assert "\n".join(apart).count("Nn1b ") == 28 and " m=2" not in "\n".join(apart)
+    merged = spacing.Ring(cells, 5, 0.015, 15, 512).definitions
+    assert len(merged) == len(apart) == 56
+    for single, together in zip(apart, merged):
+        pair = [float(re.search(r"delvtrand=(\S+)", line)[1]) for line in single.splitlines() if line.startswith("Nn1")]
+        lone = re.search(r"(?m)^Nn2 .*delvtrand=(\S+)$", single)
+        if pair:
+            assert len(pair) == 2 and pair[0] != pair[1]
+            line = next(line for line in together.splitlines() if line.startswith("Nn1"))
+            assert line.endswith(" m=2") and "Nn1b" not in together
+            assert float(re.search(r"delvtrand=(\S+)", line)[1]) == pytest.approx(np.mean(pair), abs=1e-7)
+        else:
+            assert re.search(r"(?m)^Nn2 .*delvtrand=(\S+)$", together)[1] == lone[1]
 
 
 def test_a_missing_netlist_fails(tmp_path):
@@ -962,3 +975,36 @@ def test_no_band_names_the_point_nearest_the_target(monkeypatch):
     with pytest.raises(spacing.NoBand) as raised:
         spacing.choose_band(None, None, 0.7, 10, 6, 512, 5e-3)
     assert raised.value.nearest == (15, pytest.approx(0.455))
+
+
+def test_a_point_run_measures_every_seed_once_there(monkeypatch, tmp_path, capsys):
+    fake_bench(monkeypatch, tmp_path, arguments=("--point", "12", "0.37", "--unmerged"))
+    made, measured = [], []
+    monkeypatch.setattr(spacing, "Ring", lambda cells, seed, sigma, band, trim, blocks, merge: made.append(
+        (seed, band, merge)) or seed)
+
+    def settled_run(seed, folder, vdd, vctrl, settle, cycles, tolerance):
+        measured.append((seed, vctrl, settle, cycles))
+        return 4.9e9 + seed * 1e7, np.array([24e-12, 26e-12] * 4) + seed * 1e-13, settle
+
+    monkeypatch.setattr(spacing, "settled_run", settled_run)
+    spacing.main()
+    out = capsys.readouterr().out
+    assert sorted(made) == [(1, 12, False), (2, 12, False), (3, 12, False)]
+    assert sorted(measured) == [(seed, 0.37, 20, 8) for seed in (1, 2, 3)]
+    assert "seed 2: band 12, vctrl 0.3700 V, 4.9200 GHz after 20 cycles; spacings (ps) 24.200 26.200" in out
+    assert "error_ps" not in figures(out) and "cpu_minutes" in figures(out)
+
+
+def test_a_point_run_fails_off_the_band_codes_or_without_spacings(monkeypatch, tmp_path):
+    fake_bench(monkeypatch, tmp_path, arguments=("--point", "12.5", "0.37"))
+    with pytest.raises(spacing.ngspice.SimulationError):
+        spacing.main()
+    fake_bench(monkeypatch, tmp_path, arguments=("--point", "16", "0.37"))
+    with pytest.raises(spacing.ngspice.SimulationError):
+        spacing.main()
+    fake_bench(monkeypatch, tmp_path, arguments=("--point", "12", "0.37"))
+    monkeypatch.setattr(spacing, "Ring", lambda cells, seed, *rest: seed)
+    monkeypatch.setattr(spacing, "settled_run", lambda seed, *rest: (4.5e9, None if seed == 2 else np.ones(8), 20))
+    with pytest.raises(MeasureError):
+        spacing.main()

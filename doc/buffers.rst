@@ -33,9 +33,10 @@ alone moved the edge by 1.1 ps and the edge sigma was 1.5 ps. The present versio
 (0.75 ps for a spacing) from the buffer alone. The largest remaining terms are the input pull-down
 (0.10 ps an instance) and the driver pull-up (0.055 ps an instance).
 
-The tap has the same input fins, so every ring node sees one load, but its devices are lumped into
-fewer instances (four nfin=4 pull-downs and two nfin=2 pull-ups a side), because its timing never
-reaches a phase output. It drives its output from ``xb`` with an nfin=4 inverter.
+The tap has the same single-fin input instances as the phase buffer (16 pull-downs and 4 pull-ups a
+side), so every ring node sees one load and each instance draws its own offset. Its cross-coupled pair
+and driver are lumped into fewer instances, because its timing never reaches a phase output. It drives
+its output from ``xb`` with an nfin=4 inverter.
 
 Taps 0 and 4 clock kobring_div2. The other six drive kobring_tapload, which stands for one clock pin
 of the divider (two nmos_slvt nfin=12 switch gates and two pmos_lvt nfin=1 load gates). The replica
@@ -152,12 +153,18 @@ drifts after four times the lead.
 The band is chosen on the nominal ring (no offsets). Band 15 is run at ``vmid``, a band is guessed
 from it with a period linear in the band code (band 0 taken at 2.6 times the period of band 15, as the
 nominal ring runs at ss and 125 C), and the guess is walked until two neighbours bracket 5.0 GHz. Band
-0 is not run, because its run is twice as long as any other. The nominal ring carries no offsets, so the
-parallel copies of each device are merged into one (kobring.ngspice.merge_parallel), from 1,040 devices to
-432. In hand runs of the nominal ring's start at 435ff65 (ss, 125 C, band 14 at 0.316 V, transistors)
-the merged deck took 21 s of CPU for 20 periods after the lead against 41 s for 15 periods unmerged,
-and its frequency in the judged cycles moved by 0.002% (3.56873 against 3.56867 GHz). The one nearer 5.0 GHz at ``vmid`` is kept only if 5.0 GHz lies inside the control window
-(0.35 to 0.65 of ``vdd``) on its own runs, and the bench fails otherwise.
+0 is not run, because its run is twice as long as any other. The one nearer 5.0 GHz at ``vmid`` is kept
+only if 5.0 GHz lies inside the control window (0.35 to 0.65 of ``vdd``) on its own runs, and the bench
+fails otherwise.
+
+Every ring that the bench runs, the nominal ring and each seed, has the parallel copies of a device
+merged into one device with m after the offsets are drawn (kobring.ngspice.merge_parallel). The merged
+device carries the mean of its copies' offsets, weighted by their m. To first order in the offsets, N
+parallel devices with offsets d(i) carry the current of N devices at the mean of d(i), so every copy
+still counts with its own 15 mV draw. Devices on other nodes, of another model or of another size are
+never merged, and a device without a parallel copy keeps its own draw. On the second cut this takes the
+deck from 1,314 devices to 449 and a measuring run from 53 s to 17 s of CPU. With ``--unmerged`` every
+copy runs as its own instance, which is how the merge was checked.
 
 Mismatch moves the ring's frequency by several percent, so a seed is placed as the band search would
 place it. Its first run after the start run is on the band and at the ``vctrl`` that its estimate
@@ -202,7 +209,9 @@ and goes on to the second corner when the first fails.
 
 The option ``--blocks`` limits the mismatch to some blocks while every seed keeps its own draws,
 which splits the error between the ring and the buffers. The 200-seed run is the same script with
-``--samples 200``. A run that stops on a collapsed time step is repeated at 3 ps and then 2 ps steps.
+``--samples 200``. With ``--point BAND VCTRL`` each seed is measured once at that band and ``vctrl``,
+with no start run and no placing, and its frequency and spacings are printed. That compares two ways of
+running one circuit on the same seeds. A run that stops on a collapsed time step is repeated at 3 ps and then 2 ps steps.
 In full power-down some nodes are held by leakage alone, and the operating point of seed 10 on the present
 ring failed at ss and 125 C with every node shunted by 1 GOhm (gmin and source stepping both gave up), and
 with 100 MOhm alone it failed again in the transient's own operating point. A run whose operating point
@@ -213,6 +222,94 @@ use M devices.
 
 Results
 ~~~~~~~
+
+The runs below are on the ring's second cut (ring notes, Second cut, not landed), at ss, 0.665 V,
+125 C, R and C at 1.2 (transistors, schematic), one ngspice thread a run.
+
+The bench as drawn at fdf1eb1 (``signoff sim``, two workers on a shared machine, every copy of a device
+its own instance) started every seed at full swing from full power-down and placed all 20, on bands 11
+to 15. The nominal ring chose band 12, with 5.0 GHz at 0.3691 V and 121.5%/V. The worst error is
+3.324 ps (seed 8, spacing 0 to 1), the standard deviation 1.387 ps and the largest mean error 0.347 ps,
+so phase_spacing misses its 2.5 ps. The bench made 67 runs in 59.6 CPU-minutes and 42 minutes of wall
+time.
+
+The same 20 seeds with the mismatch limited by ``--blocks`` split the error between the ring and its
+loads (hand runs with the bench of fe1a6e5, merged, one worker each):
+
+=====================  ===========  =======  ============  ====  =====
+Mismatch on            Worst error  Std dev  Largest mean  Runs  CPU
+                       (ps)         (ps)     (ps)                (min)
+=====================  ===========  =======  ============  ====  =====
+every block            3.324        1.387    0.347         67    59.6
+ring only              2.094        0.729    0.267         60    15.8
+buffers and taps only  3.119        1.001    0.394         40    11.4
+=====================  ===========  =======  ============  ====  =====
+
+The first row is the run of fdf1eb1 above. The buffers and taps alone give a standard deviation of
+1.00 ps, more than the 0.75 ps that the buffer's sensitivity run predicts (see Design) and more than the
+0.75 ps that the worst of 20 seeds can carry. With mismatch on the buffers and taps alone, every seed
+ran within 0.03% of the nominal frequency and was placed in its first measuring run.
+
+We checked the merge with ``--point 12 0.3691`` on seeds 1 to 4, each seed run merged and with
+``--unmerged``, on the drawing of fe1a6e5 (stage devices as 8 instances) and on that of 4e01025 (32
+instances):
+
+=======  ====  ===============  ===============  ==============  ==============
+Drawing  Seed  Merged           Unmerged         Largest         RMS spacing
+               (GHz)            (GHz)            difference      difference
+                                                 (ps)            (ps)
+=======  ====  ===============  ===============  ==============  ==============
+fe1a6e5  1     5.5031           5.5095           0.118           0.055
+fe1a6e5  2     5.1098           5.1215           0.092           0.051
+fe1a6e5  3     5.2006           5.2131           0.062           0.038
+fe1a6e5  4     4.5084           4.5267           0.101           0.062
+4e01025  1     4.7563           4.7656           0.140           0.084
+4e01025  2     5.4967           5.5087           0.047           0.035
+4e01025  3     5.1134           5.1263           0.143           0.081
+4e01025  4     4.6378           4.6541           0.117           0.068
+=======  ====  ===============  ===============  ==============  ==============
+
+The merged ring runs 0.12 to 0.40% slower. We take this to be the second-order term of a device's
+current in its offset, which the mean leaves out (reasoned, not run). Placing a seed takes it up in
+``vctrl``. The spacings moved by at most 0.14 ps (0.06 ps rms over the 64 spacings) against a standard
+deviation of 1.4 ps, and a seed's worst error by at most 0.11 ps. An unmerged run took 53 s of CPU on
+fe1a6e5 and 98 s on 4e01025, a merged run 17 s and 15 s.
+
+At 4e01025 each ring stage device and series device is 32 instances of 6 fins (n) and 9 fins (p) in
+place of 8 of 24 and 36, each cross-coupled device 14 instances of 3 fins (n) and 16 of 4 fins (p) in
+place of 2 of 21 and 32, and each tap input is drawn in single-fin instances as in the buffer. The total
+fins and lengths are unchanged, and the merged nominal ring gave the band search's five runs and its
+start to the last printed digit (6.7734 GHz on band 15 at ``vmid``, 3.7793 GHz over its start). The
+bench (``signoff sim``, one worker) placed all 20 seeds, on bands 11 to 15, with none latched:
+
+==========================  ================  ================
+figure                      fdf1eb1           4e01025
+==========================  ================  ================
+``error_ps``                3.324 (seed 8)    3.348 (seed 20)
+``sigma_ps``                1.387             1.134
+``systematic_ps``           0.347             0.499
+``seeds_placed``            20                20
+``seeds_latched``           0                 0
+``band_min``, ``band_max``  11, 15            11, 15
+``vctrl`` range (V)         0.2768 to 0.3681  0.2806 to 0.3726
+``runs``                    67                69
+``cpu_minutes``             59.6              19.4
+wall time (min)             42, two workers   28, one worker
+==========================  ================  ================
+
+The split seeds draw other offsets than before, so the worst seed is another one. The standard
+deviation fell by 18%, close to the 1.06 ps that the split predicts (0.73 ps from the ring with 8
+instances, so about 0.36 ps with 32, and 1.00 ps from the buffers and taps). A placed seed took 2 to 5
+runs, its start included, and a run took about 15 s of CPU. phase_spacing still misses its 2.5 ps.
+
+The buffers and taps alone exceed the 0.75 ps that the row needs, and their sensitive devices are
+already single-fin instances, so no split of the present sizes reaches it. With the ring at about
+0.36 ps, the buffers and taps would have to come down to about 0.65 ps, which takes about 2.4 times the
+instances, and so the fins, of the buffer's input pull-downs, input pull-ups and lane driver pull-ups.
+The tap would follow to keep the ring's loads equal, so each ring node would carry about 11 fF of
+buffer and tap input in place of 4.6 fF at tt. The ring would then have to be resized for band 15 to
+keep its margin, or its nodes made faster with a less starved ``vring``, and either is a change of the
+ring's nominal sizes and currents. These figures are reasoned from the runs above, not run.
 
 The sign-off run of e6b083d (ss, 0.665 V, 125 C, R and C at 1.2, transistors, schematic, 8 cores) ran the
 bench on the present ring in 24.6 minutes of wall time and 64.7 CPU-minutes. The nominal ring chose band

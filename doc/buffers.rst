@@ -311,6 +311,13 @@ buffer and tap input in place of 4.6 fF at tt. The ring would then have to be re
 keep its margin, or its nodes made faster with a less starved ``vring``, and either is a change of the
 ring's nominal sizes and currents. These figures are reasoned from the runs above, not run.
 
+The ring's split is not kept. The ring_preset deck runs the cells as drawn, without merging, and with
+the ring split it stopped at ff and -40 C on its first time steps ("timestep too small" at 40 to 64 fs,
+at the branch of the bias's pd source), where the drawing of fdf1eb1 and the tap's split alone pass it
+(``signoff sim`` of ring_preset at that point, 1.000016 and 0.0000933). The ring is therefore back at 8
+instances a stage device, and the tap keeps its single-fin inputs. The 4e01025 column above is the
+ring with both splits.
+
 The sign-off run of e6b083d (ss, 0.665 V, 125 C, R and C at 1.2, transistors, schematic, 8 cores) ran the
 bench on the present ring in 24.6 minutes of wall time and 64.7 CPU-minutes. The nominal ring chose band
 14, with 5.0 GHz at 0.3221 V and 95.8%/V. Seeds 3, 12 and 16 did not reach full swing after full

@@ -318,6 +318,12 @@ at the branch of the bias's pd source), where the drawing of fdf1eb1 and the tap
 instances a stage device, and the tap keeps its single-fin inputs. The 4e01025 column above is the
 ring with both splits.
 
+The bench on that drawing (05b7e9d, ``signoff sim`` at ss, two workers, 11 minutes of wall time) placed
+all 20 seeds, on bands 11 to 15, with none latched. The worst error is 4.439 ps (seed 12, spacing 2 to
+3), the standard deviation 1.421 ps and the largest mean error 0.707 ps, in 67 runs and 18.3
+CPU-minutes. The tap's split changes the draws of every block after the first tap, so these seeds are
+not those of fdf1eb1.
+
 The sign-off run of e6b083d (ss, 0.665 V, 125 C, R and C at 1.2, transistors, schematic, 8 cores) ran the
 bench on the present ring in 24.6 minutes of wall time and 64.7 CPU-minutes. The nominal ring chose band
 14, with 5.0 GHz at 0.3221 V and 95.8%/V. Seeds 3, 12 and 16 did not reach full swing after full

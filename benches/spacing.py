@@ -342,7 +342,7 @@ class Ring:
         lines += [f"Vpd pd 0 {release}"] if start else ["Vpd pd 0 0", ".ic v(n0)=0 v(n4)={vdd/2}"]
         lines += [
             f"Vctrl ctrl_src 0 {vctrl:.6f}",
-            "Rctrl ctrl_src vctrl {5e3*rscale}",
+            "Rctrl ctrl_src vctrl {4e3*rscale}",
             "Cctrl vctrl 0 {1e-12*cscale}",
         ]
         lines += [f"Vband{bit} band{bit} 0 {{{'vdd' if self.band >> bit & 1 else 0}}}" for bit in range(4)]

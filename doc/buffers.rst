@@ -33,10 +33,9 @@ alone moved the edge by 1.1 ps and the edge sigma was 1.5 ps. The present versio
 (0.75 ps for a spacing) from the buffer alone. The largest remaining terms are the input pull-down
 (0.10 ps an instance) and the driver pull-up (0.055 ps an instance).
 
-The tap has the same single-fin input instances as the phase buffer (16 pull-downs and 4 pull-ups a
-side), so every ring node sees one load and each instance draws its own offset. Its cross-coupled pair
-and driver are lumped into fewer instances, because its timing never reaches a phase output. It drives
-its output from ``xb`` with an nfin=4 inverter.
+The tap has the same input fins, so every ring node sees one load, but its devices are lumped into
+fewer instances (four nfin=4 pull-downs and two nfin=2 pull-ups a side), because its timing never
+reaches a phase output. It drives its output from ``xb`` with an nfin=4 inverter.
 
 Taps 0 and 4 clock kobring_div2. The other six drive kobring_tapload, which stands for one clock pin
 of the divider (two nmos_slvt nfin=12 switch gates and two pmos_lvt nfin=1 load gates). The replica
@@ -311,18 +310,17 @@ buffer and tap input in place of 4.6 fF at tt. The ring would then have to be re
 keep its margin, or its nodes made faster with a less starved ``vring``, and either is a change of the
 ring's nominal sizes and currents. These figures are reasoned from the runs above, not run.
 
-The ring's split is not kept. The ring_preset deck runs the cells as drawn, without merging, and with
-the ring split it stopped at ff and -40 C on its first time steps ("timestep too small" at 40 to 64 fs,
-at the branch of the bias's pd source), where the drawing of fdf1eb1 and the tap's split alone pass it
-(``signoff sim`` of ring_preset at that point, 1.000016 and 0.0000933). The ring is therefore back at 8
-instances a stage device, and the tap keeps its single-fin inputs. The 4e01025 column above is the
-ring with both splits.
-
-The bench on that drawing (05b7e9d, ``signoff sim`` at ss, two workers, 11 minutes of wall time) placed
-all 20 seeds, on bands 11 to 15, with none latched. The worst error is 4.439 ps (seed 12, spacing 2 to
-3), the standard deviation 1.421 ps and the largest mean error 0.707 ps, in 67 runs and 18.3
-CPU-minutes. The tap's split changes the draws of every block after the first tap, so these seeds are
-not those of fdf1eb1.
+Neither split is kept. The ring_preset deck runs the cells as drawn, without merging, and with the ring
+split it stopped at ff and -40 C on its first time steps ("timestep too small" at 40 to 64 fs, at the
+branch of the bias's pd source), where the drawing of fdf1eb1 and the tap's split alone pass it
+(``signoff sim`` of ring_preset at that point, 1.000016 and 0.0000933). The tap's split alone (05b7e9d,
+ring at 8 instances, ``signoff sim`` at ss, two workers, 11 minutes of wall time) placed all 20 seeds,
+on bands 11 to 15, with none latched, at a worst error of 4.439 ps (seed 12), a standard deviation of
+1.421 ps and a largest mean error of 0.707 ps, in 67 runs and 18.3 CPU-minutes. Its split changes the
+draws of every block after the first tap, so its seeds are not those of fdf1eb1, and its standard
+deviation is no lower. Splitting a device into more instances of the same fins lowers only the modelled
+offset, not that of the same silicon, so the tap was put back as it was and the bench runs the drawing
+of fdf1eb1 with the merge of fe1a6e5.
 
 The sign-off run of e6b083d (ss, 0.665 V, 125 C, R and C at 1.2, transistors, schematic, 8 cores) ran the
 bench on the present ring in 24.6 minutes of wall time and 64.7 CPU-minutes. The nominal ring chose band

@@ -171,8 +171,9 @@ kobring_tapload. The bias block is on transistors and vctrl comes through 4 kOhm
   segment.
 - The stepped transient runs on the corner's cells with parallel copies of a device merged into one
   device with m (kobring.ngspice.merge_parallel), which takes it from 1,022 devices to 414 with the
-  same figures. The buffers and taps are drawn as single-fin and 4-fin instances so that each copy
-  draws its own mismatch in the spacing bench, and devices that carry a mismatch draw are never merged.
+  same figures. The buffers are drawn as single-fin instances so that each copy draws its own mismatch in
+  the spacing bench. That bench merges them as well, after the draws, into one device that carries the
+  mean of its copies' offsets (buffer notes, Phase spacing).
 - Gear with a 2 ps largest step, because larger steps stall on the kit's gate-current model.
   After "timestep too small" the run is repeated once at 1.5 ps, and the bench says so.
   ``.options rshunt=1e9`` gives the nodes that only leakage holds a path for the operating point,
@@ -528,8 +529,8 @@ latter). Each run gave the same figures as the other run of its commit, seed for
 runs are within the spread of the CPU time under load, so the spacing bench is about as long as
 before. Its time goes into the placed seeds, whose runs all decide their figures.
 
-Second cut, first drawing
--------------------------
+Second cut, runs before it landed
+---------------------------------
 
 The second cut was first drawn on a branch that was never merged, and its netlist was lost with it.
 It was drawn again from these notes (Design), and the ring bench, ring_preset and the latch condition
@@ -559,6 +560,12 @@ transistors, schematic, 0.15 fF wire loads).
   failed on the tt fit, but not because of the flat drift: the case stepped a detune of -20.7 % in
   10 ns, the loop lost lock 0.10 us later, and the tracker steps only while locked. Its detune is now
   ramped in over 1 us from a lock point solved from the fit (logic notes).
+- Spacing bench on this drawing (ss, 125 C, R and C at 1.2): at fdf1eb1 every seed was placed and
+  none latched, worst 3.324 ps, standard deviation 1.387 ps, largest mean 0.347 ps, in 67 runs and 59.6
+  CPU-minutes. Over the same seeds the ring's devices alone give 2.094, 0.729 and 0.267 ps and the
+  buffers and taps alone 3.119, 1.001 and 0.394 ps (bench with merged copies, fe1a6e5). Stage and series
+  devices as 32 instances of the same fins took the standard deviation to 1.134 ps (4e01025), but that
+  split stalls ring_preset at ff and -40 C and is not kept (buffer notes, Results).
 - An earlier state, with the power-down changes on the first cut's sizes, started every seed at full
   swing at ss and 125 C, but its band 15 ran at 4.62 GHz at vmid and 4.89 GHz at vhi, so no seed was
   placed. Its start at ff and -40 C latched 8 of 20 seeds.

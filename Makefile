@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= 3
 comma := ,
 
-.PHONY: start setup test lint cosim loop ring divider spacing pump model ring_start ring_powerdown bias_settle \
+.PHONY: start setup test lint cosim loop ring divider spacing pump model ring_start ring_preset ring_latch ring_powerdown bias_settle \
 	preset_settle pfd_reset div2_fast logic reset signoff fits model-ramp model-loop \
 	div2-sweep spacing-200 ring-start-mismatch phase-noise-plot plots model-plots start-timing wires crossings flow clean
 
@@ -12,7 +12,7 @@ comma := ,
 start:
 	KOBRING_RUN=$(CURDIR)/build/start $(PYTHON) benches/plot_model.py cold_start --fit tests/cases/fit_tt.json \
 	--out build/start/cold_start_tt.png
-	@echo "The same loop on transistors at tt: make loop (about 12 CPU-minutes)."
+	@echo "The same loop on transistors at tt: make loop (about 19 CPU-minutes)."
 
 setup:
 	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
@@ -31,7 +31,7 @@ cosim:
 	$(PYTHON) -m pytest -q tests/test_ctrl_cosim.py
 
 # BENCHES AT ONE CORNER
-loop ring divider spacing pump model ring_start ring_powerdown bias_settle preset_settle pfd_reset div2_fast:
+loop ring divider spacing pump model ring_start ring_preset ring_latch ring_powerdown bias_settle preset_settle pfd_reset div2_fast:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 logic reset:

@@ -5,7 +5,8 @@ kobring is an integer-N charge-pump PLL for the receive lanes of a network-switc
 reference by 16, 18 or 20 and gives eight phases 45 degrees apart at 4.0, 4.5 or 5.0 GHz to a cluster of four
 lanes. It is built on the ASAP7 predictive FinFET kit at 0.7 V +-5%, from -40 to 125 C. The ring is four
 pseudo-differential stages on a current-fed supply, with a 4-bit capacitor band bank and a 10-bit segmented
-trim DAC. The feedback path is a static split-load CML divide-by-two, a CML-to-CMOS stage and a counter
+trim DAC. Its cross-coupled pairs hold it out of the even loop's common-mode latch, and in power-down it rests
+in a differential state. The feedback path is a static split-load CML divide-by-two, a CML-to-CMOS stage and a counter
 dividing by 8, 9 or 10. A control block on the reference clock powers the PLL up, finds the band, detects lock
 and loss of lock, and steps the trim as the die heats.
 
@@ -110,7 +111,8 @@ Modes
 
 The pump current follows the ratio so that the loop gain is the same in every mode. The pump reference is a V/R
 leg that forces 2/7 of vdd across a resistor of the filter's kind, so Icp times the filter resistor follows the
-supply and carries no resistor spread.
+supply and carries no resistor spread. The loop filter is R = 4 kOhm in series with C1 = 80 pF, with C2 = 1 pF
+across them, which sets the closed-loop bandwidth near 10 MHz with the ring's gain.
 
 Control logic
 -------------
@@ -275,7 +277,9 @@ Power by block
 With ``--power`` the loop bench's ten-cycle check feeds each group of blocks in ``kobring_top`` through a
 0 V source of its own and averages its current over the last five reference cycles, in lock in the 5.0 GHz
 mode with the lane loads on ph[7:0]. The table is from such a run at tt and 25 C (``signoff sim`` of the loop
-bench at 8c9a047, where the check always did this, transistors). The filter and the band bank draw no supply
+bench at 8c9a047, where the check always did this, transistors). That run is of the first cut of the ring.
+The second cut draws 2.72 mW in all at tt in the loop bench's check (74911f0), and the ring bench puts its
+ring and trim at 1.42 mW at tt and 125 C (406400e), against 0.85 mW on the first cut. The filter and the band bank draw no supply
 current. The sign-off runs the check without the extra sources, because with them and the merged cells the
 operating point at ff failed where either alone converged.
 
@@ -921,21 +925,18 @@ workers than a 2-core machine has. The block notes give each bench's changes and
 Limits of this revision
 -----------------------
 
-- Random jitter misses its limit by a factor of two. 97 to 99% of the estimate is noise current into the
-  ring's supply node from the trim DAC's output gate and from pbias. RC filters on those two gates brought
-  it to 3.3 to 3.8 ps at every corner, but the loop bench's transistor check then failed at tt, so they were
-  taken out. Three attempts are recorded in ``signoff/pending`` and the noise notes.
-- Phase spacing has no figure. The spacing bench now loads the taps as the IP does and starts every seed
-  from the IP's full power-down. Under 15 mV of mismatch at ss, 3 of 20 seeds did not reach full swing
-  after full power-down, 2 more run too slow for any band to reach 5.0 GHz, and the other 15 reach
-  11.6 ps, with the spacings alternating between adjacent phases (spacing bench at c341555). The ring
-  leaves power-down in its common-mode latch pattern (ring notes, Power-down). A second cut of the ring,
-  which opens the loop in power-down and sizes the cross-coupled pairs above the latch condition, placed
-  all 20 seeds with none latched and a worst error of 4.685 ps, but it raises the ring's gain so that
-  bandwidth_high misses, and it is not in this revision (ring notes, Second cut, not landed). Three
-  attempts are recorded in ``signoff/pending``.
-- The spacing bench costs 55.8 CPU-minutes (spacing bench at c341555 on three cores of a shared
-  machine), against 35 planned.
+- Random jitter misses its limit. On the second cut of the ring the estimate reads 11.0 ps at tt, 10.9 ps
+  at ss and 53.0 ps at ff (model bench at 3d265e5), almost all of it noise current into the ring's supply
+  node from the trim DAC's regulator and output gate and from pbias. The trim DAC of unit cells behind a
+  filtered gate is the next step. Three attempts are recorded in ``signoff/pending`` and the noise notes.
+- Phase spacing misses its limit. The second cut of the ring leaves power-down in a differential state, and
+  every one of the 20 seeds starts at full swing and is placed, but the worst spacing error is 3.3 ps
+  against 2.5 ps (spacing bench at fdf1eb1). The buffers and taps alone give a standard deviation of 1.0 ps
+  against the 0.75 ps that 20 seeds need, so their inputs need about 2.4 times their fins, with the ring
+  resized for the load (buffer notes, Results). Three attempts are recorded in ``signoff/pending``.
+- The thermal ramp now adds a ring drift that follows the temperature, because the second cut barely drifts
+  at fixed codes. At ss in the 5.0 GHz mode the lock detector then set lol without a cycle slip, so
+  thermal_ramp_lock reads 0 there (model bench at f941da0, ``signoff/pending``).
 - The closed loop on transistors is judged by the specification's two-run form.
 - The loop model takes the temperature drift of one reference band for every band, which understates the
   drift of the top bands.

@@ -19,7 +19,8 @@ BIAS: beta multiplier ─► RING, DIV2, WCOMP, TRIM;  V/R leg ─► CP
 ```
 
 The ring is four pseudo-differential stages on a current-fed supply, with a 4-bit capacitor band bank and a
-segmented current-DAC fine trim. The first divider is a static CML master-slave divide-by-two whose latches use
+segmented current-DAC fine trim. Its cross-coupled pairs hold it out of the even loop's common-mode latch, and
+in power-down its two twist inverters go tri-state so that it rests in a differential state. The first divider is a static CML master-slave divide-by-two whose latches use
 split loads, followed by a CML-to-CMOS stage and a transistor counter. Each block is one SPICE subcircuit in
 `spice/`, and `spice/kobring_top.sp` wires them. The control logic (`rtl/`, SystemVerilog on the reference clock)
 holds the registers, the start-up sequencer with the band search, the lock and loss-of-lock detector and the drift
@@ -111,10 +112,10 @@ and the tests with
 
     make test
 
-`make` alone runs the same cold start. `make loop` runs the closed loop on transistors at tt (about 12
+`make` alone runs the same cold start. `make loop` runs the closed loop on transistors at tt (about 19
 CPU-minutes), and `make signoff` the whole sign-off, as CI does (`.ci/run`). `make ring`, `make divider`,
 `make spacing`, `make pump` and `make model` run one bench at one corner (`CORNER=ss` picks another), as do the
-plain decks `make ring_start`, `make ring_powerdown`, `make bias_settle`, `make preset_settle`,
+plain decks `make ring_start`, `make ring_preset`, `make ring_latch`, `make ring_powerdown`, `make bias_settle`, `make preset_settle`,
 `make pfd_reset` and `make div2_fast`, which also run by hand with `ngspice -b benches/NAME.sp` from the project's root (see each
 deck's opening lines). `make logic` and `make reset` run the logic's benches, `make lint` reads the RTL in
 Verilator and Yosys, and `make flow` takes the logic through the stock OpenROAD flow and redraws its layout.
@@ -125,7 +126,7 @@ phase noise by source at tt. `make wires` runs the block benches and the fits at
 the tables of `doc/wires.rst`, `make crossings` runs the block benches at the four crossings, `make div2-sweep`
 (`CWIRE=0.3e-15` for the doubled load) records the split-load sweep, `make spacing-200` the 200-seed
 phase-spacing run, `make ring-start-mismatch` the start of the spacing bench's 20 seeds from full
-power-down at ff -40 C and tt (not yet run to its end on the present ring), and `make model-loop` the loop with every block behavioural. `make plots` redraws the
+power-down at ff -40 C and tt, and `make model-loop` the loop with every block behavioural. `make plots` redraws the
 tuning curves and the lock transients from a sign-off run's folder (`RUN=...`).
 
 Documents

@@ -446,6 +446,13 @@ Phase spacing under mismatch (open)
    of nominal, which points at the single-instance sources. The ring is unchanged (ring notes, Phase
    spacing attempts).
 
+Split ring stalled the preset deck
+   Stage and series devices split into 32 instances of the same fins took the spacing bench's standard
+   deviation from 1.387 to 1.134 ps, but the ring_preset deck, which runs the cells as drawn without
+   merging, then stopped at ff and -40 C on its first time steps ("timestep too small" at 40 to 64 fs, at
+   the bias's pd source). The cause was not found. The split lowers only the modelled offset of the same
+   silicon, so it was taken out, and the tap's split with it (buffer notes, Results).
+
 Spacing runs lost their last cycle of phase outputs
    In the sign-off run of e6b083d seeds 4 and 20 were not placed with "7 cycles hold the eight phases in
    order, not 8", and the band search on the second cut stopped on the same line. The phases were in

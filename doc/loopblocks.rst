@@ -365,6 +365,12 @@ the first cycle. Power is ``power_mw`` of the check, which the specification bou
 times include the bench's own, and the machine was shared with other benches. The free run adds 7.9 to 9.5
 CPU-minutes a corner, and the running start of branch cut-loop added about 11.
 
+These runs had the filter resistor at 5 kOhm. With the 4 kOhm filter of this revision (``signoff sim`` of
+the loop bench at tt, ss and ff at 2bb6230, six cores of a shared machine) the check ends at +0.75, -8.33 and
++0.87 ps, the settled error is +0.85, -3.46 and +1.21 ps, model_agreement reads 1.49, 0.48 and 2.87 %,
+every corner locks, the free run drifts +0.0021, -0.0026 and -0.0005 % and the bench takes 18.2, 17.9 and
+19.9 CPU-minutes; power is 2.72, 2.25 and 3.56 mW as before.
+
 At ss the loop is slower, and after ten cycles the check is still at -6.1 ps, where the settling run reads
 -6.2 ps. Its settled error of -3.3 ps is likely the phase offset that holds ``vctrl`` against the pump's
 leakage at 125 C, which was not run down.

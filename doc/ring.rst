@@ -566,6 +566,11 @@ transistors, schematic, 0.15 fF wire loads).
   buffers and taps alone 3.119, 1.001 and 0.394 ps (bench with merged copies, fe1a6e5). Stage and series
   devices as 32 instances of the same fins took the standard deviation to 1.134 ps (4e01025), but that
   split stalls ring_preset at ff and -40 C and is not kept (buffer notes, Results).
+- ``make ring-start-mismatch`` on this drawing (3f344d6, same circuits as 2bb6230) judged 8 of 20 seeds at
+  ff and -40 C and 6 of 20 at tt, every one at full swing after full power-down. For the others the
+  operating point in full power-down failed at both shunts and the transient stopped at node vctrl at
+  its first time point or within 70 ps, so the run has no figure (``signoff/pending``). At ss the
+  spacing bench judged all 20.
 - An earlier state, with the power-down changes on the first cut's sizes, started every seed at full
   swing at ss and 125 C, but its band 15 ran at 4.62 GHz at vmid and 4.89 GHz at vhi, so no seed was
   placed. Its start at ff and -40 C latched 8 of 20 seeds.

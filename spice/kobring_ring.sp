@@ -37,13 +37,15 @@ Nfix_19 vring pgate vdd vdd pmos_lvt l=40n nfin=3
 
 * V-TO-I
 * A source-degenerated slvt device from vctrl. Nvsw opens its source in power-down, so that Nvoff
-* can lift vtoi to vdd; its on-resistance is 6 to 7% of Rvdeg. The mirror runs at a low current
+* can lift vtoi to vdd; its on-resistance is 6 to 7% of Rvdeg. Nvsx then holds the open source at vdd,
+* because held by leakage alone it stopped the operating point at node vctrl. The mirror runs at a low current
 * density so that its output stays saturated at the top of the window.
 Nvin vtoi vctrl sx vss nmos_slvt l=40n nfin=16
 Rvdeg sx sw {2.5e3*rscale}
 Nvsw sw pdb vss vss nmos_lvt l=20n nfin=32
 Nvdio vtoi vtoi vdd vdd pmos_lvt l=40n nfin=24
 Nvoff vtoi pdb vdd vdd pmos_lvt l=20n nfin=2
+Nvsx sx pdb vdd vdd pmos_lvt l=20n nfin=1
 * output in 32 instances of 16 fins
 Nvout_0 vring vtoi vdd vdd pmos_lvt l=40n nfin=16
 Nvout_1 vring vtoi vdd vdd pmos_lvt l=40n nfin=16

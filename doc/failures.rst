@@ -489,6 +489,14 @@ Model bench voided by a ramp with no tracker step
    tracking step, so every model row lost its figure. It now prints that tracking_step has no value, which
    fails that row alone.
 
+Open V-to-I source in power-down
+   With Nvsw open in power-down, Nvin's source and Rvdeg were held by leakage alone. In the whole
+   ``.ci/run`` of 2bb6230 on two cores the operating point then failed at node vctrl in ring_start and
+   ring_preset at tt and -40 C and in seed 11's start from full power-down at ss, so those rows had no
+   value, although the same decks had passed at 406400e with a 5 kOhm vctrl source. A one-fin pmos (Nvsx)
+   now holds the open source at vdd in power-down, and it is off in normal operation. The three failing
+   runs then passed (2e8c65b).
+
 Ring operating point at tt and -40 C
    The ring bench's operating point, with pd low and the ring at its common level, failed on every
    homotopy at tt and -40 C on the second cut ("trouble with node vring"). A nodeset of 0.65 vdd on vring

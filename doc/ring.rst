@@ -81,8 +81,8 @@ ring bench's 0.25 ns pd pulse and the ring latched.
 
 The local copy of pbias (pgate) and the V-to-I mirror gate are pulled to vdd. A 32-fin switch in
 series with Rvdeg opens Nvin's source, so Nvoff can lift vtoi to vdd (on the first cut Nvin held
-vtoi at 0.465 V and the V-to-I still fed vring). Its on-resistance is 6 to 7% of Rvdeg. The trim
-output is off, because nbias is clamped in power-down.
+vtoi at 0.465 V and the V-to-I still fed vring). Its on-resistance is 6 to 7% of Rvdeg. A one-fin pmos
+(Nvsx) then holds the open source at vdd. The trim output is off, because nbias is clamped in power-down.
 
 The plain deck benches/ring_preset.sp (bench ring_preset) holds the state that the IP's full
 power-down leaves: pd high on the bias and the ring, band 15, trim at mid-code and every load. Its

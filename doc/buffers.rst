@@ -322,6 +322,12 @@ deviation is no lower. Splitting a device into more instances of the same fins l
 offset, not that of the same silicon, so the tap was put back as it was and the bench runs the drawing
 of fdf1eb1 with the merge of fe1a6e5.
 
+``make spacing-200`` on the second cut (3f344d6, the circuits of 2bb6230, three workers, 181 CPU-minutes)
+placed 198 of 200 seeds with none latched. The worst error is 5.73 ps, and 117 of the 198 placed seeds
+keep every spacing within 2.5 ps. Seeds 11 and 77 were not judged, because the operating point of their
+start from full power-down failed at node vctrl, the fault that the pull-up on the V-to-I's open source
+mends at 2e8c65b (failure notes, Open V-to-I source in power-down).
+
 The sign-off run of e6b083d (ss, 0.665 V, 125 C, R and C at 1.2, transistors, schematic, 8 cores) ran the
 bench on the present ring in 24.6 minutes of wall time and 64.7 CPU-minutes. The nominal ring chose band
 14, with 5.0 GHz at 0.3221 V and 95.8%/V. Seeds 3, 12 and 16 did not reach full swing after full

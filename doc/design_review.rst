@@ -345,7 +345,9 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
        (23.7 minutes, 144.4). Bench by bench in the datasheet. The spacing bench of e6b083d, with its start
        from full power-down (RV-19), costs 64.7 CPU-minutes against 12.8, and its whole run took 37.0
        minutes and 227.4 CPU-minutes on 8 cores. The bench of c341555 took 55.8 CPU-minutes alone on three
-       cores; it has not been run on 2 cores.
+       cores; it has not been run on 2 cores. The whole ``.ci/run`` of 2bb6230 (second cut, running loop
+       start, spacing bench with merged copies) took 85.0 minutes and 166.9 CPU-minutes on 2 cores, faults
+       included; the loop bench took 17.8 to 20.2 CPU-minutes a corner and the spacing bench 18.1.
 
 The second cut of the ring was run on its benches before it landed. A whole ``.ci/run`` of ff360dc on a clean
 clone restricted to 2 cores took 68.3 minutes and 132.4 CPU-minutes. The findings on that state and the runs
@@ -383,7 +385,7 @@ that cover them:
      - Place each seed from a short start run and measure with the fewest runs.
      - Spacing bench under 35 CPU-minutes. Met: parallel copies of a device are run as one device at the mean
        of their offsets (checked against separate instances on four seeds, within 0.14 ps), 19.4 CPU-minutes
-       for 20 seeds (buffer notes).
+       for 20 seeds (buffer notes), 18.1 in the whole run of 2bb6230 on 2 cores.
    * - RV-25
      - The loop bench's running start did not finish at ss and ff, because the preset's operating point
        failed at some search points.

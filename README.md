@@ -45,7 +45,7 @@ took 85.0 minutes and 166.9 CPU-minutes and caught all four planted faults, but 
 operating point failed at node vctrl in `ring_start` and `ring_preset` at tt and −40 °C and in one seed's
 start in the spacing bench, so those rows had no value. The V-to-I's open source was then held at vdd in
 power-down (2e8c65b), and the failing runs passed by hand (`signoff sim` of those decks at every corner and
-of the spacing bench at ss). 2e8c65b has not been through a whole run. Every other figure below is from the
+of the spacing bench at ss, whose figures are given at 2e8c65b below). 2e8c65b has not been through a whole run. Every other figure below is from the
 run of 2bb6230 and equals the hand runs of the same circuits. The open rows, `phase_spacing`,
 `random_jitter` and `thermal_ramp_lock`, and the parts not built are listed, with their reasons, in
 `signoff/pending`.
@@ -71,8 +71,8 @@ run of 2bb6230 and equals the hand runs of the same circuits. The open rows, `ph
 | `div2_fast` (project): DIV2 at 5.5 GHz with its load divides by two | 1 | 1 | every corner, -40 and 125 C | 2bb6230 | transistors, div2_fast deck | met |
 | `bias_settle` (project): bias settled after pd falls | at most 500 ns | 33.9 ns | ss, 125 C | 2bb6230 | transistors, bias_settle deck | met |
 | `preset_settle` (project): vctrl preset from 0 V | at most 500 ns | 415.2 ns | ss, 125 C | 2bb6230 | transistors, preset_settle deck | met |
-| `phase_spacing`: phase spacing error under mismatch | at most 2.5 ps | SPACING_FIGURE | ss, 20 seeds | SPACING_RUN | transistors, spacing bench | pending, three attempts |
-| `ring_start_mismatch` (project): seeds not at full swing after full power-down | at most 0 | LATCHED_FIGURE | ss, 20 seeds | SPACING_RUN | transistors, spacing bench | met |
+| `phase_spacing`: phase spacing error under mismatch | at most 2.5 ps | 3.516 ps, all 20 seeds placed, sigma 1.26 ps | ss, 20 seeds | 2e8c65b | transistors, spacing bench | pending, three attempts |
+| `ring_start_mismatch` (project): seeds not at full swing after full power-down | at most 0 | 0 | ss, 20 seeds | 2e8c65b | transistors, spacing bench | met |
 | `power`: the IP in lock, 5.0 GHz mode | at most 20 mW | 2.72 mW | tt | 2bb6230 | transistors, loop bench (ten-cycle check) | met |
 | `lock_typical`: lock on transistors | locked | 1 | tt | 2bb6230 | transistors and model oscillator, loop bench | met |
 | `lock_every_corner` | locked | 1 at tt, ss and ff | every corner | 2bb6230 | transistors and model oscillator, loop bench | met |

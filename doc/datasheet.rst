@@ -333,6 +333,10 @@ operating point at ff failed where either alone converged.
 Results
 -------
 
+The table and the closed-loop table below are those of the first cut of the ring (sign-off run of f10da6a)
+and have not been redrawn for this revision. The second cut's figures, from the whole run of 2bb6230 on two
+cores and the hand runs that followed it, are in the README's results table and the block notes.
+
 Every row below names the run that made its figure. The sign-off runs are ``signoff run
 signoff/kobring.toml`` on a clean clone with an empty HOME, as CI runs it. Block figures come from
 transistor-level schematic runs with the estimated wire load of 0.15 fF a net at tt (0.70 V, 25 C), ss

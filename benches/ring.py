@@ -54,9 +54,10 @@ def circuit(band_sources, trim_code, vctrl_source, pd_source="0", inject="0", lo
         "Nicp icp_ref icp_ref vdd vdd pmos_lvt l=40n nfin=4",
         f"Vctl vsrc 0 {vctrl_source}",
         f"Rctl vsrc vctrl {SOURCE_OHMS:g}",
-        f"Xring vctrl pd pbias vring {nodes} vcore 0 kobring_ring",
+        "Xboot pd byp bypb vdd 0 kobring_boot",
+        f"Xring vctrl pd pbias byp bypb vring {nodes} vcore 0 kobring_ring",
         f"Xband {nodes} band3 band2 band1 band0 vdd 0 kobring_band",
-        "Xtrim " + " ".join(f"therm{k}" for k in range(30, -1, -1)) + " bin4 bin3 bin2 bin1 bin0 vring nbias vcore 0 kobring_trim",
+        "Xtrim " + " ".join(f"therm{k}" for k in range(30, -1, -1)) + " bin4 bin3 bin2 bin1 bin0 vring nbias byp bypb vcore 0 kobring_trim",
     ]
     for k in range(4):
         lines.append(f"Vband{k} band{k} 0 {band_sources[k]}")
@@ -253,38 +254,55 @@ def trim_step(currents, gain):
     return 100 * gain * np.abs(np.diff(currents)).max()
 
 
-# TRIM DAC SWEEP
-def ramp(source, step):
-    """Expression rising from 0 to 1 as v(source) goes from step - 0.75 to step - 0.25."""
-    return f"min(max(2 * (v({source}) - {step - 0.75}), 0), 1)"
+# TRIM DAC CURRENTS
+CHECK_CODES = (31, 32, 511, 512, 991, 992)   # carries taken whole, to check the sum of single lines
+SUM_TOLERANCE = 0.02                         # of the median step
 
 
-def dac_deck(vring):
-    """Deck that writes the trim DAC's iout at every code to dac.txt, with iout held at vring.
-    A nested sweep of two sources (the five MSBs outside, the five LSBs inside) sets the code
-    lines through expressions that are continuous between codes, because lines that jump stop
-    the sweep."""
+def dac_deck(vring, vdd):
+    """Deck that appends the trim DAC's iout to dac.txt for every line on alone and for CHECK_CODES, with iout
+    held at vring and the start-up bypass open. Each point is its own operating point, because a sweep
+    that flips a code line in one step does not converge on the line inverters."""
     lines = ["Vdd vdd 0 {vdd}", "Vpd pd 0 0",
              "Xbias pd nbias pbias icp_ref vdd 0 kobring_bias",
              "Nicp icp_ref icp_ref vdd vdd pmos_lvt l=40n nfin=4",
              f"Vout iout 0 {vring:.6g}",
-             "Vhigh high 0 0", "Vlow low 0 0",
              "Xtrim " + " ".join(f"therm{k}" for k in range(30, -1, -1))
-             + " bin4 bin3 bin2 bin1 bin0 iout nbias vdd 0 kobring_trim"]
-    lines += [f"Bth{k} therm{k} 0 V = {{vdd}} * {ramp('high', k + 1)}" for k in range(31)]
-    for k in range(5):
-        terms = [("+" if (step >> k) & 1 else "-") + ramp("low", step) for step in range(2 ** k, 32, 2 ** k)]
-        lines.append(f"Bbin{k} bin{k} 0 V = {{vdd}} * (0 " + " ".join(terms) + ")")
-    lines += [".control", "dc Vlow 0 31 1 Vhigh 0 31 1", "wrdata dac.txt i(Vout)", ".endc"]
-    return "\n".join(lines) + "\n"
+             + " bin4 bin3 bin2 bin1 bin0 iout nbias 0 vdd vdd 0 kobring_trim"]
+    sources = [f"Vth{k}" for k in range(31)] + [f"Vbin{k}" for k in range(5)]
+    lines += [f"Vth{k} therm{k} 0 0" for k in range(31)] + [f"Vbin{k} bin{k} 0 0" for k in range(5)]
+    control = [".control", "set appendwrite", "op", "wrdata dac.txt i(Vout)"]
+    for source in sources:
+        control += [f"alter {source} dc={vdd:g}", "op", "wrdata dac.txt i(Vout)", f"alter {source} dc=0"]
+    for code in CHECK_CODES:
+        therm, binary = trim_lines(code)
+        control += [f"alter {source} dc={vdd * level:g}" for source, level in zip(sources, therm + binary)]
+        control += ["op", "wrdata dac.txt i(Vout)"]
+    return "\n".join(lines + control + [".endc"]) + "\n"
+
+
+def summed(base, therm, binary, code):
+    """DAC current of a code from the all-off current and each line's own increment."""
+    high, low = trim_lines(code)
+    return base + np.dot(high, therm) + np.dot(low, binary)
 
 
 def read_dac(path):
-    """The 1024 iout values of the DAC deck's table, in code order."""
-    low, (current,) = ngspice.read_table(path, 1)
-    if low.size != 1024 or np.any(np.round(low) != np.tile(np.arange(32), 32)):
-        raise measure.MeasureError(f"{path} does not hold the 1024 codes of the nested sweep")
-    return current
+    """The 1024 iout values, in code order, summed from the single lines of dac_deck. The sum must give
+    the steps of CHECK_CODES within SUM_TOLERANCE of the median step."""
+    _, (current,) = ngspice.read_table(path, 1)
+    if current.size != 37 + len(CHECK_CODES) or not np.all(np.isfinite(current)):
+        raise measure.MeasureError(f"{path} holds {current.size} DAC currents, not {37 + len(CHECK_CODES)}")
+    base, therm, binary = current[0], current[1:32] - current[0], current[32:37] - current[0]
+    currents = np.array([summed(base, therm, binary, code) for code in range(1024)])
+    step = np.median(np.abs(np.diff(currents)))
+    whole = dict(zip(CHECK_CODES, current[37:]))
+    for low, high in zip(CHECK_CODES[::2], CHECK_CODES[1::2]):
+        error = (whole[high] - whole[low]) - (currents[high] - currents[low])
+        if not abs(error) <= SUM_TOLERANCE * step:
+            raise measure.MeasureError(f"the step from code {low} to {high} is {error * 1e9:+.2f} nA off the sum of "
+                                       f"its lines, over {100 * SUM_TOLERANCE:g}% of the median step")
+    return currents
 
 
 # BENCH
@@ -394,7 +412,8 @@ def main():
         kinds = [kind for _, _, kind in segments]
         chosen = [kinds.index(kind) for kind in ("mid", "step", "after")]
         gain = ring_gain(frequencies[chosen], centres[chosen], STEP_UA * 1e-6)
-        ngspice.run("dac", dac_deck(vring_mid))
+        (folder / "dac.txt").unlink(missing_ok=True)
+        ngspice.run("dac", dac_deck(vring_mid, vdd))
         currents = read_dac(folder / "dac.txt")
         rows["trim_step_pct"] = f"{trim_step(currents, gain):.4f}"
     except (ngspice.SimulationError, measure.MeasureError) as error:

@@ -3,6 +3,7 @@ Ring latch condition at the common level of every node, band 15, trim at mid-cod
 * stand in for what signoff supplies, which drops them.
 .include /opt/pdk/asap7/models/ngspice/7nm_TT.pm
 .include spice/kobring_bias.sp
+.include spice/kobring_boot.sp
 .include spice/kobring_ring.sp
 .include spice/kobring_band.sp
 .include spice/kobring_trim.sp
@@ -34,10 +35,11 @@ vtie7 n7 n0 0
 * BIAS, RING, BANDS AND TRIM
 xbias biaspd nbias pbias icp_ref vdd 0 kobring_bias
 nicp icp_ref icp_ref vdd vdd pmos_lvt l=40n nfin=4
-xring vctrl pd pbias vring n0 n1 n2 n3 n4 n5 n6 n7 vcore 0 kobring_ring
+xboot pd byp bypb vdd 0 kobring_boot
+xring vctrl pd pbias byp bypb vring n0 n1 n2 n3 n4 n5 n6 n7 vcore 0 kobring_ring
 xband n0 n1 n2 n3 n4 n5 n6 n7 high high high high vdd 0 kobring_band
 xtrim 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 high high high high high high high high high high high high high high high high
-+ 0 0 0 0 0 vring nbias vcore 0 kobring_trim
++ 0 0 0 0 0 vring nbias byp bypb vcore 0 kobring_trim
 cwvctrl vctrl 0 {cwire}
 cwnbias nbias 0 {cwire}
 cwpbias pbias 0 {cwire}

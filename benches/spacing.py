@@ -15,7 +15,7 @@ from kobring import measure, ngspice  # noqa: E402
 TARGET = 5.0e9
 SIGMA_VT = 0.015
 PHASES = 8
-BLOCKS = ("bias", "ring", "band", "trim", "obuf", "tap", "div2", "cml2cmos", "tapload")
+BLOCKS = ("bias", "ring", "band", "trim", "obuf", "tap", "div2", "cml2cmos", "tapload", "boot")
 WINDOW = (0.35, 0.65)          # control window, share of vdd
 BANDS = 16
 RELEASE = 50e-12               # pd falls from vdd to 0 over the 15 ps before this
@@ -307,6 +307,7 @@ class Ring:
             placed += [("obuf", f"obuf{k}", str(k)), ("tap", f"tap{k}", str(k))]
         placed += [("div2", "div2", "0"), ("cml2cmos", "cml2cmos", "0")]
         placed += [("tapload", f"tapload{k}", str(k)) for k in TAPLOADS]
+        placed.append(("boot", "boot", "0"))
         for block, label, tag in placed:
             first = len(self.definitions)
             self.name[label] = uniquify(f"kobring_{block}", tag, cells, offsets, self.definitions)
@@ -354,9 +355,10 @@ class Ring:
             "* OSCILLATOR",
             f"Xbias pd nbias pbias icp_ref vdd 0 {self.name['bias']}",
             "Nicp icp_ref icp_ref vdd vdd pmos_lvt l=40n nfin=4",
-            f"Xring vctrl pd pbias vring {nodes} vdd 0 {self.name['ring']}",
+            f"Xboot pd byp bypb vdd 0 {self.name['boot']}",
+            f"Xring vctrl pd pbias byp bypb vring {nodes} vdd 0 {self.name['ring']}",
             f"Xband {nodes} band3 band2 band1 band0 vdd 0 {self.name['band']}",
-            f"Xtrim {therms} bin4 bin3 bin2 bin1 bin0 vring nbias vdd 0 {self.name['trim']}",
+            f"Xtrim {therms} bin4 bin3 bin2 bin1 bin0 vring nbias byp bypb vdd 0 {self.name['trim']}",
             "* PHASE OUTPUTS AND TAPS",
         ]
         for k in range(PHASES):

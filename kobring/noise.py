@@ -4,6 +4,7 @@ sensitivity and a corner's fit."""
 import json
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -38,6 +39,8 @@ STEP_A = 40e-6                    # current step into vring for df/dI
 STEPS = (2e-12, 1.5e-12)
 TAP_INPUT = 4.6e-15               # buffer and tap inputs on each ring node
 GOLDEN = (math.sqrt(5) - 1) / 2
+HELD_LIMIT = 0.1                  # A, summed over the held nodes; above it the operating point ran away
+NUDGES = (0.5e-3, 1e-3, 2e-3)     # V added to every held node of a point whose operating point ran away
 
 
 class BudgetError(ValueError):
@@ -228,11 +231,13 @@ def isf_deck(vdd, band, period, step):
 
 
 
-def noise_deck(vdd, band, points):
+def noise_deck(vdd, band, points, indices=None):
     """.noise at each bias point with every ring node and vring held at its sampled voltage. The current
-    of the source that holds n0 gives the node's noise and that of vring the supply's."""
+    of the source that holds n0 gives the node's noise and that of vring the supply's. Each point's
+    operating point is taken first and the sum of the held currents is echoed as held_INDEX."""
     import ring
 
+    indices = list(range(len(points))) if indices is None else list(indices)
     bands = [f"{vdd * bit:g}" for bit in ring.bits(band)]
     body = ring.circuit(bands, ring.TRIM_MID, f"{vdd / 2:g}", loads=False)
 
@@ -245,15 +250,45 @@ def noise_deck(vdd, band, points):
     # Newton from zero never converged at a bias point and cost a fifth of the run before gmin stepping took
     # over, so noopiter goes straight to stepping. The spectra agreed with those of the default to 1e-7 at tt.
     lines = [".options rshunt=1e9 noopiter", ".control"]
+    held = " + ".join(f"abs(i(Vhold_{node}))" for node in NODES)
     plot = 1
-    for index, point in enumerate(points):
+    for index, point in zip(indices, points):
         lines += [f"alter Vhold_{node} dc = {point[k]:.6f}" for k, node in enumerate(NODES)]
+        lines += ["op", f"let held = {held}", f'echo "held_{index} = $&held"']
         for sensed in ("n0", "vring"):
             lines += [f"noise v(sense_{sensed}) Vhold_{sensed} dec {density} {start:g} {stop:g}",
                       f"setplot noise{plot}", f"wrdata noise_{sensed}_{index}.txt onoise_spectrum"]
             plot += 2
     lines.append(".endc")
     return body + "\n".join(lines) + "\n"
+
+
+def runaway_points(log, indices):
+    """Indices whose held currents sum above HELD_LIMIT or were not echoed. At a few bias points the kit's
+    self-heating nodes run away in the operating point (held currents of 1e8 A and more at ff), while a
+    point 0.5 mV away converges normally."""
+    found = {int(index): float(value) for index, value in re.findall(r"^held_(\d+) = (\S+)\s*$", log, re.M)}
+    return [index for index in indices if not found.get(index, math.inf) <= HELD_LIMIT]
+
+
+def ring_noise(cells, vdd, band, points, folder):
+    """Run noise_deck, and again for each point whose operating point ran away, with every held node moved by
+    each of NUDGES in turn. Returns the points as used and the moved indices."""
+    points = [list(point) for point in points]
+    log = ngspice.run("ring_noise", cells + noise_deck(vdd, band, points), folder, minutes=20, cells=False)
+    failed = runaway_points(log, range(len(points)))
+    moved = list(failed)
+    for nudge in NUDGES:
+        if not failed:
+            break
+        for index in failed:
+            points[index] = [value + nudge for value in points[index]]
+        log = ngspice.run("ring_noise_again", cells + noise_deck(vdd, band, [points[index] for index in failed], failed),
+                          folder, minutes=20, cells=False)
+        failed = runaway_points(log, failed)
+    if failed:
+        raise ngspice.SimulationError(f"the operating point ran away at bias points {failed} after every nudge")
+    return points, moved
 
 
 def pump_deck(vdd):
@@ -322,7 +357,7 @@ def characterise(fit, folder):
     first = before[-2]
     moments = first + np.arange(BIAS_POINTS) / BIAS_POINTS * period
     points = [[float(np.interp(moment, time_axis, wave)) for wave in waves[:len(NODES)]] for moment in moments]
-    ngspice.run("ring_noise", cells + noise_deck(vdd, band, points), folder, minutes=20, cells=False)
+    points, moved = ring_noise(cells, vdd, band, points, folder)
     node_noise, supply_noise = [], []
     for index in range(BIAS_POINTS):
         noise_frequencies, spectrum = read_spectrum(folder / f"noise_n0_{index}.txt")
@@ -347,6 +382,7 @@ def characterise(fit, folder):
         "supply_noise_a2_hz": [list(row) for row in supply_noise],
         "pump_noise_a2_hz": list(pump_noise),
         "cpu_s": {"isf_transient": spent(clock, transient_cpu), "noise": spent(transient_cpu, finished)},
+        "moved_points": moved,
     }
 
 
@@ -499,6 +535,8 @@ def main():
     print(f"spur_dbc = {found['spur_dbc']:.1f}")
     print(f"  spur mode {found['spur_mode_ghz']:.1f} GHz")
     used = found["sources"]
+    if used.get("moved_points"):
+        print(f"  bias points {used['moved_points']} moved after their operating points ran away")
     print(f"  ring run: band {used['band']}, {used['ring_hz'] / 1e9:.4f} GHz, df/dI "
           f"{100 * used['supply_gain_per_a'] * 1e-6:.4f} %/uA, transient {used['cpu_s']['isf_transient']:.0f} s, "
           f"noise {used['cpu_s']['noise']:.0f} s CPU")

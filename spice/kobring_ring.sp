@@ -1,15 +1,24 @@
-.subckt kobring_ring vctrl pd pbias vring n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
+.subckt kobring_ring vctrl pd pbias byp bypb vring n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
 
 * POWER-DOWN LOGIC
 * pdb gates the series nmos of the two twist inverters and Nvsw, about 400 fins
 Npdbn pdb pd vss vss nmos_lvt l=20n nfin=24
 Npdbp pdb pd vdd vdd pmos_lvt l=20n nfin=24
 
+* PBIAS FILTER
+* The fixed source's gate carries only DC. 160 kOhm and 10 pF to vdd give 1.6 us, 1.0 us with R and C
+* at 0.8. The filter sits ahead of the transmission gate, so a short pd pulse leaves its capacitor
+* charged, and the start-up timer's byp shorts the resistor after power-down.
+Rpfilt pbias pfilt {160e3*rscale}
+Cpfilt pfilt vdd {10e-12*cscale}
+Nbypn pbias byp pfilt vss nmos_lvt l=20n nfin=8
+Nbypp pbias bypb pfilt vdd pmos_lvt l=20n nfin=8
+
 * LOCAL BIAS COPY
-* pgate follows pbias through a transmission gate and is pulled to vdd in power-down, which turns
+* pgate follows pfilt through a transmission gate and is pulled to vdd in power-down, which turns
 * off the fixed source
-Ngatn pbias pdb pgate vss nmos_lvt l=20n nfin=2
-Ngatp pbias pd pgate vdd pmos_lvt l=20n nfin=2
+Ngatn pfilt pdb pgate vss nmos_lvt l=20n nfin=2
+Ngatp pfilt pd pgate vdd pmos_lvt l=20n nfin=2
 Ngoff pgate pdb vdd vdd pmos_lvt l=20n nfin=2
 
 * FIXED SUPPLY CURRENT
@@ -411,6 +420,7 @@ Nfp7 n7 pdb vdd vdd pmos_lvt l=200n nfin=1
 Cvring vring vss {100e-15*cscale}
 
 * WIRE LOADS
+Cwpfilt pfilt vss {cwire}
 Cwn0 n0 vss {cwire}
 Cwn1 n1 vss {cwire}
 Cwn2 n2 vss {cwire}

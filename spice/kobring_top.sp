@@ -10,9 +10,10 @@ xlf vctrl preset vmid vdd vss kobring_lf
 xwcomp vctrl nbias vmid win_hi win_lo vdd vss kobring_wcomp
 
 * OSCILLATOR
-xring vctrl pd pbias vring n0 n1 n2 n3 n4 n5 n6 n7 vdd vss kobring_ring
+xboot pd byp bypb vdd vss kobring_boot
+xring vctrl pd pbias byp bypb vring n0 n1 n2 n3 n4 n5 n6 n7 vdd vss kobring_ring
 xband n0 n1 n2 n3 n4 n5 n6 n7 band3 band2 band1 band0 vdd vss kobring_band
-xtrim therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 bin4 bin3 bin2 bin1 bin0 vring nbias vdd vss kobring_trim
+xtrim therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 bin4 bin3 bin2 bin1 bin0 vring nbias byp bypb vdd vss kobring_trim
 
 * PHASE OUTPUTS
 xobuf0 n0 n4 ph0 vdd vss kobring_obuf
@@ -60,6 +61,8 @@ cw_vmid vmid vss {cwire}
 cw_win_hi win_hi vss {cwire}
 cw_win_lo win_lo vss {cwire}
 cw_vring vring vss {cwire}
+cw_byp byp vss {cwire}
+cw_bypb bypb vss {cwire}
 cw_n0 n0 vss {cwire}
 cw_n1 n1 vss {cwire}
 cw_n2 n2 vss {cwire}

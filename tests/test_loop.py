@@ -286,7 +286,7 @@ def test_probed_top_feeds_each_cell_group_through_its_own_source():
 def test_probed_top_of_the_project_covers_every_block():
     text = (Path(__file__).resolve().parent.parent / "spice" / "kobring_top.sp").read_text()
     probed, groups = loop.probed_top(text)
-    assert set(groups) == {"bias", "pfd", "cp", "lf", "wcomp", "ring", "band", "trim", "obuf", "tap", "div2",
+    assert set(groups) == {"bias", "pfd", "cp", "lf", "wcomp", "boot", "ring", "band", "trim", "obuf", "tap", "div2",
                            "tapload", "cml2cmos", "count"}
     assert " vdd vss kobring_" not in probed
 

@@ -184,3 +184,26 @@ def test_band_frequencies_follow_the_corner_temperature():
     cold["ring"]["band_hz"][3] = -1.0
     with pytest.raises(loopgain.FitError):
         noise.band_frequencies(cold)
+
+
+# RUNAWAY OPERATING POINTS
+def test_runaway_points_finds_a_point_over_the_limit():
+    log = "held_0 = 1.7e-03\nheld_1 = 1.4e+08\nheld_2 = 2.0e-03\n"
+    assert noise.runaway_points(log, range(3)) == [1]
+
+
+def test_runaway_points_takes_a_missing_or_garbled_point_as_failed():
+    log = "held_0 = 1.7e-03\nheld_2 = nan\n"
+    assert noise.runaway_points(log, range(3)) == [1, 2]
+
+
+def test_runaway_points_keeps_points_at_the_limit():
+    log = f"held_4 = {noise.HELD_LIMIT}\nheld_7 = 0\n"
+    assert noise.runaway_points(log, [7, 4]) == []
+
+
+def test_noise_deck_echoes_the_held_current_of_each_point():
+    points = [[0.1 * k] * len(noise.NODES) for k in range(2)]
+    deck = noise.noise_deck(0.7, 15, points, indices=[3, 8])
+    assert 'echo "held_3 = $&held"' in deck and 'echo "held_8 = $&held"' in deck
+    assert deck.count("\nop\n") == 2 and "noise_vring_8.txt" in deck and "noise_vring_0.txt" not in deck

@@ -212,6 +212,14 @@ def test_trim_step_refuses_a_missing_gain():
 
 
 # DAC TABLE
+def dac_rows(lsb=1e-7, base=140e-6, carry=0.0):
+    """A linear DAC as dac_deck writes it: all off, each line alone, then the check codes. carry moves
+    every whole check code from 512 on, as a DAC whose sum does not hold there would."""
+    rows = [base] + [base + 32 * lsb] * 31 + [base + lsb * 2 ** k for k in range(5)]
+    rows += [base + lsb * code + (carry if code >= 512 else 0.0) for code in ring.CHECK_CODES]
+    return "".join(f"0.7 {value:.12e}\n" for value in rows)
+
+
 def test_read_dac_refuses_a_missing_file(tmp_path):
     with pytest.raises(Exception):
         ring.read_dac(tmp_path / "dac.txt")
@@ -219,22 +227,48 @@ def test_read_dac_refuses_a_missing_file(tmp_path):
 
 def test_read_dac_refuses_a_short_table(tmp_path):
     path = tmp_path / "dac.txt"
-    path.write_text("".join(f"{code % 32} {code}e-7\n" for code in range(1000)))
+    path.write_text("".join(dac_rows().splitlines(keepends=True)[:40]))
     with pytest.raises(MeasureError):
         ring.read_dac(path)
 
 
-def test_read_dac_reads_a_whole_table(tmp_path):
+def test_read_dac_sums_the_lines_of_a_code(tmp_path):
     path = tmp_path / "dac.txt"
-    path.write_text("".join(f"{code % 32} {code}e-7\n" for code in range(1024)))
-    assert ring.read_dac(path)[100] == pytest.approx(100e-7)
+    path.write_text(dac_rows())
+    currents = ring.read_dac(path)
+    # code 100 is three thermometer groups and bins 2 and 5
+    assert currents[100] == pytest.approx(140e-6 + 100e-7)
+    assert currents[1023] - currents[0] == pytest.approx(1023e-7)
 
 
-def test_read_dac_refuses_codes_out_of_order(tmp_path):
+def test_read_dac_refuses_a_sum_that_misses_a_carry(tmp_path):
     path = tmp_path / "dac.txt"
-    path.write_text("".join(f"{code} {code}e-7\n" for code in range(1024)))
+    path.write_text(dac_rows(carry=0.5e-7))
+    with pytest.raises(MeasureError, match="511 to 512"):
+        ring.read_dac(path)
+
+
+def test_read_dac_refuses_a_value_that_is_not_a_number(tmp_path):
+    path = tmp_path / "dac.txt"
+    rows = dac_rows().splitlines(keepends=True)
+    path.write_text("".join(rows[:5] + ["0.7 nan\n"] + rows[6:]))
     with pytest.raises(MeasureError):
         ring.read_dac(path)
+
+
+def test_read_dac_refuses_a_garbled_line(tmp_path):
+    path = tmp_path / "dac.txt"
+    rows = dac_rows().splitlines(keepends=True)
+    path.write_text("".join(rows[:5] + ["0.7 1.4e-04 garbled\n"] + rows[6:]))
+    with pytest.raises(ValueError):
+        ring.read_dac(path)
+
+
+def test_dac_deck_sets_each_line_alone_and_the_check_codes():
+    deck = ring.dac_deck(0.45, 0.7)
+    assert deck.count("\nop\n") == 37 + len(ring.CHECK_CODES)
+    assert "alter Vth30 dc=0.7\nop" in deck and "alter Vbin4 dc=0.7\nop" in deck
+    assert "Vout iout 0 0.45" in deck and "iout nbias 0 vdd vdd 0 kobring_trim" in deck
 
 
 # TIME-STEP RETRY
@@ -295,7 +329,7 @@ def fake_bench(monkeypatch, tmp_path, stepped=6.06e9):
 
     def run(name, body):
         if name == "dac":
-            (tmp_path / "dac.txt").write_text("".join(f"{code % 32} {code}e-7\n" for code in range(1024)))
+            (tmp_path / "dac.txt").write_text(dac_rows())
         return ""
 
     monkeypatch.setattr(ring.ngspice, "run", run)

@@ -174,9 +174,9 @@ def test_parallel_copies_merge_into_one_device_at_the_mean_of_their_offsets(tmp_
     assert "Nn1 a b vss vss nmos_lvt l=20n nfin=1 delvtrand=0 m=2" in nominal and "Nn1b" not in nominal
 
     apart = spacing.Ring(cells, 5, 0.015, 15, 512, merge=False).definitions
-    assert "\n".join(apart).count("Nn1b ") == 28 and " m=2" not in "\n".join(apart)
+    assert "\n".join(apart).count("Nn1b ") == 29 and " m=2" not in "\n".join(apart)
     merged = spacing.Ring(cells, 5, 0.015, 15, 512).definitions
-    assert len(merged) == len(apart) == 56
+    assert len(merged) == len(apart) == 58
     for single, together in zip(apart, merged):
         pair = [float(re.search(r"delvtrand=(\S+)", line)[1]) for line in single.splitlines() if line.startswith("Nn1")]
         lone = re.search(r"(?m)^Nn2 .*delvtrand=(\S+)$", single)
@@ -200,8 +200,9 @@ def test_seeds_repeat_and_differ(tmp_path):
     assert spacing.Ring(cells, 7, 0.015, 15, 512).definitions == first
     assert spacing.Ring(cells, 8, 0.015, 15, 512).definitions != first
     offsets = [float(word.split("=")[1]) for text in first for word in text.split() if word.startswith("delvtrand")]
-    # bias, ring, band, trim, eight buffers, eight taps, the divider, its CML-to-CMOS stage and six replicas
-    assert len(offsets) == 2 * 28
+    # bias, ring, band, trim, eight buffers, eight taps, the divider, its CML-to-CMOS stage, six replicas and
+    # the start-up timer
+    assert len(offsets) == 2 * 29
     assert 0.005 < np.std(offsets) < 0.03
 
 
@@ -212,9 +213,9 @@ def test_the_divider_and_replicas_draw_after_every_other_block(tmp_path):
     offsets = [float(word.split("=")[1]) for text in ring.definitions for word in text.split()
                if word.startswith("delvtrand")]
     # each block writes its inner cell (second draw) ahead of itself (first draw)
-    assert offsets == pytest.approx([draws[2 * block + k] for block in range(28) for k in (1, 0)], abs=1e-6)
+    assert offsets == pytest.approx([draws[2 * block + k] for block in range(29) for k in (1, 0)], abs=1e-6)
     assert list(ring.name)[:6] == ["bias", "ring", "band", "trim", "obuf0", "tap0"]
-    assert list(ring.name)[20:] == ["div2", "cml2cmos"] + [f"tapload{k}" for k in (1, 2, 3, 5, 6, 7)]
+    assert list(ring.name)[20:] == ["div2", "cml2cmos"] + [f"tapload{k}" for k in (1, 2, 3, 5, 6, 7)] + ["boot"]
     assert ring.name["div2"] == "kobring_div2__0" and ring.name["cml2cmos"] == "kobring_cml2cmos__0"
     assert [label for label in ring.name if label.startswith("tapload")] == [f"tapload{k}" for k in (1, 2, 3, 5, 6, 7)]
 

@@ -55,7 +55,7 @@ def circuit(band_sources, trim_code, vctrl_source, pd_source="0", inject="0", lo
         f"Vctl vsrc 0 {vctrl_source}",
         f"Rctl vsrc vctrl {SOURCE_OHMS:g}",
         "Xboot pd byp bypb vdd 0 kobring_boot",
-        f"Xring vctrl pd pbias byp bypb vring {nodes} vcore 0 kobring_ring",
+        f"Xring vctrl pd nbias byp bypb vring {nodes} vcore 0 kobring_ring",
         f"Xband {nodes} band3 band2 band1 band0 vdd 0 kobring_band",
         "Xtrim " + " ".join(f"therm{k}" for k in range(30, -1, -1)) + " bin4 bin3 bin2 bin1 bin0 vring nbias byp bypb vcore 0 kobring_trim",
     ]

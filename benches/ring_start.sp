@@ -29,7 +29,7 @@ rctl vsrc vctrl 4k
 xbias biaspd nbias pbias icp_ref vdd 0 kobring_bias
 nicp icp_ref icp_ref vdd vdd pmos_lvt l=40n nfin=4
 xboot pd byp bypb vdd 0 kobring_boot
-xring vctrl pd pbias byp bypb vring n0 n1 n2 n3 n4 n5 n6 n7 vcore 0 kobring_ring
+xring vctrl pd nbias byp bypb vring n0 n1 n2 n3 n4 n5 n6 n7 vcore 0 kobring_ring
 xband n0 n1 n2 n3 n4 n5 n6 n7 high high high high vdd 0 kobring_band
 xtrim 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 high high high high high high high high high high high high high high high high
 + 0 0 0 0 0 vring nbias byp bypb vcore 0 kobring_trim

@@ -356,7 +356,7 @@ class Ring:
             f"Xbias pd nbias pbias icp_ref vdd 0 {self.name['bias']}",
             "Nicp icp_ref icp_ref vdd vdd pmos_lvt l=40n nfin=4",
             f"Xboot pd byp bypb vdd 0 {self.name['boot']}",
-            f"Xring vctrl pd pbias byp bypb vring {nodes} vdd 0 {self.name['ring']}",
+            f"Xring vctrl pd nbias byp bypb vring {nodes} vdd 0 {self.name['ring']}",
             f"Xband {nodes} band3 band2 band1 band0 vdd 0 {self.name['band']}",
             f"Xtrim {therms} bin4 bin3 bin2 bin1 bin0 vring nbias byp bypb vdd 0 {self.name['trim']}",
             "* PHASE OUTPUTS AND TAPS",

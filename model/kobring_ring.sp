@@ -1,6 +1,6 @@
 * Behavioural ring: the phase integrates f(vctrl, band, trim) and the eight nodes follow it.
 * band_code and trim_code are deck parameters, because the ring's ports carry neither.
-.subckt kobring_ring vctrl pd pbias byp bypb vring n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
+.subckt kobring_ring vctrl pd nbias byp bypb vring n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
 bfreq freq vss v = {ring_f0} * pow({ring_band_ratio}, {band_code} / 15) * (1 + {ring_kvco} * (v(vctrl) - v(vdd) / 2))
 + * (1 + {ring_trim_lsb} * ({trim_code} - 512)) * (1 - v(pd) / v(vdd))
 bphase vss phase i = time > 0 ? v(freq) / 1e9 : 0

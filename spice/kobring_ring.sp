@@ -1,28 +1,36 @@
-.subckt kobring_ring vctrl pd pbias byp bypb vring n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
+.subckt kobring_ring vctrl pd nbias byp bypb vring n0 n1 n2 n3 n4 n5 n6 n7 vdd vss
 
 * POWER-DOWN LOGIC
-* pdb gates the series nmos of the two twist inverters and Nvsw, about 400 fins
+* pdb gates the series nmos of the two twist inverters and the V-to-I's switches, about 520 fins
 Npdbn pdb pd vss vss nmos_lvt l=20n nfin=24
 Npdbp pdb pd vdd vdd pmos_lvt l=20n nfin=24
 
-* PBIAS FILTER
+* FIXED SOURCE REFERENCE
+* A local leg from nbias, 40 uA into an 8-fin diode at the bias block's density, so that the filter's
+* capacitor never loads the bias block and charges at 4 V/us after power-down.
+Nref_0 pref nbias vss vss nmos_lvt l=40n nfin=4
+Nref_1 pref nbias vss vss nmos_lvt l=40n nfin=4
+Ndio_0 pref pref vdd vdd pmos_lvt l=40n nfin=4
+Ndio_1 pref pref vdd vdd pmos_lvt l=40n nfin=4
+
+* GATE FILTER
 * The fixed source's gate carries only DC. 160 kOhm and 10 pF to vdd give 1.6 us, 1.0 us with R and C
 * at 0.8. The filter sits ahead of the transmission gate, so a short pd pulse leaves its capacitor
 * charged, and the start-up timer's byp shorts the resistor after power-down.
-Rpfilt pbias pfilt {160e3*rscale}
+Rpfilt pref pfilt {160e3*rscale}
 Cpfilt pfilt vdd {10e-12*cscale}
-Nbypn pbias byp pfilt vss nmos_lvt l=20n nfin=8
-Nbypp pbias bypb pfilt vdd pmos_lvt l=20n nfin=8
+Nbypn pref byp pfilt vss nmos_lvt l=20n nfin=8
+Nbypp pref bypb pfilt vdd pmos_lvt l=20n nfin=8
 
 * LOCAL BIAS COPY
 * pgate follows pfilt through a transmission gate and is pulled to vdd in power-down, which turns
-* off the fixed source
+* off the fixed source. Ngoff is rvt at l=40n, because its leakage at 125 C passes through Rpfilt.
 Ngatn pfilt pdb pgate vss nmos_lvt l=20n nfin=2
 Ngatp pfilt pd pgate vdd pmos_lvt l=20n nfin=2
-Ngoff pgate pdb vdd vdd pmos_lvt l=20n nfin=2
+Ngoff pgate pdb vdd vdd pmos_rvt l=40n nfin=2
 
 * FIXED SUPPLY CURRENT
-* 60 fins against the 4-fin pbias diode, in 20 instances so that their offsets average
+* 60 fins against the 8-fin diode at 40 uA, in 20 instances so that their offsets average
 Nfix_0 vring pgate vdd vdd pmos_lvt l=40n nfin=3
 Nfix_1 vring pgate vdd vdd pmos_lvt l=40n nfin=3
 Nfix_2 vring pgate vdd vdd pmos_lvt l=40n nfin=3
@@ -49,12 +57,21 @@ Nfix_19 vring pgate vdd vdd pmos_lvt l=40n nfin=3
 * can lift vtoi to vdd; its on-resistance is 6 to 7% of Rvdeg. Nvsx then holds the open source at vdd,
 * because held by leakage alone it stopped the operating point at node vctrl. The mirror runs at a low current
 * density so that its output stays saturated at the top of the window.
-Nvin vtoi vctrl sx vss nmos_slvt l=40n nfin=16
-Rvdeg sx sw {2.5e3*rscale}
-Nvsw sw pdb vss vss nmos_lvt l=20n nfin=32
-Nvdio vtoi vtoi vdd vdd pmos_lvt l=40n nfin=24
-Nvoff vtoi pdb vdd vdd pmos_lvt l=20n nfin=2
-Nvsx sx pdb vdd vdd pmos_lvt l=20n nfin=1
+* The input side runs at a fifth of the output current (96 diode fins against 512). The noise of Nvin,
+* Rvdeg and the diode reaches vring in proportion to that ratio at a given gain, and at 21 times it
+* carried most of the supply noise that the filters left.
+Nvin_0 vtoi vctrl sx vss nmos_slvt l=40n nfin=16
+Nvin_1 vtoi vctrl sx vss nmos_slvt l=40n nfin=16
+Nvin_2 vtoi vctrl sx vss nmos_slvt l=40n nfin=16
+Nvin_3 vtoi vctrl sx vss nmos_slvt l=40n nfin=16
+Rvdeg sx sw {625*rscale}
+Nvsw sw pdb vss vss nmos_lvt l=20n nfin=128
+Nvdio_0 vtoi vtoi vdd vdd pmos_lvt l=40n nfin=24
+Nvdio_1 vtoi vtoi vdd vdd pmos_lvt l=40n nfin=24
+Nvdio_2 vtoi vtoi vdd vdd pmos_lvt l=40n nfin=24
+Nvdio_3 vtoi vtoi vdd vdd pmos_lvt l=40n nfin=24
+Nvoff vtoi pdb vdd vdd pmos_lvt l=20n nfin=8
+Nvsx sx pdb vdd vdd pmos_lvt l=20n nfin=4
 * output in 32 instances of 16 fins
 Nvout_0 vring vtoi vdd vdd pmos_lvt l=40n nfin=16
 Nvout_1 vring vtoi vdd vdd pmos_lvt l=40n nfin=16
@@ -420,6 +437,7 @@ Nfp7 n7 pdb vdd vdd pmos_lvt l=200n nfin=1
 Cvring vring vss {100e-15*cscale}
 
 * WIRE LOADS
+Cwpref pref vss {cwire}
 Cwpfilt pfilt vss {cwire}
 Cwn0 n0 vss {cwire}
 Cwn1 n1 vss {cwire}

@@ -11,7 +11,7 @@ xwcomp vctrl nbias vmid win_hi win_lo vdd vss kobring_wcomp
 
 * OSCILLATOR
 xboot pd byp bypb vdd vss kobring_boot
-xring vctrl pd pbias byp bypb vring n0 n1 n2 n3 n4 n5 n6 n7 vdd vss kobring_ring
+xring vctrl pd nbias byp bypb vring n0 n1 n2 n3 n4 n5 n6 n7 vdd vss kobring_ring
 xband n0 n1 n2 n3 n4 n5 n6 n7 band3 band2 band1 band0 vdd vss kobring_band
 xtrim therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 bin4 bin3 bin2 bin1 bin0 vring nbias byp bypb vdd vss kobring_trim
 

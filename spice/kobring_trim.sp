@@ -1,18 +1,21 @@
 .subckt kobring_trim therm30 therm29 therm28 therm27 therm26 therm25 therm24 therm23 therm22 therm21 therm20 therm19 therm18 therm17 therm16 therm15 therm14 therm13 therm12 therm11 therm10 therm9 therm8 therm7 therm6 therm5 therm4 therm3 therm2 therm1 therm0 bin4 bin3 bin2 bin1 bin0 iout nbias byp bypb vdd vss
 
 * REFERENCE
-* 10 uA from nbias, two fins at the bias block's 5 uA a fin, into a diode of 36 unit fins. A unit fin
-* then carries 0.28 uA and the LSB cell 1.11 uA, and the DAC current follows the bias current.
-Nref_0 vgd nbias vss vss nmos_lvt l=40n nfin=1
-Nref_1 vgd nbias vss vss nmos_lvt l=40n nfin=1
-Ndio_0 vgd vgd vdd vdd pmos_lvt l=200n nfin=9
-Ndio_1 vgd vgd vdd vdd pmos_lvt l=200n nfin=9
-Ndio_2 vgd vgd vdd vdd pmos_lvt l=200n nfin=9
-Ndio_3 vgd vgd vdd vdd pmos_lvt l=200n nfin=9
+* 40 uA from nbias, eight fins at the bias block's 5 uA a fin, into a diode of 144 unit fins. A unit fin
+* then carries 0.28 uA and the LSB cell 1.11 uA, and the DAC current follows the bias current. The
+* reference current is what charges the filter's capacitor after power-down, at 4 V/us.
+Nref_0 vgd nbias vss vss nmos_lvt l=40n nfin=2
+Nref_1 vgd nbias vss vss nmos_lvt l=40n nfin=2
+Nref_2 vgd nbias vss vss nmos_lvt l=40n nfin=2
+Nref_3 vgd nbias vss vss nmos_lvt l=40n nfin=2
+Ndio_0 vgd vgd vdd vdd pmos_lvt l=200n nfin=36
+Ndio_1 vgd vgd vdd vdd pmos_lvt l=200n nfin=36
+Ndio_2 vgd vgd vdd vdd pmos_lvt l=200n nfin=36
+Ndio_3 vgd vgd vdd vdd pmos_lvt l=200n nfin=36
 
 * GATE FILTER
-* The cells' shared gate carries only DC. 160 kOhm and 10 pF to vdd give 1.65 us with the diode,
-* 1.06 us with R and C at 0.8, so the noise of the reference and of nbias stays below 100 kHz.
+* The cells' shared gate carries only DC. 160 kOhm and 10 pF to vdd give 1.6 us, 1.0 us with R and
+* C at 0.8, so the noise of the reference and of nbias stays below 100 kHz.
 Rfilt vgd vg {160e3*rscale}
 Cfilt vg vdd {10e-12*cscale}
 
@@ -22,8 +25,9 @@ Nsense sleep nbias vss vss nmos_lvt l=20n nfin=4
 Nsenp sleep vss vdd vdd pmos_rvt l=200n nfin=1
 Nwaken wake sleep vss vss nmos_lvt l=20n nfin=1
 Nwakep wake sleep vdd vdd pmos_lvt l=20n nfin=1
-* cells off while asleep
-Nhold vg wake vdd vdd pmos_lvt l=20n nfin=4
+* cells off while asleep, through the bypass, which the timer holds closed then. On vgd its leakage
+* at 125 C does not pass through Rfilt.
+Nhold vgd wake vdd vdd pmos_lvt l=20n nfin=4
 
 * START-UP BYPASS
 * The filter alone would hold the ring off its frequency for microseconds after power-down. The

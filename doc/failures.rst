@@ -342,7 +342,52 @@ Random jitter over its budget
    transistor check went from -19.5 to +4.1 ps, up to 1.35 times as fast as the settling run, crossed zero
    and failed its correction check (agreement 33.3%). The cause was not run down; the check starts in lock
    from the operating point while the filters' nodes move over hundreds of nanoseconds. The filters were
-   taken out again, and the row stays open.
+   taken out again. The quiet supply (ring notes) then replaced the regulator with unit cells on a filtered
+   gate and put the loop bench's check on a running start (Filtered gates and the loop check, below).
+
+Filtered gates and the loop check
+   With 8 pF filters on the trim DAC's mirror gate and the pbias copy, the loop bench's ten-cycle check
+   drifted from -19.5 to +4.1 ps and crossed zero. The check then started from ``.ic`` lines on n0, n4 and
+   vctrl and took every other node from the operating point of a ring that was not running, so a node behind
+   a microsecond filter began wherever that operating point left it and moved through the check (design
+   review RV-13, found by reading the bench). The check and the settling run now start from every node of
+   the last time point of a free run at the preset codes, filter nodes included, and the bench fails when
+   that free run drifts by more than 0.01% over its last 50 ns. With the quiet supply's filters the filter
+   nodes are also DC nodes of the bias alone, so the ring's state does not move them.
+
+A noise bias point whose operating point ran away
+   The noise budget read 51 to 53 ps at ff on the second cut, 99.9% of it from the supply, while tt read
+   2.6 ps with the same noise current into vring at fifteen of its sixteen bias points. At the sixteenth
+   (n0 and n4 crossing at 0.18 V) the operating point converged to a state with 1e18 A in a held node and a
+   self-heating node at -93,000 K, and its noise was 1e-16 A^2/Hz, 14,000 times the others. It did so from
+   scratch and from the previous point, with and without ``noopiter``, and a point 0.5 mV away converged
+   normally. The noise deck now takes each point's operating point first and echoes the sum of the held
+   currents. A point over 0.1 A is moved by 0.5, 1 and then 2 mV on every held node and run again, and the
+   run fails if it still runs away. The moved points are printed.
+
+Trim DAC sweep on the line inverters
+   The unit-cell DAC's code lines drive switch inverters, and the ring bench's nested DC sweep across the
+   1024 codes needed gmin stepping at nearly every point. It ran for over ten minutes at tt. A code line that
+   flips in one step leaves Newton without the voltage limiting that the OSDI models lack, and it diverged on
+   the inverters and the switches' internal nodes. A sweep in quarter codes still failed at 42 of 250 points.
+   The ring bench now takes the all-off current and each line on alone as operating points of their own, sums
+   them for every code, and checks the sum against three whole carries (31 to 32, 511 to 512 and 991 to 992)
+   within 2% of the median step. At tt the sum holds each carry's step to 1.4 nA of a 1,096 nA step.
+
+Filter capacitor on the bias block
+   On its first drawing the fixed source's filter took pbias through 160 kOhm, and the start-up bypass then
+   put the 10 pF on pbias. After power-down the bias block's 20 uA charged it, and pbias and the fixed
+   source took 300 to 500 ns to settle (deck of the bias, the timer, the ring's sources and the DAC, tt). The
+   fixed source now takes its gate from a local 40 uA leg of nbias, and the DAC's reference leg was raised
+   from 10 to 40 uA for the same reason. Both filters then settle within 200 ns.
+
+Leakage through the filter resistors
+   Once the bypass opened, the ring's supply moved by -2.0% over 4 us at ff and 125 C. Leakage into the
+   filtered gates flows through the 160 kOhm resistors. Most of it was the subthreshold current of the
+   DAC's four-fin lvt pull-up on vg, with the pull-up of the fixed source's gate next. The DAC's pull-up now
+   acts on the diode node, which holds vg at vdd in power-down through the bypass, and the fixed source's
+   pull-up is rvt at l=40n. The move fell to -0.61% there. What is left is mainly gate leakage of the long
+   unit cells, and the loop takes it up as a few millivolts of vctrl.
 
 Tracker fault read as no value
    The whole run of 40267d7 applied the tracker fault to a copy and the logic bench printed its figures with
@@ -385,7 +430,7 @@ Impulse sensitivity from one ring
 Corners and wire loads
 ----------------------
 
-Trim DAC regulator rang at ff with high R and C (open)
+Trim DAC regulator rang at ff with high R and C
    At ff and -40 C with R and C at 1.2 of nominal the ring bench read a band overlap of -3.6% and gave no trim
    step. The trim DAC's regulator rang with a period of about 6 ns: its sum node swung 0.14 to 0.33 V and the
    ring current 0.9 to 1.85 mA, so the bands and the gain step were read at random points of the swing. A
@@ -395,7 +440,8 @@ Trim DAC regulator rang at ff with high R and C (open)
    at tt drifted from -20.5 to +2.1 ps, still rising at its end, and failed its correction check, the same
    symptom as the supply filters. The preset reads the ring's frequency 2 to 6 ns after the operating point,
    and a regulator that settles more slowly from there leaves the ring elsewhere during the check. The
-   resistor was taken out again, and the case is open.
+   resistor was taken out again. The quiet supply removed the regulator, and the ring's rows are now held at
+   this crossing in CI (rows ring_band_overlap_fast_high_rc and trim_step_fast_high_rc).
 
 DIV2 stops at low R on slow devices (open)
    At ss and 125 C with R at 0.9 of nominal or below, DIV2 does not divide. Its latch loads carry the

@@ -134,13 +134,66 @@ The reference and divider shares are under 0.05%. In the 5.0 GHz mode the estima
 The spur is worst in the 5.0 GHz mode at every corner. Without the supply filters every corner
 missed the specification's 5 ps by a factor of two.
 
+Quiet supply
+~~~~~~~~~~~~
+
+The second cut of the ring first kept the first cut's trim DAC, with its output at 35 times the DAC
+current, and the model bench's estimate read 11.0 ps at tt, 10.9 ps at ss and 53.0 ps at ff (model
+bench at 3d265e5). The ff figure was not the circuit's. One of its sixteen bias points had an operating
+point that ran away (failure notes, A noise bias point whose operating point ran away), and the noise
+deck now moves such a point by half a millivolt and says so.
+
+The quiet supply (ring notes) puts only DC on the gates of the sources into vring: the trim DAC is unit
+cells on a gate behind 160 kOhm and 10 pF, the fixed source's gate is filtered the same way from a local
+leg of nbias, and the V-to-I's input runs at a fifth of its output. Noise current into vring at one bias
+point (tt, the first of the sixteen, vctrl grounded for AC, hand ``.noise`` runs at feab111), with single
+nodes grounded for AC to find the sources:
+
+=====================================  =========  =========  =========  =========  =========
+Design, node grounded                  100 kHz    1 MHz      3.2 MHz    10 MHz     100 MHz
+=====================================  =========  =========  =========  =========  =========
+first cut, no filter                   n/a        7.3e-20    5.7e-20    5.4e-20    1.3e-19
+unit cells, V-to-I at 21 times         n/a        1.1e-20    n/a        5.6e-21    5.5e-21
+quiet supply                           5.0e-19    7.7e-21    3.1e-21    2.6e-21    2.5e-21
+quiet supply, V-to-I gate grounded     4.9e-19    6.6e-21    2.0e-21    1.6e-21    1.5e-21
+quiet supply, DAC gate grounded        3.7e-20    3.0e-21    2.6e-21    2.5e-21    2.5e-21
+quiet supply, all three gates          2.4e-21    1.6e-21    1.5e-21    1.5e-21    1.5e-21
+=====================================  =========  =========  =========  =========  =========
+
+The figures are in A^2/Hz. Below 1 MHz the filtered gates still pass their resistors' and references'
+noise, mostly from the DAC's gate, and the loop suppresses it there. Above 3 MHz what is left is about
+1.5e-21 A^2/Hz from the source devices' own channels, with the V-to-I's input path next. Grounding the
+V-to-I gate on the design with the mirror at 21 times took 5.6e-21 to 1.6e-21 at 10 MHz, which led to
+the lower ratio.
+
+The budget with the quiet supply (hand runs of ``kobring/noise.py`` at feab111 with the fits committed
+at 3c3f2a4, transistor runs at each corner; the fit sets only the loop shaping and the band of the ring
+run):
+
+======  ===============  =========  ===========  =====================================  ===========  =====
+Corner  Ring run         rj (est.)  Worst mode   Shares                                 Spur (est.)  CPU
+======  ===============  =========  ===========  =====================================  ===========  =====
+tt      band 9, 4.870    2.17 ps    4.0 GHz      supply 57.4%, resistor 19.9%,          -123.8 dBc   192 s
+        GHz                                      ring 18.3%, pump 4.0%
+ss      band 12, 4.671   2.42 ps    4.0 GHz      supply 51.2%, ring 26.6%,              -114.5 dBc   178 s
+        GHz                                      resistor 18.9%, pump 3.0%
+ff      band 4, 5.107    2.10 ps    4.0 GHz      supply 65.0%, resistor 17.9%,          -133.1 dBc   211 s
+        GHz                                      ring 11.7%, pump 4.8%
+======  ===============  =========  ===========  =====================================  ===========  =====
+
+Every corner meets the specification's 5 ps with about half of it to spare, and the goal of 2 ps is
+not quite reached. The supply still carries half or more, now from the filters' pass band below 1 MHz
+and the source devices' own noise. Against the first attempt of the unit cells, with the V-to-I at 21
+times, the estimate fell from 2.60 to 2.17 ps at tt (hand runs at 4f8f22d and feab111). The model
+bench's own budget at each corner of the sign-off run gives the figures of record (README).
+
 .. image:: plots/phase_noise.png
 
-The plot comes from the tt run without the filters (the first table's tt row, drawn with ``python3 kobring/noise.py FIT --sources noise_sources.json --plot
-doc/plots/phase_noise.png``, where the sources file is the one that the run leaves in its folder).
-Free-running at 5.1 GHz, the ring's own nodes give -88 dBc/Hz at 1 MHz and the supply path -69 dBc/Hz
-(-67 dBc/Hz without the filters). At 10 MHz the supply path gives -101 dBc/Hz, against -88 dBc/Hz
-without them. In the loop the supply's share now peaks near 0.5 MHz, below the filters' corner.
+The plot is that of ``make phase-noise-plot`` at feab111 with the fits of that commit (tt, 5.0 GHz
+mode).
+
+First cut without filters
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Without the filters the noise current into vring was 6e-20 to 7e-20 A^2/Hz from 1 to 30 MHz with a
 peak of 1.3e-19 A^2/Hz near 100 MHz, almost the same at every bias point, so it did not come from the
@@ -150,8 +203,8 @@ noise power at 1 MHz and 95% at 100 MHz, and ``nbias`` and ``pbias`` most of the
 mirrors the small regulated source behind ``outA`` twenty times into vring, and its amplifier peaks
 near 100 MHz.
 
-Supply filters (tried, not in this revision)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Supply filters on the first cut (tried, taken out)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The filters below brought the estimate under 5 ps at every corner, but they are not in this revision. With
 8 pF, the model bench of the sign-off run of dfc6318 estimated 3.45, 3.26 and 3.78 ps at tt, ss and ff,

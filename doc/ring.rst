@@ -18,19 +18,42 @@ cut's figures are kept under First cut below.
   the stage's gm (see Latch condition).
 - The swing is 0 V to vring, about 0.44 V at tt.
 
-The supply current has three parts, read from an operating point at tt and 25 C with vctrl at vdd/2
-and band 15 (transistors, hand run of 3594427):
+The supply current has three parts. Their sizes below were read from an operating point at tt and
+25 C with vctrl at vdd/2 and band 15 on the first drawing of the second cut (transistors, hand run of
+3594427), and the quiet supply (below) keeps each part's current:
 
-- a fixed part, 60 fins in 20 instances mirrored from the 4-fin pbias diode (0.29 mA),
-- a V-to-I from vctrl, a source-degenerated slvt device (2.5 kOhm) whose current is mirrored into
-  vring by 32 instances of 16 fins (0.75 mA),
-- the trim DAC output, 16 instances at 35 times the DAC current (0.70 mA at mid-code).
+- a fixed part, 60 fins in 20 instances (0.29 mA),
+- a V-to-I from vctrl, a source-degenerated slvt device whose current is mirrored into vring by 32
+  instances of 16 fins (0.75 mA),
+- the trim DAC output at mid-code (0.70 mA).
 
 Each of these sources is at least 16 instances, because a single device line let one 15 mV draw
 move the ring's current by up to about 15% (RV-11). The fixed part and the DAC follow the bias
 current, which is 30% low at ss and 33% high at ff, so the bank has to cover mainly the bias spread.
 The V-to-I mirror runs at a low current density, because at 40 uA a fin its output left saturation
 at the top of the window and the gain there fell by half.
+
+Quiet supply
+~~~~~~~~~~~~
+
+Noise current into vring moves the ring's frequency directly, and on the first cut it made 98% of
+the random jitter (noise notes). The sources into vring are therefore held by DC nodes only:
+
+- The fixed source's gate comes from a local leg, 40 uA from nbias into an 8-fin pmos diode, through
+  160 kOhm and 10 pF to vdd (1.6 us, 1.0 us with R and C at 0.8). The local leg keeps the 10 pF off
+  the bias block, which would otherwise have to charge it after power-down.
+- The trim DAC is made of unit current cells on one filtered gate (Fine trim, below).
+- The V-to-I's input side runs at about a fifth of its output current, with four times the input
+  fins, a quarter of the degeneration (625 Ohm) and 96 diode fins against the 512 output fins. At a
+  given gain the noise of Nvin, Rvdeg and the diode reaches vring in proportion to the mirror ratio,
+  and at 21 times it carried about 70% of what the filters left at 10 MHz (noise notes). The V-to-I
+  keeps the second cut's gain and its share of the ring current, because both set the loop's
+  bandwidth and the band overlap.
+
+A start-up timer (kobring_boot) shorts both filter resistors through transmission gates for about 1
+us after pd falls, so the ring's supply is settled when the band search counts, 0.5 us after pd
+falls. The timer is a 1 MOhm and 1.5 pF RC held at vdd in power-down. A pd pulse of a few
+nanoseconds, as the ring benches use to start the ring, leaves it near vss and the filters in place.
 
 The band bank has one capacitor and one slvt switch per bit on every node: 7, 14, 28 and 56 fF with
 8, 16, 32 and 64 switch fins. A capacitor is on while its band bit is low, so band 0 is the
@@ -75,13 +98,13 @@ While pd is high the loop is open. The series devices of the two twist inverters
 and n4 are driven only by their preset devices, and the other six inverters carry the two chains
 (n0 to n5 to n2 to n7, and n4 to n1 to n6 to n3) into n0..n3 low and n4..n7 high. Every node carries
 one preset pull-down and one pull-up, the unused one held off, so no preset device meets a stage
-inverter and the loads stay equal. pdb drives about 400 fins of series and switch gates, so its
+inverter and the loads stay equal. pdb drives about 520 fins of series and switch gates, so its
 inverter has 24 fins. With one fin, on an earlier drawing, the series nmos stayed on through the
 ring bench's 0.25 ns pd pulse and the ring latched.
 
-The local copy of pbias (pgate) and the V-to-I mirror gate are pulled to vdd. A 32-fin switch in
+The fixed source's gate (pgate) and the V-to-I mirror gate are pulled to vdd. A 128-fin switch in
 series with Rvdeg opens Nvin's source, so Nvoff can lift vtoi to vdd (on the first cut Nvin held
-vtoi at 0.465 V and the V-to-I still fed vring). Its on-resistance is 6 to 7% of Rvdeg. A one-fin pmos
+vtoi at 0.465 V and the V-to-I still fed vring). Its on-resistance is 6 to 7% of Rvdeg. A four-fin pmos
 (Nvsx) then holds the open source at vdd. The trim output is off, because nbias is clamped in power-down.
 
 The plain deck benches/ring_preset.sp (bench ring_preset) holds the state that the IP's full
@@ -110,35 +133,69 @@ preset devices, and an operating point of the whole IP with pd high at ss and 12
 common-mode latch pattern with 1.53 mA drawn (RV-9). Its power-down current was 46 to 221 uA, mostly
 the V-to-I that stayed on and the leakage of its single wide source devices.
 
+Start-up
+~~~~~~~~
+
+The plain deck benches/supply_settle.sp holds vring and every ring node at a running ring's level, so
+the current into vring is that of the fixed source, the V-to-I and the DAC at mid-code, and starts
+from the IP's full power-down with pd falling at 20 ns. search_pct is the current 0.5 us after pd falls,
+when the band search counts, against its value as the bypass opens, and drift_pct the current at 4 us
+against the same value. Transistors, hand runs of the deck at feab111 (about 70 to 100 s of CPU each):
+
+=========  ==========  =========
+Point      search_pct  drift_pct
+=========  ==========  =========
+tt, -40 C  -0.0008%    -0.137%
+tt, 125 C  +0.0092%    -0.603%
+ss, -40 C  -0.0062%    -0.133%
+ss, 125 C  -0.0336%    -0.534%
+ff, -40 C  -0.0023%    -0.103%
+ff, 125 C  no figure   no figure
+=========  ==========  =========
+
+At ff and 125 C the run stops 2 ns after pd falls with a time step too small at the vctrl source, one of
+the kit's gate-current stalls (failure notes, Time step collapsing on logic edges), so that point has
+no figure from this deck. An earlier form of the deck, which read the current at 0.95 us in place of
+the bypass's opening, ran there and gave +0.149% and -0.61%. The drift comes from leakage through the
+filter resistors (failure notes, Leakage through the filter resistors). The deck is not in CI, because
+it stalls at that point and costs about 8 CPU-minutes over the six points.
+
 Fine trim
 ---------
 
-The trim DAC takes its reference from nbias: 5 uA through a 30 kOhm resistor sets vset, 0.15 V
-at tt. A two-stage amplifier holds the sum node at vset by driving the pmos that sources the DAC
-current, compensated by a 300 fF Miller capacitor. At ff and -40 C with R and C at 1.2 this loop rings
-at about 170 MHz (Crossing corners, section Ring), which is open. Four branches (37.5 kOhm) are always on, the 31 thermometer branches are 150 kOhm each,
-and the five binary bits are binary-weighted resistors from 300 kOhm to 4.8 MOhm. Every branch
-returns to vss through an rvt switch at l=40n whose on-resistance is under 1% of the branch. Copies
-of the sum-node pmos, 35 times wider in all and drawn as 16 instances, drive iout into vring (20
-times in one device line on the first cut).
+The trim DAC is a segmented current DAC of pmos unit cells, all on one gate vg:
 
-The DAC has no power-down input. nbias is clamped to vss while the IP is powered down, and a
-sensor on nbias then pulls the regulator output to vdd, which turns off the output mirror.
+=====================  ========================  ==========================================
+Part                   Cell                      Current at tt (DAC sweep, hand run)
+=====================  ========================  ==========================================
+Unit fin               pmos_lvt, l=200n, 1 fin    0.27 uA
+Binary cells bin0..4   4 instances of 1 to 16     1.10, 2.19, 4.38, 8.77, 17.5 uA
+                       unit fins
+Thermometer groups     4 instances of 32 fins    35.06 uA each (31 groups)
+Base                   4 instances of 128 fins   140.3 uA, always on
+=====================  ========================  ==========================================
 
-Four changes brought the largest step from 1.88 LSB to about 1.1 LSB:
+Each cell is steered into iout or into vss by a pair of pmos switches, the one to iout gated by the
+line's own inverter. Steering keeps each cell's current flowing, so a code change does not load vg.
+Switch fins follow the cell's current (one fin a unit), so every cell sees the same drop. The cells
+sit at l=200n for matching and flicker noise.
 
-- The binary bits were an R-2R ladder whose 2R legs were steered between the sum node and a dump
-  node held by a second amplifier. A leg's current depends on the difference of the two node
-  voltages, and the sensitivity doubles at every bit down the ladder (16 times at the LSB), so a
-  few millivolts of offset made the carries into bin4 and into a new thermometer branch 1.88 LSB.
-  The binary-weighted branches see only the sum node.
-- A single-stage amplifier could not raise its output above about 0.5 V, so at the low codes
-  the sum node sat up to 10 mV above vset (ff, -40 C) and the transfer curve bent (first steps
-  1.7 LSB, last 0.8 LSB at ss and 125 C). The second stage lets the output reach nearly vdd. Its
-  first sizing had too weak an nmos, and at ss and 125 C the sum node fell 40 to 80 mV below
-  vset.
-- The base branches keep the regulator and the output mirror away from zero current.
-- lvt switches at l=20n leaked enough at 125 C to make the carry into bin4 1.7 LSB.
+vg comes from a reference leg, 40 uA from nbias (eight fins at the bias block's 5 uA a fin) into a
+diode of 144 unit fins, through 160 kOhm and 10 pF to vdd. No amplifier or gain mirror sits between
+a noise source and vring, and the filter keeps the reference's and nbias's noise below about 100
+kHz, where the loop suppresses it. The reference current charges the capacitor after power-down
+at about 4 V/us, while the start-up timer shorts the resistor. The DAC has no power-down input. A
+sensor on nbias pulls the diode node, and through the closed bypass vg, to vdd while nbias is
+clamped, which turns off every cell.
+
+At tt and 25 C with iout at 0.44 V the 1023 steps lie within 0.11% of their median (1.096 uA), and
+the DAC's current at a code is the sum of its lines to 0.62 uA at code 1023 (hand run of 4f8f22d).
+That small departure comes from the cells' gate leakage through the filter resistor, which moves vg
+with the drains' levels. Gate and switch leakage through the filter resistors also moves the ring's
+supply by 0.1 to 0.6% after the bypass opens (Start-up, above), which the loop takes up on vctrl.
+
+The earlier DAC, a two-stage regulator holding a sum node of resistor branches and a 20 to 35 times
+output mirror, is recorded under Trim DAC before the quiet supply.
 
 Testbench
 ---------
@@ -586,3 +643,36 @@ Open issues
 - Kvco at band 15 reaches 127 %/V at ss and -40 C. The loop bandwidth has not been rechecked
   with the present ring.
 - The power-down current (46 to 221 uA) is mostly the leakage of the wide lvt source mirrors.
+
+Trim DAC before the quiet supply
+--------------------------------
+
+The first cut and the first drawing of the second cut had the trim DAC below.
+
+The trim DAC takes its reference from nbias: 5 uA through a 30 kOhm resistor sets vset, 0.15 V
+at tt. A two-stage amplifier holds the sum node at vset by driving the pmos that sources the DAC
+current, compensated by a 300 fF Miller capacitor. At ff and -40 C with R and C at 1.2 this loop rings
+at about 170 MHz (Crossing corners, section Ring), which is open. Four branches (37.5 kOhm) are always on, the 31 thermometer branches are 150 kOhm each,
+and the five binary bits are binary-weighted resistors from 300 kOhm to 4.8 MOhm. Every branch
+returns to vss through an rvt switch at l=40n whose on-resistance is under 1% of the branch. Copies
+of the sum-node pmos, 35 times wider in all and drawn as 16 instances, drive iout into vring (20
+times in one device line on the first cut).
+
+The DAC has no power-down input. nbias is clamped to vss while the IP is powered down, and a
+sensor on nbias then pulls the regulator output to vdd, which turns off the output mirror.
+
+Four changes brought the largest step from 1.88 LSB to about 1.1 LSB:
+
+- The binary bits were an R-2R ladder whose 2R legs were steered between the sum node and a dump
+  node held by a second amplifier. A leg's current depends on the difference of the two node
+  voltages, and the sensitivity doubles at every bit down the ladder (16 times at the LSB), so a
+  few millivolts of offset made the carries into bin4 and into a new thermometer branch 1.88 LSB.
+  The binary-weighted branches see only the sum node.
+- A single-stage amplifier could not raise its output above about 0.5 V, so at the low codes
+  the sum node sat up to 10 mV above vset (ff, -40 C) and the transfer curve bent (first steps
+  1.7 LSB, last 0.8 LSB at ss and 125 C). The second stage lets the output reach nearly vdd. Its
+  first sizing had too weak an nmos, and at ss and 125 C the sum node fell 40 to 80 mV below
+  vset.
+- The base branches keep the regulator and the output mirror away from zero current.
+- lvt switches at l=20n leaked enough at 125 C to make the carry into bin4 1.7 LSB.
+

@@ -41,7 +41,9 @@ the random jitter (noise notes). The sources into vring are therefore held by DC
 
 - The fixed source's gate comes from a local leg, 40 uA from nbias into an 8-fin pmos diode, through
   160 kOhm and 10 pF to vdd (1.6 us, 1.0 us with R and C at 0.8). The local leg keeps the 10 pF off
-  the bias block, which would otherwise have to charge it after power-down.
+  the bias block, which would otherwise have to charge it after power-down. A second leg of the same
+  size drives the gate directly while the start-up timer runs, so the fixed source is on within the
+  bias block's own start and the ring does not start on the V-to-I alone.
 - The trim DAC is made of unit current cells on one filtered gate (Fine trim, below).
 - The V-to-I's input side runs at about a fifth of its output current, with four times the input
   fins, a quarter of the degeneration (625 Ohm) and 96 diode fins against the 512 output fins. At a
@@ -52,7 +54,8 @@ the random jitter (noise notes). The sources into vring are therefore held by DC
 
 A start-up timer (kobring_boot) shorts both filter resistors through transmission gates for about 1
 us after pd falls, so the ring's supply is settled when the band search counts, 0.5 us after pd
-falls. The timer is a 1 MOhm and 1.5 pF RC held at vdd in power-down. A pd pulse of a few
+falls. The DAC's part arrives about 100 ns after pd falls, as its reference current charges the
+capacitor, and the ring runs on the V-to-I and the fixed source until then. The timer is a 1 MOhm and 1.5 pF RC held at vdd in power-down. A pd pulse of a few
 nanoseconds, as the ring benches use to start the ring, leaves it near vss and the filters in place.
 
 The band bank has one capacitor and one slvt switch per bit on every node: 7, 14, 28 and 56 fF with

@@ -6,27 +6,38 @@ Npdbn pdb pd vss vss nmos_lvt l=20n nfin=24
 Npdbp pdb pd vdd vdd pmos_lvt l=20n nfin=24
 
 * FIXED SOURCE REFERENCE
-* A local leg from nbias, 40 uA into an 8-fin diode at the bias block's density, so that the filter's
-* capacitor never loads the bias block and charges at 4 V/us after power-down.
+* Two local legs from nbias, each 40 uA into an 8-fin diode at the bias block's density. pref feeds the
+* filter and pfast drives the fixed source while the start-up timer's byp is high, because the filter's
+* 10 pF takes about 100 ns to charge after power-down. Neither loads the bias block with the capacitor.
 Nref_0 pref nbias vss vss nmos_lvt l=40n nfin=4
 Nref_1 pref nbias vss vss nmos_lvt l=40n nfin=4
 Ndio_0 pref pref vdd vdd pmos_lvt l=40n nfin=4
 Ndio_1 pref pref vdd vdd pmos_lvt l=40n nfin=4
+Nfref_0 pfast nbias vss vss nmos_lvt l=40n nfin=4
+Nfref_1 pfast nbias vss vss nmos_lvt l=40n nfin=4
+Nfdio_0 pfast pfast vdd vdd pmos_lvt l=40n nfin=4
+Nfdio_1 pfast pfast vdd vdd pmos_lvt l=40n nfin=4
 
 * GATE FILTER
-* The fixed source's gate carries only DC. 160 kOhm and 10 pF to vdd give 1.6 us, 1.0 us with R and C
-* at 0.8. The filter sits ahead of the transmission gate, so a short pd pulse leaves its capacitor
-* charged, and the start-up timer's byp shorts the resistor after power-down.
+* The fixed source's gate carries only DC in operation. 160 kOhm and 10 pF to vdd give 1.6 us, 1.0 us
+* with R and C at 0.8. byp shorts the resistor so that the capacitor is charged when the timer ends.
 Rpfilt pref pfilt {160e3*rscale}
 Cpfilt pfilt vdd {10e-12*cscale}
 Nbypn pref byp pfilt vss nmos_lvt l=20n nfin=8
 Nbypp pref bypb pfilt vdd pmos_lvt l=20n nfin=8
 
+* GATE SELECT
+* pfast while byp is high, the filter after
+Nseln pfilt bypb psel vss nmos_lvt l=20n nfin=2
+Nselp pfilt byp psel vdd pmos_lvt l=20n nfin=2
+Nfstn pfast byp psel vss nmos_lvt l=20n nfin=2
+Nfstp pfast bypb psel vdd pmos_lvt l=20n nfin=2
+
 * LOCAL BIAS COPY
-* pgate follows pfilt through a transmission gate and is pulled to vdd in power-down, which turns
+* pgate follows psel through a transmission gate and is pulled to vdd in power-down, which turns
 * off the fixed source. Ngoff is rvt at l=40n, because its leakage at 125 C passes through Rpfilt.
-Ngatn pfilt pdb pgate vss nmos_lvt l=20n nfin=2
-Ngatp pfilt pd pgate vdd pmos_lvt l=20n nfin=2
+Ngatn psel pdb pgate vss nmos_lvt l=20n nfin=2
+Ngatp psel pd pgate vdd pmos_lvt l=20n nfin=2
 Ngoff pgate pdb vdd vdd pmos_rvt l=40n nfin=2
 
 * FIXED SUPPLY CURRENT
@@ -438,6 +449,8 @@ Cvring vring vss {100e-15*cscale}
 
 * WIRE LOADS
 Cwpref pref vss {cwire}
+Cwpfast pfast vss {cwire}
+Cwpsel psel vss {cwire}
 Cwpfilt pfilt vss {cwire}
 Cwn0 n0 vss {cwire}
 Cwn1 n1 vss {cwire}

@@ -278,8 +278,8 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
        source's gate from a local leg of nbias filtered the same way, a start-up timer that shorts both
        resistors for about 1 us, and the V-to-I's input at a fifth of its output in place of a smaller
        V-to-I share, because that share sets the loop bandwidth and the band overlap. The fixed source and
-       the V-to-I output keep l=40n. The estimate reads 2.17, 2.42 and 2.10 ps at tt, ss and ff (hand runs of
-       ``kobring/noise.py`` at feab111, noise notes), and the rows ``ring_band_overlap_fast_high_rc`` and
+       the V-to-I output keep l=40n. The estimate reads 2.23, 2.44 and 2.19 ps at tt, ss and ff (hand runs of
+       ``kobring/noise.py`` at d6828c4, noise notes), and the rows ``ring_band_overlap_fast_high_rc`` and
        ``trim_step_fast_high_rc`` hold the crossing (figures of the sign-off run in the README).
    * - RV-13
      - The ten-cycle check starts every node but n0, n4 and vctrl from the operating point of a ring that is not
@@ -291,8 +291,8 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
        settling run start from every node of the last time point of a free run at the preset, which must
        drift under 0.01% over its last 50 ns (0.0005 to 0.0029% at tt, ss and ff), and agreement reads 0.84
        to 2.21% (loop bench at 74911f0 and 41eaca1, transistors; model notes, Loop bench in the loop block
-       notes). With the quiet supply's filters the loop bench at tt locked with the check on the running start
-       (loop bench at feab111 by hand; every corner in the sign-off run, README), and the failure notes give
+       notes). With the quiet supply's filters the loop bench at tt locked with the check on the running start, agreement
+       1.48% (loop bench at feab111 by hand; every corner in the sign-off run, README), and the failure notes give
        the cause of the earlier drift (Filtered gates and the loop check).
    * - RV-14
      - A mode written while locked leaves the loop stuck in acquire with lock_seen set, so no timeout follows.

@@ -166,31 +166,31 @@ noise, mostly from the DAC's gate, and the loop suppresses it there. Above 3 MHz
 V-to-I gate on the design with the mirror at 21 times took 5.6e-21 to 1.6e-21 at 10 MHz, which led to
 the lower ratio.
 
-The budget with the quiet supply (hand runs of ``kobring/noise.py`` at feab111 with the fits committed
-at 3c3f2a4, transistor runs at each corner; the fit sets only the loop shaping and the band of the ring
-run):
+The budget with the quiet supply (hand runs of ``kobring/noise.py`` at d6828c4 with the fits made on that
+circuit, transistor runs at each corner; the fit sets the loop shaping and the band of the ring run):
 
 ======  ===============  =========  ===========  =====================================  ===========  =====
 Corner  Ring run         rj (est.)  Worst mode   Shares                                 Spur (est.)  CPU
 ======  ===============  =========  ===========  =====================================  ===========  =====
-tt      band 9, 4.870    2.17 ps    4.0 GHz      supply 57.4%, resistor 19.9%,          -123.8 dBc   192 s
-        GHz                                      ring 18.3%, pump 4.0%
-ss      band 12, 4.671   2.42 ps    4.0 GHz      supply 51.2%, ring 26.6%,              -114.5 dBc   178 s
-        GHz                                      resistor 18.9%, pump 3.0%
-ff      band 4, 5.107    2.10 ps    4.0 GHz      supply 65.0%, resistor 17.9%,          -133.1 dBc   211 s
-        GHz                                      ring 11.7%, pump 4.8%
+tt      band 9, 4.871    2.23 ps    4.0 GHz      supply 60.7%, resistor 19.0%,          -123.7 dBc   189 s
+        GHz                                      ring 16.2%, pump 3.8%
+ss      band 13, 5.189   2.44 ps    4.0 GHz      supply 52.5%, ring 25.0%,              -114.3 dBc   169 s
+        GHz                                      resistor 19.2%, pump 3.1%
+ff      band 4, 5.109    2.19 ps    4.0 GHz      supply 67.5%, resistor 16.3%,          -133.2 dBc   215 s
+        GHz                                      ring 11.4%, pump 4.4%
 ======  ===============  =========  ===========  =====================================  ===========  =====
 
 Every corner meets the specification's 5 ps with about half of it to spare, and the goal of 2 ps is
 not quite reached. The supply still carries half or more, now from the filters' pass band below 1 MHz
 and the source devices' own noise. Against the first attempt of the unit cells, with the V-to-I at 21
-times, the estimate fell from 2.60 to 2.17 ps at tt (hand runs at 4f8f22d and feab111). The model
+times, the estimate fell from 2.60 to 2.17 ps at tt (hand runs at 4f8f22d and feab111, both with the fits
+of 3c3f2a4). The model
 bench's own budget at each corner of the sign-off run gives the figures of record (README).
 
 .. image:: plots/phase_noise.png
 
-The plot is that of ``make phase-noise-plot`` at feab111 with the fits of that commit (tt, 5.0 GHz
-mode).
+The plot is drawn by ``make phase-noise-plot`` from the committed tt fit, with the ring and pump sources
+from transistor runs of the same revision (tt, 5.0 GHz mode). It was last drawn with the quiet supply.
 
 First cut without filters
 ~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -276,6 +276,31 @@ they are plain ngspice decks, and signoff runs each at -40 C and 125 C:
 Results
 -------
 
+Ring bench at six points, quiet supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Transistors, schematic with 0.15 fF wire loads, ``signoff sim signoff/kobring.toml ring`` at d6828c4 by hand,
+three points at a time. Columns as in the table below it.
+
+=========  =========  =======  =========  =======  ========  ======  =======  ====  ======  ======  ====
+Point      Band 0     Margin   Band 15    Margin   Overlap   Trim    Band 15  Kvco  Trim    Power   CPU
+           at vlo     (low)    at vhi     (high)             step    at vmid        range
+=========  =========  =======  =========  =======  ========  ======  =======  ====  ======  ======  ====
+tt, -40 C  2.407 GHz  38.3 %   9.665 GHz  93.3 %   67.59 %   0.033%  8.42     146   16.6 %  1.77    187
+tt, 125 C  2.607 GHz  33.2 %   8.589 GHz  71.8 %   57.37 %   0.025%  7.84     98    12.6 %  1.97    162
+ss, -40 C  1.581 GHz  59.5 %   8.260 GHz  65.2 %   62.22 %   0.036%  7.05     174   18.3 %  1.19    207
+ss, 125 C  1.759 GHz  54.9 %   7.406 GHz  48.1 %   49.51 %   0.027%  6.67     117   13.6 %  1.33    175
+ff, -40 C  3.537 GHz  9.3 %    10.89 GHz  118 %    75.28 %   0.028%  9.65     126   14.5 %  2.55    164
+ff, 125 C  3.737 GHz  4.2 %    9.635 GHz  92.7 %   66.10 %   0.022%  8.88     84    11.3 %  2.85    142
+=========  =========  =======  =========  =======  ========  ======  =======  ====  ======  ======  ====
+
+The same bench at ff and -40 C with R and C at 1.2 of nominal, the crossing where the earlier DAC's
+regulator rang, reads an overlap of 56.50% and a trim step of 0.0324% (rows
+``ring_band_overlap_fast_high_rc`` and ``trim_step_fast_high_rc``). The power now carries the DAC's whole
+current, because the cells that are steered away from vring flow into vss, and the CPU grew with the
+DAC's cells and its 43 operating points. The table below is that of the second cut before the quiet
+supply.
+
 Ring bench at six points
 ~~~~~~~~~~~~~~~~~~~~~~~~
 

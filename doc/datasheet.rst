@@ -5,8 +5,9 @@ kobring is an integer-N charge-pump PLL for the receive lanes of a network-switc
 reference by 16, 18 or 20 and gives eight phases 45 degrees apart at 4.0, 4.5 or 5.0 GHz to a cluster of four
 lanes. It is built on the ASAP7 predictive FinFET kit at 0.7 V +-5%, from -40 to 125 C. The ring is four
 pseudo-differential stages on a current-fed supply, with a 4-bit capacitor band bank and a 10-bit segmented
-trim DAC. Its cross-coupled pairs hold it out of the even loop's common-mode latch, and in power-down it rests
-in a differential state. The feedback path is a static split-load CML divide-by-two, a CML-to-CMOS stage and a counter
+trim DAC of unit current cells. Its cross-coupled pairs hold it out of the even loop's common-mode latch, and
+in power-down it rests in a differential state. Every source into the ring's supply takes its gate from a DC
+node behind a 1.6 us RC filter, which a start-up timer shorts for about 1 us after pd falls. The feedback path is a static split-load CML divide-by-two, a CML-to-CMOS stage and a counter
 dividing by 8, 9 or 10. A control block on the reference clock powers the PLL up, finds the band, detects lock
 and loss of lock, and steps the trim as the die heats.
 
@@ -279,7 +280,9 @@ With ``--power`` the loop bench's ten-cycle check feeds each group of blocks in 
 mode with the lane loads on ph[7:0]. The table is from such a run at tt and 25 C (``signoff sim`` of the loop
 bench at 8c9a047, where the check always did this, transistors). That run is of the first cut of the ring.
 The second cut draws 2.72 mW in all at tt in the loop bench's check (74911f0), and the ring bench puts its
-ring and trim at 1.42 mW at tt and 125 C (406400e), against 0.85 mW on the first cut. The filter and the band bank draw no supply
+ring and trim at 1.42 mW at tt and 125 C (406400e), against 0.85 mW on the first cut. With the quiet supply
+the IP draws 3.22 mW at tt (loop bench at feab111, transistors) and the ring and trim 1.97 mW at tt and 125 C
+(ring bench at d6828c4), because the trim cells that are steered away from vring flow into vss. The filter and the band bank draw no supply
 current. The sign-off runs the check without the extra sources, because with them and the merged cells the
 operating point at ff failed where either alone converged.
 
@@ -762,8 +765,9 @@ The divider's four rows are held at 0.3 fF and 125 C on every corner in the sign
 (51.5 ps at ss) and the static offset (+2.78 ps at tt) miss at 0.3 fF and are open in ``signoff/pending``.
 The crossings of the specification's ranges outside the sign-off corners are in ``doc/corners.rst``; three
 of their misses are open there too (DIV2 at ss and 125 C with R at 0.9 or below, the pump current at ss with
-R and C at 0.8, the static offset at ff with R and C at 1.2), and a fourth, the trim DAC's regulator ringing
-at ff and -40 C with R and C at 1.2, had a cure that broke the loop bench's transistor check and was taken out.
+R and C at 0.8, the static offset at ff with R and C at 1.2). A fourth, the trim DAC's regulator ringing at
+ff and -40 C with R and C at 1.2, went with the regulator, and the ring's overlap and trim step are held
+there in the sign-off (56.50% and 0.0324% in a hand run of the ring bench at d6828c4).
 
 Bench run times
 ---------------
@@ -929,10 +933,13 @@ workers than a 2-core machine has. The block notes give each bench's changes and
 Limits of this revision
 -----------------------
 
-- Random jitter misses its limit. On the second cut of the ring the estimate reads 11.0 ps at tt, 10.9 ps
-  at ss and 53.0 ps at ff (model bench at 3d265e5), almost all of it noise current into the ring's supply
-  node from the trim DAC's regulator and output gate and from pbias. The trim DAC of unit cells behind a
-  filtered gate is the next step. Three attempts are recorded in ``signoff/pending`` and the noise notes.
+- Random jitter (an estimate from simulated sensitivities and device noise) meets its limit with the quiet
+  supply: 2.23 ps at tt, 2.44 ps at ss and 2.19 ps at ff in the worst mode (hand runs of the noise budget at
+  d6828c4, noise notes; the sign-off run's model bench gives the figures of record in the README). The
+  second cut before it read 11.0, 10.9 and 53.0 ps, and the ff figure came from one bias point whose
+  operating point ran away. The goal of 2 ps is not reached.
+- The ring's supply moves by 0.1 to 0.6% over a few microseconds after the start-up bypass opens, from
+  leakage through the filter resistors, and the loop takes it up on vctrl (ring notes, Start-up).
 - Phase spacing misses its limit. The second cut of the ring leaves power-down in a differential state, and
   every one of the 20 seeds starts at full swing and is placed, but the worst spacing error is 3.3 ps
   against 2.5 ps (spacing bench at fdf1eb1). The buffers and taps alone give a standard deviation of 1.0 ps

@@ -248,19 +248,12 @@ def test_read_dac_refuses_a_sum_that_misses_a_carry(tmp_path):
         ring.read_dac(path)
 
 
-def test_read_dac_refuses_a_value_that_is_not_a_number(tmp_path):
+@pytest.mark.parametrize("line, error", [("0.7 nan\n", MeasureError), ("0.7 1.4e-04 garbled\n", ValueError)])
+def test_read_dac_refuses_a_value_that_is_not_a_number(tmp_path, line, error):
     path = tmp_path / "dac.txt"
     rows = dac_rows().splitlines(keepends=True)
-    path.write_text("".join(rows[:5] + ["0.7 nan\n"] + rows[6:]))
-    with pytest.raises(MeasureError):
-        ring.read_dac(path)
-
-
-def test_read_dac_refuses_a_garbled_line(tmp_path):
-    path = tmp_path / "dac.txt"
-    rows = dac_rows().splitlines(keepends=True)
-    path.write_text("".join(rows[:5] + ["0.7 1.4e-04 garbled\n"] + rows[6:]))
-    with pytest.raises(ValueError):
+    path.write_text("".join(rows[:5] + [line] + rows[6:]))
+    with pytest.raises(error):
         ring.read_dac(path)
 
 

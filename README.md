@@ -15,11 +15,12 @@ ref ─► PFD ─up/dn─► CP ─► LF (R, C1, C2) ──vctrl──► RING
         │           kobring_ctrl (ref_clk) ──────────┘  pd, preset, cp_en, icp, band, trim, divsel
         │                     ▲
         └─ fb_clk ◄─ COUNT ÷8/9/10 ◄─ CML2CMOS ◄─ DIV2 ◄─ taps 0 and 4
-BIAS: beta multiplier ─► RING, DIV2, WCOMP, TRIM;  V/R leg ─► CP
+BIAS: beta multiplier ─► RING, DIV2, WCOMP, TRIM;  V/R leg ─► CP;  BOOT: start-up timer ─► RING, TRIM
 ```
 
 The ring is four pseudo-differential stages on a current-fed supply, with a 4-bit capacitor band bank and a
-segmented current-DAC fine trim. Its cross-coupled pairs hold it out of the even loop's common-mode latch, and
+fine trim DAC of unit current cells. Every source into the ring's supply takes its gate from a DC node behind
+a 1.6 us RC filter, which a start-up timer shorts for about 1 us after pd falls. Its cross-coupled pairs hold it out of the even loop's common-mode latch, and
 in power-down its two twist inverters go tri-state so that it rests in a differential state. The first divider is a static CML master-slave divide-by-two whose latches use
 split loads, followed by a CML-to-CMOS stage and a transistor counter. Each block is one SPICE subcircuit in
 `spice/`, and `spice/kobring_top.sp` wires them. The control logic (`rtl/`, SystemVerilog on the reference clock)
@@ -121,7 +122,8 @@ CPU-minutes), and `make signoff` the whole sign-off, as CI does (`.ci/run`). `ma
 `make spacing`, `make pump` and `make model` run one bench at one corner (`CORNER=ss` picks another), as do the
 plain decks `make ring_start`, `make ring_preset`, `make ring_latch`, `make ring_powerdown`, `make bias_settle`, `make preset_settle`,
 `make pfd_reset` and `make div2_fast`, which also run by hand with `ngspice -b benches/NAME.sp` from the project's root (see each
-deck's opening lines). `make logic` and `make reset` run the logic's benches, `make lint` reads the RTL in
+deck's opening lines). `benches/supply_settle.sp`, a record of the ring's supply after full power-down, runs
+by hand only. `make logic` and `make reset` run the logic's benches, `make lint` reads the RTL in
 Verilator and Yosys, and `make flow` takes the logic through the stock OpenROAD flow and redraws its layout.
 `make fits` remakes the committed fits that the logic bench runs with, `make model-ramp` runs one thermal ramp
 of the model (`MODE=0`, `1` or `2`), `make model-plots` draws the model's cold start and thermal ramp,

@@ -381,6 +381,12 @@ Filter capacitor on the bias block
    fixed source now takes its gate from a local 40 uA leg of nbias, and the DAC's reference leg was raised
    from 10 to 40 uA for the same reason. Both filters then settle within 200 ns.
 
+Preset turned over by the DAC in power-down
+   The whole run of 25a9cf8 read ring_preset_high 0.001 and ring_preset_low 0.994 at ff and 125 C. After pd
+   rose, the DAC's cells kept their filtered gate for tens of nanoseconds and fed about 0.7 mA into vring,
+   which rose to 0.69 V and turned the ring's preset over. A 1024-fin pmos between the cells and iout now opens
+   while nbias is clamped, and the deck met both rows at all six points by hand.
+
 Leakage through the filter resistors
    Once the bypass opened, the ring's supply moved by -2.0% over 4 us at ff and 125 C. Leakage into the
    filtered gates flows through the 160 kOhm resistors. Most of it was the subthreshold current of the

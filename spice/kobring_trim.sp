@@ -29,6 +29,14 @@ Nwakep wake sleep vdd vdd pmos_lvt l=20n nfin=1
 * at 125 C does not pass through Rfilt.
 Nhold vgd wake vdd vdd pmos_lvt l=20n nfin=4
 
+* OUTPUT SWITCH
+* Opens while asleep. The cells' gate behind its filter takes tens of nanoseconds to reach vdd, and in that
+* time the DAC fed vring through the ring's power-down and turned its preset over at ff and 125 C. 1024 fins
+* drop about 12 mV at the top code.
+Nasln asleep wake vss vss nmos_lvt l=20n nfin=2
+Naslp asleep wake vdd vdd pmos_lvt l=20n nfin=2
+Noutsw isum asleep iout vdd pmos_lvt l=20n nfin=1024
+
 * START-UP BYPASS
 * The filter alone would hold the ring off its frequency for microseconds after power-down. The
 * transmission gate shorts Rfilt while the start-up timer's byp is high.
@@ -36,7 +44,7 @@ Nbypn vgd byp vg vss nmos_lvt l=20n nfin=8
 Nbypp vgd bypb vg vdd pmos_lvt l=20n nfin=8
 
 * UNIT CELLS
-* Every cell is four instances of unit fins at l=200n on the filtered gate, steered into iout by its
+* Every cell is four instances of unit fins at l=200n on the filtered gate, steered into isum by its
 * line or into vss. Steering keeps each cell's current flowing, so a code change does not load the
 * filtered gate. Switch fins follow the cell current (one fin a unit), so every cell sees the same drop.
 * base, four thermometer groups always on
@@ -44,7 +52,7 @@ Ncbase_0 cbase vg vdd vdd pmos_lvt l=200n nfin=128
 Ncbase_1 cbase vg vdd vdd pmos_lvt l=200n nfin=128
 Ncbase_2 cbase vg vdd vdd pmos_lvt l=200n nfin=128
 Ncbase_3 cbase vg vdd vdd pmos_lvt l=200n nfin=128
-Nsbase cbase vss iout vdd pmos_lvt l=20n nfin=128
+Nsbase cbase vss isum vdd pmos_lvt l=20n nfin=128
 * thermometer groups of 32 units
 Nct0_0 ct0 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct0_1 ct0 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -52,7 +60,7 @@ Nct0_2 ct0 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct0_3 ct0 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit0n therm0b therm0 vss vss nmos_lvt l=20n nfin=1
 Nit0p therm0b therm0 vdd vdd pmos_lvt l=20n nfin=1
-Nst0 ct0 therm0b iout vdd pmos_lvt l=20n nfin=32
+Nst0 ct0 therm0b isum vdd pmos_lvt l=20n nfin=32
 Ndt0 ct0 therm0 vss vdd pmos_lvt l=20n nfin=32
 Nct1_0 ct1 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct1_1 ct1 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -60,7 +68,7 @@ Nct1_2 ct1 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct1_3 ct1 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit1n therm1b therm1 vss vss nmos_lvt l=20n nfin=1
 Nit1p therm1b therm1 vdd vdd pmos_lvt l=20n nfin=1
-Nst1 ct1 therm1b iout vdd pmos_lvt l=20n nfin=32
+Nst1 ct1 therm1b isum vdd pmos_lvt l=20n nfin=32
 Ndt1 ct1 therm1 vss vdd pmos_lvt l=20n nfin=32
 Nct2_0 ct2 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct2_1 ct2 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -68,7 +76,7 @@ Nct2_2 ct2 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct2_3 ct2 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit2n therm2b therm2 vss vss nmos_lvt l=20n nfin=1
 Nit2p therm2b therm2 vdd vdd pmos_lvt l=20n nfin=1
-Nst2 ct2 therm2b iout vdd pmos_lvt l=20n nfin=32
+Nst2 ct2 therm2b isum vdd pmos_lvt l=20n nfin=32
 Ndt2 ct2 therm2 vss vdd pmos_lvt l=20n nfin=32
 Nct3_0 ct3 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct3_1 ct3 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -76,7 +84,7 @@ Nct3_2 ct3 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct3_3 ct3 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit3n therm3b therm3 vss vss nmos_lvt l=20n nfin=1
 Nit3p therm3b therm3 vdd vdd pmos_lvt l=20n nfin=1
-Nst3 ct3 therm3b iout vdd pmos_lvt l=20n nfin=32
+Nst3 ct3 therm3b isum vdd pmos_lvt l=20n nfin=32
 Ndt3 ct3 therm3 vss vdd pmos_lvt l=20n nfin=32
 Nct4_0 ct4 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct4_1 ct4 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -84,7 +92,7 @@ Nct4_2 ct4 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct4_3 ct4 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit4n therm4b therm4 vss vss nmos_lvt l=20n nfin=1
 Nit4p therm4b therm4 vdd vdd pmos_lvt l=20n nfin=1
-Nst4 ct4 therm4b iout vdd pmos_lvt l=20n nfin=32
+Nst4 ct4 therm4b isum vdd pmos_lvt l=20n nfin=32
 Ndt4 ct4 therm4 vss vdd pmos_lvt l=20n nfin=32
 Nct5_0 ct5 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct5_1 ct5 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -92,7 +100,7 @@ Nct5_2 ct5 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct5_3 ct5 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit5n therm5b therm5 vss vss nmos_lvt l=20n nfin=1
 Nit5p therm5b therm5 vdd vdd pmos_lvt l=20n nfin=1
-Nst5 ct5 therm5b iout vdd pmos_lvt l=20n nfin=32
+Nst5 ct5 therm5b isum vdd pmos_lvt l=20n nfin=32
 Ndt5 ct5 therm5 vss vdd pmos_lvt l=20n nfin=32
 Nct6_0 ct6 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct6_1 ct6 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -100,7 +108,7 @@ Nct6_2 ct6 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct6_3 ct6 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit6n therm6b therm6 vss vss nmos_lvt l=20n nfin=1
 Nit6p therm6b therm6 vdd vdd pmos_lvt l=20n nfin=1
-Nst6 ct6 therm6b iout vdd pmos_lvt l=20n nfin=32
+Nst6 ct6 therm6b isum vdd pmos_lvt l=20n nfin=32
 Ndt6 ct6 therm6 vss vdd pmos_lvt l=20n nfin=32
 Nct7_0 ct7 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct7_1 ct7 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -108,7 +116,7 @@ Nct7_2 ct7 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct7_3 ct7 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit7n therm7b therm7 vss vss nmos_lvt l=20n nfin=1
 Nit7p therm7b therm7 vdd vdd pmos_lvt l=20n nfin=1
-Nst7 ct7 therm7b iout vdd pmos_lvt l=20n nfin=32
+Nst7 ct7 therm7b isum vdd pmos_lvt l=20n nfin=32
 Ndt7 ct7 therm7 vss vdd pmos_lvt l=20n nfin=32
 Nct8_0 ct8 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct8_1 ct8 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -116,7 +124,7 @@ Nct8_2 ct8 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct8_3 ct8 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit8n therm8b therm8 vss vss nmos_lvt l=20n nfin=1
 Nit8p therm8b therm8 vdd vdd pmos_lvt l=20n nfin=1
-Nst8 ct8 therm8b iout vdd pmos_lvt l=20n nfin=32
+Nst8 ct8 therm8b isum vdd pmos_lvt l=20n nfin=32
 Ndt8 ct8 therm8 vss vdd pmos_lvt l=20n nfin=32
 Nct9_0 ct9 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct9_1 ct9 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -124,7 +132,7 @@ Nct9_2 ct9 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct9_3 ct9 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit9n therm9b therm9 vss vss nmos_lvt l=20n nfin=1
 Nit9p therm9b therm9 vdd vdd pmos_lvt l=20n nfin=1
-Nst9 ct9 therm9b iout vdd pmos_lvt l=20n nfin=32
+Nst9 ct9 therm9b isum vdd pmos_lvt l=20n nfin=32
 Ndt9 ct9 therm9 vss vdd pmos_lvt l=20n nfin=32
 Nct10_0 ct10 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct10_1 ct10 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -132,7 +140,7 @@ Nct10_2 ct10 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct10_3 ct10 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit10n therm10b therm10 vss vss nmos_lvt l=20n nfin=1
 Nit10p therm10b therm10 vdd vdd pmos_lvt l=20n nfin=1
-Nst10 ct10 therm10b iout vdd pmos_lvt l=20n nfin=32
+Nst10 ct10 therm10b isum vdd pmos_lvt l=20n nfin=32
 Ndt10 ct10 therm10 vss vdd pmos_lvt l=20n nfin=32
 Nct11_0 ct11 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct11_1 ct11 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -140,7 +148,7 @@ Nct11_2 ct11 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct11_3 ct11 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit11n therm11b therm11 vss vss nmos_lvt l=20n nfin=1
 Nit11p therm11b therm11 vdd vdd pmos_lvt l=20n nfin=1
-Nst11 ct11 therm11b iout vdd pmos_lvt l=20n nfin=32
+Nst11 ct11 therm11b isum vdd pmos_lvt l=20n nfin=32
 Ndt11 ct11 therm11 vss vdd pmos_lvt l=20n nfin=32
 Nct12_0 ct12 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct12_1 ct12 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -148,7 +156,7 @@ Nct12_2 ct12 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct12_3 ct12 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit12n therm12b therm12 vss vss nmos_lvt l=20n nfin=1
 Nit12p therm12b therm12 vdd vdd pmos_lvt l=20n nfin=1
-Nst12 ct12 therm12b iout vdd pmos_lvt l=20n nfin=32
+Nst12 ct12 therm12b isum vdd pmos_lvt l=20n nfin=32
 Ndt12 ct12 therm12 vss vdd pmos_lvt l=20n nfin=32
 Nct13_0 ct13 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct13_1 ct13 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -156,7 +164,7 @@ Nct13_2 ct13 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct13_3 ct13 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit13n therm13b therm13 vss vss nmos_lvt l=20n nfin=1
 Nit13p therm13b therm13 vdd vdd pmos_lvt l=20n nfin=1
-Nst13 ct13 therm13b iout vdd pmos_lvt l=20n nfin=32
+Nst13 ct13 therm13b isum vdd pmos_lvt l=20n nfin=32
 Ndt13 ct13 therm13 vss vdd pmos_lvt l=20n nfin=32
 Nct14_0 ct14 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct14_1 ct14 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -164,7 +172,7 @@ Nct14_2 ct14 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct14_3 ct14 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit14n therm14b therm14 vss vss nmos_lvt l=20n nfin=1
 Nit14p therm14b therm14 vdd vdd pmos_lvt l=20n nfin=1
-Nst14 ct14 therm14b iout vdd pmos_lvt l=20n nfin=32
+Nst14 ct14 therm14b isum vdd pmos_lvt l=20n nfin=32
 Ndt14 ct14 therm14 vss vdd pmos_lvt l=20n nfin=32
 Nct15_0 ct15 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct15_1 ct15 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -172,7 +180,7 @@ Nct15_2 ct15 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct15_3 ct15 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit15n therm15b therm15 vss vss nmos_lvt l=20n nfin=1
 Nit15p therm15b therm15 vdd vdd pmos_lvt l=20n nfin=1
-Nst15 ct15 therm15b iout vdd pmos_lvt l=20n nfin=32
+Nst15 ct15 therm15b isum vdd pmos_lvt l=20n nfin=32
 Ndt15 ct15 therm15 vss vdd pmos_lvt l=20n nfin=32
 Nct16_0 ct16 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct16_1 ct16 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -180,7 +188,7 @@ Nct16_2 ct16 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct16_3 ct16 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit16n therm16b therm16 vss vss nmos_lvt l=20n nfin=1
 Nit16p therm16b therm16 vdd vdd pmos_lvt l=20n nfin=1
-Nst16 ct16 therm16b iout vdd pmos_lvt l=20n nfin=32
+Nst16 ct16 therm16b isum vdd pmos_lvt l=20n nfin=32
 Ndt16 ct16 therm16 vss vdd pmos_lvt l=20n nfin=32
 Nct17_0 ct17 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct17_1 ct17 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -188,7 +196,7 @@ Nct17_2 ct17 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct17_3 ct17 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit17n therm17b therm17 vss vss nmos_lvt l=20n nfin=1
 Nit17p therm17b therm17 vdd vdd pmos_lvt l=20n nfin=1
-Nst17 ct17 therm17b iout vdd pmos_lvt l=20n nfin=32
+Nst17 ct17 therm17b isum vdd pmos_lvt l=20n nfin=32
 Ndt17 ct17 therm17 vss vdd pmos_lvt l=20n nfin=32
 Nct18_0 ct18 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct18_1 ct18 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -196,7 +204,7 @@ Nct18_2 ct18 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct18_3 ct18 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit18n therm18b therm18 vss vss nmos_lvt l=20n nfin=1
 Nit18p therm18b therm18 vdd vdd pmos_lvt l=20n nfin=1
-Nst18 ct18 therm18b iout vdd pmos_lvt l=20n nfin=32
+Nst18 ct18 therm18b isum vdd pmos_lvt l=20n nfin=32
 Ndt18 ct18 therm18 vss vdd pmos_lvt l=20n nfin=32
 Nct19_0 ct19 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct19_1 ct19 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -204,7 +212,7 @@ Nct19_2 ct19 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct19_3 ct19 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit19n therm19b therm19 vss vss nmos_lvt l=20n nfin=1
 Nit19p therm19b therm19 vdd vdd pmos_lvt l=20n nfin=1
-Nst19 ct19 therm19b iout vdd pmos_lvt l=20n nfin=32
+Nst19 ct19 therm19b isum vdd pmos_lvt l=20n nfin=32
 Ndt19 ct19 therm19 vss vdd pmos_lvt l=20n nfin=32
 Nct20_0 ct20 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct20_1 ct20 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -212,7 +220,7 @@ Nct20_2 ct20 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct20_3 ct20 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit20n therm20b therm20 vss vss nmos_lvt l=20n nfin=1
 Nit20p therm20b therm20 vdd vdd pmos_lvt l=20n nfin=1
-Nst20 ct20 therm20b iout vdd pmos_lvt l=20n nfin=32
+Nst20 ct20 therm20b isum vdd pmos_lvt l=20n nfin=32
 Ndt20 ct20 therm20 vss vdd pmos_lvt l=20n nfin=32
 Nct21_0 ct21 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct21_1 ct21 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -220,7 +228,7 @@ Nct21_2 ct21 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct21_3 ct21 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit21n therm21b therm21 vss vss nmos_lvt l=20n nfin=1
 Nit21p therm21b therm21 vdd vdd pmos_lvt l=20n nfin=1
-Nst21 ct21 therm21b iout vdd pmos_lvt l=20n nfin=32
+Nst21 ct21 therm21b isum vdd pmos_lvt l=20n nfin=32
 Ndt21 ct21 therm21 vss vdd pmos_lvt l=20n nfin=32
 Nct22_0 ct22 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct22_1 ct22 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -228,7 +236,7 @@ Nct22_2 ct22 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct22_3 ct22 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit22n therm22b therm22 vss vss nmos_lvt l=20n nfin=1
 Nit22p therm22b therm22 vdd vdd pmos_lvt l=20n nfin=1
-Nst22 ct22 therm22b iout vdd pmos_lvt l=20n nfin=32
+Nst22 ct22 therm22b isum vdd pmos_lvt l=20n nfin=32
 Ndt22 ct22 therm22 vss vdd pmos_lvt l=20n nfin=32
 Nct23_0 ct23 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct23_1 ct23 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -236,7 +244,7 @@ Nct23_2 ct23 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct23_3 ct23 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit23n therm23b therm23 vss vss nmos_lvt l=20n nfin=1
 Nit23p therm23b therm23 vdd vdd pmos_lvt l=20n nfin=1
-Nst23 ct23 therm23b iout vdd pmos_lvt l=20n nfin=32
+Nst23 ct23 therm23b isum vdd pmos_lvt l=20n nfin=32
 Ndt23 ct23 therm23 vss vdd pmos_lvt l=20n nfin=32
 Nct24_0 ct24 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct24_1 ct24 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -244,7 +252,7 @@ Nct24_2 ct24 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct24_3 ct24 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit24n therm24b therm24 vss vss nmos_lvt l=20n nfin=1
 Nit24p therm24b therm24 vdd vdd pmos_lvt l=20n nfin=1
-Nst24 ct24 therm24b iout vdd pmos_lvt l=20n nfin=32
+Nst24 ct24 therm24b isum vdd pmos_lvt l=20n nfin=32
 Ndt24 ct24 therm24 vss vdd pmos_lvt l=20n nfin=32
 Nct25_0 ct25 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct25_1 ct25 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -252,7 +260,7 @@ Nct25_2 ct25 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct25_3 ct25 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit25n therm25b therm25 vss vss nmos_lvt l=20n nfin=1
 Nit25p therm25b therm25 vdd vdd pmos_lvt l=20n nfin=1
-Nst25 ct25 therm25b iout vdd pmos_lvt l=20n nfin=32
+Nst25 ct25 therm25b isum vdd pmos_lvt l=20n nfin=32
 Ndt25 ct25 therm25 vss vdd pmos_lvt l=20n nfin=32
 Nct26_0 ct26 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct26_1 ct26 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -260,7 +268,7 @@ Nct26_2 ct26 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct26_3 ct26 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit26n therm26b therm26 vss vss nmos_lvt l=20n nfin=1
 Nit26p therm26b therm26 vdd vdd pmos_lvt l=20n nfin=1
-Nst26 ct26 therm26b iout vdd pmos_lvt l=20n nfin=32
+Nst26 ct26 therm26b isum vdd pmos_lvt l=20n nfin=32
 Ndt26 ct26 therm26 vss vdd pmos_lvt l=20n nfin=32
 Nct27_0 ct27 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct27_1 ct27 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -268,7 +276,7 @@ Nct27_2 ct27 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct27_3 ct27 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit27n therm27b therm27 vss vss nmos_lvt l=20n nfin=1
 Nit27p therm27b therm27 vdd vdd pmos_lvt l=20n nfin=1
-Nst27 ct27 therm27b iout vdd pmos_lvt l=20n nfin=32
+Nst27 ct27 therm27b isum vdd pmos_lvt l=20n nfin=32
 Ndt27 ct27 therm27 vss vdd pmos_lvt l=20n nfin=32
 Nct28_0 ct28 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct28_1 ct28 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -276,7 +284,7 @@ Nct28_2 ct28 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct28_3 ct28 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit28n therm28b therm28 vss vss nmos_lvt l=20n nfin=1
 Nit28p therm28b therm28 vdd vdd pmos_lvt l=20n nfin=1
-Nst28 ct28 therm28b iout vdd pmos_lvt l=20n nfin=32
+Nst28 ct28 therm28b isum vdd pmos_lvt l=20n nfin=32
 Ndt28 ct28 therm28 vss vdd pmos_lvt l=20n nfin=32
 Nct29_0 ct29 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct29_1 ct29 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -284,7 +292,7 @@ Nct29_2 ct29 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct29_3 ct29 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit29n therm29b therm29 vss vss nmos_lvt l=20n nfin=1
 Nit29p therm29b therm29 vdd vdd pmos_lvt l=20n nfin=1
-Nst29 ct29 therm29b iout vdd pmos_lvt l=20n nfin=32
+Nst29 ct29 therm29b isum vdd pmos_lvt l=20n nfin=32
 Ndt29 ct29 therm29 vss vdd pmos_lvt l=20n nfin=32
 Nct30_0 ct30 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct30_1 ct30 vg vdd vdd pmos_lvt l=200n nfin=32
@@ -292,7 +300,7 @@ Nct30_2 ct30 vg vdd vdd pmos_lvt l=200n nfin=32
 Nct30_3 ct30 vg vdd vdd pmos_lvt l=200n nfin=32
 Nit30n therm30b therm30 vss vss nmos_lvt l=20n nfin=1
 Nit30p therm30b therm30 vdd vdd pmos_lvt l=20n nfin=1
-Nst30 ct30 therm30b iout vdd pmos_lvt l=20n nfin=32
+Nst30 ct30 therm30b isum vdd pmos_lvt l=20n nfin=32
 Ndt30 ct30 therm30 vss vdd pmos_lvt l=20n nfin=32
 * binary cells
 Ncb0_0 cb0 vg vdd vdd pmos_lvt l=200n nfin=1
@@ -301,7 +309,7 @@ Ncb0_2 cb0 vg vdd vdd pmos_lvt l=200n nfin=1
 Ncb0_3 cb0 vg vdd vdd pmos_lvt l=200n nfin=1
 Nib0n bin0b bin0 vss vss nmos_lvt l=20n nfin=1
 Nib0p bin0b bin0 vdd vdd pmos_lvt l=20n nfin=1
-Nsb0 cb0 bin0b iout vdd pmos_lvt l=20n nfin=1
+Nsb0 cb0 bin0b isum vdd pmos_lvt l=20n nfin=1
 Ndb0 cb0 bin0 vss vdd pmos_lvt l=20n nfin=1
 Ncb1_0 cb1 vg vdd vdd pmos_lvt l=200n nfin=2
 Ncb1_1 cb1 vg vdd vdd pmos_lvt l=200n nfin=2
@@ -309,7 +317,7 @@ Ncb1_2 cb1 vg vdd vdd pmos_lvt l=200n nfin=2
 Ncb1_3 cb1 vg vdd vdd pmos_lvt l=200n nfin=2
 Nib1n bin1b bin1 vss vss nmos_lvt l=20n nfin=1
 Nib1p bin1b bin1 vdd vdd pmos_lvt l=20n nfin=1
-Nsb1 cb1 bin1b iout vdd pmos_lvt l=20n nfin=2
+Nsb1 cb1 bin1b isum vdd pmos_lvt l=20n nfin=2
 Ndb1 cb1 bin1 vss vdd pmos_lvt l=20n nfin=2
 Ncb2_0 cb2 vg vdd vdd pmos_lvt l=200n nfin=4
 Ncb2_1 cb2 vg vdd vdd pmos_lvt l=200n nfin=4
@@ -317,7 +325,7 @@ Ncb2_2 cb2 vg vdd vdd pmos_lvt l=200n nfin=4
 Ncb2_3 cb2 vg vdd vdd pmos_lvt l=200n nfin=4
 Nib2n bin2b bin2 vss vss nmos_lvt l=20n nfin=1
 Nib2p bin2b bin2 vdd vdd pmos_lvt l=20n nfin=1
-Nsb2 cb2 bin2b iout vdd pmos_lvt l=20n nfin=4
+Nsb2 cb2 bin2b isum vdd pmos_lvt l=20n nfin=4
 Ndb2 cb2 bin2 vss vdd pmos_lvt l=20n nfin=4
 Ncb3_0 cb3 vg vdd vdd pmos_lvt l=200n nfin=8
 Ncb3_1 cb3 vg vdd vdd pmos_lvt l=200n nfin=8
@@ -325,7 +333,7 @@ Ncb3_2 cb3 vg vdd vdd pmos_lvt l=200n nfin=8
 Ncb3_3 cb3 vg vdd vdd pmos_lvt l=200n nfin=8
 Nib3n bin3b bin3 vss vss nmos_lvt l=20n nfin=1
 Nib3p bin3b bin3 vdd vdd pmos_lvt l=20n nfin=1
-Nsb3 cb3 bin3b iout vdd pmos_lvt l=20n nfin=8
+Nsb3 cb3 bin3b isum vdd pmos_lvt l=20n nfin=8
 Ndb3 cb3 bin3 vss vdd pmos_lvt l=20n nfin=8
 Ncb4_0 cb4 vg vdd vdd pmos_lvt l=200n nfin=16
 Ncb4_1 cb4 vg vdd vdd pmos_lvt l=200n nfin=16
@@ -333,7 +341,7 @@ Ncb4_2 cb4 vg vdd vdd pmos_lvt l=200n nfin=16
 Ncb4_3 cb4 vg vdd vdd pmos_lvt l=200n nfin=16
 Nib4n bin4b bin4 vss vss nmos_lvt l=20n nfin=1
 Nib4p bin4b bin4 vdd vdd pmos_lvt l=20n nfin=1
-Nsb4 cb4 bin4b iout vdd pmos_lvt l=20n nfin=16
+Nsb4 cb4 bin4b isum vdd pmos_lvt l=20n nfin=16
 Ndb4 cb4 bin4 vss vdd pmos_lvt l=20n nfin=16
 
 * WIRE LOADS
@@ -341,6 +349,8 @@ Cwvgd vgd vss {cwire}
 Cwvg vg vss {cwire}
 Cwsleep sleep vss {cwire}
 Cwwake wake vss {cwire}
+Cwasleep asleep vss {cwire}
+Cwisum isum vss {cwire}
 Cwcbase cbase vss {cwire}
 Cwct0 ct0 vss {cwire}
 Cwct1 ct1 vss {cwire}

@@ -41,6 +41,16 @@ from the loop model fitted to transistor decks of the blocks at the same corner.
 are estimates from simulated sensitivities and device noise. This revision carries the second cut of the
 ring and a 4 kΩ loop filter.
 
+The quiet supply (unit-cell trim DAC, filtered source gates, start-up timer) was taken through one whole
+`.ci/run` at 25a9cf8 on a clean clone with an empty HOME, restricted to 2 cores: 113.7 minutes and 222.0
+CPU-minutes, over the plan's 110 and 200, faults 4 of 4 caught, `SIGNOFF FAIL`. random_jitter read 2.188 to
+2.436 ps (estimate) and was met at every corner, thermal_ramp_lock was met (1), the crossing rows read 56.5%
+and 0.0324%, trim_step 0.0359%, model_agreement 3.23%, power 3.25 mW, phase_spacing 4.288 ps (pending). It
+failed because ring_preset turned over at ff and 125 C (the DAC fed vring through power-down) and because the
+thermal_ramp_lock pending row no longer had a failure. The DAC's output switch that opens while asleep mends
+the preset (ring_preset at all six points by hand after it), and the pending row is gone; that revision has
+not had a whole run, and the table below is still of 2bb6230.
+
 This revision is not signed off. The whole `.ci/run` of 2bb6230 on a clean clone, restricted to 2 cores,
 took 85.0 minutes and 166.9 CPU-minutes and caught all four planted faults, but ended `SIGNOFF FAIL`: the
 operating point failed at node vctrl in `ring_start` and `ring_preset` at tt and −40 °C and in one seed's

@@ -274,6 +274,7 @@ def runaway_points(log, indices):
 def ring_noise(cells, vdd, band, points, folder):
     """Run noise_deck, and again for each point whose operating point ran away, with every held node moved by
     each of NUDGES in turn. Returns the points as used and the moved indices."""
+    sampled = [list(point) for point in points]
     points = [list(point) for point in points]
     log = ngspice.run("ring_noise", cells + noise_deck(vdd, band, points), folder, minutes=20, cells=False)
     failed = runaway_points(log, range(len(points)))
@@ -282,7 +283,7 @@ def ring_noise(cells, vdd, band, points, folder):
         if not failed:
             break
         for index in failed:
-            points[index] = [value + nudge for value in points[index]]
+            points[index] = [value + nudge for value in sampled[index]]
         log = ngspice.run("ring_noise_again", cells + noise_deck(vdd, band, [points[index] for index in failed], failed),
                           folder, minutes=20, cells=False)
         failed = runaway_points(log, failed)

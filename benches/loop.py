@@ -54,7 +54,7 @@ SETTLE_TAIL_STEP = 50e-12
 # Running start: the check and the settling run start from the last time point of a free run of the whole IP at
 # the preset, which must hold its frequency within DRIFT_LIMIT over its last FREE_RUN. Each end of that window
 # is gated over DRIFT_CYCLES ring cycles, two feedback periods, so that the divider's load ripple averages out.
-FREE_LEAD = 20e-9
+FREE_LEAD = 4e-9  # one reference period ahead of the judged window
 FREE_RUN = 50e-9
 DRIFT_LIMIT = 1e-4
 DRIFT_CYCLES = 40

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -18,6 +19,7 @@ SLOWEST_HZ = 1.5e9            # floor for band 0 at vlo, ss and -40 C
 BAND_SPREAD = 2.2             # floor for band 15 over band 0 at one vctrl
 # Floors of each process at either temperature end, as (band 0 at vlo, band 15 over band 0)
 CORNER_FLOORS = {"ss": (SLOWEST_HZ, BAND_SPREAD), "tt": (2.25e9, 2.0), "ff": (3.3e9, 1.7)}
+OWN_PASSIVES = {"ss": 1.2, "tt": 1.0, "ff": 0.8}  # R and C scale at which each process's floors were set
 HIGH_RISE = 1.1               # least rise of any band from vlo to vhi
 GATE_PERIODS = 1.5            # periods of a band's floor in its gate
 STEP_UA = 40.0                # known current step into vring for df/dI
@@ -331,8 +333,9 @@ def run_bands(vdd, step, name="bands", process=None):
     body = circuit(band_sources, TRIM_MID, vctrl_source, pd_source=pd_source, inject=inject)
     # Gear with a ceiling on the step, because larger steps stall on the kit's gate-current model.
     # rshunt gives the nodes that only leakage holds a path for the operating point. Without a nodeset on
-    # vring the operating point failed at tt and -40 C on every homotopy.
-    body += (f".nodeset v(vring)={{0.65*vdd}}\n.options method=gear rshunt=1e9\n.control\ntran {step:.3g} {stop:.4g} 0 {step:.3g}\n"
+    # vring, and on the trim DAC's sum node behind its output switch, the operating point failed at tt and
+    # -40 C on every homotopy.
+    body += (f".nodeset v(vring)={{0.65*vdd}} v(xtrim.isum)={{0.65*vdd}}\n.options method=gear rshunt=1e9\n.control\ntran {step:.3g} {stop:.4g} 0 {step:.3g}\n"
              f"wrdata {name}.txt v(n0) v(n4) v(vring) i(Vcore)\n.endc\n")
     # Parallel copies of a device are run as one device with m, which gives the same currents and
     # charges and takes the model once. The phase buffers are drawn one fin an instance.
@@ -366,10 +369,19 @@ def stepped_run(vdd, process=None):
         "stepped transient")
 
 
-def gated_run(vdd, process):
+def own_passives(process, rscale, cscale):
+    """True when R and C sit at the scale on which the process's floors were set."""
+    own = OWN_PASSIVES.get(process)
+    return own is not None and math.isclose(rscale, own) and math.isclose(cscale, own)
+
+
+def gated_run(vdd, process, rscale=None, cscale=None):
     """stepped_run on the floors of the process, and on the slowest floors (gates()) where a band ran
-    under them, so that every gate holds GATE_PERIODS periods of its band."""
-    if process not in CORNER_FLOORS:
+    under them, so that every gate holds GATE_PERIODS periods of its band. Away from the process's own R
+    and C the ring can run under its floors, so the slowest floors are taken at once."""
+    rscale = OWN_PASSIVES.get(process, 1.0) if rscale is None else rscale
+    cscale = OWN_PASSIVES.get(process, 1.0) if cscale is None else cscale
+    if process not in CORNER_FLOORS or not own_passives(process, rscale, cscale):
         return stepped_run(vdd)
     try:
         return stepped_run(vdd, process)
@@ -382,7 +394,9 @@ def main():
     vdd, temp = ngspice.corner()
     folder, _, _ = ngspice.environment()
     process = os.environ.get("SIGNOFF_PROCESS", "tt")
-    segments, frequencies, centres, power, vring_mid = gated_run(vdd, process)
+    segments, frequencies, centres, power, vring_mid = gated_run(
+        vdd, process, float(os.environ.get("SIGNOFF_RSCALE", OWN_PASSIVES.get(process, 1.0))),
+        float(os.environ.get("SIGNOFF_CSCALE", OWN_PASSIVES.get(process, 1.0))))
 
     found = {kind: {} for kind in ("low", "high", "mid", "step", "after")}
     for (band, _, kind), frequency in zip(segments, frequencies):

@@ -124,9 +124,9 @@ cwdp divp 0 {cwire}
 cwdn divn 0 {cwire}
 
 
-* Without a nodeset on vring the operating point failed at tt and -40 C. rshunt gives the nodes that only
-* leakage holds a path.
-.nodeset v(vring)={0.65*vdd}
+* Without a nodeset on vring, and on the trim DAC's sum node behind its output switch, the operating point
+* failed at tt and -40 C. rshunt gives the nodes that only leakage holds a path.
+.nodeset v(vring)={0.65*vdd} v(xtrim.isum)={0.65*vdd}
 .options rshunt=1e9
 
 .control

@@ -279,8 +279,8 @@ The check and the settling run start from the last time point of the free run, s
 running ring is needed:
 
 * The free run starts from the end of the preset's own run with ``vctrl`` and C1 set to the preset ``vctrl``.
-  It runs 20 ns and then the 50 ns that are judged, with the pump off, and stops three quarters of a reference
-  period after a reference edge, with the reference low and the PFD at rest.
+  It runs one reference period and then the 50 ns that are judged, with the pump off, and stops three
+  quarters of a reference period after a reference edge, with the reference low and the PFD at rest.
 * ``wrnodev`` writes every node voltage of the circuit at that point, about 540 nodes with the filter's. The
   check loads them all as ``.ic`` without ``uic``. Its operating point then only holds each node at its value
   and solves the BSIM-CMG internal nodes, which ``wrnodev`` does not list. The settling deck takes the nodes of

@@ -441,6 +441,33 @@ def test_gated_run_falls_back_to_the_slowest_floors(monkeypatch, capsys):
     assert ring.gated_run(0.7, "sf") == "slow gates" and calls == [None]
 
 
+def test_gated_run_takes_the_slowest_floors_away_from_the_own_passives(monkeypatch):
+    calls = []
+
+    def fake(vdd, process=None):
+        calls.append(process)
+        return "gates"
+
+    monkeypatch.setattr(ring, "stepped_run", fake)
+    ring.gated_run(0.735, "ff", 1.2, 1.2)
+    ring.gated_run(0.735, "ff", 0.8, 1.2)
+    ring.gated_run(0.665, "ss", 1.2, 0.8)
+    assert calls == [None, None, None]
+    calls.clear()
+    ring.gated_run(0.735, "ff", 0.8, 0.8)
+    ring.gated_run(0.665, "ss", 1.2, 1.2)
+    ring.gated_run(0.7, "tt")
+    assert calls == ["ff", "ss", "tt"]
+
+
+def test_own_passives():
+    assert ring.own_passives("ff", 0.8, 0.8)
+    assert not ring.own_passives("ff", 1.2, 1.2)
+    assert not ring.own_passives("ss", 0.8, 0.8)
+    assert ring.own_passives("tt", 1.0, 1.0)
+    assert not ring.own_passives("sf", 1.0, 1.0)
+
+
 def test_gated_run_does_not_hide_other_failures(monkeypatch):
     def fake(vdd, process=None):
         raise MeasureError("the gain segments must hold positive frequencies in time order")

@@ -6,7 +6,7 @@ comma := ,
 
 .PHONY: start setup test lint cosim loop ring divider spacing pump model ring_start ring_preset ring_latch ring_powerdown bias_settle \
 	preset_settle pfd_reset div2_fast logic reset signoff fits model-ramp model-loop \
-	div2-sweep spacing-200 ring-start-mismatch phase-noise-plot plots model-plots start-timing wires crossings flow clean
+	div2-sweep spacing-200 ring-start-mismatch pump-mismatch phase-noise-plot plots model-plots start-timing wires crossings flow clean
 
 # FIRST RUN
 start:
@@ -82,6 +82,18 @@ ring-start-mismatch:
 	-SIGNOFF_PROCESS=tt SIGNOFF_VDD=0.70 SIGNOFF_TEMP=25 SIGNOFF_RSCALE=1 SIGNOFF_CSCALE=1 \
 	KOBRING_RUN=$(CURDIR)/$(START)/tt $(PYTHON) benches/spacing.py --start-only > $(START)/tt.txt 2>&1
 	tail -n 5 $(START)/ff.txt $(START)/tt.txt
+
+# Up and down mismatch and static offset of the bias, PFD and pump over 20 seeds at ss and ff, each at its own
+# temperature, two seeds at a time. Each corner's log is kept, and one that fails does not stop the other.
+PUMP_MISMATCH := build/pump-mismatch
+pump-mismatch:
+	mkdir -p $(PUMP_MISMATCH)
+	git describe --always --dirty > $(PUMP_MISMATCH)/commit.txt
+	-SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=125 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2 \
+	KOBRING_RUN=$(CURDIR)/$(PUMP_MISMATCH)/ss $(PYTHON) benches/pump.py --mismatch > $(PUMP_MISMATCH)/ss.txt 2>&1
+	-SIGNOFF_PROCESS=ff SIGNOFF_VDD=0.735 SIGNOFF_TEMP=-40 SIGNOFF_RSCALE=0.8 SIGNOFF_CSCALE=0.8 \
+	KOBRING_RUN=$(CURDIR)/$(PUMP_MISMATCH)/ff $(PYTHON) benches/pump.py --mismatch > $(PUMP_MISMATCH)/ff.txt 2>&1
+	tail -n 9 $(PUMP_MISMATCH)/ss.txt $(PUMP_MISMATCH)/ff.txt
 
 # WIRE LOADS
 # the block benches and decks that the wire loads and the crossings run

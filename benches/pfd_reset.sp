@@ -25,6 +25,13 @@ xpfd ref fb up upb dn dnb vdd 0 kobring_pfd
 xbias 0 nbias pbias icpref vdd 0 kobring_bias
 xcp up upb dn dnb high 0 high 0 0 high vctrl icpref vdd 0 kobring_cp
 
+* WIRE LOADS
+* the four nets from the PFD to the pump's switches
+cwup up 0 {cwire}
+cwupb upb 0 {cwire}
+cwdn dn 0 {cwire}
+cwdnb dnb 0 {cwire}
+
 * STEP GRID
 * Breakpoints every 4 ps around each clock edge hold the step near 1 ps where the PFD and pump switch, and
 * let it grow to 20 ps between. Each source sits on a node of its own.

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
+import argparse
+from concurrent.futures import ThreadPoolExecutor
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -7,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from kobring import measure, ngspice  # noqa: E402
+import spacing  # noqa: E402
 
 TEMPS = (-40, 125)
 FILTER_OHMS = 4e3
@@ -227,6 +231,33 @@ def overlap_widths(time, first, second, level):
 
 
 # DECKS
+MISMATCH_BLOCKS = ("bias", "pfd", "cp")           # in the order their offsets are drawn
+
+def simulate(name, body, minutes):
+    """Run a deck on the corner's cells with their parallel unit devices merged, which holds the bench's time."""
+    return ngspice.run(name, f".include {ngspice.merged_cells()}\n{body}", minutes=minutes, cells=False)
+
+
+def mismatched_cells(cells, seed, sigma):
+    """The bias, PFD and pump with one seed's threshold offsets, drawn in that order as the spacing bench draws
+    them, and the name that each cell takes. Parallel unit devices are merged with the mean of their offsets."""
+    offsets = iter(np.random.default_rng(seed).normal(0.0, sigma, 100000))
+    definitions, names = [], {}
+    for block in MISMATCH_BLOCKS:
+        cell = f"kobring_{block}"
+        if cell not in cells:
+            raise ngspice.SimulationError(f"the netlist has no {cell}")
+        names[cell] = spacing.uniquify(cell, f"seed{seed}", cells, offsets, definitions)
+    merged = [ngspice.merge_parallel(text, averaged=("delvtrand",)).rstrip("\n") for text in definitions]
+    return "\n".join(merged) + "\n", names
+
+
+def renamed(body, names):
+    """body with every whole-word use of a cell replaced by its name in names."""
+    for cell, name in names.items():
+        body = re.sub(rf"(?<![\w.]){re.escape(cell)}(?![\w.])", name, body)
+    return body
+
 
 def option_temps(body, temps=TEMPS):
     return "\n".join(f"option temp={temp}\n{body.format(temp=temp)}" for temp in temps)
@@ -311,6 +342,7 @@ def offset_deck(vdd, name, points, temps=TEMPS, step=None):
                  f"xpfd{k} ref{k} fb{k} up{k} upb{k} dn{k} dnb{k} vdd 0 kobring_pfd",
                  f"xbias{k} 0 nbias{k} pbias{k} icpref{k} vdd 0 kobring_bias",
                  f"xcp{k} up{k} upb{k} dn{k} dnb{k} high 0 high 0 0 high vctrl{k} icpref{k} vdd 0 kobring_cp",
+                 *(f"cw{net}{k} {net}{k} 0 {{cwire}}" for net in ("up", "upb", "dn", "dnb")),
                  f"vset{k} vset{k} 0 {level * vdd:.6g}",
                  f"vmeter{k} vset{k} vctrl{k} 0"]
         vectors += [f"v(up{k})", f"v(dn{k})", f"i(vmeter{k})"]
@@ -348,15 +380,15 @@ def icp_at_mid(folder, name, vdd, temp):
     return value_at(sweep, up, vdd / 2), value_at(sweep, down, vdd / 2), up, down
 
 
-def run_offset(folder, name, vdd, points, temps):
+def run_offset(folder, name, vdd, points, temps, runner=simulate):
     """Net charge into vctrl over the measured cycle, with time, up and dn, for every temperature and point."""
     try:
-        ngspice.run(name, offset_deck(vdd, name, points, temps), minutes=15)
+        runner(name, offset_deck(vdd, name, points, temps), 15)
     except ngspice.SimulationError as error:
         if "too small" not in str(error).lower():
             raise
         print(f"{name} stalled with the edge grid; rerun with a {PFD_STEP * 1e12:g} ps step", file=sys.stderr)
-        ngspice.run(name, offset_deck(vdd, name, points, temps, PFD_STEP), minutes=15)
+        runner(name, offset_deck(vdd, name, points, temps, PFD_STEP), 15)
     found = {}
     for temp in temps:
         time, columns = ngspice.read_table(folder / f"{name}_{temp}.txt", 3 * len(points))
@@ -365,6 +397,83 @@ def run_offset(folder, name, vdd, points, temps):
             # the meter reads the current that the pump draws from the held node
             found[temp, point] = (net_charge(time, -meter, FIRST_EDGE + CHARGE_DELAY), time, up, down)
     return found
+
+
+def offset_search(folder, vdd, temp, level, runner):
+    """Static offset at one temperature and vctrl level, by the bracketing search of the bench."""
+    found = {}
+    for search in range(OFFSET_ROUNDS):
+        skews = OFFSET_BRACKET if search == 0 else [next_skew(list(found), list(found.values()))]
+        if skews[0] is None:
+            break
+        for index, skew in enumerate(skews):
+            result = run_offset(folder, f"pump_offset{search}_{index}", vdd, [(skew, level)], (temp,), runner)
+            found[skew] = result[temp, (skew, level)][0]
+    if next_skew(list(found), list(found.values())) is not None:
+        raise measure.MeasureError(f"the static offset is not found to {OFFSET_RESOLUTION * 1e12:g} ps after "
+                                   f"{OFFSET_ROUNDS} runs")
+    return zero_skew(list(found), list(found.values()))
+
+
+# MISMATCH RUN
+
+def spread(values):
+    """The value farthest from zero and the standard deviation of values."""
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError("a spread needs two or more finite values")
+    return float(values[np.argmax(np.abs(values))]), float(np.std(values))
+
+
+def seed_figures(cells, seed, sigma, vdd, temp, folder):
+    """Worst mismatch over the window, signed mismatch at vmid (up over down), Icp at vmid and the static offset
+    at vmid of one seed."""
+    definitions, names = mismatched_cells(cells, seed, sigma)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def runner(name, body, minutes):
+        return ngspice.run(name, definitions + renamed(body, names), folder=folder, minutes=minutes, cells=False)
+
+    runner("pump_sweep", pump_sweep(vdd, "sweep", (temp,)), 5)
+    up, down, ups, downs = icp_at_mid(folder, "sweep", vdd, temp)
+    middle = (up - down) / ((up + down) / 2) * 100
+    return mismatch_pct(ups, downs), middle, (up + down) / 2, offset_search(folder, vdd, temp, 0.5, runner)
+
+
+def mismatch_main(arguments):
+    folder, _, netlist = ngspice.environment()
+    vdd, temp = ngspice.corner()
+    cells = spacing.read_cells(netlist)
+    seeds = list(range(arguments.first_seed, arguments.first_seed + arguments.samples))
+    with ThreadPoolExecutor(max_workers=ngspice.workers(arguments.workers)) as pool:
+        results = {seed: pool.submit(seed_figures, cells, seed, arguments.sigma, vdd, temp, folder / f"seed{seed}")
+                   for seed in seeds}
+    figures, failed = {}, []
+    for seed, result in results.items():
+        try:
+            figures[seed] = result.result()
+        except (ngspice.SimulationError, measure.MeasureError, ValueError) as error:
+            failed.append(seed)
+            print(f"seed {seed}: no figure: {error}", flush=True)
+            continue
+        worst, middle, current, offset = figures[seed]
+        print(f"seed {seed}: mismatch {worst:.3f} % over the window, {middle:+.3f} % at vmid, Icp {current * 1e6:.2f} uA, "
+              f"static offset {offset * 1e12:+.2f} ps", flush=True)
+    print(f"samples = {len(seeds)}")
+    print(f"seeds_failed = {len(failed)}")
+    if len(figures) >= 2:
+        values = np.array(list(figures.values()))
+        worst, _ = spread(values[:, 0])
+        _, middle_sigma = spread(values[:, 1])
+        offset, offset_sigma = spread(values[:, 3] * 1e12)
+        print(f"mismatch_worst_pct = {worst:.3f}")
+        print(f"mismatch_vmid_sigma_pct = {middle_sigma:.3f}")
+        print(f"static_offset_worst_ps = {offset:.2f}")
+        print(f"static_offset_mean_ps = {np.mean(values[:, 3]) * 1e12:.2f}")
+        print(f"static_offset_sigma_ps = {offset_sigma:.2f}")
+    print(f"cpu_minutes = {ngspice.cpu_minutes():.2f}", flush=True)
+    if failed:
+        raise ngspice.SimulationError(f"seeds {failed} gave no figure")
 
 
 def main():
@@ -378,7 +487,7 @@ def main():
     typical.write_text(reference_header(Path(header).read_text()))
     os.environ["SIGNOFF_HEADER"] = str(typical)
     try:
-        ngspice.run("pump_typical", pump_sweep(0.7, "typical", (25,)), minutes=5)
+        simulate("pump_typical", pump_sweep(0.7, "typical", (25,)), 5)
     finally:
         if saved is None:
             del os.environ["SIGNOFF_HEADER"]
@@ -388,7 +497,7 @@ def main():
     reference = (up + down) / 2 * FILTER_OHMS
 
     # pump sweep across the window
-    ngspice.run("pump_sweep", pump_sweep(vdd, "sweep"), minutes=5)
+    simulate("pump_sweep", pump_sweep(vdd, "sweep"), 5)
     products, mismatches, currents = {}, {}, {}
     for temp in TEMPS:
         up, down, ups, downs = icp_at_mid(folder, "sweep", vdd, temp)
@@ -436,7 +545,7 @@ def main():
         gains.append(rise / ((high - low) * currents[temp]) * 100)
 
     # window comparators
-    ngspice.run("pump_window", window_deck(vdd), minutes=10)
+    simulate("pump_window", window_deck(vdd), 10)
     lows, highs, hysteresis = {}, {}, []
     for temp in TEMPS:
         time, (vin, high, low) = ngspice.read_table(folder / f"window_{temp}.txt", 3)
@@ -470,8 +579,19 @@ def main():
 
 
 if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--mismatch", action="store_true",
+                        help="mismatch run at the corner's own temperature in place of the bench")
+    parser.add_argument("--samples", type=int, default=20)
+    parser.add_argument("--first-seed", type=int, default=1)
+    parser.add_argument("--sigma", type=float, default=spacing.SIGMA_VT)
+    parser.add_argument("--workers", type=int, default=2, help="seeds run at once, one ngspice thread each")
+    arguments = parser.parse_args()
     try:
-        main()
+        if arguments.mismatch:
+            mismatch_main(arguments)
+        else:
+            main()
     except (ngspice.SimulationError, measure.MeasureError, OSError, ValueError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -67,7 +67,7 @@ Cw16 gvr vss {cwire}
 * V/R LEG
 * icp_ref current passes through the resistor itself, so no mirror error enters Icp*R
 Nvr icp_ref gvr vrx vss nmos_slvt l=40n nfin=4
-Rref vrx vss {18.8k*rscale}
+Rref vrx vss {20k*rscale}
 Cw17 vrx vss {cwire}
 Cw18 icp_ref vss {cwire}
 

@@ -238,16 +238,21 @@ def simulate(name, body, minutes):
     return ngspice.run(name, f".include {ngspice.merged_cells()}\n{body}", minutes=minutes, cells=False)
 
 
-def mismatched_cells(cells, seed, sigma):
+def mismatched_cells(cells, seed, sigma, carried=MISMATCH_BLOCKS):
     """The bias, PFD and pump with one seed's threshold offsets, drawn in that order as the spacing bench draws
-    them, and the name that each cell takes. Parallel unit devices are merged with the mean of their offsets."""
+    them, and the name that each cell takes. Parallel unit devices are merged with the mean of their offsets.
+    A block that is not carried keeps its draws but loses them, so a seed means the same offsets whichever
+    blocks carry them."""
     offsets = iter(np.random.default_rng(seed).normal(0.0, sigma, 100000))
     definitions, names = [], {}
     for block in MISMATCH_BLOCKS:
         cell = f"kobring_{block}"
         if cell not in cells:
             raise ngspice.SimulationError(f"the netlist has no {cell}")
+        first = len(definitions)
         names[cell] = spacing.uniquify(cell, f"seed{seed}", cells, offsets, definitions)
+        if block not in carried:
+            definitions[first:] = [re.sub(r"delvtrand=\S+", "delvtrand=0", text) for text in definitions[first:]]
     merged = [ngspice.merge_parallel(text, averaged=("delvtrand",)).rstrip("\n") for text in definitions]
     return "\n".join(merged) + "\n", names
 
@@ -425,10 +430,10 @@ def spread(values):
     return float(values[np.argmax(np.abs(values))]), float(np.std(values))
 
 
-def seed_figures(cells, seed, sigma, vdd, temp, folder):
+def seed_figures(cells, seed, sigma, vdd, temp, folder, carried=MISMATCH_BLOCKS):
     """Worst mismatch over the window, signed mismatch at vmid (up over down), Icp at vmid and the static offset
     at vmid of one seed."""
-    definitions, names = mismatched_cells(cells, seed, sigma)
+    definitions, names = mismatched_cells(cells, seed, sigma, carried)
     folder.mkdir(parents=True, exist_ok=True)
 
     def runner(name, body, minutes):
@@ -445,8 +450,12 @@ def mismatch_main(arguments):
     vdd, temp = ngspice.corner()
     cells = spacing.read_cells(netlist)
     seeds = list(range(arguments.first_seed, arguments.first_seed + arguments.samples))
+    carried = arguments.blocks.split(",")
+    if not set(carried) <= set(MISMATCH_BLOCKS):
+        raise ValueError(f"--blocks names a block outside {', '.join(MISMATCH_BLOCKS)}")
     with ThreadPoolExecutor(max_workers=ngspice.workers(arguments.workers)) as pool:
-        results = {seed: pool.submit(seed_figures, cells, seed, arguments.sigma, vdd, temp, folder / f"seed{seed}")
+        results = {seed: pool.submit(seed_figures, cells, seed, arguments.sigma, vdd, temp, folder / f"seed{seed}",
+                                     carried)
                    for seed in seeds}
     figures, failed = {}, []
     for seed, result in results.items():
@@ -586,6 +595,7 @@ if __name__ == "__main__":
     parser.add_argument("--first-seed", type=int, default=1)
     parser.add_argument("--sigma", type=float, default=spacing.SIGMA_VT)
     parser.add_argument("--workers", type=int, default=2, help="seeds run at once, one ngspice thread each")
+    parser.add_argument("--blocks", default=",".join(MISMATCH_BLOCKS), help="blocks that carry mismatch")
     arguments = parser.parse_args()
     try:
         if arguments.mismatch:

@@ -15,14 +15,19 @@ ones (``nmos_lvt`` and ``pmos_lvt``, l=40n, nfin=4) and carry 20 uA at tt and 25
 ``vdd``, and the ladder and amplifier are off.
 
 The pump reference is a V/R leg. A two-stage amplifier forces k = 2/7 of ``vdd`` from a ladder onto a
-resistor of the filter's kind (18.8 kOhm x ``rscale``) through an ``nmos_slvt`` follower. The current
+resistor of the filter's kind (20 kOhm x ``rscale``) through an ``nmos_slvt`` follower. The current
 that flows in the resistor is the one drawn at ``icp_ref``, so no mirror stands between the resistor and
 the pump. The amplifier's second stage is sized at the density of the first stage's load, which keeps
 the systematic offset under 1 mV at every corner.
 
-``icp_ref`` is defined as follows: kobring_bias sinks Iref = (2/7) vdd / (18.8 kOhm x rscale), about
-10.6 uA at tt, from a diode-connected ``pmos_lvt`` (l=40n, nfin=4) inside kobring_cp. The pump's unit
-(one fin) is a quarter of that diode, so Icp R = N / 4 x 2/7 x vdd x 4 kOhm / 18.8 kOhm.
+``icp_ref`` is defined as follows: kobring_bias sinks Iref = (2/7) vdd / (20 kOhm x rscale), about
+10.0 uA at tt, from a diode of four ``pmos_lvt`` units (l=40n, nfin=2 each) inside kobring_cp. The pump's
+unit is a quarter of that diode, so Icp R = N / 4 x 2/7 x vdd x 4 kOhm / 20 kOhm. At tt and 25 C the pump
+bench reads 50.06 uA at icp = 20, 0.2 % over this figure.
+
+The resistor was 18.8 kOhm while the mirror lost about 6 % at tt. With the mirror of this revision (see
+Charge pump) it would give about 6 % more current, and the loop bandwidth rows rest on the current at tt, so the
+resistor was raised to hold that current within 0.5 % of its earlier 49.81 uA.
 
 PFD
 ---
@@ -62,9 +67,20 @@ cross-coupled pairs, drivers 2:2            +6.0 ps
 ``upb`` driver 1:2, ``dnb`` driver 1:1      -0.25 ps
 =========================================== ==================
 
-The last line is the circuit as it stands. The offset still moves by up to 2.6 ps with ``vctrl`` across the
-control window and by up to 2.6 ps between -40 C and 125 C, and the testbench figures below give it at
-every corner.
+The last line held until the pump was given more headroom (see Charge pump). The output stages then drove
+2-fin inverters into the 8-fin steering gates, and their slow edges left the switches' turn-on dependent on
+``vctrl``. At ff with R and C at 1.2 the offset ran from +4.19 ps (-40 C, 0.35 of ``vdd``) to -3.92 ps
+(125 C, 0.65 of ``vdd``), and at 0.3 fF a net it reached -4.29 ps at tt. The PFD outputs of this revision
+are sized as follows:
+
+* ``uc`` and ``dc`` inverters at 4 fins, and the ``up`` and ``dn`` inverters and both pass gates at 12 fins.
+* The ``upb`` driver (``ut``) keeps its weak pull-up at 3:6, and the ``dnb`` driver (``dt``) is 3:3.
+* The cross-coupled pairs are 3 fins.
+* The up steering switches in the pump are ``pmos_slvt``, so that they still close quickly with ``vctrl``
+  at 0.35 of ``vdd`` at ff and -40 C.
+
+With these the offset stays within -1.84 and +1.68 ps over every corner, both temperatures, all three
+``vctrl`` levels and both wire loads, and within -1.58 and +1.46 ps at ff with R and C at 1.2 (Results).
 
 The reset pulse must lie between 25 and 40 ps at every corner and temperature, a ratio of 1.6. A loop
 of gates alone cannot meet this, because in this kit the delay of a gate chain spreads by 1.76
@@ -73,11 +89,17 @@ short and add an RC delay:
 
 * The NAND, the flip-flops' reset devices (``Nuf3``/``Nuf4``, ``Ndf3``/``Ndf4``) and the two reset
   inverters are ``slvt``.
-* The rising edge of ``rd`` passes through ``Rrd`` (26 kOhm x ``rscale``) into the gate of the last
-  inverter. The share of the pulse that this delay adds grows by only about 1.3 from ff at -40 C to
-  ss at 125 C. ``rd`` falls through the NMOS alone, so the reset is released quickly.
+* The rising edge of ``rd`` passes through ``Rrd`` (7.2 kOhm x ``rscale``) into the gate of the last
+  inverter. ``rd`` falls through the NMOS alone, so the reset is released quickly.
+* Every node of the loop is driven by wide devices, so that its wire load is a small part of its
+  capacitance. The NAND is 3-fin PMOS and 5-fin NMOS, the ``rdp`` and ``rd`` drivers are 6 and 3 fins,
+  the ``rstb`` inverter is 24 fins on each side, which also makes the gate on ``rd`` large against its
+  wire, and the reset devices are 8 fins (``Nuf3``, ``Ndf3``) and 12 fins (``Nuf4``, ``Ndf4``).
 
-``Rrd`` moves the pulse by about 0.4 ps per kOhm at ff and -40 C and 0.5 ps per kOhm at ss and 125 C.
+With the first sizes (one to four fins a node, ``Rrd`` at 26 kOhm) the pulse grew by 23 to 31 % at 0.3 fF
+a net and reached 51.5 ps at ss and 125 C. Widened, it grows by 1.7 to 3.6 ps. ``Rrd`` moves the pulse by
+about 1.6 ps per kOhm at ff and -40 C and 1.9 ps per kOhm at ss and 125 C (measured with a 16-fin ``rstb``
+inverter).
 
 We saw two faults in an earlier PFD, which had a dynamic state node with a keeper on one side only:
 
@@ -89,11 +111,26 @@ We saw two faults in an earlier PFD, which had a dynamic state node with a keepe
 Charge pump
 -----------
 
-The up sources mirror the ``icp_ref`` diode directly, one fin of ``pmos_lvt`` (l=40n) per 2.5 uA unit,
+The up sources mirror the ``icp_ref`` diode, one ``pmos_lvt`` instance (l=40n, nfin=2) per 2.5 uA unit,
 in binary groups of 1, 2, 4, 8 and 16 units behind enable switches (``icpN`` and ``cp_en``). The down
 sinks are ``nmos_lvt`` groups of the same sizes. Their gate is set by a replica amplifier that holds a
-four-unit replica branch at ``vctrl``, so each down unit sinks what an up unit sources at the present
-``vctrl``. The steering switches (nfin=8) send each current to ``vctrl`` or to a dummy node that a
+five-unit replica branch at ``vctrl``, so each down unit sinks what an up unit sources at the present
+``vctrl``. The replica's switches carry five units at the density of the main path at icp = 20 (2 fins of
+steering against 8 for 20 units), which holds the mismatch under 0.6 % at every corner.
+
+Each unit is a device line of its own, so that a mismatch run draws an offset for every unit. The benches
+merge parallel units back into one device with the mean of their offsets (``merge_parallel``), which keeps
+their run time.
+
+At ss and 125 C with R and C at 0.8 the pump runs at 1.5 times the current of the ss corner on 0.665 V. With
+one fin a unit and the diode at a larger drain voltage than the sources, the mirror gave 80 % of its ratio
+there and Icp R over ``vdd`` read -15.0 %. Two changes mend it:
+
+* Two fins a unit halve the current density and the sources' saturation voltage.
+* The diode's drain goes through a copy of an enable switch (4 fins) and of a steering switch (2 fins), so
+  it sits near the sources' drain voltage at ``vmid``.
+
+Icp R over ``vdd`` then reads -2.65 % and the mismatch 0.56 % there (Results). The steering switches (nfin=8) send each current to ``vctrl`` or to a dummy node that a
 unity-gain amplifier holds at ``vctrl``. Both amplifiers use ``pmos_slvt`` input pairs for headroom at
 the top of the window.
 

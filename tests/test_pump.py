@@ -77,3 +77,9 @@ def test_offset_deck_loads_the_nets_between_pfd_and_pump():
     deck = pump.offset_deck(0.7, "offset", [(0.0, 0.5)], (25,))
     for net in ("up0", "upb0", "dn0", "dnb0"):
         assert f"cw{net} {net} 0 {{cwire}}" in deck
+
+
+def test_mismatched_cells_keep_the_draws_of_a_block_left_out():
+    text, _ = pump.mismatched_cells(CELLS, 7, 0.015, carried=("cp",))
+    draws = np.random.default_rng(7).normal(0.0, 0.015, 4)
+    assert offsets(text) == pytest.approx([0.0, 0.0, (draws[2] + draws[3]) / 2], abs=1e-6)

@@ -22,12 +22,12 @@ the systematic offset under 1 mV at every corner.
 
 ``icp_ref`` is defined as follows: kobring_bias sinks Iref = (2/7) vdd / (20 kOhm x rscale), about
 10.0 uA at tt, from a diode of four ``pmos_lvt`` units (l=40n, nfin=2 each) inside kobring_cp. The pump's
-unit is a quarter of that diode, so Icp R = N / 4 x 2/7 x vdd x 4 kOhm / 20 kOhm. At tt and 25 C the pump
-bench reads 50.06 uA at icp = 20, 0.2 % over this figure.
+unit is a quarter of that diode, so Icp R = N / 4 x 2/7 x vdd x 4 kOhm / 20 kOhm. The pump bench's sweep
+circuit at tt and 25 C reads 50.06 uA at icp = 20 and ``vmid``, 0.2 % over this figure.
 
-The resistor was 18.8 kOhm while the mirror lost about 6 % at tt. With the mirror of this revision (see
-Charge pump) it would give about 6 % more current, and the loop bandwidth rows rest on the current at tt, so the
-resistor was raised to hold that current within 0.5 % of its earlier 49.81 uA.
+The resistor was 18.8 kOhm while the mirror lost about 6 % at tt. The mirror of this revision (see Charge
+pump) keeps its ratio, and the loop bandwidth rows rest on the current at tt, so the resistor was raised to
+hold that current within 0.5 % of its earlier 49.81 uA.
 
 PFD
 ---
@@ -118,21 +118,26 @@ five-unit replica branch at ``vctrl``, so each down unit sinks what an up unit s
 ``vctrl``. The replica's switches carry five units at the density of the main path at icp = 20 (2 fins of
 steering against 8 for 20 units), which holds the mismatch under 0.6 % at every corner.
 
-Each unit is a device line of its own, so that a mismatch run draws an offset for every unit. The benches
-merge parallel units back into one device with the mean of their offsets (``merge_parallel``), which keeps
-their run time.
+The steering switches (nfin=8) send each current to ``vctrl`` or to a dummy node that a unity-gain
+amplifier holds at ``vctrl``. The up switches are ``pmos_slvt`` and the down switches ``nmos_lvt`` (see
+PFD). Both amplifiers use ``pmos_slvt`` input pairs for headroom at the top of the window, and their tails
+and loads keep the current densities of the units.
+
+Each unit is a device line of its own, so that a mismatch run draws an offset for every unit. The pump
+bench merges parallel units back into one device with the mean of their offsets (``merge_parallel``),
+which keeps its run time.
 
 At ss and 125 C with R and C at 0.8 the pump runs at 1.5 times the current of the ss corner on 0.665 V. With
 one fin a unit and the diode at a larger drain voltage than the sources, the mirror gave 80 % of its ratio
 there and Icp R over ``vdd`` read -15.0 %. Two changes mend it:
 
-* Two fins a unit halve the current density and the sources' saturation voltage.
+* Two fins a unit halve the current density and lower the sources' saturation voltage.
 * The diode's drain goes through a copy of an enable switch (4 fins) and of a steering switch (2 fins), so
   it sits near the sources' drain voltage at ``vmid``.
 
-Icp R over ``vdd`` then reads -2.65 % and the mismatch 0.56 % there (Results). The steering switches (nfin=8) send each current to ``vctrl`` or to a dummy node that a
-unity-gain amplifier holds at ``vctrl``. Both amplifiers use ``pmos_slvt`` input pairs for headroom at
-the top of the window.
+Icp R over ``vdd`` then reads -2.65 % and the mismatch 0.56 % there (Results). Wider steering switches
+(16 fins) gave the same headroom, but with the PFD outputs of the time the static offset spread from -7.56
+to +8.60 ps over ``vctrl`` and temperature at ff with R and C at 1.2.
 
 Loop filter
 -----------
@@ -223,46 +228,59 @@ Both settling decks run to 880 ns, which is the 500 ns limit plus three time con
 The last sample stands for the final value. A run whose last 100 ns move by more than 0.5 mV prints an
 error line in place of ``settle_ns``, which voids it.
 
-Each figure below is the worse of -40 C and 125 C. The pump bench rows come from ``signoff sim
-signoff/kobring.toml pump --corner tt`` (and ``ss``, ``ff``) at 3d265e5, which has the 4 kOhm filter, each run
-on one core of its own. They match the earlier table of the same pump, except the reset at the offset,
-which read 29.0, 39.8 and 24.9 ps there. The deck rows are from the sign-off run of f10da6a, with R at
-5 kOhm, except preset settling at ss, which is from ``preset_settle --corner ss`` at 3d265e5 (414.0 ns at
-f10da6a). The CPU rows hold both temperatures.
+Each figure below is the worse of -40 C and 125 C. The pump bench and the reset and bias decks come from
+``signoff sim signoff/kobring.toml pump pfd_reset bias_settle --corner tt,ss,ff -j 2`` at edca1c5, which
+also ran the points of the crossing and wire-load rows (second table). Preset settling is from the sign-off
+run of 2bb6230, whose filter and comparator are unchanged. The CPU row is one pump bench point, both
+temperatures.
 
 =================== ========== ========== ==========
 figure              tt 0.70 V  ss 0.665 V ff 0.735 V
 =================== ========== ========== ==========
-Icp R / vdd error   -0.93 %    -3.62 %    +1.71 %
-Icp R error         -0.93 %    -8.44 %    +6.80 %
-mismatch            1.70 %     2.14 %     1.43 %
-Icp at -40 C        50.2 uA    39.2 uA    66.5 uA
-Icp at 125 C        49.3 uA    38.0 uA    65.8 uA
+Icp R / vdd error   +3.04 %    +2.11 %    +3.55 %
+Icp R error         +3.04 %    -6.14 %    +8.73 %
+mismatch            0.46 %     0.52 %     0.40 %
+Icp at -40 C        49.7 uA    39.2 uA    65.5 uA
+Icp at 125 C        51.6 uA    40.5 uA    68.0 uA
 win_lo asserted     0.2376 V   0.2251 V   0.2501 V
 win_hi asserted     0.4613 V   0.4388 V   0.4839 V
 hysteresis          10.1 mV    10.4 mV    10.0 mV
-bias settling       18.6 ns    33.9 ns    10.3 ns
+bias settling       16.6 ns    29.8 ns    9.3 ns
 preset settling     267.1 ns   415.2 ns   164.9 ns
-reset pulse         29.4 ps    39.0 ps    25.9 ps
-reset at the offset 28.7 ps    39.1 ps    24.9 ps
-charge gain         75.8 %     80.8 %     72.3 %
-static offset       -1.62 ps   +1.36 ps   +1.74 ps
-CPU, pump bench     1.4 min    1.5 min    1.2 min
-CPU, three decks    2.1 min    2.0 min    1.8 min
+reset pulse         28.1 to    30.4 to    26.1 to
+                    31.8 ps    35.7 ps    28.6 ps
+reset at the offset 27.9 ps    35.4 ps    25.9 ps
+charge gain         77.4 %     88.9 %     74.3 %
+static offset       -1.49 ps   +1.18 ps   -1.49 ps
+CPU, pump bench     1.39 min   1.52 min   1.40 min
 =================== ========== ========== ==========
 
-The static offset at each point, in ps:
+The static offset at each point, in ps, with the crossing and wire-load points of the same run:
 
-======= ====== ========= ========= =========
-corner  temp   0.35 vdd  0.50 vdd  0.65 vdd
-======= ====== ========= ========= =========
-tt      -40 C  +1.32     +0.54     -0.51
-tt      125 C  -0.57     -1.23     -1.62
-ss      -40 C  +1.36     +1.29     +0.18
-ss      125 C  -1.25     -1.28     -1.36
-ff      -40 C  +1.74     +0.11     -0.88
-ff      125 C  +0.02     -0.97     -1.59
-======= ====== ========= ========= =========
+=================== ====== ========= ========= =========
+point               temp   0.35 vdd  0.50 vdd  0.65 vdd
+=================== ====== ========= ========= =========
+tt                  -40 C  +0.80     +0.29     -0.06
+tt                  125 C  -0.64     -1.07     -1.49
+ss                  -40 C  +1.18     +1.03     +0.60
+ss                  125 C  -0.96     -1.04     -1.09
+ff                  -40 C  +0.51     +0.24     -0.39
+ff                  125 C  -0.15     -1.24     -1.49
+ff, R and C at 1.2  -40 C  +1.46     +0.49     -0.36
+ff, R and C at 1.2  125 C  -0.14     -0.85     -1.58
+tt, 0.3 fF          -40 C  +1.68     +0.54     -0.03
+tt, 0.3 fF          125 C  -1.10     -1.50     -1.69
+ss, 0.3 fF          -40 C  +1.33     +1.07     +0.57
+ss, 0.3 fF          125 C  -1.38     -1.36     -1.24
+ff, 0.3 fF          -40 C  +1.33     -0.25     -0.84
+ff, 0.3 fF          125 C  -0.69     -1.48     -1.84
+=================== ====== ========= ========= =========
+
+At ss with R and C at 0.8 the pump reads -2.65 % of Icp R over ``vdd`` (-40 C) and 0.56 % of mismatch
+(125 C), with a static offset from -0.57 to +1.02 ps. At 0.3 fF a net the reset pulse runs from 27.7 ps
+(ff, -40 C) to 39.3 ps (ss, 125 C), against 26.1 and 35.7 ps at 0.15 fF. Each pump point took 1.2 to
+1.7 CPU-minutes in that run, against 1.2 to 1.5 before the unit instances. The pump bench merges the
+parallel units, and the PFD and pump decks load the four nets between them with ``cwire``.
 
 Preset settling reads longer than in the earlier bench (414 against 363 ns at ss, f10da6a), because that bench took
 the last sample of a run that ended 430 ns after the edge as the final value.
@@ -272,6 +290,42 @@ it rose by 0.031 fC from 1.19 to 2.16 ps and by only 0.002 fC from there to 2.57
 to the stop rule (0.2 ps) and no closer. The step control adds under 0.05 ps. The same decks with a plain
 2 ps step read up to 0.35 ps higher. Icp R follows ``vdd`` by design (the reference is 2/7 of ``vdd``), so
 5 % of the error at ss and ff is the supply. Most of the CPU time is in the static offset decks.
+
+Mismatch
+~~~~~~~~
+
+``make pump-mismatch`` runs the bias, PFD and pump over seeds 1 to 20 at ss (125 C) and ff (-40 C), each at the
+corner's own supply and passives. Every device line gets a threshold offset of 15 mV sigma, drawn as in the
+spacing bench, and the parallel units of a group are merged with the mean of their offsets. Each seed gives
+the mismatch over the control window, the mismatch at ``vmid``, Icp at ``vmid`` and the static offset at
+``vmid`` (at one temperature, by the bench's own search). The run at 0bee576 (schematic) gave:
+
+========================================= ============ ============
+figure                                    ss, 125 C    ff, -40 C
+========================================= ============ ============
+seeds with a figure                       19 of 20     17 of 20
+worst mismatch over the window            37.0 %       48.7 %
+sigma of the mismatch at ``vmid``         15.5 %       20.9 %
+Icp at ``vmid``, least to greatest        21.7 to      50.8 to
+                                          47.9 uA      75.6 uA
+worst static offset                       +21.56 ps    -28.87 ps
+mean and sigma of the static offset       -0.52 and    -3.04 and
+                                          12.72 ps     16.42 ps
+CPU time                                  3.31 min     4.66 min
+========================================= ============ ============
+
+Seed 10 at ss and seed 7 at ff had a net charge that did not rise with skew, seed 15 at ff found no zero
+within 0.2 ps in eight runs, and seed 19 at ff had its zero beyond 40 ps, so these have no offset. Every
+seed's figures are in ``build/pump-mismatch/ss.txt`` and ``ff.txt``. Where the mismatch at ``vmid`` exceeds
+5 %, the offset has the opposite sign in 25 of 26 seeds, at 0.34 to 2.23 ps a percent. Below that the PFD's
+own offsets lead (+10.09 ps with 1.8 % of mismatch, seed 8 at ss).
+
+With the offsets on the pump alone (``--blocks cp``, ss) the sigma of the mismatch is 15.1 % and that of the
+offset 11.4 ps, so the pump sets both. In the model each device line carries 15 mV whatever its fins, so a
+group's offset falls only with the number of its lines. The down sinks follow a five-unit replica (five lines
+on each side) and the main path at icp = 20 has twenty, which gives about 10 mV of sigma between up and down.
+A replica of more unit lines, or wider amplifier pairs drawn as units, would lower it. These figures are not
+in the spur estimate, which takes the fitted mismatch of the nominal pump.
 
 Simulation notes
 ----------------
@@ -422,16 +476,15 @@ drift -0.0028%) in 19.20 CPU-minutes.
 Open items
 ----------
 
-* The reset pulse has 0.9 ps of margin at ff (25.9 ps at -40 C) and 1.0 ps at ss (39.0 ps at 125 C). It
-  moves by about 1 ps with the skew, and at the skew where the loop settles it reads 24.9 ps at ff and
-  -40 C, which is under the 25 ps limit, and 39.8 ps at ss and 125 C. The doubled wire load will shift
-  both ends.
+* The reset pulse has 1.1 ps of margin at ff (26.1 ps at -40 C and 0.15 fF) and 0.7 ps at ss (39.3 ps at
+  125 C and 0.3 fF). At the skew where the loop settles it reads 24.8 ps at ss with R and C at 0.8 and
+  25.9 ps at ff, which the pump bench prints and no row judges.
 * ``reset_at_offset_ps`` and the fit's reset come from the pump bench's overlap function, which moves each
   edge of the sampled overlap to the nearest crossing of either signal. Where ``up`` and ``dn`` cross
   within one time step it can take the wrong one, and on the same waveforms it read 0.1 to 0.18 ps longer
   than the later rise to the earlier fall that the reset deck measures.
-* The static offset is worst at -40 C with ``vctrl`` at 0.35 of ``vdd`` (+1.74 ps at ff). The drivers
-  of ``upb`` and ``dnb`` are set in whole fins, and the next step of either moves the offset by about 1 ps.
+* The static offset under mismatch (Mismatch above) has a sigma of 12.7 ps at ss and 16.4 ps at ff, set by
+  the pump's up and down mismatch, and four seeds of forty gave no figure.
 * The charge for a small phase error is 70 to 80 % of the ideal. There is no dead zone, but the PFD gain at
   small errors is below one.
 * The power-down state has nodes with only leakage as a DC path (see above). Pull-downs on those nodes

@@ -101,6 +101,23 @@ def sweep_run(folder, vdd, temp):
     return fitting.pump_current(levels, up, down, vdd, UNITS)
 
 
+def end_runs(folder, header, vdd, temp):
+    """Pump unit current with every resistor at each R end, one sweep an end at the corner's process, supply
+    and temperature. The header is swapped through the environment, so these run before any worker starts."""
+    units = []
+    for rscale in fitting.RSCALE_ENDS:
+        place = folder / f"pump_r{rscale:g}"
+        place.mkdir(parents=True, exist_ok=True)
+        moved = place / "header.spice"
+        moved.write_text(rscale_header(Path(header).read_text(), rscale))
+        os.environ["SIGNOFF_HEADER"] = str(moved)
+        try:
+            units.append(sweep_run(place, vdd, temp)[0])
+        finally:
+            os.environ["SIGNOFF_HEADER"] = str(header)
+    return fitting.pump_ends(fitting.RSCALE_ENDS, units)
+
+
 def charge_run(folder, vdd, temp, skew):
     """Net charge into vctrl at vdd/2 over one reference cycle at one skew, and the overlap of up and dn.
     Each skew has a deck of its own, as in the pump bench, so that no deck holds the edges of several skews."""
@@ -148,6 +165,14 @@ def corner_values(header):
     return values
 
 
+def rscale_header(text, rscale):
+    """The corner's header with every resistor at rscale of nominal and nothing else changed."""
+    pattern = re.compile(r"(?im)^(\s*\.param\b.*?\brscale\s*=\s*)([-+0-9.eE]+)")
+    if len(pattern.findall(text)) != 1:
+        raise measure.MeasureError("the header must set rscale once in a .param line")
+    return pattern.sub(lambda match: f"{match[1]}{rscale:g}", text)
+
+
 # CHARACTERISATION
 def characterise(folder=None):
     """Run the block decks at the corner in up to WORKERS folders under folder and return the fit as a dict,
@@ -170,6 +195,7 @@ def characterise(folder=None):
     points = [(f"{t}_{share:g}", share * vdd, fitting.TRIM_MID, t) for t in fitting.TEMPS for share in LEVELS]
     points += [(f"25_trim{code}", vdd / 2, code, 25) for code in (0, fitting.TRIM_TOP)]
     try:
+        ends = end_runs(folder, header, vdd, temp)
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             loaded = pool.submit(band_run, place("bands_loaded"), vdd, LOADED_BANDS, True)
             bare = pool.submit(band_run, place("bands"), vdd, range(fitting.BANDS - 1, -1, -1), False)
@@ -203,7 +229,7 @@ def characterise(folder=None):
                  "k1": [k1 for _, k1, _ in curves], "k2": [k2 for _, _, k2 in curves],
                  "trim_lsb_down": down, "trim_lsb_up": up, "reference_band": reference},
         "pump": {"unit_a": unit, "slope_per_v": slope, "charge_gain": gain, "offset_s": offset,
-                 "mismatch": mismatch},
+                 "mismatch": mismatch} | ends,
         "pfd": {"reset_s": charges[SKEWS.index(0.0)][1]},
         "window": window_fit,
         "filter": fitting.filter_values(corner["rscale"], corner["cscale"]),
@@ -220,6 +246,8 @@ def characterise(folder=None):
 def figures(fit):
     ring_fit, pump_fit = fit["ring"], fit["pump"]
     slowest, fastest = fitting.kvco_extremes(ring_fit["k1"])
+    icp_r = [unit * rscale for unit, rscale in zip(pump_fit["unit_a_ends"], pump_fit["rscale_ends"])]
+    icp_r_own = pump_fit["unit_a"] * fit["corner"]["rscale"]
     rows = {
         "fit_band0_ghz": ring_fit["band_hz"][0] / 1e9,
         "fit_band15_ghz": ring_fit["band_hz"][-1] / 1e9,
@@ -238,6 +266,10 @@ def figures(fit):
         "fit_unit_ua": pump_fit["unit_a"] * 1e6,
         "fit_icp_slope_pct_per_v": 100 * pump_fit["slope_per_v"],
         "fit_mismatch_pct": 100 * pump_fit["mismatch"],
+        "fit_unit_r_low_ua": pump_fit["unit_a_ends"][0] * 1e6,
+        "fit_unit_r_high_ua": pump_fit["unit_a_ends"][1] * 1e6,
+        "fit_icp_r_low_pct": 100 * (icp_r[0] / icp_r_own - 1),
+        "fit_icp_r_high_pct": 100 * (icp_r[1] / icp_r_own - 1),
         "fit_reset_ps": fit["pfd"]["reset_s"] * 1e12,
         "fit_window_hi_v": fit["window"]["hi_rise"],
         "fit_window_lo_v": fit["window"]["lo_fall"],

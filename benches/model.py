@@ -81,6 +81,8 @@ def main():
     print(f"bw_min case: {transfer['bw_min_case']}")
     print(f"bw_max case: {transfer['bw_max_case']}")
     print(f"peaking case: {transfer['peaking_case']}")
+    print("pump unit current by R: " + ", ".join(f"x{r:g} {loopgain.unit_at(fit, r) * 1e6:.4f} uA"
+                                                  for r in loopgain.SPREAD))
     print("random jitter shares: " + ", ".join(f"{name} {100 * share:.1f}%"
                                                for name, share in budget["shares"].items()))
     print(f"bw_min_mhz = {transfer['bw_min_mhz']:.3f}")

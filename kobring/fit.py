@@ -14,6 +14,7 @@ BANDS = 16
 TRIM_MID = 512
 TRIM_TOP = 1023
 TARGET_HZ = 5.0e9
+RSCALE_ENDS = (0.8, 1.2)                                  # R spread of the loop cases, on nominal
 FILTER = {"r_ohm": 4e3, "c1_f": 80e-12, "c2_f": 1e-12}   # nominal values of the loop filter deck
 
 
@@ -177,6 +178,19 @@ def pump_current(levels, up, down, vdd, units):
     return middle / units, float(slope / middle), float(mismatch)
 
 
+def pump_ends(rscales, units):
+    """The pump's R-end entries of the fit from the unit current measured with every resistor at each of two
+    rscales. The pump reference is a V/R leg, so the current must fall as R rises."""
+    rscales, units = _finite(rscales, "R ends", 2), _finite(units, "unit currents at the R ends", 2)
+    if not 0 < rscales[0] < rscales[1]:
+        raise MeasureError("the R ends must be positive and rise")
+    if np.any(units <= 0):
+        raise MeasureError("a unit current at an R end is not positive")
+    if not units[0] > units[1]:
+        raise MeasureError("the pump current does not fall as R rises")
+    return {"rscale_ends": [float(value) for value in rscales], "unit_a_ends": [float(value) for value in units]}
+
+
 def window_trips(high_set, high_clear, low_set, low_clear):
     """The window entry of the fit from the vctrl at which win_hi and win_lo are asserted and released.
     win_hi sets on a rising vctrl above where it clears, and win_lo sets on a falling vctrl below where it
@@ -204,7 +218,7 @@ def filter_values(rscale, cscale):
 SHAPE = {
     "corner": ("process", "vdd", "temp", "rscale", "cscale", "cwire"),
     "ring": ("band_hz", "temps", "scale", "k1", "k2", "trim_lsb_down", "trim_lsb_up", "reference_band"),
-    "pump": ("unit_a", "slope_per_v", "charge_gain", "offset_s", "mismatch"),
+    "pump": ("unit_a", "slope_per_v", "charge_gain", "offset_s", "mismatch", "rscale_ends", "unit_a_ends"),
     "pfd": ("reset_s",),
     "window": ("hi_rise", "hi_fall", "lo_fall", "lo_rise"),
     "filter": ("r_ohm", "c1_f", "c2_f"),
@@ -228,7 +242,8 @@ def check(fit):
                 continue
             value = entry[key]
             if isinstance(value, list):
-                _finite(value, f"{group}.{key}", BANDS if key == "band_hz" else len(TEMPS))
+                count = BANDS if key == "band_hz" else len(RSCALE_ENDS) if key.endswith("_ends") else len(TEMPS)
+                _finite(value, f"{group}.{key}", count)
             elif isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise MeasureError(f"{group}.{key} is not a number")
     ring = fit["ring"]
@@ -242,6 +257,7 @@ def check(fit):
     pump = fit["pump"]
     if pump["unit_a"] <= 0 or pump["charge_gain"] <= 0:
         raise MeasureError("the pump's unit current and charge gain must be positive")
+    pump_ends(pump["rscale_ends"], pump["unit_a_ends"])
     window = fit["window"]
     window_trips(window["hi_rise"], window["hi_fall"], window["lo_fall"], window["lo_rise"])
     if fit["pfd"]["reset_s"] <= 0 or min(fit["filter"].values()) <= 0:

@@ -50,6 +50,12 @@ def checked(fit):
         _numbers(ring["k1"], 3, "ring.k1", True)
         _numbers(ring["k2"], 3, "ring.k2")
         _number(pump["unit_a"], "pump.unit_a", True)
+        ends = _numbers(pump["rscale_ends"], 2, "pump.rscale_ends", True)
+        if not ends[0] < ends[1]:
+            raise FitError("pump.rscale_ends must rise")
+        units = _numbers(pump["unit_a_ends"], 2, "pump.unit_a_ends", True)
+        if not units[0] > units[1]:
+            raise FitError(f"pump.unit_a_ends {units} do not fall as R rises, so the R ends are swapped or garbled")
         _number(pump["slope_per_v"], "pump.slope_per_v")
         gain = _number(pump["charge_gain"], "pump.charge_gain", True)
         if gain > 1.5:
@@ -87,13 +93,31 @@ def pump_current(fit, units, vctrl=None):
     return units * pump["unit_a"] * (1 + pump["slope_per_v"] * (vctrl - vdd / 2)) * pump["charge_gain"]
 
 
+def unit_at(fit, rscale):
+    """Pump unit current (A) with every resistor at rscale of nominal, at the corner's process, supply and
+    temperature. The fit holds the current at both R ends and at the corner's own rscale. Between them Icp R
+    is interpolated linearly in R, because the V/R reference holds it nearly flat. Outside them FitError."""
+    pump, own = fit["pump"], fit["corner"]["rscale"]
+    points = dict(zip(pump["rscale_ends"], pump["unit_a_ends"]))
+    low, high = pump["rscale_ends"]
+    if low < own < high and not any(math.isclose(own, r, rel_tol=1e-9) for r in points):
+        points[own] = pump["unit_a"]
+    for r, unit in points.items():
+        if math.isclose(rscale, r, rel_tol=1e-9):
+            return unit
+    if not low < rscale < high:
+        raise FitError(f"the fit has no pump current at R x{rscale:g}, outside its R ends {low:g} and {high:g}")
+    found = sorted(points)
+    return float(np.interp(rscale, found, [r * points[r] for r in found])) / rscale
+
+
 # CASES
 def cases(fit, spread=SPREAD):
     """Every loop case: mode, R and C factors, and the temperature of Kvco, with its element values.
 
     The factors are on the nominal R and C (4 kOhm, 80 pF, 1 pF), whatever the corner's own rscale and
-    cscale, so the fit's values are first divided by them. The pump reference is a V/R leg on a resistor of
-    the filter's kind, so Icp follows 1/R and the fitted pump current is moved with R. The pump gain is in
+    cscale, so the fit's values are first divided by them. The pump current at each R is the one measured
+    with the pump's own resistors at that R (unit_at), with the corner's charge gain. The pump gain is in
     A/rad and the oscillator gain in rad/s/V."""
     corner = fit["corner"]
     found = []
@@ -103,7 +127,7 @@ def cases(fit, spread=SPREAD):
         c_share = c_factor / corner["cscale"]
         found.append({
             "divide": units, "f_out_hz": frequency, "r_factor": r_factor, "c_factor": c_factor, "temp": temp,
-            "kpd": pump_current(fit, units) / r_share / (2 * math.pi),
+            "kpd": pump_current(fit, units) * unit_at(fit, r_factor) / fit["pump"]["unit_a"] / (2 * math.pi),
             "kvco_hz_per_v": frequency * k1_at(fit, temp),
             "kv": 2 * math.pi * frequency * k1_at(fit, temp),
             "r": fit["filter"]["r_ohm"] * r_share,

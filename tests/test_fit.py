@@ -194,6 +194,23 @@ def test_pump_current_refuses_bad_input():
         fit.pump_current(levels, np.full(13, -50e-6), np.full(13, 50e-6), 0.7, 20)
 
 
+def test_pump_ends_known_answer():
+    assert fit.pump_ends((0.8, 1.2), (3.0e-6, 2.2e-6)) == {"rscale_ends": [0.8, 1.2], "unit_a_ends": [3.0e-6, 2.2e-6]}
+
+
+@pytest.mark.parametrize("rscales, units", [
+    ((0.8, 1.2), (2.2e-6, 3.0e-6)),
+    ((1.2, 0.8), (3.0e-6, 2.2e-6)),
+    ((0.8, 1.2), (3.0e-6,)),
+    ((0.8, 1.2), (3.0e-6, -2.2e-6)),
+    ((0.8, 1.2), (3.0e-6, float("nan"))),
+    ((0.8, 1.2), ("3 uA", 2.2e-6)),
+])
+def test_pump_ends_refuse_swapped_or_garbled_input(rscales, units):
+    with pytest.raises(MeasureError):
+        fit.pump_ends(rscales, units)
+
+
 def test_window_trips_names_and_order():
     assert fit.window_trips(0.461, 0.451, 0.238, 0.248) == {
         "hi_rise": 0.461, "hi_fall": 0.451, "lo_fall": 0.238, "lo_rise": 0.248}
@@ -215,7 +232,8 @@ GOOD = {
     "corner": {"process": "tt", "vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0, "cwire": 1.5e-16},
     "ring": {"band_hz": bands(), "temps": [-40, 25, 125], "scale": [1.05, 1.0, 0.92], "k1": [1.1, 0.85, 0.7],
              "k2": [0.0, 0.0, 0.0], "trim_lsb_down": 1.8e-4, "trim_lsb_up": 1.7e-4, "reference_band": 9},
-    "pump": {"unit_a": 2.5e-6, "slope_per_v": 0.0, "charge_gain": 0.78, "offset_s": 1e-12, "mismatch": 0.02},
+    "pump": {"unit_a": 2.5e-6, "slope_per_v": 0.0, "charge_gain": 0.78, "offset_s": 1e-12, "mismatch": 0.02,
+             "rscale_ends": [0.8, 1.2], "unit_a_ends": [3.0e-6, 2.2e-6]},
     "pfd": {"reset_s": 30e-12},
     "window": {"hi_rise": 0.455, "hi_fall": 0.450, "lo_fall": 0.245, "lo_rise": 0.250},
     "filter": {"r_ohm": 5000, "c1_f": 80e-12, "c2_f": 1e-12},
@@ -238,6 +256,9 @@ def test_load_reads_a_good_fit(tmp_path):
     ("pump", "charge_gain", -0.78),
     ("window", "hi_fall", 0.46),
     ("corner", "process", "typical"),
+    ("pump", "unit_a_ends", [2.2e-6, 3.0e-6]),
+    ("pump", "unit_a_ends", [3.0e-6]),
+    ("pump", "rscale_ends", [0.8, 1.0, 1.2]),
 ])
 def test_check_refuses_garbled_entry(group, key, value):
     garbled = copy.deepcopy(GOOD)
@@ -256,6 +277,14 @@ def test_check_refuses_missing_entry():
         del missing[group]
         with pytest.raises(MeasureError):
             fit.check(missing)
+
+
+@pytest.mark.parametrize("key", ["rscale_ends", "unit_a_ends"])
+def test_check_refuses_a_fit_without_the_r_ends(key):
+    missing = copy.deepcopy(GOOD)
+    del missing["pump"][key]
+    with pytest.raises(MeasureError):
+        fit.check(missing)
 
 
 def test_load_refuses_missing_or_broken_file(tmp_path):
@@ -297,6 +326,26 @@ def test_corner_values_refuses_incomplete_header(tmp_path):
                       ".param rscale=1 cscale=1\n")
     with pytest.raises(MeasureError):
         corner_reader()(header)
+
+
+SS_HEADER = (".include /opt/pdk/asap7/models/ngspice/7nm_SS.pm\n.temp 125\n.param vdd=0.665\n.param rscale=1.2\n"
+             ".param cscale=1.2\n.param cwire=1.5e-16\n")
+
+
+def test_rscale_header_moves_r_alone():
+    moved = fit_bench().rscale_header(SS_HEADER, 0.8)
+    assert moved == SS_HEADER.replace("rscale=1.2", "rscale=0.8")
+    assert fit_bench().rscale_header(moved, 1.2) == SS_HEADER
+
+
+@pytest.mark.parametrize("header", [
+    SS_HEADER.replace(".param rscale=1.2\n", ""),
+    SS_HEADER + ".param rscale=1.0\n",
+    SS_HEADER.replace(".param rscale=1.2", "* rscale=1.2"),
+])
+def test_rscale_header_refuses_a_header_without_one_rscale(header):
+    with pytest.raises(MeasureError):
+        fit_bench().rscale_header(header, 0.8)
 
 
 def test_written_fit_names_its_generator_and_still_loads(tmp_path):

@@ -81,6 +81,13 @@ def test_extremes_over_every_case(tmp_path):
     lambda fit: fit["ring"].update(k1=[0.8, 0.6]),
     lambda fit: fit["ring"].update(temps=[25, -40, 125]),
     lambda fit: fit["pump"].update(charge_gain=78),
+    lambda fit: fit["pump"].pop("unit_a_ends"),
+    lambda fit: fit["pump"].pop("rscale_ends"),
+    lambda fit: fit["pump"].update(unit_a_ends=[3.125e-6]),
+    lambda fit: fit["pump"].update(unit_a_ends=[3.125e-6, "2.08e-6"]),
+    lambda fit: fit["pump"].update(unit_a_ends=[3.125e-6, -2.08e-6]),
+    lambda fit: fit["pump"].update(unit_a_ends=[2.0833e-6, 3.125e-6]),
+    lambda fit: fit["pump"].update(rscale_ends=[1.2, 0.8]),
 ])
 def test_garbled_fit_fails(garble, tmp_path):
     fit = copy.deepcopy(FIT)
@@ -97,16 +104,53 @@ def test_missing_fit_file_fails(tmp_path):
         loopgain.load(tmp_path / "bad.json")
 
 
-def test_spread_is_on_nominal_passives_and_the_pump_follows_r():
+def test_spread_is_on_nominal_passives():
     slow = copy.deepcopy(FIT)
     slow["corner"] |= {"rscale": 1.2, "cscale": 1.2}
     slow["filter"] = {"r_ohm": 6000.0, "c1_f": 96e-12, "c2_f": 1.2e-12}
-    own = loopgain.cases(FIT)
-    shifted = loopgain.cases(slow)
-    for mine, theirs in zip(own, shifted):
+    for mine, theirs in zip(loopgain.cases(FIT), loopgain.cases(slow)):
         assert theirs["r"] == pytest.approx(5000 * mine["r_factor"])
         assert theirs["c1"] == pytest.approx(80e-12 * mine["c_factor"])
-        assert theirs["kpd"] * theirs["r"] == pytest.approx(1.2 * mine["kpd"] * mine["r"])
-    at_corner = next(case for case in shifted if case["r_factor"] == 1.2)
-    nominal_r = next(case for case in shifted if case["r_factor"] == 1.0)
-    assert nominal_r["kpd"] == pytest.approx(1.2 * at_corner["kpd"])
+        assert theirs["c2"] == pytest.approx(1e-12 * mine["c_factor"])
+
+
+def measured(rscale=1.0, unit=2.5e-6, ends=(3.0e-6, 2.2e-6)):
+    # Icp R is 4% short at R x0.8 and 5.6% long at R x1.2, so 1/R scaling misses both ends
+    fit = copy.deepcopy(FIT)
+    fit["corner"]["rscale"] = rscale
+    fit["pump"] |= {"unit_a": unit, "charge_gain": 0.8, "rscale_ends": [0.8, 1.2], "unit_a_ends": list(ends)}
+    return fit
+
+
+def kpd_by_r(fit):
+    found = {}
+    for case in loopgain.cases(loopgain.checked(fit)):
+        if case["divide"] == 20:
+            found.setdefault(case["r_factor"], set()).add(round(case["kpd"] * 2 * math.pi / (20 * 0.8), 18))
+    assert all(len(values) == 1 for values in found.values())
+    return {r_factor: values.pop() for r_factor, values in found.items()}
+
+
+def test_pump_current_at_each_r_end_is_the_measured_one():
+    assert kpd_by_r(measured()) == pytest.approx({0.8: 3.0e-6, 1.0: 2.5e-6, 1.2: 2.2e-6}, rel=1e-9)
+
+
+def test_pump_current_between_the_ends_interpolates_icp_r():
+    # the ss corner sits at the upper end, so R x1 lies between the ends: (2.4 + 2.64) / 2 uA at R x1
+    slow = measured(rscale=1.2, unit=2.2e-6)
+    assert kpd_by_r(slow) == pytest.approx({0.8: 3.0e-6, 1.0: 2.52e-6, 1.2: 2.2e-6}, rel=1e-9)
+    assert loopgain.unit_at(slow, 0.9) == pytest.approx(2.46e-6 / 0.9, rel=1e-9)
+    fast = measured(rscale=0.8, unit=3.0e-6)
+    assert kpd_by_r(fast) == pytest.approx(kpd_by_r(slow), rel=1e-9)
+
+
+def test_swapped_r_ends_are_refused():
+    with pytest.raises(loopgain.FitError):
+        kpd_by_r(measured(ends=(2.2e-6, 3.0e-6)))
+
+
+def test_no_pump_current_outside_the_r_ends():
+    with pytest.raises(loopgain.FitError):
+        loopgain.cases(measured(), spread=(0.7, 1.0))
+    with pytest.raises(loopgain.FitError):
+        loopgain.unit_at(measured(), 1.25)

@@ -25,6 +25,8 @@ pump.slope_per_v    slope of a line through that mean across vdd/2 +- 0.15 vdd, 
 pump.mismatch       (up - down) / mean at vdd/2
 pump.charge_gain    slope of the net charge of one cycle at 0, 5, 10 and 20 ps of skew, over Icp
 pump.offset_s       skew of zero net charge, between the two skews that bracket it (-5 and 0 ps)
+pump.rscale_ends    the R ends of the loop cases, 0.8 and 1.2 of nominal
+pump.unit_a_ends    unit_a from the same sweep with every resistor at each R end
 pfd.reset_s         overlap of up and dn at vdd/2 with the inputs in phase
 window              vctrl at which win_hi and win_lo set and clear on a slow ramp (below)
 filter              4 kOhm, 80 pF and 1 pF times rscale and cscale
@@ -36,6 +38,14 @@ vctrl to vdd and its tail at 0 V, so its ramp turns at 0.72 vdd, about 20 ns aft
 with the last slow segment at 250 ns. Against the pump bench's ramp, no trip point moved by more than 2 uV at
 tt, ss and ff (hand runs of both decks), and the deck takes 60 to 70% of the CPU. The ring entries come from
 three temperatures at every corner.
+
+The pump reference is a V/R leg on a resistor of the filter's kind, so the pump current moves with R. The
+loop cases take R at 0.8 and 1.2 of nominal at every corner, which the corners do not pair with their own
+process, so the fit measures the pump there as well. The two extra sweeps are the unit_a sweep with the
+corner's header, where rscale alone is set to 0.8 and to 1.2. Process, supply, temperature, cscale and the
+wire load stay at the corner. At ss and ff one of them repeats the corner's own sweep. They run one after
+the other before the workers start, because the header is passed to ngspice through the environment, and
+together they took 2.3 CPU-seconds at ss (hand run). The fit refuses unit currents at the R ends that do not fall as R rises.
 
 The fit reads each ring run's temperature from its log (ngspice's line ``Doing analysis at TEMP``), and a
 run at any other temperature than the one asked stops the fit. This catches a swapped pair of runs. The fit
@@ -82,48 +92,56 @@ Results
 -------
 
 The fits are ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``, written by ``make fits`` at
-3653adc on the second cut of the ring with the 4 kOhm filter (transistors, schematic with 0.15 fF wire
+b195275 on the second cut of the ring with the 4 kOhm filter (transistors, schematic with 0.15 fF wire
 loads). Each opens with a ``generated`` entry that names its generator and that commit. tt is 0.70 V with
 nominal passives, ss 0.665 V with R and C +20%, and ff 0.735 V with R and C -20%. The pump, PFD and window
-figures are at 25, 125 and -40 C in turn. The model bench at 3d265e5 wrote the same three fits.
+figures are at 25, 125 and -40 C in turn. The model bench runs at b195275 wrote the same three fits. Icp R
+at each R end is given against Icp R at the corner's own R.
 
-========================  ==============  ==============  ==============
-Entry                     tt              ss              ff
-========================  ==============  ==============  ==============
-band 0, band 15           2.996, 8.221    2.026, 6.946    4.310, 9.368
-                          GHz             GHz             GHz
-reference band            9 (4.883 GHz)   12 (4.759 GHz)  4 (5.040 GHz)
-scale at -40, 125 C       1.003, 0.997    1.000, 1.008    1.003, 0.990
-k1 at -40, 25, 125 C      172, 146, 113   194, 166, 127   157, 132, 102
+============================  ====================  ====================  ====================
+Entry                         tt                    ss                    ff
+============================  ====================  ====================  ====================
+band 0, band 15               2.993, 8.202          2.011, 6.889          4.314, 9.377
+                              GHz                   GHz                   GHz
+reference band                9 (4.875 GHz)         13 (5.279 GHz)        4 (5.049 GHz)
+scale at -40, 125 C           1.006, 0.990          1.011, 0.990          1.006, 0.985
+k1 at -40, 25, 125 C          172, 147, 116         191, 165, 130         155, 132, 104
 (%/V)
-k2 at -40, 25, 125 C      -0.38, -0.53,   0.14, -0.27,    -0.68, -0.68,
-(1/V^2)                   -0.66           -0.64           -0.68
-trim step down, up        0.0380,         0.0401,         0.0356,
-(% per code)              0.0299          0.0316          0.0278
-unit current              2.491 uA        1.900 uA        3.325 uA
-Icp slope                 -37.7 %/V       -68.7 %/V       -25.4 %/V
-mismatch at vdd/2         -0.52 %         -1.14 %         -0.24 %
-charge gain               0.706           0.743           0.660
-static offset             -0.13 ps        -1.28 ps        +0.47 ps
-reset pulse               31.2 ps         39.0 ps         25.9 ps
-win_hi sets, clears       461.6, 448.3    437.4, 427.0    483.9, 471.6
+k2 at -40, 25, 125 C          -0.38, -0.54, -0.70   0.02, -0.36, -0.73    -0.66, -0.67, -0.69
+(1/V^2)
+trim step down, up            0.0387, 0.0313        0.0398, 0.0323        0.0359, 0.0288
+(% per code)
+unit current                  2.491 uA              1.900 uA              3.325 uA
+unit current at R x0.8, x1.2  3.013, 2.116          2.513, 1.900          3.325, 2.270
+(uA)
+Icp R at R x0.8, x1.2         -3.2, +1.9            -11.8, +0.0           +0.0, +2.4
+(% on the corner's)
+Icp slope                     -37.7 %/V             -68.7 %/V             -25.4 %/V
+mismatch at vdd/2             -0.52 %               -1.14 %               -0.24 %
+charge gain                   0.706                 0.743                 0.660
+static offset                 -0.13 ps              -1.28 ps              +0.47 ps
+reset pulse                   31.2 ps               39.0 ps               25.9 ps
+win_hi sets, clears           461.6, 448.3          437.4, 427.0          483.9, 471.6
 (mV)
-win_lo sets, clears       237.0, 253.0    225.3, 240.2    250.1, 264.4
+win_lo sets, clears           237.0, 253.0          225.3, 240.2          250.1, 264.4
 (mV)
-========================  ==============  ==============  ==============
+============================  ====================  ====================  ====================
 
-The second cut has 29 to 40% more gain than the first ring at every corner and temperature (k1 at 25 C was
-108, 120 and 102 %/V), which is why the filter's R went from 5 to 4 kOhm (loop block notes, Loop filter).
-Its frequency stays within 1% of the 25 C value from -40 to 125 C at every corner, where the first ring
-drifted by 8 to 9%.
+The second cut has about 30 to 40% more gain than the first ring at every corner and temperature (k1 at
+25 C was 108, 120 and 102 %/V), which is why the filter's R went from 5 to 4 kOhm (loop block notes, Loop
+filter). Its frequency stays within 1.5% of the 25 C value from -40 to 125 C at every corner, where the
+first ring drifted by 8 to 9%.
 The ring bench read Kvco from 83 to 174 %/V at band 15 and vmid on an earlier drawing of the second cut
-(ring notes), and the fit reads 102 to 194 %/V on the reference band. The trim step is 0.036 to 0.040% per
-code below mid-code and 0.028 to 0.032% above it, over the ring bench's 0.023 to 0.034%, because the ring
+(ring notes), and the fit reads 104 to 191 %/V on the reference band. The trim step is 0.036 to 0.040% per
+code below mid-code and 0.029 to 0.032% above it, over the ring bench's 0.023 to 0.034%, because the ring
 bench takes its step from the DAC current and the ring's gain at one point, and here the step is the mean
 over half the codes.
 
-The pump entries are those of the first ring's fits, the reset pulse is within 0.2 ps of them and the trip
-points within 2 uV, because the pump and window decks hold neither the ring nor the filter. The reset
+The pump keeps its current at the R ends within 3.2% of 1/R at tt and ff, but at ss it gives 11.8% less
+Icp R with R at 0.8 than at the corner's R, because its mirror loses headroom at the higher current
+(corner notes). The pump entries at the corner's own R are those of the first ring's fits, the reset
+pulse is within 0.2 ps of them and the trip points within 2 uV, because the pump and window decks hold
+neither the ring nor the filter. The reset
 pulse, offset and trip points agree with the pump bench at the same temperature.
 
 The charge gain is the slope over 0 to 20 ps and reads 0.66 to 0.74, under the 0.72 to 0.81 that the pump
@@ -133,8 +151,9 @@ runs 0.77, 0.77, 0.62 and 0.73 at tt (from -5 ps up), and the dip from 5 to 10 p
 Cost
 ----
 
-``make fits`` at 3653adc, one core, took 2.03, 1.98 and 1.95 CPU-minutes at tt, ss and ff
-(``fit_cpu_minutes``), 6.0 minutes in all. In the model bench at 3d265e5, one core a run, the fit took 2.01,
+``make fits`` at b195275, one core on a loaded machine, took 3.50, 3.31 and 3.36 CPU-minutes at tt, ss
+and ff (``fit_cpu_minutes``), 15.6 minutes in all. At 3653adc, before the R-end sweeps and on a quieter
+machine, it took 2.03, 1.98 and 1.95 CPU-minutes. In the model bench at 3d265e5, one core a run, the fit took 2.01,
 1.80 and 1.92 CPU-minutes. The band runs and the eleven ring points take about four fifths of it.
 
 The loaded band run stalled at a 2 ps step at all three corners once it held discarded segments, and the

@@ -176,9 +176,28 @@ runs each at -40 C and 125 C, and every value that a deck prints is judged:
   phase and ``vctrl`` held at ``vdd``/2, with the same sources and step grid as the static offset decks.
   The pulse is the time that ``up`` and ``dn`` are both above ``vdd``/2 on the second reference edge,
   from the later rise to the earlier fall (``pulse_ps``).
-* ``benches/bias_settle.sp`` (bench ``bias_settle``) starts from zero in power-down with ``pd`` released
-  at 20 ns, and ``settle_ns`` is the last time that ``nbias``, ``pbias`` or ``icp_ref`` leaves 2 mV of
-  its final value.
+* ``benches/bias_settle.sp`` (bench ``bias_settle``) holds the bias block with every load that the IP puts
+  on it. ``icp_ref`` feeds the pump, and ``nbias`` feeds DIV2's tails, the ring's two reference legs, the
+  trim DAC's reference and sleep sense, and the window comparators' tails. ``pbias`` has no load outside
+  the bias block. The pump, DIV2 with its clocks held and the start-up timer, which drives the bypass of
+  the ring's and the DAC's gate filters, are their own subcircuits. The other loads are copied into the
+  deck:
+
+  - the ring's legs with their diodes, gate filter and bypass, because the running ring needs a
+    picosecond step;
+  - the DAC's reference, sleep sense, gate filter and bypass, with its 149 cell devices lumped into one of
+    the same 4604 fins, because the whole DAC tripled the CPU for the same figure (17.84 ns at tt and
+    125 C);
+  - the comparators' ladder, tails and input pairs on their diodes, because their latches stalled the
+    deck as ``nbias`` rose at tt and -40 C.
+
+  The deck starts from zero in power-down with the supplies rising over 10 ns and ``pd`` released at
+  20 ns, and ``settle_ns`` is the last time that ``nbias``, ``pbias`` or ``icp_ref`` leaves 2 mV of its
+  final value. With these loads it read 8.51 and 17.83 ns at tt, 13.28 and 33.13 ns at ss and 5.46 and
+  9.77 ns at ff, at -40 and 125 C (``signoff sim signoff/kobring.toml bias_settle --corner tt,ss,ff`` at
+  b195275, transistors), about 34 CPU-seconds a point. The loads move the last exit of ``nbias`` at tt and
+  125 C from 0.2 to 9.6 ns after ``pd`` falls, but ``icp_ref`` still settles later there. With the pump
+  alone the deck read 18.62 ns at that point (a5236b4), and the table below is of that deck.
 * ``benches/preset_settle.sp`` (bench ``preset_settle``) is a filter and comparator preset from 0 V with
   a 20 ps edge, and ``settle_ns`` is the last time that ``vctrl`` leaves 2 mV of its final value.
 

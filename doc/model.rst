@@ -256,6 +256,50 @@ at a43963c and 5.81 CPU-minutes and 3.18 minutes at 853de90. Alone on a quiet ma
 5.48 CPU-minutes and 3.44 minutes. The noise budget's ISF transient and the three ramps still take more
 than half of the bench, and the fit's decks stay near what their figures need.
 
+Bandwidth cases
+~~~~~~~~~~~~~~~
+
+bandwidth_low, bandwidth_high and peaking come from the phase-domain AC deck of ``kobring/loopgain.py``,
+with one loop instance a case, all in one run. The cases are the three modes, R at 0.8, 1.0 and 1.2 of
+nominal, C1 and C2 together at the same three factors, and Kvco at -40, 25 and 125 C, 81 in all. The
+factors are on the nominal filter, whatever the corner's own rscale and cscale.
+
+The pump reference is a V/R leg on a resistor of the filter's kind, so the pump current moves with R. Each
+case takes the unit current that the fit measured with every resistor at the case's R, at the corner's
+process, supply and temperature (fit notes), times the corner's charge gain. At tt the fit holds all three
+R points. At ss and ff the corner's own R is one of the ends, and the current at R x1.0 is interpolated
+with Icp R taken as linear in R between the ends. The cases used to scale the corner's current by 1/R,
+which the V/R leg gives only while the pump mirror has headroom. At ss and 125 C with R and C at 0.8 the
+pump bench reads Icp R 15% short (corner notes).
+
+The model bench gave the figures below before (a5236b4, 1/R) and after (b195275, measured) the change
+(``signoff sim signoff/kobring.toml model --corner tt``, and ``ss``, ``ff``, each run pinned to one core,
+fits from transistors at the corner, bandwidth and peaking from the model). The pump currents are those
+of the fit in the run after the change.
+
+============================ ========== ========== ========== ========== ========== ==========
+figure                       tt, 1/R    tt         ss, 1/R    ss         ff, 1/R    ff
+============================ ========== ========== ========== ========== ========== ==========
+unit current at R x0.8       3.113 uA   3.013 uA   2.850 uA   2.513 uA   3.325 uA   3.325 uA
+unit current at R x1.0       2.491 uA   2.491 uA   2.280 uA   2.146 uA   2.660 uA   2.692 uA
+unit current at R x1.2       2.075 uA   2.116 uA   1.900 uA   1.900 uA   2.216 uA   2.270 uA
+least bandwidth              6.945 MHz  6.700 MHz  7.518 MHz  6.556 MHz  6.116 MHz  6.116 MHz
+greatest bandwidth           15.449 MHz 15.794 MHz 16.707 MHz 16.707 MHz 13.646 MHz 14.044 MHz
+peaking                      0.919 dB   0.942 dB   0.869 dB   0.956 dB   1.004 dB   1.004 dB
+random jitter (estimate)     2.225 ps   2.225 ps   2.436 ps   2.508 ps   2.185 ps   2.169 ps
+bench CPU                    9.45 min   9.47 min   8.92 min   7.95 min   9.76 min   8.10 min
+============================ ========== ========== ========== ========== ========== ==========
+
+Over the three corners bandwidth_low still reads 6.116 MHz at ff (4.0 GHz mode, Kvco at 125 C), where R
+at 0.8 is the corner's own and the current was measured before, bandwidth_high 16.707 MHz at ss (5.0 GHz
+mode, R and C at 1.2, Kvco at -40 C), and peaking 1.004 dB at ff (4.0 GHz mode, R and C at 0.8, Kvco at
+125 C). ss moves most. Its least bandwidth falls by 13% to 6.556 MHz (4.0 GHz mode, R at 0.8, C at 1.0,
+Kvco at 125 C), because the pump gives 12% less current there than 1/R. The least bandwidth at every corner
+now sits at R x0.8, where the current falls short of 1/R at tt and ss. The noise budget takes its loop
+shaping from R x1.0, so the jitter estimate moved at ss and ff, where that current is now interpolated.
+The bench CPU includes the fit and was taken on a loaded machine, so it differs between runs by more than
+the two pump sweeps that were added.
+
 Second cut
 ~~~~~~~~~~
 

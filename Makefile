@@ -63,9 +63,11 @@ model-loop:
 	KOBRING_RUN=$(CURDIR)/build/model-loop $(PYTHON) benches/loop.py --model
 
 CWIRE ?= 0.15e-15
+# R of both corners as a share of nominal, for example RSCALE=0.8; empty keeps each corner's own
+RSCALE ?=
 div2-sweep:
 	KOBRING_RUN=$(CURDIR)/build/div2-sweep $(PYTHON) benches/div2_sweep.py --cwire $(CWIRE) \
-	--out build/div2-sweep/cwire_$(CWIRE) --jobs $(JOBS)
+	$(if $(RSCALE),--rscale $(RSCALE)) --out build/div2-sweep/cwire_$(CWIRE)$(if $(RSCALE),_r$(RSCALE)) --jobs $(JOBS)
 
 spacing-200:
 	SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=125 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2 \

@@ -46,21 +46,25 @@ def swept_cell(ratio, folder):
 def sweep_corner(name, corner, options, others):
     folder = options.out / name.split()[0]
     folder.mkdir(exist_ok=True)
+    rscale = corner["rscale"] if options.rscale is None else options.rscale
     os.environ.update(KOBRING_RUN=str(folder), SIGNOFF_PROCESS=corner["process"], SIGNOFF_VDD=str(corner["vdd"]),
-                      SIGNOFF_TEMP=str(corner["temp"]), SIGNOFF_RSCALE=str(corner["rscale"]),
+                      SIGNOFF_TEMP=str(corner["temp"]), SIGNOFF_RSCALE=str(rscale),
                       SIGNOFF_CSCALE=str(corner["cscale"]), SIGNOFF_CWIRE=str(options.cwire))
     for key in ("SIGNOFF_HEADER", "SIGNOFF_DIR"):
         os.environ.pop(key, None)
-    rows = []
+    rows, vring = [], None
     for ratio in RATIOS:
         netlist = folder / "cells.spice"
         netlist.write_text("".join(f".include {path}\n" for path in others + [swept_cell(ratio, folder)]))
         os.environ["SIGNOFF_NETLIST"] = str(netlist)
         vdd = corner["vdd"]
+        if vring is None:
+            vring = divider.ring_supply(vdd)
+            print(f"{name:9s} R at {rscale:g}: taps driven at the ring's swing, 0 to {vring:.4f} V", flush=True)
         record = []
-        f_low, f_high = divider.div2_edges(vdd, record, floor=FLOOR_GHZ, ceiling=options.ceiling,
+        f_low, f_high = divider.div2_edges(vdd, vring, record, floor=FLOOR_GHZ, ceiling=options.ceiling,
                                             resolution=RESOLUTION_GHZ)
-        swing = divider.div2_swing(SWING_GHZ, vdd, record)[0]
+        swing = divider.div2_swing(SWING_GHZ, vdd, vring, record)[0]
         label = "unsplit" if ratio is None else f"{ratio:g}:1"
         rows.append((name, label, f_low, f_high, swing))
         print(f"{name:9s} {label:8s} f_low {f_low:6.2f} GHz  f_high {f_high:6.2f} GHz  swing {1e3 * swing:4.0f} mV",
@@ -74,6 +78,7 @@ def main():
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "div2_sweep")
     parser.add_argument("--ceiling", type=float, default=CEILING_GHZ, help="top of the high-edge search (GHz)")
     parser.add_argument("--cwire", type=float, default=0.15e-15, help="wire load on each local net (F)")
+    parser.add_argument("--rscale", type=float, help="R of every corner as a share of nominal (default: the corner's)")
     parser.add_argument("--jobs", type=int, default=1, help="corners run at once, one ngspice each")
     options = parser.parse_args()
     options.out = options.out.resolve()
@@ -96,7 +101,8 @@ def main():
     table = ["| corner | R1:R2 | f_low (GHz) | f_high (GHz) | swing at 5.5 GHz (mV) |", "|---|---|---|---|---|"]
     table += [f"| {name} | {label} | {f_low:.2f} | {f_high:.2f} | {1e3 * swing:.0f} |"
               for name, label, f_low, f_high, swing in rows]
-    table.insert(0, f"cwire {options.cwire:g} F\n")
+    rscale = "the corner's" if options.rscale is None else f"{options.rscale:g}"
+    table.insert(0, f"cwire {options.cwire:g} F, R at {rscale}\n")
     (options.out / "table.md").write_text("\n".join(table) + "\n")
     print("\n".join(table))
 

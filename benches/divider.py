@@ -1,5 +1,6 @@
 """Divider chain bench: tap, DIV2, CML2CMOS and counter on transistors."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -31,6 +32,8 @@ STILL_NS = 6.0  # window with the clock held still
 DIVSEL_4G = (0, 0)  # divide by 8, so fb_clk toggles every 8 input cycles
 SOURCE_OHM = 1000  # ring node source impedance
 EDGE = 0.3  # ring node rise and fall times as a share of the period
+RING_BAND = 15  # band of the ring's operating point; the band bank carries no DC current
+RING_TRIM = 512  # trim at mid-code, 16 of the 31 thermometer cells on
 
 # Every run uses this largest step and no other. A step that spans a regenerating edge of the taps,
 # latches or counter can make a Newton attempt fail, and ngspice then retries from the failed iterate,
@@ -175,6 +178,51 @@ def find_edge(scan_passes, passes, start, limit, step, resolution):
     return bisect_edge(passes, inside, outside, resolution)
 
 
+# RING SUPPLY
+
+def ring_deck():
+    """Operating point of the ring with every node tied to n0, vctrl at vdd/2, the bias on and the start-up
+    timer done. The ring's nodes swing from 0 V to its supply vring, which this point gives at the corner."""
+    band = " ".join("high" if RING_BAND >> bit & 1 else "0" for bit in (3, 2, 1, 0))
+    cells = RING_TRIM // 32
+    therm = " ".join(["0"] * (31 - cells) + ["high"] * cells)
+    bins = " ".join("high" if RING_TRIM % 32 >> bit & 1 else "0" for bit in (4, 3, 2, 1, 0))
+    lines = ["Vdd vdd 0 {vdd}", "Vhigh high 0 {vdd}", "Vpd pd 0 0", "Vctl vsrc 0 {vdd/2}", "Rctl vsrc vctrl 4k"]
+    lines += [f"Vtie{k} n{k} n0 0" for k in range(1, 8)]
+    lines += ["Xbias pd nbias pbias icp_ref vdd 0 kobring_bias",
+              "Nicp icp_ref icp_ref vdd vdd pmos_lvt l=40n nfin=4",
+              "Xboot pd byp bypb vdd 0 kobring_boot",
+              "Xring vctrl pd nbias byp bypb vring n0 n1 n2 n3 n4 n5 n6 n7 vdd 0 kobring_ring",
+              f"Xband n0 n1 n2 n3 n4 n5 n6 n7 {band} vdd 0 kobring_band",
+              f"Xtrim {therm} {bins} vring nbias byp bypb vdd 0 kobring_trim"]
+
+    # The ring notes' latch deck needs this nodeset at tt and -40 C, and rshunt gives the nodes that only
+    # leakage holds a path.
+    lines += [".nodeset v(vring)={0.65*vdd}", ".options rshunt=1e9",
+              ".control", "op", "echo \"ring_supply = $&v(vring)\"", ".endc"]
+    return "\n".join(lines)
+
+
+def ring_level(log, vdd):
+    """vring from the operating point's log, refusing a missing, repeated or out-of-range value."""
+    found = re.findall(r"(?m)^ring_supply = (\S+)\s*$", log)
+    if len(found) != 1:
+        raise measure.MeasureError(f"the ring's operating point printed {len(found)} supply levels, not one")
+    try:
+        level = float(found[0])
+    except ValueError:
+        raise measure.MeasureError(f"the ring's supply reads {found[0]!r}, not a number") from None
+    if not 0.2 * vdd < level < vdd:
+        raise measure.MeasureError(f"the ring's supply of {level:g} V lies outside 0.2 vdd to vdd ({vdd:g} V)")
+    return level
+
+
+def ring_supply(vdd):
+    """The ring's supply vring at the corner, from a short operating point of the ring on transistors."""
+    return ring_level(ngspice.run("ring_supply", f".include {ngspice.merged_cells()}\n" + ring_deck(), cells=False),
+                      vdd)
+
+
 # DECKS
 
 def stepped(points):
@@ -251,8 +299,8 @@ def drive(ghz, vring, segments=None, hold=False):
     return sources + f"Rs0 r0 n0 {SOURCE_OHM}\nRs4 r4 n4 {SOURCE_OHM}\n"
 
 
-def deck(ghz, vdd, stop, chain, segments=None, hold=False):
-    vring = round(vdd * 5 / 7, 4)
+def deck(ghz, vdd, vring, stop, chain, segments=None, hold=False):
+    vring = round(vring, 4)
     lines = [f"Vdd vdd 0 {vdd}", "Vdiv vdd vdiv 0", "Vpd pd 0 0",
              "Xbias pd nbias pbias icp_ref vdd 0 kobring_bias",
              drive(ghz, vring, segments, hold).strip(),
@@ -287,14 +335,14 @@ def deck(ghz, vdd, stop, chain, segments=None, hold=False):
     return "\n".join(lines)
 
 
-def simulate(name, stop, ghz, vdd, chain, segments=None, hold=False):
-    """Run one deck and return time, waves (outp, outn, and fb_clk with chain or cmos without) and the DIV2
-    supply current."""
+def simulate(name, stop, ghz, vdd, vring, chain, segments=None, hold=False):
+    """Run one deck with the taps driven at the ring's swing vring and return time, waves (outp, outn, and
+    fb_clk with chain or cmos without) and the DIV2 supply current."""
     folder, _, _ = ngspice.environment()
     wave = folder / "wave.txt"
     wave.unlink(missing_ok=True)
     # Parallel copies of a device run as one device with m, which gives the same currents and charges.
-    log = ngspice.run(name, f".include {ngspice.merged_cells()}\n" + deck(ghz, vdd, stop, chain, segments, hold),
+    log = ngspice.run(name, f".include {ngspice.merged_cells()}\n" + deck(ghz, vdd, vring, stop, chain, segments, hold),
                       cells=False)
     time, waves = ngspice.read_table(wave, 3)
     current = ngspice.measures(log, ["idiv"])["idiv"]
@@ -303,18 +351,19 @@ def simulate(name, stop, ghz, vdd, chain, segments=None, hold=False):
 
 # DIVIDER ALONE
 
-def div2_passes(ghz, vdd, record):
+def div2_passes(ghz, vdd, vring, record):
     period = 1e-9 / ghz
-    time, (outp, outn, _), _ = simulate("div2", (SETTLE_CYCLES + CHECK_CYCLES + 1) * period, ghz, vdd, chain=False)
+    time, (outp, outn, _), _ = simulate("div2", (SETTLE_CYCLES + CHECK_CYCLES + 1) * period, ghz, vdd, vring,
+                                        chain=False)
     result = divides_by_two(time, outp - outn, period, SETTLE_CYCLES * period, CHECK_CYCLES)
     record.append((ghz, result, f"{CHECK_CYCLES} cycles from the operating point"))
     return result
 
 
-def div2_scan(name, points, vdd, record):
+def div2_scan(name, points, vdd, vring, record):
     """One run through every scan point in turn; returns the check at each of them."""
     segments, windows, end = stepped(points)
-    time, (outp, outn, _), _ = simulate(name, end + 0.25e-9 / points[-1], START_GHZ, vdd, chain=False,
+    time, (outp, outn, _), _ = simulate(name, end + 0.25e-9 / points[-1], START_GHZ, vdd, vring, chain=False,
                                         segments=segments)
 
     def passes(ghz):
@@ -326,22 +375,22 @@ def div2_scan(name, points, vdd, record):
     return passes
 
 
-def div2_edges(vdd, record, divides_at_start=None, floor=FLOOR_GHZ, ceiling=CEILING_GHZ,
+def div2_edges(vdd, vring, record, divides_at_start=None, floor=FLOOR_GHZ, ceiling=CEILING_GHZ,
                resolution=RESOLUTION_GHZ):
     """Low and high edges of division around START_GHZ, both START_GHZ when it does not divide there.
 
     divides_at_start is the full check at START_GHZ where a chain run has made it, and None runs it here.
     """
     def full(ghz):
-        return div2_passes(ghz, vdd, record)
+        return div2_passes(ghz, vdd, vring, record)
 
     if divides_at_start is None:
         divides_at_start = full(START_GHZ)
     if not verdict(divides_at_start, START_GHZ):
         return START_GHZ, START_GHZ
-    low = div2_scan("scan_low", scan_points(START_GHZ, floor, SCAN_STEP_GHZ), vdd, record)
+    low = div2_scan("scan_low", scan_points(START_GHZ, floor, SCAN_STEP_GHZ), vdd, vring, record)
     f_low = find_edge(low, full, START_GHZ, floor, SCAN_STEP_GHZ, resolution)
-    high = div2_scan("scan_high", scan_points(START_GHZ, ceiling, SCAN_STEP_GHZ), vdd, record)
+    high = div2_scan("scan_high", scan_points(START_GHZ, ceiling, SCAN_STEP_GHZ), vdd, vring, record)
     f_high = find_edge(high, full, START_GHZ, ceiling, SCAN_STEP_GHZ, resolution)
     return f_low, f_high
 
@@ -358,10 +407,10 @@ def duty_cycle(time, value, level):
     return float(np.mean([high[0] for high in highs]) / np.mean(np.diff(rises)))
 
 
-def div2_swing(ghz, vdd, record):
+def div2_swing(ghz, vdd, vring, record):
     period = 1e-9 / ghz
     time, (outp, outn, cmos), current = simulate("swing", (SETTLE_CYCLES + CHECK_CYCLES + 1) * period, ghz, vdd,
-                                                 chain=False)
+                                                 vring, chain=False)
     record.append((ghz, divides_by_two(time, outp - outn, period, SETTLE_CYCLES * period, CHECK_CYCLES),
                    f"{CHECK_CYCLES} cycles of the swing run"))
     swing = least_swing(time, outp - outn, period, SETTLE_CYCLES * period, CHECK_CYCLES)
@@ -377,12 +426,13 @@ def div2_swing(ghz, vdd, record):
 
 # WHOLE CHAIN
 
-def chain_rates(vdd, record):
+def chain_rates(vdd, vring, record):
     """fb_clk rate at START_GHZ, at each low rate and with the clock held still, and the full DIV2 check at
     START_GHZ, all from one chain run."""
     rates = sorted((ghz for ghz in LOW_RATE_GHZ if ghz > 0), reverse=True)
     segments, windows, end = chain_steps(rates)
-    time, (outp, outn, fb), _ = simulate("chain", end, START_GHZ, vdd, chain=True, segments=segments, hold=True)
+    time, (outp, outn, fb), _ = simulate("chain", end, START_GHZ, vdd, vring, chain=True, segments=segments,
+                                         hold=True)
     period = 1e-9 / START_GHZ
     divides = divides_by_two(time, outp - outn, period, SETTLE_CYCLES * period, CHECK_CYCLES)
     record.append((START_GHZ, divides, f"{CHECK_CYCLES} cycles from the operating point in the chain run"))
@@ -395,11 +445,15 @@ def main():
     vdd, temp = ngspice.corner()
     record = []
 
+    # RING SWING
+    vring = ring_supply(vdd)
+    print(f"  taps driven at the ring's swing, 0 to {vring:.4f} V")
+
     # CHAIN
-    rates, divides_at_start = chain_rates(vdd, record)
+    rates, divides_at_start = chain_rates(vdd, vring, record)
 
     # EDGES
-    f_low, f_high = div2_edges(vdd, record, divides_at_start)
+    f_low, f_high = div2_edges(vdd, vring, record, divides_at_start)
     if f_low == f_high == START_GHZ:
         print(f"DIV2 does not divide at {START_GHZ} GHz, so its range is empty")
     if f_low == FLOOR_GHZ:
@@ -412,7 +466,7 @@ def main():
     # SWING
     swings = {}
     for ghz in SWING_GHZ:
-        swing, duty, current = div2_swing(ghz, vdd, record)
+        swing, duty, current = div2_swing(ghz, vdd, vring, record)
         swings[f"{ghz} GHz"] = swing
         duty = "none" if duty is None else f"{100 * duty:.1f} %"
         print(f"  {ghz} GHz: DIV2 swing {1e3 * swing:.0f} mV, CML2CMOS duty {duty}, "
@@ -436,6 +490,7 @@ def main():
     print(f"f_high_ghz = {f_high:.3f}")
     print(f"swing_mv = {1e3 * swing:.1f}")
     print(f"low_rate_ratio = {ratio:.4f}")
+    print(f"vring_v = {vring:.4f}")
     print(f"corner {vdd} V, {temp} C")
 
 

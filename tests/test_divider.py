@@ -263,44 +263,44 @@ def test_each_step_of_a_stepped_run_is_checked_alone():
 def test_edges_from_the_bench_checks(monkeypatch):
     def rule(ghz):
         return 3.3 <= ghz <= 5.8
-    monkeypatch.setattr(divider, "div2_passes", lambda ghz, vdd, record: rule(ghz))
-    monkeypatch.setattr(divider, "div2_scan", lambda name, points, vdd, record: rule)
-    f_low, f_high = divider.div2_edges(0.7, [], True)
+    monkeypatch.setattr(divider, "div2_passes", lambda ghz, vdd, vring, record: rule(ghz))
+    monkeypatch.setattr(divider, "div2_scan", lambda name, points, vdd, vring, record: rule)
+    f_low, f_high = divider.div2_edges(0.7, 0.44, [], True)
     assert 3.3 <= f_low <= 3.35 and 5.75 <= f_high <= 5.8
 
 
 def test_the_scans_end_a_tenth_past_the_rows_bounds(monkeypatch):
     asked = []
 
-    def scan(name, points, vdd, record):
+    def scan(name, points, vdd, vring, record):
         asked.append(points)
         return lambda ghz: True
     monkeypatch.setattr(divider, "div2_scan", scan)
-    assert divider.div2_edges(0.7, [], True) == (3.15, 6.05)
+    assert divider.div2_edges(0.7, 0.44, [], True) == (3.15, 6.05)
     assert divider.FLOOR_GHZ == 3.15 and divider.CEILING_GHZ == 6.05
     low, high = asked
     assert low == pytest.approx([3.65, 3.4, 3.15]) and len(high) == 9 and high[-1] == 6.05
 
 
 def test_no_division_at_the_start_gives_an_empty_range(monkeypatch):
-    def scan(name, points, vdd, record):
+    def scan(name, points, vdd, vring, record):
         raise AssertionError("no scan without division at the start")
-    monkeypatch.setattr(divider, "div2_passes", lambda ghz, vdd, record: True)
+    monkeypatch.setattr(divider, "div2_passes", lambda ghz, vdd, vring, record: True)
     monkeypatch.setattr(divider, "div2_scan", scan)
-    assert divider.div2_edges(0.7, [], False) == (divider.START_GHZ, divider.START_GHZ)
+    assert divider.div2_edges(0.7, 0.44, [], False) == (divider.START_GHZ, divider.START_GHZ)
     for garbled in (1, "True", np.nan):
         with pytest.raises(MeasureError):
-            divider.div2_edges(0.7, [], garbled)
+            divider.div2_edges(0.7, 0.44, [], garbled)
 
 
 def test_the_edges_make_their_own_start_check_without_a_chain_run(monkeypatch):
     asked = []
 
-    def full(ghz, vdd, record):
+    def full(ghz, vdd, vring, record):
         asked.append(ghz)
         return False
     monkeypatch.setattr(divider, "div2_passes", full)
-    assert divider.div2_edges(0.7, []) == (divider.START_GHZ, divider.START_GHZ)
+    assert divider.div2_edges(0.7, 0.44, []) == (divider.START_GHZ, divider.START_GHZ)
     assert asked == [divider.START_GHZ]
 
 
@@ -345,7 +345,7 @@ def chain_waves(free_running=False, step=0.5e-12):
 def test_chain_rates_known_answer(monkeypatch):
     monkeypatch.setattr(divider, "simulate", lambda *args, **kwargs: chain_waves())
     record = []
-    rates, divides = divider.chain_rates(0.7, record)
+    rates, divides = divider.chain_rates(0.7, 0.44, record)
     assert divides and record == [(3.9, True, "20 cycles from the operating point in the chain run")]
     assert sorted(rates) == [0.0, 1.0, 2.0, 3.0, 3.5, 3.9]
     for ghz in (1.0, 2.0, 3.0, 3.5, 3.9):
@@ -356,11 +356,11 @@ def test_chain_rates_known_answer(monkeypatch):
 def test_chain_rates_see_a_free_running_chain_and_a_missed_division(monkeypatch):
     time, (outp, outn, fb), current = chain_waves(free_running=True)
     monkeypatch.setattr(divider, "simulate", lambda *args, **kwargs: (time, (outp, outn, fb), current))
-    rates, divides = divider.chain_rates(0.7, [])
+    rates, divides = divider.chain_rates(0.7, 0.44, [])
     assert divides and rates[0.0] == pytest.approx(4e9 / 16, rel=1e-3)
     stuck = np.where(time > 2.5e-9, outp[0], outp)
     monkeypatch.setattr(divider, "simulate", lambda *args, **kwargs: (time, (stuck, 0.9 - stuck, fb), current))
-    assert divider.chain_rates(0.7, [])[1] is False
+    assert divider.chain_rates(0.7, 0.44, [])[1] is False
 
 
 def test_chain_rates_refuse_a_short_run(monkeypatch):
@@ -369,7 +369,7 @@ def test_chain_rates_refuse_a_short_run(monkeypatch):
     monkeypatch.setattr(divider, "simulate",
                         lambda *args, **kwargs: (time[kept], [wave[kept] for wave in waves], current))
     with pytest.raises(MeasureError):
-        divider.chain_rates(0.7, [])
+        divider.chain_rates(0.7, 0.44, [])
 
 
 # CELLS
@@ -383,7 +383,57 @@ def test_decks_run_on_the_merged_cells(monkeypatch, pair_cells):
         return "idiv = -2e-4\n"
 
     monkeypatch.setattr(divider.ngspice, "run", run)
-    assert divider.simulate("div2", 1e-9, 4.0, 0.7, chain=False)[2] == pytest.approx(-2e-4)
+    assert divider.simulate("div2", 1e-9, 4.0, 0.7, 0.44, chain=False)[2] == pytest.approx(-2e-4)
     body, with_cells = runs[0]
     included = Path(body.splitlines()[0].split()[1])
     assert not with_cells and "Na a b 0 0 nmos_lvt nfin=1 m=2" in included.read_text()
+
+
+# RING SWING
+
+def test_ring_level_known_answer():
+    log = "Circuit: ring_supply\nring_supply = 3.600750e-01\n"
+    assert divider.ring_level(log, 0.665) == pytest.approx(0.36008, abs=1e-5)
+
+
+def test_ring_level_refuses_a_missing_repeated_garbled_or_stray_level():
+    for log in ("", "ring_supply = 0.36\nring_supply = 0.37\n", "ring_supply = v(vring)\n",
+                "ring_supply = nan\n", "ring_supply = 0.05\n", "ring_supply = 0.71\n"):
+        with pytest.raises(MeasureError):
+            divider.ring_level(log, 0.7)
+
+
+def test_ring_deck_holds_every_node_at_one_level_with_band_15_and_mid_trim():
+    lines = divider.ring_deck().splitlines()
+    assert [line for line in lines if line.startswith("Vtie")] == [f"Vtie{k} n{k} n0 0" for k in range(1, 8)]
+    band = next(line for line in lines if line.startswith("Xband")).split()
+    assert band[9:13] == ["high"] * 4
+    trim = next(line for line in lines if line.startswith("Xtrim")).split()
+    assert trim[1:32] == ["0"] * 15 + ["high"] * 16 and trim[32:37] == ["0"] * 5
+    assert trim[37] == "vring" and "Vctl vsrc 0 {vdd/2}" in lines
+    assert 'echo "ring_supply = $&v(vring)"' in lines
+
+
+def test_ring_supply_runs_on_the_merged_cells(monkeypatch, tmp_path):
+    runs = []
+
+    def run(name, body, cells=True):
+        runs.append((name, body, cells))
+        return "ring_supply = 0.4354\n"
+    monkeypatch.setattr(divider.ngspice, "run", run)
+    monkeypatch.setattr(divider.ngspice, "merged_cells", lambda: tmp_path / "cells_merged.spice")
+    assert divider.ring_supply(0.7) == pytest.approx(0.4354)
+    name, body, cells = runs[0]
+    assert not cells and body.splitlines()[0] == f".include {tmp_path / 'cells_merged.spice'}"
+
+
+def test_the_taps_swing_to_the_ring_supply_and_not_to_vdd():
+    lines = divider.deck(4.0, 0.665, 0.36, 1e-9, chain=False).splitlines()
+    assert "Vdd vdd 0 0.665" in lines
+    assert next(line for line in lines if line.startswith("Vr0")).startswith("Vr0 r0 0 PULSE(0 0.36 0 ")
+    assert next(line for line in lines if line.startswith("Vr4")).startswith("Vr4 r4 0 PULSE(0.36 0 0 ")
+    lines = divider.deck(4.0, 0.665, 0.36, 1e-9, chain=True, segments=[(3.9, 2)], hold=True).splitlines()
+    high = [float(word) for word in next(line for line in lines if line.startswith("Vr0"))[13:-1].split()[1::2]]
+    low = [float(word) for word in next(line for line in lines if line.startswith("Vr4"))[13:-1].split()[1::2]]
+    assert max(high) == max(low) == 0.36 and min(high) == min(low) == 0.0
+    assert high[1] == 0.36 and low[1] == 0.0 and high[-1] == 0.36

@@ -13,7 +13,9 @@ vsupply vdd 0 {vdd}
 vpd pd 0 0
 
 * RING NODES
-* Trapezoids of ring swing (5/7 of vdd, 30% edges) through the ring's 1 kOhm, as in the divider bench
+* Trapezoids of 5/7 of vdd (30% edges) through the ring's 1 kOhm. This is above the ring's own swing,
+* which the divider bench takes from the ring's operating point. The deck judges a fault in DIV2, and any
+* drive that switches the taps shows it.
 vr0 r0 0 pulse(0 {vdd*5/7} 0 54.545p 54.545p 36.364p 181.818p)
 vr4 r4 0 pulse({vdd*5/7} 0 0 54.545p 54.545p 36.364p 181.818p)
 rs0 r0 n0 1k

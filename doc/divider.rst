@@ -8,8 +8,8 @@ counter divides that by 8, 9 or 10 to give fb_clk.
 DIV2
 ----
 
-Each latch has a tail mirrored from nbias, a pair of clock switches, an input pair and a hold
-pair. The loads are split as in "A Study of a 10-40 GHz Divide-by-Two for High-Frequency PLLs"
+Each latch has a tail mirrored from a local reference leg, a pair of clock switches, an input
+pair and a hold pair. The loads are split as in "A Study of a 10-40 GHz Divide-by-Two for High-Frequency PLLs"
 (section 2.1). R1 runs from vdd to the output, and R2 separates the output from the drain of
 the hold pair, which lowers the hold pair's gain at large swing. The slave's output, crossed,
 drives the master's input pair.
@@ -20,8 +20,27 @@ at full swing from the taps. The reference's AC coupling and near-threshold cloc
 used, because such a latch free-runs when the input is slow. With a still clock one latch
 holds, so the divider is static.
 
-The tails take nbias through a local RC filter (10 kOhm, 100 fF). The tails kick their gates on
-every clock edge, and without the filter that charge would reach the shared nbias line.
+The swing is the tail current times the load, and the hold gain is the hold pair's gm times the
+load. The loads carry the resistor spread of ±20%, while nbias comes from a beta multiplier that
+has none. With the tails on nbias, the latch stopped holding at ss and 125 C with R at 0.9 of
+nominal or below. The tails therefore mirror a local leg, a resistor Rref of the loads' kind from
+vdd into one tail unit as a diode, which passes (vdd - Vgs)/Rref. The tail current then rises as R
+falls. At ss and 125 C it rises by 19% from R at 1.2 to R at 0.8 (operating point with the clock
+still), short of the 50% of 1/R, because the diode's Vgs rises with its current and the tails'
+drains sit lower at the higher current. The hold pairs were widened to 40 fins a side for the rest.
+At their lower current density gm follows the current more closely, so the hold gain falls less
+with R. In a hand-run deck of the bias and DIV2 alone, with a rail-to-rail clock at 4 GHz at ss and
+125 C with R and C at 0.8 (transistors), the leg alone left the latch balanced, 40-fin hold pairs on
+nbias gave 290 mV of swing, and both together 340 mV.
+
+In power-down the bias block clamps nbias to vss, which turns off Nen and lets Ren pull en to vdd.
+That opens the leg's pmos switch, and Nclr holds the tails' gate at vss, because the open switch
+still leaks a few hundred nA at 125 C, which the tails would mirror 15 times. DIV2 then draws at
+most 0.3 uA at 125 C (operating point with pd high, tt, ss and ff), against 3 to 6 uA without
+Nclr and 0.1 to 0.25 uA with the tails on nbias.
+
+The tails take the leg through a local RC filter (10 kOhm, 100 fF), because they kick their gates
+on every clock edge.
 
 .. list-table:: DIV2 sizes
    :header-rows: 1
@@ -31,7 +50,22 @@ every clock edge, and without the filter that charge would reach the shared nbia
      - reason
    * - tail
      - nmos_lvt l=40n nfin=4 m=15
-     - 300 uA a latch at tt, same device as the nbias diode
+     - 15 units of the leg's diode, about 240 uA a latch at tt and 25 C, as on nbias before
+   * - Rref
+     - 18 kOhm
+     - 18 uA in the leg at tt and 25 C, which keeps the tail current of nbias at tt
+   * - leg diode
+     - nmos_lvt l=40n nfin=4
+     - one tail unit
+   * - leg switch
+     - pmos_lvt nfin=16
+     - drops about 10 mV, so the leg's voltage is vdd less one Vgs
+   * - Ren, Nen
+     - 200 kOhm, nmos_lvt l=40n nfin=4 on nbias
+     - Nen sinks about five times Ren's current, so en is within 30 mV of vss while the bias runs
+   * - Nclr
+     - nmos_lvt l=20n nfin=1
+     - holds the tails' gate at vss in power-down
    * - clock switches
      - nmos_slvt nfin=12
      - low drop, so the tail keeps its headroom at ss and 0.665 V
@@ -39,8 +73,8 @@ every clock edge, and without the filter that charge would reach the shared nbia
      - nmos_slvt nfin=12
      - tracks within half a period at 10 GHz
    * - hold pair
-     - nmos_slvt nfin=20
-     - low current density for gm/Id, so the hold gain stays above 1 at ss and 125 C
+     - nmos_slvt nfin=20, two instances a side
+     - low current density for gm/Id, so the hold gain stays above 1 at ss and 125 C with R at 0.8
    * - R1, R2
      - 1200 Ohm, 300 Ohm (4:1)
      - from the split-load sweep below
@@ -58,9 +92,9 @@ Split-load sweep
 
 benches/div2_sweep.py keeps R1 at 1200 Ohm and sets R2 for each ratio R1:R2, then runs the
 divider bench's edge search (0.25 GHz resolution) and its swing check at 5.5 GHz. An unsplit load
-has R2 of 1 mOhm. The tables below come from the scanned edge search as it stood then, from 2 to
-10 GHz. The search now ends at 3.15 and 6.05 GHz (see Testbench), so a new ``make div2-sweep``
-scans that span unless it is given ``--ceiling``.
+has R2 of 1 mOhm. The sweep keeps its own search from 2 to 10 GHz (``--ceiling`` moves the top),
+wider than the divider bench's, because it compares whole ranges. ``RSCALE`` sets R at both corners
+(``make div2-sweep RSCALE=0.8``), and without it each corner keeps its own.
 
 .. list-table:: Split-load sweep at 0.15 fF a net, R1 = 1200 Ohm, transistors
    :header-rows: 1
@@ -214,6 +248,138 @@ The edges and the failure at 1:1 are as at 0.15 fF, and no swing moved by more t
 split still holds, with 378 mV at ss and 125 C, 2.5 times the 150 mV limit, and 2:1 still leaves only
 259 mV there.
 
+At both ends of the resistor spread
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The sweeps above were made with the tails on nbias, the hold pairs at 20 fins and the taps driven
+at 5/7 of vdd. We ran it again at d062a02, with the tails on the local leg, the hold pairs at 40 fins
+and the taps at the ring's supply, with R at each end of the spread at both corners (``make div2-sweep
+RSCALE=0.8 JOBS=2`` and ``RSCALE=1.2``, C at the corner's own). Each took about 4.3 minutes of wall
+time and 7.8 CPU-minutes.
+
+.. list-table:: Split-load sweep with R at 0.8, 0.15 fF a net, R1 = 1200 Ohm before the spread, transistors
+   :header-rows: 1
+
+   * - corner
+     - R1:R2
+     - f_low (GHz)
+     - f_high (GHz)
+     - swing at 5.5 GHz (mV)
+   * - tt, 25 C
+     - unsplit
+     - 2.00
+     - 10.00
+     - 548
+   * - tt, 25 C
+     - 8:1
+     - 2.00
+     - 10.00
+     - 536
+   * - tt, 25 C
+     - 4:1
+     - 2.00
+     - 10.00
+     - 516
+   * - tt, 25 C
+     - 2:1
+     - 2.00
+     - 10.00
+     - 435
+   * - tt, 25 C
+     - 1:1
+     - 2.00
+     - 10.00
+     - 184
+   * - ss, 125 C
+     - unsplit
+     - 2.00
+     - 10.00
+     - 383
+   * - ss, 125 C
+     - 8:1
+     - 2.00
+     - 10.00
+     - 364
+   * - ss, 125 C
+     - 4:1
+     - 2.00
+     - 10.00
+     - 337
+   * - ss, 125 C
+     - 2:1
+     - 2.00
+     - 10.00
+     - 258
+   * - ss, 125 C
+     - 1:1
+     - no division
+     - no division
+     - 1
+
+.. list-table:: Split-load sweep with R at 1.2, 0.15 fF a net, R1 = 1200 Ohm before the spread, transistors
+   :header-rows: 1
+
+   * - corner
+     - R1:R2
+     - f_low (GHz)
+     - f_high (GHz)
+     - swing at 5.5 GHz (mV)
+   * - tt, 25 C
+     - unsplit
+     - 2.00
+     - 10.00
+     - 634
+   * - tt, 25 C
+     - 8:1
+     - 2.00
+     - 10.00
+     - 621
+   * - tt, 25 C
+     - 4:1
+     - 2.00
+     - 10.00
+     - 598
+   * - tt, 25 C
+     - 2:1
+     - 2.00
+     - 10.00
+     - 485
+   * - tt, 25 C
+     - 1:1
+     - 2.00
+     - 10.00
+     - 128
+   * - ss, 125 C
+     - unsplit
+     - 2.00
+     - 10.00
+     - 509
+   * - ss, 125 C
+     - 8:1
+     - 2.00
+     - 10.00
+     - 485
+   * - ss, 125 C
+     - 4:1
+     - 2.00
+     - 10.00
+     - 448
+   * - ss, 125 C
+     - 2:1
+     - 2.00
+     - 10.00
+     - 330
+   * - ss, 125 C
+     - 1:1
+     - no division
+     - no division
+     - 1
+
+Every ratio down to 2:1 divides over the whole scan at both ends, and 1:1 still stops holding at ss and
+125 C. At R 1.2, 2:1 would keep 330 mV there, but at R 0.8 it keeps 258 mV, under twice the limit.
+4:1 keeps 337 mV at R 0.8 and 448 mV at R 1.2, so it stays the largest split that holds twice the
+150 mV limit over the spread, and we keep it.
+
 CML2CMOS
 --------
 
@@ -288,12 +454,16 @@ which makes it converge at ss, tt and ff. The closed loop at ff (-40 C) will nee
 Testbench
 ---------
 
-benches/divider.py drives taps 0 and 4 with trapezoids of ring swing (5/7 of vdd, 30% edges)
-through 1 kOhm. DIV2 is loaded by CML2CMOS, and CML2CMOS by an inverter of the counter's clock
+benches/divider.py drives taps 0 and 4 with trapezoids from 0 V to the ring's supply vring (30%
+edges) through 1 kOhm. vring comes from an operating point of the ring at the bench's corner, with
+every node tied to n0, vctrl at vdd/2, band 15 and the trim at mid-code, as in the latch deck of
+the ring notes (Latch condition). It is 0.360 V at ss and 125 C against 0.475 V (5/7 of vdd) that
+the bench used before, and the operating point takes about 1.5 s of CPU. The bench prints it as
+vring_v. DIV2 is loaded by CML2CMOS, and CML2CMOS by an inverter of the counter's clock
 input with 1 fF for the flip-flops' clock gates. The chain runs add the counter in the 4.0 GHz
 setting (divide by 8) with one INVx2-sized inverter on fb_clk. Each net between blocks carries
 the wire load. The decks run on the corner's cells with parallel copies of a device merged into one
-device with m (kobring.ngspice.merge_parallel), 83 devices in place of 99 without the counter and 243
+device with m (kobring.ngspice.merge_parallel), at 59988be 83 devices in place of 99 without the counter and 243
 in place of 259 with it. This took about 9% off the bench's CPU time (6.4 to 7.3 CPU-minutes a point at
 59988be against 7.3 to 8.7 in the sign-off run of a0c22ab), and the four figures came out the same at
 all nine points. The operating point can settle in either state of DIV2's latches, and a small change to
@@ -389,89 +559,161 @@ that stops, or a measure that finds nothing, fails the bench.
 Results
 -------
 
-Every figure below is on transistors (schematic with wire loads) from the divider bench as
-signoff runs it (``signoff sim signoff/kobring.toml divider --corner C -j 1``), one run per corner
-and temperature, with kobring_bias and kobring_tap in place and the scanned edge search from 2 to
-10 GHz, before the scans ended at the rows' margin. Each run names its corner and temperature in
-the first two columns.
+Every figure below is on transistors (schematic with wire loads) from the divider bench at d062a02,
+in one command, ``signoff sim signoff/kobring.toml divider div2_fast --corner tt,ss,ff -j 2``. It ran
+each corner at -40 and 125 C for the specification's rows, each corner at 125 C with 0.3 fF a net
+for the rows at twice the wire load, and ss at 125 C with R at 0.8 and C at 0.8 and 1.2 for the rows
+at the slow crossing. The taps swing from 0 V to the ring's supply at each point. DIV2 divided at
+every scan point at every point, so f_low_ghz and f_high_ghz are the scans' ends (3.15 and
+6.05 GHz) everywhere and are left out of the table.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - temp (C)
-     - f_low_ghz
-     - f_high_ghz
+     - R
+     - C
+     - cwire (fF)
+     - vring (V)
      - swing_mv
      - low_rate_ratio
      - CML2CMOS duty (%)
      - DIV2 power (mW)
-     - CPU (s)
-   * - tt, 0.70 V
+     - CPU (min)
+   * - tt
      - -40
-     - 2.0 (floor)
-     - 10.0 (ceiling)
-     - 595.7
-     - 0.8973
-     - 49.8 to 49.9
-     - 0.346
-     - 425
-   * - tt, 0.70 V
+     - 1.0
+     - 1.0
+     - 0.15
+     - 0.4782
+     - 586.8
+     - 0.8947
+     - 49.9
+     - 0.345
+     - 3.04
+   * - tt
      - 125
-     - 2.0 (floor)
-     - 10.0 (ceiling)
-     - 413.7
-     - 0.8973
-     - 49.6 to 49.7
-     - 0.325
-     - 431
-   * - ss, 0.665 V
+     - 1.0
+     - 1.0
+     - 0.15
+     - 0.3668
+     - 481.3
+     - 0.8944
+     - 49.5 to 49.6
+     - 0.317
+     - 2.91
+   * - ss
      - -40
-     - 2.0 (floor)
-     - 10.0 (ceiling)
-     - 537.7
-     - 0.8972
-     - 49.8
+     - 1.2
+     - 1.2
+     - 0.15
+     - 0.4746
+     - 522.8
+     - 0.8939
+     - 49.9
      - 0.242
-     - 414
-   * - ss, 0.665 V
+     - 2.48
+   * - ss
      - 125
-     - 2.0 (floor)
-     - 10.0 (ceiling)
-     - 379.0
-     - 0.8972
+     - 1.2
+     - 1.2
+     - 0.15
+     - 0.3601
+     - 447.5
+     - 0.8936
      - 49.6 to 49.7
-     - 0.225
-     - 395
-   * - ff, 0.735 V
+     - 0.224
+     - 2.41
+   * - ff
      - -40
-     - 2.0 (floor)
-     - 10.0 (ceiling)
-     - 622.6
-     - 0.8973
+     - 0.8
+     - 0.8
+     - 0.15
+     - 0.4818
+     - 638.4
+     - 0.8953
      - 49.8
-     - 0.483
-     - 404
-   * - ff, 0.735 V
+     - 0.493
+     - 2.89
+   * - ff
      - 125
-     - 2.0 (floor)
-     - 10.0 (ceiling)
-     - 416.9
-     - 0.8974
-     - 49.8
-     - 0.460
-     - 383
+     - 0.8
+     - 0.8
+     - 0.15
+     - 0.3749
+     - 499.8
+     - 0.8962
+     - 48.8 to 49.6
+     - 0.448
+     - 2.84
+   * - tt
+     - 125
+     - 1.0
+     - 1.0
+     - 0.3
+     - 0.3668
+     - 480.9
+     - 0.8945
+     - 49.6
+     - 0.317
+     - 2.67
+   * - ss
+     - 125
+     - 1.2
+     - 1.2
+     - 0.3
+     - 0.3601
+     - 446.9
+     - 0.8939
+     - 49.6 to 49.7
+     - 0.224
+     - 2.66
+   * - ff
+     - 125
+     - 0.8
+     - 0.8
+     - 0.3
+     - 0.3749
+     - 499.6
+     - 0.8963
+     - 49.3 to 49.6
+     - 0.448
+     - 2.61
+   * - ss
+     - 125
+     - 0.8
+     - 0.8
+     - 0.15
+     - 0.3709
+     - 337.1
+     - 0.8933
+     - 49.9 to 50.0
+     - 0.268
+     - 2.62
+   * - ss
+     - 125
+     - 0.8
+     - 1.2
+     - 0.15
+     - 0.3709
+     - 336.8
+     - 0.8934
+     - 49.8 to 49.9
+     - 0.268
+     - 3.10
 
-Every row of the specification for the divider is met at every corner and both temperature
-ends. DIV2 divides at every scan point (8 from 3.66 down to 2.0 GHz and 25 from 4.14 up to
-10 GHz) and in every full check, so no bisection was needed and the edges are the search
-limits. The least swing, 379 mV at ss and 125 C, is 2.5 times the 150 mV limit. The chain ratios are 0 with the clock still and 0.256, 0.512, 0.769 and 0.897 at 1, 2, 3
-and 3.5 GHz, which is the ideal count, so the chain neither misses nor adds edges. The duty
-cycle is measured at 3.5, 4.5 and 5.5 GHz and stays within 49.6 to 49.9%. DIV2 power is given
-at 5.5 GHz. A run took 383 to 431 s of CPU, with other benches running on the same machine.
-Before the scan the same runs took 283 to 328 s. Run one after the other at ss and 125 C, the two
-scan runs took 83 s of CPU against 33 s for the single full checks at 2.0 and 10 GHz that they
-replace. We put the rest of the rise down to the load.
+Every divider row is met at every point. The least swing is 336.8 mV at ss and 125 C with R at 0.8,
+2.2 times the 150 mV limit, and 447.5 mV at the ss corner itself. signoff sim also ran the crossing
+rows at tt and ff, because it takes the corners given to it and not the rows' own (428.6 mV at tt and
+499.5 mV at ff, both met); signoff run takes them at ss alone. The chain ratios are the ideal counts
+within the 0.4% that the chain run allows (0.8933 to 0.8963 against 0.8974). DIV2 power is given at
+5.5 GHz. A point took 2.4 to 3.1 CPU-minutes, with other benches running on the machine, and the
+whole command 2577 s of CPU and 1392 s of wall time.
+
+Before the tails followed R, the same bench (taps at 5/7 of vdd, scans from 2 to 10 GHz) gave 379.0 mV
+at ss and 125 C, 595.7 mV at tt and -40 C and 622.6 mV at ff and -40 C, and no division at ss and
+125 C with R at 0.9 or below (Crossing corners, section Divider).
 
 The duty cycle is not a row of the specification. It is printed on each swing line of the bench
 and held here against 45 to 55%.
@@ -505,9 +747,9 @@ A pair that follows the clock gives too many toggles, a stalled pair too few, an
 pair more than about 0.6% off half the clock slips off the grid. Each case prints 0 and no
 measure can fail. tests/test_div2_fast.py runs the same control block on ideal outputs.
 
-We ran the deck on 01d75ea with ``signoff sim signoff/kobring.toml div2_fast --corner tt,ss,ff
---at temp=-40,125 -j 1``, once on the checkout and once on a copy with the patch applied. Both
-gave the figures below in each of two such runs.
+We ran the deck at d062a02, the product in the command of Results (``signoff sim
+signoff/kobring.toml divider div2_fast --corner tt,ss,ff -j 2``) and a copy with the patch applied
+alone (``signoff sim signoff/kobring.toml div2_fast --corner tt,ss,ff -j 2``).
 
 .. list-table::
    :header-rows: 1
@@ -524,55 +766,56 @@ gave the figures below in each of two such runs.
      - -40
      - 1
      - 363.64
-     - 596.2
+     - 587.2
      - 0
-     - 181.82
-     - 366.7
+     - 194.27
+     - 588.1
    * - tt
      - 125
      - 1
      - 363.64
-     - 413.9
+     - 482.2
      - 0
-     - 180.73
-     - 254.9
+     - 181.82
+     - 292.9
    * - ss
      - -40
      - 1
      - 363.64
-     - 538.3
+     - 523.4
      - 0
      - 181.82
-     - 322.2
+     - 318.9
    * - ss
      - 125
      - 1
      - 363.64
-     - 379.2
+     - 448.6
      - 0
-     - 196.94
-     - 205.6
+     - 181.82
+     - 264.1
    * - ff
      - -40
      - 1
      - 363.64
-     - 623.2
+     - 640.5
      - 0
-     - 181.82
-     - 385.8
+     - 184.04
+     - 639.5
    * - ff
      - 125
      - 1
      - 363.64
-     - 417.3
+     - 500.6
      - 0
      - 181.82
-     - 262.9
+     - 312.3
 
 The faulty pair follows the clock at every point (about one output period per input period), so
 the row fails everywhere. The swings of the product agree with the divider bench's least swing
-(Results) within 0.6 mV. The six runs took 84 to 107 s of CPU in all (14 to 18 s each), against
-3.1 to 4.6 CPU-minutes for each point of the divider bench that judged the fault before.
+(Results) within 2.1 mV, although the deck drives the taps at 5/7 of vdd and the bench at the
+ring's supply. The six faulty runs took 91 s of CPU in all (about 15 s each), against 2.4 to 3.1
+CPU-minutes for each point of the divider bench.
 
 An earlier run of the whole divider bench with the fault, at tt and 25 C, gave 3.9 GHz for both
 edges (no division at 3.9 GHz), so divider_low_edge and divider_high_edge fail there as well.

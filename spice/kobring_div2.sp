@@ -13,6 +13,9 @@ Nref ref ref vss vss nmos_lvt l=40n nfin=4
 * five times what Ren passes, so en sits within 30 mV of vss while the bias runs.
 Ren vdd en {200k*rscale}
 Nen en nbias vss vss nmos_lvt l=40n nfin=4
+* The open switch still leaks a few hundred nA at 125 C, which the tails would mirror 15 times in
+* power-down, so en also clamps their gate.
+Nclr nbf en vss vss nmos_lvt l=20n nfin=1
 
 * BIAS FILTER
 * The tails kick their gate on every clock edge, so the reference reaches them through a local RC.
@@ -36,8 +39,8 @@ Nml2 myp mn msh vss nmos_slvt l=20n nfin=20
 Nml3 myn mp msh vss nmos_slvt l=20n nfin=20
 Nml4 myp mn msh vss nmos_slvt l=20n nfin=20
 * split loads
-* 4:1 from the split-load sweep. 2:1 keeps 260 mV at ss and 125 C and 1:1 stops holding there, while
-* 4:1 keeps 379 mV and still splits the load.
+* 4:1 from the split-load sweep at both ends of the R spread. At ss and 125 C with R at 0.8, 2:1 keeps
+* 258 mV and 1:1 stops holding, while 4:1 keeps 337 mV and still splits the load.
 Rm1p vdd mp {1200*rscale}
 Rm1n vdd mn {1200*rscale}
 Rm2p mp myp {300*rscale}

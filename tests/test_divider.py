@@ -1,3 +1,4 @@
+import argparse
 import importlib.util
 from pathlib import Path
 
@@ -437,3 +438,28 @@ def test_the_taps_swing_to_the_ring_supply_and_not_to_vdd():
     low = [float(word) for word in next(line for line in lines if line.startswith("Vr4"))[13:-1].split()[1::2]]
     assert max(high) == max(low) == 0.36 and min(high) == min(low) == 0.0
     assert high[1] == 0.36 and low[1] == 0.0 and high[-1] == 0.36
+
+
+# SPLIT-LOAD SWEEP
+
+def test_the_sweep_takes_r_at_either_end_or_the_corners_own(monkeypatch, tmp_path):
+    spec = importlib.util.spec_from_file_location("div2_sweep", Path(divider.__file__).with_name("div2_sweep.py"))
+    sweep = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(sweep)
+    environment, seen = {}, []
+    monkeypatch.setattr(sweep.os, "environ", environment)
+    monkeypatch.setattr(sweep.divider, "ring_supply", lambda vdd: 0.36 if vdd == 0.665 else 0.44)
+
+    def edges(vdd, vring, record, **options):
+        seen.append((environment["SIGNOFF_RSCALE"], environment["SIGNOFF_CSCALE"], vring))
+        return 2.0, 10.0
+    monkeypatch.setattr(sweep.divider, "div2_edges", edges)
+    monkeypatch.setattr(sweep.divider, "div2_swing", lambda ghz, vdd, vring, record: (0.3, None, 0.0))
+    for rscale, wanted in ((0.8, "0.8"), (1.2, "1.2"), (None, "1.2")):
+        seen.clear()
+        options = argparse.Namespace(out=tmp_path, cwire=0.15e-15, ceiling=10.0, rscale=rscale)
+        rows = sweep.sweep_corner("ss 125 C", sweep.CORNERS["ss 125 C"], options, [])
+        assert len(rows) == len(sweep.RATIOS) and seen == [(wanted, "1.2", 0.36)] * len(sweep.RATIOS)
+    options.rscale = 0.8
+    sweep.sweep_corner("tt 25 C", sweep.CORNERS["tt 25 C"], options, [])
+    assert seen[-1] == ("0.8", "1.0", 0.44)

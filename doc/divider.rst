@@ -252,10 +252,10 @@ At both ends of the resistor spread
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The sweeps above were made with the tails on nbias, the hold pairs at 20 fins and the taps driven
-at 5/7 of vdd. We ran it again at d062a02, with the tails on the local leg, the hold pairs at 40 fins
+at 5/7 of vdd. We ran it again at 88426bb, with the tails on the local leg, the hold pairs at 40 fins
 and the taps at the ring's supply, with R at each end of the spread at both corners (``make div2-sweep
-RSCALE=0.8 JOBS=2`` and ``RSCALE=1.2``, C at the corner's own). Each took about 4.3 minutes of wall
-time and 7.8 CPU-minutes.
+RSCALE=0.8 JOBS=2`` and ``RSCALE=1.2``, C at the corner's own). They took 3.6 and 4.0 minutes of wall
+time and 6.7 and 7.3 CPU-minutes.
 
 .. list-table:: Split-load sweep with R at 0.8, 0.15 fF a net, R1 = 1200 Ohm before the spread, transistors
    :header-rows: 1
@@ -309,7 +309,7 @@ time and 7.8 CPU-minutes.
      - 2:1
      - 2.00
      - 10.00
-     - 258
+     - 257
    * - ss, 125 C
      - 1:1
      - no division
@@ -353,7 +353,7 @@ time and 7.8 CPU-minutes.
      - unsplit
      - 2.00
      - 10.00
-     - 509
+     - 508
    * - ss, 125 C
      - 8:1
      - 2.00
@@ -363,7 +363,7 @@ time and 7.8 CPU-minutes.
      - 4:1
      - 2.00
      - 10.00
-     - 448
+     - 447
    * - ss, 125 C
      - 2:1
      - 2.00
@@ -376,9 +376,10 @@ time and 7.8 CPU-minutes.
      - 1
 
 Every ratio down to 2:1 divides over the whole scan at both ends, and 1:1 still stops holding at ss and
-125 C. At R 1.2, 2:1 would keep 330 mV there, but at R 0.8 it keeps 258 mV, under twice the limit.
-4:1 keeps 337 mV at R 0.8 and 448 mV at R 1.2, so it stays the largest split that holds twice the
-150 mV limit over the spread, and we keep it.
+125 C. At R 1.2, 2:1 would keep 330 mV there, but at R 0.8 it keeps 257 mV, under twice the limit.
+4:1 keeps 337 mV at R 0.8 and 447 mV at R 1.2, so it stays the largest split that holds twice the
+150 mV limit over the spread, and we keep it. The same sweeps at d062a02, which lacked only Nclr,
+differed by at most 1 mV.
 
 CML2CMOS
 --------
@@ -559,7 +560,7 @@ that stops, or a measure that finds nothing, fails the bench.
 Results
 -------
 
-Every figure below is on transistors (schematic with wire loads) from the divider bench at d062a02,
+Every figure below is on transistors (schematic with wire loads) from the divider bench at 88426bb,
 in one command, ``signoff sim signoff/kobring.toml divider div2_fast --corner tt,ss,ff -j 2``. It ran
 each corner at -40 and 125 C for the specification's rows, each corner at 125 C with 0.3 fF a net
 for the rows at twice the wire load, and ss at 125 C with R at 0.8 and C at 0.8 and 1.2 for the rows
@@ -591,18 +592,18 @@ every scan point at every point, so f_low_ghz and f_high_ghz are the scans' ends
      - 0.8947
      - 49.9
      - 0.345
-     - 3.04
+     - 2.39
    * - tt
      - 125
      - 1.0
      - 1.0
      - 0.15
      - 0.3668
-     - 481.3
+     - 481.2
      - 0.8944
-     - 49.5 to 49.6
+     - 49.6 to 49.7
      - 0.317
-     - 2.91
+     - 2.40
    * - ss
      - -40
      - 1.2
@@ -613,18 +614,18 @@ every scan point at every point, so f_low_ghz and f_high_ghz are the scans' ends
      - 0.8939
      - 49.9
      - 0.242
-     - 2.48
+     - 2.79
    * - ss
      - 125
      - 1.2
      - 1.2
      - 0.15
      - 0.3601
-     - 447.5
+     - 447.4
      - 0.8936
      - 49.6 to 49.7
      - 0.224
-     - 2.41
+     - 2.78
    * - ff
      - -40
      - 0.8
@@ -635,85 +636,88 @@ every scan point at every point, so f_low_ghz and f_high_ghz are the scans' ends
      - 0.8953
      - 49.8
      - 0.493
-     - 2.89
+     - 2.21
    * - ff
      - 125
      - 0.8
      - 0.8
      - 0.15
      - 0.3749
-     - 499.8
+     - 499.7
      - 0.8962
      - 48.8 to 49.6
      - 0.448
-     - 2.84
+     - 2.17
    * - tt
      - 125
      - 1.0
      - 1.0
      - 0.3
      - 0.3668
-     - 480.9
+     - 480.7
      - 0.8945
-     - 49.6
+     - 49.7 to 49.8
      - 0.317
-     - 2.67
+     - 2.46
    * - ss
      - 125
      - 1.2
      - 1.2
      - 0.3
      - 0.3601
-     - 446.9
+     - 446.7
      - 0.8939
      - 49.6 to 49.7
      - 0.224
-     - 2.66
+     - 2.47
    * - ff
      - 125
      - 0.8
      - 0.8
      - 0.3
      - 0.3749
-     - 499.6
+     - 499.4
      - 0.8963
      - 49.3 to 49.6
      - 0.448
-     - 2.61
+     - 2.34
    * - ss
      - 125
      - 0.8
      - 0.8
      - 0.15
      - 0.3709
-     - 337.1
+     - 337.0
      - 0.8933
      - 49.9 to 50.0
      - 0.268
-     - 2.62
+     - 2.20
    * - ss
      - 125
      - 0.8
      - 1.2
      - 0.15
      - 0.3709
-     - 336.8
+     - 336.7
      - 0.8934
      - 49.8 to 49.9
      - 0.268
-     - 3.10
+     - 2.57
 
-Every divider row is met at every point. The least swing is 336.8 mV at ss and 125 C with R at 0.8,
-2.2 times the 150 mV limit, and 447.5 mV at the ss corner itself. signoff sim also ran the crossing
-rows at tt and ff, because it takes the corners given to it and not the rows' own (428.6 mV at tt and
-499.5 mV at ff, both met); signoff run takes them at ss alone. The chain ratios are the ideal counts
-within the 0.4% that the chain run allows (0.8933 to 0.8963 against 0.8974). DIV2 power is given at
-5.5 GHz. A point took 2.4 to 3.1 CPU-minutes, with other benches running on the machine, and the
-whole command 2577 s of CPU and 1392 s of wall time.
+Every divider row is met at every point. The least swing is 336.7 mV at ss and 125 C with R at 0.8
+and C at 1.2, 2.2 times the 150 mV limit, and 447.4 mV at the ss corner itself. signoff sim also ran
+the crossing rows at tt and ff, because it takes the corners given to it and not the rows' own
+(428.5 mV at tt and 499.3 mV at ff, both met), while signoff run takes them at ss alone. The chain
+ratios are the ideal counts within the 0.4% that the chain run allows (0.8933 to 0.8963 against
+0.8974). DIV2 power is given at 5.5 GHz. A point took 2.2 to 2.8 CPU-minutes with other benches
+running on the machine, and the whole command 2247 s of CPU and 1194 s of wall time. The same
+command at d062a02, which lacked only Nclr, gave the same figures within 0.3 mV.
 
-Before the tails followed R, the same bench (taps at 5/7 of vdd, scans from 2 to 10 GHz) gave 379.0 mV
-at ss and 125 C, 595.7 mV at tt and -40 C and 622.6 mV at ff and -40 C, and no division at ss and
-125 C with R at 0.9 or below (Crossing corners, section Divider).
+Run side by side on one core each at ss and 125 C, the bench of a5236b4 (tails on nbias, taps at
+5/7 of vdd) took 2.18 and 2.35 CPU-minutes for the corner and twice the wire load, and this revision
+2.35 and 2.40, with 2.26 and 2.19 for the two crossing points. The ring's operating point takes
+about 1.5 s of each. Before the tails followed R, the bench gave 379.0 mV at ss and 125 C and no
+division there with R at 0.9 or below (Crossing corners, section Divider).
 
 The duty cycle is not a row of the specification. It is printed on each swing line of the bench
 and held here against 45 to 55%.
@@ -747,9 +751,10 @@ A pair that follows the clock gives too many toggles, a stalled pair too few, an
 pair more than about 0.6% off half the clock slips off the grid. Each case prints 0 and no
 measure can fail. tests/test_div2_fast.py runs the same control block on ideal outputs.
 
-We ran the deck at d062a02, the product in the command of Results (``signoff sim
+We ran the deck at 88426bb, the product in the command of Results (``signoff sim
 signoff/kobring.toml divider div2_fast --corner tt,ss,ff -j 2``) and a copy with the patch applied
-alone (``signoff sim signoff/kobring.toml div2_fast --corner tt,ss,ff -j 2``).
+alone (``signoff sim signoff/kobring.toml div2_fast --corner tt,ss,ff -j 2``), and d062a02, which
+lacked only Nclr, gave the same figures within 0.2 mV.
 
 .. list-table::
    :header-rows: 1
@@ -774,10 +779,10 @@ alone (``signoff sim signoff/kobring.toml div2_fast --corner tt,ss,ff -j 2``).
      - 125
      - 1
      - 363.64
-     - 482.2
+     - 482.1
      - 0
      - 181.82
-     - 292.9
+     - 292.7
    * - ss
      - -40
      - 1
@@ -790,10 +795,10 @@ alone (``signoff sim signoff/kobring.toml div2_fast --corner tt,ss,ff -j 2``).
      - 125
      - 1
      - 363.64
-     - 448.6
+     - 448.5
      - 0
      - 181.82
-     - 264.1
+     - 264.0
    * - ff
      - -40
      - 1
@@ -806,15 +811,15 @@ alone (``signoff sim signoff/kobring.toml div2_fast --corner tt,ss,ff -j 2``).
      - 125
      - 1
      - 363.64
-     - 500.6
+     - 500.5
      - 0
      - 181.82
-     - 312.3
+     - 312.2
 
 The faulty pair follows the clock at every point (about one output period per input period), so
 the row fails everywhere. The swings of the product agree with the divider bench's least swing
 (Results) within 2.1 mV, although the deck drives the taps at 5/7 of vdd and the bench at the
-ring's supply. The six faulty runs took 91 s of CPU in all (about 15 s each), against 2.4 to 3.1
+ring's supply. The six faulty runs took 82 s of CPU in all (about 14 s each), against 2.2 to 2.8
 CPU-minutes for each point of the divider bench.
 
 An earlier run of the whole divider bench with the fault, at tt and 25 C, gave 3.9 GHz for both

@@ -40,7 +40,7 @@ Nml3 myn mp msh vss nmos_slvt l=20n nfin=20
 Nml4 myp mn msh vss nmos_slvt l=20n nfin=20
 * split loads
 * 4:1 from the split-load sweep at both ends of the R spread. At ss and 125 C with R at 0.8, 2:1 keeps
-* 258 mV and 1:1 stops holding, while 4:1 keeps 337 mV and still splits the load.
+* 257 mV and 1:1 stops holding, while 4:1 keeps 337 mV and still splits the load.
 Rm1p vdd mp {1200*rscale}
 Rm1n vdd mn {1200*rscale}
 Rm2p mp myp {300*rscale}

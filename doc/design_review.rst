@@ -321,17 +321,24 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
      - serious
      - DIV2's tail follows 1/R, pump mirror headroom at ss, offset drivers set at both ends and loads, the PFD
        reset path widened, and each crossing held by a project row.
-     - Crossing rows in CI, ``make crossings`` and ``make wires``. Later: the six misses are pending with their
-       figures.
+     - Crossing rows in CI, ``make crossings`` and ``make wires``. Met at the block benches: DIV2's tails
+       mirror a local V/R leg and its hold pairs are twice as wide (336.7 mV at ss, 125 C, R at 0.8, 88426bb),
+       the pump mirror has its headroom (-2.65% and 0.56% at ss with R and C at 0.8), the PFD's output stages
+       and reset loop are widened (offset -1.84 to +1.68 ps at ff with R and C at 1.2 and at 0.3 fF, pulse 26.1
+       to 39.3 ps at both loads, edca1c5), and project rows hold each crossing in CI. The loop cases take the
+       pump current measured at each R end (b195275).
    * - RV-19
      - The spacing bench loads each tap with 3 fF and measures 5 cycles after a short pd pulse with the bias on,
        and ``bias_settle`` loads the bias with the pump alone.
      - moderate
      - The IP's own loads, and the spacing run starts from full power-down and measures after 20 cycles or more.
-     - Spacing and bias_settle rows. Partly met: the spacing bench loads taps 0 and 4 with DIV2 and its
+     - Spacing and bias_settle rows. Met: the spacing bench loads taps 0 and 4 with DIV2 and its
        CML-to-CMOS stage and the others with tap loads, starts each seed from full power-down and
-       measures 8 cycles after 20 (buffer notes, Phase spacing). The bias loads of bias_settle are
-       listed as ``bench_loads``.
+       measures 8 cycles after 20 (buffer notes, Phase spacing). ``bias_settle`` loads nbias and icp_ref
+       with every block that takes them: the pump, DIV2 with its clocks held and the start-up timer as their
+       own subcircuits, and copies of the ring's reference legs, the trim DAC's reference and sleep sense
+       with its cells lumped, and the window comparators' inputs. pbias has no load outside the bias block.
+       It read 5.46 to 33.13 ns over the corners at both ends (b195275, loop block notes).
    * - RV-20
      - The logic bench runs on committed fits that carry no mark of the netlists they came from, some cases
        cannot fail, and an erroring case exits 0.

@@ -449,28 +449,40 @@ Trim DAC regulator rang at ff with high R and C
    resistor was taken out again. The quiet supply removed the regulator, and the ring's rows are now held at
    this crossing in CI (rows ring_band_overlap_fast_high_rc and trim_step_fast_high_rc).
 
-DIV2 stops at low R on slow devices (open)
-   At ss and 125 C with R at 0.9 of nominal or below, DIV2 does not divide. Its latch loads carry the
-   resistor spread, while its tails follow nbias, which has none, so the latch gain falls with R. A tail
-   current that follows 1/R has not been made.
+DIV2 stopped at low R on slow devices
+   At ss and 125 C with R at 0.9 of nominal or below, DIV2 did not divide (divider bench at ss with R and C
+   at 0.8, 3819d2a: 0 mV and no fb_clk edge; R at 1.0 gave 248.6 mV). Its latch loads carry the resistor
+   spread while its tails were mirrored from nbias, which has none, so the swing and the hold gain fell
+   together with R. The sign-off corners pair ss with R at 1.2, which hid it. The tails now mirror a local
+   leg of (vdd - Vgs)/Rref, with Rref of the loads' kind, switched on by nbias and clamped off in power-down.
+   At 0.665 V its drains have little headroom, so the tail current rises only 19% from R at 1.2 to 0.8, and
+   the hold pairs were widened from 20 to 40 fins a side to carry the rest. The crossing reads 336.7 mV with
+   both edges at the scan ends (88426bb), and the four divider_*_slow_low_r rows hold it in CI. Without the
+   clamp the leg's open switch leaked and DIV2 drew 3 to 6 uA in power-down at 125 C.
 
-Pump current short at ss with low R and C (open)
-   At ss and 125 C with R and C at 0.8, Icp times R over vdd is 15% under its tt value. The V/R reference
-   holds within 1 mV, but the pump mirror gives 80% of five times its reference at 1.5 times the ss corner's
-   current on 0.665 V, most likely from devices out of headroom. Not mended.
+Pump current short at ss with low R and C
+   At ss and 125 C with R and C at 0.8, Icp times R over vdd was 15.0% under its tt value and the mismatch
+   3.84% (3819d2a). The V/R reference held within 1 mV, but the mirror ran at 1.5 times the ss current on
+   0.665 V with one fin a unit, and its diode sat at a higher drain voltage than the sources, so it gave 80%
+   of its ratio. The units are now two-fin instances, the diode's drain goes through copies of an enable and
+   a steering switch, the replica is five units, and Rref is 20 kOhm to hold the tt current (50.06 uA). The
+   crossing reads -2.65% and 0.56% (edca1c5), and rows pump_icp_r_slow_low_rc and pump_mismatch_slow_low_rc
+   hold it in CI.
 
-Static offset at ff with high R and C (open)
-   With R and C at 1.2 at ff, the offset reaches +3.61 ps (-40 C) and -2.94 ps (125 C). Icp falls with 1/R
-   while the charge injected at each switching edge is set by the fast devices, which explains a 1.46-fold
-   rise; about 1 ps is not run down.
+Static offset at ff with high R and C
+   With R and C at 1.2 at ff, the offset reached +3.61 ps (-40 C) and -2.94 ps (125 C). With the pump's
+   headroom mended it tracked vctrl instead, from +4.19 to -3.92 ps, because two-fin PFD output stages drove
+   the steering gates slowly and the switches' turn-on moved with vctrl. Steering switches of 16 fins spread
+   it to -7.56 to +8.60 ps. The output stages are now 12 fins and the up switches slvt, with the steering kept
+   at 8 fins. The crossing reads +1.46 and -1.58 ps (edca1c5, row static_offset_fast_high_rc).
 
-PFD reset pulse and static offset at twice the wire load (open)
-   At 0.3 fF a net the reset pulse grows by 23 to 31% and reads 51.5 ps at ss, against at most 40 ps. Every
-   node of the reset loop is driven by devices of one to four fins, and at 0.15 fF the pulse already spans
-   26.0 to 39.2 ps, so lowering the reset resistor alone would take ff under 25 ps. The reset path must be
-   widened and more of the pulse put in its RC. The static offset at -40 C and 0.35 of vdd moves by up to
-   1.46 ps and reads +2.78 ps at tt; the longer pulse explains about 0.2 ps of it, and the complement drivers
-   are the likely cause.
+PFD reset pulse and static offset at twice the wire load
+   At 0.3 fF a net the reset pulse grew by 23 to 31% and read 51.5 ps at ss, against at most 40 ps, and the
+   static offset read +2.78 ps at tt (cbfc0da). Every node of the reset loop was driven by one to four fins,
+   and Rrd times the wire load on its node added about 4 ps. The reset loop is widened (24-fin rstb
+   inverter, reset devices of 8 and 12 fins) and Rrd is 7.2 kOhm. At 0.15 and 0.3 fF the pulse spans 26.1
+   to 39.3 ps and the offset -1.84 to +1.68 ps (edca1c5, rows pfd_reset_low_wires, pfd_reset_high_wires and
+   static_offset_wires). The pulse keeps 0.7 ps of margin at ss, 125 C and 0.3 fF.
 
 PFD reset pulse read long by the pump bench
    When the pulse moved into a plain deck (``benches/pfd_reset.sp``, its figure from ``.meas`` from the later
@@ -553,6 +565,13 @@ Ring operating point at tt and -40 C
    The ring bench's operating point, with pd low and the ring at its common level, failed on every
    homotopy at tt and -40 C on the second cut ("trouble with node vring"). A nodeset of 0.65 vdd on vring
    lets it converge, and the latch deck takes the same nodeset.
+
+Ring operating point behind the DAC's output switch
+   CI's run of a5236b4 failed: the ring bench's operating point at tt and -40 C failed again on every
+   homotopy, with "trouble with node vring" in the transient operating point. The trim DAC's output switch,
+   added to mend the preset at ff and 125 C, puts the DAC's sum node behind 1024 fins that the nodeset on
+   vring did not reach. A nodeset of 0.65 vdd on the sum node as well converged at once by hand, and the ring
+   bench at tt and -40 C then met every row (b9e24ad). The latch deck takes the same nodeset.
 
 Loop free run drifted at ss
    The loop bench's free run before the check first held the reference low. DN then stayed asserted after

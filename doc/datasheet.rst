@@ -29,7 +29,7 @@ Block diagram
            │           kobring_ctrl (ref_clk) ──────────┘  pd, preset, cp_en, icp, band, trim, divsel
            │                     ▲
            └─ fb_clk ◄─ COUNT ÷8/9/10 ◄─ CML2CMOS ◄─ DIV2 ◄─ taps 0 and 4
-   BIAS: beta multiplier ─► RING, DIV2, WCOMP, TRIM;  V/R leg ─► CP
+   BIAS: beta multiplier ─► RING, DIV2 (enable), WCOMP, TRIM;  V/R leg ─► CP
 
 Ports
 -----
@@ -114,6 +114,17 @@ The pump current follows the ratio so that the loop gain is the same in every mo
 leg that forces 2/7 of vdd across a resistor of the filter's kind, so Icp times the filter resistor follows the
 supply and carries no resistor spread. The loop filter is R = 4 kOhm in series with C1 = 80 pF, with C2 = 1 pF
 across them, which sets the closed-loop bandwidth near 10 MHz with the ring's gain.
+
+The pump gives 50.06 uA at tt and 25 C in the 5.0 GHz mode (pump bench circuit, edca1c5, transistors). Over R
+at +-20% its current follows 1/R within 3.2% at tt and ff, and at ss with R at 0.8 it gives 11.8% less Icp times
+R than 1/R would (fit bench, b195275). The loop model's bandwidth cases take these measured currents at each R
+end. Under mismatch (``make pump-mismatch``, 20 seeds with 15 mV a device line, 0bee576) the up and down
+currents at vmid differ with a sigma of 15.5% at ss and 125 C and 20.9% at ff and -40 C, and the static offset
+has a sigma of 12.7 and 16.4 ps. These figures are not yet carried into the spur estimate.
+
+DIV2's tails mirror a local V/R leg on a resistor of the loads' kind, so its swing holds over the R spread: at
+ss and 125 C its least swing is 447.4 mV with R at 1.2 and 336.7 mV with R at 0.8 (divider bench, 88426bb,
+transistors, driven at the ring's own supply).
 
 Control logic
 -------------
@@ -200,7 +211,7 @@ returns to the reset step at any time.
      - pd and preset high, cp_en low, band 0, trim 512, the mode's divsel and icp
      - while rst_n is low or start is 0, then one cycle
    * - bias
-     - pd low. The bias settles within 34 ns and the filter preset within 414 ns (bias_settle and preset_settle decks).
+     - pd low. The bias settles within 34 ns with every load of the IP on it and the filter preset within 414 ns (bias_settle and preset_settle decks).
      - 128 cycles (0.512 us)
    * - search
      - Climb from band 0, 4 cycles to settle and a count of fb_clk over W = 32 cycles a band. A band ends the

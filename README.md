@@ -15,7 +15,7 @@ ref ─► PFD ─up/dn─► CP ─► LF (R, C1, C2) ──vctrl──► RING
         │           kobring_ctrl (ref_clk) ──────────┘  pd, preset, cp_en, icp, band, trim, divsel
         │                     ▲
         └─ fb_clk ◄─ COUNT ÷8/9/10 ◄─ CML2CMOS ◄─ DIV2 ◄─ taps 0 and 4
-BIAS: beta multiplier ─► RING, DIV2, WCOMP, TRIM;  V/R leg ─► CP;  BOOT: start-up timer ─► RING, TRIM
+BIAS: beta multiplier ─► RING, DIV2 (enable), WCOMP, TRIM;  V/R leg ─► CP;  BOOT: start-up timer ─► RING, TRIM
 ```
 
 The ring is four pseudo-differential stages on a current-fed supply, with a 4-bit capacitor band bank and a
@@ -140,9 +140,10 @@ of the model (`MODE=0`, `1` or `2`), `make model-plots` draws the model's cold s
 `make start-timing` tabulates the start-up at the three corners' fits, and `make phase-noise-plot` redraws the
 phase noise by source at tt. `make wires` runs the block benches and the fits at both wire loads and writes
 the tables of `doc/wires.rst`, `make crossings` runs the block benches at the four crossings, `make div2-sweep`
-(`CWIRE=0.3e-15` for the doubled load) records the split-load sweep, `make spacing-200` the 200-seed
+(`CWIRE=0.3e-15` for the doubled load, `RSCALE=0.8` or `1.2` for the ends of the R spread) records the split-load sweep, `make spacing-200` the 200-seed
 phase-spacing run, `make ring-start-mismatch` the start of the spacing bench's 20 seeds from full
-power-down at ff -40 C and tt, and `make model-loop` the loop with every block behavioural. `make plots` redraws the
+power-down at ff -40 C and tt, `make pump-mismatch` the bias, PFD and pump over 20 mismatch seeds at ss and
+ff, and `make model-loop` the loop with every block behavioural. `make plots` redraws the
 tuning curves and the lock transients from a sign-off run's folder (`RUN=...`).
 
 Documents

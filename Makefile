@@ -98,8 +98,12 @@ pump-mismatch:
 	tail -n 9 $(PUMP_MISMATCH)/ss.txt $(PUMP_MISMATCH)/ff.txt
 
 # WIRE LOADS
-# the block benches and decks that the wire loads and the crossings run
+# the block benches and decks that the wire loads and the crossings run. signoff refuses to set cwire or rscale
+# for a deck whose own text never uses it, so the wire runs leave out preset_settle and crossings C and D take
+# only the benches and the deck that use R.
 BLOCKS := ring divider pump ring_start pfd_reset bias_settle preset_settle div2_fast
+WIRE_BLOCKS := ring divider pump ring_start pfd_reset bias_settle div2_fast
+R_BLOCKS := ring divider pump bias_settle
 # A bench that misses a row still leaves its figures, so the exit codes of signoff sim and of the fits do not
 # stop the target. benches/wires.py fails on any figure or fit that is missing.
 WIRES := build/wires
@@ -107,11 +111,11 @@ LOADS := 0.15e-15,0.3e-15
 wires:
 	mkdir -p $(WIRES)/fit
 	git describe --always --dirty > $(WIRES)/commit.txt
-	-signoff sim $(CONFIG) $(BLOCKS) --corner tt --at temp=25 --at cwire=$(LOADS) --out $(WIRES)/tt -j $(JOBS) \
+	-signoff sim $(CONFIG) $(WIRE_BLOCKS) --corner tt --at temp=25 --at cwire=$(LOADS) --out $(WIRES)/tt -j $(JOBS) \
 	> $(WIRES)/tt.txt 2>&1
-	-signoff sim $(CONFIG) $(BLOCKS) --corner ss --at temp=125 --at cwire=$(LOADS) --out $(WIRES)/ss -j $(JOBS) \
+	-signoff sim $(CONFIG) $(WIRE_BLOCKS) --corner ss --at temp=125 --at cwire=$(LOADS) --out $(WIRES)/ss -j $(JOBS) \
 	> $(WIRES)/ss.txt 2>&1
-	-signoff sim $(CONFIG) $(BLOCKS) --corner ff --at temp=-40 --at cwire=$(LOADS) --out $(WIRES)/ff -j $(JOBS) \
+	-signoff sim $(CONFIG) $(WIRE_BLOCKS) --corner ff --at temp=-40 --at cwire=$(LOADS) --out $(WIRES)/ff -j $(JOBS) \
 	> $(WIRES)/ff.txt 2>&1
 	-signoff sim $(CONFIG) divider --corner tt,ss,ff --at temp=125 --at cwire=0.3e-15 --out $(WIRES)/divider_125 \
 	-j $(JOBS) > $(WIRES)/divider_125.txt 2>&1
@@ -133,8 +137,8 @@ wires:
 crossings:
 	-signoff sim $(CONFIG) $(BLOCKS) --corner ss --at temp=-40 --out build/crossings/A -j $(JOBS)
 	-signoff sim $(CONFIG) $(BLOCKS) --corner ff --at temp=125 --at vdd=0.665 --out build/crossings/B -j $(JOBS)
-	-signoff sim $(CONFIG) $(BLOCKS) --corner ss --at rscale=0.8 --at cscale=0.8 --out build/crossings/C -j $(JOBS)
-	-signoff sim $(CONFIG) $(BLOCKS) --corner ff --at rscale=1.2 --at cscale=1.2 --out build/crossings/D -j $(JOBS)
+	-signoff sim $(CONFIG) $(R_BLOCKS) --corner ss --at rscale=0.8 --at cscale=0.8 --out build/crossings/C -j $(JOBS)
+	-signoff sim $(CONFIG) $(R_BLOCKS) --corner ff --at rscale=1.2 --at cscale=1.2 --out build/crossings/D -j $(JOBS)
 
 # RUN is the folder of a sign-off run, by default the last one
 RUN ?= build/signoff/kobring

@@ -19,7 +19,7 @@ D         passives against fast devices       ``--corner ff --at rscale=1.2 --at
 Every other setting is the corner's own (ss is 0.665 V with R and C at 1.2, ff is 0.735 V with R and C at
 0.8, and cwire is 0.15 fF in both). Each bench and crossing was one command,
 ``signoff sim signoff/kobring.toml BENCH OPTIONS -j 1``, where OPTIONS are the crossing's; ``make
-crossings`` runs the three benches at each crossing into build/crossings. Every figure is from transistors (schematic netlists with estimated wire loads), none
+crossings`` runs the block benches and decks at each crossing into build/crossings. Every figure is from transistors (schematic netlists with estimated wire loads), none
 from the model.
 
 Temperature of each figure
@@ -40,9 +40,54 @@ with them to the printed digit.
 Results
 -------
 
-Each cell gives the figure and whether it meets the row's limit. The ring runs were made at commit
-a6b0aa3, and the divider and pump runs at 3819d2a, which differs from it only in the pump bench's
-per-end prints.
+Every cell gives the figure and whether it meets the row's limit. These runs are of 975c064, whose DIV2
+tails follow a local V/R leg, whose pump mirror has its headroom and whose PFD output stages and reset
+loop are widened (``make crossings``; A and B at 975c064, C and D with the bench list of the next commit on
+the same circuits). signoff refuses to set R for a deck whose own text never uses it, so C and D ran the
+ring, divider and pump benches and the bias_settle deck only. Every point also ran the project rows' own
+points at that corner (the crossing rows and 0.3 fF), which are not in these tables.
+
+=================  ================  ==========  ==========  ==========  ==========  ============  ==========
+Row                Limit             A, -40 C    B, 125 C    C, -40 C    C, 125 C    D, -40 C      D, 125 C
+=================  ================  ==========  ==========  ==========  ==========  ============  ==========
+ring_low_end       at most 3.9 GHz   1.579 met   3.330 met   2.122 met   2.359 met   2.669 met     2.848 met
+ring_high_end      at least 5.0 GHz  8.257 met   8.913 met   8.845 met   7.780 met   10.191 met    9.155 met
+ring_band_overlap  at least 33.4 %   62.30 met   67.85 met   78.25 met   68.87 met   56.17 met     44.30 met
+trim_step          at most 0.05 %    0.0357 met  0.0231 met  0.0319 met  0.0233 met  0.0323 met    0.0252 met
+divider_swing      at least 150 mV   522.8 met   433.0 met   447.6 met   337.0 met   711.4 met     565.4 met
+divider edges      3.5 to 5.5 GHz    scan ends   scan ends   scan ends   scan ends   scan ends     scan ends
+no_false_count     at most 0.98      0.8939 met  0.8946 met  0.8939 met  0.8933 met  0.8953 met    0.8963 met
+pump_icp_r         -7 to +7 %        +2.11 met   +2.27 met   -2.65 met   -2.65 met   +4.76 met     +4.76 met
+pump_mismatch      at most 3 %       0.52 met    0.49 met    0.56 met    0.56 met    0.55 met      0.55 met
+static_offset      -2.5 to +2.5 ps   +1.18 met   -1.34 met   +1.02 met   +1.02 met   -1.58 met     -1.58 met
+bias_settle        at most 500 ns    12.3 met    11.0 met    10.4 met    26.1 met    no figure     11.2 met
+=================  ================  ==========  ==========  ==========  ==========  ============  ==========
+
+The pump bench runs both temperature ends in one run, and its figure is the worse end, so C and D give
+the same pump figure under both temperatures. "Scan ends"
+means that DIV2 divided from 3.15 to 6.05 GHz, the whole scan, 10% past each edge's limit. Crossings A and
+B also ran the decks: ring_start 0.019 ns at both, the PFD reset pulse 30.4 and 29.1 ps, preset_settle
+403.0 and 174.8 ns, and div2_fast divided at both. At 0.3 fF the same runs gave 522.1 and 432.8 mV of
+DIV2 swing, a reset pulse of 33.1 and 31.5 ps and a static offset of -1.38 and +1.36 ps, and at C and D
+with 0.3 fF 336.4 and 564.7 mV and +1.15 and +2.23 ps.
+
+The bias_settle deck stopped at D and -40 C with "timestep too small" at node xbias.pdb 30 ps after pd fell,
+so that point has no figure. The deck now carries every load of the bias (loop block notes), and its 100 ps
+step ceiling spans the bias block's pd inverter edge. It ran at the six sign-off points and the other
+crossings.
+
+Every row that missed in the earlier runs below now passes at its crossing, and each is held in CI by a
+project row at that crossing: ring_band_overlap_fast_high_rc and trim_step_fast_high_rc (D, -40 C), the four
+divider_*_slow_low_r rows (ss, 125 C, R at 0.8 with C at 0.8 and 1.2), pump_icp_r_slow_low_rc and
+pump_mismatch_slow_low_rc (C), static_offset_fast_high_rc (D), and static_offset_wires, pfd_reset_low_wires
+and pfd_reset_high_wires at 0.3 fF on every corner.
+
+Earlier runs
+------------
+
+The tables and sections below are the first crossing runs and what they found, before the fixes, which
+are in the failure notes. Each cell gives the figure and whether it meets the row's limit. The ring runs were made at commit a6b0aa3, and the divider and pump runs at
+3819d2a, which differs from it only in the pump bench's per-end prints.
 
 Ring
 ~~~~
@@ -285,14 +330,7 @@ perhaps the longer reset pulse (30.9 against 26.0 ps, because the reset RC scale
 Open items
 ----------
 
-* DIV2 does not divide at ss and 125 C with R at 0.9 of nominal or below. Not mended.
-* At ss and 125 C with R and C at 0.8 the pump's Icp R over vdd is 15.0 % low and the up and down
-  currents differ by 3.84 %. Not mended.
-* At ff with R and C at 1.2 the static offset reaches +3.61 ps at -40 C and -2.94 ps at 125 C. Not
-  mended.
-* The trim DAC's regulator rings at ff and -40 C with R and C at 1.2 (band overlap -3.63 %, no trim step).
-  A series resistor in its compensation cured it in the ring bench but broke the loop bench's transistor
-  check at tt, so it was taken out and the case is open.
+* The bias_settle deck has no figure at D and -40 C (time step stall at the bias block's pd inverter).
 * Crossing A adds no point that the sign-off does not already run for the ring and the divider. For the
   pump, the bench's own pair of temperatures means that crossings A and B also run ss at 125 C and ff at
   0.665 V and -40 C, and both passed.

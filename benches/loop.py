@@ -142,9 +142,13 @@ def probed_top(text):
     return "\n".join(lines), groups
 
 
-def kick(vctrl):
-    """Start of a preset run from the operating point: ring kicked differentially, vctrl and the filter at vctrl."""
-    return [f".ic v(xtop.n0)=0 v(xtop.n4)={{vdd / 2}} v(vctrl)={vctrl:.6f} v(xtop.xlf.vc1)={vctrl:.6f}"]
+def kick(vctrl, model=False):
+    """Start of a preset run from the operating point: ring kicked differentially, vctrl and the filter at vctrl.
+    The transistor PFD also starts at rest, both flip-flops and outputs low. Without that, the operating point
+    of the whole IP with the widened PFD failed on every homotopy at ss."""
+    rest = "" if model else (" v(xtop.xpfd.uq)=0 v(xtop.xpfd.dq)=0 v(xtop.up)=0 v(xtop.upb)={vdd}"
+                             " v(xtop.dn)=0 v(xtop.dnb)={vdd}")
+    return [f".ic v(xtop.n0)=0 v(xtop.n4)={{vdd / 2}} v(vctrl)={vctrl:.6f} v(xtop.xlf.vc1)={vctrl:.6f}{rest}"]
 
 
 def ip_deck(start, band, trim, stop, reference, enable_at=None, model=False, step=2e-12, probed=False):
@@ -297,7 +301,7 @@ def free_run(vctrl, band, trim, model, index, previous=None):
     folder = ngspice.environment()[0] / f"preset{index}"
     folder.mkdir(exist_ok=True)
     if previous is None:
-        start, reference = kick(vctrl), reference_wave(1e-9, PRESET_RUN, math.inf)
+        start, reference = kick(vctrl, model), reference_wave(1e-9, PRESET_RUN, math.inf)
     else:
         start, reference, _ = carried_on(previous, vctrl, PRESET_RUN)
     retried(f"preset{index}", lambda step: ip_deck(start, band, trim, PRESET_RUN, reference, model=model, step=step),

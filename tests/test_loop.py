@@ -420,3 +420,12 @@ def test_period_frequencies_of_a_steady_and_a_rising_ring():
     assert frequencies[-1] / frequencies[0] - 1 == pytest.approx(1e-3 * 46 / 50, rel=0.05)
     with pytest.raises(measure.MeasureError):
         plot_loop.period_frequencies(time[:100], wave[:100])
+
+
+def test_kick_starts_the_transistor_pfd_at_rest():
+    line, = loop.kick(0.3609)
+    assert "v(vctrl)=0.360900" in line and "v(xtop.xlf.vc1)=0.360900" in line
+    assert "v(xtop.xpfd.uq)=0" in line and "v(xtop.xpfd.dq)=0" in line
+    assert "v(xtop.upb)={vdd}" in line and "v(xtop.dnb)={vdd}" in line
+    model_line, = loop.kick(0.3609, model=True)
+    assert "xpfd" not in model_line and "upb" not in model_line

@@ -108,7 +108,9 @@ cwtwake twake 0 {cwire}
 vgrid grid 0 pulse(0 1 0 20p 20p 20p 80p 625)
 rgrid grid 0 1k
 
-.options method=trap reltol=1e-4
+* Gear, because with trap the step still collapsed at node xbias.pdb as pd fell at ff and -40 C with R and C
+* at 1.2.
+.options method=gear reltol=1e-4
 
 .control
 * Start from zero in power-down. The power-down operating point has nodes held only by leakage, and at ss and

@@ -573,6 +573,20 @@ Ring operating point behind the DAC's output switch
    vring did not reach. A nodeset of 0.65 vdd on the sum node as well converged at once by hand, and the ring
    bench at tt and -40 C then met every row (b9e24ad). The latch deck takes the same nodeset.
 
+Whole IP's operating point with the widened PFD
+   A whole run of the widened PFD and the pump with its headroom (975c064, cores 2 and 3) stopped in the loop
+   bench at ss: both kicked preset runs failed their operating point on every homotopy ("trouble with node
+   xrefbuf.n_m0_g"). Swapping one block back at a time in the same deck found the PFD: with the old PFD the
+   point converged on gmin stepping, and with the old pump or bias it needed source stepping. The PFD's
+   keepers and cross-coupled outputs give the operating point several states. The kicked start now also
+   holds the PFD's flip-flops and outputs at rest (both low), and the same deck then converged on gmin
+   stepping at once. gminsteps, srcsteps and itl1 did not help.
+
+bias_settle deck stalled at ff and -40 C with high R and C
+   With every load on the bias, the bias_settle deck stopped at ff and -40 C with R and C at 1.2 with "timestep
+   too small" at node xbias.pdb, 30 ps after pd fell (make crossings at 975c064). Trap still collapsed the
+   step there under the 10 ps grid. With gear the same deck settled in 5.34 ns.
+
 Loop free run drifted at ss
    The loop bench's free run before the check first held the reference low. DN then stayed asserted after
    the first feedback edge, and the disabled pump leaked through it at 125 C: vctrl fell 0.6 mV in 60 ns and

@@ -582,6 +582,14 @@ Whole IP's operating point with the widened PFD
    holds the PFD's flip-flops and outputs at rest (both low), and the same deck then converged on gmin
    stepping at once. gminsteps, srcsteps and itl1 did not help.
 
+DAC table's carry check failed on one operating point
+   In the whole run of 013ee76 (six cores) the ring bench gave no trim step at ff and 125 C: the step from code
+   511 to 512 was 42.66 nA off the sum of its lines, against 31 nA allowed (2% of the median step). Every
+   line's current matched the run of b9e24ad within 0.1 nA except one thermometer line, 39.55 nA high. The
+   operating points ran at the default reltol of 1e-3, which lets a 249 uA current settle some tenths of a
+   microampere off. At reltol 1e-5 the same deck matched b9e24ad within 0.03 nA on every line and passed,
+   for 10 s more of CPU.
+
 bias_settle deck stalled at ff and -40 C with high R and C
    With every load on the bias, the bias_settle deck stopped at ff and -40 C with R and C at 1.2 with "timestep
    too small" at node xbias.pdb, 30 ps after pd fell (make crossings at 975c064). Trap still collapsed the

@@ -273,9 +273,9 @@ def dac_deck(vring, vdd):
              + " bin4 bin3 bin2 bin1 bin0 iout nbias 0 vdd vdd 0 kobring_trim"]
     sources = [f"Vth{k}" for k in range(31)] + [f"Vbin{k}" for k in range(5)]
     lines += [f"Vth{k} therm{k} 0 0" for k in range(31)] + [f"Vbin{k} bin{k} 0 0" for k in range(5)]
-    # reltol 1e-5, because at the default one line's operating point at ff and 125 C came out 40 nA off,
-    # more than the carry check allows
-    control = [".options reltol=1e-5", ".control", "set appendwrite", "op", "wrdata dac.txt i(Vout)"]
+    # reltol 1e-4, because at the default one line's operating point at ff and 125 C came out 40 nA off,
+    # more than the carry check allows, and at 1e-5 one point at ff and -40 C did not converge
+    control = [".options reltol=1e-4", ".control", "set appendwrite", "op", "wrdata dac.txt i(Vout)"]
     for source in sources:
         control += [f"alter {source} dc={vdd:g}", "op", "wrdata dac.txt i(Vout)", f"alter {source} dc=0"]
     for code in CHECK_CODES:

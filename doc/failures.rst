@@ -588,7 +588,9 @@ DAC table's carry check failed on one operating point
    line's current matched the run of b9e24ad within 0.1 nA except one thermometer line, 39.55 nA high. The
    operating points ran at the default reltol of 1e-3, which lets a 249 uA current settle some tenths of a
    microampere off. At reltol 1e-5 the same deck matched b9e24ad within 0.03 nA on every line and passed,
-   for 10 s more of CPU.
+   but one operating point at ff and -40 C then failed on every homotopy. At reltol 1e-4 the DAC decks of
+   all nine ring-bench points (the six sign-off points and the R and C x1.2 points at -40 C) converged and
+   passed the check, run by hand from the ring bench's own decks.
 
 bias_settle deck stalled at ff and -40 C with high R and C
    With every load on the bias, the bias_settle deck stopped at ff and -40 C with R and C at 1.2 with "timestep

@@ -347,18 +347,15 @@ operating point at ff failed where either alone converged.
 Results
 -------
 
-The table and the closed-loop table below are those of the first cut of the ring (sign-off run of f10da6a)
-and have not been redrawn for this revision. The second cut's figures, from the whole run of 2bb6230 on two
-cores and the hand runs that followed it, are in the README's results table and the block notes.
-
-Every row below names the run that made its figure. The sign-off runs are ``signoff run
-signoff/kobring.toml`` on a clean clone with an empty HOME, as CI runs it. Block figures come from
-transistor-level schematic runs with the estimated wire load of 0.15 fF a net at tt (0.70 V, 25 C), ss
-(0.665 V, 125 C, R and C +20%) and ff (0.735 V, -40 C, R and C -20%), each block row at -40 and 125 C.
-Model figures come from the loop model fitted by the model bench to transistor decks of the blocks at the
-same corner. Random jitter and the spur are estimates from simulated sensitivities and device noise, and the
-kit's model cards carry no noise parameters, so BSIM-CMG's defaults apply. The worst figure over the corners
-is given.
+The table gives the figures of the whole run of 013ee76 on six cores (``signoff run signoff/kobring.toml`` on a
+clean clone with an empty HOME, as CI runs it), with the ring rows at ff and 125 C from the same run's band
+transient and a hand run of the ring bench, because that run gave no trim step there (see the README). Block
+figures come from transistor-level schematic runs with the estimated wire load of 0.15 fF a net (0.3 fF in the
+wire rows) at tt (0.70 V, 25 C), ss (0.665 V, 125 C, R and C +20%) and ff (0.735 V, -40 C, R and C -20%),
+each block row at -40 and 125 C and each project row at its own crossing. Model figures come from the loop
+model fitted by the model bench to transistor decks of the blocks at the same corner. Random jitter and the
+spur are estimates from simulated sensitivities and device noise, and the kit's model cards carry no noise
+parameters, so BSIM-CMG's defaults apply. The worst figure over the corners is given.
 
 .. list-table::
    :header-rows: 1
@@ -371,257 +368,390 @@ is given.
      - Run
      - Source
      - Status
-   * - ``ring_low_end``: band 0 at the low window edge
-     - at most 3.9 GHz
-     - 3.694 GHz
-     - ff, -40 C
-     - f10da6a
+   * - ``ring_low_end`` band 0 at the low window edge
+     - at most 3.9
+     - 3.7344 GHz
+     - ff, 125 C
+     - 013ee76
      - transistors, ring bench
      - met
-   * - ``ring_high_end``: band 15 at the high window edge
-     - at least 5.0 GHz
-     - 5.975 GHz
+   * - ``ring_high_end`` band 15 at the high window edge
+     - at least 5
+     - 7.4017 GHz
      - ss, 125 C
-     - f10da6a
+     - 013ee76
      - transistors, ring bench
      - met
-   * - ``ring_band_overlap``: least overlap of adjacent bands
-     - at least 33.4%
-     - 48.57%
+   * - ``ring_band_overlap`` least overlap of adjacent bands
+     - at least 33.4
+     - 49.48 %
      - ss, 125 C
-     - f10da6a
+     - 013ee76
      - transistors, ring bench
      - met
-   * - ``trim_step``: largest trim step
-     - at most 0.05%
-     - 0.0308%
+   * - ``trim_step`` largest trim step
+     - at most 0.05
+     - 0.0357 %
      - ss, -40 C
-     - f10da6a
+     - 013ee76
      - transistors, ring bench
      - met
-   * - ``ring_start`` (project): ring running after pd falls
-     - at most 500 ns
-     - 0.186 ns
+   * - ``divider_low_edge`` divides by two from
+     - at most 3.5
+     - 3.15 GHz
+     - tt, -40 C
+     - 013ee76
+     - transistors, divider bench
+     - met
+   * - ``divider_high_edge`` divides by two up to
+     - at least 5.5
+     - 6.05 GHz
+     - tt, -40 C
+     - 013ee76
+     - transistors, divider bench
+     - met
+   * - ``divider_swing`` DIV2 swing into its load
+     - at least 150
+     - 447.4 mV
      - ss, 125 C
-     - f10da6a
-     - transistors, ring_start deck
-     - met
-   * - ``divider_low_edge``: divides by two from
-     - at most 3.5 GHz
-     - below 3.15 GHz (scan end, 10% past the limit)
-     - every corner, -40 and 125 C
-     - f10da6a
+     - 013ee76
      - transistors, divider bench
      - met
-   * - ``divider_high_edge``: divides by two up to
-     - at least 5.5 GHz
-     - above 6.05 GHz (scan end, 10% past the limit)
-     - every corner, -40 and 125 C
-     - f10da6a
-     - transistors, divider bench
-     - met
-   * - ``divider_swing``: DIV2 swing into its load
-     - at least 150 mV
-     - 379.0 mV
-     - ss, 125 C
-     - f10da6a
-     - transistors, divider bench
-     - met
-   * - ``divider_no_false_count``: chain rate below 3.5 GHz over its rate at 3.9 GHz
+   * - ``divider_no_false_count`` chain rate below 3.5 GHz over its rate at 3.9 GHz
      - at most 0.98
-     - 0.8952
-     - ff, -40 C
-     - f10da6a
+     - 0.8962
+     - ff, 125 C
+     - 013ee76
      - transistors, divider bench
      - met
-   * - ``divider_*_wires`` (project): the four divider rows at 0.3 fF a net, 125 C
-     - as above
-     - 3.15 to 6.05 GHz (scan ends), 378.2 mV, 0.8951
-     - every corner
-     - f10da6a
-     - transistors, divider bench
-     - met
-   * - ``static_offset`` (project): PFD and pump static phase offset
-     - +-2.5 ps
-     - +1.74 ps
-     - ff
-     - f10da6a
-     - transistors, pump bench
-     - met
-   * - ``pump_icp_r`` (project): Icp R over vdd, from tt 25 C
-     - +-7%
-     - -3.62%
+   * - ``phase_spacing`` phase spacing error under mismatch, 20 seeds
+     - at most 2.5
+     - 4.721 ps
      - ss
-     - f10da6a
-     - transistors, pump bench
-     - met
-   * - ``pump_mismatch`` (project): up and down mismatch over the window
-     - at most 3%
-     - 2.14%
-     - ss
-     - f10da6a
-     - transistors, pump bench
-     - met
-   * - ``pfd_reset_low``, ``pfd_reset_high`` (project): PFD reset pulse
-     - 25 to 40 ps
-     - 25.90 and 39.04 ps
-     - ff -40 C and ss 125 C
-     - f10da6a
-     - transistors, pfd_reset deck
-     - met
-   * - ``div2_fast`` (project): DIV2 at 5.5 GHz with its load divides by two
-     - 1
-     - 1
-     - every corner, -40 and 125 C
-     - f10da6a
-     - transistors, div2_fast deck
-     - met
-   * - ``bias_settle`` (project): bias settled after pd falls
-     - at most 500 ns
-     - 33.9 ns
-     - ss, 125 C
-     - f10da6a
-     - transistors, bias_settle deck
-     - met
-   * - ``preset_settle`` (project): vctrl preset from 0 V
-     - at most 500 ns
-     - 414.0 ns
-     - ss, 125 C
-     - f10da6a
-     - transistors, preset_settle deck
-     - met
-   * - ``phase_spacing``: phase spacing error under mismatch
-     - at most 2.5 ps
-     - no figure (3 of 20 seeds latched after full power-down, 2 not placed), 11.6 ps over the other 15
-     - ss, 20 seeds
-     - c341555
+     - 013ee76
      - transistors, spacing bench
      - pending, three attempts
-   * - ``ring_start_mismatch`` (project): seeds of the spacing bench not at full swing after full power-down
-     - at most 0
-     - 3
-     - ss, 20 seeds
-     - c341555
-     - transistors, spacing bench
-     - pending
-   * - ``power``: the IP in lock, 5.0 GHz mode
-     - at most 20 mW
-     - 2.20 mW
+   * - ``power`` the IP in lock, 5.0 GHz mode
+     - at most 20
+     - 3.2613 mW
      - tt
-     - f10da6a
+     - 013ee76
      - transistors, loop bench (ten-cycle check)
      - met
-   * - ``lock_typical``: lock on transistors
-     - locked
+   * - ``lock_typical`` lock on transistors
+     - at least 1
      - 1
      - tt
-     - f10da6a
+     - 013ee76
      - transistors and model oscillator, loop bench
      - met
-   * - ``lock_every_corner``
-     - locked
-     - 1 at tt, ss and ff
-     - every corner
-     - f10da6a
+   * - ``lock_every_corner`` lock at every corner
+     - at least 1
+     - 1
+     - tt
+     - 013ee76
      - transistors and model oscillator, loop bench
      - met
-   * - ``model_agreement``: settling run against the transistor check, 20 ps step
-     - at most 20%
-     - 14.32%
+   * - ``model_agreement`` settling run against the transistor check, 20 ps step
+     - at most 20
+     - 2.31 %
      - ss
-     - f10da6a
-     - loop bench
+     - 013ee76
+     - loop bench, running start
      - met
-   * - ``bandwidth_low``: least closed-loop bandwidth
-     - at least 5 MHz
-     - 5.76 MHz
-     - ff, 4.0 GHz mode, R and C at 0.8
-     - f10da6a
+   * - ``bandwidth_low`` least closed-loop bandwidth
+     - at least 5
+     - 5.457 MHz
+     - ff
+     - 013ee76
      - model, model bench
      - met
-   * - ``bandwidth_high``: greatest closed-loop bandwidth
-     - at most 20 MHz
-     - 15.26 MHz
-     - ss, 5.0 GHz mode
-     - f10da6a
+   * - ``bandwidth_high`` greatest closed-loop bandwidth
+     - at most 20
+     - 17.679 MHz
+     - ss
+     - 013ee76
      - model, model bench
      - met
-   * - ``peaking``: jitter-transfer peaking
-     - at most 1.5 dB
-     - 0.88 dB
-     - ff, 4.0 GHz mode
-     - f10da6a
+   * - ``peaking`` jitter-transfer peaking
+     - at most 1.5
+     - 1.088 dB
+     - ff
+     - 013ee76
      - model, model bench
      - met
-   * - ``random_jitter``: 100 kHz to 100 MHz (stretch 4 ps)
-     - at most 5 ps
-     - 10.83 ps (estimate)
-     - tt, 4.0 GHz mode
-     - f10da6a
+   * - ``random_jitter`` 100 kHz to 100 MHz
+     - at most 5
+     - 2.324 ps
+     - ff
+     - 013ee76
      - estimate from transistor .noise, ISF and the model's loop shaping
-     - pending, three attempts
-   * - ``reference_spur`` (stretch)
-     - at most -35 dBc
-     - -117.4 dBc (estimate)
-     - ss, 5.0 GHz mode
-     - f10da6a
-     - estimate from the fitted pump
      - met
-   * - ``cold_start``: cold start to lock
-     - under 8 us
-     - 4.76 us
-     - ss, 5.0 GHz mode
-     - f10da6a
+   * - ``cold_start`` cold start to lock
+     - at most 8
+     - 4.62 us
+     - ss
+     - 013ee76
      - model with the logic, model bench
      - met
-   * - ``thermal_ramp_lock``: -40 to 125 to -40 C, 100 us each way
-     - locked
-     - 1 in every mode
-     - every corner, band half a step off
-     - f10da6a
+   * - ``thermal_ramp_lock`` -40 to 125 to -40 C, 100 us each way
+     - at least 1
+     - 1
+     - tt
+     - 013ee76
      - model with the logic, model bench
      - met
-   * - ``tracking_step``: phase step of one tracker step
-     - at most 35 ps
-     - 9.4 ps
-     - ss, 4.0 GHz mode
-     - f10da6a
+   * - ``tracking_step`` largest tracker step
+     - at most 35
+     - 9.8 ps
+     - tt
+     - 013ee76
      - model with the logic, model bench
      - met
-   * - ``logic_bench``, ``logic_cases``
-     - 0 failures, at least 10 cases
-     - 0 of 17
-     - 
-     - f10da6a
+   * - ``logic_bench`` logic bench failures
+     - at most 0
+     - 0
+     - tt
+     - 013ee76
      - model with the logic, logic bench
      - met
-   * - ``logic_reset``: unknown outputs after reset
+   * - ``logic_cases`` logic bench cases
+     - at least 10
+     - 18
+     - tt
+     - 013ee76
+     - model with the logic, logic bench
+     - met
+   * - ``logic_reset`` unknown outputs after reset
+     - at most 0
      - 0
-     - 0
-     - 
-     - f10da6a
+     - tt
+     - 013ee76
      - Icarus, reset bench
      - met
-   * - ``flow_routing``: routing violations
+   * - ``flow_routing`` routing violations
+     - at most 0
      - 0
-     - 0
-     - slow and fast
-     - f10da6a
+     - tt
+     - 013ee76
      - OpenROAD flow, flow bench
      - met
-   * - ``flow_setup``: worst setup slack, 5% derate
-     - at least 0 ps
+   * - ``flow_setup`` worst setup slack, 5% derate
+     - at least 0
      - 1527.45 ps
-     - slow
-     - f10da6a
+     - tt
+     - 013ee76
      - OpenROAD flow, flow bench
      - met
-   * - ``flow_hold``: worst hold slack, 5% derate
-     - at least 0 ps
+   * - ``flow_hold`` worst hold slack, 5% derate
+     - at least 0
      - 22.57 ps
-     - fast
-     - f10da6a
+     - tt
+     - 013ee76
      - OpenROAD flow, flow bench
+     - met
+   * - ``ring_start`` (project) ring running after pd falls
+     - at most 500
+     - 0.08291391 ns
+     - ff, 125 C
+     - 013ee76
+     - transistors, ring_start deck
+     - met
+   * - ``ring_preset_high`` (project) n4..n7 in full power-down, share of vring
+     - at least 0.9
+     - 1.000007
+     - ss, -40 C
+     - 013ee76
+     - transistors, ring_preset deck
+     - met
+   * - ``ring_preset_low`` (project) n0..n3 in full power-down, share of vring
+     - at most 0.1
+     - 0.002151638
+     - ff, 125 C
+     - 013ee76
+     - transistors, ring_preset deck
+     - met
+   * - ``ring_latch_condition`` (project) pair gx over stage gm at the common level
+     - at least 0.146
+     - 0.2379808
+     - ss, -40 C
+     - 013ee76
+     - transistors, ring_latch deck
+     - met
+   * - ``pump_icp_r`` (project) Icp R over vdd, from tt 25 C
+     - at least -7, at most 7
+     - 3.553 %
+     - ff
+     - 013ee76
+     - transistors, pump bench
+     - met
+   * - ``pump_mismatch`` (project) up and down mismatch over the window
+     - at most 3
+     - 0.524 %
+     - ss
+     - 013ee76
+     - transistors, pump bench
+     - met
+   * - ``pfd_reset_low`` (project) PFD reset pulse, least
+     - at least 25
+     - 26.081 ps
+     - ff, -40 C
+     - 013ee76
+     - transistors, pfd_reset deck
+     - met
+   * - ``pfd_reset_high`` (project) PFD reset pulse, greatest
+     - at most 40
+     - 35.6741 ps
+     - ss, 125 C
+     - 013ee76
+     - transistors, pfd_reset deck
+     - met
+   * - ``static_offset`` (project) PFD and pump static phase offset
+     - at least -2.5, at most 2.5
+     - -1.49 ps
+     - tt
+     - 013ee76
+     - transistors, pump bench
+     - met
+   * - ``bias_settle`` (project) bias settled after pd falls, every load on it
+     - at most 500
+     - 29.7945 ns
+     - ss, 125 C
+     - 013ee76
+     - transistors, bias_settle deck
+     - met
+   * - ``preset_settle`` (project) vctrl preset from 0 V
+     - at most 500
+     - 415.203 ns
+     - ss, 125 C
+     - 013ee76
+     - transistors, preset_settle deck
+     - met
+   * - ``div2_fast`` (project) DIV2 at 5.5 GHz with its load divides by two
+     - at least 1
+     - 1
+     - tt, -40 C
+     - 013ee76
+     - transistors, div2_fast deck
+     - met
+   * - ``ring_start_mismatch`` (project) seeds not at full swing after full power-down
+     - at most 0
+     - 0
+     - ss
+     - 013ee76
+     - transistors, spacing bench
+     - met
+   * - ``ring_band_overlap_fast_high_rc`` (project) ring_band_overlap at ff, -40 C, R and C x1.2
+     - at least 33.4
+     - 56.17 %
+     - ff R and C x1.2, -40 C
+     - 013ee76
+     - transistors, ring bench
+     - met
+   * - ``trim_step_fast_high_rc`` (project) trim_step at ff, -40 C, R and C x1.2
+     - at most 0.05
+     - 0.0323 %
+     - ff R and C x1.2, -40 C
+     - 013ee76
+     - transistors, ring bench
+     - met
+   * - ``divider_low_edge_wires`` (project) divider_low_edge at 0.3 fF a net, 125 C
+     - at most 3.5
+     - 3.15 GHz
+     - tt 0.3 fF, 125 C
+     - 013ee76
+     - transistors, divider bench
+     - met
+   * - ``divider_high_edge_wires`` (project) divider_high_edge at 0.3 fF a net, 125 C
+     - at least 5.5
+     - 6.05 GHz
+     - tt 0.3 fF, 125 C
+     - 013ee76
+     - transistors, divider bench
+     - met
+   * - ``divider_swing_wires`` (project) divider_swing at 0.3 fF a net, 125 C
+     - at least 150
+     - 446.7 mV
+     - ss 0.3 fF, 125 C
+     - 013ee76
+     - transistors, divider bench
+     - met
+   * - ``divider_no_false_count_wires`` (project) divider_no_false_count at 0.3 fF a net, 125 C
+     - at most 0.98
+     - 0.8963
+     - ff 0.3 fF, 125 C
+     - 013ee76
+     - transistors, divider bench
+     - met
+   * - ``pump_icp_r_slow_low_rc`` (project) pump_icp_r at ss, R and C x0.8
+     - at least -7, at most 7
+     - -2.654 %
+     - ss R and C x0.8
+     - 013ee76
+     - transistors, pump bench
+     - met
+   * - ``pump_mismatch_slow_low_rc`` (project) pump_mismatch at ss, R and C x0.8
+     - at most 3
+     - 0.564 %
+     - ss R and C x0.8
+     - 013ee76
+     - transistors, pump bench
+     - met
+   * - ``static_offset_fast_high_rc`` (project) static_offset at ff, R and C x1.2
+     - at least -2.5, at most 2.5
+     - -1.58 ps
+     - ff R and C x1.2
+     - 013ee76
+     - transistors, pump bench
+     - met
+   * - ``static_offset_wires`` (project) static_offset at 0.3 fF a net
+     - at least -2.5, at most 2.5
+     - -1.84 ps
+     - ff 0.3 fF
+     - 013ee76
+     - transistors, pump bench
+     - met
+   * - ``pfd_reset_low_wires`` (project) PFD reset pulse at 0.3 fF, least
+     - at least 25
+     - 27.7447 ps
+     - ff 0.3 fF, -40 C
+     - 013ee76
+     - transistors, pfd_reset deck
+     - met
+   * - ``pfd_reset_high_wires`` (project) PFD reset pulse at 0.3 fF, greatest
+     - at most 40
+     - 39.2851 ps
+     - ss 0.3 fF, 125 C
+     - 013ee76
+     - transistors, pfd_reset deck
+     - met
+   * - ``divider_low_edge_slow_low_r`` (project) divider_low_edge at ss, 125 C, R x0.8, C x0.8 and x1.2
+     - at most 3.5
+     - 3.15 GHz
+     - ss R and C x0.8, 125 C
+     - 013ee76
+     - transistors, divider bench
+     - met
+   * - ``divider_high_edge_slow_low_r`` (project) divider_high_edge at ss, 125 C, R x0.8, C x0.8 and x1.2
+     - at least 5.5
+     - 6.05 GHz
+     - ss R and C x0.8, 125 C
+     - 013ee76
+     - transistors, divider bench
+     - met
+   * - ``divider_swing_slow_low_r`` (project) divider_swing at ss, 125 C, R x0.8, C x0.8 and x1.2
+     - at least 150
+     - 336.7 mV
+     - ss R x0.8, C x1.2, 125 C
+     - 013ee76
+     - transistors, divider bench
+     - met
+   * - ``divider_no_false_count_slow_low_r`` (project) divider_no_false_count at ss, 125 C, R x0.8, C x0.8 and x1.2
+     - at most 0.98
+     - 0.8934
+     - ss R x0.8, C x1.2, 125 C
+     - 013ee76
+     - transistors, divider bench
      - met
 
 Closed loop on transistors

@@ -85,17 +85,24 @@ ring-start-mismatch:
 	KOBRING_RUN=$(CURDIR)/$(START)/tt $(PYTHON) benches/spacing.py --start-only > $(START)/tt.txt 2>&1
 	tail -n 5 $(START)/ff.txt $(START)/tt.txt
 
-# Up and down mismatch and static offset of the bias, PFD and pump over 20 seeds at ss and ff, each at its own
-# temperature, two seeds at a time. Each corner's log is kept, and one that fails does not stop the other.
+# Up and down mismatch and static offset of the bias, PFD and pump over 20 seeds at tt, ss and ff, each at its
+# own temperature, two seeds at a time. Each corner's log is kept, and one that fails does not stop the others.
+# Each corner's figures go into tests/cases/pump_mismatch.json, whose spread the model bench's spur carries.
 PUMP_MISMATCH := build/pump-mismatch
+MISMATCH_RECORD := tests/cases/pump_mismatch.json
 pump-mismatch:
 	mkdir -p $(PUMP_MISMATCH)
 	git describe --always --dirty > $(PUMP_MISMATCH)/commit.txt
+	-SIGNOFF_PROCESS=tt SIGNOFF_VDD=0.70 SIGNOFF_TEMP=25 SIGNOFF_RSCALE=1 SIGNOFF_CSCALE=1 \
+	KOBRING_RUN=$(CURDIR)/$(PUMP_MISMATCH)/tt $(PYTHON) benches/pump.py --mismatch --record $(MISMATCH_RECORD) \
+	> $(PUMP_MISMATCH)/tt.txt 2>&1
 	-SIGNOFF_PROCESS=ss SIGNOFF_VDD=0.665 SIGNOFF_TEMP=125 SIGNOFF_RSCALE=1.2 SIGNOFF_CSCALE=1.2 \
-	KOBRING_RUN=$(CURDIR)/$(PUMP_MISMATCH)/ss $(PYTHON) benches/pump.py --mismatch > $(PUMP_MISMATCH)/ss.txt 2>&1
+	KOBRING_RUN=$(CURDIR)/$(PUMP_MISMATCH)/ss $(PYTHON) benches/pump.py --mismatch --record $(MISMATCH_RECORD) \
+	> $(PUMP_MISMATCH)/ss.txt 2>&1
 	-SIGNOFF_PROCESS=ff SIGNOFF_VDD=0.735 SIGNOFF_TEMP=-40 SIGNOFF_RSCALE=0.8 SIGNOFF_CSCALE=0.8 \
-	KOBRING_RUN=$(CURDIR)/$(PUMP_MISMATCH)/ff $(PYTHON) benches/pump.py --mismatch > $(PUMP_MISMATCH)/ff.txt 2>&1
-	tail -n 9 $(PUMP_MISMATCH)/ss.txt $(PUMP_MISMATCH)/ff.txt
+	KOBRING_RUN=$(CURDIR)/$(PUMP_MISMATCH)/ff $(PYTHON) benches/pump.py --mismatch --record $(MISMATCH_RECORD) \
+	> $(PUMP_MISMATCH)/ff.txt 2>&1
+	tail -n 9 $(PUMP_MISMATCH)/tt.txt $(PUMP_MISMATCH)/ss.txt $(PUMP_MISMATCH)/ff.txt
 
 # WIRE LOADS
 # the block benches and decks that the wire loads and the crossings run. signoff refuses to set cwire or rscale

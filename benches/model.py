@@ -58,12 +58,21 @@ def main():
     (folder / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
     fit_cpu = ngspice.cpu_minutes()
 
+    # The spur carries the pump mismatch of the seeds of make pump-mismatch. A record that is missing, stale or of
+    # another corner leaves the spur with no figure and fails the bench once the other figures are printed.
+    try:
+        record = noise.read_record()
+        noise.seeded_mismatch(fit, *record)
+        record_error = None
+    except (measure.MeasureError, KeyError, TypeError, ValueError) as error:
+        record, record_error = None, f"{error}".replace("\n", " ")
+
     # MODEL ANALYSES
     # The noise budget's transistor runs, the cold starts and the ramps are independent, so they run as
     # workers, each in its own folder with one ngspice thread. The noise budget is the longest and goes first.
     logic = model.build_logic(folder / "logic")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        budget = pool.submit(noise.budget, fit, folder / "noise")
+        budget = pool.submit(noise.budget, fit, folder / "noise", record=record)
         starts = {mode: pool.submit(model.cold_start, fit, mode, folder / f"start{mode}", logic) for mode in MODES}
         ramps = {mode: pool.submit(model.ramp, fit, mode, True, folder / f"ramp{mode}", logic) for mode in MODES}
         transfer = loopgain.bandwidth(fit, folder / "loopgain")
@@ -98,10 +107,21 @@ def main():
     else:
         print(f"track_step_ps = {step:.2f}")
     print(f"rj_ps = {budget['rj_ps']:.3f}")
-    print(f"spur_dbc = {budget['spur_dbc']:.1f}")
+    if record_error is None:
+        entry = budget["spur_record"]
+        print(f"spur with the pump mismatch of make pump-mismatch: nominal {100 * fit['pump']['mismatch']:+.3f} %, "
+              f"{noise.SPUR_SIGMAS} sigma of {entry['mismatch_vmid_sigma_pct']:.3f} % from "
+              f"{entry['samples'] - entry['seeds_failed']} of {entry['samples']} seeds, "
+              f"{100 * budget['spur_mismatch']:+.3f} % in all")
+        print(f"spur_dbc = {budget['spur_dbc']:.1f}")
+    else:
+        print(f"spur_dbc = none, {record_error}")
+    print(f"spur_nominal_dbc = {budget['spur_nominal_dbc']:.1f}")
     print(f"fit_cpu_minutes = {fit_cpu:.2f}")
     print(f"cpu_minutes = {ngspice.cpu_minutes():.2f}")
     print(f"wall_minutes = {(time_module.monotonic() - began) / 60:.2f}")
+    if record_error is not None:
+        raise measure.MeasureError(f"the spur has no figure: {record_error}")
 
 
 if __name__ == "__main__":

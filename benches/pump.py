@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 from concurrent.futures import ThreadPoolExecutor
+import json
 import os
 import re
 import sys
@@ -9,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from kobring import measure, ngspice  # noqa: E402
+from kobring import measure, ngspice, noise  # noqa: E402
 import spacing  # noqa: E402
 
 TEMPS = (-40, 125)
@@ -445,6 +446,20 @@ def seed_figures(cells, seed, sigma, vdd, temp, folder, carried=MISMATCH_BLOCKS)
     return mismatch_pct(ups, downs), middle, (up + down) / 2, offset_search(folder, vdd, temp, 0.5, runner)
 
 
+def write_record(path, entry):
+    """Put one corner's figures into the mismatch record, which the model bench's spur reads, with the digest of the
+    netlists and benches that made them. The other corners' entries are kept only if their digest is the same."""
+    path = Path(path)
+    record = json.loads(path.read_text()) if path.is_file() else {}
+    digest = noise.mismatch_digest()
+    corners = record.get("corners", {}) if record.get("digest") == digest else {}
+    corners[os.environ["SIGNOFF_PROCESS"]] = entry
+    record = {"about": "Written by make pump-mismatch (benches/pump.py --mismatch --record); do not edit. Up and "
+                       "down mismatch and static offset of the bias, PFD and pump over fixed seeds, by corner.",
+              "digest": digest, "sources": list(noise.MISMATCH_SOURCES), "corners": dict(sorted(corners.items()))}
+    path.write_text(json.dumps(record, indent=1) + "\n")
+
+
 def mismatch_main(arguments):
     folder, _, netlist = ngspice.environment()
     vdd, temp = ngspice.corner()
@@ -453,6 +468,8 @@ def mismatch_main(arguments):
     carried = arguments.blocks.split(",")
     if not set(carried) <= set(MISMATCH_BLOCKS):
         raise ValueError(f"--blocks names a block outside {', '.join(MISMATCH_BLOCKS)}")
+    if arguments.record and (tuple(carried) != MISMATCH_BLOCKS or arguments.sigma != spacing.SIGMA_VT):
+        raise ValueError("--record takes the mismatch of every block at the bench's own sigma only")
     with ThreadPoolExecutor(max_workers=ngspice.workers(arguments.workers)) as pool:
         results = {seed: pool.submit(seed_figures, cells, seed, arguments.sigma, vdd, temp, folder / f"seed{seed}",
                                      carried)
@@ -480,6 +497,14 @@ def mismatch_main(arguments):
         print(f"static_offset_worst_ps = {offset:.2f}")
         print(f"static_offset_mean_ps = {np.mean(values[:, 3]) * 1e12:.2f}")
         print(f"static_offset_sigma_ps = {offset_sigma:.2f}")
+        if arguments.record:
+            write_record(arguments.record, {
+                "at": {"vdd": vdd, "temp": temp, "rscale": float(os.environ.get("SIGNOFF_RSCALE", 1)),
+                       "cscale": float(os.environ.get("SIGNOFF_CSCALE", 1))},
+                "samples": len(seeds), "first_seed": seeds[0], "seeds_failed": len(failed),
+                "sigma_vt_v": arguments.sigma, "blocks": carried,
+                "mismatch_worst_pct": round(worst, 3), "mismatch_vmid_sigma_pct": round(middle_sigma, 3),
+                "static_offset_worst_ps": round(offset, 2), "static_offset_sigma_ps": round(offset_sigma, 2)})
     print(f"cpu_minutes = {ngspice.cpu_minutes():.2f}", flush=True)
     if failed:
         raise ngspice.SimulationError(f"seeds {failed} gave no figure")
@@ -596,6 +621,7 @@ if __name__ == "__main__":
     parser.add_argument("--sigma", type=float, default=spacing.SIGMA_VT)
     parser.add_argument("--workers", type=int, default=2, help="seeds run at once, one ngspice thread each")
     parser.add_argument("--blocks", default=",".join(MISMATCH_BLOCKS), help="blocks that carry mismatch")
+    parser.add_argument("--record", type=Path, help="mismatch record to put this corner's figures in")
     arguments = parser.parse_args()
     try:
         if arguments.mismatch:

@@ -12,7 +12,8 @@ CORNERS = ("tt", "ss", "ff")
 TEMPS = {"tt": 25, "ss": 125, "ff": -40}
 LOAD_WORDS = ("0.15e-15", "0.3e-15")  # as make wires names the fit runs
 LOADS = tuple(map(float, LOAD_WORDS))
-BENCHES = ("ring", "divider", "pump", "ring_start", "pfd_reset", "bias_settle", "preset_settle", "div2_fast")
+# preset_settle is left out: its deck carries no wire load, so signoff refuses cwire for it
+BENCHES = ("ring", "divider", "pump", "ring_start", "pfd_reset", "bias_settle", "div2_fast")
 HOT_ROWS = ("divider_low_edge", "divider_high_edge", "divider_swing", "divider_no_false_count")
 FIT_FIGURES = {
     "fit_band0_ghz": ("band 0 at vmid and 25 C (GHz)", "{:.3f}"),

@@ -1,6 +1,7 @@
 """Random-jitter estimate and reference spur of the loop from device noise, the ring's impulse
 sensitivity and a corner's fit."""
 
+import hashlib
 import json
 import math
 import os
@@ -22,6 +23,12 @@ DIVIDER_DBC = -150.0              # assumed counter output floor at 250 MHz, dBc
 BOLTZMANN = 1.380649e-23
 NOISE_SWEEP = (1e4, 1e10, 10)     # .noise start, stop, points a decade
 SOURCES = ("ring", "supply", "pump", "resistor", "reference", "divider")
+
+# Pump mismatch over the fixed seeds of make pump-mismatch, which the spur carries at SPUR_SIGMAS of its spread
+MISMATCH_RECORD = ROOT / "tests" / "cases" / "pump_mismatch.json"
+MISMATCH_SOURCES = ("spice/kobring_bias.sp", "spice/kobring_pfd.sp", "spice/kobring_cp.sp", "benches/pump.py",
+                    "benches/spacing.py")  # the netlists that the seeds draw on, and the benches that draw them
+SPUR_SIGMAS = 3
 
 # ISF transient
 KICKS = 20
@@ -446,13 +453,15 @@ def spectra(fit, sources, units, frequencies):
             "divider": floor_spectrum(DIVIDER_DBC, frequencies) * gain}
 
 
-def spur(fit, units):
+def spur(fit, units, mismatch=None):
     """Reference spur (dBc) from the pump's mismatch during the reset pulse. In lock the net charge of a
     cycle is zero, so the weaker side stays on longer by the mismatch's share of the pulse. The
-    fundamental of that current reaches vctrl through the filter and frequency-modulates the ring."""
+    fundamental of that current reaches vctrl through the filter and frequency-modulates the ring.
+    mismatch is up over down less 1; the fit's own, of the nominal devices, unless given."""
     case = next(case for case in loopgain.cases(fit, spread=(1.0,)) if case["divide"] == units)
     current = case["kpd"] * 2 * math.pi
-    mismatch, reset = fit["pump"]["mismatch"], fit["pfd"]["reset_s"]
+    mismatch = fit["pump"]["mismatch"] if mismatch is None else mismatch
+    reset = fit["pfd"]["reset_s"]
     strong, weak = current * (1 + abs(mismatch) / 2), current * (1 - abs(mismatch) / 2)
     extra = reset * (strong - weak) / weak
     omega = 2 * math.pi * loopgain.REFERENCE_HZ
@@ -467,9 +476,41 @@ def spur(fit, units):
     return 20 * math.log10(kvco * ripple / (2 * loopgain.REFERENCE_HZ)), ripple
 
 
-def budget(fit, folder, sources=None):
+def mismatch_digest(root=ROOT):
+    """SHA-256 of the files that a mismatch record depends on, each with its name."""
+    digest = hashlib.sha256()
+    for name in MISMATCH_SOURCES:
+        digest.update(name.encode() + b"\0" + (Path(root) / name).read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def seeded_mismatch(fit, record, digest):
+    """The spur's mismatch at the fit's corner: the fit's own mismatch, away from zero by SPUR_SIGMAS standard
+    deviations of the seeds' mismatch at vmid in a record of make pump-mismatch. The record must come from the
+    netlists and benches that digest names and from the fit's corner. Returns (mismatch, corner entry)."""
+    if record.get("digest") != digest:
+        raise measure.MeasureError("the pump mismatch record is stale: its digest is not that of the pump, PFD "
+                                   "and bias netlists and benches now; run make pump-mismatch")
+    corner = fit["corner"]
+    entry = record.get("corners", {}).get(corner["process"])
+    if entry is None:
+        raise measure.MeasureError(f"the pump mismatch record has no run at {corner['process']}")
+    for key in ("vdd", "temp", "rscale", "cscale"):
+        if not math.isclose(float(entry["at"][key]), float(corner[key]), rel_tol=1e-9, abs_tol=1e-12):
+            raise measure.MeasureError(f"the pump mismatch record at {corner['process']} has {key} "
+                                       f"{entry['at'][key]}, not the fit's {corner[key]}")
+    sigma = float(entry["mismatch_vmid_sigma_pct"]) / 100
+    if not math.isfinite(sigma) or sigma < 0 or int(entry["samples"]) - int(entry["seeds_failed"]) < 2:
+        raise measure.MeasureError(f"the pump mismatch record at {corner['process']} has no usable spread")
+    nominal = float(fit["pump"]["mismatch"])
+    return math.copysign(abs(nominal) + SPUR_SIGMAS * sigma, nominal), entry
+
+
+def budget(fit, folder, sources=None, record=None):
     """rj_ps of the worst mode, each source's share of its variance, and spur_dbc of the worst mode.
-    The ring and pump sources come from transistor runs in folder unless sources are given."""
+    The ring and pump sources come from transistor runs in folder unless sources are given. With a mismatch
+    record (read_record) spur_dbc carries the seeds' mismatch, and spur_nominal_dbc is that of the nominal
+    devices."""
     fit = loopgain.checked(fit)
     if sources is None:
         sources = characterise(fit, folder)
@@ -482,13 +523,26 @@ def budget(fit, folder, sources=None):
         total = sum(parts.values())
         modes[units] = (jitter(total, carrier), {name: value / total for name, value in parts.items()})
     worst_mode = max(modes, key=lambda units: modes[units][0])
-    spurs = {units: spur(fit, units)[0] for units in loopgain.MODES}
+    nominal = max(spur(fit, units)[0] for units in loopgain.MODES)
+    mismatch, entry = (None, None) if record is None else seeded_mismatch(fit, *record)
+    spurs = {units: spur(fit, units, mismatch)[0] for units in loopgain.MODES}
     spur_mode = max(spurs, key=spurs.get)
     return {"rj_ps": modes[worst_mode][0] * 1e12, "rj_mode_ghz": loopgain.MODES[worst_mode] / 1e9,
             "shares": modes[worst_mode][1],
             "rj_ps_by_mode": {loopgain.MODES[units] / 1e9: value[0] * 1e12 for units, value in modes.items()},
             "spur_dbc": spurs[spur_mode], "spur_mode_ghz": loopgain.MODES[spur_mode] / 1e9,
-            "sources": sources}
+            "spur_nominal_dbc": nominal, "spur_mismatch": mismatch, "spur_record": entry, "sources": sources}
+
+
+def read_record(path=MISMATCH_RECORD, root=ROOT):
+    """(record, digest now) for budget; a missing or unreadable record fails."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"the pump mismatch record {path} cannot be read: {error}") from error
+    if not isinstance(record, dict):
+        raise measure.MeasureError(f"the pump mismatch record {path} is not a table")
+    return record, mismatch_digest(root)
 
 
 def plot(fit, sources, path, title):

@@ -207,3 +207,74 @@ def test_noise_deck_echoes_the_held_current_of_each_point():
     deck = noise.noise_deck(0.7, 15, points, indices=[3, 8])
     assert 'echo "held_3 = $&held"' in deck and 'echo "held_8 = $&held"' in deck
     assert deck.count("\nop\n") == 2 and "noise_vring_8.txt" in deck and "noise_vring_0.txt" not in deck
+
+
+# SPUR WITH THE SEEDS' MISMATCH
+
+def mismatch_record(digest="d", **changes):
+    entry = {"at": {"vdd": FIT["corner"]["vdd"], "temp": FIT["corner"]["temp"], "rscale": FIT["corner"]["rscale"],
+                    "cscale": FIT["corner"]["cscale"]},
+             "samples": 20, "seeds_failed": 1, "mismatch_vmid_sigma_pct": 15.0} | changes
+    return {"digest": digest, "corners": {FIT["corner"]["process"]: entry}}
+
+
+def test_seeded_mismatch_adds_three_sigma_away_from_zero_on_the_nominal_side():
+    mismatch, entry = noise.seeded_mismatch(FIT, mismatch_record(), "d")
+    assert mismatch == pytest.approx(math.copysign(abs(FIT["pump"]["mismatch"]) + 0.45, FIT["pump"]["mismatch"]))
+    assert entry["samples"] == 20
+    flipped = copy.deepcopy(FIT)
+    flipped["pump"]["mismatch"] = -0.004
+    assert noise.seeded_mismatch(flipped, mismatch_record(), "d")[0] == pytest.approx(-0.454)
+    flipped["pump"]["mismatch"] = 0.004
+    assert noise.seeded_mismatch(flipped, mismatch_record(), "d")[0] == pytest.approx(0.454)
+
+
+@pytest.mark.parametrize("record, digest", [
+    (mismatch_record("old"), "d"),
+    ({"digest": "d", "corners": {}}, "d"),
+    (mismatch_record(at={"vdd": 0.7, "temp": -40, "rscale": 1.0, "cscale": 1.0}), "d"),
+    (mismatch_record(seeds_failed=19), "d"),
+    (mismatch_record(mismatch_vmid_sigma_pct=float("nan")), "d"),
+])
+def test_seeded_mismatch_refuses_a_stale_absent_or_foreign_record(record, digest):
+    with pytest.raises(measure.MeasureError):
+        noise.seeded_mismatch(FIT, record, digest)
+
+
+def test_spur_with_a_given_mismatch_is_that_of_a_fit_with_it():
+    other = copy.deepcopy(FIT)
+    other["pump"]["mismatch"] = 0.2
+    assert noise.spur(FIT, 20, 0.2)[0] == pytest.approx(noise.spur(other, 20)[0], abs=1e-9)
+    assert noise.spur(FIT, 20, 0.2)[0] > noise.spur(FIT, 20, 0.02)[0] + 15
+
+
+def test_budget_spur_carries_the_record_and_keeps_the_nominal():
+    plain = noise.budget(FIT, None, fake_sources())
+    seeded = noise.budget(FIT, None, fake_sources(), record=(mismatch_record(), "d"))
+    assert seeded["spur_nominal_dbc"] == pytest.approx(plain["spur_dbc"])
+    assert seeded["spur_dbc"] > plain["spur_dbc"] + 20
+    assert plain["spur_mismatch"] is None and seeded["spur_mismatch"] == pytest.approx(
+        math.copysign(abs(FIT["pump"]["mismatch"]) + 0.45, FIT["pump"]["mismatch"]))
+
+
+def test_mismatch_digest_follows_every_source_and_read_record_fails_on_garble(tmp_path):
+    for name in noise.MISMATCH_SOURCES:
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_text(name)
+    first = noise.mismatch_digest(tmp_path)
+    (tmp_path / noise.MISMATCH_SOURCES[-1]).write_text("changed")
+    assert noise.mismatch_digest(tmp_path) != first
+    (tmp_path / "record.json").write_text("{not json")
+    with pytest.raises(measure.MeasureError):
+        noise.read_record(tmp_path / "record.json", tmp_path)
+    with pytest.raises(measure.MeasureError):
+        noise.read_record(tmp_path / "absent.json", tmp_path)
+    (tmp_path / noise.MISMATCH_SOURCES[0]).unlink()
+    with pytest.raises(OSError):
+        noise.mismatch_digest(tmp_path)
+
+
+def test_committed_mismatch_record_is_of_the_netlists_now_at_every_corner():
+    record, digest = noise.read_record()
+    assert record["digest"] == digest, "tests/cases/pump_mismatch.json is stale: run make pump-mismatch"
+    assert sorted(record["corners"]) == ["ff", "ss", "tt"]

@@ -1,3 +1,4 @@
+import json
 import re
 import sys
 from pathlib import Path
@@ -83,3 +84,20 @@ def test_mismatched_cells_keep_the_draws_of_a_block_left_out():
     text, _ = pump.mismatched_cells(CELLS, 7, 0.015, carried=("cp",))
     draws = np.random.default_rng(7).normal(0.0, 0.015, 4)
     assert offsets(text) == pytest.approx([0.0, 0.0, (draws[2] + draws[3]) / 2], abs=1e-6)
+
+
+# MISMATCH RECORD
+
+def test_write_record_keeps_corners_of_the_same_digest_only(tmp_path, monkeypatch):
+    path = tmp_path / "record.json"
+    monkeypatch.setattr(pump.noise, "mismatch_digest", lambda: "one")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    pump.write_record(path, {"samples": 20})
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ff")
+    pump.write_record(path, {"samples": 19})
+    record = json.loads(path.read_text())
+    assert record["digest"] == "one" and record["corners"] == {"ff": {"samples": 19}, "ss": {"samples": 20}}
+    monkeypatch.setattr(pump.noise, "mismatch_digest", lambda: "two")
+    pump.write_record(path, {"samples": 18})
+    record = json.loads(path.read_text())
+    assert record["digest"] == "two" and record["corners"] == {"ff": {"samples": 18}}

@@ -55,9 +55,11 @@ SETTLE_TAIL_STEP = 50e-12
 # the preset, which must hold its frequency within DRIFT_LIMIT over its last FREE_RUN. Each end of that window
 # is gated over DRIFT_CYCLES ring cycles, two feedback periods, so that the divider's load ripple averages out.
 FREE_LEAD = 4e-9  # one reference period ahead of the judged window
-FREE_RUN = 50e-9
-DRIFT_LIMIT = 1e-4
+FREE_RUN = 25e-9
 DRIFT_CYCLES = 40
+# The limit is a rate: 0.01% between gates whose centres lie 42 ns apart, as in a 50 ns window of 8 ns gates at
+# 5 GHz, scaled to the centres of this window's gates. At 50 ns the free run cost 11 to 12 CPU-minutes a corner.
+DRIFT_LIMIT = 1e-4 * (FREE_RUN - DRIFT_CYCLES / TARGET_HZ) / 42e-9
 FIRST_LEAD = 0.2e-9  # least time from the check's start to its first reference source edge
 STATE = "state.ic"
 SETTLE_BLOCKS = ("xbias", "xpfd", "xcp", "xlf", "xwcomp")
@@ -648,10 +650,11 @@ def main():
     free_cpu = ngspice.cpu_minutes() - preset_cpu
     print(f"free_ghz = {free['f0'] / 1e9:.5f}")
     print(f"free_drift_pct = {100 * free['drift']:.4f}")
+    print(f"free_drift_limit_pct = {100 * DRIFT_LIMIT:.4f}")
     print(f"free_cpu_minutes = {free_cpu:.2f}", flush=True)
     if abs(free["drift"]) >= DRIFT_LIMIT:
         sys.exit(f"loop: the free run drifted {100 * free['drift']:+.4f}% over its last {FREE_RUN * 1e9:g} ns, "
-                 f"more than {100 * DRIFT_LIMIT:g}%")
+                 f"more than {100 * DRIFT_LIMIT:.4f}%")
     first, enable_at, aligned = running_timing(free["edges"], free["stop"], fit["delay"])
     fit |= {"f0": free["f0"], "v0": free["v0"]}
 

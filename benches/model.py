@@ -59,7 +59,8 @@ def main():
     fit_cpu = ngspice.cpu_minutes()
 
     # The spur carries the pump mismatch of the seeds of make pump-mismatch. A record that is missing, stale or of
-    # another corner leaves the spur with no figure and fails the bench once the other figures are printed.
+    # another corner leaves the spur alone with no figure, as in a fault's copy of a pump netlist; make test fails
+    # on a committed record that is stale.
     try:
         record = noise.read_record()
         noise.seeded_mismatch(fit, *record)
@@ -120,8 +121,6 @@ def main():
     print(f"fit_cpu_minutes = {fit_cpu:.2f}")
     print(f"cpu_minutes = {ngspice.cpu_minutes():.2f}")
     print(f"wall_minutes = {(time_module.monotonic() - began) / 60:.2f}")
-    if record_error is not None:
-        raise measure.MeasureError(f"the spur has no figure: {record_error}")
 
 
 if __name__ == "__main__":

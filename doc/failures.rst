@@ -352,7 +352,8 @@ Filtered gates and the loop check
    a microsecond filter began wherever that operating point left it and moved through the check (design
    review RV-13, found by reading the bench). The check and the settling run now start from every node of
    the last time point of a free run at the preset codes, filter nodes included, and the bench fails when
-   that free run drifts by more than 0.01% over its last 50 ns. With the quiet supply's filters the filter
+   that free run drifts faster than 0.01% over 50 ns (now judged over its last 25 ns, loop block notes,
+   Running start). With the quiet supply's filters the filter
    nodes are also DC nodes of the bias alone, so the ring's state does not move them.
 
 A noise bias point whose operating point ran away

@@ -389,7 +389,7 @@ The check and the settling run start from the last time point of the free run, s
 running ring is needed:
 
 * The free run starts from the end of the preset's own run with ``vctrl`` and C1 set to the preset ``vctrl``.
-  It runs one reference period and then the 50 ns that are judged, with the pump off, and stops three
+  It runs one reference period and then the 25 ns that are judged, with the pump off, and stops three
   quarters of a reference period after a reference edge, with the reference low and the PFD at rest.
 * ``wrnodev`` writes every node voltage of the circuit at that point, about 540 nodes with the filter's. The
   check loads them all as ``.ic`` without ``uic``. Its operating point then only holds each node at its value
@@ -397,9 +397,15 @@ running ring is needed:
   the bias, PFD, pump, filter and comparators and their nets under its own instance names, and leaves
   ``fb_clk`` to the model's dividers. ngspice only warns about an ``.ic`` on a node that a deck does not have,
   so the bench fails on that warning.
-* The free run must hold its frequency within 0.01% over its last 50 ns. The frequency over the first 40 ring
+* The free run must hold its frequency within 0.004% over its last 25 ns. The frequency over the first 40 ring
   cycles of that window (two feedback periods, so that the divider's load ripple averages out) is held
-  against the last 40. Otherwise the bench prints ``free_drift_pct`` and fails.
+  against the last 40. Otherwise the bench prints ``free_drift_pct`` and fails. The limit is the first free
+  run's 0.01% over 50 ns taken as a rate between the centres of the two gates (42 ns apart then, 17 ns now).
+  The free run cost 11 to 12 CPU-minutes a corner at 50 ns. Over the first 25 ns of the judged window the free
+  runs of the whole run of 013ee76 drifted +0.0021% at tt, -0.0001% at ss and +0.0013% at ff, and over its
+  last 25 ns under 0.0004% at every corner. The bench at tt with the 25 ns window (circuits of 3893523, two cores) read
+  +0.0019% and took 4.73 CPU-minutes for the free run and 15.67 for the bench, against 25.60 in the run of
+  013ee76, with ``model_agreement`` 2.06%.
 * The reference of the free run meets the feedback edges carried on from the preset run, and so does that of
   every preset run after the first pair. With the reference held low, DN stayed asserted after the first
   feedback edge, and the disabled pump leaked through it. At ss (a513a3d) ``vctrl`` fell by 0.6 mV in 60 ns

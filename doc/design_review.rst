@@ -286,7 +286,7 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
        running, so a filtered gate settles during the check (it drifted through zero with 8 pF filters).
      - serious
      - Check and settling run start from the running ring's node voltages, and the bench fails when the free
-       run drifts over 0.01% in 50 ns.
+       run drifts faster than 0.01% in 50 ns (judged over its last 25 ns since dbb6214).
      - Loop bench at every corner with the filtered supply. Met without the filter: the check and the
        settling run start from every node of the last time point of a free run at the preset, which must
        drift under 0.01% over its last 50 ns (0.0005 to 0.0029% at tt, ss and ff), and agreement reads 0.84

@@ -77,7 +77,8 @@ def least(margins):
 
 # RUNS
 def read_values(path):
-    """values.csv of signoff sim: {(row, corner, cwire, temp): value}."""
+    """values.csv of signoff sim: {(row, corner, cwire, temp): value}. A point that also sets other parameters
+    (a row's own rscale and cscale) is keyed with them as a fifth item."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"{path} is missing")
@@ -89,19 +90,22 @@ def read_values(path):
         for line in reader:
             words = (line["where"] or "").split()
             changes = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            others = " ".join(f"{name}={value}" for name, value in sorted(changes.items())
+                              if name not in ("cwire", "temp"))
             try:
-                key = (line["row"], words[0], float(changes["cwire"]), float(changes["temp"]))
+                key = (line["row"], words[0], float(changes["cwire"]), float(changes["temp"])) + ((others,) if others else ())
                 found[key] = float(line["value"])
             except (IndexError, KeyError, ValueError):
                 raise TableError(f"{path}: cannot read the line {line}") from None
     return found
 
 
-def value_at(values, row, corner, load, temp):
-    for (name, where, cwire, at), value in values.items():
-        if name == row and where == corner and abs(cwire - load) < 1e-20 and at == temp:
-            return value
-    return None
+def value_at(values, row, corner, load, temp, low, high):
+    """The row's value at the corner, load and temperature, the one of least margin where the row has several
+    points there (its own R and C); None where it has none."""
+    found = [value for (name, where, cwire, at, *_), value in values.items()
+             if name == row and where == corner and abs(cwire - load) < 1e-20 and at == temp]
+    return min(found, key=lambda value: margin(value, low, high)) if found else None
 
 
 def read_figures(path, names):
@@ -153,7 +157,7 @@ def row_lines(rows, values):
     """One line a row, with each figure, margin and change worst over the corners; rows without values go to missing."""
     lines, missing = [], []
     for name, (_, low, high, unit) in rows.items():
-        figures = {load: {corner: value_at(values, name, corner, load, TEMPS[corner]) for corner in CORNERS}
+        figures = {load: {corner: value_at(values, name, corner, load, TEMPS[corner], low, high) for corner in CORNERS}
                    for load in LOADS}
         absent = [f"{corner} at {load * 1e15:g} fF" for load in LOADS for corner in CORNERS
                   if figures[load][corner] is None]
@@ -176,7 +180,7 @@ def hot_lines(rows, values):
     lines, missing = [], []
     for name in HOT_ROWS:
         _, low, high, unit = rows[name]
-        figures = {corner: value_at(values, name, corner, LOADS[1], 125) for corner in CORNERS}
+        figures = {corner: value_at(values, name, corner, LOADS[1], 125, low, high) for corner in CORNERS}
         if None in figures.values():
             missing.append(f"{name} at 125 C ({', '.join(c for c, v in figures.items() if v is None)})")
             lines.append([name] + ["none"] * 3 + [limit_text(low, high, unit), "none"])

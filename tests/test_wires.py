@@ -250,3 +250,15 @@ def test_rows_that_fix_the_wire_load_are_left_out(tmp_path):
                     '[[spec]]\nname = "divider_swing_wires"\nfigure = "divider.swing_mv"\nmin = 150\n'
                     'at = { temp = [125], cwire = [0.3e-15] }\n')
     assert list(wires.limits([path])) == ["divider_swing"]
+
+
+def test_a_row_with_several_points_at_a_corner_gives_its_worst_in_either_order(tmp_path):
+    lines = ["ring_high_end,ss cwire=3e-16 rscale=0.8 temp=125.0,5.6,GHz,configured",
+             "ring_high_end,ss cwire=3e-16 rscale=1.2 temp=125.0,5.2,GHz,configured"]
+    for order in (lines, lines[::-1]):
+        write_values(tmp_path / "values.csv", order)
+        values = wires.read_values(tmp_path / "values.csv")
+        assert values[("ring_high_end", "ss", 0.3e-15, 125.0, "rscale=1.2")] == 5.2
+        assert wires.value_at(values, "ring_high_end", "ss", 0.3e-15, 125, 5.0, None) == 5.2
+        assert wires.value_at(values, "ring_high_end", "ss", 0.3e-15, 125, None, 5.4) == 5.6
+        assert wires.value_at(values, "ring_high_end", "tt", 0.3e-15, 125, 5.0, None) is None

@@ -118,9 +118,42 @@ across them, which sets the closed-loop bandwidth near 10 MHz with the ring's ga
 The pump gives 50.06 uA at tt and 25 C in the 5.0 GHz mode (pump bench circuit, edca1c5, transistors). Over R
 at +-20% its current follows 1/R within 3.2% at tt and ff, and at ss with R at 0.8 it gives 11.8% less Icp times
 R than 1/R would (fit bench, b195275). The loop model's bandwidth cases take these measured currents at each R
-end. Under mismatch (``make pump-mismatch``, 20 seeds with 15 mV a device line, 0bee576) the up and down
-currents at vmid differ with a sigma of 15.5% at ss and 125 C and 20.9% at ff and -40 C, and the static offset
-has a sigma of 12.7 and 16.4 ps. These figures are not yet carried into the spur estimate.
+end. Under mismatch (``make pump-mismatch``, 20 seeds with 15 mV a device line on the bias, PFD and pump, each
+corner at its own temperature, R and C, circuits of 3893523, transistors) the up and down currents at vmid
+differ as below. The seeds that gave no figure had a static offset beyond the bench's 40 ps search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mismatch sigma at vmid
+     - Worst mismatch over the window
+     - Static offset sigma
+     - Worst static offset
+     - Seeds with no figure
+   * - tt, 25 C
+     - 21.0 %
+     - 50.5 %
+     - 15.2 ps
+     - +29.5 ps
+     - 2 of 20
+   * - ss, 125 C
+     - 15.5 %
+     - 37.0 %
+     - 12.7 ps
+     - +21.6 ps
+     - 1 of 20
+   * - ff, -40 C
+     - 20.9 %
+     - 48.7 %
+     - 16.4 ps
+     - -28.9 ps
+     - 3 of 20
+
+The spur estimate takes the fitted mismatch of the nominal devices away from zero by three of these sigmas
+(47 to 63%). The model bench at ss (ad3f67e) gave -79.3 dBc with it and -125.2 dBc without it, against the
+stretch goal of -35 dBc. The architecture's budget of 3% applies to the nominal devices, which meet it; the
+spread over seeds is far larger and stays open in the pending list.
 
 DIV2's tails mirror a local V/R leg on a resistor of the loads' kind, so its swing holds over the R spread: at
 ss and 125 C its least swing is 447.4 mV with R at 1.2 and 336.7 mV with R at 0.8 (divider bench, 88426bb,

@@ -88,6 +88,14 @@ the pulse then carries the difference. The fundamental of that current at 250 MH
 filter impedance and frequency-modulates the ring (sideband = Kvco x ripple / 2 fref). Charge injection,
 leakage and the dummy branch are not included.
 
+The mismatch is the fit's own, of the nominal devices, moved away from zero by three sigmas of the up and
+down mismatch at vmid over the 20 seeds of ``make pump-mismatch`` at the same corner. That run writes
+``tests/cases/pump_mismatch.json`` with a digest of the bias, PFD and pump netlists and of the benches that
+draw the seeds. The model bench leaves the spur without a figure when the record is stale or lacks its
+corner, and ``make test`` fails on a stale record. With the record of the circuits of 3893523, the committed
+fits give -77.7, -79.3 and -80.1 dBc at tt, ss and ff (5.0 GHz mode, model), against -152.9, -125.2 and
+-165.5 dBc for the nominal devices alone.
+
 Results
 -------
 

@@ -45,7 +45,10 @@ tails follow a local V/R leg, whose pump mirror has its headroom and whose PFD o
 loop are widened (``make crossings``; A and B at 975c064, C and D with the bench list of the next commit on
 the same circuits). signoff refuses to set R for a deck whose own text never uses it, so C and D ran the
 ring, divider and pump benches and the bias_settle deck only. Every point also ran the project rows' own
-points at that corner (the crossing rows and 0.3 fF), which are not in these tables.
+points at that corner (the crossing rows and 0.3 fF), which are not in these tables. The ring bench and the
+bias_settle deck were run again at A to D on d31a8e5, whose circuits are the same and whose DAC table and
+bias_settle deck take the tolerance and method of the sign-off. Every ring figure came out as before, and
+bias_settle read 12.3, 11.0, 10.4, 26.1, 5.3 and 11.2 ns.
 
 =================  ================  ==========  ==========  ==========  ==========  ============  ==========
 Row                Limit             A, -40 C    B, 125 C    C, -40 C    C, 125 C    D, -40 C      D, 125 C
@@ -60,7 +63,7 @@ no_false_count     at most 0.98      0.8939 met  0.8946 met  0.8939 met  0.8933 
 pump_icp_r         -7 to +7 %        +2.11 met   +2.27 met   -2.65 met   -2.65 met   +4.76 met     +4.76 met
 pump_mismatch      at most 3 %       0.52 met    0.49 met    0.56 met    0.56 met    0.55 met      0.55 met
 static_offset      -2.5 to +2.5 ps   +1.18 met   -1.34 met   +1.02 met   +1.02 met   -1.58 met     -1.58 met
-bias_settle        at most 500 ns    12.3 met    11.0 met    10.4 met    26.1 met    no figure     11.2 met
+bias_settle        at most 500 ns    12.3 met    11.0 met    10.4 met    26.1 met    5.3 met       11.2 met
 =================  ================  ==========  ==========  ==========  ==========  ============  ==========
 
 The pump bench runs both temperature ends in one run, and its figure is the worse end, so C and D give
@@ -71,10 +74,10 @@ B also ran the decks: ring_start 0.019 ns at both, the PFD reset pulse 30.4 and 
 DIV2 swing, a reset pulse of 33.1 and 31.5 ps and a static offset of -1.38 and +1.36 ps, and at C and D
 with 0.3 fF 336.4 and 564.7 mV and +1.15 and +2.23 ps.
 
-The bias_settle deck stopped at D and -40 C with "timestep too small" at node xbias.pdb 30 ps after pd fell,
-so that point has no figure in this run. The deck now carries every load of the bias (loop block notes), and
-trap collapsed its step at the bias block's pd inverter. With gear, which the deck now takes, the point
-settled in 5.34 ns by hand.
+In the run of 975c064 the bias_settle deck stopped at D and -40 C with "timestep too small" at node
+xbias.pdb 30 ps after pd fell. The deck carries every load of the bias (loop block notes), and trap collapsed
+its step at the bias block's pd inverter. With gear, which the deck now takes, that point settles in 5.3 ns
+(run of d31a8e5 in the table).
 
 Every row that missed in the earlier runs below now passes at its crossing, and each is held in CI by a
 project row at that crossing: ring_band_overlap_fast_high_rc and trim_step_fast_high_rc (D, -40 C), the four

@@ -485,6 +485,19 @@ PFD reset pulse and static offset at twice the wire load
    to 39.3 ps and the offset -1.84 to +1.68 ps (edca1c5, rows pfd_reset_low_wires, pfd_reset_high_wires and
    static_offset_wires). The pulse keeps 0.7 ps of margin at ss, 125 C and 0.3 fF.
 
+Static offset at tt with high R and C and twice the wire load
+   ``make wires`` on the circuits of 3893523 ran the pump bench at each corner with the project rows' own R
+   and C, and at tt with R and C at 1.2 and 0.3 fF the offset read +2.58 ps at -40 C and ``vctrl`` at 0.35
+   of vdd, against +-2.5 ps (at ff with the same R, C and load it reads +2.23 to -2.13 ps). The offset spans
+   about 4.4 to 4.9 ps over vctrl, temperature, R and C and load, so centring it leaves almost no margin.
+   Three drives of the ut inverter were run at tt and ff with R and C at 0.8, 1 and 1.2 and 0.3 fF (pump
+   bench, b490a4c with one device changed). A 4-fin pull-up moved every point by about +2 ps (+4.61 ps at
+   ff). A 7-fin pull-down met tt (+1.98 ps) and missed at ff with R and C at 1.2 (+2.71 ps). An 8-fin
+   pull-down met the six points by 0.01 to 0.07 ps (+2.43 and -2.49 ps at ff with R and C at 1.2), which
+   is no margin, so it was not taken. The cure is a smaller spread over vctrl, from a reset pulse that
+   does not follow R or from steering switches whose turn-on does not move with vctrl. Not made yet; the
+   point stands in the pending list.
+
 PFD reset pulse read long by the pump bench
    When the pulse moved into a plain deck (``benches/pfd_reset.sp``, its figure from ``.meas`` from the later
    rise of up and dn to the earlier fall), it read 0.1 to 0.18 ps shorter than the pump bench had (33.32

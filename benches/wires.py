@@ -205,7 +205,9 @@ def cpu_lines(folder):
         for corner in CORNERS:
             for load in LOADS:
                 run = folder / corner / "spec" / bench / f"{corner}_cwire_{load:g}_temp_{TEMPS[corner]:.1f}"
-                minutes = cpu_minutes(run / "command.log")
+                # a plain deck's run leaves run.log, which prints no CPU time
+                log = run / "command.log" if (run / "command.log").is_file() else run / "run.log"
+                minutes = cpu_minutes(log)
                 cells.append("not printed" if minutes is None else f"{minutes:.1f}")
         lines.append(cells)
     return lines

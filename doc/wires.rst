@@ -20,8 +20,10 @@ in the sign-off. A fourth command runs the divider at 125 C and 0.3 fF on every 
 (benches/fit.py) then run once for each corner and load, with the corner's settings and SIGNOFF_CWIRE in the
 environment. At ``JOBS=3`` no more than three ngspice processes run at once. Everything is written to
 build/wires, and benches/wires.py writes the tables below from those runs. The script fails when a figure, a
-fit or the commit stamp is missing. The run of commit cbfc0da took 85 minutes of wall time and about
-214 CPU-minutes (ring 71, divider 71, pump 31, fits 41), with other runs sharing the machine.
+fit or the commit stamp is missing. The run of the circuits of 3893523 took about
+74 minutes of wall time on two cores, with other runs sharing the machine (ring 15.3, divider 13.0 and pump
+7.2 CPU-minutes at 0.15 and 0.3 fF over the three corners, fits 18.6). Each ``signoff sim`` also runs the
+project rows' own R and C at the corner, and a row with several points there gives the one of least margin.
 
 The margin is the distance from the limit as a share of the limit, positive where the row is met. For a row
 with two limits it is taken to the nearer one. The change in margin is the margin at 0.3 fF less the margin
@@ -33,7 +35,7 @@ Results
 
 .. Tables written by benches/wires.py
 
-Made by ``make wires`` at commit cbfc0da. Every figure is on transistors (schematic with wire
+Made by ``make wires`` at commit 3893523. Every figure is on transistors (schematic with wire
 loads).
 
 .. list-table:: Block rows at each corner's own temperature, worst over tt, ss and ff
@@ -47,117 +49,180 @@ loads).
      - change in margin
      - limit
    * - ring_low_end
-     - 3.685 (ff)
-     - 3.688 (ff)
-     - +5.5 %
-     - +5.4 %
-     - -0.1 % (ff)
+     - 3.534 (ff)
+     - 3.531 (ff)
+     - +9.4 %
+     - +9.5 %
+     - 0.0 % (ss)
      - at most 3.9 GHz
    * - ring_high_end
-     - 5.975 (ss)
-     - 5.87 (ss)
-     - +19.5 %
-     - +17.4 %
-     - -2.4 % (ff)
+     - 7.402 (ss)
+     - 7.311 (ss)
+     - +48.0 %
+     - +46.2 %
+     - -2.1 % (ff)
      - at least 5 GHz
    * - ring_band_overlap
-     - 48.38 (ss)
-     - 51.02 (ss)
-     - +44.9 %
-     - +52.8 %
-     - +2.2 % (ff)
+     - 49.48 (ss)
+     - 51.25 (ss)
+     - +48.1 %
+     - +53.4 %
+     - +3.0 % (ff)
      - at least 33.4 %
    * - trim_step
-     - 0.0275 (ff)
-     - 0.0277 (ff)
-     - +45.0 %
-     - +44.6 %
+     - 0.029 (tt)
+     - 0.0289 (tt)
+     - +42.0 %
+     - +42.2 %
      - -0.4 % (ff)
      - at most 0.05 %
    * - divider_low_edge
-     - 2 (tt)
-     - 2 (tt)
-     - +42.9 %
-     - +42.9 %
+     - 3.15 (tt)
+     - 3.15 (tt)
+     - +10.0 %
+     - +10.0 %
      - 0.0 % (tt)
      - at most 3.5 GHz
    * - divider_high_edge
-     - 10 (tt)
-     - 10 (tt)
-     - +81.8 %
-     - +81.8 %
+     - 6.05 (tt)
+     - 6.05 (tt)
+     - +10.0 %
+     - +10.0 %
      - 0.0 % (tt)
      - at least 5.5 GHz
    * - divider_swing
-     - 379 (ss)
-     - 378.2 (ss)
-     - +152.7 %
-     - +152.1 %
-     - -1.1 % (ff)
+     - 447.4 (ss)
+     - 446.7 (ss)
+     - +198.3 %
+     - +197.8 %
+     - -0.8 % (ff)
      - at least 150 mV
    * - divider_no_false_count
-     - 0.8973 (ff)
-     - 0.8973 (tt)
-     - +8.4 %
-     - +8.4 %
-     - 0.0 % (tt)
+     - 0.8952 (ff)
+     - 0.8953 (ff)
+     - +8.7 %
+     - +8.6 %
+     - 0.0 % (ss)
      - at most 0.98
    * - ring_start
-     - 0.186 (ss)
-     - 0.193 (ss)
+     - 0.06917 (ff)
+     - 0.07003 (ff)
      - +100.0 %
      - +100.0 %
-     - 0.0 % (ss)
+     - 0.0 % (ff)
      - at most 500 ns
    * - pump_icp_r
-     - -3.622 (ss)
-     - -3.622 (ss)
-     - +48.3 %
-     - +48.3 %
+     - 3.553 (ff)
+     - 3.553 (ff)
+     - +49.2 %
+     - +49.2 %
      - 0.0 % (tt)
      - at least -7 and at most 7 %
    * - pump_mismatch
-     - 2.135 (ss)
-     - 2.135 (ss)
-     - +28.8 %
-     - +28.8 %
+     - 0.524 (ss)
+     - 0.524 (ss)
+     - +82.5 %
+     - +82.5 %
      - 0.0 % (tt)
      - at most 3 %
    * - pfd_reset_low
-     - 26 (ff)
-     - 35.9 (ff)
-     - +4.0 %
-     - +43.6 %
-     - +39.6 % (ff)
+     - 26.08 (ff)
+     - 27.74 (ff)
+     - +4.3 %
+     - +11.0 %
+     - +6.7 % (ff)
      - at least 25 ps
    * - pfd_reset_high
-     - 39.2 (ss)
-     - 51.5 (ss)
-     - +2.0 %
-     - -28.7 %
-     - -32.2 % (tt)
+     - 35.67 (ss)
+     - 39.29 (ss)
+     - +10.8 %
+     - +1.8 %
+     - -9.0 % (ss)
      - at most 40 ps
    * - static_offset
-     - 1.74 (ff)
-     - 2.78 (tt)
-     - +30.4 %
-     - -11.2 %
-     - -46.4 % (tt)
+     - -1.49 (tt)
+     - -1.84 (ff)
+     - +40.4 %
+     - +26.4 %
+     - -14.0 % (ff)
      - at least -2.5 and at most 2.5 ps
    * - bias_settle
-     - 34 (ss)
-     - 34 (ss)
-     - +93.2 %
-     - +93.2 %
+     - 29.79 (ss)
+     - 29.83 (ss)
+     - +94.0 %
+     - +94.0 %
+     - 0.0 % (ss)
+     - at most 500 ns
+   * - div2_fast
+     - 1 (tt)
+     - 1 (tt)
+     - 0.0 %
+     - 0.0 %
      - 0.0 % (tt)
-     - at most 500 ns
-   * - preset_settle
-     - 414.1 (ss)
-     - 414.1 (ss)
-     - +17.2 %
-     - +17.2 %
-     - 0.0 % (ff)
-     - at most 500 ns
+     - at least 1
+   * - ring_band_overlap_fast_high_rc
+     - 49.48 (ss)
+     - 51.25 (ss)
+     - +48.1 %
+     - +53.4 %
+     - +4.6 % (ff)
+     - at least 33.4 %
+   * - trim_step_fast_high_rc
+     - 0.0323 (ff)
+     - 0.0324 (ff)
+     - +35.4 %
+     - +35.2 %
+     - -0.2 % (tt)
+     - at most 0.05 %
+   * - pump_icp_r_slow_low_rc
+     - 3.553 (ff)
+     - 3.553 (ff)
+     - +49.2 %
+     - +49.2 %
+     - 0.0 % (tt)
+     - at least -7 and at most 7 %
+   * - pump_mismatch_slow_low_rc
+     - 0.564 (ss)
+     - 0.564 (ss)
+     - +81.2 %
+     - +81.2 %
+     - 0.0 % (tt)
+     - at most 3 %
+   * - static_offset_fast_high_rc
+     - -1.78 (tt)
+     - 2.58 (tt)
+     - +28.8 %
+     - -3.2 %
+     - -32.0 % (tt)
+     - at least -2.5 and at most 2.5 ps
+   * - divider_low_edge_slow_low_r
+     - 3.15 (tt)
+     - 3.15 (tt)
+     - +10.0 %
+     - +10.0 %
+     - 0.0 % (tt)
+     - at most 3.5 GHz
+   * - divider_high_edge_slow_low_r
+     - 6.05 (tt)
+     - 6.05 (tt)
+     - +10.0 %
+     - +10.0 %
+     - 0.0 % (tt)
+     - at least 5.5 GHz
+   * - divider_swing_slow_low_r
+     - 336.7 (ss)
+     - 336.1 (ss)
+     - +124.5 %
+     - +124.1 %
+     - -0.8 % (ff)
+     - at least 150 mV
+   * - divider_no_false_count_slow_low_r
+     - 0.8953 (ff)
+     - 0.8953 (ff)
+     - +8.6 %
+     - +8.6 %
+     - 0.0 % (ss)
+     - at most 0.98
 
 .. list-table:: Divider rows at 125 C and 0.3 fF
    :header-rows: 1
@@ -169,29 +234,29 @@ loads).
      - limit
      - least margin
    * - divider_low_edge
-     - 2
-     - 2
-     - 2
+     - 3.15
+     - 3.15
+     - 3.15
      - at most 3.5 GHz
-     - +42.9 % (tt)
+     - +10.0 % (tt)
    * - divider_high_edge
-     - 10
-     - 10
-     - 10
+     - 6.05
+     - 6.05
+     - 6.05
      - at least 5.5 GHz
-     - +81.8 % (tt)
+     - +10.0 % (tt)
    * - divider_swing
-     - 413.1
-     - 378.2
-     - 416.8
+     - 480.7
+     - 446.7
+     - 499.4
      - at least 150 mV
-     - +152.1 % (ss)
+     - +197.8 % (ss)
    * - divider_no_false_count
-     - 0.8973
-     - 0.8973
-     - 0.8974
+     - 0.8945
+     - 0.8939
+     - 0.8963
      - at most 0.98
-     - +8.4 % (ff)
+     - +8.5 % (ff)
 
 .. list-table:: Fits, ring at 25 C, pump, PFD and window at the corner's own temperature
    :header-rows: 1
@@ -204,61 +269,61 @@ loads).
      - ff 0.15 fF
      - ff 0.3 fF
    * - band 0 at vmid and 25 C (GHz)
-     - 3.051
-     - 3.047
-     - 2.136
-     - 2.133
-     - 4.179
-     - 4.172
+     - 2.993
+     - 2.990
+     - 2.011
+     - 2.009
+     - 4.314
+     - 4.310
    * - band 15 at vmid and 25 C (GHz)
-     - 6.696
-     - 6.588
-     - 5.826
-     - 5.712
-     - 7.392
-     - 7.296
+     - 8.202
+     - 8.105
+     - 6.889
+     - 6.794
+     - 9.377
+     - 9.284
    * - Kvco at 25 C (%/V)
-     - 108.2
-     - 108.4
-     - 120.5
-     - 116.0
-     - 101.8
-     - 102.0
+     - 147.3
+     - 147.4
+     - 164.9
+     - 165.0
+     - 131.6
+     - 131.7
    * - least Kvco (%/V)
-     - 82.9
-     - 83.0
-     - 90.7
-     - 87.2
-     - 78.5
-     - 78.6
+     - 116.5
+     - 116.5
+     - 130.0
+     - 130.1
+     - 103.8
+     - 103.9
    * - trim LSB, down (%)
-     - 0.0331
-     - 0.0331
-     - 0.0345
-     - 0.0334
-     - 0.0320
-     - 0.0320
+     - 0.0387
+     - 0.0387
+     - 0.0398
+     - 0.0398
+     - 0.0359
+     - 0.0359
    * - trim LSB, up (%)
-     - 0.0254
-     - 0.0254
-     - 0.0262
-     - 0.0251
-     - 0.0248
-     - 0.0249
+     - 0.0313
+     - 0.0314
+     - 0.0323
+     - 0.0323
+     - 0.0288
+     - 0.0288
    * - pump charge gain
-     - 0.7063
-     - 0.6679
-     - 0.7434
-     - 0.7125
-     - 0.6601
-     - 0.6255
+     - 0.6654
+     - 0.6475
+     - 0.7338
+     - 0.6924
+     - 0.6027
+     - 0.5839
    * - PFD reset (ps)
-     - 31.2
-     - 39.7
-     - 39.2
-     - 51.5
-     - 26.0
-     - 32.1
+     - 29.9
+     - 32.2
+     - 35.7
+     - 39.3
+     - 26.1
+     - 27.7
    * - window high trip (V)
      - 0.4616
      - 0.4619
@@ -281,14 +346,14 @@ loads).
      - 12.3
      - 12.9
    * - CPU (min)
-     - 6.3
-     - 6.4
-     - 6.9
-     - 6.8
-     - 7.7
-     - 7.2
+     - 3.0
+     - 2.9
+     - 3.1
+     - 2.9
+     - 3.4
+     - 3.3
 
-.. list-table:: CPU minutes of each bench run, script and ngspice (divider: ngspice alone)
+.. list-table:: CPU minutes of each bench run, script and ngspice
    :header-rows: 1
 
    * - bench
@@ -299,60 +364,81 @@ loads).
      - ff 0.15 fF
      - ff 0.3 fF
    * - ring
-     - 12.3
-     - 11.9
-     - 10.1
-     - 10.1
-     - 13.8
-     - 12.7
+     - 2.6
+     - 2.5
+     - 2.7
+     - 2.6
+     - 2.5
+     - 2.4
    * - divider
-     - 9.0
-     - 8.6
-     - 7.1
-     - 7.8
-     - 8.1
-     - 8.6
+     - 2.3
+     - 2.3
+     - 2.1
+     - 2.1
+     - 2.1
+     - 2.1
    * - pump
-     - 5.3
-     - 4.5
-     - 5.0
-     - 5.1
-     - 5.4
-     - 5.4
+     - 1.1
+     - 1.2
+     - 1.2
+     - 1.2
+     - 1.3
+     - 1.2
+   * - ring_start
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+   * - pfd_reset
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+   * - bias_settle
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+   * - div2_fast
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+     - not printed
+     - not printed
 
 .. End of the tables written by benches/wires.py
 
-Every row of the ring and the divider holds at 0.3 fF at every corner, and so do the pump's current, mismatch
-and settling rows. Two PFD rows miss:
+Every row holds at 0.3 fF at every corner except one crossing. The widened reset loop and the 12-fin output
+stages of the PFD took out both misses of the earlier run below, and the reset pulse now spans 26.1 to 39.3
+ps over both loads, with 1.8% of margin at ss and 0.3 fF.
 
-- ``pfd_reset_high``. The reset pulse grows by 23 to 31% with the doubled load and reads 42.3 ps at tt and
-  51.5 ps at ss, against at most 40 ps.
-- ``static_offset``. The offset at -40 C and ``vctrl`` at 0.35 of ``vdd`` reads +2.78 ps at tt and +2.64 ps
-  at ff, against +-2.5 ps. At ss it reads +2.39 ps, 4.4% inside the limit.
+- ``static_offset_fast_high_rc`` reads +2.58 ps at tt with R and C at 1.2 and 0.3 fF, at -40 C and ``vctrl``
+  at 0.35 of ``vdd``, against +-2.5 ps. The row itself is judged at ff, where the same R, C and load give
+  +2.23 to -2.13 ps, and CI holds it there. The offset spans about 4.4 to 4.9 ps over ``vctrl``,
+  temperature, R, C and load, so it has almost no room in its 5 ps window. Three drives of the PFD's ut
+  inverter did not give margin (failure notes), and the point stands in the pending list.
 
-At 0.15 fF these runs repeat the figures of the pump, ring and divider results at the same corners and
-temperatures (for example the reset pulse of 29.4, 39.2 and 26.0 ps), so the change in each row comes from the
-load alone.
+The fits move little with the load. Band 15 at ``vmid`` falls by about 1.2% and band 0 by under 0.2%, the
+pump's charge gain falls by 3 to 6% with the longer reset pulse, and the window trips move by under 1 mV.
+``divider_no_false_count`` keeps +8.6% at every corner, which is set by the row (3.5 / 3.9 = 0.897 for a chain
+that neither misses nor adds edges) and not by the load.
 
-The fits move little except where the PFD moves. Band 15 at ``vmid`` falls by 1.3 to 2.0% and band 0 by
-under 0.2%. The fitted reset pulse follows the pump bench, and the charge gain falls by 4 to 5% (0.706 to
-0.668 at tt). At ss the reference band, the band nearest 5.0 GHz, moves from 13 to 14, so the Kvco and trim
-LSB there are those of another band.
+Earlier run (cbfc0da)
+---------------------
 
-Besides the two misses, three margins are under 10% at 0.3 fF:
-
-- ``ring_low_end`` has +5.4% at ff and -40 C, as it had at 0.15 fF (see Ring range).
-- ``divider_no_false_count`` has +8.4% at every corner. The row divides the chain's rate at 3.5 GHz by its
-  rate at 3.9 GHz, and a chain that neither misses nor adds edges gives 3.5 / 3.9 = 0.897, so the margin is
-  set by the row and not by the load.
-- ``static_offset`` has +4.4% at ss (see Static offset).
-
-The pump bench prints one reset pulse, the one farther from the middle of the range, so at 0.3 fF
-``pfd_reset_low`` is judged on the long pulses. The shortest pulse at 0.3 fF is 32.1 ps (ff, -40 C), 28%
-inside its limit.
+The sections below are of the run of cbfc0da, before the PFD's reset loop and output stages were widened.
+Two PFD rows missed there: the reset pulse read 42.3 ps at tt and 51.5 ps at ss at 0.3 fF, against at most
+40 ps, and the static offset read +2.78 ps at tt and +2.64 ps at ff, against +-2.5 ps.
 
 PFD reset pulse
----------------
+~~~~~~~~~~~~~~~
 
 We read both temperature ends from the bench's own waveforms (``up`` and ``dn`` at ``vdd``/2 with the
 inputs in phase and ``vctrl`` at ``vdd``/2):
@@ -421,7 +507,7 @@ under 40 ps would take ff at -40 C under 25 ps. We propose a mend that was not r
 - check the pulse at both loads at every corner and both temperature ends.
 
 Static offset
--------------
+~~~~~~~~~~~~~
 
 At -40 C every point moved up, by 0.25 to 1.46 ps, and most at 0.35 of ``vdd``, where it was already largest:
 +1.32 to +2.78 ps at tt, +1.36 to +2.39 ps at ss and +1.74 to +2.64 ps at ff. At 125 C no point moved by more
@@ -433,7 +519,7 @@ down separately. The drivers would have to be set again at 0.3 fF, where the nex
 about 1 ps (see Loop blocks, section PFD).
 
 Divider
--------
+~~~~~~~
 
 The divider holds every row at 0.3 fF with its margins nearly unchanged. DIV2 divides at every scan point from
 the 2.0 GHz floor to the 10 GHz ceiling of the search at every corner and both loads, so both edges read the
@@ -448,7 +534,7 @@ split-load sweep was run again at 0.3 fF (``make div2-sweep CWIRE=0.3e-15``), an
 chain, section Split-load sweep.
 
 Ring range
-----------
+~~~~~~~~~~
 
 The ring's range rows at each corner's own temperature, from the ring bench runs of ``make wires``
 (transistors), with the Kvco and the trim's half-range that the same runs print:

@@ -262,3 +262,16 @@ def test_a_row_with_several_points_at_a_corner_gives_its_worst_in_either_order(t
         assert wires.value_at(values, "ring_high_end", "ss", 0.3e-15, 125, 5.0, None) == 5.2
         assert wires.value_at(values, "ring_high_end", "ss", 0.3e-15, 125, None, 5.4) == 5.6
         assert wires.value_at(values, "ring_high_end", "tt", 0.3e-15, 125, 5.0, None) is None
+
+
+def test_cpu_time_of_a_plain_deck_is_read_from_its_run_log(tmp_path):
+    folder = make_folder(tmp_path, {corner: GOOD[corner] for corner in wires.CORNERS})
+    for corner in wires.CORNERS:
+        for load in ("1.5e-16", "3e-16"):
+            run = folder / corner / "spec" / "pfd_reset" / f"{corner}_cwire_{load}_temp_{wires.TEMPS[corner]:.1f}"
+            (run / "command.log").rename(run / "run.log")
+    lines = wires.cpu_lines(folder)
+    assert next(line for line in lines if line[0] == "pfd_reset")[1:] == ["not printed"] * 6
+    (run / "run.log").unlink()
+    with pytest.raises(wires.TableError):
+        wires.cpu_lines(folder)

@@ -326,7 +326,10 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
        the pump mirror has its headroom (-2.65% and 0.56% at ss with R and C at 0.8), the PFD's output stages
        and reset loop are widened (offset -1.84 to +1.68 ps at ff with R and C at 1.2 and at 0.3 fF, pulse 26.1
        to 39.3 ps at both loads, edca1c5), and project rows hold each crossing in CI. The loop cases take the
-       pump current measured at each R end (b195275).
+       pump current measured at each R end (b195275). ``make crossings`` (ring and bias_settle again on
+       d31a8e5) meets every row at A to D. ``make wires`` on the circuits of 3893523 meets every row at 0.3 fF
+       except the static offset at tt with R and C at 1.2 (+2.58 ps at -40 C), which is in the pending list
+       with three attempts (wire notes).
    * - RV-19
      - The spacing bench loads each tap with 3 fF and measures 5 cycles after a short pd pulse with the bias on,
        and ``bias_settle`` loads the bias with the pump alone.

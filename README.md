@@ -42,79 +42,73 @@ sensitivities and device noise. This revision carries the second cut of the ring
 trim DAC, filtered source gates, start-up timer), and DIV2, the pump and the PFD held inside the R and C spread
 and at twice the wire load.
 
-This revision is not signed off, and its final commit has not had a whole run. The whole `.ci/run` of
-013ee76 on a clean clone with an empty HOME, on six cores, gave every row below, caught all four planted faults
-and ended `SIGNOFF FAIL` only because the ring bench gave no trim step at ff and 125 °C: one operating point
-of its DAC table came out 40 nA off at the default tolerance. The DAC table now runs at reltol 1e-4, and its
-decks at every ring-bench point then converged and held the check (by hand). The ring figures at ff and
-125 °C below come from the same run's band transient (3.7344 GHz, 66.01%) and from the ring bench by hand
-(0.0219%). The bias_settle deck moved to gear after that run, and `signoff sim` of it at the six points gave
-4.22 to 29.79 ns. The 2-core time of this revision was not measured. The run of b9e24ad (the quiet supply
-before this revision's DIV2, pump and PFD), restricted to 2 cores, ended `SIGNOFF OPEN` (44 of 45, faults 4 of
-4) after 141.9 minutes and 276.6 CPU-minutes, over the plan's 110 and 200, while the other six cores carried
-another whole run and the crossing runs. Its loop bench took 25.5 and 24.5 CPU-minutes at ss and tt against
-20.7 and 23.5 in the run of 25a9cf8, which had a longer free run, so the shared machine cost about a fifth, and
-45.9 at ff, where its check and settling run took 29.9 CPU-minutes against 9.8 in the run of 013ee76. The
-run of 013ee76 took 83.3 minutes and 295.9 CPU-minutes on six shared cores. The open rows and the parts not
-built are in `signoff/pending`.
+This revision is not signed off. The whole `.ci/run` of a4295aa on a clean clone with an empty HOME, restricted
+to 2 cores (`taskset -c 0,1`) with no other simulation on the machine, exited 0 with `SIGNOFF OPEN`: 54 of 55
+spec rows met, `phase_spacing` open in `signoff/pending`, and all four planted faults caught. It took 98.7
+minutes and 194.0 CPU-minutes (spec 82.8 minutes, faults 15.4), inside the plan's 110 and 200. The loop
+bench's free run now judges 25 ns at the same rate of drift, which took its CPU from about 25 to 14 minutes a
+corner. The later commits change only notes, the wire tables' script and its tests. The open rows and the
+parts not built are in `signoff/pending`. The reference spur, a stretch row, carries three sigmas of the pump's
+mismatch over the seeds of `make pump-mismatch` and read -77.7 to -80.1 dBc in that run (model estimate), against
+-125.2 dBc or less for the nominal devices.
 
 | Row | Limit | Figure | Where | Run | Source | Status |
 |---|---|---|---|---|---|---|
-| `ring_low_end` band 0 at the low window edge | at most 3.9 | 3.7344 GHz | ff, 125 C | 013ee76 | transistors, ring bench | met |
-| `ring_high_end` band 15 at the high window edge | at least 5 | 7.4017 GHz | ss, 125 C | 013ee76 | transistors, ring bench | met |
-| `ring_band_overlap` least overlap of adjacent bands | at least 33.4 | 49.48 % | ss, 125 C | 013ee76 | transistors, ring bench | met |
-| `trim_step` largest trim step | at most 0.05 | 0.0357 % | ss, -40 C | 013ee76 | transistors, ring bench | met |
-| `divider_low_edge` divides by two from | at most 3.5 | 3.15 GHz | tt, -40 C | 013ee76 | transistors, divider bench | met |
-| `divider_high_edge` divides by two up to | at least 5.5 | 6.05 GHz | tt, -40 C | 013ee76 | transistors, divider bench | met |
-| `divider_swing` DIV2 swing into its load | at least 150 | 447.4 mV | ss, 125 C | 013ee76 | transistors, divider bench | met |
-| `divider_no_false_count` chain rate below 3.5 GHz over its rate at 3.9 GHz | at most 0.98 | 0.8962 | ff, 125 C | 013ee76 | transistors, divider bench | met |
-| `phase_spacing` phase spacing error under mismatch, 20 seeds | at most 2.5 | 4.721 ps | ss | 013ee76 | transistors, spacing bench | pending, three attempts |
-| `power` the IP in lock, 5.0 GHz mode | at most 20 | 3.2613 mW | tt | 013ee76 | transistors, loop bench (ten-cycle check) | met |
-| `lock_typical` lock on transistors | at least 1 | 1 | tt | 013ee76 | transistors and model oscillator, loop bench | met |
-| `lock_every_corner` lock at every corner | at least 1 | 1 | tt | 013ee76 | transistors and model oscillator, loop bench | met |
-| `model_agreement` settling run against the transistor check, 20 ps step | at most 20 | 2.31 % | ss | 013ee76 | loop bench, running start | met |
-| `bandwidth_low` least closed-loop bandwidth | at least 5 | 5.457 MHz | ff | 013ee76 | model, model bench | met |
-| `bandwidth_high` greatest closed-loop bandwidth | at most 20 | 17.679 MHz | ss | 013ee76 | model, model bench | met |
-| `peaking` jitter-transfer peaking | at most 1.5 | 1.088 dB | ff | 013ee76 | model, model bench | met |
-| `random_jitter` 100 kHz to 100 MHz | at most 5 | 2.324 ps | ff | 013ee76 | estimate from transistor .noise, ISF and the model's loop shaping | met |
-| `cold_start` cold start to lock | at most 8 | 4.62 us | ss | 013ee76 | model with the logic, model bench | met |
-| `thermal_ramp_lock` -40 to 125 to -40 C, 100 us each way | at least 1 | 1 | tt | 013ee76 | model with the logic, model bench | met |
-| `tracking_step` largest tracker step | at most 35 | 9.8 ps | tt | 013ee76 | model with the logic, model bench | met |
-| `logic_bench` logic bench failures | at most 0 | 0 | tt | 013ee76 | model with the logic, logic bench | met |
-| `logic_cases` logic bench cases | at least 10 | 18 | tt | 013ee76 | model with the logic, logic bench | met |
-| `logic_reset` unknown outputs after reset | at most 0 | 0 | tt | 013ee76 | Icarus, reset bench | met |
-| `flow_routing` routing violations | at most 0 | 0 | tt | 013ee76 | OpenROAD flow, flow bench | met |
-| `flow_setup` worst setup slack, 5% derate | at least 0 | 1527.45 ps | tt | 013ee76 | OpenROAD flow, flow bench | met |
-| `flow_hold` worst hold slack, 5% derate | at least 0 | 22.57 ps | tt | 013ee76 | OpenROAD flow, flow bench | met |
-| `ring_start` (project) ring running after pd falls | at most 500 | 0.08291391 ns | ff, 125 C | 013ee76 | transistors, ring_start deck | met |
-| `ring_preset_high` (project) n4..n7 in full power-down, share of vring | at least 0.9 | 1.000007 | ss, -40 C | 013ee76 | transistors, ring_preset deck | met |
-| `ring_preset_low` (project) n0..n3 in full power-down, share of vring | at most 0.1 | 0.002151638 | ff, 125 C | 013ee76 | transistors, ring_preset deck | met |
-| `ring_latch_condition` (project) pair gx over stage gm at the common level | at least 0.146 | 0.2379808 | ss, -40 C | 013ee76 | transistors, ring_latch deck | met |
-| `pump_icp_r` (project) Icp R over vdd, from tt 25 C | at least -7, at most 7 | 3.553 % | ff | 013ee76 | transistors, pump bench | met |
-| `pump_mismatch` (project) up and down mismatch over the window | at most 3 | 0.524 % | ss | 013ee76 | transistors, pump bench | met |
-| `pfd_reset_low` (project) PFD reset pulse, least | at least 25 | 26.081 ps | ff, -40 C | 013ee76 | transistors, pfd_reset deck | met |
-| `pfd_reset_high` (project) PFD reset pulse, greatest | at most 40 | 35.6741 ps | ss, 125 C | 013ee76 | transistors, pfd_reset deck | met |
-| `static_offset` (project) PFD and pump static phase offset | at least -2.5, at most 2.5 | -1.49 ps | tt | 013ee76 | transistors, pump bench | met |
-| `bias_settle` (project) bias settled after pd falls, every load on it | at most 500 | 29.7945 ns | ss, 125 C | 013ee76 | transistors, bias_settle deck | met |
-| `preset_settle` (project) vctrl preset from 0 V | at most 500 | 415.203 ns | ss, 125 C | 013ee76 | transistors, preset_settle deck | met |
-| `div2_fast` (project) DIV2 at 5.5 GHz with its load divides by two | at least 1 | 1 | tt, -40 C | 013ee76 | transistors, div2_fast deck | met |
-| `ring_start_mismatch` (project) seeds not at full swing after full power-down | at most 0 | 0 | ss | 013ee76 | transistors, spacing bench | met |
-| `ring_band_overlap_fast_high_rc` (project) ring_band_overlap at ff, -40 C, R and C x1.2 | at least 33.4 | 56.17 % | ff R and C x1.2, -40 C | 013ee76 | transistors, ring bench | met |
-| `trim_step_fast_high_rc` (project) trim_step at ff, -40 C, R and C x1.2 | at most 0.05 | 0.0323 % | ff R and C x1.2, -40 C | 013ee76 | transistors, ring bench | met |
-| `divider_low_edge_wires` (project) divider_low_edge at 0.3 fF a net, 125 C | at most 3.5 | 3.15 GHz | tt 0.3 fF, 125 C | 013ee76 | transistors, divider bench | met |
-| `divider_high_edge_wires` (project) divider_high_edge at 0.3 fF a net, 125 C | at least 5.5 | 6.05 GHz | tt 0.3 fF, 125 C | 013ee76 | transistors, divider bench | met |
-| `divider_swing_wires` (project) divider_swing at 0.3 fF a net, 125 C | at least 150 | 446.7 mV | ss 0.3 fF, 125 C | 013ee76 | transistors, divider bench | met |
-| `divider_no_false_count_wires` (project) divider_no_false_count at 0.3 fF a net, 125 C | at most 0.98 | 0.8963 | ff 0.3 fF, 125 C | 013ee76 | transistors, divider bench | met |
-| `pump_icp_r_slow_low_rc` (project) pump_icp_r at ss, R and C x0.8 | at least -7, at most 7 | -2.654 % | ss R and C x0.8 | 013ee76 | transistors, pump bench | met |
-| `pump_mismatch_slow_low_rc` (project) pump_mismatch at ss, R and C x0.8 | at most 3 | 0.564 % | ss R and C x0.8 | 013ee76 | transistors, pump bench | met |
-| `static_offset_fast_high_rc` (project) static_offset at ff, R and C x1.2 | at least -2.5, at most 2.5 | -1.58 ps | ff R and C x1.2 | 013ee76 | transistors, pump bench | met |
-| `static_offset_wires` (project) static_offset at 0.3 fF a net | at least -2.5, at most 2.5 | -1.84 ps | ff 0.3 fF | 013ee76 | transistors, pump bench | met |
-| `pfd_reset_low_wires` (project) PFD reset pulse at 0.3 fF, least | at least 25 | 27.7447 ps | ff 0.3 fF, -40 C | 013ee76 | transistors, pfd_reset deck | met |
-| `pfd_reset_high_wires` (project) PFD reset pulse at 0.3 fF, greatest | at most 40 | 39.2851 ps | ss 0.3 fF, 125 C | 013ee76 | transistors, pfd_reset deck | met |
-| `divider_low_edge_slow_low_r` (project) divider_low_edge at ss, 125 C, R x0.8, C x0.8 and x1.2 | at most 3.5 | 3.15 GHz | ss R and C x0.8, 125 C | 013ee76 | transistors, divider bench | met |
-| `divider_high_edge_slow_low_r` (project) divider_high_edge at ss, 125 C, R x0.8, C x0.8 and x1.2 | at least 5.5 | 6.05 GHz | ss R and C x0.8, 125 C | 013ee76 | transistors, divider bench | met |
-| `divider_swing_slow_low_r` (project) divider_swing at ss, 125 C, R x0.8, C x0.8 and x1.2 | at least 150 | 336.7 mV | ss R x0.8, C x1.2, 125 C | 013ee76 | transistors, divider bench | met |
-| `divider_no_false_count_slow_low_r` (project) divider_no_false_count at ss, 125 C, R x0.8, C x0.8 and x1.2 | at most 0.98 | 0.8934 | ss R x0.8, C x1.2, 125 C | 013ee76 | transistors, divider bench | met |
+| `ring_low_end` band 0 at the low window edge | at most 3.9 | 3.7344 GHz | ff, 125 C | a4295aa | transistors, ring bench | met |
+| `ring_high_end` band 15 at the high window edge | at least 5 | 7.4017 GHz | ss, 125 C | a4295aa | transistors, ring bench | met |
+| `ring_band_overlap` least overlap of adjacent bands | at least 33.4 | 49.48 % | ss, 125 C | a4295aa | transistors, ring bench | met |
+| `trim_step` largest trim step | at most 0.05 | 0.0357 % | ss, -40 C | a4295aa | transistors, ring bench | met |
+| `divider_low_edge` divides by two from | at most 3.5 | 3.15 GHz | tt, -40 C | a4295aa | transistors, divider bench | met |
+| `divider_high_edge` divides by two up to | at least 5.5 | 6.05 GHz | tt, -40 C | a4295aa | transistors, divider bench | met |
+| `divider_swing` DIV2 swing into its load | at least 150 | 447.4 mV | ss, 125 C | a4295aa | transistors, divider bench | met |
+| `divider_no_false_count` chain rate below 3.5 GHz over its rate at 3.9 GHz | at most 0.98 | 0.8962 | ff, 125 C | a4295aa | transistors, divider bench | met |
+| `phase_spacing` phase spacing error under mismatch, 20 seeds | at most 2.5 | 4.721 ps | ss | a4295aa | transistors, spacing bench | pending, three attempts |
+| `power` the IP in lock, 5.0 GHz mode | at most 20 | 3.2613 mW | tt | a4295aa | transistors, loop bench (ten-cycle check) | met |
+| `lock_typical` lock on transistors | at least 1 | 1 | tt | a4295aa | transistors and model oscillator, loop bench | met |
+| `lock_every_corner` lock at every corner | at least 1 | 1 | tt | a4295aa | transistors and model oscillator, loop bench | met |
+| `model_agreement` settling run against the transistor check, 20 ps step | at most 20 | 2.29 % | ss | a4295aa | loop bench, running start | met |
+| `bandwidth_low` least closed-loop bandwidth | at least 5 | 5.457 MHz | ff | a4295aa | model, model bench | met |
+| `bandwidth_high` greatest closed-loop bandwidth | at most 20 | 17.679 MHz | ss | a4295aa | model, model bench | met |
+| `peaking` jitter-transfer peaking | at most 1.5 | 1.088 dB | ff | a4295aa | model, model bench | met |
+| `random_jitter` 100 kHz to 100 MHz | at most 5 | 2.324 ps | ff | a4295aa | estimate from transistor .noise, ISF and the model's loop shaping | met |
+| `cold_start` cold start to lock | at most 8 | 4.62 us | ss | a4295aa | model with the logic, model bench | met |
+| `thermal_ramp_lock` -40 to 125 to -40 C, 100 us each way | at least 1 | 1 | tt | a4295aa | model with the logic, model bench | met |
+| `tracking_step` largest tracker step | at most 35 | 9.8 ps | tt | a4295aa | model with the logic, model bench | met |
+| `logic_bench` logic bench failures | at most 0 | 0 | tt | a4295aa | model with the logic, logic bench | met |
+| `logic_cases` logic bench cases | at least 10 | 18 | tt | a4295aa | model with the logic, logic bench | met |
+| `logic_reset` unknown outputs after reset | at most 0 | 0 | tt | a4295aa | Icarus, reset bench | met |
+| `flow_routing` routing violations | at most 0 | 0 | tt | a4295aa | OpenROAD flow, flow bench | met |
+| `flow_setup` worst setup slack, 5% derate | at least 0 | 1527.45 ps | tt | a4295aa | OpenROAD flow, flow bench | met |
+| `flow_hold` worst hold slack, 5% derate | at least 0 | 22.57 ps | tt | a4295aa | OpenROAD flow, flow bench | met |
+| `ring_start` (project) ring running after pd falls | at most 500 | 0.08291391 ns | ff, 125 C | a4295aa | transistors, ring_start deck | met |
+| `ring_preset_high` (project) n4..n7 in full power-down, share of vring | at least 0.9 | 1.000007 | ss, -40 C | a4295aa | transistors, ring_preset deck | met |
+| `ring_preset_low` (project) n0..n3 in full power-down, share of vring | at most 0.1 | 0.002151638 | ff, 125 C | a4295aa | transistors, ring_preset deck | met |
+| `ring_latch_condition` (project) pair gx over stage gm at the common level | at least 0.146 | 0.2379808 | ss, -40 C | a4295aa | transistors, ring_latch deck | met |
+| `pump_icp_r` (project) Icp R over vdd, from tt 25 C | at least -7, at most 7 | 3.553 % | ff | a4295aa | transistors, pump bench | met |
+| `pump_mismatch` (project) up and down mismatch over the window | at most 3 | 0.524 % | ss | a4295aa | transistors, pump bench | met |
+| `pfd_reset_low` (project) PFD reset pulse, least | at least 25 | 26.081 ps | ff, -40 C | a4295aa | transistors, pfd_reset deck | met |
+| `pfd_reset_high` (project) PFD reset pulse, greatest | at most 40 | 35.6741 ps | ss, 125 C | a4295aa | transistors, pfd_reset deck | met |
+| `static_offset` (project) PFD and pump static phase offset | at least -2.5, at most 2.5 | -1.49 ps | tt | a4295aa | transistors, pump bench | met |
+| `bias_settle` (project) bias settled after pd falls, every load on it | at most 500 | 29.7947 ns | ss, 125 C | a4295aa | transistors, bias_settle deck | met |
+| `preset_settle` (project) vctrl preset from 0 V | at most 500 | 415.203 ns | ss, 125 C | a4295aa | transistors, preset_settle deck | met |
+| `div2_fast` (project) DIV2 at 5.5 GHz with its load divides by two | at least 1 | 1 | tt, -40 C | a4295aa | transistors, div2_fast deck | met |
+| `ring_start_mismatch` (project) seeds not at full swing after full power-down | at most 0 | 0 | ss | a4295aa | transistors, spacing bench | met |
+| `ring_band_overlap_fast_high_rc` (project) ring_band_overlap at ff, -40 C, R and C x1.2 | at least 33.4 | 56.17 % | ff R and C x1.2, -40 C | a4295aa | transistors, ring bench | met |
+| `trim_step_fast_high_rc` (project) trim_step at ff, -40 C, R and C x1.2 | at most 0.05 | 0.0323 % | ff R and C x1.2, -40 C | a4295aa | transistors, ring bench | met |
+| `divider_low_edge_wires` (project) divider_low_edge at 0.3 fF a net, 125 C | at most 3.5 | 3.15 GHz | tt 0.3 fF, 125 C | a4295aa | transistors, divider bench | met |
+| `divider_high_edge_wires` (project) divider_high_edge at 0.3 fF a net, 125 C | at least 5.5 | 6.05 GHz | tt 0.3 fF, 125 C | a4295aa | transistors, divider bench | met |
+| `divider_swing_wires` (project) divider_swing at 0.3 fF a net, 125 C | at least 150 | 446.7 mV | ss 0.3 fF, 125 C | a4295aa | transistors, divider bench | met |
+| `divider_no_false_count_wires` (project) divider_no_false_count at 0.3 fF a net, 125 C | at most 0.98 | 0.8963 | ff 0.3 fF, 125 C | a4295aa | transistors, divider bench | met |
+| `pump_icp_r_slow_low_rc` (project) pump_icp_r at ss, R and C x0.8 | at least -7, at most 7 | -2.654 % | ss R and C x0.8 | a4295aa | transistors, pump bench | met |
+| `pump_mismatch_slow_low_rc` (project) pump_mismatch at ss, R and C x0.8 | at most 3 | 0.564 % | ss R and C x0.8 | a4295aa | transistors, pump bench | met |
+| `static_offset_fast_high_rc` (project) static_offset at ff, R and C x1.2 | at least -2.5, at most 2.5 | -1.58 ps | ff R and C x1.2 | a4295aa | transistors, pump bench | met |
+| `static_offset_wires` (project) static_offset at 0.3 fF a net | at least -2.5, at most 2.5 | -1.84 ps | ff 0.3 fF | a4295aa | transistors, pump bench | met |
+| `pfd_reset_low_wires` (project) PFD reset pulse at 0.3 fF, least | at least 25 | 27.7447 ps | ff 0.3 fF, -40 C | a4295aa | transistors, pfd_reset deck | met |
+| `pfd_reset_high_wires` (project) PFD reset pulse at 0.3 fF, greatest | at most 40 | 39.2851 ps | ss 0.3 fF, 125 C | a4295aa | transistors, pfd_reset deck | met |
+| `divider_low_edge_slow_low_r` (project) divider_low_edge at ss, 125 C, R x0.8, C x0.8 and x1.2 | at most 3.5 | 3.15 GHz | ss R and C x0.8, 125 C | a4295aa | transistors, divider bench | met |
+| `divider_high_edge_slow_low_r` (project) divider_high_edge at ss, 125 C, R x0.8, C x0.8 and x1.2 | at least 5.5 | 6.05 GHz | ss R and C x0.8, 125 C | a4295aa | transistors, divider bench | met |
+| `divider_swing_slow_low_r` (project) divider_swing at ss, 125 C, R x0.8, C x0.8 and x1.2 | at least 150 | 336.7 mV | ss R x0.8, C x1.2, 125 C | a4295aa | transistors, divider bench | met |
+| `divider_no_false_count_slow_low_r` (project) divider_no_false_count at ss, 125 C, R x0.8, C x0.8 and x1.2 | at most 0.98 | 0.8934 | ss R x0.8, C x1.2, 125 C | a4295aa | transistors, divider bench | met |
 
 Four planted faults go with the rows they test, each a patch that the sign-off applies to a copy: both DIV2
 latches clocked in phase (`tests/faults/div2_in_phase.patch`) must fail `div2_fast`, a short deck that clocks

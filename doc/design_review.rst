@@ -356,7 +356,9 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
      - Faults aimed at the shortest bench that shows them (DIV2 at 5.5 GHz in the ``div2_fast`` deck), the
        divider's scans ended 10% past the rows' limits, the loop bench's search started from each process's
        last preset, workers that follow the cores given, and each bench's limit set from its 2-core time.
-     - A whole ``.ci/run`` restricted to 2 cores with its wall and CPU time. Met: 60.1 minutes and 116.2
+     - A whole ``.ci/run`` restricted to 2 cores with its wall and CPU time. Met on this revision: 98.7
+       minutes and 194.0 CPU-minutes on 2 cores with the machine otherwise idle (run of a4295aa, ``SIGNOFF
+       OPEN``, faults 4 of 4), after the loop bench's free run went from 50 to 25 ns. Earlier: 60.1 minutes and 116.2
        CPU-minutes on 2 cores (run of eb158b3) against 110 and about 200, and 19.1 minutes and 110.4
        CPU-minutes on 8 cores (run of eb158b3), both ``SIGNOFF OPEN`` with the same figures as the sign-off
        run of f10da6a; earlier runs of 60c6109 on 2 cores (66.5 minutes, 129.7 CPU-minutes) and f10da6a on 8

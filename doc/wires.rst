@@ -425,7 +425,7 @@ ps over both loads, with 1.8% of margin at ss and 0.3 fF.
   temperature, R, C and load, so it has almost no room in its 5 ps window. Three drives of the PFD's ut
   inverter did not give margin (failure notes), and the point stands in the pending list.
 
-The fits move little with the load. Band 15 at ``vmid`` falls by about 1.2% and band 0 by under 0.2%, the
+The fits move little with the load. Band 15 at ``vmid`` falls by 1.0 to 1.4% and band 0 by under 0.2%, the
 pump's charge gain falls by 3 to 6% with the longer reset pulse, and the window trips move by under 1 mV.
 ``divider_no_false_count`` keeps +8.6% at every corner, which is set by the row (3.5 / 3.9 = 0.897 for a chain
 that neither misses nor adds edges) and not by the load.

@@ -310,7 +310,8 @@ def main():
     fit = characterise()
     record = fit.pop("record")
     if args.out:
-        args.out.write_text(json.dumps({"generated": generated_note()} | fit, indent=1) + "\n")
+        args.out.write_text(json.dumps({"generated": generated_note(), "digest": fitting.source_digest()} | fit,
+                                       indent=1) + "\n")
     (ngspice.environment()[0] / "fit_record.json").write_text(json.dumps(record, indent=1) + "\n")
     fit["record"] = record
     for name, value in figures(fit).items():

@@ -70,12 +70,27 @@ def calibration_fails(fit, folder, logic):
     return ok, "cal_fail", values["cal_fail"], f"band {values['band']} trim {values['trim']} closed {int(closed)}"
 
 
+FREE_BELOW_GHZ = 3.5  # a faulty DIV2 free-runs below this input
+FREE_RUN_GHZ = 2.2  # and gives this output while it does
+
+
+def free_running_divider(deck):
+    """The model's deck with DIV2 free-running below FREE_BELOW_GHZ. The edge source behind DIV2 runs at twice
+    its output, so a free-running DIV2 is that source at twice FREE_RUN_GHZ."""
+    line = "aring fdiv ring ring_edges"
+    if deck.count(line) != 1:
+        raise model.ModelError("the model's deck has no single ring edge source to put the faulty divider behind")
+    faulty = (f"bfree free 0 v = v(fdiv) < {FREE_BELOW_GHZ} ? {2 * FREE_RUN_GHZ} : v(fdiv)\n"
+              "aring free ring ring_edges")
+    return deck.replace(line, faulty)
+
+
 def divider_fault(fit, folder, logic):
     # The ring is scaled so that band 0 sits at 3.2 GHz and the lowest bands reach DIV2 below 3.5 GHz,
     # where the faulty DIV2 free-runs and every such band counts alike
     scale = min(1.0, 3.2e9 / fit["ring"]["band_hz"][0])
-    case = model.start_case(fit, 0, stop=12e-6, divider_fault=True, ring_scale=scale)
-    result = model.run(fit, case, folder, logic)
+    case = model.start_case(fit, 0, stop=12e-6, ring_scale=scale)
+    result = model.run(fit, case, folder, logic, edit=free_running_divider)
     end = case.stop
     band = result.at("band", end)
     kept_hz = fit["ring"]["band_hz"][band] * scale

@@ -1,5 +1,6 @@
 """Fits of the loop model's blocks from short transistor decks, and the fit file that carries them."""
 
+import hashlib
 import json
 import math
 import re
@@ -16,6 +17,10 @@ TRIM_TOP = 1023
 TARGET_HZ = 5.0e9
 RSCALE_ENDS = (0.8, 1.2)                                  # R spread of the loop cases, on nominal
 FILTER = {"r_ohm": 4e3, "c1_f": 80e-12, "c2_f": 1e-12}   # nominal values of the loop filter deck
+ROOT = Path(__file__).resolve().parent.parent
+# a fit is made from the netlists and from the fit bench with the deck builders it takes from the ring and pump
+# benches
+DIGEST_SOURCES = ("spice/*.sp", "benches/fit.py", "kobring/fit.py", "benches/ring.py", "benches/pump.py")
 
 
 def _finite(values, name, count=None):
@@ -272,3 +277,27 @@ def load(path):
     except (OSError, json.JSONDecodeError) as error:
         raise MeasureError(f"{path} cannot be read as a fit: {error}") from None
     return check(fit)
+
+
+def source_digest(root=ROOT):
+    """SHA-256 of the files that a fit is made from, each with its name, in name order."""
+    root = Path(root)
+    digest = hashlib.sha256()
+    for pattern in DIGEST_SOURCES:
+        paths = sorted(root.glob(pattern))
+        if not paths:
+            raise MeasureError(f"no {pattern} under {root} for the fit's digest")
+        for path in paths:
+            name = path.relative_to(root).as_posix()
+            digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def stale(fit, root=ROOT):
+    """None when the fit carries the digest of the sources under root, else the reason it is stale."""
+    carried = fit.get("digest") if isinstance(fit, dict) else None
+    if not carried:
+        return "the fit carries no digest of the netlists and fit bench it came from; run make fits"
+    if carried != source_digest(root):
+        return "the fit's digest is not that of spice/ and the fit bench now; run make fits"
+    return None

@@ -45,7 +45,6 @@ class Case:
     offset_pct: float = 0.0  # ring detuned from its fit, whole run
     detune: list = None  # PWL points (time, percent) instead of offset_pct
     hold: list = None  # PWL points (time, Hz) of a ring held whatever vctrl does, 0 for free
-    divider_fault: bool = False
     ring_scale: float = 1.0  # multiplies every band frequency
 
 
@@ -167,8 +166,7 @@ def vco_parameters(fit, case):
     for name in ("scale", "k1", "k2"):
         values |= {f"{name}{k}" if name == "scale" else f"{name}_{k}": v for k, v in enumerate(ring[name])}
     values |= {f"t{k}": t for k, t in enumerate(ring["temps"])}
-    values |= {"vdd": fit["corner"]["vdd"], "lsb_down": ring["trim_lsb_down"], "lsb_up": ring["trim_lsb_up"],
-               "fault": int(case.divider_fault)}
+    values |= {"vdd": fit["corner"]["vdd"], "lsb_down": ring["trim_lsb_down"], "lsb_up": ring["trim_lsb_up"]}
     return " ".join(f"{name}={value:.9g}" for name, value in values.items())
 
 
@@ -385,8 +383,9 @@ class Result:
         return float(np.interp(time, self.time, self.vctrl))
 
 
-def run(fit, case, folder, logic):
-    """Build the deck of case, run it in folder and return its Result."""
+def run(fit, case, folder, logic, edit=None):
+    """Build the deck of case, run it in folder and return its Result. edit, when given, takes the deck's text
+    and returns the text to run, for a bench that puts a block of its own in place of the model's."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("edges_*.txt"):
@@ -395,6 +394,8 @@ def run(fit, case, folder, logic):
     (folder / "stimulus.txt").write_text(source_lines(case))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
     body = deck(fit, case, Path(logic).resolve(), vco.resolve(), "stimulus.txt")
+    if edit is not None:
+        body = edit(body)
     # its own .spiceinit, without the kit's OSDI model, given to this run alone because the benches run
     # model and transistor decks side by side in one process
     ngspice.run("model", body, folder=folder, minutes=30, cells=False, userinit=folder)

@@ -36,9 +36,6 @@ parameter real k2_1 = 0.0;
 parameter real k2_2 = 0.0;
 parameter real lsb_down = 1.8e-4;
 parameter real lsb_up = 1.7e-4;
-parameter real fault = 0;          // 1: DIV2 free-runs below fault_below
-parameter real fault_below = 3.5e9;
-parameter real fault_hz = 2.2e9;    // DIV2 output while free-running
 
 real t, w0, w1, w2, scale, k1, k2, dv, code, b, fb, trimfactor, f;
 
@@ -85,9 +82,6 @@ analog begin
     if (V(hold) > 0.01) f = V(hold) * 1e9;
     if (f < 1e8) f = 1e8;
     V(freq) <+ f * 1e-9;
-
-    // The oscillator behind fdiv runs at twice DIV2's output, so a free-running DIV2 is a faster edge source
-    if (fault > 0.5 && f < fault_below) V(fdiv) <+ 2 * fault_hz * 1e-9;
-    else V(fdiv) <+ f * 1e-9;
+    V(fdiv) <+ f * 1e-9;
 end
 endmodule

@@ -55,6 +55,7 @@ module kobring_ctrl (
     logic        win_hi_sync;
     logic        win_lo_sync;
     logic [9:0]  trim;
+    logic [1:0]  divsel_last;
 
     // RESET
     kobring_reset_sync ref_reset (
@@ -116,6 +117,7 @@ module kobring_ctrl (
         .clk            (ref_clk),
         .rst_n          (rst_sync_n),
         .start          (start),
+        .restart        (divsel != divsel_last),
         .auto_restart   (auto_restart),
         .band_override  (band_override),
         .trim_override  (trim_override),
@@ -158,6 +160,12 @@ module kobring_ctrl (
         .code     (trim_tracked),
         .at_limit (trim_limit_step)
     );
+
+    // MODE CHANGE
+    always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) divsel_last <= 2'd2;
+        else divsel_last <= divsel;
+    end
 
     // trim_limit stays set until the next start-up
     always_ff @(posedge ref_clk or negedge rst_sync_n) begin

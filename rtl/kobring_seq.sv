@@ -3,6 +3,7 @@ module kobring_seq (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       restart,       // divsel changed, so the reset step runs again
     input  logic       auto_restart,
     input  logic       band_override,
     input  logic       trim_override,
@@ -55,7 +56,6 @@ module kobring_seq (
     logic [8:0] upper_short;    // W = 32 count of the band that ended the climb
     logic       lower_allowed;
     logic [9:0] wait_cycles;
-    logic       lock_seen;
     logic       window_end;
     logic [10:0] trim_raised;
 
@@ -85,7 +85,6 @@ module kobring_seq (
     task automatic begin_acquire();
         current     <= ACQUIRE;
         wait_cycles <= '0;
-        lock_seen   <= 1'b0;
     endtask
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -107,11 +106,10 @@ module kobring_seq (
             timeout        <= 1'b0;
             last_count     <= '0;
             wait_cycles    <= '0;
-            lock_seen      <= 1'b0;
         end else begin
             trim_load <= 1'b0;
 
-            if (!start) begin
+            if (!start || restart) begin
                 current        <= RESET;
                 band           <= '0;
                 trim_load      <= 1'b1;
@@ -162,7 +160,10 @@ module kobring_seq (
                                     if (band != 0 && count_final >= 9'(SHORT_WINDOW) && count_final > below_count) begin
                                         step          <= UPPER;
                                         upper_short   <= count_final;
-                                        lower_allowed <= below_rose && below_count < 9'(SHORT_WINDOW);
+                                        // Band 0 has no band below it to show a rise, so the W = 128 rise
+                                        // over it alone decides whether it may be kept.
+                                        lower_allowed <= band == 4'd1 ||
+                                                         (below_rose && below_count < 9'(SHORT_WINDOW));
                                     end else if (band != 4'd15) begin
                                         below_rose  <= band != 0 && count_final > below_count;
                                         below_count <= count_final;
@@ -203,9 +204,8 @@ module kobring_seq (
                         // Without auto_restart a loop that lost lock is not called locked again until lol
                         // is cleared, because a ring slightly off slips less often than the lock count.
                         if (detector_locked && !(lol && !auto_restart)) begin
-                            current   <= TRACK;
-                            lock_seen <= 1'b1;
-                        end else if (!lock_seen && !timeout) begin
+                            current <= TRACK;
+                        end else if (!timeout) begin
                             wait_cycles <= wait_cycles + 1'b1;
                             if (wait_cycles == 10'(TIMEOUT_CYCLES - 1)) timeout <= 1'b1;
                         end
@@ -221,7 +221,7 @@ module kobring_seq (
                                 cal_fail       <= 1'b0;
                                 timeout        <= 1'b0;
                             end else begin
-                                current <= ACQUIRE;
+                                begin_acquire();
                             end
                         end
                     end

@@ -5,14 +5,17 @@ need, so 250 ns of it would take about 90 minutes. The specification's two-run f
 reference cycles of the whole IP on transistors, started in lock with the phase step, show the count and
 the sign of the correction, and a settling run with the oscillator and divider behavioural (fitted to the
 transistor runs of the same corner) and the rest on transistors shows the settled lock. Both start from the
-node voltages at the end of a free run of the whole IP at the preset.
+node voltages at the end of a free run of the whole IP at the preset. The loop model's own deck, fitted at the
+corner by the fit bench in the same run, takes the check's phase step for the model's agreement.
 """
 
 import argparse
 import functools
+import json
 import math
 import os
 import re
+import subprocess
 import sys
 import time as time_module
 from concurrent.futures import ThreadPoolExecutor
@@ -21,7 +24,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from kobring import measure, ngspice  # noqa: E402
+from kobring import measure, model as loop_model, ngspice  # noqa: E402
 from kobring.model import compile_vco  # noqa: E402
 
 TARGET_HZ = 5.0e9
@@ -65,6 +68,7 @@ STATE = "state.ic"
 SETTLE_BLOCKS = ("xbias", "xpfd", "xcp", "xlf", "xwcomp")
 SETTLE_NETS = ("nbias", "pbias", "icp_ref", "up", "upb", "dn", "dnb", "vmid")
 IP_ONLY = re.compile(r"(?i)(ph\d|lane\d|vlane|fb_clk)$")
+FIT_BENCH = Path(__file__).resolve().parent / "fit.py"
 MODE = {"divsel1": 1, "divsel0": 0, "icp4": 1, "icp3": 0, "icp2": 1, "icp1": 0, "icp0": 0}  # divide by 20, 20 units
 
 PORTS = ("ref pd preset cp_en icp4 icp3 icp2 icp1 icp0 band3 band2 band1 band0 "
@@ -471,6 +475,71 @@ def running_timing(edges, stop, delay):
     return aligned - delay, aligned + REF_PERIOD / 2, aligned
 
 
+# MODEL AGREEMENT
+
+class FitError(RuntimeError):
+    def __init__(self, message, cpu_seconds=0.0):
+        super().__init__(message)
+        self.cpu_seconds = cpu_seconds
+
+
+def corner_fit(folder):
+    """The fit bench at the corner in a process of its own, into folder/fit.json. Returns the fit and the CPU
+    seconds of the process and its runs.
+
+    The fit bench runs up to three decks at once, so it is held to one core, where it runs one at a time beside
+    the free run. wait4 gives its own CPU, which also reaches this process's count of its children.
+    """
+    where, header, netlist = ngspice.environment()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    target = folder / "fit.json"
+    target.unlink(missing_ok=True)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist))
+    environment.setdefault("SPICE_USERINIT_DIR", str(where))
+    core = str(max(os.sched_getaffinity(0)))
+    command = ["taskset", "-c", core, sys.executable, str(FIT_BENCH), "--out", str(target)]
+    with open(folder / "fit.log", "w") as log:
+        process = subprocess.Popen(command, cwd=ngspice.ROOT, env=environment, stdin=subprocess.DEVNULL,
+                                   stdout=log, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
+    if process.returncode:
+        raise FitError(f"the fit bench exited with {process.returncode}; see {folder / 'fit.log'}", cpu)
+    try:
+        return checked_fit(json.loads(target.read_text())), cpu
+    except (OSError, ValueError, FitError) as error:
+        raise FitError(f"no fit of the corner from the fit bench ({error})", cpu) from None
+
+
+def checked_fit(fit):
+    """The fit, if it was made at the bench's own supply and temperature."""
+    vdd, temp = ngspice.corner()
+    try:
+        made_at = float(fit["corner"]["vdd"]), float(fit["corner"]["temp"])
+    except (KeyError, TypeError, ValueError):
+        raise ValueError("the fit names no corner") from None
+    if abs(made_at[0] - vdd) > 1e-9 or abs(made_at[1] - temp) > 1e-9:
+        raise ValueError(f"the fit was made at {made_at[0]:g} V and {made_at[1]:g} C, not {vdd:g} V and {temp:g} C")
+    return fit
+
+
+def model_step(fit, band, trim, folder, osdi):
+    """The loop model's phase errors after the check's step, from its own lock point at band and trim."""
+    errors, before, vctrl = loop_model.phase_step(fit, band, trim, CHECK_CYCLES, folder, osdi, STEP)
+    return {"errors": errors, "before": before, "vctrl": vctrl}
+
+
+def model_agreement(model_errors, check_errors):
+    """agreement() over every cycle of the check; the model must cover them all."""
+    model_errors, check_errors = np.asarray(model_errors, float), np.asarray(check_errors, float)
+    if model_errors.size < check_errors.size:
+        raise measure.MeasureError(f"the model has {model_errors.size} cycles after the step, the check "
+                                   f"{check_errors.size}")
+    return agreement(model_errors[:check_errors.size], check_errors)
+
+
 # EDGE MEASUREMENTS
 
 def buffer_delay(time, source, buffered, level):
@@ -645,9 +714,21 @@ def main():
     fit = preset(args.trim, args.model)
     preset_cpu = ngspice.cpu_minutes()
 
+    # corner fit beside the free run, which runs one deck
+    fitter = ThreadPoolExecutor(max_workers=1)
+    fitted = fitter.submit(corner_fit, folder / "fit")
+
     # running start: free run from the preset run's end, held to its drift limit
-    free = running_start(fit, args.model, args.power)
-    free_cpu = ngspice.cpu_minutes() - preset_cpu
+    try:
+        free = running_start(fit, args.model, args.power)
+    finally:
+        fitter.shutdown(wait=True)
+    try:
+        corner, fit_cpu = fitted.result()
+        failure = None
+    except (FitError, OSError) as error:
+        corner, fit_cpu, failure = None, getattr(error, "cpu_seconds", 0.0), error
+    free_cpu = ngspice.cpu_minutes() - preset_cpu - fit_cpu / 60
     print(f"free_ghz = {free['f0'] / 1e9:.5f}")
     print(f"free_drift_pct = {100 * free['drift']:.4f}")
     print(f"free_drift_limit_pct = {100 * DRIFT_LIMIT:.4f}")
@@ -663,6 +744,16 @@ def main():
     reference = reference_wave(first, stop, enable_at)
     osdi = compile_vco(folder).resolve()
     fit["start"] = oscillator_start(aligned, first_edge_delay(fit, osdi), fit["f0"])
+
+    # the loop model's step, from the corner fit
+    # A failed fit or model run fails the agreement alone, after the other figures are printed.
+    before_model, response = ngspice.cpu_minutes(), None
+    if failure is None:
+        try:
+            response = model_step(corner, fit["band"], fit["trim"], folder / "model_step", osdi)
+        except (loop_model.ModelError, ngspice.SimulationError, OSError, ValueError, KeyError) as error:
+            failure = error
+    model_cpu = ngspice.cpu_minutes() - before_model
     settle_stop = enable_at + SETTLED_RUN + REF_PERIOD
     settle_reference = reference_wave(first, settle_stop, enable_at)
     check_start, settle_start = ic_lines(free["state"]), ic_lines(settle_state(free["state"]))
@@ -695,6 +786,8 @@ def main():
     settle_edges, settle_errors, settle_counts = phase_errors(time, ref, fb, enable_at)
     settle_locked = measure.lock_verdict(settle_errors, settle_counts, STEP)
 
+    if response is not None:
+        np.savetxt(folder / "model_error.txt", response["errors"], header="loop model: phase_error_s from the step")
     np.savetxt(folder / "phase_error.txt", np.column_stack([settle_edges, settle_errors]),
                header="settling run: reference_edge_s phase_error_s")
     np.savetxt(folder / "check_error.txt", np.column_stack([check_edges, check_errors]),
@@ -714,15 +807,25 @@ def main():
     print(f"settle_locked = {settle_locked}")
     print(f"settle_final_error_ps = {np.nanmean(tail) * 1e12:.3f}")
     print(f"settle_final_spread_ps = {np.ptp(tail) * 1e12:.3f}")
-    print(f"agreement_pct = {agreement(settle_errors, check_errors):.2f}")
+    print(f"settle_agreement_pct = {agreement(settle_errors, check_errors):.2f}")
+    if response is not None:
+        print(f"model_vctrl_v = {response['vctrl']:.5f}")
+        print(f"model_start_error_ps = {response['before'] * 1e12:.3f}")
+        print(f"model_first_error_ps = {response['errors'][0] * 1e12:.3f}")
+        print(f"model_last_error_ps = {response['errors'][-1] * 1e12:.3f}")
+        print(f"agreement_pct = {model_agreement(response['errors'], check_errors):.2f}")
     print(f"locked = {int(settle_locked and count_ok and sign_ok)}")
     print(f"power_mw = {-supply * vdd * 1e3:.4f}")
     for group in groups:
         print(f"power_{group}_mw = {supplies[f'supply_{group}'] * vdd * 1e3:.4f}")
     print(f"preset_cpu_minutes = {preset_cpu:.2f}")
-    print(f"check_and_settle_cpu_minutes = {ngspice.cpu_minutes() - preset_cpu - free_cpu:.2f}")
+    print(f"fit_cpu_minutes = {fit_cpu / 60:.2f}")
+    print(f"model_step_cpu_minutes = {model_cpu:.3f}")
+    print(f"check_and_settle_cpu_minutes = {ngspice.cpu_minutes() - preset_cpu - free_cpu - fit_cpu / 60 - model_cpu:.2f}")
     print(f"cpu_minutes = {ngspice.cpu_minutes():.2f}")
     print(f"wall_minutes = {(time_module.monotonic() - began) / 60:.2f}")
+    if failure is not None:
+        sys.exit(f"loop: no model agreement, {failure}")
 
 
 if __name__ == "__main__":

@@ -689,6 +689,154 @@ def judge_ramp(result, hold, dwell_code=1):
     return int(ok), max(excursions) * 1e12, worst
 
 
+# PHASE STEP
+
+STEP_MODE = 2                  # 5.0 GHz
+STEP_UNITS = 20                # the mode's pump units
+ALIGN_LIMIT = 1e-12            # largest phase error before the step
+
+
+def trim_factor(fit, trim):
+    """Frequency of trim code over that of mid-code, as loop_vco applies the fitted steps."""
+    if not 0 <= trim <= 1023 or trim != int(trim):
+        raise ModelError(f"trim code {trim} is not a code of the DAC")
+    try:
+        lsb = float(fit["ring"]["trim_lsb_down" if trim < 512 else "trim_lsb_up"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"the fit's trim step cannot be read ({type(error).__name__}: {error})") from None
+    return 1 + (trim - 512) * lsb
+
+
+def step_lock_point(fit, band, trim):
+    """vctrl at which the fitted ring runs at the 5.0 GHz target with band and trim, at the fit's temperature."""
+    vctrl = lock_point(fit, band, STEP_MODE, offset_pct=100 * (trim_factor(fit, trim) - 1))
+    if not 0 < vctrl < fit["corner"]["vdd"]:
+        raise ModelError(f"band {band} and trim {trim} reach {TARGET_HZ[STEP_MODE] / 1e9:g} GHz at no vctrl "
+                         f"inside the supply ({vctrl})")
+    return float(vctrl)
+
+
+def held_codes(band, trim):
+    """Levels of the logic's outputs in the 5.0 GHz mode with band and trim, pump enabled."""
+    levels = dict.fromkeys(OUT_BITS, 0)
+    levels |= {f"icp{k}": STEP_UNITS >> k & 1 for k in range(5)}
+    levels |= {f"band{k}": band >> k & 1 for k in range(4)}
+    levels |= {f"trim{k}": trim >> k & 1 for k in range(10)}
+    levels |= {"divsel1": STEP_MODE >> 1 & 1, "divsel0": STEP_MODE & 1, "cp_en": 1}
+    return levels
+
+
+def code_rows(levels, enable_at):
+    """d_source rows of the held codes: the pump disabled until enable_at, then enabled."""
+    if not enable_at > 0:
+        raise ModelError("the pump must be enabled after the start")
+    rows = []
+    for time, enabled in ((0.0, 0), (enable_at, 1)):
+        bits = [levels[name] if name != "cp_en" else enabled for name in OUT_BITS]
+        rows.append(f"{time:.12e} " + " ".join(f"{bit}s" for bit in bits))
+    return "\n".join(rows) + "\n"
+
+
+def reference_rows(edges):
+    """d_source rows of ref_clk with rising edges at edges and a duty cycle of one half."""
+    edges = np.asarray(edges, float)
+    if edges.size and (edges[0] <= 0 or np.any(np.diff(edges) <= REF_PERIOD / 2)):
+        raise ModelError("the reference's edges must lie after 0 and more than half a period apart")
+    rows = ["0.000000000000e+00 0s"]
+    for edge in edges:
+        rows += [f"{edge:.12e} 1s", f"{edge + REF_PERIOD / 2:.12e} 0s"]
+    return "\n".join(rows) + "\n"
+
+
+def step_deck(fit, vctrl, stop, vco, reference_file, codes_file):
+    """The model's deck with ref_clk and the logic's outputs from files and vctrl and the integrator started at
+    vctrl. The logic itself is left out, since it takes no action within the few cycles of a step."""
+    text = deck(fit, Case(stop=stop), Path("none"), vco, "none")
+    start, end = "* REFERENCE AND REGISTER WRITES\n", "* OUTPUT BITS AS 0 TO 1 V\n"
+    if text.count(start) != 1 or text.count(end) != 1 or text.count(".options method=trap\n") != 1:
+        raise ModelError("the model deck has lost the sections that the step deck replaces")
+    held = (f"* REFERENCE AND HELD CODES\n"
+            f"areference [ref_clk] reference\n"
+            f".model reference d_source (input_file=\"{reference_file}\")\n"
+            f"acodes [{' '.join(OUT_BITS)}] codes\n"
+            f".model codes d_source (input_file=\"{codes_file}\")\n\n")
+    text = text[:text.index(start)] + held + text[text.index(end):]
+    return text.replace(".options method=trap\n", f".ic v(vctrl)={vctrl:.9g} v(vint)={vctrl:.9g}\n"
+                        ".options method=trap\n")
+
+
+def step_run(fit, band, trim, vctrl, edges, enable_at, stop, folder, vco):
+    """Run the step deck in folder and return the rising edges of ref_clk and fb_clk and the ring's frequency
+    (Hz) at the start."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("edges_*.txt"):
+        old.unlink()
+    (folder / "reference.txt").write_text(reference_rows(edges))
+    (folder / "codes.txt").write_text(code_rows(held_codes(band, trim), enable_at))
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
+    body = step_deck(fit, vctrl, stop, Path(vco).resolve(), "reference.txt", "codes.txt")
+    ngspice.run("step", body, folder=folder, minutes=5, cells=False, userinit=folder)
+    time, (_, freq, _) = ngspice.read_table(folder / "analog.txt", 3)
+    fb = rising_edges(*read_events(folder / "edges_fb_clk.txt"))
+    ref = rising_edges(*read_events(folder / "edges_ref_clk.txt")) if len(edges) else np.array([])
+    return ref, fb, float(freq[0] * 1e9)
+
+
+def aligned_edges(feedback, after, count, period=REF_PERIOD):
+    """count reference edges on the free-running feedback edges from the first one after `after`, carried on at
+    the feedback's own period, which must be the reference's."""
+    feedback = _edges(feedback, "feedback")
+    feedback = feedback[feedback > after]
+    if feedback.size < 3:
+        raise ModelError(f"fewer than three feedback edges after {after:g} s")
+    own = float(np.mean(np.diff(feedback)))
+    if np.ptp(np.diff(feedback)) > 0.1e-12 or abs(own - period) > 0.1e-12:
+        raise ModelError(f"the feedback's period is {own * 1e12:.3f} ps, not {period * 1e12:.3f} ps")
+    return feedback[0] + own * np.arange(count)
+
+
+def step_errors(reference, feedback, enable_at, lead, period=REF_PERIOD):
+    """Phase errors (fb_clk minus ref_clk) from the first reference edge after enable_at on, and the largest
+    error over the lead edges before it. Every reference period must hold exactly one feedback edge."""
+    reference, feedback = _edges(reference, "reference"), _edges(feedback, "feedback")
+    counts = np.histogram(feedback, bins=np.append(reference - period / 2, reference[-1] + period / 2))[0]
+    if np.any(counts != 1):
+        raise ModelError(f"reference periods hold {counts.tolist()} feedback edges, not one each")
+    errors = phase_errors(reference, feedback)
+    after = reference > enable_at
+    before = np.nonzero(~after)[0]
+    if before.size < lead or not after.any() or np.any(np.diff(after.astype(int)) < 0):
+        raise ModelError(f"the step needs {lead} reference edges before enable_at and one or more after")
+    return errors[after], float(np.max(np.abs(errors[before[-lead:]])))
+
+
+def phase_step(fit, band, trim, cycles, folder, vco, step=20e-12, lead=3):
+    """Phase errors of the model over `cycles` reference edges after a late reference step, from lock.
+
+    A first run without a reference gives the free-running feedback edges at the lock point. The second places
+    lead reference edges on them, enables the pump half a period after the last, and steps the reference
+    late from the next edge on. Returns the errors, the largest error before the step and the lock point.
+    """
+    vctrl = step_lock_point(fit, band, trim)
+    folder = Path(folder)
+    lead_time = 2 * REF_PERIOD
+    stop = lead_time + (lead + cycles + 1) * REF_PERIOD
+    _, feedback, hz = step_run(fit, band, trim, vctrl, [], stop, stop, folder / "free", vco)
+    if abs(hz / TARGET_HZ[STEP_MODE] - 1) > 1e-6:
+        raise ModelError(f"the ring runs at {hz / 1e9:.6f} GHz at its lock point")
+    edges = aligned_edges(feedback, lead_time - REF_PERIOD / 2, lead + cycles)
+    edges[lead:] += step
+    enable_at = edges[lead - 1] + REF_PERIOD / 2
+    reference, feedback, _ = step_run(fit, band, trim, vctrl, edges, enable_at, stop, folder / "step", vco)
+    if reference.size != edges.size or np.max(np.abs(reference - edges)) > 1e-15:
+        raise ModelError("ref_clk did not rise on the edges it was given")
+    errors, before = step_errors(reference, feedback, enable_at, lead)
+    if before > ALIGN_LIMIT:
+        raise ModelError(f"the model starts {before * 1e12:.3f} ps out of lock")
+    return errors[:cycles], before, vctrl
+
+
 def main():
     import argparse
     import resource

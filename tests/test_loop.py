@@ -429,3 +429,66 @@ def test_kick_starts_the_transistor_pfd_at_rest():
     assert "v(xtop.upb)={vdd}" in line and "v(xtop.dnb)={vdd}" in line
     model_line, = loop.kick(0.3609, model=True)
     assert "xpfd" not in model_line and "upb" not in model_line
+
+
+# MODEL AGREEMENT
+
+def test_model_agreement_covers_every_check_cycle():
+    check = np.array([-19.8e-12, -15e-12, -9e-12, -4e-12])
+    model = np.array([-20e-12, -16e-12, -11e-12, -7e-12, -30e-12])
+    # the model's fifth cycle lies beyond the check, so the largest difference is the fourth's 3 ps
+    assert loop.model_agreement(model, check) == pytest.approx(15.0)
+    assert loop.model_agreement(check + 1e-12, check) == pytest.approx(5.0)
+    with pytest.raises(measure.MeasureError):
+        loop.model_agreement(model[:3], check)
+    with pytest.raises(measure.MeasureError):
+        loop.model_agreement(np.array([-20e-12, np.nan, -9e-12, -4e-12]), check)
+
+
+def test_checked_fit_takes_the_bench_corner_only(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    fit = {"corner": {"vdd": 0.665, "temp": 125}}
+    assert loop.checked_fit(fit) is fit
+    for wrong in ({"corner": {"vdd": 0.7, "temp": 125}}, {"corner": {"vdd": 0.665, "temp": 25}}, {},
+                  {"corner": {"vdd": "high", "temp": 125}}):
+        with pytest.raises(ValueError):
+            loop.checked_fit(wrong)
+
+
+FAKE_FIT = """import json, sys, time
+began = time.process_time()
+while time.process_time() - began < 0.3:
+    pass
+{action}
+"""
+
+
+@pytest.fixture
+def fake_fit_bench(pair_cells, monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_VDD", "0.7")
+    monkeypatch.setenv("SIGNOFF_TEMP", "25")
+
+    def bench(action):
+        script = tmp_path / "fake_fit.py"
+        script.write_text(FAKE_FIT.format(action=action))
+        monkeypatch.setattr(loop, "FIT_BENCH", script)
+        return tmp_path / "fit"
+
+    return bench
+
+
+def test_corner_fit_reads_the_fit_and_counts_its_cpu(fake_fit_bench):
+    folder = fake_fit_bench('json.dump({"corner": {"vdd": 0.7, "temp": 25}, "ring": 1}, open(sys.argv[2], "w"))')
+    fit, cpu = loop.corner_fit(folder)
+    assert fit["ring"] == 1
+    assert 0.25 < cpu < 5
+
+
+@pytest.mark.parametrize("action", ["sys.exit(1)", "open(sys.argv[2], 'w').write('{\"corner\": ')", "pass",
+                                    'json.dump({"corner": {"vdd": 0.7, "temp": 125}}, open(sys.argv[2], "w"))'])
+def test_corner_fit_fails_on_a_failed_garbled_missing_or_foreign_fit(fake_fit_bench, action):
+    folder = fake_fit_bench(action)
+    with pytest.raises(loop.FitError) as caught:
+        loop.corner_fit(folder)
+    assert caught.value.cpu_seconds > 0.25

@@ -51,8 +51,9 @@ fits:
 	KOBRING_RUN=$(CURDIR)/build/fit/ff $(PYTHON) benches/fit.py --out tests/cases/fit_ff.json
 
 MODE ?= 2
+START ?= -40
 model-ramp:
-	KOBRING_RUN=$(CURDIR)/build/model-ramp $(PYTHON) -m kobring.model ramp --half-step --mode $(MODE) \
+	KOBRING_RUN=$(CURDIR)/build/model-ramp $(PYTHON) -m kobring.model ramp --start $(START) --mode $(MODE) \
 	--fit tests/cases/fit_$(CORNER).json
 
 phase-noise-plot:

@@ -23,6 +23,7 @@ LEVELS = (0.35, 0.5, 0.65)                     # vctrl as a share of vdd
 SKEWS = (-5e-12, 0.0, 5e-12, 10e-12, 20e-12)   # fb minus ref
 UNITS = 20                                     # pump units of the charge and sweep decks
 LOADED_BANDS = (15, 8, 0)
+SCALE_RUN = tuple(reversed(fitting.SCALE_BANDS))   # order of the bands in the drift runs
 # With its discarded segments the loaded band run stalled at a 2 ps step at all three corners, so it starts
 # at 1.5 ps and retries at 1 ps
 LOADED_STEPS = (1.5e-12, 1e-12)
@@ -45,8 +46,8 @@ def ring_body(band_sources, vctrl_source, trim, temp, stop, step, loads, name):
                    f"tran {step:.3g} {stop:.4g} 0 {step:.3g}\nwrdata {name}.txt v(n0) v(n4)\n.endc\n")
 
 
-def band_run(folder, vdd, bands, loads, name="bands"):
-    """The given bands in turn at vdd/2, trim 512 and 25 C, each gated as in the ring bench.
+def band_run(folder, vdd, bands, loads, name="bands", temp=25):
+    """The given bands in turn at vdd/2, trim 512 and temp, each gated as in the ring bench.
 
     A step of more than one band code is followed by a discarded segment, because the ring took about two
     periods to settle after a step from band 8 to band 0, where the ring bench's 60 ps serve for adjacent bands.
@@ -62,9 +63,12 @@ def band_run(folder, vdd, bands, loads, name="bands"):
     band_sources = [ring.pwl([vdd * ring.bits(band)[k] for band, _, _ in levels], bounds) for k in range(4)]
 
     def deck(step):
-        return ring_body(band_sources, f"{vdd / 2:.6g}", fitting.TRIM_MID, 25, ends[-1], step, loads, name)
+        return ring_body(band_sources, f"{vdd / 2:.6g}", fitting.TRIM_MID, temp, ends[-1], step, loads, name)
 
-    loop.retried(name, deck, LOADED_STEPS if loads else ring.STEPS, minutes=30, folder=folder)
+    log = loop.retried(name, deck, LOADED_STEPS if loads else ring.STEPS, minutes=30, folder=folder)
+    ran_at = fitting.run_temperature(log)
+    if ran_at != temp:
+        raise measure.MeasureError(f"{name} ran at {ran_at:g} C, not at {temp} C")
     time, (n0, n4) = ngspice.read_table(folder / f"{name}.txt", 2)
     frequencies, _ = ring.kept_frequencies(time, n0, n4, plan, ends, ring.gates(plan))
     return {band: float(frequency) for (band, _, kind), frequency in zip(plan, frequencies) if kind != "settle"}
@@ -199,6 +203,8 @@ def characterise(folder=None):
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             loaded = pool.submit(band_run, place("bands_loaded"), vdd, LOADED_BANDS, True)
             bare = pool.submit(band_run, place("bands"), vdd, range(fitting.BANDS - 1, -1, -1), False)
+            ends_bare = {t: pool.submit(band_run, place(f"bands_{t}"), vdd, SCALE_RUN, False, f"bands_{t}", t)
+                         for t in fitting.TEMPS if t != 25}
             swept = pool.submit(sweep_run, place("pump_sweep"), vdd, temp)
             charged = [pool.submit(charge_run, place(f"pump_charge_{k}"), vdd, temp, skew)
                        for k, skew in enumerate(SKEWS)]
@@ -211,6 +217,7 @@ def characterise(folder=None):
             unit, slope, mismatch = swept.result()
             charges = [run.result() for run in charged]
             window_fit = window.result()
+            bare_by_temp = {t: run.result() for t, run in ends_bare.items()} | {25: bare.result()}
     finally:
         for key, value in saved.items():
             if value is None:
@@ -222,12 +229,15 @@ def characterise(folder=None):
     curves = [fitting.quadratic(dv, [found[f"{t}_{share:g}"] for share in LEVELS]) for t in fitting.TEMPS]
     scale = fitting.temperature_scale(fitting.TEMPS, [found[f"{t}_0.5"] for t in fitting.TEMPS])
     gain, offset = fitting.charge_line(SKEWS, [charge for charge, _ in charges], unit * UNITS)
+    band_scales = fitting.band_scales(fitting.SCALE_BANDS, {t: [bare_by_temp[t][band] for band in fitting.SCALE_BANDS]
+                                                             for t in fitting.TEMPS})
     down, up = fitting.trim_lsb(found["25_trim0"], found["25_0.5"], found[f"25_trim{fitting.TRIM_TOP}"])
     fit = {
         "corner": corner,
         "ring": {"band_hz": band_hz, "temps": list(fitting.TEMPS), "scale": scale,
                  "k1": [k1 for _, k1, _ in curves], "k2": [k2 for _, _, k2 in curves],
-                 "trim_lsb_down": down, "trim_lsb_up": up, "reference_band": reference},
+                 "trim_lsb_down": down, "trim_lsb_up": up, "reference_band": reference,
+                 "scale_bands": list(fitting.SCALE_BANDS), "band_scales": band_scales},
         "pump": {"unit_a": unit, "slope_per_v": slope, "charge_gain": gain, "offset_s": offset,
                  "mismatch": mismatch} | ends,
         "pfd": {"reset_s": charges[SKEWS.index(0.0)][1]},
@@ -238,6 +248,8 @@ def characterise(folder=None):
     fit["record"] = {"cpu_s": ngspice.cpu_seconds() - spent, "wall_s": time_module.monotonic() - began,
                      "bands_bare_hz": [bare.result()[band] for band in range(fitting.BANDS)],
                      "bands_loaded_hz": {str(band): value for band, value in loaded.result().items()},
+                     "bands_bare_by_temp_hz": {str(t): {str(band): bare_by_temp[t][band] for band in fitting.SCALE_BANDS}
+                                               for t in fitting.TEMPS},
                      "points_bare_hz": found, "skews_s": list(SKEWS),
                      "charges_c": [charge for charge, _ in charges]}
     return fit

@@ -14,6 +14,7 @@ import fit as fitting  # noqa: E402
 from kobring import loopgain, measure, model, ngspice, noise  # noqa: E402
 
 MODES = (0, 1, 2)                 # 4.0, 4.5 and 5.0 GHz
+RAMPS = [(mode, start) for mode in MODES for start in (model.COLD, model.HOT)]
 WORKERS = ngspice.workers(3)
 SETTLED_ERROR = 5e-12             # a cold start counts only if the phase error has settled under this
 
@@ -30,16 +31,17 @@ def lock_time(starts):
 
 
 def ramp_figures(ramps):
-    """ramp_locked (the least over the modes) and track_step_ps (the greatest) of (locked, step_ps, beyond, steps)
-    rows. track_step_ps is None when the tracker never stepped in one ramp or more, since each mode must be
-    measured."""
-    if len(ramps) != len(MODES):
-        raise measure.MeasureError(f"{len(ramps)} ramps for {len(MODES)} modes")
+    """ramp_locked (the least), track_step_ps and track_burst_ps (the greatest) over rows of (locked, step_ps,
+    burst_ps, ...), one a mode and start. Each figure in ps is None when the tracker never stepped in one ramp or
+    more, since every ramp must be measured."""
+    if sorted(ramps) != sorted(RAMPS):
+        raise measure.MeasureError(f"ramps {sorted(ramps)} are not one a mode and start")
     locked = min(int(row[0]) for row in ramps.values())
-    steps = [row[1] for row in ramps.values()]
-    if not all(math.isfinite(step) for step in steps):
-        return locked, None
-    return locked, max(steps)
+    found = []
+    for column in (1, 2):
+        values = [row[column] for row in ramps.values()]
+        found.append(max(values) if all(math.isfinite(value) for value in values) else None)
+    return locked, found[0], found[1]
 
 
 def main():
@@ -75,19 +77,23 @@ def main():
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         budget = pool.submit(noise.budget, fit, folder / "noise", record=record)
         starts = {mode: pool.submit(model.cold_start, fit, mode, folder / f"start{mode}", logic) for mode in MODES}
-        ramps = {mode: pool.submit(model.ramp, fit, mode, True, folder / f"ramp{mode}", logic) for mode in MODES}
+        ramps = {(mode, start): pool.submit(model.ramp, fit, mode, start, folder / f"ramp{mode}_{start}", logic)
+                 for mode, start in RAMPS}
         transfer = loopgain.bandwidth(fit, folder / "loopgain")
         starts = {mode: job.result() for mode, job in starts.items()}
         ramps = {mode: job.result() for mode, job in ramps.items()}
         budget = budget.result()
-    locked, step = ramp_figures(ramps)
+    locked, step, burst = ramp_figures(ramps)
 
     for mode in MODES:
-        band, offset, drift = model.ramp_plan(fit, mode, True)
-        print(f"mode {mode}: cold start {starts[mode][0]:.3f} us, final error {starts[mode][1]:.2f} ps; "
-              f"ramp on band {band}, offset {offset:+.2f} %, drift {drift:+.2f} % at 125 C: "
-              f"locked {ramps[mode][0]}, {ramps[mode][3]} tracker steps, largest {ramps[mode][1]:.2f} ps, "
-              f"beyond the window {ramps[mode][2] * 1e9:.1f} ns")
+        print(f"mode {mode}: cold start {starts[mode][0]:.3f} us, final error {starts[mode][1]:.2f} ps")
+    for mode, start in RAMPS:
+        plan = model.ramp_plan(fit, mode, start)
+        ok, step_ps, burst_ps, beyond, steps, band = ramps[(mode, start)]
+        print(f"mode {mode} ramp from {start} C on band {band}, lead {plan['pre_pct'][band]:+.2f} %, drift "
+              f"{plan['drift_pct'][band]:+.2f} % at {plan['end']} C: locked {ok}, {steps} tracker steps, largest "
+              f"step {step_ps:.2f} ps, largest burst {burst_ps:.2f} ps, beyond the window {beyond * 1e9:.1f} ns")
+    print(f"worst drift of the fit on the ramp: {model.worst_drift(fit)[0]:.0f} ppm/us")
     print(f"bw_min case: {transfer['bw_min_case']}")
     print(f"bw_max case: {transfer['bw_max_case']}")
     print(f"peaking case: {transfer['peaking_case']}")
@@ -102,11 +108,13 @@ def main():
     print(f"ramp_locked = {locked}")
     # With a ramp that never stepped the row gets a line that is no number, so it fails alone and the rows
     # beside it keep their figures
-    if step is None:
-        missing = ", ".join(str(mode) for mode in MODES if not math.isfinite(ramps[mode][1]))
-        print(f"track_step_ps = none, the tracker never stepped in the ramp of mode {missing}")
-    else:
-        print(f"track_step_ps = {step:.2f}")
+    missing = ", ".join(f"mode {mode} from {start} C" for (mode, start), row in ramps.items()
+                        if not math.isfinite(row[1]))
+    for name, value in (("track_step_ps", step), ("track_burst_ps", burst)):
+        if value is None:
+            print(f"{name} = none, the tracker never stepped in the ramp of {missing}")
+        else:
+            print(f"{name} = {value:.2f}")
     print(f"rj_ps = {budget['rj_ps']:.3f}")
     if record_error is None:
         entry = budget["spur_record"]

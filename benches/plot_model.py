@@ -180,19 +180,24 @@ def cold_start(options, folder, logic):
 
 def ramp(options, folder, logic):
     fit = json.loads(Path(options.fit).read_text())
-    hold = 12e-6
-    locked, step_ps, beyond, result = model.ramp_run(fit, options.mode, options.half_step, folder, logic, hold=hold)
-    _, _, drift = model.ramp_plan(fit, options.mode, options.half_step)
-    band = "band half a step off" if options.half_step else "band from the search"
-    title = (f"Loop model, {fit_name(options.fit)} fit: -40 to 125 to -40 C ramp, 100 us each way, "
-             f"{MODE_GHZ[options.mode]} GHz mode, {band}, ring drift {drift:+.1f} % at 125 C")
+    hold = model.RAMP_HOLD
+    locked, step_ps, burst_ps, beyond, result = model.ramp_run(fit, options.mode, options.start, folder, logic,
+                                                                 hold=hold)
+    plan = model.ramp_plan(fit, options.mode, options.start)
+    band = result.at("band", hold)
+    title = (f"Loop model, {fit_name(options.fit)} fit: {plan['start']} to {plan['end']} to {plan['start']} C ramp, "
+             f"100 us each way, {MODE_GHZ[options.mode]} GHz mode, band {band} from the search, "
+             f"lead {plan['pre_pct'][band]:+.1f} %, drift {plan['drift_pct'][band]:+.1f} %")
     plot_ramp(series(result), hold, fit["window"], title, options.out)
 
     print(f"ramp_locked = {locked}")
     print(f"track_step_ps = {step_ps:.2f}")
+    print(f"track_burst_ps = {burst_ps:.2f}")
     print(f"beyond_window_ns = {beyond * 1e9:.1f}")
     print(f"trim_steps = {model.tracker_steps(result, hold).size}")
-    print(f"ramp_drift_pct = {drift:.2f}")
+    print(f"band = {band}")
+    print(f"lead_pct = {plan['pre_pct'][band]:.2f}")
+    print(f"ramp_drift_pct = {plan['drift_pct'][band]:.2f}")
     print(f"wrote {options.out}")
 
 
@@ -218,8 +223,8 @@ def main():
         command = commands.add_parser(name)
         command.add_argument("--fit", required=True, help="fit JSON of one corner")
         command.add_argument("--out", required=True, type=Path, help="PNG to write")
-    commands.choices["ramp"].add_argument("--half-step", action="store_true",
-                                          help="band placed half a step off, as in the model bench")
+    commands.choices["ramp"].add_argument("--start", type=int, default=model.COLD, choices=(model.COLD, model.HOT),
+                                          help="temperature at which the ramp starts, degC")
     command = commands.add_parser("timing")
     command.add_argument("--fits", nargs="+", required=True, help="fit JSON of each corner")
     command.add_argument("--out", required=True, type=Path, help="reStructuredText table to write")

@@ -12,6 +12,7 @@ from kobring.measure import MeasureError
 
 TEMPS = (-40, 25, 125)
 BANDS = 16
+SCALE_BANDS = (0, 8, 15)                                  # bands with a drift of their own
 TRIM_MID = 512
 TRIM_TOP = 1023
 TARGET_HZ = 5.0e9
@@ -64,6 +65,35 @@ def temperature_scale(temps, frequencies):
     if np.any(frequencies <= 0):
         raise MeasureError("a frequency is not positive")
     return [float(value) for value in frequencies / frequencies[TEMPS.index(25)]]
+
+
+def band_scales(bands, frequencies):
+    """Each band's temperature scale (temperature_scale) from {temp: frequencies of the bands}, one list a band in
+    the order of bands. The bands must be SCALE_BANDS, so that band_scale interpolates and never extrapolates."""
+    if tuple(bands) != SCALE_BANDS:
+        raise MeasureError(f"the drift bands must be {list(SCALE_BANDS)}")
+    if not isinstance(frequencies, dict) or sorted(frequencies) != sorted(TEMPS):
+        raise MeasureError(f"the drift runs must be at {list(TEMPS)} C")
+    rows = np.array([_finite(frequencies[t], f"band frequencies at {t} C", len(SCALE_BANDS)) for t in TEMPS])
+    return [temperature_scale(TEMPS, rows[:, k]) for k in range(len(SCALE_BANDS))]
+
+
+def band_scale(ring, band, temp):
+    """A band's frequency at temp over that at 25 C: quadratic in temperature through each fitted band's three
+    points, and linear in the band code between the fitted bands."""
+    try:
+        bands = [int(value) for value in ring["scale_bands"]]
+        rows = [_finite(row, "ring.band_scales", len(TEMPS)) for row in ring["band_scales"]]
+    except (KeyError, TypeError, ValueError):
+        raise MeasureError("the fit has no band_scales of its scale_bands") from None
+    if tuple(bands) != SCALE_BANDS or len(rows) != len(bands):
+        raise MeasureError(f"ring.scale_bands must be {list(SCALE_BANDS)} with one row of scales each")
+    if not (isinstance(band, (int, np.integer)) and 0 <= band < BANDS):
+        raise MeasureError(f"band {band!r} is not a band code")
+    if not (isinstance(temp, (int, float, np.number)) and math.isfinite(temp)):
+        raise MeasureError(f"temperature {temp!r} is not a number")
+    at_temp = [float(np.polyval(np.polyfit(TEMPS, row, 2), temp)) for row in rows]
+    return float(np.interp(band, bands, at_temp))
 
 
 def run_temperature(log):
@@ -222,7 +252,8 @@ def filter_values(rscale, cscale):
 
 SHAPE = {
     "corner": ("process", "vdd", "temp", "rscale", "cscale", "cwire"),
-    "ring": ("band_hz", "temps", "scale", "k1", "k2", "trim_lsb_down", "trim_lsb_up", "reference_band"),
+    "ring": ("band_hz", "temps", "scale", "k1", "k2", "trim_lsb_down", "trim_lsb_up", "reference_band",
+             "scale_bands", "band_scales"),
     "pump": ("unit_a", "slope_per_v", "charge_gain", "offset_s", "mismatch", "rscale_ends", "unit_a_ends"),
     "pfd": ("reset_s",),
     "window": ("hi_rise", "hi_fall", "lo_fall", "lo_rise"),
@@ -246,6 +277,8 @@ def check(fit):
                     raise MeasureError(f"corner.process is {entry[key]!r}")
                 continue
             value = entry[key]
+            if key in ("scale_bands", "band_scales"):
+                continue
             if isinstance(value, list):
                 count = BANDS if key == "band_hz" else len(RSCALE_ENDS) if key.endswith("_ends") else len(TEMPS)
                 _finite(value, f"{group}.{key}", count)
@@ -255,6 +288,12 @@ def check(fit):
     if ring["temps"] != list(TEMPS) or ring["scale"][TEMPS.index(25)] != 1.0:
         raise MeasureError("ring.temps and ring.scale do not follow the fit's temperatures")
     reference_band(ring["band_hz"])
+    band_scale(ring, 0, 25)
+    if any(isinstance(value, bool) or not isinstance(value, (int, float))
+           for row in ring["band_scales"] for value in row):
+        raise MeasureError("ring.band_scales holds a value that is not a number")
+    if any(row[TEMPS.index(25)] != 1.0 or min(row) <= 0 for row in ring["band_scales"]):
+        raise MeasureError("every band scale must be 1 at 25 C and positive")
     if not (isinstance(ring["reference_band"], int) and 0 <= ring["reference_band"] < BANDS):
         raise MeasureError("ring.reference_band is not a band")
     if min(ring["k1"]) <= 0 or ring["trim_lsb_down"] <= 0 or ring["trim_lsb_up"] <= 0:

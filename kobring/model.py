@@ -9,7 +9,9 @@ from pathlib import Path
 
 import numpy as np
 
+from kobring import fit as fitting
 from kobring import ngspice
+from kobring.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 VLNGGEN = Path("/usr/local/share/ngspice/scripts/vlnggen")
@@ -46,6 +48,7 @@ class Case:
     detune: list = None  # PWL points (time, percent) instead of offset_pct
     hold: list = None  # PWL points (time, Hz) of a ring held whatever vctrl does, 0 for free
     ring_scale: float = 1.0  # multiplies every band frequency
+    ramp_detune: dict = None  # detune that follows the band and the temperature (ramp_detune_line)
 
 
 def load_fit(corner, folder=None):
@@ -149,6 +152,35 @@ def pwl_source(name, node, points, scale, constant):
     return f"{name} {node} 0 pwl(" + " ".join(f"{time:.9e} {value * scale:.9g}" for time, value in points) + ")"
 
 
+def ramp_detune_line(ramp):
+    """A behavioural detune (share of f) of (1 + lead x pre[band]) (1 + share x drift[band]) - 1, where lead rises
+    from 0 to 1 over ramp["lead"] (start, end in s) and share is the temperature's way from ramp["temps"][0] to
+    ramp["temps"][1]. pre and drift are percent, one a band, so the deck sizes the drift for whatever band the
+    search kept."""
+    try:
+        (lead_start, lead_end), (first, last) = ramp["lead"], ramp["temps"]
+        pre, drift = np.asarray(ramp["pre_pct"], float), np.asarray(ramp["drift_pct"], float)
+    except (KeyError, TypeError, ValueError):
+        raise ModelError("a ramp detune needs lead, temps, pre_pct and drift_pct") from None
+    if pre.shape != (16,) or drift.shape != (16,) or not (np.all(np.isfinite(pre)) and np.all(np.isfinite(drift))):
+        raise ModelError("a ramp detune needs 16 finite values of pre_pct and drift_pct")
+    if not 0 <= lead_start < lead_end or first == last:
+        raise ModelError("a ramp detune needs a rising lead and two distinct temperatures")
+
+    def table(values):
+        return "pwl(v(band_v), " + ", ".join(f"{band}, {value / 100:.9g}" for band, value in enumerate(values)) + ")"
+
+    share = f"(v(temp) - ({first:g})) / ({last - first:g})"
+    return (f"vlead lead 0 pwl(0 0 {lead_start:.9e} 0 {lead_end:.9e} 1)\n"
+            f"bdetune detune 0 v = (1 + v(lead) * {table(pre)}) * (1 + {share} * {table(drift)}) - 1")
+
+
+def detune_source(case):
+    if case.ramp_detune is not None:
+        return ramp_detune_line(case.ramp_detune)
+    return pwl_source("vdetune", "detune", case.detune, 0.01, case.offset_pct)
+
+
 def temperature_source(fit, case):
     if not case.temperature:
         return f"vtemp temp 0 {fit['corner']['temp']}"
@@ -163,8 +195,13 @@ def vco_parameters(fit, case):
     if len(ring["band_hz"]) != 16 or len(ring["temps"]) != 3:
         raise ModelError("the fit needs 16 bands and 3 temperatures")
     values = {f"f{k}": f * case.ring_scale for k, f in enumerate(ring["band_hz"])}
-    for name in ("scale", "k1", "k2"):
-        values |= {f"{name}{k}" if name == "scale" else f"{name}_{k}": v for k, v in enumerate(ring[name])}
+    for name in ("k1", "k2"):
+        values |= {f"{name}_{k}": v for k, v in enumerate(ring[name])}
+    try:
+        rows = dict(zip(ring["scale_bands"], ring["band_scales"]))
+        values |= {f"scale{band}_{k}": rows[band][k] for band in fitting.SCALE_BANDS for k in range(3)}
+    except (KeyError, TypeError, IndexError):
+        raise ModelError(f"the fit needs band_scales of bands {list(fitting.SCALE_BANDS)}") from None
     values |= {f"t{k}": t for k, t in enumerate(ring["temps"])}
     values |= {"vdd": fit["corner"]["vdd"], "lsb_down": ring["trim_lsb_down"], "lsb_up": ring["trim_lsb_up"]}
     return " ".join(f"{name}={value:.9g}" for name, value in values.items())
@@ -215,7 +252,7 @@ abits [{' '.join(analog)}] [{' '.join('a_' + name for name in analog)}] bits
 {trim}
 
 * RING
-{pwl_source("vdetune", "detune", case.detune, 0.01, case.offset_pct)}
+{detune_source(case)}
 {pwl_source("vhold", "hold", case.hold, 1e-9, 0.0)}
 nvco vctrl band_v trim_v temp detune hold freq fdiv ring_fit
 .model ring_fit loop_vco {vco_parameters(fit, case)}
@@ -527,39 +564,37 @@ def dwell_seconds(dwell_code=1):
     return (8 << dwell_code) * REF_PERIOD
 
 
-def half_band_offset(fit, mode, temp):
-    """Band nearest the mode's target at temp and the ring offset in percent that puts the target half a
-    band step off that band's centre, on the slow side."""
-    ring = fit["ring"]
-    target = TARGET_HZ[mode]
-    weights = np.polyfit(ring["temps"], ring["scale"], 2)
-    scale = np.polyval(weights, temp)
-    bands = np.array(ring["band_hz"]) * scale
-    band = int(np.argmin(np.abs(bands - target)))
-    neighbour = bands[min(band + 1, 15)] if band < 15 else bands[14]
-    step = abs(neighbour / bands[band] - 1)
-    centre_offset = target / bands[band] - 1
-    return band, 100 * (centre_offset - step / 2)
-
-
 # RING OPERATING POINTS
 
 DRIFT_BEYOND = 0.03  # V past the window edge at which a forced drift would hold vctrl without the tracker
+LEAD_INSIDE = 0.02  # V inside the far window edge, the furthest that a ramp's lead takes vctrl
 COLD, HOT = -40, 125  # ramp ends, degC
-RAMP_HOLD = 12e-6  # lock at the cold end before the ramp
+RAMP_HOLD = 16e-6  # lock and the lead at the start temperature before the ramp
+RAMP_LEG = 100e-6  # each way
+LEAD = (8e-6, 12e-6)  # the ramp's lead detune rises over this stretch of the hold, after the 8 us lock limit
+BURST_GAP = 2e-6  # tracker steps closer than this form one burst
 
 
-def ring_curve(fit, temp=None):
-    """Frequency over that at vdd/2 as a function of vctrl, the ring's scale, and k1 and k2, at temp (the fit's
-    own temperature when None)."""
+def band_scale(fit, band, temp):
+    """band's fitted frequency at temp over that at 25 C."""
+    try:
+        return fitting.band_scale(fit["ring"], band, temp)
+    except (KeyError, TypeError, MeasureError) as error:
+        raise ModelError(f"the fit's band scales cannot be read ({error})") from None
+
+
+def ring_curve(fit, temp=None, band=None):
+    """Frequency over that at vdd/2 as a function of vctrl, band's temperature scale (the reference band's when
+    None), and k1 and k2, at temp (the fit's own temperature when None)."""
     try:
         ring = fit["ring"]
         temp = fit["corner"]["temp"] if temp is None else temp
+        band = ring["reference_band"] if band is None else band
         half = fit["corner"]["vdd"] / 2
-        k1, k2, scale = (float(np.polyval(np.polyfit(ring["temps"], ring[name], 2), temp))
-                         for name in ("k1", "k2", "scale"))
+        k1, k2 = (float(np.polyval(np.polyfit(ring["temps"], ring[name], 2), temp)) for name in ("k1", "k2"))
     except (KeyError, TypeError, ValueError) as error:
         raise ModelError(f"the fit's ring cannot be read ({type(error).__name__}: {error})") from None
+    scale = band_scale(fit, band, temp)
     if not (k1 > 0 and scale > 0):
         raise ModelError("the fit's ring gain and scale must be positive")
 
@@ -571,11 +606,11 @@ def ring_curve(fit, temp=None):
 
 def band_ratio(fit, band, mode, temp=None, offset_pct=0.0):
     """The mode's target over band's frequency at vdd/2 and mid-code trim, at temp and with the ring offset."""
-    _, scale, _ = ring_curve(fit, temp)
     try:
         band_hz = float(fit["ring"]["band_hz"][band])
-    except (IndexError, TypeError, ValueError) as error:
+    except (IndexError, TypeError, ValueError, KeyError) as error:
         raise ModelError(f"band {band} cannot be read from the fit ({error})") from None
+    _, scale, _ = ring_curve(fit, temp, band)
     ring_hz = band_hz * scale * (1 + offset_pct / 100)
     if not (np.isfinite(ring_hz) and ring_hz > 0):
         raise ModelError(f"band {band} has no positive frequency")
@@ -585,12 +620,17 @@ def band_ratio(fit, band, mode, temp=None, offset_pct=0.0):
 def lock_point(fit, band, mode, temp=None, offset_pct=0.0):
     """vctrl at which band runs at the mode's target with trim at mid-code, on the rising side of the curve, or
     nan when the curve never reaches the target."""
-    ratio = band_ratio(fit, band, mode, temp, offset_pct)
-    _, _, (k1, k2) = ring_curve(fit, temp)
+    return curve_point(fit, band, temp, band_ratio(fit, band, mode, temp, offset_pct))
+
+
+def curve_point(fit, band, temp, value):
+    """vctrl at which band's curve (ring_curve) at temp reaches value, on its rising side, or nan when it never
+    does."""
+    _, _, (k1, k2) = ring_curve(fit, temp, band)
     half = fit["corner"]["vdd"] / 2
     if k2 == 0:
-        return half + (ratio - 1) / k1
-    root = k1 * k1 + 4 * k2 * (ratio - 1)
+        return half + (value - 1) / k1
+    root = k1 * k1 + 4 * k2 * (value - 1)
     if root < 0:
         return float("nan")
     return half + (-k1 + np.sqrt(root)) / (2 * k2)
@@ -599,63 +639,89 @@ def lock_point(fit, band, mode, temp=None, offset_pct=0.0):
 def detune_to(fit, band, mode, vctrl, temp=None, offset_pct=0.0):
     """Detune in percent, on top of the ring offset, that moves band's lock point in the mode to vctrl with trim
     at mid-code."""
-    curve, _, _ = ring_curve(fit, temp)
+    curve, _, _ = ring_curve(fit, temp, band)
     vdd = fit["corner"]["vdd"]
     if not 0 < vctrl < vdd or curve(vctrl) <= 0:
         raise ModelError(f"vctrl {vctrl:.3f} V is outside the supply or the fitted curve")
     return 100 * (band_ratio(fit, band, mode, temp, offset_pct) / curve(vctrl) - 1)
 
 
-def ramp_drift(fit, band, mode, offset_pct=0.0):
-    """Detune in percent at the hot end that would hold vctrl DRIFT_BEYOND above hi_rise there without the
-    tracker. The ring slows as it heats, as the first cut did, so the drift must be negative."""
-    drift = detune_to(fit, band, mode, fit["window"]["hi_rise"] + DRIFT_BEYOND, HOT, offset_pct)
-    if not drift < 0:
-        raise ModelError(f"the ring already sits {DRIFT_BEYOND * 1e3:.0f} mV past the window at {HOT} C "
-                         f"(drift {drift:+.2f} %)")
-    return drift
+# RAMPS
+
+def worst_drift(fit, leg=RAMP_LEG):
+    """Fastest drift of any band's frequency on a ramp between COLD and HOT in leg, in ppm of f per us, and the
+    band and temperature where it is found."""
+    temps = np.linspace(COLD, HOT, 331)
+    worst = (0.0, None, None)
+    for band in range(16):
+        scales = np.array([band_scale(fit, band, temp) for temp in temps])
+        rates = np.abs(np.diff(scales) / np.diff(temps) / scales[1:])
+        k = int(np.argmax(rates))
+        if rates[k] > worst[0]:
+            worst = (float(rates[k]), band, float(temps[k + 1]))
+    rate, band, temp = worst
+    return rate * (HOT - COLD) / (leg * 1e6) * 1e6, band, temp
 
 
-def drift_points(temperature, drift_pct, offset_pct=0.0):
-    """PWL points (time, percent) of the ring's detune over a temperature PWL: the offset at COLD and the drift on
-    top of it at HOT, in proportion to the temperature in between."""
-    points = []
-    for time, temp in temperature:
-        if not COLD <= temp <= HOT:
-            raise ModelError(f"temperature {temp} C is outside {COLD} to {HOT} C")
-        share = (temp - COLD) / (HOT - COLD)
-        points.append((time, 100 * ((1 + offset_pct / 100) * (1 + share * drift_pct / 100) - 1)))
-    return points
+def far_edge(fit, start, beyond=DRIFT_BEYOND):
+    """vctrl beyond past the window edge that a ramp from start heads for, inside it when beyond is negative."""
+    window = fit["window"]
+    if start == COLD:
+        return window["hi_rise"] + beyond
+    if start == HOT:
+        return window["lo_fall"] - beyond
+    raise ModelError(f"a ramp starts at {COLD} or {HOT} C, not at {start}")
 
 
-def ramp(fit, mode, band_offset_half_step=False, folder=None, logic=None):
-    """(ramp_locked 0/1, track_step_ps, worst time beyond the window in s, tracker steps) of the -40 to 125 to
-    -40 degC ramp. track_step_ps is nan when the tracker never stepped."""
-    locked, step_ps, beyond, result = ramp_run(fit, mode, band_offset_half_step, folder, logic)
-    return locked, step_ps, beyond, tracker_steps(result, RAMP_HOLD).size
+def ramp_plan(fit, mode, start, leg=RAMP_LEG):
+    """Lead and drift of the ramp from start, in percent, for each band the search may keep, and the fit's
+    worst drift in ppm/us.
+
+    The ring slows as it heats. The lead, before the ramp, moves vctrl toward the far window edge, to the point
+    from which the fit's worst drift over the leg, in the slowing sense from COLD and the other from HOT, takes
+    vctrl DRIFT_BEYOND past that edge at the other end if trim did not move. The drift is the ring's change at
+    that point, its own and the added one together: the ring's gain changes with temperature, and at ff the
+    ring's own change at the window's low edge was 5 % less than at vdd/2. The lead stops LEAD_INSIDE inside
+    the far edge, and is nil where the lock point already lies beyond the point."""
+    end = HOT if start == COLD else COLD
+    toward = 1 if start == COLD else -1                     # vctrl's way as the ramp goes
+    far, inside = far_edge(fit, start), far_edge(fit, start, -LEAD_INSIDE)
+    rate, _, _ = worst_drift(fit, leg)
+    target = 1 - toward * rate * 1e-6 * leg * 1e6
+    pre, drift = [], []
+    for band in range(16):
+        at_start, start_scale, _ = ring_curve(fit, start, band)
+        at_end, end_scale, _ = ring_curve(fit, end, band)
+        lock = lock_point(fit, band, mode, start)
+        point = curve_point(fit, band, end, target * at_end(far))
+        if not np.isfinite(point) or (point - inside) * toward > 0:
+            point = inside
+        if not np.isfinite(lock):
+            # a band that cannot reach the target is never kept, and gets the drift at vdd/2 alone
+            point, lead = fit["corner"]["vdd"] / 2, 1.0
+        elif (point - lock) * toward <= 0:
+            point, lead = lock, 1.0
+        else:
+            lead = 1 + detune_to(fit, band, mode, point, start) / 100
+        pre.append(100 * (lead - 1))
+        drift.append(100 * (target * start_scale * at_start(point) / (end_scale * at_end(point)) - 1))
+    return {"start": start, "end": end, "pre_pct": pre, "drift_pct": drift, "rate_ppm_us": rate}
 
 
-def ramp_plan(fit, mode, band_offset_half_step=False):
-    """Band, ring offset at -40 degC and drift at 125 degC, in percent, of a ramp in the mode. The band is the one
-    nearest the target at -40 degC, which the search should find and the half-step option forces."""
-    band, offset = half_band_offset(fit, mode, COLD)
-    offset = offset if band_offset_half_step else 0.0
-    return band, offset, ramp_drift(fit, band, mode, offset)
+def ramp(fit, mode, start=COLD, folder=None, logic=None):
+    """(ramp_locked 0/1, track_step_ps, track_burst_ps, worst time beyond the window in s, tracker steps, band)
+    of the ramp from start to the other end and back. Both figures are nan when the tracker never stepped."""
+    locked, step_ps, burst_ps, beyond, result = ramp_run(fit, mode, start, folder, logic)
+    return locked, step_ps, burst_ps, beyond, tracker_steps(result, RAMP_HOLD).size, result.at("band", RAMP_HOLD)
 
 
-def ramp_run(fit, mode, band_offset_half_step=False, folder=None, logic=None, hold=RAMP_HOLD, leg=100e-6):
-    """The ramp after a start at -40 degC, leg each way, with its Result as a fourth value.
-
-    The ring is detuned in proportion to the temperature by the drift that would hold vctrl past the window at
-    125 degC if trim did not move."""
+def ramp_run(fit, mode, start=COLD, folder=None, logic=None, hold=RAMP_HOLD, leg=RAMP_LEG):
+    """The ramp after a start at start, leg each way, with its Result as a last value. The band is the search's."""
     folder, logic = _setup(folder, logic)
-    writes = mode_writes(mode)
-    band, offset, drift = ramp_plan(fit, mode, band_offset_half_step)
-    if band_offset_half_step:
-        writes.insert(0, (0.11e-6, "band", band | 0x10))
-    temperature = [(0, COLD), (hold, COLD), (hold + leg, HOT), (hold + 2 * leg, COLD)]
-    detune = drift_points(temperature, drift, offset)
-    case = Case(mode=mode, writes=writes, temperature=temperature, stop=hold + 2 * leg, detune=detune)
+    plan = ramp_plan(fit, mode, start, leg)
+    temperature = [(0, start), (hold, start), (hold + leg, plan["end"]), (hold + 2 * leg, start)]
+    detune = {"lead": LEAD, "temps": (start, plan["end"]), "pre_pct": plan["pre_pct"], "drift_pct": plan["drift_pct"]}
+    case = Case(mode=mode, writes=mode_writes(mode), temperature=temperature, stop=hold + 2 * leg, ramp_detune=detune)
     result = run(fit, case, folder / "ramp", logic)
     return judge_ramp(result, hold) + (result,)
 
@@ -666,7 +732,40 @@ def tracker_steps(result, hold):
     return times[(times >= hold) & (np.abs(np.diff(np.concatenate([[trims[0]], trims]))) == 1)]
 
 
+def bursts(ref_times, errors, step_times, gap=BURST_GAP):
+    """Tracker steps less than gap apart taken together, as (first step, steps, excursion in s) a burst.
+
+    The excursion is the largest |error - error at the reference edge before the first step|, from that edge up
+    to gap after the last step or to the next burst's first step, whichever comes first."""
+    ref_times, errors = _edges(ref_times, "reference"), np.asarray(errors, float)
+    if errors.shape != ref_times.shape or not np.all(np.isfinite(errors)):
+        raise ModelError("one finite error is needed at every reference edge")
+    steps = np.asarray(step_times, float)
+    if steps.ndim != 1 or steps.size == 0 or not np.all(np.isfinite(steps)) or np.any(np.diff(steps) <= 0):
+        raise ModelError("the steps must be one or more finite, rising times")
+    if not gap > 0:
+        raise ModelError("the burst gap must be positive")
+    breaks = np.nonzero(np.diff(steps) >= gap)[0] + 1
+    groups = np.split(steps, breaks)
+    found = []
+    for k, group in enumerate(groups):
+        before = np.searchsorted(ref_times, group[0]) - 1
+        if before < 0:
+            raise ModelError(f"no reference edge before the step at {group[0]:g} s")
+        until = group[-1] + gap
+        if k + 1 < len(groups):
+            until = min(until, groups[k + 1][0])
+        inside = (ref_times > ref_times[before]) & (ref_times <= until)
+        if not np.any(inside & (ref_times > group[-1])):
+            raise ModelError(f"no reference edge after the step at {group[-1]:g} s")
+        excursion = float(np.max(np.abs(errors[inside] - errors[before])))
+        found.append((float(group[0]), int(group.size), excursion))
+    return found
+
+
 def judge_ramp(result, hold, dwell_code=1):
+    """(ramp_locked 0/1, largest step excursion in ps, largest burst excursion in ps, worst time beyond the
+    window in s). Both excursions are nan when the tracker never stepped."""
     window = result.fit["window"]
     ramp_part = result.time >= hold
     worst, _ = beyond_window(result.time[ramp_part], result.vctrl[ramp_part], window["hi_rise"], window["lo_fall"])
@@ -684,9 +783,11 @@ def judge_ramp(result, hold, dwell_code=1):
 
     ref, errors = result.errors()
     steps = tracker_steps(result, hold)
-    # a ramp in which the tracker never steps has no step excursion to report
-    excursions = step_excursions(ref, errors, steps, dwell_seconds(dwell_code)) if steps.size else [float("nan")]
-    return int(ok), max(excursions) * 1e12, worst
+    if not steps.size:
+        return int(ok), float("nan"), float("nan"), worst
+    excursions = step_excursions(ref, errors, steps, dwell_seconds(dwell_code))
+    burst = max(excursion for _, _, excursion in bursts(ref, errors, steps))
+    return int(ok), max(excursions) * 1e12, burst * 1e12, worst
 
 
 # PHASE STEP
@@ -845,7 +946,7 @@ def main():
     parser.add_argument("analysis", choices=("cold_start", "ramp"))
     parser.add_argument("--fit", required=True, help="fit JSON of one corner")
     parser.add_argument("--mode", type=int, default=2, choices=(0, 1, 2))
-    parser.add_argument("--half-step", action="store_true", help="ramp with the band placed half a step off")
+    parser.add_argument("--start", type=int, default=COLD, choices=(COLD, HOT), help="ramp start, degC")
     options = parser.parse_args()
 
     fit = json.loads(Path(options.fit).read_text())
@@ -856,13 +957,15 @@ def main():
         print(f"lock_us = {lock:.3f}")
         print(f"final_error_ps = {error:.2f}")
     else:
-        band, offset, drift = ramp_plan(fit, options.mode, options.half_step)
-        locked, step, beyond, steps = ramp(fit, options.mode, options.half_step, folder, logic)
+        plan = ramp_plan(fit, options.mode, options.start)
+        locked, step, burst, beyond, steps, band = ramp(fit, options.mode, options.start, folder, logic)
         print(f"band = {band}")
-        print(f"ring_offset_pct = {offset:.2f}")
-        print(f"ramp_drift_pct = {drift:.2f}")
+        print(f"lead_pct = {plan['pre_pct'][band]:.2f}")
+        print(f"ramp_drift_pct = {plan['drift_pct'][band]:.2f}")
+        print(f"worst_drift_ppm_per_us = {plan['rate_ppm_us']:.0f}")
         print(f"ramp_locked = {locked}")
         print(f"track_step_ps = {step:.2f}")
+        print(f"track_burst_ps = {burst:.2f}")
         print(f"beyond_window_ns = {beyond * 1e9:.1f}")
         print(f"trim_steps = {steps}")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

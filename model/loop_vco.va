@@ -25,9 +25,15 @@ parameter real f15 = 5.6e9;
 parameter real t0 = -40;
 parameter real t1 = 25;
 parameter real t2 = 125;
-parameter real scale0 = 1.0;
-parameter real scale1 = 1.0;
-parameter real scale2 = 1.0;
+parameter real scale0_0 = 1.0;
+parameter real scale0_1 = 1.0;
+parameter real scale0_2 = 1.0;
+parameter real scale8_0 = 1.0;
+parameter real scale8_1 = 1.0;
+parameter real scale8_2 = 1.0;
+parameter real scale15_0 = 1.0;
+parameter real scale15_1 = 1.0;
+parameter real scale15_2 = 1.0;
 parameter real k1_0 = 1.0;
 parameter real k1_1 = 1.0;
 parameter real k1_2 = 1.0;
@@ -37,7 +43,7 @@ parameter real k2_2 = 0.0;
 parameter real lsb_down = 1.8e-4;
 parameter real lsb_up = 1.7e-4;
 
-real t, w0, w1, w2, scale, k1, k2, dv, code, b, fb, trimfactor, f;
+real t, w0, w1, w2, low, middle, high, scale, k1, k2, dv, code, b, fb, trimfactor, f;
 
 analog begin
     // QUADRATIC TEMPERATURE WEIGHTS
@@ -45,7 +51,9 @@ analog begin
     w0 = (t - t1) * (t - t2) / ((t0 - t1) * (t0 - t2));
     w1 = (t - t0) * (t - t2) / ((t1 - t0) * (t1 - t2));
     w2 = (t - t0) * (t - t1) / ((t2 - t0) * (t2 - t1));
-    scale = w0 * scale0 + w1 * scale1 + w2 * scale2;
+    low = w0 * scale0_0 + w1 * scale0_1 + w2 * scale0_2;
+    middle = w0 * scale8_0 + w1 * scale8_1 + w2 * scale8_2;
+    high = w0 * scale15_0 + w1 * scale15_1 + w2 * scale15_2;
     k1 = w0 * k1_0 + w1 * k1_1 + w2 * k1_2;
     k2 = w0 * k2_0 + w1 * k2_1 + w2 * k2_2;
 
@@ -67,6 +75,10 @@ analog begin
     else if (b < 13.5) fb = f13;
     else if (b < 14.5) fb = f14;
     else fb = f15;
+
+    // Bands 0, 8 and 15 have fitted scales, and the others lie on lines between them
+    if (b < 8) scale = low + (middle - low) * b / 8;
+    else scale = middle + (high - middle) * (b - 8) / 7;
 
     // TRIM
     code = floor(V(trim) + 0.5);

@@ -15,8 +15,14 @@ module kobring_tracker (
     localparam logic [9:0] CODE_MID = 10'd512;
     localparam logic [9:0] CODE_TOP = 10'd1023;
 
+    // After each step the window is ignored for SETTLE cycles and the dwell then starts again. A step moves
+    // vctrl only through the loop, and a tracker that stepped every dwell ran ahead of the filter's R C1 tail
+    // and overshot, so the settle sets the fastest rate of steps.
+    localparam logic [5:0] SETTLE   = 6'd28;
+
     logic [5:0] held;
     logic [5:0] dwell_last;
+    logic [5:0] settle;     // cycles left before the window counts again
     logic       raise;
     logic       lower;
     logic       raising;    // direction of the dwell being counted
@@ -30,13 +36,18 @@ module kobring_tracker (
         if (!rst_n) begin
             code     <= CODE_MID;
             held     <= '0;
+            settle   <= '0;
             raising  <= 1'b0;
             at_limit <= 1'b0;
         end else begin
             at_limit <= 1'b0;
             if (load) begin
-                code <= load_code;
-                held <= '0;
+                code   <= load_code;
+                held   <= '0;
+                settle <= '0;
+            end else if (settle != 0) begin
+                settle <= settle - 1'b1;
+                held   <= '0;
             end else if (raise || lower) begin
                 raising <= raise;
                 if (held != 0 && raising != raise) begin
@@ -44,7 +55,8 @@ module kobring_tracker (
                 end else if (held != dwell_last) begin
                     held <= held + 1'b1;
                 end else begin
-                    held <= '0;
+                    held   <= '0;
+                    settle <= SETTLE;
                     if (raise && code != CODE_TOP) code <= code + 1'b1;
                     else if (lower && code != '0) code <= code - 1'b1;
                     else at_limit <= 1'b1;

@@ -59,6 +59,57 @@ def test_temperature_scale_refuses_temperatures_out_of_order():
 LOG_AT_125 = "Note: Dynamic gmin stepping completed\nDoing analysis at TEMP = 125.000000 and TNOM = 27.000000\n"
 
 
+def test_band_scales_known_answer_one_row_a_band():
+    frequencies = {-40: [4.24e9, 5.25e9, 6.24e9], 25: [4.0e9, 5.0e9, 6.0e9], 125: [3.6e9, 4.6e9, 5.64e9]}
+    assert fit.band_scales((0, 8, 15), frequencies) == [pytest.approx([1.06, 1.0, 0.9]),
+                                                        pytest.approx([1.05, 1.0, 0.92]),
+                                                        pytest.approx([1.04, 1.0, 0.94])]
+
+
+@pytest.mark.parametrize("bands, frequencies", [
+    ((15, 8, 0), {-40: [1.0] * 3, 25: [1.0] * 3, 125: [1.0] * 3}),
+    ((0, 8, 15), {-40: [1.0] * 3, 25: [1.0] * 3}),
+    ((0, 8, 15), {-40: [1.0] * 3, 25: [1.0] * 3, 125: [1.0, float("nan"), 1.0]}),
+    ((0, 8, 15), {-40: [1.0] * 3, 25: [1.0] * 2, 125: [1.0] * 3}),
+    ((0, 8, 15), [[1.0] * 3] * 3),
+])
+def test_band_scales_refuse_other_bands_missing_temperatures_or_garbled_values(bands, frequencies):
+    with pytest.raises(MeasureError):
+        fit.band_scales(bands, frequencies)
+
+
+RING = {"scale_bands": [0, 8, 15], "band_scales": [[1.06, 1.0, 0.9], [1.05, 1.0, 0.92], [1.04, 1.0, 0.94]]}
+
+
+def test_band_scale_at_the_fitted_points_and_between_bands():
+    assert fit.band_scale(RING, 0, 125) == pytest.approx(0.9)
+    assert fit.band_scale(RING, 15, -40) == pytest.approx(1.04)
+    assert fit.band_scale(RING, 8, 25) == pytest.approx(1.0)
+    # band 4 lies halfway from band 0 to band 8, band 13 five sevenths of the way from band 8 to band 15
+    assert fit.band_scale(RING, 4, 125) == pytest.approx(0.91)
+    assert fit.band_scale(RING, 13, 125) == pytest.approx(0.92 + 0.02 * 5 / 7)
+    # between the temperatures the quadratic through each band's three points holds
+    weights = np.polyfit([-40, 25, 125], [1.06, 1.0, 0.9], 2)
+    assert fit.band_scale(RING, 0, 75) == pytest.approx(np.polyval(weights, 75))
+    assert fit.band_scale(RING, 0, 75) < fit.band_scale(RING, 15, 75)
+
+
+@pytest.mark.parametrize("change, band, temp", [
+    ("none", 16, 25), ("none", -1, 25), ("none", 3.5, 25), ("none", 3, float("nan")), ("none", 3, "hot"),
+    ("no_rows", 3, 25), ("short_row", 3, 25), ("other_bands", 3, 25),
+])
+def test_band_scale_refuses_a_bad_band_temperature_or_ring(change, band, temp):
+    ring = copy.deepcopy(RING)
+    if change == "no_rows":
+        del ring["band_scales"]
+    elif change == "short_row":
+        ring["band_scales"][1] = [1.05, 1.0]
+    elif change == "other_bands":
+        ring["scale_bands"] = [0, 7, 15]
+    with pytest.raises(MeasureError):
+        fit.band_scale(ring, band, temp)
+
+
 def test_run_temperature_known_answer():
     assert fit.run_temperature(LOG_AT_125) == 125.0
     assert fit.run_temperature(LOG_AT_125.replace("125.000000", "-40.000000")) == -40.0
@@ -231,7 +282,8 @@ def test_filter_values_scale():
 GOOD = {
     "corner": {"process": "tt", "vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0, "cwire": 1.5e-16},
     "ring": {"band_hz": bands(), "temps": [-40, 25, 125], "scale": [1.05, 1.0, 0.92], "k1": [1.1, 0.85, 0.7],
-             "k2": [0.0, 0.0, 0.0], "trim_lsb_down": 1.8e-4, "trim_lsb_up": 1.7e-4, "reference_band": 9},
+             "k2": [0.0, 0.0, 0.0], "trim_lsb_down": 1.8e-4, "trim_lsb_up": 1.7e-4, "reference_band": 9,
+             "scale_bands": [0, 8, 15], "band_scales": [[1.06, 1.0, 0.9], [1.05, 1.0, 0.92], [1.04, 1.0, 0.94]]},
     "pump": {"unit_a": 2.5e-6, "slope_per_v": 0.0, "charge_gain": 0.78, "offset_s": 1e-12, "mismatch": 0.02,
              "rscale_ends": [0.8, 1.2], "unit_a_ends": [3.0e-6, 2.2e-6]},
     "pfd": {"reset_s": 30e-12},
@@ -259,6 +311,11 @@ def test_load_reads_a_good_fit(tmp_path):
     ("pump", "unit_a_ends", [2.2e-6, 3.0e-6]),
     ("pump", "unit_a_ends", [3.0e-6]),
     ("pump", "rscale_ends", [0.8, 1.0, 1.2]),
+    ("ring", "scale_bands", [0, 7, 15]),
+    ("ring", "band_scales", [[1.06, 1.0, 0.9], [1.05, 1.0, 0.92]]),
+    ("ring", "band_scales", [[1.06, 1.01, 0.9], [1.05, 1.0, 0.92], [1.04, 1.0, 0.94]]),
+    ("ring", "band_scales", [[1.06, 1.0, -0.9], [1.05, 1.0, 0.92], [1.04, 1.0, 0.94]]),
+    ("ring", "band_scales", [[1.06, 1.0, "0.9"], [1.05, 1.0, 0.92], [1.04, 1.0, 0.94]]),
 ])
 def test_check_refuses_garbled_entry(group, key, value):
     garbled = copy.deepcopy(GOOD)
@@ -354,3 +411,9 @@ def test_written_fit_names_its_generator_and_still_loads(tmp_path):
     written = tmp_path / "fit_tt.json"
     written.write_text(json.dumps({"generated": note} | GOOD))
     assert fit.load(written)["generated"] == note
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_committed_fits_carry_the_digest_of_the_sources_now(corner):
+    committed = json.loads((fit.ROOT / "tests" / "cases" / f"fit_{corner}.json").read_text())
+    assert fit.stale(committed) is None, f"tests/cases/fit_{corner}.json is stale: run make fits"

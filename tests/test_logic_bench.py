@@ -30,7 +30,8 @@ BANDS = [3.0e9 * 1.06 ** band for band in range(16)]
 def tracker_fit(k1=1.2, k2=0.0, bands=BANDS, lsb=2.5e-4):
     return {"corner": {"vdd": 0.7, "temp": 25},
             "ring": {"band_hz": list(bands), "temps": [-40, 25, 125], "scale": [1.02, 1.0, 0.98],
-                     "k1": [k1] * 3, "k2": [k2] * 3, "trim_lsb_up": lsb, "trim_lsb_down": lsb},
+                     "k1": [k1] * 3, "k2": [k2] * 3, "trim_lsb_up": lsb, "trim_lsb_down": lsb,
+                     "reference_band": 8, "scale_bands": [0, 8, 15], "band_scales": [[1.02, 1.0, 0.98]] * 3},
             "window": {"hi_rise": 0.46, "hi_fall": 0.45, "lo_fall": 0.24, "lo_rise": 0.25}}
 
 

@@ -1,3 +1,6 @@
+import re
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -186,24 +189,18 @@ def test_mode_start_writes_stop_then_start():
     assert model.start_time(model.Case(writes=writes)) == pytest.approx(model.ref_edge_after(writes[1][0]))
 
 
-def test_half_band_offset_lands_between_bands():
-    fit = {"ring": {"band_hz": [4.0e9 * 1.02 ** k for k in range(16)], "temps": [-40, 25, 125],
-                    "scale": [1.0, 1.0, 1.0]}}
-    band, percent = model.half_band_offset(fit, 2, 25)
-    centre = 100 * (5.0e9 / fit["ring"]["band_hz"][band] - 1)
-    assert abs(centre) <= 1.0
-    assert percent == pytest.approx(centre - 1.0, abs=0.01)
-
-
 # RING OPERATING POINTS
 
 BANDS = [5.0e9] * 16
 
 
-def ring_fit(k1=1.2, k2=0.0, bands=BANDS, scale=(1.02, 1.0, 0.98)):
+def ring_fit(k1=1.2, k2=0.0, bands=BANDS, scale=(1.02, 1.0, 0.98), rows=None):
+    """A fit whose bands 0, 8 and 15 all drift by scale, unless rows gives each its own."""
     return {"corner": {"vdd": 0.7, "temp": 25},
             "ring": {"band_hz": list(bands), "temps": [-40, 25, 125], "scale": list(scale),
-                     "k1": [k1] * 3, "k2": [k2] * 3, "trim_lsb_up": 2.5e-4, "trim_lsb_down": 2.5e-4},
+                     "k1": [k1] * 3, "k2": [k2] * 3, "trim_lsb_up": 2.5e-4, "trim_lsb_down": 2.5e-4,
+                     "reference_band": 8, "scale_bands": [0, 8, 15],
+                     "band_scales": rows if rows is not None else [list(scale)] * 3},
             "window": {"hi_rise": 0.46, "hi_fall": 0.45, "lo_fall": 0.24, "lo_rise": 0.25}}
 
 
@@ -255,39 +252,168 @@ def test_operating_points_refuse_a_fit_they_cannot_use(change):
         model.detune_to(fit, band, 2, vctrl)
 
 
-def test_ramp_drift_holds_vctrl_past_the_window_when_hot():
-    fit = ring_fit()
-    drift = model.ramp_drift(fit, 0, 2)
-    # at 125 C the ring runs at 0.98 of its 25 C frequency, so the drift makes up the rest
-    assert 0.98 * (1 + drift / 100) * (1 + 1.2 * 0.14) == pytest.approx(1.0)
-    assert drift == pytest.approx(-12.64, abs=0.01)
-    assert model.lock_point(fit, 0, 2, temp=125, offset_pct=drift) == pytest.approx(0.49)
-    assert model.ramp_drift(fit, 0, 2, offset_pct=-4.0) == pytest.approx(100 * ((1 + drift / 100) / 0.96 - 1))
+def test_lock_point_takes_the_band_s_own_drift():
+    fit = ring_fit(rows=[[1.0, 1.0, 1.0], [1.0, 1.0, 1.0], [1.065, 1.0, 0.9]])
+    assert model.lock_point(fit, 15, 2, temp=125) == pytest.approx(0.35 + (1 / 0.9 - 1) / 1.2)
+    assert model.lock_point(fit, 8, 2, temp=125) == pytest.approx(0.35)
+    # band 12 lies four sevenths of the way from band 8 to band 15
+    assert model.lock_point(fit, 12, 2, temp=125) == pytest.approx(0.35 + (1 / (1 - 0.4 / 7) - 1) / 1.2)
 
 
-def test_ramp_drift_refuses_a_ring_already_past_the_window():
+# A ring whose band 15 runs 1.065 times its 25 C frequency at -40 C and 0.9 times at 125 C, on a line
+STEEP = [1.065, 1.0, 0.9]
+
+
+def test_worst_drift_is_the_steepest_band_at_its_slowest_in_either_sense():
+    # the scale falls 0.001 a degree, 1.65 degrees a us, and the rate is largest where the ring is slowest
+    rate, band, temp = model.worst_drift(ring_fit(rows=[[1.0] * 3, [1.0] * 3, STEEP]))
+    assert (rate, band, temp) == (pytest.approx(0.001 / 0.9 * 1.65e6), 15, pytest.approx(125))
+    # band 0 rising 0.001 a degree is slowest at -40 C, and the first rate of the scan lies half a degree above
+    rate, band, temp = model.worst_drift(ring_fit(rows=[[0.935, 1.0, 1.1], [1.0] * 3, [1.0] * 3]))
+    assert (rate, band, temp) == (pytest.approx(0.001 / 0.935 * 1.65e6, rel=1e-3), 0, pytest.approx(-39.5))
+    # half as fast on a ramp twice as long
+    assert model.worst_drift(ring_fit(rows=[[1.0] * 3, [1.0] * 3, STEEP]), leg=200e-6)[0] == \
+        pytest.approx(0.001 / 0.9 * 0.825e6)
+
+
+def test_ramp_plan_known_answers_from_either_end():
+    fit = ring_fit(rows=[[1.0] * 3, [1.0] * 3, STEEP])
+    rate = 0.001 / 0.9 * 1.65e6
+    cold = model.ramp_plan(fit, 2, model.COLD)
+    assert (cold["start"], cold["end"], cold["rate_ppm_us"]) == (-40, 125, pytest.approx(rate))
+    # band 15 slows by its own 0.9 / 1.065 and the added drift makes the leg's change the worst drift
+    added = (1 - rate * 1e-4) / (0.9 / 1.065)
+    lead = 1 / (0.9 * (1 + 1.2 * 0.14)) / added
+    assert cold["drift_pct"][15] == pytest.approx(100 * (added - 1))
+    assert cold["pre_pct"][15] == pytest.approx(100 * (lead - 1))
+    assert cold["pre_pct"][15] < 0 and cold["drift_pct"][15] < 0
+    assert model.lock_point(fit, 15, 2, temp=125, offset_pct=100 * (lead * added - 1)) == pytest.approx(0.49)
+    # band 8 has no drift of its own, and from its lock point the worst drift takes it past 0.49 V already, so
+    # it gets no lead and the worst drift whole
+    assert cold["pre_pct"][8] == 0.0
+    assert cold["drift_pct"][8] == pytest.approx(-100 * rate * 1e-4)
+    # from 125 C band 15 speeds up by its own drift alone, so the lead takes vctrl the rest of the way to 0.21 V
+    hot = model.ramp_plan(fit, 2, model.HOT)
+    assert (hot["start"], hot["end"]) == (125, -40)
+    assert hot["drift_pct"][15] == pytest.approx(0.0, abs=1e-9)
+    assert hot["pre_pct"][15] == pytest.approx(100 * ((1 / 1.065) / (1 - 1.2 * 0.14) - 1))
+    assert model.lock_point(fit, 15, 2, temp=-40, offset_pct=hot["pre_pct"][15]) == pytest.approx(0.21)
+
+
+@pytest.mark.parametrize("start", [model.COLD, model.HOT])
+def test_ramp_plan_with_a_gain_that_falls_as_the_ring_heats(start):
+    fit = ring_fit(k2=-0.6, bands=[5.0e9 * 0.99 ** band for band in range(16)],
+                   rows=[[1.01, 1.0, 0.99], [1.02, 1.0, 0.97], [1.065, 1.0, 0.9]])
+    fit["ring"]["k1"] = [1.6, 1.3, 1.0]
+    plan = model.ramp_plan(fit, 2, start)
+    end, toward = plan["end"], (1 if start == model.COLD else -1)
+    far, inside = (0.49, 0.44) if start == model.COLD else (0.21, 0.26)
+    target = 1 - toward * plan["rate_ppm_us"] * 1e-4
+    checked = []
+    for band in range(16):
+        lock = model.lock_point(fit, band, 2, temp=start)
+        if not 0.24 < lock < 0.46:
+            continue
+        checked.append(band)
+        lead, drift = plan["pre_pct"][band], plan["drift_pct"][band]
+        point = model.lock_point(fit, band, 2, temp=start, offset_pct=lead)
+        # the lead stays inside and toward the far edge, and the ring changes by the worst drift at its point
+        assert (point - inside) * toward <= 1e-9 and (point - lock) * toward >= -1e-9
+        start_curve, start_scale, _ = model.ring_curve(fit, start, band)
+        end_curve, end_scale, _ = model.ring_curve(fit, end, band)
+        change = end_scale * end_curve(point) * (1 + drift / 100) / (start_scale * start_curve(point))
+        assert change == pytest.approx(target)
+        # without trim steps the ramp ends DRIFT_BEYOND past the edge, or further when the lead was nil
+        final = model.lock_point(fit, band, 2, temp=end, offset_pct=100 * ((1 + lead / 100) * (1 + drift / 100) - 1))
+        assert (final - far) * toward >= -1e-9
+        if lead != 0.0 and (point - inside) * toward < -1e-9:
+            assert final == pytest.approx(far)
+    assert len(checked) >= 4
+
+
+def test_ramp_plan_refuses_a_start_that_is_no_end():
     with pytest.raises(model.ModelError):
-        model.ramp_drift(ring_fit(bands=[3.9e9] * 16), 0, 2)
+        model.ramp_plan(ring_fit(), 2, 25)
 
 
-def test_drift_points_follow_the_temperature_up_and_back():
-    temperature = [(0, -40), (12e-6, -40), (112e-6, 125), (212e-6, -40)]
-    points = model.drift_points(temperature, -10.0, offset_pct=-4.0)
-    assert [time for time, _ in points] == [0, 12e-6, 112e-6, 212e-6]
-    assert [value for _, value in points] == pytest.approx([-4.0, -4.0, 100 * (0.96 * 0.9 - 1), -4.0])
-    halfway = model.drift_points([(0, 42.5)], -10.0)
-    assert halfway == [(0, pytest.approx(-5.0))]
+PLAN = {"lead": (6e-6, 12e-6), "temps": (-40, 125), "pre_pct": [-1.0 * band for band in range(16)],
+        "drift_pct": [-0.5 * band for band in range(16)]}
+
+
+def test_ramp_detune_follows_the_band_the_lead_and_the_temperature_in_ngspice(tmp_path):
+    deck = (f"ramp detune\nvband band_v 0 3.5\nvtemp temp 0 42.5\n{model.ramp_detune_line(PLAN)}\n"
+            "rdetune detune 0 1\n.control\ntran 0.1u 20u\nmeas tran early find v(detune) at=3u\n"
+            "meas tran halfway find v(detune) at=9u\nmeas tran late find v(detune) at=20u\n.endc\n.end\n")
+    (tmp_path / "detune.sp").write_text(deck)
+    ran = subprocess.run(["ngspice", "-b", "detune.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    found = dict(re.findall(r"^(early|halfway|late)\s*=\s*(\S+)", ran.stdout, re.M))
+    assert sorted(found) == ["early", "halfway", "late"], ran.stdout + ran.stderr
+    # band 3.5 reads -3.5 % of lead and -1.75 % of drift; 42.5 C is halfway from -40 to 125 C
+    assert float(found["early"]) == pytest.approx(0.5 * -0.0175, abs=1e-7)
+    assert float(found["halfway"]) == pytest.approx((1 - 0.5 * 0.035) * (1 - 0.5 * 0.0175) - 1, abs=1e-7)
+    assert float(found["late"]) == pytest.approx((1 - 0.035) * (1 - 0.5 * 0.0175) - 1, abs=1e-7)
+
+
+@pytest.mark.parametrize("change", ["no_lead", "short", "nan", "falling_lead", "one_temperature"])
+def test_ramp_detune_refuses_a_plan_it_cannot_follow(change):
+    plan = dict(PLAN)
+    if change == "no_lead":
+        del plan["lead"]
+    elif change == "short":
+        plan["pre_pct"] = plan["pre_pct"][:15]
+    elif change == "nan":
+        plan["drift_pct"] = plan["drift_pct"][:15] + [float("nan")]
+    elif change == "falling_lead":
+        plan["lead"] = (12e-6, 6e-6)
+    else:
+        plan["temps"] = (125, 125)
     with pytest.raises(model.ModelError):
-        model.drift_points([(0, -40), (1e-6, 150)], -10.0)
+        model.ramp_detune_line(plan)
 
 
-def test_ramp_plan_uses_the_offset_only_with_the_half_step():
-    fit = ring_fit(bands=[4.0e9 * 1.05 ** band for band in range(16)])
-    band, offset, drift = model.ramp_plan(fit, 2, True)
-    assert (band, offset) == model.half_band_offset(fit, 2, -40)
-    assert drift == pytest.approx(model.ramp_drift(fit, band, 2, offset))
-    assert model.ramp_plan(fit, 2, False) == (band, 0.0, pytest.approx(model.ramp_drift(fit, band, 2)))
-    assert drift < 0
+# BURSTS
+
+def burst_errors(ref, bumps):
+    """1 ps everywhere, with (start, end, ps) stretches of another error."""
+    errors = np.full(ref.size, 1e-12)
+    for start, end, ps in bumps:
+        errors[(ref >= start) & (ref < end)] = ps * 1e-12
+    return errors
+
+
+def test_bursts_group_close_steps_and_measure_from_the_error_before():
+    ref = reference(3000)
+    # steps at 1 and 1.5 us form one burst, whose window ends 2 us after 1.5 us; 5 us is a burst of its own
+    errors = burst_errors(ref, [(1.2e-6, 1.6e-6, 9.0), (3.6e-6, 3.7e-6, 30.0), (5.1e-6, 5.2e-6, -3.0)])
+    found = model.bursts(ref, errors, [1.0e-6, 1.5e-6, 5.0e-6])
+    assert [(first, steps) for first, steps, _ in found] == [(pytest.approx(1.0e-6), 2), (pytest.approx(5.0e-6), 1)]
+    # 9 ps against 1 ps before the first step, and |-3 - 1| ps; the 30 ps at 3.6 us lies outside both windows
+    assert [excursion for _, _, excursion in found] == [pytest.approx(8e-12), pytest.approx(4e-12)]
+
+
+def test_a_burst_ends_where_the_next_begins():
+    ref = reference(3000)
+    errors = burst_errors(ref, [(3.6e-6, 3.7e-6, 30.0)])
+    # 2 us apart is two bursts, so the first one's window stops at 3.5 us and the second starts from 1 ps
+    found = model.bursts(ref, errors, [1.5e-6, 3.5e-6])
+    assert [steps for _, steps, _ in found] == [1, 1]
+    assert [excursion for _, _, excursion in found] == [pytest.approx(0.0), pytest.approx(29e-12)]
+    # 1.99 us apart is one burst
+    assert [steps for _, steps, _ in model.bursts(ref, errors, [1.51e-6, 3.5e-6])] == [2]
+
+
+@pytest.mark.parametrize("errors, steps", [
+    (np.full(3000, 1e-12), []),
+    (np.full(3000, 1e-12), [2e-6, 1e-6]),
+    (np.full(3000, 1e-12), [1e-6, float("nan")]),
+    (np.full(2999, 1e-12), [1e-6]),
+    (np.concatenate([np.full(2999, 1e-12), [np.nan]]), [1e-6]),
+    (np.full(3000, 1e-12), [model.FIRST_REF - 1e-9]),
+    (np.full(3000, 1e-12), [model.FIRST_REF + 2999 * PERIOD]),
+])
+def test_bursts_refuse_garbled_input(errors, steps):
+    with pytest.raises(model.ModelError):
+        model.bursts(reference(3000), errors, steps)
 
 
 # RAMP VERDICT
@@ -326,9 +452,18 @@ class RampStub:
 
 
 def test_ramp_passes_and_measures_the_step():
-    locked, step, beyond = model.judge_ramp(RampStub(), hold=2e-6)
+    locked, step, burst, beyond = model.judge_ramp(RampStub(), hold=2e-6)
     assert (locked, beyond) == (1, 0.0)
     assert step == pytest.approx(5.0)
+    assert burst == pytest.approx(5.0)
+
+
+def test_ramp_burst_figure_is_the_largest_burst_in_both_orders():
+    for bumps in ([(4e-6, 4.1e-6, 9.0), (12.2e-6, 12.3e-6, 4.0)], [(4e-6, 4.1e-6, 4.0), (12.2e-6, 12.3e-6, 9.0)]):
+        stub = RampStub()
+        stub.fields["trim"] = ([0, 3.9e-6, 12.1e-6], [512, 513, 514])
+        stub.error = burst_errors(stub.ref, bumps)
+        assert model.judge_ramp(stub, hold=2e-6)[2] == pytest.approx(8.0)
 
 
 @pytest.mark.parametrize("stub", [RampStub(vctrl_high_for=200e-9), RampStub(vctrl_high_for=100e-9, limit_at=10.05e-6),
@@ -347,8 +482,8 @@ def test_tracker_steps_are_single_codes_after_the_hold():
 def test_ramp_without_a_tracker_step_has_no_step_figure():
     stub = RampStub()
     stub.fields["trim"] = ([0, 0.5e-6], [0, 512])
-    locked, step, _ = model.judge_ramp(stub, hold=2e-6)
-    assert locked == 1 and np.isnan(step)
+    locked, step, burst, _ = model.judge_ramp(stub, hold=2e-6)
+    assert locked == 1 and np.isnan(step) and np.isnan(burst)
 
 
 def test_ramp_allows_a_short_excursion_and_a_limit_inside():

@@ -11,22 +11,41 @@ bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
 
 
-def test_ramp_figures_take_least_lock_and_greatest_step_in_both_orders():
-    ramps = {0: (1, 7.5, 0.0, 40), 1: (0, 12.25, 3e-9, 52), 2: (1, 9.0, 0.0, 47)}
-    assert bench.ramp_figures(ramps) == (0, 12.25)
-    backwards = {0: (1, 9.0, 0.0, 47), 1: (0, 12.25, 3e-9, 52), 2: (1, 7.5, 0.0, 40)}
-    assert bench.ramp_figures(backwards) == (0, 12.25)
+def ramp_rows(step=7.5, burst=9.0):
+    """One ramp row (locked, step_ps, burst_ps, beyond_s, steps, band) a mode and start."""
+    return {key: (1, step, burst, 0.0, 40, 9) for key in bench.RAMPS}
 
 
-@pytest.mark.parametrize("stepless", [(0,), (2,), (0, 1, 2)])
+def test_ramp_figures_take_least_lock_and_greatest_step_and_burst_in_both_orders():
+    ramps = ramp_rows()
+    ramps[(1, -40)] = (0, 12.25, 10.5, 3e-9, 52, 9)
+    ramps[(2, 125)] = (1, 9.0, 21.0, 0.0, 47, 11)
+    assert bench.ramp_figures(ramps) == (0, 12.25, 21.0)
+    backwards = dict(reversed(list(ramps.items())))
+    assert bench.ramp_figures(backwards) == (0, 12.25, 21.0)
+    # the greatest step and the greatest burst may come from different ramps
+    ramps[(0, 125)] = (1, 14.0, 3.0, 0.0, 12, 3)
+    assert bench.ramp_figures(ramps) == (0, 14.0, 21.0)
+
+
+@pytest.mark.parametrize("stepless", [[(0, -40)], [(2, 125)], list(bench.RAMPS)])
 def test_ramp_figures_give_no_step_when_a_ramp_never_stepped(stepless):
-    ramps = {mode: (1, math.nan, 0.0, 0) if mode in stepless else (1, 7.5, 0.0, 40) for mode in bench.MODES}
-    assert bench.ramp_figures(ramps) == (1, None)
+    ramps = ramp_rows()
+    for key in stepless:
+        ramps[key] = (1, math.nan, math.nan, 0.0, 0, 9)
+    assert bench.ramp_figures(ramps) == (1, None, None)
 
 
-def test_ramp_figures_refuse_a_missing_mode():
+def test_ramps_run_from_both_ends_in_every_mode():
+    assert sorted(bench.RAMPS) == [(mode, start) for mode in (0, 1, 2) for start in (-40, 125)]
+
+
+@pytest.mark.parametrize("drop", [(0, -40), (2, 125)])
+def test_ramp_figures_refuse_a_missing_ramp(drop):
+    ramps = ramp_rows()
+    del ramps[drop]
     with pytest.raises(MeasureError):
-        bench.ramp_figures({0: (1, 7.5, 0.0, 40), 1: (1, 8.0, 0.0, 41)})
+        bench.ramp_figures(ramps)
 
 
 def test_lock_time_is_the_slowest_mode_in_both_orders():

@@ -12,7 +12,8 @@ PERIOD = model.REF_PERIOD
 def ring_fit(bands=4.0e9, k1=1.2, lsb_down=2e-4, lsb_up=1e-4):
     return {"corner": {"vdd": 0.7, "temp": 25},
             "ring": {"band_hz": [bands] * 16, "temps": [-40, 25, 125], "scale": [1.0, 1.0, 1.0],
-                     "k1": [k1] * 3, "k2": [0.0] * 3, "trim_lsb_up": lsb_up, "trim_lsb_down": lsb_down}}
+                     "k1": [k1] * 3, "k2": [0.0] * 3, "trim_lsb_up": lsb_up, "trim_lsb_down": lsb_down,
+                     "reference_band": 8, "scale_bands": [0, 8, 15], "band_scales": [[1.0, 1.0, 1.0]] * 3}}
 
 
 # LOCK POINT

@@ -186,7 +186,7 @@ def ramp(options, folder, logic):
     plan = model.ramp_plan(fit, options.mode, options.start)
     band = result.at("band", hold)
     title = (f"Loop model, {fit_name(options.fit)} fit: {plan['start']} to {plan['end']} to {plan['start']} C ramp, "
-             f"100 us each way, {MODE_GHZ[options.mode]} GHz mode, band {band} from the search, "
+             f"100 us each way, {MODE_GHZ[options.mode]} GHz mode,\nband {band} from the search, "
              f"lead {plan['pre_pct'][band]:+.1f} %, drift {plan['drift_pct'][band]:+.1f} %")
     plot_ramp(series(result), hold, fit["window"], title, options.out)
 

@@ -233,6 +233,12 @@ Start-up
 A start runs at reset release with CTRL.start at 1, or when start is written from 0 to 1. Writing start to 0
 returns to the reset step at any time.
 
+To change the mode, write CTRL with the new mode and start left at 1. A change of divsel runs the reset step
+and then the whole start-up in the new mode, from bias, with lol and timeout cleared; writing the mode that
+is set restarts nothing. In the loop model at tt (logic bench at 99e13e3, model with the logic in d_cosim)
+the loop locked again with vctrl inside the window 3.612, 3.900 and 4.188 us after writes from 5.0 to 4.0,
+4.0 to 4.5 and 4.5 to 5.0 GHz, on bands 6, 8 and 9, under the 8 us of the cold start.
+
 .. list-table::
    :header-rows: 1
    :widths: 12 58 30
@@ -250,7 +256,9 @@ returns to the reset step at any time.
      - Climb from band 0, 4 cycles to settle and a count of fb_clk over W = 32 cycles a band. A band ends the
        climb only when its count reaches 32 and rises over the band below, and the rise is confirmed by a
        recount of both over 128 cycles (a flat count is a free-running divider). The nearer of the two to 128
-       is kept. If band 15 stays below 32, trim rises in 32-code steps, and only at trim 1023 is cal_fail set.
+       is kept. Band 0 may be kept when the climb ends on band 1 and band 1 counts at least 2 more than band 0
+       over 128 cycles. If band 15 stays below 32, trim rises in 32-code steps, and only at trim 1023 is
+       cal_fail set.
      - 36 cycles a band, at most 840 cycles (3.36 us) at trim 512
    * - acquire
      - preset low, pump on, lock detector armed
@@ -260,8 +268,9 @@ returns to the reset step at any time.
        locked rises and the sequencer enters track on the same edge.
      - 256 cycles
    * - track
-     - When win_hi or win_lo has held for a dwell, trim steps by one code toward the window.
-     - one code every 64 ns at most
+     - When win_hi or win_lo has held for a dwell, trim steps by one code toward the window, and the window
+       is then ignored for 28 cycles while vctrl answers the step through the loop.
+     - one code every 176 ns at most at the reset dwell
 
 The times below come from the loop model's cold start in the 5.0 GHz mode, each fit at its own corner
 temperature (``make start-timing`` at 0364ee8, model with the logic in d_cosim). They are in us after reset
@@ -309,7 +318,7 @@ detector counts edges and not phase. The specification's cold start row is judge
 Loss of lock is the difference leaving +-1 of its value at lock for two cycles, one or two cycle slips.
 locked falls and STATUS.lol sets on the same edge. With auto_restart the search runs again. Without it the
 logic stays in acquire and is not called locked again until lol is cleared. timeout sets when no lock is seen
-1000 cycles after the search.
+within 1000 cycles of an entry to acquire, after the search or after a loss of lock.
 
 .. image:: plots/cold_start_tt.png
 
@@ -856,11 +865,12 @@ f10da6a, transistors). The dotted lines are the ring's targets at the window's e
 
 .. image:: plots/thermal_ramp_tt.png
 
-Ramp from -40 to 125 C and back, 100 us each way, 5.0 GHz mode, band from the search (loop model with the tt
-fit, ``make model-plots`` at 0364ee8). ``ramp_locked`` is 1 and the largest tracking step is 7.5 ps. Near
-125 C the tracker made all of its 37 steps within 2.3 us, one every dwell of 16 cycles, and over that burst
-the phase error went from +15.7 to -63.8 ps before the loop pulled it back to about -14 ps. No row of the
-specification judges the burst as a whole.
+Ramp from -40 to 125 C and back, 100 us each way, 5.0 GHz mode, band 9 from the search, with the lead and
+drift that the ramp adds to the ring (loop model with the tt fit, ``make model-plots`` on the sources of
+99e13e3; model notes, Readings). ``ramp_locked`` is 1, the tracker made 100 steps between 92 and 108 us,
+one every 176 ns, the largest tracking step is 7.25 ps, and over that burst the phase error went from about
++11 to -10 ps (``track_burst_ps`` 20.69 ps). The ramps from -40 C at ss and ff give bursts over the 35 ps of
+the project row ``tracking_burst``, which is open in ``signoff/pending``.
 
 .. image:: plots/phase_noise.png
 
@@ -1119,12 +1129,13 @@ Limits of this revision
   against 2.5 ps (spacing bench at fdf1eb1). The buffers and taps alone give a standard deviation of 1.0 ps
   against the 0.75 ps that 20 seeds need, so their inputs need about 2.4 times their fins, with the ring
   resized for the load (buffer notes, Results). Three attempts are recorded in ``signoff/pending``.
-- The thermal ramp now adds a ring drift that follows the temperature, because the second cut barely drifts
-  at fixed codes. At ss in the 5.0 GHz mode the lock detector then set lol without a cycle slip, so
-  thermal_ramp_lock reads 0 there (model bench at f941da0, ``signoff/pending``).
+- The thermal ramps run from both ends in every mode, with the band from the search, and add a ring drift
+  that steps the tracker in every ramp, because the second cut barely drifts at fixed codes. Every ramp holds
+  lock, but the bursts of tracker steps in the ramps from -40 C at ss and ff move the phase by up to 52.6 ps
+  against the project row's 35 ps (model bench at 99e13e3, ``signoff/pending``).
 - The closed loop on transistors is judged by the specification's two-run form.
-- The loop model takes the temperature drift of one reference band for every band, which understates the
-  drift of the top bands.
+- The loop model gives bands 0, 8 and 15 their own fitted temperature drift and interpolates the other bands
+  between them; the drift of the bands between is not measured.
 - At 0.3 fF a net the PFD reset pulse and the static offset miss their project limits, and four crossings
   of the specification's ranges miss a block row (see Margins at twice the wire load).
 - A whole ``.ci/run`` of eb158b3 took 19.1 minutes on 8 cores and 60.1 minutes on 2, within the plan's 30

@@ -298,19 +298,31 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
      - A mode written while locked leaves the loop stuck in acquire with lock_seen set, so no timeout follows.
      - serious
      - A divsel change while start is set restarts through reset, and every entry to acquire clears lock_seen.
-     - Logic-bench case of a mode change in lock. Later: listed as ``logic_mode_change``.
+     - Logic-bench case of a mode change in lock. Met: a divsel change restarts through the reset step and each
+       entry to acquire restarts the timeout count; the logic bench's three mode-change cases locked again with
+       vctrl inside the window 3.612, 3.900 and 4.188 us after the write (99e13e3, ``signoff sim``, model with
+       the logic in d_cosim), and the sequencer test in Icarus checks the restart and the timeout after a loss of
+       lock (logic notes, Start-up).
    * - RV-15
      - ``tracking_step`` takes each step against the error just before it, so a burst of 37 steps that moved the
        phase by 79.5 ps read 7.5 ps.
      - serious
      - Steps less than 2 us apart are judged together, and the tracker waits for the loop's answer or steps in
        proportion.
-     - Model ramp at every corner from both ends. Later: listed as ``tracker_bursts``.
+     - Model ramp at every corner from both ends. Pending: the tracker waits 28 cycles after each step and the
+       project row ``tracking_burst`` judges every burst of the six ramps a corner; it reads 25.49 ps at tt and
+       52.60 and 46.19 ps at ss and ff from -40 C (model bench at 99e13e3, model), over 35 ps, listed in
+       ``signoff/pending`` with three attempts (failure notes, Tracker bursts). tracking_step reads 9.30, 9.00
+       and 11.40 ps.
    * - RV-16
      - The ramp starts only cold, and every band takes the reference band's drift.
      - moderate
      - A temperature scale for each band, and ramps from both ends with the band from the search.
-     - Ramp rows from -40 and 125 C at every corner. Later: listed as ``model_band_drift`` and ``ramp_hot_start``.
+     - Ramp rows from -40 and 125 C at every corner. Met: the fit gives bands 0, 8 and 15 their own scale at
+       three temperatures and the model interpolates the others (band 15 at tt drifts 7.6% from -40 to 125 C,
+       band 0 rises 1.4%); the model bench runs each mode from both ends with the band from the search, and a
+       drift sized at the ring's own point steps the tracker 100 to 206 times in every ramp; thermal_ramp_lock
+       reads 1 at every corner (99e13e3, ``signoff sim``, model; model notes, Readings).
    * - RV-17
      - ``model_agreement`` holds the settling run, not the loop model's own deck, against transistors.
      - moderate
@@ -348,7 +360,12 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
      - moderate
      - Each fit carries a digest of its sources and the bench fails on a stale fit, the missing checks are added,
        and an error exits non-zero.
-     - Logic bench. Later: listed as ``logic_fit_digest``.
+     - Logic bench. Met: each committed fit carries a SHA-256 digest of ``spice/*.sp`` and the fit bench's
+       sources, and the bench fails every case on a stale fit with that reason, as does a unit test; the
+       calibration, held-off, ss and override cases check timeout, lol's lower bound, lock and each override's
+       effect on the loop; a case that errors fails and the bench exits 1; the free-running DIV2 lives in its
+       case's deck. 22 cases, 0 failures at 99e13e3, and the tracker fault failed 2 of them in a copy (``signoff
+       sim``, model with the logic in d_cosim).
    * - RV-21
      - A whole ``.ci/run`` of bc3d807 took 42.7 minutes and 254.5 CPU-minutes on 8 cores, and on 2 cores was
        still in its rows at CI's limit of 120 minutes (201 minutes and 391 CPU-minutes in all).

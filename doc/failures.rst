@@ -434,6 +434,43 @@ Impulse sensitivity from one ring
    kicks. The transient now holds the kicked ring and an untouched twin, and the shifts are read from the
    difference of their edges.
 
+Ramp lead at the far end
+   The first ramps from both ends (fits of 99e13e3) sized the lead before the ramp at the far end alone: the
+   detune that, with the worst drift on top, would put vctrl 30 mV past the far window edge at the other
+   temperature. At ff from 125 C in the 5.0 GHz mode it put vctrl at 0.217 V at 125 C, 33 mV under the window,
+   before the ramp began, and the loop lost lock (hand run of the model's ramp, model). The ring's gain at ff
+   is 1.04/V at 125 C and 1.55/V at -40 C, so the same detune moves vctrl half as far again at the hot end.
+   The lead now stops 20 mV inside the far edge at the start temperature.
+
+Ramps from 125 C that stopped at the window
+   With the drift taken at vdd/2, the ramps from 125 C ended at about 0.25 V without trim steps, on the low
+   window edge at ff and 13 mV inside it at tt (plan on the fits of 99e13e3, model), so they would hardly have
+   stepped the tracker. At the low edge the cold ring's gain falls further below its hot gain than at vdd/2,
+   and its own change from 125 to -40 C there was about 5 % less. The drift is now the ring's change at the
+   vctrl where the lead leaves it, and every ramp plan ends 30 mV past its far edge.
+
+Tracker bursts (open)
+   A tracker that stepped once a dwell took bursts of up to 37 steps that moved the phase 79.5 ps (design
+   review RV-15). Three waits after each step were run in the 18 ramps (three corners, three modes, both
+   ends; hand runs of the model's ramps on the fits of 99e13e3, model with the logic in d_cosim):
+
+   * 40 cycles, run at ff from 125 C in the 5.0 GHz mode only: lock was lost at 43.5 us after eight steps
+     with the phase error within +-5 ps and no feedback edge slipped, as in Loss of lock without a slip, on a
+     slow crossing, and the tracker then stopped;
+   * 28 cycles: all 18 ramps locked with 100 to 206 steps each, the largest step 11.4 ps, and bursts of 11.7
+     to 25.5 ps at tt and from 125 C, but 37.0 to 52.6 ps from -40 C at ss and ff (worst ss, 4.0 GHz mode);
+   * 44 cycles: vctrl left the window for 15.8 to 90 us in every ff ramp, and the tt bursts from -40 C grew to
+     37.6 to 46.3 ps, while ss fell to 20.5 to 25.2 ps.
+
+   Under a steady drift the steps come less than 2 us apart for most of a leg, so a burst spans tens of steps.
+   Before the first step the loop holds a static phase error under the drift (+11 to +14 ps at ss from -40 C,
+   the ramp from the fastest drift of the fit). The tracker, at 1.7 to 3.0 times the drift, then runs ahead,
+   and the error turns to about -15 ps, so the burst's excursion adds both and the steps' own transients. A
+   wait long enough for vctrl's R C1 tail cuts the tracker's rate under the worst drift, and the rate cannot sit
+   in 1.5 to 2 times the drift at every corner with one wait (logic notes, Drift tracker). The 28-cycle wait is
+   kept, because it is the only one that held every ramp. A tracker that sizes its rate from the drift it sees
+   is not made, and tracking_burst stays in the pending list.
+
 Corners and wire loads
 ----------------------
 

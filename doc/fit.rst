@@ -8,10 +8,12 @@ The loop model takes the ring, pump, PFD, window comparators and filter from a f
 decks at the corner (``benches/fit.py``). The fit is a JSON file in SI units, and ``kobring/fit.py`` reads
 and checks it. The ring is
 
-   f = f25 x scale(T) x (1 + k1(T) dv + k2(T) dv^2),   dv = vctrl - vdd/2
+   f = f25 x scale_b(T) x (1 + k1(T) dv + k2(T) dv^2),   dv = vctrl - vdd/2
 
-where f25 is the band's frequency at 25 C, vdd/2 and trim 512, and scale, k1 and k2 are interpolated
-quadratically in temperature through -40, 25 and 125 C. Trim moves f by trim_lsb_down per code below 512 and
+where f25 is the band's frequency at 25 C, vdd/2 and trim 512, and k1 and k2 are interpolated quadratically
+in temperature through -40, 25 and 125 C. Each band b has its own temperature scale scale_b: bands 0, 8 and
+15 are fitted, each quadratic in temperature through its three points, and a band between them lies on the
+line in the band code between its two neighbours among them (``band_scale`` in ``kobring/fit.py``). Trim moves f by trim_lsb_down per code below 512 and
 trim_lsb_up per code above. The pump is Icp(v) = N x unit_a x (1 + slope_per_v (v - vdd/2)).
 
 ==================  ==========================================================================
@@ -19,6 +21,8 @@ Entry               Taken from
 ==================  ==========================================================================
 ring.band_hz        every band at vdd/2, trim 512, 25 C, with the ring's loads
 ring.scale, k1, k2  the reference band at 0.35, 0.5 and 0.65 of vdd at -40, 25 and 125 C
+ring.band_scales    bands 0, 8 and 15 (ring.scale_bands) at vdd/2 and trim 512 at -40, 25 and 125 C,
+                    without the loads, each over its own 25 C frequency
 ring.trim_lsb_*     the reference band at vdd/2 and 25 C with trim codes 0, 512 and 1023
 pump.unit_a         mean of up and down at vdd/2 from a DC sweep at icp = 20, over 20
 pump.slope_per_v    slope of a line through that mean across vdd/2 +- 0.15 vdd, over the mean at vdd/2
@@ -85,15 +89,24 @@ We checked both shortcuts on the first ring against runs with the loads at tt an
 
 The drift depends on the band. Static decks of band 15 with the loads read 7.049, 6.690 and 6.277 GHz at -40,
 25 and 125 C (tt, vdd/2), a drift of 11.5%, close to the 11.7% of the ring bench on that band, against 8.1% on band
-11. The fit's scale holds for the reference band only, and the model applies it to every band, so it
-understates the drift of the faster bands.
+11 (first ring). The fit's scale once held for the reference band only, and the model applied it to every band,
+which understated the drift of the faster bands (design review RV-16). The band run without the loads is
+therefore also made at -40 and 125 C on bands 15, 8 and 0, two more runs of three bands each beside the others,
+and each band takes its own scale. The loads are left out there, as they are in the other temperature points,
+because the loaded ring costs about seven times the bare one.
 
 Results
 -------
 
-The fits are ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``, written by ``make fits`` at
-b195275 on the second cut of the ring with the 4 kOhm filter (transistors, schematic with 0.15 fF wire
-loads). Each opens with a ``generated`` entry that names its generator and that commit. tt is 0.70 V with
+The fits are ``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``, written by ``make fits`` on
+the sources of 99e13e3 (the netlists of b195275 on, the second cut of the ring with the 4 kOhm filter;
+transistors, schematic with 0.15 fF wire loads). Each opens with a ``generated`` entry that names its
+generator and the commit it ran on, and a ``digest``: SHA-256 of ``spice/*.sp`` and the fit bench's sources
+(``DIGEST_SOURCES`` in ``kobring/fit.py``). The logic bench fails every case on a fit whose digest is not that
+of the sources now, with that reason, and a unit test fails on it too, so a netlist change asks for
+``make fits``. Against the fits of b195275 the band frequencies moved by at most 0.002% and every other
+entry is the same; the band scales are new. The band scales are in the table below; the other figures are
+those of b195275. tt is 0.70 V with
 nominal passives, ss 0.665 V with R and C +20%, and ff 0.735 V with R and C -20%. The pump, PFD and window
 figures are at 25, 125 and -40 C in turn. The model bench runs at b195275 wrote the same three fits. Icp R
 at each R end is given against Icp R at the corner's own R.
@@ -105,6 +118,9 @@ band 0, band 15               2.993, 8.202          2.011, 6.889          4.314,
                               GHz                   GHz                   GHz
 reference band                9 (4.875 GHz)         13 (5.279 GHz)        4 (5.049 GHz)
 scale at -40, 125 C           1.006, 0.990          1.011, 0.990          1.006, 0.985
+band 0 scale at -40, 125 C    0.996, 1.010          0.991, 1.031          1.003, 0.992
+band 8 scale at -40, 125 C    1.005, 0.994          0.998, 1.018          1.013, 0.976
+band 15 scale at -40, 125 C   1.032, 0.953          1.028, 0.966          1.035, 0.946
 k1 at -40, 25, 125 C          172, 147, 116         191, 165, 130         155, 132, 104
 (%/V)
 k2 at -40, 25, 125 C          -0.38, -0.54, -0.70   0.02, -0.36, -0.73    -0.66, -0.67, -0.69
@@ -154,7 +170,10 @@ Cost
 ``make fits`` at b195275, one core on a loaded machine, took 3.50, 3.31 and 3.36 CPU-minutes at tt, ss
 and ff (``fit_cpu_minutes``), 15.6 minutes in all. At 3653adc, before the R-end sweeps and on a quieter
 machine, it took 2.03, 1.98 and 1.95 CPU-minutes. In the model bench at 3d265e5, one core a run, the fit took 2.01,
-1.80 and 1.92 CPU-minutes. The band runs and the eleven ring points take about four fifths of it.
+1.80 and 1.92 CPU-minutes. The band runs and the eleven ring points take about four fifths of it. With the
+band runs at -40 and 125 C, the fits of 99e13e3 took 4.74, 4.38 and 4.94 CPU-minutes at tt, ss and ff, the
+three corners at once beside other runs on an eight-core machine, each with three workers. The 2-core whole
+run gives the bench figures under CI's load (README, Results).
 
 The loaded band run stalled at a 2 ps step at all three corners once it held discarded segments, and the
 repeat at 1.5 ps gave its result, so it now starts at 1.5 ps.

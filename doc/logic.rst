@@ -24,6 +24,13 @@ The sequencer holds the reset step while ``CTRL.start`` is 0. A reset release wi
 reset value) or a write of ``start`` from 0 to 1 runs the start-up. Writing ``start`` to 0 at any time
 returns to the reset step. ``cal_fail``, ``timeout`` and ``trim_limit`` clear at each start-up.
 
+A change of ``divsel`` while ``start`` is 1 also runs the reset step, for one cycle, and then the whole
+start-up in the new mode: bias, the search from band 0 and acquire. The sequencer compares the decoded
+``divsel`` with its value one cycle before, so writing the mode that is already set (or mode 3, which acts
+as mode 2, while in mode 2) restarts nothing. A mode is changed by one write of ``CTRL`` with ``start`` left
+at 1. Before this, a mode written while locked left the sequencer in acquire with vctrl outside the window
+and no timeout (design review RV-14).
+
 .. list-table:: Start-up steps
    :header-rows: 1
 
@@ -79,7 +86,11 @@ upper band counts at least 2 more than the band below at W = 128, the rise is ta
 divider and the climb goes on from the band above the upper one. After a real rise we keep the one nearer
 128 (the upper one on a tie). The band below may be kept only if its W = 32 count stayed under 32 and had
 risen over its own lower neighbour's, because a band below that already reached the target without ending
-the climb was flat. Each recount has its own 4 settling cycles.
+the climb was flat. Band 0 has no band below it, so when the climb ends on band 1 band 0 may be kept on the
+W = 128 rise alone: band 1 must count at least 2 more than band 0. Before this, band 0 could never be kept,
+and the loop's lowest band was band 1. The logic bench's ``lowest_band`` case scales every band so that
+band 0 runs at 0.99 of the 4.0 GHz target and checks that band 0 is kept and locks. Each recount has its
+own 4 settling cycles.
 
 If band 15 does not end the climb, trim is raised by 32 codes (512, 544, ... 992, then 1023) and band 15 is
 counted again against the count that band 14 gave at trim 512. ``cal_fail`` sets only when band 15 still
@@ -115,8 +126,10 @@ does not return to track while lol is set, because a ring held slightly off (0.3
 cycles, more rarely than the 256-cycle lock count, and would otherwise be called locked between its slips.
 The band never changes in acquire or track.
 
-``timeout`` sets when no lock is seen within 1000 cycles (4 us) after the search ends. It is not set after
-a loss of lock, because lock was seen.
+``timeout`` sets when no lock is seen within 1000 cycles (4 us) of an entry to acquire: after the search,
+and again after each loss of lock, whose return to acquire restarts the count. A loop that loses lock and
+cannot lock again therefore sets ``timeout`` 4 us later, as the sequencer test in Icarus checks
+(``tests/test_ctrl_cosim.py``).
 
 Drift tracker
 -------------
@@ -128,8 +141,17 @@ dwell, it falls by one. The dwell count restarts after each step, when the compa
 direction changes. A step asked at code 1023 (up) or 0 (down) is not taken and sets ``trim_limit``, which
 stays set until the next start-up.
 
-At the reset value of 16 cycles, with two cycles of synchroniser, the tracker moves at most one code every
-16 cycles (64 ns).
+After each step the tracker waits 28 cycles (112 ns) with the window ignored, and only then counts a new
+dwell. A step moves vctrl only through the loop, and vctrl follows it with the filter's R C1 tail, so a
+tracker that stepped every dwell ran ahead of vctrl and took many steps more than the drift needed. At the
+reset dwell of 16 cycles the tracker moves at most one code every 44 cycles (176 ns). With the fitted trim
+steps of 0.029 to 0.040 % this is 1640 to 2260 ppm/us, 1.7 to 3.0 times the fastest drift of any band in
+the corner's own fit (750 to 960 ppm/us on a 100 us leg from -40 to 125 C, ``worst_drift`` in
+``kobring/model.py``, committed fits of 99e13e3). That is more than the 1.5 to 2 times aimed at, except at
+ff from -40 C. No one wait gives 1.5 to 2 times at every corner, because the trim step spreads by 1.38
+times over the corners and their steps up and down, and the drift by 1.29 times. A wait of 40 cycles lost
+lock in the ff ramp from 125 C, and a wait of 44 let vctrl leave the window in every ff ramp (failure notes,
+Tracker bursts).
 
 Tracker cases of the logic bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

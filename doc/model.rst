@@ -21,13 +21,15 @@ The Verilog-A module gives the ring's frequency as a voltage of 1 V per GHz:
 
 .. math::
 
-   f = f_b \, s(T) \, \left(1 + k_1(T)\,\Delta v + k_2(T)\,\Delta v^2\right) \, t(c) \, (1 + \delta),
+   f = f_b \, s_b(T) \, \left(1 + k_1(T)\,\Delta v + k_2(T)\,\Delta v^2\right) \, t(c) \, (1 + \delta),
    \qquad \Delta v = v_{ctrl} - v_{dd}/2
 
 * ``f_b`` is the fitted frequency of band b at ``vdd/2``, trim 512 and 25 C. The band input is an analog
   voltage rounded to the nearest code.
-* ``s``, ``k1`` and ``k2`` are each interpolated quadratically through the three fitted temperatures.
-  The temperature is a node, so a PWL source can ramp it.
+* ``k1`` and ``k2`` are each interpolated quadratically through the three fitted temperatures, and so is
+  the temperature scale of bands 0, 8 and 15. ``s_b`` of any other band lies on the line in the band code
+  between the two fitted bands beside it, so each band drifts by its own amount (fit notes). The temperature
+  is a node, so a PWL source can ramp it.
 * ``t(c) = 1 + (c - 512) lsb_down`` below code 512 and ``1 + (c - 512) lsb_up`` from 512 up, with the
   code clamped to 0 and 1023. No step is rounded up.
 * ``delta`` is a detuning node (ring offset in the cases). A second node, ``hold``, fixes the frequency
@@ -41,9 +43,10 @@ Divider
 ~~~~~~~
 
 DIV2 is a ``d_fdiv`` by two. Three ``d_fdiv`` counters divide its output by 8, 9 and 10, and gates
-decoded from ``divsel`` pick one of them as ``fb_clk``. For the divider fault (a DIV2 that free-runs at
-2.2 GHz below 3.5 GHz), the module's second output drives the oscillator at 4.4 GHz whenever the ring is
-below 3.5 GHz, so DIV2 delivers 2.2 GHz.
+decoded from ``divsel`` pick one of them as ``fb_clk``. The model carries no failure switch. The logic
+bench's case of a DIV2 that free-runs at 2.2 GHz below 3.5 GHz edits its own deck
+(``free_running_divider`` in ``benches/logic.py``): a behavioural source between the module's divided
+output and the edge source gives 4.4 GHz whenever the ring is below 3.5 GHz, so DIV2 delivers 2.2 GHz.
 
 PFD and pump
 ~~~~~~~~~~~~
@@ -102,57 +105,84 @@ final phase error   mean over the last 20 reference cycles
 beyond the window   longest stretch of vctrl above ``hi_rise`` or below ``lo_fall``
 tracker step        for each trim step while tracking, the largest change of the phase error within one
                     dwell, against the error at the reference edge before the step
+tracker burst       tracker steps less than 2 us apart taken together: the largest change of the phase
+                    error against the error at the reference edge before the burst's first step, from
+                    that edge until 2 us after its last step or the next burst's first step
 =================== ==================================================================================
 
 vctrl is read every 10 ns, which is after the pump's ripple on C2 has spread into C1. The comparators see
 the ripple, so ``win_hi`` can trip with the sampled vctrl a fraction of a millivolt under ``hi_rise`` (0.25 mV
 in the tt ramps below).
 
-The ramp starts at -40 C, holds for 12 us while the loop locks, rises to 125 C in 100 us and falls back in
-100 us. With the half-step option the band is overridden to the band nearest the target at -40 C and the
-ring is offset so that the target sits half a band step below that band's centre.
+Each ramp starts at one end, -40 or 125 C, holds there for 16 us while the loop locks on the band that the
+search finds, goes to the other end in 100 us and comes back in 100 us. The model bench runs both in every
+mode, six ramps a corner.
 
-The second cut of the ring barely drifts with temperature at fixed codes, so the fit's own drift never takes
-vctrl out of the window and the tracker would never step. The ramp therefore adds a detune of the model's
-oscillator that follows the temperature, none at -40 C and a drift at 125 C, in proportion to the
-temperature in between, going up and coming back. The drift is solved from the fit (``ramp_plan`` in
-``kobring/model.py``): it is the one that would hold vctrl 30 mV above ``hi_rise`` at 125 C with trim at
-mid-code, for the band nearest the target at -40 C and with the ring offset of the half-step option. The
-logic bench's tracker cases size their detune with the same code. The ring slows as it heats, so the
-tracker raises trim on the way up. On the way back vctrl falls but stays inside the window, so trim keeps
-its code. On the committed fits the drift is -8.7 to -10.4 %, a little less than the first cut's measured
-drift of 11.8 to 13.5 % over the same range.
+The ring's own drift at fixed codes moves vctrl by a few tens of millivolts at most, so it alone would
+seldom take vctrl out of the window and the tracker would seldom step. Each ramp therefore adds a detune of
+the model's oscillator, planned for every band by ``ramp_plan`` in ``kobring/model.py`` and applied by a
+behavioural source that reads the band the logic drives (``ramp_detune_line``), so whatever band the search
+keeps gets its own:
+
+* the drift: over each leg the ring, its own drift and the added one together, changes by the fastest drift
+  of any band in the corner's fit (``worst_drift``: 809, 745 and 958 ppm/us at tt, ss and ff on the fits of
+  99e13e3), slower as it heats and faster as it cools. The drift is taken at the vctrl where the ring stands
+  after the lead, because the ring's gain changes with temperature (k1 at ff is 1.55/V at -40 C and
+  1.04/V at 125 C), and is added in proportion to the temperature;
+* the lead: between 8 and 12 us, after the 8 us lock limit and before the ramp, the ring is moved so that vctrl
+  goes toward the window edge that the ramp heads for, to the point from which the drift would take vctrl
+  30 mV past that edge at the other end if trim did not move. The lead stops 20 mV inside the edge, and is
+  nil where the lock point already lies beyond that point.
+
+So the tracker raises trim in every ramp from -40 C and lowers it in every ramp from 125 C, and each ramp
+steps at a rate near the worst drift. The logic bench's tracker cases size their detune with
+``detune_to`` of the same code. The first plan sized the lead at the far end alone; at ff from 125 C it put
+vctrl 33 mV below the window before the ramp began (failure notes, Ramp lead at the far end).
 
 The ramp passes (``ramp_locked`` 1) when vctrl never stays beyond a window edge for more than two dwells,
 ``trim_limit`` never sets while vctrl is outside the window, and ``locked`` stays high and ``lol`` low
-throughout. ``track_step_ps`` is the largest tracker step over the ramp and is not a number when the
-tracker never stepped. The model bench then prints ``track_step_ps`` as a line with no number, which fails
-tracking_step alone, as soon as one mode's ramp has no step.
+throughout. ``track_step_ps`` is the largest tracker step and ``track_burst_ps`` the largest burst over the
+six ramps. Each is not a number when the tracker never stepped in one ramp or more, and the model bench then
+prints the figure as a line with no number, which fails its row alone.
 
 Logic bench
 -----------
 
 ``benches/logic.py`` runs each case in its own folder, three at a time, and prints a line per case with
 the figure it judged, then ``failures`` and ``cases``. It reads ``tests/cases/fit_tt.json`` and
-``fit_ss.json``.
+``fit_ss.json``. A fit whose digest is not that of the netlists and fit bench now fails every case, with that
+reason on the first line (fit notes). A case that raises an error fails and prints the error, and the bench
+exits 1 when any case erred, after printing every line.
 
 ===================== =========================================================== ===================
 case                  expected                                                    figure
 ===================== =========================================================== ===================
 start in each mode    locked, ``cal_fail`` 0, lock within 8 us                    lock time
 start at -40 and 125  the same in the 5.0 GHz mode                                lock time
-calibration fails     bands scaled so that band 15 at trim 1023 and ``vdd/2``     ``cal_fail``
-                      runs at 4.25 GHz: ``cal_fail`` 1, band 15,
-                      trim 1023, pump on and preset off
+calibration fails     bands scaled so that band 15 at trim 1023 and ``vdd/2``     time from acquire
+                      runs at 4.25 GHz: ``cal_fail`` 1, band 15, trim 1023, pump  to ``timeout``
+                      on and preset off, ``locked`` low throughout and
+                      ``timeout`` 1000 cycles after acquire began, within 2
 free-running DIV2     4.0 GHz mode, band 0 moved to 3.2 GHz so the lowest bands   band kept
                       free-run: the kept band runs above 3.5 GHz and the loop
                       locks
-ring held off         0.3, 2 and 5 % after lock, trim overridden: ``lol`` within  slips before ``lol``
-                      two slips (plus four cycles for the synchroniser), and
-                      ``locked`` stays low after it
-ss at 125 C           5.0 GHz mode: ``cal_fail`` 0, vctrl inside the window       time to the window
-                      within 1 us of the preset's release
-overrides             band, trim and pump pins follow their registers             pin value
+lowest band           4.0 GHz mode, every band scaled so that band 0 runs at      band kept
+                      0.99 of the target: band 0 is kept and the loop locks
+ring held off         0.3, 2 and 5 % after lock, trim overridden: ``lol`` no      slips before ``lol``
+                      earlier than the first slip and within four cycles of the
+                      second, and ``locked`` stays low after it
+ss at 125 C           5.0 GHz mode: the loop locks within 8 us, ``cal_fail`` 0,   time to the window
+                      vctrl inside the window within 1 us of the preset's
+                      release
+band override         the band below the search's, written after reset: the pin   band
+                      holds it, no search runs, and the loop locks at the fitted
+                      lock point within 5 mV
+trim override         code 300 and a band with its lock point near ``vdd/2``:     trim code
+                      the pin holds 300, and after lock a detune that takes
+                      vctrl 30 mV past the window leaves it there with lock held
+pump override         code 9: the pin holds it, and the pump current that the     pump current
+                      loop draws to answer a 1 % ring step is within 5 % of the
+                      fit's at that code
 loss of lock          ``auto_restart`` set, ring held 5 % off for 0.5 us: the     time to lock again
                       search runs again and the loop locks again
 reset in the search   ``rst_n`` low for 0.2 us at 1.5 us: the reset step, then a  lock time
@@ -160,6 +190,11 @@ reset in the search   ``rst_n`` low for 0.2 us at 1.5 us: the reset step, then a
 tracker direction     after lock the ring slows until vctrl sits about 30 mV      trim steps
                       above the window: trim rises, vctrl returns inside the
                       window and lock holds
+mode change           locked in one mode, CTRL written to the next with start at  time to lock again
+                      1 (5.0 to 4.0, 4.0 to 4.5, 4.5 to 5.0 GHz): the reset step,
+                      ``lol`` clear, divsel, icp and band of the new mode, no
+                      ``timeout``, and lock with vctrl inside the window within
+                      8 us of the write
 ===================== =========================================================== ===================
 
 The tracker case fails when the tracker's sign is reversed. In a run of the bench with that fault applied

@@ -17,7 +17,7 @@ module kobring_tracker (
 
     // After each step the window is ignored for SETTLE cycles and the dwell then starts again. A step moves
     // vctrl only through the loop, and a tracker that stepped every dwell ran ahead of the filter's R C1 tail
-    // and overshot, so the settle sets the fastest rate of steps.
+    // and overshot. 28 cycles held lock in every ramp of the model, where 40 and 44 did not at ff.
     localparam logic [5:0] SETTLE   = 6'd28;
 
     logic [5:0] held;

@@ -143,8 +143,10 @@ plain decks `make ring_start`, `make ring_preset`, `make ring_latch`, `make ring
 deck's opening lines). `benches/supply_settle.sp`, a record of the ring's supply after full power-down, runs
 by hand only. `make logic` and `make reset` run the logic's benches, `make lint` reads the RTL in
 Verilator and Yosys, and `make flow` takes the logic through the stock OpenROAD flow and redraws its layout.
-`make fits` remakes the committed fits that the logic bench runs with, `make model-ramp` runs one thermal ramp
-of the model (`MODE=0`, `1` or `2`), `make model-plots` draws the model's cold start and thermal ramp,
+`make fits` remakes the committed fits that the logic bench runs with (each carries a digest of the netlists
+and the fit bench, and a stale one fails the logic bench and the unit tests), `make model-ramp` runs one
+thermal ramp of the model (`CORNER=tt`, `ss` or `ff`, `MODE=0`, `1` or `2`, `START=-40` or `125`),
+`make model-plots` draws the model's cold start and thermal ramp,
 `make start-timing` tabulates the start-up at the three corners' fits, and `make phase-noise-plot` redraws the
 phase noise by source at tt. `make wires` runs the block benches and the fits at both wire loads and writes
 the tables of `doc/wires.rst`, `make crossings` runs the block benches at the four crossings, `make div2-sweep`

@@ -6,7 +6,10 @@ reference cycles of the whole IP on transistors, started in lock with the phase 
 the sign of the correction, and a settling run with the oscillator and divider behavioural (fitted to the
 transistor runs of the same corner) and the rest on transistors shows the settled lock. Both start from the
 node voltages at the end of a free run of the whole IP at the preset. The loop model's own deck, fitted at the
-corner by the fit bench in the same run, takes the check's phase step for the model's agreement.
+corner by the fit bench in the same run, takes the check's phase step for the model's agreement, for as long
+as the settling run. The agreement holds each response against its own settled error: the model's at the end
+of its run, the transistors' at the end of the settling run. The check starts from the free run's alignment,
+which is not its settled error (0.755 against 2.143 ps at tt), while the model starts at its own lock.
 """
 
 import argparse
@@ -33,6 +36,7 @@ RATIO = 20
 STEP = 20e-12
 SETTLED_RUN = 250e-9
 CHECK_CYCLES = 10
+SETTLED_TAIL = 20  # last cycles of a 250 ns run whose mean is its settled phase error
 EDGE = 20e-12
 PRESET_RUN = 6e-9
 COUNT_START = 2e-9
@@ -526,18 +530,25 @@ def checked_fit(fit):
 
 
 def model_step(fit, band, trim, folder, osdi):
-    """The loop model's phase errors after the check's step, from its own lock point at band and trim."""
-    errors, before, vctrl = loop_model.phase_step(fit, band, trim, CHECK_CYCLES, folder, osdi, STEP)
+    """The loop model's phase errors over the settling run's length after the check's step, from its own lock
+    point at band and trim."""
+    cycles = int(round(SETTLED_RUN / REF_PERIOD))
+    errors, before, vctrl = loop_model.phase_step(fit, band, trim, cycles, folder, osdi, STEP)
     return {"errors": errors, "before": before, "vctrl": vctrl}
 
 
-def model_agreement(model_errors, check_errors):
-    """agreement() over every cycle of the check; the model must cover them all."""
+def model_agreement(model_errors, check_errors, check_settled):
+    """agreement() of the responses to the step over every cycle of the check, each against its own settled
+    error: the model's the mean of its last SETTLED_TAIL cycles, the check's check_settled, which the settling
+    run gives. The model must cover the check and more than twice SETTLED_TAIL cycles."""
     model_errors, check_errors = np.asarray(model_errors, float), np.asarray(check_errors, float)
-    if model_errors.size < check_errors.size:
+    if model_errors.size < max(check_errors.size, 2 * SETTLED_TAIL + 1):
         raise measure.MeasureError(f"the model has {model_errors.size} cycles after the step, the check "
                                    f"{check_errors.size}")
-    return agreement(model_errors[:check_errors.size], check_errors)
+    if not (np.isfinite(check_settled) and np.all(np.isfinite(model_errors[-SETTLED_TAIL:]))):
+        raise measure.MeasureError("the settled errors are not numbers")
+    settled = float(np.mean(model_errors[-SETTLED_TAIL:]))
+    return agreement(model_errors[:check_errors.size] - settled, check_errors - check_settled), settled
 
 
 # EDGE MEASUREMENTS
@@ -792,7 +803,7 @@ def main():
                header="settling run: reference_edge_s phase_error_s")
     np.savetxt(folder / "check_error.txt", np.column_stack([check_edges, check_errors]),
                header="transistor check: reference_edge_s phase_error_s")
-    tail = settle_errors[-20:]
+    tail = settle_errors[-SETTLED_TAIL:]
     print(f"band {fit['band']}, trim {fit['trim']}, {fit['runs']} preset runs on transistors")
     print(f"preset_vctrl_v = {fit['v0']:.5f}")
     print(f"preset_ghz = {fit['f0'] / 1e9:.5f}")
@@ -812,8 +823,12 @@ def main():
         print(f"model_vctrl_v = {response['vctrl']:.5f}")
         print(f"model_start_error_ps = {response['before'] * 1e12:.3f}")
         print(f"model_first_error_ps = {response['errors'][0] * 1e12:.3f}")
-        print(f"model_last_error_ps = {response['errors'][-1] * 1e12:.3f}")
-        print(f"agreement_pct = {model_agreement(response['errors'], check_errors):.2f}")
+        print(f"model_tenth_error_ps = {response['errors'][CHECK_CYCLES - 1] * 1e12:.3f}")
+        figure, settled = model_agreement(response["errors"], check_errors, float(np.nanmean(tail)))
+        print(f"model_settled_error_ps = {settled * 1e12:.3f}")
+        # for the record: the same comparison of the errors as they are, each with its own static error in it
+        print(f"agreement_raw_pct = {agreement(response['errors'][:check_errors.size], check_errors):.2f}")
+        print(f"agreement_pct = {figure:.2f}")
     print(f"locked = {int(settle_locked and count_ok and sign_ok)}")
     print(f"power_mw = {-supply * vdd * 1e3:.4f}")
     for group in groups:

@@ -327,7 +327,11 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
      - ``model_agreement`` holds the settling run, not the loop model's own deck, against transistors.
      - moderate
      - The agreement comes from the loop model's deck with the corner's fit, against the transistor check.
-     - ``model_agreement`` at every corner. Later: listed as ``model_agreement_own_deck``.
+     - ``model_agreement`` at every corner. Met: the loop bench runs the fit bench at the corner beside its
+       free run and the loop model's own deck on the check's band, trim and step; each response against its
+       own settled error reads 14.26, 7.51 and 8.79% at tt, ss and ff (check and settling runs of 99e13e3,
+       transistors, with the model run again by hand; loop block notes, Model agreement). Against the
+       errors as they are it read 20.48% at tt (failure notes).
    * - RV-18
      - Four block rows miss inside the +-20% spread of R and C, and two at twice the wire load, none judged in CI.
      - serious

@@ -491,6 +491,46 @@ At ss the loop is slower, and after ten cycles the check is still at -6.1 ps, wh
 -6.2 ps. Its settled error of -3.3 ps is likely the phase offset that holds ``vctrl`` against the pump's
 leakage at 125 C, which was not run down.
 
+Model agreement
+~~~~~~~~~~~~~~~
+
+``model_agreement`` holds the loop model's own deck (``phase_step`` in ``kobring/model.py``) against the
+check (design review RV-17). Beside the free run the bench runs the fit bench at the corner in a process of
+its own, held to one core, and the model's deck then takes that fit with the check's band and trim, held
+codes in place of the logic, vctrl and the integrator preset at the model's own lock point, and the pump
+enabled half a period before the same 20 ps step. The model runs for the settling run's 250 ns, and
+``agreement_pct`` is the largest difference over the check's ten cycles of the two responses to the step,
+each against its own settled error (the mean of the last 20 cycles: of the model's run, and of the settling
+run for the transistors), as a share of the step. ``settle_agreement_pct`` is the settling run against the
+check as before, and ``agreement_raw_pct`` the model against the check with no settled error taken off.
+
+========================================== ============ ============ ============
+figure                                     tt           ss           ff
+========================================== ============ ============ ============
+band, trim                                 10, 512      12, 512      6, 512
+model lock point                           0.31901 V    0.39164 V    0.30275 V
+check first and tenth error                -19.25,      -20.10,      -19.60,
+                                           +3.20 ps     -3.32 ps     +2.07 ps
+model first and tenth error                -20.00,      -20.00,      -20.00,
+                                           -0.62 ps     -2.39 ps     -0.37 ps
+settled error: settling run, model         +2.14,       +0.05,       +1.59,
+                                           +0.90 ps     +1.65 ps     +0.54 ps
+against the errors as they are             20.48 %      4.63 %       14.05 %
+against each settled error                 14.26 %      7.51 %       8.79 %
+settling run against the check             2.06 %       2.29 %       1.96 %
+fit bench in the loop bench (CPU)          6.08 min     5.65 min     6.38 min
+========================================== ============ ============ ============
+
+The first rows and the errors as they are come from ``signoff sim signoff/kobring.toml loop`` at 99e13e3 on a
+shared eight-core machine (transistors for the check and the settling run, model for the model). The
+comparison against each settled error came after it, from the same check and settling runs and the model's
+deck run again for 250 ns on the same fits (hand run). The check starts from the free run's alignment, which
+is 1.4 ps short of the transistor loop's settled error at tt, while the model starts at its own lock, and the
+two loops settle 1.2 ps apart there; both offsets are static errors, which the response to a step does not
+hold, and together they made the first form miss at tt (failure notes, Model agreement on the errors as
+they are). The model's deck cost under a CPU-second; the fit bench costs more in the loop bench than in the
+model bench, since its three decks at a time share one core with the free run.
+
 On the first ring the bench started the check from ``.ic`` on ``n0``, ``n4`` and ``vctrl`` and the operating
 point of a ring that was not running, and read an agreement of 6.52, 14.32 and 4.86% at tt, ss and ff (cfb7a0e)
 in 11.8 CPU-minutes at tt. The preset then landed anywhere within 2e-4 of 5.0 GHz, and that moved the check's

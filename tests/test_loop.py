@@ -433,16 +433,43 @@ def test_kick_starts_the_transistor_pfd_at_rest():
 
 # MODEL AGREEMENT
 
-def test_model_agreement_covers_every_check_cycle():
+def model_response(first=(-20e-12, -16e-12, -11e-12, -7e-12), settled=0.5e-12, cycles=62):
+    """Model errors: the given first cycles, then its settled error to the end of the run."""
+    return np.concatenate([first, np.full(cycles - len(first), settled)])
+
+
+def test_model_agreement_takes_each_response_against_its_own_settled_error():
     check = np.array([-19.8e-12, -15e-12, -9e-12, -4e-12])
-    model = np.array([-20e-12, -16e-12, -11e-12, -7e-12, -30e-12])
-    # the model's fifth cycle lies beyond the check, so the largest difference is the fourth's 3 ps
-    assert loop.model_agreement(model, check) == pytest.approx(15.0)
-    assert loop.model_agreement(check + 1e-12, check) == pytest.approx(5.0)
+    # model against 0.5 ps and the check against 1.5 ps: -20.5, -16.5, -11.5, -7.5 and -21.3, -16.5, -10.5, -5.5
+    figure, settled = loop.model_agreement(model_response(), check, 1.5e-12)
+    assert settled == pytest.approx(0.5e-12)
+    assert figure == pytest.approx(10.0)
+    # the same settled errors give the plain difference, largest at the fourth cycle, and a settled error of
+    # the other sign moves the largest to the first cycle (-18.5 against -21.3 ps)
+    assert loop.model_agreement(model_response(settled=1.5e-12), check, 1.5e-12)[0] == pytest.approx(15.0)
+    assert loop.model_agreement(model_response(settled=-1.5e-12), check, 1.5e-12)[0] == pytest.approx(14.0)
+    # swapping which run lags leaves the figure
+    swapped = model_response(first=tuple(check), settled=1.5e-12)
+    assert loop.model_agreement(swapped, np.array([-20e-12, -16e-12, -11e-12, -7e-12]), 0.5e-12)[0] == \
+        pytest.approx(10.0)
+
+
+def test_model_agreement_refuses_a_short_or_garbled_model():
+    check = np.array([-19.8e-12, -15e-12, -9e-12, -4e-12])
     with pytest.raises(measure.MeasureError):
-        loop.model_agreement(model[:3], check)
+        loop.model_agreement(model_response(cycles=40), check, 1.5e-12)
     with pytest.raises(measure.MeasureError):
-        loop.model_agreement(np.array([-20e-12, np.nan, -9e-12, -4e-12]), check)
+        loop.model_agreement(model_response()[:3], check, 1.5e-12)
+    garbled = model_response()
+    garbled[1] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.model_agreement(garbled, check, 1.5e-12)
+    garbled = model_response()
+    garbled[-3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.model_agreement(garbled, check, 1.5e-12)
+    with pytest.raises(measure.MeasureError):
+        loop.model_agreement(model_response(), check, float("nan"))
 
 
 def test_checked_fit_takes_the_bench_corner_only(monkeypatch):

@@ -203,6 +203,45 @@ to a copy of the RTL, trim fell by 468 codes and vctrl ended at 0.74 V.
 Results
 -------
 
+The ramps below are the model bench's at 99e13e3 (``signoff sim signoff/kobring.toml model``, each corner's
+fit from transistors in the same run, the rest model with the logic in d_cosim), six a corner. Lead and drift
+are those that the ramp added to the ring for the band that the search kept. No ramp left the window for
+longer than two dwells, and ``locked`` held throughout every one.
+
+====== ======= ===== ==== ======== ======== ====== ===== ========= =========
+corner mode    from  band lead     drift    locked steps step      burst
+====== ======= ===== ==== ======== ======== ====== ===== ========= =========
+tt     4.0 GHz -40 C 6    -8.80 %  -5.14 %  1      100   9.30 ps   25.49 ps
+tt     4.0 GHz 125 C 6    +12.42 % +13.85 % 1      105   6.48 ps   17.36 ps
+tt     4.5 GHz -40 C 8    -9.64 %  -4.57 %  1      100   8.18 ps   22.83 ps
+tt     4.5 GHz 125 C 8    +12.06 % +13.17 % 1      106   6.12 ps   15.85 ps
+tt     5.0 GHz -40 C 9    -6.43 %  -3.63 %  1      100   7.25 ps   20.69 ps
+tt     5.0 GHz 125 C 10   +9.63 %  +10.98 % 1      106   5.84 ps   14.56 ps
+ss     4.0 GHz -40 C 10   -7.54 %  -3.74 %  1      125   9.00 ps   52.60 ps
+ss     4.0 GHz 125 C 10   +17.40 % +13.14 % 1      107   5.85 ps   19.03 ps
+ss     4.5 GHz -40 C 11   -5.73 %  -2.60 %  1      124   8.50 ps   46.40 ps
+ss     4.5 GHz 125 C 12   +9.75 %  +10.52 % 1      108   5.84 ps   17.59 ps
+ss     5.0 GHz -40 C 12   -6.19 %  -1.45 %  1      124   8.10 ps   42.80 ps
+ss     5.0 GHz 125 C 13   +9.63 %  +9.22 %  1      107   5.52 ps   16.20 ps
+ff     4.0 GHz -40 C 0    -11.30 % -7.32 %  1      106   11.40 ps  46.19 ps
+ff     4.0 GHz 125 C 0    +4.76 %  +14.75 % 1      206   7.82 ps   13.63 ps
+ff     4.5 GHz -40 C 1    -3.91 %  -7.03 %  1      106   10.20 ps  41.17 ps
+ff     4.5 GHz 125 C 2    +9.77 %  +14.02 % 1      206   7.36 ps   12.56 ps
+ff     5.0 GHz -40 C 4    -5.74 %  -6.13 %  1      106   9.10 ps   37.04 ps
+ff     5.0 GHz 125 C 4    +12.77 % +13.29 % 1      206   6.95 ps   11.67 ps
+====== ======= ===== ==== ======== ======== ====== ===== ========= =========
+
+Every ramp took 100 to 206 tracker steps. The worst burst at each corner is from -40 C in the 4.0 GHz mode:
+25.49 ps at tt, 52.60 ps at ss and 46.19 ps at ff, over the project row's 35 ps at ss and ff (failure notes,
+Tracker bursts). The ramps from 125 C give 11.67 to 19.03 ps. The ff ramps in the 4.0 GHz mode run on band 0,
+which the search now keeps. The bench took 15.16, 13.84 and 15.52 CPU-minutes at tt, ss and ff on a shared
+eight-core machine, with its fit and the loop bench's runs beside it.
+
+On the logic bench at 99e13e3 (``signoff sim signoff/kobring.toml logic``, 1.20 CPU-minutes) all 22 cases
+pass. The three mode changes locked again 3.612, 3.900 and 4.188 us after the write, the lowest-band case
+kept band 0 and locked in 2.888 us, and calibration_fails set ``timeout`` 4 us after acquire began with
+``locked`` low throughout. With the tracker fault applied to a copy the bench failed 2 cases.
+
 On the second cut's fits with the 4 kOhm filter (cd77f22, ``signoff sim signoff/kobring.toml logic`` on two
 cores, 0.54 CPU-minutes) 16 of the 17 cases of the logic bench pass. Lock took 3.608, 3.896 and 4.188 us in
 the 4.0, 4.5 and 5.0 GHz modes at tt, on bands 6, 8 and 9. The tracker case fails with no trim step (vctrl
@@ -216,7 +255,8 @@ stays in acquire until ``lol`` is cleared, and all 17 cases pass (hand run of th
 Lock took 3.75, 4.04 and 4.33 us in the 4.0, 4.5 and 5.0 GHz modes at tt, counted from reset release in the
 5.0 GHz mode and from the start write in the other two.
 
-Each ramp below is one run, with the band left to the search or overridden half a step off:
+With the first ring's fits, each ramp below is one run from -40 C, with the band left to the search or
+overridden half a step off:
 
 ====== ======= ========= ============= ================= ==============
 corner mode    band      ramp_locked   track_step_ps     beyond window
@@ -240,8 +280,8 @@ at each reference edge, the difference of reference and ``fb_clk`` edges only mo
 values after the lock count began, each time the phase error crossed zero, and ``lol`` followed such a
 crossing by three cycles. The lock detector now needs two cycles outside its band while locked, and the
 same ramp run again holds lock (ramp_locked 1, largest tracking step 7.4 ps), as does the tt ramp in the
-4.0 GHz mode. The table above is from the runs before that change. The model bench runs the half-step
-ramp in every mode at every corner.
+4.0 GHz mode. The table above is from the runs before that change, of a ramp that no longer runs: the
+model bench now runs the ramps from both ends with the band from the search (above).
 
 In the model bench at b69e362 a cold start cost about 2 CPU-seconds and a ramp 25 to 30, after about 12 s to
 build the logic. The whole logic bench took 77 CPU-seconds in an earlier revision.
@@ -250,8 +290,8 @@ Model bench
 -----------
 
 ``benches/model.py`` characterises the blocks at the corner with the decks of ``benches/fit.py``, writes
-the fit, and then runs the model's analyses: the noise budget's transistor runs, a cold start and a
-half-step ramp in each mode, and the phase-domain AC deck. The decks run as parallel workers with one
+the fit, and then runs the model's analyses: the noise budget's transistor runs, a cold start in each mode,
+a ramp from each end in each mode, and the phase-domain AC deck. The decks run as parallel workers with one
 ngspice thread each, and there are never more workers than the cores the bench is given
 (``ngspice.workers``). The bench prints the rows' figures, then ``fit_cpu_minutes`` and ``cpu_minutes``,
 its own CPU with that of every run it started.

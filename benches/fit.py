@@ -149,26 +149,6 @@ def window_run(folder, vdd, temp):
     return fitting.window_trips(high_set, high_clear, low_set, low_clear)
 
 
-# CORNER
-def corner_values(header):
-    """Process, supply, temperature and passive scales from the corner's header."""
-    text = Path(header).read_text()
-    process = re.search(r"7nm_(TT|SS|FF)", text, re.IGNORECASE)
-    temp = re.search(r"(?im)^\s*\.temp\s+(\S+)", text)
-    params = dict(re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)\b", " ".join(
-        line for line in text.splitlines() if line.strip().lower().startswith(".param"))))
-    try:
-        values = {"process": process[1].lower(), "vdd": float(params["vdd"]), "temp": float(temp[1]),
-                  "rscale": float(params["rscale"]), "cscale": float(params["cscale"]),
-                  "cwire": float(params["cwire"])}
-    except (TypeError, KeyError, ValueError):
-        raise measure.MeasureError(f"{header} does not give the corner's process, vdd, temp, rscale, cscale "
-                                   "and cwire") from None
-    if values["temp"] == int(values["temp"]):
-        values["temp"] = int(values["temp"])
-    return values
-
-
 def rscale_header(text, rscale):
     """The corner's header with every resistor at rscale of nominal and nothing else changed."""
     pattern = re.compile(r"(?im)^(\s*\.param\b.*?\brscale\s*=\s*)([-+0-9.eE]+)")
@@ -184,7 +164,7 @@ def characterise(folder=None):
     began, spent = time_module.monotonic(), ngspice.cpu_seconds()
     where, header, netlist = ngspice.environment()
     folder = Path(folder or where)
-    corner = corner_values(header)
+    corner = fitting.corner_values(header)
     vdd, temp = corner["vdd"], corner["temp"]
     # every worker runs from these files, so they are written once here and not again by each run
     saved = {key: os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR")}

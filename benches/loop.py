@@ -5,9 +5,10 @@ need, so 250 ns of it would take about 90 minutes. The specification's two-run f
 reference cycles of the whole IP on transistors, started in lock with the phase step, show the count and
 the sign of the correction, and a settling run with the oscillator and divider behavioural (fitted to the
 transistor runs of the same corner) and the rest on transistors shows the settled lock. Both start from the
-node voltages at the end of a free run of the whole IP at the preset. The loop model's own deck, fitted at the
-corner by the fit bench in the same run, takes the check's phase step for the model's agreement, for as long
-as the settling run. The agreement holds each response against its own settled error: the model's at the end
+node voltages at the end of a free run of the whole IP at the preset. The loop model's own deck takes the
+check's phase step for the model's agreement, for as long as the settling run, on the corner's committed fit
+when its digest is that of the netlists and fit bench now and it was made at this corner, and otherwise on a
+fit that the fit bench makes in this run. The agreement holds each response against its own settled error: the model's at the end
 of its run, the transistors' at the end of the settling run. The check starts from the free run's alignment,
 which is not its settled error (0.755 against 2.143 ps at tt), while the model starts at its own lock.
 """
@@ -27,7 +28,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from kobring import measure, model as loop_model, ngspice  # noqa: E402
+from kobring import fit as fitting, measure, model as loop_model, ngspice  # noqa: E402
 from kobring.model import compile_vco  # noqa: E402
 
 TARGET_HZ = 5.0e9
@@ -725,20 +726,26 @@ def main():
     fit = preset(args.trim, args.model)
     preset_cpu = ngspice.cpu_minutes()
 
-    # corner fit beside the free run, which runs one deck
+    # The corner's fit: the committed one when it is current and of this corner, as it is in the sign-off,
+    # else the fit bench beside the free run, which runs one deck. The fit bench took 5.7 CPU-minutes of a
+    # 28.1 CPU-minute bench at tt on two cores and slowed the free run beside it (whole run of 49e2f85).
+    header = ngspice.environment()[1]
+    corner, reason = fitting.committed(fitting.corner_values(header))
     fitter = ThreadPoolExecutor(max_workers=1)
-    fitted = fitter.submit(corner_fit, folder / "fit")
+    fitted = fitter.submit(corner_fit, folder / "fit") if corner is None else None
+    print(f"model_fit = {'the fit bench in this run, ' + reason if corner is None else 'committed, current'}")
 
     # running start: free run from the preset run's end, held to its drift limit
     try:
         free = running_start(fit, args.model, args.power)
     finally:
         fitter.shutdown(wait=True)
-    try:
-        corner, fit_cpu = fitted.result()
-        failure = None
-    except (FitError, OSError) as error:
-        corner, fit_cpu, failure = None, getattr(error, "cpu_seconds", 0.0), error
+    fit_cpu, failure = 0.0, None
+    if fitted is not None:
+        try:
+            corner, fit_cpu = fitted.result()
+        except (FitError, OSError) as error:
+            corner, fit_cpu, failure = None, getattr(error, "cpu_seconds", 0.0), error
     free_cpu = ngspice.cpu_minutes() - preset_cpu - fit_cpu / 60
     print(f"free_ghz = {free['f0'] / 1e9:.5f}")
     print(f"free_drift_pct = {100 * free['drift']:.4f}")

@@ -1,4 +1,8 @@
-"""Loop model at one corner: characterise the blocks on transistors, fit, then run the model's analyses."""
+"""Loop model at one corner: the corner's fit of the blocks on transistors, then the model's analyses.
+
+The fit is the committed one of the corner when its digest is that of the netlists and fit bench now and it was
+made at this corner, since the fit bench would make the same fit from the same sources; otherwise the blocks are
+characterised here, as in a fault's copy of a netlist."""
 
 import argparse
 import json
@@ -11,7 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import fit as fitting  # noqa: E402
-from kobring import loopgain, measure, model, ngspice, noise  # noqa: E402
+from kobring import fit as fit_file, loopgain, measure, model, ngspice, noise  # noqa: E402
 
 MODES = (0, 1, 2)                 # 4.0, 4.5 and 5.0 GHz
 RAMPS = [(mode, start) for mode in MODES for start in (model.COLD, model.HOT)]
@@ -54,9 +58,13 @@ def main():
     # CHARACTERISATION AND FIT
     if args.fit:
         fit = json.loads(args.fit.read_text())
+        print(f"model_fit = {args.fit}")
     else:
-        fit = fitting.characterise(folder / "fit")
-        fit.pop("record", None)
+        fit, reason = fit_file.committed(fit_file.corner_values(ngspice.environment()[1]))
+        if fit is None:
+            fit = fitting.characterise(folder / "fit")
+            fit.pop("record", None)
+        print(f"model_fit = {'characterised in this run, ' + reason if reason else 'committed, current'}")
     (folder / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
     fit_cpu = ngspice.cpu_minutes()
 

@@ -495,8 +495,12 @@ Model agreement
 ~~~~~~~~~~~~~~~
 
 ``model_agreement`` holds the loop model's own deck (``phase_step`` in ``kobring/model.py``) against the
-check (design review RV-17). Beside the free run the bench runs the fit bench at the corner in a process of
-its own, held to one core, and the model's deck then takes that fit with the check's band and trim, held
+check (design review RV-17). The deck takes the corner's committed fit when its digest is that of the
+netlists and fit bench now and it was made at the bench's corner in every value; otherwise the bench runs the
+fit bench at the corner beside the free run, in a process of its own held to one core. In the 2-core whole
+run of 49e2f85, which ran the fit bench there, the loop bench at tt took 28.1 CPU-minutes and 32.5 minutes
+against 15.7 before, the fit 5.7 of them and the free run beside it 2.9 more than alone, and the run was
+stopped there. The model's deck takes the fit with the check's band and trim, held
 codes in place of the logic, vctrl and the integrator preset at the model's own lock point, and the pump
 enabled half a period before the same 20 ps step. The model runs for the settling run's 250 ns, and
 ``agreement_pct`` is the largest difference over the check's ten cycles of the two responses to the step,

@@ -289,8 +289,13 @@ build the logic. The whole logic bench took 77 CPU-seconds in an earlier revisio
 Model bench
 -----------
 
-``benches/model.py`` characterises the blocks at the corner with the decks of ``benches/fit.py``, writes
-the fit, and then runs the model's analyses: the noise budget's transistor runs, a cold start in each mode,
+``benches/model.py`` takes the corner's fit, writes it, and then runs the model's analyses. The fit is the
+committed one of the corner (``tests/cases/fit_tt.json`` and the others) when its digest is that of the
+netlists and fit bench now and it was made at the bench's corner in every value (``committed`` in
+``kobring/fit.py``), because the fit bench would make the same fit from the same sources there. Otherwise,
+as in a fault's copy of a pump netlist, at twice the wire load or at a crossing, the bench characterises the
+blocks at the corner with the decks of ``benches/fit.py`` first. ``model_fit`` says which it took. The
+analyses are the noise budget's transistor runs, a cold start in each mode,
 a ramp from each end in each mode, and the phase-domain AC deck. The decks run as parallel workers with one
 ngspice thread each, and there are never more workers than the cores the bench is given
 (``ngspice.workers``). The bench prints the rows' figures, then ``fit_cpu_minutes`` and ``cpu_minutes``,

@@ -96,6 +96,27 @@ def band_scale(ring, band, temp):
     return float(np.interp(band, bands, at_temp))
 
 
+# CORNER
+
+def corner_values(header):
+    """Process, supply, temperature and passive scales from the corner's header."""
+    text = Path(header).read_text()
+    process = re.search(r"7nm_(TT|SS|FF)", text, re.IGNORECASE)
+    temp = re.search(r"(?im)^\s*\.temp\s+(\S+)", text)
+    params = dict(re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)\b", " ".join(
+        line for line in text.splitlines() if line.strip().lower().startswith(".param"))))
+    try:
+        values = {"process": process[1].lower(), "vdd": float(params["vdd"]), "temp": float(temp[1]),
+                  "rscale": float(params["rscale"]), "cscale": float(params["cscale"]),
+                  "cwire": float(params["cwire"])}
+    except (TypeError, KeyError, ValueError):
+        raise MeasureError(f"{header} does not give the corner's process, vdd, temp, rscale, cscale "
+                                   "and cwire") from None
+    if values["temp"] == int(values["temp"]):
+        values["temp"] = int(values["temp"])
+    return values
+
+
 def run_temperature(log):
     """The temperature (C) at which an ngspice run made its analyses, read from its log. A log that names no
     temperature, or more than one, raises."""
@@ -307,6 +328,29 @@ def check(fit):
     if fit["pfd"]["reset_s"] <= 0 or min(fit["filter"].values()) <= 0:
         raise MeasureError("the reset pulse and the filter values must be positive")
     return fit
+
+
+CASES = ROOT / "tests" / "cases"
+
+
+def committed(corner, cases=CASES):
+    """The committed fit of the corner (make fits) and None, when its digest is that of the netlists and fit
+    bench now and it was made at the corner in every value; otherwise None and the reason. Such a fit is the one
+    that the fit bench would make in a run at the corner, from the same sources."""
+    path = Path(cases) / f"fit_{corner['process']}.json"
+    try:
+        fit = load(path)
+    except MeasureError as error:
+        return None, f"{path.name}: {error}"
+    reason = stale(fit)
+    if reason:
+        return None, f"{path.name}: {reason}"
+    made = fit["corner"]
+    if sorted(made) != sorted(corner) or made["process"] != corner["process"] or any(
+            not math.isclose(float(made[key]), float(corner[key]), rel_tol=1e-9, abs_tol=1e-21)
+            for key in corner if key != "process"):
+        return None, f"{path.name} was made at {made}, not at {corner}"
+    return fit, None
 
 
 def load(path):

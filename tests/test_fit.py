@@ -366,7 +366,7 @@ def fit_bench():
 
 
 def corner_reader():
-    return fit_bench().corner_values
+    return fit.corner_values
 
 
 def test_corner_values_from_header(tmp_path):

@@ -1,3 +1,4 @@
+import json
 import math
 import shutil
 import sys
@@ -470,6 +471,35 @@ def test_model_agreement_refuses_a_short_or_garbled_model():
         loop.model_agreement(garbled, check, 1.5e-12)
     with pytest.raises(measure.MeasureError):
         loop.model_agreement(model_response(), check, float("nan"))
+
+
+TT_CORNER = {"process": "tt", "vdd": 0.7, "temp": 25, "rscale": 1.0, "cscale": 1.0, "cwire": 1.5e-16}
+
+
+def test_committed_fit_is_taken_only_when_current_and_of_the_corner(tmp_path):
+    committed = json.loads((loop.fitting.CASES / "fit_tt.json").read_text())
+    (tmp_path / "fit_tt.json").write_text(json.dumps(committed))
+    fit, reason = loop.fitting.committed(TT_CORNER, tmp_path)
+    assert reason is None and fit["corner"] == committed["corner"]
+    # twice the wire load, another R and a corner with no fit are refused, each with its reason
+    for change, word in (({"cwire": 3e-16}, "not at"), ({"rscale": 0.8}, "not at"), ({"process": "ss"}, "fit_ss")):
+        fit, reason = loop.fitting.committed(TT_CORNER | change, tmp_path)
+        assert fit is None and word in reason
+
+
+@pytest.mark.parametrize("change", ["stale", "no_digest", "garbled", "missing_entry"])
+def test_committed_fit_refuses_a_stale_or_garbled_fit(tmp_path, change):
+    committed = json.loads((loop.fitting.CASES / "fit_tt.json").read_text())
+    if change == "stale":
+        committed["digest"] = "0" * 64
+    elif change == "no_digest":
+        del committed["digest"]
+    elif change == "missing_entry":
+        del committed["ring"]["k1"]
+    text = json.dumps(committed) if change != "garbled" else json.dumps(committed)[:-40]
+    (tmp_path / "fit_tt.json").write_text(text)
+    fit, reason = loop.fitting.committed(TT_CORNER, tmp_path)
+    assert fit is None and reason.startswith("fit_tt.json")
 
 
 def test_checked_fit_takes_the_bench_corner_only(monkeypatch):

@@ -389,7 +389,8 @@ operating point at ff failed where either alone converged.
 Results
 -------
 
-The table gives the figures of the whole run of 013ee76 on six cores (``signoff run signoff/kobring.toml`` on a
+The rows of the loop model's agreement, the thermal ramp and the tracker come from the whole run of 0466344
+(README, Results), which changed them; the others give the figures of the whole run of 013ee76 on six cores (``signoff run signoff/kobring.toml`` on a
 clean clone with an empty HOME, as CI runs it), with the ring rows at ff and 125 C from the same run's band
 transient and a hand run of the ring bench, because that run gave no trim step there (see the README). Block
 figures come from transistor-level schematic runs with the estimated wire load of 0.15 fF a net (0.3 fF in the
@@ -494,12 +495,12 @@ parameters, so BSIM-CMG's defaults apply. The worst figure over the corners is g
      - 013ee76
      - transistors and model oscillator, loop bench
      - met
-   * - ``model_agreement`` settling run against the transistor check, 20 ps step
+   * - ``model_agreement`` loop model's own deck against the transistor check, 20 ps step
      - at most 20
-     - 2.31 %
-     - ss
-     - 013ee76
-     - loop bench, running start
+     - 14.26 %
+     - tt
+     - 0466344
+     - model against transistors, loop bench
      - met
    * - ``bandwidth_low`` least closed-loop bandwidth
      - at least 5
@@ -536,20 +537,27 @@ parameters, so BSIM-CMG's defaults apply. The worst figure over the corners is g
      - 013ee76
      - model with the logic, model bench
      - met
-   * - ``thermal_ramp_lock`` -40 to 125 to -40 C, 100 us each way
+   * - ``thermal_ramp_lock`` from -40 and from 125 C and back, 100 us each way
      - at least 1
      - 1
-     - tt
-     - 013ee76
+     - every corner
+     - 0466344
      - model with the logic, model bench
      - met
    * - ``tracking_step`` largest tracker step
      - at most 35
-     - 9.8 ps
-     - tt
-     - 013ee76
+     - 11.40 ps
+     - ff
+     - 0466344
      - model with the logic, model bench
      - met
+   * - ``tracking_burst`` (project) largest burst of tracker steps
+     - at most 35
+     - 52.60 ps
+     - ss
+     - 0466344
+     - model with the logic, model bench
+     - pending, three attempts
    * - ``logic_bench`` logic bench failures
      - at most 0
      - 0

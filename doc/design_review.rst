@@ -327,8 +327,9 @@ the recorded crossing and doubled-wire runs. The findings and the runs that cove
      - ``model_agreement`` holds the settling run, not the loop model's own deck, against transistors.
      - moderate
      - The agreement comes from the loop model's deck with the corner's fit, against the transistor check.
-     - ``model_agreement`` at every corner. Met: the loop bench runs the fit bench at the corner beside its
-       free run and the loop model's own deck on the check's band, trim and step; each response against its
+     - ``model_agreement`` at every corner. Met: the loop model's own deck runs on the check's band, trim and
+       step with the corner's fit (the committed one when its digest is current and it was made at the corner,
+       else the fit bench in the run, which cost 5.7 CPU-minutes at tt on 2 cores); each response against its
        own settled error reads 14.26, 7.51 and 8.79% at tt, ss and ff (check and settling runs of 99e13e3,
        transistors, with the model run again by hand; loop block notes, Model agreement). Against the
        errors as they are it read 20.48% at tt (failure notes).

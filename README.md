@@ -42,15 +42,18 @@ sensitivities and device noise. This revision carries the second cut of the ring
 trim DAC, filtered source gates, start-up timer), and DIV2, the pump and the PFD held inside the R and C spread
 and at twice the wire load.
 
-This revision is not signed off. The whole `.ci/run` of a4295aa on a clean clone with an empty HOME, restricted
-to 2 cores (`taskset -c 0,1`) with no other simulation on the machine, exited 0 with `SIGNOFF OPEN`: 54 of 55
-spec rows met, `phase_spacing` open in `signoff/pending`, and all four planted faults caught. It took 98.7
-minutes and 194.0 CPU-minutes (spec 82.8 minutes, faults 15.4), inside the plan's 110 and 200. The loop
-bench's free run now judges 25 ns at the same rate of drift, which took its CPU from about 25 to 14 minutes a
-corner. The later commits change only notes, the wire tables' script and its tests. The open rows and the
-parts not built are in `signoff/pending`. The reference spur, a stretch row, carries three sigmas of the pump's
-mismatch over the seeds of `make pump-mismatch` and read -77.7 to -80.1 dBc in that run (model estimate), against
--125.2 dBc or less for the nominal devices.
+This revision is not signed off. The whole `.ci/run` of 0466344 on a clean clone with an empty HOME, on six
+cores (`taskset -c 2-7`) while a 2-core run of the same commit used the other two, VERDICT_LINE
+The loop model's rows now run six ramps a corner, from -40 and from 125 C in every mode with the band from the
+search, the drift tracker waits 28 cycles after each step, and the project row `tracking_burst` judges bursts
+of steps: it misses at ss and ff (52.60 and 46.19 ps from -40 C) and is open with three attempts.
+`model_agreement` holds the loop model's own deck against the transistor check; the model and loop benches
+take the corner's committed fit when its digest is current. The rows of this table that this revision changed
+carry the run 0466344; the others are the figures of the 2-core whole run of a4295aa (98.7 minutes and 194.0
+CPU-minutes, `SIGNOFF OPEN`, 54 of 55 rows met), whose circuits this revision keeps. The 2-core time of this
+revision is not measured (`ci_two_core_time` in `signoff/pending`). The reference spur, a stretch row, carries
+three sigmas of the pump's mismatch over the seeds of `make pump-mismatch` and read -77.7 to -80.1 dBc
+(model estimate), against -125.2 dBc or less for the nominal devices.
 
 | Row | Limit | Figure | Where | Run | Source | Status |
 |---|---|---|---|---|---|---|
@@ -66,16 +69,17 @@ mismatch over the seeds of `make pump-mismatch` and read -77.7 to -80.1 dBc in t
 | `power` the IP in lock, 5.0 GHz mode | at most 20 | 3.2613 mW | tt | a4295aa | transistors, loop bench (ten-cycle check) | met |
 | `lock_typical` lock on transistors | at least 1 | 1 | tt | a4295aa | transistors and model oscillator, loop bench | met |
 | `lock_every_corner` lock at every corner | at least 1 | 1 | tt | a4295aa | transistors and model oscillator, loop bench | met |
-| `model_agreement` settling run against the transistor check, 20 ps step | at most 20 | 2.29 % | ss | a4295aa | loop bench, running start | met |
+| `model_agreement` loop model's own deck against the transistor check, 20 ps step, each against its settled error | at most 20 | 14.26 % | tt | 0466344 | model against transistors, loop bench | met |
 | `bandwidth_low` least closed-loop bandwidth | at least 5 | 5.457 MHz | ff | a4295aa | model, model bench | met |
 | `bandwidth_high` greatest closed-loop bandwidth | at most 20 | 17.679 MHz | ss | a4295aa | model, model bench | met |
 | `peaking` jitter-transfer peaking | at most 1.5 | 1.088 dB | ff | a4295aa | model, model bench | met |
 | `random_jitter` 100 kHz to 100 MHz | at most 5 | 2.324 ps | ff | a4295aa | estimate from transistor .noise, ISF and the model's loop shaping | met |
 | `cold_start` cold start to lock | at most 8 | 4.62 us | ss | a4295aa | model with the logic, model bench | met |
-| `thermal_ramp_lock` -40 to 125 to -40 C, 100 us each way | at least 1 | 1 | tt | a4295aa | model with the logic, model bench | met |
-| `tracking_step` largest tracker step | at most 35 | 9.8 ps | tt | a4295aa | model with the logic, model bench | met |
-| `logic_bench` logic bench failures | at most 0 | 0 | tt | a4295aa | model with the logic, logic bench | met |
-| `logic_cases` logic bench cases | at least 10 | 18 | tt | a4295aa | model with the logic, logic bench | met |
+| `thermal_ramp_lock` from -40 and from 125 C to the other end and back, 100 us each way, every mode | at least 1 | 1 | every corner | 0466344 | model with the logic, model bench | met |
+| `tracking_step` largest tracker step | at most 35 | 11.40 ps | ff | 0466344 | model with the logic, model bench | met |
+| `tracking_burst` (project) largest burst of tracker steps less than 2 us apart | at most 35 | 52.60 ps | ss, 4.0 GHz from -40 C | 0466344 | model with the logic, model bench | pending, three attempts |
+| `logic_bench` logic bench failures | at most 0 | 0 | tt | 0466344 | model with the logic, logic bench | met |
+| `logic_cases` logic bench cases | at least 10 | 22 | tt | 0466344 | model with the logic, logic bench | met |
 | `logic_reset` unknown outputs after reset | at most 0 | 0 | tt | a4295aa | Icarus, reset bench | met |
 | `flow_routing` routing violations | at most 0 | 0 | tt | a4295aa | OpenROAD flow, flow bench | met |
 | `flow_setup` worst setup slack, 5% derate | at least 0 | 1527.45 ps | tt | a4295aa | OpenROAD flow, flow bench | met |

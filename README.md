@@ -43,7 +43,7 @@ trim DAC, filtered source gates, start-up timer), and DIV2, the pump and the PFD
 and at twice the wire load.
 
 This revision is not signed off. The whole `.ci/run` of 0466344 on a clean clone with an empty HOME, on six
-cores (`taskset -c 2-7`) while a 2-core run of the same commit used the other two, VERDICT_LINE
+cores (`taskset -c 2-7`) while a 2-core run of the same commit used the other two, exited 1 with `SIGNOFF FAIL` after 62.3 minutes and 300.7 CPU-minutes: spec 54 of 56 rows met with `phase_spacing` and `tracking_burst` open, but the pump-mirror fault gave no value at ff (the model bench exited 1, locked low at the end of a run in the fault's copy), so faults read 3 of 4 and CI is red on this revision (`pump_fault_no_value` in `signoff/pending`).
 The loop model's rows now run six ramps a corner, from -40 and from 125 C in every mode with the band from the
 search, the drift tracker waits 28 cycles after each step, and the project row `tracking_burst` judges bursts
 of steps: it misses at ss and ff (52.60 and 46.19 ps from -40 C) and is open with three attempts.

@@ -23,11 +23,24 @@ WORKERS = ngspice.workers(3)
 SETTLED_ERROR = 5e-12             # a cold start counts only if the phase error has settled under this
 
 
+def cold_start(fit, mode, folder, logic):
+    """A mode's (lock_us, final_error_ps), or the reason why the start ended unlocked, so that the start fails
+    its own row and leaves the bench's other rows their figures."""
+    try:
+        return model.cold_start(fit, mode, folder, logic)
+    except model.NotLocked as error:
+        return f"{error}"
+
+
 def lock_time(starts):
-    """Worst lock time in us over the modes' (lock_us, final_error_ps) pairs; a start that never settled raises."""
+    """Worst lock time in us over the modes' (lock_us, final_error_ps) pairs; a start that never settled or
+    ended unlocked (its reason in place of the pair) raises."""
     if len(starts) != len(MODES):
         raise measure.MeasureError(f"{len(starts)} cold starts for {len(MODES)} modes")
-    for mode, (lock_us, error_ps) in starts.items():
+    for mode, start in starts.items():
+        if isinstance(start, str):
+            raise measure.MeasureError(f"the cold start in mode {mode} failed: {start}")
+        lock_us, error_ps = start
         if not math.isfinite(lock_us) or not math.isfinite(error_ps) or abs(error_ps) * 1e-12 > SETTLED_ERROR:
             raise measure.MeasureError(f"the cold start in mode {mode} did not settle: lock {lock_us} us, "
                                        f"phase error {error_ps} ps")
@@ -84,7 +97,7 @@ def main():
     logic = model.build_logic(folder / "logic")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         budget = pool.submit(noise.budget, fit, folder / "noise", record=record)
-        starts = {mode: pool.submit(model.cold_start, fit, mode, folder / f"start{mode}", logic) for mode in MODES}
+        starts = {mode: pool.submit(cold_start, fit, mode, folder / f"start{mode}", logic) for mode in MODES}
         ramps = {(mode, start): pool.submit(model.ramp, fit, mode, start, folder / f"ramp{mode}_{start}", logic)
                  for mode, start in RAMPS}
         transfer = loopgain.bandwidth(fit, folder / "loopgain")
@@ -93,8 +106,11 @@ def main():
         budget = budget.result()
     locked, step, burst = ramp_figures(ramps)
 
-    for mode in MODES:
-        print(f"mode {mode}: cold start {starts[mode][0]:.3f} us, final error {starts[mode][1]:.2f} ps")
+    for mode, start in starts.items():
+        if isinstance(start, str):
+            print(f"mode {mode}: cold start failed: {start}")
+        else:
+            print(f"mode {mode}: cold start {start[0]:.3f} us, final error {start[1]:.2f} ps")
     for mode, start in RAMPS:
         plan = model.ramp_plan(fit, mode, start)
         ok, step_ps, burst_ps, beyond, steps, band = ramps[(mode, start)]
@@ -112,7 +128,11 @@ def main():
     print(f"bw_min_mhz = {transfer['bw_min_mhz']:.3f}")
     print(f"bw_max_mhz = {transfer['bw_max_mhz']:.3f}")
     print(f"peaking_db = {transfer['peaking_db']:.3f}")
-    print(f"lock_time_us = {lock_time(starts):.3f}")
+    # a start that failed gives the row a line that is no number, so that it fails alone
+    try:
+        print(f"lock_time_us = {lock_time(starts):.3f}")
+    except measure.MeasureError as error:
+        print(f"lock_time_us = none, {error}")
     print(f"ramp_locked = {locked}")
     # With a ramp that never stepped the row gets a line that is no number, so it fails alone and the rows
     # beside it keep their figures

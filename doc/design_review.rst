@@ -218,7 +218,9 @@ the runs that cover them:
      - Logic bench cases ``held_off_0p3``, ``held_off_2`` and ``held_off_5``. Met: lol after the first slip,
        and locked stays low after it, because without auto_restart the sequencer does not return to track
        until lol is cleared. The 0.3% case failed before that rule, relocking between slips. Met in the
-       sign-off run of 10e533f.
+       sign-off run of 10e533f. Until this revision the band was kept around the value at which the lock
+       count began, not its value at lock; the detector's test in Icarus (``tests/test_lockdet.py``) now
+       checks a slip inside the count followed by a crossing after lock, and fails on the earlier detector.
 
 Review of the built specification
 ---------------------------------

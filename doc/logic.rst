@@ -110,14 +110,13 @@ of reference cycles and ``fb_clk`` edges, relative to the value at which its cur
 declared when that difference has stayed within +-1 for 256 cycles. Any cycle outside +-1 restarts the count
 from the new value.
 
-While locked, a difference that stays outside +-1 of the value at which the count began for two cycles in a
-row is a loss of lock. This is one or two cycle slips, given the synchroniser's +-1 ambiguity, and the second
-cycle costs 4 ns. A single cycle outside is not a loss, because a count misread at one sample is made good at
-the next while a slip stays. In a locked loop ``fb_clk`` and ``ref_clk`` rise within a picosecond. With a single
-cycle counted, the co-simulated logic lost lock in three of the loop model's thermal ramps (tt in the 4.0 and
-5.0 GHz modes with a first-guess fit, and ss in the 5.0 GHz mode with the band half a step off) although the
-feedback edges never slipped. With the second cycle required, the ss ramp and the tt ramp in the 4.0 GHz
-mode, run again with the committed fits, held lock.
+The difference is cleared again at lock. While locked, a difference that stays outside +-1 of its value at
+lock for two cycles in a row is a loss of lock. This is one or two cycle slips, given the synchroniser's +-1
+ambiguity, and the second cycle costs 4 ns. A single cycle outside is not a loss, because a count misread at
+one sample is made good at the next while a slip stays. A slip inside the lock count moves the difference by
+one without restarting the count, so before the clear at lock such a loop lost lock when its phase next
+crossed the sampling edge. The test in Icarus (``tests/test_lockdet.py``) drives the detector with the counts
+of each of these cases.
 
 ``locked`` falls when lock is lost and ``STATUS.lol`` sets on the same edge. lol stays set until 1 is
 written to bit 4 of STATUS or the sequencer passes the reset step. With ``auto_restart`` the sequencer

@@ -536,6 +536,8 @@ What the model leaves out
 * There is no noise or jitter, no supply dependence and only the ring follows the temperature node. The
   pump, filter and comparators keep the values of the fit's corner.
 * The eight output phases, the taps and the output buffers are not modelled.
-* The logic is zero-delay. When ``fb_clk`` and ``ref_clk`` rise within a fraction of a picosecond, which is
-  what a locked loop does, the simulator's event order decides which edge the synchronisers see first.
-  On silicon this is the synchroniser's one-count ambiguity, which the lock detector must tolerate.
+* The logic is zero-delay, and ``fb_clk`` reaches it 1 ns after the PFD sees it. d_cosim drops an input
+  change that comes less than about a picosecond before another input's change, and a locked loop's
+  ``fb_clk`` and ``ref_clk`` rise within a picosecond (failure notes, Feedback edges lost in the
+  co-simulation). The delay keeps the two apart, so the model never shows the synchroniser's one-count
+  ambiguity, which the lock detector's test in Icarus covers.

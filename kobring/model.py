@@ -21,6 +21,7 @@ FIRST_REF = 4e-9  # first rising edge of ref_clk
 TARGET_HZ = {0: 4.0e9, 1: 4.5e9, 2: 5.0e9}
 GATE = 1e-12  # delay of every XSPICE gate, flip-flop and bridge unless stated
 BRIDGE_EDGE = 5e-12
+FB_LOGIC_DELAY = 1e-9  # fb_clk into the logic, away from the reference edges (deck)
 
 IN_BITS = ["ref_clk", "rst_n", "fb_clk", "win_hi", "win_lo", "reg_we"] + [f"addr{k}" for k in range(3)] \
     + [f"data{k}" for k in range(16)]
@@ -34,6 +35,10 @@ REGISTER = {"ctrl": 0, "pump": 1, "band": 2, "trim": 3, "track": 4, "status": 5}
 
 class ModelError(RuntimeError):
     pass
+
+
+class NotLocked(ModelError):
+    """A run that ended with locked low: a figure of the loop, not a run that failed."""
 
 
 @dataclass
@@ -219,7 +224,7 @@ def deck(fit, case, logic, vco, source_file):
     vdd = fit["corner"]["vdd"]
     pump, window, loop_filter = fit["pump"], fit["window"], fit["filter"]
     offset = pump.get("offset_s", 0.0)
-    ins = " ".join(reversed(IN_BITS))
+    ins = " ".join(reversed(IN_BITS)).replace("fb_clk", "fb_logic")
     outs = " ".join(reversed(OUT_BITS))
     units = weighted_sum("icp", 5)
     trim = weighted_sum("trim", 10)
@@ -241,6 +246,10 @@ asource [rst_n reg_we addr0 addr1 addr2 {' '.join(f'data{k}' for k in range(16))
 .model stimulus d_source (input_file="{source_file}")
 
 * LOGIC
+* d_cosim loses an input change that comes less than about 1 ps before another one, and a locked loop's fb_clk
+* and ref_clk rise within a picosecond, so fb_clk reaches the logic a quarter of a reference cycle late
+afb_logic fb_clk fb_logic fb_logic_path
+.model fb_logic_path d_buffer (rise_delay={FB_LOGIC_DELAY} fall_delay={FB_LOGIC_DELAY})
 * d_cosim maps a vector's most significant bit to the first node of the list
 alogic [{ins}] [{outs}] logic
 .model logic d_cosim (simulation="{logic}" delay={GATE})
@@ -513,7 +522,7 @@ def lock_time(result):
     """Time from reset release to the last rise of locked, which must stay high to the end."""
     times, locked = result.changes("locked")
     if locked[-1] != 1:
-        raise ModelError("locked is low at the end of the run")
+        raise NotLocked("locked is low at the end of the run")
     rises = times[(locked == 1) & (np.concatenate([[0], locked[:-1]]) == 0)]
     return float(rises[-1] - start_time(result.case))
 

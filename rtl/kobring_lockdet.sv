@@ -11,8 +11,10 @@ module kobring_lockdet (
     localparam int LOCK_CYCLES = 256;
 
     // The difference is kept relative to the value at which the current count began. Before lock it is
-    // cleared whenever it leaves +-1. Once locked it is kept, and lock is lost only when it stays outside
-    // +-1 for two cycles: a count misread at one sample is made good at the next, while a slip stays.
+    // cleared whenever it leaves +-1, and at lock it is cleared again, so that a slip inside the count
+    // does not narrow the band. Once locked it is kept, and lock is lost only when it stays outside +-1
+    // of its value at lock for two cycles: a count misread at one sample is made good at the next, while
+    // a slip stays.
     logic signed [2:0] offset;
     logic signed [4:0] offset_next;
     logic [8:0]        stable;
@@ -43,9 +45,13 @@ module kobring_lockdet (
                 offset <= '0;
                 stable <= '0;
             end else begin
-                offset <= offset_next[2:0];
-                if (stable == 9'(LOCK_CYCLES - 1)) locked <= 1'b1;
-                else stable <= stable + 1'b1;
+                if (stable == 9'(LOCK_CYCLES - 1)) begin
+                    offset <= '0;
+                    locked <= 1'b1;
+                end else begin
+                    offset <= offset_next[2:0];
+                    stable <= stable + 1'b1;
+                end
             end
         end
     end

@@ -57,7 +57,22 @@ def test_lock_time_is_the_slowest_mode_in_both_orders():
     {0: (3.75, 0.3), 1: (4.04, -1.0)},
     {0: (3.75, 0.3), 1: (4.04, -6.0), 2: (4.33, 1.75)},
     {0: (3.75, 0.3), 1: (math.nan, 0.0), 2: (4.33, 1.75)},
+    {0: (3.75, 0.3), 1: "locked is low at the end of the run", 2: (4.33, 1.75)},
 ])
 def test_lock_time_refuses_a_missing_or_unsettled_start(starts):
     with pytest.raises(MeasureError):
         bench.lock_time(starts)
+
+
+def test_cold_start_gives_the_reason_of_an_unlocked_end_and_passes_other_errors(monkeypatch):
+    def unlocked(*args):
+        raise bench.model.NotLocked("locked is low at the end of the run")
+
+    def broken(*args):
+        raise bench.model.ModelError("time must rise")
+
+    monkeypatch.setattr(bench.model, "cold_start", unlocked)
+    assert bench.cold_start(None, 1, None, None) == "locked is low at the end of the run"
+    monkeypatch.setattr(bench.model, "cold_start", broken)
+    with pytest.raises(bench.model.ModelError):
+        bench.cold_start(None, 1, None, None)

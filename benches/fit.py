@@ -158,46 +158,25 @@ def rscale_header(text, rscale):
 
 
 # CHARACTERISATION
-def characterise(folder=None):
+def characterise(folder=None, kept=None):
     """Run the block decks at the corner in up to WORKERS folders under folder and return the fit as a dict,
-    with the run's CPU and wall time and the measured points under "record" (not part of the fit)."""
+    with the run's CPU and wall time and the measured points under "record" (not part of the fit). The parts in
+    kept ({part: {key: value}}, from fitting.current_parts) are taken as they are and their decks not run."""
     began, spent = time_module.monotonic(), ngspice.cpu_seconds()
     where, header, netlist = ngspice.environment()
     folder = Path(folder or where)
+    kept = kept or {}
     corner = fitting.corner_values(header)
     vdd, temp = corner["vdd"], corner["temp"]
     # every worker runs from these files, so they are written once here and not again by each run
     saved = {key: os.environ.get(key) for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SPICE_USERINIT_DIR")}
     os.environ.update(SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist))
     os.environ.setdefault("SPICE_USERINIT_DIR", str(where))
-
-    def place(name):
-        path = folder / name
-        path.mkdir(parents=True, exist_ok=True)
-        return path
-
-    points = [(f"{t}_{share:g}", share * vdd, fitting.TRIM_MID, t) for t in fitting.TEMPS for share in LEVELS]
-    points += [(f"25_trim{code}", vdd / 2, code, 25) for code in (0, fitting.TRIM_TOP)]
     try:
-        ends = end_runs(folder, header, vdd, temp)
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            loaded = pool.submit(band_run, place("bands_loaded"), vdd, LOADED_BANDS, True)
-            bare = pool.submit(band_run, place("bands"), vdd, range(fitting.BANDS - 1, -1, -1), False)
-            ends_bare = {t: pool.submit(band_run, place(f"bands_{t}"), vdd, SCALE_RUN, False, f"bands_{t}", t)
-                         for t in fitting.TEMPS if t != 25}
-            swept = pool.submit(sweep_run, place("pump_sweep"), vdd, temp)
-            charged = [pool.submit(charge_run, place(f"pump_charge_{k}"), vdd, temp, skew)
-                       for k, skew in enumerate(SKEWS)]
-            window = pool.submit(window_run, place("window"), vdd, temp)
-            band_hz = fitting.loaded_bands([bare.result()[band] for band in range(fitting.BANDS)], loaded.result())
-            reference = fitting.reference_band(band_hz)
-            runs = {name: pool.submit(point_run, place(f"ring_{name}"), reference, vctrl, trim, t, f"ring_{name}")
-                    for name, vctrl, trim, t in points}
-            found = {name: run.result() for name, run in runs.items()}
-            unit, slope, mismatch = swept.result()
-            charges = [run.result() for run in charged]
-            window_fit = window.result()
-            bare_by_temp = {t: run.result() for t, run in ends_bare.items()} | {25: bare.result()}
+            pump_done = None if "pump" in kept else pump_decks(pool, folder, header, vdd, temp)
+            ring_part, record = (kept["ring"], {}) if "ring" in kept else ring_decks(pool, folder, vdd)
+            pump_part, pump_record = (kept["pump"], {}) if pump_done is None else pump_done()
     finally:
         for key, value in saved.items():
             if value is None:
@@ -205,34 +184,73 @@ def characterise(folder=None):
             else:
                 os.environ[key] = value
 
+    fit = {"corner": corner} | ring_part | pump_part
+    fit["filter"] = fitting.filter_values(corner["rscale"], corner["cscale"])
+    fitting.check(fit)
+    fit["record"] = {"cpu_s": ngspice.cpu_seconds() - spent, "wall_s": time_module.monotonic() - began,
+                     "kept_parts": sorted(kept)} | record | pump_record
+    return fit
+
+
+def place(folder, name):
+    path = folder / name
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def pump_decks(pool, folder, header, vdd, temp):
+    """Start the pump, PFD and window decks in pool and return a call that gives their part of the fit. The R
+    end runs swap the header through the environment, so they run before the others start."""
+    ends = end_runs(folder, header, vdd, temp)
+    swept = pool.submit(sweep_run, place(folder, "pump_sweep"), vdd, temp)
+    charged = [pool.submit(charge_run, place(folder, f"pump_charge_{k}"), vdd, temp, skew)
+               for k, skew in enumerate(SKEWS)]
+    window = pool.submit(window_run, place(folder, "window"), vdd, temp)
+
+    def part():
+        unit, slope, mismatch = swept.result()
+        charges = [run.result() for run in charged]
+        gain, offset = fitting.charge_line(SKEWS, [charge for charge, _ in charges], unit * UNITS)
+        part = {"pump": {"unit_a": unit, "slope_per_v": slope, "charge_gain": gain, "offset_s": offset,
+                         "mismatch": mismatch} | ends,
+                "pfd": {"reset_s": charges[SKEWS.index(0.0)][1]},
+                "window": window.result()}
+        return part, {"skews_s": list(SKEWS), "charges_c": [charge for charge, _ in charges]}
+
+    return part
+
+
+def ring_decks(pool, folder, vdd):
+    """The ring's part of the fit from its band and point decks in pool, and their measured points."""
+    points = [(f"{t}_{share:g}", share * vdd, fitting.TRIM_MID, t) for t in fitting.TEMPS for share in LEVELS]
+    points += [(f"25_trim{code}", vdd / 2, code, 25) for code in (0, fitting.TRIM_TOP)]
+    loaded = pool.submit(band_run, place(folder, "bands_loaded"), vdd, LOADED_BANDS, True)
+    bare = pool.submit(band_run, place(folder, "bands"), vdd, range(fitting.BANDS - 1, -1, -1), False)
+    ends_bare = {t: pool.submit(band_run, place(folder, f"bands_{t}"), vdd, SCALE_RUN, False, f"bands_{t}", t)
+                 for t in fitting.TEMPS if t != 25}
+    band_hz = fitting.loaded_bands([bare.result()[band] for band in range(fitting.BANDS)], loaded.result())
+    reference = fitting.reference_band(band_hz)
+    runs = {name: pool.submit(point_run, place(folder, f"ring_{name}"), reference, vctrl, trim, t, f"ring_{name}")
+            for name, vctrl, trim, t in points}
+    found = {name: run.result() for name, run in runs.items()}
+    bare_by_temp = {t: run.result() for t, run in ends_bare.items()} | {25: bare.result()}
+
     dv = [(share - 0.5) * vdd for share in LEVELS]
     curves = [fitting.quadratic(dv, [found[f"{t}_{share:g}"] for share in LEVELS]) for t in fitting.TEMPS]
     scale = fitting.temperature_scale(fitting.TEMPS, [found[f"{t}_0.5"] for t in fitting.TEMPS])
-    gain, offset = fitting.charge_line(SKEWS, [charge for charge, _ in charges], unit * UNITS)
     band_scales = fitting.band_scales(fitting.SCALE_BANDS, {t: [bare_by_temp[t][band] for band in fitting.SCALE_BANDS]
                                                              for t in fitting.TEMPS})
     down, up = fitting.trim_lsb(found["25_trim0"], found["25_0.5"], found[f"25_trim{fitting.TRIM_TOP}"])
-    fit = {
-        "corner": corner,
-        "ring": {"band_hz": band_hz, "temps": list(fitting.TEMPS), "scale": scale,
-                 "k1": [k1 for _, k1, _ in curves], "k2": [k2 for _, _, k2 in curves],
-                 "trim_lsb_down": down, "trim_lsb_up": up, "reference_band": reference,
-                 "scale_bands": list(fitting.SCALE_BANDS), "band_scales": band_scales},
-        "pump": {"unit_a": unit, "slope_per_v": slope, "charge_gain": gain, "offset_s": offset,
-                 "mismatch": mismatch} | ends,
-        "pfd": {"reset_s": charges[SKEWS.index(0.0)][1]},
-        "window": window_fit,
-        "filter": fitting.filter_values(corner["rscale"], corner["cscale"]),
-    }
-    fitting.check(fit)
-    fit["record"] = {"cpu_s": ngspice.cpu_seconds() - spent, "wall_s": time_module.monotonic() - began,
-                     "bands_bare_hz": [bare.result()[band] for band in range(fitting.BANDS)],
-                     "bands_loaded_hz": {str(band): value for band, value in loaded.result().items()},
-                     "bands_bare_by_temp_hz": {str(t): {str(band): bare_by_temp[t][band] for band in fitting.SCALE_BANDS}
-                                               for t in fitting.TEMPS},
-                     "points_bare_hz": found, "skews_s": list(SKEWS),
-                     "charges_c": [charge for charge, _ in charges]}
-    return fit
+    part = {"ring": {"band_hz": band_hz, "temps": list(fitting.TEMPS), "scale": scale,
+                     "k1": [k1 for _, k1, _ in curves], "k2": [k2 for _, _, k2 in curves],
+                     "trim_lsb_down": down, "trim_lsb_up": up, "reference_band": reference,
+                     "scale_bands": list(fitting.SCALE_BANDS), "band_scales": band_scales}}
+    record = {"bands_bare_hz": [bare.result()[band] for band in range(fitting.BANDS)],
+              "bands_loaded_hz": {str(band): value for band, value in loaded.result().items()},
+              "bands_bare_by_temp_hz": {str(t): {str(band): bare_by_temp[t][band] for band in fitting.SCALE_BANDS}
+                                        for t in fitting.TEMPS},
+              "points_bare_hz": found}
+    return part, record
 
 
 def figures(fit):
@@ -302,8 +320,8 @@ def main():
     fit = characterise()
     record = fit.pop("record")
     if args.out:
-        args.out.write_text(json.dumps({"generated": generated_note(), "digest": fitting.source_digest()} | fit,
-                                       indent=1) + "\n")
+        args.out.write_text(json.dumps({"generated": generated_note(), "digest": fitting.source_digest(),
+                                        "parts": fitting.part_digests()} | fit, indent=1) + "\n")
     (ngspice.environment()[0] / "fit_record.json").write_text(json.dumps(record, indent=1) + "\n")
     fit["record"] = record
     for name, value in figures(fit).items():

@@ -2,7 +2,8 @@
 
 The fit is the committed one of the corner when its digest is that of the netlists and fit bench now and it was
 made at this corner, since the fit bench would make the same fit from the same sources; otherwise the blocks are
-characterised here, as in a fault's copy of a netlist."""
+characterised here, as in a fault's copy of a netlist, and a part of the committed fit whose own files are
+unchanged is taken from it."""
 
 import argparse
 import json
@@ -73,10 +74,14 @@ def main():
         fit = json.loads(args.fit.read_text())
         print(f"model_fit = {args.fit}")
     else:
-        fit, reason = fit_file.committed(fit_file.corner_values(ngspice.environment()[1]))
+        corner = fit_file.corner_values(ngspice.environment()[1])
+        fit, reason = fit_file.committed(corner)
         if fit is None:
-            fit = fitting.characterise(folder / "fit")
+            kept = fit_file.current_parts(corner)
+            fit = fitting.characterise(folder / "fit", kept)
             fit.pop("record", None)
+            if kept:
+                reason += f"; the {' and '.join(sorted(kept))} part taken from it, whose files are unchanged"
         print(f"model_fit = {'characterised in this run, ' + reason if reason else 'committed, current'}")
     (folder / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
     fit_cpu = ngspice.cpu_minutes()

@@ -104,7 +104,16 @@ transistors, schematic with 0.15 fF wire loads). Each opens with a ``generated``
 generator and the commit it ran on, and a ``digest``: SHA-256 of ``spice/*.sp`` and the fit bench's sources
 (``DIGEST_SOURCES`` in ``kobring/fit.py``). The logic bench fails every case on a fit whose digest is not that
 of the sources now, with that reason, and a unit test fails on it too, so a netlist change asks for
-``make fits``. Against the fits of b195275 the band frequencies moved by at most 0.002% and every other
+``make fits``.
+
+Each fit also carries a digest of each of its two parts (``PARTS`` in ``kobring/fit.py``): the ring, from the
+bias, start-up, ring, band, trim, buffer, tap and DIV2 netlists, and the pump, PFD and window, from the bias,
+pump, PFD and comparator netlists, each with the fit bench. A unit test checks that these are exactly the
+cells that each part's decks reach. When the whole digest is stale, the model bench characterises again only
+the parts whose own files changed and takes the others from the committed fit. In a copy with the pump's
+unit mirror doubled at ff, the pump part alone took 0.53 CPU-minutes against 4.70 for the whole fit, and the
+fit was the same in every value as the one characterised whole in the fault's copy of 0466344 (hand run of
+the fit bench on the fits of this revision, transistors). Against the fits of b195275 the band frequencies moved by at most 0.002% and every other
 entry is the same; the band scales are new. The band scales are in the table below; the other figures are
 those of b195275. tt is 0.70 V with
 nominal passives, ss 0.665 V with R and C +20%, and ff 0.735 V with R and C -20%. The pump, PFD and window

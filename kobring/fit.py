@@ -23,6 +23,20 @@ ROOT = Path(__file__).resolve().parent.parent
 # benches
 DIGEST_SOURCES = ("spice/*.sp", "benches/fit.py", "kobring/fit.py", "benches/ring.py", "benches/pump.py")
 
+# The fit's parts, each with its keys and the files that its decks are made from. A part whose files are those
+# of the committed fit is taken from it, as in a fault's copy of a netlist that the part's decks do not hold.
+PART_COMMON = ("benches/fit.py", "kobring/fit.py", "benches/loop.py")
+PARTS = {
+    "ring": {"keys": ("ring",),
+             "sources": ("spice/kobring_bias.sp", "spice/kobring_boot.sp", "spice/kobring_ring.sp",
+                         "spice/kobring_band.sp", "spice/kobring_trim.sp", "spice/kobring_obuf.sp",
+                         "spice/kobring_tap.sp", "spice/kobring_tapload.sp", "spice/kobring_div2.sp",
+                         "benches/ring.py")},
+    "pump": {"keys": ("pump", "pfd", "window"),
+             "sources": ("spice/kobring_bias.sp", "spice/kobring_cp.sp", "spice/kobring_pfd.sp",
+                         "spice/kobring_wcomp.sp", "benches/pump.py")},
+}
+
 
 def _finite(values, name, count=None):
     try:
@@ -345,12 +359,49 @@ def committed(corner, cases=CASES):
     reason = stale(fit)
     if reason:
         return None, f"{path.name}: {reason}"
+    elsewhere = made_elsewhere(fit, corner)
+    if elsewhere:
+        return None, f"{path.name} was {elsewhere}"
+    return fit, None
+
+
+def part_digests(root=ROOT):
+    """SHA-256 of each part's files and the fit bench, as {part: digest}."""
+    found = {}
+    for part, entry in PARTS.items():
+        digest = hashlib.sha256()
+        for name in sorted(entry["sources"] + PART_COMMON):
+            path = Path(root) / name
+            if not path.is_file():
+                raise MeasureError(f"no {name} under {root} for the digest of the fit's {part} part")
+            digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
+        found[part] = digest.hexdigest()
+    return found
+
+
+def current_parts(corner, cases=CASES, root=ROOT):
+    """The parts of the corner's committed fit whose files are unchanged, as {part: {key: value}}, from a fit
+    that was made at the corner. Nothing is kept from a fit that cannot be read or carries no part digests."""
+    path = Path(cases) / f"fit_{corner['process']}.json"
+    try:
+        fit = load(path)
+    except MeasureError:
+        return {}
+    if made_elsewhere(fit, corner) or not isinstance(fit.get("parts"), dict):
+        return {}
+    now = part_digests(root)
+    return {part: {key: fit[key] for key in PARTS[part]["keys"]} for part in PARTS
+            if fit["parts"].get(part) == now[part]}
+
+
+def made_elsewhere(fit, corner):
+    """None when the fit was made at the corner in every value, else the reason."""
     made = fit["corner"]
     if sorted(made) != sorted(corner) or made["process"] != corner["process"] or any(
             not math.isclose(float(made[key]), float(corner[key]), rel_tol=1e-9, abs_tol=1e-21)
             for key in corner if key != "process"):
-        return None, f"{path.name} was made at {made}, not at {corner}"
-    return fit, None
+        return f"made at {made}, not at {corner}"
+    return None
 
 
 def load(path):

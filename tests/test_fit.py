@@ -417,3 +417,102 @@ def test_written_fit_names_its_generator_and_still_loads(tmp_path):
 def test_committed_fits_carry_the_digest_of_the_sources_now(corner):
     committed = json.loads((fit.ROOT / "tests" / "cases" / f"fit_{corner}.json").read_text())
     assert fit.stale(committed) is None, f"tests/cases/fit_{corner}.json is stale: run make fits"
+
+
+# FIT PARTS
+
+def cells_below(deck, definitions):
+    """Files of every kobring cell that the deck's X lines reach, through the cells' own X lines."""
+    files, pending = set(), [deck]
+    while pending:
+        for line in pending.pop().splitlines():
+            words = line.split()
+            if not words or words[0][0] not in "Xx":
+                continue
+            cell = next((word for word in reversed(words) if "=" not in word), "")
+            if cell in definitions and definitions[cell][0] not in files:
+                files.add(definitions[cell][0])
+                pending.append(definitions[cell][1])
+    return files
+
+
+def definitions():
+    found = {}
+    for path in sorted((fit.ROOT / "spice").glob("*.sp")):
+        name, body = None, []
+        for line in path.read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                name, body = words[1], []
+            elif words and words[0].lower() == ".ends" and name:
+                found[name] = (f"spice/{path.name}", "\n".join(body))
+                name = None
+            elif name:
+                body.append(line)
+    return found
+
+
+def test_part_sources_hold_every_cell_of_the_parts_decks():
+    bench = fit_bench()
+    cells = definitions()
+    ring_decks = bench.ring.circuit(["0"] * 4, 512, "0.35", loads=True)
+    pump_decks = "\n".join([bench.pump.pump_sweep(0.7, "sweep", (25,)),
+                            bench.pump.offset_deck(0.7, "charge", [(0.0, 0.5)], (25,)),
+                            bench.pump.window_deck(0.7, (25,), bench.WINDOW_RAMP, bench.WINDOW_RAMP[-1][0])])
+    for part, deck in (("ring", ring_decks), ("pump", pump_decks)):
+        spice = {name for name in fit.PARTS[part]["sources"] if name.startswith("spice/")}
+        assert cells_below(deck, cells) == spice, part
+
+
+def test_committed_fits_carry_the_part_digests_now():
+    now = fit.part_digests()
+    for corner in ("tt", "ss", "ff"):
+        committed = json.loads((fit.ROOT / "tests" / "cases" / f"fit_{corner}.json").read_text())
+        assert committed.get("parts") == now, f"tests/cases/fit_{corner}.json is stale: run make fits"
+
+
+@pytest.fixture
+def tree(tmp_path):
+    """A copy of the fit's files, with a committed fit of tt that carries their part digests."""
+    for name in {name for entry in fit.PARTS.values() for name in entry["sources"]} | set(fit.PART_COMMON):
+        (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / name).write_bytes((fit.ROOT / name).read_bytes())
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    (cases / "fit_tt.json").write_text(json.dumps(GOOD | {"parts": fit.part_digests(tmp_path)}))
+    return tmp_path, cases
+
+
+def test_current_parts_keep_every_part_of_unchanged_files(tree):
+    root, cases = tree
+    kept = fit.current_parts(GOOD["corner"], cases, root)
+    assert kept == {"ring": {"ring": GOOD["ring"]},
+                    "pump": {"pump": GOOD["pump"], "pfd": GOOD["pfd"], "window": GOOD["window"]}}
+
+
+@pytest.mark.parametrize("changed, left", [
+    ("spice/kobring_cp.sp", ["ring"]),
+    ("spice/kobring_ring.sp", ["pump"]),
+    ("spice/kobring_bias.sp", []),
+    ("benches/fit.py", []),
+])
+def test_current_parts_drop_a_part_whose_files_changed(tree, changed, left):
+    root, cases = tree
+    with open(root / changed, "a") as handle:
+        handle.write("* changed\n")
+    assert sorted(fit.current_parts(GOOD["corner"], cases, root)) == left
+
+
+@pytest.mark.parametrize("change", [
+    lambda data: data["corner"].update(temp=125),
+    lambda data: data.pop("parts"),
+    lambda data: data["ring"].pop("k1"),
+])
+def test_current_parts_keep_nothing_of_another_corner_or_a_bad_fit(tree, change):
+    root, cases = tree
+    data = json.loads((cases / "fit_tt.json").read_text())
+    change(data)
+    (cases / "fit_tt.json").write_text(json.dumps(data))
+    assert fit.current_parts(GOOD["corner"], cases, root) == {}
+    (cases / "fit_tt.json").write_text("{garbled")
+    assert fit.current_parts(GOOD["corner"], cases, root) == {}

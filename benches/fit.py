@@ -16,7 +16,7 @@ import loop  # noqa: E402
 import pump  # noqa: E402
 import ring  # noqa: E402
 from kobring import fit as fitting  # noqa: E402
-from kobring import measure, ngspice  # noqa: E402
+from kobring import measure, ngspice, noise  # noqa: E402
 
 WORKERS = ngspice.workers(3)
 LEVELS = (0.35, 0.5, 0.65)                     # vctrl as a share of vdd
@@ -187,6 +187,8 @@ def characterise(folder=None, kept=None):
     fit = {"corner": corner} | ring_part | pump_part
     fit["filter"] = fitting.filter_values(corner["rscale"], corner["cscale"])
     fitting.check(fit)
+    # the model's noise budget takes the ring's noise sources from here, on the band of this fit's ring
+    fit |= kept["noise"] if "noise" in kept else {"noise": noise.ring_sources(fit, place(folder, "noise"))}
     fit["record"] = {"cpu_s": ngspice.cpu_seconds() - spent, "wall_s": time_module.monotonic() - began,
                      "kept_parts": sorted(kept)} | record | pump_record
     return fit

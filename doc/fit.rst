@@ -106,11 +106,15 @@ generator and the commit it ran on, and a ``digest``: SHA-256 of ``spice/*.sp`` 
 of the sources now, with that reason, and a unit test fails on it too, so a netlist change asks for
 ``make fits``.
 
-Each fit also carries a digest of each of its two parts (``PARTS`` in ``kobring/fit.py``): the ring, from the
-bias, start-up, ring, band, trim, buffer, tap and DIV2 netlists, and the pump, PFD and window, from the bias,
-pump, PFD and comparator netlists, each with the fit bench. A unit test checks that these are exactly the
-cells that each part's decks reach. When the whole digest is stale, the model bench characterises again only
-the parts whose own files changed and takes the others from the committed fit. In a copy with the pump's
+Each fit also carries a digest of each of its three parts (``PARTS`` in ``kobring/fit.py``): the ring, from
+the bias, start-up, ring, band, trim, buffer, tap and DIV2 netlists, the pump, PFD and window, from the bias,
+pump, PFD and comparator netlists, and the ring's noise sources for the model's noise budget (the ISF
+transient and the noise at the ring's bias points, on the ring part's band), from the ring part's files and
+the noise and loop-gain code, each with the fit bench. A unit test checks that the ring and pump parts hold
+exactly the cells that their decks reach, and the noise part at least those of its decks. The model bench
+takes the ring's noise sources from the fit and runs only the pump's noise deck. When the whole digest is
+stale, it characterises again only the parts whose own files changed and takes the others from the
+committed fit. In a copy with the pump's
 unit mirror doubled at ff, the pump part alone took 0.53 CPU-minutes against 4.70 for the whole fit, and the
 fit was the same in every value as the one characterised whole in the fault's copy of 0466344 (hand run of
 the fit bench on the fits of this revision, transistors). Against the fits of b195275 the band frequencies moved by at most 0.002% and every other

@@ -294,8 +294,10 @@ committed one of the corner (``tests/cases/fit_tt.json`` and the others) when it
 netlists and fit bench now and it was made at the bench's corner in every value (``committed`` in
 ``kobring/fit.py``), because the fit bench would make the same fit from the same sources there. Otherwise,
 as in a fault's copy of a pump netlist, at twice the wire load or at a crossing, the bench characterises the
-blocks at the corner with the decks of ``benches/fit.py`` first. ``model_fit`` says which it took. The
-analyses are the noise budget's transistor runs, a cold start in each mode,
+blocks at the corner with the decks of ``benches/fit.py`` first, and takes from the committed fit each part
+whose own files are unchanged (see the fit notes). ``model_fit`` says which it took. The fit carries the
+ring's noise sources, so the noise budget runs only the pump's ``.noise`` deck. The analyses are the noise
+budget's pump run, a cold start in each mode,
 a ramp from each end in each mode, and the phase-domain AC deck. The decks run as parallel workers with one
 ngspice thread each, and there are never more workers than the cores the bench is given
 (``ngspice.workers``). The bench prints the rows' figures, then ``fit_cpu_minutes`` and ``cpu_minutes``,

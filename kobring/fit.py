@@ -21,7 +21,8 @@ FILTER = {"r_ohm": 4e3, "c1_f": 80e-12, "c2_f": 1e-12}   # nominal values of the
 ROOT = Path(__file__).resolve().parent.parent
 # a fit is made from the netlists and from the fit bench with the deck builders it takes from the ring and pump
 # benches
-DIGEST_SOURCES = ("spice/*.sp", "benches/fit.py", "kobring/fit.py", "benches/ring.py", "benches/pump.py")
+DIGEST_SOURCES = ("spice/*.sp", "benches/fit.py", "kobring/fit.py", "benches/ring.py", "benches/pump.py",
+                  "kobring/noise.py", "kobring/loopgain.py")
 
 # The fit's parts, each with its keys and the files that its decks are made from. A part whose files are those
 # of the committed fit is taken from it, as in a fault's copy of a netlist that the part's decks do not hold.
@@ -36,6 +37,8 @@ PARTS = {
              "sources": ("spice/kobring_bias.sp", "spice/kobring_cp.sp", "spice/kobring_pfd.sp",
                          "spice/kobring_wcomp.sp", "benches/pump.py")},
 }
+# The ring's noise sources run on the ring part's band, so their part holds its files too
+PARTS["noise"] = {"keys": ("noise",), "sources": PARTS["ring"]["sources"] + ("kobring/noise.py", "kobring/loopgain.py")}
 
 
 def _finite(values, name, count=None):
@@ -391,7 +394,7 @@ def current_parts(corner, cases=CASES, root=ROOT):
         return {}
     now = part_digests(root)
     return {part: {key: fit[key] for key in PARTS[part]["keys"]} for part in PARTS
-            if fit["parts"].get(part) == now[part]}
+            if fit["parts"].get(part) == now[part] and all(key in fit for key in PARTS[part]["keys"])}
 
 
 def made_elsewhere(fit, corner):

@@ -330,6 +330,18 @@ def read_spectrum(path):
 def characterise(fit, folder):
     """Ring ISF from one transient with charge kicks, noise at the ring's bias points and the pump's
     noise, at the corner of the environment. Returns the sources as plain numbers and lists."""
+    sources = ring_sources(fit, folder)
+    return sources | pump_sources(folder, sources["frequencies_hz"])
+
+
+def noise_cells():
+    # parallel copies of a device run as one device with m, which gives the same currents, charges and
+    # noise (the .noise spectra of both netlists agreed to 1e-7 at tt)
+    return f".include {ngspice.merged_cells('cells_merged_noise.spice')}\n"
+
+
+def ring_sources(fit, folder):
+    """The ring's sources: its ISF from one transient with charge kicks and the noise at its bias points."""
     fit = loopgain.checked(fit)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -337,9 +349,7 @@ def characterise(fit, folder):
     target = loopgain.MODES[max(loopgain.MODES)]
     band = band_for(fit, target)
     planned = PLAN_SHARE * band_frequencies(fit)[band]
-    # parallel copies of a device run as one device with m, which gives the same currents, charges and
-    # noise (the .noise spectra of both netlists agreed to 1e-7 at tt)
-    cells = f".include {ngspice.merged_cells('cells_merged_noise.spice')}\n"
+    cells = noise_cells()
     clock = os.times()
 
     # ISF transient
@@ -371,14 +381,7 @@ def characterise(fit, folder):
         noise_frequencies, spectrum = read_spectrum(folder / f"noise_n0_{index}.txt")
         node_noise.append(spectrum)
         supply_noise.append(read_spectrum(folder / f"noise_vring_{index}.txt")[1])
-    ngspice.run("pump_noise", cells + pump_deck(vdd), folder, minutes=10, cells=False)
-    pump_frequencies, pump_noise = read_spectrum(folder / "noise_pump.txt")
-    if not np.allclose(pump_frequencies, noise_frequencies):
-        raise ngspice.SimulationError("the pump and ring noise sweeps differ")
     finished = os.times()
-
-    def spent(begin, end):
-        return end.children_user + end.children_system - begin.children_user - begin.children_system
 
     return {
         "band": band, "ring_hz": 1 / period, "kick_charge_c": KICK_CHARGE,
@@ -388,10 +391,25 @@ def characterise(fit, folder):
         "frequencies_hz": list(noise_frequencies),
         "node_noise_a2_hz": [list(row) for row in node_noise],
         "supply_noise_a2_hz": [list(row) for row in supply_noise],
-        "pump_noise_a2_hz": list(pump_noise),
         "cpu_s": {"isf_transient": spent(clock, transient_cpu), "noise": spent(transient_cpu, finished)},
         "moved_points": moved,
     }
+
+
+def pump_sources(folder, frequencies):
+    """The pump's output current noise, on the ring's sweep of frequencies."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd, _ = ngspice.corner()
+    ngspice.run("pump_noise", noise_cells() + pump_deck(vdd), folder, minutes=10, cells=False)
+    pump_frequencies, pump_noise = read_spectrum(folder / "noise_pump.txt")
+    if not np.allclose(pump_frequencies, frequencies):
+        raise ngspice.SimulationError("the pump and ring noise sweeps differ")
+    return {"pump_noise_a2_hz": list(pump_noise)}
+
+
+def spent(begin, end):
+    return end.children_user + end.children_system - begin.children_user - begin.children_system
 
 
 def checked_sources(sources):
@@ -508,11 +526,14 @@ def seeded_mismatch(fit, record, digest):
 
 def budget(fit, folder, sources=None, record=None):
     """rj_ps of the worst mode, each source's share of its variance, and spur_dbc of the worst mode.
-    The ring and pump sources come from transistor runs in folder unless sources are given. With a mismatch
+    The ring and pump sources come from transistor runs in folder unless sources are given, and the ring's from
+    the fit when it carries them (the fit bench's noise part). With a mismatch
     record (read_record) spur_dbc carries the seeds' mismatch, and spur_nominal_dbc is that of the nominal
     devices."""
     fit = loopgain.checked(fit)
-    if sources is None:
+    if sources is None and "noise" in fit:
+        sources = fit["noise"] | pump_sources(folder, fit["noise"]["frequencies_hz"])
+    elif sources is None:
         sources = characterise(fit, folder)
     checked_sources(sources)
     frequencies = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), 601)

@@ -462,6 +462,9 @@ def test_part_sources_hold_every_cell_of_the_parts_decks():
     for part, deck in (("ring", ring_decks), ("pump", pump_decks)):
         spice = {name for name in fit.PARTS[part]["sources"] if name.startswith("spice/")}
         assert cells_below(deck, cells) == spice, part
+    noise_decks = bench.noise.isf_deck(0.7, 9, 200e-12, 2e-12)[0] + bench.noise.noise_deck(0.7, 9, [[0.3] * 9])
+    noise_spice = {name for name in fit.PARTS["noise"]["sources"] if name.startswith("spice/")}
+    assert cells_below(noise_decks, cells) and cells_below(noise_decks, cells) <= noise_spice
 
 
 def test_committed_fits_carry_the_part_digests_now():
@@ -488,16 +491,23 @@ def test_current_parts_keep_every_part_of_unchanged_files(tree):
     kept = fit.current_parts(GOOD["corner"], cases, root)
     assert kept == {"ring": {"ring": GOOD["ring"]},
                     "pump": {"pump": GOOD["pump"], "pfd": GOOD["pfd"], "window": GOOD["window"]}}
+    data = json.loads((cases / "fit_tt.json").read_text()) | {"noise": {"band": 9}}
+    (cases / "fit_tt.json").write_text(json.dumps(data))
+    assert fit.current_parts(GOOD["corner"], cases, root)["noise"] == {"noise": {"band": 9}}
 
 
 @pytest.mark.parametrize("changed, left", [
-    ("spice/kobring_cp.sp", ["ring"]),
+    ("spice/kobring_cp.sp", ["noise", "ring"]),
     ("spice/kobring_ring.sp", ["pump"]),
+    ("spice/kobring_div2.sp", ["pump"]),
+    ("kobring/noise.py", ["pump", "ring"]),
     ("spice/kobring_bias.sp", []),
     ("benches/fit.py", []),
 ])
 def test_current_parts_drop_a_part_whose_files_changed(tree, changed, left):
     root, cases = tree
+    data = json.loads((cases / "fit_tt.json").read_text()) | {"noise": {"band": 9}}
+    (cases / "fit_tt.json").write_text(json.dumps(data))
     with open(root / changed, "a") as handle:
         handle.write("* changed\n")
     assert sorted(fit.current_parts(GOOD["corner"], cases, root)) == left

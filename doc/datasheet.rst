@@ -1014,9 +1014,10 @@ same benches) on 2; those runs are in the first table too.
      - 129.7 CPU-minutes
 
 The install and the unit tests took under a minute of each run on this machine, where the packages were
-already installed. Each bench run holds one of signoff's cores, and its own workers follow the cores that
-``nproc`` gives: the loop bench runs its check and settling run side by side, the spacing bench up to four
-seeds at a time, the model bench up to three workers, and the flow up to four threads. The same benches cost
+already installed. Each bench run holds one of signoff's cores, and its own workers take at most half the
+cores that ``nproc`` gives (one on 2 cores): the loop bench runs its check and settling run side by side, the
+spacing bench up to four seeds at a time, the model bench up to three workers, and the flow up to four
+threads. The same benches cost
 different CPU from run to run, and the cause was not run down: f10da6a on 8 cores cost 11% more CPU than
 60c6109 on 2, while eb158b3 on 8 cores cost 5% less than on 2, and eb158b3 cost 10 to 24% less than the
 earlier runs, whose benches differ from its own only in how the merged cells file is written. CPU is the
@@ -1119,8 +1120,9 @@ CPU-minutes on 2 cores, where it did not finish within CI's 120 minutes), the ti
 bench (26 CPU-minutes) to the short ``div2_fast`` deck. The divider's scans end 10% past the rows' limits, and
 one stepped run of the chain serves the check at 3.9 GHz and every low rate. The loop bench starts its preset
 search from each process's preset of an earlier run and cuts its settling run's time points by a grid that is
-fine only near the reference edges. Every bench's workers follow the cores given, so that no bench runs more
-workers than a 2-core machine has. The block notes give each bench's changes and any figure that moved.
+fine only near the reference edges. Every bench's workers followed the cores given, so that no bench ran more
+workers than a 2-core machine has; they now take half of them. The block notes give each bench's changes and
+any figure that moved.
 
 Limits of this revision
 -----------------------

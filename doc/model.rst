@@ -299,8 +299,8 @@ whose own files are unchanged (see the fit notes). ``model_fit`` says which it t
 ring's noise sources, so the noise budget runs only the pump's ``.noise`` deck. The analyses are the noise
 budget's pump run, a cold start in each mode,
 a ramp from each end in each mode, and the phase-domain AC deck. The decks run as parallel workers with one
-ngspice thread each, and there are never more workers than the cores the bench is given
-(``ngspice.workers``). The bench prints the rows' figures, then ``fit_cpu_minutes`` and ``cpu_minutes``,
+ngspice thread each, and there are never more workers than half the cores the bench is given
+(``ngspice.workers``), because sign-off runs as many benches at once as there are cores. The bench prints the rows' figures, then ``fit_cpu_minutes`` and ``cpu_minutes``,
 its own CPU with that of every run it started.
 
 To cut the bench's CPU we changed how the runs are made and kept every analysis, mode, length and limit:
@@ -309,7 +309,8 @@ To cut the bench's CPU we changed how the runs are made and kept every analysis,
   frequency, and its ``.noise`` goes straight to gmin stepping (see the noise notes).
 * The fit's window deck runs a shorter ramp (see the fit notes).
 * The model deck sums the logic's bits with linear sources (above).
-* The workers follow the cores. At a43963c three workers shared two cores.
+* The workers follow the cores. At a43963c three workers shared two cores. They now take half the cores,
+  one on two, because sign-off runs a bench on each core.
 
 The CPU of identical decks moved by up to half between runs made at different loads of the machine, so the
 bench before and after was run side by side, each pinned to one core of its own (tt, signoff sim, runs

@@ -591,7 +591,7 @@ rest:
 - A seed gets at most 8 runs (the placed seeds take 2 to 5) and two band moves past its predicted band.
   Every seed's run count and the reason for each seed that is not placed are printed, with the total
   as ``runs``.
-- The bench runs one seed a core, up to four (``ngspice.workers(4)``).
+- The bench runs up to four seeds at once, but no more than half the cores (``ngspice.workers(4)``).
 
 Bands 0 to 12 at vmid are now extended from bands 13 and 14 instead of interpolated from band 0.
 Seeds 2 and 6 move to band 12, so their search changed (seed 2 from -5.821 to -5.798 ps in one run

@@ -154,10 +154,14 @@ def cpu_minutes():
 
 
 def workers(wanted):
-    """Parallel workers for a bench: wanted, but never more than the cores that this process may use."""
+    """Parallel workers for a bench: wanted, but never more than half the cores that this process may use,
+    and at least one.
+
+    Sign-off runs as many benches at once as there are cores, so a bench's own workers only add runs that
+    share a core, which cost up to half again the CPU of the same decks."""
     if wanted < 1:
         raise ValueError("a bench needs at least one worker")
-    return min(wanted, len(os.sched_getaffinity(0)))
+    return min(wanted, max(1, len(os.sched_getaffinity(0)) // 2))
 
 
 def read_table(path, columns):

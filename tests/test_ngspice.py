@@ -89,11 +89,14 @@ def test_cpu_minutes_counts_a_child_run_in_minutes():
     assert 0.55 < spent < 0.9
 
 
-def test_workers_follow_the_cores_given(monkeypatch):
+def test_workers_take_half_the_cores_given(monkeypatch):
     monkeypatch.setattr(ngspice.os, "sched_getaffinity", lambda pid: {0, 1})
-    assert ngspice.workers(4) == 2
+    assert ngspice.workers(4) == 1
     assert ngspice.workers(1) == 1
+    monkeypatch.setattr(ngspice.os, "sched_getaffinity", lambda pid: {0})
+    assert ngspice.workers(2) == 1
     monkeypatch.setattr(ngspice.os, "sched_getaffinity", lambda pid: set(range(8)))
+    assert ngspice.workers(8) == 4
     assert ngspice.workers(4) == 4
     assert ngspice.workers(3) == 3
     with pytest.raises(ValueError):

@@ -588,16 +588,16 @@ parameters, so BSIM-CMG's defaults apply. The worst figure over the corners is g
      - met
    * - ``flow_setup`` worst setup slack, 5% derate
      - at least 0
-     - 1527.45 ps
+     - 1541.09 ps
      - tt
-     - 013ee76
+     - d0b9a12
      - OpenROAD flow, flow bench
      - met
    * - ``flow_hold`` worst hold slack, 5% derate
      - at least 0
-     - 22.57 ps
+     - 22.09 ps
      - tt
-     - 013ee76
+     - d0b9a12
      - OpenROAD flow, flow bench
      - met
    * - ``ring_start`` (project) ring running after pd falls

@@ -42,18 +42,23 @@ sensitivities and device noise. This revision carries the second cut of the ring
 trim DAC, filtered source gates, start-up timer), and DIV2, the pump and the PFD held inside the R and C spread
 and at twice the wire load.
 
-This revision is not signed off. The whole `.ci/run` of 0466344 on a clean clone with an empty HOME, on six
-cores (`taskset -c 2-7`) while a 2-core run of the same commit used the other two, exited 1 with `SIGNOFF FAIL` after 62.3 minutes and 300.7 CPU-minutes: spec 54 of 56 rows met with `phase_spacing` and `tracking_burst` open, but the pump-mirror fault gave no value at ff (the model bench exited 1, locked low at the end of a run in the fault's copy), so faults read 3 of 4 and CI is red on this revision (`pump_fault_no_value` in `signoff/pending`).
-The loop model's rows now run six ramps a corner, from -40 and from 125 C in every mode with the band from the
-search, the drift tracker waits 28 cycles after each step, and the project row `tracking_burst` judges bursts
-of steps: it misses at ss and ff (52.60 and 46.19 ps from -40 C) and is open with three attempts.
-`model_agreement` holds the loop model's own deck against the transistor check; the model and loop benches
-take the corner's committed fit when its digest is current. The rows of this table that this revision changed
-carry the run 0466344; the others are the figures of the 2-core whole run of a4295aa (98.7 minutes and 194.0
-CPU-minutes, `SIGNOFF OPEN`, 54 of 55 rows met), whose circuits this revision keeps. The 2-core time of this
-revision is not measured (`ci_two_core_time` in `signoff/pending`). The reference spur, a stretch row, carries
-three sigmas of the pump's mismatch over the seeds of `make pump-mismatch` and read -77.7 to -80.1 dBc
-(model estimate), against -125.2 dBc or less for the nominal devices.
+This revision is not signed off. The whole `.ci/run` of d0b9a12 on a clean clone with an empty HOME,
+restricted to 2 cores (`taskset -c 0,1`) on an otherwise idle machine, exited 0 with `SIGNOFF OPEN` after
+125.3 minutes and 247.9 CPU-minutes: spec 54 of 56 rows met, with `phase_spacing` and `tracking_burst` open,
+and faults 4 of 4. That is past the plan's 110 minutes on 2 cores and CI's 120 (`ci_two_core_time` in
+`signoff/pending`). The lock detector now keeps its band around the edge difference at lock, and the loop
+model brings `fb_clk` to the logic 1 ns late, because `d_cosim` drops an input change that comes just before
+another (failure notes, Feedback edges lost in the co-simulation). Both caused the losses of lock without a
+slip, and the pump-mirror fault, whose copy gave no value at 0466344, is caught again. The loop model's rows
+run six ramps a corner, from -40 and from 125 C in every mode with the band from the search, the drift tracker
+waits 28 cycles after each step, and the project row `tracking_burst` judges bursts of steps: it misses at ss
+and ff (52.60 and 46.19 ps from -40 C) and is open with three attempts. `model_agreement` holds the loop
+model's own deck against the transistor check. The model and loop benches take the corner's committed fit
+when its digest is current, and the model bench characterises again only the parts of the fit whose files
+changed. The figures below are those of the run of d0b9a12, which matched the runs named in the table in
+every row but the two flow rows. The reference spur, a stretch row, carries three sigmas of the pump's
+mismatch over the seeds of `make pump-mismatch` and read -77.7 to -80.1 dBc (model estimate), against
+-125.2 dBc or less for the nominal devices.
 
 | Row | Limit | Figure | Where | Run | Source | Status |
 |---|---|---|---|---|---|---|
@@ -82,8 +87,8 @@ three sigmas of the pump's mismatch over the seeds of `make pump-mismatch` and r
 | `logic_cases` logic bench cases | at least 10 | 22 | tt | 0466344 | model with the logic, logic bench | met |
 | `logic_reset` unknown outputs after reset | at most 0 | 0 | tt | a4295aa | Icarus, reset bench | met |
 | `flow_routing` routing violations | at most 0 | 0 | tt | a4295aa | OpenROAD flow, flow bench | met |
-| `flow_setup` worst setup slack, 5% derate | at least 0 | 1527.45 ps | tt | a4295aa | OpenROAD flow, flow bench | met |
-| `flow_hold` worst hold slack, 5% derate | at least 0 | 22.57 ps | tt | a4295aa | OpenROAD flow, flow bench | met |
+| `flow_setup` worst setup slack, 5% derate | at least 0 | 1541.09 ps | tt | d0b9a12 | OpenROAD flow, flow bench | met |
+| `flow_hold` worst hold slack, 5% derate | at least 0 | 22.09 ps | tt | d0b9a12 | OpenROAD flow, flow bench | met |
 | `ring_start` (project) ring running after pd falls | at most 500 | 0.08291391 ns | ff, 125 C | a4295aa | transistors, ring_start deck | met |
 | `ring_preset_high` (project) n4..n7 in full power-down, share of vring | at least 0.9 | 1.000007 | ss, -40 C | a4295aa | transistors, ring_preset deck | met |
 | `ring_preset_low` (project) n0..n3 in full power-down, share of vring | at most 0.1 | 0.002151638 | ff, 125 C | a4295aa | transistors, ring_preset deck | met |
@@ -119,7 +124,7 @@ latches clocked in phase (`tests/faults/div2_in_phase.patch`) must fail `div2_fa
 DIV2 at 5.5 GHz with its real load, the pump's unit mirror doubled (`tests/faults/pump_mirror_doubled.patch`)
 `bandwidth_high` through the fitted model, the drift tracker's sign reversed (`tests/faults/tracker_sign.patch`)
 the logic bench, and timing repair switched off in the logic's flow (`tests/faults/flow_hold_repair_off.patch`)
-`flow_hold`. In the whole runs of b9e24ad and 013ee76 all four were caught.
+`flow_hold`. In the whole runs of b9e24ad, 013ee76 and d0b9a12 all four were caught.
 
 Setting up and running
 ----------------------

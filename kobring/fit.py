@@ -38,7 +38,8 @@ PARTS = {
                          "spice/kobring_wcomp.sp", "benches/pump.py")},
 }
 # The ring's noise sources run on the ring part's band, so their part holds its files too
-PARTS["noise"] = {"keys": ("noise",), "sources": PARTS["ring"]["sources"] + ("kobring/noise.py", "kobring/loopgain.py")}
+PARTS["noise"] = {"keys": ("noise",),
+                  "sources": PARTS["ring"]["sources"] + ("kobring/noise.py", "kobring/loopgain.py")}
 
 
 def _finite(values, name, count=None):
@@ -372,13 +373,11 @@ def part_digests(root=ROOT):
     """SHA-256 of each part's files and the fit bench, as {part: digest}."""
     found = {}
     for part, entry in PARTS.items():
-        digest = hashlib.sha256()
-        for name in sorted(entry["sources"] + PART_COMMON):
-            path = Path(root) / name
-            if not path.is_file():
-                raise MeasureError(f"no {name} under {root} for the digest of the fit's {part} part")
-            digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
-        found[part] = digest.hexdigest()
+        names = sorted(entry["sources"] + PART_COMMON)
+        missing = [name for name in names if not (Path(root) / name).is_file()]
+        if missing:
+            raise MeasureError(f"no {missing[0]} under {root} for the digest of the fit's {part} part")
+        found[part] = files_digest(root, names)
     return found
 
 
@@ -419,14 +418,20 @@ def load(path):
 def source_digest(root=ROOT):
     """SHA-256 of the files that a fit is made from, each with its name, in name order."""
     root = Path(root)
-    digest = hashlib.sha256()
+    names = []
     for pattern in DIGEST_SOURCES:
         paths = sorted(root.glob(pattern))
         if not paths:
             raise MeasureError(f"no {pattern} under {root} for the fit's digest")
-        for path in paths:
-            name = path.relative_to(root).as_posix()
-            digest.update(name.encode() + b"\0" + path.read_bytes() + b"\0")
+        names += [path.relative_to(root).as_posix() for path in paths]
+    return files_digest(root, names)
+
+
+def files_digest(root, names):
+    """SHA-256 of the files under root named in names, each with its name, in the order given."""
+    digest = hashlib.sha256()
+    for name in names:
+        digest.update(name.encode() + b"\0" + (Path(root) / name).read_bytes() + b"\0")
     return digest.hexdigest()
 
 

@@ -327,13 +327,6 @@ def read_spectrum(path):
 
 
 # TRANSISTOR RUNS
-def characterise(fit, folder):
-    """Ring ISF from one transient with charge kicks, noise at the ring's bias points and the pump's
-    noise, at the corner of the environment. Returns the sources as plain numbers and lists."""
-    sources = ring_sources(fit, folder)
-    return sources | pump_sources(folder, sources["frequencies_hz"])
-
-
 def noise_cells():
     # parallel copies of a device run as one device with m, which gives the same currents, charges and
     # noise (the .noise spectra of both netlists agreed to 1e-7 at tt)
@@ -531,10 +524,9 @@ def budget(fit, folder, sources=None, record=None):
     record (read_record) spur_dbc carries the seeds' mismatch, and spur_nominal_dbc is that of the nominal
     devices."""
     fit = loopgain.checked(fit)
-    if sources is None and "noise" in fit:
-        sources = fit["noise"] | pump_sources(folder, fit["noise"]["frequencies_hz"])
-    elif sources is None:
-        sources = characterise(fit, folder)
+    if sources is None:
+        ring = fit["noise"] if "noise" in fit else ring_sources(fit, folder)
+        sources = ring | pump_sources(folder, ring["frequencies_hz"])
     checked_sources(sources)
     frequencies = np.logspace(math.log10(BAND[0]), math.log10(BAND[1]), 601)
     modes = {}

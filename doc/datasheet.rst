@@ -1136,10 +1136,11 @@ Limits of this revision
   leakage through the filter resistors, and the loop takes it up on vctrl (ring notes, Start-up).
 - Phase spacing misses its limit. The second cut of the ring leaves power-down in a differential state, and
   every one of the 20 seeds starts at full swing and is placed, but the worst spacing error is 4.721 ps
-  against 2.5 ps (whole run of 013ee76), and the best of the three recorded attempts, on an earlier drawing,
-  read 3.324 ps. The buffers and taps alone give a standard deviation of 1.0 ps against the 0.75 ps that 20
-  seeds need, so their inputs need about 2.4 times their fins, with the ring resized for the load (buffer
-  notes, Results). Three attempts are recorded in ``signoff/pending``.
+  against 2.5 ps (transistors, spacing bench in the whole run of 013ee76), and the best of the three recorded
+  attempts, on an earlier drawing, read 3.324 ps (transistors, spacing bench at fdf1eb1). The buffers and taps
+  alone give a standard deviation of 1.0 ps against the 0.75 ps that 20 seeds need, so their inputs need about
+  2.4 times their fins, with the ring resized for the load (buffer notes, Results). Three attempts are
+  recorded in ``signoff/pending``.
 - The thermal ramps run from both ends in every mode, with the band from the search, and add a ring drift
   that steps the tracker in every ramp, because the second cut barely drifts at fixed codes. Every ramp holds
   lock, but the bursts of tracker steps in the ramps from -40 C at ss and ff move the phase by up to 52.6 ps

@@ -15,7 +15,7 @@ from kobring.ngspice import cpu_minutes  # noqa: E402
 
 DESIGN = Path("asap7") / "kobring_ctrl" / "base"
 CORNERS = ("slow", "fast")
-FLOW_MINUTES = 40
+FLOW_MINUTES = 70
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 

@@ -65,6 +65,9 @@ SETTLE_TAIL_STEP = 50e-12
 FREE_LEAD = 4e-9  # one reference period ahead of the judged window
 FREE_RUN = 25e-9
 DRIFT_CYCLES = 40
+# about three times the longest free run and check, 19.4 and 23.2 wall minutes in the whole run of 89c6dae on a
+# shared eight-core machine
+LONG_RUN_MINUTES = 75
 # The limit is a rate: 0.01% between gates whose centres lie 42 ns apart, as in a 50 ns window of 8 ns gates at
 # 5 GHz, scaled to the centres of this window's gates. At 50 ns the free run cost 11 to 12 CPU-minutes a corner.
 DRIFT_LIMIT = 1e-4 * (FREE_RUN - DRIFT_CYCLES / TARGET_HZ) / 42e-9
@@ -453,7 +456,7 @@ def running_start(fit, model, probed):
     start, reference, _ = carried_on(fit, fit["v0"], stop)
     log = retried("free", lambda step: ip_deck(start, fit["band"], fit["trim"], stop, reference, model=model,
                                                step=step, probed=probed),
-                  PRESET_STEPS, minutes=45, cells=not model, folder=folder)
+                  PRESET_STEPS, minutes=LONG_RUN_MINUTES, cells=not model, folder=folder)
     started(log, "free")
     time, (n0, n4, _, fb, _, _) = ngspice.read_table(folder / "wave.txt", 6)
     frequency, drift = frequency_drift(time, n0 - n4, stop - FREE_RUN, stop)
@@ -781,7 +784,7 @@ def main():
     with ThreadPoolExecutor(max_workers=ngspice.workers(2)) as pool:
         check = pool.submit(retried, "check", lambda step: ip_deck(check_start, fit["band"], fit["trim"], stop,
                                                                    reference, enable_at, args.model, step, args.power),
-                            (2e-12, 1.5e-12), minutes=45, cells=cells, folder=check_folder)
+                            (2e-12, 1.5e-12), minutes=LONG_RUN_MINUTES, cells=cells, folder=check_folder)
         settle = pool.submit(settle_run, lambda step: settle_deck(settle_start, fit, settle_reference, enable_at,
                                                                   settle_stop, osdi, args.model, step),
                              cells, settle_folder)

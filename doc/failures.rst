@@ -714,3 +714,15 @@ Merged cells read part written
    a unit test reads the file while another thread rewrites it. The same reads against an in-place write, run
    as a separate script, saw the file part written.
    The Error line itself was not seen here, since the CI machine's log is not kept.
+
+Bench limits at the edge of a shared machine's runs
+   CI's run of c22c7a9 failed ``flow_hold``, and so could not judge the flow fault, after 81 minutes, where
+   the run of 1ffd1f8 had passed in 36; the part of CI's log that is kept does not give the row's failure.
+   The flow bench gave 22.09 ps of hold slack here, alone on two cores (9.5 wall minutes) and in the whole
+   run of 89c6dae on eight cores (24.8 wall minutes), so the same figure at 2 and 4 threads. Its limit was
+   25 minutes: each bench's limit had been set from runs on two cores with nothing else on the machine,
+   while on more cores every bench shares them with the others' workers and the flow's threads. In the run
+   of 89c6dae the flow, divider, pump and ring preset benches used 0.99, 0.90, 0.98 and 0.98 of their limits,
+   and the loop bench's check 23.2 of its run's 45. Each limit is now about three times the bench's longest
+   run there (flow 75 minutes, which stops the flow itself at 70, loop and spacing 100, divider 25, ring and
+   ring preset 30, pump 15, ring start and bias settle 10), and the loop's free run and check stop at 75.

@@ -964,20 +964,12 @@ there in the sign-off (56.50% and 0.0324% in a hand run of the ring bench at d68
 Bench run times
 ---------------
 
-The whole ``.ci/run`` of e6b083d, whose circuits and benches are those of this revision, ran once on a
-clean clone with an empty HOME, alone on the machine's 8 cores. It ended ``SIGNOFF OPEN`` with 37 of 40
-rows met and the four planted faults caught, and every row that it shares with the run of f10da6a gave
-the same figure. Its spacing bench took 64.7 CPU-minutes and 24.6 minutes of wall time, against 12.8 and
-6.8 before. The other benches took 14 to 75% more CPU than in the 8-core run of eb158b3 (loop 13.8 to 14.3
-a corner, divider 3.0 to 3.4 a point, model 6.0 to 6.1 a corner), with the spacing bench's four workers
-running beside them; the cause was not run down. This revision has not been run restricted to 2 cores.
-
-Before it we ran ``.ci/run`` of eb158b3, whose circuits are those of this revision and whose spacing bench
-is the earlier one, twice on clean clones with an empty HOME, alone on the machine: on all 8 cores and
-restricted to 2 (``taskset -c 0,1 /usr/bin/time -v bash .ci/run``). The two runs gave the same figure for
-every row, and the same figures as the sign-off run of f10da6a. Both ended ``SIGNOFF OPEN`` with 37 of 39
-rows met and the four planted faults caught. Before eb158b3 we ran f10da6a on 8 cores and 60c6109 (the
-same benches) on 2; those runs are in the first table too.
+Two whole runs of ``.ci/run`` are the record of this revision's run times, each on a clean clone with an empty
+HOME and nothing else simulating on the machine: 89c6dae on all of the machine's 8 cores, and 0dd5528, whose
+benches differ from it only in their time limits (its committed fits were remade with the same values),
+restricted to 2 cores (``taskset -c 0,1 /usr/bin/time -v bash .ci/run``). Both exited 0 with ``SIGNOFF OPEN``,
+spec 54 of 56 rows met (``phase_spacing`` and ``tracking_burst`` open) and faults 4 of 4, and gave the same
+figure for every row.
 
 .. list-table::
    :header-rows: 1
@@ -987,142 +979,113 @@ same benches) on 2; those runs are in the first table too.
      - Faults
      - Whole ``.ci/run``
      - CPU (user and system)
-   * - 8 cores, e6b083d
-     - 26.9 minutes
-     - 9.4 minutes
-     - 37.0 minutes
-     - 227.4 CPU-minutes
-   * - 8 cores, eb158b3
-     - 12.5 minutes
-     - 6.3 minutes
-     - 19.1 minutes
-     - 110.4 CPU-minutes
-   * - 2 cores, eb158b3
-     - 48.9 minutes
-     - 10.7 minutes
-     - 60.1 minutes
-     - 116.2 CPU-minutes
-   * - 8 cores, f10da6a
-     - 16.3 minutes
-     - 6.9 minutes
-     - 23.7 minutes
-     - 144.4 CPU-minutes
-   * - 2 cores, 60c6109
-     - 54.5 minutes
-     - 11.5 minutes
-     - 66.5 minutes
-     - 129.7 CPU-minutes
+   * - 8 cores, 89c6dae
+     - 59.1 minutes
+     - 15.1 minutes
+     - 75.9 minutes
+     - 495 CPU-minutes
+   * - 2 cores, 0dd5528
+     - 167.8 minutes
+     - 15.6 minutes
+     - 185.2 minutes
+     - 367.2 CPU-minutes
 
-The install and the unit tests took under a minute of each run on this machine, where the packages were
-already installed. Each bench run holds one of signoff's cores, and its own workers take at most half the
-cores that ``nproc`` gives (one on 2 cores): the loop bench runs its check and settling run side by side, the
-spacing bench up to four seeds at a time, the model bench up to three workers, and the flow up to four
-threads. The same benches cost
-different CPU from run to run, and the cause was not run down: f10da6a on 8 cores cost 11% more CPU than
-60c6109 on 2, while eb158b3 on 8 cores cost 5% less than on 2, and eb158b3 cost 10 to 24% less than the
-earlier runs, whose benches differ from its own only in how the merged cells file is written. CPU is the
-bench's own figure (``cpu_minutes``, the script and its simulators). The plain decks print none, so their wall
-time is given, which bounds it. Wall time is from the start to the end of each run's log. The table gives the
-runs of eb158b3.
+Each bench run holds one of signoff's cores, and its own workers take at most half the cores that ``nproc``
+gives (one on 2 cores): the loop bench runs its check and settling run side by side, the spacing bench up to
+four seeds at a time, the model bench up to three workers, and the flow up to four threads. On 8 cores about
+three runs therefore share each core, and most benches cost more CPU than on 2 (loop 131.3 against 96.1
+CPU-minutes). The same benches also cost different CPU from one 2-core run to another: the ring bench took 3.5
+CPU-minutes a point and the spacing bench 37.2 in the 2-core run of d0b9a12, against 7.3 and 54.9 in that of
+0dd5528, and the run of d0b9a12 took 125.3 minutes and 247.9 CPU-minutes in all; the cause was not run down.
+CPU is the bench's own figure (``cpu_minutes``, the script and its simulators); the plain decks print none, so
+their wall time is given, which bounds it. A run's wall time is from its command's start to its last file.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - CPU minutes a run, 8 cores
-     - CPU minutes a run, 2 cores
-     - Wall minutes a run, 8 and 2 cores
      - CPU minutes in all, 8 and 2 cores
+     - Longest run in wall minutes, 8 and 2 cores
      - Limit (minutes)
    * - loop
-     - 3
-     - 7.9 (tt), 8.1 (ss), 8.6 (ff)
-     - 8.5 (tt), 8.7 (ss), 8.8 (ff)
-     - 8.4 to 8.8, 7.1 to 10.6
-     - 24.6, 26.0
-     - 30
-   * - divider
-     - 9 (6 corners and temperatures, 3 at twice the wire load)
-     - 2.0 to 2.1
-     - 2.0 to 2.2
-     - 2.0 to 3.2, 2.0 to 2.2
-     - 18.3, 18.8
-     - 8
-   * - spacing (earlier bench; the present one took 64.7 CPU-minutes and 24.6 wall minutes in e6b083d on 8 cores)
+     - 3 (tt, ss, ff)
+     - 131.3, 96.1
+     - 48.4, 34.5
+     - 100
+   * - spacing
      - 1 (ss, 20 seeds)
-     - 12.8
-     - 14.1
-     - 6.8, 13.7
-     - 12.8, 14.1
-     - 90
-   * - model
-     - 3
-     - 3.7, 3.6, 3.9
-     - 3.9, 3.8, 4.1
-     - 3.4 to 3.7, 3.3 to 3.9
-     - 11.2, 11.8
-     - 20
+     - 75.1, 54.9
+     - 34.9, 55.0
+     - 100
+   * - divider
+     - 11 (corners, temperatures, crossings and twice the wire load)
+     - 65.3, 44.3
+     - 7.3, 5.0
+     - 25
    * - ring
-     - 6
-     - 1.2 to 1.5
-     - 1.2 to 1.6
-     - 1.2 to 1.5, 1.2 to 1.6
-     - 8.0, 8.5
-     - 5
+     - 7
+     - 46.1, 51.3
+     - 10.5, 9.8
+     - 30
    * - flow
      - 1
-     - 6.2
-     - 6.3
-     - 7.4, 6.9
-     - 6.2, 6.3
-     - 25
+     - 16.7, 11.6
+     - 24.9, 11.6
+     - 75
    * - pump
+     - 8
+     - 29.6, 18.0
+     - 4.9, 2.6
+     - 15
+   * - model
      - 3
-     - 1.2
-     - 1.3
-     - 1.2, 1.3
-     - 3.6, 3.8
-     - 5
-   * - ring_start, ring_powerdown, bias_settle, preset_settle, pfd_reset, div2_fast (decks)
-     - 6 each
-     - not printed
-     - not printed
-     - 8 cores: at most 0.37, 0.05, 0.21, 0.13, 0.03, 0.21; 2 cores: at most 0.38, 0.05, 0.22, 0.14,
-       0.03, 0.22
-     - at most 5.7, 5.9
-     - 5
+     - 18.1, 14.9
+     - 4.8, 5.5
+     - 30
    * - logic
      - 1
-     - 0.5
-     - 0.5
-     - 0.6, 0.7
-     - 0.5, 0.5
+     - 1.7, 1.4
+     - 1.7, 1.4
      - 5
    * - reset
      - 1
      - under 0.1
      - under 0.1
-     - under 0.1
-     - under 0.1
      - 2
+   * - ring_preset (deck)
+     - 6
+     - not printed
+     - 9.8, 4.9
+     - 30
+   * - ring_start (deck)
+     - 6
+     - not printed
+     - 3.4, 2.1
+     - 10
+   * - bias_settle (deck)
+     - 6
+     - not printed
+     - 2.1, 1.1
+     - 10
+   * - ring_latch, ring_powerdown, preset_settle, pfd_reset, div2_fast (decks)
+     - 6 each, pfd_reset 12
+     - not printed
+     - 8 cores: at most 0.6, 0.8, 0.4, 0.1, 0.8; 2 cores: at most 0.2, 0.6, 0.3, 0.1, 0.5
+     - 5
 
-The faults each rerun the row they must fail, at every corner and temperature point of that row. DIV2 clocked
-in phase fails the ``div2_fast`` deck at six points (1.5 and 3.0 minutes of deck wall time in all, on 8 and 2
-cores), the doubled pump mirror fails ``bandwidth_high`` through the model bench at three corners (11.2 and 11.9
-CPU-minutes), the reversed tracker the logic bench (0.5 and 0.4) and the flow without hold repair
-``flow_hold`` (6.1 and 6.4). Each limit is about two to three times the bench's longest wall time in the
-2-core run of 60c6109, and was set after it, so the limits of the ring, divider, model and pump benches differ
-from those of that run (5, 8, 20 and 5 minutes against 10, 10, 15 and 6). No run came near either.
+Each limit is about three times the bench's longest run on 8 cores, where runs share the cores, and never
+under 5 minutes; the loop and spacing benches stop at 100, since a longer run leaves CI no time for the rest.
+The loop bench's free run and check stop at 75 minutes each (19.4 and 23.2 on 8 cores), and the flow bench
+stops the flow at 70. The limits had been set from 2-core runs with the machine to themselves, and in the run
+of 89c6dae the flow, divider, pump and ring preset benches used 0.90 to 0.99 of them; CI's run of c22c7a9
+failed ``flow_hold`` (failure notes, Bench limits at the edge of a shared machine's runs).
 
-Against the whole run of bc3d807 (42.7 minutes and 254.5 CPU-minutes on 8 cores, and 201 minutes and 391
-CPU-minutes on 2 cores, where it did not finish within CI's 120 minutes), the time was cut in four places. The DIV2 fault moved from the divider
-bench (26 CPU-minutes) to the short ``div2_fast`` deck. The divider's scans end 10% past the rows' limits, and
-one stepped run of the chain serves the check at 3.9 GHz and every low rate. The loop bench starts its preset
-search from each process's preset of an earlier run and cuts its settling run's time points by a grid that is
-fine only near the reference edges. Every bench's workers followed the cores given, so that no bench ran more
-workers than a 2-core machine has; they now take half of them. The block notes give each bench's changes and
-any figure that moved.
+The faults each rerun the row they must fail, at every corner and temperature point of that row. DIV2
+clocked in phase fails the ``div2_fast`` deck at six points (0.8 and 1.4 wall minutes at most a point, on 8
+and 2 cores), the doubled pump mirror fails ``bandwidth_high`` through the model bench at three corners (23.2
+and 15.5 CPU-minutes in all), the reversed tracker the logic bench (1.9 and 1.3) and the flow without hold
+repair ``flow_hold`` (14.8 and 10.9).
 
 Limits of this revision
 -----------------------
@@ -1150,8 +1113,8 @@ Limits of this revision
   between them; the drift of the bands between is not measured.
 - At 0.3 fF a net the PFD reset pulse and the static offset miss their project limits, and four crossings
   of the specification's ranges miss a block row (see Margins at twice the wire load).
-- A whole ``.ci/run`` of eb158b3 took 19.1 minutes on 8 cores and 60.1 minutes on 2, within the plan's 30
-  and 110, and 116.2 CPU-minutes on 2 cores against the plan's 200. On 8 cores it cost 110.4 CPU-minutes,
-  where the plan expected about 130. Earlier runs of the same benches cost 11% more CPU on 8 cores than on 2
-  (see Bench run times).
+- The whole ``.ci/run`` takes longer than the plan allows on 2 cores: 185.2 minutes and 367.2 CPU-minutes for
+  0dd5528 restricted to 2 cores, and 125.3 minutes and 247.9 CPU-minutes for the same benches at d0b9a12,
+  against the plan's 110 minutes and about 200 CPU-minutes; on 8 cores the run of 89c6dae took 75.9 minutes
+  (see Bench run times, and ``ci_two_core_time`` in ``signoff/pending``).
 

@@ -45,23 +45,23 @@ and at twice the wire load.
 This revision is not signed off. The whole `.ci/run` of 0dd5528 on a clean clone with an empty HOME,
 restricted to 2 cores (`taskset -c 0,1`) on an otherwise idle machine, exited 0 with `SIGNOFF OPEN` after
 185.2 minutes and 367.2 CPU-minutes: spec 54 of 56 rows met, with `phase_spacing` and `tracking_burst` open,
-and faults 4 of 4, with every row's figure as in the 8-core run of 89c6dae. The same benches took 125.3 minutes
-and 247.9 CPU-minutes in the 2-core run of d0b9a12; both are past the plan's 110 minutes on 2 cores and CI's
-120 (`ci_two_core_time` in `signoff/pending`). Each bench's time limit is now about three times its longest
-run on 8 cores, after CI's run of c22c7a9 failed `flow_hold`, whose bench had used 0.99 of its limit in the
-8-core run (datasheet, Bench run times). The lock detector now keeps its band around the edge difference at lock, and the loop
-model brings `fb_clk` to the logic 1 ns late, because `d_cosim` drops an input change that comes just before
-another (failure notes, Feedback edges lost in the co-simulation). Both caused the losses of lock without a
-slip, and the pump-mirror fault, whose copy gave no value at 0466344, is caught again. The loop model's rows
-run six ramps a corner, from -40 and from 125 C in every mode with the band from the search, the drift tracker
-waits 28 cycles after each step, and the project row `tracking_burst` judges bursts of steps: it misses at ss
-and ff (52.60 and 46.19 ps from -40 C) and is open with three attempts. `model_agreement` holds the loop
-model's own deck against the transistor check. The model and loop benches take the corner's committed fit
-when its digest is current, and the model bench characterises again only the parts of the fit whose files
-changed. The figures below are those of the run of d0b9a12, which matched the runs named in the table in
-every row but the two flow rows. The reference spur, a stretch row, carries three sigmas of the pump's
-mismatch over the seeds of `make pump-mismatch` and read -77.7 to -80.1 dBc (model estimate), against
--125.2 dBc or less for the nominal devices.
+and faults 4 of 4, with every row's figure as in the 8-core run of 89c6dae. The same benches took 125.3
+minutes and 247.9 CPU-minutes in the 2-core run of d0b9a12; both are past the plan's 110 minutes on 2 cores
+and CI's 120 (`ci_two_core_time` in `signoff/pending`). Each bench's time limit is now about three times its
+longest run on 8 cores, after CI's run of c22c7a9 failed `flow_hold`, whose bench had used 0.99 of its limit
+in the 8-core run (datasheet, Bench run times). The lock detector now keeps its band around the edge
+difference at lock, and the loop model brings `fb_clk` to the logic 1 ns late, because `d_cosim` drops an
+input change that comes just before another (failure notes, Feedback edges lost in the co-simulation). Both
+caused the losses of lock without a slip, and the pump-mirror fault, whose copy gave no value at 0466344, is
+caught again. The loop model's rows run six ramps a corner, from -40 and from 125 C in every mode with the
+band from the search, the drift tracker waits 28 cycles after each step, and the project row `tracking_burst`
+judges bursts of steps: it misses at ss and ff (52.60 and 46.19 ps from -40 C) and is open with three
+attempts. `model_agreement` holds the loop model's own deck against the transistor check. The model and loop
+benches take the corner's committed fit when its digest is current, and the model bench characterises again
+only the parts of the fit whose files changed. The figures below are those of the run of d0b9a12, which
+matched the runs named in the table in every row but the two flow rows. The reference spur, a stretch row,
+carries three sigmas of the pump's mismatch over the seeds of `make pump-mismatch` and read -77.7 to -80.1 dBc
+(model estimate), against -125.2 dBc or less for the nominal devices.
 
 | Row | Limit | Figure | Where | Run | Source | Status |
 |---|---|---|---|---|---|---|
